@@ -1,0 +1,441 @@
+"""Closed-loop bench: block figures, the phase-domain model, then the whole transistor deck.
+
+    python3 benches/loop.py model [FOLDER]    block benches and the model
+    python3 benches/loop.py loop [FOLDER]     the same, then the transistor loop at 4 GHz
+"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+import osc  # noqa: E402
+import sspd  # noqa: E402
+from model import linear, params  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from obeliq import measure, spice  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+N_LOCK = 16
+STEP_DEG = 90.0
+DV_START = 0.010
+RUN_NS = float(os.environ.get("OBELIQ_RUN_NS", 220.0))
+SETTLE_CYCLES = 12
+LOCK_LIMIT = 5e-12
+CONTROL_OHMS = 1000
+G_CODE = 4
+MAX_STEP_PS = 2.5
+RING_START = {"vip": 0.52, "vin": 0.46}
+FIRST_EDGE = 2e-9
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def levels(band, m=N_LOCK // 2, g=G_CODE):
+    """Static control levels of the transistor run: FLL pump off, gm path on, locked zone."""
+    bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+    bits.update({f"m{index}": (m >> index) & 1 for index in range(4)})
+    bits.update({f"g{index}": (g >> index) & 1 for index in range(3)})
+    bits.update(fll_en=0, dz_sel=1, ss_en=1, preset=0, vco_en=1, rstn=1)
+    return bits
+
+
+PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 "
+         "fll_en dz_sel ss_en preset vco_en rstn upq dnq vdd vss").split()
+
+
+def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
+               hold_ic=None):
+    bits = levels(band, g=code)
+    if open_loop:
+        bits["ss_en"] = 0
+    sources = []
+    for name, value in bits.items():
+        sources.append(f"v{name} {name}_level 0 {{{value}*vdd}}")
+        sources.append(f"r{name} {name}_level {name} {CONTROL_OHMS}")
+    pins = " ".join("0" if port == "vss" else port for port in PORTS)
+    ring_ic = ring_ic or {}
+    initial = [f"v(xdut.c1)={v_c1:.6f}", f"v(xdut.vctrl)={v_ctrl:.6f}"]
+    initial += [f"v(xdut.{net})={value:.4f}" for net, value in ring_ic.items()]
+    if hold_ic is not None:
+        initial += [f"v(xdut.{net})={hold_ic:.4f}" for net in ("hp", "hn", "hqp", "hqn")]
+    bench = f"""
+vdd vdd 0 {{vdd}}
+vnext vnext 0 {{vdd}}
+vref ref_source 0 pulse(0 {{vdd}} {ref_delay * 1e12:.4f}p 20p 20p {T_REF / 2 * 1e12 - 20:.4f}p {T_REF * 1e12:.4f}p)
+rref ref_source ref_in 50
+{chr(10).join(sources)}
+xdut {pins} obeliq
+xload_i 0 vnext clk_i load_i BUFx4_ASAP7_75t_R
+xload_ib 0 vnext clk_ib load_ib BUFx4_ASAP7_75t_R
+xload_q 0 vnext clk_q load_q BUFx4_ASAP7_75t_R
+xload_qb 0 vnext clk_qb load_qb BUFx4_ASAP7_75t_R
+cwire_i clk_i 0 5f
+cwire_ib clk_ib 0 5f
+cwire_q clk_q 0 5f
+cwire_qb clk_qb 0 5f
+.ic {" ".join(initial)}
+.save v(ref_in) v(xdut.vip) v(xdut.vin) v(xdut.vctrl) v(xdut.c1) v(clk_i) i(vdd) v(xdut.hp) v(xdut.hn)
+.tran 1p {stop_ns}n 0 {MAX_STEP_PS}p uic
+.control
+run
+wrdata loop.txt v(ref_in) v(xdut.vip) v(xdut.vin) v(xdut.vctrl) v(xdut.c1) v(clk_i) i(vdd) v(xdut.hp) v(xdut.hn)
+echo {spice.DONE}
+.endc
+.end
+"""
+    return ("obeliq whole loop\n" + spice.header() + spice.netlist(folder, spice.top_text() + bench)
+            + spice.top() + bench)
+
+
+def run_whole(folder, name, **settings):
+    folder = Path(folder) / name
+    spice.run(whole_deck(folder, **settings), folder, "loop")
+    time, (ref, vip, vin, vctrl, c1, clk_i, supply, hp, hn) = spice.wrdata(folder / "loop.txt")
+    return dict(time=time, ref=ref, ring=vip - vin, common=(vip + vin) / 2, vctrl=vctrl, c1=c1,
+                clk_i=clk_i, supply=supply, held=hp - hn)
+
+
+def ring_frequency(wave, settle):
+    return measure.frequency(wave["time"], wave["ring"], settle=settle, level=0.0)
+
+
+def phase_errors(wave, vdd):
+    edges = measure.crossings(wave["time"], wave["ref"], level=vdd / 2, edge="rise")
+    ring = measure.crossings(wave["time"], wave["ring"], level=0.0, edge="rise")
+    return measure.phase_error(edges, ring, T_REF / N_LOCK, settle_cycles=SETTLE_CYCLES)
+
+
+def find_lock_voltage(folder, band, code, v_guess, kvco_guess, target=N_LOCK * F_REF, runs=4):
+    """Fine-tune voltage that puts the whole deck's ring at the target, by secant steps on short open-loop runs."""
+    points = []
+    v = v_guess
+    for index in range(runs):
+        wave = run_whole(folder, f"search{index}", band=band, code=code, v_c1=v, v_ctrl=v, ref_delay=FIRST_EDGE,
+                         stop_ns=8, open_loop=True, ring_ic=RING_START)
+        f = ring_frequency(wave, settle=3e-9)
+        points.append((v, f))
+        log(f"lock search: vctrl {v:.5f} V gives {f / 1e9:.5f} GHz")
+        if abs(f - target) < 0.2e6:
+            break
+        if len(points) >= 2:
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            slope = (f1 - f0) / (v1 - v0) if v1 != v0 else kvco_guess
+        else:
+            slope = kvco_guess
+        v = v + (target - f) / slope
+    v, f = points[-1]
+    if abs(f - target) > 1e6:
+        raise spice.SimulationError(f"no fine-tune voltage gives {target / 1e9} GHz in band {band}")
+    slope = ((points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+             if len(points) > 1 else kvco_guess)
+    return v, slope, wave
+
+
+def offsets_at_edges(wave, vdd, first, count):
+    edges = measure.crossings(wave["time"], wave["ref"], level=vdd / 2, edge="rise")
+    ring = measure.crossings(wave["time"], wave["ring"], level=0.0, edge="rise")
+    edges = edges[edges >= first][:count]
+    period = T_REF / N_LOCK
+    offsets = []
+    for edge in edges:
+        nearest = ring[np.argmin(np.abs(ring - edge))]
+        offsets.append(nearest - edge)
+    return edges, np.array(offsets), period
+
+
+def wrap(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+class Bands:
+    """Ring-with-loads runs of the osc bench, one band at a time, kept for the run."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.results = {}
+
+    def band(self, number, slowest):
+        if number not in self.results:
+            folder = self.folder / f"band{number}"
+            folder.mkdir(parents=True, exist_ok=True)
+            self.results[number] = osc.run_band(folder, number, slowest)
+        return self.results[number]
+
+    def search(self, target):
+        """Band whose tuning range holds the target, with the middle point nearest it."""
+        slowest = target / 2.5
+        low, high = 0, len(osc.BANDS) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self.band(middle, slowest)["freq"][1] > target:
+                high = middle
+            else:
+                low = middle
+        candidates = []
+        for number in (low, high):
+            freq = self.band(number, slowest)["freq"]
+            if freq[0] <= target <= freq[-1]:
+                candidates.append((abs(freq[1] - target), number))
+        if not candidates:
+            raise spice.SimulationError(f"no band reaches {target / 1e9:.3f} GHz")
+        number = min(candidates)[1]
+        freq = self.band(number, slowest)["freq"]
+        vctrl = float(np.interp(target, freq, osc.VCTRL))
+        segment = 0 if vctrl < osc.VCTRL[1] else 1
+        kvco = (freq[segment + 1] - freq[segment]) / (osc.VCTRL[segment + 1] - osc.VCTRL[segment])
+        return number, vctrl, kvco, self.band(number, slowest)["amplitude"][1]
+
+
+def gm_charge(folder, vout, code=G_CODE):
+    """Charge per volt of held difference (gm times Tp) and the input offset, at one output voltage."""
+    charges = sspd.charge_per_pulse(folder, vout, code, [0.0, -0.05, 0.05, 0.0])
+    slope = (charges[2] - charges[1]) / 0.1
+    return slope, -charges[3] / slope
+
+
+def trim_code(amplitude, charge_mid, kvco):
+    """Gain trim code that brings A * gm * Tp * K_VCO nearest the nominal loop's.
+
+    The trim adds one eighth of the middle code's gm a step, about code 4.
+    """
+    nominal = params.nominal()
+    wanted = nominal.kpd_v * nominal.gm_s * nominal.tp_s * nominal.kvco_hz_per_v
+    per_code = amplitude * charge_mid * kvco / 8
+    return int(np.clip(round(wanted / per_code - 4), 0, 7))
+
+
+def block_parameters(folder, v_lock, kvco, amplitude, code=None):
+    """Loop parameters at the operating point, with the trim code that the logic would choose."""
+    folder = Path(folder)
+    pulser = sspd.measure_pulser(folder / "pulser")
+    tp = pulser["tp_ns"] * 1e-9
+    charge, offset = gm_charge(folder / "gm", v_lock, G_CODE)
+    if code is None:
+        code = trim_code(amplitude, charge, kvco)
+    if code != G_CODE:
+        charge, offset = gm_charge(folder / "gm", v_lock, code)
+    log(f"gain trim code {code}, gm input offset {offset * 1e3:+.1f} mV")
+    figures = dict(
+        kpd_v=amplitude, gm_s=charge / tp, tp_s=tp, pulse_delay_s=pulser["start_ps"] * 1e-12,
+        kvco_hz_per_v=kvco, vmid_v=v_lock, rfactor=spice.corner_value("rfactor"),
+        cfactor=spice.corner_value("cfactor"),
+    )
+    log("block figures: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
+    return params.from_blocks(figures), code, offset
+
+
+def model_figures(folder):
+    """Bandwidth and peaking at every divide, from the band each divide selects, and the pull-in."""
+    bands = Bands(Path(folder) / "bands")
+    results = {}
+    base = None
+    for divide in params.DIVIDES:
+        band, vctrl, kvco, amplitude = bands.search(divide * F_REF)
+        loop_params, _, _ = block_parameters(Path(folder) / f"blocks_n{divide}", vctrl, kvco, amplitude)
+        loop_params = loop_params.with_divide(divide)
+        figures = linear.figures(loop_params)
+        log(f"n {divide}: band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e9:.3f} GHz/V, "
+            f"amplitude {amplitude:.3f} V, bandwidth {figures['bandwidth_mhz']:.2f} MHz, "
+            f"peaking {figures['peaking_db']:.2f} dB")
+        results[divide] = figures
+        if divide == N_LOCK:
+            base = loop_params
+    for divide in params.DIVIDES:
+        print(f"bandwidth_mhz = {results[divide]['bandwidth_mhz']:.4g}")
+        print(f"peaking_db = {results[divide]['peaking_db']:.4g}")
+    print(f"pullin_ns = {model_loop.pull_in(base):.4g}")
+    return base
+
+
+def first_edge_error(wave, vdd, period, offset_v, settle_s):
+    """Error that the measurement will report at the first edge of an open-loop run.
+
+    The ring locks where its difference falls through the gm input offset at
+    the sampling instant, because gm raises vctrl for a positive held
+    difference and the ring speeds up with vctrl. The sampling instant is
+    where the ring's difference equals the value held after the edge. The
+    measurement reads the error against the settled phase of the run's last
+    cycles, which still carries the slow C1 tail, so the model's settled
+    offset settle_s is taken off.
+    """
+    edges = measure.crossings(wave["time"], wave["ref"], level=vdd / 2, edge="rise")
+    edge = edges[edges >= FIRST_EDGE - 0.1e-9][0]
+    held = np.interp(edge + 0.4e-9, wave["time"], wave["held"])
+    window = (wave["time"] >= edge) & (wave["time"] <= edge + period)
+    instant = measure.crossings(wave["time"][window], wave["ring"][window] - held, edge="fall")[0]
+    before = (wave["time"] > edge - 2 * period) & (wave["time"] < edge)
+    slope = 2 * np.pi * N_LOCK * F_REF * (wave["ring"][before].max() - wave["ring"][before].min()) / 2
+    rising = measure.crossings(wave["time"], wave["ring"], level=0.0, edge="rise")
+    offset = rising[np.argmin(np.abs(rising - edge))] - edge
+    locked_offset = instant - edge + offset_v / slope + period / 2
+    excess = np.interp(edge, wave["time"], wave["vctrl"] - wave["c1"])
+    return wrap(offset - locked_offset - settle_s, period), instant - edge, excess
+
+
+def model_settling(model_params, period, cycles):
+    """Settled offset that the measurement will see, from the model run of the lock row's start."""
+    _, errors = model_loop.lock_run(model_params, phase0_deg=STEP_DEG, dv_ctrl=DV_START, cycles=cycles)
+    angles = 2 * np.pi * errors[-SETTLE_CYCLES:] / period
+    return float(np.angle(np.mean(np.exp(1j * angles))) * period / (2 * np.pi))
+
+
+def start_state(v_lock, edge):
+    """C1 and vctrl at t = 0 that leave vctrl DV_START above C1 at the first edge.
+
+    The difference relaxes through R1 against C2 in series with C1 before the
+    edge, and C1 takes its share of the charge.
+    """
+    r1 = 10e3 * spice.corner_value("rfactor")
+    c1, c2 = 60e-12 * spice.corner_value("cfactor"), 0.5e-12 * spice.corner_value("cfactor")
+    tau = r1 * c1 * c2 / (c1 + c2)
+    excess = DV_START * math.exp(edge / tau)
+    v_c1 = v_lock - c2 / (c1 + c2) * (excess - DV_START)
+    return v_c1, v_c1 + excess
+
+
+def transistor_loop(folder, band, code, v_estimate, kvco_estimate, placements=4):
+    vdd = spice.corner_value("vdd")
+    period = T_REF / N_LOCK
+    v_lock, kvco, search = find_lock_voltage(folder, band, code, v_estimate, kvco_estimate)
+    late = search["time"] > 3e-9
+    amplitude = (search["ring"][late].max() - search["ring"][late].min()) / 2
+    common = float(np.mean(search["common"][late]))
+    log(f"locked state: band {band}, C1 {v_lock:.5f} V, K_VCO {kvco / 1e9:.3f} GHz/V in the whole deck, "
+        f"ring amplitude {amplitude:.3f} V, common mode {common:.3f} V")
+    model_params, _, offset_v = block_parameters(folder / "blocks", v_lock, kvco, amplitude, code)
+    cycles = int((RUN_NS * 1e-9 - FIRST_EDGE) / T_REF)
+    settle = model_settling(model_params, period, cycles)
+
+    shift = 0.0
+    for index in range(placements):
+        v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift)
+        start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=RING_START, hold_ic=common)
+        opened = run_whole(folder, f"placement{index}", ref_delay=FIRST_EDGE + shift,
+                           stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True, **start)
+        error, instant, excess = first_edge_error(opened, vdd, period, offset_v, settle)
+        log(f"placement {index}: reference {shift * 1e12:.1f} ps late, sampling instant "
+            f"{instant * 1e12:.1f} ps after the edge, vctrl {excess * 1e3:.2f} mV above C1, "
+            f"first error expected {error * 1e12:+.2f} ps with {settle * 1e12:+.2f} ps of model settling")
+        if abs(error + period / 4) < 0.5e-12:
+            break
+        shift = (shift + error + period / 4) % period
+    else:
+        v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift)
+        start.update(v_c1=v_c1, v_ctrl=v_ctrl)
+        log(f"placement not settled after {placements} runs; the reference is {shift * 1e12:.1f} ps late")
+
+    wave = run_whole(folder, "lock", ref_delay=FIRST_EDGE + shift, stop_ns=RUN_NS, **start)
+    edges, errors = phase_errors(wave, vdd)
+    kept = edges >= FIRST_EDGE + shift - 0.1e-9
+    edges, errors = edges[kept], errors[kept]
+    first = edges[0]
+    log(f"start: band {band}, C1 at its locked {v_lock:.5f} V, vctrl {excess * 1e3:.2f} mV above C1 at "
+        f"the first edge, first error {errors[0] * 1e12:+.1f} ps ({errors[0] / period * 360:+.1f} degrees; "
+        f"negative is a late reference)")
+    return dict(wave=wave, edges=edges, errors=errors, first=first, v_lock=v_lock, kvco=kvco,
+                amplitude=amplitude, period=period, vdd=vdd, model_params=model_params)
+
+
+def loop_figures(result, model_params):
+    wave, edges, errors, first = result["wave"], result["edges"], result["errors"], result["first"]
+    period, vdd = result["period"], result["vdd"]
+    try:
+        lock = measure.lock_time(edges, errors, LOCK_LIMIT, start=first)
+        log(f"locked under {LOCK_LIMIT * 1e12:.0f} ps {lock * 1e9:.1f} ns after the first reference edge")
+    except ValueError as error:
+        lock = RUN_NS * 1e-9
+        log(f"not locked within the run ({error}); lock_ns is given as the run length")
+
+    stop = wave["time"][-1]
+    start = stop - SETTLE_CYCLES * T_REF
+    spur = measure.spur_dbc(wave["time"], wave["clk_i"], N_LOCK * F_REF, F_REF, start, stop)
+    power = measure.average_power(wave["time"], wave["supply"], vdd, start, stop)
+
+    step = errors[0]
+    phase0 = -errors[0] / period * 360
+    model_times, model_errors = model_loop.lock_run(model_params, phase0_deg=phase0, dv_ctrl=DV_START,
+                                                    cycles=len(edges))
+    model_errors = measure.wrap(model_errors - np.mean(model_errors[-SETTLE_CYCLES:]), period)
+    compared = (edges - first) <= 160e-9
+    agreement = measure.agreement_pct(model_errors[compared], errors[compared], step)
+    log("edge ns, transistor ps, model ps:")
+    for time, transistor, model in zip(edges[compared] - first, errors[compared], model_errors[compared]):
+        log(f"  {time * 1e9:6.1f} {transistor * 1e12:+8.2f} {model * 1e12:+8.2f}")
+    return dict(lock_ns=lock * 1e9, spur_dbc=spur, power_mw=power * 1e3, agreement_pct=agreement,
+                model_errors=model_errors)
+
+
+def plot_lock(result, figures, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    edges = (result["edges"] - result["first"]) * 1e9
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    top.plot(edges, result["errors"] * 1e12, "o-", markersize=3, label="transistors")
+    top.plot(edges, figures["model_errors"] * 1e12, "s--", markersize=3, label="model")
+    top.axhspan(-LOCK_LIMIT * 1e12, LOCK_LIMIT * 1e12, color="0.85")
+    top.set_ylabel("phase error (ps)")
+    top.legend()
+    wave = result["wave"]
+    time = (wave["time"] - result["first"]) * 1e9
+    bottom.plot(time, wave["vctrl"] * 1e3, label="vctrl")
+    bottom.plot(time, wave["c1"] * 1e3, label="C1")
+    bottom.set_ylabel("voltage (mV)")
+    bottom.set_xlabel("time after the first reference edge (ns)")
+    bottom.legend()
+    corner = spice.corner_name()
+    top.set_title(f"lock at 4 GHz, {corner}, transistor loop run and model")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def main():
+    arguments = sys.argv[1:]
+    plot = None
+    if "--plot" in arguments:
+        index = arguments.index("--plot")
+        plot = arguments[index + 1]
+        del arguments[index:index + 2]
+    if not arguments or arguments[0] not in ("model", "loop"):
+        raise SystemExit(__doc__)
+    mode = arguments[0]
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log(f"corner {spice.corner_name()}, {spice.corner_value('vdd')} V, {spice.corner_value('temp')} C")
+
+    if mode == "model":
+        model_figures(folder)
+        return
+
+    bands = Bands(folder / "bands")
+    band, vctrl, kvco, amplitude = bands.search(N_LOCK * F_REF)
+    log(f"band {band} holds {N_LOCK * F_REF / 1e9:.1f} GHz near vctrl {vctrl:.3f} V in the osc bench")
+    _, code, _ = block_parameters(folder / "trim", vctrl, kvco, amplitude)
+    result = transistor_loop(folder, band, code, vctrl, kvco)
+    figures = loop_figures(result, result["model_params"])
+    for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct"):
+        print(f"{name} = {figures[name]:.4g}")
+    if plot:
+        plot_lock(result, figures, plot)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

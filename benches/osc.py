@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from obeliq import kit, measure, spice
+
+VCTRL = (0.2, 0.375, 0.55)
+BANDS = range(16)
+SETTLE_CYCLES = 3
+MEASURE_CYCLES = 6
+STEPS_PER_CYCLE = 50
+SPREAD = 1.25
+FIRST_GUESS = 1.1e9
+
+# every run starts from power-up (supply ramp, uic) with a small imbalance on the ring,
+# because the transient operating point of the loaded ring fails to converge at some bands
+START = ".ic v(ip)=0.05 v(in)=0"
+RAMP = 100e-12
+
+
+def deck(folder, band, slowest):
+    """Three vctrl points of one band. slowest is a frequency below every point of the band."""
+    folder = Path(folder)
+    lines = []
+    signoff = os.environ.get("SIGNOFF_NETLIST")
+    if not signoff or ".subckt bufx4_asap7_75t_r " not in Path(signoff).read_text().lower():
+        cells = folder / "buffercell.sp"
+        cells.write_text(kit.cells(["BUFx4_ASAP7_75t_R"]))
+        lines.append(f'.include "{cells}"')
+    loads = "".join(
+        f"xl{net} vss vdd {net} {net}l BUFx4_ASAP7_75t_R\ncl{net} {net} vss 5f\n"
+        for net in ("oip", "oin", "oqp", "oqn")
+    )
+    vdd = spice.corner_value("vdd")
+    settle, stop, step = timing(slowest)
+    runs = []
+    for point, vctrl in enumerate(VCTRL):
+        runs.append(
+            f"alterparam vc={vctrl}\nreset\n"
+            f"tran {step / 2:.4g} {stop:.4g} 0 {step:.4g} uic\n"
+            f"meas tran tail_{point} avg v(xring.tail) from={settle:.4g} to={stop:.4g}\n"
+            f"meas tran supply_{point} avg i(vring) from={settle:.4g} to={stop:.4g}\n"
+            f"print tail_{point} supply_{point}\n"
+            f"wrdata ring_{band}_{point}.txt v(ip,in) v(qp,qn)\n"
+        )
+    bits = "".join(f"vb{bit} b{bit}s 0 {vdd * ((band >> bit) & 1)}\nrb{bit} b{bit}s b{bit} 1k\n" for bit in range(4))
+    return (
+        f"ring oscillator with its loads, band {band} at three vctrl points\n"
+        + spice.header() + spice.netlist(folder) + "\n".join(lines) + f"""
+.param vc={VCTRL[1]}
+vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
+vss vss 0 0
+vring vdd vddring 0
+xring ip in qp qn vctrl b0 b1 b2 b3 en vddring vss vco
+ren vdd en 1k
+{bits}rc vcs vctrl 1k
+vc vcs 0 {{vc}}
+
+* reference clock into the samplers
+vref refs vss pulse(0 {{vdd}} 0.5n 15p 15p 1.985n 4n)
+rref refs clk 100
+xsampi ip in clk hip hin vdd vss sampler
+xsampq qp qn clk hqp hqn vdd vss sampler
+xdivi ip in dip din vdd vss div2
+xdivq qp qn dqp dqn vdd vss div2
+xouti ip in oip oin vdd vss outbuf
+xoutq qp qn oqp oqn vdd vss outbuf
+{loads}
+{START}
+.control
+{"".join(runs)}echo obeliq_run_complete
+.endc
+.end
+"""
+    )
+
+
+def timing(slowest):
+    """Settle, stop and largest step for a band that runs above slowest."""
+    settle = RAMP + SETTLE_CYCLES / slowest
+    stop = settle + MEASURE_CYCLES / slowest
+    step = 1 / (STEPS_PER_CYCLE * SPREAD * slowest)
+    return settle, stop, min(step, 4e-12)
+
+
+def run_band(folder, number, slowest):
+    figures = spice.run(deck(folder, number, slowest), folder, f"band{number}")
+    settle, _, _ = timing(slowest)
+    result = {"freq": [], "tail": [], "supply": [], "amplitude": []}
+    for point in range(len(VCTRL)):
+        for name in ("tail", "supply"):
+            key = f"{name}_{point}"
+            if key not in figures:
+                raise spice.SimulationError(f"{key} of band {number} was not measured")
+            result[name].append(figures[key])
+        time, (ring_i, _) = spice.wrdata(Path(folder) / f"ring_{number}_{point}.txt")
+        result["freq"].append(measure.frequency(time, ring_i, settle=settle))
+        late = time >= settle
+        result["amplitude"].append((ring_i[late].max() - ring_i[late].min()) / 2)
+    if min(result["freq"]) < slowest:
+        raise TooSlow(min(result["freq"]))
+    return result
+
+
+class TooSlow(Exception):
+    pass
+
+
+def measure_band(folder, number, slowest):
+    """A band run again with a longer window while it runs below the guess."""
+    for attempt in range(2):
+        try:
+            return run_band(folder, number, slowest)
+        except (TooSlow, ValueError):
+            slowest *= 0.6
+    return run_band(folder, number, slowest)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--csv", help="write the band table to this file")
+    args = parser.parse_args()
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    table = np.zeros((len(BANDS), len(VCTRL)))
+    tail = np.zeros_like(table)
+    supply = np.zeros_like(table)
+    amplitude = np.zeros_like(table)
+    slowest = FIRST_GUESS
+    for number in BANDS:
+        result = measure_band(folder, number, slowest)
+        table[number] = result["freq"]
+        tail[number] = result["tail"]
+        supply[number] = result["supply"]
+        amplitude[number] = result["amplitude"]
+        slowest = 0.95 * table[number].min()
+
+    for band in BANDS:
+        gains = measure.kvco(table[band], VCTRL)
+        kvco = (gains[0], (table[band, 2] - table[band, 0]) / (VCTRL[2] - VCTRL[0]) / 1e9, gains[1])
+        print(f"band {band:2d}: f {' '.join(f'{value / 1e9:.3f}' for value in table[band])} GHz,"
+              f" tail {' '.join(f'{value:.3f}' for value in tail[band])} V,"
+              f" kvco {' '.join(f'{value:.2f}' for value in kvco)} GHz/V,"
+              f" amplitude {' '.join(f'{value:.3f}' for value in amplitude[band])} V,"
+              f" core {' '.join(f'{value * 1e3:.2f}' for value in supply[band])} mA")
+
+    if args.csv:
+        with open(args.csv, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["band", "vctrl_v", "freq_ghz", "tail_v", "amplitude_v", "core_ma"])
+            for band in BANDS:
+                for point, vctrl in enumerate(VCTRL):
+                    writer.writerow([band, vctrl, f"{table[band, point] / 1e9:.4f}",
+                                     f"{tail[band, point]:.4f}", f"{amplitude[band, point]:.4f}",
+                                     f"{supply[band, point] * 1e3:.4f}"])
+
+    result = measure.band_table(table)
+    print(f"least overlap between bands {result['overlap_band']} and {result['overlap_band'] + 1}")
+    print(f"fmin_ghz = {result['fmin_ghz']:.4f}")
+    print(f"fmax_ghz = {result['fmax_ghz']:.4f}")
+    print(f"overlap_pct = {result['overlap_pct']:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,206 @@
+"""Block benches of the sampling detector: sampler, pulser and gated transconductor."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from obeliq import spice
+
+FREQUENCY = 4e9
+AMPLITUDE = 0.2
+COMMON_MODE = 0.35
+PERIOD = 4e-9
+FIRST_EDGE = 1.5e-9
+STEPS = [0.0, -0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
+
+
+def _supply_and_clock():
+    # every run starts from zero with a supply ramp, because the operating point of the
+    # sampler's shorted dummies is fragile in ngspice
+    return f"""
+vdd vdd 0 pwl 0 0 0.2n {{vdd}}
+vclock clocksource 0 pulse(0 {{vdd}} {FIRST_EDGE} 15p 15p 1.985n {PERIOD})
+rclock clocksource clk 100
+"""
+
+
+def _deck(title, body, stop, folder, name):
+    deck = (f"{title}\n" + spice.header() + spice.netlist(folder) + _supply_and_clock() + body
+            + f"\n.tran 0.5p {stop} uic\n.control\nrun\n" + "\n".join(_deck.lines)
+            + "\necho obeliq_run_complete\n.endc\n.end\n")
+    return spice.run(deck, folder, name)
+
+
+_deck.lines = []
+
+
+def _crossing(time, signal, level, rising, after):
+    above = signal > level
+    edges = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    edges = edges[time[edges] > after]
+    if len(edges) == 0:
+        raise spice.SimulationError("no crossing found")
+    index = edges[0]
+    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (
+        signal[index + 1] - signal[index])
+
+
+def _vdd():
+    return spice.corner_value("vdd")
+
+
+def _charge_run(folder, name, vout, code, steps):
+    """Charge into out over each reference cycle while the input steps once a cycle."""
+    folder = Path(folder)
+    halves = {"p": "0 {0}".format(COMMON_MODE), "n": "0 {0}".format(COMMON_MODE)}
+    for index, step in enumerate(steps):
+        change = FIRST_EDGE + 2e-9 + PERIOD * index
+        before = steps[index - 1] if index else steps[0]
+        for side, sign in (("p", 1), ("n", -1)):
+            halves[side] += (f" {change - 50e-12:.4e} {COMMON_MODE + sign * before / 2:.4f}"
+                             f" {change:.4e} {COMMON_MODE + sign * step / 2:.4f}")
+    levels = "".join(
+        f"vtrim{bit} trimsource{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n"
+        f"rtrim{bit} trimsource{bit} g{bit} 1k\n" for bit in range(3))
+    stop = FIRST_EDGE + 2e-9 + PERIOD * len(steps)
+    body = f"""
+vbiassupply vddbias vdd 0
+vpulsersupply vddpulser vdd 0
+vgmsupply vddgm vdd 0
+xbias vmid bp bn vddbias 0 bias
+xpulser clk pulse vddpulser 0 bp pulser
+vhp hp 0 pwl({halves['p']})
+vhn hn 0 pwl({halves['n']})
+{levels}
+vout out 0 {vout}
+xgm hp hn pulse g0 g1 g2 out vddgm 0 bp gm
+"""
+    _deck.lines = [f"wrdata {folder / (name + '.txt')} i(vout) i(vbiassupply) i(vpulsersupply) i(vgmsupply)"]
+    _deck("gm charge per pulse", body, f"{stop:.4e}", folder, name)
+    time, (current, bias, pulser, gm) = spice.wrdata(folder / f"{name}.txt")
+    charges = []
+    for index in range(len(steps)):
+        start = FIRST_EDGE + 2e-9 + PERIOD * index
+        window = (time >= start) & (time < start + PERIOD)
+        # vout's branch current is the current delivered into out
+        charges.append(np.trapezoid(current[window], time[window]))
+    quiet = (time > stop - 1.1e-9) & (time < stop - 0.1e-9)
+    settled = time > stop - PERIOD
+    supply = {key: -np.trapezoid(value[settled], time[settled]) / (time[settled][-1] - time[settled][0])
+              for key, value in (("bias", bias), ("pulser", pulser), ("gm", gm))}
+    return np.array(charges), float(np.mean(current[quiet])), supply
+
+
+def charge_per_pulse(folder, vout, code, steps):
+    """Charge into out in each reference cycle, the held difference stepping once a cycle."""
+    charges, _, _ = _charge_run(folder, "charge", vout, code, steps)
+    return charges
+
+
+def measure_pulser(folder):
+    folder = Path(folder)
+    body = """
+vbiassupply vddbias vdd 0
+xbias vmid bp bn vddbias 0 bias
+vpulsersupply vddpulser vdd 0
+xpulser clk pulse vddpulser 0 bp pulser
+xsampler clk clk clk hp hn vdd 0 sampler
+"""
+    _deck.lines = [f"wrdata {folder / 'pulser.txt'} v(clk) v(pulse) v(xsampler.w)"]
+    _deck("pulser width and start", body, f"{FIRST_EDGE + PERIOD + 1e-9:.4e}", folder, "pulser")
+    time, (clock, pulse, window) = spice.wrdata(folder / "pulser.txt")
+    half = _vdd() / 2
+    edge = _crossing(time, clock, half, True, FIRST_EDGE + PERIOD - 0.2e-9)
+    rise = _crossing(time, pulse, half, True, edge)
+    fall = _crossing(time, pulse, half, False, rise)
+    close = _crossing(time, window, half, False, edge)
+    return {"tp_ns": (fall - rise) * 1e9, "start_ps": (rise - edge) * 1e12,
+            "margin_ps": (rise - close) * 1e12}
+
+
+def measure_gm(folder):
+    folder = Path(folder)
+    results = {}
+    for label, vout in (("low", 0.2), ("mid", 0.375), ("high", 0.55)):
+        charges, leak, supply = _charge_run(folder, f"gm_{label}", vout, 4, STEPS)
+        slope = (charges[5] - charges[3]) / 0.1
+        results[f"qslope_{label}_fc_per_v"] = slope * 1e15
+        results[f"offset_{label}_fc"] = charges[4] * 1e15
+        results[f"leak_{label}_pa"] = leak * 1e12
+        for step, charge in zip(STEPS[1:], charges[1:]):
+            if step != 0.0:
+                results[f"q_{label}_{'m' if step < 0 else 'p'}{abs(step) * 1000:.0f}mv_fc"] = charge * 1e15
+        # large-signal gain against the small-signal slope
+        results[f"compression_{label}_pct"] = 100 * (1 - (charges[7] - charges[1]) / 0.4 / slope)
+        if label == "mid":
+            for key, value in supply.items():
+                results[f"supply_{key}_ua"] = value * 1e6
+    tp = measure_pulser(folder)["tp_ns"] * 1e-9
+    results["tp_ns"] = tp * 1e9
+    for label in ("low", "mid", "high"):
+        results[f"gm_{label}_us"] = results[f"qslope_{label}_fc_per_v"] * 1e-15 / tp * 1e6
+    results["gm_us"] = results["gm_mid_us"]
+    for code in range(8):
+        charges, _, _ = _charge_run(folder, f"gm_code{code}", 0.375, code, [0.0, -0.05, 0.05])
+        results[f"gm_code{code}_us"] = (charges[2] - charges[1]) / 0.1 / tp * 1e6
+    return results
+
+
+def measure_sampler(folder):
+    folder = Path(folder)
+    # the sine crosses zero 40 ps after the clock edge, where the slope resolves time best
+    delay = FIRST_EDGE + 40e-12
+    body = f"""
+vringp vp 0 sin({COMMON_MODE} {AMPLITUDE / 2} {FREQUENCY} {delay} 0 0)
+vringn vn 0 sin({COMMON_MODE} {-AMPLITUDE / 2} {FREQUENCY} {delay} 0 0)
+vsamplersupply vddsampler vdd 0
+xsampler vp vn clk hp hn vddsampler 0 sampler
+xbias vmid bp bn vdd 0 bias
+vlow low 0 0
+xgm hp hn low low low low out vdd 0 bp gm
+vout out 0 0.375
+"""
+    stop = FIRST_EDGE + 2 * PERIOD - 0.1e-9
+    _deck.lines = [f"wrdata {folder / 'sampler.txt'} v(clk) v(xsampler.w) v(hp) v(hn) i(vsamplersupply)"]
+    _deck("sampler window and offset", body, f"{stop:.4e}", folder, "sampler")
+    time, (clock, window, held_p, held_n, supply) = spice.wrdata(folder / "sampler.txt")
+    half = _vdd() / 2
+    edge = _crossing(time, clock, half, True, FIRST_EDGE + PERIOD - 0.2e-9)
+    opened = _crossing(time, window, half, True, edge)
+    closed = _crossing(time, window, half, False, opened)
+    held = held_p - held_n
+    early = np.interp(closed + 0.2e-9, time, held)
+    late = np.interp(closed + 3.8e-9, time, held)
+    omega = 2 * np.pi * FREQUENCY
+    instant = delay + PERIOD + np.arcsin(np.clip(early / AMPLITUDE, -1, 1)) / omega
+    ideal = AMPLITUDE * np.sin(omega * (closed - delay))
+    cycle = (time > edge) & (time < edge + PERIOD)
+    return {
+        "window_ps": (closed - opened) * 1e12,
+        "window_close_ps": (closed - edge) * 1e12,
+        "sample_instant_ps": (instant - edge) * 1e12,
+        "offset_ps": (instant - closed) * 1e12,
+        "held_mv": early * 1e3,
+        "ideal_at_close_mv": ideal * 1e3,
+        "droop_mv": (late - early) * 1e3,
+        "droop_common_mv": (np.interp(closed + 3.8e-9, time, (held_p + held_n) / 2)
+                            - np.interp(closed + 0.2e-9, time, (held_p + held_n) / 2)) * 1e3,
+        "supply_sampler_ua": -np.mean(supply[cycle]) * 1e6,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SSPD_FOLDER", "/tmp/sspd_" + spice.corner_name()))
+    figures = {}
+    figures.update({f"sampler.{key}": value for key, value in measure_sampler(folder).items()})
+    figures.update({f"pulser.{key}": value for key, value in measure_pulser(folder).items()})
+    figures.update({f"gm.{key}": value for key, value in measure_gm(folder).items()})
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,18 @@
+.subckt bias vmid bp bn vdd vss
+Nmirp1 bp bp vdd vdd pmos_lvt nfin=4 l=40n $ 4 fins for the 10 uA unit near threshold
+Nmirp2 bn bp vdd vdd pmos_lvt nfin=4 l=40n $ 1:1 copy into the nmos diode
+Nref1 bn bn vss vss nmos_lvt nfin=4 l=40n $ unit nmos diode, 10 uA
+Nref2 bp bn src vss nmos_lvt nfin=16 l=40n $ 4x density ratio sets gm = ln4 over r
+Rset src vss {6.3k*rfactor} $ sets 10 uA at tt
+Cw_src src vss {cwire}
+
+* start-up
+Rstart vdd kick {1meg*rfactor} $ weak pull-up, 0.7 uA at most
+Nsense kick bn vss vss nmos_lvt nfin=2 l=40n $ holds kick low once bn is up
+Nkick bp kick vss vss nmos_rvt nfin=1 l=40n $ rvt so it leaks nothing into bp when idle
+Cw_kick kick vss {cwire}
+
+* mid-range preset level
+Rtop vdd vmid {560*rfactor} $ 300 ohm thevenin, 0.58 mA
+Rbottom vmid vss {650*rfactor} $ vmid at 0.536 vdd
+.ends

@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each entry is a failure met while the first loop was built, with its cause and the fix that went into the tree.
+
+Operating point of the joined deck
+----------------------------------
+
+The whole deck and the block benches that hold the sampler or kit flip-flops did not find a DC operating point. The shorted dummy switches of the sampler leave BSIM-CMG's inner nodes badly conditioned, and the kit flip-flops have no unique DC state at ff -40 C. Every transient now starts from ``uic`` with the filter, the ring and the bias mirrors given initial conditions, and warnings of a singular matrix during gmin stepping no longer void a run, because only the final state of the analysis matters.
+
+Simulation time of the transistor loop
+--------------------------------------
+
+With a 1.25 ps step limit the whole deck needed about 19 ms of CPU a step, so 220 ns would have taken about 70 minutes a corner. The counter and the PFD of extracted kit cells took a third of it. The step limit is 2.5 ps, 100 points a cycle at 4 GHz, which brought the run to about 26 minutes.
+
+Bias reference
+--------------
+
+A 3.3 kΩ resistor in the constant-gm reference gave 26 µA against the 10 µA unit that gm, the pulser and the charge pump assume. The resistor is 6.3 kΩ.
+
+Sampler window and pulser start
+-------------------------------
+
+With 0.3 fF on each stage of the window chain the window was 27 ps at TT. The stage loads are 0.75 fF. A six-stage start chain in the pulser left only 13 ps between the window's close and the gm pulse at ff, so the chain has eight stages and the margin is 30 ps or more.
+
+PFD reset overlap
+-----------------
+
+The kit's DFFASRHQNx1 flip-flops give a reset overlap of 76 to 152 ps over the corners, about twice the 50 ps that the plan assumed. A dead zone of 60 to 80 ps would have let every cycle's overlap through. The acquire zone comes from the same bias ramp as the locked zone and sits at 1.2 to 1.7 times the overlap, 117 to 169 ps. Longer reset chains only added overlap.
+
+Charge pump mirrors
+-------------------
+
+A long-channel limiter (l = 500 nm) in the pulse-width filter spread the locked zone by three times from ss to ff. The limiters are fed from the bias-unit mirror, and both zones follow the bias current and cfactor. The 500 fF mirror decaps took about 20 ns to settle from a zero start, so they return to vss and the benches give their nodes initial conditions.
+
+Gain of the first ring
+----------------------
+
+The first ring runs at 4 GHz in band 3 at TT with K_VCO of 2.4 to 2.7 GHz/V, about twice the plan's 1 to 1.4 GHz/V, and with a differential amplitude of 0.25 V. With the middle gm code the loop gain would have been three times nominal. The gain trim code is chosen from the measured K_VCO and amplitude, as the logic will do, and at TT it is code 0.

@@ -1,0 +1,283 @@
+"""Measurements on bench waveforms and tables."""
+
+import numpy as np
+
+
+def _array(name, values, least=1):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size < least:
+        raise ValueError(f"{name} holds {array.size} values, needs at least {least}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _increasing(name, array):
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _series(time, signal, name="signal"):
+    time = _increasing("time", _array("time", time, least=2))
+    signal = _array(name, signal, least=2)
+    if signal.size != time.size:
+        raise ValueError(f"{name} holds {signal.size} values against {time.size} times")
+    return time, signal
+
+
+def _number(name, value, positive=False):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    if positive and number <= 0:
+        raise ValueError(f"{name} must be positive, not {number}")
+    return number
+
+
+def _window(time, start, stop):
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"stop {stop} is not after start {start}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start}..{stop} s is outside the waveform {time[0]}..{time[-1]} s")
+    return start, stop
+
+
+def worst(values, key="max"):
+    """(index, value) of the largest or the smallest entry."""
+    values = _array("values", values)
+    if key == "max":
+        index = int(np.argmax(values))
+    elif key == "min":
+        index = int(np.argmin(values))
+    else:
+        raise ValueError(f"key must be 'max' or 'min', not {key!r}")
+    return index, float(values[index])
+
+
+def wrap(values, period):
+    """Values folded into [-period/2, period/2)."""
+    return (np.asarray(values, dtype=float) + period / 2) % period - period / 2
+
+
+def crossings(time, signal, level=0.0, edge="rise"):
+    """Linearly interpolated times at which the signal crosses level."""
+    time, signal = _series(time, signal)
+    level = _number("level", level)
+    above = signal - level
+    if edge == "rise":
+        hits = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    elif edge == "fall":
+        hits = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if hits.size == 0:
+        raise ValueError(f"the signal never crosses {level} on a {edge} edge")
+    fraction = above[hits] / (above[hits] - above[hits + 1])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def frequency(time, signal, settle=0.0, level=None):
+    """Mean frequency in Hz from the rising crossings after settle."""
+    time, signal = _series(time, signal)
+    settle = _number("settle", settle)
+    kept = time >= settle
+    if np.count_nonzero(kept) < 2:
+        raise ValueError(f"no waveform after settle = {settle} s")
+    time, signal = time[kept], signal[kept]
+    if level is None:
+        level = (signal.max() + signal.min()) / 2
+    edges = crossings(time, signal, level, "rise")
+    if edges.size < 5:
+        raise ValueError(f"{edges.size - 1} cycles after settle, needs at least 4")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_table(freq):
+    """Range and overlap of a band table, freq[band][low, mid, high vctrl] in Hz.
+
+    Bands are in increasing speed order. The overlap of a pair is the lower
+    band's highest frequency less the upper band's lowest, as a share of the
+    step between their mid points.
+    """
+    if freq is None:
+        raise ValueError("band table is missing")
+    try:
+        table = np.asarray(freq, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"band table is not numeric: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise ValueError(f"band table must be [bands, 3], not of shape {table.shape}")
+    if table.shape[0] < 2:
+        raise ValueError(f"band table holds {table.shape[0]} bands, needs at least 2")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("band table holds NaN or infinite values")
+
+    low, mid, high = table[:, 0], table[:, 1], table[:, 2]
+    steps = np.diff(mid)
+    bad = np.nonzero(steps <= 0)[0]
+    if bad.size:
+        pairs = ", ".join(f"{band}->{band + 1}" for band in bad)
+        raise ValueError(f"bands are not monotonic: step not positive at {pairs}")
+    overlaps = (high[:-1] - low[1:]) / steps * 100
+    band, least = worst(overlaps, "min")
+    return {
+        "fmin_ghz": float(table.min()) / 1e9,
+        "fmax_ghz": float(table.max()) / 1e9,
+        "overlap_pct": least,
+        "overlap_band": band,
+        "overlaps_pct": overlaps,
+        "steps_ghz": steps / 1e9,
+    }
+
+
+def kvco(freq_points, vctrl_points):
+    """Gain in GHz/V between adjacent tuning points."""
+    freq = _array("freq_points", freq_points, least=2)
+    vctrl = _increasing("vctrl_points", _array("vctrl_points", vctrl_points, least=2))
+    if freq.size != vctrl.size:
+        raise ValueError(f"{freq.size} frequencies against {vctrl.size} control voltages")
+    return np.diff(freq) / np.diff(vctrl) / 1e9
+
+
+def phase_error(ref_edges, crossings, period, settle_cycles=12):
+    """Phase error at every reference edge, in seconds, from the settled phase.
+
+    The error is positive when the ring is late, its crossing coming after
+    the edge, and model/ uses the same sign.
+
+    The offset of an edge is the time from the edge to the nearest ring
+    crossing. The settled offset is the circular mean of the offsets over the
+    last settle_cycles edges, because the ring locks to the sampler's opening
+    and not to the edge itself. Edges more than half a period outside the
+    span of the crossings are dropped. Returns (edge_times, errors).
+    """
+    edges = _increasing("ref_edges", _array("ref_edges", ref_edges))
+    ring = _increasing("crossings", _array("crossings", crossings, least=2))
+    period = _number("period", period, positive=True)
+    settle_cycles = int(settle_cycles)
+    if settle_cycles < 1:
+        raise ValueError("settle_cycles must be at least 1")
+
+    edges = edges[(edges >= ring[0] - period / 2) & (edges <= ring[-1] + period / 2)]
+    if edges.size < settle_cycles:
+        raise ValueError(f"{edges.size} reference edges inside the crossings, needs {settle_cycles}")
+
+    after = np.clip(np.searchsorted(ring, edges), 1, ring.size - 1)
+    before = after - 1
+    nearer = np.where(ring[after] - edges < edges - ring[before], after, before)
+    offsets = ring[nearer] - edges
+
+    angles = 2 * np.pi * offsets[-settle_cycles:] / period
+    settled = np.angle(np.mean(np.exp(1j * angles))) * period / (2 * np.pi)
+    return edges, wrap(offsets - settled, period)
+
+
+def lock_time(edge_times, errors, limit=5e-12, start=0.0, settle=12):
+    """Time from start to the first edge after which |error| stays under limit.
+
+    Only edges at or after start count. The error must be under limit for at
+    least settle edges at the end, otherwise the loop is taken as never locked.
+    """
+    times = _increasing("edge_times", _array("edge_times", edge_times))
+    errors = _array("errors", errors)
+    if errors.size != times.size:
+        raise ValueError(f"{errors.size} errors against {times.size} edge times")
+    limit = _number("limit", limit, positive=True)
+    start = _number("start", start)
+
+    kept = times >= start
+    times, errors = times[kept], errors[kept]
+    if times.size < settle:
+        raise ValueError(f"{times.size} edges after start, needs at least {settle}")
+    outside = np.nonzero(np.abs(errors) >= limit)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first == times.size:
+        raise ValueError(f"never locked: the last error {errors[-1]:.3g} s is not under {limit:.3g} s")
+    if times.size - first < settle:
+        raise ValueError(f"locked for only {times.size - first} edges at the end, needs {settle}")
+    return float(times[first] - start)
+
+
+def spur_dbc(time, signal, carrier_hz, offset_hz, start, stop):
+    """Larger sideband at carrier +- offset against the carrier, in dBc.
+
+    The waveform is resampled uniformly over start..stop, Hann windowed and
+    transformed exactly at the three frequencies.
+    """
+    time, signal = _series(time, signal)
+    carrier = _number("carrier_hz", carrier_hz, positive=True)
+    offset = _number("offset_hz", offset_hz, positive=True)
+    if offset >= carrier:
+        raise ValueError("offset must be below the carrier")
+    start, stop = _window(time, start, stop)
+    span = stop - start
+    if span * offset < 4:
+        raise ValueError(f"window of {span:.3g} s holds fewer than 4 offset cycles")
+    inside = (time >= start) & (time <= stop)
+    if np.max(np.diff(time[inside])) > 1 / (4 * (carrier + offset)):
+        raise ValueError("time step too coarse for the upper sideband")
+
+    count = max(np.count_nonzero(inside), int(np.ceil(span * (carrier + offset) * 32)))
+    grid = np.linspace(start, stop, count)
+    values = np.interp(grid, time, signal)
+    values = (values - values.mean()) * np.hanning(count)
+
+    def amplitude(hz):
+        return np.abs(np.sum(values * np.exp(-2j * np.pi * hz * grid)))
+
+    sidebands = [amplitude(carrier - offset), amplitude(carrier + offset)]
+    carrier_level = amplitude(carrier)
+    if carrier_level == 0:
+        raise ValueError("no carrier in the window")
+    _, larger = worst(sidebands, "max")
+    return 20 * np.log10(max(larger, 1e-300) / carrier_level)
+
+
+def average_power(time, current, vdd, start, stop, sign=-1):
+    """Mean supply power in W over start..stop.
+
+    current is the supply source's branch current. ngspice gives it negative
+    while the source delivers power, hence sign = -1; pass sign = 1 for a
+    current already counted positive into the circuit. A negative result
+    raises, as it means the sign is wrong.
+    """
+    time, current = _series(time, current, "current")
+    vdd = _number("vdd", vdd, positive=True)
+    if sign not in (-1, 1):
+        raise ValueError(f"sign must be -1 or 1, not {sign!r}")
+    start, stop = _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    drawn = sign * np.interp(grid, time, current)
+    power = vdd * np.trapezoid(drawn, grid) / (stop - start)
+    if power < 0:
+        raise ValueError(f"supply power is negative ({power:.3g} W): check the current's sign")
+    return float(power)
+
+
+def agreement_pct(model_errors, transistor_errors, step):
+    """Largest difference of two phase-error records as a share of the step."""
+    model = _array("model_errors", model_errors)
+    transistor = _array("transistor_errors", transistor_errors)
+    if model.size != transistor.size:
+        raise ValueError(f"{model.size} model errors against {transistor.size} transistor errors")
+    step = _number("step", step)
+    if step == 0:
+        raise ValueError("step must not be zero")
+    _, largest = worst(np.abs(model - transistor), "max")
+    return largest / abs(step) * 100

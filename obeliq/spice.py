@@ -1,0 +1,169 @@
+"""ngspice runs on the kit, inside or outside a sign-off run."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from obeliq import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LIMITS = ROOT / "signoff/obeliq.limits.toml"
+DONE = "obeliq_run_complete"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def corner_header(name, temp=None, vdd=None, cwire=None):
+    """Header of a corner as a sign-off run writes it, for runs outside one."""
+    corner = corners()[name]
+    temp = corner["temp"] if temp is None else temp
+    vdd = corner["vdd"] if vdd is None else vdd
+    lines = [
+        f"* {name} temp={temp}",
+        f".include {PDK_ROOT}/asap7/models/ngspice/{MODELS[corner['process']]}",
+        ".option seed=1 method=trap",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    lines.append(f'.include "{ROOT}/circuits/wire.sp"')
+    if cwire is not None:
+        lines.append(f".param cwire={cwire}")
+    return "\n".join(lines) + "\n"
+
+
+def header():
+    """The corner's header: sign-off's own, or one built from OBELIQ_CORNER."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return corner_header(
+        os.environ.get("OBELIQ_CORNER", "tt"),
+        temp=_number(os.environ.get("OBELIQ_TEMP")),
+        vdd=_number(os.environ.get("OBELIQ_VDD")),
+        cwire=os.environ.get("OBELIQ_CWIRE"),
+    )
+
+
+def corner_value(key):
+    """A corner setting (temp, vdd, rfactor, cfactor) of the current run."""
+    signoff = os.environ.get(f"SIGNOFF_{key.upper()}")
+    if signoff:
+        return float(signoff)
+    own = os.environ.get(f"OBELIQ_{key.upper()}")
+    if own:
+        return float(own)
+    corner = corners()[os.environ.get("OBELIQ_CORNER", "tt")]
+    return float(corner[key] if key in corner else corner["params"][key])
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("OBELIQ_CORNER", "tt")
+
+
+def _number(text):
+    return None if text in (None, "") else float(text)
+
+
+def netlist(folder, extra=""):
+    """Include lines for every block and the kit cells they use.
+
+    Inside a sign-off run the blocks come from the tool's cell netlist, which
+    already holds the kit cells that the blocks instantiate; kit cells that only
+    the top level or the bench uses (named in `extra`) are added from the kit.
+    """
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    if "SIGNOFF_NETLIST" in os.environ:
+        path = Path(os.environ["SIGNOFF_NETLIST"])
+        lines = [f'.include "{path}"']
+        present = set(re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I))
+        text = extra
+    else:
+        skip = {"wire.sp", "obeliq.sp"}
+        files = sorted(path for path in (ROOT / "circuits").glob("*.sp") if path.name not in skip)
+        lines = [f'.include "{path}"' for path in files]
+        present = set()
+        text = "".join(path.read_text() for path in files) + extra
+    missing = [name for name in kit.used(text) if name not in present]
+    if missing:
+        cells = Path(folder) / "kitcells.sp"
+        cells.write_text(kit.cells(missing))
+        lines.append(f'.include "{cells}"')
+    return "\n".join(lines) + "\n"
+
+
+def top_text():
+    return (ROOT / "circuits/obeliq.sp").read_text()
+
+
+def top():
+    return f'.include "{ROOT}/circuits/obeliq.sp"\n'
+
+
+def run(deck, folder, name="run", timeout=None):
+    """Run a deck in batch mode and return the 'name = value' figures that it printed.
+
+    The deck's control block must echo DONE after its last analysis, because the
+    kit's models can abort a transient with exit code 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ngbehavior=hsa\n"
+        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n"
+    )
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+            timeout=timeout,
+        )
+    text = log.read_text(errors="replace")
+    check_log(text, log, result.returncode)
+    return figures(text)
+
+
+def check_log(text, where="log", returncode=0):
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode}, see {where}")
+    for pattern in (r"timestep too small", r"^\s*Error", r"aborted",
+                    r"could not find a valid modelname", r"unknown subckt"):
+        hit = re.search(pattern, text, re.I | re.M)
+        if hit:
+            line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]
+            raise SimulationError(f"ngspice: {line.strip()} ({where})")
+    if DONE not in text:
+        raise SimulationError(f"the run did not reach its end, see {where}")
+
+
+def figures(text):
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            pass
+    return values
+
+
+def wrdata(path):
+    """Columns of an ngspice wrdata file as (time, [signals])."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2:
+        raise SimulationError(f"{path} holds no waveform")
+    time = data[:, 0]
+    return time, [data[:, index] for index in range(1, data.shape[1], 2)]

@@ -1,0 +1,337 @@
+import numpy as np
+import pytest
+
+from obeliq import measure
+
+REF_PERIOD = 4e-9
+RING_PERIOD = 250e-12
+
+
+def sine(freq, stop=10e-9, step=1e-12, phase=0.0):
+    time = np.arange(0, stop, step)
+    return time, np.sin(2 * np.pi * freq * time + phase)
+
+
+def ring_crossings(offset, count=60, skew=0.0):
+    """Rising crossings of a 4 GHz ring whose timing offset at time t is offset(t)."""
+    nominal = np.arange(count * 16) * RING_PERIOD
+    return nominal + skew + offset(nominal)
+
+
+def reference_edges(count=60):
+    return np.arange(count) * REF_PERIOD
+
+
+# crossings and frequency
+
+def test_frequency_of_a_4ghz_sine():
+    time, signal = sine(4e9)
+    assert measure.frequency(time, signal) == pytest.approx(4e9, rel=1e-5)
+
+
+def test_frequency_of_a_3ghz_sine_with_offset_and_settle():
+    time, signal = sine(3e9)
+    assert measure.frequency(time, 0.35 + 0.2 * signal, settle=2e-9) == pytest.approx(3e9, rel=1e-5)
+
+
+def test_frequency_needs_four_cycles():
+    time, signal = sine(4e9, stop=0.9e-9)
+    with pytest.raises(ValueError, match="cycles"):
+        measure.frequency(time, signal)
+
+
+def test_rise_and_fall_crossings_are_half_a_period_apart():
+    time, signal = sine(4e9, phase=0.3)
+    rise = measure.crossings(time, signal, edge="rise")
+    fall = measure.crossings(time, signal, edge="fall")
+    first_rise = (2 * np.pi - 0.3) / (2 * np.pi * 4e9)
+    assert rise[0] == pytest.approx(first_rise, abs=1e-15)
+    assert fall[0] == pytest.approx(first_rise - 125e-12, abs=1e-15)
+    assert rise[1] - fall[1] == pytest.approx(125e-12, abs=1e-15)
+
+
+def test_crossings_at_a_level():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(time, signal, 0.25) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, signal, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_crossings_with_an_unknown_edge_raise():
+    time, signal = sine(4e9)
+    with pytest.raises(ValueError, match="edge"):
+        measure.crossings(time, signal, edge="both")
+
+
+def test_crossings_of_a_flat_signal_raise():
+    with pytest.raises(ValueError, match="never crosses"):
+        measure.crossings([0, 1, 2], [1, 1, 1], 0.5)
+
+
+# band table and gain
+
+def table_ghz(rows):
+    return np.array(rows) * 1e9
+
+
+def test_band_table_range_and_overlap():
+    result = measure.band_table(table_ghz([[2.0, 2.3, 2.6], [2.4, 2.7, 3.0], [2.8, 3.1, 3.4]]))
+    assert result["fmin_ghz"] == pytest.approx(2.0)
+    assert result["fmax_ghz"] == pytest.approx(3.4)
+    assert result["steps_ghz"] == pytest.approx([0.4, 0.4])
+    assert result["overlap_pct"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("rows, band, least", [
+    ([[2.0, 2.3, 2.6], [2.5, 2.7, 3.0], [2.8, 3.1, 3.4]], 0, 25.0),
+    ([[2.0, 2.3, 2.6], [2.4, 2.7, 2.9], [2.8, 3.1, 3.4]], 1, 25.0),
+])
+def test_band_table_picks_the_least_overlap_in_either_pair(rows, band, least):
+    result = measure.band_table(table_ghz(rows))
+    assert result["overlap_band"] == band
+    assert result["overlap_pct"] == pytest.approx(least)
+
+
+def test_band_table_reports_a_gap_as_negative_overlap():
+    result = measure.band_table(table_ghz([[2.0, 2.2, 2.4], [2.6, 2.8, 3.0]]))
+    assert result["overlap_pct"] == pytest.approx(-100 / 3)
+
+
+def test_band_table_with_a_band_out_of_order_raises():
+    rows = [[2.0, 2.3, 2.6], [2.8, 3.1, 3.4], [2.4, 2.7, 3.0]]
+    with pytest.raises(ValueError, match="1->2"):
+        measure.band_table(table_ghz(rows))
+
+
+@pytest.mark.parametrize("table", [None, [], [[1e9, 2e9, 3e9]], [[1e9, 2e9], [3e9, 4e9]],
+                                   [[1e9, np.nan, 3e9], [2e9, 3e9, 4e9]], [["a", "b", "c"]] * 2])
+def test_band_table_with_garbled_input_raises(table):
+    with pytest.raises(ValueError):
+        measure.band_table(table)
+
+
+def test_kvco_between_points():
+    gain = measure.kvco([3.76e9, 4.0e9, 4.12e9], [0.2, 0.4, 0.5])
+    assert gain == pytest.approx([1.2, 1.2])
+
+
+def test_kvco_with_falling_vctrl_raises():
+    with pytest.raises(ValueError, match="increasing"):
+        measure.kvco([4.0e9, 4.1e9], [0.4, 0.3])
+
+
+# phase error and lock time
+
+def test_static_skew_reads_zero_after_settling():
+    edges, errors = measure.phase_error(reference_edges(), ring_crossings(lambda t: 0 * t, skew=40e-12),
+                                        RING_PERIOD)
+    assert edges.size == 60
+    assert np.max(np.abs(errors)) < 1e-15
+
+
+@pytest.mark.parametrize("lag", [20e-12, -20e-12])
+def test_a_late_ring_reads_positive(lag):
+    crossings = ring_crossings(lambda t: np.where(t < 30e-9, lag, 0.0), skew=40e-12)
+    edges, errors = measure.phase_error(reference_edges(), crossings, RING_PERIOD)
+    assert errors[0] == pytest.approx(lag, abs=1e-15)
+    assert errors[-1] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_error_wraps_into_half_a_period():
+    crossings = ring_crossings(lambda t: np.where(t < 30e-9, 150e-12, 0.0))
+    _, errors = measure.phase_error(reference_edges(), crossings, RING_PERIOD)
+    assert errors[0] == pytest.approx(-100e-12, abs=1e-15)
+
+
+def test_settled_offset_across_the_wrap():
+    crossings = ring_crossings(lambda t: np.where(t < 30e-9, 10e-12, 0.0), skew=124e-12)
+    _, errors = measure.phase_error(reference_edges(), crossings, RING_PERIOD)
+    assert errors[0] == pytest.approx(10e-12, abs=1e-15)
+
+
+def decaying_step(tau=20e-9, skew=40e-12):
+    crossings = ring_crossings(lambda t: 62.5e-12 * np.exp(-t / tau), skew=skew)
+    return measure.phase_error(reference_edges(), crossings, RING_PERIOD)
+
+
+def test_quarter_cycle_step_and_its_lock_time():
+    edges, errors = decaying_step()
+    assert errors[0] == pytest.approx(62.5e-12, rel=1e-3)
+    # 62.5 ps * exp(-t / 20 ns) falls under 5 ps at 50.5 ns, so the first edge inside is 52 ns
+    assert measure.lock_time(edges, errors) == pytest.approx(52e-9, rel=1e-9)
+    assert measure.lock_time(edges, errors, start=8e-9) == pytest.approx(44e-9, rel=1e-9)
+    assert measure.lock_time(edges, errors, limit=10e-12) == pytest.approx(40e-9, rel=1e-9)
+
+
+def test_lock_time_of_a_loop_that_never_locks_raises():
+    edges = reference_edges()
+    with pytest.raises(ValueError, match="never locked"):
+        measure.lock_time(edges, np.full(edges.size, 20e-12))
+
+
+def test_lock_time_needs_enough_edges_in_lock():
+    edges = reference_edges()
+    errors = np.where(edges < 200e-9, 20e-12, 0.0)
+    with pytest.raises(ValueError, match="only"):
+        measure.lock_time(edges, errors)
+
+
+def test_phase_error_with_too_few_edges_raises():
+    with pytest.raises(ValueError, match="needs 12"):
+        measure.phase_error(reference_edges(10), ring_crossings(lambda t: 0 * t, count=10), RING_PERIOD)
+
+
+# reference spur
+
+def spur_waveform(lower, upper, carrier=4e9, offset=250e6, jitter_step=True):
+    generator = np.random.default_rng(7)
+    step = 0.5e-12 * (1 + 0.5 * generator.random(200000)) if jitter_step else np.full(200000, 0.5e-12)
+    time = np.cumsum(step)
+    time = time[time < 71e-9]
+    signal = (np.sin(2 * np.pi * carrier * time) + 0.2 * np.sin(6 * np.pi * carrier * time)
+              + lower * np.sin(2 * np.pi * (carrier - offset) * time)
+              + upper * np.sin(2 * np.pi * (carrier + offset) * time + 0.4))
+    return time, 0.35 + 0.2 * signal
+
+
+def test_am_sidebands_at_minus_40_dbc():
+    time = np.arange(0, 71e-9, 0.5e-12)
+    signal = (1 + 0.02 * np.cos(2 * np.pi * 250e6 * time)) * np.sin(2 * np.pi * 4e9 * time)
+    assert measure.spur_dbc(time, signal, 4e9, 250e6, 22e-9, 70e-9) == pytest.approx(-40, abs=1)
+
+
+def test_pm_sidebands_at_minus_40_dbc():
+    time = np.arange(0, 71e-9, 0.5e-12)
+    signal = np.sin(2 * np.pi * 4e9 * time + 0.02 * np.sin(2 * np.pi * 250e6 * time))
+    assert measure.spur_dbc(time, signal, 4e9, 250e6, 22e-9, 70e-9) == pytest.approx(-40, abs=1)
+
+
+@pytest.mark.parametrize("lower, upper", [(0.01, 0.001), (0.001, 0.01)])
+def test_spur_takes_the_larger_sideband(lower, upper):
+    time, signal = spur_waveform(lower, upper)
+    assert measure.spur_dbc(time, signal, 4e9, 250e6, 21.3e-9, 69.3e-9) == pytest.approx(-40, abs=1)
+
+
+def test_spur_of_a_clean_carrier_is_far_down():
+    time, signal = spur_waveform(0, 0, jitter_step=False)
+    assert measure.spur_dbc(time, signal, 4e9, 250e6, 22e-9, 70e-9) < -80
+
+
+def test_spur_window_outside_the_waveform_raises():
+    time, signal = spur_waveform(0.01, 0)
+    with pytest.raises(ValueError, match="outside"):
+        measure.spur_dbc(time, signal, 4e9, 250e6, 30e-9, 78e-9)
+
+
+def test_spur_on_a_coarse_waveform_raises():
+    time = np.arange(0, 71e-9, 100e-12)
+    with pytest.raises(ValueError, match="coarse"):
+        measure.spur_dbc(time, np.sin(2 * np.pi * 1e9 * time), 4e9, 250e6, 22e-9, 70e-9)
+
+
+# power
+
+def test_power_of_a_supply_delivering_current():
+    time = np.arange(0, 21e-9, 1e-12)
+    current = -np.where((time % 4e-9) < 1e-9, 4e-3, 0.0) - 1e-3
+    assert measure.average_power(time, current, 0.7, 4e-9, 20e-9) == pytest.approx(1.4e-3, rel=1e-3)
+
+
+def test_power_with_current_counted_into_the_circuit():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.average_power(time, np.full(101, 2e-3), 0.7, 0, 10e-9, sign=1) == pytest.approx(1.4e-3)
+
+
+def test_power_with_the_wrong_sign_raises():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError, match="sign"):
+        measure.average_power(time, np.full(101, 2e-3), 0.7, 0, 10e-9)
+
+
+# agreement
+
+@pytest.mark.parametrize("model, transistor", [
+    ([62.5e-12, 30e-12, 5e-12], [60e-12, 35e-12, 5e-12]),
+    ([62.5e-12, 30e-12, 5e-12], [57.5e-12, 32.5e-12, 5e-12]),
+])
+def test_agreement_takes_the_largest_difference(model, transistor):
+    assert measure.agreement_pct(model, transistor, 62.5e-12) == pytest.approx(8.0)
+    assert measure.agreement_pct(transistor, model, -62.5e-12) == pytest.approx(8.0)
+
+
+def test_agreement_with_unmatched_edges_raises():
+    with pytest.raises(ValueError, match="against"):
+        measure.agreement_pct([1e-12, 2e-12], [1e-12], 62.5e-12)
+
+
+def test_agreement_with_a_zero_step_raises():
+    with pytest.raises(ValueError, match="step"):
+        measure.agreement_pct([1e-12], [1e-12], 0)
+
+
+@pytest.mark.parametrize("values, key, expected", [
+    ([3.0, 1.0, 2.0], "max", (0, 3.0)), ([1.0, 2.0, 3.0], "max", (2, 3.0)),
+    ([3.0, 1.0, 2.0], "min", (1, 1.0)), ([1.0, 2.0, 0.5], "min", (2, 0.5)),
+])
+def test_worst_in_either_order(values, key, expected):
+    assert measure.worst(values, key) == expected
+
+
+# missing and garbled input
+
+GOOD_TIME = np.arange(0, 10e-9, 1e-12)
+GOOD_SIGNAL = np.sin(2 * np.pi * 4e9 * GOOD_TIME)
+BAD_SERIES = {
+    "missing": (None, GOOD_SIGNAL),
+    "empty": ([], []),
+    "nan": (GOOD_TIME, np.where(GOOD_TIME > 5e-9, np.nan, GOOD_SIGNAL)),
+    "text": (GOOD_TIME, ["x"] * GOOD_TIME.size),
+    "short": (GOOD_TIME, GOOD_SIGNAL[:-1]),
+    "time backwards": (GOOD_TIME[::-1], GOOD_SIGNAL),
+    "time repeated": (np.repeat(GOOD_TIME[::2], 2), GOOD_SIGNAL),
+    "two-dimensional": (GOOD_TIME, np.vstack([GOOD_SIGNAL, GOOD_SIGNAL])),
+}
+
+
+@pytest.mark.parametrize("case", BAD_SERIES)
+@pytest.mark.parametrize("call", [
+    lambda t, s: measure.crossings(t, s),
+    lambda t, s: measure.frequency(t, s),
+    lambda t, s: measure.spur_dbc(t, s, 4e9, 250e6, 1e-9, 9e-9),
+    lambda t, s: measure.average_power(t, s, 0.7, 1e-9, 9e-9, sign=1),
+])
+def test_bad_series_raise(case, call):
+    with pytest.raises(ValueError):
+        call(*BAD_SERIES[case])
+
+
+@pytest.mark.parametrize("ref, ring", [
+    (None, np.arange(100) * RING_PERIOD),
+    ([], np.arange(100) * RING_PERIOD),
+    (np.arange(20) * REF_PERIOD, [np.nan] * 400),
+    (np.arange(20)[::-1] * REF_PERIOD, np.arange(400) * RING_PERIOD),
+    (np.arange(20) * REF_PERIOD, "crossings"),
+])
+def test_phase_error_with_garbled_input_raises(ref, ring):
+    with pytest.raises(ValueError):
+        measure.phase_error(ref, ring, RING_PERIOD)
+
+
+@pytest.mark.parametrize("period", [None, 0, -1e-12, np.nan, "x"])
+def test_phase_error_with_a_bad_period_raises(period):
+    with pytest.raises(ValueError):
+        measure.phase_error(reference_edges(), ring_crossings(lambda t: 0 * t), period)
+
+
+@pytest.mark.parametrize("times, errors", [
+    (None, [0.0]), ([], []), (reference_edges(), np.full(60, np.nan)), (reference_edges(), np.zeros(59)),
+])
+def test_lock_time_with_garbled_input_raises(times, errors):
+    with pytest.raises(ValueError):
+        measure.lock_time(times, errors)
+
+
+@pytest.mark.parametrize("model, transistor", [(None, [1.0]), ([], []), ([np.nan], [1.0]), (["a"], [1.0])])
+def test_agreement_with_garbled_input_raises(model, transistor):
+    with pytest.raises(ValueError):
+        measure.agreement_pct(model, transistor, 62.5e-12)
