@@ -2,24 +2,31 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: all lock osc model test pytest signoff pending ring-op deadzone lpf-preset divider crossings tuning clean
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
+
+.PHONY: all deps lock osc model test pytest signoff pending ring-op deadzone lpf-preset divider tuning clean
 
 all: lock
 
-lock:
-	OBELIQ_CORNER=tt $(PYTHON) benches/loop.py loop build/lock/tt --plot plots/lock_tt.png
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-osc:
+lock: deps
+	OBELIQ_CORNER=tt $(PYTHON) benches/loop.py loop build/lock/tt --plot plots/lock_tt.png \
+		--run "make lock at $(COMMIT)"
+
+osc: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/osc.py build/osc/$(CORNER)
 
-model:
+model: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/loop.py model build/model/$(CORNER)
 
-tuning:
+tuning: deps
 	OBELIQ_CORNER=tt $(PYTHON) benches/osc.py build/osc/tuning --csv build/osc/tuning/tuning.csv
-	$(PYTHON) benches/plot_tuning.py build/osc/tuning/tuning.csv plots/tuning_tt.png
+	$(PYTHON) benches/plot_tuning.py build/osc/tuning/tuning.csv --run "make tuning at $(COMMIT)" \
+		--out plots/tuning_tt.png
 
-test: pytest signoff
+test: deps pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -31,17 +38,21 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-ring-op:
+ring-op: deps
 	$(PYTHON) benches/ring_op.py build/ring_op
 
-deadzone:
-	$(PYTHON) benches/fll_deadzone.py build/deadzone
+deadzone: deps
+	$(PYTHON) benches/fll_deadzone.py build/deadzone tt ss ff
 
-lpf-preset:
-	$(PYTHON) benches/lpf_preset.py build/lpf_preset
+lpf-preset: deps
+	for corner in tt ss ff; do \
+		LPF_FOLDER=build/lpf_preset/$$corner OBELIQ_CORNER=$$corner $(PYTHON) benches/lpf_preset.py || exit 1; \
+	done
 
-divider:
-	for corner in tt ss ff; do OBELIQ_CORNER=$$corner $(PYTHON) benches/divider.py build/divider/$$corner || exit 1; done
+divider: deps
+	for corner in tt ss ff; do \
+		OBELIQ_RUN=build/divider OBELIQ_CORNER=$$corner $(PYTHON) benches/divider.py || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from obeliq import spice
+from obeliq import measure, spice
 
-FOLDER = Path(os.environ.get("OBELIQ_RUN", "/tmp/obeliq_divider")) / spice.corner_name()
+FOLDER = Path(os.environ.get("OBELIQ_RUN", "build/divider")).resolve() / spice.corner_name()
 COMMON_MODE = 0.35
 AMPLITUDE = 0.1
 SOURCE_OHMS = 100
@@ -68,10 +68,7 @@ echo obeliq_run_complete
 
 
 def crossings(time, signal, level, rising=True):
-    above = signal > level
-    index = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return measure.edges(time, signal, level, "rise" if rising else "fall")
 
 
 def both_edges(time, signal, level):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from obeliq import spice  # noqa: E402
+from obeliq import measure, spice  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 20e-12
@@ -15,10 +15,7 @@ LEVELS = (0.2, 0.375, 0.55)
 
 
 def crossings(time, wave, level, rising=True):
-    above = wave > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    return measure.edges(time, wave, level, "rise" if rising else "fall")
 
 
 def clock_pwl(starts, vdd):

@@ -60,7 +60,7 @@ def firing_edges(zones, edges):
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "runs/fll_deadzone")
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/deadzone").resolve()
     rows = []
     for corner in sys.argv[2:] or CORNERS:
         zones, edges = corner_run(corner, folder / corner)

@@ -1,10 +1,9 @@
 """Closed-loop bench: block figures, the phase-domain model, then the whole transistor deck.
 
-    python3 benches/loop.py model [FOLDER]    block benches and the model
-    python3 benches/loop.py loop [FOLDER]     the same, then the transistor loop at 4 GHz
+    python3 benches/loop.py model [FOLDER]
+    python3 benches/loop.py loop [FOLDER] [--plot PNG --run NAME]
 """
 
-import json
 import math
 import os
 import sys
@@ -32,10 +31,11 @@ RUN_NS = float(os.environ.get("OBELIQ_RUN_NS", 220.0))
 SETTLE_CYCLES = 12
 LOCK_LIMIT = 5e-12
 CONTROL_OHMS = 1000
-G_CODE = 4
+G_CODE = 7
 MAX_STEP_PS = 2.5
 RING_START = {"vip": 0.52, "vin": 0.46}
 FIRST_EDGE = 2e-9
+PULL_IN_CYCLES = 5000
 
 
 def log(text):
@@ -170,7 +170,7 @@ class Bands:
         if number not in self.results:
             folder = self.folder / f"band{number}"
             folder.mkdir(parents=True, exist_ok=True)
-            self.results[number] = osc.run_band(folder, number, slowest)
+            self.results[number] = osc.measure_band(folder, number, slowest)
         return self.results[number]
 
     def search(self, target):
@@ -191,63 +191,98 @@ class Bands:
         if not candidates:
             raise spice.SimulationError(f"no band reaches {target / 1e9:.3f} GHz")
         number = min(candidates)[1]
-        freq = self.band(number, slowest)["freq"]
+        result = self.band(number, slowest)
+        freq = result["freq"]
         vctrl = float(np.interp(target, freq, osc.VCTRL))
         segment = 0 if vctrl < osc.VCTRL[1] else 1
         kvco = (freq[segment + 1] - freq[segment]) / (osc.VCTRL[segment + 1] - osc.VCTRL[segment])
-        return number, vctrl, kvco, self.band(number, slowest)["amplitude"][1]
+        return dict(band=number, vctrl=vctrl, kvco=kvco, amplitude=result["amplitude"][1],
+                    common=float(np.interp(vctrl, osc.VCTRL, result["common"])))
 
 
-def gm_charge(folder, vout, code=G_CODE):
+def gm_charge(folder, vout, code, common):
     """Charge per volt of held difference (gm times Tp) and the input offset, at one output voltage."""
-    charges = sspd.charge_per_pulse(folder, vout, code, [0.0, -0.05, 0.05, 0.0])
+    charges = sspd.charge_per_pulse(folder, vout, code, [0.0, -0.05, 0.05, 0.0], common)
     slope = (charges[2] - charges[1]) / 0.1
     return slope, -charges[3] / slope
 
 
-def trim_code(amplitude, charge_mid, kvco):
-    """Gain trim code that brings A * gm * Tp * K_VCO nearest the nominal loop's.
+def trim_code(amplitude, charge_full, kvco):
+    """Gain trim code that brings A * gm * Tp * K_VCO * R1 nearest the nominal loop's.
 
-    The trim adds one eighth of the middle code's gm a step, about code 4.
+    Code c gives (1 + c) / 8 of the full-scale gm of code 7.
     """
     nominal = params.nominal()
     wanted = nominal.kpd_v * nominal.gm_s * nominal.tp_s * nominal.kvco_hz_per_v
-    per_code = amplitude * charge_mid * kvco / 8
-    return int(np.clip(round(wanted / per_code - 4), 0, 7))
+    per_unit = amplitude * charge_full / 8 * kvco * spice.corner_value("rfactor")
+    units = np.arange(1, 9)
+    return int(np.argmin(np.abs(np.log(units * per_unit / wanted))))
 
 
-def block_parameters(folder, v_lock, kvco, amplitude, code=None):
-    """Loop parameters at the operating point, with the trim code that the logic would choose."""
-    folder = Path(folder)
-    pulser = sspd.measure_pulser(folder / "pulser")
-    tp = pulser["tp_ns"] * 1e-9
-    charge, offset = gm_charge(folder / "gm", v_lock, G_CODE)
-    if code is None:
-        code = trim_code(amplitude, charge, kvco)
-    if code != G_CODE:
-        charge, offset = gm_charge(folder / "gm", v_lock, code)
-    log(f"gain trim code {code}, gm input offset {offset * 1e3:+.1f} mV")
-    figures = dict(
-        kpd_v=amplitude, gm_s=charge / tp, tp_s=tp, pulse_delay_s=pulser["start_ps"] * 1e-12,
-        kvco_hz_per_v=kvco, vmid_v=v_lock, rfactor=spice.corner_value("rfactor"),
-        cfactor=spice.corner_value("cfactor"),
-    )
-    log("block figures: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
-    return params.from_blocks(figures), code, offset
+class Blocks:
+    """Block-bench figures of one corner; the pulser and full-scale gm are measured once.
+
+    gm is driven at the ring's common mode, which sets its headroom.
+    """
+
+    def __init__(self, folder, common):
+        self.folder = Path(folder)
+        self.common = common
+        self._pulser = None
+        self._full_scale = None
+
+    @property
+    def pulser(self):
+        if self._pulser is None:
+            self._pulser = sspd.measure_pulser(self.folder / "pulser")
+        return self._pulser
+
+    @property
+    def full_scale(self):
+        """gm times Tp at code 7 over the tuning points."""
+        if self._full_scale is None:
+            self._full_scale = [gm_charge(self.folder / f"full{index}", vout, G_CODE, self.common)[0]
+                                for index, vout in enumerate(osc.VCTRL)]
+            log(f"full-scale gm times Tp at {self.common:.3f} V common mode and vctrl " + ", ".join(
+                f"{vout:.3f} V: {slope * 1e15:.2f} fC/V" for vout, slope in zip(osc.VCTRL, self._full_scale)))
+        return self._full_scale
+
+    def headroom(self):
+        """Full-scale gm at the ends of the tuning range against its middle, the worse end."""
+        slopes = self.full_scale
+        return min(slopes[0], slopes[-1]) / slopes[1]
+
+    def parameters(self, name, point, code=None):
+        """Loop parameters at an operating point, with the trim code that the logic would choose."""
+        tp = self.pulser["tp_ns"] * 1e-9
+        v_lock, kvco, amplitude = point["vctrl"], point["kvco"], point["amplitude"]
+        if code is None:
+            code = trim_code(amplitude, float(np.interp(v_lock, osc.VCTRL, self.full_scale)), kvco)
+        charge, offset = gm_charge(self.folder / name, v_lock, code, point["common"])
+        log(f"gain trim code {code}, gm input offset {offset * 1e3:+.1f} mV")
+        figures = dict(
+            kpd_v=amplitude, gm_s=charge / tp, tp_s=tp, pulse_delay_s=self.pulser["start_ps"] * 1e-12,
+            kvco_hz_per_v=kvco, vmid_v=v_lock, rfactor=spice.corner_value("rfactor"),
+            cfactor=spice.corner_value("cfactor"),
+        )
+        log("block figures: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
+        return params.from_blocks(figures), code, offset
 
 
 def model_figures(folder):
     """Bandwidth and peaking at every divide, from the band each divide selects, and the pull-in."""
     bands = Bands(Path(folder) / "bands")
+    points = {divide: bands.search(divide * F_REF) for divide in params.DIVIDES}
+    blocks = Blocks(Path(folder) / "blocks", points[N_LOCK]["common"])
     results = {}
     base = None
-    for divide in params.DIVIDES:
-        band, vctrl, kvco, amplitude = bands.search(divide * F_REF)
-        loop_params, _, _ = block_parameters(Path(folder) / f"blocks_n{divide}", vctrl, kvco, amplitude)
+    for divide, point in points.items():
+        loop_params, _, _ = blocks.parameters(f"n{divide}", point)
         loop_params = loop_params.with_divide(divide)
         figures = linear.figures(loop_params)
-        log(f"n {divide}: band {band}, vctrl {vctrl:.3f} V, kvco {kvco / 1e9:.3f} GHz/V, "
-            f"amplitude {amplitude:.3f} V, bandwidth {figures['bandwidth_mhz']:.2f} MHz, "
+        log(f"n {divide}: band {point['band']}, vctrl {point['vctrl']:.3f} V, "
+            f"kvco {point['kvco'] / 1e9:.3f} GHz/V, amplitude {point['amplitude']:.3f} V, "
+            f"common mode {point['common']:.3f} V, bandwidth {figures['bandwidth_mhz']:.2f} MHz, "
             f"peaking {figures['peaking_db']:.2f} dB")
         results[divide] = figures
         if divide == N_LOCK:
@@ -255,33 +290,58 @@ def model_figures(folder):
     for divide in params.DIVIDES:
         print(f"bandwidth_mhz = {results[divide]['bandwidth_mhz']:.4g}")
         print(f"peaking_db = {results[divide]['peaking_db']:.4g}")
-    print(f"pullin_ns = {model_loop.pull_in(base):.4g}")
+    try:
+        pull_in = model_loop.pull_in(base, cycles=PULL_IN_CYCLES)
+    except ValueError as error:
+        pull_in = PULL_IN_CYCLES * T_REF * 1e9
+        log(f"pull-in: {error}; pullin_ns is given as the modelled span")
+    print(f"pullin_ns = {pull_in:.4g}")
+    print(f"gm_range_ratio = {blocks.headroom():.4g}")
     return base
 
 
-def first_edge_error(wave, vdd, period, offset_v, settle_s):
+def sampling_instant(wave, edge, period):
+    """Time after the edge at which the held difference equals the ring's.
+
+    The ring's difference meets the held value twice a cycle, so the meeting
+    nearest the window's close (where the held value stops following the
+    ring) is taken.
+    """
+    window = (wave["time"] >= edge) & (wave["time"] <= edge + period)
+    time, ring, held = wave["time"][window], wave["ring"][window], wave["held"][window]
+    final = np.interp(edge + 0.4e-9, wave["time"], wave["held"])
+    rate = np.abs(np.diff(held) / np.diff(time))
+    moving = np.nonzero(rate > 0.5e9)[0]
+    if moving.size == 0:
+        raise ValueError("the held difference never follows the ring after the first edge")
+    close = time[moving[-1]]
+    meetings = np.concatenate([measure.crossings(time, ring - final, edge=slope)
+                               for slope in ("rise", "fall")
+                               if np.any(np.diff(np.sign(ring - final)) != 0)])
+    return meetings[np.argmin(np.abs(meetings - close))] - edge
+
+
+def first_edge_error(wave, vdd, period, instant, offset_v, settle_s):
     """Error that the measurement will report at the first edge of an open-loop run.
 
     The ring locks where its difference falls through the gm input offset at
     the sampling instant, because gm raises vctrl for a positive held
-    difference and the ring speeds up with vctrl. The sampling instant is
-    where the ring's difference equals the value held after the edge. The
-    measurement reads the error against the settled phase of the run's last
-    cycles, which still carries the slow C1 tail, so the model's settled
-    offset settle_s is taken off.
+    difference and the ring speeds up with vctrl. The measurement reads the
+    error against the settled phase of the run's last cycles, which still
+    carries the slow C1 tail, so the model's settled offset settle_s is
+    taken off.
     """
     edges = measure.crossings(wave["time"], wave["ref"], level=vdd / 2, edge="rise")
     edge = edges[edges >= FIRST_EDGE - 0.1e-9][0]
-    held = np.interp(edge + 0.4e-9, wave["time"], wave["held"])
-    window = (wave["time"] >= edge) & (wave["time"] <= edge + period)
-    instant = measure.crossings(wave["time"][window], wave["ring"][window] - held, edge="fall")[0]
+    if instant is None:
+        instant = sampling_instant(wave, edge, period)
     before = (wave["time"] > edge - 2 * period) & (wave["time"] < edge)
     slope = 2 * np.pi * N_LOCK * F_REF * (wave["ring"][before].max() - wave["ring"][before].min()) / 2
     rising = measure.crossings(wave["time"], wave["ring"], level=0.0, edge="rise")
     offset = rising[np.argmin(np.abs(rising - edge))] - edge
-    locked_offset = instant - edge + offset_v / slope + period / 2
+    locked_offset = instant + offset_v / slope + period / 2
     excess = np.interp(edge, wave["time"], wave["vctrl"] - wave["c1"])
-    return wrap(offset - locked_offset - settle_s, period), instant - edge, excess
+    return wrap(offset - locked_offset - settle_s, period), instant, excess
 
 
 def model_settling(model_params, period, cycles):
@@ -305,7 +365,7 @@ def start_state(v_lock, edge):
     return v_c1, v_c1 + excess
 
 
-def transistor_loop(folder, band, code, v_estimate, kvco_estimate, placements=4):
+def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, placements=4):
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
     v_lock, kvco, search = find_lock_voltage(folder, band, code, v_estimate, kvco_estimate)
@@ -314,17 +374,19 @@ def transistor_loop(folder, band, code, v_estimate, kvco_estimate, placements=4)
     common = float(np.mean(search["common"][late]))
     log(f"locked state: band {band}, C1 {v_lock:.5f} V, K_VCO {kvco / 1e9:.3f} GHz/V in the whole deck, "
         f"ring amplitude {amplitude:.3f} V, common mode {common:.3f} V")
-    model_params, _, offset_v = block_parameters(folder / "blocks", v_lock, kvco, amplitude, code)
+    point = dict(vctrl=v_lock, kvco=kvco, amplitude=amplitude, common=common)
+    model_params, _, offset_v = blocks.parameters("lock", point, code)
     cycles = int((RUN_NS * 1e-9 - FIRST_EDGE) / T_REF)
     settle = model_settling(model_params, period, cycles)
 
     shift = 0.0
+    instant = None
     for index in range(placements):
         v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift)
         start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=RING_START, hold_ic=common)
         opened = run_whole(folder, f"placement{index}", ref_delay=FIRST_EDGE + shift,
                            stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True, **start)
-        error, instant, excess = first_edge_error(opened, vdd, period, offset_v, settle)
+        error, instant, excess = first_edge_error(opened, vdd, period, instant, offset_v, settle)
         log(f"placement {index}: reference {shift * 1e12:.1f} ps late, sampling instant "
             f"{instant * 1e12:.1f} ps after the edge, vctrl {excess * 1e3:.2f} mV above C1, "
             f"first error expected {error * 1e12:+.2f} ps with {settle * 1e12:+.2f} ps of model settling")
@@ -377,7 +439,7 @@ def loop_figures(result, model_params):
                 model_errors=model_errors)
 
 
-def plot_lock(result, figures, path):
+def plot_lock(result, figures, path, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -397,18 +459,19 @@ def plot_lock(result, figures, path):
     bottom.set_xlabel("time after the first reference edge (ns)")
     bottom.legend()
     corner = spice.corner_name()
-    top.set_title(f"lock at 4 GHz, {corner}, transistor loop run and model")
+    top.set_title(f"lock at 4 GHz, {corner}: transistor loop and model\nrun {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
 def main():
     arguments = sys.argv[1:]
-    plot = None
-    if "--plot" in arguments:
-        index = arguments.index("--plot")
-        plot = arguments[index + 1]
-        del arguments[index:index + 2]
+    options = {}
+    for option in ("--plot", "--run"):
+        if option in arguments:
+            index = arguments.index(option)
+            options[option] = arguments[index + 1]
+            del arguments[index:index + 2]
     if not arguments or arguments[0] not in ("model", "loop"):
         raise SystemExit(__doc__)
     mode = arguments[0]
@@ -421,16 +484,17 @@ def main():
         model_figures(folder)
         return
 
-    bands = Bands(folder / "bands")
-    band, vctrl, kvco, amplitude = bands.search(N_LOCK * F_REF)
-    log(f"band {band} holds {N_LOCK * F_REF / 1e9:.1f} GHz near vctrl {vctrl:.3f} V in the osc bench")
-    _, code, _ = block_parameters(folder / "trim", vctrl, kvco, amplitude)
-    result = transistor_loop(folder, band, code, vctrl, kvco)
+    point = Bands(folder / "bands").search(N_LOCK * F_REF)
+    log(f"band {point['band']} holds {N_LOCK * F_REF / 1e9:.1f} GHz near vctrl {point['vctrl']:.3f} V "
+        f"in the osc bench")
+    blocks = Blocks(folder / "blocks", point["common"])
+    _, code, _ = blocks.parameters("trim", point)
+    result = transistor_loop(folder, blocks, point["band"], code, point["vctrl"], point["kvco"])
     figures = loop_figures(result, result["model_params"])
     for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct"):
         print(f"{name} = {figures[name]:.4g}")
-    if plot:
-        plot_lock(result, figures, plot)
+    if "--plot" in options:
+        plot_lock(result, figures, options["--plot"], options.get("--run", "loop bench"))
 
 
 if __name__ == "__main__":

@@ -70,7 +70,7 @@ echo obeliq_run_complete
 
 
 def main():
-    folder = Path(os.environ.get("LPF_FOLDER", "/tmp/lpf_" + spice.corner_name()))
+    folder = Path(os.environ.get("LPF_FOLDER", "build/lpf_preset/" + spice.corner_name())).resolve()
     figures = {}
     for start in (0.0, 0.55):
         figures.update(preset_run(folder, start))

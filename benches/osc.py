@@ -46,7 +46,9 @@ def deck(folder, band, slowest):
             f"tran {step / 2:.4g} {stop:.4g} 0 {step:.4g} uic\n"
             f"meas tran tail_{point} avg v(xring.tail) from={settle:.4g} to={stop:.4g}\n"
             f"meas tran supply_{point} avg i(vring) from={settle:.4g} to={stop:.4g}\n"
-            f"print tail_{point} supply_{point}\n"
+            f"meas tran plus_{point} avg v(ip) from={settle:.4g} to={stop:.4g}\n"
+            f"meas tran minus_{point} avg v(in) from={settle:.4g} to={stop:.4g}\n"
+            f"print tail_{point} supply_{point} plus_{point} minus_{point}\n"
             f"wrdata ring_{band}_{point}.txt v(ip,in) v(qp,qn)\n"
         )
     bits = "".join(f"vb{bit} b{bit}s 0 {vdd * ((band >> bit) & 1)}\nrb{bit} b{bit}s b{bit} 1k\n" for bit in range(4))
@@ -92,9 +94,9 @@ def timing(slowest):
 def run_band(folder, number, slowest):
     figures = spice.run(deck(folder, number, slowest), folder, f"band{number}")
     settle, _, _ = timing(slowest)
-    result = {"freq": [], "tail": [], "supply": [], "amplitude": []}
+    result = {"freq": [], "tail": [], "supply": [], "amplitude": [], "plus": [], "minus": []}
     for point in range(len(VCTRL)):
-        for name in ("tail", "supply"):
+        for name in ("tail", "supply", "plus", "minus"):
             key = f"{name}_{point}"
             if key not in figures:
                 raise spice.SimulationError(f"{key} of band {number} was not measured")
@@ -105,6 +107,7 @@ def run_band(folder, number, slowest):
         result["amplitude"].append((ring_i[late].max() - ring_i[late].min()) / 2)
     if min(result["freq"]) < slowest:
         raise TooSlow(min(result["freq"]))
+    result["common"] = [(plus + minus) / 2 for plus, minus in zip(result["plus"], result["minus"])]
     return result
 
 

@@ -28,6 +28,7 @@ def operating_point(folder, band, vctrl):
     text = osc.deck(folder, band, 1e9)
     text = text[:text.index(".control")]
     text = text.replace(f".param vc={osc.VCTRL[1]}", f".param vc={vctrl}")
+    text = text.replace(f"vdd vdd 0 pwl(0 0 {osc.RAMP} {{vdd}})", "vdd vdd 0 {vdd}")
     probes = []
     for name, (drain, source, device) in DEVICES.items():
         key = re.sub(r"\W", "_", name)
@@ -38,7 +39,7 @@ def operating_point(folder, band, vctrl):
 
 
 def main():
-    base = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "build/ring_op")
+    base = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "build/ring_op").resolve()
     for temp in TEMPS:
         os.environ["OBELIQ_CORNER"] = "ss"
         os.environ["OBELIQ_TEMP"] = str(temp)

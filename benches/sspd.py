@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from obeliq import spice
+from obeliq import measure, spice
 
 FREQUENCY = 4e9
 AMPLITUDE = 0.2
-COMMON_MODE = 0.35
+COMMON_MODE = 0.52
 PERIOD = 4e-9
 FIRST_EDGE = 1.5e-9
 STEPS = [0.0, -0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
@@ -38,30 +38,23 @@ _deck.lines = []
 
 
 def _crossing(time, signal, level, rising, after):
-    above = signal > level
-    edges = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    edges = edges[time[edges] > after]
-    if len(edges) == 0:
-        raise spice.SimulationError("no crossing found")
-    index = edges[0]
-    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (
-        signal[index + 1] - signal[index])
+    return measure.first_crossing(time, signal, level, "rise" if rising else "fall", after)
 
 
 def _vdd():
     return spice.corner_value("vdd")
 
 
-def _charge_run(folder, name, vout, code, steps):
+def _charge_run(folder, name, vout, code, steps, common_mode=COMMON_MODE):
     """Charge into out over each reference cycle while the input steps once a cycle."""
     folder = Path(folder)
-    halves = {"p": "0 {0}".format(COMMON_MODE), "n": "0 {0}".format(COMMON_MODE)}
+    halves = {"p": "0 {0}".format(common_mode), "n": "0 {0}".format(common_mode)}
     for index, step in enumerate(steps):
         change = FIRST_EDGE + 2e-9 + PERIOD * index
         before = steps[index - 1] if index else steps[0]
         for side, sign in (("p", 1), ("n", -1)):
-            halves[side] += (f" {change - 50e-12:.4e} {COMMON_MODE + sign * before / 2:.4f}"
-                             f" {change:.4e} {COMMON_MODE + sign * step / 2:.4f}")
+            halves[side] += (f" {change - 50e-12:.4e} {common_mode + sign * before / 2:.4f}"
+                             f" {change:.4e} {common_mode + sign * step / 2:.4f}")
     levels = "".join(
         f"vtrim{bit} trimsource{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n"
         f"rtrim{bit} trimsource{bit} g{bit} 1k\n" for bit in range(3))
@@ -76,7 +69,7 @@ vhp hp 0 pwl({halves['p']})
 vhn hn 0 pwl({halves['n']})
 {levels}
 vout out 0 {vout}
-xgm hp hn pulse g0 g1 g2 out vddgm 0 bp gm
+xgm hp hn pulse g0 g1 g2 out vddgm 0 bn gm
 """
     _deck.lines = [f"wrdata {folder / (name + '.txt')} i(vout) i(vbiassupply) i(vpulsersupply) i(vgmsupply)"]
     _deck("gm charge per pulse", body, f"{stop:.4e}", folder, name)
@@ -94,9 +87,9 @@ xgm hp hn pulse g0 g1 g2 out vddgm 0 bp gm
     return np.array(charges), float(np.mean(current[quiet])), supply
 
 
-def charge_per_pulse(folder, vout, code, steps):
+def charge_per_pulse(folder, vout, code, steps, common_mode=COMMON_MODE):
     """Charge into out in each reference cycle, the held difference stepping once a cycle."""
-    charges, _, _ = _charge_run(folder, "charge", vout, code, steps)
+    charges, _, _ = _charge_run(folder, "charge", vout, code, steps, common_mode)
     return charges
 
 
@@ -160,7 +153,7 @@ vsamplersupply vddsampler vdd 0
 xsampler vp vn clk hp hn vddsampler 0 sampler
 xbias vmid bp bn vdd 0 bias
 vlow low 0 0
-xgm hp hn low low low low out vdd 0 bp gm
+xgm hp hn low low low low out vdd 0 bn gm
 vout out 0 0.375
 """
     stop = FIRST_EDGE + 2 * PERIOD - 0.1e-9
@@ -193,7 +186,7 @@ vout out 0 0.375
 
 
 def main():
-    folder = Path(os.environ.get("SSPD_FOLDER", "/tmp/sspd_" + spice.corner_name()))
+    folder = Path(os.environ.get("SSPD_FOLDER", "build/sspd/" + spice.corner_name())).resolve()
     figures = {}
     figures.update({f"sampler.{key}": value for key, value in measure_sampler(folder).items()})
     figures.update({f"pulser.{key}": value for key, value in measure_pulser(folder).items()})

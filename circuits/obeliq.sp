@@ -13,7 +13,7 @@ xsampler_i vip vin ref hp hn vdd vss sampler
 xsampler_q vqp vqn ref hqp hqn vdd vss sampler
 xpulser ref pulse vdd vss bp pulser
 xgate vss vdd pulse ss_en pulse_gated AND2x2_ASAP7_75t_R
-xgm hp hn pulse_gated g0 g1 g2 vctrl vdd vss bp gm
+xgm hp hn pulse_gated g0 g1 g2 vctrl vdd vss bn gm
 
 * filter and bias
 xlpf vctrl c1 preset vmid vdd vss lpf

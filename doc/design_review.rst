@@ -64,3 +64,33 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - serious
      - Hand-off after 16 quiet cycles, Icp about 50 µA and C1 preset.
      - Model relock and cold start at every corner. Status: open (logic and model runs through cocotb).
+   * - S1
+     - Cold start at 0.665 V stores the band table, the supply then rises to 0.735 V and N steps from 16 to 20. Every band is 22 to 41% faster, the stored band and its neighbour both miss 5 GHz, and the search reports no band although a lower band would serve.
+     - serious
+     - The search scales the stored table by the first window's ratio of measured to stored count, chooses the band again and confirms it with the second window. Calibration runs again before no band is reported.
+     - cocotb relock after the table is scaled by a supply step. Status: open (logic).
+   * - S2
+     - Calibration counts bands far above the dividers' range. A divider that drops alternate edges on an 8 GHz band counts exactly the target for N = 16, and the confirming window, the FLL and the lock check all agree with it.
+     - serious
+     - The search scans upward from the lowest band, stops at the first count above the N = 20 target and marks the bands above it unusable. The divider chain is specified to the first band above 5 GHz at every corner.
+     - ``make divider``: div2 alone divides from 2 to 12 GHz at ss 125 C and ff -40 C, the whole chain at 6.5 GHz at ss 125 C and 10 GHz at tt. Status: run for the divider, open for the logic.
+   * - S3
+     - After a step of N the FLL corrects the frequency in about 30 ns, but C1 then follows only through R1 with a 600 ns time constant, so relock takes about 2.6 µs.
+     - serious
+     - The charge pump has a second output of about four times Icp into the R1-C1 node, active only in acquisition.
+     - ``cp`` has the boost output (180 µA at tt). Model relock with targets half a band step from vmid. Status: open (relock through cocotb).
+   * - S4
+     - gm·Tp·R1 follows R·C, so the passives' spread moves the loop gain from 0.64 to 1.44 of nominal, and a K_VCO measured from a few counts adds up to 16%. The gain falls to about 0.54 of nominal, under the bandwidth row.
+     - serious
+     - The trim is chosen from the measured loop gain, including R1 and the pulse width, and K_VCO is measured over a longer window.
+     - The model bench chooses the trim code from the measured amplitude, gm·Tp, K_VCO and rfactor, and prints the bandwidth at every N and corner. Status: open, because the logic that measures these on chip is not built.
+   * - S5
+     - The lock flag rises four cycles after hand-off, while the sampling loop still has up to 160 degrees of error, and a dead gm or pulser still gets a lock flag.
+     - moderate
+     - A window comparator on the hold voltages, and lock raised only after the sampled error has stayed small for 16 reference cycles.
+     - Logic bench check of the flag against the true phase error. Status: open (logic).
+   * - S6
+     - A stacked PMOS output in gm has only 115 mV at ss with vctrl at 0.55 V, so gm collapses near the top of the tuning range.
+     - serious
+     - gm has a single PMOS and a single NMOS output device a slice, and the model takes gm at the locked vctrl of each N.
+     - Row ``gm_headroom``: gm at the ends of the tuning range against the middle, at every corner. Status: see the results table of the README.

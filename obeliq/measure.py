@@ -74,8 +74,8 @@ def wrap(values, period):
     return (np.asarray(values, dtype=float) + period / 2) % period - period / 2
 
 
-def crossings(time, signal, level=0.0, edge="rise"):
-    """Linearly interpolated times at which the signal crosses level."""
+def edges(time, signal, level=0.0, edge="rise"):
+    """Linearly interpolated times at which the signal crosses level, none if it never does."""
     time, signal = _series(time, signal)
     level = _number("level", level)
     above = signal - level
@@ -85,10 +85,25 @@ def crossings(time, signal, level=0.0, edge="rise"):
         hits = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
     else:
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
-    if hits.size == 0:
-        raise ValueError(f"the signal never crosses {level} on a {edge} edge")
     fraction = above[hits] / (above[hits] - above[hits + 1])
     return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def crossings(time, signal, level=0.0, edge="rise"):
+    """Linearly interpolated times at which the signal crosses level."""
+    found = edges(time, signal, level, edge)
+    if found.size == 0:
+        raise ValueError(f"the signal never crosses {level} on a {edge} edge")
+    return found
+
+
+def first_crossing(time, signal, level, edge, after):
+    """The first crossing after a given time."""
+    found = edges(time, signal, level, edge)
+    found = found[found > _number("after", after)]
+    if found.size == 0:
+        raise ValueError(f"no {edge} edge through {level} after {after} s")
+    return float(found[0])
 
 
 def frequency(time, signal, settle=0.0, level=None):

@@ -335,3 +335,21 @@ def test_lock_time_with_garbled_input_raises(times, errors):
 def test_agreement_with_garbled_input_raises(model, transistor):
     with pytest.raises(ValueError):
         measure.agreement_pct(model, transistor, 62.5e-12)
+
+
+def test_edges_is_empty_without_a_crossing():
+    time = np.linspace(0, 1e-9, 11)
+    assert measure.edges(time, np.full(11, 0.2), 0.35).size == 0
+    with pytest.raises(ValueError):
+        measure.crossings(time, np.full(11, 0.2), 0.35)
+
+
+def test_first_crossing_after_a_time():
+    time = np.linspace(0, 1.8e-9, 1801)
+    signal = np.sin(2 * np.pi * 1e9 * time)
+    assert measure.first_crossing(time, signal, 0.0, "rise", 0.5e-9) == pytest.approx(1e-9, abs=1e-13)
+    assert measure.first_crossing(time, signal, 0.0, "fall", 0.1e-9) == pytest.approx(0.5e-9, abs=1e-13)
+    with pytest.raises(ValueError):
+        measure.first_crossing(time, signal, 0.0, "rise", 1.5e-9)
+    with pytest.raises(ValueError):
+        measure.first_crossing(time, signal[:-1], 0.0, "rise", 0.0)
