@@ -6,6 +6,7 @@
 
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -403,6 +404,8 @@ def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, place
     kept = edges >= FIRST_EDGE + shift - 0.1e-9
     edges, errors = edges[kept], errors[kept]
     first = edges[0]
+    log("the whole deck runs every block as transistors, the FLL path with its charge pump disabled "
+        f"(fll_en low, dz_sel high, M = {N_LOCK // 2}), static control levels through {CONTROL_OHMS} ohm")
     log(f"start: band {band}, C1 at its locked {v_lock:.5f} V, vctrl {excess * 1e3:.2f} mV above C1 at "
         f"the first edge, first error {errors[0] * 1e12:+.1f} ps ({errors[0] / period * 360:+.1f} degrees; "
         f"negative is a late reference)")
@@ -464,6 +467,14 @@ def plot_lock(result, figures, path, run):
     figure.savefig(path, dpi=80)
 
 
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an uncommitted tree"
+
+
 def main():
     arguments = sys.argv[1:]
     options = {}
@@ -493,8 +504,10 @@ def main():
     figures = loop_figures(result, result["model_params"])
     for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct"):
         print(f"{name} = {figures[name]:.4g}")
+    run = options.get("--run") or f"loop bench at {commit()}"
+    plot_lock(result, figures, folder / "lock.png", run)
     if "--plot" in options:
-        plot_lock(result, figures, options["--plot"], options.get("--run", "loop bench"))
+        plot_lock(result, figures, options["--plot"], run)
 
 
 if __name__ == "__main__":

@@ -36,4 +36,14 @@ A long-channel limiter (l = 500 nm) in the pulse-width filter spread the locked 
 Gain of the first ring
 ----------------------
 
-The first ring runs at 4 GHz in band 3 at TT with K_VCO of 2.4 to 2.7 GHz/V, about twice the plan's 1 to 1.4 GHz/V, and with a differential amplitude of 0.25 V. With the middle gm code the loop gain would have been three times nominal. The gain trim code is chosen from the measured K_VCO and amplitude, as the logic will do, and at TT it is code 0.
+The first ring runs at 4 GHz in band 3 at TT with K_VCO of 2.3 to 2.7 GHz/V, about twice the plan's 1 to 1.4 GHz/V, with 1.0 GHz/V at ss and 4.5 to 5 GHz/V at ff, and a differential amplitude of 0.25 V. With the trim centred on the nominal gm the loop gain would have been three times nominal at TT, and the bandwidth at N = 12 was 17 MHz even at the lowest code. The trim now runs from an eighth of full scale (code 0) to full scale (code 7), and the code is chosen from the measured K_VCO, amplitude, gm·Tp and rfactor.
+
+gm against the ring's common mode
+---------------------------------
+
+The first gm had a PMOS input pair, as the plan asked for a ring common mode of 0.3 to 0.4 V. The slvt cross-coupled loads put the common mode at 0.50 to 0.57 V at 4 GHz, 0.16 to 0.2 V under the supply, so the pair's tails had no headroom. Its bench drove the inputs at 0.35 V and gave 12.6 fC/V of gm·Tp, while at the ring's 0.54 V it gave 8.5 fC/V and at 0.58 V only 2.1 fC/V. In the first closed loop with a low trim code the transistors delivered about half the charge of the model and did not lock within 120 ns. gm has an NMOS lvt input pair with PMOS diode loads, which keeps 9.3 to 13.9 fC/V at full scale from 0.37 to 0.58 V at TT, and every bench drives gm at the common mode that the ring bench measures.
+
+Placement of the lock row's start
+---------------------------------
+
+The first loop runs started 76 to 78 degrees, not 90, from the settled phase. The ring was placed against the sampling instant alone, and two things were missed. The hold capacitors started at 0 V, so the first sampling window kicked the ring by 12 ps, and the settled phase carries a static offset from gm's input offset and the slow C1 tail. The hold nodes now start at the ring's common mode, the vctrl start is set so that it is still 10 mV above C1 at the first edge after the R1-C2 relaxation, and short open-loop runs move the reference until the error expected from the sampling instant, the measured gm offset and the model's settling is 90 degrees.
