@@ -50,6 +50,52 @@ Pins
 
 Operating conditions are 0.665 to 0.735 V and -40 to 125 °C. The corners of sign-off are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%). The osc bench runs each corner at both -40 and 125 °C.
 
+Oscillator
+----------
+
+The band span is set from the osc bench at every corner and both temperature ends, which runs the ring with its real loads (a sampler, a div2 and an output buffer with its BUFx4 load on each of I and Q) over the 16 bands at vctrl 0.2, 0.375 and 0.55 V. The figures below come from the whole sign-off run named in the README, on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Lowest band, 0.2 V
+     - Highest band, 0.55 V
+     - Least overlap
+   * - tt
+     - -40 °C
+     - 1.22 GHz
+     - 7.85 GHz
+     - 79.8%
+   * - tt
+     - 125 °C
+     - 1.67 GHz
+     - 7.53 GHz
+     - 49.2%
+   * - ss
+     - -40 °C
+     - 0.79 GHz
+     - 5.32 GHz
+     - 88.4%
+   * - ss
+     - 125 °C
+     - 1.08 GHz
+     - 5.17 GHz
+     - 58.6%
+   * - ff
+     - -40 °C
+     - 1.88 GHz
+     - 11.55 GHz
+     - 69.9%
+   * - ff
+     - 125 °C
+     - 2.55 GHz
+     - 10.89 GHz
+     - 43.0%
+
+The spread of the first-cut ring against tt at 25 °C is 0.68 to 1.52 times at the top of the highest band and 0.57 to 1.85 times at the bottom of the lowest, so the span at tt, 1.38 to 7.60 GHz, covers 3.0 to 5.0 GHz at every corner with 3% left at ss 125 °C for 5.0 GHz. At 4 GHz the ring runs in band 3 at tt, band 8 at ss and band 1 at ff, with K_VCO of 2.4, 1.0 and 4.5 GHz/V in the whole deck and a differential amplitude of 0.25 to 0.26 V. The core draws 0.17 mA at tt, far under the plan's 2.5 mA, and its phase noise has not been estimated yet. The whole IP draws 0.99 mW at tt and 4 GHz in the loop run, the output buffers included.
+
 Loop
 ----
 

@@ -18,17 +18,17 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - The ring's tail sits at VDD less a PMOS and an NMOS gate voltage. With rvt devices the fine-tune NMOS crosses its threshold inside the tuning range, so K_VCO varies about 18:1 and the bandwidth falls to 1.1 MHz with 3.1 dB peaking.
      - serious
      - slvt pair and load, a degenerated fine-tune device in strong inversion over the tuning range, the band puts vctrl mid-range, and a 3-bit gm trim.
-     - The osc bench prints the tail voltage and K_VCO of every band at every corner and both temperature ends. Bandwidth and peaking rows over all five N. Status: see the results table of the README.
+     - The osc bench prints the tail voltage and K_VCO of every band at every corner and both temperature ends. Bandwidth and peaking rows over all five N. Status: met. K_VCO at 4 GHz is 1.0 GHz/V at ss and 4.5 GHz/V at ff, more than 2:1 over the corners, and the gain trim takes it up.
    * - R2
      - The ring's common mode is about 0.3 V at ss, so DC-coupled dividers and buffers, NMOS gm pairs and an NMOS sampler have no headroom.
      - serious
      - div2 and outbuf AC-coupled and self-biased, a PMOS gm pair, a transmission-gate sampler.
-     - ``make ring-op``: loaded ring at ss 0.665 V, -40 and 125 C. Status: run.
+     - ``make ring-op``: loaded ring at ss 0.665 V, -40 and 125 C. Status: run. The ring's common mode is 0.37 to 0.58 V, higher than the plan's, so gm has an NMOS input pair. At ss -40 C, band 15 and vctrl 0.55 V a latched DC state between the stages exists.
    * - R3
      - The PFD's reset overlap is longer than a 20 ps dead zone, so the qualified pulses fire every cycle at zero error and acquisition never ends.
      - serious
      - The dead zone acts on the exclusive parts of up and dn, the acquire zone is set above the overlap, and the qualified pulses set flags that the reference domain reads through two flip-flops.
-     - ``make deadzone``: pfd and cp at ss 125 C and ff -40 C with the divided edge 5 ps either side of each zone. Status: run. The cocotb case of an exactly locked FLL is open (logic).
+     - ``make deadzone``: pfd and cp at tt, ss 125 C and ff -40 C with the divided edge 0 to 30 ps outside each zone, and at zero error. Status: run, no pulse at zero error at any corner. The cocotb case of an exactly locked FLL is open (logic).
    * - R4
      - The ring locks to the sampler's opening, tens of picoseconds after the reference edge, so an error measured from the edge never drops under 5 ps.
      - serious
@@ -48,17 +48,17 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - The preset held only vctrl, so C1 followed through R1 with a 300 ns time constant and the search counted at a stale vctrl.
      - serious
      - Preset switches of about 500 Ω on both vctrl and the R1-C1 node, held through the search.
-     - ``make lpf-preset``: C1 started at 0 V and at 0.55 V. Status: run.
+     - ``make lpf-preset``: C1 started at 0 V and at 0.55 V. Status: run. C1 settles within 5 mV after 88 to 262 ns over the corners, longer than the plan's 40 ns start state, so the preset must be held through the search (open, logic).
    * - R8
      - With the whole filter 10 mV high the ring is 10 MHz off, beyond the proportional pull of any passive filter that meets the bandwidth and peaking rows.
      - serious
      - The lock row starts from the state after hand-off (C1 locked, vctrl 10 mV high, 90 degrees late). The whole-filter case is the stretch figure ``model.pullin_ns``.
-     - The transistor loop at every corner, and ``model.pullin_ns``. Status: see the results table of the README.
+     - The transistor loop at every corner, and ``model.pullin_ns``. Status: met (80 to 92 ns); the pull-in stretch figure is 2.5 µs at ss and beyond 20 µs at ff.
    * - R9
      - The supply and resistor spreads move the tail current by far more than the plan's ±30%, so a span sized for it misses 3.0 GHz at ff or 5.0 GHz at ss.
      - serious
      - The band span at TT is set from the osc bench at ss and ff at both temperature ends.
-     - Range and overlap rows at every corner and both temperature ends. Status: see the results table of the README.
+     - Range and overlap rows at every corner and both temperature ends. Status: met. The crossings outside CI and the doubled wire load are open.
    * - R10
      - With a 300 ns filter zero and hand-off after 8 quiet cycles, relock exceeded 3.5 µs and cold start 5.1 µs.
      - serious
@@ -93,4 +93,4 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - A stacked PMOS output in gm has only 115 mV at ss with vctrl at 0.55 V, so gm collapses near the top of the tuning range.
      - serious
      - gm has a single PMOS and a single NMOS output device a slice, and the model takes gm at the locked vctrl of each N.
-     - Row ``gm_headroom``: gm at the ends of the tuning range against the middle, at every corner. Status: see the results table of the README.
+     - Row ``gm_headroom``: full-scale gm at the ends of the tuning range against the middle, at every corner. Status: met, 0.92 at ss.

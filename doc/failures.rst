@@ -46,4 +46,9 @@ The first gm had a PMOS input pair, as the plan asked for a ring common mode of 
 Placement of the lock row's start
 ---------------------------------
 
-The first loop runs started 76 to 78 degrees, not 90, from the settled phase. The ring was placed against the sampling instant alone, and two things were missed. The hold capacitors started at 0 V, so the first sampling window kicked the ring by 12 ps, and the settled phase carries a static offset from gm's input offset and the slow C1 tail. The hold nodes now start at the ring's common mode, the vctrl start is set so that it is still 10 mV above C1 at the first edge after the R1-C2 relaxation, and short open-loop runs move the reference until the error expected from the sampling instant, the measured gm offset and the model's settling is 90 degrees.
+The first loop runs started 76 to 78 degrees, not 90, from the settled phase. The ring was placed against the sampling instant alone, and two things were missed. The hold capacitors started at 0 V, so the first sampling window kicked the ring by 12 ps, and the settled phase carries a static offset from gm's input offset and the slow C1 tail. The hold nodes now start at the ring's common mode, the vctrl start is set so that it is still 10 mV above C1 at the first edge after the R1-C2 relaxation, and short open-loop runs move the reference until the error expected from the sampling instant, the measured gm offset and the model's settling is 90 degrees. The runs then start 92 to 98 degrees from the settled phase. The rest of the offset comes from leakage into the filter (60 nA from the disabled boost output at ss), which the model does not carry, so every corner starts a little beyond the row's 90 degrees and the log gives the start that was run.
+
+Large-signal model
+------------------
+
+gm compresses by 12 to 23% at ±0.3 V of held difference and the ring's difference is not a sine. A model that took gm's measured charge curve and the ring's measured shape agreed better at tt (6.6% against 18.7%) but worse at ff (30% against 12%), so the loop bench keeps the sine and the small-signal gm, which meet the agreement row at every corner.
