@@ -1,0 +1,271 @@
+#include "obeliq.h"
+
+#include <stddef.h>
+
+#define PENDING 1
+
+static int valid_bus(const obeliq_bus *bus)
+{
+    return bus != NULL && bus->read != NULL && bus->write != NULL;
+}
+
+static int valid_divide(unsigned divide)
+{
+    return divide == 12 || divide == 14 || divide == 16 || divide == 18 || divide == 20;
+}
+
+static unsigned state_of(uint32_t status)
+{
+    return status & OBELIQ_STATUS_STATE;
+}
+
+static unsigned divide_of(uint32_t status)
+{
+    return (status >> OBELIQ_STATUS_N_SHIFT) & 0x1Fu;
+}
+
+static int read_register(const obeliq_bus *bus, uint32_t address, uint32_t *value)
+{
+    *value = 0;
+    return bus->read(bus->context, address, value) == 0 ? OBELIQ_OK : OBELIQ_ERROR_BUS;
+}
+
+static int write_register(const obeliq_bus *bus, uint32_t address, uint32_t value)
+{
+    return bus->write(bus->context, address, value) == 0 ? OBELIQ_OK : OBELIQ_ERROR_BUS;
+}
+
+/* A register of the reference domain answers pslverr while the reference is lost, but
+   IRQ_STATUS stays readable, so its REF_LOST bit tells a lost reference from a bus fault. */
+static int read_reference_register(const obeliq_bus *bus, uint32_t address, uint32_t *value)
+{
+    uint32_t pending;
+
+    if (read_register(bus, address, value) == OBELIQ_OK)
+        return OBELIQ_OK;
+    if (read_register(bus, OBELIQ_IRQ_STATUS, &pending) != OBELIQ_OK)
+        return OBELIQ_ERROR_BUS;
+    return (pending & OBELIQ_IRQ_REF_LOST) ? OBELIQ_ERROR_REFERENCE_LOST : OBELIQ_ERROR_BUS;
+}
+
+/* writes of CTRL, DIVIDE and GAIN_TARGET, refused while the sequencer is busy */
+static int write_sequencer(const obeliq_bus *bus, uint32_t address, uint32_t value)
+{
+    uint32_t status;
+    unsigned state;
+    int result;
+
+    if (bus->write(bus->context, address, value) == 0)
+        return OBELIQ_OK;
+
+    result = read_reference_register(bus, OBELIQ_STATUS, &status);
+    if (result != OBELIQ_OK)
+        return result;
+    if (status & OBELIQ_STATUS_REF_LOST)
+        return OBELIQ_ERROR_REFERENCE_LOST;
+    state = state_of(status);
+    if (state >= OBELIQ_STATE_START && state <= OBELIQ_STATE_SETTLE)
+        return OBELIQ_ERROR_BUSY;
+    return OBELIQ_ERROR_BUS;
+}
+
+/* A divide of 0 takes a lock at any N. A lock at another N is one from before a divide
+   change and is waited through. */
+static int judge(uint32_t status, unsigned divide)
+{
+    unsigned state = state_of(status);
+
+    if (status & OBELIQ_STATUS_REF_LOST)
+        return OBELIQ_ERROR_REFERENCE_LOST;
+    if ((status & OBELIQ_STATUS_LOCK) && (divide == 0 || divide_of(status) == divide))
+        return OBELIQ_OK;
+    if (state == OBELIQ_STATE_FAIL || (status & OBELIQ_STATUS_NO_BAND))
+        return OBELIQ_ERROR_NO_BAND;
+    if (state == OBELIQ_STATE_OFF)
+        return OBELIQ_ERROR_OFF;
+    return PENDING;
+}
+
+static int wait_for_lock(const obeliq_bus *bus, unsigned poll_limit, unsigned divide)
+{
+    unsigned poll;
+
+    for (poll = 0; poll < poll_limit; poll++) {
+        uint32_t status;
+        int result = read_reference_register(bus, OBELIQ_STATUS, &status);
+
+        if (result == OBELIQ_OK)
+            result = judge(status, divide);
+        if (result != PENDING)
+            return result;
+    }
+    return OBELIQ_ERROR_TIMEOUT;
+}
+
+int obeliq_power_up(const obeliq_bus *bus, unsigned divide, unsigned poll_limit)
+{
+    uint32_t value;
+    int result;
+
+    if (!valid_bus(bus))
+        return OBELIQ_ERROR_ARGUMENT;
+    if (!valid_divide(divide))
+        return OBELIQ_ERROR_INVALID_DIVIDE;
+
+    result = read_register(bus, OBELIQ_ID, &value);
+    if (result != OBELIQ_OK)
+        return result;
+    if (value != OBELIQ_ID_VALUE)
+        return OBELIQ_ERROR_ID;
+
+    result = write_sequencer(bus, OBELIQ_DIVIDE, divide);
+    if (result != OBELIQ_OK)
+        return result;
+
+    /* interrupts */
+    result = write_register(bus, OBELIQ_IRQ_STATUS, OBELIQ_IRQ_ALL);
+    if (result == OBELIQ_OK)
+        result = write_register(bus, OBELIQ_IRQ_ENABLE, OBELIQ_IRQ_ALL);
+    if (result != OBELIQ_OK)
+        return result;
+
+    /* A running sequencer is in search after the DIVIDE write and would refuse CTRL. */
+    result = read_reference_register(bus, OBELIQ_CTRL, &value);
+    if (result != OBELIQ_OK)
+        return result;
+    if (!(value & OBELIQ_CTRL_EN)) {
+        result = write_sequencer(bus, OBELIQ_CTRL, OBELIQ_CTRL_EN);
+        if (result != OBELIQ_OK)
+            return result;
+    }
+
+    return wait_for_lock(bus, poll_limit, divide);
+}
+
+int obeliq_wait_lock(const obeliq_bus *bus, unsigned poll_limit)
+{
+    if (!valid_bus(bus))
+        return OBELIQ_ERROR_ARGUMENT;
+    return wait_for_lock(bus, poll_limit, 0);
+}
+
+int obeliq_band_search(const obeliq_bus *bus, unsigned poll_limit)
+{
+    int result;
+
+    if (!valid_bus(bus))
+        return OBELIQ_ERROR_ARGUMENT;
+
+    result = write_sequencer(bus, OBELIQ_CTRL, OBELIQ_CTRL_EN | OBELIQ_CTRL_RECAL);
+    if (result != OBELIQ_OK)
+        return result;
+    return wait_for_lock(bus, poll_limit, 0);
+}
+
+int obeliq_set_divide(const obeliq_bus *bus, unsigned divide, unsigned poll_limit)
+{
+    int result;
+
+    if (!valid_bus(bus))
+        return OBELIQ_ERROR_ARGUMENT;
+    if (!valid_divide(divide))
+        return OBELIQ_ERROR_INVALID_DIVIDE;
+
+    result = write_sequencer(bus, OBELIQ_DIVIDE, divide);
+    if (result != OBELIQ_OK)
+        return result;
+
+    /* in off the write only stores N */
+    result = wait_for_lock(bus, poll_limit, divide);
+    return result == OBELIQ_ERROR_OFF ? OBELIQ_OK : result;
+}
+
+int obeliq_recover_reference(const obeliq_bus *bus, unsigned poll_limit)
+{
+    unsigned poll;
+    int cleared = 0;
+
+    if (!valid_bus(bus))
+        return OBELIQ_ERROR_ARGUMENT;
+
+    for (poll = 0; poll < poll_limit; poll++) {
+        uint32_t status;
+        int result = read_reference_register(bus, OBELIQ_STATUS, &status);
+
+        if (result == OBELIQ_OK)
+            result = judge(status, 0);
+        if (result == OBELIQ_ERROR_REFERENCE_LOST) {
+            cleared = 0;
+            continue;
+        }
+        if (result == OBELIQ_ERROR_BUS)
+            return result;
+
+        /* reference back */
+        if (!cleared) {
+            if (write_register(bus, OBELIQ_IRQ_STATUS, OBELIQ_IRQ_REF_LOST) != OBELIQ_OK)
+                return OBELIQ_ERROR_BUS;
+            cleared = 1;
+        }
+        if (result == OBELIQ_ERROR_OFF)
+            return OBELIQ_OK;
+        if (result != PENDING)
+            return result;
+    }
+    return OBELIQ_ERROR_TIMEOUT;
+}
+
+/* A STATUS read refused for a lost reference fills only ref_lost and returns the
+   reference-lost error. */
+int obeliq_read_status(const obeliq_bus *bus, obeliq_status *status)
+{
+    uint32_t word;
+    int result;
+
+    if (!valid_bus(bus) || status == NULL)
+        return OBELIQ_ERROR_ARGUMENT;
+
+    result = read_reference_register(bus, OBELIQ_STATUS, &word);
+    if (result == OBELIQ_ERROR_REFERENCE_LOST)
+        word = OBELIQ_STATUS_REF_LOST;
+    else if (result != OBELIQ_OK)
+        word = 0;
+
+    status->state = state_of(word);
+    status->lock = (word & OBELIQ_STATUS_LOCK) != 0;
+    status->no_band = (word & OBELIQ_STATUS_NO_BAND) != 0;
+    status->ref_lost = (word & OBELIQ_STATUS_REF_LOST) != 0;
+    status->table_valid = (word & OBELIQ_STATUS_TABLE_VALID) != 0;
+    status->band = (word >> OBELIQ_STATUS_BAND_SHIFT) & 0xFu;
+    status->g = (word >> OBELIQ_STATUS_G_SHIFT) & 0x7u;
+    status->n = divide_of(word);
+    return result;
+}
+
+const char *obeliq_error_text(int code)
+{
+    switch (code) {
+    case OBELIQ_OK:
+        return "success";
+    case OBELIQ_ERROR_ARGUMENT:
+        return "null bus, callback or status pointer";
+    case OBELIQ_ERROR_BUS:
+        return "bus error (pslverr)";
+    case OBELIQ_ERROR_ID:
+        return "ID register does not read 0x0B311C01";
+    case OBELIQ_ERROR_INVALID_DIVIDE:
+        return "divide is not 12, 14, 16, 18 or 20";
+    case OBELIQ_ERROR_BUSY:
+        return "write refused while the sequencer is busy";
+    case OBELIQ_ERROR_TIMEOUT:
+        return "poll limit reached before lock";
+    case OBELIQ_ERROR_NO_BAND:
+        return "no band for the divide (fail state)";
+    case OBELIQ_ERROR_REFERENCE_LOST:
+        return "reference clock lost";
+    case OBELIQ_ERROR_OFF:
+        return "sequencer is off";
+    default:
+        return "unknown error code";
+    }
+}

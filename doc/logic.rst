@@ -1,0 +1,283 @@
+Control logic
+=============
+
+The control logic is ``rtl/obeliq_ctrl.sv`` and the modules below it, one module a file. The sequencer runs on the reference clock. The divided ring clock (``dclk``, the div2 output after c2c) is counted in its own domain, and the register block talks APB on ``pclk``. Every analog setting of the IP (band, modulus, gain trim, preset level and the enables) is a registered output of the reference domain.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk
+     - in
+     - 250 MHz reference (the refbuf output)
+   * - dclk
+     - in
+     - ring clock divided by 2, up to 3.8 GHz
+   * - near
+     - in
+     - window comparator, high while the held difference is inside its window
+   * - upq, dnq
+     - in
+     - qualified charge-pump pulses, 30 ps and longer
+   * - tp_trip
+     - in
+     - pulse-width timer comparator, rises once the timer ramp reaches its threshold
+   * - band[3:0]
+     - out
+     - ring band, 0 slowest
+   * - m[3:0]
+     - out
+     - counter modulus M = N/2
+   * - g[2:0]
+     - out
+     - gm trim, code c gives (1 + c)/8 of full scale
+   * - pl[1:0]
+     - out
+     - preset level: 0 vmid, 1 vmid + 0.1 V, 2 vmid - 0.1 V
+   * - preset
+     - out
+     - holds vctrl and C1 at the level ``pl``, and powers the level divider
+   * - vco_en
+     - out
+     - ring enable
+   * - rstn
+     - out
+     - counter reset, active low
+   * - fll_en
+     - out
+     - charge pump enable
+   * - dz_sel
+     - out
+     - dead zone: low selects the acquire zone and the boost, high the locked zone
+   * - ss_en
+     - out
+     - gates the gm pulse
+   * - tp_run
+     - out
+     - releases the pulse-width timer; low discharges it
+   * - pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0], prdata[31:0], pready, pslverr
+     - APB
+     - register access; ``presetn`` also resets the whole block
+   * - irq
+     - out
+     - enabled interrupt status bits, ORed (pclk domain)
+
+Clock domains
+-------------
+
+``dclk`` drives an 8-bit binary counter and its Gray copy, on both edges (two counters). The reference domain samples both Gray codes through two flip-flops every cycle and adds the per-cycle increment to its window counts. An increment of 128 or more in one reference cycle is not possible below 8 GHz of ``dclk``, so the modulo-256 difference is always exact. A window count of ``W`` cycles therefore has a quantisation of one count. The dclk counters have an asynchronous reset from ``presetn`` that is released through a two-stage synchroniser on ``dclk``, so they stay reset while the ring is off.
+
+``upq`` and ``dnq`` each clock a toggle flip-flop. The reference domain synchronises both toggles through two flip-flops and reads a change as one qualified pulse of that polarity in the cycle. The pump fires at most once a reference cycle, so no pulse is lost. ``near`` and ``tp_trip`` are synchronised through two flip-flops.
+
+The register block is in the pclk domain. A write, or a read of a reference-domain register, is passed to the reference domain by a toggle handshake and ``pready`` stays low until the reference domain answers. The reference domain decides whether a write is accepted, so a refused write leaves every register as it was. The interrupt status, interrupt enable and identity registers are local to pclk and answer in the access phase.
+
+A free-running toggle on the reference clock, divided by 16, is watched from pclk. If it does not change for 64 pclk cycles, ``REF_LOST`` is set, the interrupt is raised, and the sequencer is held in start by an asynchronous hold with a synchronised release. While the reference is lost, an access that needs the reference domain answers at once with ``pslverr``. Once four changes of the toggle have been seen, ``REF_LOST`` clears and the sequencer leaves start. pclk must run between 50 and 250 MHz.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - State
+     - Action
+     - Leaves when
+   * - off (0)
+     - every output low
+     - ``CTRL.EN`` written 1: start
+   * - start (1)
+     - ``vco_en``, preset at vmid, ``rstn`` low, band 0; the pulse-width timer runs if the table is not valid
+     - 32 cycles: calibrate if the table is not valid, else search
+   * - calibrate (2)
+     - band scan, then the gain measurement, with preset held
+     - table stored: search
+   * - search (3)
+     - preset at vmid, ``rstn`` low for the first 10 cycles, then three search windows
+     - band confirmed: acquire; target outside the table: failure
+   * - acquire (4)
+     - preset released, charge pump on with the acquire zone and boost
+     - hand-off (below): settle; 500 cycles: failure
+   * - settle (5)
+     - gm on, locked zone, boost off
+     - ``near`` high for 16 consecutive cycles: locked; 256 cycles: failure
+   * - locked (6)
+     - lock flag; window counts and ``near`` checked
+     - a count off by more than one, or ``near`` in fewer than 192 of 256 cycles: loss of lock, search
+   * - fail (7)
+     - ``NO_BAND`` flag, preset at vmid, ring running
+     - ``CTRL.EN`` written 0, ``CTRL.RECAL`` or a new N
+
+A failure sends the sequencer back to search. The second failure in a row starts a new calibration, and a failure after that recalibration ends in fail with the no-band flag and its interrupt. A lock clears both counts. Every state other than off, locked and fail is bounded by a time-out, so no state can hang. The pulse-width timer has a time-out of 1023 cycles, and a timer that never trips counts as a failure of calibration.
+
+Outputs by state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - vco_en
+     - preset
+     - pl
+     - rstn
+     - fll_en
+     - dz_sel
+     - ss_en
+   * - off
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - start
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - calibrate
+     - 1
+     - 1
+     - by step
+     - 0
+     - 0
+     - 0
+     - 0
+   * - search
+     - 1
+     - 1
+     - 0
+     - 0 for 10 cycles, then 1
+     - 0
+     - 0
+     - 0
+   * - acquire
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - settle, locked
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+   * - fail
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+
+Counts
+------
+
+A lock window is ``W`` = 16 reference cycles of rising ``dclk`` edges, so the target count for a divide N is ``W·N/2`` = 8N (96 to 160). The band scan and the search use shorter windows of ``WS`` = 8 cycles, whose target is 4N. A new band or level is given 3 cycles before its window opens, to clear the synchroniser.
+
+Calibration scans upward from band 0 at vmid, one window a band, and stops at the first band whose count exceeds the N = 20 target (80). The bands above it are marked unusable, because a divider that fails above the first band past 5 GHz could otherwise return a plausible count. If even band 15 stays under 80 the whole table is usable.
+
+Band choice
+-----------
+
+For a divide N the band is the usable band whose count is nearest 4N. In search the stored table is first scaled by the ratio of a fresh count of the band in use (at vmid) to its stored count, and the band nearest 4N in the scaled table is counted. Its nearer neighbour (the next band up when the count is under 4N, else the next band down) is counted too, and of the two the one whose count is nearer 4N is kept. The target lies outside the table when 4N is below the scaled count of band 0 less half the step to band 1, or above the scaled count of the highest usable band plus half the step below it.
+
+Gain calibration
+----------------
+
+The loop gain is A·gm·Tp·R1·K_VCO. gm follows the constant-gm bias as 1/R and R1 follows R, so gm·R1 is held by the design. The pulse width Tp is set by a ramp capacitor charged by a bias unit to an inverter threshold, and across the corners it moves by -17 to +9%, which neither R·C nor the corner factors predict. K_VCO moves by more than 10:1 over the bands and corners. The chip therefore measures K_VCO for each divide and Tp, and the ring's amplitude A, which grows with the band, is taken from the design by divide.
+
+- Tp: the pulse-width timer is a copy of the pulser's ramp (the same bias unit, threshold and capacitor type) with 1280 times its capacitor. ``tp_run`` rises at the start of calibration, and the number of reference cycles to the synchronised ``tp_trip`` is ``TP_COUNT``, about 160 at tt.
+- K_VCO: for each divide the band is chosen from the table and counted on both ``dclk`` edges for ``WK`` = 32 cycles at preset level 1 and at level 2. The levels alternate from one divide to the next, so each divide needs one change of level, after which 8 cycles pass before its window. The difference of the two counts is ``KCOUNT`` of that divide.
+- Code: for each divide the trim code g is the one whose (g + 1)·KCOUNT·TP_COUNT is nearest ``GAIN_TARGET`` of that divide, so g is the number of codes c in 0 to 6 with (2c + 3)·KCOUNT·TP_COUNT ≤ 2·GAIN_TARGET.
+
+The codes of the five divides are kept in ``GAIN_TABLE`` and ``g`` is set from it in search.
+
+Lock detection
+--------------
+
+In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse at all in the last ``HANDOFF_QUIET`` = 8 cycles. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after ``near`` has been high for 16 consecutive cycles. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
+
+Registers
+---------
+
+Addresses are byte offsets on a 32-bit APB. A read or write of any other address, or a write to a read-only register, answers ``pslverr``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 64
+
+   * - Offset
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - CTRL
+     - RW
+     - [0] EN, [1] RECAL (write 1, reads 0)
+   * - 0x04
+     - DIVIDE
+     - RW
+     - [4:0] N, one of 12, 14, 16, 18 and 20; reset 16
+   * - 0x08
+     - STATUS
+     - RO
+     - [2:0] STATE, [3] LOCK, [4] NO_BAND, [5] REF_LOST, [6] TABLE_VALID, [11:8] BAND, [14:12] G, [20:16] N in use
+   * - 0x0C
+     - IRQ_STATUS
+     - W1C
+     - [0] LOCK, [1] LOSS_OF_LOCK, [2] REF_LOST, [3] NO_BAND
+   * - 0x10
+     - IRQ_ENABLE
+     - RW
+     - [3:0], as IRQ_STATUS; reset 0
+   * - 0x18
+     - TP_COUNT
+     - RO
+     - [9:0]
+   * - 0x20
+     - GAIN_TABLE
+     - RO
+     - [2:0] N = 12, [6:4] N = 14, [10:8] N = 16, [14:12] N = 18, [18:16] N = 20
+   * - 0x24
+     - COUNT
+     - RO
+     - [11:0] the last window count
+   * - 0x28
+     - USABLE
+     - RO
+     - [3:0] highest usable band
+   * - 0x40 + 4b
+     - BAND_COUNT
+     - RO
+     - [11:0] stored count of band b, 0 to 15
+   * - 0x80 + 4i
+     - GAIN_TARGET
+     - RW
+     - [23:0] for N = 12 + 2i, i = 0 to 4; reset values from the design
+   * - 0xA0 + 4i
+     - KCOUNT
+     - RO
+     - [11:0] for N = 12 + 2i, i = 0 to 4
+   * - 0xFC
+     - ID
+     - RO
+     - 0x0B311C01
+
+Writes to CTRL, DIVIDE and the GAIN_TARGET registers are refused with ``pslverr`` while the sequencer is busy (start, calibrate, search, acquire and settle), and a DIVIDE value that is not a valid N is refused in every state. A DIVIDE write in locked starts a divide change: the new M is set with ``rstn`` low and the sequencer enters search. In off it only stores N, and in fail it stores N and starts search again with the failure counts cleared. ``CTRL.RECAL`` marks the table invalid, and a running sequencer goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table.

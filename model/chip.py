@@ -1,0 +1,324 @@
+"""The analog side of the IP stepped once per reference cycle, for the control logic to close around.
+
+The ring's phase is its lag behind N * f_ref in ring radians, as in model.loop.
+Within a cycle the ring is linearised about the control voltage at the
+cycle's start, and the filter (C2 at vctrl, R1, C1, with the preset switches
+when they are on) is integrated exactly over each stretch of constant current.
+"""
+
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+from scipy.linalg import expm
+
+from model.loop import propagator
+from model.params import DIVIDES, LoopParams
+
+LEVELS = (0, 1, -1)  # preset level select pl: vmid, vmid + step, vmid - step
+
+
+@dataclass(frozen=True)
+class ChipParams:
+    """Block figures of one corner that the loop and the logic see, SI units."""
+
+    loop: LoopParams
+    band_table_hz: tuple  # [band][point] at band_vctrl_v
+    amplitude_v: tuple = ()  # [band][point]; empty takes loop.kpd_v everywhere
+    band_vctrl_v: tuple = (0.2, 0.375, 0.55)
+    gm_full_s: tuple = ()  # full-scale gm at band_vctrl_v; empty takes 8/(1+7) * loop.gm_s
+    vdd_v: float = 0.7
+    vmid_v: float = 0.375
+    level_step_v: float = 0.1
+    preset_ohm: float = 500.0
+    vctrl_span_v: tuple = (0.05, 0.65)  # the pump and the tail leave no swing past these
+    near_window_v: float = 0.09
+    near_offset_v: float = 0.0
+    tp_timer_s: float = 640e-9  # pulse-width timer, 1280 times the pulser's Tp
+    release_lag_s: float = 1.0e-9  # first divided edge after rstn rises, against the reference
+    jitter_s: float = 0.0  # rms at the sampling instant
+    divider_limit_hz: float = float("inf")  # the divider drops alternate edges above this
+    dead_gm: bool = False
+
+    def __post_init__(self):
+        table = np.asarray(self.band_table_hz, dtype=float)
+        if table.ndim != 2 or table.shape[1] != len(self.band_vctrl_v) or table.shape[0] < 2:
+            raise ValueError(f"band table must be [bands, {len(self.band_vctrl_v)}], not {table.shape}")
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise ValueError("band table holds a frequency that is not a positive number")
+        if np.any(np.diff(table, axis=1) <= 0):
+            raise ValueError("a band's frequency does not rise with vctrl")
+        if self.amplitude_v and np.asarray(self.amplitude_v).shape != table.shape:
+            raise ValueError("amplitude table must match the band table")
+        if self.gm_full_s and len(self.gm_full_s) != len(self.band_vctrl_v):
+            raise ValueError("full-scale gm needs one value at each tuning point")
+        for name in ("vdd_v", "vmid_v", "level_step_v", "preset_ohm", "near_window_v", "tp_timer_s"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value <= 0:
+                raise ValueError(f"{name} must be a positive number, not {value!r}")
+        if self.jitter_s < 0:
+            raise ValueError("jitter_s must not be negative")
+
+    @property
+    def bands(self):
+        return len(self.band_table_hz)
+
+    def scaled(self, factors):
+        """The same chip with every band faster by its factor (one number, or one a band)."""
+        factors = np.broadcast_to(np.asarray(factors, dtype=float), (self.bands,))
+        table = np.asarray(self.band_table_hz) * factors[:, None]
+        return replace(self, band_table_hz=tuple(tuple(row) for row in table))
+
+    def frequency(self, band, vctrl):
+        """Ring frequency and its slope at vctrl, linear between the tuning points.
+
+        Past the outer points the end segment's slope holds, and vctrl itself
+        cannot leave vctrl_span_v.
+        """
+        points = np.asarray(self.band_vctrl_v)
+        row = np.asarray(self.band_table_hz[band])
+        vctrl = min(max(vctrl, self.vctrl_span_v[0]), self.vctrl_span_v[1])
+        segment = int(np.clip(np.searchsorted(points, vctrl) - 1, 0, len(points) - 2))
+        slope = (row[segment + 1] - row[segment]) / (points[segment + 1] - points[segment])
+        return row[segment] + slope * (vctrl - points[segment]), slope
+
+    def amplitude(self, band, vctrl):
+        if not self.amplitude_v:
+            return self.loop.kpd_v
+        return float(np.interp(vctrl, self.band_vctrl_v, self.amplitude_v[band]))
+
+    def gm(self, code, vctrl):
+        """gm of trim code c, (1 + c)/8 of full scale."""
+        if self.dead_gm:
+            return 0.0
+        full = (float(np.interp(vctrl, self.band_vctrl_v, self.gm_full_s)) if self.gm_full_s
+                else self.loop.gm_s)
+        return full * (1 + code) / 8
+
+    def level(self, select):
+        if select not in (0, 1, 2):
+            raise ValueError(f"preset level select must be 0, 1 or 2, not {select!r}")
+        return self.vmid_v + LEVELS[select] * self.level_step_v
+
+
+@dataclass
+class Controls:
+    """Outputs of the control logic for one reference cycle."""
+
+    band: int = 0
+    m: int = 8
+    g: int = 0
+    pl: int = 0
+    preset: bool = False
+    vco_en: bool = False
+    rstn: bool = False
+    fll_en: bool = False
+    dz_sel: bool = False
+    ss_en: bool = False
+    tp_run: bool = False
+
+
+@dataclass
+class Observation:
+    """What the logic and the bench see after one reference cycle."""
+
+    ring_hz: float  # 0 with the ring off
+    dclk_hz: float  # ring / 2, or ring / 4 where the divider drops edges
+    near: bool
+    up: bool
+    down: bool
+    tp_trip: bool
+    error_s: float  # true phase error from the sampling zero crossing, nan with the ring off
+    v_ctrl: float
+    v_c1: float
+
+
+@dataclass
+class ChipState:
+    v_ctrl: float = 0.0
+    v_c1: float = 0.0
+    phase: float = 0.0
+    lag_s: float = 0.0  # divided edge behind the reference edge
+    divider_running: bool = False
+    tp_elapsed_s: float = 0.0
+    time: float = 0.0
+    history: list = field(default_factory=list)
+
+
+class _Filter:
+    """The filter and a ring gain, as model.loop.propagator reads them."""
+
+    def __init__(self, loop, kvco):
+        self.r1_ohm, self.c1_f, self.c2_f = loop.r1_ohm, loop.c1_f, loop.c2_f
+        self.kvco_hz_per_v = kvco
+
+
+def filter_matrix(params, kvco, preset):
+    """d/dt of (v_ctrl, v_c1, phase, i_ctrl, i_c1, level, drift)."""
+    loop = params.loop
+    r1, c1, c2 = loop.r1_ohm, loop.c1_f, loop.c2_f
+    g_preset = 1 / params.preset_ohm if preset else 0.0
+    matrix = np.zeros((7, 7))
+    matrix[0, :] = [-(1 / r1 + g_preset) / c2, 1 / (r1 * c2), 0, 1 / c2, 0, g_preset / c2, 0]
+    matrix[1, :] = [1 / (r1 * c1), -(1 / r1 + g_preset) / c1, 0, 0, 1 / c1, g_preset / c1, 0]
+    matrix[2, 0] = -2 * np.pi * kvco
+    matrix[2, 6] = 1.0
+    return matrix
+
+
+class Chip:
+    """Ring, filter, sampling detector, gm, FLL, counter, window comparator and pulse-width timer."""
+
+    def __init__(self, params, n=16, seed=1):
+        if n not in DIVIDES:
+            raise ValueError(f"n must be one of {DIVIDES}, not {n!r}")
+        self.params = params
+        self.state = ChipState()
+        self.n = n
+        self.random = np.random.default_rng(seed)
+        self._cache = {}
+
+    @property
+    def t_ref(self):
+        return self.params.loop.t_ref
+
+    def propagate(self, x, duration, kvco, preset):
+        """x = (v_ctrl, v_c1, phase, i_ctrl, i_c1, level, drift) after duration.
+
+        Without the preset the closed form of model.loop serves, about the
+        voltage v_ref at which the linearised ring runs at N * f_ref.
+        """
+        closed = kvco > 0 and not preset
+        key = (duration, kvco, preset)
+        step = self._cache.get(key)
+        if step is None:
+            step = (propagator(_Filter(self.params.loop, kvco), duration) if closed
+                    else expm(filter_matrix(self.params, kvco, preset) * duration))
+            if len(self._cache) > 4096:
+                self._cache.clear()
+            self._cache[key] = step
+        if closed:
+            v_ref = x[6] / (2 * np.pi * kvco)
+            shifted = step @ np.array([x[0] - v_ref, x[1] - v_ref, x[2], x[3], x[4]])
+            return np.array([shifted[0] + v_ref, shifted[1] + v_ref, shifted[2], x[3], x[4], x[5], x[6]])
+        return step @ x
+
+    def release_divider(self):
+        self.state.divider_running = True
+        self.state.lag_s = self.params.release_lag_s
+
+    def pfd_lag(self):
+        """Lag as the tri-state PFD sees it: past a period it slips a cycle and keeps its sign."""
+        lag = self.state.lag_s
+        return np.sign(lag) * (abs(lag) % self.t_ref)
+
+    def step(self, controls):
+        params, loop, state = self.params, self.params.loop, self.state
+        m = int(controls.m)
+        if 2 * m not in DIVIDES:
+            raise ValueError(f"modulus {m} gives no valid divide")
+        if 2 * m != self.n:
+            self.n = 2 * m
+        f_out = self.n * loop.f_ref_hz
+
+        # counter reset
+        if not controls.rstn or not controls.vco_en:
+            state.divider_running = False
+        elif not state.divider_running:
+            self.release_divider()
+
+        # ring
+        running = bool(controls.vco_en)
+        v_start = state.v_ctrl
+        if running:
+            ring_hz, kvco = params.frequency(controls.band, v_start)
+        else:
+            ring_hz, kvco = 0.0, 0.0
+
+        # sampling detector and window comparator
+        noise = self.random.normal(0.0, 2 * np.pi * f_out * params.jitter_s) if params.jitter_s else 0.0
+        amplitude = params.amplitude(controls.band, v_start) if running else 0.0
+        sampled = amplitude * np.sin(state.phase + noise)
+        near = running and abs(sampled - params.near_offset_v) < params.near_window_v
+        i_gm = params.gm(controls.g, v_start) * sampled if controls.ss_en and running else 0.0
+
+        # frequency loop
+        up = down = False
+        width = 0.0
+        if state.divider_running:
+            lag = self.pfd_lag()
+            zone = loop.dead_zone_locked_s if controls.dz_sel else loop.dead_zone_acquire_s
+            excess = abs(lag) - zone
+            if excess >= loop.min_pulse_s:
+                up, down = lag > 0, lag < 0
+                width = min(excess, self.t_ref / 2) if controls.fll_en else 0.0
+        direction = 1.0 if up else -1.0
+        i_cp = direction * loop.icp_a
+        i_boost = direction * loop.boost_ratio * loop.icp_a if not controls.dz_sel else 0.0
+
+        # filter and ring over the cycle
+        level = params.level(controls.pl)
+        drift = 2 * np.pi * (kvco * v_start - (ring_hz - f_out)) if running else 2 * np.pi * f_out
+        x = np.array([state.v_ctrl, state.v_c1, 0.0, 0.0, 0.0, level, drift])
+        pulse_start = loop.pulse_delay_s - loop.sampler_offset_s
+        pulse_stop = pulse_start + loop.tp_s
+        marks = sorted({0.0, width, pulse_start, pulse_stop, self.t_ref})
+        for begin, end in zip(marks[:-1], marks[1:]):
+            if end <= begin:
+                continue
+            in_pulse = pulse_start <= begin < pulse_stop
+            in_pump = begin < width
+            x[3] = (i_gm if in_pulse else 0.0) + (i_cp if in_pump else 0.0)
+            x[4] = i_boost if in_pump else 0.0
+            x = self.propagate(x, end - begin, kvco, bool(controls.preset))
+        state.v_ctrl = float(np.clip(x[0], *params.vctrl_span_v))
+        state.v_c1 = float(np.clip(x[1], 0.0, params.vdd_v))
+        advance = x[2] if running else 0.0
+        state.phase += advance
+
+        # divided edge: each lost ring cycle delays it by one output period
+        if state.divider_running and running:
+            cycles = self.n - advance / (2 * np.pi)
+            state.lag_s += self.t_ref * (self.n / cycles - 1) if cycles > 0 else self.t_ref
+            state.lag_s = self.pfd_lag()
+
+        # pulse-width timer
+        state.tp_elapsed_s = state.tp_elapsed_s + self.t_ref if controls.tp_run else 0.0
+        state.time += self.t_ref
+
+        divider = 4 if ring_hz > params.divider_limit_hz else 2
+        error = (np.angle(np.exp(1j * state.phase)) / (2 * np.pi * f_out)) if running else float("nan")
+        return Observation(ring_hz=ring_hz, dclk_hz=ring_hz / divider, near=bool(near), up=up, down=down,
+                           tp_trip=state.tp_elapsed_s >= params.tp_timer_s, error_s=float(error),
+                           v_ctrl=state.v_ctrl, v_c1=state.v_c1)
+
+    def lose_reference(self):
+        """The reference stops: the loop is open and the ring's phase is lost."""
+        self.state.phase = self.random.uniform(-np.pi, np.pi)
+        self.state.lag_s = self.random.uniform(-self.t_ref / 2, self.t_ref / 2)
+
+
+TIMER_RATIO = 1280
+CHIP_FIELDS = ("band_table_hz", "amplitude_v", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_step_v",
+               "preset_ohm", "vctrl_span_v", "near_window_v", "near_offset_v", "tp_timer_s", "release_lag_s",
+               "jitter_s", "divider_limit_hz", "dead_gm")
+
+
+def from_figures(figures):
+    """ChipParams from a dict of block figures: LoopParams fields (with rfactor and
+    cfactor) and ChipParams fields. The timer takes TIMER_RATIO times tp_s unless given."""
+    from model.params import from_blocks
+
+    if not isinstance(figures, dict):
+        raise ValueError("chip figures must be a mapping")
+    chip = {key: figures[key] for key in CHIP_FIELDS if key in figures}
+    loop = from_blocks({key: value for key, value in figures.items() if key not in CHIP_FIELDS})
+    if "band_table_hz" not in chip:
+        raise ValueError("chip figures hold no band table")
+    for key in ("band_table_hz", "amplitude_v"):
+        if key in chip:
+            chip[key] = tuple(tuple(float(item) for item in row) for row in chip[key])
+    for key in ("band_vctrl_v", "gm_full_s", "vctrl_span_v"):
+        if key in chip:
+            chip[key] = tuple(float(item) for item in chip[key])
+    chip.setdefault("tp_timer_s", TIMER_RATIO * loop.tp_s)
+    return ChipParams(loop=loop, **chip)

@@ -1,0 +1,109 @@
+"""Gain trim code as the control logic chooses it, and the design targets it compares against.
+
+The logic counts K_VCO as the difference of two both-edge dclk counts over WK
+reference cycles at vmid + step and vmid - step, times Tp with a copy of the
+pulser's ramp that is TIMER_RATIO times slower, and picks the code whose
+(code + 1) * KCOUNT * TP_COUNT is nearest the divide's target.
+
+    python3 -m model.gain FIGURES_JSON [--bandwidth MHZ]
+
+prints the five targets for the design bandwidth from one corner's figures.
+"""
+
+import argparse
+import json
+import math
+
+import numpy as np
+
+from model import linear
+from model.chip import TIMER_RATIO, from_figures
+from model.params import DIVIDES
+
+WK = 32
+CODES = 8
+SYNC_CYCLES = 2
+DESIGN_BANDWIDTH_MHZ = 9.5
+
+
+def kcount(chip, band, wk=WK):
+    """Both-edge count difference between the two preset levels, without quantisation."""
+    low, _ = chip.frequency(band, chip.level(2))
+    high, _ = chip.frequency(band, chip.level(1))
+    return wk * (high - low) / chip.loop.f_ref_hz
+
+
+def tp_count(chip):
+    """Reference cycles from tp_run to the synchronised trip."""
+    return math.ceil(chip.tp_timer_s * chip.loop.f_ref_hz) + SYNC_CYCLES
+
+
+def code(kcount_value, tp_count_value, target):
+    """Code c, 0 to 7, whose (c + 1) * KCOUNT * TP_COUNT is nearest the target."""
+    if kcount_value <= 0 or tp_count_value <= 0 or target <= 0:
+        raise ValueError("counts and target must be positive")
+    product = kcount_value * tp_count_value
+    return sum(1 for c in range(CODES - 1) if (2 * c + 3) * product <= 2 * target)
+
+
+def band_for(chip, divide):
+    """Usable band whose middle point is nearest N * f_ref, as the search picks it."""
+    target = divide * chip.loop.f_ref_hz
+    middles = [chip.frequency(band, chip.vmid_v)[0] for band in range(chip.bands)]
+    return int(np.argmin(np.abs(np.asarray(middles) - target)))
+
+
+def lock_point(chip, band, divide):
+    """Control voltage of the band at N * f_ref, and the ring's gain and amplitude there."""
+    row = np.asarray(chip.band_table_hz[band])
+    target = divide * chip.loop.f_ref_hz
+    vctrl = float(np.interp(target, row, chip.band_vctrl_v))
+    _, kvco = chip.frequency(band, vctrl)
+    return vctrl, kvco, chip.amplitude(band, vctrl)
+
+
+def loop_params(chip, band, divide, fraction):
+    """LoopParams at the lock point with gm at a fraction of full scale."""
+    from dataclasses import replace
+
+    vctrl, kvco, amplitude = lock_point(chip, band, divide)
+    full = float(np.interp(vctrl, chip.band_vctrl_v, chip.gm_full_s)) if chip.gm_full_s else chip.loop.gm_s
+    return replace(chip.loop, n=divide, kpd_v=amplitude, gm_s=full * fraction, kvco_hz_per_v=kvco,
+                   vmid_v=vctrl)
+
+
+def fraction_for(chip, band, divide, bandwidth_mhz):
+    """Fraction of full-scale gm that gives the bandwidth, by bisection on a log scale."""
+    low, high = 1e-3, 4.0
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if linear.figures(loop_params(chip, band, divide, middle))["bandwidth_mhz"] < bandwidth_mhz:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def targets(chip, bandwidth_mhz=DESIGN_BANDWIDTH_MHZ):
+    """GAIN_TARGET of each divide: (8 * fraction) * KCOUNT * TP_COUNT at the design corner."""
+    result = {}
+    for divide in DIVIDES:
+        band = band_for(chip, divide)
+        fraction = fraction_for(chip, band, divide, bandwidth_mhz)
+        result[divide] = round(CODES * fraction * kcount(chip, band) * tp_count(chip))
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m model.gain")
+    parser.add_argument("figures", help="JSON of one corner's chip figures")
+    parser.add_argument("--bandwidth", type=float, default=DESIGN_BANDWIDTH_MHZ, help="design bandwidth, MHz")
+    arguments = parser.parse_args()
+    with open(arguments.figures) as handle:
+        chip = from_figures(json.load(handle))
+    for divide, value in targets(chip, arguments.bandwidth).items():
+        print(f"gain_target_{divide} = {value}")
+
+
+if __name__ == "__main__":
+    main()

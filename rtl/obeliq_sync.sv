@@ -1,0 +1,23 @@
+`timescale 1ns/1ps
+
+module obeliq_sync #(
+  parameter int WIDTH = 1
+) (
+  input  logic             clock,
+  input  logic             reset_n,
+  input  logic [WIDTH-1:0] d,
+  output logic [WIDTH-1:0] q
+);
+
+  logic [WIDTH-1:0] first;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      first <= '0;
+      q <= '0;
+    end else begin
+      first <= d;
+      q <= first;
+    end
+
+endmodule
