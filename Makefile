@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model test pytest signoff pending ring-op deadzone lpf-preset divider tuning clean
+.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning clean
 
 all: lock
 
@@ -21,6 +21,15 @@ osc: deps
 model: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/loop.py model build/model/$(CORNER)
 
+bringup:
+	sh bringup/build.sh build/bringup/libobeliq_bringup.so
+
+logic: deps bringup
+	$(PYTHON) benches/logic/runner.py logic build/logic
+
+synth:
+	$(PYTHON) benches/logic/synth.py build/synth
+
 tuning: deps
 	OBELIQ_CORNER=tt $(PYTHON) benches/osc.py build/osc/tuning --csv build/osc/tuning/tuning.csv
 	$(PYTHON) benches/plot_tuning.py build/osc/tuning/tuning.csv --run "make tuning at $(COMMIT)" \
@@ -32,7 +41,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: pending
-	signoff run signoff/obeliq.toml
+	@start=$$(date +%s); signoff run signoff/obeliq.toml; status=$$?; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -4,6 +4,7 @@
     python3 benches/loop.py loop [FOLDER] [--plot PNG --run NAME]
 """
 
+import json
 import math
 import os
 import subprocess
@@ -17,9 +18,12 @@ sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "benches"))
 
+import fll  # noqa: E402
+import lpf_preset  # noqa: E402
 import osc  # noqa: E402
 import sspd  # noqa: E402
-from model import linear, params  # noqa: E402
+from model import chip as chip_model  # noqa: E402
+from model import gain, linear, params  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from obeliq import measure, spice  # noqa: E402
 
@@ -37,6 +41,12 @@ MAX_STEP_PS = 2.5
 RING_START = {"vip": 0.52, "vin": 0.46}
 FIRST_EDGE = 2e-9
 PULL_IN_CYCLES = 5000
+LEVEL_STEP = 0.1
+BANDWIDTH_MHZ = (5.0, 15.0)
+PEAKING_DB = 1.5
+RELOCK_NS = 1000
+RELOCK_STRETCH_NS = 500
+COLD_START_NS = 5000
 
 
 def log(text):
@@ -208,16 +218,17 @@ def gm_charge(folder, vout, code, common):
     return slope, -charges[3] / slope
 
 
-def trim_code(amplitude, charge_full, kvco):
-    """Gain trim code that brings A * gm * Tp * K_VCO * R1 nearest the nominal loop's.
+def logic_code(row, blocks, vmid, divide=N_LOCK):
+    """Trim code that the logic's rule gives from ideal counts of this band and the pulser's Tp.
 
-    Code c gives (1 + c) / 8 of the full-scale gm of code 7.
+    The transistor run cannot run the logic, so it takes the rule of
+    model.gain with the RTL's own targets; the closure in the model bench
+    counts with quantisation and can differ by one code at a boundary.
     """
-    nominal = params.nominal()
-    wanted = nominal.kpd_v * nominal.gm_s * nominal.tp_s * nominal.kvco_hz_per_v
-    per_unit = amplitude * charge_full / 8 * kvco * spice.corner_value("rfactor")
-    units = np.arange(1, 9)
-    return int(np.argmin(np.abs(np.log(units * per_unit / wanted))))
+    vdd = spice.corner_value("vdd")
+    kcount = gain.kcount_of_row(row, osc.VCTRL, vmid, LEVEL_STEP * vdd / 0.7, F_REF)
+    timer = gain.timer_count(blocks.pulser["tp_ns"] * 1e-9, F_REF)
+    return gain.code(kcount, timer, gain.rtl_targets()[divide])
 
 
 class Blocks:
@@ -253,12 +264,10 @@ class Blocks:
         slopes = self.full_scale
         return min(slopes[0], slopes[-1]) / slopes[1]
 
-    def parameters(self, name, point, code=None):
-        """Loop parameters at an operating point, with the trim code that the logic would choose."""
+    def parameters(self, name, point, code):
+        """Loop parameters at an operating point with a given trim code."""
         tp = self.pulser["tp_ns"] * 1e-9
         v_lock, kvco, amplitude = point["vctrl"], point["kvco"], point["amplitude"]
-        if code is None:
-            code = trim_code(amplitude, float(np.interp(v_lock, osc.VCTRL, self.full_scale)), kvco)
         charge, offset = gm_charge(self.folder / name, v_lock, code, point["common"])
         log(f"gain trim code {code}, gm input offset {offset * 1e3:+.1f} mV")
         figures = dict(
@@ -270,27 +279,142 @@ class Blocks:
         return params.from_blocks(figures), code, offset
 
 
+def band_rows(bands, limit=5.0e9 / 0.7):
+    """Bands from 0 upward at the three tuning points, to the first whose middle passes limit.
+
+    The logic's scan reaches only the first band past 5 GHz; the limit keeps
+    measured bands above 5 GHz in a table scaled down by 0.7, as the logic
+    bench's sweep scales it.
+    """
+    rows, amplitudes, commons = [], [], []
+    slowest = osc.FIRST_GUESS
+    for number in osc.BANDS:
+        result = bands.band(number, slowest)
+        rows.append(list(result["freq"]))
+        amplitudes.append(list(result["amplitude"]))
+        commons.append(result["common"][1])
+        slowest = 0.95 * min(result["freq"])
+        if result["freq"][1] > limit:
+            break
+    return rows, amplitudes, commons
+
+
+def padded(rows, count=len(osc.BANDS), scale=True):
+    """Rows past the measured ones, each faster by the last measured step of the middle point.
+
+    The scan stops at the first band past 5 GHz, so these bands are never
+    selected by a logic that works; they only keep the model defined.
+    Without scale the last row is repeated (amplitudes).
+    """
+    rows = [list(row) for row in rows]
+    ratio = rows[-1][1] / rows[-2][1] if scale else 1.0
+    while len(rows) < count:
+        rows.append([value * ratio for value in rows[-1]])
+    return rows
+
+
+def fll_figures(folder):
+    """Pump current, boost ratio and both dead zones from the pfd and cp bench at the corner."""
+    figures = fll.measure_cp(Path(folder))
+    icp = (figures["icp_up_ua_375"] + figures["icp_dn_ua_375"]) / 2 * 1e-6
+    boost = (figures["boost_up_ua_375"] + figures["boost_dn_ua_375"]) / 2 * 1e-6
+    acquire = (figures["zone_acquire_up_ps"] + figures["zone_acquire_dn_ps"]) / 2 * 1e-12
+    locked = (figures["zone_locked_up_ps"] + figures["zone_locked_dn_ps"]) / 2 * 1e-12
+    log(f"fll: icp {icp * 1e6:.1f} uA, boost {boost * 1e6:.1f} uA, zones {acquire * 1e12:.0f} and "
+        f"{locked * 1e12:.0f} ps, pfd reset overlap {figures['overlap_ps']:.0f} ps")
+    return dict(icp_a=icp, boost_ratio=boost / icp, dead_zone_acquire_s=acquire, dead_zone_locked_s=locked,
+                pfd_overlap_s=figures["overlap_ps"] * 1e-12)
+
+
+def preset_figures(folder):
+    """vmid and the preset's effective source resistance from the lpf bench's run from 0 V."""
+    figures = lpf_preset.preset_run(Path(folder), 0.0)
+    vmid = figures["vmid_mv"] * 1e-3
+    settle = figures["settle_0mv_ns"] * 1e-9
+    tau = settle / math.log(vmid / lpf_preset.TOLERANCE)
+    c1 = 60e-12 * spice.corner_value("cfactor")
+    log(f"preset: vmid {vmid:.4f} V, C1 within {lpf_preset.TOLERANCE * 1e3:.0f} mV after "
+        f"{settle * 1e9:.0f} ns, {tau / c1:.0f} ohm effective")
+    return dict(vmid_v=vmid, preset_ohm=tau / c1)
+
+
+def chip_figures(folder):
+    """Every block figure of the corner that the logic's closure needs, from block benches."""
+    folder = Path(folder)
+    rows, amplitudes, commons = band_rows(Bands(folder / "bands"))
+    middle = int(np.argmin([abs(row[1] - N_LOCK * F_REF) for row in rows]))
+    blocks = Blocks(folder / "blocks", commons[middle])
+    vdd = spice.corner_value("vdd")
+    figures = dict(
+        kpd_v=amplitudes[middle][1], gm_s=blocks.full_scale[1] / (blocks.pulser["tp_ns"] * 1e-9),
+        tp_s=blocks.pulser["tp_ns"] * 1e-9, pulse_delay_s=blocks.pulser["start_ps"] * 1e-12,
+        rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"),
+        band_table_hz=padded(rows), amplitude_v=padded(amplitudes, scale=False), band_vctrl_v=list(osc.VCTRL),
+        gm_full_s=[charge / (blocks.pulser["tp_ns"] * 1e-9) for charge in blocks.full_scale],
+        vdd_v=vdd, level_step_v=LEVEL_STEP * vdd / 0.7,
+    )
+    figures.update(fll_figures(folder / "fll"))
+    figures.update(preset_figures(folder / "preset"))
+    return figures, blocks, commons[middle], len(rows)
+
+
+def closure(figures, folder):
+    """The RTL in Icarus closed around the model with these figures: cold start, relock and codes."""
+    path = Path(folder) / "chip_figures.json"
+    path.write_text(json.dumps(figures, indent=1))
+    result = subprocess.run([sys.executable, str(ROOT / "benches/logic/runner.py"), "corner", str(path),
+                             str(Path(folder) / "closure")], capture_output=True, text=True)
+    (Path(folder) / "closure.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"the logic closure failed, see {Path(folder) / 'closure.log'}")
+    values = spice.figures(result.stdout)
+    wanted = ["cold_start_ns", "relock_ns"] + [f"{name}_{divide}" for divide in params.DIVIDES
+                                               for name in ("gain_code", "band")]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise spice.SimulationError(f"the logic closure printed no {', '.join(missing)}")
+    for line in result.stdout.splitlines():
+        log(f"closure: {line}")
+    return values
+
+
 def model_figures(folder):
-    """Bandwidth and peaking at every divide, from the band each divide selects, and the pull-in."""
-    bands = Bands(Path(folder) / "bands")
-    points = {divide: bands.search(divide * F_REF) for divide in params.DIVIDES}
-    blocks = Blocks(Path(folder) / "blocks", points[N_LOCK]["common"])
+    """Relock and cold start from the logic's closure, and bandwidth and peaking at every divide
+    with the band and trim code that the logic chose from its own counts."""
+    folder = Path(folder)
+    figures, blocks, common, measured = chip_figures(folder)
+    chip = chip_model.from_figures(figures)
+    values = closure(figures, folder)
     results = {}
     base = None
-    for divide, point in points.items():
-        loop_params, _, _ = blocks.parameters(f"n{divide}", point)
-        loop_params = loop_params.with_divide(divide)
-        figures = linear.figures(loop_params)
-        log(f"n {divide}: band {point['band']}, vctrl {point['vctrl']:.3f} V, "
-            f"kvco {point['kvco'] / 1e9:.3f} GHz/V, amplitude {point['amplitude']:.3f} V, "
-            f"common mode {point['common']:.3f} V, bandwidth {figures['bandwidth_mhz']:.2f} MHz, "
-            f"peaking {figures['peaking_db']:.2f} dB")
-        results[divide] = figures
+    for divide in params.DIVIDES:
+        band, code = int(values[f"band_{divide}"]), int(values[f"gain_code_{divide}"])
+        if band >= measured:
+            raise spice.SimulationError(f"the logic chose band {band} for N = {divide}, above the measured bands")
+        v_lock, kvco, amplitude = gain.lock_point(chip, band, divide)
+        charge, offset = gm_charge(blocks.folder / f"n{divide}", v_lock, code, common)
+        loop_params = params.from_blocks(dict(
+            kpd_v=amplitude, gm_s=charge / chip.loop.tp_s, tp_s=chip.loop.tp_s,
+            pulse_delay_s=chip.loop.pulse_delay_s, kvco_hz_per_v=kvco, vmid_v=v_lock,
+            rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"))).with_divide(divide)
+        results[divide] = linear.figures(loop_params)
+        log(f"n {divide}: band {band}, code {code}, vctrl {v_lock:.3f} V, kvco {kvco / 1e9:.3f} GHz/V, "
+            f"amplitude {amplitude:.3f} V, gm {charge / chip.loop.tp_s * 1e6:.2f} uS, gm offset "
+            f"{offset * 1e3:+.1f} mV, bandwidth {results[divide]['bandwidth_mhz']:.2f} MHz, "
+            f"peaking {results[divide]['peaking_db']:.2f} dB")
         if divide == N_LOCK:
             base = loop_params
     for divide in params.DIVIDES:
         print(f"bandwidth_mhz = {results[divide]['bandwidth_mhz']:.4g}")
         print(f"peaking_db = {results[divide]['peaking_db']:.4g}")
+    print(f"relock_ns = {values['relock_ns']:.4g}")
+    print(f"cold_start_ns = {values['cold_start_ns']:.4g}")
+    bandwidths = [entry["bandwidth_mhz"] for entry in results.values()]
+    log(f"margins: bandwidth {min(bandwidths) - BANDWIDTH_MHZ[0]:+.2f} MHz above {BANDWIDTH_MHZ[0]} and "
+        f"{BANDWIDTH_MHZ[1] - max(bandwidths):+.2f} MHz under {BANDWIDTH_MHZ[1]}, peaking "
+        f"{PEAKING_DB - max(entry['peaking_db'] for entry in results.values()):+.2f} dB, relock "
+        f"{RELOCK_NS - values['relock_ns']:+.0f} ns ({RELOCK_STRETCH_NS - values['relock_ns']:+.0f} ns to the "
+        f"stretch), cold start {COLD_START_NS - values['cold_start_ns']:+.0f} ns")
     try:
         pull_in = model_loop.pull_in(base, cycles=PULL_IN_CYCLES)
     except ValueError as error:
@@ -495,11 +619,14 @@ def main():
         model_figures(folder)
         return
 
-    point = Bands(folder / "bands").search(N_LOCK * F_REF)
+    bands = Bands(folder / "bands")
+    point = bands.search(N_LOCK * F_REF)
     log(f"band {point['band']} holds {N_LOCK * F_REF / 1e9:.1f} GHz near vctrl {point['vctrl']:.3f} V "
         f"in the osc bench")
     blocks = Blocks(folder / "blocks", point["common"])
-    _, code, _ = blocks.parameters("trim", point)
+    vmid = preset_figures(folder / "preset")["vmid_v"]
+    code = logic_code(bands.results[point["band"]]["freq"], blocks, vmid)
+    log(f"gain trim code {code} from the logic's rule")
     result = transistor_loop(folder, blocks, point["band"], code, point["vctrl"], point["kvco"])
     figures = loop_figures(result, result["model_params"])
     for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct"):
@@ -511,8 +638,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.entry("loop", main)

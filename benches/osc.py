@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from obeliq import kit, measure, spice
+from obeliq import measure, spice
 
 VCTRL = (0.2, 0.375, 0.55)
 BANDS = range(16)
@@ -27,12 +27,6 @@ RAMP = 100e-12
 def deck(folder, band, slowest):
     """Three vctrl points of one band. slowest is a frequency below every point of the band."""
     folder = Path(folder)
-    lines = []
-    signoff = os.environ.get("SIGNOFF_NETLIST")
-    if not signoff or ".subckt bufx4_asap7_75t_r " not in Path(signoff).read_text().lower():
-        cells = folder / "buffercell.sp"
-        cells.write_text(kit.cells(["BUFx4_ASAP7_75t_R"]))
-        lines.append(f'.include "{cells}"')
     loads = "".join(
         f"xl{net} vss vdd {net} {net}l BUFx4_ASAP7_75t_R\ncl{net} {net} vss 5f\n"
         for net in ("oip", "oin", "oqp", "oqn")
@@ -54,7 +48,7 @@ def deck(folder, band, slowest):
     bits = "".join(f"vb{bit} b{bit}s 0 {vdd * ((band >> bit) & 1)}\nrb{bit} b{bit}s b{bit} 1k\n" for bit in range(4))
     return (
         f"ring oscillator with its loads, band {band} at three vctrl points\n"
-        + spice.header() + spice.netlist(folder) + "\n".join(lines) + f"""
+        + spice.header() + spice.netlist(folder, loads) + f"""
 .param vc={VCTRL[1]}
 vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
 vss vss 0 0
@@ -173,8 +167,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"osc: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.entry("osc", main)

@@ -48,7 +48,7 @@ static int read_reference_register(const obeliq_bus *bus, uint32_t address, uint
     return (pending & OBELIQ_IRQ_REF_LOST) ? OBELIQ_ERROR_REFERENCE_LOST : OBELIQ_ERROR_BUS;
 }
 
-/* writes of CTRL, DIVIDE and GAIN_TARGET, refused while the sequencer is busy */
+/* writes of CTRL, DIVIDE and the gain targets, refused while the sequencer is busy */
 static int write_sequencer(const obeliq_bus *bus, uint32_t address, uint32_t value)
 {
     uint32_t status;

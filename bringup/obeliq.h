@@ -13,13 +13,13 @@ extern "C" {
 #define OBELIQ_STATUS 0x08u
 #define OBELIQ_IRQ_STATUS 0x0Cu
 #define OBELIQ_IRQ_ENABLE 0x10u
-#define OBELIQ_GAIN_TARGET 0x14u
-#define OBELIQ_RC_COUNT 0x18u
-#define OBELIQ_KCOUNT 0x1Cu
+#define OBELIQ_TP_COUNT 0x18u
 #define OBELIQ_GAIN_TABLE 0x20u
 #define OBELIQ_COUNT 0x24u
 #define OBELIQ_USABLE 0x28u
 #define OBELIQ_BAND_COUNT(band) (0x40u + 4u * (uint32_t)(band))
+#define OBELIQ_GAIN_TARGET(divide) (0x80u + 2u * ((uint32_t)(divide) - 12u))
+#define OBELIQ_KCOUNT(divide) (0xA0u + 2u * ((uint32_t)(divide) - 12u))
 #define OBELIQ_ID 0xFCu
 
 #define OBELIQ_ID_VALUE 0x0B311C01u

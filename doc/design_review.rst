@@ -94,3 +94,28 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - serious
      - gm has a single PMOS and a single NMOS output device a slice, and the model takes gm at the locked vctrl of each N.
      - Row ``gm_headroom``: full-scale gm at the ends of the tuning range against the middle, at every corner. Status: met, 0.92 at ss.
+   * - R11
+     - With boost the acquire loop's slow pole is 65 to 135 ns, the phase creeps to the edge of the acquire zone and the qualified pulses shrink without stopping, so a hand-off after 16 quiet cycles comes 0.7 to 1.3 µs after acquisition starts at ss.
+     - serious
+     - Hand-off on frequency, with the charge pump kept armed in its locked zone. On the chip model a frequency-only hand-off left C1 30 to 40 mV short (see ``doc/failures.rst``), so the hand-off needs one window within ±1, four windows within ±1, no change of flag polarity for 16 cycles and 8 quiet cycles.
+     - Model relock in both directions at every corner through the logic's closure (``relock`` row), and the logic bench's relock cases. Status: RELOCK_STATE
+   * - R12
+     - After a divide change without a preset, a table scaled by a count taken at the old locked vctrl picks a band whose range starts above the target, vctrl pins and acquire has no exit.
+     - serious
+     - Search presets vctrl and C1 to vmid before it counts, acquire and settle have time-outs, then one recalibration, then the no-band flag.
+     - Logic bench relock from lock points 80 mV either side of vmid, and the case with no band in range. Status: R12_STATE
+   * - R13
+     - K_VCO for a divide first used at a divide change costs about 1 µs to measure, and an estimate from adjacent bands is good to ±30%.
+     - serious
+     - What the gain calibration needs for all five divides is measured at cold start.
+     - Model bandwidth with the logic's own code at every divide and corner, and the cold start row. Status: R13_STATE
+   * - R14
+     - A·gm·Tp·R1 goes as R·C, which counts of K_VCO never see.
+     - serious
+     - The first loop's figures show that it does not: gm·R1 holds and Tp moves with the pulser's threshold. The chip measures Tp with a copy of the pulser's ramp and K_VCO by counts (``doc/failures.rst``).
+     - Model bandwidth and peaking at every divide and corner with the logic's code. The crossings with passives against transistors are not run yet. Status: R14_STATE
+   * - R15
+     - A ±30 mV near window is 4.8 ps at 4 GHz, so with 4 ps rms of jitter a false loss of lock comes every 17 µs.
+     - serious
+     - A window of ±90 mV, about ±3.5 σ of the held difference at 4 ps, and loss of lock from the count check or near in fewer than 192 of 256 cycles.
+     - Logic bench: 100 µs locked with 4 ps rms at the sampling instant, and a dead gm that never flags lock. Status: R15_STATE

@@ -52,3 +52,22 @@ Large-signal model
 ------------------
 
 gm compresses by 12 to 23% at ±0.3 V of held difference and the ring's difference is not a sine. A model that took gm's measured charge curve and the ring's measured shape agreed better at tt (6.6% against 18.7%) but worse at ff (30% against 12%), so the loop bench keeps the sine and the small-signal gm, which meet the agreement row at every corner.
+
+Gain calibration against R·C
+----------------------------
+
+The plan measured K_VCO and the R·C product on chip and assumed that A·gm·Tp·R1 goes as R·C. The block figures of the first loop at tt, ss and ff show otherwise. gm follows 1/R (17 to 19 µS at ss, 21 to 23 at tt and 27 to 28 at ff at full scale), so gm·R1 holds, but Tp moves only from 0.41 ns at ff to 0.54 ns at ss against an R·C spread of 0.64 to 1.44, because the pulser's ramp runs to an inverter threshold that moves with the process. Dividing by a measured R·C would have spread the loop gain by 2.5:1 where K_VCO alone leaves 1.8:1. The gain route measures Tp instead, with a copy of the pulser's ramp 1280 times slower, and K_VCO for each divide. On the first loop's figures this leaves ±12% of loop gain to the ring's amplitude, which is taken from the design by divide.
+
+K_VCO between the bands of N = 12 and N = 20 is not linear in N (2.3 to 3.4 GHz/V at tt with the middle divides lowest), so an interpolation from two divides misread it by up to 24%. Every divide is counted.
+
+Hand-off on frequency alone
+---------------------------
+
+A per-cycle emulation of the sequencer around ``model/chip.py`` with the first loop's band tables and the measured pump (45 µA and four times that as boost at tt) handed off on frequency (one 16-cycle window within ±1 and no change of flag polarity for 16 cycles) 60 to 100 ns after acquisition began. At that point vctrl was right but C1 was 30 to 40 mV short, held up by the pump's proportional drop across R1. The sampling loop corrects C1 only with the R1·C1 time constant (600 ns at tt), so the error stayed above 10 ps for 1.7 to 10 µs.
+
+Waiting for the flags to stay quiet for 16 cycles fixed C1 to within a millivolt, but a lag that only crosses the 280 ps acquire zone also leaves the flags quiet for 16 cycles when up to 20 MHz of error remains. After such a hand-off the divided edge drifted out of the locked zone, and the pump in its locked zone and the sampling loop held each other at a 60 ps error with a pulse every cycle. The hand-off now also needs the sum of four windows (64 cycles, ±8 MHz at 5 GHz) within ±1 of its target, and 8 quiet cycles. The emulation then gave no such deadlock over 72 relock cases at tt, ss and ff, with relock 0.94 µs at tt, 0.72 µs at ff and 1.7 µs at ss.
+
+Acquisition at ss
+-----------------
+
+At ss the bands of 4 to 5 GHz have a K_VCO of 0.6 to 1.0 GHz/V, and with the fixed 45 µA pump the FLL is underdamped (ζ about 0.9) with a slow mode of 110 to 170 ns, so the hand-off comes 0.8 to 1.3 µs after the divide change. In the same emulation, a pump that follows the gain code (300 µA at full scale) with an eight-fold boost kept ζ between 1.1 and 1.7 at every corner and relocked within 0.82 µs in all 54 cases. Its boost devices would leak about 0.8 µA into C1 at ss when off, more than the sampling loop can hold, so that pump needs a series switch or a higher threshold in its boost path before it can be built. It is not in the transistor netlist, and every relock figure comes from the pump that is.

@@ -21,7 +21,7 @@ Ports
      - ring clock divided by 2, up to 3.8 GHz
    * - near
      - in
-     - window comparator, high while the held difference is inside its window
+     - window comparator, high while the held I difference is inside its window and the held Q difference is positive
    * - upq, dnq
      - in
      - qualified charge-pump pulses, 30 ps and longer
@@ -106,15 +106,15 @@ Sequencer
      - hand-off (below): settle; 500 cycles: failure
    * - settle (5)
      - gm on, locked zone, boost off
-     - ``near`` high for 16 consecutive cycles: locked; 256 cycles: failure
+     - ``near`` high for 256 consecutive cycles: locked; 512 cycles: failure
    * - locked (6)
      - lock flag; window counts and ``near`` checked
-     - a count off by more than one, or ``near`` in fewer than 192 of 256 cycles: loss of lock, search
+     - a count off by more than one, or ``near`` in fewer than 192 of 256 cycles: loss of lock, counted as a failure
    * - fail (7)
      - ``NO_BAND`` flag, preset at vmid, ring running
      - ``CTRL.EN`` written 0, ``CTRL.RECAL`` or a new N
 
-A failure sends the sequencer back to search. The second failure in a row starts a new calibration, and a failure after that recalibration ends in fail with the no-band flag and its interrupt. A lock clears both counts. Every state other than off, locked and fail is bounded by a time-out, so no state can hang. The pulse-width timer has a time-out of 1023 cycles, and a timer that never trips counts as a failure of calibration.
+A failure sends the sequencer back to search. The second failure in a row starts a new calibration, and a failure after that recalibration ends in fail with the no-band flag and its interrupt. A loss of lock is a failure too, and the counts clear only once a whole block of 256 locked cycles has passed its ``near`` check. A loop that only drifts through the window (a dead gm, for example) therefore ends in fail instead of cycling through search for ever. Every state other than off, locked and fail is bounded by a time-out, so no state can hang. The pulse-width timer has a time-out of 1023 cycles, and a timer that never trips counts as a failure of calibration.
 
 Outputs by state:
 
@@ -212,7 +212,7 @@ The codes of the five divides are kept in ``GAIN_TABLE`` and ``g`` is set from i
 Lock detection
 --------------
 
-In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse at all in the last ``HANDOFF_QUIET`` = 8 cycles. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after ``near`` has been high for 16 consecutive cycles. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
+In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse at all in the last ``HANDOFF_QUIET`` = 4 cycles. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after ``near`` has been high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to be positive. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. After the FLL's hand-off a ring without a working gm drifts by only 0.1 to 0.4 ps a cycle, so the lock needs 256 cycles in the window, not 16, before a dead gm can be told from a lock. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
 
 Registers
 ---------
@@ -281,3 +281,62 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - 0x0B311C01
 
 Writes to CTRL, DIVIDE and the GAIN_TARGET registers are refused with ``pslverr`` while the sequencer is busy (start, calibrate, search, acquire and settle), and a DIVIDE value that is not a valid N is refused in every state. A DIVIDE write in locked starts a divide change: the new M is set with ``rstn`` low and the sequencer enters search. In off it only stores N, and in fail it stores N and starts search again with the failure counts cleared. ``CTRL.RECAL`` marks the table invalid, and a running sequencer goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table.
+
+Bring-up library
+----------------
+
+``bringup/obeliq.c`` with ``bringup/obeliq.h`` is the host's driver, built with g++ into ``build/bringup/libobeliq_bringup.so`` by ``make bringup``. Register access goes through two callbacks in an ``obeliq_bus`` (read and write, each returning non-zero for ``pslverr``), so the library has no bus of its own. Every entry returns 0 or a negative error code, and every wait is bounded by ``poll_limit``, a count of STATUS reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Entry
+     - Function
+   * - obeliq_power_up(bus, N, polls)
+     - checks N before any access, checks ID, writes DIVIDE, clears and enables the interrupts, sets ``CTRL.EN`` and waits for lock at N
+   * - obeliq_wait_lock(bus, polls)
+     - waits for LOCK; fail or NO_BAND gives the no-band error, a lost reference its own error, and off returns at once
+   * - obeliq_band_search(bus, polls)
+     - writes ``CTRL.RECAL`` with EN kept, then waits for lock
+   * - obeliq_set_divide(bus, N, polls)
+     - divide change: an invalid N is refused before any access, a refused write is reported busy, and a lock is awaited at the new N
+   * - obeliq_recover_reference(bus, polls)
+     - waits for ``REF_LOST`` to clear, clears its interrupt and waits for lock
+   * - obeliq_read_status(bus, status)
+     - decodes STATUS into a struct
+   * - obeliq_error_text(code)
+     - a short text for each code
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Meaning
+   * - 0
+     - success
+   * - -1
+     - a null bus, callback or pointer
+   * - -2
+     - bus error (``pslverr`` that is neither busy nor a lost reference)
+   * - -3
+     - ID does not read 0x0B311C01
+   * - -4
+     - N is not 12, 14, 16, 18 or 20
+   * - -5
+     - write refused because the sequencer is busy
+   * - -6
+     - poll limit reached
+   * - -7
+     - no band (fail state or NO_BAND)
+   * - -8
+     - reference lost
+   * - -9
+     - the sequencer is off
+
+Verification
+------------
+
+``make logic`` runs the self-checking testbench and the reset test and prints ``failures`` and ``reset_unknowns``. The testbench (``benches/logic/``) runs the RTL in Icarus through cocotb, closed once a reference cycle around ``model/chip.py`` with the typical corner's block figures (``tests/cases/logic_tt.json``), and drives the bus from the bring-up library through ctypes. Its monitors fail a case on a counter reset shorter than 5 divided-clock periods of the slowest band, on a lock flag raised while the true phase error exceeds 20 ps, and on an unknown output. The cases are a cold start at each N, relocks 16 to 20, 20 to 16 and 12 to 20 from lock points 80 mV either side of vmid with the target half a band step from vmid, band tables scaled from 0.70 to 1.30 in 0.5% steps at every N, a supply step after calibration that makes the bands 22 to 41% faster, a divider that drops alternate edges above the first band past 5 GHz, no band in range, the reference lost for 2 µs, a dead gm, 100 µs locked with 4 ps rms at the sampling instant, an exactly locked FLL (hand-off within four windows), a divide change during acquisition and the refused APB accesses. The model bench runs the same logic around each corner's own figures for the relock and cold start rows.
+
+A dead gm is caught because a ring without a working gm drifts through the window after the hand-off. The drift comes from the residual frequency error that the FLL leaves, 0.1 to 0.4 ps a cycle in the bench's cases, and a residual much smaller than 0.1 ps a cycle would let a dead gm hold ``near`` for 256 cycles. The logic has no way to tell such a ring from a lock until the drift takes it out of the window, where the 256-cycle ``near`` blocks report the loss.

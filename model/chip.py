@@ -31,7 +31,7 @@ class ChipParams:
     level_step_v: float = 0.1
     preset_ohm: float = 500.0
     vctrl_span_v: tuple = (0.05, 0.65)  # the pump and the tail leave no swing past these
-    near_window_v: float = 0.09
+    near_window_v: float = 0.104  # at N = 16; the threshold follows the modulus
     near_offset_v: float = 0.0
     tp_timer_s: float = 640e-9  # pulse-width timer, 1280 times the pulser's Tp
     release_lag_s: float = 1.0e-9  # first divided edge after rstn rises, against the reference
@@ -213,10 +213,11 @@ class Chip:
 
     def step(self, controls):
         params, loop, state = self.params, self.params.loop, self.state
-        m = int(controls.m)
-        if 2 * m not in DIVIDES:
-            raise ValueError(f"modulus {m} gives no valid divide")
-        if 2 * m != self.n:
+        # the modulus only matters once the counter runs
+        if controls.rstn and controls.vco_en:
+            m = int(controls.m)
+            if 2 * m not in DIVIDES:
+                raise ValueError(f"modulus {m} gives no valid divide")
             self.n = 2 * m
         f_out = self.n * loop.f_ref_hz
 
@@ -235,10 +236,14 @@ class Chip:
             ring_hz, kvco = 0.0, 0.0
 
         # sampling detector and window comparator
+        # the Q sample is positive only at the stable zero crossing, which tells it from the
+        # unstable one half a ring period away, where the I sample is small as well
         noise = self.random.normal(0.0, 2 * np.pi * f_out * params.jitter_s) if params.jitter_s else 0.0
         amplitude = params.amplitude(controls.band, v_start) if running else 0.0
         sampled = amplitude * np.sin(state.phase + noise)
-        near = running and abs(sampled - params.near_offset_v) < params.near_window_v
+        quadrature = amplitude * np.cos(state.phase + noise)
+        window = params.near_window_v * self.n / 16
+        near = running and abs(sampled - params.near_offset_v) < window and quadrature > 0
         i_gm = params.gm(controls.g, v_start) * sampled if controls.ss_en and running else 0.0
 
         # frequency loop

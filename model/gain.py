@@ -5,14 +5,17 @@ reference cycles at vmid + step and vmid - step, times Tp with a copy of the
 pulser's ramp that is TIMER_RATIO times slower, and picks the code whose
 (code + 1) * KCOUNT * TP_COUNT is nearest the divide's target.
 
-    python3 -m model.gain FIGURES_JSON [--bandwidth MHZ]
+    python3 -m model.gain FIGURES_JSON [--bandwidth MHZ] [--rtl rtl/obeliq_ctrl.sv]
 
-prints the five targets for the design bandwidth from one corner's figures.
+prints the five targets for the design bandwidth from one corner's figures,
+and with --rtl writes them as the reset values of the RTL.
 """
 
 import argparse
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -24,6 +27,7 @@ WK = 32
 CODES = 8
 SYNC_CYCLES = 2
 DESIGN_BANDWIDTH_MHZ = 9.5
+RTL = Path(__file__).resolve().parent.parent / "rtl/obeliq_ctrl.sv"
 
 
 def kcount(chip, band, wk=WK):
@@ -31,6 +35,26 @@ def kcount(chip, band, wk=WK):
     low, _ = chip.frequency(band, chip.level(2))
     high, _ = chip.frequency(band, chip.level(1))
     return wk * (high - low) / chip.loop.f_ref_hz
+
+
+def kcount_of_row(row_hz, points_v, vmid_v, step_v, f_ref_hz, wk=WK):
+    """kcount of one band given as its frequencies at the tuning points."""
+    low, high = np.interp([vmid_v - step_v, vmid_v + step_v], points_v, row_hz)
+    return wk * (high - low) / f_ref_hz
+
+
+def timer_count(tp_s, f_ref_hz):
+    """tp_count of a pulser whose pulse width is tp_s."""
+    return math.ceil(TIMER_RATIO * tp_s * f_ref_hz) + SYNC_CYCLES
+
+
+def rtl_targets(path=RTL):
+    """The five GAIN_TARGET reset values of the RTL, by divide."""
+    found = dict(re.findall(r"GAIN_TARGET_RESET_(\d+)\s*=\s*24'd(\d+)", Path(path).read_text()))
+    missing = [divide for divide in DIVIDES if str(divide) not in found]
+    if missing:
+        raise ValueError(f"{path} gives no gain target for N = {missing}")
+    return {divide: int(found[str(divide)]) for divide in DIVIDES}
 
 
 def tp_count(chip):
@@ -94,15 +118,29 @@ def targets(chip, bandwidth_mhz=DESIGN_BANDWIDTH_MHZ):
     return result
 
 
+def write_rtl(path, values):
+    """Replace the GAIN_TARGET_RESET values of the RTL in place."""
+    text = Path(path).read_text()
+    for divide, value in values.items():
+        text, count = re.subn(rf"(GAIN_TARGET_RESET_{divide}\s*=\s*24'd)\d+", rf"\g<1>{value}", text)
+        if count != 1:
+            raise ValueError(f"{path} has {count} reset values for N = {divide}, not one")
+    Path(path).write_text(text)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model.gain")
     parser.add_argument("figures", help="JSON of one corner's chip figures")
     parser.add_argument("--bandwidth", type=float, default=DESIGN_BANDWIDTH_MHZ, help="design bandwidth, MHz")
+    parser.add_argument("--rtl", help="write the targets into this RTL file")
     arguments = parser.parse_args()
     with open(arguments.figures) as handle:
         chip = from_figures(json.load(handle))
-    for divide, value in targets(chip, arguments.bandwidth).items():
+    values = targets(chip, arguments.bandwidth)
+    for divide, value in values.items():
         print(f"gain_target_{divide} = {value}")
+    if arguments.rtl:
+        write_rtl(arguments.rtl, values)
 
 
 if __name__ == "__main__":

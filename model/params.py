@@ -37,6 +37,7 @@ class LoopParams:
     dead_zone_acquire_s: float = 60e-12  # above the pfd reset overlap
     dead_zone_locked_s: float = 470e-12
     min_pulse_s: float = 5e-12  # narrower qualified pulses never switch the pump
+    pfd_overlap_s: float = 0.0  # both pfd outputs high while the reset clears
 
     def __post_init__(self):
         positive = ("kpd_v", "gm_s", "tp_s", "r1_ohm", "c1_f", "c2_f", "kvco_hz_per_v",
@@ -47,10 +48,12 @@ class LoopParams:
                     or value <= 0:
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
         for name in ("pulse_delay_s", "sampler_offset_s", "boost_ratio", "dead_zone_acquire_s",
-                     "dead_zone_locked_s", "min_pulse_s"):
+                     "dead_zone_locked_s", "min_pulse_s", "pfd_overlap_s"):
             value = getattr(self, name)
             if not np.isfinite(value) or value < 0:
                 raise ValueError(f"{name} must be zero or positive, not {value!r}")
+        if self.dead_zone_acquire_s <= self.pfd_overlap_s:
+            raise ValueError("the acquire zone must exceed the pfd reset overlap, or the pump fires at zero error")
         if self.n not in DIVIDES:
             raise ValueError(f"n must be one of {DIVIDES}, not {self.n!r}")
         if self.pulse_delay_s < self.sampler_offset_s:

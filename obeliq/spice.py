@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -135,6 +136,15 @@ def run(deck, folder, name="run", timeout=None):
     text = log.read_text(errors="replace")
     check_log(text, log, result.returncode)
     return figures(text)
+
+
+def entry(name, main):
+    """Run a bench's main and turn a failed simulation or a bad input into exit status 1."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def check_log(text, where="log", returncode=0):

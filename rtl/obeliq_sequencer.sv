@@ -5,12 +5,13 @@ module obeliq_sequencer #(
   parameter int WS = 8,
   parameter int WK = 32,
   parameter int ACQUIRE_TIMEOUT = 500,
-  parameter int SETTLE_TIMEOUT = 256,
+  parameter int SETTLE_TIMEOUT = 512,
+  parameter int LOCK_CYCLES = 256,
   parameter int TP_TIMEOUT = 1023,
   parameter int START_WAIT = 32,
   parameter int SEARCH_HOLD = 10,
   parameter int LEVEL_SETTLE = 8,
-  parameter int HANDOFF_QUIET = 8
+  parameter int HANDOFF_QUIET = 4
 ) (
   input  logic              ref_clk,
   input  logic              ref_rst_n,
@@ -79,7 +80,6 @@ module obeliq_sequencer #(
   localparam logic [2:0] CODE = 3'd5;
 
   // search steps
-  localparam logic [2:0] COUNTER_RESET = 3'd0;
   localparam logic [2:0] FRESH = 3'd1;
   localparam logic [2:0] CHOOSE = 3'd2;
   localparam logic [2:0] BEST = 3'd3;
@@ -98,8 +98,8 @@ module obeliq_sequencer #(
   localparam int COUNT_BITS = $clog2(WS * 32);
   localparam int STEADY_CYCLES = 16;
   localparam int QUIET_BITS = HANDOFF_QUIET > 0 ? $clog2(HANDOFF_QUIET + 1) : 1;
-  localparam int NEAR_CYCLES = 16;
   localparam int NEAR_MINIMUM = 192;
+  localparam int NEAR_BITS = $clog2(LOCK_CYCLES + 1);
 
   localparam int LONGEST_WAIT = ACQUIRE_TIMEOUT > SETTLE_TIMEOUT ? ACQUIRE_TIMEOUT : SETTLE_TIMEOUT;
   localparam int TIMER_BITS = $clog2((LONGEST_WAIT > START_WAIT ? LONGEST_WAIT : START_WAIT) + SEARCH_HOLD + 1);
@@ -128,7 +128,7 @@ module obeliq_sequencer #(
   logic [11:0]           run_count2;
   logic [11:0]           run_count3;
   logic [1:0]            run_windows;
-  logic [4:0]            near_run;
+  logic [NEAR_BITS-1:0]  near_run;
   logic [7:0]            block_timer;
   logic [8:0]            near_total;
   logic [TP_BITS-1:0]    tp_timer;
@@ -391,12 +391,6 @@ module obeliq_sequencer #(
 
       SEARCH:
         case (step)
-          COUNTER_RESET:
-            if (timer == TIMER_BITS'(SEARCH_HOLD - 1)) begin
-              window_start_next = 1'b1;
-              window_mode_next = WINDOW_SHORT;
-              step_next = FRESH;
-            end
           FRESH:
             if (window_last) begin
               fresh_next = window_short;
@@ -448,7 +442,7 @@ module obeliq_sequencer #(
       end
 
       SETTLE:
-        if (near && near_run == 5'(NEAR_CYCLES - 1)) enter_locked = 1'b1;
+        if (near && near_run == NEAR_BITS'(LOCK_CYCLES - 1)) enter_locked = 1'b1;
         else if (timer == TIMER_BITS'(SETTLE_TIMEOUT - 1)) failure = 1'b1;
 
       LOCKED: begin
@@ -458,9 +452,15 @@ module obeliq_sequencer #(
           if (sum_distance > 12'd1) loss = 1'b1;
         end
         if (block_timer == 8'd255 && near_total_next < 9'(NEAR_MINIMUM)) loss = 1'b1;
+
+        // a loss counts as a failure, and the counts clear only once a whole near block
+        // has passed, so a loop that never holds (a dead gm) still ends in fail
         if (loss) begin
           loss_now = 1'b1;
-          enter_search = 1'b1;
+          failure = 1'b1;
+        end else if (block_timer == 8'd255) begin
+          failures_next = 1'b0;
+          recalibrated_next = 1'b0;
         end
       end
 
@@ -488,11 +488,7 @@ module obeliq_sequencer #(
         enter_search = 1'b1;
       end
     end
-    if (enter_locked) begin
-      failures_next = 1'b0;
-      recalibrated_next = 1'b0;
-      lock_now = 1'b1;
-    end
+    if (enter_locked) lock_now = 1'b1;
 
     // register commands, accepted only in off, locked and fail
     if (write_control && control_recal) invalidate = 1'b1;
@@ -539,9 +535,11 @@ module obeliq_sequencer #(
       window_mode_next = WINDOW_SHORT;
       clear_table = 1'b1;
     end else if (enter_search) begin
+      // the fresh count needs no divided clock, so it runs while the counter is held in reset
       state_next = SEARCH;
-      step_next = COUNTER_RESET;
-      window_start_next = 1'b0;
+      step_next = FRESH;
+      window_start_next = 1'b1;
+      window_mode_next = WINDOW_SHORT;
       choose_start_next = 1'b0;
       enter_search_now = 1'b1;
     end else if (enter_acquire) begin
@@ -627,7 +625,7 @@ module obeliq_sequencer #(
       else if (step_next == LEVEL_SECOND) pl <= second_level;
       else pl <= 2'd0;
       rstn <= state_next == ACQUIRE || state_next == SETTLE || state_next == LOCKED || state_next == FAIL
-              || (state_next == SEARCH && step_next != COUNTER_RESET);
+              || (state_next == SEARCH && !(state != SEARCH || timer < TIMER_BITS'(SEARCH_HOLD - 1)));
       fll_en <= state_next == ACQUIRE || state_next == SETTLE || state_next == LOCKED;
       dz_sel <= state_next == SETTLE || state_next == LOCKED;
       ss_en <= state_next == SETTLE || state_next == LOCKED;
@@ -659,7 +657,7 @@ module obeliq_sequencer #(
           last_up <= up_seen;
           last_down <= down_seen;
         end
-        near_run <= near ? (near_run == 5'd31 ? near_run : near_run + 5'd1) : 5'd0;
+        near_run <= near ? (near_run == '1 ? near_run : near_run + 1'b1) : '0;
         block_timer <= block_timer + 8'd1;
         near_total <= block_timer == 8'd255 ? 9'd0 : near_total_next;
       end

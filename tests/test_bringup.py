@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "bringup"))
 
 import obeliq_ctypes as obeliq  # noqa: E402
 
-CTRL, DIVIDE, STATUS, IRQ_STATUS, IRQ_ENABLE, GAIN_TARGET = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+CTRL, DIVIDE, STATUS, IRQ_STATUS, IRQ_ENABLE, GAIN_TARGET = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x88
 ID = 0xFC
 ID_VALUE = 0x0B311C01
 EN, RECAL = 0x1, 0x2

@@ -63,16 +63,6 @@ def test_first_edge_error_takes_the_model_settling_off():
     assert error == pytest.approx(5e-12 - 3e-12, abs=1e-12)
 
 
-def test_trim_code_follows_the_ring_gain(monkeypatch):
-    monkeypatch.setattr(loop.spice, "corner_value", lambda key: 1.0)
-    full = 25e-6 * 0.5e-9
-    # the nominal loop at full scale is code 7; a ring twice as steep wants half the gm
-    assert loop.trim_code(0.2, full, 1e9) == 7
-    assert loop.trim_code(0.2, full, 2e9) == 3
-    assert loop.trim_code(0.2, full, 8e9) == 0
-    assert loop.trim_code(0.2, full, 0.25e9) == 7
-
-
 def test_start_state_leaves_ten_millivolts_at_the_edge(monkeypatch):
     monkeypatch.setattr(loop.spice, "corner_value", lambda key: 1.0)
     edge = 2e-9

@@ -11,11 +11,11 @@ CELLS = re.compile(r"^\s*(\d+)\s+cells\s*$", re.MULTILINE)
 CHECK = re.compile(r"Found and reported (\d+) problems")
 
 
-def check_synth(build_folder):
+def check_synth(build_folder, rtl=None):
     """Synthesise rtl/ and return the cell count; raise on any error, latch or check warning."""
     folder = Path(build_folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    sources = " ".join(str(path) for path in sorted(Path(rtl or ROOT / "rtl").glob("*.sv")))
     script = f"read_slang {sources}; synth -top {TOP}; check -assert; stat"
     log = folder / "synth.log"
 

@@ -1,0 +1,67 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from harness import (ACQUIRE, CTRL, DIVIDE, DIVIDES, GAIN_TABLE, LOCKED, SEARCH, SETTLE, STATUS, TP_COUNT, Firmware, Harness, gain_code, kcount_address,
+                     load_params, obeliq_ctypes)
+from test_logic import POLLS, TAIL_CYCLES
+
+RESULTS = {"cold_start": {}, "relock": {}}
+
+# a run that ends without lock is carried on to this length, which lies past the
+# cold-start and relock limits, so that its figure cannot pass
+RUN_CYCLES = {"cold_start": 6000, "relock": 3000}
+
+
+async def record(kind, name, harness, first, result, **extra):
+    lock_ns = harness.lock_time_ns(first)
+    if result != obeliq_ctypes.OK or lock_ns is None:
+        await harness.cycles(max(1, first + RUN_CYCLES[kind] - harness.cycle))
+        lock_ns = harness.lock_time_ns(first)
+    run_ns = (harness.cycle - first) * harness.t_ref * 1e9
+    locked = result == obeliq_ctypes.OK and lock_ns is not None
+    entry = dict({"ns": lock_ns if locked else run_ns, "run_ns": run_ns, "locked": locked}, **extra)
+    RESULTS[kind][name] = entry
+    Path(os.environ["OBELIQ_CORNER_RESULTS"]).write_text(json.dumps(RESULTS, indent=1))
+    stages = {label: [round((cycle - first) * harness.t_ref * 1e9) for cycle in harness.entries(state, first)]
+              for label, state in (("search", SEARCH), ("acquire", ACQUIRE), ("settle", SETTLE), ("locked", LOCKED))}
+    cocotb.log.info(f"{kind} {name}: {entry}, states entered at ns {stages}")
+    return entry
+
+
+async def cold(dut, n):
+    harness = await Harness(dut, load_params(os.environ["OBELIQ_FIGURES"]), n).begin()
+    firmware = Firmware(harness)
+    result = await firmware.power_up(n, POLLS)
+    await harness.cycles(TAIL_CYCLES)
+    enable = harness.writes_to(CTRL)
+    return harness, firmware, result, enable[-1].first if enable else 0
+
+
+@cocotb.test
+@cocotb.parametrize(n=DIVIDES)
+async def corner_cold_start(dut, n):
+    harness, firmware, result, first = await cold(dut, n)
+    table = await harness.read_ok(GAIN_TABLE)
+    status = await harness.read_ok(STATUS)
+    kcount = await harness.read_ok(kcount_address(n))
+    timer = await harness.read_ok(TP_COUNT)
+    await record("cold_start", str(n), harness, first, result, gain_code=gain_code(table, n),
+                 band=(status >> 8) & 0xF, kcount=kcount & 0xFFF, tp_count=timer & 0x3FF)
+    harness.conclude()
+
+
+@cocotb.test
+@cocotb.parametrize((("n_from", "n_to"), [(16, 20), (20, 16)]))
+async def corner_relock(dut, n_from, n_to):
+    harness, firmware, result, _ = await cold(dut, n_from)
+    harness.check(result == obeliq_ctypes.OK, f"no lock at N = {n_from} before the relock")
+
+    mark = harness.cycle
+    result = await firmware.set_divide(n_to, POLLS)
+    await harness.cycles(TAIL_CYCLES)
+    writes = harness.writes_to(DIVIDE, mark)
+    await record("relock", f"{n_from}_{n_to}", harness, writes[0].first if writes else mark, result)
+    harness.conclude()

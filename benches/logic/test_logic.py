@@ -1,0 +1,536 @@
+import time
+from dataclasses import replace
+
+import numpy as np
+import cocotb
+
+from harness import (ACQUIRE, CTRL, DIVIDE, DIVIDES, EN, FAIL, GAIN_TABLE, ID, ID_VALUE, IRQ_ALL,
+                     IRQ_LOSS_OF_LOCK, IRQ_NO_BAND, IRQ_REF_LOST, IRQ_STATUS, IRQ_ENABLE, LOCKED, RECAL,
+                     SETTLE, START, CALIBRATE, SEARCH, STATES, STATUS, STATUS_LOCK, STATUS_NO_BAND,
+                     TP_COUNT, COUNT, USABLE, Firmware, Harness, band_count_address, gain_target_address,
+                     kcount_address, load_params, obeliq_ctypes)
+
+POLLS = 800
+TAIL_CYCLES = 256
+FINAL_CYCLES = 64
+LOCK_CYCLES = 6000
+ERROR_LIMIT_S = 10e-12
+VCTRL_RANGE_V = (0.2, 0.6)
+LOCK_POINT_TOLERANCE_V = 0.005
+SCAN_WINDOW_CYCLES = 8
+MARGIN_COUNTS = 2.0
+BUSY = (START, CALIBRATE, SEARCH, ACQUIRE, SETTLE)
+
+# time-outs of the sequencer, cycles
+START_CYCLES = 32
+TP_TIMEOUT = 1023
+BAND_WINDOW = 3 + SCAN_WINDOW_CYCLES
+KCOUNT_CYCLES = 2 * (3 + 32) + 8
+SEARCH_CYCLES = 10 + 3 * BAND_WINDOW + 16
+ACQUIRE_TIMEOUT = 500
+SETTLE_TIMEOUT = 256
+FAIL_BOUND = (2 * (START_CYCLES + TP_TIMEOUT + 16 * BAND_WINDOW + 5 * KCOUNT_CYCLES)
+              + 3 * (SEARCH_CYCLES + ACQUIRE_TIMEOUT + SETTLE_TIMEOUT))
+
+# earliest hand-off: the band's 3-cycle gap, four windows for the 64-cycle sum and
+# the change of state
+HANDOFF_CYCLES = 3 + 4 * 16 + 3
+ALIGN_CYCLES = 4000
+IRQ_CYCLES = 16
+JITTER_CYCLES = 25000
+LOSS_CYCLES = 500
+SWEEP_SCALES = np.round(0.700 + 0.005 * np.arange(121), 3)
+SWEEP_PARTS = 7
+
+
+# chip geometry
+def vmid_frequencies(params):
+    return np.array([params.frequency(band, params.vmid_v)[0] for band in range(params.bands)])
+
+
+def scan_count(frequency, params):
+    return frequency / 2 * SCAN_WINDOW_CYCLES * params.loop.t_ref
+
+
+def usable_top(params):
+    counts = scan_count(vmid_frequencies(params), params)
+    above = np.nonzero(counts > 4 * max(DIVIDES))[0]
+    return int(above[0]) if above.size else params.bands - 1
+
+
+def vmid_counts(params):
+    return scan_count(vmid_frequencies(params), params)
+
+
+def chosen_band(params, n):
+    """Band whose exact vmid count lies nearest 4N, and its margin in counts over the runner-up."""
+    distance = np.abs(vmid_counts(params)[:usable_top(params) + 1] - 4 * n)
+    order = np.argsort(distance)
+    return int(order[0]), float(distance[order[1]] - distance[order[0]])
+
+
+def half_step_scale(params, n):
+    """Uniform scale putting N·f_ref halfway between the vmid points of two adjacent bands."""
+    mids = vmid_frequencies(params)
+    halves = (mids[:-1] + mids[1:]) / 2
+    target = n * params.loop.f_ref_hz
+    band = int(np.argmin(np.abs(np.log(halves / target))))
+    return target / halves[band], band
+
+
+def exact_scale(params, n):
+    mids = vmid_frequencies(params)
+    target = n * params.loop.f_ref_hz
+    band = int(np.argmin(np.abs(np.log(mids / target))))
+    return target / mids[band], band
+
+
+def relock_params(params, n_from, n_to, offset_v):
+    """The table with N_to halfway between two bands at vmid and N_from locking offset_v from vmid.
+
+    Near 5 GHz 80 mV is close to half a band step, so the band that would compete
+    with the lock band is moved a little further off, to keep the choice clear of
+    the one-count quantisation of the search windows.
+    """
+    scale, lower = half_step_scale(params, n_to)
+    start = n_from * params.loop.f_ref_hz
+    target = 4 * n_from
+    best = None
+    for band in range(params.bands):
+        rival = band + 1 if offset_v > 0 else band - 1
+        if {band, rival} & {lower, lower + 1} or not 0 <= rival < params.bands:
+            continue
+        factors = np.full(params.bands, scale)
+        factors[band] = start / params.frequency(band, params.vmid_v + offset_v)[0]
+        counts = vmid_counts(params.scaled(factors))
+        wanted = abs(counts[band] - target) + MARGIN_COUNTS
+        if abs(counts[rival] - target) < wanted:
+            factors[rival] *= (target + np.sign(offset_v) * wanted) / counts[rival]
+        candidate = params.scaled(factors)
+        if np.any(np.diff(vmid_frequencies(candidate)) <= 0):
+            continue
+        choice, margin = chosen_band(candidate, n_from)
+        if choice != band or margin < MARGIN_COUNTS - 1e-9:
+            continue
+        spread = np.max(np.abs(np.log(factors / scale)))
+        if best is None or spread < best[0]:
+            best = (spread, candidate)
+    assert best is not None, f"no band locks N = {n_from} {offset_v * 1e3:+.0f} mV from vmid"
+    return best[1]
+
+
+# shared checks
+async def bench(dut, params=None, n=16, seed=1):
+    return await Harness(dut, params or load_params(), n, seed).begin()
+
+
+async def check_lock(harness, n):
+    status = await harness.read_ok(STATUS)
+    harness.check(status & STATUS_LOCK, f"STATUS.LOCK clear at N = {n} (STATUS 0x{status:08X})")
+    harness.check((status >> 16) & 0x1F == n, f"STATUS shows N = {(status >> 16) & 0x1F}, not {n}")
+    worst = harness.worst_error(FINAL_CYCLES)
+    harness.check(worst < ERROR_LIMIT_S,
+                  f"true error reaches {worst * 1e12:.2f} ps over the last {FINAL_CYCLES} cycles")
+    low, high = VCTRL_RANGE_V
+    harness.check(low <= harness.v_ctrl <= high, f"vctrl {harness.v_ctrl:.3f} V outside {low} to {high} V")
+
+
+def check_result(harness, firmware, result, expected, call):
+    harness.check(result == expected, f"{call} returned {result} ({firmware.text(result)}), "
+                                      f"not {expected} ({firmware.text(expected)})")
+
+
+def log_lock_time(harness, first, what):
+    lock_ns = harness.lock_time_ns(first)
+    text = "no lock" if lock_ns is None else f"{lock_ns:.0f} ns"
+    cocotb.log.info(f"{what}: {text} to a true error under 10 ps")
+    return lock_ns
+
+
+async def power_up(harness, firmware, n):
+    result = await firmware.power_up(n, POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.OK, f"obeliq_power_up({n})")
+    await harness.cycles(TAIL_CYCLES)
+    return result
+
+
+def states_between(harness, first, last):
+    return set(harness.trace.state[first:last + 1])
+
+
+async def registers(harness):
+    names = [("CTRL", CTRL), ("DIVIDE", DIVIDE), ("IRQ_ENABLE", IRQ_ENABLE)]
+    names += [(f"GAIN_TARGET_{n}", gain_target_address(n)) for n in DIVIDES]
+    return {name: await harness.read_ok(address) for name, address in names}
+
+
+def check_unchanged(harness, before, after, when):
+    for name, value in before.items():
+        harness.check(after[name] == value, f"{name} changed from 0x{value:X} to 0x{after[name]:X} {when}")
+
+
+# cases
+@cocotb.test
+@cocotb.parametrize(n=DIVIDES)
+async def cold_start(dut, n):
+    harness = await bench(dut)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, n)
+    await check_lock(harness, n)
+    log_lock_time(harness, harness.writes_to(CTRL)[-1].first, f"cold start at N = {n}")
+    harness.conclude()
+
+
+@cocotb.test
+@cocotb.parametrize((("n_from", "n_to"), [(16, 20), (20, 16), (12, 20)]))
+@cocotb.parametrize(offset_v=[cocotb.Param(0.08, "above"), cocotb.Param(-0.08, "below")])
+async def relock(dut, n_from, n_to, offset_v):
+    params = relock_params(load_params(), n_from, n_to, offset_v)
+    harness = await bench(dut, params, n_from)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, n_from)
+    await check_lock(harness, n_from)
+    lock_point = params.vmid_v + offset_v
+    harness.check(abs(harness.v_ctrl - lock_point) < LOCK_POINT_TOLERANCE_V,
+                  f"locked at N = {n_from} with vctrl {harness.v_ctrl:.3f} V, not {lock_point:.3f} V")
+
+    first = harness.cycle
+    result = await firmware.set_divide(n_to, POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.OK, f"obeliq_set_divide({n_to})")
+    await harness.cycles(TAIL_CYCLES)
+    await check_lock(harness, n_to)
+    log_lock_time(harness, harness.writes_to(DIVIDE, first)[0].first, f"relock {n_from} to {n_to}")
+    harness.conclude()
+
+
+@cocotb.test
+@cocotb.parametrize(part=range(SWEEP_PARTS))
+async def band_sweep(dut, part):
+    base = load_params()
+    scales = np.array_split(SWEEP_SCALES, SWEEP_PARTS)[part]
+    failures = []
+    began = time.perf_counter()
+    for scale in scales:
+        for n in DIVIDES:
+            harness = await bench(dut, base.scaled(scale), n)
+            await harness.enable(n)
+            await harness.until(lambda h: h.state in (LOCKED, FAIL), LOCK_CYCLES)
+            if harness.locked:
+                await harness.cycles(16)
+            label = f"scale {scale:.3f}, N = {n}"
+            if not harness.locked:
+                failures.append(f"{label}: no lock within {LOCK_CYCLES} cycles "
+                                f"(state {STATES[harness.state] if harness.state >= 0 else 'unknown'})")
+            elif not VCTRL_RANGE_V[0] <= harness.v_ctrl <= VCTRL_RANGE_V[1]:
+                failures.append(f"{label}: locked with vctrl {harness.v_ctrl:.3f} V")
+            failures.extend(f"{label}: {failure}" for failure in harness.failures)
+            harness.stop()
+    cocotb.log.info(f"{len(scales) * len(DIVIDES)} cold starts, scales {scales[0]:.3f} to {scales[-1]:.3f}, "
+                    f"in {time.perf_counter() - began:.1f} s")
+    assert not failures, f"{len(failures)} failed points:\n" + "\n".join(failures)
+
+
+@cocotb.test
+async def supply_step(dut):
+    base = load_params()
+    harness = await bench(dut, base, 16)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, 16)
+    await check_lock(harness, 16)
+
+    # every band 22 to 41% faster, the stored table untouched
+    harness.set_params(base.scaled(np.linspace(1.22, 1.41, base.bands)))
+    lost = await harness.until(lambda h: not h.locked, LOCK_CYCLES)
+    harness.check(lost, "lock flag kept through the supply step")
+    await harness.cycles(IRQ_CYCLES)
+    pending = await harness.read_ok(IRQ_STATUS)
+    harness.check(pending & IRQ_LOSS_OF_LOCK, f"no LOSS_OF_LOCK interrupt (IRQ_STATUS 0x{pending:X})")
+
+    result = await firmware.wait_lock(POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.OK, "obeliq_wait_lock after the step")
+    await harness.cycles(TAIL_CYCLES)
+    await check_lock(harness, 16)
+
+    first = harness.cycle
+    result = await firmware.set_divide(20, POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.OK, "obeliq_set_divide(20) after the step")
+    await harness.cycles(TAIL_CYCLES)
+    await check_lock(harness, 20)
+    log_lock_time(harness, harness.writes_to(DIVIDE, first)[0].first, "relock 16 to 20 after the step")
+    harness.conclude()
+
+
+@cocotb.test
+async def divider_limit(dut):
+    base = load_params()
+    first_past = usable_top(base)
+    mids = vmid_frequencies(base)
+    limit = 1.002 * min(base.band_table_hz[first_past + 1])
+    assert mids[first_past] < limit < mids[first_past + 1], "no divider limit between the two bands"
+    params = replace(base, divider_limit_hz=limit)
+    harness = await bench(dut, params, 20)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, 20)
+    await check_lock(harness, 20)
+    usable = await harness.read_ok(USABLE)
+    harness.check(usable & 0xF == first_past, f"USABLE {usable & 0xF}, not band {first_past}")
+    ring = harness.trace.ring_hz[-1]
+    harness.check(abs(ring / 5e9 - 1) < 1e-4, f"ring at {ring / 1e9:.4f} GHz, not 5.0 GHz")
+    harness.check(ring < limit, f"locked above the divider limit of {limit / 1e9:.3f} GHz")
+    harness.conclude()
+
+
+@cocotb.test
+async def no_band(dut):
+    params = load_params().scaled(0.5)
+    assert params.frequency(params.bands - 1, params.vctrl_span_v[1])[0] < 5e9, "a band reaches 5 GHz"
+    harness = await bench(dut, params, 20)
+    firmware = Firmware(harness)
+
+    result = await firmware.power_up(20, POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.ERROR_NO_BAND, "obeliq_power_up(20)")
+    status = await harness.read_ok(STATUS)
+    harness.check(status & STATUS_NO_BAND, f"NO_BAND clear (STATUS 0x{status:08X})")
+    harness.check(status & 0x7 == FAIL, f"state {STATES[status & 0x7]}, not fail")
+    pending = await harness.read_ok(IRQ_STATUS)
+    harness.check(pending & IRQ_NO_BAND, f"no NO_BAND interrupt (IRQ_STATUS 0x{pending:X})")
+    harness.check(harness.irq, "irq low with NO_BAND pending and enabled")
+    harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
+    fails = harness.entries(FAIL)
+    harness.check(fails and fails[0] <= FAIL_BOUND, f"fail entered at {fails[:1]}, bound {FAIL_BOUND}")
+
+    # an invalid N is refused in fail as well
+    harness.check(await harness.write(DIVIDE, 13), "DIVIDE write of 13 in fail accepted")
+    divide = await harness.read_ok(DIVIDE)
+    harness.check(divide & 0x1F == 20, f"DIVIDE reads {divide & 0x1F} after a refused write in fail")
+    harness.conclude()
+
+
+@cocotb.test
+async def reference_loss(dut):
+    harness = await bench(dut)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, 16)
+    await check_lock(harness, 16)
+    await harness.write(IRQ_STATUS, IRQ_ALL)
+
+    lost = harness.cycle
+    harness.stop_reference()
+    raised = await harness.until(lambda h: h.irq, LOSS_CYCLES)
+    harness.check(raised, "irq stayed low with the reference stopped")
+    pending = await harness.read_ok(IRQ_STATUS)
+    harness.check(pending & IRQ_REF_LOST, f"no REF_LOST interrupt (IRQ_STATUS 0x{pending:X})")
+
+    recovery = cocotb.start_soon(firmware.recover_reference(POLLS))
+    await harness.cycles(max(1, LOSS_CYCLES - (harness.cycle - lost)))
+    harness.restore_reference()
+    result = await recovery
+    check_result(harness, firmware, result, obeliq_ctypes.OK, "obeliq_recover_reference")
+    await harness.cycles(TAIL_CYCLES)
+    await check_lock(harness, 16)
+    log_lock_time(harness, lost + LOSS_CYCLES, "relock after the lost reference")
+    harness.conclude()
+
+
+@cocotb.test
+@cocotb.parametrize(n=DIVIDES)
+async def dead_gm(dut, n):
+    harness = await bench(dut, replace(load_params(), dead_gm=True), n)
+    firmware = Firmware(harness)
+
+    result = await firmware.power_up(n, POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.ERROR_NO_BAND, f"obeliq_power_up({n})")
+    harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
+    fails = harness.entries(FAIL)
+    harness.check(fails and fails[0] <= FAIL_BOUND, f"fail entered at {fails[:1]}, bound {FAIL_BOUND}")
+    harness.conclude()
+
+
+@cocotb.test
+async def jitter_lock(dut):
+    harness = await bench(dut, replace(load_params(), jitter_s=4e-12), 20)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, 20)
+    await check_lock(harness, 20)
+    await harness.write(IRQ_STATUS, IRQ_ALL)
+
+    first = harness.cycle
+    await harness.cycles(JITTER_CYCLES)
+    states = harness.trace.state[first:]
+    dropped = [first + k for k, state in enumerate(states) if state != LOCKED]
+    harness.check(not dropped, f"lock flag dropped at cycles {dropped[:5]}")
+    pending = await harness.read_ok(IRQ_STATUS)
+    harness.check(not pending & IRQ_LOSS_OF_LOCK, f"LOSS_OF_LOCK interrupt (IRQ_STATUS 0x{pending:X})")
+    await check_lock(harness, 20)
+    errors = harness.trace.array("error_s", first)
+    cocotb.log.info(f"100 us locked: rms error {np.sqrt(np.mean(errors ** 2)) * 1e12:.2f} ps, "
+                    f"worst {np.max(np.abs(errors)) * 1e12:.2f} ps")
+    harness.conclude()
+
+
+@cocotb.test
+async def exact_handoff(dut):
+    base = load_params()
+    scale, band = exact_scale(base, 16)
+    # a stiff preset leaves C1 exactly at vmid when acquire starts, which the measured 683 ohm
+    # does not within the search
+    harness = await bench(dut, replace(base.scaled(scale), release_lag_s=0.0, preset_ohm=20.0))
+    firmware = Firmware(harness)
+
+    # the counter runs through the search's other bands, so the divided edge is held on the
+    # reference through the search and acquire starts with no lag
+    async def align():
+        if await harness.until(lambda bench: bench.state == SEARCH, ALIGN_CYCLES):
+            while harness.state == SEARCH:
+                harness.chip.state.lag_s = 0.0
+                harness.chip.state.phase = 0.0
+                await harness.cycles(1)
+
+    cocotb.start_soon(align())
+    await power_up(harness, firmware, 16)
+    await check_lock(harness, 16)
+    acquires = harness.entries(ACQUIRE)
+    settles = harness.entries(SETTLE)
+    assert acquires, "acquire never entered"
+    entry = acquires[0]
+    harness.check(harness.outputs.band == band, f"locked in band {harness.outputs.band}, not {band}")
+    handoff = [cycle - entry for cycle in settles if cycle > entry]
+    harness.check(handoff and handoff[0] <= HANDOFF_CYCLES,
+                  f"hand-off {handoff[0] if handoff else 'never'} cycles after acquire, "
+                  f"limit {HANDOFF_CYCLES}")
+
+    # the case holds only if the pump stayed quiet at the exact frequency
+    last = entry + (handoff[0] if handoff else HANDOFF_CYCLES)
+    pulses = sum(harness.trace.up[entry:last]) + sum(harness.trace.down[entry:last])
+    ring = np.array(harness.trace.ring_hz[entry:last])
+    assert pulses == 0 and np.all(np.abs(ring / 4e9 - 1) < 1e-6), "acquire did not start exactly locked"
+    harness.conclude()
+
+
+@cocotb.test
+async def divide_during_acquire(dut):
+    base = load_params()
+    harness = await bench(dut, base.scaled(half_step_scale(base, 16)[0]))
+
+    await harness.write(IRQ_STATUS, IRQ_ALL)
+    await harness.enable(16)
+    reached = await harness.until(lambda h: h.state == ACQUIRE, LOCK_CYCLES)
+    assert reached, "acquire never entered"
+
+    first = harness.cycle
+    refused = await harness.write(DIVIDE, 20)
+    states = states_between(harness, first, harness.cycle)
+    assert states <= set(BUSY) and harness.trace.state[first] == ACQUIRE, \
+        f"the write spanned states {sorted(STATES[s] for s in states)}"
+    harness.check(refused, "DIVIDE write in acquire accepted")
+    divide = await harness.read_ok(DIVIDE)
+    harness.check(divide & 0x1F == 16, f"DIVIDE reads {divide & 0x1F} after the refused write")
+
+    locked = await harness.until(lambda h: h.locked, LOCK_CYCLES)
+    harness.check(locked, "no lock at the old N")
+    await harness.cycles(TAIL_CYCLES)
+    await check_lock(harness, 16)
+    harness.check(harness.outputs.m == 8, f"m is {harness.outputs.m}, not 8")
+    harness.conclude()
+
+
+BAD_ADDRESSES = (0x01, 0x02, 0x14, 0x1C, 0x2C, 0x30, 0x3C, 0x41, 0x94, 0x9C, 0xB4, 0xC0, 0xF8, 0xFF)
+READ_ONLY = (STATUS, TP_COUNT, GAIN_TABLE, COUNT, USABLE, band_count_address(0), band_count_address(15),
+             kcount_address(12), kcount_address(20), ID)
+
+
+async def check_bad_addresses(harness, when):
+    before = await registers(harness)
+    for address in BAD_ADDRESSES:
+        _, refused = await harness.read(address)
+        harness.check(refused, f"read of 0x{address:02X} {when} answered without pslverr")
+        harness.check(await harness.write(address, 0xFFFFFFFF),
+                      f"write of 0x{address:02X} {when} answered without pslverr")
+    for address in READ_ONLY:
+        harness.check(await harness.write(address, 0xFFFFFFFF),
+                      f"write of read-only 0x{address:02X} {when} answered without pslverr")
+    check_unchanged(harness, before, await registers(harness), f"by refused accesses {when}")
+    identity = await harness.read_ok(ID)
+    harness.check(identity == ID_VALUE, f"ID reads 0x{identity:08X} {when}")
+
+
+@cocotb.test
+async def apb_bad_address(dut):
+    harness = await bench(dut)
+    firmware = Firmware(harness)
+
+    await check_bad_addresses(harness, "in off")
+    await power_up(harness, firmware, 16)
+    await check_bad_addresses(harness, "in locked")
+    await check_lock(harness, 16)
+    harness.conclude()
+
+
+INVALID_DIVIDES = (0, 10, 11, 13, 15, 17, 19, 21, 22, 24, 31)
+
+
+async def check_invalid_divides(harness, expected, when):
+    for value in INVALID_DIVIDES:
+        harness.check(await harness.write(DIVIDE, value), f"DIVIDE write of {value} {when} accepted")
+        divide = await harness.read_ok(DIVIDE)
+        harness.check(divide & 0x1F == expected, f"DIVIDE reads {divide & 0x1F} after writing {value} {when}")
+
+
+@cocotb.test
+async def apb_invalid_divide(dut):
+    harness = await bench(dut)
+    firmware = Firmware(harness)
+
+    await check_invalid_divides(harness, 16, "in off")
+    await power_up(harness, firmware, 18)
+    await check_invalid_divides(harness, 18, "in locked")
+    harness.check(harness.locked, "lock lost after refused DIVIDE writes")
+    harness.check(harness.outputs.m == 9, f"m is {harness.outputs.m} after refused DIVIDE writes, not 9")
+    await check_lock(harness, 18)
+    harness.conclude()
+
+
+@cocotb.test
+async def apb_write_while_busy(dut):
+    base = load_params()
+    harness = await bench(dut, base.scaled(half_step_scale(base, 16)[0]))
+    before = await registers(harness)
+    plan = {
+        START: [(CTRL, 0)],
+        CALIBRATE: [(DIVIDE, 20), (gain_target_address(20), 0x123456), (CTRL, EN | RECAL)],
+        SEARCH: [(gain_target_address(12), 0x654321)],
+        ACQUIRE: [(DIVIDE, 12)],
+        SETTLE: [(CTRL, 0)],
+    }
+
+    await harness.enable(16)
+    before["CTRL"] = EN
+    for state, writes in plan.items():
+        reached = await harness.until(lambda h, state=state: h.state == state, LOCK_CYCLES)
+        if not harness.check(reached, f"{STATES[state]} never reached"):
+            continue
+        for address, value in writes:
+            first = harness.cycle
+            refused = await harness.write(address, value)
+            states = states_between(harness, first, harness.cycle)
+            if not states <= set(BUSY):
+                harness.fail(f"write of 0x{address:02X} in {STATES[state]} spanned "
+                             f"{sorted(STATES[s] for s in states)}")
+                continue
+            harness.check(refused, f"write of 0x{value:X} to 0x{address:02X} in {STATES[state]} accepted")
+
+    locked = await harness.until(lambda h: h.locked, LOCK_CYCLES)
+    harness.check(locked, "no lock after the refused writes")
+    await harness.cycles(TAIL_CYCLES)
+    check_unchanged(harness, before, await registers(harness), "by writes while busy")
+    await check_lock(harness, 16)
+    status = await harness.read_ok(STATUS)
+    harness.check(len(harness.entries(CALIBRATE)) == 1, "the refused RECAL started a calibration")
+    harness.check(status & 0x40, "TABLE_VALID clear after the refused writes")
+    harness.conclude()

@@ -1,0 +1,121 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
+
+import runner  # noqa: E402
+
+PASSED = '<testcase classname="test_logic" name="{name}" time="1.0"></testcase>'
+FAILED = ('<testcase classname="test_logic" name="{name}" time="1.0">'
+          '<failure message="2 failed checks" type="AssertionError">trace</failure></testcase>')
+
+
+def results_file(folder, cases, failures=0):
+    body = "".join(case for case in cases)
+    text = (f"<?xml version='1.0' encoding='utf-8'?>\n<testsuites name=\"cocotb tests\">"
+            f"<testsuite name=\"test_logic\" errors=\"0\" failures=\"{failures}\" skipped=\"0\" "
+            f"tests=\"{len(cases)}\">{body}</testsuite></testsuites>")
+    path = folder / "results.xml"
+    path.write_text(text)
+    return path
+
+
+def test_one_failure_is_counted_and_named(tmp_path):
+    path = results_file(tmp_path, [PASSED.format(name="cold_start/n=12"), FAILED.format(name="dead_gm"),
+                                   PASSED.format(name="no_band")], failures=1)
+    cases = runner.parse_results(path)
+    assert len(cases) == 3
+    assert runner.failed_cases(cases) == ["dead_gm"]
+
+
+def test_an_error_or_a_skip_is_a_failure(tmp_path):
+    cases = ['<testcase name="crashed"><error message="x">trace</error></testcase>',
+             '<testcase name="skipped"><skipped /></testcase>', PASSED.format(name="apb_bad_address")]
+    assert runner.failed_cases(runner.parse_results(results_file(tmp_path, cases))) == ["crashed", "skipped"]
+
+
+def test_a_missing_results_file_raises(tmp_path):
+    with pytest.raises(runner.ResultsError, match="missing"):
+        runner.parse_results(tmp_path / "results.xml")
+
+
+@pytest.mark.parametrize("text", ["", "<testsuites><testsuite>", "not xml at all",
+                                  "<testsuites><testsuite name='x'></testsuite></testsuites>",
+                                  "<report><testcase name='a' /></report>",
+                                  "<testsuites><testsuite><testcase /></testsuite></testsuites>"])
+def test_a_garbled_results_file_raises(tmp_path, text):
+    path = tmp_path / "results.xml"
+    path.write_text(text)
+    with pytest.raises(runner.ResultsError):
+        runner.parse_results(path)
+
+
+def test_the_main_entry_fails_on_a_missing_results_file(tmp_path, monkeypatch, capsys):
+    def no_results(build_folder, rtl=None):
+        runner.parse_results(Path(build_folder) / "test_logic.xml")
+
+    monkeypatch.setattr(runner, "logic", no_results)
+    assert runner.main(["logic", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def corner_figures(**changes):
+    cold = {str(n): {"ns": 3000.0 + n, "run_ns": 5000.0, "locked": True, "gain_code": n % 8, "band": n - 10,
+                     "kcount": 3 * n, "tp_count": 161} for n in runner.DIVIDES}
+    relock = {"16_20": {"ns": 900.0, "run_ns": 2000.0, "locked": True},
+              "20_16": {"ns": 950.0, "run_ns": 2000.0, "locked": True}}
+    figures = {"cold_start": cold, "relock": relock}
+    for path, value in changes.items():
+        kind, name, key = path.split("__")
+        figures[kind][name][key] = value
+    return figures
+
+
+def test_corner_figures_print_the_worst_and_every_run(tmp_path):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner_figures()))
+    lines = runner.corner_lines(runner.parse_corner(path))
+    assert lines[:2] == ["cold_start_ns = 3020.0", "relock_ns = 950.0"]
+    assert "gain_code_14 = 6" in lines
+    assert "band_20 = 10" in lines
+    assert "kcount_18 = 54" in lines
+    assert "tp_count = 161" in lines
+    assert "cold_start_12_ns = 3012.0" in lines
+    assert "relock_16_20_ns = 900.0" in lines
+    assert not any(line.startswith("not locked") for line in lines)
+
+
+def test_a_run_without_lock_gives_its_length_and_says_so(tmp_path):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner_figures(relock__20_16__locked=False, relock__20_16__run_ns=24000.0)))
+    lines = runner.corner_lines(runner.parse_corner(path))
+    assert "relock_ns = 24000.0" in lines
+    assert "relock_20_16_ns = 24000.0" in lines
+    assert any(line.startswith("not locked: relock 20 to 16") for line in lines)
+
+
+def test_missing_corner_results_raise(tmp_path):
+    with pytest.raises(runner.ResultsError, match="missing"):
+        runner.parse_corner(tmp_path / "corner.json")
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", json.dumps({"cold_start": {}, "relock": {}})])
+def test_garbled_corner_results_raise(tmp_path, text):
+    path = tmp_path / "corner.json"
+    path.write_text(text)
+    with pytest.raises(runner.ResultsError):
+        runner.parse_corner(path)
+
+
+@pytest.mark.parametrize("change", [{"cold_start__16__ns": "fast"}, {"cold_start__16__ns": float("nan")},
+                                    {"relock__16_20__locked": "yes"}, {"cold_start__20__gain_code": 9},
+                                    {"cold_start__12__gain_code": True}, {"cold_start__14__band": 16},
+                                    {"cold_start__16__kcount": -1}, {"cold_start__12__tp_count": "161"}])
+def test_a_corner_record_without_a_figure_raises(tmp_path, change):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner_figures(**change)))
+    with pytest.raises(runner.ResultsError):
+        runner.parse_corner(path)
