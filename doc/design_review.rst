@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and with small per-cycle models. Cases R1 to R10 came from that review. Cases S1 to S6 came from a second reading of the plan and were not simulated by the reviewers. Each case keeps the test or run that covers it and the state of that test in this tree.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and with small per-cycle models. Cases R1 to R10 came from that review, and R11 to R15 from the review of the revised plan after the first loop. Cases S1 to S6 came from a second reading of the plan and were not simulated by the reviewers. Each case keeps the test or run that covers it and the state of that test in this tree.
 
 Status is one of: met (the test runs in CI and passes), run (the bench exists and was run outside CI, with the result given), or open (the part that covers it is not built yet, and the case is listed in ``signoff/pending``).
 
@@ -28,7 +28,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - The PFD's reset overlap is longer than a 20 ps dead zone, so the qualified pulses fire every cycle at zero error and acquisition never ends.
      - serious
      - The dead zone acts on the exclusive parts of up and dn, the acquire zone is set above the overlap, and the qualified pulses set flags that the reference domain reads through two flip-flops.
-     - ``make deadzone``: pfd and cp at tt, ss 125 C and ff -40 C with the divided edge 0 to 30 ps outside each zone, and at zero error. Status: run, no pulse at zero error at any corner. The cocotb case of an exactly locked FLL is open (logic).
+     - ``make deadzone``: pfd and cp at tt, ss 125 C and ff -40 C with the divided edge 0 to 30 ps outside each zone, and at zero error. Status: run, no pulse at zero error at any corner. The logic bench case of an exactly locked FLL: met, it hands off after four windows (70 cycles) with no pulse. The plan's 20 cycles no longer apply, because the hand-off needs four windows (R11).
    * - R4
      - The ring locks to the sampler's opening, tens of picoseconds after the reference edge, so an error measured from the edge never drops under 5 ps.
      - serious
@@ -38,17 +38,17 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - A divide change from 16 to 20 moves the ring 2.5 to 4.6 band steps, so a search around the stored band ends with a false no-band flag.
      - serious
      - Cold start stores every band's count, and a divide change picks the nearest predicted band and confirms it.
-     - cocotb relock cases on scaled band tables. Status: open (logic).
+     - Logic bench relocks 16 to 20, 20 to 16 and 12 to 20 from lock points 80 mV either side of vmid, and the model bench's relock at each corner. Status: met in the logic bench; the relock row is open at ss (R11).
    * - R6
      - A successive-approximation search leaves the band up to a full step low, beyond the fine-tune reach.
      - serious
      - The band whose count is nearest W·N/2 is chosen, then its nearer neighbour is confirmed.
-     - cocotb sweep of scaled band tables at every N. Status: open (logic).
+     - Logic bench sweep of the band table scaled from 0.70 to 1.30 in 0.5% steps at every N, each locking with vctrl inside 0.2 to 0.6 V. Status: met (605 cold starts).
    * - R7
      - The preset held only vctrl, so C1 followed through R1 with a 300 ns time constant and the search counted at a stale vctrl.
      - serious
      - Preset switches of about 500 Ω on both vctrl and the R1-C1 node, held through the search.
-     - ``make lpf-preset``: C1 started at 0 V and at 0.55 V. Status: run. C1 settles within 5 mV after 88 to 262 ns over the corners, longer than the plan's 40 ns start state, so the preset must be held through the search (open, logic).
+     - ``make lpf-preset``: C1 started at 0 V and at 0.55 V. Status: run. C1 settles within 5 mV after 88 to 262 ns over the corners, longer than the plan's 40 ns start state, so the preset is held through the search. Status: met, the logic presets vctrl and C1 through start, calibration and search.
    * - R8
      - With the whole filter 10 mV high the ring is 10 MHz off, beyond the proportional pull of any passive filter that meets the bandwidth and peaking rows.
      - serious
@@ -63,32 +63,32 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - With a 300 ns filter zero and hand-off after 8 quiet cycles, relock exceeded 3.5 µs and cold start 5.1 µs.
      - serious
      - Hand-off after 16 quiet cycles, Icp about 50 µA and C1 preset.
-     - Model relock and cold start at every corner. Status: open (logic and model runs through cocotb).
+     - Model relock and cold start at every corner through the logic's closure. Status: cold start met (3.1 to 4.3 µs), relock open at ss (R11).
    * - S1
      - Cold start at 0.665 V stores the band table, the supply then rises to 0.735 V and N steps from 16 to 20. Every band is 22 to 41% faster, the stored band and its neighbour both miss 5 GHz, and the search reports no band although a lower band would serve.
      - serious
      - The search scales the stored table by the first window's ratio of measured to stored count, chooses the band again and confirms it with the second window. Calibration runs again before no band is reported.
-     - cocotb relock after the table is scaled by a supply step. Status: open (logic).
+     - Logic bench supply step after calibration (bands 22 to 41% faster), then 16 to 20. Status: met.
    * - S2
      - Calibration counts bands far above the dividers' range. A divider that drops alternate edges on an 8 GHz band counts exactly the target for N = 16, and the confirming window, the FLL and the lock check all agree with it.
      - serious
      - The search scans upward from the lowest band, stops at the first count above the N = 20 target and marks the bands above it unusable. The divider chain is specified to the first band above 5 GHz at every corner.
-     - ``make divider``: div2 alone divides from 2 to 12 GHz at ss 125 C and ff -40 C, the whole chain at 6.5 GHz at ss 125 C and 10 GHz at tt. Status: run for the divider, open for the logic.
+     - ``make divider``: div2 alone divides from 2 to 12 GHz at ss 125 C and ff -40 C, the whole chain at 6.5 GHz at ss 125 C and 10 GHz at tt. Status: run for the divider; met for the logic in the logic bench's case of a divider that drops alternate edges above the first band past 5 GHz.
    * - S3
      - After a step of N the FLL corrects the frequency in about 30 ns, but C1 then follows only through R1 with a 600 ns time constant, so relock takes about 2.6 µs.
      - serious
      - The charge pump has a second output of about four times Icp into the R1-C1 node, active only in acquisition.
-     - ``cp`` has the boost output (180 µA at tt). Model relock with targets half a band step from vmid. Status: open (relock through cocotb).
+     - ``cp`` has the boost output (180 µA at tt). Logic bench relocks with targets half a band step from vmid. Status: met.
    * - S4
      - gm·Tp·R1 follows R·C, so the passives' spread moves the loop gain from 0.64 to 1.44 of nominal, and a K_VCO measured from a few counts adds up to 16%. The gain falls to about 0.54 of nominal, under the bandwidth row.
      - serious
      - The trim is chosen from the measured loop gain, including R1 and the pulse width, and K_VCO is measured over a longer window.
-     - The model bench chooses the trim code from the measured amplitude, gm·Tp, K_VCO and rfactor, and prints the bandwidth at every N and corner. Status: open, because the logic that measures these on chip is not built.
+     - The logic chooses the code from its own counts of K_VCO for each divide and of Tp (``doc/logic.rst``), and the model bench prints the bandwidth at every N and corner with that code. Status: met, 7.4 to 12.0 MHz. The pulse-width timer is modelled, not yet transistors.
    * - S5
      - The lock flag rises four cycles after hand-off, while the sampling loop still has up to 160 degrees of error, and a dead gm or pulser still gets a lock flag.
      - moderate
      - A window comparator on the hold voltages, and lock raised only after the sampled error has stayed small for 16 reference cycles.
-     - Logic bench check of the flag against the true phase error. Status: open (logic).
+     - Logic bench monitor of the flag against the true phase error in every case, and the dead gm case at every N. Status: met. The window comparator is modelled, not yet transistors.
    * - S6
      - A stacked PMOS output in gm has only 115 mV at ss with vctrl at 0.55 V, so gm collapses near the top of the tuning range.
      - serious
@@ -98,24 +98,24 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - With boost the acquire loop's slow pole is 65 to 135 ns, the phase creeps to the edge of the acquire zone and the qualified pulses shrink without stopping, so a hand-off after 16 quiet cycles comes 0.7 to 1.3 µs after acquisition starts at ss.
      - serious
      - Hand-off on frequency, with the charge pump kept armed in its locked zone. On the chip model a frequency-only hand-off left C1 30 to 40 mV short (see ``doc/failures.rst``), so the hand-off needs one window within ±1, four windows within ±1, no change of flag polarity for 16 cycles and 8 quiet cycles.
-     - Model relock in both directions at every corner through the logic's closure (``relock`` row), and the logic bench's relock cases. Status: RELOCK_STATE
+     - Model relock in both directions at every corner through the logic's closure (``relock`` row), and the logic bench's relock cases. Status: open. The closure gives 928 ns at tt, 720 ns at ff and 1148 ns at ss against 1000 ns; the pump's redesign is recorded in ``doc/failures.rst`` and the row in ``signoff/pending``.
    * - R12
      - After a divide change without a preset, a table scaled by a count taken at the old locked vctrl picks a band whose range starts above the target, vctrl pins and acquire has no exit.
      - serious
      - Search presets vctrl and C1 to vmid before it counts, acquire and settle have time-outs, then one recalibration, then the no-band flag.
-     - Logic bench relock from lock points 80 mV either side of vmid, and the case with no band in range. Status: R12_STATE
+     - Logic bench relock from lock points 80 mV either side of vmid, and the case with no band in range. Status: met in the logic bench (relocks from ±80 mV, no band in range, acquire and settle time-outs).
    * - R13
      - K_VCO for a divide first used at a divide change costs about 1 µs to measure, and an estimate from adjacent bands is good to ±30%.
      - serious
      - What the gain calibration needs for all five divides is measured at cold start.
-     - Model bandwidth with the logic's own code at every divide and corner, and the cold start row. Status: R13_STATE
+     - Model bandwidth with the logic's own code at every divide and corner, and the cold start row. Status: met. Cold start measures all five divides within 3.1 to 4.3 µs, and the bandwidth with the logic's code is 7.4 to 12.0 MHz over every divide and corner.
    * - R14
      - A·gm·Tp·R1 goes as R·C, which counts of K_VCO never see.
      - serious
      - The first loop's figures show that it does not: gm·R1 holds and Tp moves with the pulser's threshold. The chip measures Tp with a copy of the pulser's ramp and K_VCO by counts (``doc/failures.rst``).
-     - Model bandwidth and peaking at every divide and corner with the logic's code. The crossings with passives against transistors are not run yet. Status: R14_STATE
+     - Model bandwidth and peaking at every divide and corner with the logic's code. The crossings with passives against transistors are not run yet. Status: met on the model with the logic's code (peaking at most 0.45 dB); the crossings are open.
    * - R15
      - A ±30 mV near window is 4.8 ps at 4 GHz, so with 4 ps rms of jitter a false loss of lock comes every 17 µs.
      - serious
      - A window of ±90 mV, about ±3.5 σ of the held difference at 4 ps, and loss of lock from the count check or near in fewer than 192 of 256 cycles.
-     - Logic bench: 100 µs locked with 4 ps rms at the sampling instant, and a dead gm that never flags lock. Status: R15_STATE
+     - Logic bench: 100 µs locked with 4 ps rms at the sampling instant, and a dead gm that never flags lock. Status: met in the logic bench (1.37 ps rms of error, no loss of lock over 25000 cycles, and no lock flag with a dead gm at any divide).

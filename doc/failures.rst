@@ -71,3 +71,8 @@ Acquisition at ss
 -----------------
 
 At ss the bands of 4 to 5 GHz have a K_VCO of 0.6 to 1.0 GHz/V, and with the fixed 45 µA pump the FLL is underdamped (ζ about 0.9) with a slow mode of 110 to 170 ns, so the hand-off comes 0.8 to 1.3 µs after the divide change. In the same emulation, a pump that follows the gain code (300 µA at full scale) with an eight-fold boost kept ζ between 1.1 and 1.7 at every corner and relocked within 0.82 µs in all 54 cases. Its boost devices would leak about 0.8 µA into C1 at ss when off, more than the sampling loop can hold, so that pump needs a series switch or a higher threshold in its boost path before it can be built. It is not in the transistor netlist, and every relock figure comes from the pump that is.
+
+Relock through the logic's closure
+----------------------------------
+
+The RTL closed around each corner's own block figures gave the relock row in three recorded attempts. With the hand-off on one window and flag polarity (the plan's rule) the emulation relocked in 1.7 to 10 µs. With 16 quiet cycles it took up to 1.6 µs at ss, with occasional deadlocks of the pump and the sampling loop. With four windows and 8 quiet cycles the closure gave 1088 ns at tt and 1452 ns at ss. Four quiet cycles gave 972 and 1292 ns, and two gave 868 and 1128 ns but let a dead gm at N = 20 reach a lock flag, so the logic keeps four. The fresh count of the search now runs while the counter is held in reset, which leaves 928 ns at tt, 720 ns at ff and 1148 ns at ss. At ss the FLL alone takes about 800 ns after the search, and the row stays open until the pump is rebuilt.
