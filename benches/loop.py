@@ -47,6 +47,8 @@ PEAKING_DB = 1.5
 RELOCK_NS = 1000
 RELOCK_STRETCH_NS = 500
 COLD_START_NS = 5000
+COLD_START_GOAL_NS = 2000
+BANDWIDTH_GOAL_MHZ = 8.0
 
 
 def log(text):
@@ -414,7 +416,11 @@ def model_figures(folder):
         f"{BANDWIDTH_MHZ[1] - max(bandwidths):+.2f} MHz under {BANDWIDTH_MHZ[1]}, peaking "
         f"{PEAKING_DB - max(entry['peaking_db'] for entry in results.values()):+.2f} dB, relock "
         f"{RELOCK_NS - values['relock_ns']:+.0f} ns ({RELOCK_STRETCH_NS - values['relock_ns']:+.0f} ns to the "
-        f"stretch), cold start {COLD_START_NS - values['cold_start_ns']:+.0f} ns")
+        f"stretch), cold start {COLD_START_NS - values['cold_start_ns']:+.0f} ns "
+        f"({COLD_START_GOAL_NS - values['cold_start_ns']:+.0f} ns to the {COLD_START_GOAL_NS} ns goal)")
+    inside = sum(abs(value / BANDWIDTH_GOAL_MHZ - 1) <= 0.2 for value in bandwidths)
+    log(f"bandwidth goal {BANDWIDTH_GOAL_MHZ} MHz within 20%: {inside} of {len(bandwidths)} divides, "
+        f"{min(bandwidths):.2f} to {max(bandwidths):.2f} MHz")
     try:
         pull_in = model_loop.pull_in(base, cycles=PULL_IN_CYCLES)
     except ValueError as error:
