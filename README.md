@@ -1,15 +1,19 @@
 # obeliq
 
-obeliq is a 3.0 to 5.0 GHz clock multiplier with I and Q outputs for the core clock of a many-core accelerator, designed at transistor level on the ASAP7 predictive FinFET PDK at 0.7 V ±5% from -40 to 125 °C. A 250 MHz reference samples the ring oscillator directly onto a hold capacitor, and a transconductor gated by a short pulse turns the held voltage into charge on a passive second-order filter, so no divider sits in the locked path. A frequency-locked helper loop of a CML divide-by-2, a counter, a tri-state PFD and a charge pump with a dead zone brings the ring into capture range and then stays idle. N = 12, 14, 16, 18 or 20 gives 3.0 to 5.0 GHz in 500 MHz steps, with a closed-loop bandwidth near 8 MHz.
+obeliq is a 3.0 to 5.0 GHz clock multiplier with I and Q outputs for the core clock of a many-core accelerator, designed at transistor level on the ASAP7 predictive FinFET PDK at 0.7 V ±5% from -40 to 125 °C. A 250 MHz reference samples the ring oscillator directly onto a hold capacitor, and a transconductor gated by a short pulse turns the held voltage into charge on a passive second-order filter, so no divider sits in the locked path. A frequency-locked helper loop of a CML divide-by-2, a counter, a tri-state PFD and a charge pump with a dead zone brings the ring into capture range and then stays armed in a wide dead zone. Control logic on the reference clock calibrates the bands and the loop gain, sequences start-up, hand-off, lock detection and divide changes, and sits behind an APB register block with a C bring-up library. N = 12, 14, 16, 18 or 20 gives 3.0 to 5.0 GHz in 500 MHz steps, with a closed-loop bandwidth near 9 MHz.
 
 ```
-ref_in ─ refbuf ─┬─ sampler (I) ─ hold ─ gm (trim g2..g0) ◄─ pulser ─┐
-                 ├─ pulser                                          ├─ vctrl ─ lpf (R1 C1 ∥ C2, preset)
-                 └─ pfd ◄─ counter ÷M ◄─ c2c ◄─ div2 ◄──┐           │
-                     └─ cp (dead zone, enable, boost) ──┼───────────┘
-vctrl, band b3..b0 ─ vco ─ I ─ sampler, div2, outbuf ─ clk_i, clk_ib
-                           Q ─ sampler copy, div2 copy, outbuf ─ clk_q, clk_qb
+ref_in ─ refbuf ─┬─ sampler (I) ─ hold ─┬─ gm (trim g) ◄─ pulser ─┐
+                 ├─ pulser              └─ window ─ near          ├─ vctrl ─ lpf (R1 C1 ∥ C2, preset to pl)
+                 └─ pfd ◄─ counter ÷M ◄─ c2c ◄─ div2 ◄──┐          │
+                     └─ cp (dead zone, boost) ──────────┼──────────┘
+vctrl, band ─ vco ─ I ─ sampler, div2, outbuf ─ clk_i, clk_ib
+                    Q ─ sampler, div2 copy, outbuf ─ clk_q, clk_qb
+obeliq_ctrl (ref domain) ─ band, M, g, pl, preset, fll_en, dz_sel, ss_en, vco_en, rstn, tp_run
+                         ◄ dclk count, near, upq/dnq flags, tp_trip; APB on pclk, irq
 ```
+
+The window comparator, the preset level select and the pulse-width timer exist in the model and the logic but not yet as transistors (see `signoff/pending`).
 
 ## Results
 
@@ -48,11 +52,11 @@ Two commands set up and run everything on a fresh machine of this kind, from the
 | command | what it does |
 |---|---|
 | `make lock` | installs the Python packages, then runs the transistor loop at TT (4 GHz, lock from the lock row's start), prints its figures and writes `plots/lock_tt.png` |
-| `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/obeliq.toml` whole |
+| `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/obeliq.toml` whole, then prints the sign-off run's wall time |
 
-`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run the review benches outside sign-off: `make osc CORNER=ss`, `make model CORNER=ff`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
+`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
 
-The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, python-control, matplotlib and pytest, and `signoff`, the sign-off tool of this machine. `signoff run` compares the locked limits in `signoff/obeliq.limits.toml` with `../shared/lock` where it exists, runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, g++, Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and cocotb, and `signoff`, the sign-off tool of this machine. `signoff run` compares the locked limits in `signoff/obeliq.limits.toml` with `../shared/lock` where it exists, runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Layout
 
@@ -60,8 +64,12 @@ The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Python 
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, `obeliq.sp` joining them, `wire.sp` with the wire load `cwire` |
 | `benches/` | the osc, model and loop benches run by sign-off, and the review benches |
+| `benches/logic/` | the cocotb testbench of the logic closed around the model, the reset test, the synthesis check and their runner |
+| `rtl/` | the control logic in SystemVerilog, top `obeliq_ctrl` |
+| `bringup/` | the C bring-up library and its ctypes declarations |
 | `obeliq/` | ngspice runs (`spice.py`), kit cells for ngspice (`kit.py`) and the measurements (`measure.py`) |
-| `model/` | the phase-domain model of the loop |
+| `model/` | the phase-domain model of the loop, the per-cycle chip model that the logic closes around, and the gain rule |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review and design failures |
+| `doc/` | datasheet, the logic's reference, design review and design failures |
+| `tests/` | unit tests, `cases/` with the inputs that the project writes, `faults/` with the planted bugs |
 | `plots/` | tuning curves and lock transient, with the runs that made them |
