@@ -1,7 +1,7 @@
 obeliq datasheet
 ================
 
-obeliq multiplies a 250 MHz reference by N = 12, 14, 16, 18 or 20 and gives 3.0 to 5.0 GHz in I and Q. The reference samples the two-stage ring oscillator directly, and a gm stage gated by a 0.5 ns pulse puts charge proportional to the held ring voltage on a passive filter (R1 in series with C1, C2 across). A frequency-locked helper loop (CML divide-by-2, counter, tri-state PFD, charge pump with dead zone) pulls the ring into capture range and is then disabled. Every analog block is a hand-written transistor subcircuit on the ASAP7 PDK, and only the resistors and capacitors are ideal, scaled by the corner factors ``rfactor`` and ``cfactor``.
+obeliq multiplies a 250 MHz reference by N = 12, 14, 16, 18 or 20 and gives 3.0 to 5.0 GHz in I and Q. The reference samples the two-stage ring oscillator directly, and a gm stage gated by a 0.5 ns pulse puts charge proportional to the held ring voltage on a passive filter (R1 in series with C1, C2 across). A frequency-locked helper loop (CML divide-by-2, counter, tri-state PFD, charge pump with dead zone) pulls the ring into capture range and then stays armed in a dead zone of 700 to 880 ps. Control logic on the reference clock calibrates the bands and the loop gain and sequences start-up, hand-off, lock detection and divide changes (``doc/logic.rst``). Every analog block is a hand-written transistor subcircuit on the ASAP7 PDK, and only the resistors and capacitors are ideal, scaled by the corner factors ``rfactor`` and ``cfactor``.
 
 Every figure below says where it comes from: transistors (an ngspice run of the schematic with 0.15 fF of estimated wire load on every local net) or the model (the per-cycle phase-domain model in ``model/`` with gains from block benches at the same corner). Nothing is drawn, so no figure comes from an extracted layout.
 
@@ -124,9 +124,50 @@ Loop
      - 107 ps at tt, 152 ps at ss, 76 ps at ff
      - transistors, cp bench
 
-The gm trim is chosen so that A·gm·Tp·K_VCO·R1 comes nearest the nominal loop of 0.2 V, 25 µS, 0.5 ns, 1 GHz/V and 10 kΩ. The sign-off benches make this choice from the measured amplitude, gm·Tp, K_VCO and rfactor at each corner and divide, as the calibration logic is to do.
+The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer (``doc/logic.rst``). The code makes (g + 1)·KCOUNT·TP_COUNT nearest a target for each divide, generated from the typical corner's figures for a design bandwidth of 9.5 MHz. The model bench takes the code that the RTL chose in its closure, and the transistor loop run takes the code that the same rule gives from ideal counts.
 
 The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners, because the cross-coupled PMOS loads are slvt. gm therefore has an NMOS input pair. Full-scale gm·Tp at tt falls from 13.9 fC/V at 0.37 V common mode to 9.3 fC/V at 0.58 V, and at ss it is 6.8 fC/V at 0.58 V. The benches measure gm at the ring's own common mode. gm has an input offset charge of about -0.2 fC a pulse, so the ring settles a few picoseconds from the zero of the held difference. The loop bench measures this offset and allows for it.
+
+Control logic
+-------------
+
+The sequencer, the band and gain calibration, the lock detector and the APB registers are described in ``doc/logic.rst``. The figures below come from the logic (RTL in Icarus) closed around the model with each corner's block figures, in the model bench of the sign-off run named in the README. The transistor loop run holds the charge pump disabled, so the armed pump is covered by the model only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - cold start to 10 ps, worst N
+     - 3.46 µs
+     - 4.28 µs
+     - 3.09 µs
+     - model with logic
+   * - relock 16 to 20 and 20 to 16, to 10 ps, worse direction
+     - 928 ns
+     - 1148 ns
+     - 720 ns
+     - model with logic
+   * - bandwidth over N = 12 to 20, logic's own code
+     - 8.4 to 10.9 MHz
+     - 8.6 to 11.4 MHz
+     - 7.4 to 12.0 MHz
+     - model
+   * - peaking, worst N
+     - 0.29 dB
+     - 0.22 dB
+     - 0.45 dB
+     - model
+   * - gm trim code, N = 12 to 20
+     - 2, 2, 3, 2, 2
+     - 5, 6, 7, 7, 7
+     - 1, 1, 1, 1, 1
+     - logic
+
+Relock at ss misses the specification's 1.0 µs, because the FLL with the present charge pump takes about 800 ns there (``doc/failures.rst``). The trim saturates at code 7 at ss for N = 16 to 20, where the bandwidth is still 8.6 to 10.6 MHz.
 
 Review benches
 --------------

@@ -17,33 +17,39 @@ The window comparator, the preset level select and the pulse-width timer exist i
 
 ## Results
 
-Every figure comes from one whole `signoff run signoff/obeliq.toml` in CI at commit f600700 (a clean clone, `.ci/run`, 43 minutes of sign-off on 8 cores), on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn yet, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, and "model" means the per-cycle phase-domain model with gains from block benches at the same corner. The worst corner is named.
+Every figure comes from one whole `signoff run signoff/obeliq.toml` in CI at commit 68d1484 (a clean clone with an empty HOME, `.ci/run`, 3438 s of sign-off on 8 cores), on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn yet, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, and "model with logic" the RTL in Icarus closed around that model. The worst corner is named.
 
 | row | limit | figure | source | state |
 |---|---|---|---|---|
 | range_low | ≤ 3.0 GHz | 2.55 GHz (ff, 125 °C) | transistors, osc bench | met |
 | range_high | ≥ 5.0 GHz | 5.17 GHz (ss, 125 °C) | transistors, osc bench | met |
 | band_overlap | ≥ 30% | 43.0% (ff, 125 °C) | transistors, osc bench | met |
-| lock_tt | ≤ 160 ns | 92 ns | transistors, loop run at tt | met |
-| lock | ≤ 160 ns | 92 ns (tt); ss 80, ff 80 | transistors, loop run | met |
-| spur | ≤ -33 dBc | -51.1 dBc (ss) | transistors, loop run | met |
+| lock_tt | ≤ 160 ns | 64 ns | transistors, loop run at tt | met |
+| lock | ≤ 160 ns | 80 ns (ff); tt 64, ss 64 | transistors, loop run | met |
+| spur | ≤ -33 dBc | -51.4 dBc (ss) | transistors, loop run | met |
 | power | ≤ 20 mW at tt | 0.99 mW | transistors, loop run | met |
-| model_agreement | ≤ 20% | 18.7% (tt); ss 6.2%, ff 12.1% | model against transistors | met |
-| bandwidth | 5 to 15 MHz | 5.31 to 10.07 MHz (ff, N = 12 and 18) | model | met |
-| peaking | ≤ 1.5 dB | 0.59 dB (ff, N = 12) | model | met |
+| model_agreement | ≤ 20% | 16.8% (tt); ss 5.2%, ff 12.1% | model against transistors | met |
+| bandwidth | 5 to 15 MHz | 7.41 to 11.97 MHz (ff, N = 20 and 14) | model, logic's own code | met |
+| peaking | ≤ 1.5 dB | 0.45 dB (ff, N = 20) | model, logic's own code | met |
+| relock | ≤ 1000 ns | 1148 ns (ss); tt 928, ff 720 | model with logic | missed at ss, pending |
+| cold_start | ≤ 5000 ns | 4276 ns (ss); tt 3456, ff 3092 | model with logic | met |
+| logic_bench | 0 | 0 failures | logic, cocotb in Icarus | met |
+| logic_reset | 0 | 0 unknown outputs | logic, Icarus | met |
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss) | transistors, gm bench | met |
 | iq_error | ≤ 4° | none | transistors | not built, pending |
 | jitter | ≤ 4 ps rms (estimate) | none | model | not built, pending |
-| relock | ≤ 1000 ns | none | model with logic | not built, pending |
-| cold_start | ≤ 5000 ns | none | model with logic | not built, pending |
-| logic_bench, logic_reset | 0 | none | logic | not built, pending |
 | setup_slack, hold_slack, route_violations | ≥ 0 ps, 0 | none | flow | not built, pending |
-| pull_in (stretch) | ≤ 160 ns | 2.5 µs at ss, 10.7 µs at tt, not locked within 20 µs at ff | model | missed, gates nothing |
-| jitter_stretch, relock_stretch | 3 ps, 500 ns | none | model | not built |
+| pull_in (stretch) | ≤ 160 ns | 2.2 µs at ss, 6.2 µs at tt, not locked within 20 µs at ff | model | missed, gates nothing |
+| relock_stretch | ≤ 500 ns | 1148 ns (ss) | model with logic | missed, gates nothing |
+| jitter_stretch | 3 ps | none | model | not built |
 
-The lock rows start from band 3 (tt), 8 (ss) or 1 (ff) with C1 at its locked voltage, vctrl 10 mV above it at the first edge and the reference late. The runs start 92° (tt), 98° (ss) and 97° (ff) from the settled phase, a little beyond the row's 90°, because leakage into the filter adds to the static offset that the placement predicts (see `doc/failures.rst`). `plots/lock_tt.png` shows the tt lock from the loop bench of that run (transistors and model), and `plots/tuning_tt.png` the tt tuning curves from `make tuning` at the same commit (transistors).
+The bandwidth and peaking rows use the trim code that the logic chose from its own counts (K_VCO of each divide and the pulse-width timer), with no corner figure in the choice. The earlier figures of these rows (5.31 to 10.07 MHz) used a code chosen from each corner's measured gm·Tp and rfactor. The goals beyond the rows are not reached: relock misses the 500 ns stretch at every corner (by 220 ns at ff), cold start misses 2 µs by 1.1 to 2.3 µs, and the bandwidth is inside 8 MHz ± 20% at 7 of the 15 divide and corner points, because adjacent codes of the 3-bit trim differ by 14 to 100%.
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The verdict of the run above is SIGNOFF OPEN: every failing item is on that list.
+The lock rows start from band 3 (tt), 8 (ss) or 1 (ff) with C1 at its locked voltage, vctrl 10 mV above it at the first edge and the reference late, with the gm trim code that the logic's rule gives (3, 7 and 1). The runs start 91° (tt), 97° (ss) and 97° (ff) from the settled phase, a little beyond the row's 90°, because leakage into the filter adds to the static offset that the placement predicts (see `doc/failures.rst`). The transistor run holds the charge pump disabled. `plots/lock_tt.png` shows the tt lock from the loop bench of that run (transistors and model), and `plots/tuning_tt.png` the tt tuning curves from `make tuning` at commit f600700, whose ring is unchanged (transistors).
+
+Relock misses at ss because the FLL with the present pump (46 µA, four times that as boost) is underdamped on the slow bands of ss and takes about 800 ns after the search. Three attempts at the hand-off rule are recorded in `doc/failures.rst`, with the pump that the emulation showed would close it.
+
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The verdict of the run above is SIGNOFF OPEN: every failing item is on that list, and the planted logic bug was caught.
 
 ## Use
 
