@@ -6,13 +6,13 @@ cycle's start, and the filter (C2 at vctrl, R1, C1, with the preset switches
 when they are on) is integrated exactly over each stretch of constant current.
 """
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.linalg import expm
 
-from model.loop import propagator
-from model.params import DIVIDES, LoopParams
+from model.loop import fold_lag, propagator
+from model.params import DIVIDES, LoopParams, from_blocks
 
 LEVELS = (0, 1, -1)  # preset level select pl: vmid, vmid + step, vmid - step
 
@@ -140,8 +140,6 @@ class ChipState:
     lag_s: float = 0.0  # divided edge behind the reference edge
     divider_running: bool = False
     tp_elapsed_s: float = 0.0
-    time: float = 0.0
-    history: list = field(default_factory=list)
 
 
 class _Filter:
@@ -207,9 +205,8 @@ class Chip:
         self.state.lag_s = self.params.release_lag_s
 
     def pfd_lag(self):
-        """Lag as the tri-state PFD sees it: past a period it slips a cycle and keeps its sign."""
-        lag = self.state.lag_s
-        return np.sign(lag) * (abs(lag) % self.t_ref)
+        """Lag as the tri-state PFD sees it."""
+        return fold_lag(self.state.lag_s, self.t_ref)
 
     def step(self, controls):
         params, loop, state = self.params, self.params.loop, self.state
@@ -288,7 +285,6 @@ class Chip:
 
         # pulse-width timer
         state.tp_elapsed_s = state.tp_elapsed_s + self.t_ref if controls.tp_run else 0.0
-        state.time += self.t_ref
 
         divider = 4 if ring_hz > params.divider_limit_hz else 2
         error = (np.angle(np.exp(1j * state.phase)) / (2 * np.pi * f_out)) if running else float("nan")
@@ -311,8 +307,6 @@ CHIP_FIELDS = ("band_table_hz", "amplitude_v", "band_vctrl_v", "gm_full_s", "vdd
 def from_figures(figures):
     """ChipParams from a dict of block figures: LoopParams fields (with rfactor and
     cfactor) and ChipParams fields. The timer takes TIMER_RATIO times tp_s unless given."""
-    from model.params import from_blocks
-
     if not isinstance(figures, dict):
         raise ValueError("chip figures must be a mapping")
     chip = {key: figures[key] for key in CHIP_FIELDS if key in figures}

@@ -32,9 +32,8 @@ RTL = Path(__file__).resolve().parent.parent / "rtl/obeliq_ctrl.sv"
 
 def kcount(chip, band, wk=WK):
     """Both-edge count difference between the two preset levels, without quantisation."""
-    low, _ = chip.frequency(band, chip.level(2))
-    high, _ = chip.frequency(band, chip.level(1))
-    return wk * (high - low) / chip.loop.f_ref_hz
+    return kcount_of_row(chip.band_table_hz[band], chip.band_vctrl_v, chip.vmid_v, chip.level_step_v,
+                         chip.loop.f_ref_hz, wk)
 
 
 def kcount_of_row(row_hz, points_v, vmid_v, step_v, f_ref_hz, wk=WK):

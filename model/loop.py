@@ -73,6 +73,11 @@ def propagator(params, duration):
     return result
 
 
+def fold_lag(lag, t_ref):
+    """A tri-state PFD slips a cycle past one period and keeps its sign, so the lag folds into the same half."""
+    return np.sign(lag) * (abs(lag) % t_ref)
+
+
 class Loop:
     def __init__(self, params, band=None):
         self.params = params
@@ -100,8 +105,7 @@ class Loop:
         Past one reference period the PFD slips a cycle and keeps the sign, so
         the lag folds into the same half.
         """
-        lag = state.phase / (2 * np.pi * self.params.f_out) + state.divider_offset_s
-        return np.sign(lag) * (abs(lag) % self.params.t_ref)
+        return fold_lag(state.phase / (2 * np.pi * self.params.f_out) + state.divider_offset_s, self.params.t_ref)
 
     def charge_pump(self, state, dead_zone):
         lag = self.pfd_lag_s(state)

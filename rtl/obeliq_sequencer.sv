@@ -625,7 +625,7 @@ module obeliq_sequencer #(
       else if (step_next == LEVEL_SECOND) pl <= second_level;
       else pl <= 2'd0;
       rstn <= state_next == ACQUIRE || state_next == SETTLE || state_next == LOCKED || state_next == FAIL
-              || (state_next == SEARCH && !(state != SEARCH || timer < TIMER_BITS'(SEARCH_HOLD - 1)));
+              || (state_next == SEARCH && state == SEARCH && timer >= TIMER_BITS'(SEARCH_HOLD - 1));
       fll_en <= state_next == ACQUIRE || state_next == SETTLE || state_next == LOCKED;
       dz_sel <= state_next == SETTLE || state_next == LOCKED;
       ss_en <= state_next == SETTLE || state_next == LOCKED;
