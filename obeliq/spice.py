@@ -27,9 +27,13 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def corner_header(name, temp=None, vdd=None, cwire=None):
+def corner_header(name, temp=None, vdd=None, cwire=None, rfactor=None, cfactor=None):
     """Header of a corner as a sign-off run writes it, for runs outside one."""
     corner = corners()[name]
+    params = dict(corner.get("params", {}))
+    for key, value in (("rfactor", rfactor), ("cfactor", cfactor)):
+        if value is not None:
+            params[key] = value
     temp = corner["temp"] if temp is None else temp
     vdd = corner["vdd"] if vdd is None else vdd
     lines = [
@@ -39,7 +43,7 @@ def corner_header(name, temp=None, vdd=None, cwire=None):
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    lines += [f".param {key}={value}" for key, value in params.items()]
     lines.append(f'.include "{ROOT}/circuits/wire.sp"')
     if cwire is not None:
         lines.append(f".param cwire={cwire}")
@@ -55,6 +59,8 @@ def header():
         temp=_number(os.environ.get("OBELIQ_TEMP")),
         vdd=_number(os.environ.get("OBELIQ_VDD")),
         cwire=os.environ.get("OBELIQ_CWIRE"),
+        rfactor=_number(os.environ.get("OBELIQ_RFACTOR")),
+        cfactor=_number(os.environ.get("OBELIQ_CFACTOR")),
     )
 
 
