@@ -21,6 +21,10 @@ FIRST_GUESS = 1.1e9
 # every run starts from power-up (supply ramp, uic) with a small imbalance on the ring,
 # because the transient operating point of the loaded ring fails to converge at some bands
 START = ".ic v(ip)=0.05 v(in)=0"
+
+# the sampler's hold nodes have no dc path with the window shut, so they start near the
+# ring's common mode
+HOLD = ".ic " + " ".join(f"v({net})=0.52" for net in ("hip", "hin", "hqp", "hqn"))
 RAMP = 100e-12
 
 
@@ -69,6 +73,7 @@ xouti ip in oip oin vdd vss outbuf
 xoutq qp qn oqp oqn vdd vss outbuf
 {loads}
 {START}
+{HOLD}
 .control
 {"".join(runs)}echo obeliq_run_complete
 .endc

@@ -27,6 +27,10 @@ DEVICES = {
 def operating_point(folder, band, vctrl):
     text = osc.deck(folder, band, 1e9)
     text = text[:text.index(".control")]
+    # the sampler's hold nodes have no dc path with the window shut, so the operating point
+    # gets 1 gohm across each sampler switch from the bench
+    text += "".join(f"rhold{held} {ring} {held} 1g\n"
+                    for ring, held in (("ip", "hip"), ("in", "hin"), ("qp", "hqp"), ("qn", "hqn")))
     text = text.replace(f".param vc={osc.VCTRL[1]}", f".param vc={vctrl}")
     text = text.replace(f"vdd vdd 0 pwl(0 0 {osc.RAMP} {{vdd}})", "vdd vdd 0 {vdd}")
     probes = []

@@ -101,6 +101,7 @@ xbias vmid bp bn vddbias 0 bias
 vpulsersupply vddpulser vdd 0
 xpulser clk pulse vddpulser 0 bp pulser
 xsampler clk clk clk hp hn vdd 0 sampler
+.ic v(hp)=0 v(hn)=0
 """
     _deck.lines = [f"wrdata {folder / 'pulser.txt'} v(clk) v(pulse) v(xsampler.w)"]
     _deck("pulser width and start", body, f"{FIRST_EDGE + PERIOD + 1e-9:.4e}", folder, "pulser")
@@ -155,6 +156,7 @@ xbias vmid bp bn vdd 0 bias
 vlow low 0 0
 xgm hp hn low low low low out vdd 0 bn gm
 vout out 0 0.375
+.ic v(hp)={COMMON_MODE} v(hn)={COMMON_MODE}
 """
     stop = FIRST_EDGE + 2 * PERIOD - 0.1e-9
     _deck.lines = [f"wrdata {folder / 'sampler.txt'} v(clk) v(xsampler.w) v(hp) v(hn) i(vsamplersupply)"]

@@ -39,9 +39,6 @@ Ndinn2 hn wb hn vss nmos_slvt nfin=3 $ half of the switch, opposite phase
 Ndipn2 hn w hn vdd pmos_slvt nfin=3 $ half of the switch, opposite phase
 
 * hold capacitors
-* the hold nodes float at dc with the window shut, so a 1 gohm path across each switch is added for the operating point
-Rdcp vp hp {1g*rfactor} $ 0.1 mv/ns droop at most
-Rdcn vn hn {1g*rfactor} $ same as rdcp
 Choldp hp vss {3.5f*cfactor} $ kt/c near 1 mv with the gm input added
 Choldn hn vss {3.5f*cfactor} $ same as choldp
 .ends
