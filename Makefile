@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 1
 export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning clean
+.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings clean
 
 all: lock
 
@@ -63,6 +64,9 @@ divider: deps
 	for corner in tt ss ff; do \
 		OBELIQ_RUN=build/divider OBELIQ_CORNER=$$corner $(PYTHON) benches/divider.py || exit 1; \
 	done
+
+crossings: deps
+	$(PYTHON) benches/crossings.py build/crossings --jobs $(JOBS) --run "make crossings"
 
 clean:
 	rm -rf build spec
