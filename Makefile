@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning clean
+.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op ring-start deadzone lpf-preset divider tuning clean
 
 all: lock
 
@@ -50,6 +50,15 @@ pending:
 
 ring-op: deps
 	$(PYTHON) benches/ring_op.py build/ring_op
+
+ring-start: deps
+	for corner in tt ss ff; do \
+		OBELIQ_CORNER=$$corner $(PYTHON) benches/ring_start.py build/ring_start/$$corner || exit 1; \
+	done
+	OBELIQ_CORNER=ss OBELIQ_TEMP=-40 OBELIQ_VDD=0.665 $(PYTHON) benches/ring_start.py build/ring_start/ss_cold
+	OBELIQ_CORNER=ff OBELIQ_TEMP=125 OBELIQ_VDD=0.665 $(PYTHON) benches/ring_start.py build/ring_start/ff_hot_low
+	OBELIQ_CORNER=ss OBELIQ_RFACTOR=0.8 OBELIQ_CFACTOR=0.8 $(PYTHON) benches/ring_start.py build/ring_start/ss_rc_low
+	OBELIQ_CORNER=ff OBELIQ_RFACTOR=1.2 OBELIQ_CFACTOR=1.2 $(PYTHON) benches/ring_start.py build/ring_start/ff_rc_high
 
 deadzone: deps
 	$(PYTHON) benches/fll_deadzone.py build/deadzone tt ss ff

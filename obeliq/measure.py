@@ -296,3 +296,53 @@ def agreement_pct(model_errors, transistor_errors, step):
         raise ValueError("step must not be zero")
     _, largest = worst(np.abs(model - transistor), "max")
     return largest / abs(step) * 100
+
+
+class NotStarted(ValueError):
+    """The waveform holds no steady oscillation at its end."""
+
+
+def start_time(time, signal, enable, tolerance=0.1, final=0.2, least=0.02):
+    """Time from enable until the oscillation's amplitude stays within tolerance of its final value.
+
+    The final amplitude and period come from the last `final` share of the
+    record after enable. The amplitude at a time is half the peak-to-peak
+    value over the one period centred there. A record whose end holds
+    fewer than four cycles or less than `least` volts of amplitude raises
+    NotStarted.
+    """
+    time, signal = _series(time, signal)
+    enable = _number("enable", enable)
+    tolerance = _number("tolerance", tolerance, positive=True)
+    final = _number("final", final, positive=True)
+    least = _number("least", least, positive=True)
+    if not time[0] <= enable < time[-1]:
+        raise ValueError(f"enable at {enable} s is outside the waveform {time[0]}..{time[-1]} s")
+
+    after = time >= enable
+    time, signal = time[after], signal[after]
+    last = time >= time[-1] - final * (time[-1] - enable)
+    amplitude = (signal[last].max() - signal[last].min()) / 2
+    if amplitude < least:
+        raise NotStarted(f"amplitude at the end is {amplitude * 1e3:.1f} mV, under {least * 1e3:.0f} mV")
+    centre = (signal[last].max() + signal[last].min()) / 2
+    rising = edges(time[last], signal[last], centre, "rise")
+    if rising.size < 5:
+        raise NotStarted(f"{max(rising.size - 1, 0)} cycles at the end, needs at least 4")
+    period = (rising[-1] - rising[0]) / (rising.size - 1)
+
+    # envelope over a sliding window of one period on a uniform grid
+    points = 32
+    grid = np.arange(time[0], time[-1], period / points)
+    values = np.interp(grid, time, signal)
+    if grid.size <= points:
+        raise NotStarted("the record after enable is shorter than one period")
+    windows = np.lib.stride_tricks.sliding_window_view(values, points + 1)
+    envelope = (windows.max(axis=1) - windows.min(axis=1)) / 2
+    centres = grid[points:] - period / 2
+    outside = np.nonzero(np.abs(envelope - amplitude) > tolerance * amplitude)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == envelope.size - 1:
+        raise NotStarted("the amplitude is still off its final value at the end of the record")
+    return float(centres[outside[-1] + 1] - enable)
