@@ -21,7 +21,7 @@ Cl_qp qp vss {230f*cfactor} $ same as cl_ip
 Cl_qn qn vss {230f*cfactor} $ matched to cl_qp
 
 * fixed leg
-R0 tail f0 {800*rfactor} $ lowest band near 1.3 GHz at tt, so 3 GHz stays in reach at ff 125 C
+R0 tail f0 {800*rfactor} $ lowest band near 1.4 GHz at tt, so 3 GHz stays in reach at ff 125 C; above a sixteenth of the former leg because the long pair narrows the span
 Ne0 f0 en vss vss nmos_lvt nfin=50 $ en switch, under 5 percent of the leg
 
 * band legs, switches scale with the leg so the steps stay binary
