@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning clean
+.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning noise-plot clean
 
 all: lock
 
@@ -34,6 +34,11 @@ tuning: deps
 	OBELIQ_CORNER=tt $(PYTHON) benches/osc.py build/osc/tuning --csv build/osc/tuning/tuning.csv
 	$(PYTHON) benches/plot_tuning.py build/osc/tuning/tuning.csv --run "make tuning at $(COMMIT)" \
 		--out plots/tuning_tt.png
+
+noise-plot: deps
+	OBELIQ_CORNER=tt $(PYTHON) benches/loop.py model build/model/tt
+	$(PYTHON) benches/plot_noise.py build/model/tt/noise/spectra.json --run "make noise-plot at $(COMMIT)" \
+		--out plots/phase_noise_tt.png
 
 test: deps pytest signoff
 

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import fll  # noqa: E402
 import lpf_preset  # noqa: E402
+import noise as noise_bench  # noqa: E402
 import osc  # noqa: E402
 import sspd  # noqa: E402
 from model import chip as chip_model  # noqa: E402
@@ -406,6 +407,7 @@ def model_figures(folder):
             f"peaking {results[divide]['peaking_db']:.2f} dB")
         if divide == N_LOCK:
             base = loop_params
+            lock = band, v_lock
     for divide in params.DIVIDES:
         print(f"bandwidth_mhz = {results[divide]['bandwidth_mhz']:.4g}")
         print(f"peaking_db = {results[divide]['peaking_db']:.4g}")
@@ -428,6 +430,8 @@ def model_figures(folder):
         log(f"pull-in: {error}; pullin_ns is given as the modelled span")
     print(f"pullin_ns = {pull_in:.4g}")
     print(f"gm_range_ratio = {blocks.headroom():.4g}")
+    estimate = noise_bench.estimate(folder / "noise", base, *lock, log=log)
+    print(f"jitter_ps = {estimate['jitter_ps']:.4g}")
     return base
 
 
