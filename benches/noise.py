@@ -145,7 +145,9 @@ def noise_deck(folder, band, vctrl, points, frequency):
             control.append(f"ac lin 1 {frequency:.5e} {frequency:.5e}")
             control.append(f"let admittance = 1 / v({net})")
             control.append(f"print imag(admittance) > admittance_{index}_{target}.txt")
-    return ("ring held at points of its cycle\n" + spice.header() + NOISE_OPTIONS
+    # rshunt lets the operating point converge past the shorted sampler dummies, whose
+    # internal nodes are otherwise singular; its own noise is 1e-6 of the ring's
+    return ("ring held at points of its cycle\n" + spice.header() + NOISE_OPTIONS + ".option rshunt=1e9\n"
             + spice.netlist(folder, loads) + params + body.replace("{vdd}", "{vdd}") + holds
             + "vclk clk 0 0\n"
             + f"ctail xring.tail 0 {{c_tail}}\n"
