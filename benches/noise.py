@@ -73,7 +73,8 @@ def kick_deck(folder, band, vctrl, kicks, charges, stop):
     for node in KICK_NODES:
         times = [time for time, target in kicks if target == node]
         if times:
-            sources += f"ikick_{node} vss {node if node != 'tail' else 'xring.tail'} pwl({kick_pwl(times, charges[node])})\n"
+            net = "xring.tail" if node == "tail" else node
+            sources += f"ikick_{node} vss {net} pwl({kick_pwl(times, charges[node])})\n"
     return ("ring with charge kicks\n" + spice.header() + spice.netlist(folder, loads) + body + sources
             + "vclk clk 0 0\n.ic v(ip)=0.05 v(in)=0\n"
             + f".tran {STEP / 2:.3e} {stop:.5e} 0 {STEP:.3e} uic\n.control\nrun\n"
@@ -148,7 +149,7 @@ def noise_deck(folder, band, vctrl, points, frequency):
     # rshunt lets the operating point converge past the shorted sampler dummies, whose
     # internal nodes are otherwise singular; its own noise is 1e-6 of the ring's
     return ("ring held at points of its cycle\n" + spice.header() + NOISE_OPTIONS + ".option rshunt=1e9\n"
-            + spice.netlist(folder, loads) + params + body.replace("{vdd}", "{vdd}") + holds
+            + spice.netlist(folder, loads) + params + body + holds
             + "vclk clk 0 0\n"
             + f"ctail xring.tail 0 {{c_tail}}\n"
             + "iin_ip 0 ip dc 0 ac 1\niin_tail 0 xring.tail dc 0 ac 1\n"
