@@ -211,7 +211,10 @@ xload vss vdd out vdd vdd vdd qn DFFASRHQNx1_ASAP7_75t_R
 vss vss 0 0
 """
     head = spice.header() + NOISE_OPTIONS + spice.netlist(folder, circuit)
-    figures = spice.run("refbuf trip point\n" + head + circuit + f"vin src 0 {vdd / 2}\n"
+    # the flip-flop load is left out of the dc runs, because its operating point does not
+    # converge at every corner with the clock held; its input is under 1 fF against the 4 fF load
+    quiet = circuit.replace("xload vss vdd out vdd vdd vdd qn DFFASRHQNx1_ASAP7_75t_R\n", "")
+    figures = spice.run("refbuf trip point\n" + head + quiet + f"vin src 0 {vdd / 2}\n"
                         + f".control\ndc vin 0 {vdd} 2m\nmeas dc trip find v(in) when v(out)={vdd / 2}\n"
                         + f"print trip\necho {spice.DONE}\n.endc\n.end\n", folder, "trip")
     if "trip" not in figures:
@@ -224,9 +227,6 @@ vss vss 0 0
     if crossing.size == 0:
         raise spice.SimulationError("the refbuf output never crosses half the supply")
     slope = float(np.max(np.abs(np.gradient(out, time)[np.abs(time - crossing[0]) < 5e-12])))
-    # the flip-flop load is left out here, because its operating point with the clock at half
-    # the supply does not converge; its input is under 1 fF against the 4 fF load
-    quiet = circuit.replace("xload vss vdd out vdd vdd vdd qn DFFASRHQNx1_ASAP7_75t_R\n", "")
     figures = spice.run("refbuf noise at its trip point\n" + head + quiet
                         + f"vin src 0 dc {figures['trip']:.6f} ac 1\n"
                         + f".nodeset v(in)={figures['trip']:.6f} v(xbuf.mid)={vdd / 2} v(out)={vdd / 2}\n"
