@@ -220,7 +220,10 @@ vss vss 0 0
     if "trip" not in figures:
         raise spice.SimulationError("the refbuf trip point was not measured")
     source = f"vin src 0 pulse(0 {vdd} 50p {source_edge:.4e} {source_edge:.4e} 1n 2n)\n"
-    spice.run("refbuf edge\n" + head + circuit + source + f".tran 0.5p {0.15e-9 + 2 * source_edge:.4e} 0 0.5p\n"
+    # the edge run also leaves the flip-flop out, because it does not converge at ff -40 C;
+    # 1 fF more on the load stands for its input
+    edge_load = quiet.replace("cload out 0 4f", "cload out 0 5f")
+    spice.run("refbuf edge\n" + head + edge_load + source + f".tran 0.5p {0.15e-9 + 2 * source_edge:.4e} 0 0.5p\n"
               + f".control\nrun\nwrdata edge.txt v(out)\necho {spice.DONE}\n.endc\n.end\n", folder, "edge")
     time, (out,) = spice.wrdata(folder / "edge.txt")
     crossing = measure.edges(time, out, vdd / 2, "rise")
