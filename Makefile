@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning clean
+.PHONY: all deps lock osc iq model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning clean
 
 all: lock
 
@@ -17,6 +17,9 @@ lock: deps
 
 osc: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/osc.py build/osc/$(CORNER)
+
+iq: deps
+	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/iq.py build/iq/$(CORNER)
 
 model: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/loop.py model build/model/$(CORNER)

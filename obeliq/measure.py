@@ -296,3 +296,94 @@ def agreement_pct(model_errors, transistor_errors, step):
         raise ValueError("step must not be zero")
     _, largest = worst(np.abs(model - transistor), "max")
     return largest / abs(step) * 100
+
+
+def iq_spacing(time, i_signal, q_signal, start=0.0, edge="rise"):
+    """Spacing of Q from I in degrees at each crossing of I through zero after start.
+
+    Each crossing of I is paired with the nearest crossing of Q on the same
+    edge, so Q may lead or lag. The spacing is the magnitude of the phase
+    between them against the mean period of I, 90 for exact quadrature.
+    """
+    time, i_signal = _series(time, i_signal, "i_signal")
+    _, q_signal = _series(time, q_signal, "q_signal")
+    start = _number("start", start)
+    kept = time >= start
+    if np.count_nonzero(kept) < 2:
+        raise ValueError(f"no waveform after start = {start} s")
+    time, i_signal, q_signal = time[kept], i_signal[kept], q_signal[kept]
+
+    i_edges = crossings(time, i_signal, 0.0, edge)
+    q_edges = crossings(time, q_signal, 0.0, edge)
+    if i_edges.size < 4 or q_edges.size < 4:
+        raise ValueError(f"{i_edges.size} I and {q_edges.size} Q {edge} edges after start, needs 4 of each")
+    period = np.mean(np.diff(i_edges))
+    for name, found in (("I", i_edges), ("Q", q_edges)):
+        gaps = np.diff(found)
+        if np.any(gaps > 1.5 * period) or np.any(gaps < 0.5 * period):
+            raise ValueError(f"{name} does not cross once a period")
+        if found[0] > time[0] + 1.5 * period or found[-1] < time[-1] - 1.5 * period:
+            raise ValueError(f"{name} does not cross once a period until the end of the waveform")
+
+    i_edges = i_edges[(i_edges > q_edges[0]) & (i_edges < q_edges[-1])]
+    if i_edges.size < 2:
+        raise ValueError("fewer than 2 I edges inside the span of the Q edges")
+    after = np.searchsorted(q_edges, i_edges)
+    before = after - 1
+    nearer = np.where(q_edges[after] - i_edges < i_edges - q_edges[before], after, before)
+    return np.abs(q_edges[nearer] - i_edges) / period * 360
+
+
+def iq_error(time, i_signal, q_signal, start=0.0):
+    """I/Q spacing error in degrees, the worse of the rising and falling edges.
+
+    The error of each edge kind is |spacing - 90| averaged over its crossings.
+    """
+    errors = [np.mean(np.abs(iq_spacing(time, i_signal, q_signal, start, edge) - 90))
+              for edge in ("rise", "fall")]
+    return float(max(errors))
+
+
+def worst_seed(seeds, errors):
+    """(seed, error) of the largest error over mismatch seeds."""
+    seeds = _array("seeds", seeds)
+    errors = _array("errors", errors)
+    if seeds.size != errors.size:
+        raise ValueError(f"{seeds.size} seeds against {errors.size} errors")
+    index, value = worst(errors, "max")
+    return int(seeds[index]), value
+
+
+def transition_times(time, signal, start=0.0, low=0.2, high=0.8):
+    """Mean rise and fall times in seconds between the low and high fractions of the swing.
+
+    The swing runs from the minimum to the maximum of the signal after start.
+    Each rising crossing of the low level is paired with the next crossing of
+    the high level, and each falling crossing of high with the next of low.
+    """
+    time, signal = _series(time, signal)
+    start = _number("start", start)
+    low = _number("low", low)
+    high = _number("high", high)
+    if not 0 < low < high < 1:
+        raise ValueError(f"fractions must satisfy 0 < low < high < 1, not {low} and {high}")
+    kept = time >= start
+    if np.count_nonzero(kept) < 2:
+        raise ValueError(f"no waveform after start = {start} s")
+    time, signal = time[kept], signal[kept]
+    bottom, top = signal.min(), signal.max()
+    if top <= bottom:
+        raise ValueError("the signal has no swing")
+    low_level = bottom + low * (top - bottom)
+    high_level = bottom + high * (top - bottom)
+
+    def spans(first, second):
+        ends = np.searchsorted(second, first)
+        inside = ends < second.size
+        if np.count_nonzero(inside) == 0:
+            raise ValueError("no complete edge after start")
+        return float(np.mean(second[ends[inside]] - first[inside]))
+
+    rise = spans(crossings(time, signal, low_level, "rise"), crossings(time, signal, high_level, "rise"))
+    fall = spans(crossings(time, signal, high_level, "fall"), crossings(time, signal, low_level, "fall"))
+    return rise, fall
