@@ -5,7 +5,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot clean
+.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq clean
 
 all: lock
 
@@ -18,6 +18,9 @@ lock: deps
 
 osc: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/osc.py build/osc/$(CORNER)
+
+iq: deps
+	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/iq.py build/iq/$(CORNER)
 
 model: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/loop.py model build/model/$(CORNER)
