@@ -4,7 +4,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning clean
+.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider window timer tuning clean
 
 all: lock
 
@@ -58,6 +58,12 @@ lpf-preset: deps
 	for corner in tt ss ff; do \
 		LPF_FOLDER=build/lpf_preset/$$corner OBELIQ_CORNER=$$corner $(PYTHON) benches/lpf_preset.py || exit 1; \
 	done
+
+window: deps
+	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/window.py build/window/$(CORNER)
+
+timer: deps
+	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/timer.py build/timer/$(CORNER)
 
 divider: deps
 	for corner in tt ss ff; do \

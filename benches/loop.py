@@ -22,6 +22,8 @@ import fll  # noqa: E402
 import lpf_preset  # noqa: E402
 import osc  # noqa: E402
 import sspd  # noqa: E402
+import timer  # noqa: E402
+import window  # noqa: E402
 from model import chip as chip_model  # noqa: E402
 from model import gain, linear, params  # noqa: E402
 from model import loop as model_loop  # noqa: E402
@@ -60,12 +62,12 @@ def levels(band, m=N_LOCK // 2, g=G_CODE):
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     bits.update({f"m{index}": (m >> index) & 1 for index in range(4)})
     bits.update({f"g{index}": (g >> index) & 1 for index in range(3)})
-    bits.update(fll_en=0, dz_sel=1, ss_en=1, preset=0, vco_en=1, rstn=1)
+    bits.update(fll_en=0, dz_sel=1, ss_en=1, preset=0, vco_en=1, rstn=1, pl0=0, pl1=0, tp_run=0)
     return bits
 
 
 PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 "
-         "fll_en dz_sel ss_en preset vco_en rstn upq dnq vdd vss").split()
+         "fll_en dz_sel ss_en preset vco_en rstn upq dnq near pl0 pl1 tp_run tp_trip vdd vss").split()
 
 
 def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
@@ -83,6 +85,8 @@ def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=F
     initial += [f"v(xdut.{net})={value:.4f}" for net, value in ring_ic.items()]
     if hold_ic is not None:
         initial += [f"v(xdut.{net})={hold_ic:.4f}" for net in ("hp", "hn", "hqp", "hqn")]
+    # the window comparator's latches start decided, because ngspice cannot leave their balanced point
+    initial += [f"v(xdut.xwindow.q{edge})=0 v(xdut.xwindow.qb{edge})={spice.corner_value('vdd')}" for edge in "ulq"]
     bench = f"""
 vdd vdd 0 {{vdd}}
 vnext vnext 0 {{vdd}}
@@ -340,6 +344,20 @@ def preset_figures(folder):
     return dict(vmid_v=vmid, preset_ohm=tau / c1)
 
 
+def comparator_figures(folder):
+    """Preset level step, window comparator and pulse-width timer from their block benches."""
+    levels = lpf_preset.levels_run(Path(folder) / "levels")
+    near = window.measure_window(Path(folder) / "window")
+    tp_timer = timer.measure_timer(Path(folder) / "timer")["tp_timer_s"]
+    log(f"preset levels: steps {levels['level_step_up_v'] * 1e3:+.1f} and {-levels['level_step_down_v'] * 1e3:+.1f} mV "
+        f"about {levels['level_mid_v']:.4f} V, divider {levels['divider_ua']:.0f} uA in preset only")
+    log("window: " + ", ".join(f"N = {divide} +-{near[f'near_window_{divide}_v'] * 1e3:.1f} mV about "
+                               f"{near[f'near_offset_{divide}_v'] * 1e3:+.1f} mV" for divide in window.DIVIDES))
+    log(f"pulse-width timer: {tp_timer * 1e9:.1f} ns")
+    return dict(level_step_v=levels["level_step_v"], near_window_v=near["near_window_v"],
+                near_offset_v=near["near_offset_v"], tp_timer_s=tp_timer)
+
+
 def chip_figures(folder):
     """Every block figure of the corner that the logic's closure needs, from block benches."""
     folder = Path(folder)
@@ -353,10 +371,11 @@ def chip_figures(folder):
         rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"),
         band_table_hz=padded(rows), amplitude_v=padded(amplitudes, scale=False), band_vctrl_v=list(osc.VCTRL),
         gm_full_s=[charge / (blocks.pulser["tp_ns"] * 1e-9) for charge in blocks.full_scale],
-        vdd_v=vdd, level_step_v=LEVEL_STEP * vdd / 0.7,
+        vdd_v=vdd,
     )
     figures.update(fll_figures(folder / "fll"))
     figures.update(preset_figures(folder / "preset"))
+    figures.update(comparator_figures(folder))
     return figures, blocks, commons[middle], len(rows)
 
 

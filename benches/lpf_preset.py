@@ -1,4 +1,4 @@
-"""Preset of the loop filter from a discharged and from a high C1."""
+"""Preset of the loop filter from a discharged and from a high C1, and the preset levels."""
 
 import os
 import sys
@@ -21,7 +21,10 @@ def preset_run(folder, start):
 vdd vdd 0 {{vdd}}
 vpreset presetsource 0 {{vdd}}
 rpreset presetsource preset 1k
+vpl0 pl0 0 0
+vpl1 pl1 0 0
 xbias vmid bp bn vdd 0 bias
+xlevels preset pl0 pl1 vmid vdd 0 levels
 xlpf vctrl c1 preset vmid vdd 0 lpf
 .ic v(c1)={start} v(vctrl)={start}
 .tran 50p {STOP} uic
@@ -54,7 +57,10 @@ def leak_run(folder, level):
     deck = ("lpf leakage\n" + spice.header() + spice.netlist(folder) + f"""
 vdd vdd 0 {{vdd}}
 vpreset preset 0 0
+vpl0 pl0 0 0
+vpl1 pl1 0 0
 xbias vmid bp bn vdd 0 bias
+xlevels preset pl0 pl1 vmid vdd 0 levels
 vforce vctrl 0 {level}
 vforcec c1 0 {level}
 xlpf vctrl c1 preset vmid vdd 0 lpf
@@ -69,6 +75,62 @@ echo obeliq_run_complete
     return {f"leak_{level * 1000:.0f}mv_pa": spice.run(deck, folder, name)["leak"]}
 
 
+LEVEL_CASES = {"idle": (0, 0), "mid": (1, 0), "up": (1, 1), "down": (1, 2)}
+
+
+def levels_run(folder):
+    """Preset level, supply current and bias voltages with preset low and at each level select."""
+    folder = Path(folder)
+    copies = []
+    for name, (preset, select) in LEVEL_CASES.items():
+        copies.append(f"""vdd_{name} vdd_{name} 0 {{vdd}}
+vpreset_{name} preset_{name} 0 {{{preset}*vdd}}
+vpl0_{name} pl0_{name} 0 {{{select & 1}*vdd}}
+vpl1_{name} pl1_{name} 0 {{{select >> 1}*vdd}}
+xbias_{name} level_{name} bp_{name} bn_{name} vdd_{name} 0 bias
+xlevels_{name} preset_{name} pl0_{name} pl1_{name} level_{name} vdd_{name} 0 levels
+""")
+    lets = "\n".join(f"let level_{name} = v(level_{name})\nlet supply_{name}_ua = -i(vdd_{name})*1e6\n"
+                      f"let bp_{name} = v(bp_{name})\nlet bn_{name} = v(bn_{name})\n"
+                      f"print level_{name} supply_{name}_ua bp_{name} bn_{name}" for name in LEVEL_CASES)
+    deck = ("preset levels\n" + spice.header() + spice.netlist(folder) + "".join(copies) + f"""
+.control
+op
+{lets}
+echo obeliq_run_complete
+.endc
+.end
+""")
+    values = spice.run(deck, folder, "levels")
+    return level_figures(values)
+
+
+def level_figures(values):
+    """Level steps, divider current and the bias shift from the levels run's printed values."""
+    names = [name.format(case) for case in LEVEL_CASES
+             for name in ("level_{}", "supply_{}_ua", "bp_{}", "bn_{}")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"the levels run printed no {', '.join(missing)}")
+    found = {name: values[name] for name in names}
+    up = found["level_up"] - found["level_mid"]
+    down = found["level_mid"] - found["level_down"]
+    if up <= 0 or down <= 0:
+        raise ValueError(f"the preset levels are out of order: steps {up:+.4f} and {down:+.4f} V")
+    shift = max(abs(found[f"{kind}_{name}"] - found[f"{kind}_idle"]) for kind in ("bp", "bn")
+                for name in ("mid", "up", "down"))
+    return {
+        "level_step_v": (up + down) / 2,
+        "level_step_up_v": up,
+        "level_step_down_v": down,
+        "level_idle_v": found["level_idle"],
+        "level_mid_v": found["level_mid"],
+        "divider_ua": found["supply_mid_ua"] - found["supply_idle_ua"],
+        "idle_supply_ua": found["supply_idle_ua"],
+        "bias_shift_mv": shift * 1e3,
+    }
+
+
 def main():
     folder = Path(os.environ.get("LPF_FOLDER", "build/lpf_preset/" + spice.corner_name())).resolve()
     figures = {}
@@ -76,6 +138,7 @@ def main():
         figures.update(preset_run(folder, start))
     for level in (0.2, 0.55):
         figures.update(leak_run(folder, level))
+    figures.update(levels_run(folder))
     for key, value in figures.items():
         print(f"lpf.{key} = {value:.4g}")
 

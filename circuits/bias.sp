@@ -12,7 +12,7 @@ Nsense kick bn vss vss nmos_lvt nfin=2 l=40n $ holds kick low once bn is up
 Nkick bp kick vss vss nmos_rvt nfin=1 l=40n $ rvt so it leaks nothing into bp when idle
 Cw_kick kick vss {cwire}
 
-* mid-range preset level
-Rtop vdd vmid {560*rfactor} $ 300 ohm thevenin, 0.58 mA
-Rbottom vmid vss {650*rfactor} $ vmid at 0.536 vdd
+* vmid outside preset, where levels.sp switches its divider off
+Rtop vdd vmid {280k*rfactor} $ 1.2 uA, enough for the leakage of the open preset switches
+Rbottom vmid vss {325k*rfactor} $ the ratio of the preset divider
 .ends

@@ -1,6 +1,6 @@
 * obeliq top level
 .subckt obeliq ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2
-+ fll_en dz_sel ss_en preset vco_en rstn upq dnq vdd vss
++ fll_en dz_sel ss_en preset vco_en rstn upq dnq near pl0 pl1 tp_run tp_trip vdd vss
 
 * reference
 xrefbuf ref_in ref vdd vss refbuf
@@ -14,10 +14,13 @@ xsampler_q vqp vqn ref hqp hqn vdd vss sampler
 xpulser ref pulse vdd vss bp pulser
 xgate vss vdd pulse ss_en pulse_gated AND2x2_ASAP7_75t_R
 xgm hp hn pulse_gated g0 g1 g2 vctrl vdd vss bn gm
+xwindow hp hn hqp hqn ref m0 m1 m2 m3 near vdd vss window
 
 * filter and bias
 xlpf vctrl c1 preset vmid vdd vss lpf
 xbias vmid bp bn vdd vss bias
+xlevels preset pl0 pl1 vmid vdd vss levels
+xtimer tp_run tp_trip vdd vss bp timer
 
 * frequency loop
 xdiv2_i vip vin dip din vdd vss div2

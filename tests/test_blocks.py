@@ -1,0 +1,171 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import lpf_preset  # noqa: E402
+import timer  # noqa: E402
+import window  # noqa: E402
+
+VDD = 0.7
+
+
+# window edges
+
+def sweep(edge, start=0.08, stop=0.13, count=51):
+    difference = np.linspace(start, stop, count)
+    return difference, difference < edge
+
+
+def test_falling_edge_lies_between_the_last_high_and_first_low():
+    difference, near = sweep(0.1043)
+    assert window.falling_edge(difference, near) == pytest.approx(0.1045, abs=1e-9)
+
+
+def test_falling_edge_of_a_factor_two_is_seen():
+    difference, near = sweep(0.052, start=0.03, stop=0.13)
+    assert window.falling_edge(difference, near) == pytest.approx(0.052, abs=1.5e-3)
+
+
+def test_falling_edge_refuses_a_rising_near():
+    difference, near = sweep(0.1043)
+    with pytest.raises(ValueError, match="fall exactly once"):
+        window.falling_edge(difference, ~near)
+
+
+def test_falling_edge_refuses_a_sweep_without_the_edge():
+    difference, near = sweep(0.2)
+    with pytest.raises(ValueError, match="fall exactly once"):
+        window.falling_edge(difference, near)
+
+
+def test_falling_edge_refuses_a_chattering_near():
+    difference, near = sweep(0.1043)
+    near[45] = True
+    with pytest.raises(ValueError, match="changed 3 times"):
+        window.falling_edge(difference, near)
+
+
+def test_falling_edge_refuses_a_falling_difference():
+    difference, near = sweep(0.1043)
+    with pytest.raises(ValueError, match="rise"):
+        window.falling_edge(difference[::-1], near)
+
+
+def test_falling_edge_refuses_unequal_lengths_and_levels():
+    difference, near = sweep(0.1043)
+    with pytest.raises(ValueError, match="one decision"):
+        window.falling_edge(difference[:-1], near)
+    with pytest.raises(ValueError, match="booleans"):
+        window.falling_edge(difference, near.astype(float))
+
+
+def test_window_and_offset_in_both_orders():
+    assert window.window_and_offset(0.110, 0.098) == pytest.approx((0.104, 0.006))
+    assert window.window_and_offset(0.098, 0.110) == pytest.approx((0.104, -0.006))
+
+
+def test_window_and_offset_refuses_no_window():
+    with pytest.raises(ValueError, match="no window"):
+        window.window_and_offset(0.05, -0.06)
+    with pytest.raises(ValueError, match="no window"):
+        window.window_and_offset(float("nan"), 0.1)
+
+
+def test_decisions_read_logic_levels():
+    time = np.array([0.0, 1.0, 1.001, 2.0, 2.001, 3.0])
+    near = np.array([VDD, VDD, 0.0, 0.0, VDD, VDD])
+    assert list(window.decisions(time, near, [0.5, 1.5, 2.5], VDD)) == [True, False, True]
+
+
+def test_decisions_refuse_a_level_between_the_rails():
+    time = np.array([0.0, 1.0, 2.0])
+    near = np.array([VDD, VDD / 2, 0.0])
+    with pytest.raises(ValueError, match="not a logic level"):
+        window.decisions(time, near, [1.0], VDD)
+
+
+def test_modulus_sources_follow_n():
+    text = window.modulus_sources(20)
+    assert "vm1_20 m1_20 0 {1*vdd}" in text and "vm3_20 m3_20 0 {1*vdd}" in text
+    assert "vm0_20 m0_20 0 {0*vdd}" in text and "vm2_20 m2_20 0 {0*vdd}" in text
+
+
+# timer
+
+def run_and_trip(rises, falls, trips, stop=2e-6, step=1e-9):
+    time = np.arange(0, stop, step)
+    run = np.zeros_like(time)
+    trip = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        run[(time >= rise) & (time < fall)] = VDD
+    for rise, fall in trips:
+        trip[(time >= rise) & (time < fall)] = VDD
+    return time, run, trip
+
+
+def test_trip_times_of_two_runs():
+    time, run, trip = run_and_trip([10e-9, 1100e-9], [1000e-9, 2e-6], [(650e-9, 1000e-9), (1740e-9, 2e-6)])
+    delays = timer.trip_times(time, run, trip, VDD)
+    assert delays == pytest.approx([640e-9, 640e-9], abs=2e-9)
+
+
+def test_trip_times_see_unequal_runs_in_order():
+    time, run, trip = run_and_trip([10e-9, 1100e-9], [1000e-9, 2e-6], [(330e-9, 1000e-9), (1740e-9, 2e-6)])
+    first, again = timer.trip_times(time, run, trip, VDD)
+    assert first == pytest.approx(320e-9, abs=2e-9) and again == pytest.approx(640e-9, abs=2e-9)
+
+
+def test_trip_times_refuse_a_trip_left_high():
+    time, run, trip = run_and_trip([10e-9, 1100e-9], [1000e-9, 2e-6], [(650e-9, 2e-6)])
+    with pytest.raises(ValueError, match="1099.5 ns"):
+        timer.trip_times(time, run, trip, VDD)
+
+
+def test_trip_times_refuse_a_run_that_never_starts():
+    time, run, trip = run_and_trip([], [], [(650e-9, 2e-6)])
+    with pytest.raises(ValueError, match="never rises"):
+        timer.trip_times(time, run, trip, VDD)
+
+
+# preset levels
+
+def level_values(mid=0.375, up=0.475, down=0.275):
+    values = {}
+    for case, level in (("idle", mid), ("mid", mid), ("up", up), ("down", down)):
+        values.update({f"level_{case}": level, f"supply_{case}_ua": 1.2 if case == "idle" else 580.0,
+                       f"bp_{case}": 0.45, f"bn_{case}": 0.25})
+    return values
+
+
+def test_level_steps_in_both_directions():
+    figures = lpf_preset.level_figures(level_values(up=0.480, down=0.280))
+    assert figures["level_step_up_v"] == pytest.approx(0.105)
+    assert figures["level_step_down_v"] == pytest.approx(0.095)
+    assert figures["level_step_v"] == pytest.approx(0.100)
+    assert figures["divider_ua"] == pytest.approx(578.8)
+    figures = lpf_preset.level_figures(level_values(up=0.470, down=0.270))
+    assert figures["level_step_up_v"] == pytest.approx(0.095)
+    assert figures["level_step_down_v"] == pytest.approx(0.105)
+
+
+def test_level_bias_shift_is_the_largest_move():
+    values = level_values()
+    values["bn_up"] = 0.252
+    values["bp_down"] = 0.447
+    assert lpf_preset.level_figures(values)["bias_shift_mv"] == pytest.approx(3.0)
+
+
+def test_level_figures_refuse_swapped_levels():
+    with pytest.raises(ValueError, match="out of order"):
+        lpf_preset.level_figures(level_values(up=0.275, down=0.475))
+
+
+def test_level_figures_refuse_a_missing_value():
+    values = level_values()
+    del values["level_down"]
+    with pytest.raises(ValueError, match="level_down"):
+        lpf_preset.level_figures(values)
