@@ -3,13 +3,19 @@
 Xclock vss vdd ref clk INVx2_ASAP7_75t_R
 
 * threshold ladder, 13 mv a step at 0.7 v, so the window is m steps wide and follows vdd
-Rtop vdd t10 {10k*rfactor} $ 10 ua through 70 kohm
-R9 t10 t9 {1.3k*rfactor} $ one step
-R8 t9 t8 {1.3k*rfactor} $ one step
-R7 t8 t7 {1.3k*rfactor} $ one step
-R6 t7 t6 {1.3k*rfactor} $ one step
-Rsix t6 rn {7.8k*rfactor} $ six steps, the smallest modulus
-Rbottom rn vss {47k*rfactor} $ rn at 0.47 v, so rp and rn centre near the ring's common mode
+* rp and rn move apart about a fixed centre near the ring's common mode, because a reference pair
+* off the held pair's common mode has its own gain and bends the window away from m
+Rtop vdd t10 {11.5k*rfactor} $ 10 ua through 70 kohm
+Rt9 t10 t9 {650*rfactor} $ half a step
+Rt8 t9 t8 {650*rfactor} $ half a step
+Rt7 t8 t7 {650*rfactor} $ half a step
+Rt6 t7 t6 {650*rfactor} $ half a step
+Rcentre t6 b6 {7.8k*rfactor} $ six steps, the smallest modulus
+Rb7 b6 b7 {650*rfactor} $ half a step
+Rb8 b7 b8 {650*rfactor} $ half a step
+Rb9 b8 b9 {650*rfactor} $ half a step
+Rb10 b9 b10 {650*rfactor} $ half a step
+Rbottom b10 vss {45.5k*rfactor} $ centre at 0.52 v
 Crn rn vss {20f*cfactor} $ holds rn against kickback
 Crp rp vss {20f*cfactor} $ holds rp against kickback
 
@@ -23,12 +29,17 @@ Xs8 vss vdd m3 m1b m0b s8b NAND3xp33_ASAP7_75t_R
 Xs9 vss vdd m3 m0 s9b NAND2xp5_ASAP7_75t_R
 Xs10 vss vdd m3 m1 s10b NAND2xp5_ASAP7_75t_R
 
-* tap select, pmos because every tap sits above 0.5 v
-Nsel6 t6 s6b rp vdd pmos_lvt nfin=1 $ carries no dc current
-Nsel7 t7 s7b rp vdd pmos_lvt nfin=1 $ carries no dc current
-Nsel8 t8 s8b rp vdd pmos_lvt nfin=1 $ carries no dc current
-Nsel9 t9 s9b rp vdd pmos_lvt nfin=1 $ carries no dc current
-Nsel10 t10 s10b rp vdd pmos_lvt nfin=1 $ carries no dc current
+* tap select, pmos because every tap sits above 0.45 v
+Nselp6 t6 s6b rp vdd pmos_lvt nfin=1 $ carries no dc current
+Nselp7 t7 s7b rp vdd pmos_lvt nfin=1 $ carries no dc current
+Nselp8 t8 s8b rp vdd pmos_lvt nfin=1 $ carries no dc current
+Nselp9 t9 s9b rp vdd pmos_lvt nfin=1 $ carries no dc current
+Nselp10 t10 s10b rp vdd pmos_lvt nfin=1 $ carries no dc current
+Nseln6 b6 s6b rn vdd pmos_lvt nfin=1 $ carries no dc current
+Nseln7 b7 s7b rn vdd pmos_lvt nfin=1 $ carries no dc current
+Nseln8 b8 s8b rn vdd pmos_lvt nfin=1 $ carries no dc current
+Nseln9 b9 s9b rn vdd pmos_lvt nfin=1 $ carries no dc current
+Nseln10 b10 s10b rn vdd pmos_lvt nfin=1 $ carries no dc current
 
 * upper edge: qu high while hp - hn < rp - rn
 Ntailu tailu clk vss vss nmos_slvt nfin=4 $ fast decision within the half cycle
@@ -91,6 +102,11 @@ Cw_t9 t9 vss {cwire}
 Cw_t8 t8 vss {cwire}
 Cw_t7 t7 vss {cwire}
 Cw_t6 t6 vss {cwire}
+Cw_b6 b6 vss {cwire}
+Cw_b7 b7 vss {cwire}
+Cw_b8 b8 vss {cwire}
+Cw_b9 b9 vss {cwire}
+Cw_b10 b10 vss {cwire}
 Cw_rn rn vss {cwire}
 Cw_rp rp vss {cwire}
 Cw_m0b m0b vss {cwire}
