@@ -351,8 +351,8 @@ def comparator_figures(folder):
     tp_timer = timer.measure_timer(Path(folder) / "timer")["tp_timer_s"]
     log(f"preset levels: steps {levels['level_step_up_v'] * 1e3:+.1f} and {-levels['level_step_down_v'] * 1e3:+.1f} mV "
         f"about {levels['level_mid_v']:.4f} V, divider {levels['divider_ua']:.0f} uA in preset only")
-    log("window: " + ", ".join(f"N = {divide} +-{near[f'near_window_{divide}_v'] * 1e3:.1f} mV about "
-                               f"{near[f'near_offset_{divide}_v'] * 1e3:+.1f} mV" for divide in window.DIVIDES))
+    log("window: " + ", ".join(f"N = {divide} +-{near[f'near_window_{divide}_v'] * 1e3:.1f} mV"
+                               for divide in window.DIVIDES) + f", centre {near['near_offset_v'] * 1e3:+.1f} mV")
     log(f"pulse-width timer: {tp_timer * 1e9:.1f} ns")
     return dict(level_step_v=levels["level_step_v"], near_window_v=near["near_window_v"],
                 near_offset_v=near["near_offset_v"], tp_timer_s=tp_timer)
