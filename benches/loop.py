@@ -4,11 +4,13 @@
     python3 benches/loop.py loop [FOLDER] [--plot PNG --run NAME]
 """
 
+import dataclasses
 import json
 import math
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -39,7 +41,10 @@ CONTROL_OHMS = 1000
 G_CODE = 7
 MAX_STEP_PS = 2.5
 RING_START = {"vip": 0.52, "vin": 0.46}
-FIRST_EDGE = 2e-9
+# the div2 squarers take up to 3 ns to reach their bias, and the counter starts on a clean dclk before this edge
+FIRST_EDGE = 5e-9
+COUNTER_EDGES = 2
+DETECTOR = "held"
 PULL_IN_CYCLES = 5000
 LEVEL_STEP = 0.1
 BANDWIDTH_MHZ = (5.0, 15.0)
@@ -56,11 +61,11 @@ def log(text):
 
 
 def levels(band, m=N_LOCK // 2, g=G_CODE):
-    """Static control levels of the transistor run: FLL pump off, gm path on, locked zone."""
+    """Static control levels of the transistor run as after hand-off: pump armed in the locked zone, gm on."""
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     bits.update({f"m{index}": (m >> index) & 1 for index in range(4)})
     bits.update({f"g{index}": (g >> index) & 1 for index in range(3)})
-    bits.update(fll_en=0, dz_sel=1, ss_en=1, preset=0, vco_en=1, rstn=1)
+    bits.update(fll_en=1, dz_sel=1, ss_en=1, preset=0, vco_en=1, rstn=1)
     return bits
 
 
@@ -69,13 +74,17 @@ PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 "
 
 
 def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
-               hold_ic=None):
+               hold_ic=None, release=None):
     bits = levels(band, g=code)
     if open_loop:
-        bits["ss_en"] = 0
+        bits.update(ss_en=0, fll_en=0)
     sources = []
     for name, value in bits.items():
-        sources.append(f"v{name} {name}_level 0 {{{value}*vdd}}")
+        if name == "rstn" and release is not None:
+            sources.append(f"v{name} {name}_level 0 pwl(0 0 {release * 1e12:.4f}p 0 "
+                           f"{release * 1e12 + 20:.4f}p {{vdd}})")
+        else:
+            sources.append(f"v{name} {name}_level 0 {{{value}*vdd}}")
         sources.append(f"r{name} {name}_level {name} {CONTROL_OHMS}")
     pins = " ".join("0" if port == "vss" else port for port in PORTS)
     ring_ic = ring_ic or {}
@@ -99,11 +108,11 @@ cwire_ib clk_ib 0 5f
 cwire_q clk_q 0 5f
 cwire_qb clk_qb 0 5f
 .ic {" ".join(initial)}
-.save v(ref_in) v(xdut.vip) v(xdut.vin) v(xdut.vctrl) v(xdut.c1) v(clk_i) i(vdd) v(xdut.hp) v(xdut.hn)
+.save {" ".join(SAVED)}
 .tran 1p {stop_ns}n 0 {MAX_STEP_PS}p uic
 .control
 run
-wrdata loop.txt v(ref_in) v(xdut.vip) v(xdut.vin) v(xdut.vctrl) v(xdut.c1) v(clk_i) i(vdd) v(xdut.hp) v(xdut.hn)
+wrdata loop.txt {" ".join(SAVED)}
 echo {spice.DONE}
 .endc
 .end
@@ -112,12 +121,24 @@ echo {spice.DONE}
             + spice.top() + bench)
 
 
+# the pump's output devices: current into each drain, out of vctrl (nup, ndn) or C1 (nbup, nbdn)
+PUMP_DEVICES = ("nup", "ndn", "nbup", "nbdn")
+SAVED = (["v(ref_in)", "v(xdut.vip)", "v(xdut.vin)", "v(xdut.vctrl)", "v(xdut.c1)", "v(clk_i)", "i(vdd)",
+          "v(xdut.hp)", "v(xdut.hn)", "v(xdut.ref)", "v(xdut.dclk)", "v(xdut.div)", "v(upq)", "v(dnq)"]
+         + [f"@n.xdut.xcp.{device}[ids]" for device in PUMP_DEVICES])
+
+
 def run_whole(folder, name, **settings):
     folder = Path(folder) / name
     spice.run(whole_deck(folder, **settings), folder, "loop")
-    time, (ref, vip, vin, vctrl, c1, clk_i, supply, hp, hn) = spice.wrdata(folder / "loop.txt")
+    time, columns = spice.wrdata(folder / "loop.txt")
+    if len(columns) != len(SAVED):
+        raise spice.SimulationError(f"{folder / 'loop.txt'} holds {len(columns)} signals, not {len(SAVED)}")
+    (ref, vip, vin, vctrl, c1, clk_i, supply, hp, hn, ref_buffered, dclk, div, upq, dnq,
+     up_out, down_out, up_boost, down_boost) = columns
     return dict(time=time, ref=ref, ring=vip - vin, common=(vip + vin) / 2, vctrl=vctrl, c1=c1,
-                clk_i=clk_i, supply=supply, held=hp - hn)
+                clk_i=clk_i, supply=supply, held=hp - hn, ref_buffered=ref_buffered, dclk=dclk, div=div,
+                upq=upq, dnq=dnq, pump=-(up_out + down_out + up_boost + down_boost))
 
 
 def ring_frequency(wave, settle):
@@ -151,8 +172,9 @@ def find_lock_voltage(folder, band, code, v_guess, kvco_guess, target=N_LOCK * F
     v, f = points[-1]
     if abs(f - target) > 1e6:
         raise spice.SimulationError(f"no fine-tune voltage gives {target / 1e9} GHz in band {band}")
-    slope = ((points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-             if len(points) > 1 else kvco_guess)
+    # the last two points can lie a fraction of a millivolt apart, so the slope is fitted to every point
+    voltages, frequencies = np.array(points).T
+    slope = np.polyfit(voltages, frequencies, 1)[0] if len(points) > 1 else kvco_guess
     return v, slope, wave
 
 
@@ -170,6 +192,78 @@ def offsets_at_edges(wave, vdd, first, count):
 
 def wrap(value, period):
     return (value + period / 2) % period - period / 2
+
+
+def counter_release(dclk_edges, target, period):
+    """Counter reset release that puts the divided edge on target, the reference edge at the PFD.
+
+    From the reset state of circuits/counter.sp the output rises on the
+    second rising dclk edge after the release, and then every M edges, which
+    is one reference period at lock. The release therefore falls halfway
+    between the two dclk edges before the one nearest target.
+    """
+    edges = np.asarray(dclk_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise ValueError("the counter release needs at least three dclk edges")
+    nearest = int(np.argmin(np.abs(edges - target)))
+    first = nearest - COUNTER_EDGES - 2
+    if first < 0:
+        raise ValueError(f"only {nearest} dclk edges before the one nearest {target * 1e9:.3f} ns")
+    used = edges[first:nearest + 1]
+    if np.any(np.abs(np.diff(used) / period - 1) > 0.1):
+        raise ValueError("dclk is not running at its locked period before the target: "
+                         + ", ".join(f"{value * 1e12:.0f} ps" for value in np.diff(used)))
+    return (used[2] + used[3]) / 2, used[-1]
+
+
+def detector_table(phases, held, charges):
+    """The model's detector characteristic, (ring lag rad, held volts), from a sweep of the sampling edge.
+
+    A later edge is an earlier ring, so the phase turns round. Zero is put
+    where the gm charge falls through zero as the edge moves later, which is
+    the lock point, and the held difference there (the gm input offset) is
+    taken off.
+    """
+    phases = measure._increasing("phases", measure._array("phases", phases, least=4))
+    held = measure._array("held", held, least=4)
+    charges = measure._array("charges", charges, least=4)
+    if not phases.size == held.size == charges.size:
+        raise ValueError(f"{phases.size} phases against {held.size} held values and {charges.size} charges")
+    if phases[-1] - phases[0] >= 2 * np.pi:
+        raise ValueError("the sweep spans more than one ring cycle")
+    following = np.roll(charges, -1)
+    falls = np.nonzero((charges > 0) & (following <= 0))[0]
+    if falls.size != 1:
+        raise ValueError(f"the gm charge falls through zero {falls.size} times in the sweep, not once")
+    index = falls[0]
+    after = phases[index + 1] if index + 1 < phases.size else phases[0] + 2 * np.pi
+    zero = phases[index] + (after - phases[index]) * charges[index] / (charges[index] - following[index])
+    offset = np.interp(zero, phases, held, period=2 * np.pi)
+    lags = measure.wrap(zero - phases, 2 * np.pi)
+    order = np.argsort(lags)
+    return tuple((float(lag), float(value - offset)) for lag, value in zip(lags[order], held[order]))
+
+
+def pulse_count(time, signal, level, start, stop):
+    """Pulses of signal above level seen in start..stop, one already high at start included."""
+    time, signal = _window_series(time, signal, start, stop)
+    rising = measure.edges(time, signal, level=level, edge="rise")
+    inside = np.count_nonzero((rising > start) & (rising <= stop))
+    return int(inside + (np.interp(start, time, signal) > level))
+
+
+def charge(time, current, start, stop):
+    """Integral of current over start..stop, with the ends interpolated."""
+    time, current = _window_series(time, current, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def _window_series(time, signal, start, stop):
+    time, signal = measure._series(time, signal)
+    start, stop = measure._window(time, start, stop)
+    return time, signal
 
 
 class Bands:
@@ -496,6 +590,28 @@ def start_state(v_lock, edge):
     return v_c1, v_c1 + excess
 
 
+def measured_detector(folder, search, late, v_lock, code, charge_per_volt):
+    """Detector characteristics of the sampler deck on the whole deck's own ring at the lock voltage.
+
+    held is the held difference over the gm pulse. charge is the gm's charge
+    per pulse over its small-signal charge per volt, so it also holds the
+    gm's compression.
+    """
+    ring = (search["time"][late], search["common"][late] + search["ring"][late] / 2,
+            search["common"][late] - search["ring"][late] / 2)
+    phases, held, charges = sspd.detector_run(folder, ring, N_LOCK * F_REF, v_lock, code)
+    tables = dict(held=detector_table(phases, held, charges),
+                  charge=detector_table(phases, charges / charge_per_volt, charges))
+    for name, table in tables.items():
+        values = np.array(table)
+        around = np.interp([-0.2, 0.2], values[:, 0], values[:, 1], period=2 * np.pi)
+        quarter = np.interp([-np.pi / 2, np.pi / 2], values[:, 0], values[:, 1], period=2 * np.pi)
+        log(f"detector ({name}): {values[:, 1].min() * 1e3:+.1f} to {values[:, 1].max() * 1e3:+.1f} mV about the "
+            f"lock point over {len(table)} sampling phases, {(around[1] - around[0]) / 0.4 * 1e3:.1f} mV/rad at "
+            f"lock, {quarter[0] * 1e3:+.1f} and {quarter[1] * 1e3:+.1f} mV at -90 and +90 degrees")
+    return tables
+
+
 def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, placements=4):
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
@@ -507,6 +623,8 @@ def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, place
         f"ring amplitude {amplitude:.3f} V, common mode {common:.3f} V")
     point = dict(vctrl=v_lock, kvco=kvco, amplitude=amplitude, common=common)
     model_params, _, offset_v = blocks.parameters("lock", point, code)
+    detector = measured_detector(folder / "detector", search, late, v_lock, code,
+                                 model_params.gm_s * model_params.tp_s)
     cycles = int((RUN_NS * 1e-9 - FIRST_EDGE) / T_REF)
     settle = model_settling(model_params, period, cycles)
 
@@ -529,18 +647,25 @@ def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, place
         start.update(v_c1=v_c1, v_ctrl=v_ctrl)
         log(f"placement not settled after {placements} runs; the reference is {shift * 1e12:.1f} ps late")
 
-    wave = run_whole(folder, "lock", ref_delay=FIRST_EDGE + shift, stop_ns=RUN_NS, **start)
+    dclk = measure.crossings(opened["time"], opened["dclk"], level=vdd / 2, edge="rise")
+    reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
+    release, divided = counter_release(dclk, reference, 2 / (N_LOCK * F_REF))
+    log(f"counter released at {release * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
+        f"{divided * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the reference edge at the PFD")
+
+    wave = run_whole(folder, "lock", ref_delay=FIRST_EDGE + shift, stop_ns=RUN_NS, release=release, **start)
     edges, errors = phase_errors(wave, vdd)
     kept = edges >= FIRST_EDGE + shift - 0.1e-9
     edges, errors = edges[kept], errors[kept]
     first = edges[0]
-    log("the whole deck runs every block as transistors, the FLL path with its charge pump disabled "
-        f"(fll_en low, dz_sel high, M = {N_LOCK // 2}), static control levels through {CONTROL_OHMS} ohm")
+    log("the whole deck runs every block as transistors, the FLL path armed as after hand-off "
+        f"(fll_en high, dz_sel high, M = {N_LOCK // 2}), static control levels through {CONTROL_OHMS} ohm")
     log(f"start: band {band}, C1 at its locked {v_lock:.5f} V, vctrl {excess * 1e3:.2f} mV above C1 at "
         f"the first edge, first error {errors[0] * 1e12:+.1f} ps ({errors[0] / period * 360:+.1f} degrees; "
         f"negative is a late reference)")
     return dict(wave=wave, edges=edges, errors=errors, first=first, v_lock=v_lock, kvco=kvco,
-                amplitude=amplitude, period=period, vdd=vdd, model_params=model_params)
+                amplitude=amplitude, period=period, vdd=vdd, model_params=model_params, release=release,
+                detector=detector)
 
 
 def loop_figures(result, model_params):
@@ -558,18 +683,41 @@ def loop_figures(result, model_params):
     spur = measure.spur_dbc(wave["time"], wave["clk_i"], N_LOCK * F_REF, F_REF, start, stop)
     power = measure.average_power(wave["time"], wave["supply"], vdd, start, stop)
 
+    locked = min(first + lock, stop - SETTLE_CYCLES * T_REF)
+    pulses = sum(pulse_count(wave["time"], wave[name], vdd / 2, result["release"], stop) for name in ("upq", "dnq"))
+    pump = charge(wave["time"], wave["pump"], locked, stop)
+    log(f"qualified pulses from the counter release to the end: {pulses}; pump charge into vctrl and C1 "
+        f"{pump * 1e15:+.4f} fC over the locked part from {(locked - first) * 1e9:.1f} ns, "
+        f"{charge(wave['time'], wave['pump'], first, stop) * 1e15:+.4f} fC from the first edge")
+    references = measure.crossings(wave["time"], wave["ref_buffered"], level=vdd / 2, edge="rise")
+    divided = measure.crossings(wave["time"], wave["div"], level=vdd / 2, edge="rise")
+    lags = np.array([edge - references[np.argmin(np.abs(references - edge))] for edge in divided
+                     if edge >= locked])
+    if lags.size:
+        log(f"divided edge after the reference at the PFD over the locked part: {lags.min() * 1e12:+.1f} to "
+            f"{lags.max() * 1e12:+.1f} ps")
+    else:
+        log("no divided edge over the locked part")
+
     step = errors[0]
     phase0 = -errors[0] / period * 360
-    model_times, model_errors = model_loop.lock_run(model_params, phase0_deg=phase0, dv_ctrl=DV_START,
-                                                    cycles=len(edges))
-    model_errors = measure.wrap(model_errors - np.mean(model_errors[-SETTLE_CYCLES:]), period)
     compared = (edges - first) <= 160e-9
-    agreement = measure.agreement_pct(model_errors[compared], errors[compared], step)
+
+    def compare(params):
+        _, modelled = model_loop.lock_run(params, phase0_deg=phase0, dv_ctrl=DV_START, cycles=len(edges))
+        modelled = measure.wrap(modelled - np.mean(modelled[-SETTLE_CYCLES:]), period)
+        return modelled, measure.agreement_pct(modelled[compared], errors[compared], step)
+
+    tables = dict(result["detector"], sine=())
+    results = {name: compare(replace(model_params, detector=table)) for name, table in tables.items()}
+    log("agreement by detector characteristic: " + ", ".join(
+        f"{name} {value:.2f}%" for name, (_, value) in results.items()) + f"; the figure takes {DETECTOR}")
+    model_errors, agreement = results[DETECTOR]
     log("edge ns, transistor ps, model ps:")
     for time, transistor, model in zip(edges[compared] - first, errors[compared], model_errors[compared]):
         log(f"  {time * 1e9:6.1f} {transistor * 1e12:+8.2f} {model * 1e12:+8.2f}")
     return dict(lock_ns=lock * 1e9, spur_dbc=spur, power_mw=power * 1e3, agreement_pct=agreement,
-                model_errors=model_errors)
+                pump_charge_fc=pump * 1e15, qualified_pulses=pulses, model_errors=model_errors)
 
 
 def plot_lock(result, figures, path, run):
@@ -635,7 +783,11 @@ def main():
     log(f"gain trim code {code} from the logic's rule")
     result = transistor_loop(folder, blocks, point["band"], code, point["vctrl"], point["kvco"])
     figures = loop_figures(result, result["model_params"])
-    for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct"):
+    (folder / "compare.json").write_text(json.dumps(dict(
+        generator="benches/loop.py", edges=list(result["edges"]), errors=list(result["errors"]),
+        first=result["first"], model_params=dataclasses.asdict(result["model_params"]),
+        detector=result["detector"]), indent=1))
+    for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct", "pump_charge_fc", "qualified_pulses"):
         print(f"{name} = {figures[name]:.4g}")
     run = options.get("--run") or f"loop bench at {commit()}"
     plot_lock(result, figures, folder / "lock.png", run)

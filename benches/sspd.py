@@ -15,6 +15,8 @@ COMMON_MODE = 0.52
 PERIOD = 4e-9
 FIRST_EDGE = 1.5e-9
 STEPS = [0.0, -0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
+HARMONICS = 5
+DETECTOR_POINTS = 24
 
 
 def _supply_and_clock():
@@ -91,6 +93,95 @@ def charge_per_pulse(folder, vout, code, steps, common_mode=COMMON_MODE):
     """Charge into out in each reference cycle, the held difference stepping once a cycle."""
     charges, _, _ = _charge_run(folder, "charge", vout, code, steps, common_mode)
     return charges
+
+
+def harmonics(time, wave, frequency, count=HARMONICS):
+    """Mean, amplitudes and phases (sine, degrees) of the first count harmonics over whole cycles."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 8 * count:
+        raise ValueError("the ring record is too short or garbled for its harmonics")
+    cycles = int(np.floor((time[-1] - time[0]) * frequency))
+    if cycles < 1:
+        raise ValueError("the ring record holds no whole cycle")
+    grid = np.linspace(time[-1] - cycles / frequency, time[-1], 64 * cycles * count, endpoint=False)
+    values = np.interp(grid, time, wave)
+    terms = []
+    for order in range(1, count + 1):
+        phasor = 2 * np.mean(values * np.exp(-2j * np.pi * order * frequency * (grid - grid[0])))
+        # a sin(wt + p) has the phasor a exp(j (p - 90 deg)); the phases refer to the grid's start,
+        # which only moves the rebuilt ring against the clock
+        terms.append((abs(phasor), float(np.degrees(np.angle(phasor))) + 90.0))
+    return float(np.mean(values)), terms
+
+
+def _series_source(name, node, mean, terms, frequency):
+    lines, previous = [], node
+    for order, (amplitude, phase) in enumerate(terms, start=1):
+        below = f"{node}_{order}" if order < len(terms) else "0"
+        offset = mean if order == len(terms) else 0
+        lines.append(f"v{name}{order} {previous} {below} sin({offset:.6f} {amplitude:.6f} "
+                     f"{order * frequency:.6e} 0 0 {phase:.4f})")
+        previous = below
+    return "\n".join(lines)
+
+
+def detector_run(folder, ring, frequency, vout, code, points=DETECTOR_POINTS):
+    """Held difference and gm charge against the phase of the sampling edge on the ring's own waveform.
+
+    ring holds one record of the whole deck's vip and vin (time, vip, vin),
+    rebuilt here from its harmonics so that it repeats exactly at frequency.
+    The clock period is one reference period and 1/points of a ring cycle,
+    so the edges walk once through the ring cycle. Returns the edge's delay
+    into the cycle as a phase (rad, later positive), the held difference over
+    the gm pulse (V) and the charge into out (C) of each edge.
+    """
+    folder = Path(folder)
+    time, vip, vin = ring
+    sides = {side: harmonics(time, wave, frequency) for side, wave in (("p", vip), ("n", vin))}
+    step = 1 / frequency / points
+    period = PERIOD + step
+    first = FIRST_EDGE + 2 * period
+    levels = "".join(
+        f"vtrim{bit} trimsource{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n"
+        f"rtrim{bit} trimsource{bit} g{bit} 1k\n" for bit in range(3))
+    stop = first + period * (points + 1)
+    body = f"""
+vdd vdd 0 pwl 0 0 0.2n {{vdd}}
+vclock clocksource 0 pulse(0 {{vdd}} {FIRST_EDGE} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
+rclock clocksource clk 100
+{_series_source("ringp", "vp", *sides["p"], frequency)}
+{_series_source("ringn", "vn", *sides["n"], frequency)}
+xsampler vp vn clk hp hn vdd 0 sampler
+xbias vmid bp bn vdd 0 bias
+xpulser clk pulse vdd 0 bp pulser
+{levels}
+vout out 0 {vout}
+xgm hp hn pulse g0 g1 g2 out vdd 0 bn gm
+cw_hp hp 0 {{cwire}}
+cw_hn hn 0 {{cwire}}
+"""
+    deck = ("detector characteristic\n" + spice.header() + spice.netlist(folder) + body
+            + f"\n.tran 0.5p {stop:.6e} 0 2p uic\n.control\nrun\n"
+            + f"wrdata {folder / 'detector.txt'} v(clk) v(hp) v(hn) v(pulse) i(vout)\n"
+            + "echo obeliq_run_complete\n.endc\n.end\n")
+    spice.run(deck, folder, "detector")
+    time, (clock, held_p, held_n, pulse, current) = spice.wrdata(folder / "detector.txt")
+    half = _vdd() / 2
+    edges = measure.crossings(time, clock, level=half, edge="rise")
+    edges = edges[edges > first - period / 2][:points]
+    if edges.size < points:
+        raise spice.SimulationError(f"the detector run shows {edges.size} clock edges, not {points}")
+    phases, held, charges = [], [], []
+    for edge in edges:
+        cycle = (time >= edge) & (time < edge + PERIOD - 0.2e-9)
+        on = cycle & (pulse > half)
+        if np.count_nonzero(on) < 2:
+            raise spice.SimulationError(f"no gm pulse after the edge at {edge * 1e9:.3f} ns")
+        phases.append(2 * np.pi * (frequency * (edge - edges[0]) % 1.0))
+        held.append(float(np.mean((held_p - held_n)[on])))
+        # vout's branch current is the current delivered into out
+        charges.append(float(np.trapezoid(current[cycle], time[cycle])))
+    return np.array(phases), np.array(held), np.array(charges)
 
 
 def measure_pulser(folder):

@@ -8,6 +8,7 @@ uses the same sign. A cycle starts at the sampler's opening.
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from obeliq import measure
 
@@ -73,6 +74,16 @@ def propagator(params, duration):
     return result
 
 
+def detector(params):
+    """Held difference against the ring's phase: the measured table as a periodic spline, or the sine."""
+    if not params.detector:
+        return lambda phase: params.kpd_v * np.sin(phase)
+    table = np.asarray(params.detector, dtype=float)
+    phases = np.append(table[:, 0], table[0, 0] + 2 * np.pi)
+    spline = CubicSpline(phases, np.append(table[:, 1], table[0, 1]), bc_type="periodic")
+    return lambda phase: float(spline((phase - phases[0]) % (2 * np.pi) + phases[0]))
+
+
 def fold_lag(lag, t_ref):
     """A tri-state PFD slips a cycle past one period and keeps its sign, so the lag folds into the same half."""
     return np.sign(lag) * (abs(lag) % t_ref)
@@ -86,6 +97,7 @@ class Loop:
         self.matrix = system_matrix(params)
         self.pulse_start = params.pulse_delay_s - params.sampler_offset_s
         self.pulse_stop = self.pulse_start + params.tp_s
+        self.detect = detector(params)
         self._propagators = {}
 
     def propagator(self, duration, keep=True):
@@ -117,7 +129,7 @@ class Loop:
     def step(self, state, gm_on=True, cp_on=False, locked_zone=True):
         """One reference cycle: sample, gm charge, charge pump, filter and ring."""
         params = self.params
-        sampled = params.kpd_v * np.sin(state.phase)
+        sampled = self.detect(state.phase)
         i_gm = params.gm_s * sampled if gm_on else 0.0
 
         dead_zone = params.dead_zone_locked_s if locked_zone else params.dead_zone_acquire_s

@@ -39,6 +39,9 @@ class LoopParams:
     min_pulse_s: float = 5e-12  # narrower qualified pulses never switch the pump
     pfd_overlap_s: float = 0.0  # both pfd outputs high while the reset clears
 
+    # measured detector, (phase rad, held volts) over one ring cycle; empty gives kpd_v * sin(phase)
+    detector: tuple = ()
+
     def __post_init__(self):
         positive = ("kpd_v", "gm_s", "tp_s", "r1_ohm", "c1_f", "c2_f", "kvco_hz_per_v",
                     "f_ref_hz", "icp_a")
@@ -60,6 +63,12 @@ class LoopParams:
             raise ValueError("the gm pulse must start after the sampler opens")
         if self.pulse_delay_s + self.tp_s >= self.t_ref:
             raise ValueError("the gm pulse must end inside the reference cycle")
+        if self.detector:
+            table = np.asarray(self.detector, dtype=float)
+            if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 4 or not np.all(np.isfinite(table)):
+                raise ValueError("the detector must be four or more finite (phase, volts) pairs")
+            if np.any(np.diff(table[:, 0]) <= 0) or table[-1, 0] - table[0, 0] >= 2 * np.pi:
+                raise ValueError("the detector's phases must increase within one cycle")
         if self.band_table_hz:
             table = np.asarray(self.band_table_hz, dtype=float)
             if table.ndim != 2 or table.shape[1] != len(self.band_vctrl_v) or not np.all(np.isfinite(table)):
@@ -135,7 +144,7 @@ def from_blocks(figures, base=None):
     for name, value in figures.items():
         if name in ("rfactor", "cfactor"):
             continue
-        if name == "band_table_hz":
+        if name in ("band_table_hz", "detector"):
             values[name] = tuple(tuple(float(item) for item in row) for row in value)
         elif name == "band_vctrl_v":
             values[name] = tuple(float(item) for item in value)

@@ -12,7 +12,7 @@ PERIOD = 250e-12
 STEP = 0.25e-12
 
 
-def held_ring(instant, lead=0.0, amplitude=0.25, edge=2e-9):
+def held_ring(instant, lead=0.0, amplitude=0.25, edge=loop.FIRST_EDGE):
     """A 4 GHz ring difference and a sampler that follows it for 40 ps from the edge.
 
     The sampler's effective instant is `instant` after the edge, and the ring's
@@ -33,7 +33,7 @@ def held_ring(instant, lead=0.0, amplitude=0.25, edge=2e-9):
 @pytest.mark.parametrize("lead", [0.0, 30e-12, 100e-12, 170e-12])
 def test_sampling_instant_of_a_known_sampler(lead):
     wave = held_ring(instant=50e-12, lead=lead)
-    edge = 2e-9 - 5e-12
+    edge = loop.FIRST_EDGE - 5e-12
     assert loop.sampling_instant(wave, edge, PERIOD) == pytest.approx(55e-12, abs=1.5e-12)
 
 
@@ -41,7 +41,7 @@ def test_sampling_instant_needs_a_tracking_window():
     wave = held_ring(instant=50e-12)
     wave["held"] = np.full_like(wave["time"], 0.1)
     with pytest.raises(ValueError):
-        loop.sampling_instant(wave, 2e-9, PERIOD)
+        loop.sampling_instant(wave, loop.FIRST_EDGE, PERIOD)
 
 
 def test_first_edge_error_reads_a_late_reference_as_negative():
