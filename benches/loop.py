@@ -41,9 +41,13 @@ CONTROL_OHMS = 1000
 G_CODE = 7
 MAX_STEP_PS = 2.5
 RING_START = {"vip": 0.52, "vin": 0.46}
-# the div2 squarers take up to 3 ns to reach their bias, and the counter starts on a clean dclk before this edge
-FIRST_EDGE = 5e-9
+# the div2 squarers take about 4 ns to reach their bias, and the counter needs a clean dclk before this edge
+FIRST_EDGE = 9e-9
 COUNTER_EDGES = 2
+# the counter's start-up edge can leave the PFD latched, so the first divided edge is put on the second
+# reference edge, whose pair clears it, and the pump is enabled after that pair
+ARM_DELAY = 0.6e-9
+RESET_EDGES = 5
 DETECTOR = "held"
 PULL_IN_CYCLES = 5000
 LEVEL_STEP = 0.1
@@ -74,15 +78,16 @@ PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 "
 
 
 def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
-               hold_ic=None, release=None):
+               hold_ic=None, rises=None):
     bits = levels(band, g=code)
     if open_loop:
         bits.update(ss_en=0, fll_en=0)
+    rises = rises or {}
     sources = []
     for name, value in bits.items():
-        if name == "rstn" and release is not None:
-            sources.append(f"v{name} {name}_level 0 pwl(0 0 {release * 1e12:.4f}p 0 "
-                           f"{release * 1e12 + 20:.4f}p {{vdd}})")
+        if name in rises:
+            sources.append(f"v{name} {name}_level 0 pwl(0 0 {rises[name] * 1e12:.4f}p 0 "
+                           f"{rises[name] * 1e12 + 20:.4f}p {{vdd}})")
         else:
             sources.append(f"v{name} {name}_level 0 {{{value}*vdd}}")
         sources.append(f"r{name} {name}_level {name} {CONTROL_OHMS}")
@@ -200,20 +205,21 @@ def counter_release(dclk_edges, target, period):
     From the reset state of circuits/counter.sp the output rises on the
     second rising dclk edge after the release, and then every M edges, which
     is one reference period at lock. The release therefore falls halfway
-    between the two dclk edges before the one nearest target.
+    between the two dclk edges before the one nearest target, and dclk must
+    run cleanly for RESET_EDGES edges before it to fill the shift register.
     """
     edges = np.asarray(dclk_edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
-        raise ValueError("the counter release needs at least three dclk edges")
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise ValueError("the counter release needs a record of dclk edges")
     nearest = int(np.argmin(np.abs(edges - target)))
-    first = nearest - COUNTER_EDGES - 2
-    if first < 0:
+    counted = nearest - COUNTER_EDGES + 1
+    if counted - RESET_EDGES < 0:
         raise ValueError(f"only {nearest} dclk edges before the one nearest {target * 1e9:.3f} ns")
-    used = edges[first:nearest + 1]
+    used = edges[counted - RESET_EDGES:nearest + 1]
     if np.any(np.abs(np.diff(used) / period - 1) > 0.1):
         raise ValueError("dclk is not running at its locked period before the target: "
                          + ", ".join(f"{value * 1e12:.0f} ps" for value in np.diff(used)))
-    return (used[2] + used[3]) / 2, used[-1]
+    return (edges[counted - 1] + edges[counted]) / 2, edges[nearest]
 
 
 def detector_table(phases, held, charges):
@@ -650,10 +656,12 @@ def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, place
     dclk = measure.crossings(opened["time"], opened["dclk"], level=vdd / 2, edge="rise")
     reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
     release, divided = counter_release(dclk, reference, 2 / (N_LOCK * F_REF))
-    log(f"counter released at {release * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
-        f"{divided * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the reference edge at the PFD")
+    rises = dict(rstn=release + T_REF, fll_en=reference + T_REF + ARM_DELAY)
+    log(f"counter released at {rises['rstn'] * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
+        f"{(divided + T_REF) * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the second reference "
+        f"edge at the PFD; fll_en rises at {rises['fll_en'] * 1e9:.4f} ns")
 
-    wave = run_whole(folder, "lock", ref_delay=FIRST_EDGE + shift, stop_ns=RUN_NS, release=release, **start)
+    wave = run_whole(folder, "lock", ref_delay=FIRST_EDGE + shift, stop_ns=RUN_NS, rises=rises, **start)
     edges, errors = phase_errors(wave, vdd)
     kept = edges >= FIRST_EDGE + shift - 0.1e-9
     edges, errors = edges[kept], errors[kept]
@@ -664,7 +672,7 @@ def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, place
         f"the first edge, first error {errors[0] * 1e12:+.1f} ps ({errors[0] / period * 360:+.1f} degrees; "
         f"negative is a late reference)")
     return dict(wave=wave, edges=edges, errors=errors, first=first, v_lock=v_lock, kvco=kvco,
-                amplitude=amplitude, period=period, vdd=vdd, model_params=model_params, release=release,
+                amplitude=amplitude, period=period, vdd=vdd, model_params=model_params, armed=rises["fll_en"],
                 detector=detector)
 
 
@@ -684,9 +692,9 @@ def loop_figures(result, model_params):
     power = measure.average_power(wave["time"], wave["supply"], vdd, start, stop)
 
     locked = min(first + lock, stop - SETTLE_CYCLES * T_REF)
-    pulses = sum(pulse_count(wave["time"], wave[name], vdd / 2, result["release"], stop) for name in ("upq", "dnq"))
+    pulses = sum(pulse_count(wave["time"], wave[name], vdd / 2, result["armed"], stop) for name in ("upq", "dnq"))
     pump = charge(wave["time"], wave["pump"], locked, stop)
-    log(f"qualified pulses from the counter release to the end: {pulses}; pump charge into vctrl and C1 "
+    log(f"qualified pulses from the pump's enable to the end: {pulses}; pump charge into vctrl and C1 "
         f"{pump * 1e15:+.4f} fC over the locked part from {(locked - first) * 1e9:.1f} ns, "
         f"{charge(wave['time'], wave['pump'], first, stop) * 1e15:+.4f} fC from the first edge")
     references = measure.crossings(wave["time"], wave["ref_buffered"], level=vdd / 2, edge="rise")

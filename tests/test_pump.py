@@ -90,28 +90,28 @@ def test_charge_refuses_a_window_outside_the_run():
 # counter release
 
 def test_counter_release_lands_the_divided_edge_on_the_reference():
-    edges = 0.3e-9 + DCLK * np.arange(8)
-    # the edge at 2.3 ns is nearest, so the counter is clocked first at 1.8 ns
-    release, divided = loop.counter_release(edges, 2.2e-9, DCLK)
-    assert divided == pytest.approx(2.3e-9)
-    assert release == pytest.approx(1.55e-9)
-    release, divided = loop.counter_release(edges, 2.4e-9, DCLK)
-    assert divided == pytest.approx(2.3e-9)
-    release, divided = loop.counter_release(edges, 2.6e-9, DCLK)
-    assert divided == pytest.approx(2.8e-9)
-    assert release == pytest.approx(2.05e-9)
+    edges = 0.3e-9 + DCLK * np.arange(9)
+    # the edge at 3.3 ns is nearest, so the counter is clocked first at 2.8 ns
+    release, divided = loop.counter_release(edges, 3.2e-9, DCLK)
+    assert divided == pytest.approx(3.3e-9)
+    assert release == pytest.approx(2.55e-9)
+    release, divided = loop.counter_release(edges, 3.4e-9, DCLK)
+    assert divided == pytest.approx(3.3e-9)
+    release, divided = loop.counter_release(edges, 3.6e-9, DCLK)
+    assert divided == pytest.approx(3.8e-9)
+    assert release == pytest.approx(3.05e-9)
 
 
-def test_counter_release_needs_a_running_dclk():
-    edges = 0.3e-9 + DCLK * np.arange(8)
+def test_counter_release_needs_a_clean_dclk_through_the_reset():
+    edges = 0.3e-9 + DCLK * np.arange(9)
     with pytest.raises(ValueError):
-        loop.counter_release(edges, 1.7e-9, DCLK)
-    stalled = edges.copy()
-    stalled[2:] += 300e-12
+        loop.counter_release(edges, 2.7e-9, DCLK)
+    glitch = np.sort(np.append(edges, 0.42e-9))
     with pytest.raises(ValueError):
-        loop.counter_release(stalled, 3.1e-9, DCLK)
+        loop.counter_release(glitch, 3.3e-9, DCLK)
+    assert loop.counter_release(glitch, 3.8e-9, DCLK)[1] == pytest.approx(3.8e-9)
     with pytest.raises(ValueError):
-        loop.counter_release(edges[:4], 1.8e-9, DCLK)
+        loop.counter_release(edges[:1], 0.3e-9, DCLK)
 
 
 # detector characteristic
