@@ -76,6 +76,8 @@ echo obeliq_run_complete
 
 
 LEVEL_CASES = {"idle": (0, 0), "mid": (1, 0), "up": (1, 1), "down": (1, 2)}
+LEVEL_SETTLE = 150e-9
+LEVEL_STOP = 200e-9
 
 
 def levels_run(folder):
@@ -90,12 +92,18 @@ vpl1_{name} pl1_{name} 0 {{{select >> 1}*vdd}}
 xbias_{name} level_{name} bp_{name} bn_{name} vdd_{name} 0 bias
 xlevels_{name} preset_{name} pl0_{name} pl1_{name} level_{name} vdd_{name} 0 levels
 """)
-    lets = "\n".join(f"let level_{name} = v(level_{name})\nlet supply_{name}_ua = -i(vdd_{name})*1e6\n"
-                      f"let bp_{name} = v(bp_{name})\nlet bn_{name} = v(bn_{name})\n"
+    window = f"from={LEVEL_SETTLE:.4g} to={LEVEL_STOP:.4g}"
+    lets = "\n".join(f"meas tran level_{name} avg v(level_{name}) {window}\n"
+                      f"meas tran supply_{name} avg i(vdd_{name}) {window}\n"
+                      f"let supply_{name}_ua = -supply_{name}*1e6\n"
+                      f"meas tran bp_{name} avg v(bp_{name}) {window}\n"
+                      f"meas tran bn_{name} avg v(bn_{name}) {window}\n"
                       f"print level_{name} supply_{name}_ua bp_{name} bn_{name}" for name in LEVEL_CASES)
+    # a transient from rest in place of an operating point, because the bias core's
+    # operating point does not converge at ff -40 C
     deck = ("preset levels\n" + spice.header() + spice.netlist(folder) + "".join(copies) + f"""
 .control
-op
+tran 50p {LEVEL_STOP:.4g} uic
 {lets}
 echo obeliq_run_complete
 .endc

@@ -58,7 +58,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - The supply and resistor spreads move the tail current by far more than the plan's ±30%, so a span sized for it misses 3.0 GHz at ff or 5.0 GHz at ss.
      - serious
      - The band span at TT is set from the osc bench at ss and ff at both temperature ends.
-     - Range and overlap rows at every corner and both temperature ends. Status: met. The crossings outside CI and the doubled wire load are open.
+     - Range and overlap rows at every corner and both temperature ends, and ``make crossings`` outside CI. Status: met at every corner and both temperature ends with the rescaled ring (fmin 2.54 GHz at ff 125 °C, fmax 5.31 GHz at ss 125 °C, overlap 41.8%). The crossings (``doc/crossings.rst``) met the range rows at all four crossings on the ring before its rescale, and the rescaled ring starts from its enable in bands 0 and 15 at every crossing. The osc rows of the crossings have not been rerun on the rescaled ring, and the doubled wire load is open.
    * - R10
      - With a 300 ns filter zero and hand-off after 8 quiet cycles, relock exceeded 3.5 µs and cold start 5.1 µs.
      - serious
@@ -83,12 +83,12 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - gm·Tp·R1 follows R·C, so the passives' spread moves the loop gain from 0.64 to 1.44 of nominal, and a K_VCO measured from a few counts adds up to 16%. The gain falls to about 0.54 of nominal, under the bandwidth row.
      - serious
      - The trim is chosen from the measured loop gain, including R1 and the pulse width, and K_VCO is measured over a longer window.
-     - The logic chooses the code from its own counts of K_VCO for each divide and of Tp (``doc/logic.rst``), and the model bench prints the bandwidth at every N and corner with that code. Status: met, 7.4 to 12.0 MHz. The pulse-width timer is modelled, not yet transistors.
+     - The logic chooses the code from its own counts of K_VCO for each divide and of Tp (``doc/logic.rst``), and the model bench prints the bandwidth at every N and corner with that code. Status: met. The pulse-width timer is transistors (``circuits/timer.sp``, 1280 times the pulser's ramp, 637 ns at tt against 1280·Tp = 637 ns), and the model bench takes its measured figure.
    * - S5
      - The lock flag rises four cycles after hand-off, while the sampling loop still has up to 160 degrees of error, and a dead gm or pulser still gets a lock flag.
      - moderate
      - A window comparator on the hold voltages, and lock raised only after the sampled error has stayed small for 16 reference cycles.
-     - Logic bench monitor of the flag against the true phase error in every case, and the dead gm case at every N. Status: met. The window comparator is modelled, not yet transistors.
+     - Logic bench monitor of the flag against the true phase error in every case, and the dead gm case at every N. Status: met. The window comparator is transistors (``circuits/window.sp``), and the model bench takes its measured threshold and offset.
    * - S6
      - A stacked PMOS output in gm has only 115 mV at ss with vctrl at 0.55 V, so gm collapses near the top of the tuning range.
      - serious
@@ -118,4 +118,4 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - A ±30 mV near window is 4.8 ps at 4 GHz, so with 4 ps rms of jitter a false loss of lock comes every 17 µs.
      - serious
      - A window of ±90 mV, about ±3.5 σ of the held difference at 4 ps, and loss of lock from the count check or near in fewer than 192 of 256 cycles.
-     - Logic bench: 100 µs locked with 4 ps rms at the sampling instant, and a dead gm that never flags lock. Status: met in the logic bench (1.37 ps rms of error, no loss of lock over 25000 cycles, and no lock flag with a dead gm at any divide).
+     - Logic bench: 100 µs locked with 4 ps rms at the sampling instant, and a dead gm that never flags lock. Status: met in the logic bench (1.37 ps rms of error, no loss of lock over 25000 cycles, and no lock flag with a dead gm at any divide). The transistor window measures ±102.6 mV at N = 16 (±76.6 and ±128.6 mV at N = 12 and 20) at tt, and the jitter estimate at tt is under the 4 ps that the case assumes.

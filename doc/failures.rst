@@ -76,3 +76,28 @@ Relock through the logic's closure
 ----------------------------------
 
 The RTL closed around each corner's own block figures gave the relock row in three recorded attempts. With the hand-off on one window and flag polarity (the plan's rule) the emulation relocked in 1.7 to 10 µs. With 16 quiet cycles it took up to 1.6 µs at ss, with occasional deadlocks of the pump and the sampling loop. With four windows and 8 quiet cycles the closure gave 1088 ns at tt and 1452 ns at ss. Four quiet cycles gave 972 and 1292 ns, and two gave 868 and 1128 ns but let a dead gm at N = 20 reach a lock flag, so the logic keeps four. The fresh count of the search now runs while the counter is held in reset, which leaves 928 ns at tt, 720 ns at ff and 1148 ns at ss. At ss the FLL alone takes about 800 ns after the search, and the row stays open until the pump is rebuilt.
+
+Ring start from the enable
+--------------------------
+
+The first start bench solved the operating point with vco_en low, which gave no solution (NaN) at ss -40 C in band 15. The bench now ramps the supply with vco_en low and raises the enable 3 ns later, with no initial condition on the ring. Every band-0 and band-15 case at the corners and the crossings then starts within 1.7 ns. The ring itself was not changed for this.
+
+I/Q skew from the output buffers
+--------------------------------
+
+With threshold mismatch of 20 mV over the square root of the fins, the output buffers' DC-coupled second stage turned the first stage's trip-point offset into duty-cycle skew, equal and opposite on the two edges, up to 5.2 degrees at ss. The first stage has 4 fins in place of 2, and the second stage is AC-coupled (20 fF) and self-biased (80 kΩ), so the buffers now add 0.8 to 1.3 degrees at ff.
+
+Latched PFD at the counter's release
+------------------------------------
+
+With the charge pump armed in the loop run, the counter's output edge at power-up left the PFD latched in down. The latched pump sank 283 fC, pulled vctrl 332 mV under C1 and left the divided edge 585 ps late, so the pump fired every cycle. The run now releases the counter so that its first divided edge falls on the second reference edge and enables the pump after that pair. The divided edge then sits 129 to 135 ps after the reference at tt, inside the locked dead zone, with no qualified pulse.
+
+Window comparator latches in transient
+--------------------------------------
+
+ngspice could not leave the balanced operating point of the comparator's set-reset latches and stopped with a time step too small. The window bench and the whole deck set the latch outputs with an initial condition, and the window bench keeps a 5 ps step limit, because steps of 10 ps and more lost convergence in the latches.
+
+Reference buffer noise at ff
+----------------------------
+
+The jitter estimate's edge run of the reference buffer, loaded by a kit flip-flop, did not converge at ff -40 C. The runs now leave the flip-flop out and put 1 fF more on the 4 fF load in its place.

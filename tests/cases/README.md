@@ -2,6 +2,6 @@
 
 | file | what it holds | made by |
 |---|---|---|
-| logic_tt.json | block figures of the typical corner as the logic bench's closure reads them (band table, amplitudes, full-scale gm, pulse width, pump current and zones, preset, vmid) | `python3 benches/loop.py model` at tt writes `chip_figures.json` in its run folder; bands 7 to 15 were added from `benches/osc.py`'s band runs at tt, because the bench's sweep scales the table down to 0.7 |
+| logic_tt.json | block figures of the typical corner as the logic bench's closure reads them (band table, amplitudes, full-scale gm, pulse width, pump current and zones, preset, vmid) | `python3 benches/loop.py model` at tt writes `chip_figures.json` in its run folder; bands 14 and 15 were added from `benches/osc.py`'s band runs at tt, because the bench's sweep scales the table down to 0.7 |
 
 The gain targets in `rtl/obeliq_ctrl.sv` are generated from `logic_tt.json` by `python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv`.
