@@ -17,11 +17,11 @@ COMMON_MODE = 0.52
 QUADRATURE_V = 0.05
 DIVIDES = (12, 16, 20)
 NOMINAL_V_PER_N = 0.104 / 16
-SPAN_V = 0.02
-CYCLES = 20
+SPAN_V = 0.05
+CYCLES = 40
 SKIPPED = 1
 QUADRATURE_CYCLES = 3
-MAX_STEP = 5e-12
+MAX_STEP = 3e-12
 
 
 def falling_edge(difference, near):
@@ -116,8 +116,9 @@ def window_deck(folder):
     nodes = " ".join(f"v({name})" for name, *_ in instances)
     deck = ("window comparator\n" + spice.header() + spice.netlist(folder) + "\n".join(lines) + f"""
 .ic {" ".join(latches)}
-* steps of 10 ps fail to converge as the latches regenerate, and 5 ps moves no edge by a step
-.tran 1p {stop} 0 {MAX_STEP}
+* steps of 5 ps and more fail to converge at ff -40 c as the latches regenerate;
+* the run starts at rest, because the operating point fails there too, and settles in the warm-up cycle
+.tran 1p {stop} 0 {MAX_STEP} uic
 .control
 run
 wrdata {Path(folder) / 'window.txt'} {nodes}

@@ -44,6 +44,15 @@ Pins
    * - upq, dnq
      - output
      - qualified charge-pump pulses for the loss-of-lock flags
+   * - near
+     - output
+     - window comparator, high while the held I difference is inside the window and the held Q difference is positive
+   * - pl1..pl0
+     - input
+     - preset level select, 0 vmid, 1 vmid + 0.1 V·vdd/0.7, 2 vmid - 0.1 V·vdd/0.7
+   * - tp_run, tp_trip
+     - input, output
+     - pulse-width timer start and its trip, 1280 pulse widths later
    * - vdd, vss
      - supply
      - 0.7 V ±5%
@@ -53,7 +62,7 @@ Operating conditions are 0.665 to 0.735 V and -40 to 125 °C. The corners of sig
 Oscillator
 ----------
 
-The band span is set from the osc bench at every corner and both temperature ends, which runs the ring with its real loads (a sampler, a div2 and an output buffer with its BUFx4 load on each of I and Q) over the 16 bands at vctrl 0.2, 0.375 and 0.55 V. The figures below come from the whole sign-off run named in the README, on transistors.
+The band span is set from the osc bench at every corner and both temperature ends, which runs the ring with its real loads (a sampler, a div2 and an output buffer with its BUFx4 load on each of I and Q) over the 16 bands at vctrl 0.2, 0.375 and 0.55 V. The figures below are transistors, from ``benches/osc.py`` run once at each corner and temperature on the ring of commit ee7e92f, except ss 125 °C, which was run on the whole merged tree of commit 30dfc9c with the present output buffers.
 
 .. list-table::
    :header-rows: 1
@@ -64,37 +73,34 @@ The band span is set from the osc bench at every corner and both temperature end
      - Highest band, 0.55 V
      - Least overlap
    * - tt
-     - -40 °C
-     - 1.22 GHz
-     - 7.85 GHz
-     - 79.8%
-   * - tt
-     - 125 °C
-     - 1.67 GHz
-     - 7.53 GHz
-     - 49.2%
+     - 25 °C
+     - 1.36 GHz
+     - 7.87 GHz
+     - 67.1%
    * - ss
      - -40 °C
-     - 0.79 GHz
-     - 5.32 GHz
-     - 88.4%
+     - 0.80 GHz
+     - 5.62 GHz
+     - 87.3%
    * - ss
      - 125 °C
-     - 1.08 GHz
-     - 5.17 GHz
-     - 58.6%
+     - 1.14 GHz
+     - 5.30 GHz
+     - 56.6%
    * - ff
      - -40 °C
-     - 1.88 GHz
-     - 11.55 GHz
-     - 69.9%
+     - 1.87 GHz
+     - 12.03 GHz
+     - 68.9%
    * - ff
      - 125 °C
-     - 2.55 GHz
-     - 10.89 GHz
-     - 43.0%
+     - 2.54 GHz
+     - 10.98 GHz
+     - 41.8%
 
-The spread of the first-cut ring against tt at 25 °C is 0.68 to 1.52 times at the top of the highest band and 0.57 to 1.85 times at the bottom of the lowest, so the span at tt, 1.38 to 7.60 GHz, covers 3.0 to 5.0 GHz at every corner with 3% left at ss 125 °C for 5.0 GHz. At 4 GHz the ring runs in band 3 at tt, band 8 at ss and band 1 at ff, with K_VCO of 2.4, 1.0 and 4.5 GHz/V in the whole deck and a differential amplitude of 0.25 to 0.26 V. The core draws 0.17 mA at tt, far under the plan's 2.5 mA, and its phase noise has not been estimated yet. The whole IP draws 0.99 mW at tt and 4 GHz in the loop run, the output buffers included.
+The ring core is sized for phase noise. Every device and capacitor of the first-cut core was scaled by 16 and every resistor divided by 16, with the NMOS pair at twice the minimum length (l = 40 nm) for flicker noise. The load capacitors went up 13-fold, because the longer pair adds gate load. The fixed leg is 800 Ω rather than the scaled 625 Ω, which kept 3.0 GHz in reach at ff 125 °C. At 4 GHz the core draws 2.61 mA (1.83 mW) at tt in band 3, and band 15 draws 6.96 mA at tt. The fine tune (vctrl 0.2 to 0.55 V) covers 1.71 band steps at tt in band 3 and at least 1.61 in any band at any corner.
+
+``make ring-start`` raises vco_en 3 ns after the supply with no initial condition on the ring, in bands 0 and 15 at vctrl 0.375 V. The ring started in every case: at tt, ss and ff within 0.14 to 1.64 ns, and at the four crossings of ``doc/crossings.rst`` within 0.18 to 1.00 ns (ring of commit ee7e92f, transistors).
 
 Loop
 ----
@@ -128,10 +134,104 @@ The control logic chooses the gm trim from its own counts: K_VCO of each divide'
 
 The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners, because the cross-coupled PMOS loads are slvt. gm therefore has an NMOS input pair. Full-scale gm·Tp at tt falls from 13.9 fC/V at 0.37 V common mode to 9.3 fC/V at 0.58 V, and at ss it is 6.8 fC/V at 0.58 V. The benches measure gm at the ring's own common mode. gm has an input offset charge of about -0.2 fC a pulse, so the ring settles a few picoseconds from the zero of the held difference. The loop bench measures this offset and allows for it.
 
+Window comparator, preset levels and pulse-width timer
+------------------------------------------------------
+
+The window comparator (``circuits/window.sp``) decides on every falling reference edge, after the gm pulse, with three clocked latches: the upper and lower edges of the window on the held I difference and the sign of the held Q difference. A 70 kΩ ladder of 10 µA sets the edges, and the modulus bits select its taps, so the window follows N and the supply. The preset levels (``circuits/levels.sp``) switch the vmid divider on only while preset is high and add a shunt resistor above or below the level for pl = 1 or 2. Outside preset, vmid is held by a 1.2 µA divider in the bias block. The pulse-width timer (``circuits/timer.sp``) is a copy of the pulser's ramp on 1280 times its capacitance (18.85 pF), so its trip follows the pulser's width over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - window half-width at N = 12, 16, 20
+     - 76.3, 102.3, 128.3 mV
+     - 66.0, 89.5, 112.9 mV
+     - 89.1, 120.2, 151.4 mV
+     - transistors, ``make window``
+   * - window centre
+     - 0.0 mV
+     - 0.0 mV
+     - 0.0 mV
+     - transistors, no mismatch
+   * - preset level steps, up and down
+     - +100.4, -101.1 mV
+     - not run alone
+     - +104.0, -105.6 mV
+     - transistors, levels run of ``benches/lpf_preset.py``
+   * - timer, ratio to the pulser's Tp
+     - 637.3 ns, 1279.9
+     - 1272.4
+     - 527.3 ns, 1279.5
+     - transistors, ``make timer``
+
+The window figures come from ``benches/window.py`` run once at each corner on the tree of commit 0ef1a9d with the bench's present sweep (±50 mV about the nominal edge in 40 decisions, 3 ps steps), which the next commit holds. The timer and level figures come from the timer bench and the levels run at commit 0ef1a9d. The model bench measures all of them at its corner and the logic's closure uses them. The window spreads from 89.5 mV at ss to 120.2 mV at ff at N = 16, so the ±90 mV that the lock detector's false-loss estimate assumed holds at ss with no margin.
+
+Noise
+-----
+
+The jitter figures are estimates. ngspice has no periodic noise analysis, the kit's model cards leave the noise parameters at BSIM-CMG defaults and the reference's own phase noise is left out. ``doc/noise.rst`` gives the method: the ring's impulse sensitivity function from 32 charge kicks in one transient, its noise sources from ``.noise`` at 24 points of the cycle, and the sampler's kT/C, the gm stage, the reference buffer and the charge pump through the model's closed loop at N = 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 4 GHz
+     - tt
+     - Source
+   * - integrated jitter, 100 kHz to 100 MHz
+     - 1.71 ps rms
+     - estimate, model bench
+   * - L(1 MHz), locked
+     - -101.3 dBc/Hz
+     - estimate, model bench
+   * - ring nodes, ring tail
+     - 1.58 ps, 0.54 ps rms
+     - estimate, impulse sensitivity function and ``.noise``
+   * - reference buffer, gm stage, sampler kT/C, charge pump
+     - 0.30, 0.12, 0.07, 0.01 ps rms
+     - estimate, ``.noise`` and kT/C
+
+The figures come from ``OBELIQ_CORNER=tt python3 benches/loop.py model`` at commit 30dfc9c, and ``plots/phase_noise_tt.png`` plots the same run by source. The ring's own noise between the filter zero (265 kHz) and the loop bandwidth sets the figure. The project's goal of 1.0 ps at the worst corner is not reached.
+
+I and Q
+-------
+
+The iq bench runs the ring with its loads and output buffers near 5 GHz at each corner, for 30 fixed seeds. Every transistor of the ring, the samplers, the dividers and the output buffers gets its own threshold shift (delvtrand), drawn with σ = 20 mV over the square root of its fins, untrimmed. The error is the spacing of clk_q against clk_i from their zero crossings, less 90°, on the worse of the rising and falling edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - I/Q error, worst of 30 seeds
+     - 2.04° (seed 30)
+     - 2.11° (seed 30)
+     - 2.10° (seed 6)
+   * - output buffer edge into BUFx4 and 5 fF, rise and fall (20 to 80%)
+     - 13.7, 11.0 ps
+     - 19.9, 15.0 ps
+     - 10.0, 8.4 ps
+   * - reference buffer edge into its load, rise and fall
+     - 5.0, 4.2 ps
+     - 6.7, 5.5 ps
+     - 4.1, 3.5 ps
+
+These are transistors, from ``benches/iq.py`` at commit c29c9fe (tt, ff) and 0ef1a9d (ss). The project's goal of 1.5° is not reached. The output buffers' second stage is AC-coupled and self-biased, so their threshold mismatch no longer turns into duty-cycle skew (``doc/failures.rst``).
+
+Power
+-----
+
+The whole IP draws the power of the loop run at tt and 4 GHz, with the output buffers and their loads. Of that, the ring core takes 1.83 mW (osc bench, band 3, tt). The vmid divider draws 584 µA only while preset is high, and the window's ladder 10 µA. The other blocks (samplers, dividers, level converter, counter, PFD, charge pump, pulser, gm, bias and output buffers) were not measured one by one, so their share is given only as the remainder of the loop run's total.
+
 Control logic
 -------------
 
-The sequencer, the band and gain calibration, the lock detector and the APB registers are described in ``doc/logic.rst``. The figures below come from the logic (RTL in Icarus) closed around the model with each corner's block figures, in the model bench of the sign-off run named in the README. The transistor loop run holds the charge pump disabled, so the armed pump is covered by the model only.
+The sequencer, the band and gain calibration, the lock detector and the APB registers are described in ``doc/logic.rst``. The figures below come from the logic (RTL in Icarus) closed around the model with each corner's block figures, in the model bench of the sign-off run named in the README. The transistor loop run holds the charge pump armed in its locked zone, as the logic leaves it after hand-off.
 
 .. list-table::
    :header-rows: 1
