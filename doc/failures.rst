@@ -101,3 +101,8 @@ Reference buffer noise at ff
 ----------------------------
 
 The jitter estimate's edge run of the reference buffer, loaded by a kit flip-flop, did not converge at ff -40 C. The runs now leave the flip-flop out and put 1 fF more on the 4 fF load in its place.
+
+Window bench over the corners
+-----------------------------
+
+The first window bench swept the held difference ±20 mV about the nominal edge and solved an operating point first. At ss 125 C the edge lay at the start of the sweep, where the decisions changed three times, and at ff -40 C the operating point failed, then a 5 ps step lost convergence and the edges lay beyond the sweep. The window spreads from 89.5 mV at ss to 120.2 mV at ff at N = 16. The bench now starts at rest, sweeps ±50 mV in 40 decisions with 3 ps steps, and finds one clean edge at every corner.
