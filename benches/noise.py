@@ -14,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from obeliq import measure, spice  # noqa: E402
 from obeliq import noise as phase_noise  # noqa: E402
 
+import osc  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BAND = (100e3, 100e6)
 RING_NODES = ("ip", "in", "qp", "qn")
@@ -48,13 +50,7 @@ xring ip in qp qn vctrl b0 b1 b2 b3 en vdd vss vco
 ren vdd en 1k
 {bits}rc vcs vctrl 1k
 vc vcs 0 {vctrl:.6f}
-xsampi ip in clk hip hin vdd vss sampler
-xsampq qp qn clk hqp hqn vdd vss sampler
-xdivi ip in dip din vdd vss div2
-xdivq qp qn dqp dqn vdd vss div2
-xouti ip in oip oin vdd vss outbuf
-xoutq qp qn oqp oqn vdd vss outbuf
-{loads}"""
+{osc.LOADED}{loads}"""
     return body, loads
 
 

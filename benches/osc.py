@@ -27,6 +27,15 @@ START = ".ic v(ip)=0.05 v(in)=0"
 HOLD = ".ic " + " ".join(f"v({net})=0.52" for net in ("hip", "hin", "hqp", "hqn"))
 RAMP = 100e-12
 
+# the blocks that load the ring on the chip, with the reference on clk
+LOADED = """xsampi ip in clk hip hin vdd vss sampler
+xsampq qp qn clk hqp hqn vdd vss sampler
+xdivi ip in dip din vdd vss div2
+xdivq qp qn dqp dqn vdd vss div2
+xouti ip in oip oin vdd vss outbuf
+xoutq qp qn oqp oqn vdd vss outbuf
+"""
+
 
 def deck(folder, band, slowest):
     """Three vctrl points of one band. slowest is a frequency below every point of the band."""
@@ -65,13 +74,7 @@ vc vcs 0 {{vc}}
 * reference clock into the samplers
 vref refs vss pulse(0 {{vdd}} 0.5n 15p 15p 1.985n 4n)
 rref refs clk 100
-xsampi ip in clk hip hin vdd vss sampler
-xsampq qp qn clk hqp hqn vdd vss sampler
-xdivi ip in dip din vdd vss div2
-xdivq qp qn dqp dqn vdd vss div2
-xouti ip in oip oin vdd vss outbuf
-xoutq qp qn oqp oqn vdd vss outbuf
-{loads}
+{LOADED}{loads}
 {START}
 {HOLD}
 .control

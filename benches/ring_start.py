@@ -7,6 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from obeliq import measure, spice
 
+import osc
+
 BANDS = (0, 15)
 VCTRL = 0.375
 RAMP = 100e-12
@@ -46,13 +48,7 @@ vc vcs 0 {VCTRL}
 * reference clock into the samplers
 vref refs vss pulse(0 {{vdd}} 0.5n 15p 15p 1.985n 4n)
 rref refs clk 100
-xsampi ip in clk hip hin vdd vss sampler
-xsampq qp qn clk hqp hqn vdd vss sampler
-xdivi ip in dip din vdd vss div2
-xdivq qp qn dqp dqn vdd vss div2
-xouti ip in oip oin vdd vss outbuf
-xoutq qp qn oqp oqn vdd vss outbuf
-{loads}
+{osc.LOADED}{loads}
 .control
 tran {MAX_STEP / 2:.4g} {STOP:.4g} 0 {MAX_STEP:.4g} uic
 wrdata start_{band}.txt v(ip,in) v(qp,qn) v(ip) v(in)

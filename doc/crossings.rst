@@ -505,6 +505,33 @@ The figures below come from one run of ``make crossings`` (``benches/crossings.p
      - failure
      - failure
 
+Rescaled ring
+-------------
+
+The ring core was rescaled sixteenfold after the run above (commit ee7e92f), so the osc, ring operating point and model figures above belong to the first-cut ring and have not been rerun on the present one. The start of the rescaled ring from vco_en was run with ``benches/ring_start.py`` at each crossing and corner (transistors, commit ee7e92f), and it started in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Band 0 start
+     - Band 15 start
+   * - tt, ss, ff
+     - 0.71, 1.64, 0.38 ns
+     - 0.24, 0.51, 0.14 ns
+   * - ss_cold_low_vdd
+     - 0.82 ns
+     - 0.28 ns
+   * - ff_hot_low_vdd
+     - 0.78 ns
+     - 0.28 ns
+   * - ss_passives_low
+     - 1.00 ns
+     - 0.35 ns
+   * - ff_passives_high
+     - 0.57 ns
+     - 0.18 ns
+
 Failures
 --------
 

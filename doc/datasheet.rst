@@ -180,21 +180,31 @@ The jitter figures are estimates. ngspice has no periodic noise analysis, the ki
 
    * - Figure at 4 GHz
      - tt
+     - ss
+     - ff
      - Source
    * - integrated jitter, 100 kHz to 100 MHz
      - 1.71 ps rms
+     - 1.31 ps rms
+     - 2.36 ps rms
      - estimate, model bench
    * - L(1 MHz), locked
      - -101.3 dBc/Hz
+     - -104.6 dBc/Hz
+     - -98.7 dBc/Hz
      - estimate, model bench
    * - ring nodes, ring tail
-     - 1.58 ps, 0.54 ps rms
+     - 1.58, 0.54 ps rms
+     - 1.19, 0.34 ps rms
+     - 2.21, 0.78 ps rms
      - estimate, impulse sensitivity function and ``.noise``
    * - reference buffer, gm stage, sampler kT/C, charge pump
      - 0.30, 0.12, 0.07, 0.01 ps rms
+     - 0.40, 0.10, 0.08, 0.04 ps rms
+     - 0.21, 0.14, 0.07, 0.00 ps rms
      - estimate, ``.noise`` and kT/C
 
-The figures come from ``OBELIQ_CORNER=tt python3 benches/loop.py model`` at commit 30dfc9c, and ``plots/phase_noise_tt.png`` plots the same run by source. The ring's own noise between the filter zero (265 kHz) and the loop bandwidth sets the figure. The project's goal of 1.0 ps at the worst corner is not reached.
+The figures come from the model bench (``OBELIQ_CORNER=<corner> python3 benches/loop.py model``) at commit 30dfc9c for tt and on the tree of commit 9a8b967 for ss and ff, and ``plots/phase_noise_tt.png`` plots the tt run by source. The ring's own noise between the filter zero (265 kHz) and the loop bandwidth sets the figure. The project's goal of 1.0 ps at the worst corner is not reached: ff gives 2.36 ps.
 
 I and Q
 -------

@@ -118,4 +118,4 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - A ±30 mV near window is 4.8 ps at 4 GHz, so with 4 ps rms of jitter a false loss of lock comes every 17 µs.
      - serious
      - A window of ±90 mV, about ±3.5 σ of the held difference at 4 ps, and loss of lock from the count check or near in fewer than 192 of 256 cycles.
-     - Logic bench: 100 µs locked with 4 ps rms at the sampling instant, and a dead gm that never flags lock. Status: met in the logic bench (1.37 ps rms of error, no loss of lock over 25000 cycles, and no lock flag with a dead gm at any divide). The transistor window measures ±102.6 mV at N = 16 (±76.6 and ±128.6 mV at N = 12 and 20) at tt, and the jitter estimate at tt is under the 4 ps that the case assumes.
+     - Logic bench: 100 µs locked with 4 ps rms at the sampling instant, and a dead gm that never flags lock. Status: met in the logic bench (1.37 ps rms of error, no loss of lock over 25000 cycles, and no lock flag with a dead gm at any divide). The transistor window measures ±89.5 mV (ss) to ±120.2 mV (ff) at N = 16, and the jitter estimate is 1.3 to 2.4 ps rms over the corners, under the 4 ps that the case assumes.

@@ -51,52 +51,59 @@ Each source gives a spectrum on a log grid of 121 points from 100 kHz to 100 MHz
 Figures
 -------
 
-The figures below come from ``OBELIQ_CORNER=<corner> python3 benches/loop.py model <folder>``, run once at tt and at ss at commit b94b677, on the schematic with 0.15 fF of wire load on each local net. They are estimates with BSIM-CMG default noise parameters and without the reference's noise. The row is missed at tt and ss. At ff the ring part ran (Gamma_rms 1.17 and Gamma_dc +0.32 at ip, 1/f³ corner 129 kHz), but the refbuf's operating point did not converge at -40 °C, so ff has no jitter figure yet.
+The figures below come from ``OBELIQ_CORNER=<corner> python3 benches/loop.py model <folder>``, run once at each corner, on the schematic with 0.15 fF of wire load on each local net: tt at commit 30dfc9c, ss and ff on the tree of commit 9a8b967 (the two differ only in the window bench's sweep). The ring is the rescaled core of ``circuits/vco.sp``. They are estimates with BSIM-CMG default noise parameters and without the reference's noise. The row (4.0 ps) and its stretch (3.0 ps) are met at every corner, and the project's goal of 1.0 ps is not.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - ss
+     - ff
    * - jitter, 100 kHz to 100 MHz (ps rms)
-     - 5.38
-     - 4.93
+     - 1.71
+     - 1.31
+     - 2.36
    * - L(1 MHz), locked (dBc/Hz)
-     - -91.9
-     - -92.4
+     - -101.3
+     - -104.6
+     - -98.7
    * - L(1 MHz), free-running ring (dBc/Hz)
-     - -73.6
-     - -74.9
+     - -84.3
+     - -86.9
+     - -80.6
    * - ring nodes (fs rms)
-     - 5220
-     - 4906
+     - 1583
+     - 1189
+     - 2208
    * - ring tail (fs rms)
-     - 1249
-     - 217
+     - 542
+     - 339
+     - 783
    * - refbuf (fs rms)
-     - 294
-     - 350
+     - 302
+     - 403
+     - 213
    * - gm stage (fs rms)
      - 122
-     - 99
+     - 103
+     - 139
    * - sampler kT/C (fs rms)
-     - 77
-     - 77
+     - 67
+     - 75
+     - 71
    * - charge pump (fs rms)
-     - 8
-     - 36
-   * - ring Gamma_rms, Gamma_dc at ip
-     - 1.01, +0.48
-     - 0.90, +0.58
-   * - 1/f³ corner at ip (kHz)
-     - 175
-     - 213
-   * - time of the estimate (s, one core)
-     - 199
-     - 149
+     - 10
+     - 40
+     - 2
+   * - Gamma_rms and Gamma_dc at ip
+     - 0.99, +0.34
+     - 0.83, +0.27
+     - 1.17, +0.40
+   * - 1/f³ corner at ip
+     - 127 kHz
+     - 93 kHz
+     - 184 kHz
 
-The ring's own noise outside the 9 to 11 MHz loop bandwidth sets the figure at every corner. The ring runs with about 0.28 V of swing on 25 fF, so q_max is near 7 fC, and the free-running ring is near -74 dBc/Hz at 1 MHz. The detector-side sources together add under 0.5 ps.
-
-``make noise-plot`` runs the model bench at tt and draws ``plots/phase_noise_tt.png`` from the spectra that the estimate writes (``noise/spectra.json`` in the run folder).
+The ring nodes set the figure at every corner. The first-cut core, a sixteenth of the present one, gave 5.38 ps at tt and 4.93 ps at ss in the same bench at commit b94b677. ``plots/phase_noise_tt.png`` shows the tt run by source.
