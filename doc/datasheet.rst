@@ -62,7 +62,7 @@ Operating conditions are 0.665 to 0.735 V and -40 to 125 °C. The corners of sig
 Oscillator
 ----------
 
-The band span is set from the osc bench at every corner and both temperature ends, which runs the ring with its real loads (a sampler, a div2 and an output buffer with its BUFx4 load on each of I and Q) over the 16 bands at vctrl 0.2, 0.375 and 0.55 V. The figures below are transistors, from ``benches/osc.py`` run once at each corner and temperature on the ring of commit ee7e92f, except ss 125 °C, which was run on the whole merged tree of commit 30dfc9c with the present output buffers.
+The band span is set from the osc bench at every corner and both temperature ends, which runs the ring with its real loads (a sampler, a div2 and an output buffer with its BUFx4 load on each of I and Q) over the 16 bands at vctrl 0.2, 0.375 and 0.55 V. The figures below are transistors, from the osc bench of the whole sign-off run in CI at commit 6824bc2.
 
 .. list-table::
    :header-rows: 1
@@ -73,10 +73,15 @@ The band span is set from the osc bench at every corner and both temperature end
      - Highest band, 0.55 V
      - Least overlap
    * - tt
-     - 25 °C
-     - 1.36 GHz
-     - 7.87 GHz
-     - 67.1%
+     - -40 °C
+     - 1.21 GHz
+     - 8.22 GHz
+     - 78.9%
+   * - tt
+     - 125 °C
+     - 1.69 GHz
+     - 7.65 GHz
+     - 50.0%
    * - ss
      - -40 °C
      - 0.80 GHz
@@ -89,13 +94,13 @@ The band span is set from the osc bench at every corner and both temperature end
      - 56.6%
    * - ff
      - -40 °C
-     - 1.87 GHz
-     - 12.03 GHz
+     - 1.86 GHz
+     - 12.02 GHz
      - 68.9%
    * - ff
      - 125 °C
      - 2.54 GHz
-     - 10.98 GHz
+     - 10.97 GHz
      - 41.8%
 
 The ring core is sized for phase noise. Every device and capacitor of the first-cut core was scaled by 16 and every resistor divided by 16, with the NMOS pair at twice the minimum length (l = 40 nm) for flicker noise. The load capacitors went up 13-fold, because the longer pair adds gate load. The fixed leg is 800 Ω rather than the scaled 625 Ω, which kept 3.0 GHz in reach at ff 125 °C. At 4 GHz the core draws 2.61 mA (1.83 mW) at tt in band 3, and band 15 draws 6.96 mA at tt. The fine tune (vctrl 0.2 to 0.55 V) covers 1.71 band steps at tt in band 3 and at least 1.61 in any band at any corner.
@@ -236,12 +241,12 @@ These are transistors, from ``benches/iq.py`` at commit c29c9fe (tt, ff) and 0ef
 Power
 -----
 
-The whole IP draws the power of the loop run at tt and 4 GHz, with the output buffers and their loads. Of that, the ring core takes 1.83 mW (osc bench, band 3, tt). The vmid divider draws 584 µA only while preset is high, and the window's ladder 10 µA. The other blocks (samplers, dividers, level converter, counter, PFD, charge pump, pulser, gm, bias and output buffers) were not measured one by one, so their share is given only as the remainder of the loop run's total.
+The whole IP draws 2.30 mW at tt and 4 GHz in the loop bench of the CI run at commit 6824bc2 (transistors), with the output buffers and their loads. Of that, the ring core takes 1.83 mW (osc bench, band 3, tt, commit ee7e92f), so the other blocks draw about 0.47 mW together. The vmid divider draws 584 µA only while preset is high, and the window's ladder 10 µA. The other blocks (samplers, dividers, level converter, counter, PFD, charge pump, pulser, gm, bias and output buffers) were not measured one by one, so their share is given only as that remainder.
 
 Control logic
 -------------
 
-The sequencer, the band and gain calibration, the lock detector and the APB registers are described in ``doc/logic.rst``. The figures below come from the logic (RTL in Icarus) closed around the model with each corner's block figures, in the model bench of the sign-off run named in the README. The transistor loop run holds the charge pump armed in its locked zone, as the logic leaves it after hand-off.
+The sequencer, the band and gain calibration, the lock detector and the APB registers are described in ``doc/logic.rst``. The figures below come from the logic (RTL in Icarus) closed around the model with each corner's block figures, in the model bench of the whole sign-off run in CI at commit 6824bc2. The transistor loop run holds the charge pump armed in its locked zone, as the logic leaves it after hand-off.
 
 .. list-table::
    :header-rows: 1
@@ -252,32 +257,32 @@ The sequencer, the band and gain calibration, the lock detector and the APB regi
      - ff
      - Source
    * - cold start to 10 ps, worst N
-     - 3.46 µs
-     - 4.28 µs
-     - 3.09 µs
+     - 3.48 µs
+     - 4.36 µs
+     - 2.98 µs
      - model with logic
    * - relock 16 to 20 and 20 to 16, to 10 ps, worse direction
-     - 928 ns
-     - 1148 ns
-     - 720 ns
+     - 964 ns
+     - 1316 ns
+     - 788 ns
      - model with logic
    * - bandwidth over N = 12 to 20, logic's own code
-     - 8.4 to 10.9 MHz
-     - 8.6 to 11.4 MHz
-     - 7.4 to 12.0 MHz
+     - 8.3 to 10.2 MHz
+     - 10.1 to 11.7 MHz
+     - 6.2 to 12.0 MHz
      - model
    * - peaking, worst N
      - 0.29 dB
-     - 0.22 dB
-     - 0.45 dB
+     - 0.20 dB
+     - 0.52 dB
      - model
    * - gm trim code, N = 12 to 20
-     - 2, 2, 3, 2, 2
-     - 5, 6, 7, 7, 7
-     - 1, 1, 1, 1, 1
+     - 1, 2, 2, 2, 2
+     - 4, 5, 6, 7, 7
+     - 0, 0, 1, 1, 1
      - logic
 
-Relock at ss misses the specification's 1.0 µs, because the FLL with the present charge pump takes about 800 ns there (``doc/failures.rst``). The trim saturates at code 7 at ss for N = 16 to 20, where the bandwidth is still 8.6 to 10.6 MHz.
+Relock at ss misses the specification's 1.0 µs (1316 ns from N = 20 to 16), because the FLL with the present charge pump is underdamped on the slow bands there (``doc/failures.rst``). The trim saturates at code 7 at ss for N = 18 and 20, where the bandwidth is still 10.1 to 11.7 MHz, and sits at code 0 at ff for N = 12 and 14, where it is 6.2 and 6.4 MHz.
 
 Review benches
 --------------

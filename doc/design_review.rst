@@ -63,7 +63,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - With a 300 ns filter zero and hand-off after 8 quiet cycles, relock exceeded 3.5 µs and cold start 5.1 µs.
      - serious
      - Hand-off after 16 quiet cycles, Icp about 50 µA and C1 preset.
-     - Model relock and cold start at every corner through the logic's closure. Status: cold start met (3.1 to 4.3 µs), relock open at ss (R11).
+     - Model relock and cold start at every corner through the logic's closure. Status: cold start met (3.0 to 4.4 µs), relock open at ss (R11).
    * - S1
      - Cold start at 0.665 V stores the band table, the supply then rises to 0.735 V and N steps from 16 to 20. Every band is 22 to 41% faster, the stored band and its neighbour both miss 5 GHz, and the search reports no band although a lower band would serve.
      - serious
@@ -98,7 +98,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - With boost the acquire loop's slow pole is 65 to 135 ns, the phase creeps to the edge of the acquire zone and the qualified pulses shrink without stopping, so a hand-off after 16 quiet cycles comes 0.7 to 1.3 µs after acquisition starts at ss.
      - serious
      - Hand-off on frequency, with the charge pump kept armed in its locked zone. On the chip model a frequency-only hand-off left C1 30 to 40 mV short (see ``doc/failures.rst``), so the hand-off needs one window within ±1, four windows within ±1, no change of flag polarity for 16 cycles and 8 quiet cycles.
-     - Model relock in both directions at every corner through the logic's closure (``relock`` row), and the logic bench's relock cases. Status: open. The closure gives 928 ns at tt, 720 ns at ff and 1148 ns at ss against 1000 ns; the pump's redesign is recorded in ``doc/failures.rst`` and the row in ``signoff/pending``.
+     - Model relock in both directions at every corner through the logic's closure (``relock`` row), and the logic bench's relock cases. Status: open. The closure gives 964 ns at tt, 788 ns at ff and 1316 ns at ss against 1000 ns with the rescaled ring (1148 ns at ss with the first ring); the pump's redesign is recorded in ``doc/failures.rst`` and the row in ``signoff/pending``.
    * - R12
      - After a divide change without a preset, a table scaled by a count taken at the old locked vctrl picks a band whose range starts above the target, vctrl pins and acquire has no exit.
      - serious

@@ -106,3 +106,8 @@ Window bench over the corners
 -----------------------------
 
 The first window bench swept the held difference ±20 mV about the nominal edge and solved an operating point first. At ss 125 C the edge lay at the start of the sweep, where the decisions changed three times, and at ff -40 C the operating point failed, then a 5 ps step lost convergence and the edges lay beyond the sweep. The window spreads from 89.5 mV at ss to 120.2 mV at ff at N = 16. The bench now starts at rest, sweeps ±50 mV in 40 decisions with 3 ps steps, and finds one clean edge at every corner.
+
+Model agreement at tt with the rescaled ring
+--------------------------------------------
+
+With the ring core sixteen times the first cut, the transistor loop at tt settles faster than the model: the phase error is -14.6 ps at 44 ns against -36.1 ps in the model, and the agreement is 32.4% against the 20% row (CI at 6824bc2), while ss gives 3.9%. Each detector characteristic that the loop bench offers misses at tt: the held voltage measured on the whole deck's ring 32.4%, the gm charge 53.1% and the sine 30.0%. With the first-cut ring and the armed pump the same bench gave 11.0% at tt (held characteristic, lock run alone). The cause is not found. The model takes K_VCO of 2.92 GHz/V from the whole deck's lock search and a detector slope of 325 mV/rad, and the transistor loop acts as if its gain were about 1.4 times the model's. This is the first attempt on record for the rescaled ring. The row was met before the rescale and now fails CI.
