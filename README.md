@@ -13,43 +13,40 @@ obeliq_ctrl (ref domain) ─ band, M, g, pl, preset, fll_en, dz_sel, ss_en, vco_
                          ◄ dclk count, near, upq/dnq flags, tp_trip; APB on pclk, irq
 ```
 
-The window comparator, the preset level select and the pulse-width timer exist in the model and the logic but not yet as transistors (see `signoff/pending`).
-
 ## Results
 
-Every figure comes from one whole `signoff run signoff/obeliq.toml` in CI at commit 68d1484 (a clean clone with an empty HOME, `.ci/run`, 3438 s of sign-off on 8 cores), on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn yet, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, and "model with logic" the RTL in Icarus closed around that model. The worst corner is named.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 6824bc2 (5018 s of sign-off on 8 cores, over the 60 minutes that CI should take); "block runs" are single bench runs of this tree at the commit given in `doc/datasheet.rst`.
 
-| row | limit | figure | source | state |
+| row | limit | figure | source and run | state |
 |---|---|---|---|---|
-| range_low | ≤ 3.0 GHz | 2.55 GHz (ff, 125 °C) | transistors, osc bench | met |
-| range_high | ≥ 5.0 GHz | 5.17 GHz (ss, 125 °C) | transistors, osc bench | met |
-| band_overlap | ≥ 30% | 43.0% (ff, 125 °C) | transistors, osc bench | met |
-| lock_tt | ≤ 160 ns | 64 ns | transistors, loop run at tt | met |
-| lock | ≤ 160 ns | 80 ns (ff); tt 64, ss 64 | transistors, loop run | met |
-| spur | ≤ -33 dBc | -51.4 dBc (ss) | transistors, loop run | met |
-| power | ≤ 20 mW at tt | 0.99 mW | transistors, loop run | met |
-| model_agreement | ≤ 20% | 16.8% (tt); ss 5.2%, ff 12.1% | model against transistors | met |
-| bandwidth | 5 to 15 MHz | 7.41 to 11.97 MHz (ff, N = 20 and 14) | model, logic's own code | met |
-| peaking | ≤ 1.5 dB | 0.45 dB (ff, N = 20) | model, logic's own code | met |
-| relock | ≤ 1000 ns | 1148 ns (ss); tt 928, ff 720 | model with logic | missed at ss, pending |
-| cold_start | ≤ 5000 ns | 4276 ns (ss); tt 3456, ff 3092 | model with logic | met |
-| logic_bench | 0 | 0 failures | logic, cocotb in Icarus | met |
-| logic_reset | 0 | 0 unknown outputs | logic, Icarus | met |
-| gm_headroom (own row) | ≥ 0.8 | 0.92 (ss) | transistors, gm bench | met |
-| iq_error | ≤ 4° | none | transistors | not built, pending |
-| jitter | ≤ 4 ps rms (estimate) | none | model | not built, pending |
+| range_low | ≤ 3.0 GHz | 2.54 GHz (ff, 125 °C) | transistors, osc bench, CI | met |
+| range_high | ≥ 5.0 GHz | 5.30 GHz (ss, 125 °C) | transistors, osc bench, CI | met |
+| band_overlap | ≥ 30% | 41.8% (ff, 125 °C) | transistors, osc bench, CI | met |
+| lock_tt | ≤ 160 ns | 56 ns | transistors, loop bench, CI | met |
+| lock | ≤ 160 ns | 136 ns (ff); tt 56, ss 44 | transistors, loop bench, CI | met |
+| spur | ≤ -33 dBc | -49.0 dBc (ff); tt -54.8, ss -62.0 | transistors, loop bench, CI | met |
+| power | ≤ 20 mW at tt | 2.30 mW | transistors, loop bench, CI | met |
+| model_agreement | ≤ 20% | 61.1% (ff); tt 32.4%, ss 3.9% | model against transistors, loop bench, CI | **missed at tt and ff, fails CI** (`doc/failures.rst`) |
+| iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI | met |
+| jitter | ≤ 4 ps rms | 2.36 ps (ff); tt 1.71, ss 1.31 | estimate, model bench, CI | met |
+| bandwidth | 5 to 15 MHz | 6.18 to 11.96 MHz (ff, N = 12 and 18) | model, logic's own code, CI | met |
+| peaking | ≤ 1.5 dB | 0.52 dB (ff, N = 12) | model, logic's own code, CI | met |
+| relock | ≤ 1000 ns | 1316 ns (ss); tt 964, ff 788 | model with logic, CI | missed at ss, pending |
+| cold_start | ≤ 5000 ns | 4360 ns (ss); tt 3480, ff 2980 | model with logic, CI | met |
+| logic_bench | 0 | 0 failures | logic, cocotb in Icarus, CI | met |
+| logic_reset | 0 | 0 unknown outputs | logic, Icarus, CI | met |
+| gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI | met |
 | setup_slack, hold_slack, route_violations | ≥ 0 ps, 0 | none | flow | not built, pending |
-| pull_in (stretch) | ≤ 160 ns | 2.2 µs at ss, 6.2 µs at tt, not locked within 20 µs at ff | model | missed, gates nothing |
-| relock_stretch | ≤ 500 ns | 1148 ns (ss) | model with logic | missed, gates nothing |
-| jitter_stretch | 3 ps | none | model | not built |
+| pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff | model | missed, gates nothing |
+| relock_stretch | ≤ 500 ns | 1316 ns (ss) | model with logic | missed, gates nothing |
+| jitter_stretch | ≤ 3 ps | 2.36 ps (ff) | estimate | met, gates nothing |
+| jitter_goal (own stretch) | ≤ 1.0 ps | 2.36 ps (ff) | estimate | missed, gates nothing |
 
-The bandwidth and peaking rows use the trim code that the logic chose from its own counts (K_VCO of each divide and the pulse-width timer), with no corner figure in the choice. The earlier figures of these rows (5.31 to 10.07 MHz) used a code chosen from each corner's measured gm·Tp and rfactor. The goals beyond the rows are not reached: relock misses the 500 ns stretch at every corner (by 220 ns at ff), cold start misses 2 µs by 1.1 to 2.3 µs, and the bandwidth is inside 8 MHz ± 20% at 7 of the 15 divide and corner points, because adjacent codes of the 3-bit trim differ by 14 to 100%.
+The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 8.8 fC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's held-voltage characteristic measured on the whole deck's ring. The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows an earlier tt lock (commit 68d1484, first ring, pump disabled) and `plots/tuning_tt.png` the first ring's tuning curves (commit f600700); neither has been redrawn for the rescaled ring. `plots/phase_noise_tt.png` shows the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds one run of the crossings of the operating range, on the ring before its rescale.
 
-The lock rows start from band 3 (tt), 8 (ss) or 1 (ff) with C1 at its locked voltage, vctrl 10 mV above it at the first edge and the reference late, with the gm trim code that the logic's rule gives (3, 7 and 1). The runs start 91° (tt), 97° (ss) and 97° (ff) from the settled phase, a little beyond the row's 90°, because leakage into the filter adds to the static offset that the placement predicts (see `doc/failures.rst`). The transistor run holds the charge pump disabled. `plots/lock_tt.png` shows the tt lock from the loop bench of that run (transistors and model), and `plots/tuning_tt.png` the tt tuning curves from `make tuning` at commit f600700, whose ring is unchanged (transistors).
+Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° (ss); tt 2.04°, ff 2.10°), model agreement within 10% (61.1% (ff); tt 32.4%, ss 3.9%), relock within 500 ns and cold start within 2 µs.
 
-Relock misses at ss because the FLL with the present pump (46 µA, four times that as boost) is underdamped on the slow bands of ss and takes about 800 ns after the search. Three attempts at the hand-off rule are recorded in `doc/failures.rst`, with the pump that the emulation showed would close it.
-
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The verdict of the run above is SIGNOFF OPEN: every failing item is on that list, and the planted logic bug was caught.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The verdict of the CI run above is SIGNOFF FAIL. model_agreement, a row that was met with the first ring, misses at tt and ff with the rescaled ring and is not on the pending list, and the planted band-leg slip was not counted as caught, because the osc bench stops on a band table that is not monotonic instead of printing a figure (listed in `signoff/pending`). A second ring fault that the osc bench measures, a decade slip on the fixed leg (`tests/faults/fixed_leg_slip.patch`, fmin 4.85 GHz at ff 125 °C in one osc run), was added after that run and has not yet run in CI. Only SIGNOFF PASS is signed off.
 
 ## Use
 
@@ -60,7 +57,7 @@ Two commands set up and run everything on a fresh machine of this kind, from the
 | `make lock` | installs the Python packages, then runs the transistor loop at TT (4 GHz, lock from the lock row's start), prints its figures and writes `plots/lock_tt.png` |
 | `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/obeliq.toml` whole, then prints the sign-off run's wall time |
 
-`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
+`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make crossings` (outside CI, about two hours on one core), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
 
 The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, g++, Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and cocotb, and `signoff`, the sign-off tool of this machine. `signoff run` compares the locked limits in `signoff/obeliq.limits.toml` with `../shared/lock` where it exists, runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -73,9 +70,9 @@ The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus 
 | `benches/logic/` | the cocotb testbench of the logic closed around the model, the reset test, the synthesis check and their runner |
 | `rtl/` | the control logic in SystemVerilog, top `obeliq_ctrl` |
 | `bringup/` | the C bring-up library and its ctypes declarations |
-| `obeliq/` | ngspice runs (`spice.py`), kit cells for ngspice (`kit.py`) and the measurements (`measure.py`) |
-| `model/` | the phase-domain model of the loop, the per-cycle chip model that the logic closes around, and the gain rule |
+| `obeliq/` | ngspice runs (`spice.py`), kit cells for ngspice (`kit.py`), the measurements (`measure.py`) and the phase-noise measurement (`noise.py`) |
+| `model/` | the phase-domain model of the loop, the per-cycle chip model that the logic closes around, the gain rule and the output phase noise through the closed loop |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, the logic's reference, design review and design failures |
+| `doc/` | datasheet, the logic's reference, the jitter estimate, the crossings, design review and design failures |
 | `tests/` | unit tests, `cases/` with the inputs that the project writes, `faults/` with the planted bugs |
 | `plots/` | tuning curves and lock transient, with the runs that made them |
