@@ -255,28 +255,6 @@ def detector_table(phases, held, charges):
     return tuple((float(lag), float(value - offset)) for lag, value in zip(lags[order], held[order]))
 
 
-def pulse_count(time, signal, level, start, stop):
-    """Pulses of signal above level seen in start..stop, one already high at start included."""
-    time, signal = _window_series(time, signal, start, stop)
-    rising = measure.edges(time, signal, level=level, edge="rise")
-    inside = np.count_nonzero((rising > start) & (rising <= stop))
-    return int(inside + (np.interp(start, time, signal) > level))
-
-
-def charge(time, current, start, stop):
-    """Integral of current over start..stop, with the ends interpolated."""
-    time, current = _window_series(time, current, start, stop)
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    return float(np.trapezoid(np.interp(grid, time, current), grid))
-
-
-def _window_series(time, signal, start, stop):
-    time, signal = measure._series(time, signal)
-    start, stop = measure._window(time, start, stop)
-    return time, signal
-
-
 class Bands:
     """Ring-with-loads runs of the osc bench, one band at a time, kept for the run."""
 
@@ -715,11 +693,12 @@ def loop_figures(result, model_params):
     power = measure.average_power(wave["time"], wave["supply"], vdd, start, stop)
 
     locked = min(first + lock, stop - SETTLE_CYCLES * T_REF)
-    pulses = sum(pulse_count(wave["time"], wave[name], vdd / 2, result["armed"], stop) for name in ("upq", "dnq"))
-    pump = charge(wave["time"], wave["pump"], locked, stop)
+    pulses = sum(measure.pulse_count(wave["time"], wave[name], vdd / 2, result["armed"], stop)
+                 for name in ("upq", "dnq"))
+    pump = measure.charge(wave["time"], wave["pump"], locked, stop)
     log(f"qualified pulses from the pump's enable to the end: {pulses}; pump charge into vctrl and C1 "
         f"{pump * 1e15:+.4f} fC over the locked part from {(locked - first) * 1e9:.1f} ns, "
-        f"{charge(wave['time'], wave['pump'], first, stop) * 1e15:+.4f} fC from the first edge")
+        f"{measure.charge(wave['time'], wave['pump'], first, stop) * 1e15:+.4f} fC from the first edge")
     references = measure.crossings(wave["time"], wave["ref_buffered"], level=vdd / 2, edge="rise")
     divided = measure.crossings(wave["time"], wave["div"], level=vdd / 2, edge="rise")
     lags = np.array([edge - references[np.argmin(np.abs(references - edge))] for edge in divided

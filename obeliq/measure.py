@@ -436,3 +436,21 @@ def transition_times(time, signal, start=0.0, low=0.2, high=0.8):
     rise = spans(crossings(time, signal, low_level, "rise"), crossings(time, signal, high_level, "rise"))
     fall = spans(crossings(time, signal, high_level, "fall"), crossings(time, signal, low_level, "fall"))
     return rise, fall
+
+
+def pulse_count(time, signal, level, start, stop):
+    """Pulses of signal above level seen in start..stop, one already high at start included."""
+    time, signal = _series(time, signal)
+    start, stop = _window(time, start, stop)
+    rising = edges(time, signal, level=level, edge="rise")
+    inside = np.count_nonzero((rising > start) & (rising <= stop))
+    return int(inside + (np.interp(start, time, signal) > level))
+
+
+def charge(time, current, start, stop):
+    """Integral of current over start..stop, with the ends interpolated."""
+    time, current = _series(time, current)
+    start, stop = _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, current), grid))

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
+from obeliq import measure  # noqa: E402
 import sspd  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from model.params import LoopParams, from_blocks, nominal  # noqa: E402
@@ -32,19 +33,19 @@ def pulse_train(starts, width, stop=20e-9, level=VDD, edge=10e-12):
 
 def test_pulse_count_of_a_known_train():
     time, wave = pulse_train([2e-9, 6e-9, 10e-9, 14e-9, 18e-9], 100e-12)
-    assert loop.pulse_count(time, wave, VDD / 2, 0, time[-1]) == 5
-    assert loop.pulse_count(time, wave, VDD / 2, 5e-9, 15e-9) == 3
+    assert measure.pulse_count(time, wave, VDD / 2, 0, time[-1]) == 5
+    assert measure.pulse_count(time, wave, VDD / 2, 5e-9, 15e-9) == 3
 
 
 def test_pulse_count_takes_a_pulse_high_at_the_start():
     time, wave = pulse_train([4e-9], 2e-9)
-    assert loop.pulse_count(time, wave, VDD / 2, 5e-9, 10e-9) == 1
-    assert loop.pulse_count(time, wave, VDD / 2, 6.5e-9, 10e-9) == 0
+    assert measure.pulse_count(time, wave, VDD / 2, 5e-9, 10e-9) == 1
+    assert measure.pulse_count(time, wave, VDD / 2, 6.5e-9, 10e-9) == 0
 
 
 def test_pulse_count_ignores_runts_under_the_threshold():
     time, wave = pulse_train([2e-9, 6e-9], 100e-12, level=0.3)
-    assert loop.pulse_count(time, wave, VDD / 2, 0, time[-1]) == 0
+    assert measure.pulse_count(time, wave, VDD / 2, 0, time[-1]) == 0
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "window", "missing", "backwards"])
@@ -62,29 +63,29 @@ def test_pulse_count_refuses_garbled_input(bad):
     elif bad == "backwards":
         start, stop = stop, start
     with pytest.raises(ValueError):
-        loop.pulse_count(time, wave, VDD / 2, start, stop)
+        measure.pulse_count(time, wave, VDD / 2, start, stop)
 
 
 # pump charge
 
 def test_charge_of_a_pulse_train():
     time, wave = pulse_train([2e-9, 6e-9, 10e-9], 100e-12, level=50e-6)
-    assert loop.charge(time, wave, 0, time[-1]) == pytest.approx(3 * 50e-6 * 100e-12, rel=1e-3)
-    assert loop.charge(time, -wave, 5e-9, time[-1]) == pytest.approx(-2 * 50e-6 * 100e-12, rel=1e-3)
+    assert measure.charge(time, wave, 0, time[-1]) == pytest.approx(3 * 50e-6 * 100e-12, rel=1e-3)
+    assert measure.charge(time, -wave, 5e-9, time[-1]) == pytest.approx(-2 * 50e-6 * 100e-12, rel=1e-3)
 
 
 def test_charge_of_a_leak_over_part_of_the_run():
     time = np.arange(0, 100e-9, 7e-12)
     current = np.full_like(time, 1e-9)
-    assert loop.charge(time, current, 10.0035e-9, 60.0035e-9) == pytest.approx(50e-18, rel=1e-6)
+    assert measure.charge(time, current, 10.0035e-9, 60.0035e-9) == pytest.approx(50e-18, rel=1e-6)
 
 
 def test_charge_refuses_a_window_outside_the_run():
     time, wave = pulse_train([2e-9], 100e-12, level=50e-6)
     with pytest.raises(ValueError):
-        loop.charge(time, wave, -1e-9, 5e-9)
+        measure.charge(time, wave, -1e-9, 5e-9)
     with pytest.raises(ValueError):
-        loop.charge(time, wave[::-1] * 0 + np.nan, 0, 5e-9)
+        measure.charge(time, wave[::-1] * 0 + np.nan, 0, 5e-9)
 
 
 # counter release
