@@ -168,9 +168,13 @@ def main():
                                      f"{supply[band, point] * 1e3:.4f}"])
 
     result = measure.band_table(table)
-    print(f"least overlap between bands {result['overlap_band']} and {result['overlap_band'] + 1}")
     print(f"fmin_ghz = {result['fmin_ghz']:.4f}")
     print(f"fmax_ghz = {result['fmax_ghz']:.4f}")
+    if result["disorder"]:
+        # the range stands; an overlap of bands out of order has no meaning, so none is printed and the row fails
+        print(f"overlap_pct is not given: {result['disorder']}", file=sys.stderr)
+        return
+    print(f"least overlap between bands {result['overlap_band']} and {result['overlap_band'] + 1}")
     print(f"overlap_pct = {result['overlap_pct']:.2f}")
 
 

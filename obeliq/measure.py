@@ -122,12 +122,34 @@ def frequency(time, signal, settle=0.0, level=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def tuning_point(time, ring, control, settle=0.0):
+    """Mean frequency of ring and the time average of control over the same whole cycles after settle.
+
+    The ring follows its control at once, so over a span where the control
+    moves a little the mean frequency belongs to the control's mean, not
+    to its value at any one instant. Returns (volts, Hz).
+    """
+    time, ring = _series(time, ring, "ring")
+    _, control = _series(time, control, "control")
+    settle = _number("settle", settle)
+    kept = time >= settle
+    if np.count_nonzero(kept) < 2:
+        raise ValueError(f"no waveform after settle = {settle} s")
+    rising = crossings(time[kept], ring[kept], 0.0, "rise")
+    if rising.size < 5:
+        raise ValueError(f"{rising.size - 1} cycles after settle, needs at least 4")
+    start, stop = rising[0], rising[-1]
+    return charge(time, control, start, stop) / (stop - start), (rising.size - 1) / (stop - start)
+
+
 def band_table(freq):
     """Range and overlap of a band table, freq[band][low, mid, high vctrl] in Hz.
 
     Bands are in increasing speed order. The overlap of a pair is the lower
     band's highest frequency less the upper band's lowest, as a share of the
-    step between their mid points.
+    step between their mid points. Where a band is not faster than the one
+    below, that share has no meaning: the range is still given, the overlap
+    is None and disorder names the pairs.
     """
     if freq is None:
         raise ValueError("band table is missing")
@@ -144,20 +166,17 @@ def band_table(freq):
 
     low, mid, high = table[:, 0], table[:, 1], table[:, 2]
     steps = np.diff(mid)
+    result = {"fmin_ghz": float(table.min()) / 1e9, "fmax_ghz": float(table.max()) / 1e9, "steps_ghz": steps / 1e9,
+              "overlap_pct": None, "overlap_band": None, "overlaps_pct": None, "disorder": None}
     bad = np.nonzero(steps <= 0)[0]
     if bad.size:
         pairs = ", ".join(f"{band}->{band + 1}" for band in bad)
-        raise ValueError(f"bands are not monotonic: step not positive at {pairs}")
+        result["disorder"] = f"bands are not monotonic: step not positive at {pairs}"
+        return result
     overlaps = (high[:-1] - low[1:]) / steps * 100
     band, least = worst(overlaps, "min")
-    return {
-        "fmin_ghz": float(table.min()) / 1e9,
-        "fmax_ghz": float(table.max()) / 1e9,
-        "overlap_pct": least,
-        "overlap_band": band,
-        "overlaps_pct": overlaps,
-        "steps_ghz": steps / 1e9,
-    }
+    result.update(overlap_pct=least, overlap_band=band, overlaps_pct=overlaps)
+    return result
 
 
 def kvco(freq_points, vctrl_points):

@@ -40,6 +40,34 @@ def test_frequency_needs_four_cycles():
         measure.frequency(time, signal)
 
 
+def test_tuning_point_pairs_the_frequency_with_the_mean_control():
+    # a ring whose frequency follows a control that decays from 3 mV above 0.35 V with 5 ns
+    time = np.arange(0, 10e-9, 0.5e-12)
+    control = 0.35 + 0.003 * np.exp(-time / 5e-9)
+    freq = 4e9 + 3e9 * (control - 0.35)
+    ring = np.sin(2 * np.pi * np.cumsum(freq) * 0.5e-12)
+    volts, hz = measure.tuning_point(time, ring, control, settle=3e-9)
+    rising = measure.crossings(time[time >= 3e-9], ring[time >= 3e-9])
+    span = (rising[0] < time) & (time < rising[-1])
+    assert volts == pytest.approx(np.mean(control[span]), abs=2e-6)
+    # the decayed control sits about 1.1 mV above its end value, not at either end of the span
+    assert 0.3508 < volts < 0.3518
+    assert hz == pytest.approx(4e9 + 3e9 * (volts - 0.35), rel=2e-5)
+
+
+def test_tuning_point_refuses_a_short_or_broken_record():
+    time, ring = sine(4e9, stop=0.9e-9)
+    with pytest.raises(ValueError, match="cycles"):
+        measure.tuning_point(time, ring, np.full_like(time, 0.35))
+    time, ring = sine(4e9)
+    with pytest.raises(ValueError):
+        measure.tuning_point(time, ring, np.full(time.size - 1, 0.35))
+    broken = np.full_like(time, 0.35)
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        measure.tuning_point(time, ring, broken)
+
+
 def test_rise_and_fall_crossings_are_half_a_period_apart():
     time, signal = sine(4e9, phase=0.3)
     rise = measure.crossings(time, signal, edge="rise")
@@ -97,10 +125,16 @@ def test_band_table_reports_a_gap_as_negative_overlap():
     assert result["overlap_pct"] == pytest.approx(-100 / 3)
 
 
-def test_band_table_with_a_band_out_of_order_raises():
+def test_band_table_with_a_band_out_of_order_gives_the_range_and_no_overlap():
     rows = [[2.0, 2.3, 2.6], [2.8, 3.1, 3.4], [2.4, 2.7, 3.0]]
-    with pytest.raises(ValueError, match="1->2"):
-        measure.band_table(table_ghz(rows))
+    result = measure.band_table(table_ghz(rows))
+    assert result["fmin_ghz"] == pytest.approx(2.0)
+    assert result["fmax_ghz"] == pytest.approx(3.4)
+    assert result["overlap_pct"] is None
+    assert "1->2" in result["disorder"] and "0->1" not in result["disorder"]
+    # the same bands in order give an overlap and no disorder
+    ordered = measure.band_table(table_ghz([rows[0], rows[2], rows[1]]))
+    assert ordered["disorder"] is None and ordered["overlap_pct"] == pytest.approx(50.0)
 
 
 @pytest.mark.parametrize("table", [None, [], [[1e9, 2e9, 3e9]], [[1e9, 2e9], [3e9, 4e9]],
