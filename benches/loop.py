@@ -151,8 +151,14 @@ def run_whole(folder, name, **settings):
                 upq=upq, dnq=dnq, pump=-(up_out + down_out + up_boost + down_boost))
 
 
-def ring_frequency(wave, settle):
-    return measure.frequency(wave["time"], wave["ring"], settle=settle, level=0.0)
+def tuning_point(wave, settle):
+    """Mean vctrl and ring frequency of a run after settle.
+
+    vctrl is not still in these runs: the deck's start from rest kicks it by
+    a few millivolts, which relax through R1 with R1 C2 = 5 ns. The frequency
+    belongs to the mean vctrl over the same cycles, not to the start value.
+    """
+    return measure.tuning_point(wave["time"], wave["ring"], wave["vctrl"], settle=settle)
 
 
 def phase_errors(wave, vdd):
@@ -162,15 +168,21 @@ def phase_errors(wave, vdd):
 
 
 def find_lock_voltage(folder, band, code, v_guess, kvco_guess, target=N_LOCK * F_REF, runs=4):
-    """Fine-tune voltage that puts the whole deck's ring at the target, by secant steps on short open-loop runs."""
+    """Fine-tune voltage that puts the whole deck's ring at the target, by secant steps on short open-loop runs.
+
+    Each run starts vctrl and C1 at one voltage, and the frequency is paired
+    with vctrl's mean over the measured cycles. The voltage returned is the
+    one at which the fit gives the target, which is where vctrl and C1 rest
+    at lock, when the gm's charge per cycle has gone to zero.
+    """
     points = []
     v = v_guess
     for index in range(runs):
         wave = run_whole(folder, f"search{index}", band=band, code=code, v_c1=v, v_ctrl=v, ref_delay=FIRST_EDGE,
                          stop_ns=8, open_loop=True, ring_ic=RING_START)
-        f = ring_frequency(wave, settle=3e-9)
-        points.append((v, f))
-        log(f"lock search: vctrl {v:.5f} V gives {f / 1e9:.5f} GHz")
+        mean, f = tuning_point(wave, settle=3e-9)
+        points.append((mean, f))
+        log(f"lock search: vctrl starts at {v:.5f} V, {mean:.5f} V on average, and gives {f / 1e9:.5f} GHz")
         if abs(f - target) < 0.2e6:
             break
         if len(points) >= 2:
@@ -179,13 +191,13 @@ def find_lock_voltage(folder, band, code, v_guess, kvco_guess, target=N_LOCK * F
         else:
             slope = kvco_guess
         v = v + (target - f) / slope
-    v, f = points[-1]
+    mean, f = points[-1]
     if abs(f - target) > 1e6:
         raise spice.SimulationError(f"no fine-tune voltage gives {target / 1e9} GHz in band {band}")
     # the last two points can lie a fraction of a millivolt apart, so the slope is fitted to every point
     voltages, frequencies = np.array(points).T
     slope = np.polyfit(voltages, frequencies, 1)[0] if len(points) > 1 else kvco_guess
-    return v, slope, wave
+    return mean + (target - f) / slope, slope, wave
 
 
 def offsets_at_edges(wave, vdd, first, count):
@@ -712,9 +724,15 @@ def loop_figures(result, model_params):
     step = errors[0]
     phase0 = -errors[0] / period * 360
     compared = (edges - first) <= 160e-9
+    # the model starts from the filter's state that the transistor run has at its first edge
+    dv_ctrl = float(np.interp(first, wave["time"], wave["vctrl"])) - result["v_lock"]
+    dv_c1 = float(np.interp(first, wave["time"], wave["c1"])) - result["v_lock"]
+    log(f"filter at the first edge: vctrl {dv_ctrl * 1e3:+.2f} mV and C1 {dv_c1 * 1e3:+.3f} mV from the lock "
+        "voltage; the model starts there")
 
     def compare(params):
-        _, modelled = model_loop.lock_run(params, phase0_deg=phase0, dv_ctrl=DV_START, cycles=len(edges))
+        _, modelled = model_loop.lock_run(params, phase0_deg=phase0, dv_ctrl=dv_ctrl, dv_c1=dv_c1,
+                                          cycles=len(edges))
         modelled = measure.wrap(modelled - np.mean(modelled[-SETTLE_CYCLES:]), period)
         return modelled, measure.agreement_pct(modelled[compared], errors[compared], step)
 

@@ -177,16 +177,17 @@ def lock_state(params, phase0_deg=90, dv_ctrl=0.010, dv_c1=0.0, band=None):
     return LoopState(v_ctrl=v_lock + dv_ctrl, v_c1=v_lock + dv_c1, phase=-np.radians(phase0_deg))
 
 
-def lock_run(params, phase0_deg=90, dv_ctrl=0.010, cycles=60, band=None):
-    """Lock from C1 at its locked voltage, vctrl dv_ctrl above it and the reference
-    phase0_deg late. Returns (edge_times, errors) in seconds, edge k at k * t_ref.
+def lock_run(params, phase0_deg=90, dv_ctrl=0.010, cycles=60, band=None, dv_c1=0.0):
+    """Lock from C1 dv_c1 from its locked voltage, vctrl dv_ctrl above the locked
+    voltage and the reference phase0_deg late. Returns (edge_times, errors) in
+    seconds, edge k at k * t_ref.
 
     Errors are from the true locked phase. The transistor measurement takes the
     mean of its last cycles as the locked phase, so pass these errors through
     the same settling before comparing the two.
     """
     loop = Loop(params, band)
-    times, errors, _ = run_locked(loop, lock_state(params, phase0_deg, dv_ctrl, 0.0, band), cycles)
+    times, errors, _ = run_locked(loop, lock_state(params, phase0_deg, dv_ctrl, dv_c1, band), cycles)
     return times, errors
 
 
