@@ -10,6 +10,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -63,8 +64,22 @@ COLD_START_GOAL_NS = 2000
 BANDWIDTH_GOAL_MHZ = 8.0
 
 
+# ngspice runs at once inside one bench, each on one thread in its own folder
+WORKERS = 3
+
+
 def log(text):
     print(text, flush=True)
+
+
+def in_parallel(*calls):
+    """Results of calls (functions of no argument) in their order, with at most WORKERS running at once.
+
+    Every call runs to its end, and the first failure is raised after them.
+    """
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
 
 
 def levels(band, m=N_LOCK // 2, g=G_CODE):
@@ -334,10 +349,10 @@ class Blocks:
     gm is driven at the ring's common mode, which sets its headroom.
     """
 
-    def __init__(self, folder, common):
+    def __init__(self, folder, common, pulser=None):
         self.folder = Path(folder)
         self.common = common
-        self._pulser = None
+        self._pulser = pulser
         self._full_scale = None
 
     @property
@@ -350,8 +365,9 @@ class Blocks:
     def full_scale(self):
         """gm times Tp at code 7 over the tuning points."""
         if self._full_scale is None:
-            self._full_scale = [gm_charge(self.folder / f"full{index}", vout, G_CODE, self.common)[0]
-                                for index, vout in enumerate(osc.VCTRL)]
+            self._full_scale = [result[0] for result in in_parallel(*[
+                lambda index=index, vout=vout: gm_charge(self.folder / f"full{index}", vout, G_CODE, self.common)
+                for index, vout in enumerate(osc.VCTRL)])]
             log(f"full-scale gm times Tp at {self.common:.3f} V common mode and vctrl " + ", ".join(
                 f"{vout:.3f} V: {slope * 1e15:.2f} fC/V" for vout, slope in zip(osc.VCTRL, self._full_scale)))
         return self._full_scale
@@ -435,11 +451,16 @@ def preset_figures(folder):
     return dict(vmid_v=vmid, preset_ohm=tau / c1)
 
 
-def comparator_figures(folder):
-    """Preset level step, window comparator and pulse-width timer from their block benches."""
-    levels = lpf_preset.levels_run(Path(folder) / "levels")
-    near = window.measure_window(Path(folder) / "window")
-    tp_timer = timer.measure_timer(Path(folder) / "timer")["tp_timer_s"]
+def comparator_runs(folder):
+    """The block benches of the preset level step, the window comparator and the pulse-width timer."""
+    folder = Path(folder)
+    return (lambda: lpf_preset.levels_run(folder / "levels"), lambda: window.measure_window(folder / "window"),
+            lambda: timer.measure_timer(folder / "timer"))
+
+
+def comparator_figures(levels, near, timed):
+    """Preset level step, window comparator and pulse-width timer from the results of comparator_runs."""
+    tp_timer = timed["tp_timer_s"]
     log(f"preset levels: steps {levels['level_step_up_v'] * 1e3:+.1f} and {-levels['level_step_down_v'] * 1e3:+.1f} mV "
         f"about {levels['level_mid_v']:.4f} V, divider {levels['divider_ua']:.0f} uA in preset only")
     log("window: " + ", ".join(f"N = {divide} +-{near[f'near_window_{divide}_v'] * 1e3:.1f} mV"
@@ -452,9 +473,12 @@ def comparator_figures(folder):
 def chip_figures(folder):
     """Every block figure of the corner that the logic's closure needs, from block benches."""
     folder = Path(folder)
-    rows, amplitudes, commons = band_rows(Bands(folder / "bands"))
+    bands = Bands(folder / "bands")
+    (rows, amplitudes, commons), pulser, fll_part, preset_part, levels, near, timed = in_parallel(
+        lambda: band_rows(bands), lambda: sspd.measure_pulser(folder / "blocks" / "pulser"),
+        lambda: fll_figures(folder / "fll"), lambda: preset_figures(folder / "preset"), *comparator_runs(folder))
     middle = int(np.argmin([abs(row[1] - N_LOCK * F_REF) for row in rows]))
-    blocks = Blocks(folder / "blocks", commons[middle])
+    blocks = Blocks(folder / "blocks", commons[middle], pulser)
     vdd = spice.corner_value("vdd")
     figures = dict(
         kpd_v=amplitudes[middle][1], gm_s=blocks.full_scale[1] / (blocks.pulser["tp_ns"] * 1e-9),
@@ -464,9 +488,9 @@ def chip_figures(folder):
         gm_full_s=[charge / (blocks.pulser["tp_ns"] * 1e-9) for charge in blocks.full_scale],
         vdd_v=vdd,
     )
-    figures.update(fll_figures(folder / "fll"))
-    figures.update(preset_figures(folder / "preset"))
-    figures.update(comparator_figures(folder))
+    figures.update(fll_part)
+    figures.update(preset_part)
+    figures.update(comparator_figures(levels, near, timed))
     return figures, blocks, commons[middle], len(rows)
 
 
@@ -497,14 +521,19 @@ def model_figures(folder):
     figures, blocks, common, measured = chip_figures(folder)
     chip = chip_model.from_figures(figures)
     values = closure(figures, folder)
-    results = {}
-    base = None
+    points = {}
     for divide in params.DIVIDES:
         band, code = int(values[f"band_{divide}"]), int(values[f"gain_code_{divide}"])
         if band >= measured:
             raise spice.SimulationError(f"the logic chose band {band} for N = {divide}, above the measured bands")
-        v_lock, kvco, amplitude = gain.lock_point(chip, band, divide)
-        charge, offset = gm_charge(blocks.folder / f"n{divide}", v_lock, code, common)
+        points[divide] = (band, code) + tuple(gain.lock_point(chip, band, divide))
+    charges = dict(zip(points, in_parallel(*[
+        lambda divide=divide, point=point: gm_charge(blocks.folder / f"n{divide}", point[2], point[1], common)
+        for divide, point in points.items()])))
+    results = {}
+    base = None
+    for divide, (band, code, v_lock, kvco, amplitude) in points.items():
+        charge, offset = charges[divide]
         loop_params = params.from_blocks(dict(
             kpd_v=amplitude, gm_s=charge / chip.loop.tp_s, tp_s=chip.loop.tp_s,
             pulse_delay_s=chip.loop.pulse_delay_s, kvco_hz_per_v=kvco, vmid_v=v_lock,
@@ -642,29 +671,34 @@ def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, place
         f"ring amplitude {amplitude:.3f} V, common mode {common:.3f} V")
     point = dict(vctrl=v_lock, kvco=kvco, amplitude=amplitude, common=common)
     model_params, _, offset_v = blocks.parameters("lock", point, code)
-    detector = measured_detector(folder / "detector", search, late, v_lock, code,
-                                 model_params.gm_s * model_params.tp_s)
     cycles = int((RUN_NS * 1e-9 - FIRST_EDGE) / T_REF)
     settle = model_settling(model_params, period, cycles)
 
-    shift = 0.0
-    instant = None
-    for index in range(placements):
-        v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift)
-        start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=RING_START, hold_ic=common)
-        opened = run_whole(folder, f"placement{index}", ref_delay=FIRST_EDGE + shift,
-                           stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True, **start)
-        error, instant, excess = first_edge_error(opened, vdd, period, instant, offset_v, settle)
-        log(f"placement {index}: reference {shift * 1e12:.1f} ps late, sampling instant "
-            f"{instant * 1e12:.1f} ps after the edge, vctrl {excess * 1e3:.2f} mV above C1, "
-            f"first error expected {error * 1e12:+.2f} ps with {settle * 1e12:+.2f} ps of model settling")
-        if abs(error + period / 4) < 0.5e-12:
-            break
-        shift = (shift + error + period / 4) % period
-    else:
-        v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift)
-        start.update(v_c1=v_c1, v_ctrl=v_ctrl)
-        log(f"placement not settled after {placements} runs; the reference is {shift * 1e12:.1f} ps late")
+    def place():
+        shift = 0.0
+        instant = None
+        for index in range(placements):
+            v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift)
+            start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=RING_START, hold_ic=common)
+            opened = run_whole(folder, f"placement{index}", ref_delay=FIRST_EDGE + shift,
+                               stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True, **start)
+            error, instant, excess = first_edge_error(opened, vdd, period, instant, offset_v, settle)
+            log(f"placement {index}: reference {shift * 1e12:.1f} ps late, sampling instant "
+                f"{instant * 1e12:.1f} ps after the edge, vctrl {excess * 1e3:.2f} mV above C1, "
+                f"first error expected {error * 1e12:+.2f} ps with {settle * 1e12:+.2f} ps of model settling")
+            if abs(error + period / 4) < 0.5e-12:
+                break
+            shift = (shift + error + period / 4) % period
+        else:
+            v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift)
+            start.update(v_c1=v_c1, v_ctrl=v_ctrl)
+            log(f"placement not settled after {placements} runs; the reference is {shift * 1e12:.1f} ps late")
+        return start, shift, opened, excess
+
+    # the detector sweep and the placement runs are independent
+    detector, (start, shift, opened, excess) = in_parallel(
+        lambda: measured_detector(folder / "detector", search, late, v_lock, code,
+                                  model_params.gm_s * model_params.tp_s), place)
 
     dclk = measure.crossings(opened["time"], opened["dclk"], level=vdd / 2, edge="rise")
     reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
@@ -802,11 +836,13 @@ def main():
         return
 
     bands = Bands(folder / "bands")
-    point = bands.search(N_LOCK * F_REF)
+    point, pulser, preset = in_parallel(lambda: bands.search(N_LOCK * F_REF),
+                                        lambda: sspd.measure_pulser(folder / "blocks" / "pulser"),
+                                        lambda: preset_figures(folder / "preset"))
     log(f"band {point['band']} holds {N_LOCK * F_REF / 1e9:.1f} GHz near vctrl {point['vctrl']:.3f} V "
         f"in the osc bench")
-    blocks = Blocks(folder / "blocks", point["common"])
-    vmid = preset_figures(folder / "preset")["vmid_v"]
+    blocks = Blocks(folder / "blocks", point["common"], pulser)
+    vmid = preset["vmid_v"]
     code = logic_code(bands.results[point["band"]]["freq"], blocks, vmid)
     log(f"gain trim code {code} from the logic's rule")
     result = transistor_loop(folder, blocks, point["band"], code, point["vctrl"], point["kvco"])

@@ -29,14 +29,11 @@ rclock clocksource clk 100
 """
 
 
-def _deck(title, body, stop, folder, name):
+def _deck(title, body, stop, folder, name, lines):
     deck = (f"{title}\n" + spice.header() + spice.netlist(folder) + _supply_and_clock() + body
-            + f"\n.tran 0.5p {stop} uic\n.control\nrun\n" + "\n".join(_deck.lines)
+            + f"\n.tran 0.5p {stop} uic\n.control\nrun\n" + "\n".join(lines)
             + "\necho obeliq_run_complete\n.endc\n.end\n")
     return spice.run(deck, folder, name)
-
-
-_deck.lines = []
 
 
 def _crossing(time, signal, level, rising, after):
@@ -73,8 +70,8 @@ vhn hn 0 pwl({halves['n']})
 vout out 0 {vout}
 xgm hp hn pulse g0 g1 g2 out vddgm 0 bn gm
 """
-    _deck.lines = [f"wrdata {folder / (name + '.txt')} i(vout) i(vbiassupply) i(vpulsersupply) i(vgmsupply)"]
-    _deck("gm charge per pulse", body, f"{stop:.4e}", folder, name)
+    _deck("gm charge per pulse", body, f"{stop:.4e}", folder, name,
+          [f"wrdata {folder / (name + '.txt')} i(vout) i(vbiassupply) i(vpulsersupply) i(vgmsupply)"])
     time, (current, bias, pulser, gm) = spice.wrdata(folder / f"{name}.txt")
     charges = []
     for index in range(len(steps)):
@@ -194,8 +191,8 @@ xpulser clk pulse vddpulser 0 bp pulser
 xsampler clk clk clk hp hn vdd 0 sampler
 .ic v(hp)=0 v(hn)=0
 """
-    _deck.lines = [f"wrdata {folder / 'pulser.txt'} v(clk) v(pulse) v(xsampler.w)"]
-    _deck("pulser width and start", body, f"{FIRST_EDGE + PERIOD + 1e-9:.4e}", folder, "pulser")
+    _deck("pulser width and start", body, f"{FIRST_EDGE + PERIOD + 1e-9:.4e}", folder, "pulser",
+          [f"wrdata {folder / 'pulser.txt'} v(clk) v(pulse) v(xsampler.w)"])
     time, (clock, pulse, window) = spice.wrdata(folder / "pulser.txt")
     half = _vdd() / 2
     edge = _crossing(time, clock, half, True, FIRST_EDGE + PERIOD - 0.2e-9)
@@ -250,8 +247,8 @@ vout out 0 0.375
 .ic v(hp)={COMMON_MODE} v(hn)={COMMON_MODE}
 """
     stop = FIRST_EDGE + 2 * PERIOD - 0.1e-9
-    _deck.lines = [f"wrdata {folder / 'sampler.txt'} v(clk) v(xsampler.w) v(hp) v(hn) i(vsamplersupply)"]
-    _deck("sampler window and offset", body, f"{stop:.4e}", folder, "sampler")
+    _deck("sampler window and offset", body, f"{stop:.4e}", folder, "sampler",
+          [f"wrdata {folder / 'sampler.txt'} v(clk) v(xsampler.w) v(hp) v(hn) i(vsamplersupply)"])
     time, (clock, window, held_p, held_n, supply) = spice.wrdata(folder / "sampler.txt")
     half = _vdd() / 2
     edge = _crossing(time, clock, half, True, FIRST_EDGE + PERIOD - 0.2e-9)
