@@ -74,3 +74,30 @@ def test_start_state_leaves_ten_millivolts_at_the_edge(monkeypatch):
     assert difference == pytest.approx(0.010, rel=1e-6)
     assert (charge - c2 * difference) / (c1 + c2) == pytest.approx(0.4, abs=1e-9)
     assert v_ctrl - v_c1 > 0.010
+
+
+def test_in_parallel_keeps_the_order_of_the_calls():
+    import time
+
+    def late(value, wait):
+        def call():
+            time.sleep(wait)
+            return value
+        return call
+
+    assert loop.in_parallel(late("a", 0.05), late("b", 0.0), late("c", 0.02), late("d", 0.0)) == ["a", "b", "c", "d"]
+
+
+def test_in_parallel_raises_a_failure_after_every_call_has_run():
+    finished = []
+
+    def fail():
+        raise ValueError("no figure")
+
+    def work():
+        finished.append(1)
+        return 1
+
+    with pytest.raises(ValueError, match="no figure"):
+        loop.in_parallel(fail, work, work, work)
+    assert len(finished) == 3
