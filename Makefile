@@ -5,7 +5,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer clean
+.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power clean
 
 all: lock
 
@@ -90,6 +90,9 @@ divider: deps
 
 crossings: deps
 	$(PYTHON) benches/crossings.py build/crossings --jobs $(JOBS) --run "make crossings"
+
+power: deps
+	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/power.py build/power/$(CORNER) --run "make power at $(COMMIT)"
 
 clean:
 	rm -rf build spec
