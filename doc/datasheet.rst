@@ -241,7 +241,37 @@ These are transistors, from ``benches/iq.py`` at commit c29c9fe (tt, ff) and 0ef
 Power
 -----
 
-The whole IP draws 2.30 mW at tt and 4 GHz in the loop bench of the CI run at commit 6824bc2 (transistors), with the output buffers and their loads. Of that, the ring core takes 1.83 mW (osc bench, band 3, tt, commit ee7e92f), so the other blocks draw about 0.47 mW together. The vmid divider draws 584 µA only while preset is high, and the window's ladder 10 µA. The other blocks (samplers, dividers, level converter, counter, PFD, charge pump, pulser, gm, bias and output buffers) were not measured one by one, so their share is given only as that remainder.
+The whole IP draws 2.30 mW at tt and 4 GHz in the loop bench of the CI run at commit 6824bc2 (transistors). That figure includes the output buffers' drive into their loads, while the BUFx4 loads themselves run from a separate bench supply. ``make power`` (``benches/power.py``, ``doc/power.rst``) gives each instance of the top level its own supply net and ammeter in a copy of the top, runs the whole deck locked at 4 GHz and averages each block's power over 32 ns. At tt (commit 5324fd3, transistors) the blocks add up to 2.295 mW, equal to the supply source of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt (µW)
+   * - ring oscillator (xvco)
+     - 1776
+   * - divide-by-2, I and Q (xdiv2_i, xdiv2_q)
+     - 141 each
+   * - output buffers, I and Q (xoutbuf_i, xoutbuf_q)
+     - 72 each
+   * - charge pump (xcp)
+     - 22
+   * - counter (xcounter)
+     - 15
+   * - bias (xbias)
+     - 15
+   * - level converter (xc2c)
+     - 14
+   * - transconductor (xgm)
+     - 10
+   * - window comparator (xwindow)
+     - 8
+   * - pulser, PFD, samplers, reference buffer, gate, levels, timer, filter
+     - 9 together
+   * - total
+     - 2295
+
+The vdd divider of the preset levels draws 584 µA only while preset is high, so it does not appear in the locked figure. Power is given at the typical corner only, as the specification asks.
 
 Control logic
 -------------
