@@ -52,7 +52,8 @@ COUNTER_EDGES = 2
 # reference edge, whose pair clears it, and the pump is enabled after that pair
 ARM_DELAY = 0.6e-9
 RESET_EDGES = 5
-DETECTOR = "held"
+# the gm charge characteristic carries gm's compression at large held differences, which the held one leaves out
+DETECTOR = "charge"
 PULL_IN_CYCLES = 5000
 LEVEL_STEP = 0.1
 BANDWIDTH_MHZ = (5.0, 15.0)

@@ -110,4 +110,9 @@ The first window bench swept the held difference ±20 mV about the nominal edge 
 Model agreement at tt with the rescaled ring
 --------------------------------------------
 
-With the ring core sixteen times the first cut, the transistor loop at tt settles faster than the model: the phase error is -14.6 ps at 44 ns against -36.1 ps in the model, and the agreement is 32.4% against the 20% row (CI at 6824bc2), while ss gives 3.9%. Each detector characteristic that the loop bench offers misses at tt: the held voltage measured on the whole deck's ring 32.4%, the gm charge 53.1% and the sine 30.0%. With the first-cut ring and the armed pump the same bench gave 11.0% at tt (held characteristic, lock run alone). The cause is not found. The model takes K_VCO of 2.92 GHz/V from the whole deck's lock search and a detector slope of 325 mV/rad, and the transistor loop acts as if its gain were about 1.4 times the model's. This is the first attempt on record for the rescaled ring. The row was met before the rescale and now fails CI.
+With the ring core sixteen times the first cut, the transistor loop at tt settled faster than the model: the phase error was -14.6 ps at 44 ns against -36.1 ps in the model, and the agreement was 32.4% against the 20% row (CI at 6824bc2), 61.1% at ff and 3.9% at ss. Each detector characteristic that the loop bench offers missed at tt and ff. The transistor run also ended on a slow tail of +2.5 ps at tt and +5.4 ps at ff that the model did not have.
+
+The cause was the lock search, not the loop. The deck's start from rest kicks vctrl by 1 to 3 mV, which relaxes through R1 against C2 in 5 ns, so over the 3 to 8 ns of each search run vctrl sat about 1.1 mV (tt) above the voltage that the search credited with the measured frequency. With K_VCO of 2.9 GHz/V at tt and 5.9 GHz/V at ff, C1 started 3 to 6 MHz short of lock. The loop then carried a frequency step on top of the phase step, the proportional path held the phase about 13 ps off while C1 slowly charged, and that offset was read as faster settling against the run's last cycles. The closed-loop ring gave 4.0000 GHz at 349.0 mV at tt, and the search had put C1 at 347.9 mV.
+
+The search now pairs each frequency with vctrl's mean over the same cycles (``obeliq.measure.tuning_point``) and returns the voltage at which the fit gives 4 GHz, and the model starts from the filter state that the transistor run has at its first edge. At ff (loop bench at 545768c) the tail is gone, lock takes 76 ns against 136, and the transistor loop settles slower than the model with the held characteristic (49.8%) and with the sine (42.9%), but within 2.0% of the model with the gm charge characteristic. That characteristic is the held voltage through gm's measured transfer, so it carries gm's compression of 12 to 23% at ±0.3 V of held difference, which the other two leave out. The loop bench therefore compares the model with the charge characteristic.
+
