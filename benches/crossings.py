@@ -2,6 +2,7 @@
 """Each block's shortest bench at the crossings of the operating range, with a results table.
 
     python3 benches/crossings.py [FOLDER] [--jobs N] [--timeout SECONDS] [--run NAME]
+                                 [--bench NAME ...] [--crossing NAME ...]
     python3 benches/crossings.py ring-op FOLDER
     python3 benches/crossings.py deadzone FOLDER
 """
@@ -288,13 +289,27 @@ def results_text(outcomes, tasks, run_name, wall):
             + f"wall_s = {wall:.0f}\n\nbench run times:\n" + "\n".join(seconds) + "\n")
 
 
-def run_all(folder, jobs, timeout, run_name):
+def selected(names=None, crossings=None):
+    """The (crossing, bench) runs in crossing order, and the queue that takes bench after bench."""
+    every = benches()
+    for wanted, known in ((names, [bench.name for bench in every]), (crossings, list(CROSSINGS))):
+        unknown = sorted(set(wanted or ()) - set(known))
+        if unknown:
+            raise ValueError(f"unknown {', '.join(unknown)}; choose from {', '.join(known)}")
+    order = {crossing: index for index, crossing in enumerate(CROSSINGS)}
+    tasks = sorted(((crossing, bench) for bench in every for crossing in bench.crossings
+                    if (not names or bench.name in names) and (not crossings or crossing in crossings)),
+                   key=lambda task: order[task[0]])
+    if not tasks:
+        raise ValueError("no bench runs at the chosen crossings")
+    queue = [task for bench in every for task in tasks if task[1].name == bench.name]
+    return tasks, queue
+
+
+def run_all(folder, jobs, timeout, run_name, names=None, crossings=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    order = {crossing: index for index, crossing in enumerate(CROSSINGS)}
-    tasks = sorted(((crossing, bench) for bench in benches() for crossing in bench.crossings),
-                   key=lambda task: order[task[0]])
-    queue = [task for bench in benches() for task in tasks if task[1].name == bench.name]
+    tasks, queue = selected(names, crossings)
     outcomes = {}
     lock = threading.Lock()
     started = time.monotonic()
@@ -377,8 +392,14 @@ def main():
     parser.add_argument("--jobs", type=int, default=1, help="benches run at once, one ngspice each")
     parser.add_argument("--timeout", type=float, default=3600, help="seconds before a bench counts as hung")
     parser.add_argument("--run", help="name of the run for the table's title")
+    parser.add_argument("--bench", action="append", help="run only this bench (repeatable)")
+    parser.add_argument("--crossing", action="append", help="run only at this crossing (repeatable)")
     args = parser.parse_args()
-    run_all(args.folder, args.jobs, args.timeout, args.run)
+    try:
+        selected(args.bench, args.crossing)
+    except ValueError as error:
+        parser.error(str(error))
+    run_all(args.folder, args.jobs, args.timeout, args.run, args.bench, args.crossing)
 
 
 if __name__ == "__main__":

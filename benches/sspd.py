@@ -184,6 +184,19 @@ cw_hn hn 0 {{cwire}}
     return np.array(phases), np.array(held), np.array(charges)
 
 
+def pulser_figures(time, clock, pulse, window, vdd):
+    """Width and start of the pulse after the second clock edge, and its start after the window's close."""
+    half = vdd / 2
+    edge = _crossing(time, clock, half, True, FIRST_EDGE + PERIOD - 0.2e-9)
+    rise = _crossing(time, pulse, half, True, edge)
+    fall = _crossing(time, pulse, half, False, rise)
+    close = _crossing(time, window, half, False, edge)
+    if fall > edge + PERIOD:
+        raise ValueError(f"the pulse after the edge at {edge * 1e9:.3f} ns outlasts the reference cycle")
+    return {"tp_ns": (fall - rise) * 1e9, "start_ps": (rise - edge) * 1e12,
+            "margin_ps": (rise - close) * 1e12}
+
+
 def measure_pulser(folder):
     folder = Path(folder)
     body = """
@@ -194,16 +207,12 @@ xpulser clk pulse vddpulser 0 bp pulser
 xsampler clk clk clk hp hn vdd 0 sampler
 .ic v(hp)=0 v(hn)=0
 """
+    # the run holds the whole second reference cycle, because tp grows with rfactor and cfactor
+    # and reaches about 1 ns with both at 1.2
     _deck.lines = [f"wrdata {folder / 'pulser.txt'} v(clk) v(pulse) v(xsampler.w)"]
-    _deck("pulser width and start", body, f"{FIRST_EDGE + PERIOD + 1e-9:.4e}", folder, "pulser")
+    _deck("pulser width and start", body, f"{FIRST_EDGE + 2 * PERIOD - 0.1e-9:.4e}", folder, "pulser")
     time, (clock, pulse, window) = spice.wrdata(folder / "pulser.txt")
-    half = _vdd() / 2
-    edge = _crossing(time, clock, half, True, FIRST_EDGE + PERIOD - 0.2e-9)
-    rise = _crossing(time, pulse, half, True, edge)
-    fall = _crossing(time, pulse, half, False, rise)
-    close = _crossing(time, window, half, False, edge)
-    return {"tp_ns": (fall - rise) * 1e9, "start_ps": (rise - edge) * 1e12,
-            "margin_ps": (rise - close) * 1e12}
+    return pulser_figures(time, clock, pulse, window, _vdd())
 
 
 def measure_gm(folder):

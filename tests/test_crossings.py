@@ -113,3 +113,25 @@ def test_the_table_lists_every_row():
     assert len(lines) == 3
     assert lines[1].split()[:6] == ["ss_cold_low_vdd", "osc", "fmin_ghz", "2.55", "<=", "3"]
     assert lines[2].split()[-3:] == ["failure", "not", "built"]
+
+
+def test_a_selection_runs_only_the_chosen_benches_and_crossings():
+    tasks, queue = crossings.selected(["sspd", "model"], ["ff_passives_high", "ss_cold_low_vdd"])
+    assert [(crossing, bench.name) for crossing, bench in tasks] == [
+        ("ss_cold_low_vdd", "sspd"), ("ff_passives_high", "model"), ("ff_passives_high", "sspd")]
+    assert [(crossing, bench.name) for crossing, bench in queue] == [
+        ("ff_passives_high", "model"), ("ss_cold_low_vdd", "sspd"), ("ff_passives_high", "sspd")]
+
+
+def test_no_selection_runs_everything():
+    tasks, queue = crossings.selected()
+    expected = sum(len(bench.crossings) for bench in crossings.benches())
+    assert len(tasks) == len(queue) == expected
+    assert queue[-1][1].name == "divider"
+
+
+@pytest.mark.parametrize("names, places", [(["scope"], None), (None, ["tt_hot"]),
+                                           (["model"], ["ss_cold_low_vdd"])])
+def test_an_unknown_or_empty_selection_fails(names, places):
+    with pytest.raises(ValueError):
+        crossings.selected(names, places)
