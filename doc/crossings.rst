@@ -40,7 +40,7 @@ The sign-off corners pair slow transistors with a hot die and high resistance, a
 Running
 -------
 
-``make crossings`` runs ``benches/crossings.py build/crossings``, which sets ``OBELIQ_CORNER``, ``OBELIQ_TEMP``, ``OBELIQ_VDD``, ``OBELIQ_RFACTOR`` and ``OBELIQ_CFACTOR`` for each crossing and runs every bench in its own folder ``build/crossings/<crossing>/<bench>``. The table is printed and written to ``build/crossings/results.txt`` after every bench, so a stopped run keeps what it measured. ``JOBS`` (default 1) sets how many benches run at once, each with one ngspice.
+``make crossings`` runs ``benches/crossings.py build/crossings``, which sets ``OBELIQ_CORNER``, ``OBELIQ_TEMP``, ``OBELIQ_VDD``, ``OBELIQ_RFACTOR`` and ``OBELIQ_CFACTOR`` for each crossing and runs every bench in its own folder ``build/crossings/<crossing>/<bench>``. The table is printed and written to ``build/crossings/results.txt`` after every bench, so a stopped run keeps what it measured. ``JOBS`` (default 1) sets how many benches run at once, each with one ngspice. ``--bench`` and ``--crossing`` (each repeatable) limit a run to some benches and crossings, for example to rerun one bench at one crossing into a folder of its own.
 
 A bench that exits with an error, runs past its time-out (3600 s), prints a figure that cannot be read or leaves a figure out is a failure, as is a bench that is not in the tree. A figure with a limit is marked pass or fail. A figure without one is marked measured.
 
@@ -70,7 +70,7 @@ A bench that exits with an error, runs past its time-out (3600 s), prints a figu
      - pump currents, dead zones, PFD reset overlap, reference buffer delay, and no qualified pulse at zero error
    * - fll_deadzone
      - ``benches/crossings.py deadzone``, the runs of ``benches/fll_deadzone.py`` at the crossing
-     - firing edges of each zone, and no qualified pulse at zero error
+     - firing edges of each zone on a grid from 20 ps below to 30 ps above the zone, and no qualified pulse at zero error
    * - sspd
      - ``benches/sspd.py``
      - sampler window, offset and droop, pulse width Tp, pulse start after the window's close (must be positive), gm and its compression
@@ -78,12 +78,12 @@ A bench that exits with an error, runs past its time-out (3600 s), prints a figu
      - ``benches/divider.py``
      - correct division at 4 GHz with M = 7, no failure at 6.5 GHz with M = 6 to 10, highest passing frequency and delay
 
-``benches/ring_op.py`` and ``benches/fll_deadzone.py`` set their own corner, so the crossings script calls their functions under the crossing's settings instead of running them whole. The operating point of the ring needs a DC path to the sampler's hold nodes, which the ring bench adds as 1 GΩ across each sampler switch. The product's sampler holds only its transistors and hold capacitors.
+``benches/ring_op.py`` and ``benches/fll_deadzone.py`` set their own corner, so the crossings script calls their functions under the crossing's settings instead of running them whole. Both runs of the dead-zone bench start with the seven cycles that the fll bench runs ahead of its zones (zero error, then 1.5 ns pulses each way at the three output levels), because the pump's bias mirrors start from an initial condition and the zones come out wider over the first cycles. The operating point of the ring needs a DC path to the sampler's hold nodes, which the ring bench adds as 1 GΩ across each sampler switch. The product's sampler holds only its transistors and hold capacitors.
 
 Results
 -------
 
-The figures below come from one run of ``make crossings`` (``benches/crossings.py build/crossings --jobs 1``) at commit 1cea130, with one ngspice at a time. The table was last written after 78 minutes, with every bench but the divider finished at every crossing, and the run was stopped 14 minutes later. The divider had run for 14 minutes at ss_cold_low_vdd, ten of its twelve simulations, and was not run at the other crossings, so it has no figure here. At a crossing the osc, fll and dead-zone benches took 2 to 5 minutes (the fll bench 11 minutes at ff_passives_high), sspd 7 minutes where it finished, the model bench 4 to 7 minutes up to its failure, and the operating points and the filter preset a few seconds. Every figure is from transistors, except the model rows, which were not reached. A value without a mark meets its limit or has none, "fail" marks a figure outside its limit, and "failure" a bench that stopped or a figure that it did not print. Every figure with a limit that was measured met it: the osc rows, the pair margins, the pulse start after the window and the quiet pump at zero error.
+The figures below come from one run of ``make crossings JOBS=2`` (``benches/crossings.py build/crossings --jobs 2``) at commit 3ccd197, on the rescaled ring, with two ngspice at a time. It took 79 minutes. At a crossing the osc, ring start, fll and dead-zone benches took 2 to 6 minutes (the fll bench 12 minutes at ff_passives_high), sspd 7 minutes where it finished, the model bench 5 to 10 minutes up to its failure and the divider 29 minutes. The divider at the two passive crossings was stopped as it started, to free the two slots for the reruns below, so it has no figure there. Every figure is from transistors. A value without a mark meets its limit or has none, "fail" marks a figure outside its limit, and "failure" a bench that stopped or a figure that it did not print. No measured figure with a limit failed it.
 
 .. rubric:: osc
 
@@ -98,22 +98,22 @@ The figures below come from one run of ``make crossings`` (``benches/crossings.p
      - ff_passives_high
    * - fmin_ghz
      - <= 3
-     - 0.921
-     - 2.267
-     - 1.828
-     - 1.114
+     - 0.8023
+     - 2.35
+     - 1.836
+     - 1.079
    * - fmax_ghz
      - >= 5
-     - 5.326
-     - 10.08
-     - 7.696
-     - 7.571
+     - 5.619
+     - 10.09
+     - 7.647
+     - 8.111
    * - overlap_pct
      - >= 30
-     - 88.55
-     - 57.31
-     - 38.63
-     - 95.54
+     - 87.32
+     - 57.09
+     - 38.1
+     - 93.08
 
 .. rubric:: ring_start
 
@@ -126,12 +126,30 @@ The figures below come from one run of ``make crossings`` (``benches/crossings.p
      - ff_hot_low_vdd
      - ss_passives_low
      - ff_passives_high
-   * - (run)
+   * - started_band0
+     - = 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - start_ns_band0
      - 
-     - not built
-     - not built
-     - not built
-     - not built
+     - 0.9363
+     - 0.6311
+     - 0.7237
+     - 0.5585
+   * - started_band15
+     - = 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - start_ns_band15
+     - 
+     - 0.3388
+     - 0.2333
+     - 0.2531
+     - 0.1841
 
 .. rubric:: ring_op
 
@@ -144,54 +162,60 @@ The figures below come from one run of ``make crossings`` (``benches/crossings.p
      - ff_hot_low_vdd
      - ss_passives_low
      - ff_passives_high
+   * - (run)
+     - 
+     - failure, see below
+     - finished
+     - finished
+     - failure, see below
    * - pair_margin_band0_low_mv
      - >= 0
-     - 124.8
-     - 19.8
-     - 41
-     - 110.4
+     - failure
+     - 21.5
+     - 40.2
+     - failure
    * - pair_margin_band0_high_mv
      - >= 0
-     - 145.2
-     - 44.2
-     - 21.3
-     - 132.8
+     - failure
+     - 49
+     - 64.4
+     - failure
    * - pair_margin_band15_low_mv
      - >= 0
-     - 167.6
-     - 91
-     - 109.2
-     - 157.6
+     - failure
+     - 94
+     - 108.1
+     - failure
    * - pair_margin_band15_high_mv
      - >= 0
-     - 169.9
-     - 94.1
-     - 111.8
-     - 160.5
+     - failure
+     - 96.8
+     - 110.4
+     - failure
    * - tail_band0_low_v
      - 
-     - 0.3016
-     - 0.4681
-     - 0.4377
-     - 0.3891
+     - failure
+     - 0.4628
+     - 0.4336
+     - failure
    * - tail_band0_high_v
      - 
-     - 0.2489
-     - 0.4095
-     - 0.3943
-     - 0.334
+     - failure
+     - 0.3952
+     - 0.3693
+     - failure
    * - tail_band15_low_v
      - 
-     - 0.1758
-     - 0.2743
-     - 0.2382
-     - 0.2574
+     - failure
+     - 0.2552
+     - 0.2197
+     - failure
    * - tail_band15_high_v
      - 
-     - 0.167
-     - 0.2638
-     - 0.2288
-     - 0.2469
+     - failure
+     - 0.2447
+     - 0.2103
+     - failure
 
 .. rubric:: lpf_preset
 
@@ -204,30 +228,36 @@ The figures below come from one run of ``make crossings`` (``benches/crossings.p
      - ff_hot_low_vdd
      - ss_passives_low
      - ff_passives_high
+   * - (run)
+     - 
+     - failure, see below
+     - finished
+     - finished
+     - failure, see below
    * - lpf.vmid_mv
      - 
-     - 358.5
-     - 357.2
-     - 357.3
-     - 395
+     - failure
+     - 355.5
+     - 338.6
+     - failure
    * - lpf.settle_0mv_ns
      - 
-     - 267.9
-     - 118.9
-     - 159.7
-     - 194.1
+     - failure
+     - 121.7
+     - 166.8
+     - failure
    * - lpf.settle_550mv_ns
      - 
-     - 257.7
-     - 108.9
-     - 150.5
-     - 161.7
+     - failure
+     - 111.5
+     - 162.4
+     - failure
    * - lpf.leak_550mv_pa
      - 
-     - -72.81
-     - -9308
-     - -5981
-     - -141.9
+     - failure
+     - -7743
+     - -4779
+     - failure
 
 .. rubric:: fll
 
@@ -369,8 +399,8 @@ The figures below come from one run of ``make crossings`` (``benches/crossings.p
    * - (run)
      - 
      - failure, see below
-     - not run
-     - not run
+     - finished
+     - finished
      - failure, see below
    * - sampler.window_ps
      - 
@@ -414,6 +444,48 @@ The figures below come from one run of ``make crossings`` (``benches/crossings.p
      - 8.558
      - 7.11
      - failure
+
+.. rubric:: divider
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_low_vdd
+     - ff_hot_low_vdd
+     - ss_passives_low
+     - ff_passives_high
+   * - (run)
+     - 
+     - finished
+     - finished
+     - stopped, see below
+     - stopped, see below
+   * - divides_at_4p0ghz
+     - = 1
+     - 1
+     - 1
+     - not run
+     - not run
+   * - top_failures
+     - <= 0
+     - 0
+     - 0
+     - not run
+     - not run
+   * - fmax_ok_ghz
+     - 
+     - 10
+     - 10
+     - not run
+     - not run
+   * - delay_ps
+     - 
+     - 116.7
+     - 92.9
+     - not run
+     - not run
 
 .. rubric:: model
 
@@ -505,46 +577,234 @@ The figures below come from one run of ``make crossings`` (``benches/crossings.p
      - failure
      - failure
 
-Rescaled ring
--------------
+Reruns after the bench mends
+----------------------------
 
-The ring core was rescaled sixteenfold after the run above (commit ee7e92f), so the osc, ring operating point and model figures above belong to the first-cut ring and have not been rerun on the present one. The start of the rescaled ring from vco_en was run with ``benches/ring_start.py`` at each crossing and corner (transistors, commit ee7e92f), and it started in every case.
+The failing sspd, dead-zone and model benches were rerun at commit 160a94b, which holds the mends below, with ``benches/crossings.py build/crossings_mended --jobs 2 --bench model --bench fll_deadzone --bench sspd --crossing ss_cold_low_vdd --crossing ff_passives_high`` (23 minutes). The dead-zone figures at ss_cold_low_vdd and ff_passives_high and the sspd figures at both crossings are now complete. The model bench at ff_passives_high passes the pulser and stops at a later run.
+
+.. rubric:: fll_deadzone
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
-     - Band 0 start
-     - Band 15 start
-   * - tt, ss, ff
-     - 0.71, 1.64, 0.38 ns
-     - 0.24, 0.51, 0.14 ns
-   * - ss_cold_low_vdd
-     - 0.82 ns
-     - 0.28 ns
-   * - ff_hot_low_vdd
-     - 0.78 ns
-     - 0.28 ns
-   * - ss_passives_low
-     - 1.00 ns
-     - 0.35 ns
-   * - ff_passives_high
-     - 0.57 ns
-     - 0.18 ns
+   * - Figure
+     - Limit
+     - ss_cold_low_vdd
+     - ff_hot_low_vdd
+     - ss_passives_low
+     - ff_passives_high
+   * - firing_acquire_up_ps
+     - 
+     - 188.6
+     - not run
+     - not run
+     - 166.8
+   * - firing_acquire_dn_ps
+     - 
+     - 192.5
+     - not run
+     - not run
+     - 173
+   * - firing_locked_up_ps
+     - 
+     - 1020
+     - not run
+     - not run
+     - 961
+   * - firing_locked_dn_ps
+     - 
+     - 1020
+     - not run
+     - not run
+     - 968.2
+   * - acquire_zero_upq
+     - <= 0
+     - 0
+     - not run
+     - not run
+     - 0
+   * - acquire_zero_dnq
+     - <= 0
+     - 0
+     - not run
+     - not run
+     - 0
+   * - locked_zero_upq
+     - <= 0
+     - 0
+     - not run
+     - not run
+     - 0
+   * - locked_zero_dnq
+     - <= 0
+     - 0
+     - not run
+     - not run
+     - 0
+
+.. rubric:: sspd
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_low_vdd
+     - ff_hot_low_vdd
+     - ss_passives_low
+     - ff_passives_high
+   * - sampler.window_ps
+     - 
+     - 50.89
+     - not run
+     - not run
+     - 32.84
+   * - sampler.offset_ps
+     - 
+     - -13.51
+     - not run
+     - not run
+     - -7.832
+   * - sampler.droop_mv
+     - 
+     - -0.003352
+     - not run
+     - not run
+     - 0.0001833
+   * - pulser.tp_ns
+     - 
+     - 0.8721
+     - not run
+     - not run
+     - 1.008
+   * - pulser.margin_ps
+     - >= 0
+     - 70.11
+     - not run
+     - not run
+     - 40.17
+   * - gm.gm_us
+     - 
+     - 11.31
+     - not run
+     - not run
+     - 12.63
+   * - gm.compression_mid_pct
+     - 
+     - 15
+     - not run
+     - not run
+     - 5.426
+
+.. rubric:: model
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_low_vdd
+     - ff_hot_low_vdd
+     - ss_passives_low
+     - ff_passives_high
+   * - (run)
+     - 
+     - not run
+     - not run
+     - not run
+     - failure, see below
+   * - bandwidth_mhz N=12
+     - 5 to 15
+     - not run
+     - not run
+     - not run
+     - failure
+   * - bandwidth_mhz N=14
+     - 5 to 15
+     - not run
+     - not run
+     - not run
+     - failure
+   * - bandwidth_mhz N=16
+     - 5 to 15
+     - not run
+     - not run
+     - not run
+     - failure
+   * - bandwidth_mhz N=18
+     - 5 to 15
+     - not run
+     - not run
+     - not run
+     - failure
+   * - bandwidth_mhz N=20
+     - 5 to 15
+     - not run
+     - not run
+     - not run
+     - failure
+   * - peaking_db N=12
+     - <= 1.5
+     - not run
+     - not run
+     - not run
+     - failure
+   * - peaking_db N=14
+     - <= 1.5
+     - not run
+     - not run
+     - not run
+     - failure
+   * - peaking_db N=16
+     - <= 1.5
+     - not run
+     - not run
+     - not run
+     - failure
+   * - peaking_db N=18
+     - <= 1.5
+     - not run
+     - not run
+     - not run
+     - failure
+   * - peaking_db N=20
+     - <= 1.5
+     - not run
+     - not run
+     - not run
+     - failure
+   * - relock_ns
+     - <= 1000
+     - not run
+     - not run
+     - not run
+     - failure
+   * - cold_start_ns
+     - <= 5000
+     - not run
+     - not run
+     - not run
+     - failure
 
 Failures
 --------
 
-The failures of the run below, with their causes as far as the logs show them and a proposed fix. No circuit was changed for them.
+The failures of the run at 3ccd197 with their causes. No circuit was changed for them.
 
-ring_start at every crossing
-    ``benches/ring_start.py`` is not in this tree, so the start of the ring from vco_en in bands 0 and 15 was not checked.
+sspd at ss_cold_low_vdd and ff_passives_high, model at ff_passives_high (mended)
+    The pulse width Tp grows with rfactor and cfactor, because the pulser's ramp capacitor scales with cfactor and its bias current falls as the bias resistor grows. Tp is 0.87 ns at ss_cold_low_vdd and 1.01 ns at ff_passives_high, against 0.25 ns at the other crossings. The pulser run ended 1.0 ns after the second clock edge, so the pulse had no falling edge inside it. The run now holds the whole second reference cycle, and a pulse that outlasts the cycle is refused. The doubled Tp also doubles gm·Tp (19.5 fC/V at ff_passives_high against 5.9 fC/V at ss_passives_low), which the gain trim must take up through the pulse-width timer.
 
-model at ss_passives_low
-    The model refuses the corner's figures because the FLL's acquire zone (113 and 116 ps from the fll bench) is shorter than the PFD's reset overlap (152 ps). The zone comes from a bias ramp whose capacitor scales with cfactor, while the overlap comes from the kit flip-flops and does not, so a cfactor of 0.8 on slow transistors puts the zone under the overlap. The dead-zone bench saw no qualified pulse at zero error at this crossing, but the margin is gone. At ff_hot_low_vdd the zone (97 and 100 ps) also lies under the overlap (102 ps), where the model was not run. The proposed fix is an acquire zone that follows the PFD's own reset delay, for example a ramp started by a copy of the reset path, or a ramp capacitor that leaves 1.3 times the overlap at cfactor 0.8 with a matching locked zone. Bandwidth, peaking, relock and cold start were not reached.
+fll_deadzone at ss_cold_low_vdd and ff_passives_high (mended)
+    The probe measured the zones in the first cycles after the supply ramp, where the pump's bias mirrors are still settling from their initial condition and the zones are wider (270 and 228 ps at ss_cold_low_vdd, against 184 and 188 ps from the fll bench). The grid started at that zone and fired at its first step, so the edge was not bracketed (nan). Both runs now start with the fll bench's seven warm-up cycles, and the grid reaches 20 ps below the zone. No qualified pulse fired at zero error in either run.
 
-model at ff_passives_high, sspd at ss_cold_low_vdd and ff_passives_high
-    The pulse width Tp grows with rfactor and cfactor, because the pulser's ramp capacitor scales with cfactor and its bias current falls as the bias resistor grows. The first pulse of the pulser bench is 0.87 ns wide at ss_cold_low_vdd and 1.01 ns at ff_passives_high, against 0.50 ns at tt. The pulser bench in ``benches/sspd.py`` ends its run 1.0 ns after the second clock edge, so the second pulse has no falling edge inside it and the bench stops (``no fall edge through vdd/2``). The sampler figures of these runs are lost with it, because the bench prints at its end. The pulse still ends inside the reference cycle. The proposed fix is a pulser run of half a reference period after the second edge. The doubled Tp also doubles gm·Tp, which the gain trim must take up through the pulse-width timer (not built).
+model at ss_passives_low (circuit limit)
+    The model refuses the corner because the FLL's acquire zone (113 and 116 ps) is shorter than the PFD's reset overlap (152 ps). The zone comes from a ramp capacitor that scales with cfactor, while the overlap comes from the kit flip-flops and does not. At ff_hot_low_vdd the zone (97 and 100 ps) also sits at the overlap (102 ps). The proposed fix is an acquire zone that follows the PFD's own reset delay, for example a ramp started by a copy of the reset path, or a ramp capacitor that leaves 1.3 times the overlap at cfactor 0.8, with a matching locked zone.
 
-fll_deadzone at ss_cold_low_vdd and ff_passives_high
-    The firing edge is not bracketed (printed as nan) for three edges at ss_cold_low_vdd and the locked up edge at ff_passives_high. The qualified pulse already fires at the zone that the bench's probe measured, because the probe's long pulses come in the first cycles after the supply ramp, where the zones are wider than later on (270 and 228 ps in the probe against 184 and 188 ps from the fll bench at ss_cold_low_vdd). No pulse appeared at zero error. The proposed fix is a few warm-up cycles before the probe, or a grid that also reaches below the probe's zone.
+model at ff_passives_high after the pulser mend (bench convergence)
+    The preset-levels run of the model bench stops with a time step too small at node ``xlevels_up.xdown.n_m2_g`` after 15 ps, at ff -40 °C. Bandwidth, peaking, relock and cold start were not reached. The levels run belongs to ``benches/loop.py``, which was not changed here.
+
+ring_op and lpf_preset at ss_cold_low_vdd and ff_passives_high (bench convergence)
+    Both crossings are at -40 °C. The ring's operating point finds a singular matrix at internal nodes of the sampler's dummy devices, and the filter's leakage run (``leak_200mv``), which now holds the preset-levels block, fails its operating point through gmin and source stepping. Both passed on the ring before its rescale. The proposed fix is a transient from rest in place of the operating point, as ``benches/lpf_preset.py`` already does for its level runs, in ``benches/ring_op.py`` and in the leakage run.
+
+divider at ss_passives_low and ff_passives_high
+    Stopped at its start to free the slots for the reruns, so it was not run there. It divided correctly at the other two crossings up to 10 GHz.
