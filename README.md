@@ -42,7 +42,7 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | jitter_stretch | ≤ 3 ps | 2.36 ps (ff) | estimate | met, gates nothing |
 | jitter_goal (own stretch) | ≤ 1.0 ps | 2.36 ps (ff) | estimate | missed, gates nothing |
 
-The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 8.8 fC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's held-voltage characteristic measured on the whole deck's ring. The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows an earlier tt lock (commit 68d1484, first ring, pump disabled) and `plots/tuning_tt.png` the first ring's tuning curves (commit f600700); neither has been redrawn for the rescaled ring. `plots/phase_noise_tt.png` shows the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds one run of the crossings of the operating range, on the ring before its rescale.
+The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 8.8 fC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The lock search pairs each frequency with vctrl's mean over the measured cycles; before that change C1 started 3 to 6 MHz short of lock at tt and ff, and the agreement row missed (`doc/failures.rst`). With the mended search, single loop-bench runs gave an agreement of 2.00% at ff (545768c) and 2.28% at tt (`make lock` at 0666fc7), lock in 76 and 68 ns. The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt lock of `make lock` at 0666fc7 on the rescaled ring, whose model curve takes the held characteristic (31.4% in that run) because the loop bench then still compared with it, and `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c. `plots/phase_noise_tt.png` shows the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range on the rescaled ring, with the failures that remain (listed in `signoff/pending`). `doc/power.rst` gives the power of each block at tt.
 
 Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° (ss); tt 2.04°, ff 2.10°), model agreement within 10% (61.1% (ff); tt 32.4%, ss 3.9%), relock within 500 ns and cold start within 2 µs.
 
@@ -57,7 +57,7 @@ Two commands set up and run everything on a fresh machine of this kind, from the
 | `make lock` | installs the Python packages, then runs the transistor loop at TT (4 GHz, lock from the lock row's start), prints its figures and writes `plots/lock_tt.png` |
 | `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/obeliq.toml` whole, then prints the sign-off run's wall time |
 
-`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about two hours on one core), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
+`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 80 minutes with JOBS=2), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
 
 The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, g++, Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and cocotb, and `signoff`, the sign-off tool of this machine. `signoff run` compares the locked limits in `signoff/obeliq.limits.toml` with `../shared/lock` where it exists, runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
