@@ -58,7 +58,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - The supply and resistor spreads move the tail current by far more than the plan's ±30%, so a span sized for it misses 3.0 GHz at ff or 5.0 GHz at ss.
      - serious
      - The band span at TT is set from the osc bench at ss and ff at both temperature ends.
-     - Range and overlap rows at every corner and both temperature ends, and ``make crossings`` outside CI. Status: met at every corner and both temperature ends with the rescaled ring (fmin 2.54 GHz at ff 125 °C, fmax 5.31 GHz at ss 125 °C, overlap 41.8%). The crossings (``doc/crossings.rst``) met the range rows at all four crossings on the ring before its rescale, and the rescaled ring starts from its enable in bands 0 and 15 at every crossing. The osc rows of the crossings have not been rerun on the rescaled ring, and the doubled wire load is open.
+     - Range and overlap rows at every corner and both temperature ends, and ``make crossings`` outside CI. Status: met at every corner and both temperature ends with the rescaled ring (fmin 2.54 GHz at ff 125 °C, fmax 5.31 GHz at ss 125 °C, overlap 41.8%). The crossings (``doc/crossings.rst``, run on the rescaled ring) meet the range rows at all four crossings (fmin 0.80 to 2.35 GHz, fmax 5.62 to 10.09 GHz, overlap 38.1 to 93.1%), and the ring starts from its enable in bands 0 and 15 at every crossing. The doubled wire load is open.
    * - R10
      - With a 300 ns filter zero and hand-off after 8 quiet cycles, relock exceeded 3.5 µs and cold start 5.1 µs.
      - serious
@@ -113,7 +113,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - A·gm·Tp·R1 goes as R·C, which counts of K_VCO never see.
      - serious
      - The first loop's figures show that it does not: gm·R1 holds and Tp moves with the pulser's threshold. The chip measures Tp with a copy of the pulser's ramp and K_VCO by counts (``doc/failures.rst``).
-     - Model bandwidth and peaking at every divide and corner with the logic's code. The crossings with passives against transistors are not run yet. Status: met on the model with the logic's code (peaking at most 0.45 dB); the crossings are open.
+     - Model bandwidth and peaking at every divide and corner with the logic's code. At the crossings with passives against transistors the model bench stops before its bandwidth, at ss with R and C at -20% on the acquire zone under the PFD's reset overlap and at ff with R and C at +20% on the preset-levels run at -40 °C (``doc/crossings.rst``). Status: met on the model with the logic's code (peaking at most 0.45 dB); the passive crossings are open.
    * - R15
      - A ±30 mV near window is 4.8 ps at 4 GHz, so with 4 ps rms of jitter a false loss of lock comes every 17 µs.
      - serious
