@@ -15,18 +15,18 @@ obeliq_ctrl (ref domain) ─ band, M, g, pl, preset, fll_en, dz_sel, ss_en, vco_
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 6824bc2 (5018 s of sign-off on 8 cores, over the 60 minutes that CI should take); "block runs" are single bench runs of this tree at the commit given in `doc/datasheet.rst`.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit f0b6a6c with an empty HOME (4725 s of sign-off on 8 cores, over the 60 minutes that CI should take, most of it the loop bench's whole-deck lock run of about 40 minutes a corner); "block runs" are single bench runs of this tree at the commit given in `doc/datasheet.rst`.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
 | range_low | ≤ 3.0 GHz | 2.54 GHz (ff, 125 °C) | transistors, osc bench, CI | met |
 | range_high | ≥ 5.0 GHz | 5.30 GHz (ss, 125 °C) | transistors, osc bench, CI | met |
 | band_overlap | ≥ 30% | 41.8% (ff, 125 °C) | transistors, osc bench, CI | met |
-| lock_tt | ≤ 160 ns | 56 ns | transistors, loop bench, CI | met |
-| lock | ≤ 160 ns | 136 ns (ff); tt 56, ss 44 | transistors, loop bench, CI | met |
-| spur | ≤ -33 dBc | -49.0 dBc (ff); tt -54.8, ss -62.0 | transistors, loop bench, CI | met |
+| lock_tt | ≤ 160 ns | 68 ns | transistors, loop bench, CI | met |
+| lock | ≤ 160 ns | 76 ns (ff); tt 68, ss 48 | transistors, loop bench, CI | met |
+| spur | ≤ -33 dBc | -73.5 dBc (ss); tt -80.6, ff -75.9 | transistors, loop bench, CI | met |
 | power | ≤ 20 mW at tt | 2.30 mW | transistors, loop bench, CI | met |
-| model_agreement | ≤ 20% | 61.1% (ff); tt 32.4%, ss 3.9% | model against transistors, loop bench, CI | **missed at tt and ff, fails CI** (`doc/failures.rst`) |
+| model_agreement | ≤ 20% | 3.80% (ss); tt 2.28%, ff 2.00% | model with the gm charge characteristic against transistors, loop bench, CI | met |
 | iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI | met |
 | jitter | ≤ 4 ps rms | 2.36 ps (ff); tt 1.71, ss 1.31 | estimate, model bench, CI | met |
 | bandwidth | 5 to 15 MHz | 6.18 to 11.96 MHz (ff, N = 12 and 18) | model, logic's own code, CI | met |
@@ -42,11 +42,11 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | jitter_stretch | ≤ 3 ps | 2.36 ps (ff) | estimate | met, gates nothing |
 | jitter_goal (own stretch) | ≤ 1.0 ps | 2.36 ps (ff) | estimate | missed, gates nothing |
 
-The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 8.8 fC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The lock search pairs each frequency with vctrl's mean over the measured cycles; before that change C1 started 3 to 6 MHz short of lock at tt and ff, and the agreement row missed (`doc/failures.rst`). With the mended search, single loop-bench runs gave an agreement of 2.00% at ff (545768c) and 2.28% at tt (`make lock` at 0666fc7), lock in 76 and 68 ns. The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt lock of `make lock` at 0666fc7 on the rescaled ring, whose model curve takes the held characteristic (31.4% in that run) because the loop bench then still compared with it, and `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c. `plots/phase_noise_tt.png` shows the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range on the rescaled ring, with the failures that remain (listed in `signoff/pending`). `doc/power.rst` gives the power of each block at tt.
+The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 8.6 fC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The lock search pairs each frequency with vctrl's mean over the measured cycles; before that change C1 started 3 to 6 MHz short of lock at tt and ff, and the agreement row missed (`doc/failures.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt lock of `make lock` at 0666fc7 on the rescaled ring, whose model curve takes the held characteristic (31.4% in that run) because the loop bench then still compared with it, and `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c. `plots/phase_noise_tt.png` shows the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range on the rescaled ring, with the failures that remain (listed in `signoff/pending`). `doc/power.rst` gives the power of each block at tt.
 
-Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° (ss); tt 2.04°, ff 2.10°), model agreement within 10% (61.1% (ff); tt 32.4%, ss 3.9%), relock within 500 ns and cold start within 2 µs.
+The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° (ss); tt 2.04°, ff 2.10°), relock within 500 ns and cold start within 2 µs.
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The verdict of the CI run above is SIGNOFF FAIL. model_agreement, a row that was met with the first ring, misses at tt and ff with the rescaled ring and is not on the pending list, and the planted band-leg slip was not counted as caught, because the osc bench stops on a band table that is not monotonic instead of printing a figure (listed in `signoff/pending`). A second ring fault that the osc bench measures, a decade slip on the fixed leg (`tests/faults/fixed_leg_slip.patch`, fmin 4.85 GHz at ff 125 °C in one osc run), was added after that run and has not yet run in CI. Only SIGNOFF PASS is signed off.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF OPEN with exit 0: every failing item (relock at ss and the three flow rows) stands in `signoff/pending`, and all four planted faults were caught (the logic's near-filter slip with 7 bench failures; the pulser ramp slip with bandwidths of 0.97 to 1.61 MHz; the band-leg slip with fmax 4.36 GHz at ss 125 °C; the fixed-leg slip with fmin 4.85 GHz at ff 125 °C). Only SIGNOFF PASS is signed off.
 
 ## Use
 
