@@ -114,5 +114,5 @@ With the ring core sixteen times the first cut, the transistor loop at tt settle
 
 The cause was the lock search, not the loop. The deck's start from rest kicks vctrl by 1 to 3 mV, which relaxes through R1 against C2 in 5 ns, so over the 3 to 8 ns of each search run vctrl sat about 1.1 mV (tt) above the voltage that the search credited with the measured frequency. With K_VCO of 2.9 GHz/V at tt and 5.9 GHz/V at ff, C1 started 3 to 6 MHz short of lock. The loop then carried a frequency step on top of the phase step, the proportional path held the phase about 13 ps off while C1 slowly charged, and that offset was read as faster settling against the run's last cycles. The closed-loop ring gave 4.0000 GHz at 349.0 mV at tt, and the search had put C1 at 347.9 mV.
 
-The search now pairs each frequency with vctrl's mean over the same cycles (``obeliq.measure.tuning_point``) and returns the voltage at which the fit gives 4 GHz, and the model starts from the filter state that the transistor run has at its first edge. At ff (loop bench at 545768c) the tail is gone, lock takes 76 ns against 136, and the transistor loop settles slower than the model with the held characteristic (49.8%) and with the sine (42.9%), but within 2.0% of the model with the gm charge characteristic. That characteristic is the held voltage through gm's measured transfer, so it carries gm's compression of 12 to 23% at ±0.3 V of held difference, which the other two leave out. The loop bench therefore compares the model with the charge characteristic.
+The search now pairs each frequency with vctrl's mean over the same cycles (``obeliq.measure.tuning_point``) and returns the voltage at which the fit gives 4 GHz, and the model starts from the filter state that the transistor run has at its first edge. At ff (loop bench at 545768c) the tail is gone, lock takes 76 ns against 136, and the transistor loop settles slower than the model with the held characteristic (49.8%) and with the sine (42.9%), but within 2.0% of the model with the gm charge characteristic. That characteristic is the held voltage through gm's measured transfer, so it carries gm's compression of 12 to 23% at ±0.3 V of held difference, which the other two leave out. The loop bench therefore compares the model with the charge characteristic. In the whole CI run at f0b6a6c the agreement is 2.28% at tt, 3.80% at ss and 2.00% at ff, and lock takes 68, 48 and 76 ns.
 
