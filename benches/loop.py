@@ -661,6 +661,32 @@ def measured_detector(folder, search, late, v_lock, code, charge_per_volt):
     return tables
 
 
+def arming(opened, vdd):
+    """Rise times of rstn and fll_en for the closed run, from an open-loop run with the same start.
+
+    Returns them with the dclk edge that the counter's first divided edge
+    follows, one period early, and the first buffered reference edge.
+    """
+    dclk = measure.crossings(opened["time"], opened["dclk"], level=vdd / 2, edge="rise")
+    reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
+    release, divided = counter_release(dclk, reference, 2 / (N_LOCK * F_REF))
+    return dict(rstn=release + T_REF, fll_en=reference + T_REF + ARM_DELAY), divided, reference
+
+
+def operating_point(folder):
+    """Band and fine-tune point of 4 GHz from the osc runs, the block figures, and the logic's trim code."""
+    bands = Bands(folder / "bands")
+    point, pulser, preset = in_parallel(lambda: bands.search(N_LOCK * F_REF),
+                                        lambda: sspd.measure_pulser(folder / "blocks" / "pulser"),
+                                        lambda: preset_figures(folder / "preset"))
+    log(f"band {point['band']} holds {N_LOCK * F_REF / 1e9:.1f} GHz near vctrl {point['vctrl']:.3f} V "
+        f"in the osc bench")
+    blocks = Blocks(folder / "blocks", point["common"], pulser)
+    code = logic_code(bands.results[point["band"]]["freq"], blocks, preset["vmid_v"])
+    log(f"gain trim code {code} from the logic's rule")
+    return point, blocks, code
+
+
 def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, placements=4):
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
@@ -701,10 +727,7 @@ def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, place
         lambda: measured_detector(folder / "detector", search, late, v_lock, code,
                                   model_params.gm_s * model_params.tp_s), place)
 
-    dclk = measure.crossings(opened["time"], opened["dclk"], level=vdd / 2, edge="rise")
-    reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
-    release, divided = counter_release(dclk, reference, 2 / (N_LOCK * F_REF))
-    rises = dict(rstn=release + T_REF, fll_en=reference + T_REF + ARM_DELAY)
+    rises, divided, reference = arming(opened, vdd)
     log(f"counter released at {rises['rstn'] * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
         f"{(divided + T_REF) * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the second reference "
         f"edge at the PFD; fll_en rises at {rises['fll_en'] * 1e9:.4f} ns")
@@ -836,16 +859,7 @@ def main():
         model_figures(folder)
         return
 
-    bands = Bands(folder / "bands")
-    point, pulser, preset = in_parallel(lambda: bands.search(N_LOCK * F_REF),
-                                        lambda: sspd.measure_pulser(folder / "blocks" / "pulser"),
-                                        lambda: preset_figures(folder / "preset"))
-    log(f"band {point['band']} holds {N_LOCK * F_REF / 1e9:.1f} GHz near vctrl {point['vctrl']:.3f} V "
-        f"in the osc bench")
-    blocks = Blocks(folder / "blocks", point["common"], pulser)
-    vmid = preset["vmid_v"]
-    code = logic_code(bands.results[point["band"]]["freq"], blocks, vmid)
-    log(f"gain trim code {code} from the logic's rule")
+    point, blocks, code = operating_point(folder)
     result = transistor_loop(folder, blocks, point["band"], code, point["vctrl"], point["kvco"])
     figures = loop_figures(result, result["model_params"])
     (folder / "compare.json").write_text(json.dumps(dict(

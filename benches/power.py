@@ -194,13 +194,8 @@ def main():
              f"run {run_name or 'power bench at ' + loop.commit()}")
 
     # lock point as the loop bench finds it
-    target = loop.N_LOCK * loop.F_REF
-    bands = loop.Bands(folder / "bands")
-    point = bands.search(target)
+    point, blocks, code = loop.operating_point(folder)
     band = point["band"]
-    blocks = loop.Blocks(folder / "blocks", point["common"])
-    vmid = loop.preset_figures(folder / "preset")["vmid_v"]
-    code = loop.logic_code(bands.results[band]["freq"], blocks, vmid)
     v_lock, kvco, search = loop.find_lock_voltage(folder, band, code, point["vctrl"], point["kvco"])
     common = float(np.mean(search["common"][search["time"] > 3e-9]))
     loop.log(f"band {band}, trim code {code}, C1 {v_lock:.5f} V, K_VCO {kvco / 1e9:.3f} GHz/V, "
@@ -211,10 +206,7 @@ def main():
     start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=loop.RING_START, hold_ic=common,
                  ref_delay=loop.FIRST_EDGE)
     opened = loop.run_whole(folder, "placement", stop_ns=loop.FIRST_EDGE * 1e9 + 0.6, open_loop=True, **start)
-    dclk = measure.crossings(opened["time"], opened["dclk"], level=vdd / 2, edge="rise")
-    reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
-    release, _ = loop.counter_release(dclk, reference, 2 / target)
-    rises = dict(rstn=release + loop.T_REF, fll_en=reference + loop.T_REF + loop.ARM_DELAY)
+    rises, _, _ = loop.arming(opened, vdd)
 
     # whole deck with a supply net for each instance
     run = folder / "power"

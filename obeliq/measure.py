@@ -109,6 +109,12 @@ def first_crossing(time, signal, level, edge, after):
 def frequency(time, signal, settle=0.0, level=None):
     """Mean frequency in Hz from the rising crossings after settle."""
     time, signal = _series(time, signal)
+    edges = _cycles_after(time, signal, settle, level)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def _cycles_after(time, signal, settle, level):
+    """Rising crossings of signal after settle, at least five; level None is the middle of its swing there."""
     settle = _number("settle", settle)
     kept = time >= settle
     if np.count_nonzero(kept) < 2:
@@ -119,7 +125,7 @@ def frequency(time, signal, settle=0.0, level=None):
     edges = crossings(time, signal, level, "rise")
     if edges.size < 5:
         raise ValueError(f"{edges.size - 1} cycles after settle, needs at least 4")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return edges
 
 
 def tuning_point(time, ring, control, settle=0.0):
@@ -131,13 +137,7 @@ def tuning_point(time, ring, control, settle=0.0):
     """
     time, ring = _series(time, ring, "ring")
     _, control = _series(time, control, "control")
-    settle = _number("settle", settle)
-    kept = time >= settle
-    if np.count_nonzero(kept) < 2:
-        raise ValueError(f"no waveform after settle = {settle} s")
-    rising = crossings(time[kept], ring[kept], 0.0, "rise")
-    if rising.size < 5:
-        raise ValueError(f"{rising.size - 1} cycles after settle, needs at least 4")
+    rising = _cycles_after(time, ring, settle, 0.0)
     start, stop = rising[0], rising[-1]
     return charge(time, control, start, stop) / (stop - start), (rising.size - 1) / (stop - start)
 
