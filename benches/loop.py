@@ -1,4 +1,4 @@
-"""Closed-loop bench: block figures, the phase-domain model, then the whole transistor deck.
+"""Closed-loop bench: block figures, the phase-domain model, then the settling run and the locked run.
 
     python3 benches/loop.py model [FOLDER]
     python3 benches/loop.py loop [FOLDER] [--plot PNG --run NAME]
@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "benches"))
 
+import behavioural  # noqa: E402
 import fll  # noqa: E402
 import lpf_preset  # noqa: E402
 import noise as noise_bench  # noqa: E402
@@ -44,6 +45,13 @@ LOCK_LIMIT = 5e-12
 CONTROL_OHMS = 1000
 G_CODE = 7
 MAX_STEP_PS = 2.5
+# a behavioural ring holds its frequency exactly at any step, so its deck takes twice the whole deck's
+SETTLE_STEP_PS = 5.0
+CYCLES = 10
+LOCKED_CYCLES = 6
+START_ERROR = 4e-12
+CHARGE_LEAD = 0.5e-9
+CORRECTION_SPAN = 1e-12
 RING_START = {"vip": 0.52, "vin": 0.46}
 # the div2 squarers take about 4 ns to reach their bias, and the counter needs a clean dclk before this edge
 FIRST_EDGE = 9e-9
@@ -97,7 +105,9 @@ PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 "
 
 
 def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
-               hold_ic=None, rises=None):
+               hold_ic=None, rises=None, behaviour=None, max_step_ps=MAX_STEP_PS):
+    """The closed loop's deck; with behaviour (the ring's B-source lines and its start phase) the ring and the
+    dividers are behavioural and every other block stays transistors."""
     bits = levels(band, g=code)
     if open_loop:
         bits.update(ss_en=0, fll_en=0)
@@ -118,53 +128,73 @@ def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=F
         initial += [f"v(xdut.{net})={hold_ic:.4f}" for net in ("hp", "hn", "hqp", "hqn")]
     # the window comparator's latches start decided, because ngspice cannot leave their balanced point
     initial += [f"v(xdut.xwindow.q{edge})=0 v(xdut.xwindow.qb{edge})={spice.corner_value('vdd')}" for edge in "ulq"]
+    if behaviour is None:
+        top, top_include, cell, saved = spice.top_text(), spice.top(), "obeliq", SAVED
+        loads = "\n".join(f"xload_{name} 0 vnext clk_{name} load_{name} BUFx4_ASAP7_75t_R\n"
+                          f"cwire_{name} clk_{name} 0 5f" for name in ("i", "ib", "q", "qb"))
+    else:
+        lines, phase = behaviour
+        top = behavioural.top_text(lines)
+        path = Path(folder) / "settle_top.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(top)
+        top_include, cell, saved = f'.include "{path}"\n', "obeliq_settle", SETTLE_SAVED
+        initial.append(f"v(xdut.phase)={phase:.9f}")
+        # the outputs have no buffers behind a behavioural ring, so each is held by a resistor
+        loads = "\n".join(f"rload_{name} clk_{name} 0 1meg" for name in ("i", "ib", "q", "qb"))
+    # a 5 ps step cannot start the behavioural deck from a supply step, so its supply rises over 1 ns
+    supply = "pwl(0 0 1n {vdd})" if behaviour else "{vdd}"
     bench = f"""
-vdd vdd 0 {{vdd}}
+vdd vdd 0 {supply}
 vnext vnext 0 {{vdd}}
 vref ref_source 0 pulse(0 {{vdd}} {ref_delay * 1e12:.4f}p 20p 20p {T_REF / 2 * 1e12 - 20:.4f}p {T_REF * 1e12:.4f}p)
 rref ref_source ref_in 50
 {chr(10).join(sources)}
-xdut {pins} obeliq
-xload_i 0 vnext clk_i load_i BUFx4_ASAP7_75t_R
-xload_ib 0 vnext clk_ib load_ib BUFx4_ASAP7_75t_R
-xload_q 0 vnext clk_q load_q BUFx4_ASAP7_75t_R
-xload_qb 0 vnext clk_qb load_qb BUFx4_ASAP7_75t_R
-cwire_i clk_i 0 5f
-cwire_ib clk_ib 0 5f
-cwire_q clk_q 0 5f
-cwire_qb clk_qb 0 5f
+xdut {pins} {cell}
+{loads}
 .ic {" ".join(initial)}
-.save {" ".join(SAVED)}
-.tran 1p {stop_ns}n 0 {MAX_STEP_PS}p uic
+.save {" ".join(saved)}
+.tran 1p {stop_ns}n 0 {max_step_ps}p uic
 .control
 run
-wrdata loop.txt {" ".join(SAVED)}
+wrdata loop.txt {" ".join(saved)}
 echo {spice.DONE}
 .endc
 .end
 """
-    return ("obeliq whole loop\n" + spice.header() + spice.netlist(folder, spice.top_text() + bench)
-            + spice.top() + bench)
+    return ("obeliq whole loop\n" + spice.header() + spice.netlist(folder, top + bench)
+            + top_include + bench)
 
 
 # the pump's output devices: current into each drain, out of vctrl (nup, ndn) or C1 (nbup, nbdn)
 PUMP_DEVICES = ("nup", "ndn", "nbup", "nbdn")
-SAVED = (["v(ref_in)", "v(xdut.vip)", "v(xdut.vin)", "v(xdut.vctrl)", "v(xdut.c1)", "v(clk_i)", "i(vdd)",
-          "v(xdut.hp)", "v(xdut.hn)", "v(xdut.ref)", "v(xdut.dclk)", "v(xdut.div)", "v(upq)", "v(dnq)"]
-         + [f"@n.xdut.xcp.{device}[ids]" for device in PUMP_DEVICES])
+# the gm's output devices, each a single device to a rail
+GM_DEVICES = tuple(f"nout{side}_{slice}" for slice in ("fixed", "bit0", "bit1", "bit2") for side in "np")
+SIGNALS = dict(ref="v(ref_in)", vip="v(xdut.vip)", vin="v(xdut.vin)", vqp="v(xdut.vqp)", vqn="v(xdut.vqn)",
+               vctrl="v(xdut.vctrl)", c1="v(xdut.c1)", clk_i="v(clk_i)", supply="i(vdd)", hp="v(xdut.hp)",
+               hn="v(xdut.hn)", ref_buffered="v(xdut.ref)", dclk="v(xdut.dclk)", div="v(xdut.div)",
+               upq="v(upq)", dnq="v(dnq)",
+               **{device: f"@n.xdut.xcp.{device}[ids]" for device in PUMP_DEVICES},
+               **{device: f"@n.xdut.xgm.{device}[ids]" for device in GM_DEVICES})
+SAVED = list(SIGNALS.values())
+# a behavioural run has no output buffer or dclk, and its ring phase is a node
+SETTLE_SIGNALS = dict({key: value for key, value in SIGNALS.items() if key not in ("clk_i", "dclk")},
+                      phase="v(xdut.phase)")
+SETTLE_SAVED = list(SETTLE_SIGNALS.values())
 
 
 def run_whole(folder, name, **settings):
     folder = Path(folder) / name
     spice.run(whole_deck(folder, **settings), folder, "loop")
     time, columns = spice.wrdata(folder / "loop.txt")
-    if len(columns) != len(SAVED):
-        raise spice.SimulationError(f"{folder / 'loop.txt'} holds {len(columns)} signals, not {len(SAVED)}")
-    (ref, vip, vin, vctrl, c1, clk_i, supply, hp, hn, ref_buffered, dclk, div, upq, dnq,
-     up_out, down_out, up_boost, down_boost) = columns
-    return dict(time=time, ref=ref, ring=vip - vin, common=(vip + vin) / 2, vctrl=vctrl, c1=c1,
-                clk_i=clk_i, supply=supply, held=hp - hn, ref_buffered=ref_buffered, dclk=dclk, div=div,
-                upq=upq, dnq=dnq, pump=-(up_out + down_out + up_boost + down_boost))
+    keys = list(SETTLE_SIGNALS if settings.get("behaviour") else SIGNALS)
+    if len(columns) != len(keys):
+        raise spice.SimulationError(f"{folder / 'loop.txt'} holds {len(columns)} signals, not {len(keys)}")
+    wave = dict(zip(keys, columns))
+    wave.update(time=time, ring=wave["vip"] - wave["vin"], common=(wave["vip"] + wave["vin"]) / 2,
+                held=wave["hp"] - wave["hn"], pump=-sum(wave.pop(device) for device in PUMP_DEVICES),
+                gm=-sum(wave.pop(device) for device in GM_DEVICES))
+    return wave
 
 
 def tuning_point(wave, settle):
@@ -605,6 +635,13 @@ def first_edge_error(wave, vdd, period, instant, offset_v, settle_s):
     carries the slow C1 tail, so the model's settled offset settle_s is
     taken off.
     """
+    edge, offset, locked_offset, instant = edge_offsets(wave, vdd, period, instant, offset_v)
+    excess = np.interp(edge, wave["time"], wave["vctrl"] - wave["c1"])
+    return wrap(offset - locked_offset - settle_s, period), instant, excess
+
+
+def edge_offsets(wave, vdd, period, instant, offset_v):
+    """First reference edge, its ring offset, the offset at lock and the sampling instant."""
     edges = measure.crossings(wave["time"], wave["ref"], level=vdd / 2, edge="rise")
     edge = edges[edges >= FIRST_EDGE - 0.1e-9][0]
     if instant is None:
@@ -613,9 +650,7 @@ def first_edge_error(wave, vdd, period, instant, offset_v, settle_s):
     slope = 2 * np.pi * N_LOCK * F_REF * (wave["ring"][before].max() - wave["ring"][before].min()) / 2
     rising = measure.crossings(wave["time"], wave["ring"], level=0.0, edge="rise")
     offset = rising[np.argmin(np.abs(rising - edge))] - edge
-    locked_offset = instant + offset_v / slope + period / 2
-    excess = np.interp(edge, wave["time"], wave["vctrl"] - wave["c1"])
-    return wrap(offset - locked_offset - settle_s, period), instant, excess
+    return edge, offset, instant + offset_v / slope + period / 2, instant
 
 
 def model_settling(model_params, period, cycles):
@@ -625,8 +660,8 @@ def model_settling(model_params, period, cycles):
     return float(np.angle(np.mean(np.exp(1j * angles))) * period / (2 * np.pi))
 
 
-def start_state(v_lock, edge):
-    """C1 and vctrl at t = 0 that leave vctrl DV_START above C1 at the first edge.
+def start_state(v_lock, edge, aim=DV_START):
+    """C1 and vctrl at t = 0 that leave vctrl aim above C1 at the first edge.
 
     The difference relaxes through R1 against C2 in series with C1 before the
     edge, and C1 takes its share of the charge.
@@ -634,7 +669,7 @@ def start_state(v_lock, edge):
     r1 = 10e3 * spice.corner_value("rfactor")
     c1, c2 = 60e-12 * spice.corner_value("cfactor"), 0.5e-12 * spice.corner_value("cfactor")
     tau = r1 * c1 * c2 / (c1 + c2)
-    excess = DV_START * math.exp(edge / tau)
+    excess = aim * math.exp(edge / tau)
     v_c1 = v_lock - c2 / (c1 + c2) * (excess - DV_START)
     return v_c1, v_c1 + excess
 
@@ -687,7 +722,114 @@ def operating_point(folder):
     return point, blocks, code
 
 
-def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, placements=4):
+def settling_run(folder, band, code, v_lock, kvco, common, ring, divider, offset_v, settle, placements=5):
+    """The lock row's start and settling with the ring and dividers behavioural, every other block transistors.
+
+    The reference is placed as for the whole deck, by open-loop runs of the
+    same deck, and the divided clock is put where the transistor counter's
+    release would put it.
+    """
+    vdd = spice.corner_value("vdd")
+    period = T_REF / N_LOCK
+    dclk_phase, delay = divider
+
+    def behaviour(divided):
+        return behavioural.oscillator_lines(ring, N_LOCK * F_REF, kvco, v_lock, divided, N_LOCK, vdd), 0.0
+
+    # the blocks' power-up takes charge off vctrl, so the aim of the start state follows the excess found
+    shift, instant, aim = 0.0, None, DV_START
+    for index in range(placements):
+        v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift, aim)
+        start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, hold_ic=common)
+        opened = settle_deck_run(folder, f"settle_placement{index}", ref_delay=FIRST_EDGE + shift,
+                                 stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True,
+                                 behaviour=behaviour(0.0), **start)
+        error, instant, excess = first_edge_error(opened, vdd, period, instant, offset_v, settle)
+        log(f"settling placement {index}: reference {shift * 1e12:.1f} ps late, sampling instant "
+            f"{instant * 1e12:.1f} ps after the edge, vctrl {excess * 1e3:.2f} mV above C1, first error expected "
+            f"{error * 1e12:+.2f} ps with {settle * 1e12:+.2f} ps of model settling")
+        used = shift
+        if abs(error + period / 4) < 0.5e-12 and abs(excess - DV_START) < 0.3e-3:
+            break
+        shift = (shift + error + period / 4) % period
+        aim *= min(max(DV_START / excess, 0.5), 2.0)
+    else:
+        v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift, aim)
+        start.update(v_c1=v_c1, v_ctrl=v_ctrl)
+        log(f"settling placement not settled after {placements} runs; the reference is {shift * 1e12:.1f} ps late")
+
+    # after a placement that did not settle, the reference moves from the last open-loop run by the new shift
+    reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
+    reference += shift - used
+    phase = 2 * np.pi * N_LOCK * F_REF * reference + float(np.interp(reference, opened["time"], opened["phase"]))
+    divided = behavioural.divided_phase(phase, dclk_phase, delay, period, N_LOCK)
+    rises = dict(fll_en=reference + T_REF + ARM_DELAY)
+    wave = settle_deck_run(folder, "settle", ref_delay=FIRST_EDGE + shift, stop_ns=RUN_NS, rises=rises,
+                           behaviour=behaviour(divided), **start)
+    edges, errors = phase_errors(wave, vdd)
+    kept = edges >= FIRST_EDGE + shift - 0.1e-9
+    edges, errors = edges[kept], errors[kept]
+    log(f"settling run: ring and dividers behavioural (the ring's Fourier shape, {behavioural.HARMONICS} "
+        f"harmonics, K_VCO {kvco / 1e9:.3f} GHz/V about C1 {v_lock:.5f} V; the divided edge {delay * 1e12:.1f} ps "
+        f"after the dclk phase {dclk_phase:.3f} rad), every other block transistors, {SETTLE_STEP_PS} ps steps")
+    log(f"settling start: vctrl {excess * 1e3:.2f} mV above C1 at the first edge, first error "
+        f"{errors[0] * 1e12:+.1f} ps ({errors[0] / period * 360:+.1f} degrees; negative is a late reference)")
+    return dict(wave=wave, edges=edges, errors=errors, first=edges[0], armed=rises["fll_en"])
+
+
+def settle_deck_run(folder, name, **settings):
+    """A behavioural deck at SETTLE_STEP_PS, and again at MAX_STEP_PS if the simulator stops on its time step."""
+    try:
+        return run_whole(folder, name, max_step_ps=SETTLE_STEP_PS, **settings)
+    except spice.SimulationError:
+        log_path = Path(folder) / name / "loop.log"
+        if not log_path.exists() or "timestep too small" not in log_path.read_text(errors="replace").lower():
+            raise
+        log(f"{name}: the simulator stopped on its time step with {SETTLE_STEP_PS} ps steps; run again with "
+            f"{MAX_STEP_PS} ps steps")
+        return run_whole(folder, name + "_fine", **settings)
+
+
+def locked_cycles(folder, band, code, v_lock, common, offset_v, placements=3):
+    """CYCLES reference cycles of the whole transistor deck, started in lock with the ring START_ERROR late.
+
+    vctrl and C1 start at the lock voltage. The error of each edge is read
+    against the offset at lock that the sampling instant and the gm input
+    offset give.
+    """
+    vdd = spice.corner_value("vdd")
+    period = T_REF / N_LOCK
+    start = dict(band=band, code=code, v_c1=v_lock, v_ctrl=v_lock, ring_ic=RING_START, hold_ic=common)
+    shift, instant = 0.0, None
+    for index in range(placements):
+        opened = run_whole(folder, f"locked_placement{index}", ref_delay=FIRST_EDGE + shift,
+                           stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True, **start)
+        error, instant, _ = first_edge_error(opened, vdd, period, instant, offset_v, 0.0)
+        log(f"locked placement {index}: reference {shift * 1e12:.1f} ps late, first error expected "
+            f"{error * 1e12:+.2f} ps")
+        if abs(error - START_ERROR) < 0.5e-12:
+            break
+        shift = (shift + error - START_ERROR) % period
+    else:
+        log(f"locked placement not settled after {placements} runs; the reference is {shift * 1e12:.1f} ps late")
+    rises, divided, reference = arming(opened, vdd)
+    log(f"counter released at {rises['rstn'] * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
+        f"{(divided + T_REF) * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the second reference "
+        f"edge at the PFD; fll_en rises at {rises['fll_en'] * 1e9:.4f} ns")
+    stop = FIRST_EDGE + shift + (CYCLES + 0.5) * T_REF
+    wave = run_whole(folder, "cycles", ref_delay=FIRST_EDGE + shift, stop_ns=stop * 1e9, rises=rises, **start)
+    edge, _, locked_offset, _ = edge_offsets(wave, vdd, period, instant, offset_v)
+    references = measure.crossings(wave["time"], wave["ref"], level=vdd / 2, edge="rise")
+    edges = references[(references >= edge - 1e-12) & (references <= stop - CHARGE_LEAD)]
+    ring = measure.crossings(wave["time"], wave["ring"], level=0.0, edge="rise")
+    offsets = np.array([ring[np.argmin(np.abs(ring - reference))] - reference for reference in edges])
+    errors = wrap(offsets - locked_offset, period)
+    log(f"locked run: {CYCLES} reference cycles of the whole deck, every block transistors, from C1 and vctrl at "
+        f"{v_lock:.5f} V with the first error {errors[0] * 1e12:+.2f} ps (positive is a late ring)")
+    return dict(wave=wave, edges=edges, errors=errors, armed=rises["fll_en"])
+
+
+def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate):
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
     v_lock, kvco, search = find_lock_voltage(folder, band, code, v_estimate, kvco_estimate)
@@ -701,88 +843,88 @@ def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate, place
     cycles = int((RUN_NS * 1e-9 - FIRST_EDGE) / T_REF)
     settle = model_settling(model_params, period, cycles)
 
-    def place():
-        shift = 0.0
-        instant = None
-        for index in range(placements):
-            v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift)
-            start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=RING_START, hold_ic=common)
-            opened = run_whole(folder, f"placement{index}", ref_delay=FIRST_EDGE + shift,
-                               stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True, **start)
-            error, instant, excess = first_edge_error(opened, vdd, period, instant, offset_v, settle)
-            log(f"placement {index}: reference {shift * 1e12:.1f} ps late, sampling instant "
-                f"{instant * 1e12:.1f} ps after the edge, vctrl {excess * 1e3:.2f} mV above C1, "
-                f"first error expected {error * 1e12:+.2f} ps with {settle * 1e12:+.2f} ps of model settling")
-            if abs(error + period / 4) < 0.5e-12:
-                break
-            shift = (shift + error + period / 4) % period
-        else:
-            v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift)
-            start.update(v_c1=v_c1, v_ctrl=v_ctrl)
-            log(f"placement not settled after {placements} runs; the reference is {shift * 1e12:.1f} ps late")
-        return start, shift, opened, excess
+    ring = behavioural.fit_ring(search["time"], {name: search[name] for name in behavioural.RING_NETS}, 3e-9)
+    divider = behavioural.divider_fit(search["time"], ring, search["dclk"], search["div"], vdd, 3e-9)
+    fitted = ring.value("vip", ring.phase(search["time"])) - ring.value("vin", ring.phase(search["time"]))
+    residual = np.sqrt(np.mean((fitted - search["ring"])[search["time"] >= ring.start] ** 2))
+    log(f"behavioural ring from the last search run: period {ring.period * 1e12:.3f} ps, ring difference within "
+        f"{residual * 1e3:.2f} mV rms; dclk at {divider[0]:.3f} rad of ring phase, divided edge "
+        f"{divider[1] * 1e12:.1f} ps after it")
 
-    # the detector sweep and the placement runs are independent
-    detector, (start, shift, opened, excess) = in_parallel(
+    # the detector sweep, the settling run and the locked run are independent
+    detector, settling, locked = in_parallel(
         lambda: measured_detector(folder / "detector", search, late, v_lock, code,
-                                  model_params.gm_s * model_params.tp_s), place)
+                                  model_params.gm_s * model_params.tp_s),
+        lambda: settling_run(folder, band, code, v_lock, kvco, common, ring, divider, offset_v, settle),
+        lambda: locked_cycles(folder, band, code, v_lock, common, offset_v))
+    return dict(settling=settling, locked=locked, v_lock=v_lock, kvco=kvco, amplitude=amplitude, period=period,
+                vdd=vdd, model_params=model_params, detector=detector)
 
-    rises, divided, reference = arming(opened, vdd)
-    log(f"counter released at {rises['rstn'] * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
-        f"{(divided + T_REF) * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the second reference "
-        f"edge at the PFD; fll_en rises at {rises['fll_en'] * 1e9:.4f} ns")
 
-    wave = run_whole(folder, "lock", ref_delay=FIRST_EDGE + shift, stop_ns=RUN_NS, rises=rises, **start)
-    edges, errors = phase_errors(wave, vdd)
-    kept = edges >= FIRST_EDGE + shift - 0.1e-9
-    edges, errors = edges[kept], errors[kept]
-    first = edges[0]
-    log("the whole deck runs every block as transistors, the FLL path armed as after hand-off "
-        f"(fll_en high, dz_sel high, M = {N_LOCK // 2}), static control levels through {CONTROL_OHMS} ohm")
-    log(f"start: band {band}, C1 at its locked {v_lock:.5f} V, vctrl {excess * 1e3:.2f} mV above C1 at "
-        f"the first edge, first error {errors[0] * 1e12:+.1f} ps ({errors[0] / period * 360:+.1f} degrees; "
-        f"negative is a late reference)")
-    return dict(wave=wave, edges=edges, errors=errors, first=first, v_lock=v_lock, kvco=kvco,
-                amplitude=amplitude, period=period, vdd=vdd, model_params=model_params, armed=rises["fll_en"],
-                detector=detector)
+def pump_activity(wave, armed, begin, stop, vdd, name):
+    pulses = sum(measure.pulse_count(wave["time"], wave[signal], vdd / 2, armed, stop) for signal in ("upq", "dnq"))
+    pump = measure.charge(wave["time"], wave["pump"], begin, stop)
+    references = measure.crossings(wave["time"], wave["ref_buffered"], level=vdd / 2, edge="rise")
+    divided = measure.crossings(wave["time"], wave["div"], level=vdd / 2, edge="rise")
+    lags = np.array([edge - references[np.argmin(np.abs(references - edge))] for edge in divided if edge >= begin])
+    log(f"{name}: qualified pulses from the pump's enable to the end {pulses}, pump charge into vctrl and C1 "
+        f"{pump * 1e15:+.4f} fC from {begin * 1e9:.1f} ns" + (
+            f", divided edge {lags.min() * 1e12:+.1f} to {lags.max() * 1e12:+.1f} ps after the reference at the PFD"
+            if lags.size else ", no divided edge"))
+    return pulses, pump
+
+
+def correction_expected(result):
+    """Charge a second of phase error that the block figures give at lock: gm times Tp times the detector slope."""
+    table = np.array(result["detector"][DETECTOR])
+    around = np.interp([-0.2, 0.2], table[:, 0], table[:, 1], period=2 * np.pi)
+    volts_per_rad = (around[1] - around[0]) / 0.4
+    params = result["model_params"]
+    return params.gm_s * params.tp_s * volts_per_rad * 2 * np.pi / result["period"]
 
 
 def loop_figures(result, model_params):
-    wave, edges, errors, first = result["wave"], result["edges"], result["errors"], result["first"]
+    settling, locked = result["settling"], result["locked"]
+    wave, edges, errors, first = settling["wave"], settling["edges"], settling["errors"], settling["first"]
     period, vdd = result["period"], result["vdd"]
     try:
         lock = measure.lock_time(edges, errors, LOCK_LIMIT, start=first)
-        log(f"locked under {LOCK_LIMIT * 1e12:.0f} ps {lock * 1e9:.1f} ns after the first reference edge")
+        log(f"settling run: locked under {LOCK_LIMIT * 1e12:.0f} ps {lock * 1e9:.1f} ns after the first reference "
+            "edge")
     except ValueError as error:
         lock = RUN_NS * 1e-9
-        log(f"not locked within the run ({error}); lock_ns is given as the run length")
-
+        log(f"settling run: not locked within the run ({error}); lock_ns is given as the run length")
     stop = wave["time"][-1]
-    start = stop - SETTLE_CYCLES * T_REF
-    spur = measure.spur_dbc(wave["time"], wave["clk_i"], N_LOCK * F_REF, F_REF, start, stop)
-    power = measure.average_power(wave["time"], wave["supply"], vdd, start, stop)
+    pump_activity(wave, settling["armed"], min(first + lock, stop - SETTLE_CYCLES * T_REF), stop, vdd,
+                  "settling run")
 
-    locked = min(first + lock, stop - SETTLE_CYCLES * T_REF)
-    pulses = sum(measure.pulse_count(wave["time"], wave[name], vdd / 2, result["armed"], stop)
-                 for name in ("upq", "dnq"))
-    pump = measure.charge(wave["time"], wave["pump"], locked, stop)
-    log(f"qualified pulses from the pump's enable to the end: {pulses}; pump charge into vctrl and C1 "
-        f"{pump * 1e15:+.4f} fC over the locked part from {(locked - first) * 1e9:.1f} ns, "
-        f"{measure.charge(wave['time'], wave['pump'], first, stop) * 1e15:+.4f} fC from the first edge")
-    references = measure.crossings(wave["time"], wave["ref_buffered"], level=vdd / 2, edge="rise")
-    divided = measure.crossings(wave["time"], wave["div"], level=vdd / 2, edge="rise")
-    lags = np.array([edge - references[np.argmin(np.abs(references - edge))] for edge in divided
-                     if edge >= locked])
-    if lags.size:
-        log(f"divided edge after the reference at the PFD over the locked part: {lags.min() * 1e12:+.1f} to "
-            f"{lags.max() * 1e12:+.1f} ps")
-    else:
-        log("no divided edge over the locked part")
+    # the locked run's spur, power and pump figures come from its last whole cycles, after the pump is armed,
+    # because the spur's window leaks the carrier at about -56 dBc over a span of six and a half cycles
+    cycles = locked["wave"]
+    begin = locked["edges"][CYCLES - LOCKED_CYCLES]
+    stop = begin + LOCKED_CYCLES * T_REF
+    spur = measure.spur_dbc(cycles["time"], cycles["clk_i"], N_LOCK * F_REF, F_REF, begin, stop)
+    power = measure.average_power(cycles["time"], cycles["supply"], vdd, begin, stop)
+    pulses, pump = pump_activity(cycles, locked["armed"], begin, stop, vdd, "locked run")
+    ring = measure.crossings(cycles["time"], cycles["ring"], level=0.0, edge="rise")
+    divided = measure.crossings(cycles["time"], cycles["div"], level=vdd / 2, edge="rise")
+    counts = measure.cycle_counts(ring, divided[divided > locked["armed"] - T_REF])
+    count = worst_count(counts, N_LOCK)
+    charges = measure.cycle_charges(cycles["time"], cycles["gm"], locked["edges"], CHARGE_LEAD)
+    gain = measure.correction_gain(locked["errors"][:-1], charges, CORRECTION_SPAN)
+    expected = correction_expected(result)
+    log(f"locked run: ring cycles per divided period {', '.join(str(value) for value in counts)}")
+    log("locked run, edge ns, error ps, gm charge fC: " + ", ".join(
+        f"{(edge - locked['edges'][0]) * 1e9:.0f} {error * 1e12:+.2f} {charge * 1e15:+.4f}"
+        for edge, error, charge in zip(locked["edges"], locked["errors"], charges)))
+    log(f"locked run: gm charge {gain * 1e3:+.4f} fC a picosecond of error, against {expected * 1e3:+.4f} from "
+        f"the block figures (gm times Tp times the detector's slope); spur and power from "
+        f"{begin * 1e9:.1f} to {stop * 1e9:.1f} ns")
 
     step = errors[0]
     phase0 = -errors[0] / period * 360
     compared = (edges - first) <= 160e-9
-    # the model starts from the filter's state that the transistor run has at its first edge
+    # the model starts from the filter's state that the settling run has at its first edge
     dv_ctrl = float(np.interp(first, wave["time"], wave["vctrl"])) - result["v_lock"]
     dv_c1 = float(np.interp(first, wave["time"], wave["c1"])) - result["v_lock"]
     log(f"filter at the first edge: vctrl {dv_ctrl * 1e3:+.2f} mV and C1 {dv_c1 * 1e3:+.3f} mV from the lock "
@@ -796,14 +938,23 @@ def loop_figures(result, model_params):
 
     tables = dict(result["detector"], sine=())
     results = {name: compare(replace(model_params, detector=table)) for name, table in tables.items()}
-    log("agreement by detector characteristic: " + ", ".join(
+    log("agreement with the settling run by detector characteristic: " + ", ".join(
         f"{name} {value:.2f}%" for name, (_, value) in results.items()) + f"; the figure takes {DETECTOR}")
     model_errors, agreement = results[DETECTOR]
-    log("edge ns, transistor ps, model ps:")
+    log("settling run, edge ns, transistor ps, model ps:")
     for time, transistor, model in zip(edges[compared] - first, errors[compared], model_errors[compared]):
         log(f"  {time * 1e9:6.1f} {transistor * 1e12:+8.2f} {model * 1e12:+8.2f}")
     return dict(lock_ns=lock * 1e9, spur_dbc=spur, power_mw=power * 1e3, agreement_pct=agreement,
-                pump_charge_fc=pump * 1e15, qualified_pulses=pulses, model_errors=model_errors)
+                pump_charge_fc=pump * 1e15, qualified_pulses=pulses, divide_count=count,
+                correction_ratio=gain / expected, model_errors=model_errors)
+
+
+def worst_count(counts, divide):
+    """The count furthest from divide, the first of equals."""
+    counts = np.asarray(counts, dtype=int)
+    if counts.ndim != 1 or counts.size == 0:
+        raise ValueError("no divided period to count")
+    return int(counts[np.argmax(np.abs(counts - divide))])
 
 
 def plot_lock(result, figures, path, run):
@@ -811,22 +962,24 @@ def plot_lock(result, figures, path, run):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    edges = (result["edges"] - result["first"]) * 1e9
+    settling = result["settling"]
+    edges = (settling["edges"] - settling["first"]) * 1e9
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
-    top.plot(edges, result["errors"] * 1e12, "o-", markersize=3, label="transistors")
+    top.plot(edges, settling["errors"] * 1e12, "o-", markersize=3, label="settling run")
     top.plot(edges, figures["model_errors"] * 1e12, "s--", markersize=3, label="model")
     top.axhspan(-LOCK_LIMIT * 1e12, LOCK_LIMIT * 1e12, color="0.85")
     top.set_ylabel("phase error (ps)")
     top.legend()
-    wave = result["wave"]
-    time = (wave["time"] - result["first"]) * 1e9
+    wave = settling["wave"]
+    time = (wave["time"] - settling["first"]) * 1e9
     bottom.plot(time, wave["vctrl"] * 1e3, label="vctrl")
     bottom.plot(time, wave["c1"] * 1e3, label="C1")
     bottom.set_ylabel("voltage (mV)")
     bottom.set_xlabel("time after the first reference edge (ns)")
     bottom.legend()
     corner = spice.corner_name()
-    top.set_title(f"lock at 4 GHz, {corner}: transistor loop and model\nrun {run}", fontsize=9)
+    top.set_title(f"lock at 4 GHz, {corner}: settling run (behavioural ring and dividers, other blocks "
+                  f"transistors) and model\nrun {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
@@ -862,11 +1015,15 @@ def main():
     point, blocks, code = operating_point(folder)
     result = transistor_loop(folder, blocks, point["band"], code, point["vctrl"], point["kvco"])
     figures = loop_figures(result, result["model_params"])
+    settling = result["settling"]
     (folder / "compare.json").write_text(json.dumps(dict(
-        generator="benches/loop.py", edges=list(result["edges"]), errors=list(result["errors"]),
-        first=result["first"], model_params=dataclasses.asdict(result["model_params"]),
+        generator="benches/loop.py", edges=list(settling["edges"]), errors=list(settling["errors"]),
+        first=settling["first"], model_params=dataclasses.asdict(result["model_params"]),
         detector=result["detector"]), indent=1))
-    for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct", "pump_charge_fc", "qualified_pulses"):
+    log("lock_ns and agreement_pct come from the settling run; spur_dbc, power_mw, pump_charge_fc, "
+        "qualified_pulses, divide_count and correction_ratio from the locked run on transistors")
+    for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct", "pump_charge_fc", "qualified_pulses",
+                 "divide_count", "correction_ratio"):
         print(f"{name} = {figures[name]:.4g}")
     run = options.get("--run") or f"loop bench at {commit()}"
     plot_lock(result, figures, folder / "lock.png", run)

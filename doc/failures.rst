@@ -116,3 +116,10 @@ The cause was the lock search, not the loop. The deck's start from rest kicks vc
 
 The search now pairs each frequency with vctrl's mean over the same cycles (``obeliq.measure.tuning_point``) and returns the voltage at which the fit gives 4 GHz, and the model starts from the filter state that the transistor run has at its first edge. At ff (loop bench at 545768c) the tail is gone, lock takes 76 ns against 136, and the transistor loop settles slower than the model with the held characteristic (49.8%) and with the sine (42.9%), but within 2.0% of the model with the gm charge characteristic. That characteristic is the held voltage through gm's measured transfer, so it carries gm's compression of 12 to 23% at ±0.3 V of held difference, which the other two leave out. The loop bench therefore compares the model with the charge characteristic. In the whole CI run at f0b6a6c the agreement is 2.28% at tt, 3.80% at ss and 2.00% at ff, and lock takes 68, 48 and 76 ns.
 
+
+Time of the lock run in CI
+--------------------------
+
+With the rescaled ring the whole deck's lock run of 220 ns took about 38 minutes a corner in CI, and the loop bench about 54, so the whole sign-off ran 79 minutes. The 2.5 ps step limit bound 99% of the steps, and a 5 ps limit stopped with a time step too small at the start. The ring needs about 100 points a cycle to hold its frequency, so the step cannot grow while the ring is transistors. The specification's two runs now take the place of the whole-deck run. The settling run replaces the ring, both div2, the c2c, the counter and the output buffers by B-sources fitted to the whole deck's last lock-search run (the ring's Fourier shape on five harmonics, K_VCO about the lock voltage, the dclk phase and the counter's delay), keeps every other block as transistors and runs the lock row's start for 220 ns. The locked run takes ten reference cycles of the whole transistor deck from the lock voltage with the ring 4 ps late, and gives the count, the sign of the correction, spur, power and the pump's charge.
+
+A behavioural ring holds its frequency at any step, but the deck still stopped on its time step at 5 ps in two places. At the start the supply step into every block's power-up failed at 1 to 13 ps, so the behavioural deck's supply rises over 1 ns, 8 ns before the first edge. A qualified pulse of the pump also failed at 5 ps while the divided phase was far from lock, which the placed run does not reach. A behavioural run that still stops on its time step runs again at 2.5 ps, and the log says so. The blocks' power-up takes about 1.7 mV off vctrl before the first edge, so the placement also moves the start's aim until vctrl is within 0.3 mV of 10 mV above C1 at the first edge.

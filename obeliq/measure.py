@@ -251,7 +251,10 @@ def spur_dbc(time, signal, carrier_hz, offset_hz, start, stop):
     """Larger sideband at carrier +- offset against the carrier, in dBc.
 
     The waveform is resampled uniformly over start..stop, Hann windowed and
-    transformed exactly at the three frequencies.
+    transformed exactly at the three frequencies. Over a span that is not a
+    whole number of offset cycles the carrier's leakage limits a span of n
+    cycles to about -31 - 18 log2(n / 2.5) dBc, so a short span should hold
+    whole reference cycles.
     """
     time, signal = _series(time, signal)
     carrier = _number("carrier_hz", carrier_hz, positive=True)
@@ -473,3 +476,51 @@ def charge(time, current, start, stop):
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def cycle_counts(ring_edges, divided_edges):
+    """Ring cycles in each divided period: rising ring crossings from one divided edge to the next.
+
+    A ring crossing that falls exactly on a divided edge counts in the period
+    that the edge opens.
+    """
+    ring = _increasing("ring_edges", _array("ring_edges", ring_edges, least=2))
+    divided = _increasing("divided_edges", _array("divided_edges", divided_edges, least=2))
+    if divided[0] < ring[0] or divided[-1] > ring[-1]:
+        raise ValueError("the divided edges run outside the ring's crossings")
+    counts = np.diff(np.searchsorted(ring, divided, side="left"))
+    return counts.astype(int)
+
+
+def cycle_charges(time, current, edges, lead):
+    """Charge that current carries over each reference cycle.
+
+    Each cycle runs from lead before one edge to lead before the next, so a
+    detector pulse that follows the edge falls inside it. Returns one value
+    for each pair of consecutive edges.
+    """
+    time, current = _series(time, current, "current")
+    lead = _number("lead", lead)
+    points = _increasing("edges", _array("edges", edges, least=2)) - lead
+    if points[0] < time[0] or points[-1] > time[-1]:
+        raise ValueError("the cycles run outside the waveform")
+    return np.array([charge(time, current, start, stop) for start, stop in zip(points[:-1], points[1:])])
+
+
+def correction_gain(errors, charges, least_span):
+    """Least-squares slope of the charge taken in each cycle against that cycle's phase error, in C/s.
+
+    A ring that is late has a positive error and needs a positive charge,
+    which raises vctrl and speeds it up, so the slope of a loop that
+    corrects is positive. The slope holds whatever offset the errors are
+    read against. The errors must span least_span, or the slope is not
+    decided.
+    """
+    errors = _array("errors", errors, least=3)
+    charges = _array("charges", charges, least=3)
+    if errors.size != charges.size:
+        raise ValueError(f"{errors.size} errors against {charges.size} charges")
+    least_span = _number("least_span", least_span, positive=True)
+    if errors.max() - errors.min() < least_span:
+        raise ValueError(f"the errors span {(errors.max() - errors.min()):.3g} s, under {least_span:.3g} s")
+    return float(np.polyfit(errors, charges, 1)[0])

@@ -177,9 +177,16 @@ def figures(text):
 
 
 def wrdata(path):
-    """Columns of an ngspice wrdata file as (time, [signals])."""
+    """Columns of an ngspice wrdata file as (time, [signals]).
+
+    ngspice can write the final time point more than once, so a row whose
+    time does not advance is dropped, and the first of equal times kept.
+    """
     data = np.loadtxt(path, ndmin=2)
     if data.shape[0] < 2:
         raise SimulationError(f"{path} holds no waveform")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SimulationError(f"{path} runs backwards in time")
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
     time = data[:, 0]
     return time, [data[:, index] for index in range(1, data.shape[1], 2)]

@@ -251,6 +251,22 @@ def test_spur_of_a_clean_carrier_is_far_down():
     assert measure.spur_dbc(time, signal, 4e9, 250e6, 22e-9, 70e-9) < -80
 
 
+def test_spur_of_six_reference_cycles():
+    time = np.arange(0, 71e-9, 0.5e-12)
+    clean = np.sin(2 * np.pi * 4e9 * time + 0.3)
+    assert measure.spur_dbc(time, clean, 4e9, 250e6, 20e-9, 44e-9) < -100
+    # six and a half offset cycles leave the carrier's leakage near -56 dBc
+    assert measure.spur_dbc(time, clean, 4e9, 250e6, 20e-9, 46e-9) == pytest.approx(-56, abs=3)
+    modulated = np.sin(2 * np.pi * 4e9 * time + 0.02 * np.sin(2 * np.pi * 250e6 * time))
+    assert measure.spur_dbc(time, modulated, 4e9, 250e6, 20e-9, 44e-9) == pytest.approx(-40, abs=0.2)
+
+
+@pytest.mark.parametrize("lower, upper", [(0.01, 0.001), (0.001, 0.01)])
+def test_spur_of_six_cycles_takes_the_larger_sideband(lower, upper):
+    time, signal = spur_waveform(lower, upper)
+    assert measure.spur_dbc(time, signal, 4e9, 250e6, 21.3e-9, 45.3e-9) == pytest.approx(-40, abs=0.5)
+
+
 def test_spur_window_outside_the_waveform_raises():
     time, signal = spur_waveform(0.01, 0)
     with pytest.raises(ValueError, match="outside"):
@@ -387,3 +403,67 @@ def test_first_crossing_after_a_time():
         measure.first_crossing(time, signal, 0.0, "rise", 1.5e-9)
     with pytest.raises(ValueError):
         measure.first_crossing(time, signal[:-1], 0.0, "rise", 0.0)
+
+
+def test_cycle_counts_of_a_divide_by_sixteen():
+    ring = np.arange(200) * RING_PERIOD + 3e-12
+    divided = ring[5::16][:-1] + 40e-12
+    assert list(measure.cycle_counts(ring, divided)) == [16] * (divided.size - 1)
+
+
+def test_cycle_counts_find_a_slipped_period():
+    ring = np.arange(200) * RING_PERIOD
+    divided = np.array([10, 26, 41, 57, 73]) * RING_PERIOD + 40e-12
+    assert list(measure.cycle_counts(ring, divided)) == [16, 15, 16, 16]
+
+
+@pytest.mark.parametrize("ring, divided", [
+    (None, [1e-9, 5e-9]), ([0, 1e-9], None), ([0.0, 1e-9, 2e-9], [0.5e-9, 3e-9]),
+    ([0.0, 2e-9, 1e-9], [0.5e-9, 0.7e-9]), ([0.0, 1e-9, np.nan], [0.5e-9, 0.7e-9])])
+def test_cycle_counts_with_garbled_input_raise(ring, divided):
+    with pytest.raises(ValueError):
+        measure.cycle_counts(ring, divided)
+
+
+def test_cycle_charges_of_known_pulses():
+    time = np.linspace(0, 20e-9, 20001)
+    edges = np.array([2e-9, 6e-9, 10e-9, 14e-9])
+    # 10 uA for 0.5 ns after each edge, then -2 uA for the next 0.5 ns
+    current = np.zeros_like(time)
+    for edge in edges:
+        current[(time >= edge + 0.1e-9) & (time < edge + 0.6e-9)] = 10e-6
+        current[(time >= edge + 0.6e-9) & (time < edge + 1.1e-9)] = -2e-6
+    charges = measure.cycle_charges(time, current, edges, 0.5e-9)
+    assert charges == pytest.approx([4e-15] * 3, rel=2e-3)
+    assert measure.cycle_charges(time, -current, edges, 0.5e-9) == pytest.approx([-4e-15] * 3, rel=2e-3)
+    # with the cycle starting after the first pulse its charge moves to the next edge
+    shifted = measure.cycle_charges(time, current, edges, -0.6e-9)
+    assert shifted == pytest.approx([-1e-15 + 5e-15] * 3, rel=2e-3)
+
+
+@pytest.mark.parametrize("current, edges, lead", [
+    (None, [2e-9, 6e-9], 0.5e-9), ("time", [2e-9, 6e-9], 3e-9), ("time", [6e-9, 2e-9], 0.5e-9),
+    ("time", [2e-9], 0.5e-9), ("time", [2e-9, 6e-9], None)])
+def test_cycle_charges_with_garbled_input_raise(current, edges, lead):
+    time = np.linspace(0, 20e-9, 201)
+    with pytest.raises(ValueError):
+        measure.cycle_charges(time, time if current == "time" else current, edges, lead)
+
+
+def test_correction_gain_of_a_known_detector():
+    errors = np.array([4e-12, 3e-12, 2.2e-12, 1.5e-12, 1e-12])
+    # 0.03 fC a picosecond about a 0.8 ps offset of the lock point
+    charges = 0.03e-15 / 1e-12 * (errors - 0.8e-12)
+    assert measure.correction_gain(errors, charges, 1e-12) == pytest.approx(3e-5, rel=1e-6)
+    assert measure.correction_gain(errors, -charges, 1e-12) == pytest.approx(-3e-5, rel=1e-6)
+    assert measure.correction_gain(errors[::-1], charges[::-1], 1e-12) == pytest.approx(3e-5, rel=1e-6)
+    assert measure.correction_gain(errors, 2 * charges, 1e-12) == pytest.approx(6e-5, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors, charges, span", [
+    ([1e-12, 1.1e-12, 1.2e-12], [1e-16, 2e-16, 3e-16], 1e-12), ([4e-12, 1e-12], [1e-16, 2e-16], 1e-12),
+    ([4e-12, 2e-12, 1e-12], [1e-16, 2e-16], 1e-12), (None, [1e-16] * 3, 1e-12),
+    ([4e-12, 2e-12, np.nan], [1e-16] * 3, 1e-12), ([4e-12, 2e-12, 1e-12], [1e-16] * 3, 0.0)])
+def test_correction_gain_with_garbled_input_raises(errors, charges, span):
+    with pytest.raises(ValueError):
+        measure.correction_gain(errors, charges, span)

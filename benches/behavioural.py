@@ -1,0 +1,192 @@
+"""Behavioural ring and dividers for the loop's settling run, fitted to the whole deck's own open-loop runs."""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+HARMONICS = 5
+# blocks that the behavioural ring and dividers take the place of, and the wire loads of the nets left open
+REPLACED = ("xvco", "xdiv2_i", "xdiv2_q", "xc2c", "xcounter", "xoutbuf_i", "xoutbuf_q")
+OPEN_NETS = ("vip", "vin", "vqp", "vqn", "dip", "din", "dqp", "dqn", "dclk", "div")
+RING_NETS = ("vip", "vin", "vqp", "vqn")
+# edge of the divided output, a tanh of the sine at the divided rate; 60 gives about 15 ps from 20 to 80%
+DIVIDED_SHARPNESS = 60
+# the phase node integrates the frequency offset on a 1 nF capacitor, so its current is scaled by 1e-9
+PHASE_FARADS = 1e-9
+
+
+@dataclass(frozen=True)
+class RingFit:
+    """Ring waveforms as Fourier series of the ring phase, zero at a rising crossing of vip - vin."""
+
+    period: float
+    start: float
+    shapes: dict
+
+    def phase(self, time):
+        return 2 * np.pi * (np.asarray(time, dtype=float) - self.start) / self.period
+
+    def value(self, name, phase):
+        coefficients = self.shapes[name]
+        phase = np.asarray(phase, dtype=float)
+        total = np.full_like(phase, coefficients[0])
+        for harmonic in range(1, len(coefficients) // 2 + 1):
+            total += (coefficients[2 * harmonic - 1] * np.cos(harmonic * phase)
+                      + coefficients[2 * harmonic] * np.sin(harmonic * phase))
+        return total
+
+
+def _check(time, signal, name):
+    time = np.asarray(time, dtype=float)
+    if signal is None:
+        raise ValueError(f"{name} is missing")
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape:
+        raise ValueError(f"{name} holds {signal.size} values against {time.size} times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return time, signal
+
+
+def rising_zeros(time, signal):
+    above = signal >= 0
+    hits = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = signal[hits] / (signal[hits] - signal[hits + 1])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def fit_ring(time, signals, settle, harmonics=HARMONICS):
+    """Period, phase origin and Fourier shape of each node after settle.
+
+    The ring difference vip - vin sets the period and the origin by a
+    straight line through its rising zero crossings, so the phase is zero
+    at a rising crossing. Each node is then fitted over the whole cycles
+    between the first and the last crossing.
+    """
+    for name in RING_NETS:
+        time_checked, _ = _check(time, signals.get(name), name)
+    time = time_checked
+    ring = np.asarray(signals["vip"], dtype=float) - np.asarray(signals["vin"], dtype=float)
+    kept = time >= settle
+    zeros = rising_zeros(time[kept], ring[kept])
+    if zeros.size < 5:
+        raise ValueError(f"{max(zeros.size - 1, 0)} ring cycles after {settle} s, needs at least 4")
+    slope, start = np.polyfit(np.arange(zeros.size), zeros, 1)
+    if np.max(np.abs(np.diff(zeros) / slope - 1)) > 0.05:
+        raise ValueError("the ring's period varies by more than 5% over the fit")
+    inside = (time >= zeros[0]) & (time <= zeros[-1])
+    phase = 2 * np.pi * (time[inside] - start) / slope
+    basis = [np.ones_like(phase)]
+    for harmonic in range(1, harmonics + 1):
+        basis += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    basis = np.array(basis).T
+    shapes = {name: tuple(float(value) for value in
+                          np.linalg.lstsq(basis, np.asarray(signals[name], dtype=float)[inside], rcond=None)[0])
+              for name in RING_NETS}
+    return RingFit(period=float(slope), start=float(start), shapes=shapes)
+
+
+def divider_fit(time, fit, dclk, div, vdd, settle):
+    """Ring phase of the divided clock's rising edge, and the counter's delay from dclk.
+
+    dclk counts once it runs at two ring periods, and the divided edge is
+    the counter's output after the dclk edge before it. Returns (phase of the
+    dclk edge in radians within one ring cycle, delay of the divided edge after
+    that dclk edge in seconds).
+    """
+    time, dclk = _check(time, dclk, "dclk")
+    _, div = _check(time, div, "div")
+    clocks = rising_zeros(time, dclk - vdd / 2)
+    clean = [edge for edge, following in zip(clocks[:-1], clocks[1:])
+             if edge >= settle and abs((following - edge) / (2 * fit.period) - 1) < 0.1]
+    if len(clean) < 4:
+        raise ValueError(f"{len(clean)} dclk edges at two ring periods after {settle} s, needs 4")
+    clean = np.array(clean)
+    angles = fit.phase(clean)
+    phase = float(np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi))
+    if np.max(np.abs(np.angle(np.exp(1j * (angles - phase))))) > 0.3:
+        raise ValueError("the dclk edges wander by more than 0.3 rad of ring phase")
+    divided = rising_zeros(time, div - vdd / 2)
+    delays = []
+    for edge in divided[divided > clean[0]]:
+        before = clocks[clocks < edge]
+        if before.size and edge - before[-1] < 2 * fit.period:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise ValueError("no divided edge follows a clean dclk edge")
+    return phase, float(np.median(delays))
+
+
+def divided_phase(ring_phase, dclk_phase, delay, period, divide):
+    """Ring phase, within one divided cycle, at which the behavioural divided clock rises.
+
+    The transistor counter is released so that its divided edge follows the
+    dclk edge nearest the reference edge by the counter's delay, so the
+    edge is put that delay after the dclk phase nearest ring_phase, the
+    ring's whole phase at the reference edge. dclk runs at half the ring's
+    rate, and the behavioural edge may take either of its two ring cycles.
+    """
+    cycles = (ring_phase - dclk_phase) / (2 * np.pi)
+    edge = dclk_phase + 2 * np.pi * round(float(cycles)) + 2 * np.pi * delay / period
+    return float(edge % (2 * np.pi * divide))
+
+
+def _series_text(coefficients, argument):
+    terms = [f"{coefficients[0]:.6g}"]
+    for harmonic in range(1, len(coefficients) // 2 + 1):
+        cosine, sine = coefficients[2 * harmonic - 1], coefficients[2 * harmonic]
+        terms.append(f"{cosine:+.6g}*cos({harmonic}*({argument}))")
+        terms.append(f"{sine:+.6g}*sin({harmonic}*({argument}))")
+    return " ".join(terms)
+
+
+def oscillator_lines(fit, frequency, kvco, v_lock, divided, divide, vdd):
+    """B-source lines of the ring and dividers inside the top level.
+
+    The phase is 2 pi frequency t plus the node phase, which holds only the
+    integrated offset from frequency, so it stays small against the
+    simulator's relative tolerance over a long run.
+    """
+    argument = f"{2 * math.pi * frequency:.12g}*time+v(phase)"
+    lines = ["* behavioural ring and dividers",
+             f"bfine vss phase i={2 * math.pi * kvco * PHASE_FARADS:.8g}*(v(vctrl)-{v_lock:.8g})",
+             f"cphase phase vss {PHASE_FARADS:g}",
+             "rphase phase vss 1e15"]
+    for name in RING_NETS:
+        lines.append(f"bring_{name} {name} vss v={_series_text(fit.shapes[name], argument)}")
+    lines.append(f"bdivided div vss v={vdd / 2:.6g}*(1+tanh({DIVIDED_SHARPNESS}*sin(({argument}-{divided:.10g})"
+                 f"/{divide})))")
+    return lines
+
+
+def top_text(lines, text=None):
+    """circuits/obeliq.sp as the subcircuit obeliq_settle, with the ring and dividers behavioural."""
+    text = (ROOT / "circuits/obeliq.sp").read_text() if text is None else text
+    kept, replaced, opened = [], set(), set()
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head in REPLACED:
+            replaced.add(head)
+            continue
+        if head.startswith("cw_") and head[3:] in OPEN_NETS:
+            opened.add(head[3:])
+            continue
+        if head == ".subckt":
+            line = re.sub(r"(?i)^\.subckt\s+obeliq\b", ".subckt obeliq_settle", line)
+        if head == ".ends":
+            kept += lines
+            line = ".ends obeliq_settle"
+        kept.append(line)
+    missing = set(REPLACED) - replaced
+    if missing:
+        raise ValueError(f"the top level has no {', '.join(sorted(missing))}")
+    if not any(line.lower().startswith(".subckt obeliq_settle") for line in kept):
+        raise ValueError("the top level holds no subcircuit obeliq")
+    return "\n".join(kept) + "\n"
