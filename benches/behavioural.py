@@ -15,6 +15,7 @@ OPEN_NETS = ("vip", "vin", "vqp", "vqn", "dip", "din", "dqp", "dqn", "dclk", "di
 RING_NETS = ("vip", "vin", "vqp", "vqn")
 # edge of the divided output, a tanh of the sine at the divided rate; 60 gives about 15 ps from 20 to 80%
 DIVIDED_SHARPNESS = 60
+RELEASE_SECONDS = 10e-12
 # the phase node integrates the frequency offset on a 1 nF capacitor, so its current is scaled by 1e-9
 PHASE_FARADS = 1e-9
 
@@ -146,12 +147,13 @@ def _series_text(coefficients, argument):
     return " ".join(terms)
 
 
-def oscillator_lines(fit, frequency, kvco, v_lock, divided, divide, vdd):
+def oscillator_lines(fit, frequency, kvco, v_lock, divided, divide, vdd, release):
     """B-source lines of the ring and dividers inside the top level.
 
     The phase is 2 pi frequency t plus the node phase, which holds only the
     integrated offset from frequency, so it stays small against the
-    simulator's relative tolerance over a long run.
+    simulator's relative tolerance over a long run. The divided clock is held
+    low until release, as the counter is held in reset.
     """
     argument = f"{2 * math.pi * frequency:.12g}*time+v(phase)"
     lines = ["* behavioural ring and dividers",
@@ -161,7 +163,7 @@ def oscillator_lines(fit, frequency, kvco, v_lock, divided, divide, vdd):
     for name in RING_NETS:
         lines.append(f"bring_{name} {name} vss v={_series_text(fit.shapes[name], argument)}")
     lines.append(f"bdivided div vss v={vdd / 2:.6g}*(1+tanh({DIVIDED_SHARPNESS}*sin(({argument}-{divided:.10g})"
-                 f"/{divide})))")
+                 f"/{divide})))*0.5*(1+tanh((time-{release:.6g})/{RELEASE_SECONDS:g}))")
     return lines
 
 

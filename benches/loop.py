@@ -45,8 +45,6 @@ LOCK_LIMIT = 5e-12
 CONTROL_OHMS = 1000
 G_CODE = 7
 MAX_STEP_PS = 2.5
-# a behavioural ring holds its frequency exactly at any step, so its deck takes twice the whole deck's
-SETTLE_STEP_PS = 5.0
 CYCLES = 10
 LOCKED_CYCLES = 6
 START_ERROR = 4e-12
@@ -105,7 +103,7 @@ PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 "
 
 
 def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
-               hold_ic=None, rises=None, behaviour=None, max_step_ps=MAX_STEP_PS):
+               hold_ic=None, rises=None, behaviour=None):
     """The closed loop's deck; with behaviour (the ring's B-source lines and its start phase) the ring and the
     dividers are behavioural and every other block stays transistors."""
     bits = levels(band, g=code)
@@ -142,7 +140,7 @@ def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=F
         initial.append(f"v(xdut.phase)={phase:.9f}")
         # the outputs have no buffers behind a behavioural ring, so each is held by a resistor
         loads = "\n".join(f"rload_{name} clk_{name} 0 1meg" for name in ("i", "ib", "q", "qb"))
-    # a 5 ps step cannot start the behavioural deck from a supply step, so its supply rises over 1 ns
+    # from a supply step the behavioural deck stopped on its time step at the start, so its supply rises over 1 ns
     supply = "pwl(0 0 1n {vdd})" if behaviour else "{vdd}"
     bench = f"""
 vdd vdd 0 {supply}
@@ -154,7 +152,7 @@ xdut {pins} {cell}
 {loads}
 .ic {" ".join(initial)}
 .save {" ".join(saved)}
-.tran 1p {stop_ns}n 0 {max_step_ps}p uic
+.tran 1p {stop_ns}n 0 {MAX_STEP_PS}p uic
 .control
 run
 wrdata loop.txt {" ".join(saved)}
@@ -722,7 +720,7 @@ def operating_point(folder):
     return point, blocks, code
 
 
-def settling_run(folder, band, code, v_lock, kvco, common, ring, divider, offset_v, settle, placements=5):
+def settling_run(folder, band, code, v_lock, kvco, common, ring, divider, offset_v, settle, placements=7):
     """The lock row's start and settling with the ring and dividers behavioural, every other block transistors.
 
     The reference is placed as for the whole deck, by open-loop runs of the
@@ -733,61 +731,64 @@ def settling_run(folder, band, code, v_lock, kvco, common, ring, divider, offset
     period = T_REF / N_LOCK
     dclk_phase, delay = divider
 
-    def behaviour(divided):
-        return behavioural.oscillator_lines(ring, N_LOCK * F_REF, kvco, v_lock, divided, N_LOCK, vdd), 0.0
+    def behaviour(divided, phase, release=1.0):
+        return behavioural.oscillator_lines(ring, N_LOCK * F_REF, kvco, v_lock, divided, N_LOCK, vdd,
+                                            release), phase
 
-    # the blocks' power-up takes charge off vctrl, so the aim of the start state follows the excess found
-    shift, instant, aim = 0.0, None, DV_START
+    # the reference stays at FIRST_EDGE and the ring's start phase moves instead, which shifts the first error
+    # exactly. The blocks' power-up takes charge off vctrl and C1, so the start's aim and C1 are set first
+    phase0, instant, aim, lift = 0.0, None, DV_START, 0.0
+    previous = None
     for index in range(placements):
-        v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift, aim)
+        v_c1, v_ctrl = start_state(v_lock + lift, FIRST_EDGE, aim)
         start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, hold_ic=common)
-        opened = settle_deck_run(folder, f"settle_placement{index}", ref_delay=FIRST_EDGE + shift,
-                                 stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True,
-                                 behaviour=behaviour(0.0), **start)
+        opened = run_whole(folder, f"settle_placement{index}", ref_delay=FIRST_EDGE, stop_ns=FIRST_EDGE * 1e9 + 0.6,
+                           open_loop=True, behaviour=behaviour(0.0, phase0), **start)
         error, instant, excess = first_edge_error(opened, vdd, period, instant, offset_v, settle)
-        log(f"settling placement {index}: reference {shift * 1e12:.1f} ps late, sampling instant "
-            f"{instant * 1e12:.1f} ps after the edge, vctrl {excess * 1e3:.2f} mV above C1, first error expected "
-            f"{error * 1e12:+.2f} ps with {settle * 1e12:+.2f} ps of model settling")
-        used = shift
-        if abs(error + period / 4) < 0.5e-12 and abs(excess - DV_START) < 0.3e-3:
+        shortfall = v_lock - float(np.interp(FIRST_EDGE, opened["time"], opened["c1"]))
+        log(f"settling placement {index}: ring start phase {phase0:+.4f} rad, sampling instant "
+            f"{instant * 1e12:.1f} ps after the edge, vctrl {excess * 1e3:.2f} mV above C1 and C1 "
+            f"{shortfall * 1e3:.3f} mV under the lock voltage, first error expected {error * 1e12:+.2f} ps with "
+            f"{settle * 1e12:+.2f} ps of model settling")
+        placed = abs(error + period / 4) < 0.5e-12
+        held = abs(excess - DV_START) < 0.3e-3 and abs(shortfall) < 0.1e-3
+        if placed and held:
             break
-        shift = (shift + error + period / 4) % period
-        aim *= min(max(DV_START / excess, 0.5), 2.0)
-    else:
-        v_c1, v_ctrl = start_state(v_lock, FIRST_EDGE + shift, aim)
-        start.update(v_c1=v_c1, v_ctrl=v_ctrl)
-        log(f"settling placement not settled after {placements} runs; the reference is {shift * 1e12:.1f} ps late")
+        if index == placements - 1:
+            log(f"settling placement not settled after {placements} runs; the run starts from the last of them")
+            break
+        if held:
+            phase0 += 2 * np.pi * (error + period / 4) / period
+            continue
+        # the power-up takes more charge as the start rises, so each step is scaled by the response of the last
+        aim_gain, lift_gain = 1.0, 1.0
+        if previous is not None:
+            last_aim, last_lift, last_excess, last_shortfall = previous
+            if aim != last_aim:
+                aim_gain = min(max((excess - last_excess) / (aim - last_aim), 0.2), 1.5)
+            if lift != last_lift:
+                lift_gain = min(max((last_shortfall - shortfall) / (lift - last_lift), 0.2), 1.5)
+        previous = aim, lift, excess, shortfall
+        aim += (DV_START - excess) / aim_gain
+        lift += shortfall / lift_gain
 
-    # after a placement that did not settle, the reference moves from the last open-loop run by the new shift
     reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
-    reference += shift - used
     phase = 2 * np.pi * N_LOCK * F_REF * reference + float(np.interp(reference, opened["time"], opened["phase"]))
     divided = behavioural.divided_phase(phase, dclk_phase, delay, period, N_LOCK)
+    # as in the whole deck, the first divided edge comes on the second reference edge, and the pump is enabled
+    # after that pair
     rises = dict(fll_en=reference + T_REF + ARM_DELAY)
-    wave = settle_deck_run(folder, "settle", ref_delay=FIRST_EDGE + shift, stop_ns=RUN_NS, rises=rises,
-                           behaviour=behaviour(divided), **start)
+    wave = run_whole(folder, "settle", ref_delay=FIRST_EDGE, stop_ns=RUN_NS, rises=rises,
+                     behaviour=behaviour(divided, phase0, reference + 0.75 * T_REF), **start)
     edges, errors = phase_errors(wave, vdd)
-    kept = edges >= FIRST_EDGE + shift - 0.1e-9
+    kept = edges >= FIRST_EDGE - 0.1e-9
     edges, errors = edges[kept], errors[kept]
     log(f"settling run: ring and dividers behavioural (the ring's Fourier shape, {behavioural.HARMONICS} "
         f"harmonics, K_VCO {kvco / 1e9:.3f} GHz/V about C1 {v_lock:.5f} V; the divided edge {delay * 1e12:.1f} ps "
-        f"after the dclk phase {dclk_phase:.3f} rad), every other block transistors, {SETTLE_STEP_PS} ps steps")
+        f"after the dclk phase {dclk_phase:.3f} rad), every other block transistors")
     log(f"settling start: vctrl {excess * 1e3:.2f} mV above C1 at the first edge, first error "
         f"{errors[0] * 1e12:+.1f} ps ({errors[0] / period * 360:+.1f} degrees; negative is a late reference)")
     return dict(wave=wave, edges=edges, errors=errors, first=edges[0], armed=rises["fll_en"])
-
-
-def settle_deck_run(folder, name, **settings):
-    """A behavioural deck at SETTLE_STEP_PS, and again at MAX_STEP_PS if the simulator stops on its time step."""
-    try:
-        return run_whole(folder, name, max_step_ps=SETTLE_STEP_PS, **settings)
-    except spice.SimulationError:
-        log_path = Path(folder) / name / "loop.log"
-        if not log_path.exists() or "timestep too small" not in log_path.read_text(errors="replace").lower():
-            raise
-        log(f"{name}: the simulator stopped on its time step with {SETTLE_STEP_PS} ps steps; run again with "
-            f"{MAX_STEP_PS} ps steps")
-        return run_whole(folder, name + "_fine", **settings)
 
 
 def locked_cycles(folder, band, code, v_lock, common, offset_v, placements=3):
@@ -809,9 +810,10 @@ def locked_cycles(folder, band, code, v_lock, common, offset_v, placements=3):
             f"{error * 1e12:+.2f} ps")
         if abs(error - START_ERROR) < 0.5e-12:
             break
+        if index == placements - 1:
+            log(f"locked placement not settled after {placements} runs; the run starts from the last of them")
+            break
         shift = (shift + error - START_ERROR) % period
-    else:
-        log(f"locked placement not settled after {placements} runs; the reference is {shift * 1e12:.1f} ps late")
     rises, divided, reference = arming(opened, vdd)
     log(f"counter released at {rises['rstn'] * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
         f"{(divided + T_REF) * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the second reference "

@@ -122,4 +122,4 @@ Time of the lock run in CI
 
 With the rescaled ring the whole deck's lock run of 220 ns took about 38 minutes a corner in CI, and the loop bench about 54, so the whole sign-off ran 79 minutes. The 2.5 ps step limit bound 99% of the steps, and a 5 ps limit stopped with a time step too small at the start. The ring needs about 100 points a cycle to hold its frequency, so the step cannot grow while the ring is transistors. The specification's two runs now take the place of the whole-deck run. The settling run replaces the ring, both div2, the c2c, the counter and the output buffers by B-sources fitted to the whole deck's last lock-search run (the ring's Fourier shape on five harmonics, K_VCO about the lock voltage, the dclk phase and the counter's delay), keeps every other block as transistors and runs the lock row's start for 220 ns. The locked run takes ten reference cycles of the whole transistor deck from the lock voltage with the ring 4 ps late, and gives the count, the sign of the correction, spur, power and the pump's charge.
 
-A behavioural ring holds its frequency at any step, but the deck still stopped on its time step at 5 ps in two places. At the start the supply step into every block's power-up failed at 1 to 13 ps, so the behavioural deck's supply rises over 1 ns, 8 ns before the first edge. A qualified pulse of the pump also failed at 5 ps while the divided phase was far from lock, which the placed run does not reach. A behavioural run that still stops on its time step runs again at 2.5 ps, and the log says so. The blocks' power-up takes about 1.7 mV off vctrl before the first edge, so the placement also moves the start's aim until vctrl is within 0.3 mV of 10 mV above C1 at the first edge.
+A behavioural ring holds its frequency at any step, so the settling run was first tried at 5 ps. It stopped on its time step in three ways. From a supply step it failed at 1 to 13 ps into the run, so the behavioural deck's supply rises over 1 ns, 8 ns before the first edge. A qualified pulse of the pump failed while the divided phase was far from lock. At ff -40 C it failed at the reference edges (at 9.1 to 9.2 ns and later near 23 and 27 ns, the simulator naming ref_in), at 5 ps and at 4 ps, with the gear method, with a tighter reltol, with rshunt, with 10 or 50 Ω behind the B-sources and with the divided clock held low until the counter's release. The settling run therefore keeps the whole deck's 2.5 ps limit. Without the ring's and the dividers' devices it still runs 220 ns in about 14 minutes under the load of CI, against 38 for the whole deck. The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, and the pump is enabled after the second pair. The supply ramp takes about 1.7 mV off vctrl before the first edge, so the placement sets the start's aim from the excess that it finds and then moves the ring's start phase, which shifts the first error exactly.

@@ -103,7 +103,7 @@ def test_divided_phase_puts_the_edge_on_the_dclk_phase_nearest_the_target():
 def test_oscillator_lines_give_the_fitted_waveform():
     time, signals = ring_signals()
     fit = behavioural.fit_ring(time, signals, settle=1e-9)
-    lines = behavioural.oscillator_lines(fit, 4e9, 3e9, 0.35, 1.25, 16, 0.7)
+    lines = behavioural.oscillator_lines(fit, 4e9, 3e9, 0.35, 1.25, 16, 0.7, 12e-9)
     line = next(line for line in lines if line.startswith("bring_vip "))
     expression = line.split("v=", 1)[1]
     frequency_term = re.search(r"([0-9.e+]+)\*time", expression).group(1)
@@ -115,7 +115,7 @@ def test_oscillator_lines_give_the_fitted_waveform():
     fine = next(line for line in lines if line.startswith("bfine "))
     assert f"{2 * math.pi * 3e9 * 1e-9:.8g}" in fine and "v(vctrl)-0.35" in fine
     divided = next(line for line in lines if line.startswith("bdivided "))
-    assert "-1.25)/16" in divided
+    assert "-1.25)/16" in divided and "tanh((time-1.2e-08)/1e-11)" in divided
 
 
 TOP = """* top

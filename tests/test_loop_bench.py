@@ -113,30 +113,3 @@ def test_worst_count_takes_the_count_furthest_from_the_divide():
 def test_worst_count_without_a_period_raises():
     with pytest.raises(ValueError):
         loop.worst_count([], 16)
-
-
-def failing_run(tmp_path, text, calls):
-    def run(folder, name, **settings):
-        calls.append((name, settings.get("max_step_ps")))
-        if len(calls) == 1:
-            (tmp_path / name).mkdir()
-            (tmp_path / name / "loop.log").write_text(text)
-            raise loop.spice.SimulationError("ngspice exited 1")
-        return {"name": name}
-    return run
-
-
-def test_settle_deck_run_runs_again_with_fine_steps_after_a_time_step_stop(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(loop, "run_whole", failing_run(
-        tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 1.3e-11", calls))
-    assert loop.settle_deck_run(tmp_path, "settle", stop_ns=10) == {"name": "settle_fine"}
-    assert calls == [("settle", loop.SETTLE_STEP_PS), ("settle_fine", None)]
-
-
-def test_settle_deck_run_raises_any_other_failure(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(loop, "run_whole", failing_run(tmp_path, "Error: unknown subckt", calls))
-    with pytest.raises(loop.spice.SimulationError):
-        loop.settle_deck_run(tmp_path, "settle", stop_ns=10)
-    assert len(calls) == 1
