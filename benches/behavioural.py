@@ -2,12 +2,17 @@
 
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from obeliq import measure  # noqa: E402
+
 HARMONICS = 5
 # blocks that the behavioural ring and dividers take the place of, and the wire loads of the nets left open
 REPLACED = ("xvco", "xdiv2_i", "xdiv2_q", "xc2c", "xcounter", "xoutbuf_i", "xoutbuf_q")
@@ -41,27 +46,6 @@ class RingFit:
         return total
 
 
-def _check(time, signal, name):
-    time = np.asarray(time, dtype=float)
-    if signal is None:
-        raise ValueError(f"{name} is missing")
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or signal.shape != time.shape:
-        raise ValueError(f"{name} holds {signal.size} values against {time.size} times")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not strictly increasing")
-    return time, signal
-
-
-def rising_zeros(time, signal):
-    above = signal >= 0
-    hits = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = signal[hits] / (signal[hits] - signal[hits + 1])
-    return time[hits] + fraction * (time[hits + 1] - time[hits])
-
-
 def fit_ring(time, signals, settle, harmonics=HARMONICS):
     """Period, phase origin and Fourier shape of each node after settle.
 
@@ -70,12 +54,11 @@ def fit_ring(time, signals, settle, harmonics=HARMONICS):
     at a rising crossing. Each node is then fitted over the whole cycles
     between the first and the last crossing.
     """
-    for name in RING_NETS:
-        time_checked, _ = _check(time, signals.get(name), name)
-    time = time_checked
-    ring = np.asarray(signals["vip"], dtype=float) - np.asarray(signals["vin"], dtype=float)
+    checked = {name: measure._series(time, signals.get(name), name) for name in RING_NETS}
+    time = checked["vip"][0]
+    ring = checked["vip"][1] - checked["vin"][1]
     kept = time >= settle
-    zeros = rising_zeros(time[kept], ring[kept])
+    zeros = measure.edges(time[kept], ring[kept], 0.0, "rise")
     if zeros.size < 5:
         raise ValueError(f"{max(zeros.size - 1, 0)} ring cycles after {settle} s, needs at least 4")
     slope, start = np.polyfit(np.arange(zeros.size), zeros, 1)
@@ -88,7 +71,7 @@ def fit_ring(time, signals, settle, harmonics=HARMONICS):
         basis += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
     basis = np.array(basis).T
     shapes = {name: tuple(float(value) for value in
-                          np.linalg.lstsq(basis, np.asarray(signals[name], dtype=float)[inside], rcond=None)[0])
+                          np.linalg.lstsq(basis, checked[name][1][inside], rcond=None)[0])
               for name in RING_NETS}
     return RingFit(period=float(slope), start=float(start), shapes=shapes)
 
@@ -101,9 +84,9 @@ def divider_fit(time, fit, dclk, div, vdd, settle):
     dclk edge in radians within one ring cycle, delay of the divided edge after
     that dclk edge in seconds).
     """
-    time, dclk = _check(time, dclk, "dclk")
-    _, div = _check(time, div, "div")
-    clocks = rising_zeros(time, dclk - vdd / 2)
+    time, dclk = measure._series(time, dclk, "dclk")
+    _, div = measure._series(time, div, "div")
+    clocks = measure.edges(time, dclk, vdd / 2, "rise")
     clean = [edge for edge, following in zip(clocks[:-1], clocks[1:])
              if edge >= settle and abs((following - edge) / (2 * fit.period) - 1) < 0.1]
     if len(clean) < 4:
@@ -113,7 +96,7 @@ def divider_fit(time, fit, dclk, div, vdd, settle):
     phase = float(np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi))
     if np.max(np.abs(np.angle(np.exp(1j * (angles - phase))))) > 0.3:
         raise ValueError("the dclk edges wander by more than 0.3 rad of ring phase")
-    divided = rising_zeros(time, div - vdd / 2)
+    divided = measure.edges(time, div, vdd / 2, "rise")
     delays = []
     for edge in divided[divided > clean[0]]:
         before = clocks[clocks < edge]

@@ -821,10 +821,7 @@ def locked_cycles(folder, band, code, v_lock, common, offset_v, placements=3):
     stop = FIRST_EDGE + shift + (CYCLES + 0.5) * T_REF
     wave = run_whole(folder, "cycles", ref_delay=FIRST_EDGE + shift, stop_ns=stop * 1e9, rises=rises, **start)
     edge, _, locked_offset, _ = edge_offsets(wave, vdd, period, instant, offset_v)
-    references = measure.crossings(wave["time"], wave["ref"], level=vdd / 2, edge="rise")
-    edges = references[(references >= edge - 1e-12) & (references <= stop - CHARGE_LEAD)]
-    ring = measure.crossings(wave["time"], wave["ring"], level=0.0, edge="rise")
-    offsets = np.array([ring[np.argmin(np.abs(ring - reference))] - reference for reference in edges])
+    edges, offsets, _ = offsets_at_edges(wave, vdd, edge - 1e-12, CYCLES + 1)
     errors = wrap(offsets - locked_offset, period)
     log(f"locked run: {CYCLES} reference cycles of the whole deck, every block transistors, from C1 and vctrl at "
         f"{v_lock:.5f} V with the first error {errors[0] * 1e12:+.2f} ps (positive is a late ring)")
