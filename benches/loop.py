@@ -61,10 +61,11 @@ RESET_EDGES = 5
 # the gm charge characteristic carries gm's compression at large held differences, which the held one leaves out
 DETECTOR = "charge"
 PULL_IN_CYCLES = 5000
-LEVEL_STEP = 0.1
 BANDWIDTH_MHZ = (5.0, 15.0)
 PEAKING_DB = 1.5
 RELOCK_NS = 1000
+RELOCKS = ((16, 20), (20, 16))
+RELOCK_STEPS = ("preset", "acquire", "settle", "lock")
 RELOCK_STRETCH_NS = 500
 COLD_START_NS = 5000
 COLD_START_GOAL_NS = 2000
@@ -89,24 +90,26 @@ def in_parallel(*calls):
     return [future.result() for future in futures]
 
 
-def levels(band, m=N_LOCK // 2, g=G_CODE):
+def levels(band, g, pump, m=N_LOCK // 2):
     """Static control levels of the transistor run as after hand-off: pump armed in the locked zone, gm on."""
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     bits.update({f"m{index}": (m >> index) & 1 for index in range(4)})
     bits.update({f"g{index}": (g >> index) & 1 for index in range(3)})
-    bits.update(fll_en=1, dz_sel=1, ss_en=1, preset=0, vco_en=1, rstn=1, pl0=0, pl1=0, tp_run=0)
+    bits.update({f"s{index}": (pump >> index) & 1 for index in range(4)})
+    bits.update({f"pl{index}": (chip_model.LEVEL_MID >> index) & 1 for index in range(4)})
+    bits.update(fll_en=1, dz_sel=1, ss_en=1, preset=0, vco_en=1, rstn=1, tp_run=0)
     return bits
 
 
-PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 "
-         "fll_en dz_sel ss_en preset vco_en rstn upq dnq near pl0 pl1 tp_run tp_trip vdd vss").split()
+PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 s0 s1 s2 s3 "
+         "fll_en dz_sel ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss").split()
 
 
-def whole_deck(folder, band, code, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
+def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
                hold_ic=None, rises=None, behaviour=None):
     """The closed loop's deck; with behaviour (the ring's B-source lines and its start phase) the ring and the
     dividers are behavioural and every other block stays transistors."""
-    bits = levels(band, g=code)
+    bits = levels(band, code, pump)
     if open_loop:
         bits.update(ss_en=0, fll_en=0)
     rises = rises or {}
@@ -211,7 +214,7 @@ def phase_errors(wave, vdd):
     return measure.phase_error(edges, ring, T_REF / N_LOCK, settle_cycles=SETTLE_CYCLES)
 
 
-def find_lock_voltage(folder, band, code, v_guess, kvco_guess, target=N_LOCK * F_REF, runs=4):
+def find_lock_voltage(folder, band, code, pump, v_guess, kvco_guess, target=N_LOCK * F_REF, runs=4):
     """Fine-tune voltage that puts the whole deck's ring at the target, by secant steps on short open-loop runs.
 
     Each run starts vctrl and C1 at one voltage, and the frequency is paired
@@ -222,8 +225,8 @@ def find_lock_voltage(folder, band, code, v_guess, kvco_guess, target=N_LOCK * F
     points = []
     v = v_guess
     for index in range(runs):
-        wave = run_whole(folder, f"search{index}", band=band, code=code, v_c1=v, v_ctrl=v, ref_delay=FIRST_EDGE,
-                         stop_ns=8, open_loop=True, ring_ic=RING_START)
+        wave = run_whole(folder, f"search{index}", band=band, code=code, pump=pump, v_c1=v, v_ctrl=v,
+                         ref_delay=FIRST_EDGE, stop_ns=8, open_loop=True, ring_ic=RING_START)
         mean, f = tuning_point(wave, settle=3e-9)
         points.append((mean, f))
         log(f"lock search: vctrl starts at {v:.5f} V, {mean:.5f} V on average, and gives {f / 1e9:.5f} GHz")
@@ -359,17 +362,17 @@ def gm_charge(folder, vout, code, common):
     return slope, -charges[3] / slope
 
 
-def logic_code(row, blocks, vmid, divide=N_LOCK):
-    """Trim code that the logic's rule gives from ideal counts of this band and the pulser's Tp.
+def logic_codes(row, blocks, levels, divide=N_LOCK):
+    """Trim code and pump scale that the logic's rules give from ideal counts of this band and the pulser's Tp.
 
-    The transistor run cannot run the logic, so it takes the rule of
+    The transistor run cannot run the logic, so it takes the rules of
     model.gain with the RTL's own targets; the closure in the model bench
     counts with quantisation and can differ by one code at a boundary.
     """
-    vdd = spice.corner_value("vdd")
-    kcount = gain.kcount_of_row(row, osc.VCTRL, vmid, LEVEL_STEP * vdd / 0.7, F_REF)
+    kcount = gain.kcount_of_row(row, osc.VCTRL, levels[chip_model.LEVEL_LOW], levels[chip_model.LEVEL_HIGH], F_REF)
     timer = gain.timer_count(blocks.pulser["tp_ns"] * 1e-9, F_REF)
-    return gain.code(kcount, timer, gain.rtl_targets()[divide])
+    return (gain.code(kcount, timer, gain.rtl_targets()[divide]),
+            gain.pump_code(kcount, gain.rtl_targets(kind="PUMP")[divide]))
 
 
 class Blocks:
@@ -456,16 +459,24 @@ def padded(rows, count=len(osc.BANDS), scale=True):
 
 
 def fll_figures(folder):
-    """Pump current, boost ratio and both dead zones from the pfd and cp bench at the corner."""
+    """Pump current at every scale code, boost ratio, idle leakage and both dead zones from the pfd and cp
+    bench at the corner, and the leakage and zone margin as the bench prints them."""
     figures = fll.measure_cp(Path(folder))
-    icp = (figures["icp_up_ua_375"] + figures["icp_dn_ua_375"]) / 2 * 1e-6
-    boost = (figures["boost_up_ua_375"] + figures["boost_dn_ua_375"]) / 2 * 1e-6
+    pumps = [(figures[f"icp_up_ua_{code}"] + figures[f"icp_dn_ua_{code}"]) / 2 * 1e-6
+             for code in range(chip_model.PUMP_CODES)]
+    boosts = [(figures[f"boost_up_ua_{code}"] + figures[f"boost_dn_ua_{code}"]) / 2 * 1e-6
+              for code in range(chip_model.PUMP_CODES)]
+    ratio = float(np.mean(np.array(boosts) / np.array(pumps)))
     acquire = (figures["zone_acquire_up_ps"] + figures["zone_acquire_dn_ps"]) / 2 * 1e-12
     locked = (figures["zone_locked_up_ps"] + figures["zone_locked_dn_ps"]) / 2 * 1e-12
-    log(f"fll: icp {icp * 1e6:.1f} uA, boost {boost * 1e6:.1f} uA, zones {acquire * 1e12:.0f} and "
-        f"{locked * 1e12:.0f} ps, pfd reset overlap {figures['overlap_ps']:.0f} ps")
-    return dict(icp_a=icp, boost_ratio=boost / icp, dead_zone_acquire_s=acquire, dead_zone_locked_s=locked,
-                pfd_overlap_s=figures["overlap_ps"] * 1e-12)
+    log(f"fll: icp {pumps[0] * 1e6:.1f} to {pumps[-1] * 1e6:.1f} uA over the scale codes, boost "
+        f"{ratio:.2f} times, zones {acquire * 1e12:.0f} and {locked * 1e12:.0f} ps, pfd reset overlap "
+        f"{figures['overlap_ps']:.0f} ps, idle leakage {figures['leak_out_na']:+.2f} nA into vctrl and "
+        f"{figures['leak_boost_na']:+.2f} nA into C1")
+    chip = dict(icp_a=pumps[0], pump_a=pumps, boost_ratio=ratio, dead_zone_acquire_s=acquire,
+                dead_zone_locked_s=locked, pfd_overlap_s=figures["overlap_ps"] * 1e-12,
+                leak_ctrl_a=figures["leak_out_na"] * 1e-9, leak_c1_a=figures["leak_boost_na"] * 1e-9)
+    return chip, {name: figures[name] for name in ("cp_leakage_na", "acquire_margin")}
 
 
 def preset_figures(folder):
@@ -490,12 +501,13 @@ def comparator_runs(folder):
 def comparator_figures(levels, near, timed):
     """Preset level step, window comparator and pulse-width timer from the results of comparator_runs."""
     tp_timer = timed["tp_timer_s"]
-    log(f"preset levels: steps {levels['level_step_up_v'] * 1e3:+.1f} and {-levels['level_step_down_v'] * 1e3:+.1f} mV "
-        f"about {levels['level_mid_v']:.4f} V, divider {levels['divider_ua']:.0f} uA in preset only")
+    log(f"preset levels: {levels['level_v'][0]:.4f} to {levels['level_v'][-1]:.4f} V in steps of "
+        f"{levels['level_step_v'] * 1e3:.1f} mV about {levels['level_mid_v']:.4f} V, divider "
+        f"{levels['divider_ua']:.0f} uA in preset only")
     log("window: " + ", ".join(f"N = {divide} +-{near[f'near_window_{divide}_v'] * 1e3:.1f} mV"
                                for divide in window.DIVIDES) + f", centre {near['near_offset_v'] * 1e3:+.1f} mV")
     log(f"pulse-width timer: {tp_timer * 1e9:.1f} ns")
-    return dict(level_step_v=levels["level_step_v"], near_window_v=near["near_window_v"],
+    return dict(level_v=list(levels["level_v"]), near_window_v=near["near_window_v"],
                 near_offset_v=near["near_offset_v"], tp_timer_s=tp_timer)
 
 
@@ -503,7 +515,7 @@ def chip_figures(folder):
     """Every block figure of the corner that the logic's closure needs, from block benches."""
     folder = Path(folder)
     bands = Bands(folder / "bands")
-    (rows, amplitudes, commons), pulser, fll_part, preset_part, levels, near, timed = in_parallel(
+    (rows, amplitudes, commons), pulser, (fll_part, pump_rows), preset_part, levels, near, timed = in_parallel(
         lambda: band_rows(bands), lambda: sspd.measure_pulser(folder / "blocks" / "pulser"),
         lambda: fll_figures(folder / "fll"), lambda: preset_figures(folder / "preset"), *comparator_runs(folder))
     middle = int(np.argmin([abs(row[1] - N_LOCK * F_REF) for row in rows]))
@@ -520,6 +532,8 @@ def chip_figures(folder):
     figures.update(fll_part)
     figures.update(preset_part)
     figures.update(comparator_figures(levels, near, timed))
+    for name, value in pump_rows.items():
+        print(f"{name} = {value:.4g}")
     return figures, blocks, commons[middle], len(rows)
 
 
@@ -534,7 +548,8 @@ def closure(figures, folder):
         raise spice.SimulationError(f"the logic closure failed, see {Path(folder) / 'closure.log'}")
     values = spice.figures(result.stdout)
     wanted = ["cold_start_ns", "relock_ns"] + [f"{name}_{divide}" for divide in params.DIVIDES
-                                               for name in ("gain_code", "band")]
+                                               for name in ("gain_code", "band", "pump_code", "level_code")]
+    wanted += [f"relock_{first}_{second}_{step}_ns" for first, second in RELOCKS for step in RELOCK_STEPS]
     missing = [name for name in wanted if name not in values]
     if missing:
         raise spice.SimulationError(f"the logic closure printed no {', '.join(missing)}")
@@ -568,16 +583,26 @@ def model_figures(folder):
             pulse_delay_s=chip.loop.pulse_delay_s, kvco_hz_per_v=kvco, vmid_v=v_lock,
             rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"))).with_divide(divide)
         results[divide] = linear.figures(loop_params)
-        log(f"n {divide}: band {band}, code {code}, vctrl {v_lock:.3f} V, kvco {kvco / 1e9:.3f} GHz/V, "
-            f"amplitude {amplitude:.3f} V, gm {charge / chip.loop.tp_s * 1e6:.2f} uS, gm offset "
-            f"{offset * 1e3:+.1f} mV, bandwidth {results[divide]['bandwidth_mhz']:.2f} MHz, "
-            f"peaking {results[divide]['peaking_db']:.2f} dB")
+        log(f"n {divide}: band {band}, code {code}{' (full scale)' if code == gain.CODES - 1 else ''}, vctrl "
+            f"{v_lock:.3f} V, kvco {kvco / 1e9:.3f} GHz/V, amplitude {amplitude:.3f} V, gm "
+            f"{charge / chip.loop.tp_s * 1e6:.2f} uS, gm offset {offset * 1e3:+.1f} mV, bandwidth "
+            f"{results[divide]['bandwidth_mhz']:.2f} MHz, peaking {results[divide]['peaking_db']:.2f} dB")
+        pump = int(values[f"pump_code_{divide}"])
+        fn, zeta = gain.fll_dynamics(chip.pump(pump), kvco, divide, chip.loop.r1_ohm, chip.loop.c1_f,
+                                     chip.loop.boost_ratio)
+        log(f"n {divide}: fll pump scale {pump}, icp {chip.pump(pump) * 1e6:.1f} uA, boost "
+            f"{chip.loop.boost_ratio:.2f} times, natural frequency {fn / 1e6:.2f} MHz, damping {zeta:.2f}, "
+            f"preset level code {int(values[f'level_code_{divide}'])}")
         if divide == N_LOCK:
             base = loop_params
             lock = band, v_lock
     for divide in params.DIVIDES:
         print(f"bandwidth_mhz = {results[divide]['bandwidth_mhz']:.4g}")
         print(f"peaking_db = {results[divide]['peaking_db']:.4g}")
+    for first, second in RELOCKS:
+        log(f"relock {first} to {second}: " + ", ".join(
+            f"{step} at {values[f'relock_{first}_{second}_{step}_ns']:.0f} ns" for step in RELOCK_STEPS)
+            + " after the divide write")
     print(f"relock_ns = {values['relock_ns']:.4g}")
     print(f"cold_start_ns = {values['cold_start_ns']:.4g}")
     bandwidths = [entry["bandwidth_mhz"] for entry in results.values()]
@@ -707,20 +732,20 @@ def arming(opened, vdd):
 
 
 def operating_point(folder):
-    """Band and fine-tune point of 4 GHz from the osc runs, the block figures, and the logic's trim code."""
+    """Band and fine-tune point of 4 GHz from the osc runs, the block figures, and the logic's trim and pump codes."""
     bands = Bands(folder / "bands")
-    point, pulser, preset = in_parallel(lambda: bands.search(N_LOCK * F_REF),
+    point, pulser, levels = in_parallel(lambda: bands.search(N_LOCK * F_REF),
                                         lambda: sspd.measure_pulser(folder / "blocks" / "pulser"),
-                                        lambda: preset_figures(folder / "preset"))
+                                        lambda: lpf_preset.levels_run(folder / "levels"))
     log(f"band {point['band']} holds {N_LOCK * F_REF / 1e9:.1f} GHz near vctrl {point['vctrl']:.3f} V "
         f"in the osc bench")
     blocks = Blocks(folder / "blocks", point["common"], pulser)
-    code = logic_code(bands.results[point["band"]]["freq"], blocks, preset["vmid_v"])
-    log(f"gain trim code {code} from the logic's rule")
-    return point, blocks, code
+    code, pump = logic_codes(bands.results[point["band"]]["freq"], blocks, levels["level_v"])
+    log(f"gain trim code {code} and pump scale {pump} from the logic's rules")
+    return point, blocks, code, pump
 
 
-def settling_run(folder, band, code, v_lock, kvco, common, ring, divider, offset_v, settle, placements=7):
+def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, offset_v, settle, placements=7):
     """The lock row's start and settling with the ring and dividers behavioural, every other block transistors.
 
     The reference is placed as for the whole deck, by open-loop runs of the
@@ -741,7 +766,7 @@ def settling_run(folder, band, code, v_lock, kvco, common, ring, divider, offset
     previous = None
     for index in range(placements):
         v_c1, v_ctrl = start_state(v_lock + lift, FIRST_EDGE, aim)
-        start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, hold_ic=common)
+        start = dict(band=band, code=code, pump=pump, v_c1=v_c1, v_ctrl=v_ctrl, hold_ic=common)
         opened = run_whole(folder, f"settle_placement{index}", ref_delay=FIRST_EDGE, stop_ns=FIRST_EDGE * 1e9 + 0.6,
                            open_loop=True, behaviour=behaviour(0.0, phase0), **start)
         error, instant, excess = first_edge_error(opened, vdd, period, instant, offset_v, settle)
@@ -791,7 +816,7 @@ def settling_run(folder, band, code, v_lock, kvco, common, ring, divider, offset
     return dict(wave=wave, edges=edges, errors=errors, first=edges[0], armed=rises["fll_en"])
 
 
-def locked_cycles(folder, band, code, v_lock, common, offset_v, placements=3):
+def locked_cycles(folder, band, code, pump, v_lock, common, offset_v, placements=3):
     """CYCLES reference cycles of the whole transistor deck, started in lock with the ring START_ERROR late.
 
     vctrl and C1 start at the lock voltage. The error of each edge is read
@@ -800,7 +825,7 @@ def locked_cycles(folder, band, code, v_lock, common, offset_v, placements=3):
     """
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
-    start = dict(band=band, code=code, v_c1=v_lock, v_ctrl=v_lock, ring_ic=RING_START, hold_ic=common)
+    start = dict(band=band, code=code, pump=pump, v_c1=v_lock, v_ctrl=v_lock, ring_ic=RING_START, hold_ic=common)
     shift, instant = 0.0, None
     for index in range(placements):
         opened = run_whole(folder, f"locked_placement{index}", ref_delay=FIRST_EDGE + shift,
@@ -828,10 +853,10 @@ def locked_cycles(folder, band, code, v_lock, common, offset_v, placements=3):
     return dict(wave=wave, edges=edges, errors=errors, armed=rises["fll_en"])
 
 
-def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate):
+def transistor_loop(folder, blocks, band, code, pump, v_estimate, kvco_estimate):
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
-    v_lock, kvco, search = find_lock_voltage(folder, band, code, v_estimate, kvco_estimate)
+    v_lock, kvco, search = find_lock_voltage(folder, band, code, pump, v_estimate, kvco_estimate)
     late = search["time"] > 3e-9
     amplitude = (search["ring"][late].max() - search["ring"][late].min()) / 2
     common = float(np.mean(search["common"][late]))
@@ -854,8 +879,8 @@ def transistor_loop(folder, blocks, band, code, v_estimate, kvco_estimate):
     detector, settling, locked = in_parallel(
         lambda: measured_detector(folder / "detector", search, late, v_lock, code,
                                   model_params.gm_s * model_params.tp_s),
-        lambda: settling_run(folder, band, code, v_lock, kvco, common, ring, divider, offset_v, settle),
-        lambda: locked_cycles(folder, band, code, v_lock, common, offset_v))
+        lambda: settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, offset_v, settle),
+        lambda: locked_cycles(folder, band, code, pump, v_lock, common, offset_v))
     return dict(settling=settling, locked=locked, v_lock=v_lock, kvco=kvco, amplitude=amplitude, period=period,
                 vdd=vdd, model_params=model_params, detector=detector)
 
@@ -1011,8 +1036,8 @@ def main():
         model_figures(folder)
         return
 
-    point, blocks, code = operating_point(folder)
-    result = transistor_loop(folder, blocks, point["band"], code, point["vctrl"], point["kvco"])
+    point, blocks, code, pump = operating_point(folder)
+    result = transistor_loop(folder, blocks, point["band"], code, pump, point["vctrl"], point["kvco"])
     figures = loop_figures(result, result["model_params"])
     settling = result["settling"]
     (folder / "compare.json").write_text(json.dumps(dict(

@@ -194,16 +194,16 @@ def main():
              f"run {run_name or 'power bench at ' + loop.commit()}")
 
     # lock point as the loop bench finds it
-    point, blocks, code = loop.operating_point(folder)
+    point, blocks, code, pump = loop.operating_point(folder)
     band = point["band"]
-    v_lock, kvco, search = loop.find_lock_voltage(folder, band, code, point["vctrl"], point["kvco"])
+    v_lock, kvco, search = loop.find_lock_voltage(folder, band, code, pump, point["vctrl"], point["kvco"])
     common = float(np.mean(search["common"][search["time"] > 3e-9]))
     loop.log(f"band {band}, trim code {code}, C1 {v_lock:.5f} V, K_VCO {kvco / 1e9:.3f} GHz/V, "
              f"ring common mode {common:.3f} V")
 
     # counter release and pump enable from one open-loop run, as the lock run takes them
     v_c1, v_ctrl = loop.start_state(v_lock, loop.FIRST_EDGE)
-    start = dict(band=band, code=code, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=loop.RING_START, hold_ic=common,
+    start = dict(band=band, code=code, pump=pump, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=loop.RING_START, hold_ic=common,
                  ref_delay=loop.FIRST_EDGE)
     opened = loop.run_whole(folder, "placement", stop_ns=loop.FIRST_EDGE * 1e9 + 0.6, open_loop=True, **start)
     rises, _, _ = loop.arming(opened, vdd)
