@@ -14,7 +14,13 @@ from scipy.linalg import expm
 from model.loop import fold_lag, propagator
 from model.params import DIVIDES, LoopParams, from_blocks
 
-LEVELS = (0, 1, -1)  # preset level select pl: vmid, vmid + step, vmid - step
+LEVEL_CODES = 16
+LEVEL_MID = 8
+LEVEL_HIGH = 12  # the gain count's two levels, vmid +- 0.1 V
+LEVEL_LOW = 4
+LEVEL_STEP_V = 0.025
+PUMP_CODES = 16
+PUMP_UNIT_A = 6e-6
 
 
 @dataclass(frozen=True)
@@ -28,8 +34,11 @@ class ChipParams:
     gm_full_s: tuple = ()  # full-scale gm at band_vctrl_v; empty takes 8/(1+7) * loop.gm_s
     vdd_v: float = 0.7
     vmid_v: float = 0.375
-    level_step_v: float = 0.1
+    level_v: tuple = ()  # preset level at each code; empty steps LEVEL_STEP_V about vmid_v
     preset_ohm: float = 500.0
+    pump_a: tuple = ()  # FLL pump current at each scale code; empty takes (1 + code) * PUMP_UNIT_A
+    leak_ctrl_a: float = 0.0  # idle pump into vctrl, positive raises it
+    leak_c1_a: float = 0.0  # idle pump into C1
     vctrl_span_v: tuple = (0.05, 0.65)  # the pump and the tail leave no swing past these
     near_window_v: float = 0.104  # at N = 16; the threshold follows the modulus
     near_offset_v: float = 0.0
@@ -51,7 +60,14 @@ class ChipParams:
             raise ValueError("amplitude table must match the band table")
         if self.gm_full_s and len(self.gm_full_s) != len(self.band_vctrl_v):
             raise ValueError("full-scale gm needs one value at each tuning point")
-        for name in ("vdd_v", "vmid_v", "level_step_v", "preset_ohm", "near_window_v", "tp_timer_s"):
+        if self.level_v and (len(self.level_v) != LEVEL_CODES or np.any(np.diff(self.level_v) <= 0)):
+            raise ValueError(f"level_v must hold {LEVEL_CODES} rising levels")
+        if self.pump_a and (len(self.pump_a) != PUMP_CODES or min(self.pump_a) <= 0):
+            raise ValueError(f"pump_a must hold {PUMP_CODES} positive currents")
+        for name in ("leak_ctrl_a", "leak_c1_a"):
+            if not np.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} must be a number")
+        for name in ("vdd_v", "vmid_v", "preset_ohm", "near_window_v", "tp_timer_s"):
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
@@ -94,10 +110,20 @@ class ChipParams:
                 else self.loop.gm_s)
         return full * (1 + code) / 8
 
-    def level(self, select):
-        if select not in (0, 1, 2):
-            raise ValueError(f"preset level select must be 0, 1 or 2, not {select!r}")
-        return self.vmid_v + LEVELS[select] * self.level_step_v
+    def level(self, code):
+        if code not in range(LEVEL_CODES):
+            raise ValueError(f"preset level code must be 0 to {LEVEL_CODES - 1}, not {code!r}")
+        if self.level_v:
+            return float(self.level_v[code])
+        return self.vmid_v + (code - LEVEL_MID) * LEVEL_STEP_V
+
+    def pump(self, code):
+        """FLL pump current at scale code; the boost is loop.boost_ratio times this."""
+        if code not in range(PUMP_CODES):
+            raise ValueError(f"pump scale code must be 0 to {PUMP_CODES - 1}, not {code!r}")
+        if self.pump_a:
+            return float(self.pump_a[code])
+        return (1 + code) * PUMP_UNIT_A
 
 
 @dataclass
@@ -107,7 +133,8 @@ class Controls:
     band: int = 0
     m: int = 8
     g: int = 0
-    pl: int = 0
+    pl: int = LEVEL_MID
+    ps: int = 0
     preset: bool = False
     vco_en: bool = False
     rstn: bool = False
@@ -254,8 +281,9 @@ class Chip:
                 up, down = lag > 0, lag < 0
                 width = min(excess, self.t_ref / 2) if controls.fll_en else 0.0
         direction = 1.0 if up else -1.0
-        i_cp = direction * loop.icp_a
-        i_boost = direction * loop.boost_ratio * loop.icp_a if not controls.dz_sel else 0.0
+        icp = params.pump(controls.ps)
+        i_cp = direction * icp
+        i_boost = direction * loop.boost_ratio * icp if not controls.dz_sel else 0.0
 
         # filter and ring over the cycle
         level = params.level(controls.pl)
@@ -269,8 +297,8 @@ class Chip:
                 continue
             in_pulse = pulse_start <= begin < pulse_stop
             in_pump = begin < width
-            x[3] = (i_gm if in_pulse else 0.0) + (i_cp if in_pump else 0.0)
-            x[4] = i_boost if in_pump else 0.0
+            x[3] = (i_gm if in_pulse else 0.0) + (i_cp if in_pump else params.leak_ctrl_a)
+            x[4] = i_boost if in_pump else params.leak_c1_a
             x = self.propagate(x, end - begin, kvco, bool(controls.preset))
         state.v_ctrl = float(np.clip(x[0], *params.vctrl_span_v))
         state.v_c1 = float(np.clip(x[1], 0.0, params.vdd_v))
@@ -299,9 +327,9 @@ class Chip:
 
 
 TIMER_RATIO = 1280
-CHIP_FIELDS = ("band_table_hz", "amplitude_v", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_step_v",
-               "preset_ohm", "vctrl_span_v", "near_window_v", "near_offset_v", "tp_timer_s", "release_lag_s",
-               "jitter_s", "divider_limit_hz", "dead_gm")
+CHIP_FIELDS = ("band_table_hz", "amplitude_v", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_v",
+               "preset_ohm", "pump_a", "leak_ctrl_a", "leak_c1_a", "vctrl_span_v", "near_window_v", "near_offset_v",
+               "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm")
 
 
 def from_figures(figures):
@@ -316,7 +344,7 @@ def from_figures(figures):
     for key in ("band_table_hz", "amplitude_v"):
         if key in chip:
             chip[key] = tuple(tuple(float(item) for item in row) for row in chip[key])
-    for key in ("band_vctrl_v", "gm_full_s", "vctrl_span_v"):
+    for key in ("band_vctrl_v", "gm_full_s", "vctrl_span_v", "level_v", "pump_a"):
         if key in chip:
             chip[key] = tuple(float(item) for item in chip[key])
     chip.setdefault("tp_timer_s", TIMER_RATIO * loop.tp_s)

@@ -3,7 +3,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model.chip import Chip, ChipParams, Controls, from_figures
+from model.chip import LEVEL_HIGH, LEVEL_LOW, LEVEL_MID, Chip, ChipParams, Controls, from_figures
 from model.params import nominal
 
 POINTS = (0.2, 0.375, 0.55)
@@ -62,9 +62,32 @@ def test_a_fast_ring_gains_on_the_reference(offset_v, sign):
 def test_the_preset_pulls_both_nodes_to_its_level():
     chip = Chip(params(preset_ohm=500.0), n=16)
     for _ in range(100):
-        observation = chip.step(running(preset=True, pl=1, rstn=False))
+        observation = chip.step(running(preset=True, pl=LEVEL_HIGH, rstn=False))
     assert observation.v_ctrl == pytest.approx(0.475, abs=1e-6)
     assert observation.v_c1 == pytest.approx(0.475, abs=1e-6)
+
+
+@pytest.mark.parametrize("code, level", [(0, 0.175), (LEVEL_LOW, 0.275), (LEVEL_MID, 0.375), (15, 0.55)])
+def test_the_fine_levels_step_by_25_mv(code, level):
+    assert params().level(code) == pytest.approx(level)
+
+
+def test_a_measured_level_table_is_used_as_given():
+    levels = tuple(0.17 + 0.026 * code for code in range(16))
+    assert params(level_v=levels).level(3) == pytest.approx(0.248)
+
+
+@pytest.mark.parametrize("levels", [(0.2,) * 16, tuple(0.2 + 0.02 * code for code in range(15)),
+                                    tuple(0.6 - 0.02 * code for code in range(16))])
+def test_garbled_level_tables_raise(levels):
+    with pytest.raises(ValueError):
+        params(level_v=levels)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 1.5])
+def test_a_level_code_outside_the_table_raises(code):
+    with pytest.raises(ValueError):
+        params().level(code)
 
 
 def test_gm_charge_lands_on_the_filter():
@@ -122,7 +145,42 @@ def test_the_pump_raises_vctrl_for_a_late_divider():
     loop = chip.params.loop
     charge = loop.c1_f * (observation.v_c1 - 0.375) + loop.c2_f * (observation.v_ctrl - 0.375)
     width = 300e-12 - loop.dead_zone_acquire_s
-    assert charge == pytest.approx(width * loop.icp_a * (1 + loop.boost_ratio), rel=1e-6)
+    assert charge == pytest.approx(width * chip.params.pump(0) * (1 + loop.boost_ratio), rel=1e-6)
+
+
+def test_the_pump_scale_multiplies_the_pump_charge():
+    charges = []
+    for code in (0, 3):
+        chip = locked_chip()
+        chip.state.lag_s = 300e-12
+        observation = chip.step(running(fll_en=True, dz_sel=False, ps=code))
+        loop = chip.params.loop
+        charges.append(loop.c1_f * (observation.v_c1 - 0.375) + loop.c2_f * (observation.v_ctrl - 0.375))
+    assert charges[1] / charges[0] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_a_measured_pump_table_is_used_as_given():
+    pumps = tuple(5e-6 + 7e-6 * code for code in range(16))
+    assert params(pump_a=pumps).pump(2) == pytest.approx(19e-6)
+    with pytest.raises(ValueError):
+        params(pump_a=pumps[:15])
+    with pytest.raises(ValueError):
+        params().pump(16)
+
+
+@pytest.mark.parametrize("into, sign", [("leak_ctrl_a", 1), ("leak_c1_a", 1), ("leak_ctrl_a", -1)])
+def test_the_idle_pump_leaks_its_current_into_the_filter(into, sign):
+    leak = sign * 10e-9
+    chip = Chip(params(**{into: leak}), n=16)
+    chip.state.v_ctrl = chip.state.v_c1 = 0.375
+    chip.release_divider()
+    chip.state.lag_s = 0.0
+    cycles = 25
+    for _ in range(cycles):
+        observation = chip.step(running(fll_en=True, dz_sel=True, vco_en=False))
+    loop = chip.params.loop
+    charge = loop.c1_f * (observation.v_c1 - 0.375) + loop.c2_f * (observation.v_ctrl - 0.375)
+    assert charge == pytest.approx(leak * cycles * T_REF, rel=1e-6)
 
 
 def test_the_timer_trips_after_its_time():
