@@ -48,7 +48,7 @@ static int read_reference_register(const obeliq_bus *bus, uint32_t address, uint
     return (pending & OBELIQ_IRQ_REF_LOST) ? OBELIQ_ERROR_REFERENCE_LOST : OBELIQ_ERROR_BUS;
 }
 
-/* writes of CTRL, DIVIDE and the gain targets, refused while the sequencer is busy */
+/* writes of CTRL, DIVIDE and the gain and pump targets, refused while the sequencer is busy */
 static int write_sequencer(const obeliq_bus *bus, uint32_t address, uint32_t value)
 {
     uint32_t status;
@@ -239,6 +239,7 @@ int obeliq_read_status(const obeliq_bus *bus, obeliq_status *status)
     status->band = (word >> OBELIQ_STATUS_BAND_SHIFT) & 0xFu;
     status->g = (word >> OBELIQ_STATUS_G_SHIFT) & 0x7u;
     status->n = divide_of(word);
+    status->ps = (word >> OBELIQ_STATUS_PS_SHIFT) & 0xFu;
     return result;
 }
 
@@ -252,7 +253,7 @@ const char *obeliq_error_text(int code)
     case OBELIQ_ERROR_BUS:
         return "bus error (pslverr)";
     case OBELIQ_ERROR_ID:
-        return "ID register does not read 0x0B311C01";
+        return "ID register does not read 0x0B311C02";
     case OBELIQ_ERROR_INVALID_DIVIDE:
         return "divide is not 12, 14, 16, 18 or 20";
     case OBELIQ_ERROR_BUSY:

@@ -17,26 +17,31 @@ extern "C" {
 #define OBELIQ_GAIN_TABLE 0x20u
 #define OBELIQ_COUNT 0x24u
 #define OBELIQ_USABLE 0x28u
+#define OBELIQ_PUMP_TABLE 0x2Cu
+#define OBELIQ_LEVEL_TABLE 0x30u
 #define OBELIQ_BAND_COUNT(band) (0x40u + 4u * (uint32_t)(band))
 #define OBELIQ_GAIN_TARGET(divide) (0x80u + 2u * ((uint32_t)(divide) - 12u))
 #define OBELIQ_KCOUNT(divide) (0xA0u + 2u * ((uint32_t)(divide) - 12u))
+#define OBELIQ_PUMP_TARGET(divide) (0xC0u + 2u * ((uint32_t)(divide) - 12u))
+#define OBELIQ_LEVEL_COUNT(divide) (0xE0u + 2u * ((uint32_t)(divide) - 12u))
 #define OBELIQ_ID 0xFCu
 
-#define OBELIQ_ID_VALUE 0x0B311C01u
+#define OBELIQ_ID_VALUE 0x0B311C02u
 
 /* control */
 #define OBELIQ_CTRL_EN 0x1u
 #define OBELIQ_CTRL_RECAL 0x2u
 
 /* status fields */
-#define OBELIQ_STATUS_STATE 0x7u
-#define OBELIQ_STATUS_LOCK (1u << 3)
+#define OBELIQ_STATUS_STATE 0xFu
 #define OBELIQ_STATUS_NO_BAND (1u << 4)
 #define OBELIQ_STATUS_REF_LOST (1u << 5)
 #define OBELIQ_STATUS_TABLE_VALID (1u << 6)
+#define OBELIQ_STATUS_LOCK (1u << 7)
 #define OBELIQ_STATUS_BAND_SHIFT 8
 #define OBELIQ_STATUS_G_SHIFT 12
 #define OBELIQ_STATUS_N_SHIFT 16
+#define OBELIQ_STATUS_PS_SHIFT 24
 
 /* interrupt bits */
 #define OBELIQ_IRQ_LOCK 0x1u
@@ -50,11 +55,12 @@ enum {
     OBELIQ_STATE_OFF = 0,
     OBELIQ_STATE_START = 1,
     OBELIQ_STATE_CALIBRATE = 2,
-    OBELIQ_STATE_SEARCH = 3,
-    OBELIQ_STATE_ACQUIRE = 4,
-    OBELIQ_STATE_SETTLE = 5,
-    OBELIQ_STATE_LOCKED = 6,
-    OBELIQ_STATE_FAIL = 7
+    OBELIQ_STATE_PRESET = 3,
+    OBELIQ_STATE_SEARCH = 4,
+    OBELIQ_STATE_ACQUIRE = 5,
+    OBELIQ_STATE_SETTLE = 6,
+    OBELIQ_STATE_LOCKED = 7,
+    OBELIQ_STATE_FAIL = 8
 };
 
 /* error codes */
@@ -90,6 +96,7 @@ typedef struct {
     unsigned band;
     unsigned g;
     unsigned n;
+    unsigned ps;
 } obeliq_status;
 
 /* Each poll_limit counts STATUS reads; a limit of 0 times out without reading. */

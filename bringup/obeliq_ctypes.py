@@ -22,7 +22,7 @@ class ObeliqBus(ctypes.Structure):
 
 class ObeliqStatus(ctypes.Structure):
     _fields_ = [(name, ctypes.c_uint) for name in
-                ("state", "lock", "no_band", "ref_lost", "table_valid", "band", "g", "n")]
+                ("state", "lock", "no_band", "ref_lost", "table_valid", "band", "g", "n", "ps")]
 
 
 class Bus:

@@ -37,8 +37,10 @@ module obeliq_apb (
   localparam logic [7:0] GAIN_TABLE = 8'h20;
   localparam logic [7:0] COUNT = 8'h24;
   localparam logic [7:0] USABLE = 8'h28;
+  localparam logic [7:0] PUMP_TABLE = 8'h2c;
+  localparam logic [7:0] LEVEL_TABLE = 8'h30;
   localparam logic [7:0] ID = 8'hfc;
-  localparam logic [31:0] IDENTITY = 32'h0b311c01;
+  localparam logic [31:0] IDENTITY = 32'h0b311c02;
 
   localparam logic [1:0] IDLE = 2'd0;
   localparam logic [1:0] QUEUE = 2'd1;
@@ -60,6 +62,8 @@ module obeliq_apb (
   logic        band_address;
   logic        target_address;
   logic        kcount_address;
+  logic        pump_address;
+  logic        level_address;
   logic        local_register;
   logic        remote_read;
   logic        remote_write;
@@ -81,12 +85,15 @@ module obeliq_apb (
   assign band_address = paddr[7:6] == 2'b01 && paddr[1:0] == 2'b00;
   assign target_address = paddr[7:5] == 3'b100 && paddr[4:2] < 3'd5 && paddr[1:0] == 2'b00;
   assign kcount_address = paddr[7:5] == 3'b101 && paddr[4:2] < 3'd5 && paddr[1:0] == 2'b00;
+  assign pump_address = paddr[7:5] == 3'b110 && paddr[4:2] < 3'd5 && paddr[1:0] == 2'b00;
+  assign level_address = paddr[7:5] == 3'b111 && paddr[4:2] < 3'd5 && paddr[1:0] == 2'b00;
 
   always_comb begin
     local_register = paddr == IRQ_STATUS || paddr == IRQ_ENABLE || paddr == ID;
-    remote_write = paddr == CTRL || paddr == DIVIDE || target_address;
+    remote_write = paddr == CTRL || paddr == DIVIDE || target_address || pump_address;
     remote_read = remote_write || paddr == STATUS || paddr == TP_COUNT || paddr == GAIN_TABLE
-                  || paddr == COUNT || paddr == USABLE || band_address || kcount_address;
+                  || paddr == COUNT || paddr == USABLE || paddr == PUMP_TABLE || paddr == LEVEL_TABLE
+                  || band_address || kcount_address || level_address;
     local_error = pwrite ? !(remote_write || paddr == IRQ_STATUS || paddr == IRQ_ENABLE)
                          : !(remote_read || local_register);
     case (paddr)

@@ -8,7 +8,6 @@ module obeliq_gain_code (
   input  logic [9:0]       tp_count,
   input  logic [4:0][23:0] targets,
   output logic             busy,
-  output logic             done,
   output logic [14:0]      codes
 );
 
@@ -54,7 +53,6 @@ module obeliq_gain_code (
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       busy <= 1'b0;
-      done <= 1'b0;
       phase <= MULTIPLY;
       bit_index <= '0;
       divide_index <= '0;
@@ -64,7 +62,6 @@ module obeliq_gain_code (
       level <= '0;
       codes <= '0;
     end else begin
-      done <= 1'b0;
       if (start) begin
         busy <= 1'b1;
         phase <= MULTIPLY;
@@ -86,10 +83,7 @@ module obeliq_gain_code (
             passed <= passed_next;
             if (code_index == 3'd6) begin
               codes[3*divide_index +: 3] <= passed_next;
-              if (divide_index == 3'd4) begin
-                busy <= 1'b0;
-                done <= 1'b1;
-              end
+              if (divide_index == 3'd4) busy <= 1'b0;
               divide_index <= divide_index + 1'b1;
               phase <= MULTIPLY;
               bit_index <= 4'd9;

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 module obeliq_ref_registers #(
-  parameter logic [119:0] GAIN_TARGET_RESET = '0
+  parameter logic [119:0] GAIN_TARGET_RESET = '0,
+  parameter logic [79:0]  PUMP_TARGET_RESET = '0
 ) (
   input  logic              ref_clk,
   input  logic              ref_rst_n,
@@ -15,21 +16,29 @@ module obeliq_ref_registers #(
   output logic [31:0]       read_data,
   output logic              error,
 
-  input  logic [2:0]        state,
+  input  logic [3:0]        state,
   input  logic              coder_busy,
   input  logic [3:0]        band,
   input  logic [2:0]        g,
+  input  logic [3:0]        ps,
   input  logic [4:0]        n_in_use,
   input  logic              table_valid,
   input  logic [9:0]        tp_count,
   input  logic [4:0][11:0]  kcounts,
   input  logic [14:0]       gain_codes,
+  input  logic [19:0]       pump_codes,
+  input  logic [19:0]       level_codes,
+  input  logic [4:0]        level_valid,
+  input  logic [4:0][3:0]   level_bands,
+  input  logic [4:0][11:0]  low_counts,
+  input  logic [4:0][11:0]  high_counts,
   input  logic [11:0]       last_count,
   input  logic [3:0]        usable,
   input  logic [15:0][11:0] band_counts,
 
   output logic              enable,
   output logic [4:0][23:0]  gain_targets,
+  output logic [4:0][15:0]  pump_targets,
   output logic [4:0]        divide_value,
   output logic              write_control,
   output logic              write_divide,
@@ -43,10 +52,12 @@ module obeliq_ref_registers #(
   localparam logic [7:0] GAIN_TABLE = 8'h20;
   localparam logic [7:0] COUNT = 8'h24;
   localparam logic [7:0] USABLE = 8'h28;
+  localparam logic [7:0] PUMP_TABLE = 8'h2c;
+  localparam logic [7:0] LEVEL_TABLE = 8'h30;
 
-  localparam logic [2:0] OFF = 3'd0;
-  localparam logic [2:0] LOCKED = 3'd6;
-  localparam logic [2:0] FAIL = 3'd7;
+  localparam logic [3:0] OFF = 4'd0;
+  localparam logic [3:0] LOCKED = 4'd7;
+  localparam logic [3:0] FAIL = 4'd8;
 
   logic [4:0]  divide;
   logic        request_synced;
@@ -60,9 +71,13 @@ module obeliq_ref_registers #(
   logic [11:0] band_value;
   logic        target_address;
   logic        kcount_address;
+  logic        pump_address;
+  logic        level_address;
   logic [2:0]  slot;
   logic [23:0] target_value;
   logic [11:0] kcount_value;
+  logic [15:0] pump_value;
+  logic [27:0] level_value;
 
   obeliq_sync request_sync (
     .clock(ref_clk), .reset_n(ref_rst_n), .d(request), .q(request_synced)
@@ -75,10 +90,12 @@ module obeliq_ref_registers #(
   assign valid_divide = access_data[4:0] == 5'd12 || access_data[4:0] == 5'd14 || access_data[4:0] == 5'd16
                         || access_data[4:0] == 5'd18 || access_data[4:0] == 5'd20;
 
-  // per-divide registers, 0x80 + 4i and 0xa0 + 4i for i = 0 to 4
+  // per-divide registers at 0x80, 0xa0, 0xc0 and 0xe0, plus 4i for i = 0 to 4
   assign slot = access_address[4:2];
   assign target_address = access_address[7:5] == 3'b100 && slot < 3'd5 && access_address[1:0] == 2'b00;
   assign kcount_address = access_address[7:5] == 3'b101 && slot < 3'd5 && access_address[1:0] == 2'b00;
+  assign pump_address = access_address[7:5] == 3'b110 && slot < 3'd5 && access_address[1:0] == 2'b00;
+  assign level_address = access_address[7:5] == 3'b111 && slot < 3'd5 && access_address[1:0] == 2'b00;
 
   always_comb begin
     refused = 1'b0;
@@ -87,14 +104,14 @@ module obeliq_ref_registers #(
       case (access_address)
         CTRL: refused = !idle_state;
         DIVIDE: refused = !idle_state || !valid_divide;
-        default: refused = !target_address || !idle_state;
+        default: refused = !(target_address || pump_address) || !idle_state;
       endcase
     end
   end
 
   assign write_control = execute && access_write && !refused && access_address == CTRL;
   assign write_divide = execute && access_write && !refused && access_address == DIVIDE;
-  assign write_target = execute && access_write && !refused && target_address;
+  assign write_target = execute && access_write && !refused && (target_address || pump_address);
   assign divide_value = write_divide ? access_data[4:0] : divide;
 
   assign gain_table_value = {13'b0, gain_codes[14:12], 1'b0, gain_codes[11:9], 1'b0, gain_codes[8:6],
@@ -106,6 +123,13 @@ module obeliq_ref_registers #(
                         : slot == 3'd2 ? gain_targets[2] : slot == 3'd1 ? gain_targets[1] : gain_targets[0];
   assign kcount_value = slot == 3'd4 ? kcounts[4] : slot == 3'd3 ? kcounts[3]
                         : slot == 3'd2 ? kcounts[2] : slot == 3'd1 ? kcounts[1] : kcounts[0];
+  assign pump_value = slot == 3'd4 ? pump_targets[4] : slot == 3'd3 ? pump_targets[3]
+                      : slot == 3'd2 ? pump_targets[2] : slot == 3'd1 ? pump_targets[1] : pump_targets[0];
+  assign level_value = slot == 3'd4 ? {level_bands[4], high_counts[4], low_counts[4]}
+                       : slot == 3'd3 ? {level_bands[3], high_counts[3], low_counts[3]}
+                       : slot == 3'd2 ? {level_bands[2], high_counts[2], low_counts[2]}
+                       : slot == 3'd1 ? {level_bands[1], high_counts[1], low_counts[1]}
+                       : {level_bands[0], high_counts[0], low_counts[0]};
 
   always_comb begin
     register_value = '0;
@@ -113,22 +137,27 @@ module obeliq_ref_registers #(
       CTRL: register_value[0] = enable;
       DIVIDE: register_value[4:0] = divide;
       STATUS: begin
-        register_value[2:0] = state;
-        register_value[3] = state == LOCKED;
+        register_value[3:0] = state;
         register_value[4] = state == FAIL;
         register_value[6] = table_valid;
+        register_value[7] = state == LOCKED;
         register_value[11:8] = band;
         register_value[14:12] = g;
         register_value[20:16] = n_in_use;
+        register_value[27:24] = ps;
       end
       TP_COUNT: register_value[9:0] = tp_count;
       GAIN_TABLE: register_value = gain_table_value;
       COUNT: register_value[11:0] = last_count;
       USABLE: register_value[3:0] = usable;
+      PUMP_TABLE: register_value[19:0] = pump_codes;
+      LEVEL_TABLE: register_value = {3'b0, level_valid, 4'b0, level_codes};
       default:
         if (band_address) register_value[11:0] = band_value;
         else if (target_address) register_value[23:0] = target_value;
         else if (kcount_address) register_value[11:0] = kcount_value;
+        else if (pump_address) register_value[15:0] = pump_value;
+        else if (level_address) register_value[27:0] = level_value;
     endcase
   end
 
@@ -140,15 +169,19 @@ module obeliq_ref_registers #(
       enable <= 1'b0;
       divide <= 5'd16;
       gain_targets <= GAIN_TARGET_RESET;
+      pump_targets <= PUMP_TARGET_RESET;
     end else if (execute) begin
       acknowledge <= request_synced;
       error <= refused;
       read_data <= access_write ? '0 : register_value;
       if (write_control) enable <= access_data[0];
       if (write_divide) divide <= access_data[4:0];
-      if (write_target)
+      if (write_target && target_address)
         for (int i = 0; i < 5; i++)
           if (slot == 3'(i)) gain_targets[i] <= access_data[23:0];
+      if (write_target && pump_address)
+        for (int i = 0; i < 5; i++)
+          if (slot == 3'(i)) pump_targets[i] <= access_data[15:0];
     end
 
 endmodule

@@ -11,6 +11,9 @@ module obeliq_sequencer #(
   parameter int START_WAIT = 32,
   parameter int SEARCH_HOLD = 10,
   parameter int LEVEL_SETTLE = 8,
+  parameter int BAND_GAP = 3,
+  parameter int PRESET_SETTLE = 36,
+  parameter int PRESET_TOLERANCE = 2,
   parameter int HANDOFF_QUIET = 4
 ) (
   input  logic              ref_clk,
@@ -33,12 +36,14 @@ module obeliq_sequencer #(
   input  logic              write_divide,
   input  logic              write_target,
   input  logic [4:0][23:0]  gain_targets,
+  input  logic [4:0][15:0]  pump_targets,
 
-  output logic [2:0]        state,
+  output logic [3:0]        state,
   output logic [3:0]        band,
   output logic [3:0]        m,
   output logic [2:0]        g,
-  output logic [1:0]        pl,
+  output logic [3:0]        pl,
+  output logic [3:0]        ps,
   output logic              preset,
   output logic              vco_en,
   output logic              rstn,
@@ -53,6 +58,12 @@ module obeliq_sequencer #(
   output logic [9:0]        tp_count,
   output logic [4:0][11:0]  kcounts,
   output logic [14:0]       gain_codes,
+  output logic [19:0]       pump_codes,
+  output logic [19:0]       level_codes,
+  output logic [4:0]        level_valid,
+  output logic [4:0][3:0]   level_bands,
+  output logic [4:0][11:0]  low_counts,
+  output logic [4:0][11:0]  high_counts,
   output logic [11:0]       last_count,
   output logic [4:0]        n_in_use,
   output logic              coder_busy,
@@ -62,14 +73,20 @@ module obeliq_sequencer #(
   output logic              no_band_event
 );
 
-  localparam logic [2:0] OFF = 3'd0;
-  localparam logic [2:0] START = 3'd1;
-  localparam logic [2:0] CALIBRATE = 3'd2;
-  localparam logic [2:0] SEARCH = 3'd3;
-  localparam logic [2:0] ACQUIRE = 3'd4;
-  localparam logic [2:0] SETTLE = 3'd5;
-  localparam logic [2:0] LOCKED = 3'd6;
-  localparam logic [2:0] FAIL = 3'd7;
+  localparam logic [3:0] OFF = 4'd0;
+  localparam logic [3:0] START = 4'd1;
+  localparam logic [3:0] CALIBRATE = 4'd2;
+  localparam logic [3:0] PRESET = 4'd3;
+  localparam logic [3:0] SEARCH = 4'd4;
+  localparam logic [3:0] ACQUIRE = 4'd5;
+  localparam logic [3:0] SETTLE = 4'd6;
+  localparam logic [3:0] LOCKED = 4'd7;
+  localparam logic [3:0] FAIL = 4'd8;
+
+  // preset level codes
+  localparam logic [3:0] LEVEL_MID = 4'd8;
+  localparam logic [3:0] LEVEL_HIGH = 4'd12;
+  localparam logic [3:0] LEVEL_LOW = 4'd4;
 
   // calibrate steps
   localparam logic [2:0] SCAN = 3'd0;
@@ -91,6 +108,7 @@ module obeliq_sequencer #(
   localparam logic [2:0] WINDOW_FULL = 3'd2;
   localparam logic [2:0] WINDOW_LEVEL = 3'd3;
   localparam logic [2:0] WINDOW_BOTH = 3'd4;
+  localparam logic [2:0] WINDOW_PRESET = 3'd5;
 
   localparam int SCAN_LIMIT = (WS / 2) * 20;
 
@@ -141,7 +159,7 @@ module obeliq_sequencer #(
   logic                  preset_level_q;
 
   // next values
-  logic [2:0]            state_next;
+  logic [3:0]            state_next;
   logic [2:0]            step_next;
   logic [TIMER_BITS-1:0] timer_next;
   logic [3:0]            band_next;
@@ -167,6 +185,7 @@ module obeliq_sequencer #(
   logic                  mark_valid;
   logic                  invalidate;
   logic                  enter_search_now;
+  logic                  enter_preset_now;
   logic                  enter_off_now;
   logic                  lock_now;
   logic                  loss_now;
@@ -181,8 +200,10 @@ module obeliq_sequencer #(
   logic [COUNT_BITS-1:0] choose_target;
   logic [15:0][COUNT_BITS-1:0] table_narrow;
   logic [COUNT_BITS-1:0] window_short;
+  logic                  gain_busy;
+  logic                  pump_busy;
+  logic                  level_busy;
   logic                  code_busy;
-  logic                  code_done;
 
   logic [11:0]           lock_target;
   logic [11:0]           short_target;
@@ -199,14 +220,16 @@ module obeliq_sequencer #(
   logic [8:0]            near_total_next;
   logic                  calibrating;
   logic [2:0]            divide_slot;
+  logic [2:0]            slot_in_use;
+  logic                  predicted;
   logic [11:0]           level_difference;
-  logic [1:0]            first_level;
-  logic [1:0]            second_level;
+  logic [3:0]            first_level;
+  logic [3:0]            second_level;
 
-  // search compares short windows, acquire and locked full ones
+  // preset and search compare short windows, acquire and locked full ones
   assign lock_target = 12'((W / 2) * n_in_use);
   assign short_target = 12'((WS / 2) * n_in_use);
-  assign target = state == SEARCH ? short_target : lock_target;
+  assign target = state == SEARCH || state == PRESET ? short_target : lock_target;
 
   function automatic logic [11:0] distance_to(input logic [11:0] count, input logic [11:0] goal);
     distance_to = count > goal ? count - goal : goal - count;
@@ -230,6 +253,8 @@ module obeliq_sequencer #(
 
   assign level_difference = window_sum > level_count ? window_sum - level_count : level_count - window_sum;
   assign divide_slot = 3'((divide_value - 5'd12) >> 1);
+  assign slot_in_use = 3'((n_in_use - 5'd12) >> 1);
+  assign predicted = level_valid[divide_slot];
 
   // measurement blocks
   assign window_short = window_sum > 12'((1 << COUNT_BITS) - 1) ? '1 : COUNT_BITS'(window_sum);
@@ -243,11 +268,11 @@ module obeliq_sequencer #(
                                      : COUNT_BITS'(short_target);
 
   // the levels alternate from one divide to the next, so each divide changes level once
-  assign first_level = measure_index_next[0] ? 2'd2 : 2'd1;
-  assign second_level = measure_index_next[0] ? 2'd1 : 2'd2;
+  assign first_level = measure_index_next[0] ? LEVEL_LOW : LEVEL_HIGH;
+  assign second_level = measure_index_next[0] ? LEVEL_HIGH : LEVEL_LOW;
 
   obeliq_window #(
-    .W(W), .WS(WS), .WK(WK), .LEVEL_SETTLE(LEVEL_SETTLE)
+    .W(W), .WS(WS), .WK(WK), .BAND_GAP(BAND_GAP), .LEVEL_SETTLE(LEVEL_SETTLE), .PRESET_SETTLE(PRESET_SETTLE)
   ) window (
     .clock(ref_clk), .reset_n(hold_n), .start(window_start), .mode(window_mode),
     .rise_step(rise_step), .fall_step(fall_step), .last(window_last), .sum(window_sum)
@@ -261,13 +286,28 @@ module obeliq_sequencer #(
     .done(choose_done), .band(chosen), .outside(chosen_outside)
   );
 
-  // the coder writes the gain table, so it keeps running through a lost reference
-  obeliq_gain_code coder (
+  // the coders write the tables, so they keep running through a lost reference
+  obeliq_gain_code gain_coder (
     .clock(ref_clk), .reset_n(ref_rst_n), .start(code_start),
     .kcounts(kcounts), .tp_count(tp_count), .targets(gain_targets),
-    .busy(code_busy), .done(code_done), .codes(gain_codes)
+    .busy(gain_busy), .codes(gain_codes)
   );
 
+  obeliq_pump_code pump_coder (
+    .clock(ref_clk), .reset_n(ref_rst_n), .start(code_start),
+    .kcounts(kcounts), .targets(pump_targets),
+    .busy(pump_busy), .codes(pump_codes)
+  );
+
+  obeliq_level_code #(
+    .WK(WK)
+  ) level_coder (
+    .clock(ref_clk), .reset_n(ref_rst_n), .start(code_start),
+    .low_counts(low_counts), .high_counts(high_counts),
+    .busy(level_busy), .codes(level_codes), .valid(level_valid)
+  );
+
+  assign code_busy = gain_busy || pump_busy || level_busy;
   assign coder_busy = code_busy || code_start;
 
   // next state
@@ -276,6 +316,7 @@ module obeliq_sequencer #(
     logic enter_fail;
     logic enter_start;
     logic enter_calibrate;
+    logic enter_preset;
     logic enter_search;
     logic enter_acquire;
     logic enter_settle;
@@ -316,6 +357,7 @@ module obeliq_sequencer #(
     enter_fail = 1'b0;
     enter_start = 1'b0;
     enter_calibrate = 1'b0;
+    enter_preset = 1'b0;
     enter_search = 1'b0;
     enter_acquire = 1'b0;
     enter_settle = 1'b0;
@@ -330,7 +372,7 @@ module obeliq_sequencer #(
 
       START:
         if (timer == TIMER_BITS'(START_WAIT - 1)) begin
-          if (table_valid) enter_search = 1'b1;
+          if (table_valid) enter_preset = 1'b1;
           else enter_calibrate = 1'b1;
         end
 
@@ -383,11 +425,19 @@ module obeliq_sequencer #(
               calibration_failure = 1'b1;
             end
           default:
-            if (code_done) begin
+            if (!coder_busy) begin
               mark_valid = 1'b1;
-              enter_search = 1'b1;
+              enter_preset = 1'b1;
             end
         endcase
+
+      // the count at the predicted level confirms the band and nothing more, since
+      // the divided edge is held until the preset ends
+      PRESET:
+        if (window_last) begin
+          if (sum_distance <= 12'(PRESET_TOLERANCE)) enter_acquire = 1'b1;
+          else enter_search = 1'b1;
+        end
 
       SEARCH:
         case (step)
@@ -498,15 +548,24 @@ module obeliq_sequencer #(
       failures_next = 1'b0;
       recalibrated_next = 1'b0;
       enter_start = 1'b1;
-    end else if (write_divide && (state == LOCKED || state == FAIL)) begin
+    end else if (write_divide && state == LOCKED) begin
       failures_next = 1'b0;
       recalibrated_next = 1'b0;
+      enter_preset = 1'b1;
+    end else if (write_divide && state == FAIL) begin
+      failures_next = 1'b0;
+      recalibrated_next = 1'b0;
+      enter_search = 1'b1;
+    end
+    if (enter_preset && !predicted) begin
+      enter_preset = 1'b0;
       enter_search = 1'b1;
     end
     if (write_target && table_valid) code_start_next = 1'b1;
 
     // entries
     enter_search_now = 1'b0;
+    enter_preset_now = 1'b0;
     enter_off_now = 1'b0;
     if (enter_off) begin
       state_next = OFF;
@@ -534,12 +593,21 @@ module obeliq_sequencer #(
       window_start_next = 1'b1;
       window_mode_next = WINDOW_SHORT;
       clear_table = 1'b1;
+    end else if (enter_preset) begin
+      state_next = PRESET;
+      step_next = '0;
+      band_next = level_bands[divide_slot];
+      window_start_next = 1'b1;
+      window_mode_next = WINDOW_PRESET;
+      choose_start_next = 1'b0;
+      enter_preset_now = 1'b1;
     end else if (enter_search) begin
-      // the fresh count needs no divided clock, so it runs while the counter is held in reset
+      // the fresh count needs no divided clock, so it runs while the counter is held in
+      // reset, and it waits for the preset to bring the filter back to vmid
       state_next = SEARCH;
       step_next = FRESH;
       window_start_next = 1'b1;
-      window_mode_next = WINDOW_SHORT;
+      window_mode_next = WINDOW_PRESET;
       choose_start_next = 1'b0;
       enter_search_now = 1'b1;
     end else if (enter_acquire) begin
@@ -558,13 +626,13 @@ module obeliq_sequencer #(
       window_mode_next = WINDOW_RUN;
       scratch_clear = 1'b1;
     end
-    if (enter_off || enter_fail || enter_start || enter_calibrate || enter_search || enter_acquire
-        || enter_settle || enter_locked)
+    if (enter_off || enter_fail || enter_start || enter_calibrate || enter_preset || enter_search
+        || enter_acquire || enter_settle || enter_locked)
       timer_next = '0;
   end
 
-  assign preset_level = state_next == START || state_next == CALIBRATE || state_next == SEARCH
-                        || state_next == FAIL;
+  assign preset_level = state_next == START || state_next == CALIBRATE || state_next == PRESET
+                        || state_next == SEARCH || state_next == FAIL;
 
   // held registers
   always_ff @(posedge ref_clk or negedge hold_n)
@@ -573,7 +641,7 @@ module obeliq_sequencer #(
       step <= '0;
       timer <= '0;
       band <= '0;
-      pl <= '0;
+      pl <= LEVEL_MID;
       rstn <= 1'b0;
       fll_en <= 1'b0;
       dz_sel <= 1'b0;
@@ -620,10 +688,12 @@ module obeliq_sequencer #(
       count_ok <= count_ok_next;
 
       // the level of a divide's first window is held while the next band is picked
-      if (state_next != CALIBRATE) pl <= 2'd0;
+      if (enter_preset_now) pl <= level_codes[4*divide_slot +: 4];
+      else if (state_next == PRESET) pl <= pl;
+      else if (state_next != CALIBRATE) pl <= LEVEL_MID;
       else if (step_next == LEVEL_FIRST || (step_next == PICK && measure_index_next != '0)) pl <= first_level;
       else if (step_next == LEVEL_SECOND) pl <= second_level;
-      else pl <= 2'd0;
+      else pl <= LEVEL_MID;
       rstn <= state_next == ACQUIRE || state_next == SETTLE || state_next == LOCKED || state_next == FAIL
               || (state_next == SEARCH && state == SEARCH && timer >= TIMER_BITS'(SEARCH_HOLD - 1));
       fll_en <= state_next == ACQUIRE || state_next == SETTLE || state_next == LOCKED;
@@ -710,10 +780,14 @@ module obeliq_sequencer #(
       table_valid <= 1'b0;
       tp_count <= '0;
       kcounts <= '0;
+      level_bands <= '0;
+      low_counts <= '0;
+      high_counts <= '0;
       last_count <= '0;
       n_in_use <= 5'd16;
       m <= '0;
       g <= '0;
+      ps <= '0;
       lock_event <= 1'b0;
       loss_event <= 1'b0;
       no_band_event <= 1'b0;
@@ -723,7 +797,12 @@ module obeliq_sequencer #(
       if (store_usable) usable <= band;
       if (store_kcount)
         for (int i = 0; i < 5; i++)
-          if (measure_index == 3'(i)) kcounts[i] <= level_difference;
+          if (measure_index == 3'(i)) begin
+            kcounts[i] <= level_difference;
+            level_bands[i] <= band;
+            low_counts[i] <= measure_index[0] ? level_count : window_sum;
+            high_counts[i] <= measure_index[0] ? window_sum : level_count;
+          end
       if (window_last) last_count <= window_sum;
 
       if (invalidate) table_valid <= 1'b0;
@@ -739,11 +818,15 @@ module obeliq_sequencer #(
       end else if (state == START && timer == '0) begin
         n_in_use <= divide_value;
         m <= divide_value[4:1];
-      end else if (enter_search_now) begin
+      end else if (enter_search_now || enter_preset_now) begin
         n_in_use <= divide_value;
         m <= divide_value[4:1];
         g <= gain_codes[3*divide_slot +: 3];
       end
+
+      // the pump scale follows the table, which the coder can rewrite while locked
+      if (state_next == OFF || !table_valid) ps <= '0;
+      else ps <= pump_codes[4*slot_in_use +: 4];
 
       if (lock_now) lock_event <= ~lock_event;
       if (loss_now) loss_event <= ~loss_event;

@@ -5,7 +5,8 @@ module obeliq_window #(
   parameter int WS = 8,
   parameter int WK = 32,
   parameter int BAND_GAP = 3,
-  parameter int LEVEL_SETTLE = 8
+  parameter int LEVEL_SETTLE = 8,
+  parameter int PRESET_SETTLE = 36
 ) (
   input  logic        clock,
   input  logic        reset_n,
@@ -22,10 +23,13 @@ module obeliq_window #(
   localparam logic [2:0] FULL = 3'd2;
   localparam logic [2:0] LEVEL = 3'd3;
   localparam logic [2:0] BOTH = 3'd4;
+  localparam logic [2:0] PRESET = 3'd5;
 
   localparam int LONGEST = W > WK ? (W > WS ? W : WS) : (WK > WS ? WK : WS);
   localparam int LENGTH_BITS = $clog2(LONGEST + 1);
-  localparam int GAP_BITS = $clog2((BAND_GAP > LEVEL_SETTLE ? BAND_GAP : LEVEL_SETTLE) + 1);
+  localparam int LONGEST_GAP = BAND_GAP > LEVEL_SETTLE ? (BAND_GAP > PRESET_SETTLE ? BAND_GAP : PRESET_SETTLE)
+                              : (LEVEL_SETTLE > PRESET_SETTLE ? LEVEL_SETTLE : PRESET_SETTLE);
+  localparam int GAP_BITS = $clog2(LONGEST_GAP + 1);
 
   logic [GAP_BITS-1:0]    gap_left;
   logic [LENGTH_BITS-1:0] left;
@@ -71,6 +75,12 @@ module obeliq_window #(
           both <= 1'b1;
           gap_left <= GAP_BITS'(BAND_GAP - 1);
           left <= LENGTH_BITS'(WK);
+          total <= '0;
+        end
+        PRESET: begin
+          both <= 1'b0;
+          gap_left <= GAP_BITS'(PRESET_SETTLE - 1);
+          left <= LENGTH_BITS'(WS);
           total <= '0;
         end
         default: begin

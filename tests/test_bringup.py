@@ -12,18 +12,18 @@ import obeliq_ctypes as obeliq  # noqa: E402
 
 CTRL, DIVIDE, STATUS, IRQ_STATUS, IRQ_ENABLE, GAIN_TARGET = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x88
 ID = 0xFC
-ID_VALUE = 0x0B311C01
+ID_VALUE = 0x0B311C02
 EN, RECAL = 0x1, 0x2
 IRQ_REF_LOST = 0x4
 DIVIDES = (12, 14, 16, 18, 20)
-STATES = ("off", "start", "calibrate", "search", "acquire", "settle", "locked", "fail")
+STATES = ("off", "start", "calibrate", "preset", "search", "acquire", "settle", "locked", "fail")
 LOST = None
 
 
-def status(state, n=16, band=5, g=3, ref_lost=False):
-    word = STATES.index(state) | 1 << 6 | band << 8 | g << 12 | n << 16
+def status(state, n=16, band=5, g=3, ps=0, ref_lost=False):
+    word = STATES.index(state) | 1 << 6 | band << 8 | g << 12 | n << 16 | ps << 24
     if state == "locked":
-        word |= 1 << 3
+        word |= 1 << 7
     if state == "fail":
         word |= 1 << 4
     if ref_lost:
@@ -120,7 +120,7 @@ def test_error_codes_match_the_header(library):
 # power-up
 
 def test_power_up_to_lock(library):
-    block = Block(climb(18, "start", "calibrate", "search", "acquire", "settle", "locked"))
+    block = Block(climb(18, "start", "calibrate", "preset", "acquire", "settle", "locked"))
     assert call(library, block, "power_up", 18, 20) == obeliq.OK
     assert block.writes == [(DIVIDE, 18), (IRQ_STATUS, 0xF), (IRQ_ENABLE, 0xF), (CTRL, EN)]
     assert block.status_reads == 6
@@ -156,8 +156,9 @@ def test_no_band_fail_state(library):
 
 def test_wrong_id(library):
     block = Block()
-    block.registers[ID] = 0x0B311C02
-    assert call(library, block, "power_up", 16, 20) == obeliq.ERROR_ID
+    for identity in (0x0B311C01, 0x0B311C03, 0):
+        block.registers[ID] = identity
+        assert call(library, block, "power_up", 16, 20) == obeliq.ERROR_ID
     assert block.writes == []
 
 
@@ -184,11 +185,18 @@ def test_zero_poll_limit_reads_nothing(library):
 
 # divide change and recalibration
 
-def test_busy_divide_write(library):
-    block = Block([status("acquire")], busy=True)
+@pytest.mark.parametrize("state", ["start", "calibrate", "preset", "search", "acquire", "settle"])
+def test_busy_divide_write(library, state):
+    block = Block([status(state)], busy=True)
     assert call(library, block, "set_divide", 14, 20) == obeliq.ERROR_BUSY
     assert block.registers[DIVIDE] == 16
     assert block.writes == [(DIVIDE, 14)]
+
+
+def test_refused_divide_write_in_locked_or_fail_is_a_bus_error(library):
+    for state in ("locked", "fail"):
+        block = Block([status(state)], busy=True)
+        assert call(library, block, "set_divide", 14, 20) == obeliq.ERROR_BUS
 
 
 def test_set_divide_from_fail_restarts_search(library):
@@ -270,11 +278,15 @@ def test_reference_still_lost_times_out(library):
 
 
 def test_read_status_fields(library):
-    block = Block([status("locked", n=18, band=11, g=6)])
+    block = Block([status("locked", n=18, band=11, g=6, ps=13)])
     fields = obeliq.ObeliqStatus()
     assert call(library, block, "read_status", fields) == obeliq.OK
     assert (fields.state, fields.lock, fields.no_band, fields.ref_lost, fields.table_valid,
-            fields.band, fields.g, fields.n) == (6, 1, 0, 0, 1, 11, 6, 18)
+            fields.band, fields.g, fields.n, fields.ps) == (7, 1, 0, 0, 1, 11, 6, 18, 13)
+
+    block = Block([status("fail", n=14, band=2, g=1)])
+    assert call(library, block, "read_status", fields) == obeliq.OK
+    assert (fields.state, fields.lock, fields.no_band, fields.n) == (8, 0, 1, 14)
 
     block = Block([LOST])
     assert call(library, block, "read_status", fields) == obeliq.ERROR_REFERENCE_LOST

@@ -32,8 +32,10 @@ TP_COUNT = 0x18
 GAIN_TABLE = 0x20
 COUNT = 0x24
 USABLE = 0x28
+PUMP_TABLE = 0x2C
+LEVEL_TABLE = 0x30
 ID = 0xFC
-ID_VALUE = 0x0B311C01
+ID_VALUE = 0x0B311C02
 
 
 def band_count_address(band):
@@ -48,23 +50,33 @@ def kcount_address(n):
     return 0xA0 + 2 * (n - 12)
 
 
+def pump_target_address(n):
+    return 0xC0 + 2 * (n - 12)
+
+
+def level_count_address(n):
+    return 0xE0 + 2 * (n - 12)
+
+
 EN = 0x1
 RECAL = 0x2
-STATUS_LOCK = 1 << 3
+STATUS_STATE = 0xF
 STATUS_NO_BAND = 1 << 4
 STATUS_REF_LOST = 1 << 5
 STATUS_TABLE_VALID = 1 << 6
+STATUS_LOCK = 1 << 7
 IRQ_LOCK = 0x1
 IRQ_LOSS_OF_LOCK = 0x2
 IRQ_REF_LOST = 0x4
 IRQ_NO_BAND = 0x8
 IRQ_ALL = 0xF
 
-STATES = ("off", "start", "calibrate", "search", "acquire", "settle", "locked", "fail")
-OFF, START, CALIBRATE, SEARCH, ACQUIRE, SETTLE, LOCKED, FAIL = range(8)
+STATES = ("off", "start", "calibrate", "preset", "search", "acquire", "settle", "locked", "fail")
+OFF, START, CALIBRATE, PRESET, SEARCH, ACQUIRE, SETTLE, LOCKED, FAIL = range(len(STATES))
+STATE_BITS = 4
 
-SETTINGS_BITS = 23
-IRQ_BIT = 22
+SETTINGS_BITS = 29
+IRQ_BIT = 28
 LOCK_ERROR_LIMIT_S = 20e-12
 LOCK_WATCH_CYCLES = 8  # the lock interrupt reaches pclk within this many reference cycles
 RESET_PERIODS = 5
@@ -72,7 +84,8 @@ BUS_WAIT_LIMIT = 400  # pclk cycles an access may wait for pready
 RESET_PCLK_CYCLES = 8
 ALIGN_PS = 20000  # common period of pclk and the reference
 
-DEFAULT_FIGURES = ROOT / "tests" / "cases" / "logic_tt.json"
+FIGURES = {corner: ROOT / "tests" / "cases" / f"logic_{corner}.json" for corner in ("tt", "ss")}
+DEFAULT_FIGURES = FIGURES["tt"]
 
 
 def load_params(path=None, **changes):
@@ -86,11 +99,26 @@ def gain_code(table, n):
     return (table >> (4 * DIVIDES.index(n))) & 0x7
 
 
+def pump_code(table, n):
+    return (table >> (4 * DIVIDES.index(n))) & 0xF
+
+
+def level_code(table, n):
+    """Predicted level code of N from LEVEL_TABLE, None where the prediction lies outside the codes."""
+    slot = DIVIDES.index(n)
+    return (table >> (4 * slot)) & 0xF if table >> (24 + slot) & 1 else None
+
+
+def level_counts(word):
+    """(count at code 4, count at code 12, band) from a LEVEL_COUNT register."""
+    return word & 0xFFF, (word >> 12) & 0xFFF, (word >> 24) & 0xF
+
+
 def decode(word):
-    return Controls(band=word & 0xF, m=(word >> 4) & 0xF, g=(word >> 8) & 0x7, pl=(word >> 11) & 0x3,
-                    preset=bool(word >> 13 & 1), vco_en=bool(word >> 14 & 1), rstn=bool(word >> 15 & 1),
-                    fll_en=bool(word >> 16 & 1), dz_sel=bool(word >> 17 & 1), ss_en=bool(word >> 18 & 1),
-                    tp_run=bool(word >> 19 & 1))
+    return Controls(band=word & 0xF, m=(word >> 4) & 0xF, g=(word >> 8) & 0x7, pl=(word >> 11) & 0xF,
+                    ps=(word >> 15) & 0xF, preset=bool(word >> 19 & 1), vco_en=bool(word >> 20 & 1),
+                    rstn=bool(word >> 21 & 1), fll_en=bool(word >> 22 & 1), dz_sel=bool(word >> 23 & 1),
+                    ss_en=bool(word >> 24 & 1), tp_run=bool(word >> 25 & 1))
 
 
 def find_state(ctrl):
@@ -104,9 +132,9 @@ def find_state(ctrl):
             handle = child.state
         except (AttributeError, TypeError):
             continue
-        if len(handle) == 3:
+        if len(handle) == STATE_BITS:
             return handle
-    raise RuntimeError("no three-bit state register below the logic's top")
+    raise RuntimeError(f"no {STATE_BITS}-bit state register below the logic's top")
 
 
 @dataclass
@@ -130,7 +158,7 @@ class _Waiter:
 class Trace:
     """One row a reference cycle."""
 
-    names = ("cycle", "state", "lock", "settings", "error_s", "near", "v_ctrl", "ring_hz", "up", "down")
+    names = ("cycle", "state", "lock", "settings", "error_s", "near", "v_ctrl", "v_c1", "ring_hz", "up", "down")
 
     def __init__(self):
         for name in self.names:
@@ -268,8 +296,8 @@ class Harness:
             self._analog = analog
 
         self.trace.append(self.cycle, self.state, self.state == LOCKED, self.settings, observation.error_s,
-                          observation.near, observation.v_ctrl, observation.ring_hz, observation.up,
-                          observation.down)
+                          observation.near, observation.v_ctrl, observation.v_c1, observation.ring_hz,
+                          observation.up, observation.down)
 
     def _modelled(self, controls):
         """The logic's outputs as the model takes them."""
@@ -277,9 +305,6 @@ class Harness:
             if controls.vco_en and controls.rstn:
                 self.fail(f"modulus {controls.m} with the counter running")
             controls.m = self.chip.n // 2
-        if controls.pl == 3:
-            self.fail("preset level select 3")
-            controls.pl = 0
         if controls.band >= self.params.bands:
             self.fail(f"band {controls.band} outside a table of {self.params.bands}")
             controls.band = self.params.bands - 1
@@ -384,6 +409,20 @@ class Harness:
         cycles = self.trace.cycle
         return [cycles[k] for k in range(max(1, first), len(states))
                 if states[k] == state and states[k - 1] != state]
+
+    def handoff_offsets(self, first=0):
+        """C1's frequency (the ring at vctrl = v_c1) less N * f_ref at each entry to settle, Hz."""
+        offsets = []
+        for cycle in self.entries(SETTLE, first):
+            controls = decode(self.trace.settings[cycle])
+            ring, _ = self.params.frequency(controls.band, self.trace.v_c1[cycle])
+            offsets.append(ring - 2 * controls.m * self.params.loop.f_ref_hz)
+        return offsets
+
+    def released_together(self, cycle):
+        """True when preset falls and rstn rises on the reference edge that starts cycle."""
+        before, after = decode(self.trace.settings[cycle - 1]), decode(self.trace.settings[cycle])
+        return before.preset and not before.rstn and not after.preset and after.rstn
 
     # bus
     async def access(self, address, write=False, data=0):

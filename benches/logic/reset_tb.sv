@@ -22,7 +22,8 @@ module reset_tb;
   wire [3:0]   band;
   wire [3:0]   m;
   wire [2:0]   g;
-  wire [1:0]   pl;
+  wire [3:0]   pl;
+  wire [3:0]   ps;
   wire         preset;
   wire         vco_en;
   wire         rstn;
@@ -37,7 +38,7 @@ module reset_tb;
 
   obeliq_ctrl dut (
     .ref_clk(ref_clk), .dclk(dclk), .near(near), .upq(upq), .dnq(dnq), .tp_trip(tp_trip),
-    .band(band), .m(m), .g(g), .pl(pl), .preset(preset), .vco_en(vco_en), .rstn(rstn),
+    .band(band), .m(m), .g(g), .pl(pl), .ps(ps), .preset(preset), .vco_en(vco_en), .rstn(rstn),
     .fll_en(fll_en), .dz_sel(dz_sel), .ss_en(ss_en), .tp_run(tp_run),
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .irq(irq)
@@ -46,7 +47,7 @@ module reset_tb;
   always #2 ref_clk = ~ref_clk;
   always #5 pclk = ~pclk;
 
-  wire [54:0] observed = {band, m, g, pl, preset, vco_en, rstn, fll_en, dz_sel, ss_en, tp_run,
+  wire [60:0] observed = {band, m, g, pl, ps, preset, vco_en, rstn, fll_en, dz_sel, ss_en, tp_run,
                           prdata, pready, pslverr, irq};
 
   integer unknowns;

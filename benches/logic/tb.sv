@@ -35,7 +35,8 @@ module tb;
   wire [3:0]   band;
   wire [3:0]   m;
   wire [2:0]   g;
-  wire [1:0]   pl;
+  wire [3:0]   pl;
+  wire [3:0]   ps;
   wire         preset;
   wire         vco_en;
   wire         rstn;
@@ -50,7 +51,7 @@ module tb;
 
   obeliq_ctrl ctrl (
     .ref_clk(ref_clk), .dclk(dclk), .near(near), .upq(upq), .dnq(dnq), .tp_trip(tp_trip),
-    .band(band), .m(m), .g(g), .pl(pl), .preset(preset), .vco_en(vco_en), .rstn(rstn),
+    .band(band), .m(m), .g(g), .pl(pl), .ps(ps), .preset(preset), .vco_en(vco_en), .rstn(rstn),
     .fll_en(fll_en), .dz_sel(dz_sel), .ss_en(ss_en), .tp_run(tp_run),
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .irq(irq)
@@ -58,8 +59,8 @@ module tb;
 
   // python reads the outputs as one two-state word and a flag that is low while
   // any output bit is x or z
-  wire [54:0]  outputs = {prdata, irq, pslverr, pready, tp_run, ss_en, dz_sel, fll_en, rstn, vco_en, preset,
-                          pl, g, m, band};
+  wire [60:0]  outputs = {prdata, irq, pslverr, pready, tp_run, ss_en, dz_sel, fll_en, rstn, vco_en, preset,
+                          ps, pl, g, m, band};
   wire         outputs_known = ^outputs !== 1'bx;
   longint      outputs_word;
 

@@ -4,11 +4,14 @@ from dataclasses import replace
 import numpy as np
 import cocotb
 
-from harness import (ACQUIRE, CTRL, DIVIDE, DIVIDES, EN, FAIL, GAIN_TABLE, ID, ID_VALUE, IRQ_ALL,
-                     IRQ_LOSS_OF_LOCK, IRQ_NO_BAND, IRQ_REF_LOST, IRQ_STATUS, IRQ_ENABLE, LOCKED, RECAL,
-                     SETTLE, START, CALIBRATE, SEARCH, STATES, STATUS, STATUS_LOCK, STATUS_NO_BAND,
-                     TP_COUNT, COUNT, USABLE, Firmware, Harness, band_count_address, gain_target_address,
-                     kcount_address, load_params, obeliq_ctypes)
+from harness import (FIGURES, ACQUIRE, CTRL, DIVIDE, DIVIDES, EN, FAIL, GAIN_TABLE, ID, ID_VALUE, IRQ_ALL,
+                     IRQ_LOSS_OF_LOCK, IRQ_NO_BAND, IRQ_REF_LOST, IRQ_STATUS, IRQ_ENABLE, LEVEL_TABLE, LOCKED,
+                     PRESET, PUMP_TABLE, RECAL, SETTLE, START, CALIBRATE, SEARCH, STATES, STATUS, STATUS_LOCK,
+                     STATUS_NO_BAND, STATUS_STATE, STATUS_TABLE_VALID, TP_COUNT, COUNT, USABLE, Firmware, Harness,
+                     band_count_address, gain_target_address, kcount_address, level_count_address,
+                     pump_target_address, level_code, level_counts, load_params, obeliq_ctypes)
+from model.gain import predicted_code, pump_code
+from sequence import fail_bound, rtl_parameters
 
 POLLS = 800
 TAIL_CYCLES = 256
@@ -19,28 +22,28 @@ VCTRL_RANGE_V = (0.2, 0.6)
 LOCK_POINT_TOLERANCE_V = 0.005
 SCAN_WINDOW_CYCLES = 8
 MARGIN_COUNTS = 2.0
-BUSY = (START, CALIBRATE, SEARCH, ACQUIRE, SETTLE)
+BUSY = (START, CALIBRATE, PRESET, SEARCH, ACQUIRE, SETTLE)
 
-# time-outs of the sequencer, cycles
-START_CYCLES = 32
-TP_TIMEOUT = 1023
-BAND_WINDOW = 3 + SCAN_WINDOW_CYCLES
-KCOUNT_CYCLES = 2 * (3 + 32) + 8
-SEARCH_CYCLES = 10 + 3 * BAND_WINDOW + 16
-ACQUIRE_TIMEOUT = 500
-SETTLE_TIMEOUT = 256
-FAIL_BOUND = (2 * (START_CYCLES + TP_TIMEOUT + 16 * BAND_WINDOW + 5 * KCOUNT_CYCLES)
-              + 3 * (SEARCH_CYCLES + ACQUIRE_TIMEOUT + SETTLE_TIMEOUT))
+# the sequencer's time-outs, from the RTL
+SEQUENCER = rtl_parameters()
+FAIL_BOUND = fail_bound(SEQUENCER)
 
-# earliest hand-off: the band's 3-cycle gap, four windows for the 64-cycle sum and
-# the change of state
-HANDOFF_CYCLES = 3 + 4 * 16 + 3
+# earliest hand-off: the band's gap, four windows for the 64-cycle sum and the change of state
+HANDOFF_CYCLES = SEQUENCER["BAND_GAP"] + 4 * SEQUENCER["W"] + 3
 ALIGN_CYCLES = 4000
 IRQ_CYCLES = 16
 JITTER_CYCLES = 25000
 LOSS_CYCLES = 500
 SWEEP_SCALES = np.round(0.700 + 0.005 * np.arange(121), 3)
 SWEEP_PARTS = 7
+
+# relocks from spread counter start phases
+RELOCK_PHASES = 40
+RELEASE_LAG_S = 0.4e-9
+GOLDEN = (np.sqrt(5) - 1) / 2
+HANDOFF_LIMIT_HZ = 6e6
+SETTLED_CYCLES = 96
+OUTSIDE_EXCESS_V = 0.2
 
 
 # chip geometry
@@ -161,7 +164,15 @@ def states_between(harness, first, last):
 async def registers(harness):
     names = [("CTRL", CTRL), ("DIVIDE", DIVIDE), ("IRQ_ENABLE", IRQ_ENABLE)]
     names += [(f"GAIN_TARGET_{n}", gain_target_address(n)) for n in DIVIDES]
+    names += [(f"PUMP_TARGET_{n}", pump_target_address(n)) for n in DIVIDES]
     return {name: await harness.read_ok(address) for name, address in names}
+
+
+def check_fail_bound(harness):
+    enable = harness.writes_to(CTRL)[-1].first
+    fails = [cycle - enable for cycle in harness.entries(FAIL, enable)]
+    harness.check(fails and fails[0] <= FAIL_BOUND,
+                  f"fail entered {fails[:1]} cycles after the enable write, bound {FAIL_BOUND}")
 
 
 def check_unchanged(harness, before, after, when):
@@ -183,7 +194,7 @@ async def cold_start(dut, n):
 
 
 @cocotb.test
-@cocotb.parametrize((("n_from", "n_to"), [(16, 20), (20, 16), (12, 20)]))
+@cocotb.parametrize((("n_from", "n_to"), [(16, 20), (20, 16), (12, 20), (20, 12)]))
 @cocotb.parametrize(offset_v=[cocotb.Param(0.08, "above"), cocotb.Param(-0.08, "below")])
 async def relock(dut, n_from, n_to, offset_v):
     params = relock_params(load_params(), n_from, n_to, offset_v)
@@ -295,13 +306,12 @@ async def no_band(dut):
     check_result(harness, firmware, result, obeliq_ctypes.ERROR_NO_BAND, "obeliq_power_up(20)")
     status = await harness.read_ok(STATUS)
     harness.check(status & STATUS_NO_BAND, f"NO_BAND clear (STATUS 0x{status:08X})")
-    harness.check(status & 0x7 == FAIL, f"state {STATES[status & 0x7]}, not fail")
+    harness.check(status & STATUS_STATE == FAIL, f"state {STATES[status & STATUS_STATE]}, not fail")
     pending = await harness.read_ok(IRQ_STATUS)
     harness.check(pending & IRQ_NO_BAND, f"no NO_BAND interrupt (IRQ_STATUS 0x{pending:X})")
     harness.check(harness.irq, "irq low with NO_BAND pending and enabled")
     harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
-    fails = harness.entries(FAIL)
-    harness.check(fails and fails[0] <= FAIL_BOUND, f"fail entered at {fails[:1]}, bound {FAIL_BOUND}")
+    check_fail_bound(harness)
 
     # an invalid N is refused in fail as well
     harness.check(await harness.write(DIVIDE, 13), "DIVIDE write of 13 in fail accepted")
@@ -346,8 +356,7 @@ async def dead_gm(dut, n):
     result = await firmware.power_up(n, POLLS)
     check_result(harness, firmware, result, obeliq_ctypes.ERROR_NO_BAND, f"obeliq_power_up({n})")
     harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
-    fails = harness.entries(FAIL)
-    harness.check(fails and fails[0] <= FAIL_BOUND, f"fail entered at {fails[:1]}, bound {FAIL_BOUND}")
+    check_fail_bound(harness)
     harness.conclude()
 
 
@@ -386,8 +395,8 @@ async def exact_handoff(dut):
     # the counter runs through the search's other bands, so the divided edge is held on the
     # reference through the search and acquire starts with no lag
     async def align():
-        if await harness.until(lambda bench: bench.state == SEARCH, ALIGN_CYCLES):
-            while harness.state == SEARCH:
+        if await harness.until(lambda bench: bench.state in (PRESET, SEARCH), ALIGN_CYCLES):
+            while harness.state in (PRESET, SEARCH):
                 harness.chip.state.lag_s = 0.0
                 harness.chip.state.phase = 0.0
                 await harness.cycles(1)
@@ -440,9 +449,11 @@ async def divide_during_acquire(dut):
     harness.conclude()
 
 
-BAD_ADDRESSES = (0x01, 0x02, 0x14, 0x1C, 0x2C, 0x30, 0x3C, 0x41, 0x94, 0x9C, 0xB4, 0xC0, 0xF8, 0xFF)
-READ_ONLY = (STATUS, TP_COUNT, GAIN_TABLE, COUNT, USABLE, band_count_address(0), band_count_address(15),
-             kcount_address(12), kcount_address(20), ID)
+BAD_ADDRESSES = (0x01, 0x02, 0x14, 0x1C, 0x34, 0x38, 0x3C, 0x41, 0x94, 0x9C, 0xB4, 0xD4, 0xDC, 0xF4, 0xF8,
+                 0xFF)
+READ_ONLY = (STATUS, TP_COUNT, GAIN_TABLE, COUNT, USABLE, PUMP_TABLE, LEVEL_TABLE, band_count_address(0),
+             band_count_address(15), kcount_address(12), kcount_address(20), level_count_address(12),
+             level_count_address(20), ID)
 
 
 async def check_bad_addresses(harness, when):
@@ -504,7 +515,7 @@ async def apb_write_while_busy(dut):
     plan = {
         START: [(CTRL, 0)],
         CALIBRATE: [(DIVIDE, 20), (gain_target_address(20), 0x123456), (CTRL, EN | RECAL)],
-        SEARCH: [(gain_target_address(12), 0x654321)],
+        PRESET: [(gain_target_address(12), 0x654321), (pump_target_address(14), 0x1234)],
         ACQUIRE: [(DIVIDE, 12)],
         SETTLE: [(CTRL, 0)],
     }
@@ -532,5 +543,188 @@ async def apb_write_while_busy(dut):
     await check_lock(harness, 16)
     status = await harness.read_ok(STATUS)
     harness.check(len(harness.entries(CALIBRATE)) == 1, "the refused RECAL started a calibration")
-    harness.check(status & 0x40, "TABLE_VALID clear after the refused writes")
+    harness.check(status & STATUS_TABLE_VALID, "TABLE_VALID clear after the refused writes")
+    harness.conclude()
+
+
+# predicted preset
+def steps(harness, first):
+    """States entered from cycle first on, in order."""
+    return [harness.trace.state[cycle] for cycle in sorted(
+        cycle for state in range(len(STATES)) for cycle in harness.entries(state, first))]
+
+
+async def check_tables(harness):
+    """LEVEL_TABLE and PUMP_TABLE against model.gain from the logic's own counts and targets."""
+    levels = await harness.read_ok(LEVEL_TABLE)
+    pumps = await harness.read_ok(PUMP_TABLE)
+    for n in DIVIDES:
+        low, high, _ = level_counts(await harness.read_ok(level_count_address(n)))
+        kcount = await harness.read_ok(kcount_address(n))
+        target = await harness.read_ok(pump_target_address(n))
+        harness.check(high - low == kcount, f"N = {n}: counts {low} and {high} do not give KCOUNT {kcount}")
+        expected = predicted_code(low, high, n)
+        harness.check(level_code(levels, n) == expected,
+                      f"N = {n}: level code {level_code(levels, n)} from counts {low} and {high}, "
+                      f"model.gain gives {expected}")
+        expected = pump_code(kcount, target)
+        harness.check((pumps >> (4 * DIVIDES.index(n))) & 0xF == expected,
+                      f"N = {n}: pump code {(pumps >> (4 * DIVIDES.index(n))) & 0xF}, model.gain gives {expected}")
+
+
+def check_preset_path(harness, first, n):
+    """The relock went preset, acquire, settle and locked, with the release on one edge."""
+    entered = steps(harness, first)
+    harness.check(entered[:4] == [PRESET, ACQUIRE, SETTLE, LOCKED],
+                  f"relock to {n} went {[STATES[state] for state in entered]}")
+    acquires = harness.entries(ACQUIRE, first)
+    if acquires:
+        harness.check(harness.released_together(acquires[0]),
+                      f"preset and rstn not released together at cycle {acquires[0]}")
+        settles = [cycle - acquires[0] for cycle in harness.entries(SETTLE, first)]
+        earliest = SEQUENCER["BAND_GAP"] + 4 * SEQUENCER["W"]
+        harness.check(settles and settles[0] >= earliest,
+                      f"hand-off {settles[:1]} cycles after the release, before four windows ({earliest})")
+
+
+def prediction_factor(params, band, code, n, error_hz):
+    """Factor on a band that puts the ring error_hz off N * f_ref at the level of code."""
+    return (n * params.loop.f_ref_hz + error_hz) / params.frequency(band, params.level(code))[0]
+
+
+@cocotb.test
+@cocotb.parametrize(corner=["tt", "ss"], error_mhz=[12, -12, 50, -50])
+async def relock_phases(dut, corner, error_mhz):
+    base = load_params(FIGURES[corner])
+    harness = await bench(dut, base, 16)
+    firmware = Firmware(harness)
+    await power_up(harness, firmware, 16)
+    await check_lock(harness, 16)
+    await check_tables(harness)
+
+    # each divide's band scaled so that its prediction leaves the ring error_mhz off,
+    # the band of 16 only once the ring has left it
+    levels = await harness.read_ok(LEVEL_TABLE)
+    factors = {}
+    for n in (16, 20):
+        band = level_counts(await harness.read_ok(level_count_address(n)))[2]
+        code = level_code(levels, n)
+        assert code is not None, f"no prediction for N = {n} at {corner}"
+        factors[band] = prediction_factor(base, band, code, n, error_mhz * 1e6)
+    assert len(factors) == 2, f"N = 16 and 20 share a band at {corner}"
+    first_band, second_band = factors
+    only = np.ones(base.bands)
+    only[second_band] = factors[second_band]
+    both = only.copy()
+    both[first_band] = factors[first_band]
+
+    lags = np.linspace(-RELEASE_LAG_S, RELEASE_LAG_S, RELOCK_PHASES)
+    times = []
+    worst = 0.0
+    for index, lag in enumerate(lags):
+        n = 20 if index % 2 == 0 else 16
+        params = base.scaled(only if index == 0 else both)
+        harness.set_params(replace(params, release_lag_s=float(lag)))
+        harness.chip.state.phase = 2 * np.pi * ((index * GOLDEN) % 1.0)
+
+        first = harness.cycle
+        result = await firmware.set_divide(n, POLLS)
+        check_result(harness, firmware, result, obeliq_ctypes.OK, f"relock {index} to {n}")
+        await harness.cycles(SETTLED_CYCLES)
+        write = harness.writes_to(DIVIDE, first)[0].first
+        check_preset_path(harness, write, n)
+        for offset in harness.handoff_offsets(write):
+            worst = max(worst, abs(offset))
+            harness.check(abs(offset) <= HANDOFF_LIMIT_HZ,
+                          f"relock {index} to {n} (lag {lag * 1e9:+.3f} ns): hand-off with C1 "
+                          f"{offset / 1e6:+.1f} MHz off")
+        lock_ns = harness.lock_time_ns(write)
+        harness.check(lock_ns is not None, f"relock {index} to {n}: no true error under 10 ps")
+        if lock_ns is not None:
+            times.append(lock_ns)
+        cocotb.log.info(f"relock {index} to {n}, lag {lag * 1e9:+.3f} ns: "
+                        f"{'no lock' if lock_ns is None else f'{lock_ns:.0f} ns'}")
+    if times:
+        cocotb.log.info(f"{corner}, prediction {error_mhz:+d} MHz: {len(times)} relocks in {min(times):.0f} to "
+                        f"{max(times):.0f} ns, worst C1 at hand-off {worst / 1e6:.2f} MHz off")
+    harness.conclude()
+
+
+def outside_params(base, n):
+    """The band of N flattened so that N * f_ref lies OUTSIDE_EXCESS_V above vmid, past the top code."""
+    band, _ = chosen_band(base, n)
+    target = n * base.loop.f_ref_hz
+    mids = vmid_frequencies(base)
+    below = min(target - mids[band - 1], mids[band + 1] - target) / 4
+    slope = below / OUTSIDE_EXCESS_V
+    row = [target - below + slope * (point - base.vmid_v) for point in base.band_vctrl_v]
+    table = [list(item) for item in base.band_table_hz]
+    table[band] = row
+    return replace(base, band_table_hz=tuple(tuple(item) for item in table)), band
+
+
+@cocotb.test
+async def prediction_outside(dut):
+    params, band = outside_params(load_params(), 20)
+    harness = await bench(dut, params, 20)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, 20)
+    await check_lock(harness, 20)
+    await check_tables(harness)
+    levels = await harness.read_ok(LEVEL_TABLE)
+    harness.check(level_code(levels, 20) is None, f"N = 20 predicted at code {level_code(levels, 20)}")
+    entered = steps(harness, harness.writes_to(CTRL)[-1].first)
+    harness.check(PRESET not in entered and SEARCH in entered,
+                  f"cold start went {[STATES[state] for state in entered]}")
+    harness.check(harness.outputs.band == band, f"locked in band {harness.outputs.band}, not {band}")
+    harness.conclude()
+
+
+@cocotb.test
+async def supply_step_at_relock(dut):
+    base = load_params()
+    harness = await bench(dut, base, 16)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, 16)
+    await check_lock(harness, 16)
+
+    # every band 22 to 41% faster once the preset has started, so that its count misses
+    async def step():
+        if await harness.until(lambda h: h.state == PRESET, LOCK_CYCLES):
+            harness.set_params(base.scaled(np.linspace(1.22, 1.41, base.bands)))
+
+    stepped = cocotb.start_soon(step())
+    first = harness.cycle
+    result = await firmware.set_divide(20, POLLS)
+    await stepped
+    check_result(harness, firmware, result, obeliq_ctypes.OK, "obeliq_set_divide(20) with the step")
+    await harness.cycles(TAIL_CYCLES)
+    await check_lock(harness, 20)
+    entered = steps(harness, harness.writes_to(DIVIDE, first)[0].first)
+    harness.check(entered[:3] == [PRESET, SEARCH, ACQUIRE],
+                  f"relock with the step went {[STATES[state] for state in entered]}")
+    log_lock_time(harness, harness.writes_to(DIVIDE, first)[0].first, "relock 16 to 20 at the step")
+    harness.conclude()
+
+
+@cocotb.test
+@cocotb.parametrize((("n_from", "n_to"), [(12, 20), (20, 12)]))
+async def relock_predicted(dut, n_from, n_to):
+    harness = await bench(dut, load_params(), n_from)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, n_from)
+    await check_lock(harness, n_from)
+    first = harness.cycle
+    result = await firmware.set_divide(n_to, POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.OK, f"obeliq_set_divide({n_to})")
+    await harness.cycles(TAIL_CYCLES)
+    await check_lock(harness, n_to)
+    write = harness.writes_to(DIVIDE, first)[0].first
+    check_preset_path(harness, write, n_to)
+    for offset in harness.handoff_offsets(write):
+        harness.check(abs(offset) <= HANDOFF_LIMIT_HZ, f"hand-off with C1 {offset / 1e6:+.1f} MHz off")
+    log_lock_time(harness, write, f"relock {n_from} to {n_to}")
     harness.conclude()
