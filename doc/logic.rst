@@ -1,7 +1,7 @@
 Control logic
 =============
 
-The control logic is ``rtl/obeliq_ctrl.sv`` and the modules below it, one module a file. The sequencer runs on the reference clock. The divided ring clock (``dclk``, the div2 output after c2c) is counted in its own domain, and the register block talks APB on ``pclk``. Every analog setting of the IP (band, modulus, gain trim, preset level and the enables) is a registered output of the reference domain.
+The control logic is ``rtl/obeliq_ctrl.sv`` and the modules below it, one module a file. The sequencer runs on the reference clock. The divided ring clock (``dclk``, the div2 output after c2c) is counted in its own domain, and the register block talks APB on ``pclk``. Every analog setting of the IP (band, modulus, gain trim, pump scale, preset level and the enables) is a registered output of the reference domain.
 
 Ports
 -----
@@ -37,9 +37,12 @@ Ports
    * - g[2:0]
      - out
      - gm trim, code c gives (1 + c)/8 of full scale
-   * - pl[1:0]
+   * - pl[3:0]
      - out
-     - preset level: 0 vmid, 1 vmid + 0.1 V, 2 vmid - 0.1 V
+     - preset level code: vmid + (pl - 8) · 25 mV, so 8 is vmid and 12 and 4 are vmid ± 0.1 V
+   * - ps[3:0]
+     - out
+     - FLL pump scale: code c gives (1 + c) pump units, and the boost follows the pump
    * - preset
      - out
      - holds vctrl and C1 at the level ``pl``, and powers the level divider
@@ -90,31 +93,34 @@ Sequencer
      - Action
      - Leaves when
    * - off (0)
-     - every output low
+     - every output low (``pl`` at 8)
      - ``CTRL.EN`` written 1: start
    * - start (1)
      - ``vco_en``, preset at vmid, ``rstn`` low, band 0; the pulse-width timer runs if the table is not valid
-     - 32 cycles: calibrate if the table is not valid, else search
+     - 32 cycles: calibrate if the table is not valid, else preset
    * - calibrate (2)
      - band scan, then the gain measurement, with preset held
-     - table stored: search
-   * - search (3)
-     - preset at vmid, ``rstn`` low for the first 10 cycles, then three search windows
+     - table and codes stored: preset
+   * - preset (3)
+     - the divide's stored band, g and ps, preset at the predicted level, ``rstn`` low; one count of ``WS`` cycles after ``PRESET_SETTLE`` = 36 cycles
+     - count within ``PRESET_TOLERANCE`` = 2 of 4N: acquire; a miss: search
+   * - search (4)
+     - preset at vmid, ``rstn`` low for the first 10 cycles, three search windows, the first after ``PRESET_SETTLE`` cycles
      - band confirmed: acquire; target outside the table: failure
-   * - acquire (4)
+   * - acquire (5)
      - preset released, charge pump on with the acquire zone and boost
      - hand-off (below): settle; 500 cycles: failure
-   * - settle (5)
+   * - settle (6)
      - gm on, locked zone, boost off
      - ``near`` high for 256 consecutive cycles: locked; 512 cycles: failure
-   * - locked (6)
+   * - locked (7)
      - lock flag; window counts and ``near`` checked
      - a count off by more than one, or ``near`` in fewer than 192 of 256 cycles: loss of lock, counted as a failure
-   * - fail (7)
+   * - fail (8)
      - ``NO_BAND`` flag, preset at vmid, ring running
      - ``CTRL.EN`` written 0, ``CTRL.RECAL`` or a new N
 
-A failure sends the sequencer back to search. The second failure in a row starts a new calibration, and a failure after that recalibration ends in fail with the no-band flag and its interrupt. A loss of lock is a failure too, and the counts clear only once a whole block of 256 locked cycles has passed its ``near`` check. A loop that only drifts through the window (a dead gm, for example) therefore ends in fail instead of cycling through search for ever. Every state other than off, locked and fail is bounded by a time-out, so no state can hang. The pulse-width timer has a time-out of 1023 cycles, and a timer that never trips counts as a failure of calibration.
+The sequencer enters preset after calibration, at a start with a valid table and at a divide change from locked. A divide whose prediction lies outside the level codes goes to search instead. A failure sends the sequencer back to search. The second failure in a row starts a new calibration, and a failure after that recalibration ends in fail with the no-band flag and its interrupt. A loss of lock is a failure too, and the counts clear only once a whole block of 256 locked cycles has passed its ``near`` check. A loop that only drifts through the window (a dead gm, for example) therefore ends in fail instead of cycling through search for ever. Every state other than off, locked and fail is bounded by a time-out or by the fixed length of its windows, so no state can hang. The pulse-width timer has a time-out of 1023 cycles, and a timer that never trips counts as a failure of calibration.
 
 Outputs by state:
 
@@ -132,7 +138,7 @@ Outputs by state:
    * - off
      - 0
      - 0
-     - 0
+     - 8
      - 0
      - 0
      - 0
@@ -140,7 +146,7 @@ Outputs by state:
    * - start
      - 1
      - 1
-     - 0
+     - 8
      - 0
      - 0
      - 0
@@ -148,7 +154,15 @@ Outputs by state:
    * - calibrate
      - 1
      - 1
-     - by step
+     - by step (8, 12, 4)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - preset
+     - 1
+     - 1
+     - predicted
      - 0
      - 0
      - 0
@@ -156,7 +170,7 @@ Outputs by state:
    * - search
      - 1
      - 1
-     - 0
+     - 8
      - 0 for 10 cycles, then 1
      - 0
      - 0
@@ -164,7 +178,7 @@ Outputs by state:
    * - acquire
      - 1
      - 0
-     - 0
+     - 8
      - 1
      - 1
      - 0
@@ -172,7 +186,7 @@ Outputs by state:
    * - settle, locked
      - 1
      - 0
-     - 0
+     - 8
      - 1
      - 1
      - 1
@@ -180,16 +194,18 @@ Outputs by state:
    * - fail
      - 1
      - 1
-     - 0
+     - 8
      - 1
      - 0
      - 0
      - 0
 
+``ps`` is 0 in off and while the table is not valid, and otherwise holds the pump code of the divide in use, so it is set long before ``fll_en`` rises. A lost reference resets the held registers, which leaves ``pl`` at 8 while the hold raises the preset.
+
 Counts
 ------
 
-A lock window is ``W`` = 16 reference cycles of rising ``dclk`` edges, so the target count for a divide N is ``W·N/2`` = 8N (96 to 160). The band scan and the search use shorter windows of ``WS`` = 8 cycles, whose target is 4N. A new band or level is given 3 cycles before its window opens, to clear the synchroniser.
+A lock window is ``W`` = 16 reference cycles of rising ``dclk`` edges, so the target count for a divide N is ``W·N/2`` = 8N (96 to 160). The band scan and the search use shorter windows of ``WS`` = 8 cycles, whose target is 4N. A new band or level is given 3 cycles (``BAND_GAP``) before its window opens, to clear the synchroniser. The preset count and the first search window wait ``PRESET_SETTLE`` cycles instead, for the preset to bring the filter to its level.
 
 Calibration scans upward from band 0 at vmid, one window a band, and stops at the first band whose count exceeds the N = 20 target (80). The bands above it are marked unusable, because a divider that fails above the first band past 5 GHz could otherwise return a plausible count. If even band 15 stays under 80 the whole table is usable.
 
@@ -204,10 +220,28 @@ Gain calibration
 The loop gain is A·gm·Tp·R1·K_VCO. gm follows the constant-gm bias as 1/R and R1 follows R, so gm·R1 is held by the design. The pulse width Tp is set by a ramp capacitor charged by a bias unit to an inverter threshold, and across the corners it moves by -17 to +9%, which neither R·C nor the corner factors predict. K_VCO moves by more than 10:1 over the bands and corners. The chip therefore measures K_VCO for each divide and Tp, and the ring's amplitude A, which grows with the band, is taken from the design by divide.
 
 - Tp: the pulse-width timer is a copy of the pulser's ramp (the same bias unit, threshold and capacitor type) with 1280 times its capacitor. ``tp_run`` rises at the start of calibration, and the number of reference cycles to the synchronised ``tp_trip`` is ``TP_COUNT``, about 160 at tt.
-- K_VCO: for each divide the band is chosen from the table and counted on both ``dclk`` edges for ``WK`` = 32 cycles at preset level 1 and at level 2. The levels alternate from one divide to the next, so each divide needs one change of level, after which 8 cycles pass before its window. The difference of the two counts is ``KCOUNT`` of that divide.
+- K_VCO: for each divide the band is chosen from the table and counted on both ``dclk`` edges for ``WK`` = 32 cycles at level code 12 and at code 4 (vmid ± 0.1 V). The levels alternate from one divide to the next, so each divide needs one change of level, after which 8 cycles pass before its window. The difference of the two counts is ``KCOUNT`` of that divide. The band and both counts are kept for the predicted preset (``LEVEL_COUNT``).
 - Code: for each divide the trim code g is the one whose (g + 1)·KCOUNT·TP_COUNT is nearest ``GAIN_TARGET`` of that divide, so g is the number of codes c in 0 to 6 with (2c + 3)·KCOUNT·TP_COUNT ≤ 2·GAIN_TARGET.
 
-The codes of the five divides are kept in ``GAIN_TABLE`` and ``g`` is set from it in search.
+The codes of the five divides are kept in ``GAIN_TABLE`` and ``g`` is set from it in preset and in search.
+
+Pump scale
+----------
+
+The FLL's loop gain goes as Icp·K_VCO/N, and the pump current of code c is (1 + c) units, so the pump is scaled against the same ``KCOUNT``. For each divide the pump code is the one whose (c + 1)·KCOUNT is nearest ``PUMP_TARGET`` of that divide, that is the number of codes c in 0 to 14 with (2c + 3)·KCOUNT ≤ 2·PUMP_TARGET. The reset targets come from the design corner (``python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv`` writes both kinds). The gain, pump and level coders run together after calibration and after every write of a target, and an access that needs the reference domain waits until they are done. The codes are kept in ``PUMP_TABLE``.
+
+Predicted preset
+----------------
+
+The two level counts of a divide give the control voltage at which its band runs at N·f_ref. The target both-edge count over ``WK`` cycles is T = WK·N, and with L and H the counts at codes 4 and 12 the predicted code is the one nearest 4 + 8·(T - L)/(H - L), rounded half up. In integers, with D = H - L,
+
+  code = floor((9·D + 16·(T - L)) / (2·D)),
+
+and the prediction is valid only when D > 0 and 0 ≤ 9·D + 16·(T - L) < 32·D, which is the rounded code lying in 0 to 15. The level coder finds the code by a four-step restoring division, one divide at a time, and the result equals ``model.gain.predicted_code``. Codes and valid bits are kept in ``LEVEL_TABLE``.
+
+On entry to preset the divide's stored band, its gain code and its pump code are set with the level, preset high and ``rstn`` low. The new M is set on the same edge. After ``PRESET_SETTLE`` cycles the ring is counted on rising edges for ``WS`` = 8 cycles. A count within ``PRESET_TOLERANCE`` = 2 of 4N confirms the band, and preset and ``rstn`` are released together on the reference edge that ends the preset, so the divided edge starts at a known phase of the reference. Acquire then opens its first window after the 3-cycle gap, so the hand-off windows count only edges after the release. The count taken during the preset confirms the band and is never used for the hand-off, because a hand-off taken while the FLL is still pulling in can leave C1 beyond the sampling loop's pull of about 6 MHz.
+
+One count of the short window is 2/(WS·T_ref) = 62.5 MHz of ring frequency. On the right band the count differs from 4N by the window's quantisation (one count), half a level step times K_VCO (12.5 mV at up to 4.5 GHz/V, under one count) and what C1 has not yet settled, so a correct prediction stays within two counts. The neighbouring bands lie 380 to 810 MHz away at tt (6 to 13 counts), so a wrong band, or a drift since calibration of more than about 2.5%, misses and falls back to the search at vmid, whose first window waits ``PRESET_SETTLE`` cycles for the filter to return to vmid.
 
 Lock detection
 --------------
@@ -238,7 +272,7 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
    * - 0x08
      - STATUS
      - RO
-     - [2:0] STATE, [3] LOCK, [4] NO_BAND, [5] REF_LOST, [6] TABLE_VALID, [11:8] BAND, [14:12] G, [20:16] N in use
+     - [3:0] STATE, [4] NO_BAND, [5] REF_LOST, [6] TABLE_VALID, [7] LOCK, [11:8] BAND, [14:12] G, [20:16] N in use, [27:24] PS
    * - 0x0C
      - IRQ_STATUS
      - W1C
@@ -263,6 +297,14 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - USABLE
      - RO
      - [3:0] highest usable band
+   * - 0x2C
+     - PUMP_TABLE
+     - RO
+     - [3:0] N = 12, [7:4] N = 14, [11:8] N = 16, [15:12] N = 18, [19:16] N = 20
+   * - 0x30
+     - LEVEL_TABLE
+     - RO
+     - predicted level codes as in PUMP_TABLE; [28:24] valid, bit 24 + i for N = 12 + 2i
    * - 0x40 + 4b
      - BAND_COUNT
      - RO
@@ -275,12 +317,20 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - KCOUNT
      - RO
      - [11:0] for N = 12 + 2i, i = 0 to 4
+   * - 0xC0 + 4i
+     - PUMP_TARGET
+     - RW
+     - [15:0] for N = 12 + 2i, i = 0 to 4; reset values from the design
+   * - 0xE0 + 4i
+     - LEVEL_COUNT
+     - RO
+     - [11:0] count at code 4, [23:12] count at code 12, [27:24] band, for N = 12 + 2i
    * - 0xFC
      - ID
      - RO
-     - 0x0B311C01
+     - 0x0B311C02
 
-Writes to CTRL, DIVIDE and the GAIN_TARGET registers are refused with ``pslverr`` while the sequencer is busy (start, calibrate, search, acquire and settle), and a DIVIDE value that is not a valid N is refused in every state. A DIVIDE write in locked starts a divide change: the new M is set with ``rstn`` low and the sequencer enters search. In off it only stores N, and in fail it stores N and starts search again with the failure counts cleared. ``CTRL.RECAL`` marks the table invalid, and a running sequencer goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table.
+Writes to CTRL, DIVIDE and the GAIN_TARGET and PUMP_TARGET registers are refused with ``pslverr`` while the sequencer is busy (start, calibrate, preset, search, acquire and settle), and a DIVIDE value that is not a valid N is refused in every state. A DIVIDE write in locked starts a divide change: the new M is set with ``rstn`` low and the sequencer enters preset, or search if the divide has no prediction. In off it only stores N, and in fail it stores N and starts search again with the failure counts cleared. ``CTRL.RECAL`` marks the table invalid, and a running sequencer goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table.
 
 Bring-up library
 ----------------
@@ -304,7 +354,7 @@ Bring-up library
    * - obeliq_recover_reference(bus, polls)
      - waits for ``REF_LOST`` to clear, clears its interrupt and waits for lock
    * - obeliq_read_status(bus, status)
-     - decodes STATUS into a struct
+     - decodes STATUS into a struct, the pump scale included
    * - obeliq_error_text(code)
      - a short text for each code
 
@@ -320,7 +370,7 @@ Bring-up library
    * - -2
      - bus error (``pslverr`` that is neither busy nor a lost reference)
    * - -3
-     - ID does not read 0x0B311C01
+     - ID does not read 0x0B311C02
    * - -4
      - N is not 12, 14, 16, 18 or 20
    * - -5
@@ -337,6 +387,43 @@ Bring-up library
 Verification
 ------------
 
-``make logic`` runs the self-checking testbench and the reset test and prints ``failures`` and ``reset_unknowns``. The testbench (``benches/logic/``) runs the RTL in Icarus through cocotb, closed once a reference cycle around ``model/chip.py`` with the typical corner's block figures (``tests/cases/logic_tt.json``), and drives the bus from the bring-up library through ctypes. Its monitors fail a case on a counter reset shorter than 5 divided-clock periods of the slowest band, on a lock flag raised while the true phase error exceeds 20 ps, and on an unknown output. The cases are a cold start at each N, relocks 16 to 20, 20 to 16 and 12 to 20 from lock points 80 mV either side of vmid with the target half a band step from vmid, band tables scaled from 0.70 to 1.30 in 0.5% steps at every N, a supply step after calibration that makes the bands 22 to 41% faster, a divider that drops alternate edges above the first band past 5 GHz, no band in range, the reference lost for 2 µs, a dead gm, 100 µs locked with 4 ps rms at the sampling instant, an exactly locked FLL (hand-off within four windows), a divide change during acquisition and the refused APB accesses. The model bench runs the same logic around each corner's own figures for the relock and cold start rows.
+``make logic`` runs the self-checking testbench and the reset test and prints ``failures`` and ``reset_unknowns``. The testbench (``benches/logic/``) runs the RTL in Icarus through cocotb, closed once a reference cycle around ``model/chip.py`` with the typical corner's block figures (``tests/cases/logic_tt.json``), and drives the bus from the bring-up library through ctypes. Its monitors fail a case on a counter reset shorter than 5 divided-clock periods of the slowest band, on a lock flag raised while the true phase error exceeds 20 ps, and on an unknown output. The runner splits the cases over three simulators. The bound on the time to fail is drawn from the parameters of ``rtl/obeliq_ctrl.sv`` by ``benches/logic/sequence.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Checks
+   * - cold_start
+     - lock at each N from off through the bring-up library
+   * - relock
+     - 16 to 20, 20 to 16, 12 to 20 and 20 to 12 from lock points 80 mV either side of vmid, with the target half a band step from vmid
+   * - relock_predicted
+     - 12 to 20 and 20 to 12 on the typical table: preset, acquire, settle and locked in that order, preset and ``rstn`` released on one edge, hand-off no earlier than four windows after the release and with C1 within 6 MHz
+   * - relock_phases
+     - at tt and ss, with the band of each divide scaled after calibration so that its prediction leaves the ring 12 or 50 MHz above or below N·f_ref: 40 relocks in a row alternating 16 to 20 and 20 to 16, the counter's first lag spread over ±0.4 ns and the ring's phase spread over the cycle; the checks of relock_predicted at every relock, and each relock time logged
+   * - prediction_outside
+     - a band at N = 20 whose level lies 0.2 V above vmid, past the top code: no prediction, search, lock
+   * - band_sweep
+     - band tables scaled from 0.70 to 1.30 in 0.5% steps at every N
+   * - supply_step
+     - every band 22 to 41% faster while locked: loss of lock, relock, then a divide change
+   * - supply_step_at_relock
+     - the same step at the start of a divide change's preset: the count misses and the search locks
+   * - divider_limit
+     - a divider that drops alternate edges above the first band past 5 GHz
+   * - no_band, dead_gm
+     - fail with the no-band flag within the bound, never a lock flag
+   * - reference_loss
+     - the reference lost for 2 µs
+   * - jitter_lock
+     - 100 µs locked with 4 ps rms at the sampling instant
+   * - exact_handoff
+     - an exactly locked FLL hands off within four windows
+   * - divide_during_acquire, apb_*
+     - refused accesses leave every register as it was
+
+``tests/test_logic_coders.py`` runs the level and pump coders in Icarus against ``model.gain`` on counts placed exactly on each half code and on random counts. The model bench runs the same logic around each corner's own figures for the relock and cold start rows, and prints each divide's pump and level codes and the time from the divide write to each step of the relocks 16 to 20 and 20 to 16 (``relock_16_20_preset_ns`` and so on, the run's length where a step was not reached).
 
 A dead gm is caught because a ring without a working gm drifts through the window after the hand-off. The drift comes from the residual frequency error that the FLL leaves, 0.1 to 0.4 ps a cycle in the bench's cases, and a residual much smaller than 0.1 ps a cycle would let a dead gm hold ``near`` for 256 cycles. The logic has no way to tell such a ring from a lock until the drift takes it out of the window, where the 256-cycle ``near`` blocks report the loss.

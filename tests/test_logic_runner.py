@@ -62,15 +62,26 @@ def test_the_main_entry_fails_on_a_missing_results_file(tmp_path, monkeypatch, c
     assert "missing" in capsys.readouterr().err
 
 
+DELETE = object()
+
+
 def corner_figures(**changes):
     cold = {str(n): {"ns": 3000.0 + n, "run_ns": 5000.0, "locked": True, "gain_code": n % 8, "band": n - 10,
-                     "kcount": 3 * n, "tp_count": 161} for n in runner.DIVIDES}
-    relock = {"16_20": {"ns": 900.0, "run_ns": 2000.0, "locked": True},
-              "20_16": {"ns": 950.0, "run_ns": 2000.0, "locked": True}}
+                     "kcount": 3 * n, "tp_count": 161, "pump_code": n - 9, "level_code": n - 8}
+            for n in runner.DIVIDES}
+    steps = {"preset": 4.0, "acquire": 196.0, "settle": 480.0, "lock": 1512.0}
+    relock = {"16_20": {"ns": 900.0, "run_ns": 2000.0, "locked": True, "steps": dict(steps)},
+              "20_16": {"ns": 950.0, "run_ns": 2000.0, "locked": True, "steps": dict(steps, settle=500.0)}}
     figures = {"cold_start": cold, "relock": relock}
     for path, value in changes.items():
-        kind, name, key = path.split("__")
-        figures[kind][name][key] = value
+        kind, name, *keys = path.split("__")
+        record = figures[kind][name]
+        for key in keys[:-1]:
+            record = record[key]
+        if value is DELETE:
+            del record[keys[-1]]
+        else:
+            record[keys[-1]] = value
     return figures
 
 
@@ -85,7 +96,30 @@ def test_corner_figures_print_the_worst_and_every_run(tmp_path):
     assert "tp_count = 161" in lines
     assert "cold_start_12_ns = 3012.0" in lines
     assert "relock_16_20_ns = 900.0" in lines
-    assert not any(line.startswith("not locked") for line in lines)
+    assert "pump_code_20 = 11" in lines
+    assert "level_code_12 = 4" in lines
+    assert "relock_16_20_preset_ns = 4.0" in lines
+    assert "relock_20_16_settle_ns = 500.0" in lines
+    assert "relock_20_16_lock_ns = 1512.0" in lines
+    assert not any(line.startswith(("not locked", "not reached", "no prediction")) for line in lines)
+
+
+@pytest.mark.parametrize("first, second", [(900.0, 950.0), (950.0, 900.0)])
+def test_the_worst_relock_is_printed_in_either_order(tmp_path, first, second):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner_figures(relock__16_20__ns=first, relock__20_16__ns=second)))
+    assert runner.corner_lines(runner.parse_corner(path))[1] == "relock_ns = 950.0"
+
+
+def test_a_step_not_taken_gives_the_run_length_and_says_so(tmp_path):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner_figures(relock__20_16__steps__preset=None, cold_start__20__level_code=None)))
+    lines = runner.corner_lines(runner.parse_corner(path))
+    assert "relock_20_16_preset_ns = 2000.0" in lines
+    assert "relock_20_16_acquire_ns = 196.0" in lines
+    assert any(line.startswith("not reached: the preset step of relock 20 to 16") for line in lines)
+    assert "level_code_20 = -1" in lines
+    assert any(line.startswith("no prediction: the counts of N = 20") for line in lines)
 
 
 def test_a_run_without_lock_gives_its_length_and_says_so(tmp_path):
@@ -113,7 +147,15 @@ def test_garbled_corner_results_raise(tmp_path, text):
 @pytest.mark.parametrize("change", [{"cold_start__16__ns": "fast"}, {"cold_start__16__ns": float("nan")},
                                     {"relock__16_20__locked": "yes"}, {"cold_start__20__gain_code": 9},
                                     {"cold_start__12__gain_code": True}, {"cold_start__14__band": 16},
-                                    {"cold_start__16__kcount": -1}, {"cold_start__12__tp_count": "161"}])
+                                    {"cold_start__16__kcount": -1}, {"cold_start__12__tp_count": "161"},
+                                    {"cold_start__14__pump_code": 16}, {"cold_start__14__pump_code": None},
+                                    {"cold_start__16__pump_code": DELETE}, {"cold_start__16__level_code": DELETE},
+                                    {"cold_start__18__level_code": 16}, {"cold_start__18__level_code": "8"},
+                                    {"relock__16_20__steps": DELETE}, {"relock__16_20__steps": [4.0, 196.0]},
+                                    {"relock__20_16__steps__lock": DELETE}, {"relock__20_16__steps__settle": "480"},
+                                    {"relock__20_16__steps__acquire": float("inf")},
+                                    {"relock__16_20__steps__extra": 1.0},
+                                    {"relock__16_20__steps__settle": 100.0}])
 def test_a_corner_record_without_a_figure_raises(tmp_path, change):
     path = tmp_path / "corner.json"
     path.write_text(json.dumps(corner_figures(**change)))

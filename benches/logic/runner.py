@@ -18,8 +18,10 @@ for folder in (HERE, ROOT):
 TOP = "tb"
 DIVIDES = (12, 14, 16, 18, 20)
 RELOCKS = ((16, 20), (20, 16))
+STEPS = ("preset", "acquire", "settle", "lock")
 LIBRARY = "libobeliq_bringup.so"
 EVEN_SWEEP_PARTS = r"band_sweep/part=\d*[02468]$"
+RELOCK_PHASES = r"relock_phases/"
 THREAD_LIMITS = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
 
 
@@ -56,16 +58,45 @@ def failed_cases(cases):
     return [name for name, passed in cases if not passed]
 
 
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def _figure(entry, where):
     if not isinstance(entry, dict):
         raise ResultsError(f"corner results: {where} is not a record")
     for key in ("ns", "run_ns"):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not _number(entry.get(key)):
             raise ResultsError(f"corner results: {where} has no number for {key}")
     if not isinstance(entry.get("locked"), bool):
         raise ResultsError(f"corner results: {where} does not say whether it locked")
     return entry
+
+
+def _code(entry, key, top, where, optional=False):
+    """An integer code from 0 to top; with optional, null stands for none and only a missing key raises."""
+    if key not in entry:
+        raise ResultsError(f"corner results: {where} has no {key.replace('_', ' ')}")
+    value = entry[key]
+    if value is None and optional:
+        return
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+        raise ResultsError(f"corner results: {where} has no {key.replace('_', ' ')}")
+
+
+def _steps(entry, where):
+    """Each step's time from the divide write, rising in order; null for a step the relock never took."""
+    steps = entry.get("steps")
+    if not isinstance(steps, dict) or set(steps) != set(STEPS):
+        raise ResultsError(f"corner results: {where} does not give the time of each step")
+    previous = 0.0
+    for step in STEPS:
+        value = steps[step]
+        if value is None:
+            continue
+        if not _number(value) or value < previous:
+            raise ResultsError(f"corner results: {where} has no time for its {step} step")
+        previous = value
 
 
 def parse_corner(path):
@@ -84,15 +115,17 @@ def parse_corner(path):
     relock = data.get("relock", {})
     figures = {"cold_start": {}, "relock": {}}
     for n in DIVIDES:
-        entry = _figure(cold.get(str(n)), f"cold start at N = {n}")
-        for key, top in (("gain_code", 7), ("band", 15), ("kcount", 4095), ("tp_count", 1023)):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
-                raise ResultsError(f"corner results: cold start at N = {n} has no {key.replace('_', ' ')}")
+        where = f"cold start at N = {n}"
+        entry = _figure(cold.get(str(n)), where)
+        for key, top in (("gain_code", 7), ("band", 15), ("kcount", 4095), ("tp_count", 1023), ("pump_code", 15)):
+            _code(entry, key, top, where)
+        _code(entry, "level_code", 15, where, optional=True)
         figures["cold_start"][n] = entry
     for first, second in RELOCKS:
-        figures["relock"][(first, second)] = _figure(relock.get(f"{first}_{second}"),
-                                                     f"relock {first} to {second}")
+        where = f"relock {first} to {second}"
+        entry = _figure(relock.get(f"{first}_{second}"), where)
+        _steps(entry, where)
+        figures["relock"][(first, second)] = entry
     return figures
 
 
@@ -105,12 +138,21 @@ def corner_lines(figures):
     relock = figures["relock"]
     lines = [f"cold_start_ns = {max(value(entry) for entry in cold.values()):.1f}",
              f"relock_ns = {max(value(entry) for entry in relock.values()):.1f}"]
-    for key in ("gain_code", "band", "kcount"):
+    for key in ("gain_code", "band", "kcount", "pump_code"):
         lines += [f"{key}_{n} = {cold[n][key]}" for n in DIVIDES]
+    lines += [f"level_code_{n} = {-1 if cold[n]['level_code'] is None else cold[n]['level_code']}" for n in DIVIDES]
     lines.append(f"tp_count = {cold[DIVIDES[0]]['tp_count']}")
     lines += [f"cold_start_{n}_ns = {value(cold[n]):.1f}" for n in DIVIDES]
     lines += [f"relock_{first}_{second}_ns = {value(relock[(first, second)]):.1f}" for first, second in RELOCKS]
+    for first, second in RELOCKS:
+        entry = relock[(first, second)]
+        for step in STEPS:
+            time = entry["steps"][step]
+            lines.append(f"relock_{first}_{second}_{step}_ns = {entry['run_ns'] if time is None else time:.1f}")
     for n in DIVIDES:
+        if cold[n]["level_code"] is None:
+            lines.append(f"no prediction: the counts of N = {n} put its level outside the codes, "
+                         f"given as level_code_{n} = -1")
         if not cold[n]["locked"]:
             lines.append(f"not locked: cold start at N = {n} within its {cold[n]['run_ns']:.0f} ns run, "
                          f"whose length is given as its figure")
@@ -118,6 +160,10 @@ def corner_lines(figures):
         if not relock[(first, second)]["locked"]:
             lines.append(f"not locked: relock {first} to {second} within its "
                          f"{relock[(first, second)]['run_ns']:.0f} ns run, whose length is given as its figure")
+        for step in STEPS:
+            if relock[(first, second)]["steps"][step] is None:
+                lines.append(f"not reached: the {step} step of relock {first} to {second}, "
+                             f"whose run length is given as its figure")
     return lines
 
 
@@ -175,9 +221,10 @@ def logic(build_folder, rtl=None):
     folder, library = prepare(build_folder, rtl)
     environment = {"OBELIQ_LIBRARY": str(library)}
 
-    # two simulators side by side, the even parts of the band sweep in one and
-    # every other case in the second
-    filters = {"logic_sweep": EVEN_SWEEP_PARTS, "logic_cases": f"^(?!.*{EVEN_SWEEP_PARTS})"}
+    # three simulators side by side: the even parts of the band sweep, the relocks
+    # from spread start phases, and every other case
+    filters = {"logic_sweep": EVEN_SWEEP_PARTS, "logic_relock": RELOCK_PHASES,
+               "logic_cases": f"^(?!.*(?:{EVEN_SWEEP_PARTS}|{RELOCK_PHASES}))"}
     with ThreadPoolExecutor(len(filters)) as pool:
         runs = [pool.submit(simulate, folder, "test_logic", environment, pattern, name)
                 for name, pattern in filters.items()]
