@@ -4,12 +4,13 @@ from dataclasses import replace
 import numpy as np
 import cocotb
 
-from harness import (FIGURES, ACQUIRE, CTRL, DIVIDE, DIVIDES, EN, FAIL, GAIN_TABLE, ID, ID_VALUE, IRQ_ALL,
+from harness import (FIGURES, ACQUIRE, decode, CTRL, DIVIDE, DIVIDES, EN, FAIL, GAIN_TABLE, ID, ID_VALUE, IRQ_ALL,
                      IRQ_LOSS_OF_LOCK, IRQ_NO_BAND, IRQ_REF_LOST, IRQ_STATUS, IRQ_ENABLE, LEVEL_TABLE, LOCKED,
                      PRESET, PUMP_TABLE, RECAL, SETTLE, START, CALIBRATE, SEARCH, STATES, STATUS, STATUS_LOCK,
                      STATUS_NO_BAND, STATUS_STATE, STATUS_TABLE_VALID, TP_COUNT, COUNT, USABLE, Firmware, Harness,
                      band_count_address, gain_target_address, kcount_address, level_count_address,
-                     pump_target_address, level_code, level_counts, load_params, obeliq_ctypes)
+                     pump_target_address, gain_code, level_code, level_counts, load_params, obeliq_ctypes)
+from harness import pump_code as table_pump_code
 from model.gain import predicted_code, pump_code
 from sequence import fail_bound, rtl_parameters
 
@@ -555,7 +556,8 @@ def steps(harness, first):
 
 
 async def check_tables(harness):
-    """LEVEL_TABLE and PUMP_TABLE against model.gain from the logic's own counts and targets."""
+    """LEVEL_TABLE and PUMP_TABLE against model.gain from the logic's own counts and targets; the
+    gain and pump tables are returned."""
     levels = await harness.read_ok(LEVEL_TABLE)
     pumps = await harness.read_ok(PUMP_TABLE)
     for n in DIVIDES:
@@ -568,15 +570,23 @@ async def check_tables(harness):
                       f"N = {n}: level code {level_code(levels, n)} from counts {low} and {high}, "
                       f"model.gain gives {expected}")
         expected = pump_code(kcount, target)
-        harness.check((pumps >> (4 * DIVIDES.index(n))) & 0xF == expected,
-                      f"N = {n}: pump code {(pumps >> (4 * DIVIDES.index(n))) & 0xF}, model.gain gives {expected}")
+        harness.check(table_pump_code(pumps, n) == expected,
+                      f"N = {n}: pump code {table_pump_code(pumps, n)}, model.gain gives {expected}")
+    return await harness.read_ok(GAIN_TABLE), pumps
 
 
-def check_preset_path(harness, first, n):
-    """The relock went preset, acquire, settle and locked, with the release on one edge."""
+def check_preset_path(harness, first, n, codes):
+    """The relock went preset, acquire, settle and locked, with the release on one edge and the
+    divide's own g and ps from the preset on."""
     entered = steps(harness, first)
     harness.check(entered[:4] == [PRESET, ACQUIRE, SETTLE, LOCKED],
                   f"relock to {n} went {[STATES[state] for state in entered]}")
+    gains, pumps = codes
+    expected = (gain_code(gains, n), table_pump_code(pumps, n))
+    presets = harness.entries(PRESET, first)
+    if presets:
+        used = {(decode(word).g, decode(word).ps) for word in harness.trace.settings[presets[0] + 1:]}
+        harness.check(used == {expected}, f"relock to {n}: g and ps {sorted(used)}, not {expected}")
     acquires = harness.entries(ACQUIRE, first)
     if acquires:
         harness.check(harness.released_together(acquires[0]),
@@ -600,7 +610,7 @@ async def relock_phases(dut, corner, error_mhz):
     firmware = Firmware(harness)
     await power_up(harness, firmware, 16)
     await check_lock(harness, 16)
-    await check_tables(harness)
+    codes = await check_tables(harness)
 
     # each divide's band scaled so that its prediction leaves the ring error_mhz off,
     # the band of 16 only once the ring has left it
@@ -632,7 +642,7 @@ async def relock_phases(dut, corner, error_mhz):
         check_result(harness, firmware, result, obeliq_ctypes.OK, f"relock {index} to {n}")
         await harness.cycles(SETTLED_CYCLES)
         write = harness.writes_to(DIVIDE, first)[0].first
-        check_preset_path(harness, write, n)
+        check_preset_path(harness, write, n, codes)
         for offset in harness.handoff_offsets(write):
             worst = max(worst, abs(offset))
             harness.check(abs(offset) <= HANDOFF_LIMIT_HZ,
@@ -717,13 +727,14 @@ async def relock_predicted(dut, n_from, n_to):
 
     await power_up(harness, firmware, n_from)
     await check_lock(harness, n_from)
+    codes = await check_tables(harness)
     first = harness.cycle
     result = await firmware.set_divide(n_to, POLLS)
     check_result(harness, firmware, result, obeliq_ctypes.OK, f"obeliq_set_divide({n_to})")
     await harness.cycles(TAIL_CYCLES)
     await check_lock(harness, n_to)
     write = harness.writes_to(DIVIDE, first)[0].first
-    check_preset_path(harness, write, n_to)
+    check_preset_path(harness, write, n_to, codes)
     for offset in harness.handoff_offsets(write):
         harness.check(abs(offset) <= HANDOFF_LIMIT_HZ, f"hand-off with C1 {offset / 1e6:+.1f} MHz off")
     log_lock_time(harness, write, f"relock {n_from} to {n_to}")
