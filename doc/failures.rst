@@ -123,3 +123,13 @@ Time of the lock run in CI
 With the rescaled ring the whole deck's lock run of 220 ns took about 38 minutes a corner in CI, and the loop bench about 54, so the whole sign-off ran 79 minutes. The 2.5 ps step limit bound 99% of the steps, and a 5 ps limit stopped with a time step too small at the start. The ring needs about 100 points a cycle to hold its frequency, so the step cannot grow while the ring is transistors. The specification's two runs now take the place of the whole-deck run. The settling run replaces the ring, both div2, the c2c, the counter and the output buffers by B-sources fitted to the whole deck's last lock-search run (the ring's Fourier shape on five harmonics, K_VCO about the lock voltage, the dclk phase and the counter's delay), keeps every other block as transistors and runs the lock row's start for 220 ns. The locked run takes ten reference cycles of the whole transistor deck from the lock voltage with the ring 4 ps late, and gives the count, the sign of the correction, spur, power and the pump's charge.
 
 A behavioural ring holds its frequency at any step, so the settling run was first tried at 5 ps. It stopped on its time step in three ways. From a supply step it failed at 1 to 13 ps into the run, so the behavioural deck's supply rises over 1 ns, 8 ns before the first edge. A qualified pulse of the pump failed while the divided phase was far from lock. At ff -40 C it failed at the reference edges (at 9.1 to 9.2 ns and later near 23 and 27 ns, the simulator naming ref_in), at 5 ps and at 4 ps, with the gear method, with a tighter reltol, with rshunt, with 10 or 50 Ω behind the B-sources and with the divided clock held low until the counter's release. The settling run therefore keeps the whole deck's 2.5 ps limit. Without the ring's and the dividers' devices it still runs 220 ns in about 14 minutes under the load of CI, against 38 for the whole deck. The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, and the pump is enabled after the second pair. The supply ramp takes about 1.7 mV off vctrl before the first edge, so the placement sets the start's aim from the excess that it finds and then moves the ring's start phase, which shifts the first error exactly.
+
+Bench bound on the time to fail
+-------------------------------
+
+The logic bench checked the cycle at which no_band and dead_gm reach fail against a bound typed from the sequencer's time-outs, and its copy gave the settle time-out as 256 cycles where the RTL has 512. The bound was loose enough that both cases passed, so the copy hid the difference. The bench now reads the parameters of ``rtl/obeliq_ctrl.sv`` (``benches/logic/sequence.py``) and counts the bound from the enable write, with the preset and the search after a missed preset in each of the three attempts.
+
+Relock after the predicted preset
+---------------------------------
+
+With the predicted preset a divide change reaches acquire 204 ns after the DIVIDE write (7 cycles of bus handshake, 36 of settling and the 8-cycle count), against about 330 ns through the search. Over 40 start phases (the counter's first lag spread over ±0.4 ns and the ring's phase over the cycle) with prediction errors of ±12 and ±50 MHz, relock took 488 to 1000 ns at tt and 260 to 1204 ns at ss, and C1 was never more than 1.5 MHz off at the hand-off. The acquire step takes the rest. The FLL puts the ring on frequency within about 30 cycles, but while C1 follows through R1 the pump keeps firing short pulses of one polarity, and the hand-off waits for four cycles without a pulse. At ss (pump code 12 at N = 20) that takes 0.6 to 0.9 µs after the release, so the relock row stays open on the FLL's tail. A first lag of the divided edge outside the acquire zone (160 ps at ss) also starts every relock with a phase pull-in by the pump, even at an exact prediction. The corner run at ss with the model's default lag of 1 ns gives 1088 ns for 16 to 20.
