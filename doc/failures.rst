@@ -132,4 +132,4 @@ The logic bench checked the cycle at which no_band and dead_gm reach fail agains
 Relock after the predicted preset
 ---------------------------------
 
-With the predicted preset a divide change reaches acquire 204 ns after the DIVIDE write (7 cycles of bus handshake, 36 of settling and the 8-cycle count), against about 330 ns through the search. Over 40 start phases (the counter's first lag spread over ±0.4 ns and the ring's phase over the cycle) with prediction errors of ±12 and ±50 MHz, relock took 488 to 1000 ns at tt and 260 to 1204 ns at ss, and C1 was never more than 1.5 MHz off at the hand-off. The acquire step takes the rest. The FLL puts the ring on frequency within about 30 cycles, but while C1 follows through R1 the pump keeps firing short pulses of one polarity, and the hand-off waits for four cycles without a pulse. At ss (pump code 12 at N = 20) that takes 0.6 to 0.9 µs after the release, so the relock row stays open on the FLL's tail. A first lag of the divided edge outside the acquire zone (160 ps at ss) also starts every relock with a phase pull-in by the pump, even at an exact prediction. The corner run at ss with the model's default lag of 1 ns gives 1088 ns for 16 to 20.
+With the predicted preset a divide change reaches acquire 204 ns after the DIVIDE write (7 cycles of bus handshake, 36 of settling and the 8-cycle count). Over 40 start phases (the counter's first lag spread over ±0.4 ns and the ring's phase over the cycle) with prediction errors of ±12 and ±50 MHz, relock took 488 to 1000 ns at tt and 260 to 1204 ns at ss, and C1 was never more than 1.5 MHz off at the hand-off. The acquire step takes the rest. The FLL puts the ring on frequency within about 30 cycles, but while C1 follows through R1 the pump keeps firing short pulses of one polarity, and the hand-off waits for four cycles without a pulse. At ss (pump code 12 at N = 20) that takes 0.6 to 0.9 µs after the release, so the relock row stays open on the FLL's tail. A first lag of the divided edge outside the acquire zone (160 ps at ss) also starts every relock with a phase pull-in by the pump, even at an exact prediction. The corner run at ss with the model's default lag of 1 ns gives 1088 ns for 16 to 20.
