@@ -424,6 +424,34 @@ Verification
    * - divide_during_acquire, apb_*
      - refused accesses leave every register as it was
 
+The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each (bench at 790e182):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Prediction error
+     - Relock
+     - C1 at hand-off, worst
+   * - tt
+     - +12 / -12 MHz
+     - 488 to 896 / 488 to 892 ns
+     - 1.50 / 0.31 MHz
+   * - tt
+     - +50 / -50 MHz
+     - 528 to 1000 / 524 to 920 ns
+     - 0.24 / 0.24 MHz
+   * - ss
+     - +12 / -12 MHz
+     - 488 to 1104 / 260 to 1044 ns
+     - 0.31 / 0.29 MHz
+   * - ss
+     - +50 / -50 MHz
+     - 696 to 1172 / 608 to 1204 ns
+     - 0.30 / 0.28 MHz
+
+Every relock reached acquire 204 ns after the write. The rest is the FLL's acquisition, whose hand-off waits for the pump's flags to stay quiet while C1 settles (``doc/failures.rst``).
+
 ``tests/test_logic_coders.py`` runs the level and pump coders in Icarus against ``model.gain`` on counts placed exactly on each half code and on random counts. The model bench runs the same logic around each corner's own figures for the relock and cold start rows, and prints each divide's pump and level codes and the time from the divide write to each step of the relocks 16 to 20 and 20 to 16 (``relock_16_20_preset_ns`` and so on, the run's length where a step was not reached).
 
 A dead gm is caught because a ring without a working gm drifts through the window after the hand-off. The drift comes from the residual frequency error that the FLL leaves, 0.1 to 0.4 ps a cycle in the bench's cases, and a residual much smaller than 0.1 ps a cycle would let a dead gm hold ``near`` for 256 cycles. The logic has no way to tell such a ring from a lock until the drift takes it out of the window, where the 256-cycle ``near`` blocks report the loss.
