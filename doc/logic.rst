@@ -450,7 +450,7 @@ The relocks from spread start phases gave these times from the DIVIDE write to a
      - 696 to 1172 / 608 to 1204 ns
      - 0.30 / 0.28 MHz
 
-Every relock reached acquire 204 ns after the write. The rest is the FLL's acquisition, whose hand-off waits for the pump's flags to stay quiet while C1 settles (``doc/failures.rst``).
+The preset and its count take 44 cycles (176 ns) of each relock, and the corner runs reach acquire 204 ns after the write. The rest is the FLL's acquisition, whose hand-off waits for the pump's flags to stay quiet while C1 settles (``doc/failures.rst``).
 
 ``tests/test_logic_coders.py`` runs the level and pump coders in Icarus against ``model.gain`` on counts placed exactly on each half code and on random counts. The model bench runs the same logic around each corner's own figures for the relock and cold start rows, and prints each divide's pump and level codes and the time from the divide write to each step of the relocks 16 to 20 and 20 to 16 (``relock_16_20_preset_ns`` and so on, the run's length where a step was not reached).
 
