@@ -404,7 +404,7 @@ Verification
    * - relock_phases
      - at tt and ss, with the band of each divide scaled after calibration so that its prediction leaves the ring 12 or 50 MHz above or below N·f_ref: 40 relocks in a row alternating 16 to 20 and 20 to 16, the counter's first lag spread over ±0.4 ns and the ring's phase spread over the cycle; the checks of relock_predicted at every relock, and each relock time logged
    * - prediction_outside
-     - a band at N = 20 whose level lies 0.2 V above vmid, past the top code: no prediction, search, lock
+     - a band at N = 20 whose level lies 0.2 V above vmid, past the top code: no prediction, search (where a write is refused), lock
    * - band_sweep
      - band tables scaled from 0.70 to 1.30 in 0.5% steps at every N
    * - supply_step
@@ -424,7 +424,7 @@ Verification
    * - divide_during_acquire, apb_*
      - refused accesses leave every register as it was
 
-The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each (bench at 790e182):
+The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each (bench at a4810e1):
 
 .. list-table::
    :header-rows: 1

@@ -677,9 +677,23 @@ def outside_params(base, n):
 async def prediction_outside(dut):
     params, band = outside_params(load_params(), 20)
     harness = await bench(dut, params, 20)
-    firmware = Firmware(harness)
+    before = await registers(harness)
+    await harness.enable(20)
+    before.update(CTRL=EN, DIVIDE=20)
 
-    await power_up(harness, firmware, 20)
+    # the search is busy as well, so a write in it is refused
+    reached = await harness.until(lambda h: h.state == SEARCH, LOCK_CYCLES)
+    if harness.check(reached, "search never reached"):
+        first = harness.cycle
+        refused = await harness.write(gain_target_address(12), 0x654321)
+        states = states_between(harness, first, harness.cycle)
+        harness.check(states == {SEARCH}, f"the write spanned {sorted(STATES[s] for s in states)}")
+        harness.check(refused, "GAIN_TARGET write in search accepted")
+
+    locked = await harness.until(lambda h: h.locked, LOCK_CYCLES)
+    harness.check(locked, "no lock after the search")
+    await harness.cycles(TAIL_CYCLES)
+    check_unchanged(harness, before, await registers(harness), "by a write in search")
     await check_lock(harness, 20)
     await check_tables(harness)
     levels = await harness.read_ok(LEVEL_TABLE)
