@@ -132,4 +132,4 @@ The logic bench checked the cycle at which no_band and dead_gm reach fail agains
 Relock after the predicted preset
 ---------------------------------
 
-With the predicted preset a divide change reaches acquire 204 ns after the DIVIDE write (7 cycles of bus handshake, 36 of settling and the 8-cycle count). Over 40 start phases (the counter's first lag spread over ±0.4 ns and the ring's phase over the cycle) with prediction errors of ±12 and ±50 MHz, relock took 488 to 1000 ns at tt and 260 to 1204 ns at ss, and C1 was never more than 1.5 MHz off at the hand-off. The acquire step takes the rest. The FLL puts the ring on frequency within about 30 cycles, but while C1 follows through R1 the pump keeps firing short pulses of one polarity, and the hand-off waits for four cycles without a pulse. At ss (pump code 12 at N = 20) that takes 0.6 to 0.9 µs after the release, so the relock row stays open on the FLL's tail. A first lag of the divided edge outside the acquire zone (160 ps at ss) also starts every relock with a phase pull-in by the pump, even at an exact prediction. The corner run at ss with the model's default lag of 1 ns gives 1088 ns for 16 to 20.
+After a predicted preset the ring is usually within a MHz of its target, but the counter's first divided edge lands 0.1 to 0.7 ns after the reference edge, because the phase of dclk at the release is random. That lag lies outside the acquire zone (140 ps at tt, 160 ps at ss), so every relock began with a phase pull-in by the pump, and with the boost running the same pulses put the boost's charge on C1 as well. With an eightfold boost C1 was left 3 to 6 MHz off once the phase was in. The sampling loop works that off only with R1·C1 (600 ns at tt, 860 ns at ss), so the relock waited on the loop's tail and varied with the lag. The sequencer now raises ``boost_en`` 16 reference cycles after the release of ``rstn``, and the pump's boost runs only while ``boost_en`` is high and ``dz_sel`` low, so the pull-in moves vctrl alone. With the boost at eight times the pump, the corner runs relock in 372 to 624 ns at tt and 416 to 612 ns at ss over first lags of 0.1 to 0.7 ns. Over 40 spread start phases with prediction errors of ±12 and ±50 MHz the relocks take 368 to 780 ns at tt and 232 to 848 ns at ss, against 488 to 1000 ns and 260 to 1204 ns with the fourfold boost running from the release, and C1 is never more than 0.41 MHz off at the hand-off.

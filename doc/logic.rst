@@ -42,7 +42,7 @@ Ports
      - preset level code: vmid + (pl - 8) · 25 mV, so 8 is vmid and 12 and 4 are vmid ± 0.1 V
    * - ps[3:0]
      - out
-     - FLL pump scale: code c gives (1 + c) pump units, and the boost follows the pump
+     - FLL pump scale: code c gives (1 + c) pump units, and the boost (eight times the pump) follows the pump
    * - preset
      - out
      - holds vctrl and C1 at the level ``pl``, and powers the level divider
@@ -57,7 +57,10 @@ Ports
      - charge pump enable
    * - dz_sel
      - out
-     - dead zone: low selects the acquire zone and the boost, high the locked zone
+     - dead zone: low selects the acquire zone, high the locked zone
+   * - boost_en
+     - out
+     - boost enable: the pump's boost into C1 runs while ``boost_en`` is high and ``dz_sel`` is low
    * - ss_en
      - out
      - gates the gm pulse
@@ -108,7 +111,7 @@ Sequencer
      - preset at vmid, ``rstn`` low for the first 10 cycles, three search windows, the first after ``PRESET_SETTLE`` cycles
      - band confirmed: acquire; target outside the table: failure
    * - acquire (5)
-     - preset released, charge pump on with the acquire zone and boost
+     - preset released, charge pump on with the acquire zone, boost from ``BOOST_HOLD`` = 16 cycles after the release of ``rstn``
      - hand-off (below): settle; 500 cycles: failure
    * - settle (6)
      - gm on, locked zone, boost off
@@ -134,11 +137,13 @@ Outputs by state:
      - rstn
      - fll_en
      - dz_sel
+     - boost_en
      - ss_en
    * - off
      - 0
      - 0
      - 8
+     - 0
      - 0
      - 0
      - 0
@@ -151,10 +156,12 @@ Outputs by state:
      - 0
      - 0
      - 0
+     - 0
    * - calibrate
      - 1
      - 1
      - by step (8, 12, 4)
+     - 0
      - 0
      - 0
      - 0
@@ -167,11 +174,13 @@ Outputs by state:
      - 0
      - 0
      - 0
+     - 0
    * - search
      - 1
      - 1
      - 8
      - 0 for 10 cycles, then 1
+     - 0
      - 0
      - 0
      - 0
@@ -182,6 +191,7 @@ Outputs by state:
      - 1
      - 1
      - 0
+     - 0 until 16 cycles after the release, then 1
      - 0
    * - settle, locked
      - 1
@@ -190,6 +200,7 @@ Outputs by state:
      - 1
      - 1
      - 1
+     - 0
      - 1
    * - fail
      - 1
@@ -199,6 +210,9 @@ Outputs by state:
      - 0
      - 0
      - 0
+     - 0
+
+``boost_en`` rises ``BOOST_HOLD`` cycles after the release of ``rstn``. After a preset the release comes with the entry to acquire, and the divided edge's first phase against the reference is random (0.1 to 0.7 ns late). The pump alone pulls that phase in, into vctrl, because boost pulses during the pull-in would leave C1 several MHz off, which the sampling loop removes only with its R1·C1 time constant. After a search the release lies more than 16 cycles back, so the boost runs from the start of acquire.
 
 ``ps`` is 0 in off and while the table is not valid, and otherwise holds the pump code of the divide in use, so it is set long before ``fll_en`` rises. A lost reference resets the held registers, which leaves ``pl`` at 8 while the hold raises the preset.
 
@@ -387,7 +401,7 @@ Bring-up library
 Verification
 ------------
 
-``make logic`` runs the self-checking testbench and the reset test and prints ``failures`` and ``reset_unknowns``. The testbench (``benches/logic/``) runs the RTL in Icarus through cocotb, closed once a reference cycle around ``model/chip.py`` with the typical corner's block figures (``tests/cases/logic_tt.json``), and drives the bus from the bring-up library through ctypes. Its monitors fail a case on a counter reset shorter than 5 divided-clock periods of the slowest band, on a lock flag raised while the true phase error exceeds 20 ps, and on an unknown output. The runner splits the cases over three simulators. The bound on the time to fail is drawn from the parameters of ``rtl/obeliq_ctrl.sv`` by ``benches/logic/sequence.py``.
+``make logic`` runs the self-checking testbench and the reset test and prints ``failures`` and ``reset_unknowns``. The testbench (``benches/logic/``) runs the RTL in Icarus through cocotb, closed once a reference cycle around ``model/chip.py`` with the typical corner's block figures (``tests/cases/logic_tt.json``), and drives the bus from the bring-up library through ctypes. Its monitors fail a case on a counter reset shorter than 5 divided-clock periods of the slowest band, on a lock flag raised while the true phase error exceeds 20 ps, on ``boost_en`` high outside acquire, and on an unknown output. The runner splits the cases over three simulators. The bound on the time to fail is drawn from the parameters of ``rtl/obeliq_ctrl.sv`` by ``benches/logic/sequence.py``.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +414,7 @@ Verification
    * - relock
      - 16 to 20, 20 to 16, 12 to 20 and 20 to 12 from lock points 80 mV either side of vmid, with the target half a band step from vmid
    * - relock_predicted
-     - 12 to 20 and 20 to 12 on the typical table: preset, acquire, settle and locked in that order, preset and ``rstn`` released on one edge, hand-off no earlier than four windows after the release and with C1 within 6 MHz
+     - 12 to 20 and 20 to 12 on the typical table: preset, acquire, settle and locked in that order, preset and ``rstn`` released on one edge, ``boost_en`` low for the first 16 cycles after the release and high from then to the hand-off, hand-off no earlier than four windows after the release and with C1 within 6 MHz
    * - relock_phases
      - at tt and ss, with the band of each divide scaled after calibration so that its prediction leaves the ring 12 or 50 MHz above or below N·f_ref: 40 relocks in a row alternating 16 to 20 and 20 to 16, the counter's first lag spread over ±0.4 ns and the ring's phase spread over the cycle; the checks of relock_predicted at every relock, and each relock time logged
    * - prediction_outside
@@ -424,7 +438,7 @@ Verification
    * - divide_during_acquire, apb_*
      - refused accesses leave every register as it was
 
-The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each (bench at a4810e1):
+The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each, with the eightfold boost held off for 16 cycles after the release:
 
 .. list-table::
    :header-rows: 1
@@ -435,23 +449,36 @@ The relocks from spread start phases gave these times from the DIVIDE write to a
      - C1 at hand-off, worst
    * - tt
      - +12 / -12 MHz
-     - 488 to 896 / 488 to 892 ns
-     - 1.50 / 0.31 MHz
+     - 368 to 676 / 384 to 672 ns
+     - 0.36 / 0.33 MHz
    * - tt
      - +50 / -50 MHz
-     - 528 to 1000 / 524 to 920 ns
-     - 0.24 / 0.24 MHz
+     - 388 to 708 / 376 to 780 ns
+     - 0.37 / 0.40 MHz
    * - ss
      - +12 / -12 MHz
-     - 488 to 1104 / 260 to 1044 ns
-     - 0.31 / 0.29 MHz
+     - 336 to 800 / 232 to 760 ns
+     - 0.41 / 0.41 MHz
    * - ss
      - +50 / -50 MHz
-     - 696 to 1172 / 608 to 1204 ns
-     - 0.30 / 0.28 MHz
+     - 456 to 848 / 436 to 796 ns
+     - 0.39 / 0.40 MHz
 
 The preset and its count take 44 cycles (176 ns) of each relock, and the corner runs reach acquire 204 ns after the write. The rest is the FLL's acquisition, whose hand-off waits for the pump's flags to stay quiet while C1 settles (``doc/failures.rst``).
 
-``tests/test_logic_coders.py`` runs the level and pump coders in Icarus against ``model.gain`` on counts placed exactly on each half code and on random counts. The model bench runs the same logic around each corner's own figures for the relock and cold start rows, and prints each divide's pump and level codes and the time from the divide write to each step of the relocks 16 to 20 and 20 to 16 (``relock_16_20_preset_ns`` and so on, the run's length where a step was not reached).
+``tests/test_logic_coders.py`` runs the level and pump coders in Icarus against ``model.gain`` on counts placed exactly on each half code and on random counts. The model bench runs the same logic around each corner's own figures for the relock and cold start rows, and prints each divide's pump and level codes. Each relock (16 to 20 and 20 to 16) is run from its own cold start at first lags of 0.1, 0.3, 0.5 and 0.7 ns, while the cold starts keep the figures' own lag (0.3 ns in ``tests/cases``). ``relock_ns`` is the worst of the eight, each is printed as ``relock_16_20_lag100_ns`` and so on, and for the slowest lag of each direction (``relock_16_20_lag_ps``) the time from the divide write to each step is printed (``relock_16_20_preset_ns`` and so on, the run's length where a step was not reached). The corner runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - 16 to 20, lag 0.1 / 0.3 / 0.5 / 0.7 ns
+     - 20 to 16, lag 0.1 / 0.3 / 0.5 / 0.7 ns
+   * - tt
+     - 568 / 608 / 584 / 592 ns
+     - 372 / 548 / 596 / 624 ns
+   * - ss
+     - 500 / 508 / 416 / 576 ns
+     - 448 / 596 / 612 / 584 ns
 
 A dead gm is caught because a ring without a working gm drifts through the window after the hand-off. The drift comes from the residual frequency error that the FLL leaves, 0.1 to 0.4 ps a cycle in the bench's cases, and a residual much smaller than 0.1 ps a cycle would let a dead gm hold ``near`` for 256 cycles. The logic has no way to tell such a ring from a lock until the drift takes it out of the window, where the 256-cycle ``near`` blocks report the loss.

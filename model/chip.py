@@ -140,6 +140,7 @@ class Controls:
     rstn: bool = False
     fll_en: bool = False
     dz_sel: bool = False
+    boost_en: bool = False
     ss_en: bool = False
     tp_run: bool = False
 
@@ -283,7 +284,7 @@ class Chip:
         direction = 1.0 if up else -1.0
         icp = params.pump(controls.ps)
         i_cp = direction * icp
-        i_boost = direction * loop.boost_ratio * icp if not controls.dz_sel else 0.0
+        i_boost = direction * loop.boost_ratio * icp if controls.boost_en and not controls.dz_sel else 0.0
 
         # filter and ring over the cycle
         level = params.level(controls.pl)

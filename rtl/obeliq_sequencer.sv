@@ -14,7 +14,8 @@ module obeliq_sequencer #(
   parameter int BAND_GAP = 3,
   parameter int PRESET_SETTLE = 36,
   parameter int PRESET_TOLERANCE = 2,
-  parameter int HANDOFF_QUIET = 4
+  parameter int HANDOFF_QUIET = 4,
+  parameter int BOOST_HOLD = 16
 ) (
   input  logic              ref_clk,
   input  logic              ref_rst_n,
@@ -49,6 +50,7 @@ module obeliq_sequencer #(
   output logic              rstn,
   output logic              fll_en,
   output logic              dz_sel,
+  output logic              boost_en,
   output logic              ss_en,
   output logic              tp_run,
 
@@ -122,6 +124,7 @@ module obeliq_sequencer #(
   localparam int LONGEST_WAIT = ACQUIRE_TIMEOUT > SETTLE_TIMEOUT ? ACQUIRE_TIMEOUT : SETTLE_TIMEOUT;
   localparam int TIMER_BITS = $clog2((LONGEST_WAIT > START_WAIT ? LONGEST_WAIT : START_WAIT) + SEARCH_HOLD + 1);
   localparam int TP_BITS = $clog2(TP_TIMEOUT + 1);
+  localparam int HOLD_BITS = $clog2(BOOST_HOLD + 1);
 
   // held registers, cleared by a lost reference as well as by reset
   logic [2:0]            step;
@@ -149,6 +152,7 @@ module obeliq_sequencer #(
   logic [NEAR_BITS-1:0]  near_run;
   logic [7:0]            block_timer;
   logic [8:0]            near_total;
+  logic [HOLD_BITS-1:0]  released;
   logic [TP_BITS-1:0]    tp_timer;
   logic                  tp_done;
   logic                  tp_expired;
@@ -645,6 +649,8 @@ module obeliq_sequencer #(
       rstn <= 1'b0;
       fll_en <= 1'b0;
       dz_sel <= 1'b0;
+      boost_en <= 1'b0;
+      released <= '0;
       ss_en <= 1'b0;
       window_start <= 1'b0;
       window_mode <= WINDOW_SHORT;
@@ -699,6 +705,12 @@ module obeliq_sequencer #(
       fll_en <= state_next == ACQUIRE || state_next == SETTLE || state_next == LOCKED;
       dz_sel <= state_next == SETTLE || state_next == LOCKED;
       ss_en <= state_next == SETTLE || state_next == LOCKED;
+
+      // the pump alone pulls in the divided edge's first phase after the release,
+      // so that the boost cannot leave that charge on C1
+      if (!rstn) released <= '0;
+      else if (released != HOLD_BITS'(BOOST_HOLD)) released <= released + 1'b1;
+      boost_en <= state_next == ACQUIRE && rstn && released >= HOLD_BITS'(BOOST_HOLD - 1);
 
       if (scratch_clear) begin
         run_count1 <= '0;

@@ -141,11 +141,25 @@ def test_a_disabled_pump_still_flags_but_moves_nothing():
 def test_the_pump_raises_vctrl_for_a_late_divider():
     chip = locked_chip()
     chip.state.lag_s = 300e-12
-    observation = chip.step(running(fll_en=True, dz_sel=False))
+    observation = chip.step(running(fll_en=True, dz_sel=False, boost_en=True))
     loop = chip.params.loop
     charge = loop.c1_f * (observation.v_c1 - 0.375) + loop.c2_f * (observation.v_ctrl - 0.375)
     width = 300e-12 - loop.dead_zone_acquire_s
     assert charge == pytest.approx(width * chip.params.pump(0) * (1 + loop.boost_ratio), rel=1e-6)
+
+
+@pytest.mark.parametrize("boost_en, dz_sel, boosted", [(False, False, False), (True, False, True),
+                                                     (True, True, False)])
+def test_the_boost_runs_only_when_enabled_in_the_acquire_zone(boost_en, dz_sel, boosted):
+    chip = locked_chip()
+    loop = chip.params.loop
+    lag = 300e-12 if not dz_sel else loop.dead_zone_locked_s + 300e-12 - loop.dead_zone_acquire_s
+    chip.state.lag_s = lag
+    observation = chip.step(running(fll_en=True, dz_sel=dz_sel, boost_en=boost_en))
+    charge = loop.c1_f * (observation.v_c1 - 0.375) + loop.c2_f * (observation.v_ctrl - 0.375)
+    width = 300e-12 - loop.dead_zone_acquire_s
+    ratio = 1 + loop.boost_ratio if boosted else 1.0
+    assert charge == pytest.approx(ratio * chip.params.pump(0) * width, rel=1e-6)
 
 
 def test_the_pump_scale_multiplies_the_pump_charge():
@@ -153,7 +167,7 @@ def test_the_pump_scale_multiplies_the_pump_charge():
     for code in (0, 3):
         chip = locked_chip()
         chip.state.lag_s = 300e-12
-        observation = chip.step(running(fll_en=True, dz_sel=False, ps=code))
+        observation = chip.step(running(fll_en=True, dz_sel=False, boost_en=True, ps=code))
         loop = chip.params.loop
         charges.append(loop.c1_f * (observation.v_c1 - 0.375) + loop.c2_f * (observation.v_ctrl - 0.375))
     assert charges[1] / charges[0] == pytest.approx(4.0, rel=1e-6)

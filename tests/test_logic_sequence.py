@@ -22,6 +22,7 @@ TOP = """module obeliq_ctrl #(
   parameter int PRESET_SETTLE = 36,
   parameter int PRESET_TOLERANCE = 2,
   parameter int HANDOFF_QUIET = 4,
+  parameter int BOOST_HOLD = 16,
   parameter logic [23:0] GAIN_TARGET_RESET_12 = 24'd32707
 ) ();
 endmodule

@@ -75,8 +75,8 @@ STATES = ("off", "start", "calibrate", "preset", "search", "acquire", "settle", 
 OFF, START, CALIBRATE, PRESET, SEARCH, ACQUIRE, SETTLE, LOCKED, FAIL = range(len(STATES))
 STATE_BITS = 4
 
-SETTINGS_BITS = 29
-IRQ_BIT = 28
+SETTINGS_BITS = 30
+IRQ_BIT = 29
 LOCK_ERROR_LIMIT_S = 20e-12
 LOCK_WATCH_CYCLES = 8  # the lock interrupt reaches pclk within this many reference cycles
 RESET_PERIODS = 5
@@ -118,7 +118,7 @@ def decode(word):
     return Controls(band=word & 0xF, m=(word >> 4) & 0xF, g=(word >> 8) & 0x7, pl=(word >> 11) & 0xF,
                     ps=(word >> 15) & 0xF, preset=bool(word >> 19 & 1), vco_en=bool(word >> 20 & 1),
                     rstn=bool(word >> 21 & 1), fll_en=bool(word >> 22 & 1), dz_sel=bool(word >> 23 & 1),
-                    ss_en=bool(word >> 24 & 1), tp_run=bool(word >> 25 & 1))
+                    boost_en=bool(word >> 24 & 1), ss_en=bool(word >> 25 & 1), tp_run=bool(word >> 26 & 1))
 
 
 def find_state(ctrl):
@@ -279,6 +279,8 @@ class Harness:
         self.state = int(state) if state.is_resolvable else -1
         controls = decode(self.settings)
         self._watch_counter_reset(controls)
+        if controls.boost_en and self.state != ACQUIRE:
+            self.fail(f"boost_en high in {STATES[self.state] if self.state >= 0 else 'an unknown state'}")
         controls = self._modelled(controls)
 
         observation = self.chip.step(controls)

@@ -18,6 +18,7 @@ for folder in (HERE, ROOT):
 TOP = "tb"
 DIVIDES = (12, 14, 16, 18, 20)
 RELOCKS = ((16, 20), (20, 16))
+RELEASE_LAGS_PS = (100, 300, 500, 700)
 STEPS = ("preset", "acquire", "settle", "lock")
 LIBRARY = "libobeliq_bringup.so"
 EVEN_SWEEP_PARTS = r"band_sweep/part=\d*[02468]$"
@@ -122,15 +123,21 @@ def parse_corner(path):
         _code(entry, "level_code", 15, where, optional=True)
         figures["cold_start"][n] = entry
     for first, second in RELOCKS:
-        where = f"relock {first} to {second}"
-        entry = _figure(relock.get(f"{first}_{second}"), where)
-        _steps(entry, where)
-        figures["relock"][(first, second)] = entry
+        for lag in RELEASE_LAGS_PS:
+            where = f"relock {first} to {second} at a first lag of {lag} ps"
+            entry = _figure(relock.get(relock_name(first, second, lag)), where)
+            _steps(entry, where)
+            figures["relock"][(first, second, lag)] = entry
     return figures
 
 
+def relock_name(first, second, lag):
+    return f"{first}_{second}_lag{lag}"
+
+
 def corner_lines(figures):
-    """Printed figures: the worst of each kind, the gain codes, then every run by name."""
+    """Printed figures: the worst of each kind, the gain codes, every run by name, then the steps
+    of the slowest relock of each direction."""
     def value(entry):
         return entry["ns"] if entry["locked"] else entry["run_ns"]
 
@@ -143,12 +150,19 @@ def corner_lines(figures):
     lines += [f"level_code_{n} = {-1 if cold[n]['level_code'] is None else cold[n]['level_code']}" for n in DIVIDES]
     lines.append(f"tp_count = {cold[DIVIDES[0]]['tp_count']}")
     lines += [f"cold_start_{n}_ns = {value(cold[n]):.1f}" for n in DIVIDES]
-    lines += [f"relock_{first}_{second}_ns = {value(relock[(first, second)]):.1f}" for first, second in RELOCKS]
+    lines += [f"relock_{relock_name(first, second, lag)}_ns = {value(relock[(first, second, lag)]):.1f}"
+              for first, second in RELOCKS for lag in RELEASE_LAGS_PS]
+
+    # the first of equal times is taken
     for first, second in RELOCKS:
-        entry = relock[(first, second)]
+        worst = max(RELEASE_LAGS_PS, key=lambda lag: value(relock[(first, second, lag)]))
+        entry = relock[(first, second, worst)]
+        lines.append(f"relock_{first}_{second}_ns = {value(entry):.1f}")
+        lines.append(f"relock_{first}_{second}_lag_ps = {worst}")
         for step in STEPS:
             time = entry["steps"][step]
             lines.append(f"relock_{first}_{second}_{step}_ns = {entry['run_ns'] if time is None else time:.1f}")
+
     for n in DIVIDES:
         if cold[n]["level_code"] is None:
             lines.append(f"no prediction: the counts of N = {n} put its level outside the codes, "
@@ -157,13 +171,15 @@ def corner_lines(figures):
             lines.append(f"not locked: cold start at N = {n} within its {cold[n]['run_ns']:.0f} ns run, "
                          f"whose length is given as its figure")
     for first, second in RELOCKS:
-        if not relock[(first, second)]["locked"]:
-            lines.append(f"not locked: relock {first} to {second} within its "
-                         f"{relock[(first, second)]['run_ns']:.0f} ns run, whose length is given as its figure")
-        for step in STEPS:
-            if relock[(first, second)]["steps"][step] is None:
-                lines.append(f"not reached: the {step} step of relock {first} to {second}, "
-                             f"whose run length is given as its figure")
+        for lag in RELEASE_LAGS_PS:
+            entry = relock[(first, second, lag)]
+            where = f"relock {first} to {second} at a first lag of {lag} ps"
+            if not entry["locked"]:
+                lines.append(f"not locked: {where} within its {entry['run_ns']:.0f} ns run, "
+                             f"whose length is given as its figure")
+            for step in STEPS:
+                if entry["steps"][step] is None:
+                    lines.append(f"not reached: the {step} step of {where}, whose run length is given as its figure")
     return lines
 
 

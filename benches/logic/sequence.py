@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "rtl" / "obeliq_ctrl.sv"
 DECLARATION = re.compile(r"^\s*parameter\s+int\s+(\w+)\s*=\s*(.*?)\s*,?\s*$", re.MULTILINE)
 TIMING = ("W", "WS", "WK", "ACQUIRE_TIMEOUT", "SETTLE_TIMEOUT", "LOCK_CYCLES", "TP_TIMEOUT", "START_WAIT",
-          "SEARCH_HOLD", "LEVEL_SETTLE", "BAND_GAP", "PRESET_SETTLE", "PRESET_TOLERANCE", "HANDOFF_QUIET")
+          "SEARCH_HOLD", "LEVEL_SETTLE", "BAND_GAP", "PRESET_SETTLE", "PRESET_TOLERANCE", "HANDOFF_QUIET",
+          "BOOST_HOLD")
 
 BANDS = 16
 DIVIDES = 5

@@ -42,6 +42,7 @@ module tb;
   wire         rstn;
   wire         fll_en;
   wire         dz_sel;
+  wire         boost_en;
   wire         ss_en;
   wire         tp_run;
   wire [31:0]  prdata;
@@ -52,15 +53,15 @@ module tb;
   obeliq_ctrl ctrl (
     .ref_clk(ref_clk), .dclk(dclk), .near(near), .upq(upq), .dnq(dnq), .tp_trip(tp_trip),
     .band(band), .m(m), .g(g), .pl(pl), .ps(ps), .preset(preset), .vco_en(vco_en), .rstn(rstn),
-    .fll_en(fll_en), .dz_sel(dz_sel), .ss_en(ss_en), .tp_run(tp_run),
+    .fll_en(fll_en), .dz_sel(dz_sel), .boost_en(boost_en), .ss_en(ss_en), .tp_run(tp_run),
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .irq(irq)
   );
 
   // python reads the outputs as one two-state word and a flag that is low while
   // any output bit is x or z
-  wire [60:0]  outputs = {prdata, irq, pslverr, pready, tp_run, ss_en, dz_sel, fll_en, rstn, vco_en, preset,
-                          ps, pl, g, m, band};
+  wire [61:0]  outputs = {prdata, irq, pslverr, pready, tp_run, ss_en, boost_en, dz_sel, fll_en, rstn, vco_en,
+                          preset, ps, pl, g, m, band};
   wire         outputs_known = ^outputs !== 1'bx;
   longint      outputs_word;
 

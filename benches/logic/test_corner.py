@@ -1,5 +1,6 @@
 import json
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
@@ -7,6 +8,7 @@ import cocotb
 from harness import (ACQUIRE, CTRL, DIVIDE, DIVIDES, GAIN_TABLE, LEVEL_TABLE, LOCKED, PRESET, PUMP_TABLE, SEARCH,
                      SETTLE, STATUS, TP_COUNT, Firmware, Harness, gain_code, kcount_address, level_code, load_params,
                      obeliq_ctypes, pump_code)
+from runner import RELEASE_LAGS_PS, RELOCKS, relock_name
 from test_logic import POLLS, TAIL_CYCLES
 
 RESULTS = {"cold_start": {}, "relock": {}}
@@ -71,14 +73,17 @@ async def corner_cold_start(dut, n):
 
 
 @cocotb.test
-@cocotb.parametrize((("n_from", "n_to"), [(16, 20), (20, 16)]))
-async def corner_relock(dut, n_from, n_to):
+@cocotb.parametrize((("n_from", "n_to"), RELOCKS), lag_ps=RELEASE_LAGS_PS)
+async def corner_relock(dut, n_from, n_to, lag_ps):
     harness, firmware, result, _ = await cold(dut, n_from)
     harness.check(result == obeliq_ctypes.OK, f"no lock at N = {n_from} before the relock")
 
+    # the cold start keeps the figures' own first lag, the relock takes this one
+    harness.set_params(replace(harness.params, release_lag_s=lag_ps * 1e-12))
     mark = harness.cycle
     result = await firmware.set_divide(n_to, POLLS)
     await harness.cycles(TAIL_CYCLES)
     writes = harness.writes_to(DIVIDE, mark)
-    await record("relock", f"{n_from}_{n_to}", harness, writes[0].first if writes else mark, result, steps=True)
+    await record("relock", relock_name(n_from, n_to, lag_ps), harness, writes[0].first if writes else mark, result,
+                 steps=True, lag_ps=lag_ps)
     harness.conclude()

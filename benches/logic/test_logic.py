@@ -576,8 +576,8 @@ async def check_tables(harness):
 
 
 def check_preset_path(harness, first, n, codes):
-    """The relock went preset, acquire, settle and locked, with the release on one edge and the
-    divide's own g and ps from the preset on."""
+    """The relock went preset, acquire, settle and locked, with the release on one edge, the
+    divide's own g and ps from the preset on, and the boost held off after the release."""
     entered = steps(harness, first)
     harness.check(entered[:4] == [PRESET, ACQUIRE, SETTLE, LOCKED],
                   f"relock to {n} went {[STATES[state] for state in entered]}")
@@ -595,6 +595,12 @@ def check_preset_path(harness, first, n, codes):
         earliest = SEQUENCER["BAND_GAP"] + 4 * SEQUENCER["W"]
         harness.check(settles and settles[0] >= earliest,
                       f"hand-off {settles[:1]} cycles after the release, before four windows ({earliest})")
+        if settles:
+            hold = SEQUENCER["BOOST_HOLD"]
+            boost = [decode(word).boost_en for word in harness.trace.settings[acquires[0]:acquires[0] + settles[0] + 1]]
+            late = [cycle for cycle, on in enumerate(boost) if on != (hold <= cycle < settles[0])]
+            harness.check(not late, f"boost_en wrong {late[:1]} cycles after the release, not high from {hold} "
+                                    f"cycles to the hand-off")
 
 
 def prediction_factor(params, band, code, n, error_hz):
