@@ -64,6 +64,9 @@ PULL_IN_CYCLES = 5000
 BANDWIDTH_MHZ = (5.0, 15.0)
 PEAKING_DB = 1.5
 RELOCK_NS = 1000
+# the counter's first divided edge after rstn: its delay after a dclk edge (about 50 ps in the settling run's fit)
+# and half a dclk period of random phase; the closure's relocks spread it from 0.1 to 0.7 ns
+RELEASE_LAG = 0.3e-9
 RELOCKS = ((16, 20), (20, 16))
 RELOCK_STEPS = ("preset", "acquire", "settle", "lock")
 RELOCK_STRETCH_NS = 500
@@ -97,12 +100,12 @@ def levels(band, g, pump, m=N_LOCK // 2):
     bits.update({f"g{index}": (g >> index) & 1 for index in range(3)})
     bits.update({f"s{index}": (pump >> index) & 1 for index in range(4)})
     bits.update({f"pl{index}": (chip_model.LEVEL_MID >> index) & 1 for index in range(4)})
-    bits.update(fll_en=1, dz_sel=1, ss_en=1, preset=0, vco_en=1, rstn=1, tp_run=0)
+    bits.update(fll_en=1, dz_sel=1, boost_en=0, ss_en=1, preset=0, vco_en=1, rstn=1, tp_run=0)
     return bits
 
 
 PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 s0 s1 s2 s3 "
-         "fll_en dz_sel ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss").split()
+         "fll_en dz_sel boost_en ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss").split()
 
 
 def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
@@ -527,7 +530,7 @@ def chip_figures(folder):
         rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"),
         band_table_hz=padded(rows), amplitude_v=padded(amplitudes, scale=False), band_vctrl_v=list(osc.VCTRL),
         gm_full_s=[charge / (blocks.pulser["tp_ns"] * 1e-9) for charge in blocks.full_scale],
-        vdd_v=vdd,
+        vdd_v=vdd, release_lag_s=RELEASE_LAG,
     )
     figures.update(fll_part)
     figures.update(preset_part)
