@@ -13,6 +13,6 @@ Nkick bp kick vss vss nmos_rvt nfin=1 l=40n $ rvt so it leaks nothing into bp wh
 Cw_kick kick vss {cwire}
 
 * vmid outside preset, where levels.sp switches its divider off
-Rtop vdd vmid {280k*rfactor} $ 1.2 uA, enough for the leakage of the open preset switches
-Rbottom vmid vss {325k*rfactor} $ the ratio of the preset divider
+Rtop vdd vmid {56k*rfactor} $ 6 uA, holds vmid against the leakage of the off string switches at 125 c
+Rbottom vmid vss {65k*rfactor} $ the ratio of the preset string, 15/28
 .ends

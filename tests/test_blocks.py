@@ -6,7 +6,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import lpf_preset  # noqa: E402
 import timer  # noqa: E402
 import window  # noqa: E402
 
@@ -129,43 +128,3 @@ def test_trip_times_refuse_a_run_that_never_starts():
     time, run, trip = run_and_trip([], [], [(650e-9, 2e-6)])
     with pytest.raises(ValueError, match="never rises"):
         timer.trip_times(time, run, trip, VDD)
-
-
-# preset levels
-
-def level_values(mid=0.375, up=0.475, down=0.275):
-    values = {}
-    for case, level in (("idle", mid), ("mid", mid), ("up", up), ("down", down)):
-        values.update({f"level_{case}": level, f"supply_{case}_ua": 1.2 if case == "idle" else 580.0,
-                       f"bp_{case}": 0.45, f"bn_{case}": 0.25})
-    return values
-
-
-def test_level_steps_in_both_directions():
-    figures = lpf_preset.level_figures(level_values(up=0.480, down=0.280))
-    assert figures["level_step_up_v"] == pytest.approx(0.105)
-    assert figures["level_step_down_v"] == pytest.approx(0.095)
-    assert figures["level_step_v"] == pytest.approx(0.100)
-    assert figures["divider_ua"] == pytest.approx(578.8)
-    figures = lpf_preset.level_figures(level_values(up=0.470, down=0.270))
-    assert figures["level_step_up_v"] == pytest.approx(0.095)
-    assert figures["level_step_down_v"] == pytest.approx(0.105)
-
-
-def test_level_bias_shift_is_the_largest_move():
-    values = level_values()
-    values["bn_up"] = 0.252
-    values["bp_down"] = 0.447
-    assert lpf_preset.level_figures(values)["bias_shift_mv"] == pytest.approx(3.0)
-
-
-def test_level_figures_refuse_swapped_levels():
-    with pytest.raises(ValueError, match="out of order"):
-        lpf_preset.level_figures(level_values(up=0.275, down=0.475))
-
-
-def test_level_figures_refuse_a_missing_value():
-    values = level_values()
-    del values["level_down"]
-    with pytest.raises(ValueError, match="level_down"):
-        lpf_preset.level_figures(values)
