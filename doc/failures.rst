@@ -123,3 +123,14 @@ Time of the lock run in CI
 With the rescaled ring the whole deck's lock run of 220 ns took about 38 minutes a corner in CI, and the loop bench about 54, so the whole sign-off ran 79 minutes. The 2.5 ps step limit bound 99% of the steps, and a 5 ps limit stopped with a time step too small at the start. The ring needs about 100 points a cycle to hold its frequency, so the step cannot grow while the ring is transistors. The specification's two runs now take the place of the whole-deck run. The settling run replaces the ring, both div2, the c2c, the counter and the output buffers by B-sources fitted to the whole deck's last lock-search run (the ring's Fourier shape on five harmonics, K_VCO about the lock voltage, the dclk phase and the counter's delay), keeps every other block as transistors and runs the lock row's start for 220 ns. The locked run takes ten reference cycles of the whole transistor deck from the lock voltage with the ring 4 ps late, and gives the count, the sign of the correction, spur, power and the pump's charge.
 
 A behavioural ring holds its frequency at any step, so the settling run was first tried at 5 ps. It stopped on its time step in three ways. From a supply step it failed at 1 to 13 ps into the run, so the behavioural deck's supply rises over 1 ns, 8 ns before the first edge. A qualified pulse of the pump failed while the divided phase was far from lock. At ff -40 C it failed at the reference edges (at 9.1 to 9.2 ns and later near 23 and 27 ns, the simulator naming ref_in), at 5 ps and at 4 ps, with the gear method, with a tighter reltol, with rshunt, with 10 or 50 Ω behind the B-sources and with the divided clock held low until the counter's release. The settling run therefore keeps the whole deck's 2.5 ps limit. Without the ring's and the dividers' devices it still runs 220 ns in about 14 minutes under the load of CI, against 38 for the whole deck. The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, and the pump is enabled after the second pair. The supply ramp takes about 1.7 mV off vctrl before the first edge, so the placement sets the start's aim from the excess that it finds and then moves the ring's start phase, which shifts the first error exactly.
+
+Preset levels and the open preset switches
+------------------------------------------
+
+The divider of the first preset switched its head and its two step shunts with slvt devices of 48 fins. At ss 125 C their leakage when off held vmid at 525 mV outside preset, against the 352 mV of the hold divider in bias.sp, and the open filter switches (lvt, 20 fins) leaked 3.4 nA into vctrl and C1 at 0.2 V. With vmid at its ratio the lvt PMOS of those switches would have leaked about 5.6 nA at 0.55 V. The preset string's head is an sram PMOS and its foot an rvt NMOS, whose leakages nearly cancel when hot, the hold divider draws 6 µA in place of 1.2 µA, and the filter switches are lvt NMOS and sram PMOS. At 0.55 V about a quarter of what remains is gate leakage of the NMOS switches, which does not fall with temperature.
+
+A 28-unit string of 700 Ω behind head and foot switches of about 9 Ω put the end levels 4.5 mV off at tt. The end resistors are now short by the switches' resistance at tt, and the switches are wide enough (3600 and 3000 fins) that their spread over the corners and rfactor moves a level by at most about 2.4 mV.
+
+The levels run holds 17 copies of the string and took 8.5 minutes with the transient's 50 ps print step as its step limit. With a 1 ns limit it takes 45 s.
+
+At ss -40 C the preset decks lost convergence in the first 5 ps of their trapezoidal start from rest, at the bias core's start-up node, once the string's wide switches were in the deck. Initial conditions on the bias mirrors and a 0.5 ns supply ramp did not help. The preset bench's decks run with the gear method, which starts at every corner. The leakage run's operating point did not converge at ff -40 C, so the leakage is the mean over the last 20 ns of a 100 ns transient from rest, which gives the operating point's figure within 1 pA at ss.
