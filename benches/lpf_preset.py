@@ -25,9 +25,9 @@ WORST_PAIRS = ((0.6, 0), (0.2, 15), (0.0, MID_CODE))
 LEAK_SETTLE = 80e-9
 LEAK_STOP = 100e-9
 
-# every deck starts from rest with gear, because the trapezoidal start loses
-# convergence in the first ps at ss -40 C
-GEAR = ".option method=gear\n"
+# 0.1 fF on every node, because without it the start from rest loses convergence
+# in the first ps at ss -40 C, and the release at vmid at every corner
+SHUNT = ".option cshunt=1e-16\n"
 
 
 def code_sources(code, suffix=""):
@@ -45,7 +45,7 @@ def preset_run(folder, start):
     folder = Path(folder)
     name = f"preset_{start * 1000:.0f}mv"
     # supply and preset are up before C1 is released at its start voltage
-    deck = ("lpf preset\n" + spice.header() + GEAR + spice.netlist(folder) + f"""
+    deck = ("lpf preset\n" + spice.header() + SHUNT + spice.netlist(folder) + f"""
 vdd vdd 0 {{vdd}}
 vpreset presetsource 0 {{vdd}}
 rpreset presetsource preset 1k
@@ -80,7 +80,7 @@ def preset_time_run(folder, start, code):
     name = f"preset_{start * 1000:.0f}mv_{code}"
     fall = RELEASE - PRESET_EDGE / 2
     # vmid starts at its idle ratio, as the bias divider holds it before a divide change
-    deck = ("lpf preset to a level\n" + spice.header() + GEAR + spice.netlist(folder) + f"""
+    deck = ("lpf preset to a level\n" + spice.header() + SHUNT + spice.netlist(folder) + f"""
 vdd vdd 0 {{vdd}}
 vpreset preset 0 pwl(0 0 {PRESET_RISE * 1e12:.1f}p 0 {(PRESET_RISE + PRESET_EDGE) * 1e12:.1f}p {{vdd}} {fall * 1e12:.1f}p {{vdd}} {(fall + PRESET_EDGE) * 1e12:.1f}p 0)
 {code_sources(code)}xbias vmid bp bn vdd 0 bias
@@ -161,7 +161,7 @@ def leak_run(folder, level):
     folder = Path(folder)
     name = f"leak_{level * 1000:.0f}mv"
     # a transient from rest, because the operating point does not converge at ff -40 C
-    deck = ("lpf leakage\n" + spice.header() + GEAR + spice.netlist(folder) + f"""
+    deck = ("lpf leakage\n" + spice.header() + SHUNT + spice.netlist(folder) + f"""
 vdd vdd 0 {{vdd}}
 vpreset preset 0 0
 {code_sources(0)}xbias vmid bp bn vdd 0 bias
@@ -206,7 +206,7 @@ xlevels_{name} preset_{name} l0_{name} l1_{name} l2_{name} l3_{name} level_{name
                       f"print level_{name} supply_{name}_ua bp_{name} bn_{name}" for name in LEVEL_CASES)
     # a transient from rest in place of an operating point, because the bias core's
     # operating point does not converge at ff -40 C
-    deck = ("preset levels\n" + spice.header() + GEAR + spice.netlist(folder) + "".join(copies) + f"""
+    deck = ("preset levels\n" + spice.header() + SHUNT + spice.netlist(folder) + "".join(copies) + f"""
 .control
 tran 50p {LEVEL_STOP:.4g} 0 1n uic
 {lets}
