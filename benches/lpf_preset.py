@@ -17,8 +17,10 @@ STEP_CODES = (4, 12)
 
 PRESET_RISE = 2e-9
 PRESET_EDGE = 20e-12
-RELEASE = 400e-9
-RELEASE_STOP = 450e-9
+RELEASE = 250e-9
+RELEASE_STOP = 300e-9
+# the release loses convergence at vmid with a 50 ps step limit
+RELEASE_STEP_LIMIT = 20e-12
 VCTRL_STEP_WINDOW = 2e-9
 C1_STEP_DELAY = 40e-9
 WORST_PAIRS = ((0.6, 0), (0.2, 15), (0.0, MID_CODE))
@@ -87,7 +89,7 @@ vpreset preset 0 pwl(0 0 {PRESET_RISE * 1e12:.1f}p 0 {(PRESET_RISE + PRESET_EDGE
 xlevels preset l0 l1 l2 l3 vmid vdd 0 levels
 xlpf vctrl c1 preset vmid vdd 0 lpf
 .ic v(c1)={start} v(vctrl)={start} v(vmid)={{vdd*15/28}}
-.tran 50p {RELEASE_STOP:.4g} uic
+.tran 50p {RELEASE_STOP:.4g} 0 {RELEASE_STEP_LIMIT:.4g} uic
 .control
 run
 wrdata {folder / (name + '.txt')} v(c1) v(vctrl) v(vmid)
