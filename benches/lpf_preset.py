@@ -28,8 +28,10 @@ LEAK_SETTLE = 80e-9
 LEAK_STOP = 100e-9
 
 # 0.1 fF on every node, because without it the start from rest loses convergence
-# in the first ps at ss -40 C, and the release at vmid at every corner
+# in the first ps at ss -40 C
 SHUNT = ".option cshunt=1e-16\n"
+# the levels run starts at every corner with gear and loses convergence at tt with the shunts
+GEAR = ".option method=gear\n"
 
 
 def code_sources(code, suffix=""):
@@ -208,7 +210,7 @@ xlevels_{name} preset_{name} l0_{name} l1_{name} l2_{name} l3_{name} level_{name
                       f"print level_{name} supply_{name}_ua bp_{name} bn_{name}" for name in LEVEL_CASES)
     # a transient from rest in place of an operating point, because the bias core's
     # operating point does not converge at ff -40 C
-    deck = ("preset levels\n" + spice.header() + SHUNT + spice.netlist(folder) + "".join(copies) + f"""
+    deck = ("preset levels\n" + spice.header() + GEAR + spice.netlist(folder) + "".join(copies) + f"""
 .control
 tran 50p {LEVEL_STOP:.4g} 0 1n uic
 {lets}
