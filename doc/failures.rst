@@ -133,4 +133,4 @@ A 28-unit string of 700 Ω behind head and foot switches of about 9 Ω put the e
 
 The levels run holds 17 copies of the string and took 8.5 minutes with the transient's 50 ps print step as its step limit. With a 1 ns limit it takes 45 s.
 
-At ss -40 C the preset decks lost convergence in the first 5 ps of their start from rest, at the bias core's start-up node, once the string's wide switches were in the deck. Initial conditions on the bias mirrors and a 0.5 ns supply ramp did not help. The gear method started, but then lost convergence at vmid within 100 ps of the preset's release at every corner, when the taps and the filter switches open together and leave vmid on little more than the off devices' charge. With 0.1 fF from every node to ground (cshunt) the trapezoidal method starts at every corner. The release still lost convergence at vmid at tt with code 15 and a 50 ps step limit, and ran with 5 or 20 ps, or with rvt in place of the sram PMOS of the C1 switch, but not with 100 fF on vmid. The preset run to a level has a 20 ps step limit and releases at 250 ns. The levels run, with no filter, instead lost convergence in a kit NAND at tt with the shunts, so it keeps the gear method, with which it starts at every corner. The leakage run's operating point did not converge at ff -40 C, so the leakage is the mean over the last 20 ns of a 100 ns transient from rest, which gives the operating point's figure within 1 pA at ss.
+At ss -40 C the preset decks lost convergence in the first 5 ps of their start from rest, at the bias core's start-up node, once the string's wide switches were in the deck. Initial conditions on the bias mirrors and a 0.5 ns supply ramp did not help. The gear method started, but then lost convergence at vmid within 100 ps of the preset's release at every corner, when the taps and the filter switches open together and leave vmid on little more than the off devices' charge. With 0.1 fF from every node to ground (cshunt) the trapezoidal method starts at every corner. The release still lost convergence at vmid at tt with code 15 and a 50 ps step limit, and ran with 5 or 20 ps, or with rvt in place of the sram PMOS of the C1 switch, but not with 100 fF on vmid. The preset run to a level has a 20 ps step limit and releases at 250 ns. The levels run, with no filter, instead lost convergence in a kit NAND at tt with the shunts, so it keeps the gear method. With gear it runs at tt, ss, ff and at ff 125 C and ff with rfactor 1.2, but it still loses convergence at ss -40 C, which remains open. The leakage run's operating point did not converge at ff -40 C, so the leakage is the mean over the last 20 ns of a 100 ns transient from rest, which gives the operating point's figure within 1 pA at ss.
