@@ -133,3 +133,14 @@ Relock after the predicted preset
 ---------------------------------
 
 After a predicted preset the ring is usually within a MHz of its target, but the counter's first divided edge lands 0.1 to 0.7 ns after the reference edge, because the phase of dclk at the release is random. That lag lies outside the acquire zone (140 ps at tt, 160 ps at ss), so every relock began with a phase pull-in by the pump, and with the boost running the same pulses put the boost's charge on C1 as well. With an eightfold boost C1 was left 3 to 6 MHz off once the phase was in. The sampling loop works that off only with R1·C1 (600 ns at tt, 860 ns at ss), so the relock waited on the loop's tail and varied with the lag. The sequencer now raises ``boost_en`` 16 reference cycles after the release of ``rstn``, and the pump's boost runs only while ``boost_en`` is high and ``dz_sel`` low, so the pull-in moves vctrl alone. With the boost at eight times the pump, the corner runs relock in 372 to 624 ns at tt and 416 to 612 ns at ss over first lags of 0.1 to 0.7 ns. Over 40 spread start phases with prediction errors of ±12 and ±50 MHz the relocks take 368 to 780 ns at tt and 232 to 848 ns at ss, against 488 to 1000 ns and 260 to 1204 ns with the fourfold boost running from the release, and C1 is never more than 0.41 MHz off at the hand-off.
+
+Preset levels and the open preset switches
+------------------------------------------
+
+The divider of the first preset switched its head and its two step shunts with slvt devices of 48 fins. At ss 125 C their leakage when off held vmid at 525 mV outside preset, against the 352 mV of the hold divider in bias.sp, and the open filter switches (lvt, 20 fins) leaked 3.4 nA into vctrl and C1 at 0.2 V. With vmid at its ratio the lvt PMOS of those switches would have leaked about 5.6 nA at 0.55 V. The preset string's head is an sram PMOS and its foot an rvt NMOS, whose leakages nearly cancel when hot, the hold divider draws 6 µA in place of 1.2 µA, and the filter switches are lvt NMOS and sram PMOS. At 0.55 V about a quarter of what remains is gate leakage of the NMOS switches, which does not fall with temperature.
+
+A 28-unit string of 700 Ω behind head and foot switches of about 9 Ω put the end levels 4.5 mV off at tt. The end resistors are now short by the switches' resistance at tt, and the switches are wide enough (3600 and 3000 fins) that their spread over the corners and rfactor moves a level by at most about 2.4 mV.
+
+The levels run holds 17 copies of the string and took 8.5 minutes with the transient's 50 ps print step as its step limit. With a 1 ns limit it takes 45 s.
+
+At ss -40 C the preset decks lost convergence in the first 5 ps of their start from rest, at the bias core's start-up node, once the string's wide switches were in the deck. Initial conditions on the bias mirrors and a 0.5 ns supply ramp did not help. The gear method started, but then lost convergence at vmid within 100 ps of the preset's release at every corner, when the taps and the filter switches open together and leave vmid on little more than the off devices' charge. With 0.1 fF from every node to ground (cshunt) the trapezoidal method starts at every corner. The release still lost convergence at vmid at tt with code 15 and a 50 ps step limit, and ran with 5 or 20 ps, or with rvt in place of the sram PMOS of the C1 switch, but not with 100 fF on vmid. The preset run to a level has a 20 ps step limit and releases at 250 ns. The levels run, with no filter, instead lost convergence in a kit NAND at tt with the shunts, so it keeps the gear method. With gear it runs at tt, ss, ff and at ff 125 C and ff with rfactor 1.2, but it still loses convergence at ss -40 C, which remains open. The leakage run's operating point did not converge at ff -40 C, so the leakage is the mean over the last 20 ns of a 100 ns transient from rest, which gives the operating point's figure within 1 pA at ss.
