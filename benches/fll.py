@@ -12,6 +12,11 @@ PERIOD = 4e-9
 EDGE = 20e-12
 SOURCE_OHMS = 100
 LEVELS = (0.2, 0.375, 0.55)
+CODES = range(16)
+FULL_SCALE = 15
+LEAK_CODES = (0, FULL_SCALE)
+IDLE_STOP = 4e-9
+IDLE_WINDOW = (2e-9, 4e-9)
 
 
 def crossings(time, wave, level, rising=True):
@@ -36,8 +41,20 @@ def level_pwl(values, changes, ramp=100e-12):
     return " ".join(points)
 
 
-def pump_deck(folder, cycles, vdd):
-    """pfd and cp driven cycle by cycle: (skew, dz_sel, en, out volts) per cycle."""
+def scale_bits(code):
+    """The pump's scale pins s0..s3 for a code, s3 the most significant."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= FULL_SCALE:
+        raise ValueError(f"pump code must be an integer from 0 to {FULL_SCALE}, not {code!r}")
+    return [(int(code) >> bit) & 1 for bit in range(4)]
+
+
+def scale_sources(code, vdd, prefix=""):
+    return "".join(f"vs{prefix}{bit} {prefix}s{bit} 0 {vdd * high}\n"
+                   for bit, high in enumerate(scale_bits(code)))
+
+
+def pump_deck(folder, cycles, vdd, code=FULL_SCALE):
+    """pfd and cp driven cycle by cycle: (skew, dz_sel, en, out volts) per cycle, at one pump code."""
     first = 1e-9
     refs = [first + index * PERIOD for index in range(len(cycles))]
     divs = [edge + cycle[0] for edge, cycle in zip(refs, cycles)]
@@ -68,9 +85,9 @@ vdz sdz 0 pwl({levels(1, vdd)})
 rdz sdz dz 1k
 ven sen 0 pwl({levels(2, vdd)})
 ren sen en 1k
-vout out 0 pwl({levels(3)})
+{scale_sources(code, vdd)}vout out 0 pwl({levels(3)})
 vboost boost 0 pwl({levels(3)})
-xcp up dn en dz out boost upq dnq vdd 0 bn cp
+xcp up dn en dz s0 s1 s2 s3 out boost upq dnq vdd 0 bn cp
 cupq upq 0 1f
 cdnq dnq 0 1f
 
@@ -81,20 +98,20 @@ vunit unit 0 0.3
 nunit unit bn 0 0 nmos_lvt nfin=4
 
 * the mirror nodes start near their bias so the pump settles within the first cycle
-.ic v(bn)=0.3 v(xcp.pb)={{vdd - 0.36}} v(xcp.nb)=0.36
-.tran 1p {stop:.4e} uic
+.ic v(bn)=0.3 v(xcp.pb)={{vdd - 0.4}} v(xcp.nb)=0.4
+.tran 1p {stop:.4e} 0 2p uic
 .control
 run
 wrdata pump.txt v(up) v(dn) v(upq) v(dnq) i(vout) i(vboost) i(vunit)
-echo obeliq_run_complete
+echo {spice.DONE}
 .endc
 .end
 """, bounds
 
 
-def run_pump(folder, cycles):
+def run_pump(folder, cycles, code=FULL_SCALE):
     vdd = spice.corner_value("vdd")
-    deck, bounds = pump_deck(folder, cycles, vdd)
+    deck, bounds = pump_deck(folder, cycles, vdd, code)
     spice.run(deck, folder, "pump")
     time, (up, dn, upq, dnq, out, boost, unit) = spice.wrdata(Path(folder) / "pump.txt")
     results = []
@@ -136,7 +153,155 @@ def zone(figures, name):
     return (exclusive - (qualified[1] - qualified[0])) * 1e12
 
 
+def edge_charge(figures, name):
+    """Charge of a long qualified pulse beyond its steady current times its width, in fC."""
+    span = figures[name]
+    current = figures[f"{name}_out_ua"] * 1e-6
+    return figures["charge_fc"] - current * (span[1] - span[0]) * 1e15
+
+
+def static_deck(folder, pumps, vdd, control):
+    """Pumps with static inputs for a control block that alters their sources between analyses.
+
+    A pump is (up, dn, en, dz_sel); pump i has scale sources vs<i>_<bit> and holds
+    its outputs with vo<i> and vb<i>, all starting at 0 V.
+    """
+    lines = []
+    for index, pins in enumerate(pumps):
+        drive = " ".join("vdd" if high else "0" for high in pins)
+        scale = " ".join(f"p{index}s{bit}" for bit in range(4))
+        lines.append(f"xcp{index} {drive} {scale} o{index} b{index} u{index} d{index} vdd 0 bn cp\n"
+                     f"vo{index} o{index} 0 0\nvb{index} b{index} 0 0\n"
+                     f"cu{index} u{index} 0 1f\ncd{index} d{index} 0 1f\n"
+                     + "".join(f"vs{index}_{bit} p{index}s{bit} 0 0\n" for bit in range(4)))
+    return "fll pump static bench\n" + spice.header() + spice.netlist(folder) + f"""
+vdd vdd 0 {vdd}
+{"".join(lines)}
+* bias unit from a resistor, about 10 ua at every supply
+rbn vdd bn {{(vdd - 0.3) / 10u}}
+nbn bn bn 0 0 nmos_lvt nfin=4
+
+.control
+{control}
+echo {spice.DONE}
+.endc
+.end
+"""
+
+
+def alter_lines(index, code, level, vdd):
+    lines = [f"alter vs{index}_{bit} dc={vdd * high}" for bit, high in enumerate(scale_bits(code))]
+    return lines + [f"alter vo{index} dc={level}", f"alter vb{index} dc={level}"]
+
+
+def run_codes(folder):
+    """Operating points of a pump held on, up and then down, in the acquire zone at each code."""
+    vdd = spice.corner_value("vdd")
+    control = []
+    for code in CODES:
+        for index in (0, 1):
+            control += alter_lines(index, code, 0.375, vdd)
+        control += ["op"] + [f"let code_{code}_{name} = i({source})" for name, source in
+                             (("up_out", "vo0"), ("up_boost", "vb0"), ("dn_out", "vo1"), ("dn_boost", "vb1"))]
+        control.append(f"print code_{code}_up_out code_{code}_up_boost code_{code}_dn_out code_{code}_dn_boost")
+    printed = spice.run(static_deck(folder, [(1, 0, 1, 0), (0, 1, 1, 0)], vdd, "\n".join(control)),
+                        folder, "codes")
+    currents = {}
+    for code in CODES:
+        names = [f"code_{code}_{name}" for name in ("up_out", "up_boost", "dn_out", "dn_boost")]
+        if any(name not in printed for name in names):
+            raise spice.SimulationError(f"the operating point at code {code} was not printed, see {folder}")
+        values = [printed[name] for name in names]
+        currents[code] = ((values[0], values[1]), (values[2], values[3]))
+    return currents
+
+
+def run_idle(folder):
+    """(out, boost) currents of the idle pump in the locked zone at each leakage code and level."""
+    vdd = spice.corner_value("vdd")
+    control = []
+    for level in LEVELS:
+        for index, code in enumerate(LEAK_CODES):
+            control += alter_lines(index, code, level, vdd)
+        probes = " ".join(f"i(vo{index}) i(vb{index})" for index in range(len(LEAK_CODES)))
+        control += [f"tran 10p {IDLE_STOP:.4e} 0 20p", f"wrdata idle_{round(level * 1000)}.txt {probes}"]
+    pumps = [(0, 0, 1, 1)] * len(LEAK_CODES)
+    spice.run(static_deck(folder, pumps, vdd, "\n".join(control)), folder, "idle")
+    leaks = {}
+    for level in LEVELS:
+        time, columns = spice.wrdata(Path(folder) / f"idle_{round(level * 1000)}.txt")
+        if len(columns) != 2 * len(LEAK_CODES):
+            raise spice.SimulationError(f"idle run at {level} V holds {len(columns)} currents")
+        for index, code in enumerate(LEAK_CODES):
+            leaks[(code, level)] = tuple(settled_current(time, column, *IDLE_WINDOW)
+                                         for column in columns[2 * index:2 * index + 2])
+    return leaks
+
+
+def settled_current(time, current, start, stop):
+    """Mean current over start..stop of a settled run."""
+    return measure.charge(time, current, start, stop) / (stop - start)
+
+
+def _finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    return number
+
+
+def worst_leakage(leaks):
+    """(key, out, boost) of the case whose net leakage into out and boost together is largest."""
+    if not leaks:
+        raise ValueError("no leakage cases")
+    worst = None
+    for key, pair in leaks.items():
+        if pair is None or len(pair) != 2:
+            raise ValueError(f"leakage of {key} is not an (out, boost) pair: {pair!r}")
+        out, boost = (_finite(f"leakage of {key}", value) for value in pair)
+        if worst is None or abs(out + boost) > abs(worst[1] + worst[2]):
+            worst = (key, out, boost)
+    return worst
+
+
+def acquire_margin(zone_up_ps, zone_dn_ps, overlap_ps):
+    """The narrower acquire zone as a multiple of the pfd's reset overlap."""
+    overlap = _finite("overlap", overlap_ps)
+    if overlap <= 0:
+        raise ValueError(f"overlap must be positive, not {overlap}")
+    return min(_finite("up zone", zone_up_ps), _finite("down zone", zone_dn_ps)) / overlap
+
+
+def code_figures(currents):
+    """Pump and boost currents in uA at each code from the static runs: {code: (up pair, down pair)}."""
+    figures = {}
+    for code, ((up_out, up_boost), (dn_out, dn_boost)) in sorted(currents.items()):
+        figures[f"icp_up_ua_{code}"] = up_out * 1e6
+        figures[f"icp_dn_ua_{code}"] = -dn_out * 1e6
+        figures[f"boost_up_ua_{code}"] = up_boost * 1e6
+        figures[f"boost_dn_ua_{code}"] = -dn_boost * 1e6
+    return figures
+
+
+def measure_static(folder):
+    figures = code_figures(run_codes(folder / "codes"))
+    leaks = run_idle(folder / "idle")
+    for (code, level), pair in leaks.items():
+        figures[f"leak_na_{code}_{round(level * 1000)}"] = sum(pair) * 1e9
+    (code, level), out, boost = worst_leakage(leaks)
+    figures["leak_out_na"] = out * 1e9
+    figures["leak_boost_na"] = boost * 1e9
+    figures["cp_leakage_na"] = abs(out + boost) * 1e9
+    figures["leak_worst_code"] = code
+    figures["leak_worst_mv"] = round(level * 1000)
+    return figures
+
+
 def measure_cp(folder):
+    folder = Path(folder)
     long_skew, acquire_skew, locked_skew = 1.5e-9, 0.6e-9, 1.5e-9
     cycles = [(0, 0, 1, 0.375)]
     cycles += [(long_skew, 0, 1, level) for level in LEVELS]
@@ -144,7 +309,9 @@ def measure_cp(folder):
     cycles += [(acquire_skew, 0, 1, 0.375), (-acquire_skew, 0, 1, 0.375),
                (locked_skew, 1, 1, 0.375), (-locked_skew, 1, 1, 0.375),
                (0, 0, 1, 0.375), (long_skew, 0, 0, 0.375), (-long_skew, 0, 0, 0.375)]
-    results, unit = run_pump(folder, cycles)
+    # idle in the locked zone, with pulses inside it
+    quiet = [(0, 1, 1, 0.375), (0.3e-9, 1, 1, 0.375), (-0.3e-9, 1, 1, 0.375)]
+    results, unit = run_pump(folder / "pulse", cycles + quiet)
     figures = {"unit_ua": -unit * 1e6}
     for index, level in enumerate(LEVELS):
         tag = f"{round(level * 1000)}"
@@ -152,6 +319,8 @@ def measure_cp(folder):
         figures[f"icp_dn_ua_{tag}"] = -results[4 + index]["dnq_out_ua"]
         figures[f"boost_up_ua_{tag}"] = results[1 + index]["upq_boost_ua"]
         figures[f"boost_dn_ua_{tag}"] = -results[4 + index]["dnq_boost_ua"]
+    figures["edge_charge_up_fc"] = edge_charge(results[2], "upq")
+    figures["edge_charge_dn_fc"] = edge_charge(results[5], "dnq")
     figures["zone_acquire_up_ps"] = zone(results[7], "upq")
     figures["zone_acquire_dn_ps"] = zone(results[8], "dnq")
     figures["zone_locked_up_ps"] = zone(results[9], "upq")
@@ -160,10 +329,17 @@ def measure_cp(folder):
     still = results[11]
     figures["overlap_ps"] = (min(still["up"][1], still["dn"][1])
                              - max(still["up"][0], still["dn"][0])) * 1e12
+    figures["acquire_margin"] = acquire_margin(figures["zone_acquire_up_ps"], figures["zone_acquire_dn_ps"],
+                                               figures["overlap_ps"])
     figures["quiet_charge_fc"] = still["charge_fc"]
     figures["quiet_pulses"] = float(still["upq_peak"] > 0.5) + float(still["dnq_peak"] > 0.5)
     figures["off_charge_fc"] = max(abs(results[12]["charge_fc"]), abs(results[13]["charge_fc"]))
     figures["off_boost_fc"] = max(abs(results[12]["boost_fc"]), abs(results[13]["boost_fc"]))
+    locked = results[len(cycles):]
+    figures["locked_charge_fc"] = sum(cycle["charge_fc"] + cycle["boost_fc"] for cycle in locked)
+    figures["locked_pulses"] = sum(float(cycle["upq_peak"] > 0.5) + float(cycle["dnq_peak"] > 0.5)
+                                   for cycle in locked)
+    figures.update(measure_static(folder / "static"))
     return figures
 
 
@@ -202,11 +378,12 @@ echo obeliq_run_complete
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else f"runs/fll_{spice.corner_name()}")
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else f"runs/fll_{spice.corner_name()}").resolve()
     for name, value in measure_refbuf(folder / "refbuf").items():
         print(f"refbuf_{name} = {value:.2f}")
     for name, value in measure_cp(folder / "cp").items():
-        print(f"{name} = {value:.2f}")
+        print(f"{name} = {value:.3f}" if name.startswith(("leak", "cp_leak", "locked_charge")) else
+              f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

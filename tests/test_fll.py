@@ -1,0 +1,119 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import fll  # noqa: E402
+
+
+# scale pins
+
+def test_scale_bits_put_the_msb_last():
+    assert fll.scale_bits(0) == [0, 0, 0, 0]
+    assert fll.scale_bits(1) == [1, 0, 0, 0]
+    assert fll.scale_bits(8) == [0, 0, 0, 1]
+    assert fll.scale_bits(15) == [1, 1, 1, 1]
+    assert fll.scale_sources(6, 0.7) == "vs0 s0 0 0.0\nvs1 s1 0 0.7\nvs2 s2 0 0.7\nvs3 s3 0 0.0\n"
+
+
+@pytest.mark.parametrize("bad", [-1, 16, 2.5, "3", None, True])
+def test_scale_bits_refuse_a_code_outside_the_pump(bad):
+    with pytest.raises(ValueError):
+        fll.scale_bits(bad)
+
+
+# settled current
+
+def leak_record(level, settle=1e-9, stop=6e-9, step=5e-12):
+    """A switching kick that dies away, then a steady current."""
+    time = np.arange(0, stop + step / 2, step)
+    current = level + 40e-6 * np.exp(-time / 0.2e-9) * np.sin(2 * np.pi * time / 0.1e-9)
+    return time, current
+
+
+def test_settled_current_reads_a_leak_under_the_kick():
+    time, current = leak_record(-7e-9)
+    assert fll.settled_current(time, current, 4e-9, 6e-9) == pytest.approx(-7e-9, rel=1e-3)
+    time, current = leak_record(3e-9)
+    assert fll.settled_current(time, current, 4e-9, 6e-9) == pytest.approx(3e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "window", "missing"])
+def test_settled_current_refuses_garbled_input(bad):
+    time, current = leak_record(1e-9)
+    start, stop = 4e-9, 6e-9
+    if bad == "nan":
+        current[-3] = np.nan
+    elif bad == "short":
+        current = current[:-1]
+    elif bad == "window":
+        stop = 7e-9
+    elif bad == "missing":
+        current = None
+    with pytest.raises(ValueError):
+        fll.settled_current(time, current, start, stop)
+
+
+# leakage
+
+def test_worst_leakage_takes_the_net_of_both_outputs():
+    # the largest single current cancels against its boost, so it is not the worst
+    leaks = {(0, 0.2): (2e-9, 1e-9), (15, 0.55): (-9e-9, 8e-9), (15, 0.375): (-4e-9, -2e-9)}
+    assert fll.worst_leakage(leaks) == ((15, 0.375), -4e-9, -2e-9)
+
+
+def test_worst_leakage_in_either_order_and_sign():
+    small, large = ((0, 0.2), (1e-9, 0.5e-9)), ((15, 0.55), (-6e-9, -1e-9))
+    assert fll.worst_leakage(dict([small, large]))[0] == (15, 0.55)
+    assert fll.worst_leakage(dict([large, small]))[0] == (15, 0.55)
+    flipped = ((15, 0.55), (6e-9, 1e-9))
+    assert fll.worst_leakage(dict([small, flipped]))[1:] == (6e-9, 1e-9)
+
+
+@pytest.mark.parametrize("leaks", [{}, {(0, 0.2): (1e-9, float("nan"))}, {(0, 0.2): (1e-9,)},
+                                   {(0, 0.2): None}, {(0, 0.2): ("x", 1e-9)}])
+def test_worst_leakage_refuses_garbled_cases(leaks):
+    with pytest.raises(ValueError):
+        fll.worst_leakage(leaks)
+
+
+# acquire margin
+
+def test_acquire_margin_takes_the_narrower_zone():
+    assert fll.acquire_margin(190.0, 180.0, 150.0) == pytest.approx(1.2)
+    assert fll.acquire_margin(180.0, 190.0, 150.0) == pytest.approx(1.2)
+    assert fll.acquire_margin(300.0, 304.0, 100.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("args", [(190.0, 180.0, 0.0), (190.0, 180.0, -150.0), (None, 180.0, 150.0),
+                                  (190.0, float("nan"), 150.0), (190.0, 180.0, "wide")])
+def test_acquire_margin_refuses_garbled_zones(args):
+    with pytest.raises(ValueError):
+        fll.acquire_margin(*args)
+
+
+# code table
+
+def test_code_figures_name_and_sign_each_current():
+    figures = fll.code_figures({3: ((24e-6, 144e-6), (-23e-6, -140e-6)), 0: ((6e-6, 36e-6), (-5e-6, -30e-6))})
+    assert figures["icp_up_ua_3"] == pytest.approx(24)
+    assert figures["icp_dn_ua_3"] == pytest.approx(23)
+    assert figures["boost_up_ua_0"] == pytest.approx(36)
+    assert figures["boost_dn_ua_0"] == pytest.approx(30)
+
+
+def test_code_figures_refuse_a_missing_pair():
+    with pytest.raises((ValueError, TypeError)):
+        fll.code_figures({3: ((24e-6, 144e-6),)})
+
+
+# long pulse charge
+
+def test_edge_charge_is_what_the_steady_current_does_not_carry():
+    figures = {"upq": (1e-9, 2.5e-9), "upq_out_ua": 90.0, "charge_fc": 90e-6 * 1.5e-9 * 1e15 - 4.0}
+    assert fll.edge_charge(figures, "upq") == pytest.approx(-4.0)
+    figures = {"dnq": (1e-9, 2.5e-9), "dnq_out_ua": -90.0, "charge_fc": -90e-6 * 1.5e-9 * 1e15 + 3.0}
+    assert fll.edge_charge(figures, "dnq") == pytest.approx(3.0)
