@@ -194,11 +194,11 @@ def alter_lines(index, code, level, vdd):
     return lines + [f"alter vo{index} dc={level}", f"alter vb{index} dc={level}"]
 
 
-def run_codes(folder):
+def run_codes(folder, codes=CODES):
     """Operating points of a pump held on, up and then down, in the acquire zone at each code."""
     vdd = spice.corner_value("vdd")
     control = []
-    for code in CODES:
+    for code in codes:
         for index in (0, 1):
             control += alter_lines(index, code, 0.375, vdd)
         control += ["op"] + [f"let code_{code}_{name} = i({source})" for name, source in
@@ -207,7 +207,7 @@ def run_codes(folder):
     printed = spice.run(static_deck(folder, [(1, 0, 1, 0), (0, 1, 1, 0)], vdd, "\n".join(control)),
                         folder, "codes")
     currents = {}
-    for code in CODES:
+    for code in codes:
         names = [f"code_{code}_{name}" for name in ("up_out", "up_boost", "dn_out", "dn_boost")]
         if any(name not in printed for name in names):
             raise spice.SimulationError(f"the operating point at code {code} was not printed, see {folder}")
@@ -286,8 +286,8 @@ def code_figures(currents):
     return figures
 
 
-def measure_static(folder):
-    figures = code_figures(run_codes(folder / "codes"))
+def measure_static(folder, codes=CODES):
+    figures = code_figures(run_codes(folder / "codes", codes))
     leaks = run_idle(folder / "idle")
     for (code, level), pair in leaks.items():
         figures[f"leak_na_{code}_{round(level * 1000)}"] = sum(pair) * 1e9
@@ -301,7 +301,12 @@ def measure_static(folder):
 
 
 def measure_cp(folder):
-    folder = Path(folder)
+    figures = measure_pulses(Path(folder) / "pulse")
+    figures.update(measure_static(Path(folder) / "static"))
+    return figures
+
+
+def measure_pulses(folder):
     long_skew, acquire_skew, locked_skew = 1.5e-9, 0.6e-9, 1.5e-9
     cycles = [(0, 0, 1, 0.375)]
     cycles += [(long_skew, 0, 1, level) for level in LEVELS]
@@ -311,7 +316,7 @@ def measure_cp(folder):
                (0, 0, 1, 0.375), (long_skew, 0, 0, 0.375), (-long_skew, 0, 0, 0.375)]
     # idle in the locked zone, with pulses inside it
     quiet = [(0, 1, 1, 0.375), (0.3e-9, 1, 1, 0.375), (-0.3e-9, 1, 1, 0.375)]
-    results, unit = run_pump(folder / "pulse", cycles + quiet)
+    results, unit = run_pump(folder, cycles + quiet)
     figures = {"unit_ua": -unit * 1e6}
     for index, level in enumerate(LEVELS):
         tag = f"{round(level * 1000)}"
@@ -339,7 +344,6 @@ def measure_cp(folder):
     figures["locked_charge_fc"] = sum(cycle["charge_fc"] + cycle["boost_fc"] for cycle in locked)
     figures["locked_pulses"] = sum(float(cycle["upq_peak"] > 0.5) + float(cycle["dnq_peak"] > 0.5)
                                    for cycle in locked)
-    figures.update(measure_static(folder / "static"))
     return figures
 
 

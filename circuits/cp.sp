@@ -31,7 +31,8 @@ Nrup ru xu vdd vdd pmos_lvt nfin=2 $ fast precharge between pulses
 Nrus ru xu rus vss nmos_lvt nfin=2 $ series switch, well above the limiter current
 Nrul rus bn vss vss nmos_lvt nfin=1 $ locked zone, a quarter of the bias unit, clear of the legs' gate charge
 Nrua rus acq vss vss nmos_lvt nfin=2 $ empties the ramp within 30 ps in the acquire zone
-Cru ru vss {3.6f*cfactor} $ sets the locked zone with one unit
+Cru ru vss {3.5f*cfactor} $ sets the locked zone with the limiter
+Ncu vss ru vss vss nmos_lvt nfin=14 l=40n $ gate capacitance, smaller at ss and larger at ff against cfactor
 Nkun ku ru vss vss nmos_lvt nfin=2 $ ramp threshold
 Nkup ku ru vdd vdd pmos_lvt nfin=2 $ ramp threshold
 
@@ -64,7 +65,8 @@ Nrdp rd xd vdd vdd pmos_lvt nfin=2 $ fast precharge between pulses
 Nrds rd xd rds vss nmos_lvt nfin=2 $ series switch, well above the limiter current
 Nrdl rds bn vss vss nmos_lvt nfin=1 $ locked zone, a quarter of the bias unit, clear of the legs' gate charge
 Nrda rds acq vss vss nmos_lvt nfin=2 $ empties the ramp within 30 ps in the acquire zone
-Crd rd vss {3.6f*cfactor} $ sets the locked zone with one unit
+Crd rd vss {3.5f*cfactor} $ sets the locked zone with the limiter
+Ncd vss rd vss vss nmos_lvt nfin=14 l=40n $ gate capacitance, smaller at ss and larger at ff against cfactor
 Nkdn kd rd vss vss nmos_lvt nfin=2 $ ramp threshold
 Nkdp kd rd vdd vdd pmos_lvt nfin=2 $ ramp threshold
 

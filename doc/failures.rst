@@ -123,3 +123,23 @@ Time of the lock run in CI
 With the rescaled ring the whole deck's lock run of 220 ns took about 38 minutes a corner in CI, and the loop bench about 54, so the whole sign-off ran 79 minutes. The 2.5 ps step limit bound 99% of the steps, and a 5 ps limit stopped with a time step too small at the start. The ring needs about 100 points a cycle to hold its frequency, so the step cannot grow while the ring is transistors. The specification's two runs now take the place of the whole-deck run. The settling run replaces the ring, both div2, the c2c, the counter and the output buffers by B-sources fitted to the whole deck's last lock-search run (the ring's Fourier shape on five harmonics, K_VCO about the lock voltage, the dclk phase and the counter's delay), keeps every other block as transistors and runs the lock row's start for 220 ns. The locked run takes ten reference cycles of the whole transistor deck from the lock voltage with the ring 4 ps late, and gives the count, the sign of the correction, spur, power and the pump's charge.
 
 A behavioural ring holds its frequency at any step, so the settling run was first tried at 5 ps. It stopped on its time step in three ways. From a supply step it failed at 1 to 13 ps into the run, so the behavioural deck's supply rises over 1 ns, 8 ns before the first edge. A qualified pulse of the pump failed while the divided phase was far from lock. At ff -40 C it failed at the reference edges (at 9.1 to 9.2 ns and later near 23 and 27 ns, the simulator naming ref_in), at 5 ps and at 4 ps, with the gear method, with a tighter reltol, with rshunt, with 10 or 50 Ω behind the B-sources and with the divided clock held low until the counter's release. The settling run therefore keeps the whole deck's 2.5 ps limit. Without the ring's and the dividers' devices it still runs 220 ns in about 14 minutes under the load of CI, against 38 for the whole deck. The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, and the pump is enabled after the second pair. The supply ramp takes about 1.7 mV off vctrl before the first edge, so the placement sets the start's aim from the excess that it finds and then moves the ring's start phase, which shifts the first error exactly.
+
+Charge pump leakage in the locked zone
+--------------------------------------
+
+The first pump had a single device between each rail and each output, and it leaked about 30 nA into vctrl and C1 at ss with the pump idle in the locked zone. Every leg now has a rail switch and a mirror device in series, both rvt at l = 40 nm and both off while the leg is idle, and a holder takes the node between them to the opposite rail. What is left is subthreshold current in the pmos output devices at 0.55 V with a 0.665 V supply, where their gate sits only 0.115 V above their source, and gate-induced drain leakage in the nmos output devices. It grows with the fins on the outputs, so the boost ratio sets it. With b = 6 the idle pump took 9.1 nA out of vctrl and C1 at ff 125 °C and 0.665 V, and b = 5 brings it to 7.8 nA.
+
+Gate charge of the pump legs
+----------------------------
+
+The first scaled pump switched every leg's mirror gate between its reference and the rail on each qualified pulse. At tt and full scale it gave 74 µA up and 57 µA down in a pulse against 94 and 93 µA static, because the gate charge of a cycle is a current into pb and nb comparable to their 10 µA reference, and the decaps only spread it. In the acquire zone the gates of the enabled legs now rest on the references, and only the rail switches follow the pulses. The gates go to the rail in the locked zone, where a pulse is rare.
+
+Acquire zone and cfactor
+------------------------
+
+The acquire zone came from the same ramp capacitor as the locked zone, so at ss with rfactor and cfactor of 0.8 it shrank to 113 to 116 ps against a reset overlap of 152 ps, which does not scale with cfactor. The zone is now a copy of the PFD's reset path of kit cells (the nor, the reset inverter, the flip-flop's reset to QN and the output inverter) behind three inverters, and the ramp empties at once in the acquire zone. With one inverter in front the zone was 1.22 times the overlap at ss with 0.8, so two more were added.
+
+Static runs of the pump bench
+-----------------------------
+
+An operating point of eight pumps or more did not converge with gmin or source stepping, and a transient that stepped the scale code every 6 ns stopped with a time step too small at the first step with a 20 ps limit. With a 2 ps limit it ran, but each code step moved pb and nb by their legs' gate charge, and they took about 4 ns on their 1 pF to settle. The bench now solves an operating point of two pumps for each code, altering their sources between points, and takes the idle leakage from a 4 ns transient of two pumps that starts from an operating point at each level.
