@@ -19,14 +19,14 @@ Nxde xd xdn vss vss nmos_lvt nfin=2 $ drives the ramp and the zone replica
 Nxdf xd xdn vdd vdd pmos_lvt nfin=2 $ drives the ramp and the zone replica
 
 * zone select
-Nacqn acq dz_sel vss vss nmos_lvt nfin=2 $ drives ten gates
-Nacqp acq dz_sel vdd vdd pmos_lvt nfin=2 $ drives ten gates
+Nacqn acq dz_sel vss vss nmos_lvt nfin=2 $ drives sixteen gates
+Nacqp acq dz_sel vdd vdd pmos_lvt nfin=2 $ drives sixteen gates
 
 * up pulse-width filter
 * in the locked zone the ramp node is precharged while the exclusive pulse is
-* low and discharged by a quarter of the bias unit while it is high, so only pulses longer
-* than the ramp reach the output; in the acquire zone it empties at once and
-* the replica of the pfd's reset path below sets the zone
+* low and discharged by a quarter of the bias unit while it is high, so only
+* pulses longer than the ramp reach the output; in the acquire zone it empties
+* at once and the copy of the pfd's reset path below sets the zone
 Nrup ru xu vdd vdd pmos_lvt nfin=2 $ fast precharge between pulses
 Nrus ru xu rus vss nmos_lvt nfin=2 $ series switch, well above the limiter current
 Nrul rus bn vss vss nmos_lvt nfin=1 $ locked zone, a quarter of the bias unit, clear of the legs' gate charge
@@ -40,8 +40,8 @@ Nkup ku ru vdd vdd pmos_lvt nfin=2 $ ramp threshold
 * reset and output inverter, so it follows the reset overlap over process,
 * supply and temperature and does not move with cfactor; the flip-flop is
 * set while the exclusive pulse is low and reset by its rising edge
-Xzua vss vdd xu zua INVx1_ASAP7_75t_R $ with the next, 1.2 times the overlap was too close at ss
-Xzub vss vdd zua zuc INVx1_ASAP7_75t_R $ with the last, 1.2 times the overlap was too close at ss
+Xzua vss vdd xu zua INVx1_ASAP7_75t_R $ delay, the zone was 1.22 times the overlap at ss without it
+Xzub vss vdd zua zuc INVx1_ASAP7_75t_R $ delay, the zone was 1.22 times the overlap at ss without it
 Xzu1 vss vdd zuc zu1 INVx1_ASAP7_75t_R $ gives the nor a falling input as in the pfd
 Xzu2 vss vdd zu1 vss zus NOR2xp33_ASAP7_75t_R $ the pfd's reset nor
 Xzu3 vss vdd zus zur INVx1_ASAP7_75t_R $ the pfd's reset inverter
@@ -70,8 +70,8 @@ Ncd vss rd vss vss nmos_lvt nfin=14 l=40n $ gate capacitance, smaller at ss and 
 Nkdn kd rd vss vss nmos_lvt nfin=2 $ ramp threshold
 Nkdp kd rd vdd vdd pmos_lvt nfin=2 $ ramp threshold
 
-Xzda vss vdd xd zda INVx1_ASAP7_75t_R $ with the next, 1.2 times the overlap was too close at ss
-Xzdb vss vdd zda zdc INVx1_ASAP7_75t_R $ with the last, 1.2 times the overlap was too close at ss
+Xzda vss vdd xd zda INVx1_ASAP7_75t_R $ delay, the zone was 1.22 times the overlap at ss without it
+Xzdb vss vdd zda zdc INVx1_ASAP7_75t_R $ delay, the zone was 1.22 times the overlap at ss without it
 Xzd1 vss vdd zdc zd1 INVx1_ASAP7_75t_R $ gives the nor a falling input as in the pfd
 Xzd2 vss vdd zd1 vss zds NOR2xp33_ASAP7_75t_R $ the pfd's reset nor
 Xzd3 vss vdd zds zdr INVx1_ASAP7_75t_R $ the pfd's reset inverter
