@@ -144,3 +144,23 @@ A 28-unit string of 700 Ω behind head and foot switches of about 9 Ω put the e
 The levels run holds 17 copies of the string and took 8.5 minutes with the transient's 50 ps print step as its step limit. With a 1 ns limit it takes 45 s.
 
 At ss -40 C the preset decks lost convergence in the first 5 ps of their start from rest, at the bias core's start-up node, once the string's wide switches were in the deck. Initial conditions on the bias mirrors and a 0.5 ns supply ramp did not help. The gear method started, but then lost convergence at vmid within 100 ps of the preset's release at every corner, when the taps and the filter switches open together and leave vmid on little more than the off devices' charge. With 0.1 fF from every node to ground (cshunt) the trapezoidal method starts at every corner. The release still lost convergence at vmid at tt with code 15 and a 50 ps step limit, and ran with 5 or 20 ps, or with rvt in place of the sram PMOS of the C1 switch, but not with 100 fF on vmid. The preset run to a level has a 20 ps step limit and releases at 250 ns. The levels run, with no filter, instead lost convergence in a kit NAND at tt with the shunts, so it keeps the gear method. With gear it runs at tt, ss, ff and at ff 125 C and ff with rfactor 1.2, but it still loses convergence at ss -40 C, which remains open. The leakage run's operating point did not converge at ff -40 C, so the leakage is the mean over the last 20 ns of a 100 ns transient from rest, which gives the operating point's figure within 1 pA at ss.
+
+Charge pump leakage in the locked zone
+--------------------------------------
+
+The first pump had a single device between each rail and each output, and it leaked about 30 nA into vctrl and C1 at ss with the pump idle in the locked zone. Every leg now has a rail switch and a mirror device in series, both rvt at l = 40 nm and both off while the leg is idle, and a holder takes the node between them to the opposite rail. What is left is subthreshold current in the pmos output devices at 0.55 V with a 0.665 V supply, where their gate sits only 0.115 V above their source, and gate-induced drain leakage in the nmos output devices. It grows with the fins on the outputs, so the boost ratio sets it. With b = 6 the idle pump took 9.1 nA out of vctrl and C1 at ff 125 °C and 0.665 V, and b = 5 brings it to 7.8 nA.
+
+Gate charge of the pump legs
+----------------------------
+
+The first scaled pump switched every leg's mirror gate between its reference and the rail on each qualified pulse. At tt and full scale it gave 74 µA up and 57 µA down in a pulse against 94 and 93 µA static, because the gate charge of a cycle is a current into pb and nb comparable to their 10 µA reference, and the decaps only spread it. In the acquire zone the gates of the enabled legs now rest on the references, and only the rail switches follow the pulses. The gates go to the rail in the locked zone, where a pulse is rare.
+
+Acquire zone and cfactor
+------------------------
+
+The acquire zone came from the same ramp capacitor as the locked zone, so at ss with rfactor and cfactor of 0.8 it shrank to 113 to 116 ps against a reset overlap of 152 ps, which does not scale with cfactor. The zone is now a copy of the PFD's reset path of kit cells (the nor, the reset inverter, the flip-flop's reset to QN and the output inverter) behind three inverters, and the ramp empties at once in the acquire zone. With one inverter in front the zone was 1.22 times the overlap at ss with 0.8, so two more were added.
+
+Static runs of the pump bench
+-----------------------------
+
+An operating point of eight pumps or more did not converge with gmin or source stepping, and a transient that stepped the scale code every 6 ns stopped with a time step too small at the first step with a 20 ps limit. With a 2 ps limit it ran, but each code step moved pb and nb by their legs' gate charge, and they took about 4 ns on their 1 pF to settle. The bench now solves an operating point of two pumps for each code, altering their sources between points, and takes the idle leakage from a 4 ns transient of two pumps that starts from an operating point at each level.
