@@ -13,6 +13,8 @@ EDGE = 20e-12
 SOURCE_OHMS = 100
 LEVELS = (0.2, 0.375, 0.55)
 CODES = range(16)
+# the legs are identical, so code 0 and each bit alone give every code
+BIT_CODES = (0, 1, 2, 4, 8)
 FULL_SCALE = 15
 LEAK_CODES = (0, FULL_SCALE)
 IDLE_STOP = 4e-9
@@ -87,7 +89,7 @@ ven sen 0 pwl({levels(2, vdd)})
 ren sen en 1k
 {scale_sources(code, vdd)}vout out 0 pwl({levels(3)})
 vboost boost 0 pwl({levels(3)})
-xcp up dn en dz s0 s1 s2 s3 out boost upq dnq vdd 0 bn cp
+xcp up dn en dz vdd s0 s1 s2 s3 out boost upq dnq vdd 0 bn cp
 cupq upq 0 1f
 cdnq dnq 0 1f
 
@@ -168,7 +170,7 @@ def static_deck(folder, pumps, vdd, control):
     """
     lines = []
     for index, pins in enumerate(pumps):
-        drive = " ".join("vdd" if high else "0" for high in pins)
+        drive = " ".join("vdd" if high else "0" for high in pins) + " vdd"
         scale = " ".join(f"p{index}s{bit}" for bit in range(4))
         lines.append(f"xcp{index} {drive} {scale} o{index} b{index} u{index} d{index} vdd 0 bn cp\n"
                      f"vo{index} o{index} 0 0\nvb{index} b{index} 0 0\n"
@@ -286,8 +288,29 @@ def code_figures(currents):
     return figures
 
 
-def measure_static(folder, codes=CODES):
-    figures = code_figures(run_codes(folder / "codes", codes))
+def superposed(currents):
+    """Currents at every code from code 0 and each bit alone: {code: (up pair, down pair)}."""
+    missing = [code for code in BIT_CODES if code not in currents]
+    if missing:
+        raise ValueError(f"no currents at codes {missing}")
+    base = np.asarray(currents[0], dtype=float)
+    if base.shape != (2, 2) or not np.all(np.isfinite(base)):
+        raise ValueError(f"code 0 is not two finite (out, boost) pairs: {currents[0]!r}")
+    steps = {}
+    for bit in range(4):
+        value = np.asarray(currents[1 << bit], dtype=float)
+        if value.shape != (2, 2) or not np.all(np.isfinite(value)):
+            raise ValueError(f"code {1 << bit} is not two finite (out, boost) pairs")
+        steps[bit] = value - base
+    table = {}
+    for code in CODES:
+        total = base + sum(steps[bit] for bit in range(4) if (code >> bit) & 1)
+        table[code] = tuple(tuple(float(item) for item in pair) for pair in total)
+    return table
+
+
+def measure_static(folder, codes=BIT_CODES):
+    figures = code_figures(superposed(run_codes(folder / "codes", codes)))
     leaks = run_idle(folder / "idle")
     for (code, level), pair in leaks.items():
         figures[f"leak_na_{code}_{round(level * 1000)}"] = sum(pair) * 1e9
@@ -307,39 +330,26 @@ def measure_cp(folder):
 
 
 def measure_pulses(folder):
-    long_skew, acquire_skew, locked_skew = 1.5e-9, 0.6e-9, 1.5e-9
-    cycles = [(0, 0, 1, 0.375)]
-    cycles += [(long_skew, 0, 1, level) for level in LEVELS]
-    cycles += [(-long_skew, 0, 1, level) for level in LEVELS]
-    cycles += [(acquire_skew, 0, 1, 0.375), (-acquire_skew, 0, 1, 0.375),
-               (locked_skew, 1, 1, 0.375), (-locked_skew, 1, 1, 0.375),
-               (0, 0, 1, 0.375), (long_skew, 0, 0, 0.375), (-long_skew, 0, 0, 0.375)]
+    """Both dead zones, the pfd's reset overlap and the charge of idle locked cycles, at full scale."""
+    acquire_skew, locked_skew = 0.6e-9, 1.5e-9
+    cycles = [(0, 0, 1, 0.375), (acquire_skew, 0, 1, 0.375), (-acquire_skew, 0, 1, 0.375),
+              (locked_skew, 1, 1, 0.375), (-locked_skew, 1, 1, 0.375), (0, 0, 1, 0.375)]
     # idle in the locked zone, with pulses inside it
     quiet = [(0, 1, 1, 0.375), (0.3e-9, 1, 1, 0.375), (-0.3e-9, 1, 1, 0.375)]
     results, unit = run_pump(folder, cycles + quiet)
     figures = {"unit_ua": -unit * 1e6}
-    for index, level in enumerate(LEVELS):
-        tag = f"{round(level * 1000)}"
-        figures[f"icp_up_ua_{tag}"] = results[1 + index]["upq_out_ua"]
-        figures[f"icp_dn_ua_{tag}"] = -results[4 + index]["dnq_out_ua"]
-        figures[f"boost_up_ua_{tag}"] = results[1 + index]["upq_boost_ua"]
-        figures[f"boost_dn_ua_{tag}"] = -results[4 + index]["dnq_boost_ua"]
-    figures["edge_charge_up_fc"] = edge_charge(results[2], "upq")
-    figures["edge_charge_dn_fc"] = edge_charge(results[5], "dnq")
-    figures["zone_acquire_up_ps"] = zone(results[7], "upq")
-    figures["zone_acquire_dn_ps"] = zone(results[8], "dnq")
-    figures["zone_locked_up_ps"] = zone(results[9], "upq")
-    figures["zone_locked_dn_ps"] = zone(results[10], "dnq")
-    figures["locked_boost_fc"] = abs(results[9]["boost_fc"]) + abs(results[10]["boost_fc"])
-    still = results[11]
+    figures["zone_acquire_up_ps"] = zone(results[1], "upq")
+    figures["zone_acquire_dn_ps"] = zone(results[2], "dnq")
+    figures["zone_locked_up_ps"] = zone(results[3], "upq")
+    figures["zone_locked_dn_ps"] = zone(results[4], "dnq")
+    figures["locked_boost_fc"] = abs(results[3]["boost_fc"]) + abs(results[4]["boost_fc"])
+    still = results[5]
     figures["overlap_ps"] = (min(still["up"][1], still["dn"][1])
                              - max(still["up"][0], still["dn"][0])) * 1e12
     figures["acquire_margin"] = acquire_margin(figures["zone_acquire_up_ps"], figures["zone_acquire_dn_ps"],
                                                figures["overlap_ps"])
     figures["quiet_charge_fc"] = still["charge_fc"]
     figures["quiet_pulses"] = float(still["upq_peak"] > 0.5) + float(still["dnq_peak"] > 0.5)
-    figures["off_charge_fc"] = max(abs(results[12]["charge_fc"]), abs(results[13]["charge_fc"]))
-    figures["off_boost_fc"] = max(abs(results[12]["boost_fc"]), abs(results[13]["boost_fc"]))
     locked = results[len(cycles):]
     figures["locked_charge_fc"] = sum(cycle["charge_fc"] + cycle["boost_fc"] for cycle in locked)
     figures["locked_pulses"] = sum(float(cycle["upq_peak"] > 0.5) + float(cycle["dnq_peak"] > 0.5)

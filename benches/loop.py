@@ -170,8 +170,9 @@ echo {spice.DONE}
             + top_include + bench)
 
 
-# the pump's output devices: current into each drain, out of vctrl (nup, ndn) or C1 (nbup, nbdn)
-PUMP_DEVICES = ("nup", "ndn", "nbup", "nbdn")
+# the pump's output devices, 16 legs an output: current into each drain, out of vctrl (nuim, ndim) or C1
+# (nubm, ndbm)
+PUMP_DEVICES = tuple(f"{kind}{leg}" for kind in ("nuim", "ndim", "nubm", "ndbm") for leg in range(16))
 # the gm's output devices, each a single device to a rail
 GM_DEVICES = tuple(f"nout{side}_{slice}" for slice in ("fixed", "bit0", "bit1", "bit2") for side in "np")
 SIGNALS = dict(ref="v(ref_in)", vip="v(xdut.vip)", vin="v(xdut.vin)", vqp="v(xdut.vqp)", vqn="v(xdut.vqn)",

@@ -1,4 +1,4 @@
-.subckt cp up dn en dz_sel s0 s1 s2 s3 out boost upq dnq vdd vss bn
+.subckt cp up dn en dz_sel ben s0 s1 s2 s3 out boost upq dnq vdd vss bn
 
 * exclusive parts
 Nubn ub up vss vss nmos_lvt nfin=2 $ unit logic inverter
@@ -21,6 +21,16 @@ Nxdf xd xdn vdd vdd pmos_lvt nfin=2 $ drives the ramp and the zone replica
 * zone select
 Nacqn acq dz_sel vss vss nmos_lvt nfin=2 $ drives sixteen gates
 Nacqp acq dz_sel vdd vdd pmos_lvt nfin=2 $ drives sixteen gates
+
+* boost select
+* the boost runs only in the acquire zone with ben high, so the logic can pull
+* the phase in after the counter's release without moving C1
+Nbenn benb ben vss vss nmos_lvt nfin=2 $ unit logic inverter
+Nbenp benb ben vdd vdd pmos_lvt nfin=2 $ unit logic inverter
+Nbaqa bacq dz_sel vss vss nmos_lvt nfin=2 $ nor of dz_sel and benb
+Nbaqb bacq benb vss vss nmos_lvt nfin=2 $ nor of dz_sel and benb
+Nbaqc bacq benb bacqs vdd pmos_lvt nfin=4 $ nor pull-up stack, drives eight gates
+Nbaqd bacqs dz_sel vdd vdd pmos_lvt nfin=4 $ nor pull-up stack, drives eight gates
 
 * up pulse-width filter
 * in the locked zone the ramp node is precharged while the exclusive pulse is
@@ -105,18 +115,18 @@ Ndse dsp dsn vss vss nmos_lvt nfin=2 $ unit logic inverter
 Ndsf dsp dsn vdd vdd pmos_lvt nfin=2 $ unit logic inverter
 Nbua bun upq bus1 vss nmos_lvt nfin=3 $ nand stack of three
 Nbub bus1 en bus2 vss nmos_lvt nfin=3 $ nand stack of three
-Nbuc bus2 acq vss vss nmos_lvt nfin=3 $ nand stack of three
+Nbuc bus2 bacq vss vss nmos_lvt nfin=3 $ nand stack of three
 Nbud bun upq vdd vdd pmos_lvt nfin=3 $ drives the base boost switch
 Nbue bun en vdd vdd pmos_lvt nfin=3 $ drives the base boost switch
-Nbuf bun acq vdd vdd pmos_lvt nfin=3 $ drives the base boost switch
+Nbuf bun bacq vdd vdd pmos_lvt nfin=3 $ drives the base boost switch
 Nbug bup bun vss vss nmos_lvt nfin=3 $ drives the scale gates and a boost gate switch
 Nbuh bup bun vdd vdd pmos_lvt nfin=3 $ drives the scale gates and a boost gate switch
 Nbda bdn dnq bds1 vss nmos_lvt nfin=3 $ nand stack of three
 Nbdb bds1 en bds2 vss nmos_lvt nfin=3 $ nand stack of three
-Nbdc bds2 acq vss vss nmos_lvt nfin=3 $ nand stack of three
+Nbdc bds2 bacq vss vss nmos_lvt nfin=3 $ nand stack of three
 Nbdd bdn dnq vdd vdd pmos_lvt nfin=3 $ drives a boost gate switch
 Nbde bdn en vdd vdd pmos_lvt nfin=3 $ drives a boost gate switch
-Nbdf bdn acq vdd vdd pmos_lvt nfin=3 $ drives a boost gate switch
+Nbdf bdn bacq vdd vdd pmos_lvt nfin=3 $ drives a boost gate switch
 Nbdg bdp bdn vss vss nmos_lvt nfin=3 $ drives the base boost switch and the scale gates
 Nbdh bdp bdn vdd vdd pmos_lvt nfin=3 $ drives the base boost switch and the scale gates
 
@@ -141,9 +151,9 @@ Ngde dgt dnq vdd vdd pmos_lvt nfin=2 $ or-and-invert
 Ngdf dgn en vdd vdd pmos_lvt nfin=2 $ or-and-invert
 Ndgn dgp dgn vss vss nmos_lvt nfin=2 $ unit logic inverter
 Ndgp dgp dgn vdd vdd pmos_lvt nfin=2 $ unit logic inverter
-Ngba gbn acq gbs vss nmos_lvt nfin=2 $ nand stack of two, en and acq
+Ngba gbn bacq gbs vss nmos_lvt nfin=2 $ nand stack of two, en and acq
 Ngbb gbs en vss vss nmos_lvt nfin=2 $ nand stack of two
-Ngbc gbn acq vdd vdd pmos_lvt nfin=2 $ nand pull-up
+Ngbc gbn bacq vdd vdd pmos_lvt nfin=2 $ nand pull-up
 Ngbd gbn en vdd vdd pmos_lvt nfin=2 $ nand pull-up
 Ngbn gbp gbn vss vss nmos_lvt nfin=2 $ unit logic inverter
 Ngbp gbp gbn vdd vdd pmos_lvt nfin=2 $ unit logic inverter
@@ -611,6 +621,9 @@ Cw_xdn xdn vss {cwire}
 Cw_xds xds vss {cwire}
 Cw_xd xd vss {cwire}
 Cw_acq acq vss {cwire}
+Cw_benb benb vss {cwire}
+Cw_bacq bacq vss {cwire}
+Cw_bacqs bacqs vss {cwire}
 Cw_ru ru vss {cwire}
 Cw_rus rus vss {cwire}
 Cw_ku ku vss {cwire}

@@ -117,3 +117,30 @@ def test_edge_charge_is_what_the_steady_current_does_not_carry():
     assert fll.edge_charge(figures, "upq") == pytest.approx(-4.0)
     figures = {"dnq": (1e-9, 2.5e-9), "dnq_out_ua": -90.0, "charge_fc": -90e-6 * 1.5e-9 * 1e15 + 3.0}
     assert fll.edge_charge(figures, "dnq") == pytest.approx(3.0)
+
+
+def test_superposed_codes_add_each_bit_to_code_zero():
+    base = ((6e-6, 30e-6), (-5e-6, -25e-6))
+    currents = {0: base}
+    for bit in range(4):
+        step = (1 << bit) * 6e-6
+        currents[1 << bit] = ((6e-6 + step, 30e-6 + 5 * step), (-5e-6 - step, -25e-6 - 5 * step))
+    table = fll.superposed(currents)
+    assert table[0][0] == pytest.approx(base[0])
+    assert table[0][1] == pytest.approx(base[1])
+    assert table[15][0] == pytest.approx((96e-6, 480e-6))
+    assert table[5][1] == pytest.approx((-35e-6, -175e-6))
+    assert table[10][0][0] > table[5][0][0]
+
+
+@pytest.mark.parametrize("broken", ["missing", "nan", "shape"])
+def test_superposed_codes_refuse_garbled_runs(broken):
+    currents = {code: ((1e-6 * (1 + code), 5e-6), (-1e-6, -5e-6)) for code in fll.BIT_CODES}
+    if broken == "missing":
+        del currents[4]
+    elif broken == "nan":
+        currents[2] = ((float("nan"), 5e-6), (-1e-6, -5e-6))
+    else:
+        currents[8] = ((1e-6, 5e-6),)
+    with pytest.raises(ValueError):
+        fll.superposed(currents)
