@@ -215,3 +215,16 @@ def test_relocks_under_the_old_names_alone_raise(tmp_path):
     path.write_text(json.dumps(figures))
     with pytest.raises(runner.ResultsError, match="relock 16 to 20 at a first lag of 100 ps"):
         runner.parse_corner(path)
+
+
+def test_listed_misses_are_counted_apart_from_failures():
+    listed = {"slow_case": "cause"}
+    failures, misses = runner.split_misses(["a", "slow_case", "band_sweep/part=3"], listed)
+    assert failures == ["a", "band_sweep/part=3"]
+    assert misses == ["slow_case"]
+    failures, misses = runner.split_misses(["slow_case/n=20", "b"], listed)
+    assert (failures, misses) == (["b"], ["slow_case/n=20"])
+
+
+def test_a_listed_case_that_passes_is_neither_failure_nor_miss():
+    assert runner.split_misses(["a"], {"slow_case": "cause"}) == (["a"], [])

@@ -389,8 +389,9 @@ async def exact_handoff(dut):
     base = load_params()
     scale, band = exact_scale(base, 16)
     # a stiff preset leaves C1 exactly at vmid when acquire starts, which the measured 683 ohm
-    # does not within the search
-    harness = await bench(dut, replace(base.scaled(scale), release_lag_s=0.0, preset_ohm=20.0))
+    # does not within the search, and the idle pump's leakage would move C1 off the exact frequency
+    harness = await bench(dut, replace(base.scaled(scale), release_lag_s=0.0, preset_ohm=20.0, leak_ctrl_a=0.0,
+                                       leak_c1_a=0.0))
     firmware = Firmware(harness)
 
     # the counter runs through the search's other bands, so the divided edge is held on the
