@@ -132,7 +132,11 @@ The logic bench checked the cycle at which no_band and dead_gm reach fail agains
 Relock after the predicted preset
 ---------------------------------
 
-After a predicted preset the ring is usually within a MHz of its target, but the counter's first divided edge lands 0.1 to 0.7 ns after the reference edge, because the phase of dclk at the release is random. That lag lies outside the acquire zone (140 ps at tt, 160 ps at ss), so every relock began with a phase pull-in by the pump, and with the boost running the same pulses put the boost's charge on C1 as well. With an eightfold boost C1 was left 3 to 6 MHz off once the phase was in. The sampling loop works that off only with R1·C1 (600 ns at tt, 860 ns at ss), so the relock waited on the loop's tail and varied with the lag. The sequencer now raises ``boost_en`` 16 reference cycles after the release of ``rstn``, and the pump's boost runs only while ``boost_en`` is high and ``dz_sel`` low, so the pull-in moves vctrl alone. With the boost at eight times the pump, the corner runs relock in 372 to 624 ns at tt and 416 to 612 ns at ss over first lags of 0.1 to 0.7 ns. Over 40 spread start phases with prediction errors of ±12 and ±50 MHz the relocks take 368 to 780 ns at tt and 232 to 848 ns at ss, against 488 to 1000 ns and 260 to 1204 ns with the fourfold boost running from the release, and C1 is never more than 0.41 MHz off at the hand-off.
+After a predicted preset the ring is usually within a MHz of its target, but the counter's first divided edge lands 0.1 to 0.7 ns after the reference edge, because the phase of dclk at the release is random. That lag lies outside the acquire zone (140 ps at tt, 160 ps at ss), so every relock began with a phase pull-in by the pump, and with the boost running the same pulses put the boost's charge on C1 as well. With an eightfold boost C1 was left 3 to 6 MHz off once the phase was in. The sampling loop works that off only with R1·C1 (600 ns at tt, 860 ns at ss), so the relock waited on the loop's tail and varied with the lag. The sequencer now raises ``boost_en`` 16 reference cycles after the release of ``rstn``, and the pump's boost runs only while ``boost_en`` is high and ``dz_sel`` low, so the pull-in moves vctrl alone. On the chip model with an eightfold boost the corner runs then relocked in 372 to 624 ns at tt and 416 to 612 ns at ss over first lags of 0.1 to 0.7 ns.
+
+With the transistor pump (boost 5.0 times the pump, 90 µA at full scale at ss) and the measured levels, the model bench at 37c57c0 gives 416 to 720 ns at tt and 484 to 1224 ns at ss over the same lags, and the logic bench's 40 spread start phases give 352 to 820 ns at tt and 388 to 1084 ns at ss. The relock row therefore still misses at ss, at lags of 0.5 and 0.7 ns from 16 to 20. The pulses that pull the divided edge in go into vctrl only, but their charge still ends on C1 through R1, which leaves C1 about L·f/(K·R1·C1) off for a pull of L, so 4 mV (4.7 MHz) at ss for 0.5 ns at 5 GHz with K of 0.72 GHz/V. A trace of the 0.7 ns case shows the hand-off with C1 4.7 MHz off and an error that stays over 10 ps until 1224 ns. The logic bench's own hand-off check gave at most 0.37 MHz over its spread phases, which does not agree with that trace and is still to be reconciled.
+
+A copy of the chip model that holds C1 at its preset level for the first 16 cycles after the release, while vctrl is free, relocked in 544 to 884 ns at ss and 620 to 752 ns at tt over the same lags (the closure at 2f47315, model only, not built). That points to the next step: keep C1's preset switch closed through the pull-in and open only the one on vctrl, so that the pull-in leaves C1 where the prediction put it.
 
 Preset levels and the open preset switches
 ------------------------------------------
