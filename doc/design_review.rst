@@ -119,3 +119,28 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - serious
      - A window of ±90 mV, about ±3.5 σ of the held difference at 4 ps, and loss of lock from the count check or near in fewer than 192 of 256 cycles.
      - Logic bench: 100 µs locked with 4 ps rms at the sampling instant, and a dead gm that never flags lock. Status: met in the logic bench (1.37 ps rms of error, no loss of lock over 25000 cycles, and no lock flag with a dead gm at any divide). The transistor window measures ±89.5 mV (ss) to ±120.2 mV (ff) at N = 16, and the jitter estimate is 1.3 to 2.4 ps rms over the corners, under the 4 ps that the case assumes.
+   * - R16
+     - With the counter free-running through the preset, the hand-off windows overlap the FLL's phase pull-in, and in 40 start phases 16 of 80 relocks at ss handed off with C1 more than 10 MHz off.
+     - serious
+     - The preset state releases ``rstn`` and the preset on the same reference edge, the hand-off windows start there, and counts taken during the preset only confirm the band (``doc/logic.rst``).
+     - Logic bench relocks from 40 start phases at tt and ss with prediction errors of ±12 and ±50 MHz, each hand-off checked against 6 MHz. Status: met in the logic bench (no hand-off over 6 MHz by its check); a trace of the corner run with a 0.7 ns first lag handed off 4.7 MHz off, which the check has not been reconciled with (``doc/failures.rst``).
+   * - R17
+     - The relock budget left out C1's return to vmid, the neighbour's count and the four hand-off windows, so it summed to 0.84 to 1.08 µs at ss.
+     - serious
+     - A divide change presets straight to the level predicted from the cold-start counts and confirms it with one count; the neighbour is counted only on a miss, through the search.
+     - The model bench prints the time of each relock step at every corner. Status: open. Preset is entered 28 ns and acquire 204 ns after the divide write, the hand-off comes at 472 to 692 ns, and the row is met at tt (720 ns) but not at ss (1224 ns at a first lag of 0.7 ns) in the model bench at 37c57c0.
+   * - R18
+     - A 300 µA pump with an eightfold boost is overdamped at ss, so its slow pole stays near R1·C1/(1 + b).
+     - serious
+     - The pump's current is (1 + s) units of about 6 µA, and the logic sets s so that (s + 1)·KCOUNT is nearest a target set for ζ = 1 at tt. The boost is five times the pump.
+     - The model bench prints ζ and the natural frequency at every divide and corner. Status: met (printed in CI); ζ 1.16 to 1.26 and 3.7 to 4.0 MHz at tt; ζ 1.18 to 1.66 and 2.6 to 3.7 MHz at ss, where the pump code is at full scale (15) for N = 16 to 20.
+   * - R19
+     - The pump left 1.26 fC over the locked run at ss, above a 10 nA budget, and a scaled boost would leak more.
+     - serious
+     - Every output leg has an rvt switch at the rail and the rvt mirror device at the output, both at l = 40 nm and both off when idle, with the middle node pulled to the opposite rail.
+     - Own row ``cp_leakage`` (at most 10 nA) at every corner from the pump bench, and the model takes the leakage. Status: met, 0.87 nA at tt and 4.94 nA at ss in the model bench at 37c57c0; 7.79 nA at the ff 125 °C 0.665 V crossing in the pump bench.
+   * - R20
+     - The top band at ss was feared to miss 5 MHz of bandwidth at full gain.
+     - none
+     - No change; the headroom is noted.
+     - The model bench marks the divides whose gain code is at full scale. Status: met (printed in CI); at ss N = 18 and 20 are at code 7, with bandwidths of 11.7 and 9.3 MHz.
