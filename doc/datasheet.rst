@@ -29,15 +29,18 @@ Pins
    * - g2..g0
      - input
      - gm trim, code c gives (1 + c)/8 of full scale
-   * - fll_en, dz_sel
+   * - s3..s0
      - input
-     - charge pump enable, dead zone (low acquire, high locked)
+     - FLL pump scale, code s gives (1 + s) pump units of about 6 µA
+   * - fll_en, dz_sel, boost_en
+     - input
+     - charge pump enable, dead zone (low acquire, high locked), boost enable (the boost runs only with dz_sel low and boost_en high)
    * - ss_en
      - input
      - gates the gm pulse, high once the FLL has handed over
    * - preset
      - input
-     - holds vctrl and C1 at vmid
+     - holds vctrl and C1 at the preset level and powers the level string
    * - vco_en, rstn
      - input
      - ring enable, counter reset (active low)
@@ -47,9 +50,9 @@ Pins
    * - near
      - output
      - window comparator, high while the held I difference is inside the window and the held Q difference is positive
-   * - pl1..pl0
+   * - pl3..pl0
      - input
-     - preset level select, 0 vmid, 1 vmid + 0.1 V·vdd/0.7, 2 vmid - 0.1 V·vdd/0.7
+     - preset level code k, vdd·(7 + k)/28: 8 is vmid, 12 and 4 are vmid ± 0.1 V·vdd/0.7, steps of 25 mV·vdd/0.7
    * - tp_run, tp_trip
      - input, output
      - pulse-width timer start and its trip, 1280 pulse widths later
@@ -125,15 +128,21 @@ Loop
    * - full-scale gm·Tp at 0.54 V input common mode
      - 11.0 fC/V at tt
      - transistors, gm bench
-   * - charge-pump current Icp, boost
-     - 45 µA and 180 µA at tt
-     - transistors, cp bench
+   * - charge-pump current Icp at scale code s, boost
+     - (1 + s)·5.87 µA up and (1 + s)·5.84 µA down at tt (5.9 to 93.7 µA), 5.6 to 90.1 µA at ss; boost 5.0 times Icp
+     - transistors, pump bench (``benches/fll.py``) in the model bench at 37c57c0
+   * - idle pump leakage into vctrl and C1, worst over codes and 0.2 to 0.55 V
+     - 0.87 nA at tt, 4.94 nA at ss (out of the nodes), 7.79 nA at ff 125 °C 0.665 V
+     - transistors, pump bench (model bench at 37c57c0; the ff crossing from the pump bench alone)
    * - dead zones, acquire and locked
      - 142 and 800 ps at tt, 164 and 860 ps at ss, 123 and 700 ps at ff
      - transistors, ``make deadzone``
    * - PFD reset overlap
      - 107 ps at tt, 152 ps at ss, 76 ps at ff
      - transistors, cp bench
+   * - acquire zone of the rebuilt pump, and its margin over the overlap
+     - 145 ps (1.36) at tt, 206 ps (1.36) at ss, 104 ps (1.36) at ff, 206 ps (1.36) at ss with R and C at -20%
+     - transistors, pump bench; the zone is a replica of the PFD's reset path, so it follows the overlap and not cfactor
 
 Lock on transistors
 ~~~~~~~~~~~~~~~~~~~
