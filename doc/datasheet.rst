@@ -135,8 +135,8 @@ Loop
      - 0.87 nA at tt, 4.94 nA at ss (out of the nodes), 7.79 nA at ff 125 °C 0.665 V
      - transistors, pump bench (model bench at 37c57c0; the ff crossing from the pump bench alone)
    * - dead zones, acquire and locked
-     - 142 and 800 ps at tt, 164 and 860 ps at ss, 123 and 700 ps at ff
-     - transistors, ``make deadzone``
+     - 145 and 773 ps at tt, 206 and 777 ps at ss, 104 and 775 ps at ff; locked 605 ps at ff 125 °C 0.665 V and 591 ps at ss with R and C at -20%
+     - transistors, pump bench of the rebuilt pump
    * - PFD reset overlap
      - 107 ps at tt, 152 ps at ss, 76 ps at ff
      - transistors, cp bench
