@@ -138,6 +138,8 @@ With the transistor pump (boost 5.0 times the pump, 90 µA at full scale at ss) 
 
 A copy of the chip model that holds C1 at its preset level for the first 16 cycles after the release, while vctrl is free, relocked in 544 to 884 ns at ss and 620 to 752 ns at tt over the same lags (the closure at 2f47315, model only, not built). That points to the next step: keep C1's preset switch closed through the pull-in and open only the one on vctrl, so that the pull-in leaves C1 where the prediction put it.
 
+That step was built and run but not kept. The filter's vctrl switch got its own gate (preset and not pull), the top level a pull input, and the sequencer raised pull with rstn at the release and dropped it with the preset when the boost started. With a hold of 24 cycles the closure relocked in 556 to 900 ns at ss and 484 to 744 ns at tt over first lags of 0.1 to 0.7 ns, so the row would be met with about 100 ns to spare. Two cases of the logic bench then failed. A dead gm at N = 16 reached the lock flag, because the FLL now leaves the ring so close to its frequency that a ring without gm stays inside the near window for 256 cycles, and the relocks from 40 spread phases with a prediction 50 MHz high took up to 1224 ns at ss. The hold therefore waits for a positive check that the sampling loop corrects an error before lock is flagged.
+
 Preset levels and the open preset switches
 ------------------------------------------
 
