@@ -245,16 +245,6 @@ def settled_current(time, current, start, stop):
     return measure.charge(time, current, start, stop) / (stop - start)
 
 
-def _finite(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not np.isfinite(number):
-        raise ValueError(f"{name} is not finite")
-    return number
-
-
 def worst_leakage(leaks):
     """(key, out, boost) of the case whose net leakage into out and boost together is largest."""
     if not leaks:
@@ -263,7 +253,7 @@ def worst_leakage(leaks):
     for key, pair in leaks.items():
         if pair is None or len(pair) != 2:
             raise ValueError(f"leakage of {key} is not an (out, boost) pair: {pair!r}")
-        out, boost = (_finite(f"leakage of {key}", value) for value in pair)
+        out, boost = (measure._number(f"leakage of {key}", value) for value in pair)
         if worst is None or abs(out + boost) > abs(worst[1] + worst[2]):
             worst = (key, out, boost)
     return worst
@@ -271,10 +261,10 @@ def worst_leakage(leaks):
 
 def acquire_margin(zone_up_ps, zone_dn_ps, overlap_ps):
     """The narrower acquire zone as a multiple of the pfd's reset overlap."""
-    overlap = _finite("overlap", overlap_ps)
+    overlap = measure._number("overlap", overlap_ps)
     if overlap <= 0:
         raise ValueError(f"overlap must be positive, not {overlap}")
-    return min(_finite("up zone", zone_up_ps), _finite("down zone", zone_dn_ps)) / overlap
+    return min(measure._number("up zone", zone_up_ps), measure._number("down zone", zone_dn_ps)) / overlap
 
 
 def code_figures(currents):
