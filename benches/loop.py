@@ -39,7 +39,7 @@ T_REF = 1 / F_REF
 N_LOCK = 16
 STEP_DEG = 90.0
 DV_START = 0.010
-RUN_NS = float(os.environ.get("OBELIQ_RUN_NS", 220.0))
+RUN_NS = float(os.environ.get("OBELIQ_RUN_NS", 160.0))
 SETTLE_CYCLES = 12
 LOCK_LIMIT = 5e-12
 CONTROL_OHMS = 1000
@@ -170,9 +170,9 @@ echo {spice.DONE}
             + top_include + bench)
 
 
-# the pump's output devices, 16 legs an output: current into each drain, out of vctrl (nuim, ndim) or C1
+# the pump's output devices, a leg for code 0 and one for each scale bit: current into each drain, out of vctrl (nuim, ndim) or C1
 # (nubm, ndbm)
-PUMP_DEVICES = tuple(f"{kind}{leg}" for kind in ("nuim", "ndim", "nubm", "ndbm") for leg in range(16))
+PUMP_DEVICES = tuple(f"{kind}{leg}" for kind in ("nuim", "ndim", "nubm", "ndbm") for leg in (0, 1, 2, 4, 8))
 # the gm's output devices, each a single device to a rail
 GM_DEVICES = tuple(f"nout{side}_{slice}" for slice in ("fixed", "bit0", "bit1", "bit2") for side in "np")
 SIGNALS = dict(ref="v(ref_in)", vip="v(xdut.vip)", vin="v(xdut.vin)", vqp="v(xdut.vqp)", vqn="v(xdut.vqn)",

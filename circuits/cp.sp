@@ -416,48 +416,15 @@ Nuih0 uim0 ugn vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
 Nuis1 uim1 uin0 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
 Nuim1 out gui0 uim1 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
 Nuih1 uim1 gun0 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis2 uim2 uin1 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim2 out gui1 uim2 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih2 uim2 gun1 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis3 uim3 uin1 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim3 out gui1 uim3 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih3 uim3 gun1 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis4 uim4 uin2 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim4 out gui2 uim4 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih4 uim4 gun2 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis5 uim5 uin2 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim5 out gui2 uim5 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih5 uim5 gun2 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis6 uim6 uin2 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim6 out gui2 uim6 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih6 uim6 gun2 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis7 uim7 uin2 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim7 out gui2 uim7 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih7 uim7 gun2 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis8 uim8 uin3 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim8 out gui3 uim8 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih8 uim8 gun3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis9 uim9 uin3 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim9 out gui3 uim9 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih9 uim9 gun3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis10 uim10 uin3 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim10 out gui3 uim10 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih10 uim10 gun3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis11 uim11 uin3 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim11 out gui3 uim11 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih11 uim11 gun3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis12 uim12 uin3 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim12 out gui3 uim12 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih12 uim12 gun3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis13 uim13 uin3 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim13 out gui3 uim13 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih13 uim13 gun3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis14 uim14 uin3 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim14 out gui3 uim14 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih14 uim14 gun3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nuis15 uim15 uin3 vdd vdd pmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Nuim15 out gui3 uim15 vdd pmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Nuih15 uim15 gun3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
+Nuis2 uim2 uin1 vdd vdd pmos_rvt nfin=12 l=40n $ rail switch of 2 legs, twice the mirror so it drops little
+Nuim2 out gui1 uim2 vdd pmos_rvt nfin=6 l=40n $ 2 legs of one bit, as 2 unit legs in parallel
+Nuih2 uim2 gun1 vss vss nmos_lvt nfin=2 $ holder of 2 legs
+Nuis4 uim4 uin2 vdd vdd pmos_rvt nfin=24 l=40n $ rail switch of 4 legs, twice the mirror so it drops little
+Nuim4 out gui2 uim4 vdd pmos_rvt nfin=12 l=40n $ 4 legs of one bit, as 4 unit legs in parallel
+Nuih4 uim4 gun2 vss vss nmos_lvt nfin=4 $ holder of 4 legs
+Nuis8 uim8 uin3 vdd vdd pmos_rvt nfin=48 l=40n $ rail switch of 8 legs, twice the mirror so it drops little
+Nuim8 out gui3 uim8 vdd pmos_rvt nfin=24 l=40n $ 8 legs of one bit, as 8 unit legs in parallel
+Nuih8 uim8 gun3 vss vss nmos_lvt nfin=8 $ holder of 8 legs
 
 * up boost legs
 * b = 5: the idle boost legs carry most of the leakage at 0.55 v and
@@ -469,48 +436,15 @@ Nubh0 ubm0 gbn vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
 Nubs1 ubm1 ubn0 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
 Nubm1 boost gub0 ubm1 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
 Nubh1 ubm1 gbn0 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs2 ubm2 ubn1 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm2 boost gub1 ubm2 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh2 ubm2 gbn1 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs3 ubm3 ubn1 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm3 boost gub1 ubm3 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh3 ubm3 gbn1 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs4 ubm4 ubn2 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm4 boost gub2 ubm4 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh4 ubm4 gbn2 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs5 ubm5 ubn2 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm5 boost gub2 ubm5 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh5 ubm5 gbn2 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs6 ubm6 ubn2 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm6 boost gub2 ubm6 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh6 ubm6 gbn2 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs7 ubm7 ubn2 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm7 boost gub2 ubm7 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh7 ubm7 gbn2 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs8 ubm8 ubn3 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm8 boost gub3 ubm8 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh8 ubm8 gbn3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs9 ubm9 ubn3 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm9 boost gub3 ubm9 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh9 ubm9 gbn3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs10 ubm10 ubn3 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm10 boost gub3 ubm10 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh10 ubm10 gbn3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs11 ubm11 ubn3 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm11 boost gub3 ubm11 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh11 ubm11 gbn3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs12 ubm12 ubn3 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm12 boost gub3 ubm12 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh12 ubm12 gbn3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs13 ubm13 ubn3 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm13 boost gub3 ubm13 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh13 ubm13 gbn3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs14 ubm14 ubn3 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm14 boost gub3 ubm14 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh14 ubm14 gbn3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
-Nubs15 ubm15 ubn3 vdd vdd pmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Nubm15 boost gub3 ubm15 vdd pmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Nubh15 ubm15 gbn3 vss vss nmos_lvt nfin=1 $ holder, sinks the switch leakage
+Nubs2 ubm2 ubn1 vdd vdd pmos_rvt nfin=60 l=40n $ rail switch of 2 legs, twice the mirror so it drops little
+Nubm2 boost gub1 ubm2 vdd pmos_rvt nfin=30 l=40n $ 2 legs of one bit, as 2 unit legs in parallel
+Nubh2 ubm2 gbn1 vss vss nmos_lvt nfin=2 $ holder of 2 legs
+Nubs4 ubm4 ubn2 vdd vdd pmos_rvt nfin=120 l=40n $ rail switch of 4 legs, twice the mirror so it drops little
+Nubm4 boost gub2 ubm4 vdd pmos_rvt nfin=60 l=40n $ 4 legs of one bit, as 4 unit legs in parallel
+Nubh4 ubm4 gbn2 vss vss nmos_lvt nfin=4 $ holder of 4 legs
+Nubs8 ubm8 ubn3 vdd vdd pmos_rvt nfin=240 l=40n $ rail switch of 8 legs, twice the mirror so it drops little
+Nubm8 boost gub3 ubm8 vdd pmos_rvt nfin=120 l=40n $ 8 legs of one bit, as 8 unit legs in parallel
+Nubh8 ubm8 gbn3 vss vss nmos_lvt nfin=8 $ holder of 8 legs
 
 * down legs
 Ndis0 dim0 dsp vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
@@ -519,48 +453,15 @@ Ndih0 dim0 dgp vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
 Ndis1 dim1 dip0 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
 Ndim1 out gdi0 dim1 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
 Ndih1 dim1 gdp0 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis2 dim2 dip1 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim2 out gdi1 dim2 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih2 dim2 gdp1 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis3 dim3 dip1 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim3 out gdi1 dim3 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih3 dim3 gdp1 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis4 dim4 dip2 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim4 out gdi2 dim4 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih4 dim4 gdp2 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis5 dim5 dip2 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim5 out gdi2 dim5 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih5 dim5 gdp2 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis6 dim6 dip2 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim6 out gdi2 dim6 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih6 dim6 gdp2 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis7 dim7 dip2 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim7 out gdi2 dim7 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih7 dim7 gdp2 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis8 dim8 dip3 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim8 out gdi3 dim8 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih8 dim8 gdp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis9 dim9 dip3 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim9 out gdi3 dim9 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih9 dim9 gdp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis10 dim10 dip3 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim10 out gdi3 dim10 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih10 dim10 gdp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis11 dim11 dip3 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim11 out gdi3 dim11 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih11 dim11 gdp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis12 dim12 dip3 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim12 out gdi3 dim12 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih12 dim12 gdp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis13 dim13 dip3 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim13 out gdi3 dim13 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih13 dim13 gdp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis14 dim14 dip3 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim14 out gdi3 dim14 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih14 dim14 gdp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndis15 dim15 dip3 vss vss nmos_rvt nfin=6 l=40n $ rail switch, twice the mirror so it drops little
-Ndim15 out gdi3 dim15 vss nmos_rvt nfin=3 l=40n $ one unit at 2 ua a fin
-Ndih15 dim15 gdp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
+Ndis2 dim2 dip1 vss vss nmos_rvt nfin=12 l=40n $ rail switch of 2 legs, twice the mirror so it drops little
+Ndim2 out gdi1 dim2 vss nmos_rvt nfin=6 l=40n $ 2 legs of one bit, as 2 unit legs in parallel
+Ndih2 dim2 gdp1 vdd vdd pmos_lvt nfin=2 $ holder of 2 legs
+Ndis4 dim4 dip2 vss vss nmos_rvt nfin=24 l=40n $ rail switch of 4 legs, twice the mirror so it drops little
+Ndim4 out gdi2 dim4 vss nmos_rvt nfin=12 l=40n $ 4 legs of one bit, as 4 unit legs in parallel
+Ndih4 dim4 gdp2 vdd vdd pmos_lvt nfin=4 $ holder of 4 legs
+Ndis8 dim8 dip3 vss vss nmos_rvt nfin=48 l=40n $ rail switch of 8 legs, twice the mirror so it drops little
+Ndim8 out gdi3 dim8 vss nmos_rvt nfin=24 l=40n $ 8 legs of one bit, as 8 unit legs in parallel
+Ndih8 dim8 gdp3 vdd vdd pmos_lvt nfin=8 $ holder of 8 legs
 
 * down boost legs
 Ndbs0 dbm0 bdp vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
@@ -569,48 +470,15 @@ Ndbh0 dbm0 gbp vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
 Ndbs1 dbm1 dbp0 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
 Ndbm1 boost gdb0 dbm1 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
 Ndbh1 dbm1 gbp0 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs2 dbm2 dbp1 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm2 boost gdb1 dbm2 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh2 dbm2 gbp1 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs3 dbm3 dbp1 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm3 boost gdb1 dbm3 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh3 dbm3 gbp1 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs4 dbm4 dbp2 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm4 boost gdb2 dbm4 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh4 dbm4 gbp2 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs5 dbm5 dbp2 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm5 boost gdb2 dbm5 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh5 dbm5 gbp2 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs6 dbm6 dbp2 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm6 boost gdb2 dbm6 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh6 dbm6 gbp2 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs7 dbm7 dbp2 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm7 boost gdb2 dbm7 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh7 dbm7 gbp2 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs8 dbm8 dbp3 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm8 boost gdb3 dbm8 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh8 dbm8 gbp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs9 dbm9 dbp3 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm9 boost gdb3 dbm9 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh9 dbm9 gbp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs10 dbm10 dbp3 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm10 boost gdb3 dbm10 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh10 dbm10 gbp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs11 dbm11 dbp3 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm11 boost gdb3 dbm11 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh11 dbm11 gbp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs12 dbm12 dbp3 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm12 boost gdb3 dbm12 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh12 dbm12 gbp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs13 dbm13 dbp3 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm13 boost gdb3 dbm13 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh13 dbm13 gbp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs14 dbm14 dbp3 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm14 boost gdb3 dbm14 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh14 dbm14 gbp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
-Ndbs15 dbm15 dbp3 vss vss nmos_rvt nfin=30 l=40n $ rail switch, twice the mirror so it drops little
-Ndbm15 boost gdb3 dbm15 vss nmos_rvt nfin=15 l=40n $ 5 units at 2 ua a fin
-Ndbh15 dbm15 gbp3 vdd vdd pmos_lvt nfin=1 $ holder, sources the switch leakage
+Ndbs2 dbm2 dbp1 vss vss nmos_rvt nfin=60 l=40n $ rail switch of 2 legs, twice the mirror so it drops little
+Ndbm2 boost gdb1 dbm2 vss nmos_rvt nfin=30 l=40n $ 2 legs of one bit, as 2 unit legs in parallel
+Ndbh2 dbm2 gbp1 vdd vdd pmos_lvt nfin=2 $ holder of 2 legs
+Ndbs4 dbm4 dbp2 vss vss nmos_rvt nfin=120 l=40n $ rail switch of 4 legs, twice the mirror so it drops little
+Ndbm4 boost gdb2 dbm4 vss nmos_rvt nfin=60 l=40n $ 4 legs of one bit, as 4 unit legs in parallel
+Ndbh4 dbm4 gbp2 vdd vdd pmos_lvt nfin=4 $ holder of 4 legs
+Ndbs8 dbm8 dbp3 vss vss nmos_rvt nfin=240 l=40n $ rail switch of 8 legs, twice the mirror so it drops little
+Ndbm8 boost gdb3 dbm8 vss nmos_rvt nfin=120 l=40n $ 8 legs of one bit, as 8 unit legs in parallel
+Ndbh8 dbm8 gbp3 vdd vdd pmos_lvt nfin=8 $ holder of 8 legs
 
 Cw_ub ub vss {cwire}
 Cw_db db vss {cwire}
@@ -790,66 +658,22 @@ Cw_gdb2 gdb2 vss {cwire}
 Cw_gdb3 gdb3 vss {cwire}
 Cw_uim0 uim0 vss {cwire}
 Cw_uim1 uim1 vss {cwire}
-Cw_uim2 uim2 vss {cwire}
-Cw_uim3 uim3 vss {cwire}
-Cw_uim4 uim4 vss {cwire}
-Cw_uim5 uim5 vss {cwire}
-Cw_uim6 uim6 vss {cwire}
-Cw_uim7 uim7 vss {cwire}
-Cw_uim8 uim8 vss {cwire}
-Cw_uim9 uim9 vss {cwire}
-Cw_uim10 uim10 vss {cwire}
-Cw_uim11 uim11 vss {cwire}
-Cw_uim12 uim12 vss {cwire}
-Cw_uim13 uim13 vss {cwire}
-Cw_uim14 uim14 vss {cwire}
-Cw_uim15 uim15 vss {cwire}
+Cw_uim2 uim2 vss {2*cwire}
+Cw_uim4 uim4 vss {4*cwire}
+Cw_uim8 uim8 vss {8*cwire}
 Cw_ubm0 ubm0 vss {cwire}
 Cw_ubm1 ubm1 vss {cwire}
-Cw_ubm2 ubm2 vss {cwire}
-Cw_ubm3 ubm3 vss {cwire}
-Cw_ubm4 ubm4 vss {cwire}
-Cw_ubm5 ubm5 vss {cwire}
-Cw_ubm6 ubm6 vss {cwire}
-Cw_ubm7 ubm7 vss {cwire}
-Cw_ubm8 ubm8 vss {cwire}
-Cw_ubm9 ubm9 vss {cwire}
-Cw_ubm10 ubm10 vss {cwire}
-Cw_ubm11 ubm11 vss {cwire}
-Cw_ubm12 ubm12 vss {cwire}
-Cw_ubm13 ubm13 vss {cwire}
-Cw_ubm14 ubm14 vss {cwire}
-Cw_ubm15 ubm15 vss {cwire}
+Cw_ubm2 ubm2 vss {2*cwire}
+Cw_ubm4 ubm4 vss {4*cwire}
+Cw_ubm8 ubm8 vss {8*cwire}
 Cw_dim0 dim0 vss {cwire}
 Cw_dim1 dim1 vss {cwire}
-Cw_dim2 dim2 vss {cwire}
-Cw_dim3 dim3 vss {cwire}
-Cw_dim4 dim4 vss {cwire}
-Cw_dim5 dim5 vss {cwire}
-Cw_dim6 dim6 vss {cwire}
-Cw_dim7 dim7 vss {cwire}
-Cw_dim8 dim8 vss {cwire}
-Cw_dim9 dim9 vss {cwire}
-Cw_dim10 dim10 vss {cwire}
-Cw_dim11 dim11 vss {cwire}
-Cw_dim12 dim12 vss {cwire}
-Cw_dim13 dim13 vss {cwire}
-Cw_dim14 dim14 vss {cwire}
-Cw_dim15 dim15 vss {cwire}
+Cw_dim2 dim2 vss {2*cwire}
+Cw_dim4 dim4 vss {4*cwire}
+Cw_dim8 dim8 vss {8*cwire}
 Cw_dbm0 dbm0 vss {cwire}
 Cw_dbm1 dbm1 vss {cwire}
-Cw_dbm2 dbm2 vss {cwire}
-Cw_dbm3 dbm3 vss {cwire}
-Cw_dbm4 dbm4 vss {cwire}
-Cw_dbm5 dbm5 vss {cwire}
-Cw_dbm6 dbm6 vss {cwire}
-Cw_dbm7 dbm7 vss {cwire}
-Cw_dbm8 dbm8 vss {cwire}
-Cw_dbm9 dbm9 vss {cwire}
-Cw_dbm10 dbm10 vss {cwire}
-Cw_dbm11 dbm11 vss {cwire}
-Cw_dbm12 dbm12 vss {cwire}
-Cw_dbm13 dbm13 vss {cwire}
-Cw_dbm14 dbm14 vss {cwire}
-Cw_dbm15 dbm15 vss {cwire}
+Cw_dbm2 dbm2 vss {2*cwire}
+Cw_dbm4 dbm4 vss {4*cwire}
+Cw_dbm8 dbm8 vss {8*cwire}
 .ends
