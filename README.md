@@ -9,13 +9,13 @@ ref_in ─ refbuf ─┬─ sampler (I) ─ hold ─┬─ gm (trim g) ◄─ pu
                      └─ cp (dead zone, boost) ──────────┼──────────┘
 vctrl, band ─ vco ─ I ─ sampler, div2, outbuf ─ clk_i, clk_ib
                     Q ─ sampler, div2 copy, outbuf ─ clk_q, clk_qb
-obeliq_ctrl (ref domain) ─ band, M, g, pl, preset, fll_en, dz_sel, ss_en, vco_en, rstn, tp_run
+obeliq_ctrl (ref domain) ─ band, M, g, ps, pl, preset, fll_en, dz_sel, boost_en, ss_en, vco_en, rstn, tp_run
                          ◄ dclk count, near, upq/dnq flags, tp_trip; APB on pclk, irq
 ```
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit f0b6a6c with an empty HOME (4725 s of sign-off on 8 cores, over the 60 minutes that CI should take, most of it the loop bench's whole-deck lock run of about 40 minutes a corner); "block runs" are single bench runs of this tree at the commit given in `doc/datasheet.rst`.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit f0b6a6c with an empty HOME (4725 s of sign-off on 8 cores); "CI at 2f47315" is the part of a clean-clone run of `.ci/run` at 2f47315 (the rebuilt pump, the predicted preset and the boost hold) that finished before it was stopped: the osc, iq, logic and model benches at tt and ss. Its loop benches had not finished after 75 minutes, because the rebuilt pump made the whole deck about three times slower, so the pump's legs were merged by scale bit and the settling run shortened to 160 ns; no whole run of this tree is on record. "Block runs" are single bench runs of this tree at the commit given in `doc/datasheet.rst`.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -29,16 +29,18 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | model_agreement | ≤ 20% | 3.80% (ss); tt 2.28%, ff 2.00% | model with the gm charge characteristic against transistors, loop bench, CI | met |
 | iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI | met |
 | jitter | ≤ 4 ps rms | 2.36 ps (ff); tt 1.71, ss 1.31 | estimate, model bench, CI | met |
-| bandwidth | 5 to 15 MHz | 6.18 to 11.96 MHz (ff, N = 12 and 18) | model, logic's own code, CI | met |
-| peaking | ≤ 1.5 dB | 0.52 dB (ff, N = 12) | model, logic's own code, CI | met |
-| relock | ≤ 1000 ns | 1316 ns (ss); tt 964, ff 788 | model with logic, CI | missed at ss, pending |
-| cold_start | ≤ 5000 ns | 4360 ns (ss); tt 3480, ff 2980 | model with logic, CI | met |
+| bandwidth | 5 to 15 MHz | 8.33 to 10.16 MHz at tt, 9.33 to 11.70 MHz at ss; ff 6.18 to 11.96 MHz in CI at f0b6a6c | model, logic's own code, CI at 2f47315 | met at tt and ss |
+| peaking | ≤ 1.5 dB | 0.29 dB at tt, 0.21 dB at ss; ff 0.52 dB in CI at f0b6a6c | model, logic's own code, CI at 2f47315 | met at tt and ss |
+| relock | ≤ 1000 ns | 1224 ns (ss, 16 to 20 with a first lag of 0.7 ns); tt 736 | model with logic, worst over first lags of 0.1 to 0.7 ns, CI at 2f47315 | missed at ss, pending |
+| cold_start | ≤ 5000 ns | 3964 ns (ss); tt 3208 | model with logic, CI at 2f47315 | met at tt and ss |
 | logic_bench | 0 | 0 failures | logic, cocotb in Icarus, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic, Icarus, CI | met |
+| cp_leakage (own row) | ≤ 10 nA | 4.94 nA (ss); tt 0.87 | transistors, pump bench in the model bench, CI at 2f47315 | met at tt and ss |
+| acquire_margin (own row) | ≥ 1.2 | 1.355 (tt), 1.357 (ss) | transistors, pump bench in the model bench, CI at 2f47315 | met at tt and ss |
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI | met |
 | setup_slack, hold_slack, route_violations | ≥ 0 ps, 0 | none | flow | not built, pending |
 | pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff | model | missed, gates nothing |
-| relock_stretch | ≤ 500 ns | 1316 ns (ss) | model with logic | missed, gates nothing |
+| relock_stretch | ≤ 500 ns | 1224 ns (ss) | model with logic, CI at 2f47315 | missed, gates nothing |
 | jitter_stretch | ≤ 3 ps | 2.36 ps (ff) | estimate | met, gates nothing |
 | jitter_goal (own stretch) | ≤ 1.0 ps | 2.36 ps (ff) | estimate | missed, gates nothing |
 
