@@ -148,7 +148,9 @@ def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_
         loads = "\n".join(f"rload_{name} clk_{name} 0 1meg" for name in ("i", "ib", "q", "qb"))
     # from a supply step the behavioural deck stopped on its time step at the start, so its supply rises over 1 ns
     supply = "pwl(0 0 1n {vdd})" if behaviour else "{vdd}"
+    # klu takes a third off these runs against the default sparse solver
     bench = f"""
+.option klu
 vdd vdd 0 {supply}
 vnext vnext 0 {{vdd}}
 vref ref_source 0 pulse(0 {{vdd}} {ref_delay * 1e12:.4f}p 20p 20p {T_REF / 2 * 1e12 - 20:.4f}p {T_REF * 1e12:.4f}p)
@@ -920,11 +922,11 @@ def loop_figures(result, model_params):
         log(f"settling run: locked under {LOCK_LIMIT * 1e12:.0f} ps {lock * 1e9:.1f} ns after the first reference "
             "edge")
     except ValueError as error:
-        lock = RUN_NS * 1e-9
-        log(f"settling run: not locked within the run ({error}); lock_ns is given as the run length")
+        lock = None
+        log(f"settling run: not locked within the run ({error}); no lock_ns is printed")
     stop = wave["time"][-1]
-    pump_activity(wave, settling["armed"], min(first + lock, stop - SETTLE_CYCLES * T_REF), stop, vdd,
-                  "settling run")
+    quiet = stop - SETTLE_CYCLES * T_REF if lock is None else min(first + lock, stop - SETTLE_CYCLES * T_REF)
+    pump_activity(wave, settling["armed"], quiet, stop, vdd, "settling run")
 
     # the locked run's spur, power and pump figures come from its last whole cycles, after the pump is armed,
     # because the spur's window leaks the carrier at about -56 dBc over a span of six and a half cycles
@@ -972,7 +974,7 @@ def loop_figures(result, model_params):
     log("settling run, edge ns, transistor ps, model ps:")
     for time, transistor, model in zip(edges[compared] - first, errors[compared], model_errors[compared]):
         log(f"  {time * 1e9:6.1f} {transistor * 1e12:+8.2f} {model * 1e12:+8.2f}")
-    return dict(lock_ns=lock * 1e9, spur_dbc=spur, power_mw=power * 1e3, agreement_pct=agreement,
+    return dict(lock_ns=None if lock is None else lock * 1e9, spur_dbc=spur, power_mw=power * 1e3, agreement_pct=agreement,
                 pump_charge_fc=pump * 1e15, qualified_pulses=pulses, divide_count=count,
                 correction_ratio=gain / expected, model_errors=model_errors)
 
@@ -1052,6 +1054,9 @@ def main():
         "qualified_pulses, divide_count and correction_ratio from the locked run on transistors")
     for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct", "pump_charge_fc", "qualified_pulses",
                  "divide_count", "correction_ratio"):
+        if figures[name] is None:
+            log(f"{name} is not printed, so its row fails")
+            continue
         print(f"{name} = {figures[name]:.4g}")
     run = options.get("--run") or f"loop bench at {commit()}"
     plot_lock(result, figures, folder / "lock.png", run)
