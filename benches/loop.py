@@ -109,7 +109,7 @@ PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 s0 s
 
 
 def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
-               hold_ic=None, rises=None, behaviour=None):
+               hold_ic=None, rises=None, behaviour=None, klu=True):
     """The closed loop's deck; with behaviour (the ring's B-source lines and its start phase) the ring and the
     dividers are behavioural and every other block stays transistors."""
     bits = levels(band, code, pump)
@@ -148,9 +148,8 @@ def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_
         loads = "\n".join(f"rload_{name} clk_{name} 0 1meg" for name in ("i", "ib", "q", "qb"))
     # from a supply step the behavioural deck stopped on its time step at the start, so its supply rises over 1 ns
     supply = "pwl(0 0 1n {vdd})" if behaviour else "{vdd}"
-    # klu takes a third off these runs against the default sparse solver
     bench = f"""
-.option klu
+{".option klu" if klu else ""}
 vdd vdd 0 {supply}
 vnext vnext 0 {{vdd}}
 vref ref_source 0 pulse(0 {{vdd}} {ref_delay * 1e12:.4f}p 20p 20p {T_REF / 2 * 1e12 - 20:.4f}p {T_REF * 1e12:.4f}p)
@@ -192,7 +191,12 @@ SETTLE_SAVED = list(SETTLE_SIGNALS.values())
 
 def run_whole(folder, name, **settings):
     folder = Path(folder) / name
-    spice.run(whole_deck(folder, **settings), folder, "loop")
+    # klu takes a third off these runs; where it stops on its time step the default solver runs the same deck
+    try:
+        spice.run(whole_deck(folder, **settings), folder, "loop")
+    except spice.SimulationError as error:
+        log(f"{name}: {error}; run again with the default solver")
+        spice.run(whole_deck(folder, klu=False, **settings), folder, "loop")
     time, columns = spice.wrdata(folder / "loop.txt")
     keys = list(SETTLE_SIGNALS if settings.get("behaviour") else SIGNALS)
     if len(columns) != len(keys):
