@@ -13,7 +13,7 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 lock: deps
-	OBELIQ_CORNER=tt $(PYTHON) benches/loop.py loop build/lock/tt --plot plots/lock_tt.png \
+	OBELIQ_CORNER=tt $(PYTHON) benches/loop.py build/lock/tt --plot plots/lock_tt.png \
 		--run "make lock at $(COMMIT)"
 
 osc: deps
@@ -23,7 +23,7 @@ iq: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/iq.py build/iq/$(CORNER)
 
 model: deps
-	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/loop.py model build/model/$(CORNER)
+	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/model_bench.py build/model/$(CORNER)
 
 bringup:
 	sh bringup/build.sh build/bringup/libobeliq_bringup.so
@@ -40,7 +40,7 @@ tuning: deps
 		--out plots/tuning_tt.png
 
 noise-plot: deps
-	OBELIQ_CORNER=tt $(PYTHON) benches/loop.py model build/model/tt
+	OBELIQ_CORNER=tt $(PYTHON) benches/model_bench.py build/model/tt
 	$(PYTHON) benches/plot_noise.py build/model/tt/noise/spectra.json --run "make noise-plot at $(COMMIT)" \
 		--out plots/phase_noise_tt.png
 

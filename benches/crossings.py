@@ -107,7 +107,7 @@ def benches():
             Figure("started_band0", low=1, high=1, row="ring starts"), Figure("start_ns_band0"),
             Figure("started_band15", low=1, high=1, row="ring starts"), Figure("start_ns_band15")],
             script=BENCHES / "ring_start.py"),
-        Bench("model", [python, str(BENCHES / "loop.py"), "model"], [
+        Bench("model", [python, str(BENCHES / "model_bench.py")], [
             signoff_figure("model", "bandwidth_mhz", len(DIVIDES), divides),
             signoff_figure("model", "peaking_db", len(DIVIDES), divides),
             signoff_figure("model", "relock_ns"), signoff_figure("model", "cold_start_ns")],

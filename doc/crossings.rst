@@ -57,7 +57,7 @@ A bench that exits with an error, runs past its time-out (3600 s), prints a figu
      - ``benches/ring_start.py``
      - started_band0 and started_band15 must be 1, with the start times
    * - model
-     - ``benches/loop.py model``, at the two passive crossings only
+     - ``benches/model_bench.py``, at the two passive crossings only
      - bandwidth_mhz and peaking_db at each N, relock_ns and cold_start_ns against their rows
    * - ring_op
      - ``benches/crossings.py ring-op``, the operating points of ``benches/ring_op.py`` at the crossing

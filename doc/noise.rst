@@ -3,7 +3,7 @@ Jitter estimate
 
 The jitter row (``model.jitter_ps``, at most 4.0 ps rms from 100 kHz to 100 MHz at 4 GHz) is an estimate. ngspice has no periodic steady-state noise analysis and its devices are silent in a transient, so the ring's phase noise is built from an impulse sensitivity function and from ``.noise`` at points of the cycle, after Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC, 1998). The kit's model cards leave the noise parameters empty, so thermal and flicker noise are BSIM-CMG defaults, and every figure below carries that caveat. The reference's own phase noise is left out.
 
-The model bench (``benches/loop.py model``) runs the estimate after the loop figures, at the corner of its header, with the band and control voltage that the logic chose for N = 16 and the loop parameters of that point. It prints ``jitter_ps`` and logs the free-running L(1 MHz), the locked L(1 MHz) and the jitter of each source. The decks are in ``benches/noise.py``, the measurement in ``obeliq/noise.py`` and the loop shaping in ``model/noise.py``.
+The model bench (``benches/model_bench.py``) runs the estimate after the loop figures, at the corner of its header, with the band and control voltage that the logic chose for N = 16 and the loop parameters of that point. It prints ``jitter_ps`` and logs the free-running L(1 MHz), the locked L(1 MHz) and the jitter of each source. The decks are in ``benches/noise.py``, the measurement in ``obeliq/noise.py`` and the loop shaping in ``model/noise.py``.
 
 Ring
 ----

@@ -6,13 +6,15 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import deck  # noqa: E402
 import loop  # noqa: E402
+import settling  # noqa: E402
 
 PERIOD = 250e-12
 STEP = 0.25e-12
 
 
-def held_ring(instant, lead=0.0, amplitude=0.25, edge=loop.FIRST_EDGE):
+def held_ring(instant, lead=0.0, amplitude=0.25, edge=deck.FIRST_EDGE):
     """A 4 GHz ring difference and a sampler that follows it for 40 ps from the edge.
 
     The sampler's effective instant is `instant` after the edge, and the ring's
@@ -33,15 +35,15 @@ def held_ring(instant, lead=0.0, amplitude=0.25, edge=loop.FIRST_EDGE):
 @pytest.mark.parametrize("lead", [0.0, 30e-12, 100e-12, 170e-12])
 def test_sampling_instant_of_a_known_sampler(lead):
     wave = held_ring(instant=50e-12, lead=lead)
-    edge = loop.FIRST_EDGE - 5e-12
-    assert loop.sampling_instant(wave, edge, PERIOD) == pytest.approx(55e-12, abs=1.5e-12)
+    edge = deck.FIRST_EDGE - 5e-12
+    assert deck.sampling_instant(wave, edge, PERIOD) == pytest.approx(55e-12, abs=1.5e-12)
 
 
 def test_sampling_instant_needs_a_tracking_window():
     wave = held_ring(instant=50e-12)
     wave["held"] = np.full_like(wave["time"], 0.1)
     with pytest.raises(ValueError):
-        loop.sampling_instant(wave, loop.FIRST_EDGE, PERIOD)
+        deck.sampling_instant(wave, deck.FIRST_EDGE, PERIOD)
 
 
 def test_first_edge_error_reads_a_late_reference_as_negative():
@@ -52,21 +54,21 @@ def test_first_edge_error_reads_a_late_reference_as_negative():
     early = held_ring(instant=instant, lead=PERIOD / 2 - instant + PERIOD / 4)
     edge_shift = 5e-12
     for wave, expected in ((locked, 0.0), (early, -PERIOD / 4)):
-        error, found, excess = loop.first_edge_error(wave, 0.7, PERIOD, instant + edge_shift, 0.0, 0.0)
+        error, found, excess = deck.first_edge_error(wave, 0.7, PERIOD, instant + edge_shift, 0.0, 0.0)
         assert error == pytest.approx(expected + edge_shift, abs=1e-12)
         assert excess == pytest.approx(0.01)
 
 
 def test_first_edge_error_takes_the_model_settling_off():
     wave = held_ring(instant=50e-12, lead=PERIOD / 2 - 50e-12)
-    error, _, _ = loop.first_edge_error(wave, 0.7, PERIOD, 55e-12, 0.0, 3e-12)
+    error, _, _ = deck.first_edge_error(wave, 0.7, PERIOD, 55e-12, 0.0, 3e-12)
     assert error == pytest.approx(5e-12 - 3e-12, abs=1e-12)
 
 
 def test_start_state_leaves_ten_millivolts_at_the_edge(monkeypatch):
-    monkeypatch.setattr(loop.spice, "corner_value", lambda key: 1.0)
+    monkeypatch.setattr(settling.spice, "corner_value", lambda key: 1.0)
     edge = 2e-9
-    v_c1, v_ctrl = loop.start_state(0.4, edge)
+    v_c1, v_ctrl = settling.start_state(0.4, edge)
     r1, c1, c2 = 10e3, 60e-12, 0.5e-12
     tau = r1 * c1 * c2 / (c1 + c2)
     difference = (v_ctrl - v_c1) * np.exp(-edge / tau)
@@ -85,7 +87,7 @@ def test_in_parallel_keeps_the_order_of_the_calls():
             return value
         return call
 
-    assert loop.in_parallel(late("a", 0.05), late("b", 0.0), late("c", 0.02), late("d", 0.0)) == ["a", "b", "c", "d"]
+    assert deck.in_parallel(late("a", 0.05), late("b", 0.0), late("c", 0.02), late("d", 0.0)) == ["a", "b", "c", "d"]
 
 
 def test_in_parallel_raises_a_failure_after_every_call_has_run():
@@ -99,7 +101,7 @@ def test_in_parallel_raises_a_failure_after_every_call_has_run():
         return 1
 
     with pytest.raises(ValueError, match="no figure"):
-        loop.in_parallel(fail, work, work, work)
+        deck.in_parallel(fail, work, work, work)
     assert len(finished) == 3
 
 

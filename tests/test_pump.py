@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import deck  # noqa: E402
 import loop  # noqa: E402
 from obeliq import measure  # noqa: E402
 import sspd  # noqa: E402
@@ -93,12 +94,12 @@ def test_charge_refuses_a_window_outside_the_run():
 def test_counter_release_lands_the_divided_edge_on_the_reference():
     edges = 0.3e-9 + DCLK * np.arange(9)
     # the edge at 3.3 ns is nearest, so the counter is clocked first at 2.8 ns
-    release, divided = loop.counter_release(edges, 3.2e-9, DCLK)
+    release, divided = deck.counter_release(edges, 3.2e-9, DCLK)
     assert divided == pytest.approx(3.3e-9)
     assert release == pytest.approx(2.55e-9)
-    release, divided = loop.counter_release(edges, 3.4e-9, DCLK)
+    release, divided = deck.counter_release(edges, 3.4e-9, DCLK)
     assert divided == pytest.approx(3.3e-9)
-    release, divided = loop.counter_release(edges, 3.6e-9, DCLK)
+    release, divided = deck.counter_release(edges, 3.6e-9, DCLK)
     assert divided == pytest.approx(3.8e-9)
     assert release == pytest.approx(3.05e-9)
 
@@ -106,13 +107,13 @@ def test_counter_release_lands_the_divided_edge_on_the_reference():
 def test_counter_release_needs_a_clean_dclk_through_the_reset():
     edges = 0.3e-9 + DCLK * np.arange(9)
     with pytest.raises(ValueError):
-        loop.counter_release(edges, 2.7e-9, DCLK)
+        deck.counter_release(edges, 2.7e-9, DCLK)
     glitch = np.sort(np.append(edges, 0.42e-9))
     with pytest.raises(ValueError):
-        loop.counter_release(glitch, 3.3e-9, DCLK)
-    assert loop.counter_release(glitch, 3.8e-9, DCLK)[1] == pytest.approx(3.8e-9)
+        deck.counter_release(glitch, 3.3e-9, DCLK)
+    assert deck.counter_release(glitch, 3.8e-9, DCLK)[1] == pytest.approx(3.8e-9)
     with pytest.raises(ValueError):
-        loop.counter_release(edges[:1], 0.3e-9, DCLK)
+        deck.counter_release(edges[:1], 0.3e-9, DCLK)
 
 
 # detector characteristic

@@ -1,0 +1,52 @@
+"""The locked run: reference cycles of the whole transistor deck started in lock."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from obeliq import spice  # noqa: E402
+from deck import FIRST_EDGE, N_LOCK, RING_START, T_REF, arming, edge_offsets, first_edge_error, log, offsets_at_edges, run_whole, wrap  # noqa: E402
+
+
+CYCLES = 10
+START_ERROR = 4e-12
+
+
+def locked_cycles(folder, band, code, pump, v_lock, common, offset_v, placements=3):
+    """CYCLES reference cycles of the whole transistor deck, started in lock with the ring START_ERROR late.
+
+    vctrl and C1 start at the lock voltage. The error of each edge is read
+    against the offset at lock that the sampling instant and the gm input
+    offset give.
+    """
+    vdd = spice.corner_value("vdd")
+    period = T_REF / N_LOCK
+    start = dict(band=band, code=code, pump=pump, v_c1=v_lock, v_ctrl=v_lock, ring_ic=RING_START, hold_ic=common)
+    shift, instant = 0.0, None
+    for index in range(placements):
+        opened = run_whole(folder, f"locked_placement{index}", ref_delay=FIRST_EDGE + shift,
+                           stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True, **start)
+        error, instant, _ = first_edge_error(opened, vdd, period, instant, offset_v, 0.0)
+        log(f"locked placement {index}: reference {shift * 1e12:.1f} ps late, first error expected "
+            f"{error * 1e12:+.2f} ps")
+        if abs(error - START_ERROR) < 0.5e-12:
+            break
+        if index == placements - 1:
+            log(f"locked placement not settled after {placements} runs; the run starts from the last of them")
+            break
+        shift = (shift + error - START_ERROR) % period
+    rises, divided, reference = arming(opened, vdd)
+    log(f"counter released at {rises['rstn'] * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
+        f"{(divided + T_REF) * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the second reference "
+        f"edge at the PFD; fll_en rises at {rises['fll_en'] * 1e9:.4f} ns")
+    stop = FIRST_EDGE + shift + (CYCLES + 0.5) * T_REF
+    wave = run_whole(folder, "cycles", ref_delay=FIRST_EDGE + shift, stop_ns=stop * 1e9, rises=rises, **start)
+    edge, _, locked_offset, _ = edge_offsets(wave, vdd, period, instant, offset_v)
+    edges, offsets, _ = offsets_at_edges(wave, vdd, edge - 1e-12, CYCLES + 1)
+    errors = wrap(offsets - locked_offset, period)
+    log(f"locked run: {CYCLES} reference cycles of the whole deck, every block transistors, from C1 and vctrl at "
+        f"{v_lock:.5f} V with the first error {errors[0] * 1e12:+.2f} ps (positive is a late ring)")
+    return dict(wave=wave, edges=edges, errors=errors, armed=rises["fll_en"])

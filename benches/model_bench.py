@@ -1,0 +1,138 @@
+"""Model bench: every block figure of the corner, the logic's closure around the chip model, and the
+loop's bandwidth, peaking, relock, cold start, pull-in and jitter estimate.
+
+    python3 benches/model_bench.py [FOLDER]
+"""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import noise as noise_bench  # noqa: E402
+from model import chip as chip_model  # noqa: E402
+from model import gain, linear, params  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from obeliq import spice  # noqa: E402
+from block_figures import chip_figures, gm_charge  # noqa: E402
+from deck import N_LOCK, T_REF, in_parallel, log  # noqa: E402
+
+
+PULL_IN_CYCLES = 5000
+BANDWIDTH_MHZ = (5.0, 15.0)
+PEAKING_DB = 1.5
+RELOCK_NS = 1000
+RELOCKS = ((16, 20), (20, 16))
+RELOCK_STEPS = ("preset", "acquire", "settle", "lock")
+RELOCK_STRETCH_NS = 500
+COLD_START_NS = 5000
+COLD_START_GOAL_NS = 2000
+BANDWIDTH_GOAL_MHZ = 8.0
+
+
+def closure(figures, folder):
+    """The RTL in Icarus closed around the model with these figures: cold start, relock and codes."""
+    path = Path(folder) / "chip_figures.json"
+    path.write_text(json.dumps(figures, indent=1))
+    result = subprocess.run([sys.executable, str(ROOT / "benches/logic/runner.py"), "corner", str(path),
+                             str(Path(folder) / "closure")], capture_output=True, text=True)
+    (Path(folder) / "closure.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"the logic closure failed, see {Path(folder) / 'closure.log'}")
+    values = spice.figures(result.stdout)
+    wanted = ["cold_start_ns", "relock_ns"] + [f"{name}_{divide}" for divide in params.DIVIDES
+                                               for name in ("gain_code", "band", "pump_code", "level_code")]
+    wanted += [f"relock_{first}_{second}_{step}_ns" for first, second in RELOCKS for step in RELOCK_STEPS]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise spice.SimulationError(f"the logic closure printed no {', '.join(missing)}")
+    for line in result.stdout.splitlines():
+        log(f"closure: {line}")
+    return values
+
+
+def model_figures(folder):
+    """Relock and cold start from the logic's closure, and bandwidth and peaking at every divide
+    with the band and trim code that the logic chose from its own counts."""
+    folder = Path(folder)
+    figures, blocks, common, measured = chip_figures(folder)
+    chip = chip_model.from_figures(figures)
+    values = closure(figures, folder)
+    points = {}
+    for divide in params.DIVIDES:
+        band, code = int(values[f"band_{divide}"]), int(values[f"gain_code_{divide}"])
+        if band >= measured:
+            raise spice.SimulationError(f"the logic chose band {band} for N = {divide}, above the measured bands")
+        points[divide] = (band, code) + tuple(gain.lock_point(chip, band, divide))
+    charges = dict(zip(points, in_parallel(*[
+        lambda divide=divide, point=point: gm_charge(blocks.folder / f"n{divide}", point[2], point[1], common)
+        for divide, point in points.items()])))
+    results = {}
+    base = None
+    for divide, (band, code, v_lock, kvco, amplitude) in points.items():
+        charge, offset = charges[divide]
+        loop_params = params.from_blocks(dict(
+            kpd_v=amplitude, gm_s=charge / chip.loop.tp_s, tp_s=chip.loop.tp_s,
+            pulse_delay_s=chip.loop.pulse_delay_s, kvco_hz_per_v=kvco, vmid_v=v_lock,
+            rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"))).with_divide(divide)
+        results[divide] = linear.figures(loop_params)
+        log(f"n {divide}: band {band}, code {code}{' (full scale)' if code == gain.CODES - 1 else ''}, vctrl "
+            f"{v_lock:.3f} V, kvco {kvco / 1e9:.3f} GHz/V, amplitude {amplitude:.3f} V, gm "
+            f"{charge / chip.loop.tp_s * 1e6:.2f} uS, gm offset {offset * 1e3:+.1f} mV, bandwidth "
+            f"{results[divide]['bandwidth_mhz']:.2f} MHz, peaking {results[divide]['peaking_db']:.2f} dB")
+        pump = int(values[f"pump_code_{divide}"])
+        fn, zeta = gain.fll_dynamics(chip.pump(pump), kvco, divide, chip.loop.r1_ohm, chip.loop.c1_f,
+                                     chip.loop.boost_ratio)
+        log(f"n {divide}: fll pump scale {pump}, icp {chip.pump(pump) * 1e6:.1f} uA, boost "
+            f"{chip.loop.boost_ratio:.2f} times, natural frequency {fn / 1e6:.2f} MHz, damping {zeta:.2f}, "
+            f"preset level code {int(values[f'level_code_{divide}'])}")
+        if divide == N_LOCK:
+            base = loop_params
+            lock = band, v_lock
+    for divide in params.DIVIDES:
+        print(f"bandwidth_mhz = {results[divide]['bandwidth_mhz']:.4g}")
+        print(f"peaking_db = {results[divide]['peaking_db']:.4g}")
+    for first, second in RELOCKS:
+        log(f"relock {first} to {second}: " + ", ".join(
+            f"{step} at {values[f'relock_{first}_{second}_{step}_ns']:.0f} ns" for step in RELOCK_STEPS)
+            + " after the divide write")
+    print(f"relock_ns = {values['relock_ns']:.4g}")
+    print(f"cold_start_ns = {values['cold_start_ns']:.4g}")
+    bandwidths = [entry["bandwidth_mhz"] for entry in results.values()]
+    log(f"margins: bandwidth {min(bandwidths) - BANDWIDTH_MHZ[0]:+.2f} MHz above {BANDWIDTH_MHZ[0]} and "
+        f"{BANDWIDTH_MHZ[1] - max(bandwidths):+.2f} MHz under {BANDWIDTH_MHZ[1]}, peaking "
+        f"{PEAKING_DB - max(entry['peaking_db'] for entry in results.values()):+.2f} dB, relock "
+        f"{RELOCK_NS - values['relock_ns']:+.0f} ns ({RELOCK_STRETCH_NS - values['relock_ns']:+.0f} ns to the "
+        f"stretch), cold start {COLD_START_NS - values['cold_start_ns']:+.0f} ns "
+        f"({COLD_START_GOAL_NS - values['cold_start_ns']:+.0f} ns to the {COLD_START_GOAL_NS} ns goal)")
+    inside = sum(abs(value / BANDWIDTH_GOAL_MHZ - 1) <= 0.2 for value in bandwidths)
+    log(f"bandwidth goal {BANDWIDTH_GOAL_MHZ} MHz within 20%: {inside} of {len(bandwidths)} divides, "
+        f"{min(bandwidths):.2f} to {max(bandwidths):.2f} MHz")
+    try:
+        pull_in = model_loop.pull_in(base, cycles=PULL_IN_CYCLES)
+    except ValueError as error:
+        pull_in = PULL_IN_CYCLES * T_REF * 1e9
+        log(f"pull-in: {error}; pullin_ns is given as the modelled span")
+    print(f"pullin_ns = {pull_in:.4g}")
+    print(f"gm_range_ratio = {blocks.headroom():.4g}")
+    estimate = noise_bench.estimate(folder / "noise", base, *lock, log=log)
+    print(f"jitter_ps = {estimate['jitter_ps']:.4g}")
+    return base
+
+
+def main():
+    if len(sys.argv) > 2:
+        raise SystemExit(__doc__)
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log(f"corner {spice.corner_name()}, {spice.corner_value('vdd')} V, {spice.corner_value('temp')} C")
+    model_figures(folder)
+
+
+if __name__ == "__main__":
+    spice.entry("model", main)

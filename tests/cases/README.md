@@ -2,8 +2,8 @@
 
 | file | what it holds | made by |
 |---|---|---|
-| logic_tt.json | block figures of the typical corner as the logic bench's closure reads them (band table, amplitudes, full-scale gm, pulse width, the pump's current at each scale code, boost, zones and idle leakage, the preset levels and preset resistance, vmid, the window and the timer, and the first divided-edge lag of 0.3 ns that the model bench gives its cold starts) | `python3 benches/loop.py model` at tt writes `chip_figures.json` in its run folder; bands 14 and 15 were added from `benches/osc.py`'s band runs at tt, because the bench's sweep scales the table down to 0.7 |
-| logic_ss.json | the same figures of the slow corner (0.665 V, 125 °C, passives +20%), for the logic bench's relocks on the slow bands | `python3 benches/loop.py model` at ss, as for tt |
+| logic_tt.json | block figures of the typical corner as the logic bench's closure reads them (band table, amplitudes, full-scale gm, pulse width, the pump's current at each scale code, boost, zones and idle leakage, the preset levels and preset resistance, vmid, the window and the timer, and the first divided-edge lag of 0.3 ns that the model bench gives its cold starts) | `python3 benches/model_bench.py` at tt writes `chip_figures.json` in its run folder; bands 14 and 15 were added from `benches/osc.py`'s band runs at tt, because the bench's sweep scales the table down to 0.7 |
+| logic_ss.json | the same figures of the slow corner (0.665 V, 125 °C, passives +20%), for the logic bench's relocks on the slow bands | `python3 benches/model_bench.py` at ss, as for tt |
 
 Both files are the model bench's own output at commit 37c57c0 (the transistor pump's boost of 5.0 times its current included).
 
