@@ -51,7 +51,8 @@ pytest:
 
 signoff: pending
 	@start=$$(date +%s); signoff run signoff/obeliq.toml; status=$$?; \
-	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; exit $$status
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "sign-off CPU time of the shell and its children, user and system (times):"; times; exit $$status
 
 pending:
 	@echo "signoff/pending:"
