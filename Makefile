@@ -25,6 +25,9 @@ iq: deps
 model: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/model_bench.py build/model/$(CORNER)
 
+lock-deck: deps
+	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/lock_deck.py build/lock_deck/$(CORNER)
+
 bringup:
 	sh bringup/build.sh build/bringup/libobeliq_bringup.so
 
