@@ -5,7 +5,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power clean
+.PHONY: all deps lock osc model lock-deck logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power clean
 
 all: lock
 
