@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import sys
@@ -11,6 +12,8 @@ import osc
 
 BANDS = (0, 15)
 TEMPS = (-40, 125)
+HOT = 125
+TEMP_STEP = 5
 
 # drain, source and device of every tail-path transistor
 DEVICES = {
@@ -33,13 +36,18 @@ def operating_point(folder, band, vctrl):
                     for ring, held in (("ip", "hip"), ("in", "hin"), ("qp", "hqp"), ("qn", "hqn")))
     text = text.replace(f".param vc={osc.VCTRL[1]}", f".param vc={vctrl}")
     text = text.replace(f"vdd vdd 0 pwl(0 0 {osc.RAMP} {{vdd}})", "vdd vdd 0 {vdd}")
-    probes = []
+    # the operating point does not converge at -40 C, so a temperature sweep from the hot die, where it does,
+    # carries the solution down; at 25 C the sweep's last point matches the direct operating point
+    temp = spice.corner_value("temp")
+    analysis = "op" if temp >= HOT else f"dc temp {HOT} {temp} {-(HOT - temp) / math.ceil((HOT - temp) / TEMP_STEP)}"
+    probes = ["let last = length(v(in)) - 1"]
     for name, (drain, source, device) in DEVICES.items():
         key = re.sub(r"\W", "_", name)
-        probes.append(f"let vds_{key} = v({drain}) - v({source})")
+        probes.append(f"let vds_{key} = v({drain})[last] - v({source})[last]")
         probes.append(f"let sat_{key} = @{device}[vdssat]")
         probes.append(f"print vds_{key} sat_{key}")
-    return text + ".control\nop\n" + "\n".join(probes) + "\nlet common = (v(ip) + v(in)) / 2\nlet tail = v(xring.tail)\nprint common tail\necho obeliq_run_complete\n.endc\n.end\n"
+    probes += ["let common = (v(ip)[last] + v(in)[last]) / 2", "let tail = v(xring.tail)[last]", "print common tail"]
+    return text + f".control\n{analysis}\n" + "\n".join(probes) + "\necho obeliq_run_complete\n.endc\n.end\n"
 
 
 def main():
