@@ -42,6 +42,16 @@ def log(text):
     print(text, flush=True)
 
 
+def bench_folder(arguments, usage):
+    """The run folder of a bench from its one optional argument or sign-off's folder, made, with the corner logged."""
+    if len(arguments) > 1:
+        raise SystemExit(usage)
+    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log(f"corner {spice.corner_name()}, {spice.corner_value('vdd')} V, {spice.corner_value('temp')} C")
+    return folder
+
+
 def in_parallel(*calls):
     """Results of calls (functions of no argument) in their order, with at most WORKERS running at once.
 

@@ -3,7 +3,6 @@
     python3 benches/lock_deck.py [FOLDER]
 """
 
-import os
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -18,9 +17,9 @@ from model import loop as model_loop  # noqa: E402
 from obeliq import measure, spice  # noqa: E402
 from block_figures import operating_point  # noqa: E402
 from deck import (DV_START, FIRST_EDGE, F_REF, N_LOCK, RING_START, RUN_NS, SETTLE_CYCLES, T_REF, arming,  # noqa: E402
-                  find_lock_voltage, first_edge_error, log, phase_errors, run_whole)
+                  find_lock_voltage, bench_folder, first_edge_error, log, phase_errors, run_whole)
 from loop import DETECTOR, LOCK_LIMIT, LOCKED_CYCLES, measured_detector, pump_activity  # noqa: E402
-from settling import model_settling, start_state  # noqa: E402
+from settling import model_settling, next_start, placement_status, start_state  # noqa: E402
 
 PLACEMENTS = 7
 
@@ -44,8 +43,7 @@ def placed_start(folder, start, v_lock, offset_v, settle):
         shortfall = v_lock - float(np.interp(edge, opened["time"], opened["c1"]))
         log(f"placement {index}: reference {shift * 1e12:.1f} ps late, vctrl {excess * 1e3:.2f} mV above C1 and C1 "
             f"{shortfall * 1e3:.3f} mV under the lock voltage, first error expected {error * 1e12:+.2f} ps")
-        placed = abs(error + period / 4) < 0.5e-12
-        held = abs(excess - DV_START) < 0.3e-3 and abs(shortfall) < 0.1e-3
+        placed, held = placement_status(error, excess, shortfall, period)
         if placed and held:
             break
         if index == PLACEMENTS - 1:
@@ -54,25 +52,12 @@ def placed_start(folder, start, v_lock, offset_v, settle):
         shift = (shift + error + period / 4) % period
         if held:
             continue
-        aim_gain, lift_gain = 1.0, 1.0
-        if previous is not None:
-            last_aim, last_lift, last_excess, last_shortfall = previous
-            if aim != last_aim:
-                aim_gain = min(max((excess - last_excess) / (aim - last_aim), 0.2), 1.5)
-            if lift != last_lift:
-                lift_gain = min(max((last_shortfall - shortfall) / (lift - last_lift), 0.2), 1.5)
-        previous = aim, lift, excess, shortfall
-        aim += (DV_START - excess) / aim_gain
-        lift += shortfall / lift_gain
+        aim, lift, previous = next_start(previous, aim, lift, excess, shortfall)
     return opened, shift
 
 
 def main():
-    if len(sys.argv) > 2:
-        raise SystemExit(__doc__)
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    log(f"corner {spice.corner_name()}, {spice.corner_value('vdd')} V, {spice.corner_value('temp')} C")
+    folder = bench_folder(sys.argv[1:], __doc__)
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
 

@@ -5,7 +5,6 @@
 
 import dataclasses
 import json
-import os
 import subprocess
 import sys
 from dataclasses import replace
@@ -22,7 +21,7 @@ import sspd  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from obeliq import measure, spice  # noqa: E402
 from block_figures import operating_point  # noqa: E402
-from deck import FIRST_EDGE, F_REF, N_LOCK, RUN_NS, SETTLE_CYCLES, T_REF, find_lock_voltage, in_parallel, log  # noqa: E402
+from deck import FIRST_EDGE, F_REF, N_LOCK, RUN_NS, SETTLE_CYCLES, T_REF, bench_folder, find_lock_voltage, in_parallel, log  # noqa: E402
 from locked import CYCLES, locked_cycles  # noqa: E402
 from settling import model_settling, settling_run  # noqa: E402
 
@@ -256,12 +255,7 @@ def main():
             index = arguments.index(option)
             options[option] = arguments[index + 1]
             del arguments[index:index + 2]
-    if len(arguments) > 1:
-        raise SystemExit(__doc__)
-    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    log(f"corner {spice.corner_name()}, {spice.corner_value('vdd')} V, {spice.corner_value('temp')} C")
+    folder = bench_folder(arguments, __doc__)
 
     point, blocks, code, pump = operating_point(folder)
     result = transistor_loop(folder, blocks, point["band"], code, pump, point["vctrl"], point["kvco"])

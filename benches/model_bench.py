@@ -5,7 +5,6 @@ loop's bandwidth, peaking, relock, cold start, pull-in and jitter estimate.
 """
 
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +19,7 @@ from model import gain, linear, params  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from obeliq import spice  # noqa: E402
 from block_figures import chip_figures, gm_charge  # noqa: E402
-from deck import N_LOCK, T_REF, in_parallel, log  # noqa: E402
+from deck import N_LOCK, T_REF, bench_folder, in_parallel, log  # noqa: E402
 
 
 PULL_IN_CYCLES = 5000
@@ -126,11 +125,7 @@ def model_figures(folder):
 
 
 def main():
-    if len(sys.argv) > 2:
-        raise SystemExit(__doc__)
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    log(f"corner {spice.corner_name()}, {spice.corner_value('vdd')} V, {spice.corner_value('temp')} C")
+    folder = bench_folder(sys.argv[1:], __doc__)
     model_figures(folder)
 
 

@@ -37,6 +37,27 @@ def start_state(v_lock, edge, aim=DV_START):
     return v_c1, v_c1 + excess
 
 
+def placement_status(error, excess, shortfall, period):
+    """Whether a placement run put the first error at -90 degrees, and vctrl and C1 where the start aims."""
+    return abs(error + period / 4) < 0.5e-12, abs(excess - DV_START) < 0.3e-3 and abs(shortfall) < 0.1e-3
+
+
+def next_start(previous, aim, lift, excess, shortfall):
+    """The start's next aim and lift from a placement run, and the record for the one after.
+
+    The power-up takes more charge as the start rises, so each step is scaled
+    by the response of the last.
+    """
+    aim_gain, lift_gain = 1.0, 1.0
+    if previous is not None:
+        last_aim, last_lift, last_excess, last_shortfall = previous
+        if aim != last_aim:
+            aim_gain = min(max((excess - last_excess) / (aim - last_aim), 0.2), 1.5)
+        if lift != last_lift:
+            lift_gain = min(max((last_shortfall - shortfall) / (lift - last_lift), 0.2), 1.5)
+    return aim + (DV_START - excess) / aim_gain, lift + shortfall / lift_gain, (aim, lift, excess, shortfall)
+
+
 def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, offset_v, settle, placements=7):
     """The lock row's start and settling with the ring and dividers behavioural, every other block transistors.
 
@@ -67,8 +88,7 @@ def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, 
             f"{instant * 1e12:.1f} ps after the edge, vctrl {excess * 1e3:.2f} mV above C1 and C1 "
             f"{shortfall * 1e3:.3f} mV under the lock voltage, first error expected {error * 1e12:+.2f} ps with "
             f"{settle * 1e12:+.2f} ps of model settling")
-        placed = abs(error + period / 4) < 0.5e-12
-        held = abs(excess - DV_START) < 0.3e-3 and abs(shortfall) < 0.1e-3
+        placed, held = placement_status(error, excess, shortfall, period)
         if placed and held:
             break
         if index == placements - 1:
@@ -77,17 +97,7 @@ def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, 
         if held:
             phase0 += 2 * np.pi * (error + period / 4) / period
             continue
-        # the power-up takes more charge as the start rises, so each step is scaled by the response of the last
-        aim_gain, lift_gain = 1.0, 1.0
-        if previous is not None:
-            last_aim, last_lift, last_excess, last_shortfall = previous
-            if aim != last_aim:
-                aim_gain = min(max((excess - last_excess) / (aim - last_aim), 0.2), 1.5)
-            if lift != last_lift:
-                lift_gain = min(max((last_shortfall - shortfall) / (lift - last_lift), 0.2), 1.5)
-        previous = aim, lift, excess, shortfall
-        aim += (DV_START - excess) / aim_gain
-        lift += shortfall / lift_gain
+        aim, lift, previous = next_start(previous, aim, lift, excess, shortfall)
 
     reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
     phase = 2 * np.pi * N_LOCK * F_REF * reference + float(np.interp(reference, opened["time"], opened["phase"]))
