@@ -55,7 +55,7 @@ vpreset presetsource 0 {{vdd}}
 rpreset presetsource preset 1k
 {code_sources(MID_CODE)}xbias vmid bp bn vdd 0 bias
 xlevels preset l0 l1 l2 l3 vmid vdd 0 levels
-xlpf vctrl c1 preset vmid vdd 0 lpf
+xlpf vctrl c1 preset 0 vmid vdd 0 lpf
 .ic v(c1)={start} v(vctrl)={start}
 .tran 50p {STOP} uic
 .control
@@ -89,7 +89,7 @@ vdd vdd 0 {{vdd}}
 vpreset preset 0 pwl(0 0 {PRESET_RISE * 1e12:.1f}p 0 {(PRESET_RISE + PRESET_EDGE) * 1e12:.1f}p {{vdd}} {fall * 1e12:.1f}p {{vdd}} {(fall + PRESET_EDGE) * 1e12:.1f}p 0)
 {code_sources(code)}xbias vmid bp bn vdd 0 bias
 xlevels preset l0 l1 l2 l3 vmid vdd 0 levels
-xlpf vctrl c1 preset vmid vdd 0 lpf
+xlpf vctrl c1 preset 0 vmid vdd 0 lpf
 .ic v(c1)={start} v(vctrl)={start} v(vmid)={{vdd*15/28}}
 .tran 50p {RELEASE_STOP:.4g} 0 {RELEASE_STEP_LIMIT:.4g} uic
 .control
@@ -172,7 +172,7 @@ vpreset preset 0 0
 xlevels preset l0 l1 l2 l3 vmid vdd 0 levels
 vforce vctrl 0 {level}
 vforcec c1 0 {level}
-xlpf vctrl c1 preset vmid vdd 0 lpf
+xlpf vctrl c1 preset 0 vmid vdd 0 lpf
 .control
 tran 50p {LEAK_STOP:.4g} 0 1n uic
 meas tran leak_a avg i(vforce) from={LEAK_SETTLE:.4g} to={LEAK_STOP:.4g}

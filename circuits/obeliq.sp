@@ -1,6 +1,6 @@
 * obeliq top level
 .subckt obeliq ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 s0 s1 s2 s3
-+ fll_en dz_sel boost_en ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss
++ fll_en dz_sel boost_en pull ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss
 
 * reference
 xrefbuf ref_in ref vdd vss refbuf
@@ -17,7 +17,7 @@ xgm hp hn pulse_gated g0 g1 g2 vctrl vdd vss bn gm
 xwindow hp hn hqp hqn ref m0 m1 m2 m3 near vdd vss window
 
 * filter and bias
-xlpf vctrl c1 preset vmid vdd vss lpf
+xlpf vctrl c1 preset pull vmid vdd vss lpf
 xbias vmid bp bn vdd vss bias
 xlevels preset pl0 pl1 pl2 pl3 vmid vdd vss levels
 xtimer tp_run tp_trip vdd vss bp timer

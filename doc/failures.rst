@@ -140,6 +140,8 @@ A copy of the chip model that holds C1 at its preset level for the first 16 cycl
 
 That step was built and run but not kept. The filter's vctrl switch got its own gate (preset and not pull), the top level a pull input, and the sequencer raised pull with rstn at the release and dropped it with the preset when the boost started. With a hold of 24 cycles the closure relocked in 556 to 900 ns at ss and 484 to 744 ns at tt over first lags of 0.1 to 0.7 ns, so the row would be met with about 100 ns to spare. Two cases of the logic bench then failed. A dead gm at N = 16 reached the lock flag, because the FLL now leaves the ring so close to its frequency that a ring without gm stays inside the near window for 256 cycles, and the relocks from 40 spread phases with a prediction 50 MHz high took up to 1224 ns at ss. The hold therefore waits for a positive check that the sampling loop corrects an error before lock is flagged.
 
+The hold is now built (``pull`` in ``circuits/lpf.sp``, the top level and the sequencer) together with that check. After 16 cycles of ``near`` in settle the logic gives one pump pulse of 400 ps at the divide's scale, which moves the phase 43 to 61 ps out of a window of ±11 to ±16 ps, and requires ``near`` to fall within 8 cycles and to return within 64 before the 256-cycle count (``doc/logic.rst``). A kick at every lock cost 70 to 110 ns of relock at ss, with the worst lag at 972 to 1036 ns for kicks after 1 to 16 cycles of ``near``, because the kick lands after the loop has settled and adds its own 10 to 14 cycles of recovery. The check therefore runs once after each start and each failure, and a divide change from locked relies on the lock before it. The corner closure then relocks in 556 to 904 ns at ss and 484 to 744 ns at tt. The kick is not yet in the pump circuit, so the check runs in the RTL and the model only.
+
 Preset levels and the open preset switches
 ------------------------------------------
 

@@ -61,6 +61,12 @@ Ports
    * - boost_en
      - out
      - boost enable: the pump's boost into C1 runs while ``boost_en`` is high and ``dz_sel`` is low
+   * - pull
+     - out
+     - with ``preset`` high, opens the filter's vctrl switch alone, so C1 stays at the level ``pl`` while vctrl is free
+   * - kick
+     - out
+     - one reference cycle high: one up pulse of the pump (``KICK_WIDTH`` = 400 ps at the scale ``ps``) into vctrl
    * - ss_en
      - out
      - gates the gm pulse
@@ -111,11 +117,11 @@ Sequencer
      - preset at vmid, ``rstn`` low for the first 10 cycles, three search windows, the first after ``PRESET_SETTLE`` cycles
      - band confirmed: acquire; target outside the table: failure
    * - acquire (5)
-     - preset released, charge pump on with the acquire zone, boost from ``BOOST_HOLD`` = 16 cycles after the release of ``rstn``
+     - after a preset, C1 held at the level and vctrl free (``pull``) until ``BOOST_HOLD`` = 24 cycles after the release of ``rstn``; then preset released, charge pump on with the acquire zone, boost on
      - hand-off (below): settle; 500 cycles: failure
    * - settle (6)
-     - gm on, locked zone, boost off
-     - ``near`` high for 256 consecutive cycles: locked; 512 cycles: failure
+     - gm on, locked zone, boost off; the gm check (below) unless a working gm has been shown since the last start or failure
+     - ``near`` high for 256 consecutive cycles after the check: locked; a missed step of the check or 512 cycles: failure
    * - locked (7)
      - lock flag; window counts and ``near`` checked
      - a count off by more than one, or ``near`` in fewer than 192 of 256 cycles: loss of lock, counted as a failure
@@ -186,12 +192,12 @@ Outputs by state:
      - 0
    * - acquire
      - 1
-     - 0
-     - 8
+     - 1 while ``pull``, then 0
+     - predicted while ``pull``, then 8
      - 1
      - 1
      - 0
-     - 0 until 16 cycles after the release, then 1
+     - 0 until 24 cycles after the release, then 1
      - 0
    * - settle, locked
      - 1
@@ -212,7 +218,7 @@ Outputs by state:
      - 0
      - 0
 
-``boost_en`` rises ``BOOST_HOLD`` cycles after the release of ``rstn``. After a preset the release comes with the entry to acquire, and the divided edge's first phase against the reference is random (0.1 to 0.7 ns late). The pump alone pulls that phase in, into vctrl, because boost pulses during the pull-in would leave C1 several MHz off, which the sampling loop removes only with its R1·C1 time constant. After a search the release lies more than 16 cycles back, so the boost runs from the start of acquire.
+``pull`` rises with ``rstn`` on the edge that ends a confirmed preset and falls with ``preset`` when ``boost_en`` rises, ``BOOST_HOLD`` cycles after the release of ``rstn``. ``kick`` is high for one cycle of the gm check in settle and low in every other state. While ``pull`` is high the filter's vctrl switch is open and its C1 switch stays closed, with ``pl`` kept at the predicted code. The divided edge's first phase against the reference is random (0.1 to 0.7 ns late), and the pump alone pulls it in through vctrl, whose charge would otherwise end on C1 through R1 and leave C1 3 to 5 MHz off, which the sampling loop removes only with its R1·C1 time constant. With C1 held, that charge flows back into the level divider, and C1 starts the FLL's settling at the prediction. After a search the release lies more than 24 cycles back, so there is no hold and the boost runs from the start of acquire.
 
 ``ps`` is 0 in off and while the table is not valid, and otherwise holds the pump code of the divide in use, so it is set long before ``fll_en`` rises. A lost reference resets the held registers, which leaves ``pl`` at 8 while the hold raises the preset.
 
@@ -260,7 +266,59 @@ One count of the short window is 2/(WS·T_ref) = 62.5 MHz of ring frequency. On 
 Lock detection
 --------------
 
-In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse at all in the last ``HANDOFF_QUIET`` = 4 cycles. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after ``near`` has been high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to be positive. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. After the FLL's hand-off a ring without a working gm drifts by only 0.1 to 0.4 ps a cycle, so the lock needs 256 cycles in the window, not 16, before a dead gm can be told from a lock. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
+In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse at all in the last ``HANDOFF_QUIET`` = 4 cycles. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after the gm check and then ``near`` high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to be positive. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
+
+gm check
+--------
+
+With C1 held through the pull-in, the FLL can leave the ring within a few kHz of N·f_ref, and a ring without a working gm then drifts by less than 0.01 ps a cycle. If the hand-off leaves its phase inside the window, ``near`` stays high as in a lock. Settle therefore moves the phase by a known step and requires the sampling loop to bring it back before lock is flagged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Step
+     - Action
+     - Leaves when
+   * - hold (0)
+     - ``near`` counted
+     - ``near`` high for ``CONFIRM_HOLD`` consecutive cycles: ``kick`` for one cycle, kicked; ``SETTLE_TIMEOUT`` cycles from the entry: failure
+   * - kicked (1)
+     - waits for the step to leave the window
+     - ``near`` low: return; ``KICK_WATCH`` cycles from the kick: failure
+   * - return (2)
+     - waits for the loop to bring the phase back
+     - ``near`` high: final, and the check is passed; ``RETURN_LIMIT`` cycles from the kick: failure
+   * - final (3)
+     - the lock count
+     - ``near`` high for ``LOCK_CYCLES`` consecutive cycles: locked; ``SETTLE_TIMEOUT`` cycles from the return: failure
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Parameter or register
+     - Value
+     - Function
+   * - ``CONFIRM_HOLD``
+     - 16
+     - cycles of ``near`` before the kick, so that the phase is inside the window when it is moved
+   * - ``KICK_WATCH``
+     - 8
+     - cycles for the synchronised ``near`` to fall after the kick (it falls within 1 to 2 in the model)
+   * - ``RETURN_LIMIT``
+     - 64
+     - cycles from the kick for ``near`` to return (10 to 14 in the model at tt and ss)
+   * - ``KICK_WIDTH``
+     - 400 ps
+     - width of the pump pulse of the kick, a circuit figure (``kick_s`` in ``model/chip.py``)
+   * - ``proven``
+     - register
+     - set when the check passes, cleared at every start, every failure and in off; a settle entered with it set goes straight to the lock count
+
+The kick is an up pulse of the pump at the divide's own scale code, in the gm pulse's window and into vctrl alone. The pump code holds Icp·K_VCO/N near its target, so the step comes out at 43 to 61 ps on the tt and ss figures (32 to 45 ps for 300 ps), against a window of ±11 to ±16 ps. A ring at any point inside the window therefore leaves it by at least 11 ps, and without gm it does not come back, because 64 cycles of drift under 0.1 ps a cycle move it at most 6.4 ps. Faster drifts are caught as before by the 256-cycle count. The kick also puts 0.2 to 0.35 mV on C1, which drives a ring without gm further out. A working loop returns into the window 10 to 14 cycles after the kick.
+
+Each check costs 70 to 110 ns of settling at ss, so it runs once after each start and each failure, that is at every cold start and after every failed attempt, and a divide change from locked keeps the proof of the lock before it. A gm that dies while the loop is locked is not seen by the check, and the ``near`` blocks of locked find it only once it drifts out. The kick needs a kick input on the pump (one up pulse of the enabled legs, 400 ps in the locked zone), which is not yet in ``circuits/cp.sp`` or the top level, so the check runs in the RTL and the model only.
 
 Registers
 ---------
@@ -410,11 +468,11 @@ Verification
    * - Case
      - Checks
    * - cold_start
-     - lock at each N from off through the bring-up library
+     - lock at each N from off through the bring-up library, with one kick before the lock flag
    * - relock
      - 16 to 20, 20 to 16, 12 to 20 and 20 to 12 from lock points 80 mV either side of vmid, with the target half a band step from vmid
    * - relock_predicted
-     - 12 to 20 and 20 to 12 on the typical table: preset, acquire, settle and locked in that order, preset and ``rstn`` released on one edge, ``boost_en`` low for the first 16 cycles after the release and high from then to the hand-off, hand-off no earlier than four windows after the release and with C1 within 6 MHz
+     - 12 to 20 and 20 to 12 on the typical table: preset, acquire, settle and locked in that order, preset and ``rstn`` released on one edge, ``pull`` and ``preset`` high and ``boost_en`` low for the first 24 cycles after the release, then ``boost_en`` high to the hand-off, no kick, hand-off no earlier than four windows after the release and with C1 within 6 MHz
    * - relock_phases
      - at tt and ss, with the band of each divide scaled after calibration so that its prediction leaves the ring 12 or 50 MHz above or below N·f_ref: 40 relocks in a row alternating 16 to 20 and 20 to 16, the counter's first lag spread over ±0.4 ns and the ring's phase spread over the cycle; the checks of relock_predicted at every relock, and each relock time logged
    * - prediction_outside
@@ -429,6 +487,8 @@ Verification
      - a divider that drops alternate edges above the first band past 5 GHz
    * - no_band, dead_gm
      - fail with the no-band flag within the bound, never a lock flag
+   * - dead_gm_exact
+     - a dead gm at N = 12, 16 and 20 with the ring placed exactly on frequency at every hand-off, no leakage, and its phase inside or outside the window: fail within the bound, never a lock flag
    * - reference_loss
      - the reference lost for 2 µs
    * - jitter_lock
@@ -481,4 +541,4 @@ The preset and its count take 44 cycles (176 ns) of each relock, and the corner 
      - 500 / 508 / 416 / 576 ns
      - 448 / 596 / 612 / 584 ns
 
-A dead gm is caught because a ring without a working gm drifts through the window after the hand-off. The drift comes from the residual frequency error that the FLL leaves, 0.1 to 0.4 ps a cycle in the bench's cases, and a residual much smaller than 0.1 ps a cycle would let a dead gm hold ``near`` for 256 cycles. The logic has no way to tell such a ring from a lock until the drift takes it out of the window, where the 256-cycle ``near`` blocks report the loss.
+A dead gm is caught by the gm check, which the ``dead_gm_exact`` cases test with the ring left exactly on frequency, no leakage and the hand-off phase at 0.8 of the window's edge on the late side (inside) or 1.5 times it on the early side (outside).

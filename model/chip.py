@@ -47,6 +47,7 @@ class ChipParams:
     jitter_s: float = 0.0  # rms at the sampling instant
     divider_limit_hz: float = float("inf")  # the divider drops alternate edges above this
     dead_gm: bool = False
+    kick_s: float = 400e-12  # the confirm step's pump pulse, at the divide's pump scale
 
     def __post_init__(self):
         table = np.asarray(self.band_table_hz, dtype=float)
@@ -141,6 +142,8 @@ class Controls:
     fll_en: bool = False
     dz_sel: bool = False
     boost_en: bool = False
+    pull: bool = False
+    kick: bool = False
     ss_en: bool = False
     tp_run: bool = False
 
@@ -182,10 +185,13 @@ def filter_matrix(params, kvco, preset):
     """d/dt of (v_ctrl, v_c1, phase, i_ctrl, i_c1, level, drift)."""
     loop = params.loop
     r1, c1, c2 = loop.r1_ohm, loop.c1_f, loop.c2_f
-    g_preset = 1 / params.preset_ohm if preset else 0.0
+    # preset is (vctrl's switch, C1's switch), or one flag for both
+    on_ctrl, on_c1 = (preset, preset) if isinstance(preset, bool) else preset
+    g_ctrl = 1 / params.preset_ohm if on_ctrl else 0.0
+    g_c1 = 1 / params.preset_ohm if on_c1 else 0.0
     matrix = np.zeros((7, 7))
-    matrix[0, :] = [-(1 / r1 + g_preset) / c2, 1 / (r1 * c2), 0, 1 / c2, 0, g_preset / c2, 0]
-    matrix[1, :] = [1 / (r1 * c1), -(1 / r1 + g_preset) / c1, 0, 0, 1 / c1, g_preset / c1, 0]
+    matrix[0, :] = [-(1 / r1 + g_ctrl) / c2, 1 / (r1 * c2), 0, 1 / c2, 0, g_ctrl / c2, 0]
+    matrix[1, :] = [1 / (r1 * c1), -(1 / r1 + g_c1) / c1, 0, 0, 1 / c1, g_c1 / c1, 0]
     matrix[2, 0] = -2 * np.pi * kvco
     matrix[2, 6] = 1.0
     return matrix
@@ -213,7 +219,7 @@ class Chip:
         Without the preset the closed form of model.loop serves, about the
         voltage v_ref at which the linearised ring runs at N * f_ref.
         """
-        closed = kvco > 0 and not preset
+        closed = kvco > 0 and not any(preset if isinstance(preset, tuple) else (preset,))
         key = (duration, kvco, preset)
         step = self._cache.get(key)
         if step is None:
@@ -286,21 +292,26 @@ class Chip:
         i_cp = direction * icp
         i_boost = direction * loop.boost_ratio * icp if controls.boost_en and not controls.dz_sel else 0.0
 
-        # filter and ring over the cycle
+        # filter and ring over the cycle; pull opens vctrl's preset switch alone
+        switches = (bool(controls.preset and not controls.pull), bool(controls.preset))
         level = params.level(controls.pl)
         drift = 2 * np.pi * (kvco * v_start - (ring_hz - f_out)) if running else 2 * np.pi * f_out
         x = np.array([state.v_ctrl, state.v_c1, 0.0, 0.0, 0.0, level, drift])
         pulse_start = loop.pulse_delay_s - loop.sampler_offset_s
         pulse_stop = pulse_start + loop.tp_s
-        marks = sorted({0.0, width, pulse_start, pulse_stop, self.t_ref})
+        # the kick is one up pulse of the pump in the gm pulse's window, into vctrl alone
+        kick_stop = pulse_start + params.kick_s if controls.kick and controls.fll_en and running else pulse_start
+        marks = sorted({0.0, width, pulse_start, pulse_stop, kick_stop, self.t_ref})
         for begin, end in zip(marks[:-1], marks[1:]):
             if end <= begin:
                 continue
             in_pulse = pulse_start <= begin < pulse_stop
             in_pump = begin < width
-            x[3] = (i_gm if in_pulse else 0.0) + (i_cp if in_pump else params.leak_ctrl_a)
+            in_kick = pulse_start <= begin < kick_stop
+            x[3] = ((i_gm if in_pulse else 0.0) + (i_cp if in_pump else params.leak_ctrl_a)
+                    + (icp if in_kick else 0.0))
             x[4] = i_boost if in_pump else params.leak_c1_a
-            x = self.propagate(x, end - begin, kvco, bool(controls.preset))
+            x = self.propagate(x, end - begin, kvco, switches)
         state.v_ctrl = float(np.clip(x[0], *params.vctrl_span_v))
         state.v_c1 = float(np.clip(x[1], 0.0, params.vdd_v))
         advance = x[2] if running else 0.0
@@ -330,7 +341,7 @@ class Chip:
 TIMER_RATIO = 1280
 CHIP_FIELDS = ("band_table_hz", "amplitude_v", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_v",
                "preset_ohm", "pump_a", "leak_ctrl_a", "leak_c1_a", "vctrl_span_v", "near_window_v", "near_offset_v",
-               "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm")
+               "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm", "kick_s")
 
 
 def from_figures(figures):

@@ -15,7 +15,10 @@ module obeliq_sequencer #(
   parameter int PRESET_SETTLE = 36,
   parameter int PRESET_TOLERANCE = 2,
   parameter int HANDOFF_QUIET = 4,
-  parameter int BOOST_HOLD = 16
+  parameter int BOOST_HOLD = 24,
+  parameter int CONFIRM_HOLD = 16,
+  parameter int KICK_WATCH = 8,
+  parameter int RETURN_LIMIT = 64
 ) (
   input  logic              ref_clk,
   input  logic              ref_rst_n,
@@ -51,6 +54,8 @@ module obeliq_sequencer #(
   output logic              fll_en,
   output logic              dz_sel,
   output logic              boost_en,
+  output logic              pull,
+  output logic              kick,
   output logic              ss_en,
   output logic              tp_run,
 
@@ -104,6 +109,12 @@ module obeliq_sequencer #(
   localparam logic [2:0] BEST = 3'd3;
   localparam logic [2:0] NEIGHBOUR = 3'd4;
 
+  // settle steps
+  localparam logic [2:0] HOLD = 3'd0;
+  localparam logic [2:0] KICKED = 3'd1;
+  localparam logic [2:0] RETURN = 3'd2;
+  localparam logic [2:0] FINAL = 3'd3;
+
   // window kinds
   localparam logic [2:0] WINDOW_SHORT = 3'd0;
   localparam logic [2:0] WINDOW_RUN = 3'd1;
@@ -135,6 +146,7 @@ module obeliq_sequencer #(
   logic                  code_start;
   logic                  failures;
   logic                  recalibrated;
+  logic                  proven;
   logic [COUNT_BITS-1:0] fresh;
   logic [3:0]            best;
   logic [11:0]           best_count;
@@ -160,6 +172,7 @@ module obeliq_sequencer #(
   logic                  tp_timed_out;
 
   logic                  preset_level;
+  logic                  pull_next;
   logic                  preset_level_q;
 
   // next values
@@ -173,6 +186,7 @@ module obeliq_sequencer #(
   logic                  code_start_next;
   logic                  failures_next;
   logic                  recalibrated_next;
+  logic                  proven_next;
   logic [COUNT_BITS-1:0] fresh_next;
   logic [3:0]            best_next;
   logic [11:0]           best_count_next;
@@ -180,6 +194,7 @@ module obeliq_sequencer #(
   logic [2:0]            measure_index_next;
   logic                  count_ok_next;
   logic                  scratch_clear;
+  logic                  kick_now;
 
   // strobes into the kept registers
   logic                  clear_table;
@@ -339,6 +354,7 @@ module obeliq_sequencer #(
     code_start_next = 1'b0;
     failures_next = failures;
     recalibrated_next = recalibrated;
+    proven_next = proven;
     fresh_next = fresh;
     best_next = best;
     best_count_next = best_count;
@@ -346,6 +362,7 @@ module obeliq_sequencer #(
     measure_index_next = measure_index;
     count_ok_next = count_ok;
     scratch_clear = 1'b0;
+    kick_now = 1'b0;
 
     clear_table = 1'b0;
     store_band = 1'b0;
@@ -495,9 +512,33 @@ module obeliq_sequencer #(
         else if (timer == TIMER_BITS'(ACQUIRE_TIMEOUT - 1)) failure = 1'b1;
       end
 
+      // a ring that only sits in the window, without a working gm, holds near as well as a
+      // lock does, so one pump pulse moves the phase out and the loop must bring it back
       SETTLE:
-        if (near && near_run == NEAR_BITS'(LOCK_CYCLES - 1)) enter_locked = 1'b1;
-        else if (timer == TIMER_BITS'(SETTLE_TIMEOUT - 1)) failure = 1'b1;
+        case (step)
+          HOLD:
+            if (near && near_run == NEAR_BITS'(CONFIRM_HOLD - 1)) begin
+              kick_now = 1'b1;
+              step_next = KICKED;
+              timer_next = '0;
+            end else if (timer == TIMER_BITS'(SETTLE_TIMEOUT - 1)) begin
+              failure = 1'b1;
+            end
+          KICKED:
+            if (!near) step_next = RETURN;
+            else if (timer == TIMER_BITS'(KICK_WATCH - 1)) failure = 1'b1;
+          RETURN:
+            if (near) begin
+              step_next = FINAL;
+              proven_next = 1'b1;
+              timer_next = '0;
+            end else if (timer == TIMER_BITS'(RETURN_LIMIT - 1)) begin
+              failure = 1'b1;
+            end
+          default:
+            if (near && near_run == NEAR_BITS'(LOCK_CYCLES - 1)) enter_locked = 1'b1;
+            else if (timer == TIMER_BITS'(SETTLE_TIMEOUT - 1)) failure = 1'b1;
+        endcase
 
       LOCKED: begin
         if (window_last) begin
@@ -567,6 +608,9 @@ module obeliq_sequencer #(
     end
     if (write_target && table_valid) code_start_next = 1'b1;
 
+    // a working gm is shown once after every start and every failure
+    if (failure || enter_start || enter_off) proven_next = 1'b0;
+
     // entries
     enter_search_now = 1'b0;
     enter_preset_now = 1'b0;
@@ -623,6 +667,7 @@ module obeliq_sequencer #(
       scratch_clear = 1'b1;
     end else if (enter_settle) begin
       state_next = SETTLE;
+      step_next = proven ? FINAL : HOLD;
       scratch_clear = 1'b1;
     end else if (enter_locked) begin
       state_next = LOCKED;
@@ -634,6 +679,10 @@ module obeliq_sequencer #(
         || enter_acquire || enter_settle || enter_locked)
       timer_next = '0;
   end
+
+  // after a predicted preset C1 stays held at the level, and only vctrl is free, while the pump
+  // pulls the divided edge in; the hold ends as the boost starts
+  assign pull_next = state_next == ACQUIRE && (state == PRESET || (pull && released < HOLD_BITS'(BOOST_HOLD - 1)));
 
   assign preset_level = state_next == START || state_next == CALIBRATE || state_next == PRESET
                         || state_next == SEARCH || state_next == FAIL;
@@ -650,6 +699,8 @@ module obeliq_sequencer #(
       fll_en <= 1'b0;
       dz_sel <= 1'b0;
       boost_en <= 1'b0;
+      pull <= 1'b0;
+      kick <= 1'b0;
       released <= '0;
       ss_en <= 1'b0;
       window_start <= 1'b0;
@@ -658,6 +709,7 @@ module obeliq_sequencer #(
       code_start <= 1'b0;
       failures <= 1'b0;
       recalibrated <= 1'b0;
+      proven <= 1'b0;
       fresh <= '0;
       best <= '0;
       best_count <= '0;
@@ -686,6 +738,7 @@ module obeliq_sequencer #(
       code_start <= code_start_next;
       failures <= failures_next;
       recalibrated <= recalibrated_next;
+      proven <= proven_next;
       fresh <= fresh_next;
       best <= best_next;
       best_count <= best_count_next;
@@ -695,7 +748,7 @@ module obeliq_sequencer #(
 
       // the level of a divide's first window is held while the next band is picked
       if (enter_preset_now) pl <= level_codes[4*divide_slot +: 4];
-      else if (state_next == PRESET) pl <= pl;
+      else if (state_next == PRESET || pull_next) pl <= pl;
       else if (state_next != CALIBRATE) pl <= LEVEL_MID;
       else if (step_next == LEVEL_FIRST || (step_next == PICK && measure_index_next != '0)) pl <= first_level;
       else if (step_next == LEVEL_SECOND) pl <= second_level;
@@ -711,6 +764,8 @@ module obeliq_sequencer #(
       if (!rstn) released <= '0;
       else if (released != HOLD_BITS'(BOOST_HOLD)) released <= released + 1'b1;
       boost_en <= state_next == ACQUIRE && rstn && released >= HOLD_BITS'(BOOST_HOLD - 1);
+      pull <= pull_next;
+      kick <= kick_now && state_next == SETTLE;
 
       if (scratch_clear) begin
         run_count1 <= '0;
@@ -782,7 +837,7 @@ module obeliq_sequencer #(
       preset_level_q <= preset_level;
     end
 
-  assign preset = preset_level_q || held;
+  assign preset = preset_level_q || held || pull;
 
   // band table, gain measurement, settings and events
   always_ff @(posedge ref_clk or negedge ref_rst_n)

@@ -230,3 +230,28 @@ def test_a_running_counter_with_no_valid_modulus_raises():
 def test_figures_without_a_band_table_raise():
     with pytest.raises(ValueError):
         from_figures({"kpd_v": 0.25})
+
+
+def pulled(**controls):
+    """C1 and vctrl after one pump pulse of 300 ps less the zone and 12 quiet cycles."""
+    chip = Chip(params(preset_ohm=500.0), n=16)
+    chip.state.v_ctrl = chip.state.v_c1 = 0.375
+    chip.release_divider()
+    chip.state.lag_s = 300e-12
+    first = chip.step(running(pl=LEVEL_MID, fll_en=True, dz_sel=False, **controls))
+    for _ in range(12):
+        chip.state.lag_s = 0.0
+        last = chip.step(running(pl=LEVEL_MID, fll_en=True, dz_sel=False, **controls))
+    return first, last
+
+
+def test_pull_opens_the_vctrl_switch_and_keeps_c1_at_the_level():
+    first, last = pulled(preset=True, pull=True)
+    both, _ = pulled(preset=True, pull=False)
+    _, free = pulled()
+    # vctrl moves with the pulse only while its switch is open
+    assert first.v_ctrl - 0.375 > 1e-3
+    assert abs(both.v_ctrl - 0.375) < 0.5 * (first.v_ctrl - 0.375)
+    # C1's switch takes the pulse's charge back, which stays on a free C1
+    assert free.v_c1 - 0.375 > 1e-5
+    assert abs(last.v_c1 - 0.375) < 0.3 * (free.v_c1 - 0.375)

@@ -22,7 +22,10 @@ TOP = """module obeliq_ctrl #(
   parameter int PRESET_SETTLE = 36,
   parameter int PRESET_TOLERANCE = 2,
   parameter int HANDOFF_QUIET = 4,
-  parameter int BOOST_HOLD = 16,
+  parameter int BOOST_HOLD = 24,
+  parameter int CONFIRM_HOLD = 32,
+  parameter int KICK_WATCH = 8,
+  parameter int RETURN_LIMIT = 64,
   parameter logic [23:0] GAIN_TARGET_RESET_12 = 24'd32707
 ) ();
 endmodule
@@ -46,15 +49,17 @@ def test_known_bound(tmp_path):
     assert parameters["SETTLE_TIMEOUT"] == 512
     # start 32, timer 1023, scan 16 * 13, levels 5 * (18 + 42 + 42), coder 87
     assert sequence.calibration_cycles(parameters) == 32 + 1023 + 208 + 510 + 87
-    # preset 47, search 46 + 18 + 26, acquire 500, settle 512
-    assert sequence.attempt_cycles(parameters) == 47 + 90 + 500 + 512
-    assert sequence.fail_bound(parameters) == 8 + 2 * 1860 + 3 * 1149
+    # preset 47, search 46 + 18 + 26, acquire 500, settle 512 to the kick, 64 to the return and 512 to lock
+    assert sequence.attempt_cycles(parameters) == 47 + 90 + 500 + 512 + 64 + 512
+    assert sequence.fail_bound(parameters) == 8 + 2 * 1860 + 3 * 1725
 
 
 def test_the_bound_follows_each_time_out(tmp_path):
     base = sequence.fail_bound(sequence.rtl_parameters(write(tmp_path, TOP)))
     longer = TOP.replace("SETTLE_TIMEOUT = 512", "SETTLE_TIMEOUT = 1024")
-    assert sequence.fail_bound(sequence.rtl_parameters(write(tmp_path, longer))) == base + 3 * 512
+    assert sequence.fail_bound(sequence.rtl_parameters(write(tmp_path, longer))) == base + 3 * 2 * 512
+    later = TOP.replace("RETURN_LIMIT = 64", "RETURN_LIMIT = 128")
+    assert sequence.fail_bound(sequence.rtl_parameters(write(tmp_path, later))) == base + 3 * 64
     slower = TOP.replace("PRESET_SETTLE = 36", "PRESET_SETTLE = 72")
     assert sequence.fail_bound(sequence.rtl_parameters(write(tmp_path, slower))) == base + 3 * 2 * 36
 

@@ -75,8 +75,8 @@ STATES = ("off", "start", "calibrate", "preset", "search", "acquire", "settle", 
 OFF, START, CALIBRATE, PRESET, SEARCH, ACQUIRE, SETTLE, LOCKED, FAIL = range(len(STATES))
 STATE_BITS = 4
 
-SETTINGS_BITS = 30
-IRQ_BIT = 29
+SETTINGS_BITS = 32
+IRQ_BIT = 31
 LOCK_ERROR_LIMIT_S = 20e-12
 LOCK_WATCH_CYCLES = 8  # the lock interrupt reaches pclk within this many reference cycles
 RESET_PERIODS = 5
@@ -118,7 +118,8 @@ def decode(word):
     return Controls(band=word & 0xF, m=(word >> 4) & 0xF, g=(word >> 8) & 0x7, pl=(word >> 11) & 0xF,
                     ps=(word >> 15) & 0xF, preset=bool(word >> 19 & 1), vco_en=bool(word >> 20 & 1),
                     rstn=bool(word >> 21 & 1), fll_en=bool(word >> 22 & 1), dz_sel=bool(word >> 23 & 1),
-                    boost_en=bool(word >> 24 & 1), ss_en=bool(word >> 25 & 1), tp_run=bool(word >> 26 & 1))
+                    boost_en=bool(word >> 24 & 1), pull=bool(word >> 25 & 1), kick=bool(word >> 26 & 1),
+                    ss_en=bool(word >> 27 & 1), tp_run=bool(word >> 28 & 1))
 
 
 def find_state(ctrl):
@@ -281,6 +282,9 @@ class Harness:
         self._watch_counter_reset(controls)
         if controls.boost_en and self.state != ACQUIRE:
             self.fail(f"boost_en high in {STATES[self.state] if self.state >= 0 else 'an unknown state'}")
+        if controls.kick and (self.state != SETTLE or decode(self.trace.settings[-1]).kick):
+            self.fail(f"kick high in {STATES[self.state] if self.state >= 0 else 'an unknown state'} "
+                      f"or for more than one cycle")
         controls = self._modelled(controls)
 
         observation = self.chip.step(controls)
@@ -421,10 +425,12 @@ class Harness:
             offsets.append(ring - 2 * controls.m * self.params.loop.f_ref_hz)
         return offsets
 
-    def released_together(self, cycle):
-        """True when preset falls and rstn rises on the reference edge that starts cycle."""
+    def released_with_pull(self, cycle):
+        """True when rstn and pull rise on the reference edge that starts cycle while preset stays high,
+        so that vctrl's switch opens with the counter's release and C1's stays closed."""
         before, after = decode(self.trace.settings[cycle - 1]), decode(self.trace.settings[cycle])
-        return before.preset and not before.rstn and not after.preset and after.rstn
+        return (before.preset and not before.rstn and not before.pull
+                and after.preset and after.pull and after.rstn)
 
     # bus
     async def access(self, address, write=False, data=0):

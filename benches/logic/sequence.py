@@ -8,7 +8,7 @@ TOP = ROOT / "rtl" / "obeliq_ctrl.sv"
 DECLARATION = re.compile(r"^\s*parameter\s+int\s+(\w+)\s*=\s*(.*?)\s*,?\s*$", re.MULTILINE)
 TIMING = ("W", "WS", "WK", "ACQUIRE_TIMEOUT", "SETTLE_TIMEOUT", "LOCK_CYCLES", "TP_TIMEOUT", "START_WAIT",
           "SEARCH_HOLD", "LEVEL_SETTLE", "BAND_GAP", "PRESET_SETTLE", "PRESET_TOLERANCE", "HANDOFF_QUIET",
-          "BOOST_HOLD")
+          "BOOST_HOLD", "CONFIRM_HOLD", "KICK_WATCH", "RETURN_LIMIT")
 
 BANDS = 16
 DIVIDES = 5
@@ -53,11 +53,16 @@ def calibration_cycles(p):
     return p["START_WAIT"] + p["TP_TIMEOUT"] + scan + levels + CODE_CYCLES
 
 
+def settle_cycles(p):
+    """Settle to its last time-out: the hold before the kick, the return after it, then the lock count."""
+    return 2 * p["SETTLE_TIMEOUT"] + max(p["KICK_WATCH"], p["RETURN_LIMIT"])
+
+
 def attempt_cycles(p):
     """Preset, the search after a miss, acquire to its time-out and settle to its time-out."""
     preset = window_cycles(p["PRESET_SETTLE"], p["WS"]) + 1
     search = window_cycles(p["PRESET_SETTLE"], p["WS"]) + CHOOSE_CYCLES + 2 * window_cycles(p["BAND_GAP"], p["WS"])
-    return preset + search + p["ACQUIRE_TIMEOUT"] + p["SETTLE_TIMEOUT"]
+    return preset + search + p["ACQUIRE_TIMEOUT"] + settle_cycles(p)
 
 
 def fail_bound(p):

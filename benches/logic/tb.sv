@@ -43,6 +43,8 @@ module tb;
   wire         fll_en;
   wire         dz_sel;
   wire         boost_en;
+  wire         pull;
+  wire         kick;
   wire         ss_en;
   wire         tp_run;
   wire [31:0]  prdata;
@@ -53,15 +55,16 @@ module tb;
   obeliq_ctrl ctrl (
     .ref_clk(ref_clk), .dclk(dclk), .near(near), .upq(upq), .dnq(dnq), .tp_trip(tp_trip),
     .band(band), .m(m), .g(g), .pl(pl), .ps(ps), .preset(preset), .vco_en(vco_en), .rstn(rstn),
-    .fll_en(fll_en), .dz_sel(dz_sel), .boost_en(boost_en), .ss_en(ss_en), .tp_run(tp_run),
+    .fll_en(fll_en), .dz_sel(dz_sel), .boost_en(boost_en), .pull(pull), .kick(kick), .ss_en(ss_en),
+    .tp_run(tp_run),
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .irq(irq)
   );
 
   // python reads the outputs as one two-state word and a flag that is low while
   // any output bit is x or z
-  wire [61:0]  outputs = {prdata, irq, pslverr, pready, tp_run, ss_en, boost_en, dz_sel, fll_en, rstn, vco_en,
-                          preset, ps, pl, g, m, band};
+  wire [63:0]  outputs = {prdata, irq, pslverr, pready, tp_run, ss_en, kick, pull, boost_en, dz_sel, fll_en, rstn,
+                          vco_en, preset, ps, pl, g, m, band};
   wire         outputs_known = ^outputs !== 1'bx;
   longint      outputs_word;
 

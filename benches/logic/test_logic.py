@@ -139,6 +139,10 @@ async def check_lock(harness, n):
     harness.check(low <= harness.v_ctrl <= high, f"vctrl {harness.v_ctrl:.3f} V outside {low} to {high} V")
 
 
+def kick_cycles(harness, first=0):
+    return [cycle for cycle in range(first, len(harness.trace)) if decode(harness.trace.settings[cycle]).kick]
+
+
 def check_result(harness, firmware, result, expected, call):
     harness.check(result == expected, f"{call} returned {result} ({firmware.text(result)}), "
                                       f"not {expected} ({firmware.text(expected)})")
@@ -190,7 +194,11 @@ async def cold_start(dut, n):
 
     await power_up(harness, firmware, n)
     await check_lock(harness, n)
-    log_lock_time(harness, harness.writes_to(CTRL)[-1].first, f"cold start at N = {n}")
+    enable = harness.writes_to(CTRL)[-1].first
+    kicks = kick_cycles(harness, enable)
+    harness.check(len(kicks) == 1 and kicks[0] < harness.lock_rises[0],
+                  f"kicks at cycles {kicks} before the lock at {harness.lock_rises[:1]}, not one")
+    log_lock_time(harness, enable, f"cold start at N = {n}")
     harness.conclude()
 
 
@@ -355,6 +363,54 @@ async def dead_gm(dut, n):
     firmware = Firmware(harness)
 
     result = await firmware.power_up(n, POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.ERROR_NO_BAND, f"obeliq_power_up({n})")
+    harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
+    check_fail_bound(harness)
+    harness.conclude()
+
+
+def exact_voltage(params, band, n):
+    """Control voltage at which the band runs exactly at N * f_ref."""
+    low, high = params.vctrl_span_v
+    target = n * params.loop.f_ref_hz
+    for _ in range(60):
+        middle = (low + high) / 2
+        if params.frequency(band, middle)[0] < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def window_phase(params, band, v_ctrl, n):
+    """Ring phase at the edge of the near window."""
+    window = params.near_window_v * n / 16
+    return float(np.arcsin(min(1.0, window / params.amplitude(band, v_ctrl))))
+
+
+async def place_handoffs(harness, n, fraction):
+    """At every entry to settle, the FLL leaves the ring exactly on frequency, with the phase at fraction of the
+    window's edge (inside under 1, outside over 1)."""
+    while True:
+        await harness.until(lambda h: h.state == SETTLE, FAIL_BOUND)
+        band = harness.outputs.band
+        state = harness.chip.state
+        state.v_ctrl = state.v_c1 = exact_voltage(harness.params, band, n)
+        state.phase = fraction * window_phase(harness.params, band, state.v_ctrl, n)
+        await harness.until(lambda h: h.state != SETTLE, FAIL_BOUND)
+
+
+@cocotb.test
+@cocotb.parametrize(n=[12, 16, 20], fraction=[cocotb.Param(0.8, "inside"), cocotb.Param(-1.5, "outside")])
+async def dead_gm_exact(dut, n, fraction):
+    # without leakage the ring keeps the hand-off's frequency, under 0.01 ps a cycle of drift
+    params = replace(load_params(), dead_gm=True, leak_ctrl_a=0.0, leak_c1_a=0.0)
+    harness = await bench(dut, params, n)
+    firmware = Firmware(harness)
+    placer = cocotb.start_soon(place_handoffs(harness, n, fraction))
+
+    result = await firmware.power_up(n, POLLS)
+    placer.cancel()
     check_result(harness, firmware, result, obeliq_ctypes.ERROR_NO_BAND, f"obeliq_power_up({n})")
     harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
     check_fail_bound(harness)
@@ -578,7 +634,8 @@ async def check_tables(harness):
 
 def check_preset_path(harness, first, n, codes):
     """The relock went preset, acquire, settle and locked, with the release on one edge, the
-    divide's own g and ps from the preset on, and the boost held off after the release."""
+    divide's own g and ps from the preset on, and C1 held and the boost off for the first cycles after
+    the release."""
     entered = steps(harness, first)
     harness.check(entered[:4] == [PRESET, ACQUIRE, SETTLE, LOCKED],
                   f"relock to {n} went {[STATES[state] for state in entered]}")
@@ -590,8 +647,8 @@ def check_preset_path(harness, first, n, codes):
         harness.check(used == {expected}, f"relock to {n}: g and ps {sorted(used)}, not {expected}")
     acquires = harness.entries(ACQUIRE, first)
     if acquires:
-        harness.check(harness.released_together(acquires[0]),
-                      f"preset and rstn not released together at cycle {acquires[0]}")
+        harness.check(harness.released_with_pull(acquires[0]),
+                      f"rstn and pull not raised together under the preset at cycle {acquires[0]}")
         settles = [cycle - acquires[0] for cycle in harness.entries(SETTLE, first)]
         earliest = SEQUENCER["BAND_GAP"] + 4 * SEQUENCER["W"]
         harness.check(settles and settles[0] >= earliest,
@@ -602,6 +659,11 @@ def check_preset_path(harness, first, n, codes):
             late = [cycle for cycle, on in enumerate(boost) if on != (hold <= cycle < settles[0])]
             harness.check(not late, f"boost_en wrong {late[:1]} cycles after the release, not high from {hold} "
                                     f"cycles to the hand-off")
+            held = [(decode(word).preset, decode(word).pull)
+                    for word in harness.trace.settings[acquires[0]:acquires[0] + settles[0] + 1]]
+            wrong = [cycle for cycle, pair in enumerate(held) if pair != (cycle < hold,) * 2]
+            harness.check(not wrong, f"preset and pull wrong {wrong[:1]} cycles after the release, not high "
+                                     f"for the first {hold} cycles")
 
 
 def prediction_factor(params, band, code, n, error_hz):
@@ -758,5 +820,6 @@ async def relock_predicted(dut, n_from, n_to):
     check_preset_path(harness, write, n_to, codes)
     for offset in harness.handoff_offsets(write):
         harness.check(abs(offset) <= HANDOFF_LIMIT_HZ, f"hand-off with C1 {offset / 1e6:+.1f} MHz off")
+    harness.check(not kick_cycles(harness, write), "kick at a divide change after a lock that had shown gm working")
     log_lock_time(harness, write, f"relock {n_from} to {n_to}")
     harness.conclude()
