@@ -142,6 +142,9 @@ That step was built and run but not kept. The filter's vctrl switch got its own 
 
 The hold is now built (``pull`` in ``circuits/lpf.sp``, the top level and the sequencer) together with that check. After 16 cycles of ``near`` in settle the logic gives one pump pulse of 400 ps at the divide's scale, which moves the phase 43 to 61 ps out of a window of ±11 to ±16 ps, and requires ``near`` to fall within 8 cycles and to return within 64 before the 256-cycle count (``doc/logic.rst``). A kick at every lock cost 70 to 110 ns of relock at ss, with the worst lag at 972 to 1036 ns for kicks after 1 to 16 cycles of ``near``, because the kick lands after the loop has settled and adds its own 10 to 14 cycles of recovery. The check therefore runs once after each start and each failure, and a divide change from locked relies on the lock before it. The corner closure then relocks in 556 to 904 ns at ss and 484 to 744 ns at tt. The kick is not yet in the pump circuit, so the check runs in the RTL and the model only.
 
+The model bench at ss on this tree (``OBELIQ_CORNER=ss python3 benches/loop.py model``, filter blocks with ``pull`` tied low) gives relock_ns 904, cold_start_ns 4104, bandwidth 9.33 to 11.70 MHz over the divides and peaking at most 0.21 dB. The model bench was not run at tt or ff, and ff was not run in the closure either.
+The logic bench's relocks from 40 spread phases still reach 1032 to 1224 ns at ss (1224 ns with a prediction 50 MHz high), which was not traced in the chip model and remains open.
+
 Preset levels and the open preset switches
 ------------------------------------------
 

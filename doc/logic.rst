@@ -498,7 +498,7 @@ Verification
    * - divide_during_acquire, apb_*
      - refused accesses leave every register as it was
 
-The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each, with the eightfold boost held off for 16 cycles after the release:
+The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each, with C1 held for 24 cycles after the release and no kick at a divide change:
 
 .. list-table::
    :header-rows: 1
@@ -509,20 +509,22 @@ The relocks from spread start phases gave these times from the DIVIDE write to a
      - C1 at hand-off, worst
    * - tt
      - +12 / -12 MHz
-     - 368 to 676 / 384 to 672 ns
-     - 0.36 / 0.33 MHz
+     - 404 to 800 / 424 to 764 ns
+     - 0.27 / 0.29 MHz
    * - tt
      - +50 / -50 MHz
-     - 388 to 708 / 376 to 780 ns
-     - 0.37 / 0.40 MHz
+     - 500 to 856 / 516 to 816 ns
+     - 0.25 / 0.32 MHz
    * - ss
      - +12 / -12 MHz
-     - 336 to 800 / 232 to 760 ns
-     - 0.41 / 0.41 MHz
+     - 520 to 1032 / 424 to 1048 ns
+     - 0.36 / 0.31 MHz
    * - ss
      - +50 / -50 MHz
-     - 456 to 848 / 436 to 796 ns
-     - 0.39 / 0.40 MHz
+     - 620 to 1224 / 596 to 1096 ns
+     - 0.36 / 0.30 MHz
+
+At ss every prediction error leaves relocks over the 1000 ns row, up to 1224 ns at +50 MHz, while the corner closure's four lags stay at 904 ns or less. The cause of the slow spread phases has not been traced yet.
 
 The preset and its count take 44 cycles (176 ns) of each relock, and the corner runs reach acquire 204 ns after the write. The rest is the FLL's acquisition, whose hand-off waits for the pump's flags to stay quiet while C1 settles (``doc/failures.rst``).
 
