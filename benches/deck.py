@@ -69,12 +69,12 @@ def levels(band, g, pump, m=N_LOCK // 2):
     bits.update({f"g{index}": (g >> index) & 1 for index in range(3)})
     bits.update({f"s{index}": (pump >> index) & 1 for index in range(4)})
     bits.update({f"pl{index}": (chip_model.LEVEL_MID >> index) & 1 for index in range(4)})
-    bits.update(fll_en=1, dz_sel=1, boost_en=0, pull=0, ss_en=1, preset=0, vco_en=1, rstn=1, tp_run=0)
+    bits.update(fll_en=1, dz_sel=1, boost_en=0, pull=0, kick=0, ss_en=1, preset=0, vco_en=1, rstn=1, tp_run=0)
     return bits
 
 
 PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 s0 s1 s2 s3 "
-         "fll_en dz_sel boost_en pull ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss").split()
+         "fll_en dz_sel boost_en pull kick ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss").split()
 
 
 def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,

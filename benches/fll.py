@@ -19,6 +19,8 @@ FULL_SCALE = 15
 LEAK_CODES = (0, FULL_SCALE)
 IDLE_STOP = 4e-9
 IDLE_WINDOW = (2e-9, 4e-9)
+# start after the reference edge and width of the gm pulse that gates a kick, near the pulser's at tt
+GM_PULSE = (150e-12, 500e-12)
 
 
 def crossings(time, wave, level, rising=True):
@@ -74,6 +76,12 @@ def pump_deck(folder, cycles, vdd, code=FULL_SCALE):
     def levels(column, scale=1.0):
         return level_pwl([cycle[column] * scale for cycle in cycles], changes)
 
+    # a gm pulse in every cycle, as the pulser gives, and the logic's kick in the cycles that ask for it
+    kicks = level_pwl([(cycle[4] if len(cycle) > 4 else 0) * vdd for cycle in cycles], changes)
+    pulses = " ".join(f"{edge + GM_PULSE[0]:.4e} 0 {edge + GM_PULSE[0] + EDGE:.4e} {vdd} "
+                      f"{edge + GM_PULSE[0] + GM_PULSE[1]:.4e} {vdd} {edge + GM_PULSE[0] + GM_PULSE[1] + EDGE:.4e} 0"
+                      for edge in refs)
+
     return "fll pump bench\n" + spice.header() + spice.netlist(folder) + f"""
 vdd vdd 0 pwl(0 0 200p {vdd})
 vref sref 0 pwl({clock_pwl(refs, vdd)})
@@ -89,7 +97,9 @@ ven sen 0 pwl({levels(2, vdd)})
 ren sen en 1k
 {scale_sources(code, vdd)}vout out 0 pwl({levels(3)})
 vboost boost 0 pwl({levels(3)})
-xcp up dn en dz vdd s0 s1 s2 s3 out boost upq dnq vdd 0 bn cp
+vkick kick 0 pwl({kicks})
+vpulse pulse 0 pwl(0 0 {pulses})
+xcp up dn en dz vdd kick pulse s0 s1 s2 s3 out boost upq dnq vdd 0 bn cp
 cupq upq 0 1f
 cdnq dnq 0 1f
 
@@ -170,7 +180,7 @@ def static_deck(folder, pumps, vdd, control):
     """
     lines = []
     for index, pins in enumerate(pumps):
-        drive = " ".join("vdd" if high else "0" for high in pins) + " vdd"
+        drive = " ".join("vdd" if high else "0" for high in pins) + " vdd 0 0"
         scale = " ".join(f"p{index}s{bit}" for bit in range(4))
         lines.append(f"xcp{index} {drive} {scale} o{index} b{index} u{index} d{index} vdd 0 bn cp\n"
                      f"vo{index} o{index} 0 0\nvb{index} b{index} 0 0\n"
@@ -299,6 +309,14 @@ def superposed(currents):
     return table
 
 
+def kick_ratio(charge_fc, current_ua, width_s):
+    """A kick's charge over the pump's qualified up current times the gm pulse width that gates it."""
+    charge = measure._number("charge_fc", charge_fc)
+    current = measure._number("current_ua", current_ua, positive=True)
+    width = measure._number("width_s", width_s, positive=True)
+    return charge * 1e-15 / (current * 1e-6 * width)
+
+
 def measure_static(folder, codes=BIT_CODES):
     figures = code_figures(superposed(run_codes(folder / "codes", codes)))
     leaks = run_idle(folder / "idle")
@@ -326,7 +344,8 @@ def measure_pulses(folder):
               (locked_skew, 1, 1, 0.375), (-locked_skew, 1, 1, 0.375), (0, 0, 1, 0.375)]
     # idle in the locked zone, with pulses inside it
     quiet = [(0, 1, 1, 0.375), (0.3e-9, 1, 1, 0.375), (-0.3e-9, 1, 1, 0.375)]
-    results, unit = run_pump(folder, cycles + quiet)
+    kicked = [(0, 1, 1, 0.375, 1)]
+    results, unit = run_pump(folder, cycles + quiet + kicked)
     figures = {"unit_ua": -unit * 1e6}
     figures["zone_acquire_up_ps"] = zone(results[1], "upq")
     figures["zone_acquire_dn_ps"] = zone(results[2], "dnq")
@@ -340,7 +359,11 @@ def measure_pulses(folder):
                                                figures["overlap_ps"])
     figures["quiet_charge_fc"] = still["charge_fc"]
     figures["quiet_pulses"] = float(still["upq_peak"] > 0.5) + float(still["dnq_peak"] > 0.5)
-    locked = results[len(cycles):]
+    locked = results[len(cycles):len(cycles) + len(quiet)]
+    kick = results[-1]
+    figures["kick_fc"] = kick["charge_fc"]
+    figures["kick_boost_fc"] = kick["boost_fc"]
+    figures["kick_ratio"] = kick_ratio(kick["charge_fc"], results[1]["upq_out_ua"], GM_PULSE[1])
     figures["locked_charge_fc"] = sum(cycle["charge_fc"] + cycle["boost_fc"] for cycle in locked)
     figures["locked_pulses"] = sum(float(cycle["upq_peak"] > 0.5) + float(cycle["dnq_peak"] > 0.5)
                                    for cycle in locked)

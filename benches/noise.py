@@ -251,7 +251,7 @@ vup up 0 0
 vdn dn 0 0
 ven en 0 {vdd}
 vdz dz 0 {vdd}
-xcp up dn en dz en en en en en out boost upq dnq vdd 0 bn cp
+xcp up dn en dz en 0 0 en en en en out boost upq dnq vdd 0 bn cp
 vhold hold 0 {vctrl:.5f}
 rout out hold 1k noisy=0
 rboost boost hold 1k noisy=0

@@ -1,4 +1,4 @@
-.subckt cp up dn en dz_sel ben s0 s1 s2 s3 out boost upq dnq vdd vss bn
+.subckt cp up dn en dz_sel ben kick pulse s0 s1 s2 s3 out boost upq dnq vdd vss bn
 
 * exclusive parts
 Nubn ub up vss vss nmos_lvt nfin=2 $ unit logic inverter
@@ -67,8 +67,18 @@ Nquc uqt zuk vss vss nmos_lvt nfin=3 $ nand stack of three
 Nqud uqn xu vdd vdd pmos_lvt nfin=2 $ nand pull-up
 Nque uqn ku vdd vdd pmos_lvt nfin=2 $ nand pull-up
 Nquf uqn zuk vdd vdd pmos_lvt nfin=2 $ nand pull-up
-Nqun upq uqn vss vss nmos_lvt nfin=4 $ drives the switch logic and the flag
+Nqun upq uqn uqk vss nmos_lvt nfin=8 $ nand stack of two at twice the fins, falls as the inverter it replaces
+Nquk uqk kickn vss vss nmos_lvt nfin=8 $ nand stack of two
 Nqup upq uqn vdd vdd pmos_lvt nfin=4 $ drives the switch logic and the flag
+Nqul upq kickn vdd vdd pmos_lvt nfin=4 $ a kick raises upq through the locked zone
+
+* kick
+* the logic holds kick for one reference cycle, and the gm pulse inside it sets the
+* width, so the kick moves one pulse width of up current into vctrl at the pump's scale
+Nkia kickn kick kis vss nmos_lvt nfin=2 $ nand stack of two, kick and the gm pulse
+Nkib kis pulse vss vss nmos_lvt nfin=2 $ nand stack of two
+Nkic kickn kick vdd vdd pmos_lvt nfin=2 $ nand pull-up
+Nkid kickn pulse vdd vdd pmos_lvt nfin=2 $ nand pull-up
 
 * down pulse-width filter
 Nrdp rd xd vdd vdd pmos_lvt nfin=2 $ fast precharge between pulses
@@ -496,6 +506,9 @@ Cw_ru ru vss {cwire}
 Cw_rus rus vss {cwire}
 Cw_ku ku vss {cwire}
 Cw_uqn uqn vss {cwire}
+Cw_uqk uqk vss {cwire}
+Cw_kickn kickn vss {cwire}
+Cw_kis kis vss {cwire}
 Cw_uqs uqs vss {cwire}
 Cw_uqt uqt vss {cwire}
 Cw_zua zua vss {cwire}

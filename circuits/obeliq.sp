@@ -1,6 +1,6 @@
 * obeliq top level
 .subckt obeliq ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 s0 s1 s2 s3
-+ fll_en dz_sel boost_en pull ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss
++ fll_en dz_sel boost_en pull kick ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss
 
 * reference
 xrefbuf ref_in ref vdd vss refbuf
@@ -28,7 +28,7 @@ xdiv2_q vqp vqn dqp dqn vdd vss div2
 xc2c dip din dclk vdd vss c2c
 xcounter dclk m0 m1 m2 m3 rstn div vdd vss counter
 xpfd ref div up dn vdd vss pfd
-xcp up dn fll_en dz_sel boost_en s0 s1 s2 s3 vctrl c1 upq dnq vdd vss bn cp
+xcp up dn fll_en dz_sel boost_en kick pulse s0 s1 s2 s3 vctrl c1 upq dnq vdd vss bn cp
 
 * outputs
 xoutbuf_i vip vin clk_i clk_ib vdd vss outbuf

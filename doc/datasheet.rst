@@ -35,6 +35,12 @@ Pins
    * - fll_en, dz_sel, boost_en
      - input
      - charge pump enable, dead zone (low acquire, high locked), boost enable (the boost runs only with dz_sel low and boost_en high)
+   * - pull
+     - input
+     - with preset high, opens the vctrl preset switch and keeps C1 on the level, so the pump pulls the phase in through vctrl alone
+   * - kick
+     - input
+     - held for one reference cycle, gives one up pulse of the pump as wide as the gm pulse, for the logic's gm check
    * - ss_en
      - input
      - gates the gm pulse, high once the FLL has handed over

@@ -47,7 +47,6 @@ class ChipParams:
     jitter_s: float = 0.0  # rms at the sampling instant
     divider_limit_hz: float = float("inf")  # the divider drops alternate edges above this
     dead_gm: bool = False
-    kick_s: float = 400e-12  # the confirm step's pump pulse, at the divide's pump scale
 
     def __post_init__(self):
         table = np.asarray(self.band_table_hz, dtype=float)
@@ -299,8 +298,8 @@ class Chip:
         x = np.array([state.v_ctrl, state.v_c1, 0.0, 0.0, 0.0, level, drift])
         pulse_start = loop.pulse_delay_s - loop.sampler_offset_s
         pulse_stop = pulse_start + loop.tp_s
-        # the kick is one up pulse of the pump in the gm pulse's window, into vctrl alone
-        kick_stop = pulse_start + params.kick_s if controls.kick and controls.fll_en and running else pulse_start
+        # the kick gates the pump's up legs with the gm pulse, so it is one pulse width of up current into vctrl
+        kick_stop = pulse_stop if controls.kick and controls.fll_en and running else pulse_start
         marks = sorted({0.0, width, pulse_start, pulse_stop, kick_stop, self.t_ref})
         for begin, end in zip(marks[:-1], marks[1:]):
             if end <= begin:
@@ -328,7 +327,9 @@ class Chip:
 
         divider = 4 if ring_hz > params.divider_limit_hz else 2
         error = (np.angle(np.exp(1j * state.phase)) / (2 * np.pi * f_out)) if running else float("nan")
-        return Observation(ring_hz=ring_hz, dclk_hz=ring_hz / divider, near=bool(near), up=up, down=down,
+        # the kick shows on the up flag as well, with the pump enabled or not
+        return Observation(ring_hz=ring_hz, dclk_hz=ring_hz / divider, near=bool(near), up=up or controls.kick,
+                           down=down,
                            tp_trip=state.tp_elapsed_s >= params.tp_timer_s, error_s=float(error),
                            v_ctrl=state.v_ctrl, v_c1=state.v_c1)
 
@@ -341,7 +342,7 @@ class Chip:
 TIMER_RATIO = 1280
 CHIP_FIELDS = ("band_table_hz", "amplitude_v", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_v",
                "preset_ohm", "pump_a", "leak_ctrl_a", "leak_c1_a", "vctrl_span_v", "near_window_v", "near_offset_v",
-               "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm", "kick_s")
+               "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm")
 
 
 def from_figures(figures):

@@ -144,3 +144,19 @@ def test_superposed_codes_refuse_garbled_runs(broken):
         currents[8] = ((1e-6, 5e-6),)
     with pytest.raises(ValueError):
         fll.superposed(currents)
+
+
+# kick
+
+def test_kick_ratio_is_the_charge_over_current_times_width():
+    # 45 fC from 90 uA over 0.5 ns is the whole pulse; half the charge is half
+    assert fll.kick_ratio(45.0, 90.0, 0.5e-9) == pytest.approx(1.0)
+    assert fll.kick_ratio(22.5, 90.0, 0.5e-9) == pytest.approx(0.5)
+    assert fll.kick_ratio(45.0, 45.0, 0.5e-9) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("bad", [(None, 90.0, 0.5e-9), ("x", 90.0, 0.5e-9), (45.0, 0.0, 0.5e-9),
+                                 (45.0, 90.0, -1e-9), (45.0, float("nan"), 0.5e-9)])
+def test_kick_ratio_refuses_garbled_input(bad):
+    with pytest.raises(ValueError):
+        fll.kick_ratio(*bad)
