@@ -160,7 +160,7 @@ The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners, because the 
 Window comparator, preset levels and pulse-width timer
 ------------------------------------------------------
 
-The window comparator (``circuits/window.sp``) decides on every falling reference edge, after the gm pulse, with three clocked latches: the upper and lower edges of the window on the held I difference and the sign of the held Q difference. A 70 kΩ ladder of 10 µA sets the edges, and the modulus bits select its taps, so the window follows N and the supply. The preset levels (``circuits/levels.sp``) switch the vmid divider on only while preset is high and add a shunt resistor above or below the level for pl = 1 or 2. Outside preset, vmid is held by a 1.2 µA divider in the bias block. The pulse-width timer (``circuits/timer.sp``) is a copy of the pulser's ramp on 1280 times its capacitance (18.85 pF), so its trip follows the pulser's width over the corners.
+The window comparator (``circuits/window.sp``) decides on every falling reference edge, after the gm pulse, with three clocked latches: the upper and lower edges of the window on the held I difference and the sign of the held Q difference. A 70 kΩ ladder of 10 µA sets the edges, and the modulus bits select its taps, so the window follows N and the supply. The preset levels (``circuits/levels.sp``) come from a 28-unit resistor string whose head and foot switches conduct only while preset is high, so the string draws current only in preset. Code k on pl3 to pl0 turns on one of 16 taps, each an slvt NMOS and PMOS pair, and puts vmid at vdd·(7 + k)/28. The decoder is 133 transistors. Preset, pl3 and pl2 pass down a tree of transmission gates to four active-low rows, pl1 and pl0 select one of four columns, and each tap's PMOS gate is a transmission gate from its row with a pull-up, followed by an inverter for its NMOS gate. Every row is high outside preset, so no tap conducts. The tree starts from its own inverter on preset rather than from the head switch's driver, and the tap gates cross mid-supply within 0.26 ns of the preset edge at ss, -40 °C and 0.665 V. Outside preset, vmid is held by a 6 µA divider in the bias block. The pulse-width timer (``circuits/timer.sp``) is a copy of the pulser's ramp on 1280 times its capacitance (18.85 pF), so its trip follows the pulser's width over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,7 @@ The whole IP draws 2.30 mW at tt and 4 GHz in the loop bench of the CI run at co
    * - total
      - 2295
 
-The vdd divider of the preset levels draws 584 µA only while preset is high, so it does not appear in the locked figure. Power is given at the typical corner only, as the specification asks.
+The string of the preset levels draws 1171 µA only while preset is high, so it does not appear in the locked figure. Power is given at the typical corner only, as the specification asks.
 
 Control logic
 -------------

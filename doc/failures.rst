@@ -149,7 +149,9 @@ A 28-unit string of 700 Ω behind head and foot switches of about 9 Ω put the e
 
 The levels run holds 17 copies of the string and took 8.5 minutes with the transient's 50 ps print step as its step limit. With a 1 ns limit it takes 45 s.
 
-At ss -40 C the preset decks lost convergence in the first 5 ps of their start from rest, at the bias core's start-up node, once the string's wide switches were in the deck. Initial conditions on the bias mirrors and a 0.5 ns supply ramp did not help. The gear method started, but then lost convergence at vmid within 100 ps of the preset's release at every corner, when the taps and the filter switches open together and leave vmid on little more than the off devices' charge. With 0.1 fF from every node to ground (cshunt) the trapezoidal method starts at every corner. The release still lost convergence at vmid at tt with code 15 and a 50 ps step limit, and ran with 5 or 20 ps, or with rvt in place of the sram PMOS of the C1 switch, but not with 100 fF on vmid. The preset run to a level has a 20 ps step limit and releases at 250 ns. The levels run, with no filter, instead lost convergence in a kit NAND at tt with the shunts, so it keeps the gear method. With gear it runs at tt, ss, ff and at ff 125 C and ff with rfactor 1.2, but it still loses convergence at ss -40 C, which remains open. The leakage run's operating point did not converge at ff -40 C, so the leakage is the mean over the last 20 ns of a 100 ns transient from rest, which gives the operating point's figure within 1 pA at ss.
+At ss -40 C the preset decks lost convergence in the first 5 ps of their start from rest, at the bias core's start-up node, once the string's wide switches were in the deck. Initial conditions on the bias mirrors and a 0.5 ns supply ramp did not help. The gear method started, but then lost convergence at vmid within 100 ps of the preset's release at every corner, when the taps and the filter switches open together and leave vmid on little more than the off devices' charge. With 0.1 fF from every node to ground (cshunt) the trapezoidal method starts at every corner. The release still lost convergence at vmid at tt with code 15 and a 50 ps step limit, and ran with 5 or 20 ps, or with rvt in place of the sram PMOS of the C1 switch, but not with 100 fF on vmid. The preset run to a level has a 20 ps step limit and releases at 250 ns. The levels run, with no filter, instead lost convergence in a kit NAND at tt with the shunts, so it keeps the gear method. With gear it runs at tt, ss, ff and at ff 125 C and ff with rfactor 1.2. At ss -40 C and 0.665 V it stopped after 7 ps with a time step too small at an internal gate node of a kit AND3 in the decoder (``xlevels_idle.xhigh0.n_m0_g``). The decoder is now made of the project's own transistors and the run completes there. The leakage run's operating point did not converge at ff -40 C, so the leakage is the mean over the last 20 ns of a 100 ns transient from rest, which gives the operating point's figure within 1 pA at ss.
+
+The decoder of kit cells brought 200 transistors and about 4300 parasitic resistors and capacitors into every deck that holds the levels block. Its replacement of 133 transistors first passed the rows down from the foot switch's driver, whose edge waits on the 3600 fins of the head gate. The tap gates then turned on about 0.1 ns later than with the kit cells, and the preset to a level took 0.2 to 0.3 ns longer at every corner (86.2 ns at tt against 85.9 ns). The row tree now starts from its own inverter on preset, and the preset is 0.1 to 0.2 ns shorter than with the kit cells.
 
 Charge pump leakage in the locked zone
 --------------------------------------
