@@ -363,7 +363,7 @@ def measure_pulses(folder):
     kick = results[-1]
     figures["kick_fc"] = kick["charge_fc"]
     figures["kick_boost_fc"] = kick["boost_fc"]
-    figures["kick_ratio"] = kick_ratio(kick["charge_fc"], results[1]["upq_out_ua"], GM_PULSE[1])
+    figures["kick_ratio"] = kick_ratio(kick["charge_fc"], results[3]["upq_out_ua"], GM_PULSE[1])
     figures["locked_charge_fc"] = sum(cycle["charge_fc"] + cycle["boost_fc"] for cycle in locked)
     figures["locked_pulses"] = sum(float(cycle["upq_peak"] > 0.5) + float(cycle["dnq_peak"] > 0.5)
                                    for cycle in locked)
