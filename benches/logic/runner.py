@@ -61,11 +61,7 @@ def failed_cases(cases):
 
 # cases that fail on the present design, each with its cause; they are printed, and
 # counted apart from the failures
-LISTED_MISSES = {
-    "prediction_outside": "a band flattened so that N = 20 lies past the top level code: the search's FLL at "
-                          "full pump scale hands off about 20 MHz fast, settle times out twice and the "
-                          "recalibration locks",
-}
+LISTED_MISSES = {}
 
 
 def split_misses(failed, listed=LISTED_MISSES):
