@@ -27,6 +27,7 @@ from model.params import DIVIDES  # noqa: E402
 
 BENCHES = ROOT / "benches"
 LIMITS = ROOT / "signoff/obeliq.limits.toml"
+OWN_ROWS = ROOT / "signoff/obeliq.toml"
 
 CROSSINGS = {
     "ss_cold_low_vdd": {"OBELIQ_CORNER": "ss", "OBELIQ_TEMP": "-40", "OBELIQ_VDD": "0.665"},
@@ -81,10 +82,12 @@ class Outcome:
     rows: list = field(default_factory=list)
 
 
-def spec_limits(path=LIMITS):
-    """Limits of every sign-off row by figure, stretch rows left out."""
-    with open(path, "rb") as handle:
-        specs = tomllib.load(handle)["spec"]
+def spec_limits(paths=(LIMITS, OWN_ROWS)):
+    """Limits of every sign-off row by figure, the specification's and the project's own, stretch rows left out."""
+    specs = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
     return {spec["figure"]: (spec.get("min"), spec.get("max"), spec["name"])
             for spec in specs if not spec.get("stretch")}
 
@@ -120,10 +123,12 @@ def benches():
             Figure("lpf.vmid_mv"), Figure("lpf.settle_0mv_ns"), Figure("lpf.settle_550mv_ns"),
             Figure("lpf.leak_550mv_pa")], folder_env="LPF_FOLDER"),
         Bench("fll", [python, str(BENCHES / "fll.py")], [
-            Figure("icp_up_ua_375"), Figure("icp_dn_ua_375"), Figure("zone_acquire_up_ps"),
+            Figure("icp_up_ua_0"), Figure("icp_dn_ua_0"), Figure("icp_up_ua_15"), Figure("icp_dn_ua_15"),
+            Figure("zone_acquire_up_ps"),
             Figure("zone_acquire_dn_ps"), Figure("zone_locked_up_ps"), Figure("zone_locked_dn_ps"),
             Figure("overlap_ps"), Figure("quiet_pulses", high=0, row="no pulse at zero error"),
-            Figure("refbuf_delay_rise_ps")]),
+            Figure("refbuf_delay_rise_ps"), signoff_figure("model", "cp_leakage_na"),
+            signoff_figure("model", "acquire_margin"), Figure("kick_ratio")]),
         Bench("fll_deadzone", [python, this, "deadzone"], [
             Figure(f"firing_{mode}_{side}_ps") for mode in ("acquire", "locked") for side in ("up", "dn")
         ] + [
