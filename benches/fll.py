@@ -19,6 +19,9 @@ FULL_SCALE = 15
 LEAK_CODES = (0, FULL_SCALE)
 IDLE_STOP = 4e-9
 IDLE_WINDOW = (2e-9, 4e-9)
+# every static deck shunts each node to ground (rshunt); the idle runs repeat at twice
+# the conductance to take the shunt back out of their readings
+SHUNTS = (1e10, 5e9)
 
 
 def crossings(time, wave, level, rising=True):
@@ -176,7 +179,11 @@ def static_deck(folder, pumps, vdd, control):
                      f"vo{index} o{index} 0 0\nvb{index} b{index} 0 0\n"
                      f"cu{index} u{index} 0 1f\ncd{index} d{index} 0 1f\n"
                      + "".join(f"vs{index}_{bit} p{index}s{bit} 0 0\n" for bit in range(4)))
-    return "fll pump static bench\n" + spice.header() + spice.netlist(folder) + f"""
+    # the zone replicas' kit flip-flops sit in set or reset with clock and d high, which
+    # leaves stack nodes between off devices that only gate tunnelling drives at -40 C,
+    # and the operating point does not converge there at any process without the shunt
+    return "fll pump static bench\n" + spice.header() + f".option rshunt={SHUNTS[0]:g}\n" \
+        + spice.netlist(folder) + f"""
 vdd vdd 0 {vdd}
 {"".join(lines)}
 * bias unit from a resistor, about 10 ua at every supply
@@ -199,7 +206,9 @@ def alter_lines(index, code, level, vdd):
 def run_codes(folder, codes=CODES):
     """Operating points of a pump held on, up and then down, in the acquire zone at each code."""
     vdd = spice.corner_value("vdd")
-    control = []
+    # straight to source stepping, because gmin stepping fails on the held pumps at
+    # -40 C and took most of the run
+    control = ["option gminsteps=0"]
     for code in codes:
         for index in (0, 1):
             control += alter_lines(index, code, 0.375, vdd)
@@ -219,25 +228,45 @@ def run_codes(folder, codes=CODES):
 
 
 def run_idle(folder):
-    """(out, boost) currents of the idle pump in the locked zone at each leakage code and level."""
+    """(out, boost) currents of the idle pump in the locked zone at each leakage code and level.
+
+    The shunt on the outputs and on the inner nodes of their devices takes about
+    1 nS times the level, more than the leakage itself, so each level runs at both
+    shunts and the currents are extrapolated to none.
+    """
     vdd = spice.corner_value("vdd")
     control = []
     for level in LEVELS:
         for index, code in enumerate(LEAK_CODES):
             control += alter_lines(index, code, level, vdd)
         probes = " ".join(f"i(vo{index}) i(vb{index})" for index in range(len(LEAK_CODES)))
-        control += [f"tran 10p {IDLE_STOP:.4e} 0 20p", f"wrdata idle_{round(level * 1000)}.txt {probes}"]
+        for step, ohms in enumerate(SHUNTS):
+            control += [f"option rshunt={ohms:g}", f"tran 10p {IDLE_STOP:.4e} 0 20p",
+                        f"wrdata idle_{round(level * 1000)}_{step}.txt {probes}"]
     pumps = [(0, 0, 1, 1)] * len(LEAK_CODES)
     spice.run(static_deck(folder, pumps, vdd, "\n".join(control)), folder, "idle")
     leaks = {}
     for level in LEVELS:
-        time, columns = spice.wrdata(Path(folder) / f"idle_{round(level * 1000)}.txt")
-        if len(columns) != 2 * len(LEAK_CODES):
-            raise spice.SimulationError(f"idle run at {level} V holds {len(columns)} currents")
+        readings = []
+        for step in range(len(SHUNTS)):
+            time, columns = spice.wrdata(Path(folder) / f"idle_{round(level * 1000)}_{step}.txt")
+            if len(columns) != 2 * len(LEAK_CODES):
+                raise spice.SimulationError(f"idle run at {level} V holds {len(columns)} currents")
+            readings.append([settled_current(time, column, *IDLE_WINDOW) for column in columns])
         for index, code in enumerate(LEAK_CODES):
-            leaks[(code, level)] = tuple(settled_current(time, column, *IDLE_WINDOW)
-                                         for column in columns[2 * index:2 * index + 2])
+            leaks[(code, level)] = tuple(unshunted(readings[0][column], readings[1][column])
+                                         for column in (2 * index, 2 * index + 1))
     return leaks
+
+
+def unshunted(single, double):
+    """Current with no shunt, from readings at the deck's shunt and at twice its conductance.
+
+    The shunt's share is linear in its conductance, so the line through both
+    readings meets zero conductance at 2 * single - double.
+    """
+    single = measure._number("reading at the single shunt", single)
+    return 2 * single - measure._number("reading at the double shunt", double)
 
 
 def settled_current(time, current, start, stop):

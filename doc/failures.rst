@@ -170,3 +170,8 @@ Static runs of the pump bench
 -----------------------------
 
 An operating point of eight pumps or more did not converge with gmin or source stepping, and a transient that stepped the scale code every 6 ns stopped with a time step too small at the first step with a 20 ps limit. With a 2 ps limit it ran, but each code step moved pb and nb by their legs' gate charge, and they took about 4 ns on their 1 pF to settle. The bench now solves an operating point of two pumps for each code, altering their sources between points, and takes the idle leakage from a 4 ns transient of two pumps that starts from an operating point at each level.
+
+Pump operating point at -40 C
+-----------------------------
+
+At ff every operating point of the static pump runs failed through gmin and source stepping, and the transient operating point then stopped with a time step too small. By then every node was NaN, so the node that ngspice named (``ub``) meant nothing. The same runs failed at tt and ss at -40 C and converged at ff at 25 and 125 °C, so temperature sets the failure, and ff is only the corner that runs at -40 C. The cause is the DFFASRHQNx1 of each zone replica, which the static runs hold in set or reset with clock and D high. In that state five of its stack nodes sit between off transistors, and at -40 C the subthreshold current that would hold them is far below the gate tunnelling current. The flip-flop alone did not converge at -40 C at tt, ss or ff, and it converged with the tunnelling current off (``igcmod = 0``) or with 10 GΩ to a rail on those five nodes. The pump without its two flip-flops converged in 7 s, and nodesets taken from a settled transient did not help. Every static deck now carries ``rshunt`` of 10 GΩ, which moves the pump currents at codes 0 and 15 by at most 0.011% at tt and ss. The codes go straight to source stepping, because gmin stepping failed at -40 C and took most of the run. At the idle outputs the shunt takes about 1.1 nS times the level through the outputs and the inner nodes of their devices, which is more than the leakage at 0.2 V. Each idle level therefore runs at 10 and 5 GΩ, and the leakage is extrapolated to no shunt. It agrees with the runs without a shunt within 5 pA at tt and ss.

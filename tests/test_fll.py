@@ -57,6 +57,21 @@ def test_settled_current_refuses_garbled_input(bad):
         fll.settled_current(time, current, start, stop)
 
 
+# shunt
+
+def test_unshunted_takes_a_linear_shunt_out():
+    leak, per_siemens = -36e-12, -0.375
+    single, double = leak + per_siemens * 1e-10, leak + per_siemens * 2e-10
+    assert fll.unshunted(single, double) == pytest.approx(leak)
+    assert fll.unshunted(5e-12, 5e-12) == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("args", [(None, 1e-10), (1e-10, float("nan")), ("leak", 1e-10)])
+def test_unshunted_refuses_garbled_readings(args):
+    with pytest.raises(ValueError):
+        fll.unshunted(*args)
+
+
 # leakage
 
 def test_worst_leakage_takes_the_net_of_both_outputs():
