@@ -182,3 +182,8 @@ Pump operating point at -40 C
 -----------------------------
 
 At ff every operating point of the static pump runs failed through gmin and source stepping, and the transient operating point then stopped with a time step too small. By then every node was NaN, so the node that ngspice named (``ub``) meant nothing. The same runs failed at tt and ss at -40 C and converged at ff at 25 and 125 °C, so temperature sets the failure, and ff is only the corner that runs at -40 C. The cause is the DFFASRHQNx1 of each zone replica, which the static runs hold in set or reset with clock and D high. In that state five of its stack nodes sit between off transistors, and at -40 C the subthreshold current that would hold them is far below the gate tunnelling current. The flip-flop alone did not converge at -40 C at tt, ss or ff, and it converged with the tunnelling current off (``igcmod = 0``) or with 10 GΩ to a rail on those five nodes. The pump without its two flip-flops converged in 7 s, and nodesets taken from a settled transient did not help. Every static deck now carries ``rshunt`` of 10 GΩ, which moves the pump currents at codes 0 and 15 by at most 0.011% at tt and ss. The codes go straight to source stepping, because gmin stepping failed at -40 C and took most of the run. At the idle outputs the shunt takes about 1.1 nS times the level through the outputs and the inner nodes of their devices, which is more than the leakage at 0.2 V. Each idle level therefore runs at 10 and 5 GΩ, and the leakage is extrapolated to no shunt. It agrees with the runs without a shunt within 5 pA at tt and ss.
+
+CI time after the pump and the levels
+-------------------------------------
+
+The CI run of the rebuilt pump and the preset levels ran past its 120 minutes, and its model bench at ff stopped in the pump's static runs (the section above). Profiles of 5 ns of the settling deck at ss put 48% of its time in the pump and 26% in the levels block, whose decoder of 46 kit cells brought 200 devices and about 4300 parasitic resistors and capacitors while it sat idle, and a 14 ns run took 244 s. KLU in place of the default sparse solver cut that run to 162 s with the same waveforms (0.13 mV at most on the ring and 0.06 µV on vctrl over 12 ns), so every whole-deck run takes it. KLU stopped on its time step in one seed run of the iq bench and gained nothing in the window bench, so those keep the default solver, and a whole-deck run that stops under KLU runs again with it. The levels decoder is now 133 devices of the project's own with no extracted parasitics, which took a 5 ns run of the levels bench from 30 s to 4 s.
