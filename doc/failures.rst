@@ -175,3 +175,10 @@ Static runs of the pump bench
 -----------------------------
 
 An operating point of eight pumps or more did not converge with gmin or source stepping, and a transient that stepped the scale code every 6 ns stopped with a time step too small at the first step with a 20 ps limit. With a 2 ps limit it ran, but each code step moved pb and nb by their legs' gate charge, and they took about 4 ns on their 1 pF to settle. The bench now solves an operating point of two pumps for each code, altering their sources between points, and takes the idle leakage from a 4 ns transient of two pumps that starts from an operating point at each level.
+
+Relock from spread start phases
+-------------------------------
+
+With C1 held through the pull-in, the logic bench's 40 relocks from spread start phases took up to 1032 to 1224 ns at ss with the prediction 12 or 50 MHz off, while the closure's four lags stayed at 904 ns. A trace of the slowest relocks through the logic bench showed that the sampling loop was not the cause. Of a 1032 ns relock, 204 ns went to the register access and the preset, 96 ns to the hold and another 92 ns to the divided edge drifting across the acquire zone (0.41 ns wide at ss) at the prediction's error, during which the pump does not fire. The pump and boost then took C1 from 12 MHz off to the ring's frequency with R1·C1/(1 + b), 144 ns at ss, and the hand-off waited for four quiet cycles, which came only once C1 was within 0.2 MHz, 550 ns later. The sampling loop then locked in 40 to 165 ns. An exact prediction leaves the lag inside the zone with no pulse, so it hands off after the four windows, which is the 150 ns or more that a prediction 12 MHz off costs.
+
+A C1 offset of 1 MHz holds the sampling loop's phase only about 6 ps off, so the hand-off does not need C1 within 0.2 MHz. Two quiet cycles gave 944 ns at ss for ±12 MHz and 980 ns for +50 MHz, and one quiet cycle gave 876 and 952 ns with C1 within 0.86 MHz at every hand-off. The closure's relock then gave 668 ns at ss and 632 ns at tt. A hold of 16 or 12 cycles in place of 24 gained up to 36 ns on the spread phases, but the closure's 0.7 ns lag at ss took 964 and 1076 ns, because the boost started during the pull-in. The hold therefore keeps its 24 cycles and ends earlier only at the first pulse after four quiet cycles, when the pull-in is over and the pulse comes from the ring's own error, which gained 36 ns at +50 MHz at ss. The logic hands off at the first quiet cycle (``HANDOFF_QUIET`` = 1) and ends the hold by that rule (``PULL_WAIT``, ``PULL_QUIET``), and the spread phases relock within 876 ns at ss with ±12 MHz and 916 ns with ±50 MHz (``doc/logic.rst``). The closure gives 656 ns at ss and 632 ns at tt for the relock and 3924 and 3260 ns for the cold start. The dead-gm cases still end in fail, because the gm check does not depend on the hand-off's quiet cycles.

@@ -117,7 +117,7 @@ Sequencer
      - preset at vmid, ``rstn`` low for the first 10 cycles, three search windows, the first after ``PRESET_SETTLE`` cycles
      - band confirmed: acquire; target outside the table: failure
    * - acquire (5)
-     - after a preset, C1 held at the level and vctrl free (``pull``) until ``BOOST_HOLD`` = 24 cycles after the release of ``rstn``; then preset released, charge pump on with the acquire zone, boost on
+     - after a preset, C1 held at the level and vctrl free (``pull``) through the pull-in (the hold, below); then preset released, charge pump on with the acquire zone, boost on
      - hand-off (below): settle; 500 cycles: failure
    * - settle (6)
      - gm on, locked zone, boost off; the gm check (below) unless a working gm has been shown since the last start or failure
@@ -197,7 +197,7 @@ Outputs by state:
      - 1
      - 1
      - 0
-     - 0 until 24 cycles after the release, then 1
+     - 0 for the hold after the release, then 1
      - 0
    * - settle, locked
      - 1
@@ -218,7 +218,7 @@ Outputs by state:
      - 0
      - 0
 
-``pull`` rises with ``rstn`` on the edge that ends a confirmed preset and falls with ``preset`` when ``boost_en`` rises, ``BOOST_HOLD`` cycles after the release of ``rstn``. ``kick`` is high for one cycle of the gm check in settle and low in every other state. While ``pull`` is high the filter's vctrl switch is open and its C1 switch stays closed, with ``pl`` kept at the predicted code. The divided edge's first phase against the reference is random (0.1 to 0.7 ns late), and the pump alone pulls it in through vctrl, whose charge would otherwise end on C1 through R1 and leave C1 3 to 5 MHz off, which the sampling loop removes only with its R1·C1 time constant. With C1 held, that charge flows back into the level divider, and C1 starts the FLL's settling at the prediction. After a search the release lies more than 24 cycles back, so there is no hold and the boost runs from the start of acquire.
+``pull`` rises with ``rstn`` on the edge that ends a confirmed preset and falls with ``preset`` when ``boost_en`` rises. The hold ends ``BOOST_HOLD`` = 24 cycles after the release of ``rstn``, or earlier at the first qualified pulse that follows ``PULL_QUIET`` = 4 cycles without one. Quiet cycles are counted only from ``PULL_WAIT`` = 4 cycles after the release, because the pull-in's first pulses reach the reference domain two cycles late through the synchroniser. Once the pull-in has gone quiet, the next pulse comes from the ring's own frequency error, which only the boost and C1 can remove. ``kick`` is high for one cycle of the gm check in settle and low in every other state. While ``pull`` is high the filter's vctrl switch is open and its C1 switch stays closed, with ``pl`` kept at the predicted code. The divided edge's first phase against the reference is random (0.1 to 0.7 ns late), and the pump alone pulls it in through vctrl, whose charge would otherwise end on C1 through R1 and leave C1 3 to 5 MHz off, which the sampling loop removes only with its R1·C1 time constant. With C1 held, that charge flows back into the level divider, and C1 starts the FLL's settling at the prediction. With a prediction 50 MHz off the divided edge crosses the acquire zone in about 10 cycles, and the early end gains up to 14 cycles. After a search the release lies more than 24 cycles back, so there is no hold and the boost runs from the start of acquire.
 
 ``ps`` is 0 in off and while the table is not valid, and otherwise holds the pump code of the divide in use, so it is set long before ``fll_en`` rises. A lost reference resets the held registers, which leaves ``pl`` at 8 while the hold raises the preset.
 
@@ -266,7 +266,7 @@ One count of the short window is 2/(WS·T_ref) = 62.5 MHz of ring frequency. On 
 Lock detection
 --------------
 
-In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse at all in the last ``HANDOFF_QUIET`` = 4 cycles. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after the gm check and then ``near`` high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to be positive. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
+In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse in the last ``HANDOFF_QUIET`` = 1 cycle. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after the gm check and then ``near`` high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to be positive. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
 
 gm check
 --------
@@ -472,9 +472,9 @@ Verification
    * - relock
      - 16 to 20, 20 to 16, 12 to 20 and 20 to 12 from lock points 80 mV either side of vmid, with the target half a band step from vmid
    * - relock_predicted
-     - 12 to 20 and 20 to 12 on the typical table: preset, acquire, settle and locked in that order, preset and ``rstn`` released on one edge, ``pull`` and ``preset`` high and ``boost_en`` low for the first 24 cycles after the release, then ``boost_en`` high to the hand-off, no kick, hand-off no earlier than four windows after the release and with C1 within 6 MHz
+     - 12 to 20 and 20 to 12 on the typical table: preset, acquire, settle and locked in that order, preset and ``rstn`` released on one edge, ``pull`` and ``preset`` high and ``boost_en`` low for the hold after the release (its length worked out from the pump's flags by the rule above), then ``boost_en`` high to the hand-off, no kick, hand-off no earlier than four windows after the release and with C1 within 6 MHz
    * - relock_phases
-     - at tt and ss, with the band of each divide scaled after calibration so that its prediction leaves the ring 12 or 50 MHz above or below N·f_ref: 40 relocks in a row alternating 16 to 20 and 20 to 16, the counter's first lag spread over ±0.4 ns and the ring's phase spread over the cycle; the checks of relock_predicted at every relock, and each relock time logged
+     - at tt and ss, with the band of each divide scaled after calibration so that its prediction leaves the ring 12 or 50 MHz above or below N·f_ref: 40 relocks in a row alternating 16 to 20 and 20 to 16, the counter's first lag spread over ±0.4 ns and the ring's phase spread over the cycle; the checks of relock_predicted at every relock, and every relock within 1000 ns
    * - prediction_outside
      - a band at N = 20 whose level lies 0.2 V above vmid, past the top code: no prediction, search (where a write is refused), lock
    * - band_sweep
@@ -498,7 +498,7 @@ Verification
    * - divide_during_acquire, apb_*
      - refused accesses leave every register as it was
 
-The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each, with C1 held for 24 cycles after the release and no kick at a divide change:
+The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each, with no kick at a divide change:
 
 .. list-table::
    :header-rows: 1
@@ -509,24 +509,24 @@ The relocks from spread start phases gave these times from the DIVIDE write to a
      - C1 at hand-off, worst
    * - tt
      - +12 / -12 MHz
-     - 404 to 800 / 424 to 764 ns
-     - 0.27 / 0.29 MHz
+     - 404 to 696 / 424 to 628 ns
+     - 0.52 / 0.69 MHz
    * - tt
      - +50 / -50 MHz
-     - 500 to 856 / 516 to 816 ns
-     - 0.25 / 0.32 MHz
+     - 468 to 736 / 480 to 704 ns
+     - 0.51 / 0.67 MHz
    * - ss
      - +12 / -12 MHz
-     - 520 to 1032 / 424 to 1048 ns
-     - 0.36 / 0.31 MHz
+     - 524 to 872 / 428 to 876 ns
+     - 0.86 / 0.85 MHz
    * - ss
      - +50 / -50 MHz
-     - 620 to 1224 / 596 to 1096 ns
-     - 0.36 / 0.30 MHz
+     - 592 to 916 / 564 to 880 ns
+     - 0.85 / 0.84 MHz
 
-At ss every prediction error leaves relocks over the 1000 ns row, up to 1224 ns at +50 MHz, while the corner closure's four lags stay at 904 ns or less. The cause of the slow spread phases has not been traced yet.
+The cold-start predictions of the corner runs leave the ring 2.1 to 7.8 MHz off at ss and 4.1 to 42.7 MHz off at tt (at the level of the predicted code on each divide's band), because half a level step is 9 to 21 MHz of ring frequency at ss and 26 to 46 MHz at tt. The ±12 MHz runs therefore cover the prediction at ss, and the ±50 MHz runs cover it at tt.
 
-The preset and its count take 44 cycles (176 ns) of each relock, and the corner runs reach acquire 204 ns after the write. The rest is the FLL's acquisition, whose hand-off waits for the pump's flags to stay quiet while C1 settles (``doc/failures.rst``).
+The preset and its count take 44 cycles (176 ns) of each relock, and the corner runs reach acquire 204 ns after the write. The rest is the FLL's acquisition and the sampling loop's pull-in. A prediction off by Δf leaves the divided edge drifting through the acquire zone (0.41 ns wide at ss, about 40 cycles at 12 MHz) before the pump fires, and the pump and boost then bring C1 to the ring's frequency with R1·C1/(1 + b), 144 ns at ss. The hand-off at the first quiet cycle leaves C1 within 0.9 MHz, and the sampling loop then takes 40 to 165 ns, the longest when the hand-off leaves the phase near the unstable zero crossing (``doc/failures.rst``).
 
 ``tests/test_logic_coders.py`` runs the level and pump coders in Icarus against ``model.gain`` on counts placed exactly on each half code and on random counts. The model bench runs the same logic around each corner's own figures for the relock and cold start rows, and prints each divide's pump and level codes. Each relock (16 to 20 and 20 to 16) is run from its own cold start at first lags of 0.1, 0.3, 0.5 and 0.7 ns, while the cold starts keep the figures' own lag (0.3 ns in ``tests/cases``). ``relock_ns`` is the worst of the eight, each is printed as ``relock_16_20_lag100_ns`` and so on, and for the slowest lag of each direction (``relock_16_20_lag_ps``) the time from the divide write to each step is printed (``relock_16_20_preset_ns`` and so on, the run's length where a step was not reached). The corner runs gave:
 
@@ -537,10 +537,10 @@ The preset and its count take 44 cycles (176 ns) of each relock, and the corner 
      - 16 to 20, lag 0.1 / 0.3 / 0.5 / 0.7 ns
      - 20 to 16, lag 0.1 / 0.3 / 0.5 / 0.7 ns
    * - tt
-     - 568 / 608 / 584 / 592 ns
-     - 372 / 548 / 596 / 624 ns
+     - 572 / 572 / 572 / 576 ns
+     - 604 / 612 / 484 / 632 ns
    * - ss
-     - 500 / 508 / 416 / 576 ns
-     - 448 / 596 / 612 / 584 ns
+     - 576 / 556 / 564 / 580 ns
+     - 656 / 588 / 568 / 564 ns
 
 A dead gm is caught by the gm check, which the ``dead_gm_exact`` cases test with the ring left exactly on frequency, no leakage and the hand-off phase at 0.8 of the window's edge on the late side (inside) or 1.5 times it on the early side (outside).

@@ -14,8 +14,10 @@ module obeliq_ctrl #(
   parameter int BAND_GAP = 3,
   parameter int PRESET_SETTLE = 36,
   parameter int PRESET_TOLERANCE = 2,
-  parameter int HANDOFF_QUIET = 4,
+  parameter int HANDOFF_QUIET = 1,
   parameter int BOOST_HOLD = 24,
+  parameter int PULL_WAIT = 4,
+  parameter int PULL_QUIET = 4,
   parameter int CONFIRM_HOLD = 16,
   parameter int KICK_WATCH = 8,
   parameter int RETURN_LIMIT = 64,
@@ -203,7 +205,8 @@ module obeliq_ctrl #(
     .TP_TIMEOUT(TP_TIMEOUT), .START_WAIT(START_WAIT), .SEARCH_HOLD(SEARCH_HOLD),
     .LEVEL_SETTLE(LEVEL_SETTLE), .BAND_GAP(BAND_GAP), .PRESET_SETTLE(PRESET_SETTLE),
     .PRESET_TOLERANCE(PRESET_TOLERANCE), .HANDOFF_QUIET(HANDOFF_QUIET), .BOOST_HOLD(BOOST_HOLD),
-    .CONFIRM_HOLD(CONFIRM_HOLD), .KICK_WATCH(KICK_WATCH), .RETURN_LIMIT(RETURN_LIMIT)
+    .PULL_WAIT(PULL_WAIT), .PULL_QUIET(PULL_QUIET), .CONFIRM_HOLD(CONFIRM_HOLD), .KICK_WATCH(KICK_WATCH),
+    .RETURN_LIMIT(RETURN_LIMIT)
   ) sequencer (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .hold_n(hold_n), .held(held),
     .rise_step(rise_step), .fall_step(fall_step), .up_seen(up_seen), .down_seen(down_seen),

@@ -14,8 +14,10 @@ module obeliq_sequencer #(
   parameter int BAND_GAP = 3,
   parameter int PRESET_SETTLE = 36,
   parameter int PRESET_TOLERANCE = 2,
-  parameter int HANDOFF_QUIET = 4,
+  parameter int HANDOFF_QUIET = 1,
   parameter int BOOST_HOLD = 24,
+  parameter int PULL_WAIT = 4,
+  parameter int PULL_QUIET = 4,
   parameter int CONFIRM_HOLD = 16,
   parameter int KICK_WATCH = 8,
   parameter int RETURN_LIMIT = 64
@@ -136,6 +138,7 @@ module obeliq_sequencer #(
   localparam int TIMER_BITS = $clog2((LONGEST_WAIT > START_WAIT ? LONGEST_WAIT : START_WAIT) + SEARCH_HOLD + 1);
   localparam int TP_BITS = $clog2(TP_TIMEOUT + 1);
   localparam int HOLD_BITS = $clog2(BOOST_HOLD + 1);
+  localparam int PULL_BITS = $clog2(PULL_QUIET + 1);
 
   // held registers, cleared by a lost reference as well as by reset
   logic [2:0]            step;
@@ -165,6 +168,8 @@ module obeliq_sequencer #(
   logic [7:0]            block_timer;
   logic [8:0]            near_total;
   logic [HOLD_BITS-1:0]  released;
+  logic [PULL_BITS-1:0]  pull_quiet;
+  logic                  hold_end;
   logic [TP_BITS-1:0]    tp_timer;
   logic                  tp_done;
   logic                  tp_expired;
@@ -681,8 +686,10 @@ module obeliq_sequencer #(
   end
 
   // after a predicted preset C1 stays held at the level, and only vctrl is free, while the pump
-  // pulls the divided edge in; the hold ends as the boost starts
-  assign pull_next = state_next == ACQUIRE && (state == PRESET || (pull && released < HOLD_BITS'(BOOST_HOLD - 1)));
+  // pulls the divided edge in. The hold ends as the boost starts, BOOST_HOLD cycles after the release
+  // or earlier at the first pulse after PULL_QUIET quiet cycles, which comes from the ring's own error.
+  assign hold_end = released >= HOLD_BITS'(BOOST_HOLD - 1) || (pull_quiet == PULL_BITS'(PULL_QUIET) && pulse);
+  assign pull_next = state_next == ACQUIRE && (state == PRESET || (pull && !hold_end));
 
   assign preset_level = state_next == START || state_next == CALIBRATE || state_next == PRESET
                         || state_next == SEARCH || state_next == FAIL;
@@ -702,6 +709,7 @@ module obeliq_sequencer #(
       pull <= 1'b0;
       kick <= 1'b0;
       released <= '0;
+      pull_quiet <= '0;
       ss_en <= 1'b0;
       window_start <= 1'b0;
       window_mode <= WINDOW_SHORT;
@@ -763,7 +771,12 @@ module obeliq_sequencer #(
       // so that the boost cannot leave that charge on C1
       if (!rstn) released <= '0;
       else if (released != HOLD_BITS'(BOOST_HOLD)) released <= released + 1'b1;
-      boost_en <= state_next == ACQUIRE && rstn && released >= HOLD_BITS'(BOOST_HOLD - 1);
+      // the pull-in's first pulses reach up_seen and down_seen through the synchroniser, so
+      // quiet cycles count only from PULL_WAIT cycles after the release
+      if (!pull || pulse || released < HOLD_BITS'(PULL_WAIT)) pull_quiet <= '0;
+      else if (pull_quiet != PULL_BITS'(PULL_QUIET)) pull_quiet <= pull_quiet + 1'b1;
+      boost_en <= state_next == ACQUIRE && rstn
+                  && (boost_en || released >= HOLD_BITS'(BOOST_HOLD - 1) || (pull && hold_end));
       pull <= pull_next;
       kick <= kick_now && state_next == SETTLE;
 

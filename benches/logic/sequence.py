@@ -8,7 +8,7 @@ TOP = ROOT / "rtl" / "obeliq_ctrl.sv"
 DECLARATION = re.compile(r"^\s*parameter\s+int\s+(\w+)\s*=\s*(.*?)\s*,?\s*$", re.MULTILINE)
 TIMING = ("W", "WS", "WK", "ACQUIRE_TIMEOUT", "SETTLE_TIMEOUT", "LOCK_CYCLES", "TP_TIMEOUT", "START_WAIT",
           "SEARCH_HOLD", "LEVEL_SETTLE", "BAND_GAP", "PRESET_SETTLE", "PRESET_TOLERANCE", "HANDOFF_QUIET",
-          "BOOST_HOLD", "CONFIRM_HOLD", "KICK_WATCH", "RETURN_LIMIT")
+          "BOOST_HOLD", "PULL_WAIT", "PULL_QUIET", "CONFIRM_HOLD", "KICK_WATCH", "RETURN_LIMIT")
 
 BANDS = 16
 DIVIDES = 5

@@ -43,6 +43,9 @@ RELOCK_PHASES = 40
 RELEASE_LAG_S = 0.4e-9
 GOLDEN = (np.sqrt(5) - 1) / 2
 HANDOFF_LIMIT_HZ = 6e6
+RELOCK_LIMIT_NS = 1000
+# the pulse catcher's synchroniser
+FLAG_LATENCY = 2
 SETTLED_CYCLES = 96
 OUTSIDE_EXCESS_V = 0.2
 
@@ -632,10 +635,21 @@ async def check_tables(harness):
     return await harness.read_ok(GAIN_TABLE), pumps
 
 
+def hold_cycles(harness, release):
+    """Cycles from the release for which C1 is held: BOOST_HOLD, or fewer when the pump's flags, seen
+    FLAG_LATENCY cycles late, give a pulse after PULL_QUIET quiet cycles counted from PULL_WAIT on."""
+    quiet = 0
+    for cycle in range(SEQUENCER["BOOST_HOLD"]):
+        index = release + cycle - FLAG_LATENCY
+        seen = harness.trace.up[index] or harness.trace.down[index]
+        if cycle == SEQUENCER["BOOST_HOLD"] - 1 or (quiet == SEQUENCER["PULL_QUIET"] and seen):
+            return cycle + 1
+        quiet = 0 if seen or cycle < SEQUENCER["PULL_WAIT"] else min(quiet + 1, SEQUENCER["PULL_QUIET"])
+
+
 def check_preset_path(harness, first, n, codes):
     """The relock went preset, acquire, settle and locked, with the release on one edge, the
-    divide's own g and ps from the preset on, and C1 held and the boost off for the first cycles after
-    the release."""
+    divide's own g and ps from the preset on, and C1 held and the boost off for the hold after the release."""
     entered = steps(harness, first)
     harness.check(entered[:4] == [PRESET, ACQUIRE, SETTLE, LOCKED],
                   f"relock to {n} went {[STATES[state] for state in entered]}")
@@ -654,7 +668,7 @@ def check_preset_path(harness, first, n, codes):
         harness.check(settles and settles[0] >= earliest,
                       f"hand-off {settles[:1]} cycles after the release, before four windows ({earliest})")
         if settles:
-            hold = SEQUENCER["BOOST_HOLD"]
+            hold = hold_cycles(harness, acquires[0])
             boost = [decode(word).boost_en for word in harness.trace.settings[acquires[0]:acquires[0] + settles[0] + 1]]
             late = [cycle for cycle, on in enumerate(boost) if on != (hold <= cycle < settles[0])]
             harness.check(not late, f"boost_en wrong {late[:1]} cycles after the release, not high from {hold} "
@@ -721,6 +735,8 @@ async def relock_phases(dut, corner, error_mhz):
         harness.check(lock_ns is not None, f"relock {index} to {n}: no true error under 10 ps")
         if lock_ns is not None:
             times.append(lock_ns)
+            harness.check(lock_ns <= RELOCK_LIMIT_NS, f"relock {index} to {n} (lag {lag * 1e9:+.3f} ns) took "
+                                                      f"{lock_ns:.0f} ns, over {RELOCK_LIMIT_NS} ns")
         cocotb.log.info(f"relock {index} to {n}, lag {lag * 1e9:+.3f} ns: "
                         f"{'no lock' if lock_ns is None else f'{lock_ns:.0f} ns'}")
     if times:
