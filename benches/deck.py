@@ -164,7 +164,8 @@ def run_whole(folder, name, **settings):
     try:
         spice.run(whole_deck(folder, **settings), folder, "loop")
     except spice.SimulationError as error:
-        log(f"{name}: {error}; run again with the default solver")
+        (folder / "loop.log").replace(folder / "loop_klu.log")
+        log(f"{name}: {error} (kept as loop_klu.log); run again with the default solver")
         spice.run(whole_deck(folder, klu=False, **settings), folder, "loop")
     time, columns = spice.wrdata(folder / "loop.txt")
     keys = list(SETTLE_SIGNALS if settings.get("behaviour") else SIGNALS)
