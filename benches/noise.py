@@ -266,7 +266,10 @@ iin_boost 0 boost dc 0 ac 1
     for node in ("out", "boost"):
         control += [f"noise v({node}) iin_{node} {FREQUENCIES}", "setplot previous",
                     f"wrdata pump_{node}.txt inoise_spectrum"]
-    spice.run("idle charge pump noise\n" + spice.header() + NOISE_OPTIONS + spice.netlist(folder, circuit)
+    # the zone replicas' flip-flops leave stack nodes that only gate tunnelling drives at -40 C, and the
+    # operating point needs a shunt there as in the pump bench's static runs
+    spice.run("idle charge pump noise\n" + spice.header() + NOISE_OPTIONS + ".option rshunt=1e10\n"
+              + spice.netlist(folder, circuit)
               + circuit + ".control\n" + "\n".join(control) + f"\necho {spice.DONE}\n.endc\n.end\n",
               folder, "pump")
     spectra = []
