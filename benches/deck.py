@@ -160,10 +160,13 @@ SETTLE_SAVED = list(SETTLE_SIGNALS.values())
 
 def run_whole(folder, name, **settings):
     folder = Path(folder) / name
-    # klu takes a third off these runs; where it stops on its time step the default solver runs the same deck
+    # klu takes a third off these runs; it stopped on its time step 123 ns into a settling run at ss, so the
+    # behavioural decks keep the default solver, and a transistor deck that stops under klu runs again with it
     try:
-        spice.run(whole_deck(folder, **settings), folder, "loop")
+        spice.run(whole_deck(folder, klu=not settings.get("behaviour"), **settings), folder, "loop")
     except spice.SimulationError as error:
+        if settings.get("behaviour"):
+            raise
         (folder / "loop.log").replace(folder / "loop_klu.log")
         log(f"{name}: {error} (kept as loop_klu.log); run again with the default solver")
         spice.run(whole_deck(folder, klu=False, **settings), folder, "loop")

@@ -186,7 +186,7 @@ At ff every operating point of the static pump runs failed through gmin and sour
 CI time after the pump and the levels
 -------------------------------------
 
-The CI run of the rebuilt pump and the preset levels ran past its 120 minutes, and its model bench at ff stopped in the pump's static runs (the section above). Profiles of 5 ns of the settling deck at ss put 48% of its time in the pump and 26% in the levels block, whose decoder of 46 kit cells brought 200 devices and about 4300 parasitic resistors and capacitors while it sat idle, and a 14 ns run took 244 s. KLU in place of the default sparse solver cut that run to 162 s with the same waveforms (0.13 mV at most on the ring and 0.06 µV on vctrl over 12 ns), so every whole-deck run takes it. KLU stopped on its time step in one seed run of the iq bench and gained nothing in the window bench, so those keep the default solver, and a whole-deck run that stops under KLU runs again with it. The levels decoder is now 133 devices of the project's own with no extracted parasitics, which took a 5 ns run of the levels bench from 30 s to 4 s.
+The CI run of the rebuilt pump and the preset levels ran past its 120 minutes, and its model bench at ff stopped in the pump's static runs (the section above). Profiles of 5 ns of the settling deck at ss put 48% of its time in the pump and 26% in the levels block, whose decoder of 46 kit cells brought 200 devices and about 4300 parasitic resistors and capacitors while it sat idle, and a 14 ns run took 244 s. KLU in place of the default sparse solver cut that run to 162 s with the same waveforms (0.13 mV at most on the ring and 0.06 µV on vctrl over 12 ns). A whole settling run at ss under KLU then stopped on its time step at 123 ns (the simulator naming ss_en), after the search, the placements and the locked run had all run under it. KLU also stopped on its time step in one seed run of the iq bench and gained nothing in the window bench. The transistor decks of the loop bench (search, locked placements and the locked run) therefore take KLU and run again with the default solver if it stops, and the settling run and its placements, the iq bench and the window bench keep the default solver. The levels decoder is now 133 devices of the project's own with no extracted parasitics, which took a 5 ns run of the levels bench from 30 s to 4 s.
 
 Relock from spread start phases
 -------------------------------
