@@ -339,7 +339,7 @@ def superposed(currents):
 
 
 def kick_ratio(charge_fc, current_ua, width_s):
-    """A kick's charge over the pump's qualified up current times the gm pulse width that gates it."""
+    """A kick's charge over the pump's static up current times the gm pulse width that gates it."""
     charge = measure._number("charge_fc", charge_fc)
     current = measure._number("current_ua", current_ua, positive=True)
     width = measure._number("width_s", width_s, positive=True)
@@ -363,6 +363,8 @@ def measure_static(folder, codes=BIT_CODES):
 def measure_cp(folder):
     figures = measure_pulses(Path(folder) / "pulse")
     figures.update(measure_static(Path(folder) / "static"))
+    # the kick runs at full scale with the output at 0.375 V, as the static runs hold it
+    figures["kick_ratio"] = kick_ratio(figures["kick_fc"], figures[f"icp_up_ua_{FULL_SCALE}"], GM_PULSE[1])
     return figures
 
 
@@ -392,7 +394,6 @@ def measure_pulses(folder):
     kick = results[-1]
     figures["kick_fc"] = kick["charge_fc"]
     figures["kick_boost_fc"] = kick["boost_fc"]
-    figures["kick_ratio"] = kick_ratio(kick["charge_fc"], results[3]["upq_out_ua"], GM_PULSE[1])
     figures["locked_charge_fc"] = sum(cycle["charge_fc"] + cycle["boost_fc"] for cycle in locked)
     figures["locked_pulses"] = sum(float(cycle["upq_peak"] > 0.5) + float(cycle["dnq_peak"] > 0.5)
                                    for cycle in locked)

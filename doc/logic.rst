@@ -316,7 +316,7 @@ With C1 held through the pull-in, the FLL can leave the ring within a few kHz of
      - register
      - set when the check passes, cleared at every start, every failure and in off; a settle entered with it set goes straight to the lock count
 
-The kick is an up pulse of the pump at the divide's own scale code, into vctrl alone. The logic holds ``kick`` for one reference cycle, and ``circuits/cp.sp`` raises ``upq`` while both ``kick`` and the gm pulse are high, so the pulse is one gm pulse wide, whatever the logic's clock-to-output delay, as long as it stays under a reference period. The kick enters after the pump's zone filter, so it passes in the locked zone, and the boost stays off because ``dz_sel`` is high in settle. The pump code holds Icp·K_VCO/N near its target, so with the 400 ps pulse first modelled the step came out at 43 to 61 ps on the tt and ss figures, against a window of ±11 to ±16 ps, and the gm pulse of about 0.5 ns gives a quarter more. A ring at any point inside the window therefore leaves it by at least 11 ps, and without gm it does not come back, because 64 cycles of drift under 0.1 ps a cycle move it at most 6.4 ps. Faster drifts are caught as before by the 256-cycle count. The kick also puts a fraction of a millivolt on C1, which drives a ring without gm further out. The kick shows on the ``upq`` flag in its cycle. The pump bench (``benches/fll.py``) gives the kick's charge against the qualified up current times its gm pulse (``kick_ratio``).
+The kick is an up pulse of the pump at the divide's own scale code, into vctrl alone. The logic holds ``kick`` for one reference cycle, and ``circuits/cp.sp`` raises ``upq`` while both ``kick`` and the gm pulse are high, so the pulse is one gm pulse wide, whatever the logic's clock-to-output delay, as long as it stays under a reference period. The kick enters after the pump's zone filter, so it passes in the locked zone, and the boost stays off because ``dz_sel`` is high in settle. The pump code holds Icp·K_VCO/N near its target, so with the 400 ps pulse first modelled the step came out at 43 to 61 ps on the tt and ss figures, against a window of ±11 to ±16 ps, and the gm pulse of about 0.5 ns gives a quarter more. A ring at any point inside the window therefore leaves it by at least 11 ps, and without gm it does not come back, because 64 cycles of drift under 0.1 ps a cycle move it at most 6.4 ps. Faster drifts are caught as before by the 256-cycle count. The kick also puts a fraction of a millivolt on C1, which drives a ring without gm further out. The kick shows on the ``upq`` flag in its cycle. The pump bench (``benches/fll.py``) gives the kick's charge against the static up current at full scale times its gm pulse (``kick_ratio``).
 
 Each check costs 70 to 110 ns of settling at ss, so it runs once after each start and each failure, that is at every cold start and after every failed attempt, and a divide change from locked keeps the proof of the lock before it. A gm that dies while the loop is locked is not seen by the check, and the ``near`` blocks of locked find it only once it drifts out.
 
