@@ -39,14 +39,17 @@ def operating_point(folder, band, vctrl):
     # the operating point does not converge at -40 C, so a temperature sweep from the hot die, where it does,
     # carries the solution down; at 25 C the sweep's last point matches the direct operating point
     temp = spice.corner_value("temp")
-    analysis = "op" if temp >= HOT else f"dc temp {HOT} {temp} {-(HOT - temp) / math.ceil((HOT - temp) / TEMP_STEP)}"
-    probes = ["let last = length(v(in)) - 1"]
+    swept = temp < HOT
+    analysis = f"dc temp {HOT} {temp} {-(HOT - temp) / math.ceil((HOT - temp) / TEMP_STEP)}" if swept else "op"
+    # a sweep leaves vectors, of which the last point is the corner's; an operating point leaves scalars
+    at = "[last]" if swept else ""
+    probes = ["let last = length(v(in)) - 1"] if swept else []
     for name, (drain, source, device) in DEVICES.items():
         key = re.sub(r"\W", "_", name)
-        probes.append(f"let vds_{key} = v({drain})[last] - v({source})[last]")
+        probes.append(f"let vds_{key} = v({drain}){at} - v({source}){at}")
         probes.append(f"let sat_{key} = @{device}[vdssat]")
         probes.append(f"print vds_{key} sat_{key}")
-    probes += ["let common = (v(ip)[last] + v(in)[last]) / 2", "let tail = v(xring.tail)[last]", "print common tail"]
+    probes += [f"let common = (v(ip){at} + v(in){at}) / 2", f"let tail = v(xring.tail){at}", "print common tail"]
     return text + f".control\n{analysis}\n" + "\n".join(probes) + "\necho obeliq_run_complete\n.endc\n.end\n"
 
 
