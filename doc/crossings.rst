@@ -808,3 +808,89 @@ ring_op and lpf_preset at ss_cold_low_vdd and ff_passives_high (bench convergenc
 
 divider at ss_passives_low and ff_passives_high
     Stopped at its start to free the slots for the reruns, so it was not run there. It divided correctly at the other two crossings up to 10 GHz.
+
+Partial run at cd4d595
+----------------------
+
+``benches/crossings.py <folder> --jobs 4`` ran at commit cd4d595 (the rebuilt pump with its kick input, the levels decoder of the project's own devices, the filter's C1 hold and the pump bench's shunted static runs). It was stopped after 37 minutes, while the sign-off run of ``.ci/run`` needed the cores, so the divider did not run at any crossing, and sspd and fll_deadzone did not finish at ss_passives_low and ff_passives_high. Every figure is from transistors, except the model bench's, which are the model with the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold_low_vdd
+     - ff_hot_low_vdd
+     - ss_passives_low
+     - ff_passives_high
+   * - osc: fmin, fmax, overlap
+     - 0.80, 5.62 GHz, 87.3%
+     - 2.35, 10.09 GHz, 57.1%
+     - 1.84, 7.65 GHz, 38.1%
+     - 1.08, 8.11 GHz, 93.1%
+   * - ring_start, bands 0 and 15
+     - start
+     - start
+     - start
+     - start
+   * - ring_op
+     - pair in saturation
+     - failure (bench)
+     - failure (bench)
+     - pair in saturation
+   * - lpf_preset
+     - ran
+     - ran
+     - ran
+     - ran
+   * - fll: acquire zones, overlap, margin
+     - failure (static runs)
+     - 141 and 138 ps, 101.5 ps, 1.36
+     - 209 and 206 ps, 151.6 ps, 1.36
+     - failure (bench)
+   * - fll: cp_leakage, kick ratio
+     - failure (static runs)
+     - 7.79 nA, 0.90
+     - 4.95 nA, 0.92
+     - failure (bench)
+   * - fll_deadzone, no pulse at zero error
+     - pass
+     - pass
+     - stopped
+     - stopped
+   * - sspd, pulse after the window
+     - 70.1 ps
+     - 37.7 ps
+     - stopped
+     - stopped
+   * - model: bandwidth, peaking
+     - not run at this crossing
+     - not run at this crossing
+     - 5.98 to 8.29 MHz, at most 0.53 dB
+     - failure (bench)
+   * - model: relock, cold start
+     - not run at this crossing
+     - not run at this crossing
+     - 612 ns, 6932 ns (fail, limit 5000)
+     - failure (bench)
+   * - divider
+     - stopped
+     - stopped
+     - stopped
+     - stopped
+
+The acquire zone at ss_passives_low now follows the PFD's reset overlap (margin 1.36), so the model bench runs there, and its bandwidth, peaking and relock meet their rows.
+
+Failures of the run at cd4d595
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cold start at ss_passives_low (circuit and logic)
+    At N = 12 the gm check failed twice in settle (settle entered at 2920 and 3696 ns, a search between), and only the recalibration locked, at 6932 ns. The other divides locked at 3056 to 3152 ns. The kick's phase step falls with R1, so with R and C at -20% and the low pump code of N = 12 (code 2) it seems too small to leave the near window; this is not yet traced.
+
+fll at ss_cold_low_vdd (bench convergence)
+    The static runs' operating point converged at code 0 and failed from code 1 on at ss -40 °C 0.665 V with the 10 GΩ shunt. A copy of the deck with a 1 GΩ shunt converged at every code, with code 0 within 0.02% of the 10 GΩ figure; that change is not made yet.
+
+fll and model at ff_passives_high (bench, mended after the run)
+    The kick's ratio took its current from the locked zone's long up pulse, which at cfactor 1.2 is too short for a steady current, so the bench stopped. The ratio now takes the static up current at full scale.
+
+ring_op at ff_hot_low_vdd and ss_passives_low (bench, mended after the run)
+    At 125 °C the ring's operating point leaves scalars, which the probes indexed as the temperature sweep's vectors. The probes now read the operating point's scalars at the hot die; the four points of ss_passives_low then give pair margins of 40 to 110 mV.
