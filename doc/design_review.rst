@@ -88,7 +88,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - The lock flag rises four cycles after hand-off, while the sampling loop still has up to 160 degrees of error, and a dead gm or pulser still gets a lock flag.
      - moderate
      - A window comparator on the hold voltages, and lock raised only after the sampled error has stayed small for 16 reference cycles.
-     - Logic bench monitor of the flag against the true phase error in every case, and the dead gm case at every N. Status: met. The window comparator is transistors (``circuits/window.sp``), and the model bench takes its measured threshold and offset.
+     - Logic bench monitor of the flag against the true phase error in every case, and the dead gm case at every N, also with the ring put exactly on frequency at the hand-off (under 0.01 ps a cycle of drift) and the hand-off phase inside and outside the near window. Status: met. The window comparator is transistors (``circuits/window.sp``), and the model bench takes its measured threshold and offset. Because a ring without gm that the FLL leaves on frequency holds ``near`` as well as a lock does, the logic proves gm once after each start and failure: one pump kick, gated by the gm pulse (``circuits/cp.sp``), moves the phase out of the window, and the sampling loop must bring it back (``doc/logic.rst``).
    * - S6
      - A stacked PMOS output in gm has only 115 mV at ss with vctrl at 0.55 V, so gm collapses near the top of the tuning range.
      - serious
@@ -98,7 +98,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - With boost the acquire loop's slow pole is 65 to 135 ns, the phase creeps to the edge of the acquire zone and the qualified pulses shrink without stopping, so a hand-off after 16 quiet cycles comes 0.7 to 1.3 µs after acquisition starts at ss.
      - serious
      - Hand-off on frequency, with the charge pump kept armed in its locked zone. On the chip model a frequency-only hand-off left C1 30 to 40 mV short (see ``doc/failures.rst``), so the hand-off needs one window within ±1, four windows within ±1, no change of flag polarity for 16 cycles and 8 quiet cycles.
-     - Model relock in both directions at every corner through the logic's closure (``relock`` row), and the logic bench's relock cases. Status: open. The closure gives 964 ns at tt, 788 ns at ff and 1316 ns at ss against 1000 ns with the rescaled ring (1148 ns at ss with the first ring); the pump's redesign is recorded in ``doc/failures.rst`` and the row in ``signoff/pending``.
+     - Model relock in both directions at every corner through the logic's closure (``relock`` row), and the logic bench's relock cases. Status: met. With the pump scaled by its code, the predicted preset, C1 held through the pull-in and the hand-off at the first quiet cycle, the model bench gives 632 ns at tt, 648 ns at ss and 732 ns at ff in CI at aeba323 (964, 1316 and 788 ns with the fixed pump).
    * - R12
      - After a divide change without a preset, a table scaled by a count taken at the old locked vctrl picks a band whose range starts above the target, vctrl pins and acquire has no exit.
      - serious
@@ -123,22 +123,22 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - With the counter free-running through the preset, the hand-off windows overlap the FLL's phase pull-in, and in 40 start phases 16 of 80 relocks at ss handed off with C1 more than 10 MHz off.
      - serious
      - The preset state releases ``rstn`` and the preset on the same reference edge, the hand-off windows start there, and counts taken during the preset only confirm the band (``doc/logic.rst``).
-     - Logic bench relocks from 40 start phases at tt and ss with prediction errors of ±12 and ±50 MHz, each hand-off checked against 6 MHz. Status: met in the logic bench (no hand-off over 6 MHz by its check); a trace of the corner run with a 0.7 ns first lag handed off 4.7 MHz off, which the check has not been reconciled with (``doc/failures.rst``).
+     - Logic bench relocks from 40 start phases at tt and ss with prediction errors of ±12 and ±50 MHz, each hand-off checked against 6 MHz. Status: met in the logic bench. With C1 held through the pull-in, the worst C1 offset at a hand-off is 0.86 MHz at ss and 0.69 MHz at tt over the 320 spread relocks, and each relock is checked against the 1000 ns row. The earlier trace that handed off 4.7 MHz off came before the hold, when the pull-in's charge ended on C1.
    * - R17
      - The relock budget left out C1's return to vmid, the neighbour's count and the four hand-off windows, so it summed to 0.84 to 1.08 µs at ss.
      - serious
      - A divide change presets straight to the level predicted from the cold-start counts and confirms it with one count; the neighbour is counted only on a miss, through the search.
-     - The model bench prints the time of each relock step at every corner. Status: open. Preset is entered 28 ns and acquire 204 ns after the divide write, the hand-off comes at 472 to 692 ns, and the row is met at tt (720 ns) but not at ss (1224 ns at a first lag of 0.7 ns) in the model bench at 37c57c0.
+     - The model bench prints the time of each relock step at every corner. Status: met. Preset is entered 28 ns and acquire 204 ns after the divide write, settle at 472 ns, and the relock row gives 632 ns at tt, 648 ns at ss and 732 ns at ff in the model bench in CI at aeba323. The stretch row (500 ns) is missed at every corner.
    * - R18
      - A 300 µA pump with an eightfold boost is overdamped at ss, so its slow pole stays near R1·C1/(1 + b).
      - serious
      - The pump's current is (1 + s) units of about 6 µA, and the logic sets s so that (s + 1)·KCOUNT is nearest a target set for ζ = 1 at tt. The boost is five times the pump.
-     - The model bench prints ζ and the natural frequency at every divide and corner. Status: met (printed in CI); ζ 1.16 to 1.26 and 3.7 to 4.0 MHz at tt; ζ 1.18 to 1.66 and 2.6 to 3.7 MHz at ss, where the pump code is at full scale (15) for N = 16 to 20.
+     - The model bench prints ζ and the natural frequency at every divide and corner. Status: printed in CI at aeba323: ζ 0.93 to 1.02 and 3.0 to 3.3 MHz at tt; ζ 1.18 to 1.41 and 2.6 to 3.1 MHz at ss, where the pump code is at full scale (15) for N = 18 and 20; ζ 0.62 to 0.71 and 3.1 to 3.5 MHz at ff, where the code sits at 0 to 2 and a unit of about 6 µA is the smallest step, so ff stays underdamped.
    * - R19
      - The pump left 1.26 fC over the locked run at ss, above a 10 nA budget, and a scaled boost would leak more.
      - serious
      - Every output leg has an rvt switch at the rail and the rvt mirror device at the output, both at l = 40 nm and both off when idle, with the middle node pulled to the opposite rail.
-     - Own row ``cp_leakage`` (at most 10 nA) at every corner from the pump bench, and the model takes the leakage. Status: met, 0.87 nA at tt and 4.94 nA at ss in the model bench at 37c57c0; 7.79 nA at the ff 125 °C 0.665 V crossing in the pump bench.
+     - Own row ``cp_leakage`` (at most 10 nA) at every corner from the pump bench, and the model takes the leakage. Status: met, 0.87 nA at tt, 4.95 nA at ss and 1.18 nA at ff in the model bench in CI at aeba323; 7.79 nA at the ff 125 °C 0.665 V crossing in the pump bench.
    * - R20
      - The top band at ss was feared to miss 5 MHz of bandwidth at full gain.
      - none
