@@ -160,13 +160,12 @@ SETTLE_SAVED = list(SETTLE_SIGNALS.values())
 
 def run_whole(folder, name, **settings):
     folder = Path(folder) / name
-    # klu takes a third off these runs; it stopped on its time step 123 ns into a settling run at ss, so the
-    # behavioural decks keep the default solver, and a transistor deck that stops under klu runs again with it
+    # klu takes a third off these runs, and the default solver crawled at 7.3 ns in a settling placement at ff
+    # where klu ran through; klu stopped on its time step 123 ns into a settling run at ss, so a deck that
+    # stops under klu runs again with the default solver
     try:
-        spice.run(whole_deck(folder, klu=not settings.get("behaviour"), **settings), folder, "loop")
+        spice.run(whole_deck(folder, **settings), folder, "loop")
     except spice.SimulationError as error:
-        if settings.get("behaviour"):
-            raise
         (folder / "loop.log").replace(folder / "loop_klu.log")
         log(f"{name}: {error} (kept as loop_klu.log); run again with the default solver")
         spice.run(whole_deck(folder, klu=False, **settings), folder, "loop")

@@ -186,7 +186,7 @@ At ff every operating point of the static pump runs failed through gmin and sour
 CI time after the pump and the levels
 -------------------------------------
 
-The CI run of the rebuilt pump and the preset levels ran past its 120 minutes, and its model bench at ff stopped in the pump's static runs (the section above). Profiles of 5 ns of the settling deck at ss put 48% of its time in the pump and 26% in the levels block, whose decoder of 46 kit cells brought 200 devices and about 4300 parasitic resistors and capacitors while it sat idle, and a 14 ns run took 244 s. KLU in place of the default sparse solver cut that run to 162 s with the same waveforms (0.13 mV at most on the ring and 0.06 µV on vctrl over 12 ns). A whole settling run at ss under KLU then stopped on its time step at 123 ns (the simulator naming ss_en), after the search, the placements and the locked run had all run under it. KLU also stopped on its time step in one seed run of the iq bench and gained nothing in the window bench. The transistor decks of the loop bench (search, locked placements and the locked run) therefore take KLU and run again with the default solver if it stops, and the settling run and its placements, the iq bench and the window bench keep the default solver. The levels decoder is now 133 devices of the project's own with no extracted parasitics, which took a 5 ns run of the levels bench from 30 s to 4 s.
+The CI run of the rebuilt pump and the preset levels ran past its 120 minutes, and its model bench at ff stopped in the pump's static runs (the section above). Profiles of 5 ns of the settling deck at ss put 48% of its time in the pump and 26% in the levels block, whose decoder of 46 kit cells brought 200 devices and about 4300 parasitic resistors and capacitors while it sat idle, and a 14 ns run took 244 s. KLU in place of the default sparse solver cut that run to 162 s with the same waveforms (0.13 mV at most on the ring and 0.06 µV on vctrl over 12 ns). A whole settling run at ss under KLU then stopped on its time step at 123 ns (the simulator naming ss_en), after the search, the placements and the locked run had all run under it. KLU also stopped on its time step in one seed run of the iq bench and gained nothing in the window bench. With the default solver in turn, the first settling placement at ff (-40 °C) crawled at 7.3 ns in steps of 0.1 to 0.3 ps for half an hour in CI, where KLU ran the same deck to its end in 80 s, and a locked run at ff stopped under KLU at 51 ns (the simulator naming boost_en). Every whole-deck run therefore starts under KLU and runs again with the default solver if it stops, keeping the stopped run's log. The iq bench and the window bench keep the default solver. The levels decoder is now 133 devices of the project's own with no extracted parasitics, which took a 5 ns run of the levels bench from 30 s to 4 s.
 
 Relock from spread start phases
 -------------------------------
