@@ -153,11 +153,57 @@ Loop
 Lock on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-The loop bench takes the lock rows from two runs at each corner, because the whole deck's lock run of 220 ns took about 38 minutes a corner in CI. Both start from the band and trim code of the logic's rule and from the lock voltage that short open-loop runs of the whole deck find for 4 GHz.
+The loop bench takes the lock rows from two runs at each corner, because the whole deck's lock run of 220 ns took about 38 minutes a corner in CI before the pump was scaled, and the whole deck has grown since. Both start from the band and trim code of the logic's rule and from the lock voltage that short open-loop runs of the whole deck find for 4 GHz. ``make lock-deck CORNER=ss`` runs the lock row's start on the whole transistor deck, and it has not been run yet.
 
 The settling run starts from the lock row's state (C1 at its locked voltage, vctrl 10 mV above it and the reference 90° late) and runs 160 ns. The ring, both div2, the c2c, the counter and the output buffers are B-sources fitted at the corner to the last open-loop run of the lock search: the ring's four outputs as Fourier series of five harmonics in the ring phase, K_VCO about the lock voltage, the phase of dclk's rising edge in the ring cycle and the counter's delay after it. Every other block is transistors. The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, so its first edge comes on the second reference edge, and the pump is enabled after that pair. lock_ns and model_agreement come from this run.
 
 The locked run takes ten reference cycles of the whole transistor deck from C1 and vctrl at the lock voltage, with the ring 4 ps late (inside the 5 ps lock band), the counter released and the pump armed as after hand-off. It gives the count of ring cycles in each divided period (locked_count), the gm charge of each cycle against its phase error over gm·Tp times the detector's slope at lock (locked_correction, where a negative ratio would be a correction of the wrong sign), and spur, power, the qualified pulses and the pump's charge over its last six whole reference cycles.
+
+The figures of both runs in CI at 3b197a3 (clean clone, ``.ci/run``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - lock time under 5 ps (lock row)
+     - 64 ns
+     - 48 ns
+     - 64 ns
+     - settling run
+   * - agreement with the model (gm charge characteristic)
+     - 3.49%
+     - 0.93%
+     - 7.97%
+     - settling run
+   * - ring cycles per divided period
+     - 16
+     - 16
+     - 16
+     - locked run
+   * - gm charge per ps of error over the block figures' expectation
+     - 0.91
+     - 0.96
+     - 0.84
+     - locked run
+   * - reference spur
+     - -77.2 dBc
+     - -72.8 dBc
+     - -71.5 dBc
+     - locked run
+   * - power
+     - 2.30 mW
+     - 2.65 mW
+     - 2.16 mW
+     - locked run
+   * - qualified pump pulses and pump charge over the locked cycles
+     - 0, -2.8 zC
+     - 0, 1.4 aC
+     - 0, -2.8 zC
+     - locked run
 
 The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer (``doc/logic.rst``). The code makes (g + 1)·KCOUNT·TP_COUNT nearest a target for each divide, generated from the typical corner's figures for a design bandwidth of 9.5 MHz. The model bench takes the code that the RTL chose in its closure, and the transistor loop run takes the code that the same rule gives from ideal counts.
 

@@ -197,7 +197,7 @@ def test_garbled_corner_results_raise(tmp_path, text):
                                     {"relock__20_16_lag500__steps__settle": "480"},
                                     {"relock__20_16_lag100__steps__acquire": float("inf")},
                                     {"relock__16_20_lag500__steps__extra": 1.0},
-                                    {"relock__16_20_lag700__steps__settle": 100.0},
+                                    {"relock__16_20_lag700__steps__settle": -100.0},
                                     {"relock__16_20_lag500__ns": None}, {"relock__20_16_lag300__run_ns": "2000"},
                                     {"relock__16_20_lag700": DELETE}, {"relock__20_16_lag100": DELETE},
                                     {"relock__20_16_lag300": [950.0]}])
@@ -228,3 +228,29 @@ def test_listed_misses_are_counted_apart_from_failures():
 
 def test_a_listed_case_that_passes_is_neither_failure_nor_miss():
     assert runner.split_misses(["a"], {"slow_case": "cause"}) == (["a"], [])
+
+
+def test_a_relock_on_a_failure_path_may_take_its_steps_out_of_order(tmp_path):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner_figures(relock__16_20_lag100__locked=False,
+                                              relock__16_20_lag100__run_ns=12000.0,
+                                              relock__16_20_lag100__steps={"preset": 4308.0, "acquire": 332.0,
+                                                                           "settle": 784.0, "lock": None})))
+    lines = runner.corner_lines(runner.parse_corner(path))
+    assert "relock_ns = 12000.0" in lines
+
+
+def test_a_step_of_a_relock_on_a_failure_path_is_still_a_time(tmp_path):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner_figures(relock__16_20_lag100__locked=False,
+                                              relock__16_20_lag100__steps__acquire=-1.0)))
+    with pytest.raises(runner.ResultsError):
+        runner.parse_corner(path)
+
+
+def test_a_locked_relock_after_a_recalibration_keeps_its_steps(tmp_path):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(corner_figures(relock__20_16_lag100__steps={"preset": 4876.0, "acquire": 332.0,
+                                                                           "settle": 772.0, "lock": 7200.0})))
+    lines = runner.corner_lines(runner.parse_corner(path))
+    assert "relock_20_16_lag_ps = 100" in lines and "relock_20_16_preset_ns = 4876.0" in lines

@@ -97,18 +97,18 @@ def _code(entry, key, top, where, optional=False):
 
 
 def _steps(entry, where):
-    """Each step's time from the divide write, rising in order; null for a step the relock never took."""
+    """Each step's time from the divide write, the first entry into its state; null for a step never taken.
+
+    On a failure path the states come out of order (a preset after a failed acquire, before the lock of a
+    recalibration), so each time is checked alone.
+    """
     steps = entry.get("steps")
     if not isinstance(steps, dict) or set(steps) != set(STEPS):
         raise ResultsError(f"corner results: {where} does not give the time of each step")
-    previous = 0.0
     for step in STEPS:
         value = steps[step]
-        if value is None:
-            continue
-        if not _number(value) or value < previous:
+        if value is not None and (not _number(value) or value < 0):
             raise ResultsError(f"corner results: {where} has no time for its {step} step")
-        previous = value
 
 
 def parse_corner(path):

@@ -15,40 +15,44 @@ obeliq_ctrl (ref domain) ─ band, M, g, ps, pl, preset, fll_en, dz_sel, boost_e
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit f0b6a6c with an empty HOME (4725 s of sign-off on 8 cores); "CI at 2f47315" is the part of a clean-clone run of `.ci/run` at 2f47315 (the rebuilt pump, the predicted preset and the boost hold) that finished before it was stopped: the osc, iq, logic and model benches at tt and ss. Its loop benches had not finished after 75 minutes, because the rebuilt pump made the whole deck about three times slower, so the pump's legs were merged by scale bit and the settling run shortened to 160 ns; no whole run of this tree is on record. "Block runs" are single bench runs of this tree at the commit given in `doc/datasheet.rst`.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 3b197a3 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2712 s and the fault phase FAULTS_S s, WALL_LINE
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
 | range_low | ≤ 3.0 GHz | 2.54 GHz (ff, 125 °C) | transistors, osc bench, CI | met |
 | range_high | ≥ 5.0 GHz | 5.30 GHz (ss, 125 °C) | transistors, osc bench, CI | met |
 | band_overlap | ≥ 30% | 41.8% (ff, 125 °C) | transistors, osc bench, CI | met |
-| lock_tt | ≤ 160 ns | 68 ns | transistors, loop bench, CI | met |
-| lock | ≤ 160 ns | 76 ns (ff); tt 68, ss 48 | transistors, loop bench, CI | met |
-| spur | ≤ -33 dBc | -73.5 dBc (ss); tt -80.6, ff -75.9 | transistors, loop bench, CI | met |
-| power | ≤ 20 mW at tt | 2.30 mW | transistors, loop bench, CI | met |
-| model_agreement | ≤ 20% | 3.80% (ss); tt 2.28%, ff 2.00% | model with the gm charge characteristic against transistors, loop bench, CI | met |
+| lock_tt | ≤ 160 ns | 64 ns | transistors (settling run), loop bench, CI | met |
+| lock | ≤ 160 ns | 64 ns (tt and ff); ss 48 | transistors (settling run), loop bench, CI | met |
+| spur | ≤ -33 dBc | -71.5 dBc (ff); tt -77.2, ss -72.8 | transistors, locked run, CI | met |
+| power | ≤ 20 mW at tt | 2.30 mW | transistors, locked run, CI | met |
+| model_agreement | ≤ 20% | 7.97% (ff); tt 3.49%, ss 0.93% | model with the gm charge characteristic against the settling run, CI | met |
 | iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI | met |
 | jitter | ≤ 4 ps rms | 2.36 ps (ff); tt 1.71, ss 1.31 | estimate, model bench, CI | met |
-| bandwidth | 5 to 15 MHz | 8.33 to 10.16 MHz at tt, 9.33 to 11.70 MHz at ss; ff 6.18 to 11.96 MHz in CI at f0b6a6c | model, logic's own code, CI at 2f47315 | met at tt and ss |
-| peaking | ≤ 1.5 dB | 0.29 dB at tt, 0.21 dB at ss; ff 0.52 dB in CI at f0b6a6c | model, logic's own code, CI at 2f47315 | met at tt and ss |
-| relock | ≤ 1000 ns | 1224 ns (ss, 16 to 20 with a first lag of 0.7 ns); tt 736 | model with logic, worst over first lags of 0.1 to 0.7 ns, CI at 2f47315 | missed at ss, pending |
-| cold_start | ≤ 5000 ns | 3964 ns (ss); tt 3208 | model with logic, CI at 2f47315 | met at tt and ss |
-| logic_bench | 0 | 0 failures | logic, cocotb in Icarus, CI | met |
+| bandwidth | 5 to 15 MHz | 6.18 to 11.96 MHz (ff); tt 8.33 to 10.16, ss 9.33 to 11.70 | model, logic's own code, CI | met |
+| peaking | ≤ 1.5 dB | 0.52 dB (ff); tt 0.29, ss 0.21 | model, logic's own code, CI | met |
+| relock | ≤ 1000 ns | 732 ns (ff); tt 632, ss 648 | model with logic, worst over first lags of 0.1 to 0.7 ns, CI | met |
+| cold_start | ≤ 5000 ns | 3984 ns (ss); tt 3260, ff 3448 | model with logic, CI | met |
+| logic_bench | 0 | 0 failures, 0 listed misses | logic, cocotb in Icarus, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic, Icarus, CI | met |
-| cp_leakage (own row) | ≤ 10 nA | 4.94 nA (ss); tt 0.87 | transistors, pump bench in the model bench, CI at 2f47315 | met at tt and ss |
-| acquire_margin (own row) | ≥ 1.2 | 1.355 (tt), 1.357 (ss) | transistors, pump bench in the model bench, CI at 2f47315 | met at tt and ss |
+| locked_count (own row) | 16 | 16 at every corner | transistors, locked run, CI | met |
+| locked_correction (own row) | 0.5 to 2.0 | 0.84 (ff); tt 0.91, ss 0.96 | transistors, locked run against the block figures, CI | met |
+| cp_leakage (own row) | ≤ 10 nA | 4.95 nA (ss); tt 0.87, ff 1.18 | transistors, pump bench in the model bench, CI | met |
+| acquire_margin (own row) | ≥ 1.2 | 1.355 (tt); ss 1.358, ff 1.356 | transistors, pump bench in the model bench, CI | met |
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI | met |
 | setup_slack, hold_slack, route_violations | ≥ 0 ps, 0 | none | flow | not built, pending |
-| pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff | model | missed, gates nothing |
-| relock_stretch | ≤ 500 ns | 1224 ns (ss) | model with logic, CI at 2f47315 | missed, gates nothing |
-| jitter_stretch | ≤ 3 ps | 2.36 ps (ff) | estimate | met, gates nothing |
-| jitter_goal (own stretch) | ≤ 1.0 ps | 2.36 ps (ff) | estimate | missed, gates nothing |
+| pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff | model, CI | missed, gates nothing |
+| relock_stretch | ≤ 500 ns | 732 ns (ff) | model with logic, CI | missed, gates nothing |
+| jitter_stretch | ≤ 3 ps | 2.36 ps (ff) | estimate, CI | met, gates nothing |
+| jitter_goal (own stretch) | ≤ 1.0 ps | 2.36 ps (ff) | estimate, CI | missed, gates nothing |
 
-The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 8.6 fC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The lock search pairs each frequency with vctrl's mean over the measured cycles; before that change C1 started 3 to 6 MHz short of lock at tt and ff, and the agreement row missed (`doc/failures.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt lock of `make lock` at 0666fc7 on the rescaled ring, whose model curve takes the held characteristic (31.4% in that run) because the loop bench then still compared with it, and `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c. `plots/phase_noise_tt.png` shows the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range on the rescaled ring, with the failures that remain (listed in `signoff/pending`). `doc/power.rst` gives the power of each block at tt.
+The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with one pump kick before its first lock flag (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3, `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range, with the failures that remain (listed in `signoff/pending`). `doc/power.rst` gives the power of each block at tt.
 
-The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° (ss); tt 2.04°, ff 2.10°), relock within 500 ns and cold start within 2 µs.
+The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3984 ns at ss).
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF OPEN with exit 0: every failing item (relock at ss and the three flow rows) stands in `signoff/pending`, and all four planted faults were caught (the logic's near-filter slip with 7 bench failures; the pulser ramp slip with bandwidths of 0.97 to 1.61 MHz; the band-leg slip with fmax 4.36 GHz at ss 125 °C; the fixed-leg slip with fmin 4.85 GHz at ff 125 °C). Only SIGNOFF PASS is signed off.
+The whole CI run took longer than the 60 minutes that the project keeps to, mostly in the loop bench's settling run of 160 ns, which runs its blocks other than the ring as transistors. Whole-deck runs start under KLU, which takes about a third off, and run again with the default solver where it stops (the locked run at ff did, `doc/failures.rst`).
+
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended FAULTS_VERDICT. Only SIGNOFF PASS is signed off.
 
 ## Use
 
