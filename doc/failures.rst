@@ -194,3 +194,8 @@ Relock from spread start phases
 With C1 held through the pull-in, the logic bench's 40 relocks from spread start phases took up to 1032 to 1224 ns at ss with the prediction 12 or 50 MHz off, while the closure's four lags stayed at 904 ns. A trace of the slowest relocks through the logic bench showed that the sampling loop was not the cause. Of a 1032 ns relock, 204 ns went to the register access and the preset, 96 ns to the hold and another 92 ns to the divided edge drifting across the acquire zone (0.41 ns wide at ss) at the prediction's error, during which the pump does not fire. The pump and boost then took C1 from 12 MHz off to the ring's frequency with R1·C1/(1 + b), 144 ns at ss, and the hand-off waited for four quiet cycles, which came only once C1 was within 0.2 MHz, 550 ns later. The sampling loop then locked in 40 to 165 ns. An exact prediction leaves the lag inside the zone with no pulse, so it hands off after the four windows, which is the 150 ns or more that a prediction 12 MHz off costs.
 
 A C1 offset of 1 MHz holds the sampling loop's phase only about 6 ps off, so the hand-off does not need C1 within 0.2 MHz. Two quiet cycles gave 944 ns at ss for ±12 MHz and 980 ns for +50 MHz, and one quiet cycle gave 876 and 952 ns with C1 within 0.86 MHz at every hand-off. The closure's relock then gave 668 ns at ss and 632 ns at tt. A hold of 16 or 12 cycles in place of 24 gained up to 36 ns on the spread phases, but the closure's 0.7 ns lag at ss took 964 and 1076 ns, because the boost started during the pull-in. The hold therefore keeps its 24 cycles and ends earlier only at the first pulse after four quiet cycles, when the pull-in is over and the pulse comes from the ring's own error, which gained 36 ns at +50 MHz at ss. The logic hands off at the first quiet cycle (``HANDOFF_QUIET`` = 1) and ends the hold by that rule (``PULL_WAIT``, ``PULL_QUIET``), and the spread phases relock within 876 ns at ss with ±12 MHz and 916 ns with ±50 MHz (``doc/logic.rst``). The closure gives 656 ns at ss and 632 ns at tt for the relock and 3924 and 3260 ns for the cold start. The dead-gm cases still end in fail, because the gm check does not depend on the hand-off's quiet cycles.
+
+Pulser ramp slip after the gm check
+-----------------------------------
+
+The planted pulser slip (a ramp capacitor ten times too small) was caught before by the bandwidth row, at 0.97 to 1.61 MHz. In CI at 3b197a3 it was not: the slipped pulser gives a gm pulse a tenth as wide, the gm check's kick (gated by that pulse) no longer moves the phase out of the near window, and the chip model never locks. The closure then recorded relocks whose states came in failure-path order (a preset at 4.3 µs after an acquire at 332 ns), the corner parser refused the record as garbled, and the model bench stopped without a bandwidth. A relock's step times are now each checked alone, so the closure reports the failed relocks at their run lengths and the model bench goes on to the bandwidth with the logic's codes.

@@ -15,7 +15,7 @@ obeliq_ctrl (ref domain) ─ band, M, g, ps, pl, preset, fll_en, dz_sel, boost_e
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 3b197a3 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2712 s and the fault phase FAULTS_S s, WALL_LINE
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 3b197a3 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2712 s and the fault phase 790 s, the sign-off 3503 s of wall time and 309 CPU-minutes, and the whole `.ci/run` 3515 s (58.6 minutes).
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -50,9 +50,9 @@ The ring core is sixteen times the first cut, with a long input pair, for phase 
 
 The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3984 ns at ss).
 
-The whole CI run took longer than the 60 minutes that the project keeps to, mostly in the loop bench's settling run of 160 ns, which runs its blocks other than the ring as transistors. Whole-deck runs start under KLU, which takes about a third off, and run again with the default solver where it stops (the locked run at ff did, `doc/failures.rst`).
+The whole CI run stays just under the 60 minutes that the project keeps to, and far from the 30 minutes that it aims at. The loop bench took 34 to 43 minutes a corner, most of it in the settling run of 160 ns, which runs every block but the ring and the dividers as transistors. Whole-deck runs start under KLU, which takes about a third off, and run again with the default solver where it stops (the locked run at ff did, `doc/failures.rst`).
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended FAULTS_VERDICT. Only SIGNOFF PASS is signed off.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF FAIL. The spec check was OPEN (21 of 24 items, the three flow rows pending), and three of the four planted faults were caught (the logic's near-filter slip, the band-leg slip and the fixed-leg slip). The pulser ramp slip was not, because its model bench stopped instead of printing a bandwidth: the slipped pulser leaves the gm check no pulse to kick with, the chip never locks, and the closure's record of a relock on a failure path entered its states out of order, which the parser refused. The parser now takes each step's time alone, and the model bench with the slip applied at tt prints BANDWIDTH_LINE. No whole CI run of that fix is on record. Only SIGNOFF PASS is signed off.
 
 ## Use
 
