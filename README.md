@@ -52,7 +52,7 @@ The model agreement is within the 10% goal at every corner. Goals beyond the row
 
 The whole CI run stays just under the 60 minutes that the project keeps to, and far from the 30 minutes that it aims at. The loop bench took 34 to 43 minutes a corner, most of it in the settling run of 160 ns, which runs every block but the ring and the dividers as transistors. Whole-deck runs start under KLU, which takes about a third off, and run again with the default solver where it stops (the locked run at ff did, `doc/failures.rst`).
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF FAIL. The spec check was OPEN (21 of 24 items, the three flow rows pending), and three of the four planted faults were caught (the logic's near-filter slip, the band-leg slip and the fixed-leg slip). The pulser ramp slip was not, because its model bench stopped instead of printing a bandwidth: the slipped pulser leaves the gm check no pulse to kick with, the chip never locks, and the closure's record of a relock on a failure path entered its states out of order, which the parser refused. The parser now takes each step's time alone, and the model bench with the slip applied at tt prints BANDWIDTH_LINE. No whole CI run of that fix is on record. Only SIGNOFF PASS is signed off.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF FAIL. The spec check was OPEN (21 of 24 items, the three flow rows pending), and three of the four planted faults were caught (the logic's near-filter slip, the band-leg slip and the fixed-leg slip). The pulser ramp slip was not, because its model bench stopped instead of printing a bandwidth: the slipped pulser leaves the gm check no pulse to kick with, the chip never locks, and the closure's record of a relock on a failure path entered its states out of order, which the parser refused. The parser now takes each step's time alone, and the model bench with the slip applied at tt prints bandwidths of 1.11 to 1.27 MHz at tt against the 5 MHz row (relock and cold start at their run lengths, 12 and 24 µs), so the row goes from pass to fail. No whole CI run of that fix is on record. Only SIGNOFF PASS is signed off.
 
 ## Use
 
