@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from obeliq import measure, spice  # noqa: E402
 from obeliq import noise as phase_noise  # noqa: E402
+from fll import SHUNTS  # noqa: E402
 
 import osc  # noqa: E402
 
@@ -267,8 +268,8 @@ iin_boost 0 boost dc 0 ac 1
         control += [f"noise v({node}) iin_{node} {FREQUENCIES}", "setplot previous",
                     f"wrdata pump_{node}.txt inoise_spectrum"]
     # the zone replicas' flip-flops leave stack nodes that only gate tunnelling drives at -40 C, and the
-    # operating point needs a shunt there as in the pump bench's static runs
-    spice.run("idle charge pump noise\n" + spice.header() + NOISE_OPTIONS + ".option rshunt=1e10\n"
+    # operating point needs the pump bench's static shunt there
+    spice.run("idle charge pump noise\n" + spice.header() + NOISE_OPTIONS + f".option rshunt={SHUNTS[0]:g}\n"
               + spice.netlist(folder, circuit)
               + circuit + ".control\n" + "\n".join(control) + f"\necho {spice.DONE}\n.endc\n.end\n",
               folder, "pump")
