@@ -34,6 +34,8 @@ COUNTER_EDGES = 2
 # reference edge, whose pair clears it, and the pump is enabled after that pair
 ARM_DELAY = 0.6e-9
 RESET_EDGES = 5
+# the first round of the lock search runs the guess and this far either side of it at once
+SEARCH_SPREAD = 0.006
 # ngspice runs at once inside one bench, each on one thread in its own folder
 WORKERS = 3
 
@@ -196,37 +198,42 @@ def phase_errors(wave, vdd):
     return measure.phase_error(edges, ring, T_REF / N_LOCK, settle_cycles=SETTLE_CYCLES)
 
 
-def find_lock_voltage(folder, band, code, pump, v_guess, kvco_guess, target=N_LOCK * F_REF, runs=4):
-    """Fine-tune voltage that puts the whole deck's ring at the target, by secant steps on short open-loop runs.
+def find_lock_voltage(folder, band, code, pump, v_guess, kvco_guess, target=N_LOCK * F_REF, rounds=3,
+                      spread=SEARCH_SPREAD):
+    """Fine-tune voltage that puts the whole deck's ring at the target, from short open-loop runs.
 
     Each run starts vctrl and C1 at one voltage, and the frequency is paired
-    with vctrl's mean over the measured cycles. The voltage returned is the
-    one at which the fit gives the target, which is where vctrl and C1 rest
-    at lock, when the gm's charge per cycle has gone to zero.
+    with vctrl's mean over the measured cycles. The first round runs the
+    guess and a voltage either side of it at once, and every later round one
+    run where a straight line through every point so far meets the target.
+    The voltage returned is the one at which that line gives the target,
+    which is where vctrl and C1 rest at lock, when the gm's charge per cycle
+    has gone to zero.
     """
-    points = []
-    v = v_guess
-    for index in range(runs):
+    def search(index, v):
+        if not 0 < v < spice.corner_value("vdd"):
+            raise spice.SimulationError(f"the lock search stepped to {v:.3f} V, outside the supply, in band {band}")
         wave = run_whole(folder, f"search{index}", band=band, code=code, pump=pump, v_c1=v, v_ctrl=v,
                          ref_delay=FIRST_EDGE, stop_ns=8, open_loop=True, ring_ic=RING_START)
         mean, f = tuning_point(wave, settle=3e-9)
-        points.append((mean, f))
         log(f"lock search: vctrl starts at {v:.5f} V, {mean:.5f} V on average, and gives {f / 1e9:.5f} GHz")
-        if abs(f - target) < 0.2e6:
+        return dict(start=v, mean=mean, f=f, wave=wave)
+
+    def line(points):
+        return np.polyfit([point["mean"] for point in points], [point["f"] for point in points], 1)[0]
+
+    first = [v_guess - spread, v_guess, v_guess + spread]
+    points = in_parallel(*(lambda index=index, v=v: search(index, v) for index, v in enumerate(first)))
+    for index in range(len(first), len(first) + rounds - 1):
+        nearest = min(points, key=lambda point: abs(point["f"] - target))
+        if abs(nearest["f"] - target) < 0.2e6:
             break
-        if len(points) >= 2:
-            (v0, f0), (v1, f1) = points[-2], points[-1]
-            slope = (f1 - f0) / (v1 - v0) if v1 != v0 else kvco_guess
-        else:
-            slope = kvco_guess
-        v = v + (target - f) / slope
-    mean, f = points[-1]
-    if abs(f - target) > 1e6:
+        points.append(search(index, nearest["start"] + (target - nearest["f"]) / line(points)))
+    nearest = min(points, key=lambda point: abs(point["f"] - target))
+    if abs(nearest["f"] - target) > 1e6:
         raise spice.SimulationError(f"no fine-tune voltage gives {target / 1e9} GHz in band {band}")
-    # the last two points can lie a fraction of a millivolt apart, so the slope is fitted to every point
-    voltages, frequencies = np.array(points).T
-    slope = np.polyfit(voltages, frequencies, 1)[0] if len(points) > 1 else kvco_guess
-    return mean + (target - f) / slope, slope, wave
+    slope = line(points)
+    return nearest["mean"] + (target - nearest["f"]) / slope, slope, nearest["wave"]
 
 
 def offsets_at_edges(wave, vdd, first, count):
@@ -317,13 +324,35 @@ def edge_offsets(wave, vdd, period, instant, offset_v):
     return edge, offset, instant + offset_v / slope + period / 2, instant
 
 
-def arming(opened, vdd):
+def arming(opened, vdd, shift=0.0):
     """Rise times of rstn and fll_en for the closed run, from an open-loop run with the same start.
 
-    Returns them with the dclk edge that the counter's first divided edge
-    follows, one period early, and the first buffered reference edge.
+    A closed run whose reference comes shift later than the open run's takes
+    its arming from the open run's dclk, since the ring runs alone in an
+    open-loop run. Returns the rise times with the dclk edge that the
+    counter's first divided edge follows, one period early, and the first
+    buffered reference edge.
     """
     dclk = measure.crossings(opened["time"], opened["dclk"], level=vdd / 2, edge="rise")
-    reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
+    reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0] + shift
     release, divided = counter_release(dclk, reference, 2 / (N_LOCK * F_REF))
     return dict(rstn=release + T_REF, fll_en=reference + T_REF + ARM_DELAY), divided, reference
+
+
+def start_phase_move(wave, vdd, period, instant, offset_v, settle_s, aim):
+    """Move of the behavioural ring's start phase that puts the first error of an open-loop run at aim.
+
+    In an open-loop run nothing that the ring drives reaches vctrl, so a move
+    of the start phase moves the ring's phase at the edge by as much. Its
+    crossings move by that over the ring's own rate, and vctrl above C1 takes
+    the ring off the lock frequency, so the move is taken in the ring's own
+    period at the edge. The error is read as first_edge_error reads it.
+    """
+    edge, offset, locked_offset, _ = edge_offsets(wave, vdd, period, instant, offset_v)
+    rising = measure.crossings(wave["time"], wave["ring"], level=0.0, edge="rise")
+    around = rising[np.abs(rising - edge) < 2 * period]
+    if around.size < 3:
+        raise ValueError("the ring does not cross zero about the first edge")
+    own = float(np.mean(np.diff(around)))
+    wanted = wrap(locked_offset + settle_s + aim, period)
+    return float((2 * np.pi * (offset - wanted) / own) % (2 * np.pi)), own

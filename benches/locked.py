@@ -15,30 +15,25 @@ CYCLES = 10
 START_ERROR = 4e-12
 
 
-def locked_cycles(folder, band, code, pump, v_lock, common, offset_v, placements=3):
+def locked_cycles(folder, band, code, pump, v_lock, common, offset_v):
     """CYCLES reference cycles of the whole transistor deck, started in lock with the ring START_ERROR late.
 
-    vctrl and C1 start at the lock voltage. The error of each edge is read
-    against the offset at lock that the sampling instant and the gm input
-    offset give.
+    vctrl and C1 start at the lock voltage. One open-loop run places the
+    reference, since the ring runs alone in it and a later reference moves
+    the first error by exactly as much, and it gives the counter's release.
+    The error of each edge is read against the offset at lock that the
+    sampling instant and the gm input offset give.
     """
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
     start = dict(band=band, code=code, pump=pump, v_c1=v_lock, v_ctrl=v_lock, ring_ic=RING_START, hold_ic=common)
-    shift, instant = 0.0, None
-    for index in range(placements):
-        opened = run_whole(folder, f"locked_placement{index}", ref_delay=FIRST_EDGE + shift,
-                           stop_ns=(FIRST_EDGE + shift) * 1e9 + 0.6, open_loop=True, **start)
-        error, instant, _ = first_edge_error(opened, vdd, period, instant, offset_v, 0.0)
-        log(f"locked placement {index}: reference {shift * 1e12:.1f} ps late, first error expected "
-            f"{error * 1e12:+.2f} ps")
-        if abs(error - START_ERROR) < 0.5e-12:
-            break
-        if index == placements - 1:
-            log(f"locked placement not settled after {placements} runs; the run starts from the last of them")
-            break
-        shift = (shift + error - START_ERROR) % period
-    rises, divided, reference = arming(opened, vdd)
+    opened = run_whole(folder, "locked_placement", ref_delay=FIRST_EDGE, stop_ns=FIRST_EDGE * 1e9 + 0.6,
+                       open_loop=True, **start)
+    error, instant, _ = first_edge_error(opened, vdd, period, None, offset_v, 0.0)
+    shift = (error - START_ERROR) % period
+    log(f"locked placement: first error {error * 1e12:+.2f} ps with the reference at {FIRST_EDGE * 1e9:.1f} ns, so "
+        f"the reference comes {shift * 1e12:.1f} ps later")
+    rises, divided, reference = arming(opened, vdd, shift)
     log(f"counter released at {rises['rstn'] * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
         f"{(divided + T_REF) * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the second reference "
         f"edge at the PFD; fll_en rises at {rises['fll_en'] * 1e9:.4f} ns")

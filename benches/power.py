@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
+import deck  # noqa: E402
+from block_figures import operating_point  # noqa: E402
+from loop import commit  # noqa: E402
+from settling import start_state  # noqa: E402
 from obeliq import kit, measure, spice  # noqa: E402
 
 SUPPLY = "vdd"
@@ -152,16 +155,16 @@ def probe(instance):
 
 def power_deck(folder, instances, copy, **settings):
     """The loop bench's whole deck on the copied top level, with every ammeter written out."""
-    deck = loop.whole_deck(folder, **settings)
+    text = deck.whole_deck(folder, **settings)
     saved = " ".join([f"i({SUPPLY})"] + [probe(name) for name in instances])
     edits = [(spice.top(), f'.include "{copy}"\n'),
              ("\n.control\n", f"\n.save {saved}\n.control\n"),
              (f"echo {spice.DONE}", f"wrdata power.txt {saved}\necho {spice.DONE}")]
     for old, new in edits:
-        if deck.count(old) != 1:
-            raise ValueError(f"the loop deck holds {deck.count(old)} copies of {old.strip()!r}, not one")
-        deck = deck.replace(old, new)
-    return deck
+        if text.count(old) != 1:
+            raise ValueError(f"the loop deck holds {text.count(old)} copies of {old.strip()!r}, not one")
+        text = text.replace(old, new)
+    return text
 
 
 def definitions(top):
@@ -172,7 +175,7 @@ def definitions(top):
 
 def ring_frequency(path, start, stop):
     time, columns = spice.wrdata(path)
-    vip, vin = (columns[loop.SAVED.index(name)] for name in ("v(xdut.vip)", "v(xdut.vin)"))
+    vip, vin = (columns[deck.SAVED.index(name)] for name in ("v(xdut.vip)", "v(xdut.vin)"))
     rises = measure.crossings(time, vip - vin, level=0.0, edge="rise")
     rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < 2:
@@ -190,23 +193,23 @@ def main():
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_value("vdd")
-    loop.log(f"corner {spice.corner_name()}, {vdd} V, {spice.corner_value('temp')} C; "
-             f"run {run_name or 'power bench at ' + loop.commit()}")
+    deck.log(f"corner {spice.corner_name()}, {vdd} V, {spice.corner_value('temp')} C; "
+             f"run {run_name or 'power bench at ' + commit()}")
 
     # lock point as the loop bench finds it
-    point, blocks, code, pump = loop.operating_point(folder)
+    point, blocks, code, pump = operating_point(folder)
     band = point["band"]
-    v_lock, kvco, search = loop.find_lock_voltage(folder, band, code, pump, point["vctrl"], point["kvco"])
+    v_lock, kvco, search = deck.find_lock_voltage(folder, band, code, pump, point["vctrl"], point["kvco"])
     common = float(np.mean(search["common"][search["time"] > 3e-9]))
-    loop.log(f"band {band}, trim code {code}, C1 {v_lock:.5f} V, K_VCO {kvco / 1e9:.3f} GHz/V, "
+    deck.log(f"band {band}, trim code {code}, C1 {v_lock:.5f} V, K_VCO {kvco / 1e9:.3f} GHz/V, "
              f"ring common mode {common:.3f} V")
 
     # counter release and pump enable from one open-loop run, as the lock run takes them
-    v_c1, v_ctrl = loop.start_state(v_lock, loop.FIRST_EDGE)
-    start = dict(band=band, code=code, pump=pump, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=loop.RING_START, hold_ic=common,
-                 ref_delay=loop.FIRST_EDGE)
-    opened = loop.run_whole(folder, "placement", stop_ns=loop.FIRST_EDGE * 1e9 + 0.6, open_loop=True, **start)
-    rises, _, _ = loop.arming(opened, vdd)
+    v_c1, v_ctrl = start_state(v_lock, deck.FIRST_EDGE)
+    start = dict(band=band, code=code, pump=pump, v_c1=v_c1, v_ctrl=v_ctrl, ring_ic=deck.RING_START, hold_ic=common,
+                 ref_delay=deck.FIRST_EDGE)
+    opened = deck.run_whole(folder, "placement", stop_ns=deck.FIRST_EDGE * 1e9 + 0.6, open_loop=True, **start)
+    rises, _, _ = deck.arming(opened, vdd)
 
     # whole deck with a supply net for each instance
     run = folder / "power"
@@ -223,17 +226,17 @@ def main():
     begin = stop - WINDOW_NS * 1e-9
     powers, total, supply = block_powers(time, currents, supply_current, vdd, begin, stop)
     frequency = ring_frequency(run / "loop.txt", begin, stop)
-    loop.log(f"closed loop from C1 {v_c1:.5f} V and vctrl {v_ctrl:.5f} V for {RUN_NS:.0f} ns, counter released "
+    deck.log(f"closed loop from C1 {v_c1:.5f} V and vctrl {v_ctrl:.5f} V for {RUN_NS:.0f} ns, counter released "
              f"at {rises['rstn'] * 1e9:.3f} ns, pump enabled at {rises['fll_en'] * 1e9:.3f} ns")
-    loop.log(f"power averaged from {begin * 1e9:.1f} to {stop * 1e9:.1f} ns, ring at {frequency / 1e9:.4f} GHz "
+    deck.log(f"power averaged from {begin * 1e9:.1f} to {stop * 1e9:.1f} ns, ring at {frequency / 1e9:.4f} GHz "
              "over that window")
-    loop.log("each instance of the top level has its own ammeter and none are grouped; the four output "
+    deck.log("each instance of the top level has its own ammeter and none are grouped; the four output "
              "loads of the bench run from a separate supply and are not counted")
     for name in instances:
         print(f"power_{name}_mw = {powers[name] * 1e3:.4g}")
     print(f"power_total_mw = {total * 1e3:.4g}")
     print(f"power_supply_mw = {supply * 1e3:.4g}")
-    loop.log(f"blocks against the {SUPPLY} source: {(total / supply - 1) * 100:+.3f}%")
+    deck.log(f"blocks against the {SUPPLY} source: {(total / supply - 1) * 100:+.3f}%")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import behavioural  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from obeliq import measure, spice  # noqa: E402
-from deck import ARM_DELAY, DV_START, FIRST_EDGE, F_REF, N_LOCK, RUN_NS, SETTLE_CYCLES, STEP_DEG, T_REF, first_edge_error, log, phase_errors, run_whole  # noqa: E402
+from deck import ARM_DELAY, DV_START, FIRST_EDGE, F_REF, N_LOCK, RUN_NS, SETTLE_CYCLES, STEP_DEG, T_REF, first_edge_error, log, phase_errors, run_whole, start_phase_move  # noqa: E402
 
 
 def model_settling(model_params, period, cycles):
@@ -73,9 +73,9 @@ def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, 
         return behavioural.oscillator_lines(ring, N_LOCK * F_REF, kvco, v_lock, divided, N_LOCK, vdd,
                                             release), phase
 
-    # the reference stays at FIRST_EDGE and the ring's start phase moves instead, which shifts the first error
-    # exactly. The blocks' power-up takes charge off vctrl and C1, so the start's aim and C1 are set first
-    phase0, instant, aim, lift = 0.0, None, DV_START, 0.0
+    # the reference stays at FIRST_EDGE and the ring's start phase moves instead. The blocks' power-up takes
+    # charge off vctrl and C1, so the start's aim and C1 are set by runs, and the phase last, without a run
+    phase0, instant, aim, lift, moved = 0.0, None, DV_START, 0.0, 0.0
     previous = None
     for index in range(placements):
         v_c1, v_ctrl = start_state(v_lock + lift, FIRST_EDGE, aim)
@@ -91,16 +91,21 @@ def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, 
         placed, held = placement_status(error, excess, shortfall, period)
         if placed and held:
             break
+        if held:
+            moved, own = start_phase_move(opened, vdd, period, instant, offset_v, settle, -period / 4)
+            phase0 += moved
+            log(f"settling placement: the ring's start phase moves by {moved:+.4f} rad, in its own period of "
+                f"{own * 1e12:.2f} ps at the edge, to put the first error at {-period / 4 * 1e12:+.2f} ps; no run "
+                "confirms it, and the settling run's first error is printed")
+            break
         if index == placements - 1:
             log(f"settling placement not settled after {placements} runs; the run starts from the last of them")
             break
-        if held:
-            phase0 += 2 * np.pi * (error + period / 4) / period
-            continue
         aim, lift, previous = next_start(previous, aim, lift, excess, shortfall)
 
     reference = measure.crossings(opened["time"], opened["ref_buffered"], level=vdd / 2, edge="rise")[0]
-    phase = 2 * np.pi * N_LOCK * F_REF * reference + float(np.interp(reference, opened["time"], opened["phase"]))
+    phase = (2 * np.pi * N_LOCK * F_REF * reference + float(np.interp(reference, opened["time"], opened["phase"]))
+             + moved)
     divided = behavioural.divided_phase(phase, dclk_phase, delay, period, N_LOCK)
     # as in the whole deck, the first divided edge comes on the second reference edge, and the pump is enabled
     # after that pair

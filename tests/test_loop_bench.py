@@ -115,3 +115,78 @@ def test_worst_count_takes_the_count_furthest_from_the_divide():
 def test_worst_count_without_a_period_raises():
     with pytest.raises(ValueError):
         loop.worst_count([], 16)
+
+
+def turned_ring(instant, own, phase, amplitude=0.25, edge=deck.FIRST_EDGE):
+    """A ring difference of its own period, phase rad ahead, sampled from the edge for instant."""
+    time = np.arange(0, edge + 1e-9, STEP)
+    ring = amplitude * np.sin(2 * np.pi * (time - edge) / own + phase)
+    held = np.where((time >= edge) & (time <= edge + instant), ring,
+                    amplitude * np.sin(2 * np.pi * instant / own + phase))
+    reference = np.where(time >= edge - 10e-12, 0.7, 0.0)
+    return dict(time=time, ring=ring, held=held, ref=reference,
+                vctrl=np.full_like(time, 0.41), c1=np.full_like(time, 0.40))
+
+
+@pytest.mark.parametrize("own", [246.5e-12, 250e-12, 253e-12])
+@pytest.mark.parametrize("phase", [0.0, 1.0, 3.0, 5.5])
+def test_start_phase_move_puts_the_first_error_at_the_aim(own, phase):
+    instant, settle = 50e-12, 2e-12
+    wave = turned_ring(instant, own, phase)
+    move, found = deck.start_phase_move(wave, 0.7, PERIOD, instant, 0.0, settle, -PERIOD / 4)
+    assert found == pytest.approx(own, rel=1e-4)
+    assert 0 <= move < 2 * np.pi
+    error, _, _ = deck.first_edge_error(turned_ring(instant, own, phase + move), 0.7, PERIOD, instant, 0.0, settle)
+    assert error == pytest.approx(-PERIOD / 4, abs=0.05e-12)
+
+
+def test_start_phase_move_needs_a_ring_about_the_edge():
+    wave = turned_ring(50e-12, PERIOD, 0.0)
+    wave["ring"] = np.where(wave["time"] < deck.FIRST_EDGE - 0.1e-9, 0.1, wave["ring"])
+    with pytest.raises(ValueError):
+        deck.start_phase_move(wave, 0.7, PERIOD, 50e-12, 0.0, 0.0, -PERIOD / 4)
+
+
+def clocked(reference_edge, vdd=0.7):
+    """An open-loop run's dclk at 2 GHz and its buffered reference rising at reference_edge."""
+    time = np.arange(0, 14e-9, 1e-12)
+    dclk = np.where(np.sin(2 * np.pi * 2e9 * time + 0.3) > 0, vdd, 0.0)
+    return dict(time=time, dclk=dclk, ref_buffered=np.where(time >= reference_edge, vdd, 0.0))
+
+
+@pytest.mark.parametrize("shift", [0.0, 40e-12, 180e-12])
+def test_arming_with_a_shift_matches_a_run_with_the_later_reference(shift):
+    moved = deck.arming(clocked(9.02e-9), 0.7, shift)
+    run = deck.arming(clocked(9.02e-9 + shift), 0.7)
+    assert moved[0]["rstn"] == pytest.approx(run[0]["rstn"], abs=1.5e-12)
+    assert moved[0]["fll_en"] == pytest.approx(run[0]["fll_en"], abs=1.5e-12)
+    assert moved[2] == pytest.approx(run[2], abs=1.5e-12)
+    assert moved[0]["fll_en"] == pytest.approx(9.02e-9 + shift + deck.T_REF + deck.ARM_DELAY, abs=1.5e-12)
+
+
+def searched(monkeypatch, frequency):
+    runs = []
+
+    def run_whole(folder, name, v_c1, v_ctrl, **settings):
+        runs.append(v_ctrl)
+        return dict(v=v_ctrl)
+
+    monkeypatch.setattr(deck, "run_whole", run_whole)
+    monkeypatch.setattr(deck, "tuning_point", lambda wave, settle: (wave["v"] + 1e-3, frequency(wave["v"] + 1e-3)))
+    return runs
+
+
+@pytest.mark.parametrize("guess", [0.385, 0.40, 0.41])
+def test_find_lock_voltage_meets_the_target(monkeypatch, guess):
+    runs = searched(monkeypatch, lambda v: 4e9 + 1.3e9 * (v - 0.4) + 8e9 * (v - 0.4) ** 2)
+    v_lock, slope, wave = deck.find_lock_voltage("unused", 7, 6, 10, guess, 1.0e9)
+    assert v_lock == pytest.approx(0.4, abs=0.05e-3)
+    assert slope == pytest.approx(1.3e9, rel=0.15)
+    assert len(runs) <= 5
+    assert sorted(runs[:3]) == pytest.approx([guess - deck.SEARCH_SPREAD, guess, guess + deck.SEARCH_SPREAD])
+
+
+def test_find_lock_voltage_without_the_target_in_reach_raises(monkeypatch):
+    searched(monkeypatch, lambda v: 3.9e9 + 1e6 * v)
+    with pytest.raises(deck.spice.SimulationError):
+        deck.find_lock_voltage("unused", 7, 6, 10, 0.4, 1.3e9)
