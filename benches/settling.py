@@ -42,13 +42,17 @@ def placement_status(error, excess, shortfall, period):
     return abs(error + period / 4) < 0.5e-12, abs(excess - DV_START) < 0.3e-3 and abs(shortfall) < 0.1e-3
 
 
+# the response of the excess to the aim and of C1 to the lift was 0.70 to 0.90 in the first step at the three corners
+START_GAIN = 0.8
+
+
 def next_start(previous, aim, lift, excess, shortfall):
     """The start's next aim and lift from a placement run, and the record for the one after.
 
     The power-up takes more charge as the start rises, so each step is scaled
     by the response of the last.
     """
-    aim_gain, lift_gain = 1.0, 1.0
+    aim_gain, lift_gain = START_GAIN, START_GAIN
     if previous is not None:
         last_aim, last_lift, last_excess, last_shortfall = previous
         if aim != last_aim:

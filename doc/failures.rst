@@ -199,3 +199,10 @@ Pulser ramp slip after the gm check
 -----------------------------------
 
 The planted pulser slip (a ramp capacitor ten times too small) was caught before by the bandwidth row, at 0.97 to 1.61 MHz. In CI at 3b197a3 it was not: the slipped pulser gives a gm pulse a tenth as wide, the gm check's kick (gated by that pulse) no longer moves the phase out of the near window, and the chip model never locks. The closure then recorded relocks whose states came in failure-path order (a preset at 4.3 µs after an acquire at 332 ns), the corner parser refused the record as garbled, and the model bench stopped without a bandwidth. A relock's step times are now each checked alone, so the closure reports the failed relocks at their run lengths and the model bench goes on to the bandwidth with the logic's codes.
+
+Loop bench time at the corners
+------------------------------
+
+The loop bench took 34 to 43 minutes a corner in CI at 3b197a3, against 20 minutes asked. Its settling run is the long pole. 30 ns of the settling deck at ss took 307 s on a quiet core: 12089 time points, each bound by the 2.5 ps step limit, at 3.06 Newton iterations a point, with 82% of the time in loading its 1049 BSIM-CMG instances (6.8 ms a load) and 10% in factoring the matrix of their 7693 parasitic resistors and capacitors. The behavioural ring does not need 100 points a cycle, so larger limits were tried on 30 ns of the decks of each corner. At ss, 3.3, 4 and 5 ps took 230, 188 and 157 s against 280 s at 2.5 ps, with the ring offsets at the reference edges within 0.03, 0.04 and 0.15 ps and vctrl within 1, 1.3 and 29 µV at 30 ns. At ff (-40 °C) each of them stopped on its time step 7 to 110 ps after a reference edge (3.3 ps at 11.13 ns, 4 ps at 11.13 ns, 5 ps at 11.03 ns), and 5 ps stopped at tt at 17.13 ns, every time naming ref_in. At ff with 5 ps the stop came at the same point with a 2 fF load on ref_in, with trtol of 1, with itl4 of 60, with reltol of 1e-4 and with gear integration (earlier, at 9.08 ns), and reference edges of 40 ps stopped at the first edge. The settling run therefore keeps the 2.5 ps limit and about 25 minutes a corner on a quiet core.
+
+The runs ahead of it were cut instead. The lock search ran up to four whole-deck runs one after the other, and three at each corner. Its first round now runs the osc bench's guess and 6 mV either side of it at once, and later rounds take one run where a line through every point meets the target, which took two rounds at tt. The settling placement confirmed the ring's start-phase move with one more run. In an open-loop run nothing that the ring drives reaches vctrl, so the move shifts the ring's phase at the first edge exactly, but it had been taken in the lock period, and with vctrl above C1 the ring runs 0.7% fast there, which left ff 1.3 ps off and needed a third run. The move is now taken in the ring's own period at the edge and no run confirms it. The start's first step assumed that vctrl and C1 follow the aim and the lift one for one, where they followed by 0.70 to 0.90, so ss needed three runs to hold the start; the first step now takes 0.8. The locked run confirmed its reference placement with one more whole-deck run. The ring runs alone in the open-loop run, so a later reference moves the first error by as much, and the counter's release now comes from the first run with its reference edge moved.
