@@ -37,7 +37,9 @@ def locked_cycles(folder, band, code, pump, v_lock, common, offset_v):
     log(f"counter released at {rises['rstn'] * 1e9:.4f} ns, so its first divided edge follows the dclk edge at "
         f"{(divided + T_REF) * 1e9:.4f} ns, {(divided - reference) * 1e12:+.1f} ps from the second reference "
         f"edge at the PFD; fll_en rises at {rises['fll_en'] * 1e9:.4f} ns")
-    stop = FIRST_EDGE + shift + (CYCLES + 0.5) * T_REF
+    # the run ends a quarter cycle past the last edge, because an end on the reference's falling edge put two
+    # breakpoints 4e-21 s apart, and the run stopped on its time step at its very end
+    stop = FIRST_EDGE + shift + (CYCLES + 0.25) * T_REF
     wave = run_whole(folder, "cycles", ref_delay=FIRST_EDGE + shift, stop_ns=stop * 1e9, rises=rises, **start)
     edge, _, locked_offset, _ = edge_offsets(wave, vdd, period, instant, offset_v)
     edges, offsets, _ = offsets_at_edges(wave, vdd, edge - 1e-12, CYCLES + 1)

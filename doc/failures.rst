@@ -206,3 +206,5 @@ Loop bench time at the corners
 The loop bench took 34 to 43 minutes a corner in CI at 3b197a3, against 20 minutes asked. Its settling run is the long pole. 30 ns of the settling deck at ss took 307 s on a quiet core: 12089 time points, each bound by the 2.5 ps step limit, at 3.06 Newton iterations a point, with 82% of the time in loading its 1049 BSIM-CMG instances (6.8 ms a load) and 10% in factoring the matrix of their 7693 parasitic resistors and capacitors. The behavioural ring does not need 100 points a cycle, so larger limits were tried on 30 ns of the decks of each corner. At ss, 3.3, 4 and 5 ps took 230, 188 and 157 s against 280 s at 2.5 ps, with the ring offsets at the reference edges within 0.03, 0.04 and 0.15 ps and vctrl within 1, 1.3 and 29 µV at 30 ns. At ff (-40 °C) each of them stopped on its time step 7 to 110 ps after a reference edge (3.3 ps at 11.13 ns, 4 ps at 11.13 ns, 5 ps at 11.03 ns), and 5 ps stopped at tt at 17.13 ns, every time naming ref_in. At ff with 5 ps the stop came at the same point with a 2 fF load on ref_in, with trtol of 1, with itl4 of 60, with reltol of 1e-4 and with gear integration (earlier, at 9.08 ns), and reference edges of 40 ps stopped at the first edge. The settling run therefore keeps the 2.5 ps limit and about 25 minutes a corner on a quiet core.
 
 The runs ahead of it were cut instead. The lock search ran up to four whole-deck runs one after the other, and three at each corner. Its first round now runs the osc bench's guess and 6 mV either side of it at once, and later rounds take one run where a line through every point meets the target, which took two rounds at tt. The settling placement confirmed the ring's start-phase move with one more run. In an open-loop run nothing that the ring drives reaches vctrl, so the move shifts the ring's phase at the first edge exactly, but it had been taken in the lock period, and with vctrl above C1 the ring runs 0.7% fast there, which left ff 1.3 ps off and needed a third run. The move is now taken in the ring's own period at the edge and no run confirms it. The start's first step assumed that vctrl and C1 follow the aim and the lift one for one, where they followed by 0.70 to 0.90, so ss needed three runs to hold the start; the first step now takes 0.8. The locked run confirmed its reference placement with one more whole-deck run. The ring runs alone in the open-loop run, so a later reference moves the first error by as much, and the counter's release now comes from the first run with its reference edge moved.
+
+The locked run stopped on its time step under KLU at its very end, at ff in a clean-clone sign-off run at 4007a69 (at 51.2264 ns, naming boost_en as in the stop at ff noted above) and at tt in the first run of these changes, and ran again with the default solver, which cost a whole-deck run of about 15 minutes. It ended on a falling edge of the reference, and the rounding of the reference's delay in the deck left that edge's breakpoint 4e-21 s from the end of the run (51.2304583 ns at tt). The run now ends a quarter cycle after its last edge, clear of every breakpoint of the reference, so the KLU stops noted above for the locked run came from its end time and not from the solver.
