@@ -153,7 +153,7 @@ Loop
 Lock on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-The loop bench takes the lock rows from two runs at each corner, because the whole deck's lock run of 220 ns took about 38 minutes a corner in CI before the pump was scaled, and the whole deck has grown since. Both start from the band and trim code of the logic's rule and from the lock voltage that short open-loop runs of the whole deck find for 4 GHz. ``make lock-deck CORNER=ss`` runs the lock row's start on the whole transistor deck, and it has not been run yet.
+The loop bench takes the lock rows from two runs at each corner, because the whole deck's lock run of 220 ns took about 38 minutes a corner in CI before the pump was scaled, and the whole deck has grown since. Both start from the band and trim code of the logic's rule and from the lock voltage that short open-loop runs of the whole deck find for 4 GHz. ``make lock-deck CORNER=ss`` runs the lock row's start on the whole transistor deck, which the settling run stands in for, and its one run is below.
 
 The settling run starts from the lock row's state (C1 at its locked voltage, vctrl 10 mV above it and the reference 90° late) and runs 160 ns. The ring, both div2, the c2c, the counter and the output buffers are B-sources fitted at the corner to the last open-loop run of the lock search: the ring's four outputs as Fourier series of five harmonics in the ring phase, K_VCO about the lock voltage, the phase of dclk's rising edge in the ring cycle and the counter's delay after it. Every other block is transistors. The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, so its first edge comes on the second reference edge, and the pump is enabled after that pair. lock_ns and model_agreement come from this run.
 
@@ -204,6 +204,32 @@ The figures of both runs in CI at 3b197a3 (clean clone, ``.ci/run``):
      - 0, 1.4 aC
      - 0, -2.8 zC
      - locked run
+
+The whole-deck lock ran once, at ss (0.665 V, 125 °C, R and C at +20%), by ``make lock-deck CORNER=ss`` at commit 4007a69, beside a loop bench run at ss at the same commit (``python3 benches/loop.py`` with ``OBELIQ_CORNER=ss``). The whole-deck run holds every block as transistors, the ring, the dividers, the counter and the output buffers too, and places its start with the reference delay, because its ring cannot take a start phase. Its lock run of 160 ns took 42 minutes and the bench 60 minutes, with other runs on the machine. Its spur comes from its own last six reference cycles, so it is not the locked run's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss, commit 4007a69
+     - Whole deck (``make lock-deck``)
+     - Settling and locked runs (loop bench)
+   * - first error
+     - -57.3 ps (-82.5°)
+     - -61.0 ps (-87.9°)
+   * - lock time under 5 ps
+     - 48 ns
+     - 48 ns
+   * - agreement with the model (gm charge characteristic)
+     - 1.63%
+     - 0.93%
+   * - reference spur
+     - -70.1 dBc, last six cycles of the lock run
+     - -72.8 dBc, locked run
+   * - qualified pump pulses at the end
+     - 0
+     - 0
+
+The whole deck's first error came 5.2 ps short of the -62.5 ps that its placement expected, where the settling run's came 1.4 ps short. The placement reads the error against the model's settled offset, and each run's errors are read against the run's own settled phase, so the shortfall is the difference of the two offsets. The whole deck locked in the same 48 ns from that smaller step, and its error stayed within 0.93 ps of the model's over the run.
 
 The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer (``doc/logic.rst``). The code makes (g + 1)·KCOUNT·TP_COUNT nearest a target for each divide, generated from the typical corner's figures for a design bandwidth of 9.5 MHz. The model bench takes the code that the RTL chose in its closure, and the transistor loop run takes the code that the same rule gives from ideal counts.
 

@@ -63,7 +63,7 @@ Two commands set up and run everything on a fresh machine of this kind, from the
 | `make lock` | installs the Python packages, then runs the transistor loop at TT (4 GHz, lock from the lock row's start), prints its figures and writes `plots/lock_tt.png` |
 | `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/obeliq.toml` whole, then prints the sign-off run's wall time |
 
-`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 80 minutes with JOBS=2), `make lock-deck CORNER=ss` (the lock row's start on the whole transistor deck, which the settling run stands in for; not yet run), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
+`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 80 minutes with JOBS=2), `make lock-deck CORNER=ss` (the lock row's start on the whole transistor deck, which the settling run stands in for, about an hour; its run at ss is in `doc/datasheet.rst`), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
 
 The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, g++, Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and cocotb, and `signoff`, the sign-off tool of this machine. `signoff run` compares the locked limits in `signoff/obeliq.limits.toml` with `../shared/lock` where it exists, runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
