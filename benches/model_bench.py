@@ -19,7 +19,7 @@ from model import gain, linear, params  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from obeliq import spice  # noqa: E402
 from block_figures import chip_figures, gm_charge  # noqa: E402
-from deck import N_LOCK, T_REF, bench_folder, in_parallel, log  # noqa: E402
+from deck import F_REF, N_LOCK, T_REF, bench_folder, in_parallel, log  # noqa: E402
 
 
 PULL_IN_CYCLES = 5000
@@ -68,9 +68,13 @@ def model_figures(folder):
         if band >= measured:
             raise spice.SimulationError(f"the logic chose band {band} for N = {divide}, above the measured bands")
         points[divide] = (band, code) + tuple(gain.lock_point(chip, band, divide))
-    charges = dict(zip(points, in_parallel(*[
-        lambda divide=divide, point=point: gm_charge(blocks.folder / f"n{divide}", point[2], point[1], common)
-        for divide, point in points.items()])))
+    # the noise estimate's transistor runs need only the lock point, so they run beside the gm charges
+    band, _, v_lock, kvco, _ = points[N_LOCK]
+    devices, *found = in_parallel(
+        lambda: noise_bench.device_noise(folder / "noise", band, v_lock, N_LOCK * F_REF, kvco, log=log),
+        *[lambda divide=divide, point=point: gm_charge(blocks.folder / f"n{divide}", point[2], point[1], common)
+          for divide, point in points.items()])
+    charges = dict(zip(points, found))
     results = {}
     base = None
     for divide, (band, code, v_lock, kvco, amplitude) in points.items():
@@ -119,7 +123,7 @@ def model_figures(folder):
         log(f"pull-in: {error}; pullin_ns is given as the modelled span")
     print(f"pullin_ns = {pull_in:.4g}")
     print(f"gm_range_ratio = {blocks.headroom():.4g}")
-    estimate = noise_bench.estimate(folder / "noise", base, *lock, log=log)
+    estimate = noise_bench.estimate(folder / "noise", base, *lock, log=log, devices=devices)
     print(f"jitter_ps = {estimate['jitter_ps']:.4g}")
     return base
 

@@ -357,22 +357,34 @@ def hold_capacitance():
     return float(match.group(1)) * 1e-15 * spice.corner_value("cfactor")
 
 
-def estimate(folder, params, band, vctrl, log=print):
-    """Output phase noise and jitter at params.n with the ring at band and vctrl, by source."""
-    from model import noise as loop_noise
-
+def device_noise(folder, band, vctrl, f_out, kvco, log=print):
+    """The transistor runs of the estimate: the ring's L(f) by node kind, one refbuf edge's jitter and the
+    idle pump's noise current, with the ring at band and vctrl and moved to f_out."""
     folder = Path(folder)
     start = clock.time()
     offsets = phase_noise.log_grid(BAND[0], BAND[1], 121)
-    f_out, f_ref = params.f_out, params.f_ref_hz
-    temperature = spice.corner_value("temp")
-    ring = ring_estimate(folder / "ring", band, vctrl, offsets, target=f_out, kvco=params.kvco_hz_per_v,
-                         log=log)
-
+    ring = ring_estimate(folder / "ring", band, vctrl, offsets, target=f_out, kvco=kvco, log=log)
     sigma, v_noise, slope = refbuf_jitter(folder / "refbuf")
     log(f"refbuf: {v_noise * 1e3:.1f} mV rms at its trip point over {slope / 1e9:.1f} mV/ps, "
         f"{sigma * 1e15:.0f} fs an edge")
     frequency, current = pump_noise(folder / "pump", ring["vctrl"])
+    return dict(offsets=offsets, ring=ring, refbuf_sigma=sigma, pump=(frequency, current), start=start)
+
+
+def estimate(folder, params, band, vctrl, log=print, devices=None):
+    """Output phase noise and jitter at params.n with the ring at band and vctrl, by source.
+
+    devices, from device_noise at the same point, saves its runs.
+    """
+    from model import noise as loop_noise
+
+    folder = Path(folder)
+    f_out, f_ref = params.f_out, params.f_ref_hz
+    temperature = spice.corner_value("temp")
+    if devices is None:
+        devices = device_noise(folder, band, vctrl, f_out, params.kvco_hz_per_v, log=log)
+    offsets, ring, sigma, start = devices["offsets"], devices["ring"], devices["refbuf_sigma"], devices["start"]
+    frequency, current = devices["pump"]
     hold = hold_capacitance()
     inputs = {
         "sampler kT/C": loop_noise.sampler_ktc(hold, params.kpd_v, temperature, f_ref, offsets),
