@@ -199,3 +199,8 @@ Pulser ramp slip after the gm check
 -----------------------------------
 
 The planted pulser slip (a ramp capacitor ten times too small) was caught before by the bandwidth row, at 0.97 to 1.61 MHz. In CI at 3b197a3 it was not: the slipped pulser gives a gm pulse a tenth as wide, the gm check's kick (gated by that pulse) no longer moves the phase out of the near window, and the chip model never locks. The closure then recorded relocks whose states came in failure-path order (a preset at 4.3 µs after an acquire at 332 ns), the corner parser refused the record as garbled, and the model bench stopped without a bandwidth. A relock's step times are now each checked alone, so the closure reports the failed relocks at their run lengths and the model bench goes on to the bandwidth with the logic's codes.
+
+Static pump runs at ss -40 °C and 0.665 V
+-----------------------------------------
+
+At the crossing ss_cold_low_vdd the static runs' operating point converged at code 0 and failed from code 1 on with the 10 GΩ shunt, and a copy of the deck with 1 GΩ converged at every code with code 0 within 0.02% of the 10 GΩ figure. The static runs now use 1 GΩ and 0.5 GΩ with the same extrapolation to no shunt (``SHUNTS`` in ``benches/fll.py``, which the pump's noise run also takes). At ss_cold_low_vdd every code now converges, with a leakage of 0.613 nA, an acquire margin of 1.35 and a kick ratio of 0.89. At tt the pump bench gives 0.866 nA, 1.36 and 0.91 (0.87 nA, 1.355 and 0.90 with 10 GΩ), and the model bench's leakage is 0.866 nA at tt and 4.95 nA at ss, as before.
