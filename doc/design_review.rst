@@ -88,7 +88,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - The lock flag rises four cycles after hand-off, while the sampling loop still has up to 160 degrees of error, and a dead gm or pulser still gets a lock flag.
      - moderate
      - A window comparator on the hold voltages, and lock raised only after the sampled error has stayed small for 16 reference cycles.
-     - Logic bench monitor of the flag against the true phase error in every case, and the dead gm case at every N, also with the ring put exactly on frequency at the hand-off (under 0.01 ps a cycle of drift) and the hand-off phase inside and outside the near window. Status: met. The window comparator is transistors (``circuits/window.sp``), and the model bench takes its measured threshold and offset. Because a ring without gm that the FLL leaves on frequency holds ``near`` as well as a lock does, the logic proves gm once after each start and failure: one pump kick, gated by the gm pulse (``circuits/cp.sp``), moves the phase out of the window, and the sampling loop must bring it back (``doc/logic.rst``).
+     - Logic bench monitor of the flag against the true phase error in every case, and the dead gm case at every N, also with the ring put exactly on frequency at the hand-off (under 0.01 ps a cycle of drift) and the hand-off phase inside and outside the near window. Status: met. The window comparator is transistors (``circuits/window.sp``), and the model bench takes its measured threshold and offset. Because a ring without gm that the FLL leaves on frequency holds ``near`` as well as a lock does, the logic proves gm once after each start and failure: a pump kick, gated by the gm pulse (``circuits/cp.sp``) and repeated up to three times while the phase stays inside, moves the phase out of the window, and the sampling loop must bring it back (``doc/logic.rst``).
    * - S6
      - A stacked PMOS output in gm has only 115 mV at ss with vctrl at 0.55 V, so gm collapses near the top of the tuning range.
      - serious

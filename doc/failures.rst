@@ -200,6 +200,17 @@ Pulser ramp slip after the gm check
 
 The planted pulser slip (a ramp capacitor ten times too small) was caught before by the bandwidth row, at 0.97 to 1.61 MHz. In CI at 3b197a3 it was not: the slipped pulser gives a gm pulse a tenth as wide, the gm check's kick (gated by that pulse) no longer moves the phase out of the near window, and the chip model never locks. The closure then recorded relocks whose states came in failure-path order (a preset at 4.3 µs after an acquire at 332 ns), the corner parser refused the record as garbled, and the model bench stopped without a bandwidth. A relock's step times are now each checked alone, so the closure reports the failed relocks at their run lengths and the model bench goes on to the bandwidth with the logic's codes.
 
+gm check at the crossing ss_passives_low
+----------------------------------------
+
+The model bench at ss_passives_low (R and C at -20%, partial crossings run at cd4d595) gave a cold start of 6932 ns at N = 12 against the 5000 ns row, while the other divides locked at 3056 to 3152 ns. A trace of the logic's closure on the bench's own figures (``tests/cases/logic_ss_passives_low.json``) shows the cause. In the first two settles the kick came while C1 was still settling and the phase sat 11.7 and 12.8 ps late. The kick moved it 26 to 27 ps early, to -15.3 and -13.6 ps, which is still inside the window of ±17.6 ps, so ``near`` never fell and the check failed. The second failure in a row started a recalibration, whose kick started from 8.7 ps late and left the window for two cycles only, and that attempt locked at 6932 ns.
+
+The step goes as Tp·R1, because the pump code holds Icp·K_VCO/N at its target. At this crossing Tp is 0.26 ns, against 0.54 ns at ss, and R1 is at 0.8. The window is fixed in volts and is widest in picoseconds at N = 12, where the ring's amplitude is lowest. The first guess (too small a step at pump code 2) was right about its size, but the step misses only when the phase sits in the late part of the window at the kick. On the ff figures of the model bench that gave the ff cold start of 3448 ns, the step is 34 to 44 ps against ±17 to ±19 ps, so a kick from the late edge can land inside there too.
+
+The check now kicks again when ``near`` has not fallen ``KICK_WATCH`` cycles after a kick, up to ``KICK_TRIES`` = 3 kicks (``rtl/obeliq_sequencer.sv``, ``doc/logic.rst``). The loop has by then brought the phase back from the early side, so the next kick starts further from the late edge. On the crossing's figures the closure's second kick at N = 12 starts from 2.1 ps early and leaves the window at 26.2 ps. The model bench at the crossing, rerun with the mend, gives a cold start of 3152 ns at worst (3092 ns at N = 12) and a relock of 612 ns as before. A ring without gm does not come back between kicks, so its steps add up and it still ends in fail. The logic bench runs this case (``cold_start_short_kick``) and a dead gm whose single kick stays inside (``dead_gm_weak_kick``). With the repeated kick the logic bench passes all 56 cases, the dead gm cases among them, and the model bench gives the same cold start and relock as before at tt (3260 and 632 ns) and ss (3984 and 648 ns), because one kick leaves the window there. The closure on the ff figures also gives 3448 and 732 ns, as before.
+
+A kick at a higher pump code was not built. The step at tt is already 54 to 68 ps, and at 5 GHz a step of more than 100 ps lets the loop slip a ring cycle, so a larger fixed step would trade the miss at this crossing for slips at the others. A kick held for two reference cycles would need the pump's kick gate to take two gm pulses, which the logic bench's monitor of a single-cycle kick also refuses.
+
 Static pump runs at ss -40 °C and 0.665 V
 -----------------------------------------
 

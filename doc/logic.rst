@@ -285,10 +285,10 @@ With C1 held through the pull-in, the FLL can leave the ring within a few kHz of
      - ``near`` high for ``CONFIRM_HOLD`` consecutive cycles: ``kick`` for one cycle, kicked; ``SETTLE_TIMEOUT`` cycles from the entry: failure
    * - kicked (1)
      - waits for the step to leave the window
-     - ``near`` low: return; ``KICK_WATCH`` cycles from the kick: failure
+     - ``near`` low: return; ``KICK_WATCH`` cycles from the kick: ``kick`` again for one cycle, up to ``KICK_TRIES`` kicks in all, and after the last a failure
    * - return (2)
      - waits for the loop to bring the phase back
-     - ``near`` high: final, and the check is passed; ``RETURN_LIMIT`` cycles from the kick: failure
+     - ``near`` high: final, and the check is passed; ``RETURN_LIMIT`` cycles from the last kick: failure
    * - final (3)
      - the lock count
      - ``near`` high for ``LOCK_CYCLES`` consecutive cycles: locked; ``SETTLE_TIMEOUT`` cycles from the return: failure
@@ -306,6 +306,9 @@ With C1 held through the pull-in, the FLL can leave the ring within a few kHz of
    * - ``KICK_WATCH``
      - 8
      - cycles for the synchronised ``near`` to fall after the kick (it falls within 1 to 2 in the model)
+   * - ``KICK_TRIES``
+     - 3
+     - kicks before the check fails, each ``KICK_WATCH`` cycles after the one before
    * - ``RETURN_LIMIT``
      - 64
      - cycles from the kick for ``near`` to return (10 to 14 in the model at tt and ss)
@@ -316,7 +319,9 @@ With C1 held through the pull-in, the FLL can leave the ring within a few kHz of
      - register
      - set when the check passes, cleared at every start, every failure and in off; a settle entered with it set goes straight to the lock count
 
-The kick is an up pulse of the pump at the divide's own scale code, into vctrl alone. The logic holds ``kick`` for one reference cycle, and ``circuits/cp.sp`` raises ``upq`` while both ``kick`` and the gm pulse are high, so the pulse is one gm pulse wide, whatever the logic's clock-to-output delay, as long as it stays under a reference period. The kick enters after the pump's zone filter, so it passes in the locked zone, and the boost stays off because ``dz_sel`` is high in settle. The pump code holds Icp·K_VCO/N near its target, so with the 400 ps pulse first modelled the step came out at 43 to 61 ps on the tt and ss figures, against a window of ±11 to ±16 ps, and the gm pulse of about 0.5 ns gives a quarter more. A ring at any point inside the window therefore leaves it by at least 11 ps, and without gm it does not come back, because 64 cycles of drift under 0.1 ps a cycle move it at most 6.4 ps. Faster drifts are caught as before by the 256-cycle count. The kick also puts a fraction of a millivolt on C1, which drives a ring without gm further out. The kick shows on the ``upq`` flag in its cycle. The pump bench (``benches/fll.py``) gives the kick's charge against the static up current at full scale times its gm pulse (``kick_ratio``).
+The kick is an up pulse of the pump at the divide's own scale code, into vctrl alone. The logic holds ``kick`` for one reference cycle, and ``circuits/cp.sp`` raises ``upq`` while both ``kick`` and the gm pulse are high, so the pulse is one gm pulse wide, whatever the logic's clock-to-output delay, as long as it stays under a reference period. The kick enters after the pump's zone filter, so it passes in the locked zone, and the boost stays off because ``dz_sel`` is high in settle. The pump code holds Icp·K_VCO/N near its target, so with the 400 ps pulse first modelled the step came out at 43 to 61 ps on the tt and ss figures, against a window of ±11 to ±16 ps, and the gm pulse of about 0.5 ns gives a quarter more. A ring at any point inside the window therefore leaves it by at least 11 ps, and without gm it does not come back, because 64 cycles of drift under 0.1 ps a cycle move it at most 6.4 ps. Faster drifts are caught as before by the 256-cycle count.
+
+The step scales with Tp·R1, while the window is fixed in volts. At the crossing ss_passives_low (R and C at -20%) Tp is 0.26 ns, and at N = 12 with pump code 2 the step is 24 to 27 ps against a window of ±17.6 ps. The phase at the kick can sit up to 12 ps late while C1 still settles, and a step that starts there ends inside the window on the early side. The check therefore kicks again when ``near`` has not fallen ``KICK_WATCH`` cycles after a kick. By then the loop has brought the phase back from the early side, so the next step starts further from the late edge. Without gm the phase does not come back between kicks, so the steps add up, and three leave the window from any point inside it with a step of more than a third of its width. Once ``near`` has fallen no further kick is given, so the phase of a ring without gm ends at most one step outside the window, as with a single kick. The kick also puts a fraction of a millivolt on C1, which drives a ring without gm further out. The kick shows on the ``upq`` flag in its cycle. The pump bench (``benches/fll.py``) gives the kick's charge against the static up current at full scale times its gm pulse (``kick_ratio``).
 
 Each check costs 70 to 110 ns of settling at ss, so it runs once after each start and each failure, that is at every cold start and after every failed attempt, and a divide change from locked keeps the proof of the lock before it. A gm that dies while the loop is locked is not seen by the check, and the ``near`` blocks of locked find it only once it drifts out.
 
@@ -487,6 +492,10 @@ Verification
      - a divider that drops alternate edges above the first band past 5 GHz
    * - no_band, dead_gm
      - fail with the no-band flag within the bound, never a lock flag
+   * - cold_start_short_kick
+     - cold start at N = 12 on the model bench's figures of the crossing ss_passives_low (``tests/cases/logic_ss_passives_low.json``), whose first kick lands inside the window: a repeated kick, settle entered once, lock
+   * - dead_gm_weak_kick
+     - the dead_gm_exact case inside the window at N = 12 and 20 with the pump at 0.3 of its typical current, so that one kick does not leave the window: fail within the bound, never a lock flag
    * - dead_gm_exact
      - a dead gm at N = 12, 16 and 20 with the ring placed exactly on frequency at every hand-off, no leakage, and its phase inside or outside the window: fail within the bound, never a lock flag
    * - reference_loss

@@ -20,6 +20,7 @@ module obeliq_sequencer #(
   parameter int PULL_QUIET = 4,
   parameter int CONFIRM_HOLD = 16,
   parameter int KICK_WATCH = 8,
+  parameter int KICK_TRIES = 3,
   parameter int RETURN_LIMIT = 64
 ) (
   input  logic              ref_clk,
@@ -139,6 +140,7 @@ module obeliq_sequencer #(
   localparam int TP_BITS = $clog2(TP_TIMEOUT + 1);
   localparam int HOLD_BITS = $clog2(BOOST_HOLD + 1);
   localparam int PULL_BITS = $clog2(PULL_QUIET + 1);
+  localparam int KICK_BITS = $clog2(KICK_TRIES + 1);
 
   // held registers, cleared by a lost reference as well as by reset
   logic [2:0]            step;
@@ -150,6 +152,7 @@ module obeliq_sequencer #(
   logic                  failures;
   logic                  recalibrated;
   logic                  proven;
+  logic [KICK_BITS-1:0]  kicks;
   logic [COUNT_BITS-1:0] fresh;
   logic [3:0]            best;
   logic [11:0]           best_count;
@@ -192,6 +195,7 @@ module obeliq_sequencer #(
   logic                  failures_next;
   logic                  recalibrated_next;
   logic                  proven_next;
+  logic [KICK_BITS-1:0]  kicks_next;
   logic [COUNT_BITS-1:0] fresh_next;
   logic [3:0]            best_next;
   logic [11:0]           best_count_next;
@@ -360,6 +364,7 @@ module obeliq_sequencer #(
     failures_next = failures;
     recalibrated_next = recalibrated;
     proven_next = proven;
+    kicks_next = kicks;
     fresh_next = fresh;
     best_next = best;
     best_count_next = best_count;
@@ -524,14 +529,26 @@ module obeliq_sequencer #(
           HOLD:
             if (near && near_run == NEAR_BITS'(CONFIRM_HOLD - 1)) begin
               kick_now = 1'b1;
+              kicks_next = KICK_BITS'(1);
               step_next = KICKED;
               timer_next = '0;
             end else if (timer == TIMER_BITS'(SETTLE_TIMEOUT - 1)) begin
               failure = 1'b1;
             end
+          // a step smaller than the window (short Tp with low R1) can land inside it again,
+          // so the kick repeats from where the loop has brought the phase back to
           KICKED:
-            if (!near) step_next = RETURN;
-            else if (timer == TIMER_BITS'(KICK_WATCH - 1)) failure = 1'b1;
+            if (!near) begin
+              step_next = RETURN;
+            end else if (timer == TIMER_BITS'(KICK_WATCH - 1)) begin
+              if (kicks != KICK_BITS'(KICK_TRIES)) begin
+                kick_now = 1'b1;
+                kicks_next = kicks + 1'b1;
+                timer_next = '0;
+              end else begin
+                failure = 1'b1;
+              end
+            end
           RETURN:
             if (near) begin
               step_next = FINAL;
@@ -718,6 +735,7 @@ module obeliq_sequencer #(
       failures <= 1'b0;
       recalibrated <= 1'b0;
       proven <= 1'b0;
+      kicks <= '0;
       fresh <= '0;
       best <= '0;
       best_count <= '0;
@@ -747,6 +765,7 @@ module obeliq_sequencer #(
       failures <= failures_next;
       recalibrated <= recalibrated_next;
       proven <= proven_next;
+      kicks <= kicks_next;
       fresh <= fresh_next;
       best <= best_next;
       best_count <= best_count_next;

@@ -27,6 +27,7 @@ TOP = """module obeliq_ctrl #(
   parameter int PULL_QUIET = 4,
   parameter int CONFIRM_HOLD = 32,
   parameter int KICK_WATCH = 8,
+  parameter int KICK_TRIES = 3,
   parameter int RETURN_LIMIT = 64,
   parameter logic [23:0] GAIN_TARGET_RESET_12 = 24'd32707
 ) ();
@@ -51,9 +52,10 @@ def test_known_bound(tmp_path):
     assert parameters["SETTLE_TIMEOUT"] == 512
     # start 32, timer 1023, scan 16 * 13, levels 5 * (18 + 42 + 42), coder 87
     assert sequence.calibration_cycles(parameters) == 32 + 1023 + 208 + 510 + 87
-    # preset 47, search 46 + 18 + 26, acquire 500, settle 512 to the kick, 64 to the return and 512 to lock
-    assert sequence.attempt_cycles(parameters) == 47 + 90 + 500 + 512 + 64 + 512
-    assert sequence.fail_bound(parameters) == 8 + 2 * 1860 + 3 * 1725
+    # preset 47, search 46 + 18 + 26, acquire 500, settle 512 to the kick, two more kicks 8 apart,
+    # 64 to the return and 512 to lock
+    assert sequence.attempt_cycles(parameters) == 47 + 90 + 500 + 512 + 16 + 64 + 512
+    assert sequence.fail_bound(parameters) == 8 + 2 * 1860 + 3 * 1741
 
 
 def test_the_bound_follows_each_time_out(tmp_path):
@@ -62,6 +64,8 @@ def test_the_bound_follows_each_time_out(tmp_path):
     assert sequence.fail_bound(sequence.rtl_parameters(write(tmp_path, longer))) == base + 3 * 2 * 512
     later = TOP.replace("RETURN_LIMIT = 64", "RETURN_LIMIT = 128")
     assert sequence.fail_bound(sequence.rtl_parameters(write(tmp_path, later))) == base + 3 * 64
+    tries = TOP.replace("KICK_TRIES = 3", "KICK_TRIES = 5")
+    assert sequence.fail_bound(sequence.rtl_parameters(write(tmp_path, tries))) == base + 3 * 2 * 8
     slower = TOP.replace("PRESET_SETTLE = 36", "PRESET_SETTLE = 72")
     assert sequence.fail_bound(sequence.rtl_parameters(write(tmp_path, slower))) == base + 3 * 2 * 36
 

@@ -8,7 +8,8 @@ TOP = ROOT / "rtl" / "obeliq_ctrl.sv"
 DECLARATION = re.compile(r"^\s*parameter\s+int\s+(\w+)\s*=\s*(.*?)\s*,?\s*$", re.MULTILINE)
 TIMING = ("W", "WS", "WK", "ACQUIRE_TIMEOUT", "SETTLE_TIMEOUT", "LOCK_CYCLES", "TP_TIMEOUT", "START_WAIT",
           "SEARCH_HOLD", "LEVEL_SETTLE", "BAND_GAP", "PRESET_SETTLE", "PRESET_TOLERANCE", "HANDOFF_QUIET",
-          "BOOST_HOLD", "PULL_WAIT", "PULL_QUIET", "CONFIRM_HOLD", "KICK_WATCH", "RETURN_LIMIT")
+          "BOOST_HOLD", "PULL_WAIT", "PULL_QUIET", "CONFIRM_HOLD", "KICK_WATCH", "KICK_TRIES",
+          "RETURN_LIMIT")
 
 BANDS = 16
 DIVIDES = 5
@@ -54,8 +55,10 @@ def calibration_cycles(p):
 
 
 def settle_cycles(p):
-    """Settle to its last time-out: the hold before the kick, the return after it, then the lock count."""
-    return 2 * p["SETTLE_TIMEOUT"] + max(p["KICK_WATCH"], p["RETURN_LIMIT"])
+    """Settle to its last time-out: the hold before the kick, the repeated kicks, the return after the last,
+    then the lock count."""
+    return (2 * p["SETTLE_TIMEOUT"] + (p["KICK_TRIES"] - 1) * p["KICK_WATCH"]
+            + max(p["KICK_WATCH"], p["RETURN_LIMIT"]))
 
 
 def attempt_cycles(p):

@@ -37,6 +37,9 @@ JITTER_CYCLES = 25000
 LOSS_CYCLES = 500
 SWEEP_SCALES = np.round(0.700 + 0.005 * np.arange(121), 3)
 SWEEP_PARTS = 7
+# a pump this much weaker than the typical one moves the phase by less than the near window's width in one kick
+WEAK_PUMP = 0.3
+CROSSING_FIGURES = FIGURES["tt"].parent / "logic_ss_passives_low.json"
 
 # relocks from spread counter start phases
 RELOCK_PHASES = 40
@@ -411,6 +414,44 @@ async def dead_gm_exact(dut, n, fraction):
     harness = await bench(dut, params, n)
     firmware = Firmware(harness)
     placer = cocotb.start_soon(place_handoffs(harness, n, fraction))
+
+    result = await firmware.power_up(n, POLLS)
+    placer.cancel()
+    check_result(harness, firmware, result, obeliq_ctypes.ERROR_NO_BAND, f"obeliq_power_up({n})")
+    harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
+    check_fail_bound(harness)
+    harness.conclude()
+
+
+def weak_kick(params):
+    return replace(params, pump_a=tuple(WEAK_PUMP * current for current in params.pump_a))
+
+
+@cocotb.test
+async def cold_start_short_kick(dut):
+    # at this crossing the first kick at N = 12 lands inside the window again, so the check repeats it
+    harness = await bench(dut, load_params(CROSSING_FIGURES), 12)
+    firmware = Firmware(harness)
+
+    await power_up(harness, firmware, 12)
+    await check_lock(harness, 12)
+    enable = harness.writes_to(CTRL)[-1].first
+    kicks = kick_cycles(harness, enable)
+    settles = harness.entries(SETTLE, enable)
+    harness.check(2 <= len(kicks) <= SEQUENCER["KICK_TRIES"] and kicks[-1] < harness.lock_rises[0],
+                  f"kicks at cycles {kicks} before the lock at {harness.lock_rises[:1]}, not a repeated kick")
+    harness.check(len(settles) == 1, f"settle entered at cycles {settles}, not once")
+    log_lock_time(harness, enable, "cold start at N = 12 on the figures of ss_passives_low")
+    harness.conclude()
+
+
+@cocotb.test
+@cocotb.parametrize(n=[12, 20])
+async def dead_gm_weak_kick(dut, n):
+    params = replace(weak_kick(load_params()), dead_gm=True, leak_ctrl_a=0.0, leak_c1_a=0.0)
+    harness = await bench(dut, params, n)
+    firmware = Firmware(harness)
+    placer = cocotb.start_soon(place_handoffs(harness, n, 0.8))
 
     result = await firmware.power_up(n, POLLS)
     placer.cancel()

@@ -4,7 +4,8 @@
 |---|---|---|
 | logic_tt.json | block figures of the typical corner as the logic bench's closure reads them (band table, amplitudes, full-scale gm, pulse width, the pump's current at each scale code, boost, zones and idle leakage, the preset levels and preset resistance, vmid, the window and the timer, and the first divided-edge lag of 0.3 ns that the model bench gives its cold starts) | `python3 benches/model_bench.py` at tt writes `chip_figures.json` in its run folder; bands 14 and 15 were added from `benches/osc.py`'s band runs at tt, because the bench's sweep scales the table down to 0.7 |
 | logic_ss.json | the same figures of the slow corner (0.665 V, 125 °C, passives +20%), for the logic bench's relocks on the slow bands | `python3 benches/model_bench.py` at ss, as for tt |
+| logic_ss_passives_low.json | the same figures at the crossing ss_passives_low (ss, 0.665 V, 125 °C, passives -20%), where Tp and R1 are both short and one kick of the gm check does not always leave the near window at N = 12 | `benches/crossings.py` with `--bench model --crossing ss_passives_low` at commit cd4d595, the model bench's `chip_figures.json` |
 
-Both files are the model bench's own output at commit 37c57c0 (the transistor pump's boost of 5.0 times its current included).
+logic_tt.json and logic_ss.json are the model bench's own output at commit 37c57c0 (the transistor pump's boost of 5.0 times its current included).
 
 The gain and pump targets in `rtl/obeliq_ctrl.sv` are generated from `logic_tt.json` by `python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv`.
