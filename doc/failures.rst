@@ -208,3 +208,19 @@ The loop bench took 34 to 43 minutes a corner in CI at 3b197a3, against 20 minut
 The runs ahead of it were cut instead. The lock search ran up to four whole-deck runs one after the other, and three at each corner. Its first round now runs the osc bench's guess and 6 mV either side of it at once, and later rounds take one run where a line through every point meets the target, which took two rounds at tt. The settling placement confirmed the ring's start-phase move with one more run. In an open-loop run nothing that the ring drives reaches vctrl, so the move shifts the ring's phase at the first edge exactly, but it had been taken in the lock period, and with vctrl above C1 the ring runs 0.7% fast there, which left ff 1.3 ps off and needed a third run. The move is now taken in the ring's own period at the edge and no run confirms it. The start's first step assumed that vctrl and C1 follow the aim and the lift one for one, where they followed by 0.70 to 0.90, so ss needed three runs to hold the start; the first step now takes 0.8. The locked run confirmed its reference placement with one more whole-deck run. The ring runs alone in the open-loop run, so a later reference moves the first error by as much, and the counter's release now comes from the first run with its reference edge moved.
 
 The locked run stopped on its time step under KLU at its very end, at ff in a clean-clone sign-off run at 4007a69 (at 51.2264 ns, naming boost_en as in the stop at ff noted above) and at tt in the first run of these changes, and ran again with the default solver, which cost a whole-deck run of about 15 minutes. It ended on a falling edge of the reference, and the rounding of the reference's delay in the deck left that edge's breakpoint 4e-21 s from the end of the run (51.2304583 ns at tt). The run now ends a quarter cycle after its last edge, clear of every breakpoint of the reference, so the KLU stops noted above for the locked run came from its end time and not from the solver.
+
+gm check at the crossing ss_passives_low
+----------------------------------------
+
+The model bench at ss_passives_low (R and C at -20%, partial crossings run at cd4d595) gave a cold start of 6932 ns at N = 12 against the 5000 ns row, while the other divides locked at 3056 to 3152 ns. A trace of the logic's closure on the bench's own figures (``tests/cases/logic_ss_passives_low.json``) shows the cause. In the first two settles the kick came while C1 was still settling and the phase sat 11.7 and 12.8 ps late. The kick moved it 26 to 27 ps early, to -15.3 and -13.6 ps, which is still inside the window of ±17.6 ps, so ``near`` never fell and the check failed. The second failure in a row started a recalibration, whose kick started from 8.7 ps late and left the window for two cycles only, and that attempt locked at 6932 ns.
+
+The step goes as Tp·R1, because the pump code holds Icp·K_VCO/N at its target. At this crossing Tp is 0.26 ns, against 0.54 ns at ss, and R1 is at 0.8. The window is fixed in volts and is widest in picoseconds at N = 12, where the ring's amplitude is lowest. The first guess (too small a step at pump code 2) was right about its size, but the step misses only when the phase sits in the late part of the window at the kick. On the ff figures of the model bench that gave the ff cold start of 3448 ns, the step is 34 to 44 ps against ±17 to ±19 ps, so a kick from the late edge can land inside there too.
+
+The check now kicks again when ``near`` has not fallen ``KICK_WATCH`` cycles after a kick, up to ``KICK_TRIES`` = 3 kicks (``rtl/obeliq_sequencer.sv``, ``doc/logic.rst``). The loop has by then brought the phase back from the early side, so the next kick starts further from the late edge. On the crossing's figures the closure's second kick at N = 12 starts from 2.1 ps early and leaves the window at 26.2 ps. The model bench at the crossing, rerun with the mend, gives a cold start of 3152 ns at worst (3092 ns at N = 12) and a relock of 612 ns as before. A ring without gm does not come back between kicks, so its steps add up and it still ends in fail. The logic bench runs this case (``cold_start_short_kick``) and a dead gm whose single kick stays inside (``dead_gm_weak_kick``). With the repeated kick the logic bench passes all 56 cases, the dead gm cases among them, and the model bench gives the same cold start and relock as before at tt (3260 and 632 ns) and ss (3984 and 648 ns), because one kick leaves the window there. The closure on the ff figures also gives 3448 and 732 ns, as before.
+
+A kick at a higher pump code was not built. The step at tt is already 54 to 68 ps, and at 5 GHz a step of more than 100 ps lets the loop slip a ring cycle, so a larger fixed step would trade the miss at this crossing for slips at the others. A kick held for two reference cycles would need the pump's kick gate to take two gm pulses, which the logic bench's monitor of a single-cycle kick also refuses.
+
+Static pump runs at ss -40 °C and 0.665 V
+-----------------------------------------
+
+At the crossing ss_cold_low_vdd the static runs' operating point converged at code 0 and failed from code 1 on with the 10 GΩ shunt, and a copy of the deck with 1 GΩ converged at every code with code 0 within 0.02% of the 10 GΩ figure. The static runs now use 1 GΩ and 0.5 GΩ with the same extrapolation to no shunt (``SHUNTS`` in ``benches/fll.py``, which the pump's noise run also takes). At ss_cold_low_vdd every code now converges, with a leakage of 0.613 nA, an acquire margin of 1.35 and a kick ratio of 0.89. At tt the pump bench gives 0.866 nA, 1.36 and 0.91 (0.87 nA, 1.355 and 0.90 with 10 GΩ), and the model bench's leakage is 0.866 nA at tt and 4.95 nA at ss, as before.
