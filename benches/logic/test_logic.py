@@ -406,11 +406,9 @@ async def place_handoffs(harness, n, fraction):
         await harness.until(lambda h: h.state != SETTLE, FAIL_BOUND)
 
 
-@cocotb.test
-@cocotb.parametrize(n=[12, 16, 20], fraction=[cocotb.Param(0.8, "inside"), cocotb.Param(-1.5, "outside")])
-async def dead_gm_exact(dut, n, fraction):
+async def dead_gm_start(dut, params, n, fraction):
     # without leakage the ring keeps the hand-off's frequency, under 0.01 ps a cycle of drift
-    params = replace(load_params(), dead_gm=True, leak_ctrl_a=0.0, leak_c1_a=0.0)
+    params = replace(params, dead_gm=True, leak_ctrl_a=0.0, leak_c1_a=0.0)
     harness = await bench(dut, params, n)
     firmware = Firmware(harness)
     placer = cocotb.start_soon(place_handoffs(harness, n, fraction))
@@ -421,6 +419,12 @@ async def dead_gm_exact(dut, n, fraction):
     harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
     check_fail_bound(harness)
     harness.conclude()
+
+
+@cocotb.test
+@cocotb.parametrize(n=[12, 16, 20], fraction=[cocotb.Param(0.8, "inside"), cocotb.Param(-1.5, "outside")])
+async def dead_gm_exact(dut, n, fraction):
+    await dead_gm_start(dut, load_params(), n, fraction)
 
 
 def weak_kick(params):
@@ -448,17 +452,7 @@ async def cold_start_short_kick(dut):
 @cocotb.test
 @cocotb.parametrize(n=[12, 20])
 async def dead_gm_weak_kick(dut, n):
-    params = replace(weak_kick(load_params()), dead_gm=True, leak_ctrl_a=0.0, leak_c1_a=0.0)
-    harness = await bench(dut, params, n)
-    firmware = Firmware(harness)
-    placer = cocotb.start_soon(place_handoffs(harness, n, 0.8))
-
-    result = await firmware.power_up(n, POLLS)
-    placer.cancel()
-    check_result(harness, firmware, result, obeliq_ctypes.ERROR_NO_BAND, f"obeliq_power_up({n})")
-    harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
-    check_fail_bound(harness)
-    harness.conclude()
+    await dead_gm_start(dut, weak_kick(load_params()), n, 0.8)
 
 
 @cocotb.test
