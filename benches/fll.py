@@ -22,8 +22,10 @@ IDLE_WINDOW = (2e-9, 4e-9)
 # start after the reference edge and width of the gm pulse that gates a kick, near the pulser's at tt
 GM_PULSE = (150e-12, 500e-12)
 # every static deck shunts each node to ground (rshunt); the idle runs repeat at twice
-# the conductance to take the shunt back out of their readings
-SHUNTS = (1e9, 5e8)
+# the conductance to take the shunt back out of their readings. 10 GΩ does not converge
+# from code 1 at ss -40 C 0.665 V, and 1 GΩ does not converge at ff -40 C 0.735 V, so a
+# static run takes the first pair that converges
+SHUNTS = ((1e10, 5e9), (1e9, 5e8))
 
 
 def crossings(time, wave, level, rising=True):
@@ -175,7 +177,7 @@ def edge_charge(figures, name):
     return figures["charge_fc"] - current * (span[1] - span[0]) * 1e15
 
 
-def static_deck(folder, pumps, vdd, control):
+def static_deck(folder, pumps, vdd, control, shunt):
     """Pumps with static inputs for a control block that alters their sources between analyses.
 
     A pump is (up, dn, en, dz_sel); pump i has scale sources vs<i>_<bit> and holds
@@ -192,7 +194,7 @@ def static_deck(folder, pumps, vdd, control):
     # the zone replicas' kit flip-flops sit in set or reset with clock and d high, which
     # leaves stack nodes between off devices that only gate tunnelling drives at -40 C,
     # and the operating point does not converge there at any process without the shunt
-    return "fll pump static bench\n" + spice.header() + f".option rshunt={SHUNTS[0]:g}\n" \
+    return "fll pump static bench\n" + spice.header() + f".option rshunt={shunt:g}\n" \
         + spice.netlist(folder) + f"""
 vdd vdd 0 {vdd}
 {"".join(lines)}
@@ -213,6 +215,23 @@ def alter_lines(index, code, level, vdd):
     return lines + [f"alter vo{index} dc={level}", f"alter vb{index} dc={level}"]
 
 
+def shunted(folder, name, run):
+    """run(pair) with the first pair of SHUNTS whose operating points converge.
+
+    The log of a pair that failed is kept beside the run under the shunt's value.
+    """
+    for pair in SHUNTS:
+        try:
+            return run(pair)
+        except spice.SimulationError as error:
+            log = Path(folder) / f"{name}.log"
+            if log.exists():
+                log.replace(Path(folder) / f"{name}_{pair[0]:g}.log")
+            print(f"{name}: the static runs with {pair[0]:g} ohm shunts stopped ({error}); the next pair follows")
+            failure = error
+    raise failure
+
+
 def run_codes(folder, codes=CODES):
     """Operating points of a pump held on, up and then down, in the acquire zone at each code."""
     vdd = spice.corner_value("vdd")
@@ -225,16 +244,19 @@ def run_codes(folder, codes=CODES):
         control += ["op"] + [f"let code_{code}_{name} = i({source})" for name, source in
                              (("up_out", "vo0"), ("up_boost", "vb0"), ("dn_out", "vo1"), ("dn_boost", "vb1"))]
         control.append(f"print code_{code}_up_out code_{code}_up_boost code_{code}_dn_out code_{code}_dn_boost")
-    printed = spice.run(static_deck(folder, [(1, 0, 1, 0), (0, 1, 1, 0)], vdd, "\n".join(control)),
-                        folder, "codes")
-    currents = {}
-    for code in codes:
-        names = [f"code_{code}_{name}" for name in ("up_out", "up_boost", "dn_out", "dn_boost")]
-        if any(name not in printed for name in names):
-            raise spice.SimulationError(f"the operating point at code {code} was not printed, see {folder}")
-        values = [printed[name] for name in names]
-        currents[code] = ((values[0], values[1]), (values[2], values[3]))
-    return currents
+
+    def run(pair):
+        printed = spice.run(static_deck(folder, [(1, 0, 1, 0), (0, 1, 1, 0)], vdd, "\n".join(control), pair[0]),
+                            folder, "codes")
+        names = [f"code_{code}_{name}" for code in codes for name in ("up_out", "up_boost", "dn_out", "dn_boost")]
+        missing = [name for name in names if name not in printed]
+        if missing:
+            raise spice.SimulationError(f"the operating point of {missing[0]} was not printed, see {folder}")
+        return printed
+
+    printed = shunted(folder, "codes", run)
+    return {code: ((printed[f"code_{code}_up_out"], printed[f"code_{code}_up_boost"]),
+                   (printed[f"code_{code}_dn_out"], printed[f"code_{code}_dn_boost"])) for code in codes}
 
 
 def run_idle(folder):
@@ -242,23 +264,27 @@ def run_idle(folder):
 
     The shunt on the outputs and on the inner nodes of their devices takes about
     1 nS times the level, more than the leakage itself, so each level runs at both
-    shunts and the currents are extrapolated to none.
+    shunts of a pair and the currents are extrapolated to none.
     """
     vdd = spice.corner_value("vdd")
-    control = []
-    for level in LEVELS:
-        for index, code in enumerate(LEAK_CODES):
-            control += alter_lines(index, code, level, vdd)
-        probes = " ".join(f"i(vo{index}) i(vb{index})" for index in range(len(LEAK_CODES)))
-        for step, ohms in enumerate(SHUNTS):
-            control += [f"option rshunt={ohms:g}", f"tran 10p {IDLE_STOP:.4e} 0 20p",
-                        f"wrdata idle_{round(level * 1000)}_{step}.txt {probes}"]
     pumps = [(0, 0, 1, 1)] * len(LEAK_CODES)
-    spice.run(static_deck(folder, pumps, vdd, "\n".join(control)), folder, "idle")
+    probes = " ".join(f"i(vo{index}) i(vb{index})" for index in range(len(LEAK_CODES)))
+
+    def run(pair):
+        control = []
+        for level in LEVELS:
+            for index, code in enumerate(LEAK_CODES):
+                control += alter_lines(index, code, level, vdd)
+            for step, ohms in enumerate(pair):
+                control += [f"option rshunt={ohms:g}", f"tran 10p {IDLE_STOP:.4e} 0 20p",
+                            f"wrdata idle_{round(level * 1000)}_{step}.txt {probes}"]
+        spice.run(static_deck(folder, pumps, vdd, "\n".join(control), pair[0]), folder, "idle")
+
+    shunted(folder, "idle", run)
     leaks = {}
     for level in LEVELS:
         readings = []
-        for step in range(len(SHUNTS)):
+        for step in range(2):
             time, columns = spice.wrdata(Path(folder) / f"idle_{round(level * 1000)}_{step}.txt")
             if len(columns) != 2 * len(LEAK_CODES):
                 raise spice.SimulationError(f"idle run at {level} V holds {len(columns)} currents")

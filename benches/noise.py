@@ -269,7 +269,7 @@ iin_boost 0 boost dc 0 ac 1
                     f"wrdata pump_{node}.txt inoise_spectrum"]
     # the zone replicas' flip-flops leave stack nodes that only gate tunnelling drives at -40 C, and the
     # operating point needs the pump bench's static shunt there
-    spice.run("idle charge pump noise\n" + spice.header() + NOISE_OPTIONS + f".option rshunt={SHUNTS[0]:g}\n"
+    spice.run("idle charge pump noise\n" + spice.header() + NOISE_OPTIONS + f".option rshunt={SHUNTS[0][0]:g}\n"
               + spice.netlist(folder, circuit)
               + circuit + ".control\n" + "\n".join(control) + f"\necho {spice.DONE}\n.endc\n.end\n",
               folder, "pump")

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -175,3 +176,28 @@ def test_kick_ratio_is_the_charge_over_current_times_width():
 def test_kick_ratio_refuses_garbled_input(bad):
     with pytest.raises(ValueError):
         fll.kick_ratio(*bad)
+
+
+def test_shunted_takes_the_first_pair_that_converges(tmp_path):
+    tried = []
+
+    def run(pair):
+        tried.append(pair)
+        (tmp_path / "codes.log").write_text(f"run at {pair[0]:g}")
+        if pair == fll.SHUNTS[0]:
+            raise fll.spice.SimulationError("source stepping failed")
+        return pair[0]
+
+    assert fll.shunted(tmp_path, "codes", run) == fll.SHUNTS[1][0]
+    assert tried == list(fll.SHUNTS[:2])
+    assert (tmp_path / f"codes_{fll.SHUNTS[0][0]:g}.log").read_text() == f"run at {fll.SHUNTS[0][0]:g}"
+
+
+def test_shunted_returns_at_the_first_pair_and_raises_when_none_converges(tmp_path):
+    assert fll.shunted(tmp_path, "idle", lambda pair: pair) == fll.SHUNTS[0]
+
+    def fail(pair):
+        raise fll.spice.SimulationError(f"no operating point at {pair[0]:g}")
+
+    with pytest.raises(fll.spice.SimulationError, match=re.escape(f"{fll.SHUNTS[-1][0]:g}")):
+        fll.shunted(tmp_path, "idle", fail)
