@@ -23,7 +23,7 @@ IDLE_WINDOW = (2e-9, 4e-9)
 GM_PULSE = (150e-12, 500e-12)
 # every static deck shunts each node to ground (rshunt); the idle runs repeat at twice
 # the conductance to take the shunt back out of their readings
-SHUNTS = (1e9, 5e8)
+SHUNTS = (5e8, 2.5e8)
 
 
 def crossings(time, wave, level, rising=True):
