@@ -86,7 +86,12 @@ def differences(divide, instants):
     return start + rate * np.clip(np.asarray(instants) - sweep[0], 0.0, None)
 
 
-def window_deck(folder):
+# at ff -40 c with R and C at +20% the trapezoidal run stops on its time step just after the sweep
+# starts, so a run that stops is repeated with gear, and the stopped run's log is kept
+GEAR = ".option method=gear\n"
+
+
+def window_deck(folder, gear=False):
     check, sweep = evaluations()
     stop = sweep[-1] + PERIOD
     begin = sweep[0] - PERIOD / 2
@@ -114,7 +119,8 @@ def window_deck(folder):
     for divide in DIVIDES:
         lines.append(modulus_sources(divide).rstrip())
     nodes = " ".join(f"v({name})" for name, *_ in instances)
-    deck = ("window comparator\n" + spice.header() + spice.netlist(folder) + "\n".join(lines) + f"""
+    deck = ("window comparator\n" + spice.header() + (GEAR if gear else "") + spice.netlist(folder)
+            + "\n".join(lines) + f"""
 .ic {" ".join(latches)}
 * steps of 5 ps and more fail to converge at ff -40 c as the latches regenerate;
 * the run starts at rest, because the operating point fails there too, and settles in the warm-up cycle
@@ -132,7 +138,14 @@ echo {spice.DONE}
 def measure_window(folder):
     folder = Path(folder)
     deck, names = window_deck(folder)
-    spice.run(deck, folder, "window")
+    try:
+        spice.run(deck, folder, "window")
+    except spice.SimulationError:
+        # ngspice exits 0 or 1 after a stopped transient, so the log tells
+        if "timestep too small" not in (folder / "window.log").read_text(errors="replace").lower():
+            raise
+        deck, names = window_deck(folder, gear=True)
+        spice.run(deck, folder, "window_gear")
     time, columns = spice.wrdata(folder / "window.txt")
     if len(columns) != len(names):
         raise spice.SimulationError(f"the window run wrote {len(columns)} columns, not {len(names)}")

@@ -209,9 +209,14 @@ The step goes as Tp·R1, because the pump code holds Icp·K_VCO/N at its target.
 
 The check now kicks again when ``near`` has not fallen ``KICK_WATCH`` cycles after a kick, up to ``KICK_TRIES`` = 3 kicks (``rtl/obeliq_sequencer.sv``, ``doc/logic.rst``). The loop has by then brought the phase back from the early side, so the next kick starts further from the late edge. On the crossing's figures the closure's second kick at N = 12 starts from 2.1 ps early and leaves the window at 26.2 ps. The model bench at the crossing, rerun with the mend, gives a cold start of 3152 ns at worst (3092 ns at N = 12) and a relock of 612 ns as before. A ring without gm does not come back between kicks, so its steps add up and it still ends in fail. The logic bench runs this case (``cold_start_short_kick``) and a dead gm whose single kick stays inside (``dead_gm_weak_kick``). With the repeated kick the logic bench passes all 56 cases, the dead gm cases among them, and the model bench (run with the pump bench's 1 GΩ shunt) gives the same cold start and relock as before at tt (3260 and 632 ns) and ss (3984 and 648 ns), because one kick leaves the window there. The closure on the ff figures also gives 3448 and 732 ns, as before.
 
-A kick at a higher pump code was not built. The step at tt is already 54 to 68 ps, and at 5 GHz a step of more than 100 ps lets the loop slip a ring cycle, so a larger fixed step would trade the miss at this crossing for slips at the others. A kick held for two reference cycles would need the pump's kick gate to take two gm pulses, which the logic bench's monitor of a single-cycle kick also refuses.
+A kick at a higher pump code was not built. On the logic bench's tt figures the step is already 54 to 68 ps, and at 5 GHz a step of more than 100 ps lets the loop slip a ring cycle, so a larger fixed step would trade the miss at this crossing for slips at the others. A kick held for two reference cycles would need the pump's kick gate to take two gm pulses, which the logic bench's monitor of a single-cycle kick also refuses.
 
 Static pump runs at ss -40 °C and 0.665 V
 -----------------------------------------
 
 At the crossing ss_cold_low_vdd the static runs' operating point converged at code 0 and failed from code 1 on with the 10 GΩ shunt, and a copy of the deck with 1 GΩ converged at every code with code 0 within 0.02% of the 10 GΩ figure. With 1 and 0.5 GΩ the pump bench ran at ss_cold_low_vdd, but the model bench at ff_passives_high (ff, -40 °C, R and C at +20%) then lost the operating point at code 0 with a time step too small, and 2 GΩ failed there as well. The static runs now use 0.5 and 0.25 GΩ with the same extrapolation to no shunt (``SHUNTS`` in ``benches/fll.py``, which the pump's noise run also takes), and every code converges at both crossings. The idle leakage is then 0.603 nA at ss_cold_low_vdd and 1.18 nA at ff_passives_high. At tt it is 0.874 nA (0.87 nA with 10 GΩ) and at ss 4.95 nA as before, and the full-scale up current moves by 0.1% (94.18 µA at tt). The pump bench at tt with 1 GΩ gave a kick ratio of 0.91 (0.90 with 10 GΩ), which the 0.1% moves by less than 0.001. The pump's share of the jitter estimate at ss_passives_low is 2 fs with 10 GΩ and with 1 GΩ.
+
+Window bench at ff -40 °C with R and C at +20%
+----------------------------------------------
+
+With the pump's static runs mended, the model bench at ff_passives_high went on to the window bench, whose trapezoidal run stopped with a time step too small 0.5 ns into the sweep (at the reference input, 5.04 ns of 45 ns). A step limit of 2 ps in place of 3 ps passed that point but had reached only 31 ns when a run with the gear method ended, which ran to the end in 176 s and gave the same window as the ff corner (±120.2 mV at N = 16, offset 0). The window bench now repeats a run that stops on its time step with gear and keeps the stopped run's log (``window_gear.log`` beside ``window.log``). At the sign-off corners the trapezoidal run ends, so their figures do not move.
