@@ -11,7 +11,9 @@ import sspd  # noqa: E402
 from obeliq import measure, spice  # noqa: E402
 
 RUN_START = 10e-9
-STOP = 1000e-9
+# the logic's timer gives up after 1023 reference cycles (4.09 us), and a long Tp (1.0 ns at ff
+# with R and C at +20%) trips the timer after 1.3 us, so the run reaches past the time-out
+STOP = RUN_START + 1024 * 4e-9
 
 
 def trip_times(time, run, trip, vdd):

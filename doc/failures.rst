@@ -220,3 +220,8 @@ Window bench at ff -40 °C with R and C at +20%
 ----------------------------------------------
 
 With the pump's static runs mended, the model bench at ff_passives_high went on to the window bench, whose trapezoidal run stopped with a time step too small 0.5 ns into the sweep (at the reference input, 5.04 ns of 45 ns). A step limit of 2 ps in place of 3 ps passed that point but had reached only 31 ns when a run with the gear method ended, which ran to the end in 176 s and gave the same window as the ff corner (±120.2 mV at N = 16, offset 0). The window bench now repeats a run that stops on its time step with gear and keeps the stopped run's log (``window_gear.log`` beside ``window.log``). At the sign-off corners the trapezoidal run ends, so their figures do not move.
+
+Pulse-width timer at ff with R and C at +20%
+--------------------------------------------
+
+In the whole crossings run at 3abd478 the model bench at ff_passives_high stopped at the pulse-width timer, whose trip did not come within the run. Tp is 1.01 ns there (the pulser's ramp capacitor grows with cfactor and its bias current falls with rfactor), so the timer of 1280 Tp trips after about 1.3 µs, while the timer run ended at 1 µs. The logic waits for the trip for up to 1023 reference cycles (4.09 µs), so the run now lasts 1024 cycles after the timer's release. The first trip is the figure, so the other corners' figures do not move.
