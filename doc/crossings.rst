@@ -809,10 +809,10 @@ ring_op and lpf_preset at ss_cold_low_vdd and ff_passives_high (bench convergenc
 divider at ss_passives_low and ff_passives_high
     Stopped at its start to free the slots for the reruns, so it was not run there. It divided correctly at the other two crossings up to 10 GHz.
 
-Partial run at cd4d595
-----------------------
+Whole run at 3abd478
+--------------------
 
-``benches/crossings.py <folder> --jobs 4`` ran at commit cd4d595 (the rebuilt pump with its kick input, the levels decoder of the project's own devices, the filter's C1 hold and the pump bench's shunted static runs). It was stopped after 37 minutes, while the sign-off run of ``.ci/run`` needed the cores, so the divider did not run at any crossing, and sspd and fll_deadzone did not finish at ss_passives_low and ff_passives_high. Every figure is from transistors, except the model bench's, which are the model with the logic.
+``make crossings JOBS=4`` (``benches/crossings.py build/crossings --jobs 4 --run "make crossings"``) ran whole at commit 3abd478, with four benches at a time, and took 67 minutes (4044 s, from 07:48 UTC). Against the partial run at cd4d595 it holds the gm check's repeated kick, the pump bench's static runs with shunts of 0.5 and 0.25 GΩ, the window bench's rerun with gear after a stopped run, and the bench mends made on main after that run (the kick ratio from the static up current and the ring's operating points at the hot die). At a crossing the osc, ring start and lpf_preset benches took 2 to 4 minutes, ring_op a few seconds, fll 5 to 12 minutes, fll_deadzone 14 to 17, sspd 7 to 8, the model bench 8 (stopped) and 13 minutes, and the divider 20 to 22. Every figure is from transistors, except the model bench's, which are the model with the logic. A value without a mark meets its limit or has none, "fail" marks a figure outside its limit, and "failure" a bench that stopped. The run's whole table is ``build/crossings/results.txt``, with 16 failed rows (13 from the stopped model bench, 3 from the divider).
 
 .. list-table::
    :header-rows: 1
@@ -828,69 +828,88 @@ Partial run at cd4d595
      - 1.84, 7.65 GHz, 38.1%
      - 1.08, 8.11 GHz, 93.1%
    * - ring_start, bands 0 and 15
-     - start
-     - start
-     - start
-     - start
-   * - ring_op
-     - pair in saturation
-     - failure (bench)
-     - failure (bench)
-     - pair in saturation
-   * - lpf_preset
-     - ran
-     - ran
-     - ran
-     - ran
+     - start in 0.94 and 0.34 ns
+     - start in 0.63 and 0.23 ns
+     - start in 0.72 and 0.25 ns
+     - start in 0.56 and 0.18 ns
+   * - ring_op: pair margin, least of four
+     - 125.1 mV
+     - 21.5 mV
+     - 40.2 mV
+     - 112.2 mV
+   * - lpf_preset: vmid, settling from 0 and 0.55 V, leakage
+     - 356.2 mV, 132 and 150 ns, -189 pA
+     - 356.1 mV, 55 and 53 ns, -1507 pA
+     - 355.5 mV, 74 and 74 ns, -928 pA
+     - 394.0 mV, 93 and 80 ns, -370 pA
    * - fll: acquire zones, overlap, margin
-     - failure (static runs)
+     - 186 and 183 ps, 135.5 ps, 1.35
      - 141 and 138 ps, 101.5 ps, 1.36
      - 209 and 206 ps, 151.6 ps, 1.36
-     - failure (bench)
+     - 106 and 104 ps, 76.4 ps, 1.36
    * - fll: cp_leakage, kick ratio
-     - failure (static runs)
-     - 7.79 nA, 0.90
-     - 4.95 nA, 0.92
-     - failure (bench)
-   * - fll_deadzone, no pulse at zero error
+     - 0.603 nA, 0.89
+     - 7.78 nA, 0.91
+     - 4.95 nA, 0.90
+     - 1.18 nA, 0.91
+   * - fll: no pulse at zero error
      - pass
      - pass
-     - stopped
-     - stopped
-   * - sspd, pulse after the window
-     - 70.1 ps
-     - 37.7 ps
-     - stopped
-     - stopped
+     - pass
+     - pass
+   * - fll_deadzone: firing edges, acquire and locked
+     - 201 and 198 ps, 908 and 905 ps
+     - 156 and 153 ps, 624 and 611 ps
+     - 224 and 221 ps, 610 and 606 ps
+     - 111 and 109 ps, 990 and 996 ps
+   * - fll_deadzone: no pulse at zero error
+     - pass
+     - pass
+     - pass
+     - pass
+   * - sspd: Tp, pulse after the window
+     - 0.872 ns, 70.1 ps
+     - 0.245 ns, 37.7 ps
+     - 0.256 ns, 59.8 ps
+     - 1.008 ns, 40.2 ps
+   * - sspd: window, gm
+     - 50.9 ps, 11.3 µS
+     - 33.7 ps, 15.7 µS
+     - 48.5 ps, 14.8 µS
+     - 32.8 ps, 12.6 µS
+   * - divider: at 4 GHz, failures at 6.5 GHz (M = 6 to 10), fmax, delay
+     - divides, 0, 10 GHz, 116.7 ps
+     - divides, 0, 10 GHz, 92.9 ps
+     - no division at 4 GHz (fail), 5 failures at 6.5 GHz (fail), divides at 8 GHz only, no delay (failure), see below
+     - divides, 0, 10 GHz, 74.3 ps
    * - model: bandwidth, peaking
      - not run at this crossing
      - not run at this crossing
      - 5.98 to 8.29 MHz, at most 0.53 dB
-     - failure (bench)
+     - failure, see below
    * - model: relock, cold start
      - not run at this crossing
      - not run at this crossing
-     - 612 ns, 6932 ns (fail, limit 5000)
-     - failure (bench)
-   * - divider
-     - stopped
-     - stopped
-     - stopped
-     - stopped
+     - 612 ns, 3152 ns
+     - failure, see below
 
-The acquire zone at ss_passives_low now follows the PFD's reset overlap (margin 1.36), so the model bench runs there, and its bandwidth, peaking and relock meet their rows.
+At ss_passives_low the model bench's cold start is now 3152 ns at worst (3092 ns at N = 12, where the gm check kicks twice), against 6932 ns in the partial run, and relock is 612 ns. The pump bench runs at every crossing, and no qualified pulse fires at zero error in the fll and fll_deadzone runs. Every other bench met its limits at every crossing, apart from the two failures below.
 
-Failures of the run at cd4d595
+Failures of the run at 3abd478
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-cold start at ss_passives_low (circuit and logic)
-    At N = 12 the gm check failed twice in settle (settle entered at 2920 and 3696 ns, a search between), and only the recalibration locked, at 6932 ns. The other divides locked at 3056 to 3152 ns. The kick's phase step falls with R1, so with R and C at -20% and the low pump code of N = 12 (code 2) it seems too small to leave the near window; this is not yet traced.
+divider at ss_passives_low (circuit, not traced)
+    The divider chain divided correctly only at 8 GHz of its sweep (2, 4, 6.5, 8 and 10 GHz with M = 7), and at 6.5 GHz it failed with every M from 6 to 10, so divides_at_4p0ghz is 0, top_failures 5 and fmax_ok_ghz 0 (no delay). In the last run (6.5 GHz, M = 10) the differential output of div2 stays between -38 and +4 mV over the whole run, so div2 does not toggle. div2 is a resistor-loaded latch pair whose loads and tails scale with rfactor and whose input coupling scales with cfactor, and the same chain divides up to 10 GHz at ss_cold_low_vdd, with R and C at +20%. The cause was not traced and no circuit was changed. The model bench at this crossing assumes a working divider, so its cold start and relock hold only once the divider is mended.
 
-fll at ss_cold_low_vdd (bench convergence)
-    The static runs' operating point converged at code 0 and failed from code 1 on at ss -40 °C 0.665 V with the 10 GΩ shunt. A copy of the deck with a 1 GΩ shunt converged at every code, with code 0 within 0.02% of the 10 GΩ figure; that change is not made yet.
+model at ff_passives_high (bench, mended after the run)
+    The pump's static runs and the window comparator now run there, and the bench stopped at the pulse-width timer. Tp is 1.01 ns at this crossing, so the timer (1280 Tp) trips after about 1.3 µs, past the end of the timer run at 1 µs. The timer run now lasts past the logic's time-out of 1023 reference cycles (commit f7e2d0e, ``doc/failures.rst``). After the whole run the model bench ran alone at f7e2d0e under the crossing's settings (``benches/model_bench.py`` with ``OBELIQ_CORNER=ff``, ``OBELIQ_RFACTOR=1.2`` and ``OBELIQ_CFACTOR=1.2``, two ngspice at a time). The timer gave 1340 ns, and the bench gave bandwidths of 9.24 to 11.97 MHz, peaking of at most 0.21 dB, a relock of 876 ns and a cold start of 3464 ns, each within its row. That rerun is not part of the whole run, and no whole run has been made since the mend.
 
-fll and model at ff_passives_high (bench, mended after the run)
-    The kick's ratio took its current from the locked zone's long up pulse, which at cfactor 1.2 is too short for a steady current, so the bench stopped. The ratio now takes the static up current at full scale.
+Mended since the partial run at cd4d595
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ring_op at ff_hot_low_vdd and ss_passives_low (bench, mended after the run)
-    At 125 °C the ring's operating point leaves scalars, which the probes indexed as the temperature sweep's vectors. The probes now read the operating point's scalars at the hot die; the four points of ss_passives_low then give pair margins of 40 to 110 mV.
+Each of these is described in ``doc/failures.rst``.
+
+- The cold start at ss_passives_low took 6932 ns because the gm check's kick, whose step goes as Tp·R1, landed inside the near window again at N = 12. The check now kicks up to three times while ``near`` stays high.
+- The pump bench's static runs at ss_cold_low_vdd failed from code 1 with the 10 GΩ shunt. They now use 0.5 and 0.25 GΩ, since 1 GΩ left code 0 without an operating point at ff_passives_high.
+- The window bench stopped on its time step at ff_passives_high and now repeats a stopped run with gear.
+- The fll and model benches at ff_passives_high and ring_op at the 125 °C crossings were mended on main before this run, and ran here.
