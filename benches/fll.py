@@ -23,9 +23,9 @@ IDLE_WINDOW = (2e-9, 4e-9)
 GM_PULSE = (150e-12, 500e-12)
 # every static deck shunts each node to ground (rshunt); the idle runs repeat at twice
 # the conductance to take the shunt back out of their readings. 10 GΩ does not converge
-# from code 1 at ss -40 C 0.665 V, and 1 GΩ does not converge at ff -40 C 0.735 V, so a
-# static run takes the first pair that converges
-SHUNTS = ((1e10, 5e9), (1e9, 5e8))
+# from code 1 at ss -40 C 0.665 V, 1 GΩ does not converge at ff -40 C 0.735 V and 2 GΩ
+# neither at ff -40 C with R and C at +20%, so a static run takes the first pair that converges
+SHUNTS = ((1e10, 5e9), (1e9, 5e8), (5e8, 2.5e8))
 
 
 def crossings(time, wave, level, rising=True):
