@@ -207,7 +207,7 @@ The loop bench took 34 to 43 minutes a corner in CI at 3b197a3, against 20 minut
 
 The runs ahead of it were cut instead. The lock search ran up to four whole-deck runs one after the other, and three at each corner. Its first round now runs the osc bench's guess and 6 mV either side of it at once, and later rounds take one run where a line through every point meets the target, which took two rounds at tt. The settling placement confirmed the ring's start-phase move with one more run. In an open-loop run nothing that the ring drives reaches vctrl, so the move shifts the ring's phase at the first edge exactly, but it had been taken in the lock period, and with vctrl above C1 the ring runs 0.7% fast there, which left ff 1.3 ps off and needed a third run. The move is now taken in the ring's own period at the edge and no run confirms it. The start's first step assumed that vctrl and C1 follow the aim and the lift one for one, where they followed by 0.70 to 0.90, so ss needed three runs to hold the start; the first step now takes 0.8. The locked run confirmed its reference placement with one more whole-deck run. The ring runs alone in the open-loop run, so a later reference moves the first error by as much, and the counter's release now comes from the first run with its reference edge moved.
 
-The locked run stopped on its time step under KLU at its very end, at ff in a clean-clone sign-off run at 4007a69 (at 51.2264 ns, naming boost_en as in the stop at ff noted above) and at tt in the first run of these changes, and ran again with the default solver, which cost a whole-deck run of about 15 minutes. It ended on a falling edge of the reference, and the rounding of the reference's delay in the deck left that edge's breakpoint 4e-21 s from the end of the run (51.2304583 ns at tt). The run now ends a quarter cycle after its last edge, clear of every breakpoint of the reference, so the KLU stops noted above for the locked run came from its end time and not from the solver.
+The locked run stopped on its time step under KLU at its very end, at ff in a clean-clone sign-off run at 4007a69 (at 51.2264 ns, naming boost_en as in the stop at ff noted above) and at tt in the first run of these changes, and ran again with the default solver, which cost a whole-deck run of about 15 minutes. It ended on a falling edge of the reference, and the rounding of the reference's delay in the deck left that edge's breakpoint 4e-21 s from the end of the run (51.2304583 ns at tt). The run now ends a quarter cycle after its last edge, clear of every breakpoint of the reference, so the KLU stops noted above for the locked run came from its end time and not from the solver. In a clean-clone CI run at b85baa1 with these changes the loop bench still took 40 to 42 minutes a corner beside the other benches, and the whole `.ci/run` 66.6 minutes, so the loop bench stays over the 20 minutes asked and CI over its 60 (``signoff/pending``, ci_time). The settling run's length and step, the deck's 1049 transistors and the fault phase's model bench (1330 s) remain.
 
 gm check at the crossing ss_passives_low
 ----------------------------------------

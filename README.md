@@ -15,7 +15,7 @@ obeliq_ctrl (ref domain) ─ band, M, g, ps, pl, preset, fll_en, dz_sel, boost_e
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 3b197a3 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2712 s and the fault phase 790 s, the sign-off 3503 s of wall time and 309 CPU-minutes, and the whole `.ci/run` 3515 s (58.6 minutes).
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit b85baa1 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2644 s and the fault phase 1330 s, the sign-off 3975 s of wall time and 373 CPU-minutes, and the whole `.ci/run` 3995 s (66.6 minutes).
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -23,10 +23,10 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | range_high | ≥ 5.0 GHz | 5.30 GHz (ss, 125 °C) | transistors, osc bench, CI | met |
 | band_overlap | ≥ 30% | 41.8% (ff, 125 °C) | transistors, osc bench, CI | met |
 | lock_tt | ≤ 160 ns | 64 ns | transistors (settling run), loop bench, CI | met |
-| lock | ≤ 160 ns | 64 ns (tt and ff); ss 48 | transistors (settling run), loop bench, CI | met |
-| spur | ≤ -33 dBc | -71.5 dBc (ff); tt -77.2, ss -72.8 | transistors, locked run, CI | met |
+| lock | ≤ 160 ns | 68 ns (ff); tt 64, ss 48 | transistors (settling run), loop bench, CI | met |
+| spur | ≤ -33 dBc | -71.5 dBc (ff); tt -77.0, ss -72.8 | transistors, locked run, CI | met |
 | power | ≤ 20 mW at tt | 2.30 mW | transistors, locked run, CI | met |
-| model_agreement | ≤ 20% | 7.97% (ff); tt 3.49%, ss 0.93% | model with the gm charge characteristic against the settling run, CI | met |
+| model_agreement | ≤ 20% | 7.14% (ff); tt 3.40%, ss 0.78% | model with the gm charge characteristic against the settling run, CI | met |
 | iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI | met |
 | jitter | ≤ 4 ps rms | 2.36 ps (ff); tt 1.71, ss 1.31 | estimate, model bench, CI | met |
 | bandwidth | 5 to 15 MHz | 6.18 to 11.96 MHz (ff); tt 8.33 to 10.16, ss 9.33 to 11.70 | model, logic's own code, CI | met |
@@ -46,13 +46,13 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | jitter_stretch | ≤ 3 ps | 2.36 ps (ff) | estimate, CI | met, gates nothing |
 | jitter_goal (own stretch) | ≤ 1.0 ps | 2.36 ps (ff) | estimate, CI | missed, gates nothing |
 
-The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with a pump kick before its first lock flag, repeated up to three times while the phase stays inside the near window (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3, `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range, with the failures that remain (listed in `signoff/pending`). `doc/power.rst` gives the power of each block at tt.
+The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with a pump kick before its first lock flag, repeated up to three times while the phase stays inside the near window (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at b85baa1 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range, with the failures that remain (listed in `signoff/pending`). `doc/power.rst` gives the power of each block at tt.
 
 The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3984 ns at ss).
 
-The whole CI run stays just under the 60 minutes that the project keeps to, and far from the 30 minutes that it aims at. The loop bench took 34 to 43 minutes a corner, most of it in the settling run of 160 ns, which runs every block but the ring and the dividers as transistors. Whole-deck runs start under KLU, which takes about a third off, and run again with the default solver where it stops (the locked run at ff did, `doc/failures.rst`).
+The whole CI run took 66.6 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). The loop bench took 40 to 42 minutes a corner, most of it in the settling run of 160 ns, which runs every block but the ring and the dividers as transistors and needs about 25 minutes at ss on a quiet core at its 2.5 ps step limit; larger limits stopped at the ff reference edges (`doc/failures.rst`). The lock search now runs its first three voltages at once, the settling and locked placements need no run to confirm them, and the locked run ends clear of the reference's breakpoints, where it used to stop under KLU at its last point and run again. The fault phase took 1330 s, against 790 s at 3b197a3.
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF FAIL. The spec check was OPEN (21 of 24 items, the three flow rows pending), and three of the four planted faults were caught (the logic's near-filter slip, the band-leg slip and the fixed-leg slip). The pulser ramp slip was not, because its model bench stopped instead of printing a bandwidth: the slipped pulser leaves the gm check no pulse to kick with, the chip never locks, and the closure's record of a relock on a failure path entered its states out of order, which the parser refused. The parser now takes each step's time alone, and the model bench with the slip applied at tt prints bandwidths of 1.11 to 1.27 MHz at tt against the 5 MHz row (relock and cold start at their run lengths, 12 and 24 µs), so the row goes from pass to fail. No whole CI run of that fix is on record. Only SIGNOFF PASS is signed off.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF OPEN with exit 0: the spec check was OPEN (21 of 24 items, the three flow rows pending), and all four planted faults were caught. Only SIGNOFF PASS is signed off.
 
 ## Use
 
