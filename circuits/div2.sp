@@ -12,8 +12,8 @@ Nsqnn ckp cin vss vss nmos_slvt nfin=2 $ small gate on the ring, trip point near
 
 * master latch, transparent while ckp is high
 * one load is 1% high so that a noiseless transient leaves the balanced state
-Rap vdd ap {2.525k*rfactor} $ 2.5k for about 0.25 v swing at tt
-Ran vdd an {2.5k*rfactor} $ 2.5k for about 0.25 v swing at tt
+Rap vdd ap {3.535k*rfactor} $ 3.5k for a loop gain over 1 at ss with r at -20%, about 0.35 v swing at tt
+Ran vdd an {3.5k*rfactor} $ 3.5k for a loop gain over 1 at ss with r at -20%, about 0.35 v swing at tt
 Nma1 an qn sma vss nmos_slvt nfin=16 $ near 3 ua a fin for gm/id above 15
 Nma2 ap qp sma vss nmos_slvt nfin=16 $ near 3 ua a fin for gm/id above 15
 Nmx1 an ap smx vss nmos_slvt nfin=16 $ regeneration gain about 2.5 at balance
@@ -23,8 +23,8 @@ Nmc2 smx ckn tm vss nmos_slvt nfin=4 $ switch driven rail to rail
 Rtm tm vss {1.5k*rfactor} $ about 85 ua a latch at tt
 
 * slave latch, transparent while ckn is high
-Rsp vdd qp {2.5k*rfactor} $ 2.5k for about 0.25 v swing at tt
-Rsn vdd qn {2.5k*rfactor} $ 2.5k for about 0.25 v swing at tt
+Rsp vdd qp {3.5k*rfactor} $ 3.5k for a loop gain over 1 at ss with r at -20%, about 0.35 v swing at tt
+Rsn vdd qn {3.5k*rfactor} $ 3.5k for a loop gain over 1 at ss with r at -20%, about 0.35 v swing at tt
 Nsa1 qn ap ssa vss nmos_slvt nfin=16 $ near 3 ua a fin for gm/id above 15
 Nsa2 qp an ssa vss nmos_slvt nfin=16 $ near 3 ua a fin for gm/id above 15
 Nsx1 qn qp ssx vss nmos_slvt nfin=16 $ regeneration gain about 2.5 at balance
