@@ -165,12 +165,9 @@ def run_whole(folder, name, **settings):
     # klu takes a third off these runs, and the default solver crawled at 7.3 ns in a settling placement at ff
     # where klu ran through; klu stopped on its time step 123 ns into a settling run at ss, so a deck that
     # stops under klu runs again with the default solver
-    try:
-        spice.run(whole_deck(folder, **settings), folder, "loop")
-    except spice.SimulationError as error:
-        (folder / "loop.log").replace(folder / "loop_klu.log")
-        log(f"{name}: {error} (kept as loop_klu.log); run again with the default solver")
-        spice.run(whole_deck(folder, klu=False, **settings), folder, "loop")
+    spice.run_in_turn(folder, "loop", (True, False),
+                      lambda klu: spice.run(whole_deck(folder, klu=klu, **settings), folder, "loop"),
+                      label=lambda klu: "klu" if klu else "default", say=lambda text: log(f"{name}: {text}"))
     time, columns = spice.wrdata(folder / "loop.txt")
     keys = list(SETTLE_SIGNALS if settings.get("behaviour") else SIGNALS)
     if len(columns) != len(keys):

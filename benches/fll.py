@@ -1,6 +1,7 @@
 """Charge pump, PFD and reference buffer figures of the frequency-locked loop."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -216,20 +217,8 @@ def alter_lines(index, code, level, vdd):
 
 
 def shunted(folder, name, run):
-    """run(pair) with the first pair of SHUNTS whose operating points converge.
-
-    The log of a pair that failed is kept beside the run under the shunt's value.
-    """
-    for pair in SHUNTS:
-        try:
-            return run(pair)
-        except spice.SimulationError as error:
-            log = Path(folder) / f"{name}.log"
-            if log.exists():
-                log.replace(Path(folder) / f"{name}_{pair[0]:g}.log")
-            print(f"{name}: the static runs with {pair[0]:g} ohm shunts stopped ({error}); the next pair follows")
-            failure = error
-    raise failure
+    """run(pair) with the first pair of SHUNTS whose operating points converge."""
+    return spice.run_in_turn(folder, name, SHUNTS, run, label=lambda pair: f"{pair[0]:g}")
 
 
 def run_codes(folder, codes=CODES):
@@ -284,7 +273,7 @@ def run_idle(folder):
     leaks = {}
     for level in LEVELS:
         readings = []
-        for step in range(2):
+        for step in range(len(SHUNTS[0])):
             time, columns = spice.wrdata(Path(folder) / f"idle_{round(level * 1000)}_{step}.txt")
             if len(columns) != 2 * len(LEAK_CODES):
                 raise spice.SimulationError(f"idle run at {level} V holds {len(columns)} currents")
@@ -373,8 +362,11 @@ def kick_ratio(charge_fc, current_ua, width_s):
 
 
 def measure_static(folder, codes=BIT_CODES):
-    figures = code_figures(superposed(run_codes(folder / "codes", codes)))
-    leaks = run_idle(folder / "idle")
+    return static_figures(run_codes(folder / "codes", codes), run_idle(folder / "idle"))
+
+
+def static_figures(currents, leaks):
+    figures = code_figures(superposed(currents))
     for (code, level), pair in leaks.items():
         figures[f"leak_na_{code}_{round(level * 1000)}"] = sum(pair) * 1e9
     (code, level), out, boost = worst_leakage(leaks)
@@ -387,8 +379,14 @@ def measure_static(folder, codes=BIT_CODES):
 
 
 def measure_cp(folder):
-    figures = measure_pulses(Path(folder) / "pulse")
-    figures.update(measure_static(Path(folder) / "static"))
+    # the pulse, code and idle runs are independent, so they run at once
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = [pool.submit(measure_pulses, folder / "pulse"),
+                pool.submit(run_codes, folder / "static" / "codes", BIT_CODES),
+                pool.submit(run_idle, folder / "static" / "idle")]
+    figures, currents, leaks = (run.result() for run in runs)
+    figures.update(static_figures(currents, leaks))
     # the kick runs at full scale with the output at 0.375 V, as the static runs hold it
     figures["kick_ratio"] = kick_ratio(figures["kick_fc"], figures[f"icp_up_ua_{FULL_SCALE}"], GM_PULSE[1])
     return figures

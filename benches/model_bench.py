@@ -69,9 +69,9 @@ def model_figures(folder):
             raise spice.SimulationError(f"the logic chose band {band} for N = {divide}, above the measured bands")
         points[divide] = (band, code) + tuple(gain.lock_point(chip, band, divide))
     # the noise estimate's transistor runs need only the lock point, so they run beside the gm charges
-    band, _, v_lock, kvco, _ = points[N_LOCK]
+    lock_band, _, lock_v, lock_kvco, _ = points[N_LOCK]
     devices, *found = in_parallel(
-        lambda: noise_bench.device_noise(folder / "noise", band, v_lock, N_LOCK * F_REF, kvco, log=log),
+        lambda: noise_bench.device_noise(folder / "noise", lock_band, lock_v, N_LOCK * F_REF, lock_kvco, log=log),
         *[lambda divide=divide, point=point: gm_charge(blocks.folder / f"n{divide}", point[2], point[1], common)
           for divide, point in points.items()])
     charges = dict(zip(points, found))
@@ -96,7 +96,6 @@ def model_figures(folder):
             f"preset level code {int(values[f'level_code_{divide}'])}")
         if divide == N_LOCK:
             base = loop_params
-            lock = band, v_lock
     for divide in params.DIVIDES:
         print(f"bandwidth_mhz = {results[divide]['bandwidth_mhz']:.4g}")
         print(f"peaking_db = {results[divide]['peaking_db']:.4g}")
@@ -123,7 +122,7 @@ def model_figures(folder):
         log(f"pull-in: {error}; pullin_ns is given as the modelled span")
     print(f"pullin_ns = {pull_in:.4g}")
     print(f"gm_range_ratio = {blocks.headroom():.4g}")
-    estimate = noise_bench.estimate(folder / "noise", base, *lock, log=log, devices=devices)
+    estimate = noise_bench.estimate(folder / "noise", base, lock_band, lock_v, log=log, devices=devices)
     print(f"jitter_ps = {estimate['jitter_ps']:.4g}")
     return base
 

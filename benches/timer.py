@@ -8,12 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import sspd  # noqa: E402
+from deck import T_REF  # noqa: E402
+from logic.sequence import rtl_parameters  # noqa: E402
 from obeliq import measure, spice  # noqa: E402
 
 RUN_START = 10e-9
-# the logic's timer gives up after 1023 reference cycles (4.09 us), and a long Tp (1.0 ns at ff
-# with R and C at +20%) trips the timer after 1.3 us, so the run reaches past the time-out
-STOP = RUN_START + 1024 * 4e-9
+# a long Tp (1.0 ns at ff with R and C at +20%) trips the timer after 1.3 us, so the run
+# reaches one cycle past the logic's time-out
+STOP = RUN_START + (rtl_parameters()["TP_TIMEOUT"] + 1) * T_REF
 
 
 def trip_times(time, run, trip, vdd):

@@ -137,15 +137,12 @@ echo {spice.DONE}
 
 def measure_window(folder):
     folder = Path(folder)
-    deck, names = window_deck(folder)
-    try:
-        spice.run(deck, folder, "window")
-    except spice.SimulationError:
-        # ngspice exits 0 or 1 after a stopped transient, so the log tells
-        if "timestep too small" not in (folder / "window.log").read_text(errors="replace").lower():
-            raise
-        deck, names = window_deck(folder, gear=True)
-        spice.run(deck, folder, "window_gear")
+    names = window_deck(folder)[1]
+    # ngspice exits 0 or 1 after a stopped transient, so the log tells
+    spice.run_in_turn(folder, "window", (False, True),
+                      lambda gear: spice.run(window_deck(folder, gear=gear)[0], folder, "window"),
+                      label=lambda gear: "gear" if gear else "trap",
+                      stops=lambda text: "timestep too small" in text.lower())
     time, columns = spice.wrdata(folder / "window.txt")
     if len(columns) != len(names):
         raise spice.SimulationError(f"the window run wrote {len(columns)} columns, not {len(names)}")

@@ -153,6 +153,31 @@ def entry(name, main):
         sys.exit(1)
 
 
+def run_in_turn(folder, name, settings, run, label, stops=None, say=print):
+    """run(setting) for each of settings in turn, returning the first that ends without a SimulationError.
+
+    The log of a stopped run, folder/name.log, is kept as folder/name_LABEL.log,
+    with LABEL from label(setting). With stops, only a run whose log text it
+    accepts moves on to the next setting, and any other failure is raised.
+    """
+    failure = None
+    for setting in settings:
+        try:
+            return run(setting)
+        except SimulationError as error:
+            log = Path(folder) / f"{name}.log"
+            if stops is not None and not stops(log.read_text(errors="replace") if log.exists() else ""):
+                raise
+            kept = log.with_name(f"{name}_{label(setting)}.log")
+            if log.exists():
+                log.replace(kept)
+            say(f"{name}: {error} (kept as {kept.name}); the next setting follows")
+            failure = error
+    if failure is None:
+        raise ValueError(f"{name}: no setting to run")
+    raise failure
+
+
 def check_log(text, where="log", returncode=0):
     if returncode != 0:
         raise SimulationError(f"ngspice exited {returncode}, see {where}")

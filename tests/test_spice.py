@@ -40,3 +40,47 @@ def test_wrdata_without_a_waveform_raises(tmp_path):
     path.write_text(" 0 0.1\n")
     with pytest.raises(spice.SimulationError):
         spice.wrdata(path)
+
+
+def test_run_in_turn_keeps_each_stopped_log_and_returns_the_first_run_that_ends(tmp_path):
+    tried, said = [], []
+
+    def run(setting):
+        tried.append(setting)
+        (tmp_path / "deck.log").write_text(f"run {setting}")
+        if setting < 3:
+            raise spice.SimulationError(f"stopped at {setting}")
+        return setting * 10
+
+    assert spice.run_in_turn(tmp_path, "deck", (1, 2, 3, 4), run, label=str, say=said.append) == 30
+    assert tried == [1, 2, 3]
+    assert (tmp_path / "deck_1.log").read_text() == "run 1"
+    assert (tmp_path / "deck_2.log").read_text() == "run 2"
+    assert (tmp_path / "deck.log").read_text() == "run 3"
+    assert said == ["deck: stopped at 1 (kept as deck_1.log); the next setting follows",
+                    "deck: stopped at 2 (kept as deck_2.log); the next setting follows"]
+
+
+def test_run_in_turn_raises_the_last_failure_and_a_failure_that_stops_rejects(tmp_path):
+    tried = []
+
+    def fail(setting):
+        tried.append(setting)
+        (tmp_path / "deck.log").write_text("timestep too small" if setting == "a" else "Error: no such model")
+        raise spice.SimulationError(f"failed {setting}")
+
+    with pytest.raises(spice.SimulationError, match="failed b"):
+        spice.run_in_turn(tmp_path, "deck", ("a", "b"), fail, label=str, say=lambda text: None)
+    assert tried == ["a", "b"]
+
+    tried.clear()
+    with pytest.raises(spice.SimulationError, match="failed b"):
+        spice.run_in_turn(tmp_path, "deck", ("b", "a"), fail, label=str, say=lambda text: None,
+                          stops=lambda text: "timestep too small" in text)
+    assert tried == ["b"]
+    assert (tmp_path / "deck.log").read_text() == "Error: no such model"
+
+
+def test_run_in_turn_refuses_an_empty_list_of_settings(tmp_path):
+    with pytest.raises(ValueError):
+        spice.run_in_turn(tmp_path, "deck", (), lambda setting: setting, label=str)
