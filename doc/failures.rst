@@ -228,9 +228,14 @@ At the crossing ss_cold_low_vdd the static runs' operating point converged at co
 Window bench at ff -40 °C with R and C at +20%
 ----------------------------------------------
 
-With the pump's static runs mended, the model bench at ff_passives_high went on to the window bench, whose trapezoidal run stopped with a time step too small 0.5 ns into the sweep (at the reference input, 5.04 ns of 45 ns). A step limit of 2 ps in place of 3 ps passed that point but had reached only 31 ns when a run with the gear method ended, which ran to the end in 176 s and gave the same window as the ff corner (±120.2 mV at N = 16, offset 0). The window bench now repeats a run that stops on its time step with gear and keeps the stopped run's log (``window_gear.log`` beside ``window.log``). At the sign-off corners the trapezoidal run ends, so their figures do not move.
+With the pump's static runs mended, the model bench at ff_passives_high went on to the window bench, whose trapezoidal run stopped with a time step too small 0.5 ns into the sweep (at the reference input, 5.04 ns of 45 ns). A step limit of 2 ps in place of 3 ps passed that point but had reached only 31 ns when a run with the gear method ended, which ran to the end in 176 s and gave the same window as the ff corner (±120.2 mV at N = 16, offset 0). The window bench now repeats a run that stops on its time step with gear and keeps the stopped run's log as ``window_trap.log``. At the sign-off corners the trapezoidal run ends, so their figures do not move.
 
 Pulse-width timer at ff with R and C at +20%
 --------------------------------------------
 
 In the whole crossings run at 3abd478 the model bench at ff_passives_high stopped at the pulse-width timer, whose trip did not come within the run. Tp is 1.01 ns there (the pulser's ramp capacitor grows with cfactor and its bias current falls with rfactor), so the timer of 1280 Tp trips after about 1.3 µs, while the timer run ended at 1 µs. The logic waits for the trip for up to 1023 reference cycles (4.09 µs), so the run now lasts 1024 cycles after the timer's release. The first trip is the figure, so the other corners' figures do not move.
+
+Divider at ss 125 °C with R and C at -20%
+-----------------------------------------
+
+In the whole crossings run at 3abd478 the divider bench at ss_passives_low divided at none of its frequencies. A probe of div2's nodes at 4 GHz with M = 7 showed the clocks ckp and ckn switching from 0.04 to 0.61 V as at ss, while the latch outputs stayed within 35 mV of each other and moved only in common mode, so the two latches never regenerated. Each tail resistor carried 65 µA against 69 µA at ss, and lower tail resistors (1.2, 1.0 and 0.9 kΩ in place of 1.5 kΩ) raised it by no more than 7 µA, because the input pair and the clock switch take the headroom. The latch's loop gain goes as gm/Id times the load's drop, and at 125 °C with the loads at 2 kΩ it fell to about one. With loads of 3 kΩ (2.4 kΩ at the crossing) the latches toggled with 0.16 V of swing, and with 3.5 kΩ with 0.2 V, the swing that ss has with the old loads. The loads are now 3.5 kΩ (3.535 kΩ on the master's one offset side). The divider bench with them divides at every frequency from 2 to 10 GHz with M = 7 and at 6.5 GHz with M = 6 to 10 at ss_passives_low, ff_passives_high, tt and ff (runs on the tree of commit 4ef5292).
