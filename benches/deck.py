@@ -38,6 +38,8 @@ RESET_EDGES = 5
 SEARCH_SPREAD = 0.006
 # ngspice runs at once inside one bench, each on one thread in its own folder
 WORKERS = 3
+# (klu, gear) of a whole-deck run and of each run after it stops
+SOLVERS = ((True, False), (False, False), (True, True))
 
 
 def log(text):
@@ -80,7 +82,7 @@ PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 s0 s
 
 
 def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
-               hold_ic=None, rises=None, behaviour=None, klu=True):
+               hold_ic=None, rises=None, behaviour=None, klu=True, gear=False):
     """The closed loop's deck; with behaviour (the ring's B-source lines and its start phase) the ring and the
     dividers are behavioural and every other block stays transistors."""
     bits = levels(band, code, pump)
@@ -121,7 +123,7 @@ def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_
     supply = "pwl(0 0 1n {vdd})" if behaviour else "{vdd}"
     bench = f"""
 {".option klu" if klu else ""}
-vdd vdd 0 {supply}
+{spice.GEAR if gear else ""}vdd vdd 0 {supply}
 vnext vnext 0 {{vdd}}
 vref ref_source 0 pulse(0 {{vdd}} {ref_delay * 1e12:.4f}p 20p 20p {T_REF / 2 * 1e12 - 20:.4f}p {T_REF * 1e12:.4f}p)
 rref ref_source ref_in 50
@@ -164,10 +166,12 @@ def run_whole(folder, name, **settings):
     folder = Path(folder) / name
     # klu takes a third off these runs, and the default solver crawled at 7.3 ns in a settling placement at ff
     # where klu ran through; klu stopped on its time step 123 ns into a settling run at ss, so a deck that
-    # stops under klu runs again with the default solver
-    spice.run_in_turn(folder, "loop", (True, False),
-                      lambda klu: spice.run(whole_deck(folder, klu=klu, **settings), folder, "loop"),
-                      label=lambda klu: "klu" if klu else "default", say=lambda text: log(f"{name}: {text}"))
+    # stops under klu runs again with the default solver, and then with gear under klu
+    spice.run_in_turn(folder, "loop", SOLVERS,
+                      lambda solver: spice.run(whole_deck(folder, klu=solver[0], gear=solver[1], **settings),
+                                               folder, "loop"),
+                      label=lambda solver: ("klu" if solver[0] else "default") + ("_gear" if solver[1] else ""),
+                      say=lambda text: log(f"{name}: {text}"))
     time, columns = spice.wrdata(folder / "loop.txt")
     keys = list(SETTLE_SIGNALS if settings.get("behaviour") else SIGNALS)
     if len(columns) != len(keys):

@@ -37,7 +37,7 @@ xoutq qp qn oqp oqn vdd vss outbuf
 """
 
 
-def deck(folder, band, slowest):
+def deck(folder, band, slowest, gear=False):
     """Three vctrl points of one band. slowest is a frequency below every point of the band."""
     folder = Path(folder)
     loads = "".join(
@@ -61,7 +61,7 @@ def deck(folder, band, slowest):
     bits = "".join(f"vb{bit} b{bit}s 0 {vdd * ((band >> bit) & 1)}\nrb{bit} b{bit}s b{bit} 1k\n" for bit in range(4))
     return (
         f"ring oscillator with its loads, band {band} at three vctrl points\n"
-        + spice.header() + spice.netlist(folder, loads) + f"""
+        + spice.header() + (spice.GEAR if gear else "") + spice.netlist(folder, loads) + f"""
 .param vc={VCTRL[1]}
 vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
 vss vss 0 0
@@ -94,7 +94,12 @@ def timing(slowest):
 
 
 def run_band(folder, number, slowest):
-    figures = spice.run(deck(folder, number, slowest), folder, f"band{number}")
+    # at ff -40 c with R and C at +20% band 4 stopped on its time step at its fastest point, so a band that
+    # stops runs again with gear, and the stopped run's log is kept
+    name = f"band{number}"
+    figures = spice.run_in_turn(folder, name, (False, True),
+                                lambda gear: spice.run(deck(folder, number, slowest, gear), folder, name),
+                                label=lambda gear: "gear" if gear else "trap", stops=spice.stopped_on_step)
     settle, _, _ = timing(slowest)
     result = {"freq": [], "tail": [], "supply": [], "amplitude": [], "plus": [], "minus": []}
     for point in range(len(VCTRL)):

@@ -88,7 +88,6 @@ def differences(divide, instants):
 
 # at ff -40 c with R and C at +20% the trapezoidal run stops on its time step just after the sweep
 # starts, so a run that stops is repeated with gear, and the stopped run's log is kept
-GEAR = ".option method=gear\n"
 
 
 def window_deck(folder, gear=False):
@@ -119,7 +118,7 @@ def window_deck(folder, gear=False):
     for divide in DIVIDES:
         lines.append(modulus_sources(divide).rstrip())
     nodes = " ".join(f"v({name})" for name, *_ in instances)
-    deck = ("window comparator\n" + spice.header() + (GEAR if gear else "") + spice.netlist(folder)
+    deck = ("window comparator\n" + spice.header() + (spice.GEAR if gear else "") + spice.netlist(folder)
             + "\n".join(lines) + f"""
 .ic {" ".join(latches)}
 * steps of 5 ps and more fail to converge at ff -40 c as the latches regenerate;
@@ -138,11 +137,9 @@ echo {spice.DONE}
 def measure_window(folder):
     folder = Path(folder)
     names = window_deck(folder)[1]
-    # ngspice exits 0 or 1 after a stopped transient, so the log tells
     spice.run_in_turn(folder, "window", (False, True),
                       lambda gear: spice.run(window_deck(folder, gear=gear)[0], folder, "window"),
-                      label=lambda gear: "gear" if gear else "trap",
-                      stops=lambda text: "timestep too small" in text.lower())
+                      label=lambda gear: "gear" if gear else "trap", stops=spice.stopped_on_step)
     time, columns = spice.wrdata(folder / "window.txt")
     if len(columns) != len(names):
         raise spice.SimulationError(f"the window run wrote {len(columns)} columns, not {len(names)}")

@@ -153,6 +153,14 @@ def entry(name, main):
         sys.exit(1)
 
 
+GEAR = ".option method=gear\n"
+
+
+def stopped_on_step(text):
+    """Whether a log is of a transient that stopped on its time step; ngspice exits 0 or 1 after one."""
+    return "timestep too small" in text.lower()
+
+
 def run_in_turn(folder, name, settings, run, label, stops=None, say=print):
     """run(setting) for each of settings in turn, returning the first that ends without a SimulationError.
 

@@ -84,3 +84,9 @@ def test_run_in_turn_raises_the_last_failure_and_a_failure_that_stops_rejects(tm
 def test_run_in_turn_refuses_an_empty_list_of_settings(tmp_path):
     with pytest.raises(ValueError):
         spice.run_in_turn(tmp_path, "deck", (), lambda setting: setting, label=str)
+
+
+def test_stopped_on_step_reads_the_time_step_stop_only():
+    assert spice.stopped_on_step('doAnalyses: TRAN:  Timestep too small; time = 2.433e-09: trouble with node "in"')
+    assert not spice.stopped_on_step("Error: unknown subckt: vco")
+    assert not spice.stopped_on_step("")
