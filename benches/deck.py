@@ -26,6 +26,14 @@ SETTLE_CYCLES = 12
 CONTROL_OHMS = 1000
 G_CODE = 7
 MAX_STEP_PS = 2.5
+# a paced deck steps at up to PACED_STEP_PS away from the reference edges. Within about 80 ps after an edge the
+# samplers' window, the window comparators and the flip-flops switch, and a step of 3.3 ps or more there can fail
+# Newton and end the run on its time step, so the pace holds the step near 2.5 ps from 50 ps before each
+# edge to 250 ps after it
+PACED_STEP_PS = 5.0
+PACE_HZ = 55e9
+PACE_LEAD = 100e-12
+PACE_SHARPNESS = 42
 RING_START = {"vip": 0.52, "vin": 0.46}
 # the div2 squarers take about 4 ns to reach their bias, and the counter needs a clean dclk before this edge
 FIRST_EDGE = 9e-9
@@ -38,8 +46,8 @@ RESET_EDGES = 5
 SEARCH_SPREAD = 0.006
 # ngspice runs at once inside one bench, each on one thread in its own folder
 WORKERS = 3
-# (klu, gear) of a whole-deck run and of each run after it stops
-SOLVERS = ((True, False), (False, False), (True, True))
+# whole_deck's klu and gear of a run, and of each run after it stops
+SOLVERS = (dict(klu=True, gear=False), dict(klu=False, gear=False), dict(klu=True, gear=True))
 
 
 def log(text):
@@ -81,10 +89,25 @@ PORTS = ("ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 m0 m1 m2 m3 g0 g1 g2 s0 s
          "fll_en dz_sel boost_en pull kick ss_en preset vco_en rstn upq dnq near pl0 pl1 pl2 pl3 tp_run tp_trip vdd vss").split()
 
 
+def pace_lines(ref_delay):
+    """Bench elements whose truncation error holds the time step near MAX_STEP_PS about each reference edge.
+
+    A sine and a cosine burst at PACE_HZ, each on its own capacitor, rise
+    about every rising and falling edge of the reference, centred PACE_LEAD
+    after it, and fall below the charge tolerance between edges. Neither node
+    touches the chip.
+    """
+    window = (f"exp(-{PACE_SHARPNESS}*(1-cos(2*pi*(time-{(ref_delay + PACE_LEAD) * 1e12:.4f}p)/"
+              f"{T_REF / 2 * 1e12:.4f}p)))")
+    return "\n".join(f"bpace_{name} pace_{name} 0 v={wave}(2*pi*{PACE_HZ:.6g}*time)*{window}\n"
+                     f"cpace_{name} pace_{name} 0 1p" for name, wave in (("s", "sin"), ("c", "cos")))
+
+
 def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
-               hold_ic=None, rises=None, behaviour=None, klu=True, gear=False):
+               hold_ic=None, rises=None, behaviour=None, klu=True, gear=False, paced=False):
     """The closed loop's deck; with behaviour (the ring's B-source lines and its start phase) the ring and the
-    dividers are behavioural and every other block stays transistors."""
+    dividers are behavioural and every other block stays transistors. A paced deck takes longer steps away
+    from the reference edges."""
     bits = levels(band, code, pump)
     if open_loop:
         bits.update(ss_en=0, fll_en=0)
@@ -127,12 +150,13 @@ def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_
 vnext vnext 0 {{vdd}}
 vref ref_source 0 pulse(0 {{vdd}} {ref_delay * 1e12:.4f}p 20p 20p {T_REF / 2 * 1e12 - 20:.4f}p {T_REF * 1e12:.4f}p)
 rref ref_source ref_in 50
+{pace_lines(ref_delay) if paced else ""}
 {chr(10).join(sources)}
 xdut {pins} {cell}
 {loads}
 .ic {" ".join(initial)}
 .save {" ".join(saved)}
-.tran 1p {stop_ns}n 0 {MAX_STEP_PS}p uic
+.tran 1p {stop_ns}n 0 {PACED_STEP_PS if paced else MAX_STEP_PS}p uic
 .control
 run
 wrdata loop.txt {" ".join(saved)}
@@ -166,12 +190,12 @@ def run_whole(folder, name, **settings):
     folder = Path(folder) / name
     # klu takes a third off these runs, and the default solver crawled at 7.3 ns in a settling placement at ff
     # where klu ran through; klu stopped on its time step 123 ns into a settling run at ss, so a deck that
-    # stops under klu runs again with the default solver, and then with gear under klu
-    spice.run_in_turn(folder, "loop", SOLVERS,
-                      lambda solver: spice.run(whole_deck(folder, klu=solver[0], gear=solver[1], **settings),
-                                               folder, "loop"),
-                      label=lambda solver: ("klu" if solver[0] else "default") + ("_gear" if solver[1] else ""),
-                      say=lambda text: log(f"{name}: {text}"))
+    # stops under klu runs again with the default solver, and then with gear under klu. A paced deck that
+    # stops runs first at the plain step limit
+    choices = ((dict(SOLVERS[0], paced=True),) if settings.pop("paced", False) else ()) + SOLVERS
+    spice.run_in_turn(folder, "loop", choices,
+                      lambda choice: spice.run(whole_deck(folder, **choice, **settings), folder, "loop"),
+                      label=solver_label, say=lambda text: log(f"{name}: {text}"))
     time, columns = spice.wrdata(folder / "loop.txt")
     keys = list(SETTLE_SIGNALS if settings.get("behaviour") else SIGNALS)
     if len(columns) != len(keys):
@@ -181,6 +205,11 @@ def run_whole(folder, name, **settings):
                 held=wave["hp"] - wave["hn"], pump=-sum(wave.pop(device) for device in PUMP_DEVICES),
                 gm=-sum(wave.pop(device) for device in GM_DEVICES))
     return wave
+
+
+def solver_label(choice):
+    """Name of a whole-deck run's solver settings, as its kept log carries it."""
+    return "_".join(["klu" if choice["klu"] else "default"] + [name for name in ("gear", "paced") if choice.get(name)])
 
 
 def tuning_point(wave, settle):

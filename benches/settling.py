@@ -114,7 +114,7 @@ def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, 
     # as in the whole deck, the first divided edge comes on the second reference edge, and the pump is enabled
     # after that pair
     rises = dict(fll_en=reference + T_REF + ARM_DELAY)
-    wave = run_whole(folder, "settle", ref_delay=FIRST_EDGE, stop_ns=RUN_NS, rises=rises,
+    wave = run_whole(folder, "settle", ref_delay=FIRST_EDGE, stop_ns=RUN_NS, rises=rises, paced=True,
                      behaviour=behaviour(divided, phase0, reference + 0.75 * T_REF), **start)
     edges, errors = phase_errors(wave, vdd)
     kept = edges >= FIRST_EDGE - 0.1e-9

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -190,3 +191,40 @@ def test_find_lock_voltage_without_the_target_in_reach_raises(monkeypatch):
     searched(monkeypatch, lambda v: 3.9e9 + 1e6 * v)
     with pytest.raises(deck.spice.SimulationError):
         deck.find_lock_voltage("unused", 7, 6, 10, 0.4, 1.3e9)
+
+
+def test_pace_lines_centre_a_burst_after_every_reference_edge():
+    lines = deck.pace_lines(deck.FIRST_EDGE).splitlines()
+    assert [line.split()[0] for line in lines] == ["bpace_s", "cpace_s", "bpace_c", "cpace_c"]
+    assert all(" 0 " in line and "xdut" not in line for line in lines)
+    centre = (deck.FIRST_EDGE + deck.PACE_LEAD) * 1e12
+    spacing = deck.T_REF / 2 * 1e12
+    for line in lines[0], lines[2]:
+        assert f"(time-{centre:.4f}p)/{spacing:.4f}p" in line
+
+
+def test_pace_window_is_open_at_the_edges_and_shut_between_them():
+    line = deck.pace_lines(deck.FIRST_EDGE).splitlines()[0]
+    expression = re.sub(r"([0-9.]+)p\b", r"(\1e-12)", line.split("*time)*", 1)[1])
+
+    def window(time):
+        return eval(expression, dict(exp=np.exp, cos=np.cos, pi=np.pi, time=time))
+
+    assert window(deck.FIRST_EDGE + deck.PACE_LEAD + deck.T_REF / 2) == pytest.approx(1.0)
+    assert window(deck.FIRST_EDGE + deck.T_REF) == pytest.approx(window(deck.FIRST_EDGE))
+    assert window(deck.FIRST_EDGE) > 0.1
+    assert window(deck.FIRST_EDGE + 3 * deck.T_REF / 4) < 1e-6
+
+
+def test_solver_label_names_each_fallback_of_a_whole_deck_run():
+    assert [deck.solver_label(choice) for choice in deck.SOLVERS] == ["klu", "default", "klu_gear"]
+    assert deck.solver_label(dict(deck.SOLVERS[0], paced=True)) == "klu_paced"
+
+
+def test_a_paced_deck_takes_the_longer_limit_and_its_pace_elements(tmp_path, monkeypatch):
+    monkeypatch.setenv("OBELIQ_CORNER", "tt")
+    start = dict(band=3, code=2, pump=1, v_c1=0.35, v_ctrl=0.36, ref_delay=9e-9, stop_ns=10)
+    plain = deck.whole_deck(tmp_path, **start)
+    paced = deck.whole_deck(tmp_path, paced=True, **start)
+    assert f"0 {deck.MAX_STEP_PS}p uic" in plain and "bpace_" not in plain
+    assert f"0 {deck.PACED_STEP_PS}p uic" in paced and "bpace_s" in paced and "bpace_c" in paced
