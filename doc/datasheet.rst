@@ -155,7 +155,7 @@ Lock on transistors
 
 The loop bench takes the lock rows from two runs at each corner, because the whole deck's lock run of 220 ns took about 38 minutes a corner in CI before the pump was scaled, and the whole deck has grown since. Both start from the band and trim code of the logic's rule and from the lock voltage that short open-loop runs of the whole deck find for 4 GHz. ``make lock-deck CORNER=ss`` runs the lock row's start on the whole transistor deck, which the settling run stands in for, and its one run is below.
 
-The settling run starts from the lock row's state (C1 at its locked voltage, vctrl 10 mV above it and the reference 90° late) and runs 160 ns. The ring, both div2, the c2c, the counter and the output buffers are B-sources fitted at the corner to the last open-loop run of the lock search: the ring's four outputs as Fourier series of five harmonics in the ring phase, K_VCO about the lock voltage, the phase of dclk's rising edge in the ring cycle and the counter's delay after it. Every other block is transistors. The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, so its first edge comes on the second reference edge, and the pump is enabled after that pair. lock_ns and model_agreement come from this run.
+The settling run starts from the lock row's state (C1 at its locked voltage, vctrl 10 mV above it and the reference 90° late) and runs 160 ns. The ring, both div2, the c2c, the counter and the output buffers are B-sources fitted at the corner to the last open-loop run of the lock search: the ring's four outputs as Fourier series of five harmonics in the ring phase, K_VCO about the lock voltage, the phase of dclk's rising edge in the ring cycle and the counter's delay after it. Every other block is transistors. The run steps at up to 5 ps between reference edges and at about 2.5 ps from 50 ps before each edge to 250 ps after it, which two bench nodes that reach nothing in the chip hold (``doc/failures.rst``). The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, so its first edge comes on the second reference edge, and the pump is enabled after that pair. lock_ns and model_agreement come from this run.
 
 The locked run takes ten reference cycles of the whole transistor deck from C1 and vctrl at the lock voltage, with the ring 4 ps late (inside the 5 ps lock band), the counter released and the pump armed as after hand-off. It gives the count of ring cycles in each divided period (locked_count), the gm charge of each cycle against its phase error over gm·Tp times the detector's slope at lock (locked_correction, where a negative ratio would be a correction of the wrong sign), and spur, power, the qualified pulses and the pump's charge over its last six whole reference cycles.
 

@@ -209,6 +209,8 @@ The runs ahead of it were cut instead. The lock search ran up to four whole-deck
 
 The locked run stopped on its time step under KLU at its very end, at ff in a clean-clone sign-off run at 4007a69 (at 51.2264 ns, naming boost_en as in the stop at ff noted above) and at tt in the first run of these changes, and ran again with the default solver, which cost a whole-deck run of about 15 minutes. It ended on a falling edge of the reference, and the rounding of the reference's delay in the deck left that edge's breakpoint 4e-21 s from the end of the run (51.2304583 ns at tt). The run now ends a quarter cycle after its last edge, clear of every breakpoint of the reference, so the KLU stops noted above for the locked run came from its end time and not from the solver. In a clean-clone CI run at b85baa1 with these changes the loop bench still took 40 to 42 minutes a corner beside the other benches, and the whole `.ci/run` 66.6 minutes, so the loop bench stays over the 20 minutes asked and CI over its 60 (``signoff/pending``, ci_time). The settling run's length and step, the deck's 1049 transistors and the fault phase's model bench (1330 s) remain.
 
+A trace of the stop at ff with a 5 ps limit, with every node saved from 10.95 ns, showed that ref_in is only the first free node in ngspice's list and not the cause: with the reference's source resistor at 1 mΩ the run went past the edge and stopped at the next one naming m0, the next node in the list. At the last accepted point the reference buffer's output had just begun to move, the window comparators' clock was rising so their latches were starting to evaluate, and a clock node inside the PFD's reference flip-flop overshot to 0.80 V. With the comparators' clock tied low in a scratch copy the stop moved to 60 ps after the first rising edge, near the close of the samplers' window. Several blocks that switch within about 80 ps of an edge therefore fail Newton on a step of 3.3 ps or more, and no one node does. The settling run now takes a 5 ps limit away from the edges and about 2.5 ps around them. Two bench nodes, each a B-source on a capacitor that reaches nothing in the chip, carry a 55 GHz sine and cosine burst that opens from about 50 ps before each rising and falling reference edge to 250 ps after it, and their truncation error holds the step there. The ss settling deck of a loop bench run at ff0d326 ran 160 ns both ways: 38455 accepted points and 128270 Newton iterations paced, against 64479 and 198847 at 2.5 ps, and 19.9 against 27.9 minutes on a machine that other runs loaded. The phase errors at the 38 reference edges agree within 0.049 ps (0.021 ps rms) and vctrl within 0.014 mV. A paced run that stops runs again at the plain 2.5 ps limit, then with the default solver, then with gear. The placement, search and locked runs keep 2.5 ps.
+
 gm check at the crossing ss_passives_low
 ----------------------------------------
 
@@ -239,3 +241,9 @@ Divider at ss 125 °C with R and C at -20%
 -----------------------------------------
 
 In the whole crossings run at 3abd478 the divider bench at ss_passives_low divided at none of its frequencies. A probe of div2's nodes at 4 GHz with M = 7 showed the clocks ckp and ckn switching from 0.04 to 0.61 V as at ss, while the latch outputs stayed within 35 mV of each other and moved only in common mode, so the two latches never regenerated. Each tail resistor carried 65 µA against 69 µA at ss, and lower tail resistors (1.2, 1.0 and 0.9 kΩ in place of 1.5 kΩ) raised it by no more than 7 µA, because the input pair and the clock switch take the headroom. The latch's loop gain goes as gm/Id times the load's drop, and at 125 °C with the loads at 2 kΩ it fell to about one. With loads of 3 kΩ (2.4 kΩ at the crossing) the latches toggled with 0.16 V of swing, and with 3.5 kΩ with 0.2 V, the swing that ss has with the old loads. The loads are now 3.5 kΩ (3.535 kΩ on the master's one offset side). The divider bench with them divides at every frequency from 2 to 10 GHz with M = 7 and at 6.5 GHz with M = 6 to 10 at ss_passives_low, ff_passives_high, tt and ff (runs on the tree of commit 4ef5292).
+
+osc bench at ff -40 °C with R and C at +20%
+-------------------------------------------
+
+With the new div2 loads the osc bench at ff_passives_high stopped on its time step at the fastest vctrl point of bands 4 and 6 (2.43 and 2.27 ns into the run, naming the ring's node in), where the old loads had run through. A band run that stops now runs again with gear and keeps the stopped log as ``bandN_trap.log``. With gear the bench gives 1.08 to 8.11 GHz and an overlap of 93.1%, the figures of the old loads at that crossing, and at the sign-off corners and the other crossings the trapezoidal runs end. A whole-deck run of the loop bench likewise tries gear after the default solver.
+
