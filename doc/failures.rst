@@ -245,5 +245,5 @@ In the whole crossings run at 3abd478 the divider bench at ss_passives_low divid
 osc bench at ff -40 °C with R and C at +20%
 -------------------------------------------
 
-With the new div2 loads the osc bench at ff_passives_high stopped on its time step at the fastest vctrl point of bands 4 and 6 (2.43 and 2.27 ns into the run, naming the ring's node in), where the old loads had run through. A band run that stops now runs again with gear and keeps the stopped log as ``bandN_trap.log``. With gear the bench gives 1.08 to 8.11 GHz and an overlap of 93.1%, the figures of the old loads at that crossing, and at the sign-off corners and the other crossings the trapezoidal runs end. A whole-deck run of the loop bench likewise tries gear after the default solver.
+With the new div2 loads the osc bench at ff_passives_high stopped on its time step at the fastest vctrl point of bands 4 and 6 (2.43 and 2.27 ns into the run, naming the ring's node in), where the old loads had run through. A band run that stops now runs again with gear and keeps the stopped log as ``bandN_trap.log``. With gear the bench gives 1.08 to 8.11 GHz and an overlap of 93.1%, the figures of the old loads at that crossing, and at tt, ss and the other crossings the trapezoidal runs end. At the ff sign-off corner band 7 stopped the same way in the loop bench's band runs at commit 41b5811 and ran through with gear. A whole-deck run of the loop bench likewise tries gear after the default solver.
 
