@@ -80,6 +80,96 @@ A bench that exits with an error, runs past its time-out (3600 s), prints a figu
 
 ``benches/ring_op.py`` and ``benches/fll_deadzone.py`` set their own corner, so the crossings script calls their functions under the crossing's settings instead of running them whole. Both runs of the dead-zone bench start with the seven cycles that the fll bench runs ahead of its zones (zero error, then 1.5 ns pulses each way at the three output levels), because the pump's bias mirrors start from an initial condition and the zones come out wider over the first cycles. The operating point of the ring needs a DC path to the sampler's hold nodes, which the ring bench adds as 1 GΩ across each sampler switch. The product's sampler holds only its transistors and hold capacitors.
 
+Whole run at 50fb4bc
+--------------------
+
+``make crossings JOBS=4`` (``benches/crossings.py build/crossings --jobs 4 --run "make crossings"``) ran whole at commit 50fb4bc, with four benches at a time, and took 86 minutes (5150 s, from 14:29 UTC) on a machine that other runs also loaded. It holds the div2 loads of 3.5 kΩ, the pump bench's static runs that take the first of their shunt pairs to converge, the window bench's gear rerun and the timer run past the logic's time-out. At a crossing the osc, ring start and lpf_preset benches took 2 to 4 minutes, ring_op a few seconds, fll 6 to 27 minutes, fll_deadzone 18 to 23, sspd 8 or 9, the model bench 6 (stopped) and 11 minutes, and the divider 26 to 28. Every figure is from transistors, except the model bench's, which are the model with the logic. A value without a mark meets its limit or has none, and "failure" marks a bench that stopped. The run's whole table is ``build/crossings/results.txt``, with 17 failed rows, every one from the two benches that stopped at ff_passives_high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold_low_vdd
+     - ff_hot_low_vdd
+     - ss_passives_low
+     - ff_passives_high
+   * - osc: fmin, fmax, overlap
+     - 0.80, 5.62 GHz, 87.3%
+     - 2.35, 10.09 GHz, 57.1%
+     - 1.84, 7.65 GHz, 38.1%
+     - failure in the whole run; rerun at 9c7d51c: 1.08, 8.11 GHz, 93.1%
+   * - ring_start, bands 0 and 15
+     - start in 0.98 and 0.32 ns
+     - start in 0.71 and 0.23 ns
+     - start in 0.72 and 0.25 ns
+     - start in 0.59 and 0.19 ns
+   * - ring_op: pair margin, least of four
+     - 125.1 mV
+     - 21.5 mV
+     - 40.2 mV
+     - 112.2 mV
+   * - lpf_preset: vmid, settling from 0 and 0.55 V, leakage
+     - 356.2 mV, 132 and 150 ns, -189 pA
+     - 356.1 mV, 55 and 53 ns, -1507 pA
+     - 355.5 mV, 74 and 74 ns, -928 pA
+     - 394.0 mV, 93 and 80 ns, -370 pA
+   * - fll: acquire zones, overlap, margin
+     - 186 and 183 ps, 135.5 ps, 1.35
+     - 141 and 138 ps, 101.5 ps, 1.36
+     - 209 and 206 ps, 151.6 ps, 1.36
+     - 106 and 104 ps, 76.4 ps, 1.36
+   * - fll: cp_leakage, kick ratio
+     - 0.606 nA, 0.89
+     - 7.79 nA, 0.91
+     - 4.95 nA, 0.90
+     - 1.18 nA, 0.91
+   * - fll: pulses at zero error
+     - 0
+     - 0
+     - 0
+     - 0
+   * - fll_deadzone: firing edges, acquire and locked
+     - 201 and 198 ps, 908 and 905 ps
+     - 156 and 153 ps, 624 and 611 ps
+     - 224 and 221 ps, 610 and 606 ps
+     - 111 and 109 ps, 990 and 996 ps
+   * - fll_deadzone: pulses at zero error
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sspd: Tp, pulse after the window
+     - 0.872 ns, 70.1 ps
+     - 0.245 ns, 37.7 ps
+     - 0.256 ns, 59.8 ps
+     - 1.008 ns, 40.2 ps
+   * - sspd: window, gm
+     - 50.9 ps, 11.3 µS
+     - 33.7 ps, 15.7 µS
+     - 48.5 ps, 14.8 µS
+     - 32.8 ps, 12.6 µS
+   * - divider: at 4 GHz, failures at 6.5 GHz (M = 6 to 10), fmax, delay
+     - divides, 0, 10 GHz, 116.5 ps
+     - divides, 0, 10 GHz, 89.8 ps
+     - divides, 0, 10 GHz, 128.6 ps
+     - divides, 0, 10 GHz, 76.4 ps
+   * - model: bandwidth, peaking
+     - not run at this crossing
+     - not run at this crossing
+     - 5.98 to 8.29 MHz, at most 0.53 dB
+     - failure in the whole run; rerun at 9f5d024: 9.24 to 11.97 MHz, at most 0.21 dB
+   * - model: relock, cold start
+     - not run at this crossing
+     - not run at this crossing
+     - 612 ns, 3152 ns
+     - failure in the whole run; rerun at 9f5d024: 948 ns, 3652 ns
+
+The divider now divides at every crossing, from 2 to 10 GHz with M = 7 and at 6.5 GHz with every M from 6 to 10, where at 3abd478 it divided nothing at ss_passives_low (``doc/failures.rst``, divider at ss 125 °C with R and C at -20%). No qualified pulse fires at zero error in the fll and fll_deadzone runs, and every bench that ran met its limits at every crossing.
+
+The new div2 loads left two stops at ff_passives_high. The osc bench stopped on its time step at the fastest vctrl point of band 4 (2.43 ns into the run, naming the ring's node in), and the model bench, whose band runs are the osc bench's, stopped at the same run. A band run that stops now runs again with gear (commit 9c7d51c, ``doc/failures.rst``). After the whole run both benches ran alone under the crossing's settings (``OBELIQ_CORNER=ff``, ``OBELIQ_RFACTOR=1.2`` and ``OBELIQ_CFACTOR=1.2``): the osc bench at 9c7d51c, where bands 4 and 6 took the gear rerun and gave the figures of the old loads, and the model bench at 9f5d024, whose benches match 9c7d51c's, where bands 4 and 6 and the window bench took gear. The model bench's relock is 948 ns, against 876 ns in its rerun at f7e2d0e, and its cold start 3652 ns against 3464 ns, both within their rows. Those two reruns are not part of the whole run, and no whole run has been made with the gear rerun in place.
+
+The sections below record the earlier runs and the mends that they led to.
+
 Results
 -------
 
@@ -899,7 +989,7 @@ Failures of the run at 3abd478
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 divider at ss_passives_low (circuit, not traced)
-    The divider chain divided correctly only at 8 GHz of its sweep (2, 4, 6.5, 8 and 10 GHz with M = 7), and at 6.5 GHz it failed with every M from 6 to 10, so divides_at_4p0ghz is 0, top_failures 5 and fmax_ok_ghz 0 (no delay). In the last run (6.5 GHz, M = 10) the differential output of div2 stays between -38 and +4 mV over the whole run, so div2 does not toggle. div2 is a resistor-loaded latch pair whose loads and tails scale with rfactor and whose input coupling scales with cfactor, and the same chain divides up to 10 GHz at ss_cold_low_vdd, with R and C at +20%. The cause was not traced and no circuit was changed. The model bench at this crossing assumes a working divider, so its cold start and relock hold only once the divider is mended.
+    The divider chain divided correctly only at 8 GHz of its sweep (2, 4, 6.5, 8 and 10 GHz with M = 7), and at 6.5 GHz it failed with every M from 6 to 10, so divides_at_4p0ghz is 0, top_failures 5 and fmax_ok_ghz 0 (no delay). In the last run (6.5 GHz, M = 10) the differential output of div2 stays between -38 and +4 mV over the whole run, so div2 does not toggle. div2 is a resistor-loaded latch pair whose loads and tails scale with rfactor and whose input coupling scales with cfactor, and the same chain divides up to 10 GHz at ss_cold_low_vdd, with R and C at +20%. The cause was not traced and no circuit was changed. The model bench at this crossing assumes a working divider, so its cold start and relock hold only once the divider is mended. The cause was the latches' loop gain, and the loads of 3.5 kΩ mend it (whole run at 50fb4bc above).
 
 model at ff_passives_high (bench, mended after the run)
     The pump's static runs and the window comparator now run there, and the bench stopped at the pulse-width timer. Tp is 1.01 ns at this crossing, so the timer (1280 Tp) trips after about 1.3 µs, past the end of the timer run at 1 µs. The timer run now lasts past the logic's time-out of 1023 reference cycles (commit f7e2d0e, ``doc/failures.rst``). After the whole run the model bench ran alone at f7e2d0e under the crossing's settings (``benches/model_bench.py`` with ``OBELIQ_CORNER=ff``, ``OBELIQ_RFACTOR=1.2`` and ``OBELIQ_CFACTOR=1.2``, two ngspice at a time). The timer gave 1340 ns, and the bench gave bandwidths of 9.24 to 11.97 MHz, peaking of at most 0.21 dB, a relock of 876 ns and a cold start of 3464 ns, each within its row. That rerun is not part of the whole run, and no whole run has been made since the mend.
