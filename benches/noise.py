@@ -64,7 +64,7 @@ def kick_pwl(times, charge, width=KICK_WIDTH):
     return " ".join(points)
 
 
-def kick_deck(folder, band, vctrl, kicks, charges, stop):
+def kick_deck(folder, band, vctrl, kicks, charges, stop, gear=False):
     body, loads = ring_body(band, vctrl, supply="vdd vdd 0 pwl(0 0 100p {vdd})")
     sources = ""
     for node in KICK_NODES:
@@ -72,18 +72,27 @@ def kick_deck(folder, band, vctrl, kicks, charges, stop):
         if times:
             net = "xring.tail" if node == "tail" else node
             sources += f"ikick_{node} vss {net} pwl({kick_pwl(times, charges[node])})\n"
-    return ("ring with charge kicks\n" + spice.header() + spice.netlist(folder, loads) + body + sources
+    return ("ring with charge kicks\n" + spice.header() + (spice.GEAR if gear else "") + spice.netlist(folder, loads)
+            + body + sources
             + "vclk clk 0 0\n.ic v(ip)=0.05 v(in)=0\n"
             + f".tran {STEP / 2:.3e} {stop:.5e} 0 {STEP:.3e} uic\n.control\nrun\n"
             + "wrdata kicks.txt v(ip) v(in) v(qp) v(qn) v(xring.tail)\n"
             + f"echo {spice.DONE}\n.endc\n.end\n")
 
 
+def run_ring(folder, name, band, vctrl, kicks, charges, stop):
+    # at ff the kicked ring stopped on its time step with the dividers' 3.5 kOhm loads, so a run that stops
+    # runs again with gear; the fit's period and shifts come from one run and share its method
+    spice.run_in_turn(folder, name, (False, True),
+                      lambda gear: spice.run(kick_deck(folder, band, vctrl, kicks, charges, stop, gear), folder, name),
+                      label=lambda gear: "gear" if gear else "trap", stops=spice.stopped_on_step)
+
+
 def free_run(folder, band, vctrl, cycles=8, guess=250e-12):
     """One short unkicked run, whose last cycle gives the bias points."""
     folder = Path(folder)
     stop = SETTLE + cycles * guess
-    spice.run(kick_deck(folder, band, vctrl, [], {}, stop), folder, "free")
+    run_ring(folder, "free", band, vctrl, [], {}, stop)
     return read_wave(folder / "kicks.txt")
 
 
@@ -111,7 +120,7 @@ def run_kicks(folder, band, vctrl, period, charges, count):
     folder = Path(folder)
     kicks = kick_plan(SETTLE, period, count)
     stop = kicks[-1][0] + (KICK_SPACING + 1) * period
-    spice.run(kick_deck(folder, band, vctrl, kicks, charges, stop), folder, "kicks")
+    run_ring(folder, "kicks", band, vctrl, kicks, charges, stop)
     return read_wave(folder / "kicks.txt"), kicks
 
 

@@ -247,3 +247,8 @@ osc bench at ff -40 °C with R and C at +20%
 
 With the new div2 loads the osc bench at ff_passives_high stopped on its time step at the fastest vctrl point of bands 4 and 6 (2.43 and 2.27 ns into the run, naming the ring's node in), where the old loads had run through. A band run that stops now runs again with gear and keeps the stopped log as ``bandN_trap.log``. With gear the bench gives 1.08 to 8.11 GHz and an overlap of 93.1%, the figures of the old loads at that crossing, and at tt, ss and the other crossings the trapezoidal runs end. At the ff sign-off corner band 7 stopped the same way in the loop bench's band runs at commit 41b5811 and ran through with gear. A whole-deck run of the loop bench likewise tries gear after the default solver.
 
+
+Kicked ring at ff with the new divider loads
+--------------------------------------------
+
+In a clean-clone CI run at 599c397 the model bench at ff stopped in the noise estimate's kicked ring, whose trapezoidal run ended on its time step at 9.76 ns (naming the bench's idle clock source, vclk), while tt and ss ran through. The ring deck carries two div2 among its loads, and the stop came with their 3.5 kΩ loads. The free and kicked ring runs now repeat a run that stops on its time step with gear and keep the stopped log as ``free_trap.log`` or ``kicks_trap.log``. The ISF fit takes its period and its crossing shifts from the one kicked run, so both come from the same method. The model bench at ff, run with this change on 0e95ea6, stopped at the same point, ran through with gear, and gave a jitter estimate of 2.365 ps (2.36 ps with the old loads and trapezoidal runs), Gamma_rms 1.170 at the ring nodes and 0.788 at the tail, a cold start of 3444 ns and a relock of 732 ns.
