@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,8 @@ VCTRL = (0.2, 0.375, 0.55)
 BANDS = 16
 REF_PERIOD = 4e-9
 RAMP = 100e-12
+# ngspice runs at once, each on one thread in its own folder
+WORKERS = 3
 
 # blocks whose devices get their own threshold draw, in the order of the draws
 INSTANCES = (
@@ -256,7 +259,14 @@ def main():
     else:
         band, vctrl = args.band, args.vctrl
     stop = SETTLE + WINDOW
-    nominal = run_ring(folder / "nominal", band, [vctrl], stop)[0]
+    seeds = list(SEEDS) if args.seeds is None else args.seeds
+
+    # the nominal ring, the reference buffer and the seeds are independent runs
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        nominal = pool.submit(run_ring, folder / "nominal", band, [vctrl], stop)
+        refbuf = pool.submit(refbuf_edges, folder / "refbuf")
+        drawn = [pool.submit(run_ring, folder / f"seed{seed}", band, [vctrl], stop, seed, args.only) for seed in seeds]
+    nominal = nominal.result()[0]
     freq = measure.frequency(nominal["time"], nominal["ring_i"], settle=SETTLE, level=0.0)
     rise, fall = measure.transition_times(nominal["time"], nominal["clk_i"], start=SETTLE)
     nominal_error = measure.iq_error(nominal["time"], nominal["out_i"], nominal["out_q"], start=SETTLE)
@@ -267,14 +277,13 @@ def main():
     print(f"outbuf_rise_ps = {rise * 1e12:.2f}")
     print(f"outbuf_fall_ps = {fall * 1e12:.2f}")
 
-    rise, fall = refbuf_edges(folder / "refbuf")
+    rise, fall = refbuf.result()
     print(f"refbuf_rise_ps = {rise * 1e12:.2f}")
     print(f"refbuf_fall_ps = {fall * 1e12:.2f}")
 
-    seeds = list(SEEDS) if args.seeds is None else args.seeds
     errors, ring_errors = [], []
-    for seed in seeds:
-        wave = run_ring(folder / f"seed{seed}", band, [vctrl], stop, seed, args.only)[0]
+    for seed, future in zip(seeds, drawn):
+        wave = future.result()[0]
         errors.append(measure.iq_error(wave["time"], wave["out_i"], wave["out_q"], start=SETTLE))
         ring_errors.append(measure.iq_error(wave["time"], wave["ring_i"], wave["ring_q"], start=SETTLE))
         print(f"seed {seed:2d}: outputs {errors[-1]:.3f} deg, ring {ring_errors[-1]:.3f} deg")

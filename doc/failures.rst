@@ -252,3 +252,8 @@ Kicked ring at ff with the new divider loads
 --------------------------------------------
 
 In a clean-clone CI run at 599c397 the model bench at ff stopped in the noise estimate's kicked ring, whose trapezoidal run ended on its time step at 9.76 ns (naming the bench's idle clock source, vclk), while tt and ss ran through. The ring deck carries two div2 among its loads, and the stop came with their 3.5 kΩ loads. The free and kicked ring runs now repeat a run that stops on its time step with gear and keep the stopped log as ``free_trap.log`` or ``kicks_trap.log``. The ISF fit takes its period and its crossing shifts from the one kicked run, so both come from the same method. The model bench at ff, run with this change on 0e95ea6, stopped at the same point, ran through with gear, and gave a jitter estimate of 2.365 ps (2.36 ps with the old loads and trapezoidal runs), Gamma_rms 1.170 at the ring nodes and 0.788 at the tail, a cold start of 3444 ns and a relock of 732 ns.
+
+iq bench time at ff
+-------------------
+
+In a clean-clone CI run at d5a7c83 the iq bench at ff ran past its 20-minute limit, with the model and loop benches of three corners beside it. The bench ran the nominal ring, the reference buffer and the 30 seeds one after the other. These runs are independent, so the bench now runs three of them at once, each ngspice on one thread in its own folder, and keeps the band search serial. Alone on the machine the bench at ff took 231 s of wall time and 497 s of CPU time, and gave error_deg of 2.103 degrees (seed 6), the figure of the serial bench.
