@@ -5,7 +5,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model lock-deck logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power clean
+.PHONY: all deps lock osc model lock-deck logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power flow clean
 
 all: lock
 
@@ -94,6 +94,9 @@ divider: deps
 
 crossings: deps
 	$(PYTHON) benches/crossings.py build/crossings --jobs $(JOBS) --run "make crossings"
+
+flow:
+	$(PYTHON) benches/flow.py build/flow
 
 power: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/power.py build/power/$(CORNER) --run "make power at $(COMMIT)"

@@ -1,0 +1,131 @@
+Layout flow of the control logic
+================================
+
+The control logic (``rtl/obeliq_ctrl.sv`` and the modules below it) is taken from RTL to a routed block by the kit's stock OpenROAD flow scripts (ORFS, ``$FLOW_HOME``) on the asap7 platform. The design's own files are ``flow/config.mk`` and ``flow/constraint.sdc``, and every build output goes under ``build/``. The flow bench (``benches/flow.py``) runs the flow and then times the routed block against the required clock rates in a separate OpenSTA session for each corner.
+
+Flow settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``SYNTH_HDL_FRONTEND``
+     - slang
+     - the RTL is SystemVerilog, read by Yosys's built-in ``read_slang``
+   * - ``CORNER``
+     - WC
+     - synthesis maps against the slow Liberty (the platform's default is the fast one)
+   * - ``CORNERS``
+     - slow fast
+     - the repair sees both corners, with ``$(WC_NLDM_LIB_FILES)`` and ``$(BC_NLDM_LIB_FILES)``
+   * - ``ABC_CLOCK_PERIOD_IN_PS``
+     - 327
+     - the flow would read abc's period from the SDC's first ``-period``, which is a variable there
+   * - ``ADDER_MAP_FILE``
+     - empty
+     - the kit's half adders build the dclk counters as a ripple chain that misses 327 ps
+   * - ``ASAP7_USE_VT``
+     - RVT LVT
+     - the dclk counters need low-threshold cells at the slow corner
+   * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
+     - 20 ps, 10 ps
+     - margin for the differences between the flow's timing and the bench's
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 45%, 0.60
+     - a square core with a 2 µm margin
+
+The slow corner is the kit's SS Liberty (0.63 V, 100 °C) and the fast corner its FF Liberty (0.77 V, 25 °C), both NLDM, with the regular- and low-threshold libraries of each.
+
+Constraints
+-----------
+
+The SDC is in ps and fF. Every clock is asynchronous to the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Clock
+     - Period
+     - Source
+   * - ref_clk
+     - 4000 ps
+     - the 250 MHz reference
+   * - pclk
+     - 4000 ps
+     - the fastest APB clock, 250 MHz (``doc/logic.rst``)
+   * - dclk
+     - 327 ps
+     - half the top of band 2 at ff, 6.114 GHz at 125 °C and 6.095 GHz at -40 °C
+   * - upq, dnq
+     - 4000 ps
+     - the pump fires at most once a reference cycle, and each pulse clocks a toggle flip-flop
+
+Calibration keeps no band above the first one whose count at vmid passes the N = 20 target, that is 5 GHz of ring frequency. At ff that band is band 2 at both temperatures (5.196 GHz at -40 °C and 5.481 GHz at 125 °C at vmid). The figures come from the osc bench of the sign-off run at commit d5a7c83 (``spec/osc/ff_temp_-40`` and ``ff_temp_125``), whose top column is the highest control voltage of the bench (0.55 V). ``doc/logic.rst`` gives dclk as up to 3.8 GHz, which is above this figure.
+
+A timing derate of 5% is set on cells and nets, early and late, on clock and data paths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Ports or paths
+     - Bound
+     - Treatment
+   * - dclk to ref_clk
+     - 327 ps
+     - ``set_max_delay -ignore_clock_latency`` with ``set_false_path -hold``; the Gray codes reach the first sampling stage within one dclk cycle, so a sample is at most one count off
+   * - ref_clk and pclk, both ways
+     - 4000 ps
+     - as above, for the toggle handshake, the read data and the reference watchdog
+   * - upq, dnq and ref_clk, both ways
+     - 4000 ps
+     - as above, for the toggles and the reset of the toggle flip-flops
+   * - near, tp_trip
+     - 400 ps
+     - as above, so that the timer count and the near run move by at most a tenth of a reference cycle
+   * - presetn
+     - 4000 ps
+     - as above; its release reaches each clock domain through a two-stage synchroniser
+   * - APB inputs and outputs
+     - 800 ps
+     - input and output delay of 20% of the pclk period, against pclk, with a minimum of 0
+   * - analog outputs
+     - 2000 ps
+     - output delay of half the reference period against ref_clk, so that ``kick`` settles well before the next gm pulse
+
+Inputs are driven by BUFx2 and outputs carry 4 fF. Every port budget counts from the edge at the clock port, because the analog blocks around the logic see the reference at that net, so the SDC is not sourced again after clock tree synthesis.
+
+Flow bench
+----------
+
+``python3 benches/flow.py FOLDER`` (or ``make flow``, into ``build/flow``) runs the whole flow with two threads into ``FOLDER/orfs``. It then reads ``6_final.odb`` and ``6_final.spef`` in one OpenROAD session for each corner, with that corner's Liberty alone, and sources ``flow/timing.tcl``. That script reads the flow's SDC for the ports, budgets and exceptions, and then sets the required clock rates, the 5% derate and the bounds of the table above in place of the flow's own. A slip in the flow's constraints therefore shows as negative slack. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Meaning
+   * - setup_slack_ps
+     - worst setup slack over the slow and fast corners, recovery and the bounds included
+   * - hold_slack_ps
+     - worst hold slack over both corners, removal included
+   * - violations
+     - violations in the detailed router's DRC report (``5_route_drc.rpt``) plus the nets that fail the antenna check after routing (``5_2_route.log``)
+
+A missing report or log, a missing figure or a line it cannot read ends the bench with an error. The parsing is tested in ``tests/test_flow.py`` on short report texts in ``tests/cases/flow_*``.
+
+Results
+-------
+
+RESULTS
+
+Fault
+-----
+
+``tests/faults/dclk_at_reference_period.patch`` creates dclk with the reference period (4000 ps) in place of 327 ps. FAULT
