@@ -95,8 +95,10 @@ divider: deps
 crossings: deps
 	$(PYTHON) benches/crossings.py build/crossings --jobs $(JOBS) --run "make crossings"
 
-flow:
+flow: deps
 	$(PYTHON) benches/flow.py build/flow
+	$(PYTHON) benches/plot_layout.py build/flow/orfs/results/asap7/obeliq/base/6_final.gds \
+		--run "make flow at $(COMMIT)"
 
 power: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/power.py build/power/$(CORNER) --run "make power at $(COMMIT)"

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 PLATFORM = "asap7"
 NICKNAME = "obeliq"
-CORES = 2
+CORES = 3
 
 # one corner's Liberty at a time, as the flow's CORNERS list them for the cells it may use
 THRESHOLDS = ("RVT", "LVT")

@@ -14,9 +14,10 @@ import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 from klayout import lay  # noqa: E402
 
-PIXELS = 900
-# the device layers, V0 and M1 of the cells would cover the routing (GDS layer numbers of the kit)
-HIDDEN = {1, 2, 7, 8, 10, 11, 12, 13, 16, 17, 18, 19}
+PIXELS = 520
+# routing layers M2 to M6 and the cell boundary (GDS layer numbers of the kit); the cells' own layers and
+# the fill would cover the routing
+SHOWN = {20, 30, 40, 50, 60, 100}
 
 
 def render(gds, layers, png):
@@ -24,8 +25,7 @@ def render(gds, layers, png):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layers))
     for layer in view.each_layer():
-        if layer.source_layer in HIDDEN:
-            layer.visible = False
+        layer.visible = layer.source_layer in SHOWN and layer.source_datatype == 0
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), PIXELS, PIXELS)
@@ -46,7 +46,7 @@ def main(arguments):
         render(options.gds, layers, png)
         image = mpimg.imread(png)
 
-    figure, axes = plt.subplots(figsize=(5, 5.3), dpi=120)
+    figure, axes = plt.subplots(figsize=(4.4, 4.6), dpi=100)
     axes.imshow(image, interpolation="antialiased")
     axes.set_axis_off()
     axes.set_title(f"obeliq_ctrl routed on asap7 ({options.run})", fontsize=9)

@@ -103,7 +103,7 @@ Inputs are driven by BUFx2 and outputs carry 4 fF. Every port budget counts from
 Flow bench
 ----------
 
-``python3 benches/flow.py FOLDER`` (or ``make flow``, into ``build/flow``) runs the whole flow with two threads into ``FOLDER/orfs``. It then reads ``6_final.odb`` and ``6_final.spef`` in one OpenROAD session for each corner, with that corner's Liberty alone, and sources ``flow/timing.tcl``. That script reads the flow's SDC for the ports, budgets and exceptions, and then sets the required clock rates, the 5% derate and the bounds of the table above in place of the flow's own. A slip in the flow's constraints therefore shows as negative slack. The bench prints:
+``python3 benches/flow.py FOLDER`` (or ``make flow``, into ``build/flow``) runs the whole flow with three threads into ``FOLDER/orfs``. It then reads ``6_final.odb`` and ``6_final.spef`` in one OpenROAD session for each corner, with that corner's Liberty alone, and sources ``flow/timing.tcl``. That script reads the flow's SDC for the ports, budgets and exceptions, and then sets the required clock rates, the 5% derate and the bounds of the table above in place of the flow's own. A slip in the flow's constraints therefore shows as negative slack. The bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +123,37 @@ A missing report or log, a missing figure or a line it cannot read ends the benc
 Results
 -------
 
-RESULTS
+The flow bench at commit 8119d99 (``benches/flow.py``, run outside sign-off on a machine that other runs loaded) took 34 minutes, 25 of them in detailed routing. The routed block meets every required rate at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Slow (SS)
+     - Fast (FF)
+   * - worst setup slack, bounds and recovery included
+     - 17.8 ps
+     - 170.9 ps
+   * - worst hold slack, removal included
+     - 47.0 ps
+     - 19.4 ps
+   * - setup tns
+     - 0
+     - 0
+   * - DRC violations after routing
+     - 0
+     -
+   * - antenna violations after routing
+     - 0
+     -
+   * - design area (standard cells)
+     - 1580 µm² at 49% utilization
+     -
+
+The worst setup path is the dclk counter's ripple to ``rise_counter.count[7]`` at the slow corner (354 ps of arrival against 372 ps required, with the clock tree's latency). The worst crossing bound is the Gray code into ``rise_increment.gray_sync`` at 135 ps against the 327 ps bound. ``check_setup`` reports nothing at either corner. The detailed router needed four iterations, from 3188 violations to none. ``plots/logic_layout.png`` shows the routed block (routing layers M2 to M6), drawn by ``benches/plot_layout.py`` in KLayout from the GDS of this run.
 
 Fault
 -----
 
-``tests/faults/dclk_at_reference_period.patch`` creates dclk with the reference period (4000 ps) in place of 327 ps. FAULT
+``tests/faults/dclk_at_reference_period.patch`` creates dclk with the reference period (4000 ps) in place of 327 ps, a line copied from ref_clk's. Synthesis still maps against the 327 ps of ``ABC_CLOCK_PERIOD_IN_PS``, but the repair sees no dclk path near its period and leaves the counters on regular-threshold cells. The flow bench on a copy with the patch (commit 8119d99, three threads, 38 minutes) gave a setup slack of -106.9 ps at the slow corner, a hold slack of 21.6 ps and no violation, so sign-off's fault check sees spec:setup_slack fail.
