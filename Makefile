@@ -5,7 +5,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model lock-deck logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power clean
+.PHONY: all deps lock osc model lock-deck logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power wireload clean
 
 all: lock
 
@@ -91,6 +91,10 @@ divider: deps
 	for corner in tt ss ff; do \
 		OBELIQ_RUN=build/divider OBELIQ_CORNER=$$corner $(PYTHON) benches/divider.py || exit 1; \
 	done
+
+wireload: deps
+	$(PYTHON) benches/wireload.py build/wireload --jobs $(JOBS) --run "make wireload at $(COMMIT)" \
+		$(if $(REFERENCE),--reference $(REFERENCE))
 
 crossings: deps
 	$(PYTHON) benches/crossings.py build/crossings --jobs $(JOBS) --run "make crossings"
