@@ -93,7 +93,7 @@ divider: deps
 	done
 
 wireload: deps
-	$(PYTHON) benches/wireload.py build/wireload --jobs $(JOBS) --run "make wireload at $(COMMIT)" \
+	$(PYTHON) benches/wireload.py build/wireload --jobs $(JOBS) --run "make wireload" \
 		$(if $(REFERENCE),--reference $(REFERENCE))
 
 crossings: deps
