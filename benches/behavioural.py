@@ -76,6 +76,10 @@ def fit_ring(time, signals, settle, harmonics=HARMONICS):
     return RingFit(period=float(slope), start=float(start), shapes=shapes)
 
 
+# a dclk period further than this from two ring periods is a slip of div2
+SLIP = 0.02
+
+
 def divider_fit(time, fit, dclk, div, vdd, settle):
     """Ring phase of the divided clock's rising edge, and the counter's delay from dclk.
 
@@ -87,8 +91,12 @@ def divider_fit(time, fit, dclk, div, vdd, settle):
     time, dclk = measure._series(time, dclk, "dclk")
     _, div = measure._series(time, div, "div")
     clocks = measure.edges(time, dclk, vdd / 2, "rise")
-    clean = [edge for edge, following in zip(clocks[:-1], clocks[1:])
-             if edge >= settle and abs((following - edge) / (2 * fit.period) - 1) < 0.1]
+    late = clocks[clocks >= settle]
+    regular = np.abs(np.diff(late) / (2 * fit.period) - 1) < SLIP
+    # div2 can still be slipping after settle (at ss with 0.30 fF of wire load), so only the edges after its
+    # last slip count
+    first = np.nonzero(~regular)[0][-1] + 1 if np.any(~regular) else 0
+    clean = list(late[first:-1]) if late.size > 1 else []
     if len(clean) < 4:
         raise ValueError(f"{len(clean)} dclk edges at two ring periods after {settle} s, needs 4")
     clean = np.array(clean)

@@ -134,7 +134,8 @@ def execute(folder, run, load):
     outcome.seconds = time.monotonic() - start
     (folder / "stdout.log").write_text(outcome.stdout)
     (folder / "stderr.log").write_text(outcome.stderr)
-    (folder / "exit.txt").write_text(f"{outcome.returncode} {outcome.seconds:.0f}\n")
+    outcome.commit = crossings.commit()
+    (folder / "exit.txt").write_text(f"{outcome.returncode} {outcome.seconds:.0f} {outcome.commit}\n")
     return outcome
 
 
@@ -142,9 +143,12 @@ def stored(folder, run):
     """The outcome of a run already in the folder, from its logs and exit.txt."""
     folder = Path(folder) / run.bench / run.label
     try:
-        returncode, seconds = (folder / "exit.txt").read_text().split()
+        fields = (folder / "exit.txt").read_text().split()
+        if len(fields) not in (2, 3):
+            raise ValueError
         outcome = crossings.Outcome()
-        outcome.returncode, outcome.seconds = int(returncode), float(seconds)
+        outcome.returncode, outcome.seconds = int(fields[0]), float(fields[1])
+        outcome.commit = fields[2] if len(fields) == 3 else None
         outcome.stdout = (folder / "stdout.log").read_text()
         outcome.stderr = (folder / "stderr.log").read_text()
     except (OSError, ValueError):
@@ -240,7 +244,8 @@ def results_text(outcomes, chosen, load, limits, reference, run_name, wall, comm
         if run.label in outcomes.get(run.bench, {}):
             outcome = outcomes[run.bench][run.label]
             rows += rows_of(run, outcome, limits(run), reference)
-            seconds.append(f"{run.bench} {run.label} {outcome.seconds:.0f} s")
+            at = getattr(outcome, "commit", None)
+            seconds.append(f"{run.bench} {run.label} {outcome.seconds:.0f} s" + (f" at {at}" if at else ""))
     failures = sum(row[6] in ("fail", "failure") for row in rows)
     waiting = len(chosen) - sum(len(done) for done in outcomes.values())
     text = (f"wire load of {load} on each local net, {run_name or 'benches/wireload.py'} at {commit}\n"

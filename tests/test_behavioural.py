@@ -54,10 +54,13 @@ def test_fit_ring_with_garbled_input_raises():
         behavioural.fit_ring(time[::-1], signals, settle=1e-9)
 
 
-def divider_waves(delay=52e-12, dclk_lag=90e-12, stop=12e-9, step=1e-12):
+def divider_waves(delay=52e-12, dclk_lag=90e-12, stop=12e-9, step=1e-12, slip_at=None, slip=15e-12):
     time, signals = ring_signals(stop=stop, step=step)
     fit = behavioural.fit_ring(time, signals, settle=1e-9)
     clocks = 37e-12 + dclk_lag + np.arange(1, 40) * 2 * PERIOD
+    if slip_at is not None:
+        # the edges up to slip_at come early by slip, as a divider that has not settled
+        clocks[:slip_at] -= slip
     dclk = np.zeros_like(time)
     for edge in clocks:
         dclk[(time >= edge) & (time < edge + PERIOD)] = 0.7
@@ -75,6 +78,25 @@ def test_divider_fit_gives_the_dclk_phase_and_the_counter_delay():
     assert delay == pytest.approx(52e-12, abs=1.5e-12)
     phase, delay = behavioural.divider_fit(time, fit, dclk, *divider_waves(delay=130e-12)[3:], 0.7, settle=0.0)
     assert delay == pytest.approx(130e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("slip_at", [3, 12])
+def test_divider_fit_takes_the_edges_after_the_last_slip(slip_at):
+    time, fit, dclk, div = divider_waves(slip_at=slip_at, slip=15e-12)
+    phase, _ = behavioural.divider_fit(time, fit, dclk, div, 0.7, settle=0.0)
+    assert phase == pytest.approx(2 * np.pi * 90 / 250, abs=0.02)
+
+
+def test_a_slip_of_under_two_percent_counts_as_settled():
+    time, fit, dclk, div = divider_waves(slip_at=12, slip=5e-12)
+    phase, _ = behavioural.divider_fit(time, fit, dclk, div, 0.7, settle=0.0)
+    assert phase == pytest.approx(2 * np.pi * 87.5 / 250, abs=0.03)
+
+
+def test_divider_fit_with_too_few_edges_after_the_last_slip_raises():
+    time, fit, dclk, div = divider_waves(slip_at=21)
+    with pytest.raises(ValueError):
+        behavioural.divider_fit(time, fit, dclk, div, 0.7, settle=0.0)
 
 
 def test_divider_fit_with_garbled_input_raises():

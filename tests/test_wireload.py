@@ -134,9 +134,12 @@ def test_a_stored_run_is_read_back_and_a_missing_one_fails(tmp_path):
     assert (stored.returncode, stored.seconds, stored.stdout) == (0, 240.0, "error_deg = 2.1\n")
     with pytest.raises(ValueError):
         wireload.stored(tmp_path, wireload.Run("iq", "ss"))
-    (folder / "exit.txt").write_text("")
-    with pytest.raises(ValueError):
-        wireload.stored(tmp_path, run)
+    (folder / "exit.txt").write_text("1 300 abc1234\n")
+    assert (wireload.stored(tmp_path, run).returncode, wireload.stored(tmp_path, run).commit) == (1, "abc1234")
+    for garbled in ("", "0", "0 240 abc1234 extra\n", "zero 240\n"):
+        (folder / "exit.txt").write_text(garbled)
+        with pytest.raises(ValueError):
+            wireload.stored(tmp_path, run)
 
 
 def test_the_rst_table_holds_every_row():
