@@ -19,7 +19,7 @@ import window  # noqa: E402
 from model import chip as chip_model  # noqa: E402
 from model import gain, params  # noqa: E402
 from obeliq import spice  # noqa: E402
-from deck import F_REF, G_CODE, N_LOCK, in_parallel, levels, log  # noqa: E402
+from deck import F_REF, G_CODE, N_LOCK, WORKERS, in_parallel, levels, log  # noqa: E402
 
 
 # the counter's first divided edge after rstn: its delay after a dclk edge (about 50 ps in the settling run's fit)
@@ -41,11 +41,38 @@ class Bands:
             self.results[number] = osc.measure_band(folder, number, slowest)
         return self.results[number]
 
+    def ahead(self, low, high, slowest, count=WORKERS):
+        """Run at once the first count bands, not yet run, that the bisection of low to high can visit next.
+
+        The bands are taken level by level, so a full set of three holds the
+        next middle and both middles that can follow it.
+        """
+        spans, wanted = [(low, high)], []
+        while spans and len(wanted) < count:
+            low, high = spans.pop(0)
+            if high - low <= 1:
+                continue
+            middle = (low + high) // 2
+            if middle not in self.results:
+                wanted.append(middle)
+            spans += [(low, middle), (middle, high)]
+        in_parallel(*(lambda number=number: self.attempt(number, slowest) for number in wanted))
+
+    def attempt(self, number, slowest):
+        # a band run ahead can be one that the bisection never reaches, so its failure is dropped here and the
+        # band runs again, and raises, only when the bisection asks for it
+        try:
+            self.band(number, slowest)
+        except (spice.SimulationError, ValueError, osc.TooSlow):
+            pass
+
     def search(self, target):
         """Band whose tuning range holds the target, with the middle point nearest it."""
         slowest = target / 2.5
         low, high = 0, len(osc.BANDS) - 1
         while high - low > 1:
+            if (low + high) // 2 not in self.results:
+                self.ahead(low, high, slowest)
             middle = (low + high) // 2
             if self.band(middle, slowest)["freq"][1] > target:
                 high = middle
@@ -253,9 +280,10 @@ def chip_figures(folder):
 def operating_point(folder):
     """Band and fine-tune point of 4 GHz from the osc runs, the block figures, and the logic's trim and pump codes."""
     bands = Bands(folder / "bands")
-    point, pulser, levels = in_parallel(lambda: bands.search(N_LOCK * F_REF),
-                                        lambda: sspd.measure_pulser(folder / "blocks" / "pulser"),
-                                        lambda: lpf_preset.levels_run(folder / "levels"))
+    # the band search runs its bisection's next bands three at a time, so the pulser and levels follow it
+    point = bands.search(N_LOCK * F_REF)
+    pulser, levels = in_parallel(lambda: sspd.measure_pulser(folder / "blocks" / "pulser"),
+                                 lambda: lpf_preset.levels_run(folder / "levels"))
     log(f"band {point['band']} holds {N_LOCK * F_REF / 1e9:.1f} GHz near vctrl {point['vctrl']:.3f} V "
         f"in the osc bench")
     blocks = Blocks(folder / "blocks", point["common"], pulser)

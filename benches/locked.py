@@ -15,20 +15,22 @@ CYCLES = 10
 START_ERROR = 4e-12
 
 
-def locked_cycles(folder, band, code, pump, v_lock, common, offset_v):
+def locked_cycles(folder, band, code, pump, v_lock, common, figures):
     """CYCLES reference cycles of the whole transistor deck, started in lock with the ring START_ERROR late.
 
     vctrl and C1 start at the lock voltage. One open-loop run places the
     reference, since the ring runs alone in it and a later reference moves
     the first error by exactly as much, and it gives the counter's release.
     The error of each edge is read against the offset at lock that the
-    sampling instant and the gm input offset give.
+    sampling instant and the gm input offset give. figures is a future of
+    that offset (offset_v), which is first read after the open-loop run.
     """
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
     start = dict(band=band, code=code, pump=pump, v_c1=v_lock, v_ctrl=v_lock, ring_ic=RING_START, hold_ic=common)
     opened = run_whole(folder, "locked_placement", ref_delay=FIRST_EDGE, stop_ns=FIRST_EDGE * 1e9 + 0.6,
                        open_loop=True, **start)
+    offset_v = figures.result()["offset_v"]
     error, instant, _ = first_edge_error(opened, vdd, period, None, offset_v, 0.0)
     shift = (error - START_ERROR) % period
     log(f"locked placement: first error {error * 1e12:+.2f} ps with the reference at {FIRST_EDGE * 1e9:.1f} ns, so "

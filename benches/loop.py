@@ -7,6 +7,7 @@ import dataclasses
 import json
 import subprocess
 import sys
+from concurrent.futures import Future
 from dataclasses import replace
 from pathlib import Path
 
@@ -94,9 +95,7 @@ def transistor_loop(folder, blocks, band, code, pump, v_estimate, kvco_estimate)
     log(f"locked state: band {band}, C1 {v_lock:.5f} V, K_VCO {kvco / 1e9:.3f} GHz/V in the whole deck, "
         f"ring amplitude {amplitude:.3f} V, common mode {common:.3f} V")
     point = dict(vctrl=v_lock, kvco=kvco, amplitude=amplitude, common=common)
-    model_params, _, offset_v = blocks.parameters("lock", point, code)
     cycles = int((RUN_NS * 1e-9 - FIRST_EDGE) / T_REF)
-    settle = model_settling(model_params, period, cycles)
 
     ring = behavioural.fit_ring(search["time"], {name: search[name] for name in behavioural.RING_NETS}, 3e-9)
     divider = behavioural.divider_fit(search["time"], ring, search["dclk"], search["div"], vdd, 3e-9)
@@ -106,14 +105,29 @@ def transistor_loop(folder, blocks, band, code, pump, v_estimate, kvco_estimate)
         f"{residual * 1e3:.2f} mV rms; dclk at {divider[0]:.3f} rad of ring phase, divided edge "
         f"{divider[1] * 1e12:.1f} ps after it")
 
-    # the detector sweep, the settling run and the locked run are independent
+    # gm's charge run at the lock voltage takes the detector's slot ahead of its sweep. The placement decks do
+    # not need its figures, so the settling and locked runs read them after their first run, and the gm run
+    # leaves the settling run's path
+    figures = Future()
+
+    def detector_after_gm():
+        try:
+            model_params, _, offset_v = blocks.parameters("lock", point, code)
+            figures.set_result(dict(model_params=model_params, offset_v=offset_v,
+                                    settle=model_settling(model_params, period, cycles)))
+        except BaseException as error:
+            figures.set_exception(error)
+            raise
+        return measured_detector(folder / "detector", search, late, v_lock, code,
+                                 model_params.gm_s * model_params.tp_s)
+
+    # the gm call goes first, because the other two wait for it
     detector, settling, locked = in_parallel(
-        lambda: measured_detector(folder / "detector", search, late, v_lock, code,
-                                  model_params.gm_s * model_params.tp_s),
-        lambda: settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, offset_v, settle),
-        lambda: locked_cycles(folder, band, code, pump, v_lock, common, offset_v))
+        detector_after_gm,
+        lambda: settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, figures),
+        lambda: locked_cycles(folder, band, code, pump, v_lock, common, figures))
     return dict(settling=settling, locked=locked, v_lock=v_lock, kvco=kvco, amplitude=amplitude, period=period,
-                vdd=vdd, model_params=model_params, detector=detector)
+                vdd=vdd, model_params=figures.result()["model_params"], detector=detector)
 
 
 def pump_activity(wave, armed, begin, stop, vdd, name):

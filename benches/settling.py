@@ -62,12 +62,15 @@ def next_start(previous, aim, lift, excess, shortfall):
     return aim + (DV_START - excess) / aim_gain, lift + shortfall / lift_gain, (aim, lift, excess, shortfall)
 
 
-def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, offset_v, settle, placements=7):
+def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, figures, placements=7):
     """The lock row's start and settling with the ring and dividers behavioural, every other block transistors.
 
     The reference is placed as for the whole deck, by open-loop runs of the
     same deck, and the divided clock is put where the transistor counter's
-    release would put it.
+    release would put it. figures is a future of the gm input offset
+    (offset_v) and the model's settled offset (settle). The placement decks
+    do not depend on them, so they are first read after the first placement
+    run.
     """
     vdd = spice.corner_value("vdd")
     period = T_REF / N_LOCK
@@ -86,6 +89,7 @@ def settling_run(folder, band, code, pump, v_lock, kvco, common, ring, divider, 
         start = dict(band=band, code=code, pump=pump, v_c1=v_c1, v_ctrl=v_ctrl, hold_ic=common)
         opened = run_whole(folder, f"settle_placement{index}", ref_delay=FIRST_EDGE, stop_ns=FIRST_EDGE * 1e9 + 0.6,
                            open_loop=True, behaviour=behaviour(0.0, phase0), **start)
+        offset_v, settle = figures.result()["offset_v"], figures.result()["settle"]
         error, instant, excess = first_edge_error(opened, vdd, period, instant, offset_v, settle)
         shortfall = v_lock - float(np.interp(FIRST_EDGE, opened["time"], opened["c1"]))
         log(f"settling placement {index}: ring start phase {phase0:+.4f} rad, sampling instant "
