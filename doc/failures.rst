@@ -211,6 +211,8 @@ The locked run stopped on its time step under KLU at its very end, at ff in a cl
 
 A trace of the stop at ff with a 5 ps limit, with every node saved from 10.95 ns, showed that ref_in is only the first free node in ngspice's list and not the cause: with the reference's source resistor at 1 mΩ the run went past the edge and stopped at the next one naming m0, the next node in the list. At the last accepted point the reference buffer's output had just begun to move, the window comparators' clock was rising so their latches were starting to evaluate, and a clock node inside the PFD's reference flip-flop overshot to 0.80 V. With the comparators' clock tied low in a scratch copy the stop moved to 60 ps after the first rising edge, near the close of the samplers' window. Several blocks that switch within about 80 ps of an edge therefore fail Newton on a step of 3.3 ps or more, and no one node does. The settling run now takes a 5 ps limit away from the edges and about 2.5 ps around them. Two bench nodes, each a B-source on a capacitor that reaches nothing in the chip, carry a 55 GHz sine and cosine burst that opens from about 50 ps before each rising and falling reference edge to 250 ps after it, and their truncation error holds the step there. The ss settling deck of a loop bench run at ff0d326 ran 160 ns both ways: 38455 accepted points and 128270 Newton iterations paced, against 64479 and 198847 at 2.5 ps, and 19.9 against 27.9 minutes on a machine that other runs loaded. The phase errors at the 38 reference edges agree within 0.049 ps (0.021 ps rms) and vctrl within 0.014 mV. A paced run that stops runs again at the plain 2.5 ps limit, then with the default solver, then with gear. The placement, search and locked runs keep 2.5 ps.
 
+Two serial steps ahead of the settling run were moved. gm's charge run at the lock voltage gave the gm input offset and the model's settling before any placement run started, although only the placement runs' readings need them, so it now runs in the detector's slot beside the first placement runs of the settling and locked runs, which read its figures after their first run. The band search of the operating point ran one osc run after another, and now runs the next middle of its bisection with both middles that can follow it at once, before the pulser and the preset levels. The runs and their decks are the same, and a band run ahead that fails is dropped and run again only if the bisection reaches it. At ss the bench took 25.9 minutes at 43f6d6f (``/work/exp/loopspeed/ss_before``) and 25.2 minutes at f314e26 (``ss_after``), with every printed figure and every line of the log the same (lock_ns 48, spur_dbc -72.71, power_mw 2.642, agreement_pct 0.7794, pump_charge_fc 0.00137, qualified_pulses 0, divide_count 16, correction_ratio 0.9561) and ``compare.json`` identical. The operating point fell from 67 to 45 s and the gm run's 38 s left the path, but the second run was made with three other loop benches on the machine (a load of about 13 on 8 cores against about 5 at the start of the first), and its placement runs took 2.0 and 1.9 minutes against 1.4 each. The settling run started 8.9 minutes into the second run and 8.6 into the first, and took 16.3 and 17.4 minutes on the same 38446 points. The bench therefore stays over the 20 minutes asked. The settling run alone takes 16 to 17 minutes on this machine, and the lock search (4 minutes in two rounds) and the placement runs (2.8 minutes or more) must come before it, so scheduling alone cannot bring the bench under 20 minutes. ff was not run with these changes.
+
 gm check at the crossing ss_passives_low
 ----------------------------------------
 
