@@ -1,12 +1,173 @@
 obeliq datasheet
 ================
 
-obeliq multiplies a 250 MHz reference by N = 12, 14, 16, 18 or 20 and gives 3.0 to 5.0 GHz in I and Q. The reference samples the two-stage ring oscillator directly, and a gm stage gated by a 0.5 ns pulse puts charge proportional to the held ring voltage on a passive filter (R1 in series with C1, C2 across). A frequency-locked helper loop (CML divide-by-2, counter, tri-state PFD, charge pump with dead zone) pulls the ring into capture range and then stays armed in a dead zone of 700 to 880 ps. Control logic on the reference clock calibrates the bands and the loop gain and sequences start-up, hand-off, lock detection and divide changes (``doc/logic.rst``). Every analog block is a hand-written transistor subcircuit on the ASAP7 PDK, and only the resistors and capacitors are ideal, scaled by the corner factors ``rfactor`` and ``cfactor``.
+Overview
+--------
 
-Every figure below says where it comes from: transistors (an ngspice run of the schematic with 0.15 fF of estimated wire load on every local net) or the model (the per-cycle phase-domain model in ``model/`` with gains from block benches at the same corner). Nothing is drawn, so no figure comes from an extracted layout.
+obeliq multiplies a 250 MHz reference by N = 12, 14, 16, 18 or 20 and gives 3.0 to 5.0 GHz in I and Q. The reference samples the two-stage ring oscillator directly, and a gm stage gated by a 0.5 ns pulse puts charge proportional to the held ring voltage on a passive filter (R1 in series with C1, C2 across). No divider sits in the locked path. A frequency-locked helper loop (CML divide-by-2, counter, tri-state PFD, charge pump with dead zone) pulls the ring into capture range and then stays armed in a dead zone of 700 to 880 ps. Control logic on the reference clock calibrates the bands and the loop gain and sequences start-up, hand-off, lock detection and divide changes behind an APB register block, and a C library brings the IP up from a host (``doc/logic.rst``). Every analog block is a hand-written transistor subcircuit on the ASAP7 PDK. Only the resistors and capacitors are ideal, scaled by the corner factors ``rfactor`` and ``cfactor``.
+
+Sources of figures
+~~~~~~~~~~~~~~~~~~
+
+Every figure in this manual names its source and its run. Nothing is drawn, so no figure comes from an extracted layout. The sources are:
+
+- transistors: an ngspice run of the schematic with 0.15 fF of estimated wire load on each local net (``cwire`` in ``circuits/wire.sp``).
+- model: the per-cycle phase-domain model in ``model/``, with gains from block benches at the same corner.
+- model with logic: the RTL in Icarus closed around that model.
+- estimate: the jitter estimate of ``doc/noise.rst``, built from ``.noise`` and the impulse sensitivity function.
+
+A run is named by its bench and commit. "CI at b85baa1" is the whole ``signoff run signoff/obeliq.toml`` of ``.ci/run`` on a clean clone of commit b85baa1, the latest whole sign-off run (README.md). "CI at 3b197a3" and "CI at 6824bc2" are earlier whole sign-off runs of the same kind. Design values are marked as such, and a figure whose run was not recorded says so.
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+The limits are those of ``signoff/obeliq.limits.toml`` and the project's own rows of ``signoff/obeliq.toml``. The figure is the worst corner's, with the other corners after it. CI at b85baa1 ended SIGNOFF OPEN, because the three flow rows are pending. Every other row that gates the sign-off met its limit, and the stretch rows, which gate nothing, are reported as they came out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Source, run
+     - State
+   * - range_low
+     - ≤ 3.0 GHz
+     - 2.54 GHz (ff, 125 °C)
+     - transistors, osc bench, CI at b85baa1
+     - met
+   * - range_high
+     - ≥ 5.0 GHz
+     - 5.30 GHz (ss, 125 °C)
+     - transistors, osc bench, CI at b85baa1
+     - met
+   * - band_overlap
+     - ≥ 30%
+     - 41.8% (ff, 125 °C)
+     - transistors, osc bench, CI at b85baa1
+     - met
+   * - lock_tt
+     - ≤ 160 ns
+     - 64 ns
+     - transistors, settling run of the loop bench, CI at b85baa1
+     - met
+   * - lock
+     - ≤ 160 ns
+     - 68 ns (ff), tt 64 ns, ss 48 ns
+     - transistors, settling run of the loop bench, CI at b85baa1
+     - met
+   * - spur
+     - ≤ -33 dBc
+     - -71.5 dBc (ff), tt -77.0 dBc, ss -72.8 dBc
+     - transistors, locked run of the loop bench, CI at b85baa1
+     - met
+   * - power
+     - ≤ 20 mW at tt
+     - 2.30 mW
+     - transistors, locked run of the loop bench, CI at b85baa1
+     - met
+   * - model_agreement
+     - ≤ 20%
+     - 7.14% (ff), tt 3.40%, ss 0.78%
+     - model with the gm charge characteristic against the settling run, CI at b85baa1
+     - met
+   * - iq_error
+     - ≤ 4°
+     - 2.11° (ss), tt 2.04°, ff 2.10°
+     - transistors, iq bench, 30 seeds, CI at b85baa1
+     - met
+   * - jitter
+     - ≤ 4 ps rms
+     - 2.36 ps (ff), tt 1.71 ps, ss 1.31 ps
+     - estimate, model bench, CI at b85baa1
+     - met
+   * - bandwidth
+     - 5 to 15 MHz
+     - 6.18 to 11.96 MHz (ff), tt 8.33 to 10.16 MHz, ss 9.33 to 11.70 MHz
+     - model with the logic's own code, CI at b85baa1
+     - met
+   * - peaking
+     - ≤ 1.5 dB
+     - 0.52 dB (ff), tt 0.29 dB, ss 0.21 dB
+     - model with the logic's own code, CI at b85baa1
+     - met
+   * - relock
+     - ≤ 1000 ns
+     - 732 ns (ff), tt 632 ns, ss 648 ns
+     - model with logic, worst over first lags of 0.1 to 0.7 ns, CI at b85baa1
+     - met
+   * - cold_start
+     - ≤ 5000 ns
+     - 3984 ns (ss), tt 3260 ns, ff 3448 ns
+     - model with logic, CI at b85baa1
+     - met
+   * - logic_bench
+     - 0
+     - 0 failures
+     - model with logic, cocotb in Icarus, CI at b85baa1
+     - met
+   * - logic_reset
+     - 0
+     - 0 unknown outputs
+     - RTL in Icarus (reset test), CI at b85baa1
+     - met
+   * - locked_count
+     - 16
+     - 16 at every corner
+     - transistors, locked run, CI at b85baa1
+     - met
+   * - locked_correction
+     - 0.5 to 2.0
+     - 0.84 (ff), tt 0.91, ss 0.96
+     - transistors, locked run against the block figures, CI at b85baa1
+     - met
+   * - cp_leakage
+     - ≤ 10 nA
+     - 4.95 nA (ss), tt 0.87 nA, ff 1.18 nA
+     - transistors, pump bench in the model bench, CI at b85baa1
+     - met
+   * - acquire_margin
+     - ≥ 1.2
+     - 1.355 (tt), ss 1.358, ff 1.356
+     - transistors, pump bench in the model bench, CI at b85baa1
+     - met
+   * - gm_headroom
+     - ≥ 0.8
+     - 0.92 (ss), tt 0.98, ff 0.99
+     - transistors, gm bench, CI at b85baa1
+     - met
+   * - setup_slack, hold_slack, route_violations
+     - ≥ 0 ps, ≥ 0 ps, 0
+     - none
+     - flow, not built
+     - pending
+   * - pull_in (stretch)
+     - ≤ 160 ns
+     - 2.4 µs at ss, 9.5 µs at tt, no lock within 20 µs at ff
+     - model, CI at b85baa1
+     - missed
+   * - relock_stretch
+     - ≤ 500 ns
+     - 732 ns (ff)
+     - model with logic, CI at b85baa1
+     - missed
+   * - jitter_stretch
+     - ≤ 3 ps
+     - 2.36 ps (ff)
+     - estimate, CI at b85baa1
+     - met
+   * - jitter_goal (stretch)
+     - ≤ 1.0 ps
+     - 2.36 ps (ff)
+     - estimate, CI at b85baa1
+     - missed
+
+Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the three flow rows, the flow itself, the fourth planted fault (a slip in the layout step, which needs the flow), the wire-load study, and the time of CI (66.6 minutes at b85baa1, against the 60 minutes that the project keeps to and the 30 that it aims at).
 
 Pins
 ----
+
+The analog top level is the subcircuit ``obeliq`` of ``circuits/obeliq.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +193,15 @@ Pins
    * - s3..s0
      - input
      - FLL pump scale, code s gives (1 + s) pump units of about 6 µA
-   * - fll_en, dz_sel, boost_en
+   * - fll_en
      - input
-     - charge pump enable, dead zone (low acquire, high locked), boost enable (the boost runs only with dz_sel low and boost_en high)
+     - charge pump enable
+   * - dz_sel
+     - input
+     - dead zone, low for the acquire zone and high for the locked zone
+   * - boost_en
+     - input
+     - boost enable, the boost runs only with dz_sel low and boost_en high
    * - pull
      - input
      - with preset high, opens the vctrl preset switch and keeps C1 on the level, so the pump pulls the phase in through vctrl alone
@@ -47,9 +214,12 @@ Pins
    * - preset
      - input
      - holds vctrl and C1 at the preset level and powers the level string
-   * - vco_en, rstn
+   * - vco_en
      - input
-     - ring enable, counter reset (active low)
+     - ring enable
+   * - rstn
+     - input
+     - counter reset, active low
    * - upq, dnq
      - output
      - qualified charge-pump pulses for the loss-of-lock flags
@@ -58,109 +228,443 @@ Pins
      - window comparator, high while the held I difference is inside the window and the held Q difference is positive
    * - pl3..pl0
      - input
-     - preset level code k, vdd·(7 + k)/28: 8 is vmid, 12 and 4 are vmid ± 0.1 V·vdd/0.7, steps of 25 mV·vdd/0.7
-   * - tp_run, tp_trip
-     - input, output
-     - pulse-width timer start and its trip, 1280 pulse widths later
+     - preset level code k gives vdd·(7 + k)/28, so 8 is vmid, 12 and 4 are vmid ± 0.1 V·vdd/0.7, in steps of 25 mV·vdd/0.7
+   * - tp_run
+     - input
+     - pulse-width timer start, low discharges the timer
+   * - tp_trip
+     - output
+     - pulse-width timer trip, 1280 pulse widths after tp_run rises
    * - vdd, vss
      - supply
      - 0.7 V ±5%
 
-Operating conditions are 0.665 to 0.735 V and -40 to 125 °C. The corners of sign-off are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%). The osc bench runs each corner at both -40 and 125 °C.
+The control logic is ``obeliq_ctrl`` in ``rtl/obeliq_ctrl.sv``. Its analog outputs drive the pins above, band on b3..b0, m on m3..m0, g on g2..g0, ps on s3..s0, pl on pl3..pl0 and each control on the pin of its own name. Its ports are listed below. The divided ring clock is the net ``dclk`` inside ``circuits/obeliq.sp`` (the c2c output) and is not a pin of the analog top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk
+     - input
+     - 250 MHz reference, the refbuf output
+   * - dclk
+     - input
+     - ring clock divided by 2, up to 3.8 GHz, counted on both edges
+   * - near, upq, dnq, tp_trip
+     - input
+     - from the analog pins of the same names, each synchronised to ref_clk
+   * - band[3:0], m[3:0], g[2:0], ps[3:0], pl[3:0]
+     - output
+     - analog settings, registered in the reference domain
+   * - preset, vco_en, rstn, fll_en, dz_sel, boost_en, pull, kick, ss_en, tp_run
+     - output
+     - analog controls, registered in the reference domain
+   * - pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - input
+     - APB, pclk from 50 to 250 MHz, presetn also resets the whole block
+   * - prdata[31:0], pready, pslverr
+     - output
+     - APB
+   * - irq
+     - output
+     - enabled interrupt status bits, ORed, in the pclk domain
+
+Register map and states
+-----------------------
+
+Registers
+~~~~~~~~~
+
+Addresses are byte offsets on a 32-bit APB. A read or write of any other address, or a write to a read-only register, answers ``pslverr``. IRQ_STATUS, IRQ_ENABLE and ID live in the pclk domain and answer in the access phase. Every other register lives in the reference domain, and ``pready`` stays low until that domain answers. Reset values are those of ``rtl/obeliq_ref_registers.sv``, ``rtl/obeliq_apb.sv`` and ``rtl/obeliq_sequencer.sv`` after ``presetn``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CTRL
+     - RW
+     - [0] EN, [1] RECAL (write 1, reads 0)
+     - 0
+   * - 0x04
+     - DIVIDE
+     - RW
+     - [4:0] N, one of 12, 14, 16, 18 and 20
+     - 16
+   * - 0x08
+     - STATUS
+     - RO
+     - [3:0] STATE, [4] NO_BAND, [5] REF_LOST, [6] TABLE_VALID, [7] LOCK, [11:8] BAND, [14:12] G, [20:16] N in use, [27:24] PS
+     - 0x0010_0000 (N in use 16, every other field 0)
+   * - 0x0C
+     - IRQ_STATUS
+     - W1C
+     - [0] LOCK, [1] LOSS_OF_LOCK, [2] REF_LOST, [3] NO_BAND
+     - 0
+   * - 0x10
+     - IRQ_ENABLE
+     - RW
+     - [3:0], bits as in IRQ_STATUS
+     - 0
+   * - 0x18
+     - TP_COUNT
+     - RO
+     - [9:0] reference cycles to the timer's trip, all ones after the 1023-cycle time-out
+     - 0
+   * - 0x20
+     - GAIN_TABLE
+     - RO
+     - [2:0] N = 12, [6:4] N = 14, [10:8] N = 16, [14:12] N = 18, [18:16] N = 20
+     - 0
+   * - 0x24
+     - COUNT
+     - RO
+     - [11:0] the last window count
+     - 0
+   * - 0x28
+     - USABLE
+     - RO
+     - [3:0] highest usable band
+     - 0
+   * - 0x2C
+     - PUMP_TABLE
+     - RO
+     - [3:0] N = 12, [7:4] N = 14, [11:8] N = 16, [15:12] N = 18, [19:16] N = 20
+     - 0
+   * - 0x30
+     - LEVEL_TABLE
+     - RO
+     - predicted level codes placed as in PUMP_TABLE, [28:24] valid, bit 24 + i for N = 12 + 2i
+     - 0
+   * - 0x40 + 4b
+     - BAND_COUNT
+     - RO
+     - [11:0] stored count of band b, 0 to 15
+     - 0
+   * - 0x80 + 4i
+     - GAIN_TARGET
+     - RW
+     - [23:0] for N = 12 + 2i, i = 0 to 4
+     - 32631, 35558, 34148, 32724, 27174
+   * - 0xA0 + 4i
+     - KCOUNT
+     - RO
+     - [11:0] for N = 12 + 2i
+     - 0
+   * - 0xC0 + 4i
+     - PUMP_TARGET
+     - RW
+     - [15:0] for N = 12 + 2i
+     - 197, 264, 302, 339, 326
+   * - 0xE0 + 4i
+     - LEVEL_COUNT
+     - RO
+     - [11:0] count at level code 4, [23:12] count at code 12, [27:24] band, for N = 12 + 2i
+     - 0
+   * - 0xFC
+     - ID
+     - RO
+     - identity
+     - 0x0B311C02
+
+The reset targets come from the typical corner's figures (``python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv``) for a design bandwidth of 9.5 MHz and a pump damping of ζ = 1 at tt. Writes to CTRL, DIVIDE, GAIN_TARGET and PUMP_TARGET are refused with ``pslverr`` while the sequencer is busy (start to settle), and a DIVIDE value that is not a valid N is refused in every state. A refused write leaves every register as it was. A DIVIDE write in locked starts a divide change, in off it only stores N, and in fail it stores N and starts a search with the failure counts cleared. ``CTRL.RECAL`` marks the table invalid, and a running sequencer then goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table. While the reference is lost, an access that needs the reference domain answers at once with ``pslverr``.
+
+Sequencer states
+~~~~~~~~~~~~~~~~
+
+The sequencer (``rtl/obeliq_sequencer.sv``) runs on the reference clock. STATUS.STATE reads the code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Action
+     - Leaves when
+   * - 0
+     - off
+     - every output low, pl at 8
+     - CTRL.EN written 1, to start
+   * - 1
+     - start
+     - vco_en high, preset at vmid, rstn low, band 0, the pulse-width timer runs if the table is not valid
+     - after 32 cycles, to calibrate if the table is not valid, else to preset
+   * - 2
+     - calibrate
+     - band scan, then the gain measurement, with preset held
+     - table and codes stored, to preset
+   * - 3
+     - preset
+     - the divide's stored band, g and ps, preset at the predicted level, rstn low, one count of 8 cycles after 36 cycles of settling
+     - count within 2 of 4N, to acquire, else to search
+   * - 4
+     - search
+     - preset at vmid, rstn low for the first 10 cycles, three search windows
+     - band confirmed, to acquire, or target outside the table, a failure
+   * - 5
+     - acquire
+     - after a preset, C1 held at the level while the pump pulls the phase in through vctrl (pull), then the charge pump in the acquire zone with boost
+     - hand-off, to settle, or 500 cycles, a failure
+   * - 6
+     - settle
+     - gm on, locked zone, boost off, the gm check unless gm has been shown to work since the last start or failure
+     - near high for 256 consecutive cycles after the check, to locked, or a missed check or 512 cycles, a failure
+   * - 7
+     - locked
+     - lock flag, window counts and near checked
+     - a count off by more than one or near in fewer than 192 of 256 cycles, a loss of lock counted as a failure
+   * - 8
+     - fail
+     - NO_BAND flag, preset at vmid, ring running
+     - CTRL.EN written 0, CTRL.RECAL or a new N
+
+A failure sends the sequencer to search. The second failure in a row starts a new calibration, and a failure after that recalibration ends in fail with the no-band flag and its interrupt. Every state other than off, locked and fail is bounded by a time-out or by the fixed length of its windows. The outputs in each state, the hand-off rule, the gm check and the coders are given in ``doc/logic.rst``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply vdd
+     - 0.665 to 0.735 V (0.7 V ±5%)
+   * - junction temperature
+     - -40 to 125 °C
+   * - reference at ref_in
+     - 250 MHz, CMOS levels, its own phase noise not included in any figure
+   * - output load
+     - one BUFx4_ASAP7_75t_R and 5 fF on each of clk_i, clk_ib, clk_q and clk_qb
+   * - passive spread
+     - R and C at ±20% (rfactor and cfactor of 0.8 to 1.2)
+   * - APB clock pclk
+     - 50 to 250 MHz
+
+The sign-off corners are listed below. The osc bench runs each corner at both -40 and 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - rfactor, cfactor
+   * - tt
+     - tt
+     - 0.70 V
+     - 25 °C
+     - 1.0
+   * - ss
+     - ss
+     - 0.665 V
+     - 125 °C
+     - 1.2
+   * - ff
+     - ff
+     - 0.735 V
+     - -40 °C
+     - 0.8
+
+The corners pair slow transistors with a hot die and high resistance, and fast transistors with a cold die and low resistance. The four crossings of ``doc/crossings.rst`` (ss_cold_low_vdd, ff_hot_low_vdd, ss_passives_low and ff_passives_high) run each block's shortest bench where supply, temperature and passive spread meet the other way round. They sit outside sign-off and CI. In the whole crossings run at 50fb4bc every bench that ran met its limits, and the osc and model benches that stopped at ff_passives_high met them in their reruns at 9c7d51c and 9f5d024.
 
 Oscillator
 ----------
 
-The band span is set from the osc bench at every corner and both temperature ends, which runs the ring with its real loads (a sampler, a div2 and an output buffer with its BUFx4 load on each of I and Q) over the 16 bands at vctrl 0.2, 0.375 and 0.55 V. The figures below are transistors, from the osc bench of the whole sign-off run in CI at commit 6824bc2.
+The ring is two differential stages with cross-coupled slvt PMOS loads, 16 bands chosen by b3..b0 and a fine tune on vctrl from 0.2 to 0.55 V. The osc bench runs the ring with its real loads (a sampler, a div2 and an output buffer with its BUFx4 load on each of I and Q) over the 16 bands at vctrl 0.2, 0.375 and 0.55 V, at every corner and both temperature ends.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Temperature
-     - Lowest band, 0.2 V
-     - Highest band, 0.55 V
+     - Lowest band at 0.2 V
+     - Highest band at 0.55 V
      - Least overlap
+     - Source, run
    * - tt
      - -40 °C
      - 1.21 GHz
      - 8.22 GHz
      - 78.9%
+     - transistors, osc bench, CI at 6824bc2
    * - tt
      - 125 °C
      - 1.69 GHz
      - 7.65 GHz
      - 50.0%
+     - transistors, osc bench, CI at 6824bc2
    * - ss
      - -40 °C
      - 0.80 GHz
      - 5.62 GHz
      - 87.3%
+     - transistors, osc bench, CI at 6824bc2
    * - ss
      - 125 °C
      - 1.14 GHz
      - 5.30 GHz
      - 56.6%
+     - transistors, osc bench, CI at 6824bc2
    * - ff
      - -40 °C
      - 1.86 GHz
      - 12.02 GHz
      - 68.9%
+     - transistors, osc bench, CI at 6824bc2
    * - ff
      - 125 °C
      - 2.54 GHz
      - 10.97 GHz
      - 41.8%
+     - transistors, osc bench, CI at 6824bc2
 
-The ring core is sized for phase noise. Every device and capacitor of the first-cut core was scaled by 16 and every resistor divided by 16, with the NMOS pair at twice the minimum length (l = 40 nm) for flicker noise. The load capacitors went up 13-fold, because the longer pair adds gate load. The fixed leg is 800 Ω rather than the scaled 625 Ω, which kept 3.0 GHz in reach at ff 125 °C. At 4 GHz the core draws 2.61 mA (1.83 mW) at tt in band 3, and band 15 draws 6.96 mA at tt. The fine tune (vctrl 0.2 to 0.55 V) covers 1.71 band steps at tt in band 3 and at least 1.61 in any band at any corner.
+CI at b85baa1 gave the same worst figures (2.54 GHz, 5.30 GHz and 41.8%). The div2 loads went from 2 to 3.5 kΩ at 4ef5292, after that run, and no whole sign-off run has been made since. The osc bench with the new loads at ff_passives_high (rerun at 9c7d51c) gave the figures of the old loads there.
 
-``make ring-start`` raises vco_en 3 ns after the supply with no initial condition on the ring, in bands 0 and 15 at vctrl 0.375 V. The ring started in every case: at tt, ss and ff within 0.14 to 1.64 ns, and at the four crossings of ``doc/crossings.rst`` within 0.18 to 1.00 ns (ring of commit ee7e92f, transistors).
+The ring core is sized for phase noise. Every device and capacitor of the first-cut core was scaled by 16 and every resistor divided by 16, with the NMOS pair at twice the minimum length (l = 40 nm) for flicker noise. The load capacitors went up 13-fold, because the longer pair adds gate load. The fixed leg is 800 Ω rather than the scaled 625 Ω, which kept 3.0 GHz in reach at ff 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source, run
+   * - core current at 4 GHz, tt, band 3
+     - 2.61 mA (1.83 mW)
+     - transistors, osc bench, run not recorded
+   * - core current, tt, band 15
+     - 6.96 mA
+     - transistors, osc bench, run not recorded
+   * - fine tune over vctrl 0.2 to 0.55 V
+     - 1.71 band steps at tt in band 3, at least 1.61 in any band at any corner
+     - transistors, osc bench, run not recorded
+   * - K_VCO at 4 GHz, present ring, about the lock voltage
+     - 2.9 GHz/V at tt, 5.9 GHz/V at ff
+     - transistors, lock search of the loop bench (``doc/failures.rst``), run not recorded
+   * - K_VCO at 4 GHz, first-cut ring
+     - 2.3 to 2.7 GHz/V at tt in band 3, 1.0 GHz/V at ss, 4.5 to 5 GHz/V at ff
+     - transistors, osc bench of the first loop (``doc/failures.rst``), run not recorded
+   * - ring common mode at 4 GHz
+     - 0.50 to 0.57 V over the corners
+     - transistors, ring bench, run not recorded
+
+The band span was set from the osc bench at ss and ff at both temperature ends. The lowest band reaches under 3.0 GHz and the highest over 5.0 GHz at every corner and temperature, and adjacent bands overlap by at least 41.8% of a step. K_VCO moves by more than 10:1 over the bands and corners, which the gain calibration takes up (Loop).
+
+``make ring-op`` prints the operating point of the loaded ring at ss 0.665 V, -40 and 125 °C, in bands 0 and 15 at vctrl 0.2 and 0.55 V (transistors, run not recorded). The tail sits at 0.18 to 0.46 V, the ring's common mode at 0.37 to 0.58 V, and the pair has 33 to 168 mV above saturation. The fine-tune device is in triode at vctrl 0.55 V. At ss -40 °C, band 15 and vctrl 0.55 V the DC solution is latched, with 45 mV over saturation in one stage and 242 mV in the other. The ring oscillates from every start that the osc bench uses, but the latched state still exists.
+
+``make divider`` runs div2, c2c and the counter from a differential source at the ring's amplitude (transistors, run not recorded, before the 3.5 kΩ div2 loads). The chain divided correctly at 4 GHz with M = 8 and at 6.5 and 10 GHz with M = 7 at tt, and at 6.5 GHz with M = 7, 9 and 6 at ss 125 °C. div2 alone divided from 2 to 12 GHz at ss and ff. At ss, M = 8 and 10 failed with a reset shorter than five divided clocks and were not run again. With the 3.5 kΩ loads the divider bench divides from 2 to 10 GHz with M = 7 and at 6.5 GHz with every M from 6 to 10 at every crossing (transistors, whole crossings run at 50fb4bc). The counter needs rstn low for at least five divided clocks after power-up and after every change of M.
 
 Loop
 ----
+
+Loop parameters
+~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Value
-     - Source
+     - Source, run
    * - R1, C1, C2
-     - 10 kΩ, 60 pF, 0.5 pF (×rfactor, ×cfactor)
-     - design
+     - 10 kΩ, 60 pF, 0.5 pF, each times rfactor or cfactor
+     - design value, ``circuits/lpf.sp``
    * - gm pulse width Tp
      - 0.50 ns at tt
-     - transistors, pulser bench
+     - transistors, pulser bench, run not recorded
    * - full-scale gm·Tp at 0.54 V input common mode
      - 11.0 fC/V at tt
-     - transistors, gm bench
-   * - charge-pump current Icp at scale code s, boost
-     - (1 + s)·5.87 µA up and (1 + s)·5.84 µA down at tt (5.9 to 93.7 µA), 5.6 to 90.1 µA at ss; boost 5.0 times Icp
+     - transistors, gm bench, run not recorded
+   * - charge-pump current Icp at scale code s
+     - (1 + s)·5.87 µA up and (1 + s)·5.84 µA down at tt (5.9 to 93.7 µA), 5.6 to 90.1 µA at ss
      - transistors, pump bench (``benches/fll.py``) in the model bench at 37c57c0
+   * - boost current
+     - 5.0 times Icp
+     - transistors, pump bench in the model bench at 37c57c0
    * - idle pump leakage into vctrl and C1, worst over codes and 0.2 to 0.55 V
-     - 0.87 nA at tt, 4.94 nA at ss (out of the nodes), 7.79 nA at ff 125 °C 0.665 V
-     - transistors, pump bench (model bench at 37c57c0; the ff crossing from the pump bench alone)
+     - 0.87 nA at tt, 4.94 nA at ss (out of the nodes)
+     - transistors, pump bench in the model bench at 37c57c0
+   * - idle pump leakage at the crossing ff_hot_low_vdd (ff, 125 °C, 0.665 V)
+     - 7.79 nA
+     - transistors, pump bench, whole crossings run at 50fb4bc
    * - dead zones, acquire and locked
-     - 145 and 773 ps at tt, 206 and 777 ps at ss, 104 and 775 ps at ff; locked 605 ps at ff 125 °C 0.665 V and 591 ps at ss with R and C at -20%
-     - transistors, pump bench of the rebuilt pump
+     - 145 and 773 ps at tt, 206 and 777 ps at ss, 104 and 775 ps at ff
+     - transistors, pump bench of the rebuilt pump, run not recorded
+   * - zones at two crossings
+     - locked 605 ps at ff 125 °C 0.665 V, acquire 206 ps and locked 591 ps at ss with R and C at -20%
+     - transistors, pump bench of the rebuilt pump, run not recorded
    * - PFD reset overlap
      - 107 ps at tt, 152 ps at ss, 76 ps at ff
-     - transistors, cp bench
-   * - acquire zone of the rebuilt pump, and its margin over the overlap
-     - 145 ps (1.36) at tt, 206 ps (1.36) at ss, 104 ps (1.36) at ff, 206 ps (1.36) at ss with R and C at -20%
-     - transistors, pump bench; the zone is a replica of the PFD's reset path, so it follows the overlap and not cfactor
+     - transistors, cp bench, run not recorded
+   * - acquire zone over the reset overlap
+     - 1.36 at tt, ss, ff and at ss with R and C at -20%
+     - transistors, pump bench, run not recorded
+
+The acquire zone is a replica of the PFD's reset path, so it follows the overlap and not cfactor. ``make deadzone`` drives the PFD and charge pump with the divided edge 0 to 30 ps outside each zone at tt, ss 125 °C and ff -40 °C (transistors, run not recorded). At zero phase error no qualified pulse and no charge appear at any corner, and the acquire zone lies 40 to 55 ps above the PFD's reset overlap at every corner.
+
+The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners, because the cross-coupled PMOS loads are slvt, so gm has an NMOS input pair. Full-scale gm·Tp at tt falls from 13.9 fC/V at 0.37 V common mode to 9.3 fC/V at 0.58 V, and at ss it is 6.8 fC/V at 0.58 V (transistors, gm bench, run not recorded). The benches measure gm at the ring's own common mode. gm has an input offset charge of about -0.2 fC a pulse (transistors, gm bench, run not recorded), so the ring settles a few picoseconds from the zero of the held difference. The loop bench measures this offset and allows for it.
+
+Gain calibration
+~~~~~~~~~~~~~~~~
+
+The loop gain is A·gm·Tp·R1·K_VCO. The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer. The code makes (g + 1)·KCOUNT·TP_COUNT nearest GAIN_TARGET for each divide. The FLL's pump code is set the same way, with (s + 1)·KCOUNT nearest PUMP_TARGET. The model bench takes the code that the RTL chose in its closure, and the transistor loop run takes the code that the same rule gives from ideal counts.
+
+Bandwidth and peaking
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source, run
+   * - bandwidth over N = 12 to 20, logic's own code
+     - 8.33 to 10.16 MHz
+     - 9.33 to 11.70 MHz
+     - 6.18 to 11.96 MHz
+     - model, CI at b85baa1
+   * - peaking, worst N
+     - 0.29 dB
+     - 0.21 dB
+     - 0.52 dB
+     - model, CI at b85baa1
+   * - bandwidth over N = 12 to 20, fixed pump
+     - 8.3 to 10.2 MHz
+     - 10.1 to 11.7 MHz
+     - 6.2 to 12.0 MHz
+     - model, CI at 6824bc2
+   * - peaking, worst N, fixed pump
+     - 0.29 dB
+     - 0.20 dB
+     - 0.52 dB
+     - model, CI at 6824bc2
+   * - gm trim code, N = 12 to 20
+     - 1, 2, 2, 2, 2
+     - 4, 5, 6, 7, 7
+     - 0, 0, 1, 1, 1
+     - model with logic, CI at 6824bc2
+
+At 6824bc2 the trim saturated at code 7 at ss for N = 18 and 20, where the bandwidth was still 10.1 to 11.7 MHz, and sat at code 0 at ff for N = 12 and 14, where it was 6.2 and 6.4 MHz.
 
 Lock on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-The loop bench takes the lock rows from two runs at each corner, because the whole deck's lock run of 220 ns took about 38 minutes a corner in CI before the pump was scaled, and the whole deck has grown since. Both start from the band and trim code of the logic's rule and from the lock voltage that short open-loop runs of the whole deck find for 4 GHz. ``make lock-deck CORNER=ss`` runs the lock row's start on the whole transistor deck, which the settling run stands in for, and its one run is below.
+The loop bench takes the lock rows from two runs at each corner, because the whole deck's lock run of 220 ns took about 38 minutes a corner in CI before the pump was scaled, and the whole deck has grown since. Both start from the band and trim code of the logic's rule and from the lock voltage that short open-loop runs of the whole deck find for 4 GHz.
 
 The settling run starts from the lock row's state (C1 at its locked voltage, vctrl 10 mV above it and the reference 90° late) and runs 160 ns. The ring, both div2, the c2c, the counter and the output buffers are B-sources fitted at the corner to the last open-loop run of the lock search: the ring's four outputs as Fourier series of five harmonics in the ring phase, K_VCO about the lock voltage, the phase of dclk's rising edge in the ring cycle and the counter's delay after it. Every other block is transistors. The run steps at up to 5 ps between reference edges and at about 2.5 ps from 50 ps before each edge to 250 ps after it, which two bench nodes that reach nothing in the chip hold (``doc/failures.rst``). The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, so its first edge comes on the second reference edge, and the pump is enabled after that pair. lock_ns and model_agreement come from this run.
 
 The locked run takes ten reference cycles of the whole transistor deck from C1 and vctrl at the lock voltage, with the ring 4 ps late (inside the 5 ps lock band), the counter released and the pump armed as after hand-off. It gives the count of ring cycles in each divided period (locked_count), the gm charge of each cycle against its phase error over gm·Tp times the detector's slope at lock (locked_correction, where a negative ratio would be a correction of the wrong sign), and spur, power, the qualified pulses and the pump's charge over its last six whole reference cycles.
 
-The figures of both runs in CI at 3b197a3 (clean clone, ``.ci/run``):
-
 .. list-table::
    :header-rows: 1
 
@@ -168,77 +672,103 @@ The figures of both runs in CI at 3b197a3 (clean clone, ``.ci/run``):
      - tt
      - ss
      - ff
-     - Run
+     - Source, run
+   * - lock time under 5 ps (lock row)
+     - 64 ns
+     - 48 ns
+     - 68 ns
+     - transistors, settling run, CI at b85baa1
    * - lock time under 5 ps (lock row)
      - 64 ns
      - 48 ns
      - 64 ns
-     - settling run
+     - transistors, settling run, CI at 3b197a3
+   * - agreement with the model (gm charge characteristic)
+     - 3.40%
+     - 0.78%
+     - 7.14%
+     - model against the settling run, CI at b85baa1
    * - agreement with the model (gm charge characteristic)
      - 3.49%
      - 0.93%
      - 7.97%
-     - settling run
+     - model against the settling run, CI at 3b197a3
    * - ring cycles per divided period
      - 16
      - 16
      - 16
-     - locked run
+     - transistors, locked run, CI at 3b197a3 and b85baa1
    * - gm charge per ps of error over the block figures' expectation
      - 0.91
      - 0.96
      - 0.84
-     - locked run
+     - transistors, locked run, CI at 3b197a3 and b85baa1
+   * - reference spur
+     - -77.0 dBc
+     - -72.8 dBc
+     - -71.5 dBc
+     - transistors, locked run, CI at b85baa1
    * - reference spur
      - -77.2 dBc
      - -72.8 dBc
      - -71.5 dBc
-     - locked run
+     - transistors, locked run, CI at 3b197a3
    * - power
      - 2.30 mW
      - 2.65 mW
      - 2.16 mW
-     - locked run
+     - transistors, locked run, CI at 3b197a3
    * - qualified pump pulses and pump charge over the locked cycles
      - 0, -2.8 zC
      - 0, 1.4 aC
      - 0, -2.8 zC
-     - locked run
+     - transistors, locked run, CI at 3b197a3
 
-The whole-deck lock ran once, at ss (0.665 V, 125 °C, R and C at +20%), by ``make lock-deck CORNER=ss`` at commit 4007a69, beside a loop bench run at ss at the same commit (``python3 benches/loop.py`` with ``OBELIQ_CORNER=ss``). The whole-deck run holds every block as transistors, the ring, the dividers, the counter and the output buffers too, and places its start with the reference delay, because its ring cannot take a start phase. Its lock run of 160 ns took 42 minutes and the bench 60 minutes, with other runs on the machine. Its spur comes from its own last six reference cycles, so it is not the locked run's figure.
+``plots/lock_tt.png`` shows the tt settling run and the model of the loop bench in CI at 3b197a3.
+
+Whole-deck lock at ss
+~~~~~~~~~~~~~~~~~~~~~
+
+``make lock-deck CORNER=ss`` runs the lock row's start on the whole transistor deck, which the settling run stands in for. It ran once, at ss (0.665 V, 125 °C, R and C at +20%), at commit 4007a69, beside a loop bench run at ss at the same commit (``python3 benches/loop.py`` with ``OBELIQ_CORNER=ss``). The whole-deck run holds every block as transistors, the ring, the dividers, the counter and the output buffers included, and places its start with the reference delay, because its ring cannot take a start phase. Its lock run of 160 ns took 42 minutes and the bench 60 minutes, with other runs on the machine. Its spur comes from its own last six reference cycles, so it is not the locked run's figure.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at ss, commit 4007a69
-     - Whole deck (``make lock-deck``)
-     - Settling and locked runs (loop bench)
+   * - Figure at ss
+     - Whole deck
+     - Settling and locked runs
+     - Source, run
    * - first error
      - -57.3 ps (-82.5°)
      - -61.0 ps (-87.9°)
+     - transistors, ``make lock-deck`` and loop bench, both at 4007a69
    * - lock time under 5 ps
      - 48 ns
      - 48 ns
+     - transistors, ``make lock-deck`` and loop bench, both at 4007a69
    * - agreement with the model (gm charge characteristic)
      - 1.63%
      - 0.93%
+     - model against each run, both at 4007a69
    * - reference spur
      - -70.1 dBc, last six cycles of the lock run
      - -72.8 dBc, locked run
+     - transistors, ``make lock-deck`` and loop bench, both at 4007a69
    * - qualified pump pulses at the end
      - 0
      - 0
+     - transistors, ``make lock-deck`` and loop bench, both at 4007a69
 
 The whole deck's first error came 5.2 ps short of the -62.5 ps that its placement expected, where the settling run's came 1.4 ps short. The placement reads the error against the model's settled offset, and each run's errors are read against the run's own settled phase, so the shortfall is the difference of the two offsets. The whole deck locked in the same 48 ns from that smaller step, and its error stayed within 0.93 ps of the model's over the run.
 
-The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer (``doc/logic.rst``). The code makes (g + 1)·KCOUNT·TP_COUNT nearest a target for each divide, generated from the typical corner's figures for a design bandwidth of 9.5 MHz. The model bench takes the code that the RTL chose in its closure, and the transistor loop run takes the code that the same rule gives from ideal counts.
+Lock detection, preset levels and pulse-width timer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners, because the cross-coupled PMOS loads are slvt. gm therefore has an NMOS input pair. Full-scale gm·Tp at tt falls from 13.9 fC/V at 0.37 V common mode to 9.3 fC/V at 0.58 V, and at ss it is 6.8 fC/V at 0.58 V. The benches measure gm at the ring's own common mode. gm has an input offset charge of about -0.2 fC a pulse, so the ring settles a few picoseconds from the zero of the held difference. The loop bench measures this offset and allows for it.
+The window comparator (``circuits/window.sp``) decides on every falling reference edge, after the gm pulse, with three clocked latches: the upper and lower edges of the window on the held I difference and the sign of the held Q difference. A 70 kΩ ladder of 10 µA sets the edges, and the modulus bits select its taps, so the window follows N and the supply.
 
-Window comparator, preset levels and pulse-width timer
-------------------------------------------------------
+The preset levels (``circuits/levels.sp``) come from a 28-unit resistor string whose head and foot switches conduct only while preset is high, so the string draws current only in preset. Code k on pl3 to pl0 turns on one of 16 taps, each an slvt NMOS and PMOS pair, and puts vmid at vdd·(7 + k)/28. The decoder is 133 transistors. Preset, pl3 and pl2 pass down a tree of transmission gates to four active-low rows, pl1 and pl0 select one of four columns, and each tap's PMOS gate is a transmission gate from its row with a pull-up, followed by an inverter for its NMOS gate. Every row is high outside preset, so no tap conducts. The tree starts from its own inverter on preset rather than from the head switch's driver, and the tap gates cross mid-supply within 0.26 ns of the preset edge at ss, -40 °C and 0.665 V (transistors, run not recorded). Outside preset, vmid is held by a 6 µA divider in the bias block.
 
-The window comparator (``circuits/window.sp``) decides on every falling reference edge, after the gm pulse, with three clocked latches: the upper and lower edges of the window on the held I difference and the sign of the held Q difference. A 70 kΩ ladder of 10 µA sets the edges, and the modulus bits select its taps, so the window follows N and the supply. The preset levels (``circuits/levels.sp``) come from a 28-unit resistor string whose head and foot switches conduct only while preset is high, so the string draws current only in preset. Code k on pl3 to pl0 turns on one of 16 taps, each an slvt NMOS and PMOS pair, and puts vmid at vdd·(7 + k)/28. The decoder is 133 transistors. Preset, pl3 and pl2 pass down a tree of transmission gates to four active-low rows, pl1 and pl0 select one of four columns, and each tap's PMOS gate is a transmission gate from its row with a pull-up, followed by an inverter for its NMOS gate. Every row is high outside preset, so no tap conducts. The tree starts from its own inverter on preset rather than from the head switch's driver, and the tap gates cross mid-supply within 0.26 ns of the preset edge at ss, -40 °C and 0.665 V. Outside preset, vmid is held by a 6 µA divider in the bias block. The pulse-width timer (``circuits/timer.sp``) is a copy of the pulser's ramp on 1280 times its capacitance (18.85 pF), so its trip follows the pulser's width over the corners.
+The pulse-width timer (``circuits/timer.sp``) is a copy of the pulser's ramp on 1280 times its capacitance (18.85 pF), so its trip follows the pulser's width over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -247,34 +777,42 @@ The window comparator (``circuits/window.sp``) decides on every falling referenc
      - tt
      - ss
      - ff
-     - Source
+     - Source, run
    * - window half-width at N = 12, 16, 20
      - 76.3, 102.3, 128.3 mV
      - 66.0, 89.5, 112.9 mV
      - 89.1, 120.2, 151.4 mV
-     - transistors, ``make window``
+     - transistors, ``benches/window.py`` on the tree of 0ef1a9d
    * - window centre
      - 0.0 mV
      - 0.0 mV
      - 0.0 mV
-     - transistors, no mismatch
+     - transistors, ``benches/window.py`` on the tree of 0ef1a9d, no mismatch
    * - preset level steps, up and down
      - +100.4, -101.1 mV
      - not run alone
      - +104.0, -105.6 mV
-     - transistors, levels run of ``benches/lpf_preset.py``
-   * - timer, ratio to the pulser's Tp
+     - transistors, levels run of ``benches/lpf_preset.py`` at 0ef1a9d
+   * - timer, and its ratio to the pulser's Tp
      - 637.3 ns, 1279.9
      - 1272.4
      - 527.3 ns, 1279.5
-     - transistors, ``make timer``
+     - transistors, ``make timer`` at 0ef1a9d
 
-The window figures come from ``benches/window.py`` run once at each corner on the tree of commit 0ef1a9d with the bench's present sweep (±50 mV about the nominal edge in 40 decisions, 3 ps steps), which the next commit holds. The timer and level figures come from the timer bench and the levels run at commit 0ef1a9d. The model bench measures all of them at its corner and the logic's closure uses them. The window spreads from 89.5 mV at ss to 120.2 mV at ff at N = 16, so the ±90 mV that the lock detector's false-loss estimate assumed holds at ss with no margin.
+The window bench sweeps ±50 mV about the nominal edge in 40 decisions with 3 ps steps, and the commit after 0ef1a9d holds the same sweep. The model bench measures all of these at its corner, and the logic's closure uses them. The window spreads from 89.5 mV at ss to 120.2 mV at ff at N = 16, so the ±90 mV that the lock detector's false-loss estimate assumed holds at ss with no margin.
 
 Noise
 -----
 
-The jitter figures are estimates. ngspice has no periodic noise analysis, the kit's model cards leave the noise parameters at BSIM-CMG defaults and the reference's own phase noise is left out. ``doc/noise.rst`` gives the method: the ring's impulse sensitivity function from 32 charge kicks in one transient, its noise sources from ``.noise`` at 24 points of the cycle, and the sampler's kT/C, the gm stage, the reference buffer and the charge pump through the model's closed loop at N = 16.
+Every jitter and phase-noise figure in this section is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient. The kit's model cards leave their noise and junction sections empty, so flicker noise and junction capacitance are BSIM-CMG defaults. The reference's own phase noise is left out. ``doc/noise.rst`` gives the method, and the parts come from these places:
+
+- ring nodes and ring tail: the impulse sensitivity function comes from one transient of the loaded ring with 32 charge kicks, and the noise currents on each node come from ``.noise`` at 24 points of the cycle with a white and flicker fit.
+- reference buffer: ``.noise`` of the buffer's output at its trip point, over its output slope, as edge jitter.
+- charge pump: ``.noise`` of the idle pump armed in the locked zone, into both outputs held at vctrl.
+- sampler: kT/C of the hold capacitors, worked out from the capacitance in ``circuits/sampler.sp``.
+- gm stage: thermal noise 8kT/(gm·Tp) a cycle, worked out from the measured gm and Tp, with no gm flicker noise.
+
+The ring's noise reaches the output through 1 - H and the detector-side sources through H, with H the closed loop of the model at N = 16.
 
 .. list-table::
    :header-rows: 1
@@ -283,34 +821,69 @@ The jitter figures are estimates. ngspice has no periodic noise analysis, the ki
      - tt
      - ss
      - ff
-     - Source
+     - Source, run
    * - integrated jitter, 100 kHz to 100 MHz
      - 1.71 ps rms
      - 1.31 ps rms
      - 2.36 ps rms
-     - estimate, model bench
+     - estimate, all sources, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
    * - L(1 MHz), locked
      - -101.3 dBc/Hz
      - -104.6 dBc/Hz
      - -98.7 dBc/Hz
-     - estimate, model bench
-   * - ring nodes, ring tail
-     - 1.58, 0.54 ps rms
-     - 1.19, 0.34 ps rms
-     - 2.21, 0.78 ps rms
-     - estimate, impulse sensitivity function and ``.noise``
-   * - reference buffer, gm stage, sampler kT/C, charge pump
-     - 0.30, 0.12, 0.07, 0.01 ps rms
-     - 0.40, 0.10, 0.08, 0.04 ps rms
-     - 0.21, 0.14, 0.07, 0.00 ps rms
-     - estimate, ``.noise`` and kT/C
+     - estimate, all sources, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+   * - L(1 MHz), free-running ring
+     - -84.3 dBc/Hz
+     - -86.9 dBc/Hz
+     - -80.6 dBc/Hz
+     - estimate, impulse sensitivity function and ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+   * - ring nodes
+     - 1.58 ps rms
+     - 1.19 ps rms
+     - 2.21 ps rms
+     - estimate, impulse sensitivity function and ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+   * - ring tail
+     - 0.54 ps rms
+     - 0.34 ps rms
+     - 0.78 ps rms
+     - estimate, impulse sensitivity function and ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+   * - reference buffer
+     - 0.30 ps rms
+     - 0.40 ps rms
+     - 0.21 ps rms
+     - estimate, ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+   * - gm stage
+     - 0.12 ps rms
+     - 0.10 ps rms
+     - 0.14 ps rms
+     - estimate, thermal noise from gm and Tp, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+   * - sampler kT/C
+     - 0.07 ps rms
+     - 0.08 ps rms
+     - 0.07 ps rms
+     - estimate, kT/C, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+   * - charge pump
+     - 0.01 ps rms
+     - 0.04 ps rms
+     - 0.00 ps rms
+     - estimate, ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+   * - Gamma_rms and Gamma_dc at ip
+     - 0.99, +0.34
+     - 0.83, +0.27
+     - 1.17, +0.40
+     - estimate, impulse sensitivity function, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+   * - 1/f³ corner at ip
+     - 127 kHz
+     - 93 kHz
+     - 184 kHz
+     - estimate, impulse sensitivity function and ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
 
-The figures come from the model bench (``OBELIQ_CORNER=<corner> python3 benches/loop.py model``) at commit 30dfc9c for tt and on the tree of commit 9a8b967 for ss and ff, and ``plots/phase_noise_tt.png`` plots the tt run by source. The ring's own noise between the filter zero (265 kHz) and the loop bandwidth sets the figure. The project's goal of 1.0 ps at the worst corner is not reached: ff gives 2.36 ps.
+The runs are the model bench (``OBELIQ_CORNER=<corner> python3 benches/loop.py model``) at commit 30dfc9c for tt and on the tree of commit 9a8b967 for ss and ff. CI at b85baa1 gave the same integrated jitter at every corner. The model bench at ff on 0e95ea6, with the 3.5 kΩ div2 loads and the gear rerun of the kicked ring, gave 2.365 ps. ``plots/phase_noise_tt.png`` plots the tt run by source. The ring's own noise between the filter zero (265 kHz) and the loop bandwidth sets the figure at every corner. The row (4.0 ps) and its stretch (3.0 ps) are met. The project's goal of 1.0 ps at the worst corner is not met, with 2.36 ps at ff.
 
 I and Q
 -------
 
-The iq bench runs the ring with its loads and output buffers near 5 GHz at each corner, for 30 fixed seeds. Every transistor of the ring, the samplers, the dividers and the output buffers gets its own threshold shift (delvtrand), drawn with σ = 20 mV over the square root of its fins, untrimmed. The error is the spacing of clk_q against clk_i from their zero crossings, less 90°, on the worse of the rising and falling edges.
+The iq bench runs the ring with its loads and output buffers near 5 GHz at each corner, for 30 fixed seeds. Every transistor of the ring, the samplers, the dividers and the output buffers gets its own threshold shift (delvtrand), drawn with σ = 20 mV over the square root of its fins, untrimmed. The error is the spacing of clk_q against clk_i from their zero crossings, less 90°, on the worse of the rising and falling edges. The output buffers' second stage is AC-coupled and self-biased, so their threshold mismatch does not turn into duty-cycle skew (``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -319,60 +892,174 @@ The iq bench runs the ring with its loads and output buffers near 5 GHz at each 
      - tt
      - ss
      - ff
+     - Source, run
    * - I/Q error, worst of 30 seeds
      - 2.04° (seed 30)
      - 2.11° (seed 30)
      - 2.10° (seed 6)
+     - transistors, iq bench, at c29c9fe (tt, ff) and 0ef1a9d (ss)
+   * - I/Q error, worst of 30 seeds
+     - 2.04°
+     - 2.11°
+     - 2.10°
+     - transistors, iq bench, CI at b85baa1
    * - output buffer edge into BUFx4 and 5 fF, rise and fall (20 to 80%)
      - 13.7, 11.0 ps
      - 19.9, 15.0 ps
      - 10.0, 8.4 ps
+     - transistors, iq bench, at c29c9fe (tt, ff) and 0ef1a9d (ss)
    * - reference buffer edge into its load, rise and fall
      - 5.0, 4.2 ps
      - 6.7, 5.5 ps
      - 4.1, 3.5 ps
+     - transistors, iq bench, at c29c9fe (tt, ff) and 0ef1a9d (ss)
 
-These are transistors, from ``benches/iq.py`` at commit c29c9fe (tt, ff) and 0ef1a9d (ss). The project's goal of 1.5° is not reached. The output buffers' second stage is AC-coupled and self-biased, so their threshold mismatch no longer turns into duty-cycle skew (``doc/failures.rst``).
+The iq bench at ff with its runs three at a time (43f6d6f) gave 2.103° at seed 6, the figure of the serial bench. The row (4°) is met at every corner. The project's goal of 1.5° is not met.
 
-Power
------
+Power by block
+--------------
 
-The whole IP draws 2.30 mW at tt and 4 GHz in the loop bench of the CI run at commit 6824bc2 (transistors). That figure includes the output buffers' drive into their loads, while the BUFx4 loads themselves run from a separate bench supply. ``make power`` (``benches/power.py``, ``doc/power.rst``) gives each instance of the top level its own supply net and ammeter in a copy of the top, runs the whole deck locked at 4 GHz and averages each block's power over 32 ns. At tt (commit 5324fd3, transistors) the blocks add up to 2.295 mW, equal to the supply source of the same run.
+The whole IP draws 2.30 mW at tt and 4 GHz (transistors, locked run of the loop bench, CI at 6824bc2 and CI at b85baa1). That figure includes the output buffers' drive into their loads, while the BUFx4 loads themselves run from a separate bench supply. Power is given at the typical corner only, as the specification asks. The locked run gives 2.65 mW at ss and 2.16 mW at ff (CI at 3b197a3).
+
+``make power`` (``benches/power.py``, ``doc/power.rst``) gives each instance of the top level its own supply net and ammeter in a copy of the top, runs the whole deck locked at 4 GHz and averages each block's power from 28 to 60 ns. The run at tt at commit 5324fd3 found band 3, trim code 2 and C1 at 0.34912 V, and the ring ran at 3.9996 GHz. The blocks add up to 2.295 mW, equal to the vdd source of the same run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Instance
+     - Block
      - Power at tt (µW)
-   * - ring oscillator (xvco)
+     - Share
+     - Source, run
+   * - xvco
+     - ring oscillator
      - 1776
-   * - divide-by-2, I and Q (xdiv2_i, xdiv2_q)
-     - 141 each
-   * - output buffers, I and Q (xoutbuf_i, xoutbuf_q)
-     - 72 each
-   * - charge pump (xcp)
-     - 22
-   * - counter (xcounter)
-     - 15
-   * - bias (xbias)
-     - 15
-   * - level converter (xc2c)
-     - 14
-   * - transconductor (xgm)
-     - 10
-   * - window comparator (xwindow)
-     - 8
-   * - pulser, PFD, samplers, reference buffer, gate, levels, timer, filter
-     - 9 together
+     - 77.4%
+     - transistors, ``make power`` at 5324fd3
+   * - xdiv2_i
+     - divide-by-2, I
+     - 141.1
+     - 6.1%
+     - transistors, ``make power`` at 5324fd3
+   * - xdiv2_q
+     - divide-by-2, Q
+     - 141.1
+     - 6.1%
+     - transistors, ``make power`` at 5324fd3
+   * - xoutbuf_i
+     - output buffer, I
+     - 71.59
+     - 3.1%
+     - transistors, ``make power`` at 5324fd3
+   * - xoutbuf_q
+     - output buffer, Q
+     - 71.58
+     - 3.1%
+     - transistors, ``make power`` at 5324fd3
+   * - xcp
+     - charge pump
+     - 21.66
+     - 0.9%
+     - transistors, ``make power`` at 5324fd3
+   * - xcounter
+     - counter
+     - 15.26
+     - 0.7%
+     - transistors, ``make power`` at 5324fd3
+   * - xbias
+     - bias
+     - 15.03
+     - 0.7%
+     - transistors, ``make power`` at 5324fd3
+   * - xc2c
+     - level converter
+     - 13.90
+     - 0.6%
+     - transistors, ``make power`` at 5324fd3
+   * - xgm
+     - transconductor
+     - 10.41
+     - 0.5%
+     - transistors, ``make power`` at 5324fd3
+   * - xwindow
+     - window comparator
+     - 7.952
+     - 0.3%
+     - transistors, ``make power`` at 5324fd3
+   * - xpulser
+     - pulser
+     - 3.592
+     - 0.2%
+     - transistors, ``make power`` at 5324fd3
+   * - xpfd
+     - PFD
+     - 2.635
+     - 0.1%
+     - transistors, ``make power`` at 5324fd3
+   * - xsampler_q, xsampler_i
+     - samplers, Q and I
+     - 0.983, 0.973
+     - < 0.1% each
+     - transistors, ``make power`` at 5324fd3
+   * - xrefbuf
+     - reference buffer
+     - 0.680
+     - < 0.1%
+     - transistors, ``make power`` at 5324fd3
+   * - xgate
+     - pulse gate (kit AND2)
+     - 0.333
+     - < 0.1%
+     - transistors, ``make power`` at 5324fd3
+   * - xlevels
+     - preset levels
+     - 0.074
+     - < 0.1%
+     - transistors, ``make power`` at 5324fd3
+   * - xtimer
+     - pulse-width timer
+     - 0.009
+     - < 0.1%
+     - transistors, ``make power`` at 5324fd3
+   * - xlpf
+     - loop filter
+     - 0.003
+     - < 0.1%
+     - transistors, ``make power`` at 5324fd3
    * - total
+     -
      - 2295
+     - 100%
+     - transistors, ``make power`` at 5324fd3
 
-The string of the preset levels draws 1171 µA only while preset is high, so it does not appear in the locked figure. Power is given at the typical corner only, as the specification asks.
+The string of the preset levels draws 1171 µA only while preset is high (run not recorded), so it does not appear in the locked figure. The ring's 1.78 mW is close to the 1.83 mW that the osc bench measures for the core in band 3.
 
-Control logic
--------------
+Start-up and relock timing
+--------------------------
 
-The sequencer, the band and gain calibration, the lock detector and the APB registers are described in ``doc/logic.rst``. The figures below come from the logic (RTL in Icarus) closed around the model with each corner's block figures, in the model bench of the whole sign-off run in CI at commit 6824bc2. The transistor loop run holds the charge pump armed in its locked zone, as the logic leaves it after hand-off.
+Cold start
+~~~~~~~~~~
+
+After ``CTRL.EN`` is written, the sequencer raises vco_en, presets the filter to vmid and holds the counter in reset for 32 reference cycles, then calibrates, presets to the divide's predicted level and acquires. ``make ring-start`` raises vco_en 3 ns after the supply with no initial condition on the ring, in bands 0 and 15 at vctrl 0.375 V. The ring started in every case, at tt, ss and ff within 0.14 to 1.64 ns, and at the four crossings within 0.18 to 1.00 ns (transistors, ring of commit ee7e92f). In the whole crossings run at 50fb4bc the starts took 0.19 to 0.98 ns.
+
+``make lpf-preset`` starts the filter with C1 at 0 V and at 0.55 V and presets it (transistors, run not recorded). C1 comes within 5 mV of vmid after 158 to 177 ns at tt, 249 to 262 ns at ss and 88 to 106 ns at ff. That is longer than the 40 ns start state of the plan, so the preset is held through the band search. The open preset switches leak 6 nA at ss with vctrl at 0.55 V, 0.024 fC a reference cycle.
+
+Calibration sequence
+~~~~~~~~~~~~~~~~~~~~
+
+Calibration runs in this order, with preset held throughout:
+
+1. The pulse-width timer starts with the start state, and the reference cycles to its trip are stored as TP_COUNT (about 160 at tt). A timer that does not trip within 1023 cycles reads as all ones and counts as a failure of calibration.
+2. The band scan counts rising dclk edges over 8 reference cycles a band, upward from band 0 at vmid, with 3 cycles before each window. It stops at the first band whose count exceeds the N = 20 target of 80 and marks the bands above it unusable.
+3. For each divide, the band nearest 4N is counted on both dclk edges for 32 cycles at level code 12 and at code 4, with 8 cycles after each change of level. The difference is KCOUNT, and the counts and band go to LEVEL_COUNT.
+4. The gain, pump and level coders write GAIN_TABLE, PUMP_TABLE and LEVEL_TABLE, and the sequencer enters preset.
+
+A preset and its count take 44 cycles (176 ns). The cold-start figures below cover the whole sequence to a phase error under 10 ps, worst over N = 12 to 20.
+
+Relock
+~~~~~~
+
+A DIVIDE write in locked sets the new M with rstn low and presets the filter to the level predicted from the cold-start counts. A count within 2 of 4N confirms the band, and preset and rstn are released on one reference edge. A miss falls back to the search at vmid. C1 is held at the level through the pull-in, the boost then runs to the hand-off, and settle follows with no gm check, since the lock before the change proved gm. In CI at aeba323 the model bench entered preset 28 ns, acquire 204 ns and settle 472 ns after the divide write (model with logic).
 
 .. list-table::
    :header-rows: 1
@@ -381,44 +1068,225 @@ The sequencer, the band and gain calibration, the lock detector and the APB regi
      - tt
      - ss
      - ff
-     - Source
+     - Source, run
    * - cold start to 10 ps, worst N
+     - 3260 ns
+     - 3984 ns
+     - 3448 ns
+     - model with logic, CI at b85baa1
+   * - relock 16 to 20 and 20 to 16 to 10 ps, worst over first lags of 0.1 to 0.7 ns
+     - 632 ns
+     - 648 ns
+     - 732 ns
+     - model with logic, CI at b85baa1
+   * - cold start to 10 ps, worst N, fixed pump
      - 3.48 µs
      - 4.36 µs
      - 2.98 µs
-     - model with logic
-   * - relock 16 to 20 and 20 to 16, to 10 ps, worse direction
+     - model with logic, CI at 6824bc2
+   * - relock, worse direction, fixed pump
      - 964 ns
      - 1316 ns
      - 788 ns
-     - model with logic
-   * - bandwidth over N = 12 to 20, logic's own code
-     - 8.3 to 10.2 MHz
-     - 10.1 to 11.7 MHz
-     - 6.2 to 12.0 MHz
-     - model
-   * - peaking, worst N
-     - 0.29 dB
-     - 0.20 dB
-     - 0.52 dB
-     - model
-   * - gm trim code, N = 12 to 20
-     - 1, 2, 2, 2, 2
-     - 4, 5, 6, 7, 7
-     - 0, 0, 1, 1, 1
-     - logic
+     - model with logic, CI at 6824bc2
 
-Relock at ss misses the specification's 1.0 µs (1316 ns from N = 20 to 16), because the FLL with the present charge pump is underdamped on the slow bands there (``doc/failures.rst``). The trim saturates at code 7 at ss for N = 18 and 20, where the bandwidth is still 10.1 to 11.7 MHz, and sits at code 0 at ff for N = 12 and 14, where it is 6.2 and 6.4 MHz.
+With the fixed pump of 6824bc2, relock at ss missed the specification's 1.0 µs (1316 ns from N = 20 to 16), because that FLL was underdamped on the slow bands at ss (``doc/failures.rst``). The pump is now scaled by the logic's code, and CI at b85baa1 meets the relock row at every corner. The stretch of 500 ns is missed at every corner, and the goal of 2 µs of cold start is not met. The model bench at ff on 0e95ea6 gave a cold start of 3444 ns and a relock of 732 ns. The transistor loop run holds the charge pump armed in its locked zone, as the logic leaves it after hand-off.
 
-Review benches
---------------
+Wire-load sensitivity
+---------------------
 
-These run outside sign-off as make targets, on the schematic.
+Every figure in this manual carries the specification's estimate of 0.15 fF of wire load on each local net. The study doubles it to 0.30 fF on every local net and runs every row's bench at every corner with it. ``make wireload`` will run it and write the results to ``doc/wireload.rst``. The table is to be filled from that run. Until then the study is listed in ``signoff/pending`` as not run.
 
-``make ring-op`` prints the operating point of the loaded ring at ss 0.665 V, -40 and 125 °C, in bands 0 and 15 at vctrl 0.2 and 0.55 V. The tail sits at 0.18 to 0.46 V, the ring's common mode at 0.37 to 0.58 V and the pair has 33 to 168 mV above saturation. The fine-tune device is in triode at vctrl 0.55 V. At ss -40 °C, band 15 and vctrl 0.55 V the DC solution is latched, with 45 mV over saturation in one stage and 242 mV in the other. The ring oscillates from every start that the osc bench uses, but the latched state still exists.
+.. list-table::
+   :header-rows: 1
 
-``make deadzone`` drives the PFD and charge pump with the divided edge 0 to 30 ps outside each zone at tt, ss 125 °C and ff -40 °C. At zero phase error no qualified pulse and no charge appear at any corner. The acquire zone lies 40 to 55 ps above the PFD's reset overlap at every corner.
+   * - Row at 0.30 fF
+     - tt
+     - ss
+     - ff
+     - Source, run
+   * - range_low
+     -
+     -
+     -
+     -
+   * - range_high
+     -
+     -
+     -
+     -
+   * - band_overlap
+     -
+     -
+     -
+     -
+   * - lock
+     -
+     -
+     -
+     -
+   * - spur
+     -
+     -
+     -
+     -
+   * - power
+     -
+     -
+     -
+     -
+   * - model_agreement
+     -
+     -
+     -
+     -
+   * - iq_error
+     -
+     -
+     -
+     -
+   * - jitter
+     -
+     -
+     -
+     -
+   * - bandwidth
+     -
+     -
+     -
+     -
+   * - peaking
+     -
+     -
+     -
+     -
+   * - relock
+     -
+     -
+     -
+     -
+   * - cold_start
+     -
+     -
+     -
+     -
+   * - locked_count
+     -
+     -
+     -
+     -
+   * - locked_correction
+     -
+     -
+     -
+     -
+   * - cp_leakage
+     -
+     -
+     -
+     -
+   * - acquire_margin
+     -
+     -
+     -
+     -
+   * - gm_headroom
+     -
+     -
+     -
+     -
 
-``make lpf-preset`` starts the filter with C1 at 0 V and at 0.55 V and presets it. C1 comes within 5 mV of vmid after 158 to 177 ns at tt, 249 to 262 ns at ss and 88 to 106 ns at ff. That is longer than the 40 ns start state of the plan, so the preset must be held through the band search. The open preset switches leak 6 nA at ss with vctrl at 0.55 V, 0.024 fC a reference cycle.
+Logic area and slack
+--------------------
 
-``make divider`` runs div2, c2c and the counter from a differential source at the ring's amplitude. The chain divides correctly at 4 GHz with M = 8 and at 6.5 and 10 GHz with M = 7 at tt, and at 6.5 GHz with M = 7, 9 and 6 at ss 125 °C. div2 alone divides from 2 to 12 GHz at ss and ff. At ss, M = 8 and 10 failed with a reset shorter than five divided clocks and were not run again. The counter needs rstn low for at least five divided clocks after power-up and after every change of M.
+The control logic is taken through the kit's OpenROAD flow scripts and timed at the slow and fast corners with a 5% derate. ``make flow`` will run it and write the results to ``doc/flow.rst``. The flow gives setup_slack_ps, hold_slack_ps and the routing and DRC violations, which the rows setup_slack, hold_slack and route_violations judge, and the design area. The table is to be filled from that run. Until then the flow and its three rows are listed in ``signoff/pending`` as not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Source, run
+   * - setup_slack_ps
+     -
+     -
+     -
+   * - hold_slack_ps
+     -
+     -
+     -
+   * - violations
+     -
+     -
+     -
+   * - design area
+     -
+     -
+     -
+
+Bring-up API
+------------
+
+``bringup/obeliq.c`` with ``bringup/obeliq.h`` is the host's driver. ``make bringup`` builds it with g++ (``bringup/build.sh``) into ``build/bringup/libobeliq_bringup.so``, and ``bringup/obeliq_ctypes.py`` declares it for Python. Register access goes through two callbacks in an ``obeliq_bus`` (read and write, each returning non-zero for ``pslverr``), so the library has no bus of its own. Every entry returns 0 or a negative error code, and every wait is bounded by ``poll_limit``, a count of STATUS reads. A limit of 0 times out without a read. The header also gives the register offsets, the STATUS fields, the interrupt bits and the state codes.
+
+A normal bring-up is one call of ``obeliq_power_up`` with the wanted N, followed by ``obeliq_set_divide`` for each later change of N. The logic's self-checking testbench drives the bus through this library in Icarus (``make logic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Function
+   * - obeliq_power_up(bus, N, polls)
+     - checks N before any access, checks ID, writes DIVIDE, clears and enables every interrupt, sets CTRL.EN unless it is set, and waits for lock at N
+   * - obeliq_wait_lock(bus, polls)
+     - waits for LOCK at any N, fail or NO_BAND gives the no-band error, a lost reference its own error, and off returns at once
+   * - obeliq_set_divide(bus, N, polls)
+     - divide change, an invalid N is refused before any access, a refused write is reported busy, and a lock is awaited at the new N (in off the write only stores N)
+   * - obeliq_band_search(bus, polls)
+     - writes CTRL.RECAL with EN kept, then waits for lock
+   * - obeliq_recover_reference(bus, polls)
+     - waits for REF_LOST to clear, clears its interrupt and waits for lock
+   * - obeliq_read_status(bus, status)
+     - decodes STATUS into an ``obeliq_status`` struct, the pump scale included
+   * - obeliq_error_text(code)
+     - a short text for each code
+
+A register of the reference domain answers ``pslverr`` while the reference is lost, but IRQ_STATUS stays readable, so the library reads its REF_LOST bit to tell a lost reference from a bus fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Name
+     - Meaning
+   * - 0
+     - OBELIQ_OK
+     - success
+   * - -1
+     - OBELIQ_ERROR_ARGUMENT
+     - a null bus, callback or pointer
+   * - -2
+     - OBELIQ_ERROR_BUS
+     - bus error, a ``pslverr`` that is neither busy nor a lost reference
+   * - -3
+     - OBELIQ_ERROR_ID
+     - ID does not read 0x0B311C02
+   * - -4
+     - OBELIQ_ERROR_INVALID_DIVIDE
+     - N is not 12, 14, 16, 18 or 20
+   * - -5
+     - OBELIQ_ERROR_BUSY
+     - write refused because the sequencer is busy
+   * - -6
+     - OBELIQ_ERROR_TIMEOUT
+     - poll limit reached
+   * - -7
+     - OBELIQ_ERROR_NO_BAND
+     - no band (fail state or NO_BAND)
+   * - -8
+     - OBELIQ_ERROR_REFERENCE_LOST
+     - reference lost
+   * - -9
+     - OBELIQ_ERROR_OFF
+     - the sequencer is off
