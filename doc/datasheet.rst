@@ -21,7 +21,7 @@ A run is named by its bench and commit. "CI at b85baa1" is the whole ``signoff r
 Specification rows
 ~~~~~~~~~~~~~~~~~~
 
-The limits are those of ``signoff/obeliq.limits.toml`` and the project's own rows of ``signoff/obeliq.toml``. The figure is the worst corner's, with the other corners after it. CI at b85baa1 ended SIGNOFF OPEN, because the three flow rows are pending. Every other row that gates the sign-off met its limit, and the stretch rows, which gate nothing, are reported as they came out.
+The limits are those of ``signoff/obeliq.limits.toml`` and the project's own rows of ``signoff/obeliq.toml``. The figure is the worst corner's, with the other corners after it. CI at b85baa1 ended SIGNOFF OPEN, because the three flow rows were pending then. Every other row that gates the sign-off met its limit, and the stretch rows, which gate nothing, are reported as they came out.
 
 .. list-table::
    :header-rows: 1
@@ -136,11 +136,21 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - 0.92 (ss), tt 0.98, ff 0.99
      - transistors, gm bench, CI at b85baa1
      - met
-   * - setup_slack, hold_slack, route_violations
-     - ≥ 0 ps, ≥ 0 ps, 0
-     - none
-     - flow, not built
-     - pending
+   * - setup_slack
+     - ≥ 0 ps
+     - 17.8 ps (slow), fast 170.9 ps
+     - flow bench, make flow at 8119d99
+     - met
+   * - hold_slack
+     - ≥ 0 ps
+     - 19.4 ps (fast), slow 47.0 ps
+     - flow bench, make flow at 8119d99
+     - met
+   * - route_violations
+     - 0
+     - 0
+     - flow bench, make flow at 8119d99
+     - met
    * - pull_in (stretch)
      - ≤ 160 ns
      - 2.4 µs at ss, 9.5 µs at tt, no lock within 20 µs at ff
@@ -162,7 +172,7 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - estimate, CI at b85baa1
      - missed
 
-Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the three flow rows, the flow itself, the fourth planted fault (a slip in the layout step, which needs the flow), the wire-load study, and the time of CI (66.6 minutes at b85baa1, against the 60 minutes that the project keeps to and the 30 that it aims at).
+Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the time of CI (66.6 minutes at b85baa1, against the 60 minutes that the project keeps to and the 30 that it aims at).
 
 Pins
 ----
@@ -1199,7 +1209,7 @@ Every figure in this manual carries the specification's estimate of 0.15 fF of w
 Logic area and slack
 --------------------
 
-The control logic is taken through the kit's OpenROAD flow scripts and timed at the slow and fast corners with a 5% derate. ``make flow`` will run it and write the results to ``doc/flow.rst``. The flow gives setup_slack_ps, hold_slack_ps and the routing and DRC violations, which the rows setup_slack, hold_slack and route_violations judge, and the design area. The table is to be filled from that run. Until then the flow and its three rows are listed in ``signoff/pending`` as not built.
+The control logic is taken through the kit's OpenROAD flow scripts and timed on the routed block at the slow and fast corners of the kit's Liberty with a 5% derate, at the required clock rates (dclk at 327 ps, the reference, pclk and the pump pulses at 4000 ps) and with bounds on every crossing (``doc/flow.rst``). The figures come from the flow bench (``make flow``) at commit 8119d99, and not from transistors or the model.
 
 .. list-table::
    :header-rows: 1
@@ -1208,22 +1218,24 @@ The control logic is taken through the kit's OpenROAD flow scripts and timed at 
      - Slow corner
      - Fast corner
      - Source, run
-   * - setup_slack_ps
+   * - setup slack (row setup_slack, at least 0 ps)
+     - 17.8 ps
+     - 170.9 ps
+     - flow bench, make flow at 8119d99
+   * - hold slack (row hold_slack, at least 0 ps)
+     - 47.0 ps
+     - 19.4 ps
+     - flow bench, make flow at 8119d99
+   * - routing DRC and antenna violations (row route_violations, 0)
+     - 0
      -
+     - flow bench, make flow at 8119d99
+   * - design area of the standard cells
+     - 1580 µm² at 49% utilization
      -
-     -
-   * - hold_slack_ps
-     -
-     -
-     -
-   * - violations
-     -
-     -
-     -
-   * - design area
-     -
-     -
-     -
+     - flow bench, make flow at 8119d99
+
+The worst setup path is the dclk counter at the slow corner. ``plots/logic_layout.png`` shows the routed block.
 
 Bring-up API
 ------------

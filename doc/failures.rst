@@ -259,3 +259,8 @@ iq bench time at ff
 -------------------
 
 In a clean-clone CI run at d5a7c83 the iq bench at ff ran past its 20-minute limit, with the model and loop benches of three corners beside it. The bench ran the nominal ring, the reference buffer and the 30 seeds one after the other. These runs are independent, so the bench now runs three of them at once, each ngspice on one thread in its own folder, and keeps the band search serial. Alone on the machine the bench at ff took 231 s of wall time and 497 s of CPU time, and gave error_deg of 2.103 degrees (seed 6), the figure of the serial bench.
+
+Divider fit at ss with 0.30 fF
+------------------------------
+
+In the wire-load run at 91109bc (``make wireload``, 0.30 fF on each local net) the loop bench at ss stopped in its divider fit with "the dclk edges wander by more than 0.3 rad of ring phase", so none of its rows had a figure. In the last lock-search run div2 slipped until 3.9 ns, where the fit starts at 3 ns. Its last slip was a dclk period of 0.942 times two ring periods, which the fit's 10% test let through, and that edge sat 0.5 rad from the settled ones. At 0.15 fF the last slip comes before 3.5 ns and every later period is within 0.6% of two ring periods. The fit now takes only the dclk edges after div2's last slip, a period more than 2% away from two ring periods (``benches/behavioural.py``). On the lock-search runs of the ss loop bench at 0.15 fF at 43f6d6f the fit gives the same phase and delay as before to every digit. Rerun at d7dc45b with 0.30 fF, the loop bench at ss gave lock in 48 ns, a spur of -66.8 dBc, an agreement of 1.32% and a count of 16, every row met.

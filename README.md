@@ -40,13 +40,15 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | cp_leakage (own row) | ≤ 10 nA | 4.95 nA (ss); tt 0.87, ff 1.18 | transistors, pump bench in the model bench, CI | met |
 | acquire_margin (own row) | ≥ 1.2 | 1.355 (tt); ss 1.358, ff 1.356 | transistors, pump bench in the model bench, CI | met |
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI | met |
-| setup_slack, hold_slack, route_violations | ≥ 0 ps, 0 | none | flow | not built, pending |
+| setup_slack | ≥ 0 ps | 17.8 ps (slow); fast 170.9 | flow bench (kit's OpenROAD flow, OpenSTA on the routed block at the required rates), make flow at 8119d99 | met |
+| hold_slack | ≥ 0 ps | 19.4 ps (fast); slow 47.0 | flow bench, make flow at 8119d99 | met |
+| route_violations | 0 | 0 DRC, 0 antenna | flow bench, make flow at 8119d99 | met |
 | pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff | model, CI | missed, gates nothing |
 | relock_stretch | ≤ 500 ns | 732 ns (ff) | model with logic, CI | missed, gates nothing |
 | jitter_stretch | ≤ 3 ps | 2.36 ps (ff) | estimate, CI | met, gates nothing |
 | jitter_goal (own stretch) | ≤ 1.0 ps | 2.36 ps (ff) | estimate, CI | missed, gates nothing |
 
-The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with a pump kick before its first lock flag, repeated up to three times while the phase stays inside the near window (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at b85baa1 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range, with the failures that remain (listed in `signoff/pending`). `doc/power.rst` gives the power of each block at tt.
+The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with a pump kick before its first lock flag, repeated up to three times while the phase stays inside the near window (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at b85baa1 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range. `doc/flow.rst` gives the logic's layout and `plots/logic_layout.png` the routed block, and `doc/wireload.rst` every row at both wire loads. `doc/power.rst` gives the power of each block at tt.
 
 The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3984 ns at ss).
 
@@ -63,9 +65,9 @@ Two commands set up and run everything on a fresh machine of this kind, from the
 | `make lock` | installs the Python packages, then runs the transistor loop at TT (4 GHz, lock from the lock row's start), prints its figures and writes `plots/lock_tt.png` |
 | `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/obeliq.toml` whole, then prints the sign-off run's wall time |
 
-`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 80 minutes with JOBS=2), `make lock-deck CORNER=ss` (the lock row's start on the whole transistor deck, which the settling run stands in for, about an hour; its run at ss is in `doc/datasheet.rst`), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
+`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 86 minutes with JOBS=4), `make flow` (the control logic through the kit's OpenROAD flow into `build/flow`, timed at the slow and fast corners, printing setup_slack_ps, hold_slack_ps and violations and drawing `plots/logic_layout.png`, about 35 minutes), `make wireload JOBS=3` (every gating row's bench at every corner with 0.30 fF on each local net, about 70 minutes; `REFERENCE=build/signoff/obeliq/spec/values.csv` adds a sign-off run's figures beside them), `make lock-deck CORNER=ss` (the lock row's start on the whole transistor deck, which the settling run stands in for, about an hour; its run at ss is in `doc/datasheet.rst`), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
 
-The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, g++, Python 3.11 with numpy, scipy, python-control, matplotlib, pytest and cocotb, and `signoff`, the sign-off tool of this machine. `signoff run` compares the locked limits in `signoff/obeliq.limits.toml` with `../shared/lock` where it exists, runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, g++, OpenROAD with the kit's OpenROAD flow scripts in `$FLOW_HOME`, Python 3.11 with numpy, scipy, python-control, matplotlib, pytest, cocotb and klayout, and `signoff`, the sign-off tool of this machine. `signoff run` compares the locked limits in `signoff/obeliq.limits.toml` with `../shared/lock` where it exists, runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Layout
 
@@ -75,10 +77,11 @@ The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus 
 | `benches/` | the osc, iq, model (`model_bench.py`) and loop benches run by sign-off, the whole deck (`deck.py`), the block figures, the settling and locked runs that the loop bench takes, the whole-deck lock, and the review benches |
 | `benches/logic/` | the cocotb testbench of the logic closed around the model, the reset test, the synthesis check and their runner |
 | `rtl/` | the control logic in SystemVerilog, top `obeliq_ctrl` |
+| `flow/` | the logic's `config.mk` and SDC for the kit's OpenROAD flow scripts, and the sign-off timing script of the routed block |
 | `bringup/` | the C bring-up library and its ctypes declarations |
 | `obeliq/` | ngspice runs (`spice.py`), kit cells for ngspice (`kit.py`), the measurements (`measure.py`) and the phase-noise measurement (`noise.py`) |
 | `model/` | the phase-domain model of the loop, the per-cycle chip model that the logic closes around, the gain rule and the output phase noise through the closed loop |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, the logic's reference, the jitter estimate, the crossings, design review and design failures |
+| `doc/` | datasheet, the logic's reference and layout flow, the jitter estimate, the crossings, the wire-load study, design review and design failures |
 | `tests/` | unit tests, `cases/` with the inputs that the project writes, `faults/` with the planted bugs |
 | `plots/` | tuning curves and lock transient, with the runs that made them |
