@@ -172,7 +172,7 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - estimate, CI at b85baa1
      - missed
 
-Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the time of CI (66.6 minutes at b85baa1, against the 60 minutes that the project keeps to and the 30 that it aims at).
+Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the time of CI (76.8 minutes at c8d858d, against the 60 minutes that the project keeps to and the 30 that it aims at). That CI run ended SIGNOFF PASS.
 
 Pins
 ----
@@ -1105,106 +1105,87 @@ With the fixed pump of 6824bc2, relock at ss missed the specification's 1.0 µs 
 Wire-load sensitivity
 ---------------------
 
-Every figure in this manual carries the specification's estimate of 0.15 fF of wire load on each local net. The study doubles it to 0.30 fF on every local net and runs every row's bench at every corner with it. ``make wireload`` will run it and write the results to ``doc/wireload.rst``. The table is to be filled from that run. Until then the study is listed in ``signoff/pending`` as not run.
+Every figure in this manual carries the specification's estimate of 0.15 fF of wire load on each local net. With 0.30 fF on every local net, every gating row is still met at every corner (``make wireload`` at 91109bc, the loop bench at ss at d7dc45b, against the clean-clone CI at c8d858d). The table gives each row's worst corner at both loads. ``doc/wireload.rst`` holds every corner with its margins. The largest losses of margin are in relock at ff (124 ns left) and cold start at ss (768 ns left).
 
 .. list-table::
    :header-rows: 1
 
-   * - Row at 0.30 fF
-     - tt
-     - ss
-     - ff
-     - Source, run
+   * - Row
+     - At 0.15 fF
+     - At 0.30 fF
+     - Source
    * - range_low
-     -
-     -
-     -
-     -
+     - 2.535 GHz (ff, 125 °C)
+     - 2.534 GHz (ff, 125 °C)
+     - transistors, osc bench
    * - range_high
-     -
-     -
-     -
-     -
+     - 5.304 GHz (ss, 125 °C)
+     - 5.301 GHz (ss, 125 °C)
+     - transistors, osc bench
    * - band_overlap
-     -
-     -
-     -
-     -
+     - 41.75% (ff, 125 °C)
+     - 41.74% (ff, 125 °C)
+     - transistors, osc bench
    * - lock
-     -
-     -
-     -
-     -
+     - 68 ns (ff)
+     - 68 ns (ff)
+     - transistors (settling run), loop bench
    * - spur
-     -
-     -
-     -
-     -
+     - -71.5 dBc (ff)
+     - -66.8 dBc (ss)
+     - transistors, locked run
    * - power
-     -
-     -
-     -
-     -
+     - 2.285 mW (tt)
+     - 2.292 mW (tt)
+     - transistors, locked run
    * - model_agreement
-     -
-     -
-     -
-     -
+     - 6.54% (ff)
+     - 7.11% (ff)
+     - model against the settling run
    * - iq_error
-     -
-     -
-     -
-     -
+     - 2.11° (ss)
+     - 2.37° (ss)
+     - transistors, iq bench, 30 seeds
    * - jitter
-     -
-     -
-     -
-     -
+     - 2.37 ps (ff)
+     - 2.34 ps (ff)
+     - estimate, model bench
    * - bandwidth
-     -
-     -
-     -
-     -
+     - 6.18 to 11.96 MHz
+     - 6.27 to 12.14 MHz
+     - model
    * - peaking
-     -
-     -
-     -
-     -
+     - 0.52 dB (ff)
+     - 0.51 dB (ff)
+     - model
    * - relock
-     -
-     -
-     -
-     -
+     - 732 ns (ff)
+     - 876 ns (ff)
+     - model with logic
    * - cold_start
-     -
-     -
-     -
-     -
+     - 3932 ns (ss)
+     - 4232 ns (ss)
+     - model with logic
    * - locked_count
-     -
-     -
-     -
-     -
+     - 16
+     - 16
+     - transistors, locked run
    * - locked_correction
-     -
-     -
-     -
-     -
+     - 0.843 (ff)
+     - 0.825 (ff)
+     - transistors, locked run
    * - cp_leakage
-     -
-     -
-     -
-     -
+     - 4.95 nA (ss)
+     - 4.95 nA (ss)
+     - transistors, pump bench
    * - acquire_margin
-     -
-     -
-     -
-     -
+     - 1.355 (tt)
+     - 1.380 (ff)
+     - transistors, pump bench
    * - gm_headroom
-     -
-     -
-     -
-     -
+     - 0.92 (ss)
+     - 0.92 (ss)
+     - transistors, gm bench
 
 Logic area and slack
 --------------------

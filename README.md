@@ -15,7 +15,7 @@ obeliq_ctrl (ref domain) ─ band, M, g, ps, pl, preset, fll_en, dz_sel, boost_e
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit b85baa1 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2644 s and the fault phase 1330 s, the sign-off 3975 s of wall time and 373 CPU-minutes, and the whole `.ci/run` 3995 s (66.6 minutes).
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit c8d858d with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2902 s and the fault phase 1684 s, the sign-off 4587 s of wall time and 512 CPU-minutes, and the whole `.ci/run` 4607 s (76.8 minutes). The flow rows come from the flow bench in that run, which gave the figures of `make flow` at 8119d99 exactly.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -24,15 +24,15 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | band_overlap | ≥ 30% | 41.8% (ff, 125 °C) | transistors, osc bench, CI | met |
 | lock_tt | ≤ 160 ns | 64 ns | transistors (settling run), loop bench, CI | met |
 | lock | ≤ 160 ns | 68 ns (ff); tt 64, ss 48 | transistors (settling run), loop bench, CI | met |
-| spur | ≤ -33 dBc | -71.5 dBc (ff); tt -77.0, ss -72.8 | transistors, locked run, CI | met |
-| power | ≤ 20 mW at tt | 2.30 mW | transistors, locked run, CI | met |
-| model_agreement | ≤ 20% | 7.14% (ff); tt 3.40%, ss 0.78% | model with the gm charge characteristic against the settling run, CI | met |
+| spur | ≤ -33 dBc | -71.5 dBc (ff); tt -77.1, ss -72.7 | transistors, locked run, CI | met |
+| power | ≤ 20 mW at tt | 2.29 mW | transistors, locked run, CI | met |
+| model_agreement | ≤ 20% | 6.54% (ff); tt 3.58%, ss 0.78% | model with the gm charge characteristic against the settling run, CI | met |
 | iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI | met |
-| jitter | ≤ 4 ps rms | 2.36 ps (ff); tt 1.71, ss 1.31 | estimate, model bench, CI | met |
+| jitter | ≤ 4 ps rms | 2.37 ps (ff); tt 1.71, ss 1.31 | estimate, model bench, CI | met |
 | bandwidth | 5 to 15 MHz | 6.18 to 11.96 MHz (ff); tt 8.33 to 10.16, ss 9.33 to 11.70 | model, logic's own code, CI | met |
 | peaking | ≤ 1.5 dB | 0.52 dB (ff); tt 0.29, ss 0.21 | model, logic's own code, CI | met |
 | relock | ≤ 1000 ns | 732 ns (ff); tt 632, ss 648 | model with logic, worst over first lags of 0.1 to 0.7 ns, CI | met |
-| cold_start | ≤ 5000 ns | 3984 ns (ss); tt 3260, ff 3448 | model with logic, CI | met |
+| cold_start | ≤ 5000 ns | 3932 ns (ss); tt 3268, ff 3444 | model with logic, CI | met |
 | logic_bench | 0 | 0 failures, 0 listed misses | logic, cocotb in Icarus, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic, Icarus, CI | met |
 | locked_count (own row) | 16 | 16 at every corner | transistors, locked run, CI | met |
@@ -40,21 +40,21 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | cp_leakage (own row) | ≤ 10 nA | 4.95 nA (ss); tt 0.87, ff 1.18 | transistors, pump bench in the model bench, CI | met |
 | acquire_margin (own row) | ≥ 1.2 | 1.355 (tt); ss 1.358, ff 1.356 | transistors, pump bench in the model bench, CI | met |
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI | met |
-| setup_slack | ≥ 0 ps | 17.8 ps (slow); fast 170.9 | flow bench (kit's OpenROAD flow, OpenSTA on the routed block at the required rates), make flow at 8119d99 | met |
-| hold_slack | ≥ 0 ps | 19.4 ps (fast); slow 47.0 | flow bench, make flow at 8119d99 | met |
-| route_violations | 0 | 0 DRC, 0 antenna | flow bench, make flow at 8119d99 | met |
+| setup_slack | ≥ 0 ps | 17.8 ps (slow); fast 170.9 | flow bench (kit's OpenROAD flow, OpenSTA on the routed block at the required rates), CI | met |
+| hold_slack | ≥ 0 ps | 19.4 ps (fast); slow 47.0 | flow bench, CI | met |
+| route_violations | 0 | 0 DRC, 0 antenna | flow bench, CI | met |
 | pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff | model, CI | missed, gates nothing |
 | relock_stretch | ≤ 500 ns | 732 ns (ff) | model with logic, CI | missed, gates nothing |
-| jitter_stretch | ≤ 3 ps | 2.36 ps (ff) | estimate, CI | met, gates nothing |
-| jitter_goal (own stretch) | ≤ 1.0 ps | 2.36 ps (ff) | estimate, CI | missed, gates nothing |
+| jitter_stretch | ≤ 3 ps | 2.37 ps (ff) | estimate, CI | met, gates nothing |
+| jitter_goal (own stretch) | ≤ 1.0 ps | 2.37 ps (ff) | estimate, CI | missed, gates nothing |
 
 The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with a pump kick before its first lock flag, repeated up to three times while the phase stays inside the near window (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at b85baa1 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range. `doc/flow.rst` gives the logic's layout and `plots/logic_layout.png` the routed block, and `doc/wireload.rst` every row at both wire loads. `doc/power.rst` gives the power of each block at tt.
 
-The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.36 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3984 ns at ss).
+The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.37 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3932 ns at ss).
 
-The whole CI run took 66.6 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). The loop bench took 40 to 42 minutes a corner, most of it in the settling run of 160 ns, which runs every block but the ring and the dividers as transistors and needs about 25 minutes at ss on a quiet core at its 2.5 ps step limit; larger limits stopped at the ff reference edges (`doc/failures.rst`). The lock search now runs its first three voltages at once, the settling and locked placements need no run to confirm them, and the locked run ends clear of the reference's breakpoints, where it used to stop under KLU at its last point and run again. The fault phase took 1330 s, against 790 s at 3b197a3.
+The whole CI run took 76.8 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). The loop bench took 42 to 43 minutes a corner, the flow bench 33, the model bench 20 to 23, the iq bench 9 to 11 and the osc bench 3 to 6, all at once on the 8 cores. Alone on the machine the loop bench takes about 25 minutes at ss, of which the settling run of 160 ns takes 16 to 17 after a lock search of 4 and placements of about 3. That run keeps every block but the ring and the dividers as transistors and cannot take larger steps at the reference edges (`doc/failures.rst`, four attempts). The fault phase took 1684 s, against 1330 s at b85baa1, because the planted constraint slip takes the logic through the whole flow again.
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF OPEN with exit 0: the spec check was OPEN (21 of 24 items, the three flow rows pending), and all four planted faults were caught. Only SIGNOFF PASS is signed off.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF PASS: the spec check passed all 24 items and the fault check caught all five planted faults. Only SIGNOFF PASS is signed off. The time of CI is the one item left in `signoff/pending`, which the sign-off run does not judge.
 
 ## Use
 
