@@ -29,11 +29,17 @@ MAX_STEP_PS = 2.5
 # a paced deck steps at up to PACED_STEP_PS away from the reference edges. Within about 80 ps after an edge the
 # samplers' window, the window comparators and the flip-flops switch, and a step of 3.3 ps or more there can fail
 # Newton and end the run on its time step, so the pace holds the step near 2.5 ps from 50 ps before each
-# edge to 250 ps after it
-PACED_STEP_PS = 5.0
+# edge to 250 ps after it. At 10 and 20 ps the runs also stopped 0.35 to 0.75 ns after a rising edge, as gm's
+# pulse ends, and in the supply's rise, so a slower burst holds about 5 ps over the pulse and one more the rise
+PACED_STEP_PS = 20.0
 PACE_HZ = 55e9
 PACE_LEAD = 100e-12
 PACE_SHARPNESS = 42
+PACE_PULSE_HZ = 27.5e9
+PACE_PULSE_LEAD = 400e-12
+PACE_PULSE_SHARPNESS = 20
+PACE_START = 0.8e-9
+PACE_START_WIDTH = 0.6e-9
 RING_START = {"vip": 0.52, "vin": 0.46}
 # the div2 squarers take about 4 ns to reach their bias, and the counter needs a clean dclk before this edge
 FIRST_EDGE = 9e-9
@@ -94,13 +100,21 @@ def pace_lines(ref_delay):
 
     A sine and a cosine burst at PACE_HZ, each on its own capacitor, rise
     about every rising and falling edge of the reference, centred PACE_LEAD
-    after it, and fall below the charge tolerance between edges. Neither node
-    touches the chip.
+    after it, and fall below the charge tolerance between edges. A pair at
+    PACE_PULSE_HZ rises over gm's pulse after each rising edge, and a third
+    pair over the supply's rise. No node touches the chip.
     """
-    window = (f"exp(-{PACE_SHARPNESS}*(1-cos(2*pi*(time-{(ref_delay + PACE_LEAD) * 1e12:.4f}p)/"
-              f"{T_REF / 2 * 1e12:.4f}p)))")
-    return "\n".join(f"bpace_{name} pace_{name} 0 v={wave}(2*pi*{PACE_HZ:.6g}*time)*{window}\n"
-                     f"cpace_{name} pace_{name} 0 1p" for name, wave in (("s", "sin"), ("c", "cos")))
+    def window(lead, sharpness, period):
+        return (f"exp(-{sharpness}*(1-cos(2*pi*(time-{(ref_delay + lead) * 1e12:.4f}p)/"
+                f"{period * 1e12:.4f}p)))")
+
+    start = f"exp(-((time-{PACE_START * 1e12:.1f}p)/{PACE_START_WIDTH * 1e12:.1f}p)^2)"
+    bursts = (("", PACE_HZ, window(PACE_LEAD, PACE_SHARPNESS, T_REF / 2)),
+              ("pulse", PACE_PULSE_HZ, window(PACE_PULSE_LEAD, PACE_PULSE_SHARPNESS, T_REF)),
+              ("start", PACE_HZ, start))
+    return "\n".join(f"bpace{tag}_{name} pace{tag}_{name} 0 v={wave}(2*pi*{hz:.6g}*time)*{shape}\n"
+                     f"cpace{tag}_{name} pace{tag}_{name} 0 1p"
+                     for tag, hz, shape in bursts for name, wave in (("s", "sin"), ("c", "cos")))
 
 
 def whole_deck(folder, band, code, pump, v_c1, v_ctrl, ref_delay, stop_ns, open_loop=False, ring_ic=None,
