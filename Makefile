@@ -5,7 +5,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model lock-deck logic bringup synth test pytest signoff pending ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power flow wireload clean
+.PHONY: all deps lock osc model lock-deck logic bringup synth test pytest signoff pending svmodel ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power flow wireload clean
 
 all: lock
 
@@ -33,6 +33,9 @@ bringup:
 
 logic: deps bringup
 	$(PYTHON) benches/logic/runner.py logic build/logic
+
+svmodel: deps
+	$(PYTHON) benches/svmodel.py build/svmodel
 
 synth:
 	$(PYTHON) benches/logic/synth.py build/synth
