@@ -163,7 +163,7 @@ def clock_lines(run, t_ref):
     name = f"clock_{run['n']}"
     hz = clock["rises"] / (CLOCK_CYCLES * t_ref)
     lines = [f"{name} = {hz / 1e9:.4f} GHz, I to Q {clock['quadrature_deg']:.3f} deg, "
-             f"clk_i {clock['offset_ps']:+.2f} ps from ref_in"]
+             f"clk_i {clock['offset_ps']:+.2f} ps behind ref_in"]
     misses = 0
     if clock["rises"] != CLOCK_CYCLES * run["n"]:
         misses += 1

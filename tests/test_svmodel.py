@@ -97,7 +97,7 @@ def test_comparison_misses_an_unlocked_run_other_codes_or_other_runs():
 def test_comparison_misses_a_wrong_output_clock():
     lines, misses = svmodel.compare(model_side([3212.0]), reference([3212.0]))
     assert misses == 0
-    assert "clock_16 = 4.0000 GHz, I to Q 90.000 deg, clk_i -0.08 ps from ref_in" in lines
+    assert "clock_16 = 4.0000 GHz, I to Q 90.000 deg, clk_i -0.08 ps behind ref_in" in lines
     assert svmodel.compare(model_side([3212.0], rises=512), reference([3212.0]))[1] == 1
     assert svmodel.compare(model_side([3212.0], quadrature_deg=91.0), reference([3212.0]))[1] == 1
 

@@ -79,15 +79,19 @@ module obeliq_tb;
 
   always @(posedge clk_q) q_lag = $realtime - i_rise;
 
+  // The count starts and stops an eighth of a ring period after a reference edge, because
+  // in lock clk_i rises within a picosecond of ref_in and an edge on the boundary counts either way.
   task automatic clock_figures(input int divide);
     longint start;
     real period, offset;
     @(posedge ref_in);
+    #(2 * REF_HALF / (8 * divide));
     start = i_rises;
     repeat (CLOCK_CYCLES) @(posedge ref_in);
+    #(2 * REF_HALF / (8 * divide));
     period = CLOCK_CYCLES * 2 * REF_HALF / (i_rises - start);
-    offset = $realtime - i_rise;
-    if (offset > period / 2) offset = offset - period;
+    offset = i_rise - ($realtime - 2 * REF_HALF / (8 * divide));
+    if (offset < -period / 2) offset = offset + period;
     $fdisplay(out, "clock %0d %0d %.4f %.4f", divide, i_rises - start, 360.0 * q_lag / period, offset);
   endtask
 
