@@ -193,9 +193,9 @@ def reference(folder, figures, divides):
     environment = {"OBELIQ_LIBRARY": str(library), "OBELIQ_FIGURES": str(Path(figures).resolve()),
                    "OBELIQ_SVMODEL_DIVIDES": ",".join(str(n) for n in divides),
                    "OBELIQ_SVMODEL_RESULTS": str(output)}
-    failed = runner.failed_cases(runner.parse_results(runner.simulate(folder, "test_svmodel", environment)))
+    failed = runner.failed_cases(runner.parse_results(runner.simulate(folder, "svmodel_reference", environment)))
     if failed:
-        raise RuntimeError(f"the closure around model.chip failed its own checks, see {folder}/test_svmodel.log")
+        raise RuntimeError(f"the closure around model.chip failed its own checks, see {folder}/svmodel_reference.log")
     return output
 
 
