@@ -87,7 +87,9 @@ def main(arguments=None):
     path = Path(options.figures)
     with open(path) as handle:
         params = from_figures(json.load(handle))
-    Path(options.out).write_text(include(params, source_name(path)))
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(include(params, source_name(path)))
     return 0
 
 
