@@ -30,14 +30,16 @@ MAX_STEP_PS = 2.5
 # samplers' window, the window comparators and the flip-flops switch, and a step of 3.3 ps or more there can fail
 # Newton and end the run on its time step, so the pace holds the step near 2.5 ps from 50 ps before each
 # edge to 250 ps after it. At 10 and 20 ps the runs also stopped 0.35 to 0.75 ns after a rising edge, as gm's
-# pulse ends, and in the supply's rise, so a slower burst holds about 5 ps over the pulse and one more the rise
+# pulse ends, and in the supply's rise, and the ring's crossing ahead of each rising edge, which the phase error
+# is read from, was interpolated over steps of up to 20 ps. A slower burst with a flat top therefore holds about
+# 5 ps from 150 ps before each rising edge to 750 ps after it, and one more the supply's rise
 PACED_STEP_PS = 20.0
 PACE_HZ = 55e9
 PACE_LEAD = 100e-12
 PACE_SHARPNESS = 42
 PACE_PULSE_HZ = 27.5e9
-PACE_PULSE_LEAD = 400e-12
-PACE_PULSE_SHARPNESS = 20
+PACE_PULSE_LEAD = 300e-12
+PACE_PULSE_SHARPNESS = 12
 PACE_START = 0.8e-9
 PACE_START_WIDTH = 0.6e-9
 RING_START = {"vip": 0.52, "vin": 0.46}
@@ -100,17 +102,18 @@ def pace_lines(ref_delay):
 
     A sine and a cosine burst at PACE_HZ, each on its own capacitor, rise
     about every rising and falling edge of the reference, centred PACE_LEAD
-    after it, and fall below the charge tolerance between edges. A pair at
-    PACE_PULSE_HZ rises over gm's pulse after each rising edge, and a third
-    pair over the supply's rise. No node touches the chip.
+    after it, and fall below the charge tolerance between edges. A flat-topped
+    pair at PACE_PULSE_HZ spans the ring's crossing ahead of each rising edge
+    and gm's pulse after it, and a third pair the supply's rise. No node
+    touches the chip.
     """
-    def window(lead, sharpness, period):
+    def window(lead, sharpness, period, power=""):
         return (f"exp(-{sharpness}*(1-cos(2*pi*(time-{(ref_delay + lead) * 1e12:.4f}p)/"
-                f"{period * 1e12:.4f}p)))")
+                f"{period * 1e12:.4f}p)){power})")
 
     start = f"exp(-((time-{PACE_START * 1e12:.1f}p)/{PACE_START_WIDTH * 1e12:.1f}p)^2)"
     bursts = (("", PACE_HZ, window(PACE_LEAD, PACE_SHARPNESS, T_REF / 2)),
-              ("pulse", PACE_PULSE_HZ, window(PACE_PULSE_LEAD, PACE_PULSE_SHARPNESS, T_REF)),
+              ("pulse", PACE_PULSE_HZ, window(PACE_PULSE_LEAD, PACE_PULSE_SHARPNESS, T_REF, "^2")),
               ("start", PACE_HZ, start))
     return "\n".join(f"bpace{tag}_{name} pace{tag}_{name} 0 v={wave}(2*pi*{hz:.6g}*time)*{shape}\n"
                      f"cpace{tag}_{name} pace{tag}_{name} 0 1p"

@@ -213,6 +213,10 @@ A trace of the stop at ff with a 5 ps limit, with every node saved from 10.95 ns
 
 Two serial steps ahead of the settling run were moved. gm's charge run at the lock voltage gave the gm input offset and the model's settling before any placement run started, although only the placement runs' readings need them, so it now runs in the detector's slot beside the first placement runs of the settling and locked runs, which read its figures after their first run. The band search of the operating point ran one osc run after another, and now runs the next middle of its bisection with both middles that can follow it at once, before the pulser and the preset levels. The runs and their decks are the same, and a band run ahead that fails is dropped and run again only if the bisection reaches it. At ss the bench took 25.9 minutes at 43f6d6f (``/work/exp/loopspeed/ss_before``) and 25.2 minutes at f314e26 (``ss_after``), with every printed figure and every line of the log the same (lock_ns 48, spur_dbc -72.71, power_mw 2.642, agreement_pct 0.7794, pump_charge_fc 0.00137, qualified_pulses 0, divide_count 16, correction_ratio 0.9561) and ``compare.json`` identical. The operating point fell from 67 to 45 s and the gm run's 38 s left the path, but the second run was made with three other loop benches on the machine (a load of about 13 on 8 cores against about 5 at the start of the first), and its placement runs took 2.0 and 1.9 minutes against 1.4 each. The settling run started 8.9 minutes into the second run and 8.6 into the first, and took 16.3 and 17.4 minutes on the same 38446 points. The bench therefore stays over the 20 minutes asked. The settling run alone takes 16 to 17 minutes on this machine, and the lock search (4 minutes in two rounds) and the placement runs (2.8 minutes or more) must come before it, so scheduling alone cannot bring the bench under 20 minutes. ff was not run with these changes.
 
+A fifth attempt raised the settling run's step limit away from the edges to 20 ps. With the 55 GHz pace alone the decks stopped on their time step, at ff in the supply's rise (0.49 ns) and at ss 0.34 ns after the first rising edge, and with a 10 ps limit 0.39 ns after a rising edge at ss and 0.50 ns after one at ff, every stop naming ref_in. These stops come as gm's pulse ends, where no burst held the step. A second pair of bursts at 27.5 GHz over each rising edge's gm pulse and a third at 55 GHz over the supply's rise let 30 ns of the ss and ff decks run through, and in whole loop benches at bde4c60, run at the three corners at once, the settling runs took 22105 to 22163 points against 38446 and none stopped. The loop's state agreed with a 5 ps run of the same ss deck within 4 µV on vctrl and 0.042 ps of ring phase at every reference edge, but the printed phase errors differed by up to 0.39 ps, and lock_ns moved from 64 to 68 ns at tt and from 68 to 64 ns at ff. The error is read from the ring's rising crossing nearest each reference edge, which lies 57 to 118 ps ahead of it, and there the steps were 16 to 20 ps, so the crossing was interpolated over a coarse grid. The burst over gm's pulse now has a flat top from 150 ps before each rising edge to 750 ps after it, which puts 2.6 to 5 ps steps on that crossing. Run from the loop bench's own decks at the three corners at once, the settling runs then took 26222 to 26243 points and 13.4 to 13.7 minutes, none stopped, and at ss the phase errors at the 38 edges agree with the 5 ps run within 0.066 ps (0.021 ps rms) and vctrl within 0.9 µV, as the 5 ps pace agreed with 2.5 ps. The 5 ps run of the same deck took 17.4 minutes beside other runs.
+
+The settling run is then no longer the long pole of the loop bench. In the runs at bde4c60 the locked run, ten reference cycles of the whole transistor deck at the 2.5 ps limit that the transistor ring needs, took 15.3 minutes at ss and ended after the settling run, and the bench took 27 to 30 minutes a corner with the three corners, a model bench and a flow run on the machine. The operating point, the lock search and the placement runs (about 9 minutes at ss alone) come before the locked run, so the bench stays over the 20 minutes asked.
+
 gm check at the crossing ss_passives_low
 ----------------------------------------
 

@@ -195,25 +195,55 @@ def test_find_lock_voltage_without_the_target_in_reach_raises(monkeypatch):
 
 def test_pace_lines_centre_a_burst_after_every_reference_edge():
     lines = deck.pace_lines(deck.FIRST_EDGE).splitlines()
-    assert [line.split()[0] for line in lines] == ["bpace_s", "cpace_s", "bpace_c", "cpace_c"]
+    assert [line.split()[0] for line in lines] == [
+        "bpace_s", "cpace_s", "bpace_c", "cpace_c", "bpacepulse_s", "cpacepulse_s", "bpacepulse_c", "cpacepulse_c",
+        "bpacestart_s", "cpacestart_s", "bpacestart_c", "cpacestart_c"]
     assert all(" 0 " in line and "xdut" not in line for line in lines)
     centre = (deck.FIRST_EDGE + deck.PACE_LEAD) * 1e12
     spacing = deck.T_REF / 2 * 1e12
     for line in lines[0], lines[2]:
         assert f"(time-{centre:.4f}p)/{spacing:.4f}p" in line
+    pulse = (deck.FIRST_EDGE + deck.PACE_PULSE_LEAD) * 1e12
+    for line in lines[4], lines[6]:
+        assert f"(time-{pulse:.4f}p)/{deck.T_REF * 1e12:.4f}p" in line
+        assert f"{deck.PACE_PULSE_HZ:.6g}*time" in line
 
 
-def test_pace_window_is_open_at_the_edges_and_shut_between_them():
-    line = deck.pace_lines(deck.FIRST_EDGE).splitlines()[0]
-    expression = re.sub(r"([0-9.]+)p\b", r"(\1e-12)", line.split("*time)*", 1)[1])
+def burst_window(line):
+    expression = re.sub(r"([0-9.]+)p\b", r"(\1e-12)", line.split("*time)*", 1)[1]).replace("^", "**")
 
     def window(time):
         return eval(expression, dict(exp=np.exp, cos=np.cos, pi=np.pi, time=time))
 
+    return window
+
+
+def test_pace_window_is_open_at_the_edges_and_shut_between_them():
+    window = burst_window(deck.pace_lines(deck.FIRST_EDGE).splitlines()[0])
     assert window(deck.FIRST_EDGE + deck.PACE_LEAD + deck.T_REF / 2) == pytest.approx(1.0)
     assert window(deck.FIRST_EDGE + deck.T_REF) == pytest.approx(window(deck.FIRST_EDGE))
     assert window(deck.FIRST_EDGE) > 0.1
     assert window(deck.FIRST_EDGE + 3 * deck.T_REF / 4) < 1e-6
+
+
+def test_pulse_window_covers_gm_pulse_after_rising_edges_only():
+    window = burst_window(deck.pace_lines(deck.FIRST_EDGE).splitlines()[4])
+    rising = deck.FIRST_EDGE + deck.T_REF
+    assert window(rising + deck.PACE_PULSE_LEAD) == pytest.approx(1.0)
+    assert window(rising - 150e-12) > 0.4
+    assert window(rising + 100e-12) > 0.9
+    assert window(rising + 750e-12) > 0.4
+    assert window(rising + deck.PACE_PULSE_LEAD + 1e-9) < 1e-4
+    assert window(rising + deck.T_REF / 2) < 1e-6
+    assert window(rising + deck.T_REF / 2 + deck.PACE_PULSE_LEAD) < 1e-6
+
+
+def test_start_window_covers_the_supply_rise_and_shuts_before_the_first_edge():
+    window = burst_window(deck.pace_lines(deck.FIRST_EDGE).splitlines()[8])
+    assert window(deck.PACE_START) == pytest.approx(1.0)
+    assert window(0.5e-9) > 0.5
+    assert window(3e-9) < 1e-3
+    assert window(deck.FIRST_EDGE - 50e-12) < 1e-30
 
 
 def test_solver_label_names_each_fallback_of_a_whole_deck_run():
