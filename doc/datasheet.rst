@@ -16,7 +16,7 @@ Every figure in this manual names its source and its run. Nothing is drawn, so n
 - model with logic: the RTL in Icarus closed around that model.
 - estimate: the jitter estimate of ``doc/noise.rst``, built from ``.noise`` and the impulse sensitivity function.
 
-A run is named by its bench and commit. "CI at c8d858d" is the whole ``signoff run signoff/obeliq.toml`` of ``.ci/run`` on a clean clone of commit c8d858d, the latest whole sign-off run (README.md), and "release check at c8d858d" is ``signoff run signoff/obeliq.toml --release`` on the same clone. "CI at b85baa1", "CI at 3b197a3" and "CI at 6824bc2" are earlier whole sign-off runs of the same kind. The circuits did not change between b85baa1 and c8d858d except for the div2 loads (4ef5292). Design values are marked as such, and a figure whose run was not recorded says so.
+A run is named by its bench and commit. "CI at c8d858d" is the whole ``signoff run signoff/obeliq.toml`` of ``.ci/run`` on a clean clone of commit c8d858d, the latest whole sign-off run (README.md), and "release check at f3c62cd" is ``signoff run signoff/obeliq.toml --release`` on a clean clone of commit f3c62cd. Between c8d858d and f3c62cd no circuit, RTL or flow file changed, and the settling run of the loop bench took its longer steps away from the reference edges (``doc/failures.rst``). "CI at b85baa1", "CI at 3b197a3" and "CI at 6824bc2" are earlier whole sign-off runs of the same kind. The circuits did not change between b85baa1 and c8d858d except for the div2 loads (4ef5292). Design values are marked as such, and a figure whose run was not recorded says so.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -558,13 +558,13 @@ The ring core is sized for phase noise. Every device and capacitor of the first-
      - transistors, osc bench, run not recorded
    * - K_VCO at 4 GHz, present ring, about the lock voltage
      - 2.90 GHz/V at tt (band 3), 1.27 GHz/V at ss (band 7), 5.86 GHz/V at ff (band 1)
-     - transistors, lock search of the loop bench, release check at c8d858d
+     - transistors, lock search of the loop bench, release check at f3c62cd
    * - K_VCO at 4 GHz, first-cut ring
      - 2.3 to 2.7 GHz/V at tt in band 3, 1.0 GHz/V at ss, 4.5 to 5 GHz/V at ff
      - transistors, osc bench of the first loop (``doc/failures.rst``), run not recorded
    * - ring common mode and amplitude at 4 GHz, locked
      - 0.538 and 0.280 V at tt, 0.500 and 0.282 V at ss, 0.574 and 0.273 V at ff
-     - transistors, lock search of the loop bench, release check at c8d858d
+     - transistors, lock search of the loop bench, release check at f3c62cd
 
 The band span was set from the osc bench at ss and ff at both temperature ends. The lowest band reaches under 3.0 GHz and the highest over 5.0 GHz at every corner and temperature, and adjacent bands overlap by at least 41.8% of a step. K_VCO moves by more than 10:1 over the bands and corners, which the gain calibration takes up (Loop).
 
@@ -589,10 +589,10 @@ Loop parameters
      - design value, ``circuits/lpf.sp``
    * - gm pulse width Tp
      - 0.498 ns at tt, 0.541 ns at ss, 0.412 ns at ff
-     - transistors, pulser bench in the loop bench's block figures, release check at c8d858d
+     - transistors, pulser bench in the loop bench's block figures, release check at f3c62cd
    * - full-scale gm·Tp at the ring's common mode, vctrl 0.2 to 0.55 V
      - 10.82 to 11.07 fC/V at tt (0.536 V), 9.24 to 10.02 fC/V at ss (0.501 V), 11.37 to 11.48 fC/V at ff (0.572 V)
-     - transistors, gm bench in the model bench, release check at c8d858d
+     - transistors, gm bench in the model bench, release check at f3c62cd
    * - charge-pump current Icp at scale code s
      - (1 + s)·5.87 µA up and (1 + s)·5.84 µA down at tt (5.9 to 93.7 µA), 5.6 to 90.1 µA at ss
      - transistors, pump bench (``benches/fll.py``) in the model bench at 37c57c0
@@ -607,20 +607,20 @@ Loop parameters
      - transistors, pump bench, whole crossings run at 50fb4bc
    * - dead zones, acquire and locked
      - 146 and 775 ps at tt, 208 and 779 ps at ss, 105 and 777 ps at ff
-     - transistors, pump bench in the model bench, release check at c8d858d
+     - transistors, pump bench in the model bench, release check at f3c62cd
    * - zones at two crossings
      - locked 605 ps at ff 125 °C 0.665 V, acquire 206 ps and locked 591 ps at ss with R and C at -20%
      - transistors, pump bench of the rebuilt pump, run not recorded
    * - PFD reset overlap
      - 107 ps at tt, 152 ps at ss, 76 ps at ff
-     - transistors, pump bench in the model bench, release check at c8d858d
+     - transistors, pump bench in the model bench, release check at f3c62cd
    * - acquire zone over the reset overlap (row acquire_margin)
      - 1.355 at tt, 1.358 at ss, 1.356 at ff
      - transistors, pump bench in the model bench, CI at c8d858d
 
 The acquire zone is a replica of the PFD's reset path, so it follows the overlap and not cfactor. ``make deadzone`` drives the PFD and charge pump with the divided edge 0 to 30 ps outside each zone at tt, ss 125 °C and ff -40 °C (transistors, run not recorded). At zero phase error no qualified pulse and no charge appear at any corner, and the acquire zone lies 40 to 55 ps above the PFD's reset overlap at every corner.
 
-The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners (release check at c8d858d), because the cross-coupled PMOS loads are slvt, so gm has an NMOS input pair. Full-scale gm·Tp at tt falls from 13.9 fC/V at 0.37 V common mode to 9.3 fC/V at 0.58 V, and at ss it is 6.8 fC/V at 0.58 V (transistors, gm bench, run not recorded). The benches measure gm at the ring's own common mode. gm has an input offset charge of about -0.2 fC a pulse (transistors, gm bench, run not recorded), so the ring settles a few picoseconds from the zero of the held difference. The loop bench measures this offset and allows for it.
+The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners (release check at f3c62cd), because the cross-coupled PMOS loads are slvt, so gm has an NMOS input pair. Full-scale gm·Tp at tt falls from 13.9 fC/V at 0.37 V common mode to 9.3 fC/V at 0.58 V, and at ss it is 6.8 fC/V at 0.58 V (transistors, gm bench, run not recorded). The benches measure gm at the ring's own common mode. gm has an input offset charge of about -0.2 fC a pulse (transistors, gm bench, run not recorded), so the ring settles a few picoseconds from the zero of the held difference. The loop bench measures this offset and allows for it.
 
 Gain calibration
 ~~~~~~~~~~~~~~~~

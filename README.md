@@ -54,7 +54,7 @@ The model agreement is within the 10% goal at every corner. Goals beyond the row
 
 The whole CI run took 76.8 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). The loop bench took 42 to 43 minutes a corner, the flow bench 33, the model bench 20 to 23, the iq bench 9 to 11 and the osc bench 3 to 6, all at once on the 8 cores. Alone on the machine the loop bench takes about 25 minutes at ss, of which the settling run of 160 ns takes 16 to 17 after a lock search of 4 and placements of about 3. That run keeps every block but the ring and the dividers as transistors and cannot take larger steps at the reference edges (`doc/failures.rst`, four attempts). The fault phase took 1684 s, against 1330 s at b85baa1, because the planted constraint slip takes the logic through the whole flow again.
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF PASS: the spec check passed all 24 items and the fault check caught all five planted faults. Only SIGNOFF PASS is signed off. The time of CI is the one item left in `signoff/pending`, which the sign-off run does not judge.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF PASS: the spec check passed all 24 items and the fault check caught all five planted faults. The release check, `signoff run signoff/obeliq.toml --release` on a clean clone of f3c62cd, ended SIGNOFF PASS as well, with all 24 spec items and all five faults passed, in 4613 s of wall time (spec 2982 s, faults 1631 s) and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The time of CI is the one item left in `signoff/pending`, which the sign-off run does not judge.
 
 ## Use
 
