@@ -548,29 +548,29 @@ The ring core is sized for phase noise. Every device and capacitor of the first-
      - Value
      - Source, run
    * - core current at 4 GHz, tt, band 3
-     - 2.61 mA (1.83 mW)
-     - transistors, osc bench, run not recorded
+     - 2.61 mA (1.83 mW) at vctrl 0.375 V and 4.08 GHz
+     - transistors, osc bench at 061d3c7
    * - core current, tt, band 15
-     - 6.96 mA
-     - transistors, osc bench, run not recorded
-   * - fine tune over vctrl 0.2 to 0.55 V
-     - 1.71 band steps at tt in band 3, at least 1.61 in any band at any corner
-     - transistors, osc bench, run not recorded
+     - 6.96 mA at vctrl 0.375 V, 6.65 to 7.30 mA over the fine tune
+     - transistors, osc bench at 061d3c7
+   * - fine tune over vctrl 0.2 to 0.55 V, in steps of the band's middle point from the band below
+     - 1.71 band steps at tt in band 3, at least 1.51 at tt, 1.41 at ss and 1.53 at ff in bands 1 to 15 (each least in band 1)
+     - transistors, osc bench at tt, ss and ff at 061d3c7
    * - K_VCO at 4 GHz, present ring, about the lock voltage
      - 2.90 GHz/V at tt (band 3), 1.27 GHz/V at ss (band 7), 5.86 GHz/V at ff (band 1)
      - transistors, lock search of the loop bench, release check at c8d858d
    * - K_VCO at 4 GHz, first-cut ring
      - 2.3 to 2.7 GHz/V at tt in band 3, 1.0 GHz/V at ss, 4.5 to 5 GHz/V at ff
-     - transistors, osc bench of the first loop (``doc/failures.rst``), run not recorded
+     - transistors, osc bench of the first loop (``doc/failures.rst``), run not recorded. This is a historical figure of the ring before its core was scaled by 16, which is no longer in the tree, so it cannot be rerun.
    * - ring common mode and amplitude at 4 GHz, locked
      - 0.538 and 0.280 V at tt, 0.500 and 0.282 V at ss, 0.574 and 0.273 V at ff
      - transistors, lock search of the loop bench, release check at c8d858d
 
 The band span was set from the osc bench at ss and ff at both temperature ends. The lowest band reaches under 3.0 GHz and the highest over 5.0 GHz at every corner and temperature, and adjacent bands overlap by at least 41.8% of a step. K_VCO moves by more than 10:1 over the bands and corners, which the gain calibration takes up (Loop).
 
-``make ring-op`` prints the operating point of the loaded ring at ss 0.665 V, -40 and 125 °C, in bands 0 and 15 at vctrl 0.2 and 0.55 V (transistors, run not recorded). The tail sits at 0.18 to 0.46 V, the ring's common mode at 0.37 to 0.58 V, and the pair has 33 to 168 mV above saturation. The fine-tune device is in triode at vctrl 0.55 V. At ss -40 °C, band 15 and vctrl 0.55 V the DC solution is latched, with 45 mV over saturation in one stage and 242 mV in the other. The ring oscillates from every start that the osc bench uses, but the latched state still exists.
+``make ring-op`` prints the operating point of the loaded ring at ss 0.665 V, -40 and 125 °C, in bands 0 and 15 at vctrl 0.2 and 0.55 V (transistors, the command of ``make ring-op`` at 061d3c7). The tail sits at 0.15 to 0.45 V and the ring's common mode at 0.42 to 0.59 V. The pair has 32 to 169 mV above saturation, the least at 125 °C in band 0 with vctrl at 0.2 V. The fine-tune device is in triode at vctrl 0.55 V and in saturation at 0.2 V. Both devices of the pair have the same margin at all eight points, so no DC solution is latched. The latched solution at ss -40 °C, band 15 and vctrl 0.55 V (45 and 242 mV over saturation) belonged to the first-cut ring, which is no longer in the tree.
 
-``make divider`` runs div2, c2c and the counter from a differential source at the ring's amplitude (transistors, run not recorded, before the 3.5 kΩ div2 loads). The chain divided correctly at 4 GHz with M = 8 and at 6.5 and 10 GHz with M = 7 at tt, and at 6.5 GHz with M = 7, 9 and 6 at ss 125 °C. div2 alone divided from 2 to 12 GHz at ss and ff. At ss, M = 8 and 10 failed with a reset shorter than five divided clocks and were not run again. With the 3.5 kΩ loads the divider bench divides from 2 to 10 GHz with M = 7 and at 6.5 GHz with every M from 6 to 10 at every crossing (transistors, whole crossings run at 50fb4bc). The counter needs rstn low for at least five divided clocks after power-up and after every change of M.
+``make divider`` runs div2, c2c and the counter from a differential source at the ring's amplitude. Before the 3.5 kΩ div2 loads, the chain divided correctly at 4 GHz with M = 8 and at 6.5 and 10 GHz with M = 7 at tt, and at 6.5 GHz with M = 7, 9 and 6 at ss 125 °C. div2 alone divided from 2 to 12 GHz at ss and ff. At ss, M = 8 and 10 failed with a reset shorter than five divided clocks and were not run again. These are historical figures of a divider that is no longer in the tree (transistors, run not recorded), so they cannot be rerun. With the 3.5 kΩ loads the divider bench divides from 2 to 10 GHz with M = 7 and at 6.5 GHz with every M from 6 to 10 at every crossing (transistors, whole crossings run at 50fb4bc). The counter needs rstn low for at least five divided clocks after power-up and after every change of M.
 
 Loop
 ----
@@ -608,9 +608,9 @@ Loop parameters
    * - dead zones, acquire and locked
      - 146 and 775 ps at tt, 208 and 779 ps at ss, 105 and 777 ps at ff
      - transistors, pump bench in the model bench, release check at c8d858d
-   * - zones at two crossings
-     - locked 605 ps at ff 125 °C 0.665 V, acquire 206 ps and locked 591 ps at ss with R and C at -20%
-     - transistors, pump bench of the rebuilt pump, run not recorded
+   * - zones at two crossings, up and down
+     - acquire 141 and 138 ps and locked 609 and 606 ps at ff 125 °C 0.665 V, acquire 209 and 206 ps and locked 595 and 591 ps at ss with R and C at -20%
+     - transistors, pump bench (``benches/fll.py``) at ff_hot_low_vdd and ss_passives_low at 061d3c7
    * - PFD reset overlap
      - 107 ps at tt, 152 ps at ss, 76 ps at ff
      - transistors, pump bench in the model bench, release check at c8d858d
@@ -618,9 +618,9 @@ Loop parameters
      - 1.355 at tt, 1.358 at ss, 1.356 at ff
      - transistors, pump bench in the model bench, CI at c8d858d
 
-The acquire zone is a replica of the PFD's reset path, so it follows the overlap and not cfactor. ``make deadzone`` drives the PFD and charge pump with the divided edge 0 to 30 ps outside each zone at tt, ss 125 °C and ff -40 °C (transistors, run not recorded). At zero phase error no qualified pulse and no charge appear at any corner, and the acquire zone lies 40 to 55 ps above the PFD's reset overlap at every corner.
+The acquire zone is a replica of the PFD's reset path, so it follows the overlap and not cfactor. ``make deadzone`` drives the PFD and charge pump with the divided edge from 20 ps inside to 30 ps outside each zone in 10 ps steps, at tt, ss 125 °C and ff -40 °C (transistors, the command of ``make deadzone`` at 061d3c7). The zones from one long pulse each way, the mean of up and down, are 147 and 775 ps at tt (acquire and locked), 208 and 779 ps at ss and 105 and 777 ps at ff. A qualified pulse first fires within 20 ps past the zone at tt and ss and within 10 ps at ff, and never inside it. At zero phase error no qualified pulse fires at any corner. The charge of a zero-error cycle is at most 0.11 fC at the output and 0.64 fC at the boost output (ss, acquire), as in the quiet cycles inside the zone. The acquire zone lies 40, 56 and 29 ps above the PFD's reset overlap at tt, ss and ff (overlap from the release check at c8d858d, same circuits).
 
-The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners (release check at c8d858d), because the cross-coupled PMOS loads are slvt, so gm has an NMOS input pair. Full-scale gm·Tp at tt falls from 13.9 fC/V at 0.37 V common mode to 9.3 fC/V at 0.58 V, and at ss it is 6.8 fC/V at 0.58 V (transistors, gm bench, run not recorded). The benches measure gm at the ring's own common mode. gm has an input offset charge of about -0.2 fC a pulse (transistors, gm bench, run not recorded), so the ring settles a few picoseconds from the zero of the held difference. The loop bench measures this offset and allows for it.
+The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners (release check at c8d858d), because the cross-coupled PMOS loads are slvt, so gm has an NMOS input pair. Full-scale gm·Tp at tt falls from 13.9 fC/V at 0.37 V common mode to 11.4 fC/V at 0.52 V and 9.3 fC/V at 0.58 V, and at ss it is 6.8 fC/V at 0.58 V, with the output at 0.375 V (transistors, gm charge runs of ``gm_charge`` in ``benches/block_figures.py`` at 061d3c7). No bench or Makefile target sweeps gm's common mode, so these four points were run by calling that function of the model bench's block figures. The benches measure gm at the ring's own common mode. At trim code 4 and 0.52 V common mode gm has an input offset charge of -0.09 fC a pulse with its output at 0.375 V, +0.05 fC at 0.2 V and -0.25 fC at 0.55 V (transistors, gm bench of ``benches/sspd.py`` at tt at 061d3c7). The ring therefore settles a few picoseconds from the zero of the held difference. The loop bench measures this offset and allows for it.
 
 Gain calibration
 ~~~~~~~~~~~~~~~~
@@ -776,7 +776,7 @@ Lock detection, preset levels and pulse-width timer
 
 The window comparator (``circuits/window.sp``) decides on every falling reference edge, after the gm pulse, with three clocked latches: the upper and lower edges of the window on the held I difference and the sign of the held Q difference. A 70 kΩ ladder of 10 µA sets the edges, and the modulus bits select its taps, so the window follows N and the supply.
 
-The preset levels (``circuits/levels.sp``) come from a 28-unit resistor string whose head and foot switches conduct only while preset is high, so the string draws current only in preset. Code k on pl3 to pl0 turns on one of 16 taps, each an slvt NMOS and PMOS pair, and puts vmid at vdd·(7 + k)/28. The decoder is 133 transistors. Preset, pl3 and pl2 pass down a tree of transmission gates to four active-low rows, pl1 and pl0 select one of four columns, and each tap's PMOS gate is a transmission gate from its row with a pull-up, followed by an inverter for its NMOS gate. Every row is high outside preset, so no tap conducts. The tree starts from its own inverter on preset rather than from the head switch's driver, and the tap gates cross mid-supply within 0.26 ns of the preset edge at ss, -40 °C and 0.665 V (transistors, run not recorded). Outside preset, vmid is held by a 6 µA divider in the bias block.
+The preset levels (``circuits/levels.sp``) come from a 28-unit resistor string whose head and foot switches conduct only while preset is high, so the string draws current only in preset. Code k on pl3 to pl0 turns on one of 16 taps, each an slvt NMOS and PMOS pair, and puts vmid at vdd·(7 + k)/28. The decoder is 133 transistors. Preset, pl3 and pl2 pass down a tree of transmission gates to four active-low rows, pl1 and pl0 select one of four columns, and each tap's PMOS gate is a transmission gate from its row with a pull-up, followed by an inverter for its NMOS gate. Every row is high outside preset, so no tap conducts. The tree starts from its own inverter on preset rather than from the head switch's driver, and the tap gates cross mid-supply within 0.26 ns of the preset edge at ss, -40 °C and 0.665 V (transistors, run of the present decoder at 9de89be, not recorded). No bench in the tree prints this timing, so it was not rerun. Outside preset, vmid is held by a 6 µA divider in the bias block.
 
 The pulse-width timer (``circuits/timer.sp``) is a copy of the pulser's ramp on 1280 times its capacitance (18.85 pF), so its trip follows the pulser's width over the corners.
 
@@ -1042,7 +1042,7 @@ The whole IP draws 2.30 mW at tt and 4 GHz (transistors, locked run of the loop 
      - 100%
      - transistors, ``make power`` at 5324fd3
 
-The string of the preset levels draws 1171 µA only while preset is high (run not recorded), so it does not appear in the locked figure. The ring's 1.78 mW is close to the 1.83 mW that the osc bench measures for the core in band 3.
+The string of the preset levels draws 1171 µA at tt only while preset is high (transistors, levels run of ``benches/lpf_preset.py`` at 061d3c7), so it does not appear in the locked figure. The ring's 1.78 mW is close to the 1.83 mW that the osc bench measures for the core in band 3.
 
 Start-up and relock timing
 --------------------------
@@ -1052,7 +1052,7 @@ Cold start
 
 After ``CTRL.EN`` is written, the sequencer raises vco_en, presets the filter to vmid and holds the counter in reset for 32 reference cycles, then calibrates, presets to the divide's predicted level and acquires. ``make ring-start`` raises vco_en 3 ns after the supply with no initial condition on the ring, in bands 0 and 15 at vctrl 0.375 V. The ring started in every case, at tt, ss and ff within 0.14 to 1.64 ns, and at the four crossings within 0.18 to 1.00 ns (transistors, ring of commit ee7e92f). In the whole crossings run at 50fb4bc the starts took 0.19 to 0.98 ns.
 
-``make lpf-preset`` starts the filter with C1 at 0 V and at 0.55 V and presets it (transistors, run not recorded). C1 comes within 5 mV of vmid after 158 to 177 ns at tt, 249 to 262 ns at ss and 88 to 106 ns at ff. That is longer than the 40 ns start state of the plan, so the preset is held through the band search. The open preset switches leak 6 nA at ss with vctrl at 0.55 V, 0.024 fC a reference cycle.
+``make lpf-preset`` starts the filter with C1 at 0 V and at 0.55 V and presets it to vmid at code 8 (transistors, the command of ``make lpf-preset`` at 061d3c7). C1 comes within 5 mV of vmid after 78 to 83 ns at tt, 127 to 129 ns at ss and 44 to 50 ns at ff. That is longer than the 40 ns start state of the plan, so the preset is held through the band search. The open preset switches leak 0.93 nA at ss with vctrl at 0.55 V, 0.0037 fC a reference cycle.
 
 Calibration sequence
 ~~~~~~~~~~~~~~~~~~~~
