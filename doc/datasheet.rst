@@ -570,7 +570,7 @@ The band span was set from the osc bench at ss and ff at both temperature ends. 
 
 ``make ring-op`` prints the operating point of the loaded ring at ss 0.665 V, -40 and 125 °C, in bands 0 and 15 at vctrl 0.2 and 0.55 V (transistors, the command of ``make ring-op`` at 061d3c7). The tail sits at 0.15 to 0.45 V and the ring's common mode at 0.42 to 0.59 V. The pair has 32 to 169 mV above saturation, the least at 125 °C in band 0 with vctrl at 0.2 V. The fine-tune device is in triode at vctrl 0.55 V and in saturation at 0.2 V. Both devices of the pair have the same margin at all eight points, so no DC solution is latched. The latched solution at ss -40 °C, band 15 and vctrl 0.55 V (45 and 242 mV over saturation) belonged to the first-cut ring, which is no longer in the tree.
 
-``make divider`` runs div2, c2c and the counter from a differential source at the ring's amplitude. Before the 3.5 kΩ div2 loads, the chain divided correctly at 4 GHz with M = 8 and at 6.5 and 10 GHz with M = 7 at tt, and at 6.5 GHz with M = 7, 9 and 6 at ss 125 °C. div2 alone divided from 2 to 12 GHz at ss and ff. At ss, M = 8 and 10 failed with a reset shorter than five divided clocks and were not run again. These are historical figures of a divider that is no longer in the tree (transistors, run not recorded), so they cannot be rerun. With the 3.5 kΩ loads the divider bench divides from 2 to 10 GHz with M = 7 and at 6.5 GHz with every M from 6 to 10 at every crossing (transistors, whole crossings run at 50fb4bc). The counter needs rstn low for at least five divided clocks after power-up and after every change of M.
+``make divider`` runs div2, c2c and the counter from a differential source at the ring's amplitude. Before the 3.5 kΩ div2 loads, the chain divided correctly at 4 GHz with M = 8 and at 6.5 and 10 GHz with M = 7 at tt, and at 6.5 GHz with M = 7, 9 and 6 at ss 125 °C. div2 alone divided from 2 to 12 GHz at ss and ff. At ss, M = 8 and 10 failed with a reset shorter than five divided clocks and were not run again. These are historical figures of a divider that is no longer in the tree (transistors, run not recorded), so they cannot be rerun. With the 3.5 kΩ loads the divider bench divides from 2 to 10 GHz with M = 7 and at 6.5 GHz with every M from 6 to 10 at every crossing (transistors, whole crossings run at 50fb4bc). The command of ``make divider`` at 061d3c7 gave the same at tt, ss and ff, with a delay from the input edge to the counter's output at 4 GHz and M = 8 of 96 ps at tt, 128 ps at ss and 72 ps at ff, and div2 drawing 0.18, 0.13 and 0.26 mA (transistors). The counter needs rstn low for at least five divided clocks after power-up and after every change of M.
 
 Loop
 ----
