@@ -215,7 +215,7 @@ Two serial steps ahead of the settling run were moved. gm's charge run at the lo
 
 A fifth attempt raised the settling run's step limit away from the edges to 20 ps. With the 55 GHz pace alone the decks stopped on their time step, at ff in the supply's rise (0.49 ns) and at ss 0.34 ns after the first rising edge, and with a 10 ps limit 0.39 ns after a rising edge at ss and 0.50 ns after one at ff, every stop naming ref_in. These stops come as gm's pulse ends, where no burst held the step. A second pair of bursts at 27.5 GHz over each rising edge's gm pulse and a third at 55 GHz over the supply's rise let 30 ns of the ss and ff decks run through, and in whole loop benches at bde4c60, run at the three corners at once, the settling runs took 22105 to 22163 points against 38446 and none stopped. The loop's state agreed with a 5 ps run of the same ss deck within 4 µV on vctrl and 0.042 ps of ring phase at every reference edge, but the printed phase errors differed by up to 0.39 ps, and lock_ns moved from 64 to 68 ns at tt and from 68 to 64 ns at ff. The error is read from the ring's rising crossing nearest each reference edge, which lies 57 to 118 ps ahead of it, and there the steps were 16 to 20 ps, so the crossing was interpolated over a coarse grid. The burst over gm's pulse now has a flat top from 150 ps before each rising edge to 750 ps after it, which puts 2.6 to 5 ps steps on that crossing. Run from the loop bench's own decks at the three corners at once, the settling runs then took 26222 to 26243 points and 13.4 to 13.7 minutes, none stopped, and at ss the phase errors at the 38 edges agree with the 5 ps run within 0.066 ps (0.021 ps rms) and vctrl within 0.9 µV, as the 5 ps pace agreed with 2.5 ps. The 5 ps run of the same deck took 17.4 minutes beside other runs.
 
-The settling run is then no longer the long pole of the loop bench. In the runs at bde4c60 the locked run, ten reference cycles of the whole transistor deck at the 2.5 ps limit that the transistor ring needs, took 15.3 minutes at ss and ended after the settling run, and the bench took 27 to 30 minutes a corner with the three corners, a model bench and a flow run on the machine. The operating point, the lock search and the placement runs (about 9 minutes at ss alone) come before the locked run, so the bench stays over the 20 minutes asked. In the release check at f3c62cd, with the flat-topped burst, the loop bench gave lock in 64, 48 and 68 ns at tt, ss and ff and an agreement of 3.55%, 0.78% and 6.34%, the figures of the 5 ps pace within 0.2 points, and every locked-run figure as before. It still took 40.6 to 40.9 minutes a corner beside the other benches, because the sign-off runs eight bench jobs at once on the 8 cores and each loop bench runs three ngspice runs at once, so the machine stays loaded. That run took 4613 s of wall time and 466 CPU-minutes, against 4587 s and 512 at c8d858d. The sign-off starts the jobs in the order of the specification's rows, so the flow bench, whose rows come last, started 15 minutes into the spec phase once the iq benches had ended, and ended the phase about 5 minutes after the last loop bench.
+The settling run is then no longer the long pole of the loop bench. In the runs at bde4c60 the locked run, ten reference cycles of the whole transistor deck at the 2.5 ps limit that the transistor ring needs, took 15.3 minutes at ss and ended after the settling run, and the bench took 27 to 30 minutes a corner with the three corners, a model bench and a flow run on the machine. The operating point, the lock search and the placement runs (about 9 minutes at ss alone) come before the locked run, so the bench stays over the 20 minutes asked. In the release check at f3c62cd, with the flat-topped burst, the loop bench gave lock in 64, 48 and 68 ns at tt, ss and ff and an agreement of 3.55%, 0.78% and 6.34%, the figures of the 5 ps pace within 0.2 points, and every locked-run figure as before. It still took 40.6 to 40.9 minutes a corner beside the other benches, because the sign-off runs eight bench jobs at once on the 8 cores and each loop bench runs three ngspice runs at once, so the machine stays loaded. That run took 4613 s of wall time and 466 CPU-minutes, against 4587 s and 512 at c8d858d. The sign-off starts the jobs in the order of the specification's rows, so the flow bench, whose rows come last, started 15 minutes into the spec phase once the iq benches had ended, and ended the phase about 5 minutes after the last loop bench. In the clean-clone CI at 869389a, with nothing else on the machine, the loop bench took 34.1 to 35.6 minutes a corner, the flow bench again ended the spec phase (2586 s), and the whole ``.ci/run`` took 70.2 minutes and 454 CPU-minutes.
 
 gm check at the crossing ss_passives_low
 ----------------------------------------

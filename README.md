@@ -15,7 +15,7 @@ obeliq_ctrl (ref domain) ─ band, M, g, ps, pl, preset, fll_en, dz_sel, boost_e
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit c8d858d with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2902 s and the fault phase 1684 s, the sign-off 4587 s of wall time and 512 CPU-minutes, and the whole `.ci/run` 4607 s (76.8 minutes). The flow rows come from the flow bench in that run, which gave the figures of `make flow` at 8119d99 exactly.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 869389a with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2586 s and the fault phase 1592 s, the sign-off 4178 s of wall time and 454 CPU-minutes, and the whole `.ci/run` 4210 s (70.2 minutes). Every figure of that run equals the CI at c8d858d but the model agreement, whose settling run now takes longer steps away from the reference edges (`doc/failures.rst`). The flow rows come from the flow bench in that run, which gave the figures of `make flow` at 8119d99 exactly.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | lock | ≤ 160 ns | 68 ns (ff); tt 64, ss 48 | transistors (settling run), loop bench, CI | met |
 | spur | ≤ -33 dBc | -71.5 dBc (ff); tt -77.1, ss -72.7 | transistors, locked run, CI | met |
 | power | ≤ 20 mW at tt | 2.29 mW | transistors, locked run, CI | met |
-| model_agreement | ≤ 20% | 6.54% (ff); tt 3.58%, ss 0.78% | model with the gm charge characteristic against the settling run, CI | met |
+| model_agreement | ≤ 20% | 6.34% (ff); tt 3.55%, ss 0.78% | model with the gm charge characteristic against the settling run, CI | met |
 | iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI | met |
 | jitter | ≤ 4 ps rms | 2.37 ps (ff); tt 1.71, ss 1.31 | estimate, model bench, CI | met |
 | bandwidth | 5 to 15 MHz | 6.18 to 11.96 MHz (ff); tt 8.33 to 10.16, ss 9.33 to 11.70 | model, logic's own code, CI | met |
@@ -52,7 +52,7 @@ The ring core is sixteen times the first cut, with a long input pair, for phase 
 
 The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.37 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3932 ns at ss).
 
-The whole CI run took 76.8 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). The loop bench took 42 to 43 minutes a corner, the flow bench 33, the model bench 20 to 23, the iq bench 9 to 11 and the osc bench 3 to 6, all at once on the 8 cores. Alone on the machine the loop bench takes about 25 minutes at ss, of which the settling run of 160 ns takes 16 to 17 after a lock search of 4 and placements of about 3. That run keeps every block but the ring and the dividers as transistors and cannot take larger steps at the reference edges (`doc/failures.rst`, four attempts). The fault phase took 1684 s, against 1330 s at b85baa1, because the planted constraint slip takes the logic through the whole flow again.
+The whole CI run took 70.2 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). The loop bench took 34 to 36 minutes a corner, the flow bench 30, the model bench 20 to 21, the iq bench 8 to 9 and the osc bench 3 to 6, with eight bench jobs at once on the 8 cores. The settling run now takes its longer steps away from the reference edges and is no longer the loop bench's long pole. The locked run, ten reference cycles of the whole transistor deck at the 2.5 ps step that the transistor ring needs, takes about 15 minutes after a lock search and placements of about 9, so the bench stays over the 20 minutes asked (`doc/failures.rst`, five attempts). The sign-off starts its jobs in the order of the specification's rows, so the flow bench started 13 minutes into the spec phase and ended it. The fault phase took 1592 s, most of it the planted pulser slip's model bench at three corners and the constraint slip's whole flow.
 
 `signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF PASS: the spec check passed all 24 items and the fault check caught all five planted faults. The release check, `signoff run signoff/obeliq.toml --release` on a clean clone of f3c62cd, ended SIGNOFF PASS as well, with all 24 spec items and all five faults passed, in 4613 s of wall time (spec 2982 s, faults 1631 s) and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The time of CI is the one item left in `signoff/pending`, which the sign-off run does not judge.
 
