@@ -44,9 +44,7 @@ def build(folder, figures=FIGURES):
     """Compiles the RTL and the model with an include generated from figures, and returns the vvp file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    with open(figures) as handle:
-        params = sv_figures.from_figures(json.load(handle))
-    (folder / sv_figures.INCLUDE).write_text(sv_figures.include(params, sv_figures.source_name(figures)))
+    sv_figures.write_include(figures, folder / sv_figures.INCLUDE)
     output = folder / "obeliq.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources += [str(ROOT / "model" / "sv" / name) for name in SOURCES]

@@ -79,17 +79,22 @@ def source_name(path):
         return Path(path)
 
 
+def write_include(figures, out):
+    """Writes the include of the block figures in the JSON file figures to out."""
+    with open(figures) as handle:
+        params = from_figures(json.load(handle))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(include(params, source_name(figures)))
+    return out
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figures", help="block figures of one corner, as tests/cases/logic_tt.json")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent / INCLUDE))
     options = parser.parse_args(arguments)
-    path = Path(options.figures)
-    with open(path) as handle:
-        params = from_figures(json.load(handle))
-    out = Path(options.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(include(params, source_name(path)))
+    write_include(options.figures, options.out)
     return 0
 
 
