@@ -13,7 +13,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from model import linear, noise
+from model import gain, noise
 from model.params import nominal
 
 
@@ -149,16 +149,11 @@ def output_jitter_s(rms_s, f_ref_hz, bandwidth_hz):
 
 # figures of a design
 def loop_at_bandwidth(params, bandwidth_mhz):
-    """The loop with gm scaled to a closed-loop bandwidth, by bisection on the gain."""
-    low, high = 0.05, 20.0
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        trial = replace(params, gm_s=params.gm_s * middle)
-        if linear.figures(trial)["bandwidth_mhz"] < bandwidth_mhz:
-            low = middle
-        else:
-            high = middle
-    return replace(params, gm_s=params.gm_s * math.sqrt(low * high))
+    """The loop with gm scaled to a closed-loop bandwidth."""
+    def scaled(scale):
+        return replace(params, gm_s=params.gm_s * scale)
+
+    return scaled(gain.scale_for_bandwidth(scaled, bandwidth_mhz, 0.05, 20.0))
 
 
 def design_lines(dtc, bandwidths_mhz=(7.9, 12.0), outputs_hz=(3.0e9, 4.0e9, 5.0e9), alpha=1 / 64):

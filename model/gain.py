@@ -153,16 +153,20 @@ def loop_params(chip, band, divide, fraction):
                    vmid_v=vctrl)
 
 
-def fraction_for(chip, band, divide, bandwidth_mhz):
-    """Fraction of full-scale gm that gives the bandwidth, by bisection on a log scale."""
-    low, high = 1e-3, 4.0
+def scale_for_bandwidth(loop_at, bandwidth_mhz, low, high):
+    """Scale s between low and high at which loop_at(s) has the bandwidth, by bisection on a log scale."""
     for _ in range(60):
         middle = math.sqrt(low * high)
-        if linear.figures(loop_params(chip, band, divide, middle))["bandwidth_mhz"] < bandwidth_mhz:
+        if linear.figures(loop_at(middle))["bandwidth_mhz"] < bandwidth_mhz:
             low = middle
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def fraction_for(chip, band, divide, bandwidth_mhz):
+    """Fraction of full-scale gm that gives the bandwidth."""
+    return scale_for_bandwidth(lambda fraction: loop_params(chip, band, divide, fraction), bandwidth_mhz, 1e-3, 4.0)
 
 
 def targets(chip, bandwidth_mhz=DESIGN_BANDWIDTH_MHZ):
