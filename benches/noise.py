@@ -124,13 +124,15 @@ def run_kicks(folder, band, vctrl, period, charges, count):
     return read_wave(folder / "kicks.txt"), kicks
 
 
-def noise_deck(folder, band, vctrl, points, frequency):
+def noise_deck(folder, band, vctrl, points, frequency, readback=False):
     """The ring held at each bias point, with the noise current into ip and into the tail.
 
     Every ring node is held at its point through an inductor: a short one
     shorts the node at the noise frequencies, a long one leaves it free. The
     kicked node is left free and the others are shorted, so each figure is
-    the noise current that the devices on that node put into it.
+    the noise current that the devices on that node put into it. With
+    readback, each held deck prints its operating point and inductors in
+    place of its noise runs.
     """
     body, loads = ring_body(band, vctrl)
     holds = "".join(f"vh_{node} h_{node} 0 {{v_{node}}}\nlh_{node} h_{node} {node} {{l_{node}}}\n"
@@ -139,12 +141,16 @@ def noise_deck(folder, band, vctrl, points, frequency):
     params += f" c_tail={SHORT_FARAD}\n"
     control = []
     for index, point in enumerate(points):
-        control.append("alterparam " + " ".join(f"v_{node}={point[node]:.6f}" for node in RING_NODES))
+        # alterparam takes one assignment a line and drops the rest of a longer line without a warning
+        control += [f"alterparam v_{node}={point[node]:.6f}" for node in RING_NODES]
         for target in KICK_NODES:
             free = {node: OPEN_HENRY if node == target else SHORT_HENRY for node in RING_NODES}
             control.append(f"alterparam c_tail={SHORT_FARAD if target != 'tail' else 1e-21}")
-            control.append("alterparam " + " ".join(f"l_{node}={free[node]:.3e}" for node in RING_NODES))
+            control += [f"alterparam l_{node}={free[node]:.3e}" for node in RING_NODES]
             control.append("reset")
+            if readback:
+                control += readback_lines(f"{index}_{target}")
+                continue
             net = "xring.tail" if target == "tail" else target
             control.append(f"noise v({net}) iin_{target} {FREQUENCIES}")
             control.append("setplot previous")
@@ -160,6 +166,15 @@ def noise_deck(folder, band, vctrl, points, frequency):
             + f"ctail xring.tail 0 {{c_tail}}\n"
             + "iin_ip 0 ip dc 0 ac 1\niin_tail 0 xring.tail dc 0 ac 1\n"
             + ".control\n" + "\n".join(control) + f"\necho {spice.DONE}\n.endc\n.end\n")
+
+
+def readback_lines(label):
+    """Control lines that print a held deck's node voltages and inductors as label_name = value."""
+    lines = ["op"]
+    for node in RING_NODES:
+        lines += [f"let v_{label}_{node} = v({node})", f"print v_{label}_{node}",
+                  f"let l_{label}_{node} = @lh_{node}[inductance]", f"print l_{label}_{node}"]
+    return lines
 
 
 def run_noise(folder, band, vctrl, points, frequency):

@@ -62,3 +62,22 @@ def test_a_ring_run_that_stops_with_gear_too_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         noise.run_ring(tmp_path, "kicks", 4, 0.35, [], {}, 8e-9)
     assert len(decks) == 2
+
+
+def test_every_held_node_and_inductor_reads_back_at_its_value(tmp_path, monkeypatch):
+    monkeypatch.setenv("OBELIQ_CORNER", "tt")
+    points = [dict(ip=0.61, **{"in": 0.47}, qp=0.55, qn=0.43), dict(ip=0.44, **{"in": 0.63}, qp=0.49, qn=0.58)]
+    deck = noise.noise_deck(tmp_path, 8, 0.375, points, 4e9, readback=True)
+    figures = spice.run(deck, tmp_path, "held")
+    for index, point in enumerate(points):
+        for target in noise.KICK_NODES:
+            for node in noise.RING_NODES:
+                assert figures[f"v_{index}_{target}_{node}"] == pytest.approx(point[node], abs=1e-6)
+                held = noise.OPEN_HENRY if node == target else noise.SHORT_HENRY
+                assert figures[f"l_{index}_{target}_{node}"] == pytest.approx(held, rel=1e-6)
+
+
+def test_a_held_deck_sets_one_parameter_a_line(tmp_path):
+    points = [dict(ip=0.61, **{"in": 0.47}, qp=0.55, qn=0.43)]
+    deck = noise.noise_deck(tmp_path, 8, 0.375, points, 4e9)
+    assert all(line.count("=") == 1 for line in deck.splitlines() if line.startswith("alterparam"))
