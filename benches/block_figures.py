@@ -18,7 +18,7 @@ import timer  # noqa: E402
 import window  # noqa: E402
 from model import chip as chip_model  # noqa: E402
 from model import gain, params  # noqa: E402
-from obeliq import spice  # noqa: E402
+from obeliq import measure, spice  # noqa: E402
 from deck import F_REF, G_CODE, N_LOCK, WORKERS, in_parallel, levels, log  # noqa: E402
 
 
@@ -246,9 +246,23 @@ def comparator_figures(levels, near, timed):
         f"{levels['divider_ua']:.0f} uA in preset only")
     log("window: " + ", ".join(f"N = {divide} +-{near[f'near_window_{divide}_v'] * 1e3:.1f} mV"
                                for divide in window.DIVIDES) + f", centre {near['near_offset_v'] * 1e3:+.1f} mV")
+    log(f"window: near rises with the held Q difference {'positive' if near['near_quadrature_sign'] > 0 else 'negative'}")
     log(f"pulse-width timer: {tp_timer * 1e9:.1f} ns")
     return dict(level_v=list(levels["level_v"]), near_window_v=near["near_window_v"],
-                near_offset_v=near["near_offset_v"], tp_timer_s=tp_timer)
+                near_offset_v=near["near_offset_v"], near_quadrature_sign=int(near["near_quadrature_sign"]),
+                tp_timer_s=tp_timer)
+
+
+def quadrature_sign(bands, band, gm_charge):
+    """Sign of the ring's Q difference at the crossing of I that the loop holds, from one band's runs."""
+    result = bands.results[band]
+    edge = measure.stable_edge(gm_charge, result["freq"][-1] - result["freq"][0])
+    values = result[f"q_{edge}"]
+    if not (all(value < 0 for value in values) or all(value > 0 for value in values)):
+        raise spice.SimulationError(f"the Q difference at the {edge} crossings of band {band} changes sign with vctrl")
+    log(f"band {band}: the loop holds the {edge} crossing of I, where the Q difference is "
+        + ", ".join(f"{value:+.3f}" for value in values) + " V over the tuning points")
+    return 1 if values[0] > 0 else -1
 
 
 def chip_figures(folder):
@@ -272,6 +286,7 @@ def chip_figures(folder):
     figures.update(fll_part)
     figures.update(preset_part)
     figures.update(comparator_figures(levels, near, timed))
+    figures["quadrature_sign"] = quadrature_sign(bands, middle, blocks.full_scale[1])
     for name, value in pump_rows.items():
         print(f"{name} = {value:.4g}")
     return figures, blocks, commons[middle], len(rows)

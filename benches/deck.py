@@ -192,8 +192,8 @@ PUMP_DEVICES = tuple(f"{kind}{leg}" for kind in ("nuim", "ndim", "nubm", "ndbm")
 GM_DEVICES = tuple(f"nout{side}_{slice}" for slice in ("fixed", "bit0", "bit1", "bit2") for side in "np")
 SIGNALS = dict(ref="v(ref_in)", vip="v(xdut.vip)", vin="v(xdut.vin)", vqp="v(xdut.vqp)", vqn="v(xdut.vqn)",
                vctrl="v(xdut.vctrl)", c1="v(xdut.c1)", clk_i="v(clk_i)", supply="i(vdd)", hp="v(xdut.hp)",
-               hn="v(xdut.hn)", ref_buffered="v(xdut.ref)", dclk="v(xdut.dclk)", div="v(xdut.div)",
-               upq="v(upq)", dnq="v(dnq)",
+               hn="v(xdut.hn)", hqp="v(xdut.hqp)", hqn="v(xdut.hqn)", ref_buffered="v(xdut.ref)",
+               dclk="v(xdut.dclk)", div="v(xdut.div)", upq="v(upq)", dnq="v(dnq)", near="v(near)",
                **{device: f"@n.xdut.xcp.{device}[ids]" for device in PUMP_DEVICES},
                **{device: f"@n.xdut.xgm.{device}[ids]" for device in GM_DEVICES})
 SAVED = list(SIGNALS.values())
@@ -219,7 +219,7 @@ def run_whole(folder, name, **settings):
         raise spice.SimulationError(f"{folder / 'loop.txt'} holds {len(columns)} signals, not {len(keys)}")
     wave = dict(zip(keys, columns))
     wave.update(time=time, ring=wave["vip"] - wave["vin"], common=(wave["vip"] + wave["vin"]) / 2,
-                held=wave["hp"] - wave["hn"], pump=-sum(wave.pop(device) for device in PUMP_DEVICES),
+                held=wave["hp"] - wave["hn"], held_q=wave["hqp"] - wave["hqn"], pump=-sum(wave.pop(device) for device in PUMP_DEVICES),
                 gm=-sum(wave.pop(device) for device in GM_DEVICES))
     return wave
 

@@ -18,7 +18,7 @@ from obeliq import measure, spice  # noqa: E402
 from block_figures import operating_point  # noqa: E402
 from deck import (DV_START, FIRST_EDGE, F_REF, N_LOCK, RING_START, RUN_NS, SETTLE_CYCLES, T_REF, arming,  # noqa: E402
                   find_lock_voltage, bench_folder, first_edge_error, log, phase_errors, run_whole)
-from loop import DETECTOR, LOCK_LIMIT, LOCKED_CYCLES, measured_detector, pump_activity  # noqa: E402
+from loop import DETECTOR, LOCK_LIMIT, LOCKED_CYCLES, measured_detector, near_in_lock, pump_activity  # noqa: E402
 from settling import model_settling, next_start, placement_status, start_state  # noqa: E402
 
 PLACEMENTS = 7
@@ -88,6 +88,15 @@ def main():
     except ValueError as error:
         lock = None
         log(f"not locked within the run ({error}); no lock_ns is printed")
+
+    ref_edges = measure.crossings(wave["time"], wave["ref"], level=vdd / 2, edge="rise")
+    ref_edges = ref_edges[ref_edges >= first - 1e-12]
+    if lock is not None:
+        after = ref_edges[ref_edges >= first + lock - 1e-12]
+        if after.size >= 2:
+            high = near_in_lock(wave, after, vdd, "whole-deck run after lock")
+            print(f"near_cycles = {high}")
+            print(f"near_checked = {after.size - 1}")
 
     stop = wave["time"][-1]
     begin = stop - LOCKED_CYCLES * T_REF

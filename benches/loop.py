@@ -25,6 +25,7 @@ from block_figures import operating_point  # noqa: E402
 from deck import FIRST_EDGE, F_REF, N_LOCK, RUN_NS, SETTLE_CYCLES, T_REF, bench_folder, find_lock_voltage, in_parallel, log  # noqa: E402
 from locked import CYCLES, locked_cycles  # noqa: E402
 from settling import model_settling, settling_run  # noqa: E402
+from window import decisions  # noqa: E402
 
 
 LOCK_LIMIT = 5e-12
@@ -189,6 +190,7 @@ def loop_figures(result, model_params):
     log(f"locked run: gm charge {gain * 1e3:+.4f} fC a picosecond of error, against {expected * 1e3:+.4f} from "
         f"the block figures (gm times Tp times the detector's slope); spur and power from "
         f"{begin * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    near_cycles = near_in_lock(cycles, locked["edges"], vdd)
 
     step = errors[0]
     phase0 = -errors[0] / period * 360
@@ -215,7 +217,24 @@ def loop_figures(result, model_params):
         log(f"  {time * 1e9:6.1f} {transistor * 1e12:+8.2f} {model * 1e12:+8.2f}")
     return dict(lock_ns=None if lock is None else lock * 1e9, spur_dbc=spur, power_mw=power * 1e3, agreement_pct=agreement,
                 pump_charge_fc=pump * 1e15, qualified_pulses=pulses, divide_count=count,
-                correction_ratio=gain / expected, model_errors=model_errors)
+                correction_ratio=gain / expected, near_cycles=near_cycles, model_errors=model_errors)
+
+
+def near_in_lock(wave, edges, vdd, name="locked run"):
+    """Cycles of the locked run with near high at the reference edge, each the decision on the edge before.
+
+    The window decides while the reference is low, on the held differences
+    of the edge before, and near holds that decision through the next edge,
+    where the logic reads it.
+    """
+    decided = edges[:-1] + T_REF / 2 - 10e-12
+    high = decisions(wave["time"], wave["near"], edges[1:] - 30e-12, vdd)
+    held = np.interp(decided, wave["time"], wave["held"])
+    quadrature = np.interp(decided, wave["time"], wave["held_q"])
+    log(f"{name}, held I mV, held Q mV, near at the next edge: " + ", ".join(
+        f"{i * 1e3:+.1f} {q * 1e3:+.1f} {int(value)}" for i, q, value in zip(held, quadrature, high)))
+    log(f"{name}: near high at {np.count_nonzero(high)} of {high.size} reference edges")
+    return int(np.count_nonzero(high))
 
 
 def worst_count(counts, divide):
@@ -280,9 +299,9 @@ def main():
         first=settling["first"], model_params=dataclasses.asdict(result["model_params"]),
         detector=result["detector"]), indent=1))
     log("lock_ns and agreement_pct come from the settling run; spur_dbc, power_mw, pump_charge_fc, "
-        "qualified_pulses, divide_count and correction_ratio from the locked run on transistors")
+        "qualified_pulses, divide_count, correction_ratio and near_cycles from the locked run on transistors")
     for name in ("lock_ns", "spur_dbc", "power_mw", "agreement_pct", "pump_charge_fc", "qualified_pulses",
-                 "divide_count", "correction_ratio"):
+                 "divide_count", "correction_ratio", "near_cycles"):
         if figures[name] is None:
             log(f"{name} is not printed, so its row fails")
             continue

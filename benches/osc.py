@@ -3,12 +3,16 @@ import argparse
 import csv
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from obeliq import measure, spice
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from obeliq import measure, spice  # noqa: E402
+
+import stable_crossing  # noqa: E402
 
 VCTRL = (0.2, 0.375, 0.55)
 BANDS = range(16)
@@ -101,17 +105,20 @@ def run_band(folder, number, slowest):
                                 lambda gear: spice.run(deck(folder, number, slowest, gear), folder, name),
                                 label=lambda gear: "gear" if gear else "trap", stops=spice.stopped_on_step)
     settle, _, _ = timing(slowest)
-    result = {"freq": [], "tail": [], "supply": [], "amplitude": [], "plus": [], "minus": []}
+    result = {"freq": [], "tail": [], "supply": [], "amplitude": [], "plus": [], "minus": [], "q_fall": [],
+              "q_rise": []}
     for point in range(len(VCTRL)):
         for name in ("tail", "supply", "plus", "minus"):
             key = f"{name}_{point}"
             if key not in figures:
                 raise spice.SimulationError(f"{key} of band {number} was not measured")
             result[name].append(figures[key])
-        time, (ring_i, _) = spice.wrdata(Path(folder) / f"ring_{number}_{point}.txt")
+        time, (ring_i, ring_q) = spice.wrdata(Path(folder) / f"ring_{number}_{point}.txt")
         result["freq"].append(measure.frequency(time, ring_i, settle=settle))
         late = time >= settle
         result["amplitude"].append((ring_i[late].max() - ring_i[late].min()) / 2)
+        for edge in ("fall", "rise"):
+            result[f"q_{edge}"].append(measure.quadrature_at_crossings(time, ring_i, ring_q, edge, settle))
     if min(result["freq"]) < slowest:
         raise TooSlow(min(result["freq"]))
     result["common"] = [(plus + minus) / 2 for plus, minus in zip(result["plus"], result["minus"])]
@@ -132,6 +139,31 @@ def measure_band(folder, number, slowest):
     return run_band(folder, number, slowest)
 
 
+RISING = {"rise": "rising", "fall": "falling"}
+
+
+def signs(folder, table):
+    """The crossing of I that the loop holds, the Q difference there, and near at both crossings."""
+    band, vctrl, ring_hz = stable_crossing.lock_point(table)
+    kvco_sign = float(np.sign(table[band, -1] - table[band, 0]))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        gm = pool.submit(stable_crossing.gm_sign, Path(folder) / "gm_sign")
+        near = pool.submit(stable_crossing.run_near, Path(folder) / "near", band, vctrl, ring_hz)
+    gm_sign = gm.result()
+    held = measure.stable_edge(gm_sign, kvco_sign)
+    quadrature, counts = stable_crossing.read_near(Path(folder) / "near", near.result(), held)
+    stable, missed, unstable, false = counts
+    print(f"gm drives {'positive' if gm_sign > 0 else 'negative'} charge for a positive held difference and "
+          f"K_VCO is {'positive' if kvco_sign > 0 else 'negative'}, so the loop holds the {RISING[held]} crossing of I")
+    print(f"band {band} at vctrl {vctrl:.3f} V: the Q difference is {quadrature:+.3f} V at the {RISING[held]} crossings "
+          f"of I; near is low at {missed} of {stable} sampling edges at the stable crossing and high at {false} "
+          f"of {unstable} at the unstable one (held I within {stable_crossing.WIDTH_V * 1e3:.0f} mV)")
+    print(f"stable_slope = {-1 if held == 'fall' else 1}")
+    print(f"quadrature_v = {quadrature:.4f}")
+    print(f"near_stable_missed = {missed}")
+    print(f"near_unstable = {false}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -144,9 +176,12 @@ def main():
     tail = np.zeros_like(table)
     supply = np.zeros_like(table)
     amplitude = np.zeros_like(table)
+    qs = {"q_fall": np.zeros_like(table), "q_rise": np.zeros_like(table)}
     slowest = FIRST_GUESS
     for number in BANDS:
         result = measure_band(folder, number, slowest)
+        for key, values in qs.items():
+            values[number] = result[key]
         table[number] = result["freq"]
         tail[number] = result["tail"]
         supply[number] = result["supply"]
@@ -171,6 +206,12 @@ def main():
                     writer.writerow([band, vctrl, f"{table[band, point] / 1e9:.4f}",
                                      f"{tail[band, point]:.4f}", f"{amplitude[band, point]:.4f}",
                                      f"{supply[band, point] * 1e3:.4f}"])
+
+    for band in BANDS:
+        print(f"band {band:2d}: Q difference at the falling crossings of I "
+              f"{' '.join(f'{value:+.3f}' for value in qs['q_fall'][band])} V, at the rising "
+              f"{' '.join(f'{value:+.3f}' for value in qs['q_rise'][band])} V")
+    signs(folder, table)
 
     result = measure.band_table(table)
     print(f"fmin_ghz = {result['fmin_ghz']:.4f}")

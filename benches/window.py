@@ -15,6 +15,8 @@ PERIOD = 1e-9
 FIRST_FALL = 1e-9
 COMMON_MODE = 0.52
 QUADRATURE_V = 0.05
+# the held Q difference through the check cycles; the sweep takes the other sign
+CHECK_QUADRATURE_SIGN = 1
 DIVIDES = (12, 16, 20)
 NOMINAL_V_PER_N = 0.104 / 16
 SPAN_V = 0.05
@@ -47,6 +49,20 @@ def falling_edge(difference, near):
     return float((difference[index] + difference[index + 1]) / 2)
 
 
+def quadrature_sense(positive, negative):
+    """Sign of the held Q difference with which near rises, from decisions at one small I difference
+    with the Q difference positive and negative."""
+    positive, negative = np.asarray(positive), np.asarray(negative)
+    if positive.size == 0 or negative.size == 0 or positive.dtype != bool or negative.dtype != bool:
+        raise ValueError("the quadrature sense needs boolean decisions with either sign of Q")
+    if np.all(positive) and not np.any(negative):
+        return 1
+    if np.all(negative) and not np.any(positive):
+        return -1
+    raise ValueError(f"near is high at {np.count_nonzero(positive)} of {positive.size} decisions with Q positive "
+                     f"and {np.count_nonzero(negative)} of {negative.size} with Q negative")
+
+
 def window_and_offset(upper, lower):
     """Half-width and centre of the window from its upper edge and the magnitude of its lower edge."""
     if not (np.isfinite(upper) and np.isfinite(lower)) or upper + lower <= 0:
@@ -69,7 +85,8 @@ def modulus_sources(divide):
 
 
 def evaluations():
-    """Falling reference edges: warm-up, the quadrature check, then the sweep."""
+    """Falling reference edges: warm-up, the quadrature check with Q of CHECK_QUADRATURE_SIGN, then the
+    sweep with Q of the other sign."""
     first = FIRST_FALL + SKIPPED * PERIOD
     check = first + PERIOD * np.arange(QUADRATURE_CYCLES)
     sweep = first + PERIOD * np.arange(QUADRATURE_CYCLES, QUADRATURE_CYCLES + CYCLES)
@@ -95,14 +112,13 @@ def window_deck(folder, gear=False):
     stop = sweep[-1] + PERIOD
     begin = sweep[0] - PERIOD / 2
     swap = check[-1] + PERIOD / 2
+    half = CHECK_QUADRATURE_SIGN * QUADRATURE_V / 2
     lines = ["vdd vdd 0 {vdd}",
              # ref starts high, so the comparators start in reset
              f"vref refsource 0 pulse({{vdd}} 0 {FIRST_FALL} 20p 20p {PERIOD / 2 - 20e-12} {PERIOD})",
              "rref refsource ref 100",
-             f"vhqp hqp 0 pwl(0 {COMMON_MODE - QUADRATURE_V / 2} {swap} {COMMON_MODE - QUADRATURE_V / 2} "
-             f"{swap + 20e-12} {COMMON_MODE + QUADRATURE_V / 2})",
-             f"vhqn hqn 0 pwl(0 {COMMON_MODE + QUADRATURE_V / 2} {swap} {COMMON_MODE + QUADRATURE_V / 2} "
-             f"{swap + 20e-12} {COMMON_MODE - QUADRATURE_V / 2})"]
+             f"vhqp hqp 0 pwl(0 {COMMON_MODE + half} {swap} {COMMON_MODE + half} {swap + 20e-12} {COMMON_MODE - half})",
+             f"vhqn hqn 0 pwl(0 {COMMON_MODE - half} {swap} {COMMON_MODE - half} {swap + 20e-12} {COMMON_MODE + half})"]
     instances = [(f"upper{divide}", divide, "hp", "hn") for divide in DIVIDES] + [("lower16", 16, "hn", "hp")]
     latches = []
     for name, divide, plus, minus in instances:
@@ -146,14 +162,18 @@ def measure_window(folder):
     near = dict(zip(names, columns))
     vdd = spice.corner_value("vdd")
     check, sweep = evaluations()
-    edges = {}
+    edges, senses = {}, set()
     for name in names:
-        if np.any(decisions(time, near[name], check + PERIOD / 2, vdd)):
-            raise ValueError(f"{name}: near is high with the quadrature sample negative")
+        checked = decisions(time, near[name], check + PERIOD / 2, vdd)
+        swept = decisions(time, near[name], sweep + PERIOD / 2, vdd)
+        sides = (checked, swept[:QUADRATURE_CYCLES])[::CHECK_QUADRATURE_SIGN]
+        senses.add(quadrature_sense(*sides))
         divide = int(name[5:])
-        edges[name] = falling_edge(differences(divide, sweep), decisions(time, near[name], sweep + PERIOD / 2, vdd))
+        edges[name] = falling_edge(differences(divide, sweep), swept)
+    if len(senses) != 1:
+        raise ValueError("the window's comparators differ in their quadrature sense")
     window, offset = window_and_offset(edges["upper16"], edges["lower16"])
-    figures = {"near_window_v": window, "near_offset_v": offset}
+    figures = {"near_window_v": window, "near_offset_v": offset, "near_quadrature_sign": senses.pop()}
     for divide in DIVIDES:
         # the other divides take the centre found at N = 16
         figures[f"near_window_{divide}_v"] = edges[f"upper{divide}"] - offset

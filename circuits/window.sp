@@ -75,12 +75,14 @@ Nresetdbl dbl clk vdd vdd pmos_slvt nfin=1 $ same as the upper edge
 Xsetl vss vdd oal qbl ql NAND2xp5_ASAP7_75t_R
 Xresetl vss vdd obl ql qbl NAND2xp5_ASAP7_75t_R
 
-* quadrature sign: qq high while hqp > hqn
+* quadrature sign: qq high while hqn > hqp
+* the ring leads i by q, so at the stable (falling) crossing of hp - hn the q difference is negative
+* and at the unstable crossing half a ring period away it is positive
 * rn sits on both sides, so the q hold nodes see the same load as the i hold nodes
 Ntailq tailq clk vss vss nmos_slvt nfin=4 $ same as the upper edge
-Nhqpq daq hqp tailq vss nmos_slvt nfin=2 $ same as the upper edge
+Nhqnq daq hqn tailq vss nmos_slvt nfin=2 $ same as the upper edge
 Nrnaq daq rn tailq vss nmos_slvt nfin=2 $ same as the upper edge
-Nhqnq dbq hqn tailq vss nmos_slvt nfin=2 $ same as the upper edge
+Nhqpq dbq hqp tailq vss nmos_slvt nfin=2 $ same as the upper edge
 Nrnbq dbq rn tailq vss nmos_slvt nfin=2 $ same as the upper edge
 Nlatnaq oaq obq daq vss nmos_slvt nfin=2 $ same as the upper edge
 Nlatnbq obq oaq dbq vss nmos_slvt nfin=2 $ same as the upper edge

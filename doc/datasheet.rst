@@ -235,7 +235,7 @@ The analog top level is the subcircuit ``obeliq`` of ``circuits/obeliq.sp``.
      - qualified charge-pump pulses for the loss-of-lock flags
    * - near
      - output
-     - window comparator, high while the held I difference is inside the window and the held Q difference is positive
+     - window comparator, high while the held I difference is inside the window and the held Q difference has the sign of the stable crossing (negative)
    * - pl3..pl0
      - input
      - preset level code k gives vdd·(7 + k)/28, so 8 is vmid, 12 and 4 are vmid ± 0.1 V·vdd/0.7, in steps of 25 mV·vdd/0.7

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and with small per-cycle models. Cases R1 to R10 came from that review, and R11 to R15 from the review of the revised plan after the first loop. Cases S1 to S6 came from a second reading of the plan and were not simulated by the reviewers. Each case keeps the test or run that covers it and the state of that test in this tree.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and with small per-cycle models. Cases R1 to R10 came from that review, R11 to R15 from the review of the revised plan after the first loop, R16 to R20 from the review of the third plan, and R21 to R27 from the review of the integer IP as a whole and of the plan of the fractional mode (R21 from the netlists and the loop bench's runs, R22 from a two-source ngspice deck). Cases S1 to S6 came from a second reading of the plan and were not simulated by the reviewers. Each case keeps the test or run that covers it and the state of that test in this tree.
 
 Status is one of: met (the test runs in CI and passes), run (the bench exists and was run outside CI, with the result given), or open (the part that covers it is not built yet, and the case is listed in ``signoff/pending``).
 
@@ -144,3 +144,38 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - none
      - No change; the headroom is noted.
      - The model bench marks the divides whose gain code is at full scale. Status: met (printed in CI); at ss N = 18 and 20 are at code 7, with bandwidths of 11.7 and 9.3 MHz.
+   * - R21
+     - The window raised ``near`` only while the held Q difference was positive, but the transistor ring leads I by Q, so at the stable (falling) crossing of the I difference the held Q difference is about -0.26 V. On a chip ``near`` would never rise, the gm check would time out and the sequencer would end in fail with the no-band flag. No whole-deck run read ``near``.
+     - serious
+     - The window's Q comparator is swapped, so ``near`` needs ``hqn`` above ``hqp``. The osc bench prints the crossing that the loop holds (from the signs of gm and K_VCO), the Q difference there and ``near`` at both crossings, the window bench prints the sign of Q with which ``near`` rises, and the model and the behavioural model take both signs.
+     - Own rows ``near_stable`` and ``near_unstable`` (osc bench, loaded ring's samplers and the window with the sampling edge sliding over the cycle, both temperature ends) and ``near_locked`` (``near`` high at every edge of the locked run of the whole transistor deck). Status: see the README's table for the CI figures.
+   * - R22
+     - The noise bench's held decks set four node voltages and four inductors on one ``alterparam`` line each, and ngspice applies only the first assignment of such a line, so three ring nodes sat at 0.4 V at every snapshot and every jitter figure was pessimistic.
+     - serious
+     - One assignment a line.
+     - ``tests/test_noise_bench.py`` reads back the operating point and the inductors of a held deck at two snapshots. The jitter estimate runs at every corner in the model bench. Status: met.
+   * - R23
+     - At an odd N or a fractional divide the divided edge lags the DTC's edge by 0 or 1 ring period, wider than the acquire zone's quiet width, so the FLL fires every cycle and never hands off.
+     - serious
+     - The logic blanks both pump legs in the cycles that lag by a period, or a glitch-free choice of dclk or its complement removes the lag.
+     - Per-cycle FLL runs for N = 13 to 19 at four fractions; a pump bench case with the divided edge stepping by one ring period. Status: open, the fractional mode is not built.
+   * - R24
+     - Near α = 0 or 1 the sign-sign LMS on the DTC gain has almost no information and G random-walks to a spur of about -32 dBc.
+     - serious
+     - Below min(α, 1 - α) = 1/16 the gain is updated only in the cycles after each wrap of the accumulator.
+     - Model runs of 400 µs with ff's noise over 10 seeds at eight fractions. Status: open, not built.
+   * - R25
+     - An open-loop period search at cold start reads one output period to only about 2% at ff.
+     - serious
+     - The period is calibrated in integer lock at N = 16 by alternating the DTC code by one estimated output period.
+     - Model cold start at ff over 10 seeds. Status: open, not built.
+   * - R26
+     - Counting K_VCO of every band that a fractional divide can choose takes cold start at ss to about 5.8 µs.
+     - serious
+     - The gain counts of the bands between the integer divides' bands are interpolated.
+     - Model cold start at ss in the fractional mode; bandwidth and peaking at fractional divides. Status: open, not built.
+   * - R27
+     - CI's CPU time already puts it near 60 minutes on 8 cores before any fractional run.
+     - serious
+     - The fractional settling run runs in CI at tt only, and CPU time is cut elsewhere.
+     - The CI log's sign-off CPU time and wall time. Status: open, CI time stays in ``signoff/pending``.

@@ -29,6 +29,8 @@ class ChipParams:
 
     loop: LoopParams
     band_table_hz: tuple  # [band][point] at band_vctrl_v
+    quadrature_sign: int  # sign of the held Q difference at the stable crossing of I, from the osc bench
+    near_quadrature_sign: int  # sign of the held Q difference with which the window can raise near
     amplitude_v: tuple = ()  # [band][point]; empty takes loop.kpd_v everywhere
     band_vctrl_v: tuple = (0.2, 0.375, 0.55)
     gm_full_s: tuple = ()  # full-scale gm at band_vctrl_v; empty takes 8/(1+7) * loop.gm_s
@@ -71,6 +73,9 @@ class ChipParams:
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
+        for name in ("quadrature_sign", "near_quadrature_sign"):
+            if getattr(self, name) not in (-1, 1):
+                raise ValueError(f"{name} must be +1 or -1, not {getattr(self, name)!r}")
         if self.jitter_s < 0:
             raise ValueError("jitter_s must not be negative")
 
@@ -266,14 +271,15 @@ class Chip:
             ring_hz, kvco = 0.0, 0.0
 
         # sampling detector and window comparator
-        # the Q sample is positive only at the stable zero crossing, which tells it from the
-        # unstable one half a ring period away, where the I sample is small as well
+        # the Q sample's sign tells the stable zero crossing from the unstable one half a ring period
+        # away, where the I sample is small as well
         noise = self.random.normal(0.0, 2 * np.pi * f_out * params.jitter_s) if params.jitter_s else 0.0
         amplitude = params.amplitude(controls.band, v_start) if running else 0.0
         sampled = amplitude * np.sin(state.phase + noise)
-        quadrature = amplitude * np.cos(state.phase + noise)
+        quadrature = params.quadrature_sign * amplitude * np.cos(state.phase + noise)
         window = params.near_window_v * self.n / 16
-        near = running and abs(sampled - params.near_offset_v) < window and quadrature > 0
+        near = (running and abs(sampled - params.near_offset_v) < window
+                and quadrature * params.near_quadrature_sign > 0)
         i_gm = params.gm(controls.g, v_start) * sampled if controls.ss_en and running else 0.0
 
         # frequency loop
@@ -342,6 +348,7 @@ class Chip:
 TIMER_RATIO = 1280
 CHIP_FIELDS = ("band_table_hz", "amplitude_v", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_v",
                "preset_ohm", "pump_a", "leak_ctrl_a", "leak_c1_a", "vctrl_span_v", "near_window_v", "near_offset_v",
+               "quadrature_sign", "near_quadrature_sign",
                "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm")
 
 
@@ -352,8 +359,9 @@ def from_figures(figures):
         raise ValueError("chip figures must be a mapping")
     chip = {key: figures[key] for key in CHIP_FIELDS if key in figures}
     loop = from_blocks({key: value for key, value in figures.items() if key not in CHIP_FIELDS})
-    if "band_table_hz" not in chip:
-        raise ValueError("chip figures hold no band table")
+    for key in ("band_table_hz", "quadrature_sign", "near_quadrature_sign"):
+        if key not in chip:
+            raise ValueError(f"chip figures hold no {key}")
     for key in ("band_table_hz", "amplitude_v"):
         if key in chip:
             chip[key] = tuple(tuple(float(item) for item in row) for row in chip[key])

@@ -524,3 +524,63 @@ def correction_gain(errors, charges, least_span):
     if errors.max() - errors.min() < least_span:
         raise ValueError(f"the errors span {(errors.max() - errors.min()):.3g} s, under {least_span:.3g} s")
     return float(np.polyfit(errors, charges, 1)[0])
+
+
+def stable_edge(gm_sign, kvco_sign):
+    """Crossing of the ring's I difference at which the sampling loop is stable, 'rise' or 'fall'.
+
+    A ring late by a little is sampled ahead of its crossing, where the I
+    difference has the sign opposite to the crossing's slope. gm turns that
+    into current of its own sign, and the ring speeds up when the current
+    times K_VCO is positive, so the loop holds the crossing whose slope has
+    the sign of -gm * K_VCO.
+    """
+    signs = [np.sign(_number(name, value)) for name, value in (("gm_sign", gm_sign), ("kvco_sign", kvco_sign))]
+    if 0 in signs:
+        raise ValueError("gm and K_VCO must each have a sign")
+    return "fall" if signs[0] * signs[1] > 0 else "rise"
+
+
+def quadrature_at_crossings(time, i_signal, q_signal, edge, settle=0.0, least=2):
+    """Mean Q difference at the crossings of the I difference on the given edge after settle.
+
+    The Q difference must have one sign at every such crossing.
+    """
+    time, i_signal = _series(time, i_signal, "I difference")
+    _, q_signal = _series(time, q_signal, "Q difference")
+    found = edges(time, i_signal, 0.0, edge)
+    found = found[found >= _number("settle", settle)]
+    if found.size < least:
+        raise ValueError(f"the I difference crosses zero on {found.size} {edge} edges after {settle} s, "
+                         f"needs {least}")
+    values = np.interp(found, time, q_signal)
+    if not (np.all(values > 0) or np.all(values < 0)):
+        raise ValueError(f"the Q difference changes sign over the {edge} crossings of I")
+    return float(np.mean(values))
+
+
+def near_at_crossings(held_i, held_q, near, stable_q, width, least=2):
+    """Decisions of near at the stable and the unstable crossing, from one decision a sampling edge.
+
+    An edge lies at the stable crossing when its held I difference is within
+    width of zero and its held Q difference has the sign of stable_q, and at
+    the unstable crossing when Q has the other sign. Returns the counts of
+    stable edges, of those with near low, of unstable edges and of those with
+    near high.
+    """
+    held_i = _array("held I", held_i)
+    held_q = _array("held Q", held_q)
+    near = np.asarray(near)
+    if near.dtype != bool or near.shape != held_i.shape or held_q.shape != held_i.shape:
+        raise ValueError("one boolean decision is needed for each held I and Q difference")
+    sign = np.sign(_number("stable_q", stable_q))
+    if sign == 0:
+        raise ValueError("the Q difference at the stable crossing has no sign")
+    small = np.abs(held_i) < _number("width", width, positive=True)
+    stable = small & (np.sign(held_q) == sign)
+    unstable = small & (np.sign(held_q) == -sign)
+    if np.count_nonzero(stable) < least or np.count_nonzero(unstable) < least:
+        raise ValueError(f"{np.count_nonzero(stable)} edges at the stable crossing and {np.count_nonzero(unstable)} "
+                         f"at the unstable one, needs {least} of each")
+    return (int(np.count_nonzero(stable)), int(np.count_nonzero(stable & ~near)),
+            int(np.count_nonzero(unstable)), int(np.count_nonzero(unstable & near)))

@@ -62,6 +62,24 @@ def test_falling_edge_refuses_unequal_lengths_and_levels():
         window.falling_edge(difference, near.astype(float))
 
 
+def test_quadrature_sense_of_a_window_near_with_q_negative():
+    low, high = np.zeros(3, dtype=bool), np.ones(3, dtype=bool)
+    assert window.quadrature_sense(low, high) == -1
+    assert window.quadrature_sense(high, low) == 1
+
+
+@pytest.mark.parametrize("positive, negative", [
+    ([True, True, True], [True, False, True]),
+    ([False, False, False], [False, False, False]),
+    ([True, True, True], [True, True, True]),
+    ([], [True]),
+    ([0.0, 0.0], [1.0, 1.0]),
+])
+def test_quadrature_sense_refuses_decisions_that_do_not_tell_the_sign(positive, negative):
+    with pytest.raises(ValueError):
+        window.quadrature_sense(np.array(positive), np.array(negative))
+
+
 def test_window_and_offset_in_both_orders():
     assert window.window_and_offset(0.110, 0.098) == pytest.approx((0.104, 0.006))
     assert window.window_and_offset(0.098, 0.110) == pytest.approx((0.104, -0.006))

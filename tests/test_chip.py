@@ -16,7 +16,9 @@ def straight(middle, slope=1e9):
 
 def params(**changes):
     table = tuple(straight(3e9 + 0.5e9 * band) for band in range(4))
-    base = ChipParams(loop=replace(nominal(), kpd_v=0.25), band_table_hz=table, vmid_v=0.375)
+    # the transistor ring leads I by Q, so the held Q difference is negative at the stable crossing
+    base = ChipParams(loop=replace(nominal(), kpd_v=0.25), band_table_hz=table, quadrature_sign=-1,
+                      near_quadrature_sign=-1, vmid_v=0.375)
     return replace(base, **changes)
 
 
@@ -109,9 +111,22 @@ def test_trim_code_scales_the_gm_charge():
 
 
 @pytest.mark.parametrize("phase, near", [(0.0, True), (np.pi, False), (0.5, False), (-0.3, True)])
-def test_near_needs_a_small_i_and_a_positive_q(phase, near):
+def test_near_needs_a_small_i_and_the_q_sign_of_the_stable_crossing(phase, near):
     # 0.25 sin(0.5) is 120 mV, outside the 104 mV window at N = 16
     assert locked_chip(phase=phase).step(running()).near is near
+
+
+@pytest.mark.parametrize("ring, window", [(-1, 1), (1, -1)])
+def test_a_window_of_the_wrong_q_sense_is_near_only_at_the_unstable_crossing(ring, window):
+    assert not locked_chip(quadrature_sign=ring, near_quadrature_sign=window).step(running()).near
+    assert locked_chip(phase=np.pi, quadrature_sign=ring, near_quadrature_sign=window).step(running()).near
+
+
+@pytest.mark.parametrize("name, value", [("quadrature_sign", 0), ("near_quadrature_sign", 2),
+                                         ("quadrature_sign", float("nan"))])
+def test_a_quadrature_sign_other_than_one_or_minus_one_raises(name, value):
+    with pytest.raises(ValueError):
+        params(**{name: value})
 
 
 def test_the_window_follows_the_modulus():
@@ -230,6 +245,15 @@ def test_a_running_counter_with_no_valid_modulus_raises():
 def test_figures_without_a_band_table_raise():
     with pytest.raises(ValueError):
         from_figures({"kpd_v": 0.25})
+
+
+@pytest.mark.parametrize("missing", ["quadrature_sign", "near_quadrature_sign"])
+def test_figures_without_a_quadrature_sign_raise(missing):
+    figures = dict(kpd_v=0.25, band_table_hz=[[3e9, 3.5e9, 4e9], [3.5e9, 4e9, 4.5e9]], quadrature_sign=-1,
+                   near_quadrature_sign=-1)
+    del figures[missing]
+    with pytest.raises(ValueError):
+        from_figures(figures)
 
 
 def pulled(**controls):

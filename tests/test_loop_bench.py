@@ -258,3 +258,30 @@ def test_a_paced_deck_takes_the_longer_limit_and_its_pace_elements(tmp_path, mon
     paced = deck.whole_deck(tmp_path, paced=True, **start)
     assert f"0 {deck.MAX_STEP_PS}p uic" in plain and "bpace_" not in plain
     assert f"0 {deck.PACED_STEP_PS}p uic" in paced and "bpace_s" in paced and "bpace_c" in paced
+
+
+def near_wave(highs, vdd=0.7, low_level=0.0):
+    """near as the window drives it: each decision made 50 ps after a falling edge, held to the next."""
+    edges = 9e-9 + deck.T_REF * np.arange(len(highs) + 1)
+    time = np.arange(0, edges[-1] + 1e-9, 5e-12)
+    near = np.full_like(time, low_level)
+    for edge, high, following in zip(edges[:-1], highs, edges[1:]):
+        decided = (time >= edge + deck.T_REF / 2 + 50e-12) & (time < following + deck.T_REF / 2 + 50e-12)
+        near[decided] = vdd if high else low_level
+    held = np.zeros_like(time)
+    return dict(time=time, near=near, held=held, held_q=held - 0.26), edges
+
+
+def test_near_in_lock_counts_the_decisions_read_at_each_next_edge():
+    wave, edges = near_wave([True, True, False, True, True])
+    assert loop.near_in_lock(wave, edges, 0.7) == 4
+    wave, edges = near_wave([False, True, True, True, True])
+    assert loop.near_in_lock(wave, edges, 0.7) == 4
+    wave, edges = near_wave([True] * 10)
+    assert loop.near_in_lock(wave, edges, 0.7) == 10
+
+
+def test_near_in_lock_refuses_a_level_between_the_rails():
+    wave, edges = near_wave([True, False, True], low_level=0.35)
+    with pytest.raises(ValueError):
+        loop.near_in_lock(wave, edges, 0.7)

@@ -463,3 +463,66 @@ def test_correction_gain_of_a_known_detector():
 def test_correction_gain_with_garbled_input_raises(errors, charges, span):
     with pytest.raises(ValueError):
         measure.correction_gain(errors, charges, span)
+
+
+@pytest.mark.parametrize("gm, kvco, edge", [(1.0, 2e9, "fall"), (-1.0, 2e9, "rise"), (1.0, -2e9, "rise"),
+                                            (-3e-15, -1e9, "fall")])
+def test_stable_edge_follows_the_signs_of_gm_and_kvco(gm, kvco, edge):
+    assert measure.stable_edge(gm, kvco) == edge
+
+
+@pytest.mark.parametrize("gm, kvco", [(0.0, 1e9), (1.0, 0.0), (None, 1e9), (float("nan"), 1e9)])
+def test_stable_edge_needs_two_signs(gm, kvco):
+    with pytest.raises(ValueError):
+        measure.stable_edge(gm, kvco)
+
+
+def quadrature_ring(lead=np.pi / 2, amplitude=0.26):
+    time = np.linspace(0, 2e-9, 4001)
+    phase = 2 * np.pi * 4e9 * time + 0.3
+    return time, amplitude * np.sin(phase), 0.8 * amplitude * np.sin(phase + lead)
+
+
+def test_quadrature_at_crossings_of_a_known_ring():
+    time, i, q = quadrature_ring()
+    # Q = 0.8 A cos: +0.208 V at the rising crossings of I and -0.208 V at the falling ones
+    assert measure.quadrature_at_crossings(time, i, q, "rise") == pytest.approx(0.208, rel=1e-3)
+    assert measure.quadrature_at_crossings(time, i, q, "fall") == pytest.approx(-0.208, rel=1e-3)
+    time, i, q = quadrature_ring(lead=-np.pi / 2)
+    assert measure.quadrature_at_crossings(time, i, q, "fall") == pytest.approx(0.208, rel=1e-3)
+
+
+def test_quadrature_at_crossings_refuses_a_sign_change_and_garbled_input():
+    time, i, q = quadrature_ring()
+    with pytest.raises(ValueError):
+        measure.quadrature_at_crossings(time, i, np.where(time < 1e-9, q, -q), "rise")
+    with pytest.raises(ValueError):
+        measure.quadrature_at_crossings(time, i, q[:-1], "rise")
+    with pytest.raises(ValueError):
+        measure.quadrature_at_crossings(time, i, np.where(time < 1e-9, q, np.nan), "rise")
+    with pytest.raises(ValueError):
+        measure.quadrature_at_crossings(time, i, q, "rise", settle=1.9e-9)
+
+
+HELD_I = [0.01, -0.02, 0.2, 0.03, -0.01, 0.25, 0.0, 0.02]
+HELD_Q = [-0.25, -0.24, 0.1, -0.2, 0.26, -0.1, 0.25, 0.24]
+NEAR = [True, False, True, True, True, False, False, False]
+
+
+def test_near_at_crossings_counts_each_crossing():
+    # stable edges (Q negative, I small): 0, 1, 3, one low; unstable: 4, 6, 7, one high
+    assert measure.near_at_crossings(HELD_I, HELD_Q, np.array(NEAR), -0.25, 0.06) == (3, 1, 3, 1)
+    # with Q positive at the stable crossing the roles swap: 4, 6, 7 stable with two low, 0, 1, 3 with two high
+    assert measure.near_at_crossings(HELD_I, HELD_Q, np.array(NEAR), 0.25, 0.06) == (3, 2, 3, 2)
+
+
+@pytest.mark.parametrize("near, stable_q, width", [
+    ([1, 0, 1, 1, 1, 0, 0, 0], -0.25, 0.06),
+    (NEAR[:-1], -0.25, 0.06),
+    (NEAR, 0.0, 0.06),
+    (NEAR, -0.25, 0.0),
+    (NEAR, -0.25, 0.015),
+])
+def test_near_at_crossings_refuses_too_few_edges_and_garbled_input(near, stable_q, width):
+    with pytest.raises(ValueError):
+        measure.near_at_crossings(HELD_I, HELD_Q, np.array(near), stable_q, width)

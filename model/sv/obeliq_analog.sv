@@ -224,9 +224,10 @@ module obeliq_analog (
     // sampling detector and window comparator
     amp = running ? amplitude(band, v_start) : 0.0;
     sampled = amp * $sin(phase);
-    quadrature = amp * $cos(phase);
+    quadrature = QUADRATURE_SIGN * amp * $cos(phase);
     window = NEAR_WINDOW_V * n / 16.0;
-    near = running && (sampled - NEAR_OFFSET_V < window) && (NEAR_OFFSET_V - sampled < window) && quadrature > 0.0;
+    near = running && (sampled - NEAR_OFFSET_V < window) && (NEAR_OFFSET_V - sampled < window)
+           && quadrature * NEAR_QUADRATURE_SIGN > 0.0;
     i_gm = (running && !unknown && ss_en) ? gm(code, v_start) * sampled : 0.0;
 
     // frequency loop
