@@ -5,7 +5,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock osc model lock-deck logic bringup synth test pytest signoff pending svmodel ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power flow wireload clean
+.PHONY: all deps lock lock-plot osc model lock-deck logic bringup synth test pytest signoff pending svmodel ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power flow wireload clean
 
 all: lock
 
@@ -13,8 +13,12 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 lock: deps
+	OBELIQ_CORNER=tt $(PYTHON) benches/loop.py build/lock/tt --run "make lock at $(COMMIT)"
+	@echo "plot: build/lock/tt/lock.png"
+
+lock-plot: deps
 	OBELIQ_CORNER=tt $(PYTHON) benches/loop.py build/lock/tt --plot plots/lock_tt.png \
-		--run "make lock at $(COMMIT)"
+		--run "make lock-plot at $(COMMIT)"
 
 osc: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/osc.py build/osc/$(CORNER)

@@ -211,7 +211,7 @@ The locked run stopped on its time step under KLU at its very end, at ff in a cl
 
 A trace of the stop at ff with a 5 ps limit, with every node saved from 10.95 ns, showed that ref_in is only the first free node in ngspice's list and not the cause: with the reference's source resistor at 1 mΩ the run went past the edge and stopped at the next one naming m0, the next node in the list. At the last accepted point the reference buffer's output had just begun to move, the window comparators' clock was rising so their latches were starting to evaluate, and a clock node inside the PFD's reference flip-flop overshot to 0.80 V. With the comparators' clock tied low in a scratch copy the stop moved to 60 ps after the first rising edge, near the close of the samplers' window. Several blocks that switch within about 80 ps of an edge therefore fail Newton on a step of 3.3 ps or more, and no one node does. The settling run now takes a 5 ps limit away from the edges and about 2.5 ps around them. Two bench nodes, each a B-source on a capacitor that reaches nothing in the chip, carry a 55 GHz sine and cosine burst that opens from about 50 ps before each rising and falling reference edge to 250 ps after it, and their truncation error holds the step there. The ss settling deck of a loop bench run at ff0d326 ran 160 ns both ways: 38455 accepted points and 128270 Newton iterations paced, against 64479 and 198847 at 2.5 ps, and 19.9 against 27.9 minutes on a machine that other runs loaded. The phase errors at the 38 reference edges agree within 0.049 ps (0.021 ps rms) and vctrl within 0.014 mV. A paced run that stops runs again at the plain 2.5 ps limit, then with the default solver, then with gear. The placement, search and locked runs keep 2.5 ps.
 
-Two serial steps ahead of the settling run were moved. gm's charge run at the lock voltage gave the gm input offset and the model's settling before any placement run started, although only the placement runs' readings need them, so it now runs in the detector's slot beside the first placement runs of the settling and locked runs, which read its figures after their first run. The band search of the operating point ran one osc run after another, and now runs the next middle of its bisection with both middles that can follow it at once, before the pulser and the preset levels. The runs and their decks are the same, and a band run ahead that fails is dropped and run again only if the bisection reaches it. At ss the bench took 25.9 minutes at 43f6d6f (``/work/exp/loopspeed/ss_before``) and 25.2 minutes at f314e26 (``ss_after``), with every printed figure and every line of the log the same (lock_ns 48, spur_dbc -72.71, power_mw 2.642, agreement_pct 0.7794, pump_charge_fc 0.00137, qualified_pulses 0, divide_count 16, correction_ratio 0.9561) and ``compare.json`` identical. The operating point fell from 67 to 45 s and the gm run's 38 s left the path, but the second run was made with three other loop benches on the machine (a load of about 13 on 8 cores against about 5 at the start of the first), and its placement runs took 2.0 and 1.9 minutes against 1.4 each. The settling run started 8.9 minutes into the second run and 8.6 into the first, and took 16.3 and 17.4 minutes on the same 38446 points. The bench therefore stays over the 20 minutes asked. The settling run alone takes 16 to 17 minutes on this machine, and the lock search (4 minutes in two rounds) and the placement runs (2.8 minutes or more) must come before it, so scheduling alone cannot bring the bench under 20 minutes. ff was not run with these changes.
+Two serial steps ahead of the settling run were moved. gm's charge run at the lock voltage gave the gm input offset and the model's settling before any placement run started, although only the placement runs' readings need them, so it now runs in the detector's slot beside the first placement runs of the settling and locked runs, which read its figures after their first run. The band search of the operating point ran one osc run after another, and now runs the next middle of its bisection with both middles that can follow it at once, before the pulser and the preset levels. The runs and their decks are the same, and a band run ahead that fails is dropped and run again only if the bisection reaches it. At ss the bench took 25.9 minutes at 43f6d6f and 25.2 minutes at f314e26, with every printed figure and every line of the log the same (lock_ns 48, spur_dbc -72.71, power_mw 2.642, agreement_pct 0.7794, pump_charge_fc 0.00137, qualified_pulses 0, divide_count 16, correction_ratio 0.9561) and ``compare.json`` identical. The operating point fell from 67 to 45 s and the gm run's 38 s left the path, but the second run was made with three other loop benches on the machine (a load of about 13 on 8 cores against about 5 at the start of the first), and its placement runs took 2.0 and 1.9 minutes against 1.4 each. The settling run started 8.9 minutes into the second run and 8.6 into the first, and took 16.3 and 17.4 minutes on the same 38446 points. The bench therefore stays over the 20 minutes asked. The settling run alone takes 16 to 17 minutes on this machine, and the lock search (4 minutes in two rounds) and the placement runs (2.8 minutes or more) must come before it, so scheduling alone cannot bring the bench under 20 minutes. ff was not run with these changes.
 
 A fifth attempt raised the settling run's step limit away from the edges to 20 ps. With the 55 GHz pace alone the decks stopped on their time step, at ff in the supply's rise (0.49 ns) and at ss 0.34 ns after the first rising edge, and with a 10 ps limit 0.39 ns after a rising edge at ss and 0.50 ns after one at ff, every stop naming ref_in. These stops come as gm's pulse ends, where no burst held the step. A second pair of bursts at 27.5 GHz over each rising edge's gm pulse and a third at 55 GHz over the supply's rise let 30 ns of the ss and ff decks run through, and in whole loop benches at bde4c60, run at the three corners at once, the settling runs took 22105 to 22163 points against 38446 and none stopped. The loop's state agreed with a 5 ps run of the same ss deck within 4 µV on vctrl and 0.042 ps of ring phase at every reference edge, but the printed phase errors differed by up to 0.39 ps, and lock_ns moved from 64 to 68 ns at tt and from 68 to 64 ns at ff. The error is read from the ring's rising crossing nearest each reference edge, which lies 57 to 118 ps ahead of it, and there the steps were 16 to 20 ps, so the crossing was interpolated over a coarse grid. The burst over gm's pulse now has a flat top from 150 ps before each rising edge to 750 ps after it, which puts 2.6 to 5 ps steps on that crossing. Run from the loop bench's own decks at the three corners at once, the settling runs then took 26222 to 26243 points and 13.4 to 13.7 minutes, none stopped, and at ss the phase errors at the 38 edges agree with the 5 ps run within 0.066 ps (0.021 ps rms) and vctrl within 0.9 µV, as the 5 ps pace agreed with 2.5 ps. The 5 ps run of the same deck took 17.4 minutes beside other runs.
 
@@ -268,3 +268,10 @@ Divider fit at ss with 0.30 fF
 ------------------------------
 
 In the wire-load run at 91109bc (``make wireload``, 0.30 fF on each local net) the loop bench at ss stopped in its divider fit with "the dclk edges wander by more than 0.3 rad of ring phase", so none of its rows had a figure. In the last lock-search run div2 slipped until 3.9 ns, where the fit starts at 3 ns. Its last slip was a dclk period of 0.942 times two ring periods, which the fit's 10% test let through, and that edge sat 0.5 rad from the settled ones. At 0.15 fF the last slip comes before 3.5 ns and every later period is within 0.6% of two ring periods. The fit now takes only the dclk edges after div2's last slip, a period more than 2% away from two ring periods (``benches/behavioural.py``). On the lock-search runs of the ss loop bench at 0.15 fF at 43f6d6f the fit gives the same phase and delay as before to every digit. Rerun at d7dc45b with 0.30 fF, the loop bench at ss gave lock in 48 ns, a spur of -66.8 dBc, an agreement of 1.32% and a count of 16, every row met.
+
+Lock flag at the unstable crossing
+----------------------------------
+
+The window comparator raised ``near`` only while the held Q difference was positive, and the model and the behavioural model assumed the same. The transistor ring leads I by Q, so at the falling crossing of the I difference, which the loop holds because gm drives positive charge for a positive held difference and K_VCO is positive, the Q difference is negative: -0.262 V at tt and -0.252 V at ff in the open-loop search runs of the loop bench in a clean-clone CI at 6630b7c. At a true lock ``near`` stayed low, so on a chip the gm check would time out after 512 cycles and the sequencer would go back to search and end in fail with the no-band flag. No run of the whole deck read ``near``, and the model bench took the window's edges but not its Q sense, so no row saw it.
+
+The Q comparator's inputs are swapped, so ``near`` needs ``hqn`` above ``hqp`` (``circuits/window.sp``). The window bench now checks three decisions with Q positive and sweeps with Q negative, and prints ``near_quadrature_sign``. The osc bench prints the crossing that the loop holds from the signs of gm (a short gm run) and K_VCO, the Q difference there, and ``near`` on the loaded ring's own samplers with the sampling edge sliding over the ring's cycle in steps of 7.5°. The model and the behavioural model take the Q sign at the stable crossing and the window's sense from the benches, and the locked run of the whole deck counts the edges with ``near`` high. At tt, on the tree of 8ddf5cf, the window bench gives -1, the osc bench the falling crossing with -0.264 V of Q, and ``near`` high at both edges at the stable crossing and low at both at the unstable one in a first run of 36 steps a cycle.
