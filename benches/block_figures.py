@@ -260,7 +260,7 @@ def quadrature_sign(bands, band, gm_charge):
     values = result[f"q_{edge}"]
     if not (all(value < 0 for value in values) or all(value > 0 for value in values)):
         raise spice.SimulationError(f"the Q difference at the {edge} crossings of band {band} changes sign with vctrl")
-    log(f"band {band}: the loop holds the {edge} crossing of I, where the Q difference is "
+    log(f"band {band}: the loop holds the {osc.RISING[edge]} crossing of I, where the Q difference is "
         + ", ".join(f"{value:+.3f}" for value in values) + " V over the tuning points")
     return 1 if values[0] > 0 else -1
 
