@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from obeliq import measure, spice  # noqa: E402
 
-import stable_crossing  # noqa: E402
+import sspd  # noqa: E402
 
 VCTRL = (0.2, 0.375, 0.55)
 BANDS = range(16)
@@ -21,6 +21,8 @@ MEASURE_CYCLES = 6
 STEPS_PER_CYCLE = 50
 SPREAD = 1.25
 FIRST_GUESS = 1.1e9
+GM_VOUT = 0.375
+GM_CODE = 4
 
 # every run starts from power-up (supply ramp, uic) with a small imbalance on the ring,
 # because the transient operating point of the loaded ring fails to converge at some bands
@@ -142,26 +144,25 @@ def measure_band(folder, number, slowest):
 RISING = {"rise": "rising", "fall": "falling"}
 
 
-def signs(folder, table):
-    """The crossing of I that the loop holds, the Q difference there, and near at both crossings."""
-    band, vctrl, ring_hz = stable_crossing.lock_point(table)
+def gm_sign(folder):
+    """Sign of gm's charge into its output for a positive held difference."""
+    charges = sspd.charge_per_pulse(folder, GM_VOUT, GM_CODE, [0.0, -0.05, 0.05])
+    return float(np.sign(charges[2] - charges[1]))
+
+
+def signs(gm, table, quadrature, target=4e9):
+    """The crossing of I that the loop holds and the Q difference there, in the band nearest target."""
+    middle = len(VCTRL) // 2
+    band = int(np.argmin(np.abs(table[:, middle] - target)))
     kvco_sign = float(np.sign(table[band, -1] - table[band, 0]))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        gm = pool.submit(stable_crossing.gm_sign, Path(folder) / "gm_sign")
-        near = pool.submit(stable_crossing.run_near, Path(folder) / "near", band, vctrl, ring_hz)
-    gm_sign = gm.result()
-    held = measure.stable_edge(gm_sign, kvco_sign)
-    quadrature, counts = stable_crossing.read_near(Path(folder) / "near", near.result(), held)
-    stable, missed, unstable, false = counts
-    print(f"gm drives {'positive' if gm_sign > 0 else 'negative'} charge for a positive held difference and "
+    held = measure.stable_edge(gm, kvco_sign)
+    value = quadrature[f"q_{held}"][band, middle]
+    print(f"gm drives {'positive' if gm > 0 else 'negative'} charge for a positive held difference and "
           f"K_VCO is {'positive' if kvco_sign > 0 else 'negative'}, so the loop holds the {RISING[held]} crossing of I")
-    print(f"band {band} at vctrl {vctrl:.3f} V: the Q difference is {quadrature:+.3f} V at the {RISING[held]} crossings "
-          f"of I; near is low at {missed} of {stable} sampling edges at the stable crossing and high at {false} "
-          f"of {unstable} at the unstable one (held I within {stable_crossing.WIDTH_V * 1e3:.0f} mV)")
+    print(f"band {band} at vctrl {VCTRL[middle]:.3f} V: the Q difference is {value:+.3f} V at the {RISING[held]} "
+          f"crossings of I")
     print(f"stable_slope = {-1 if held == 'fall' else 1}")
-    print(f"quadrature_v = {quadrature:.4f}")
-    print(f"near_stable_missed = {missed}")
-    print(f"near_unstable = {false}")
+    print(f"quadrature_v = {value:.4f}")
 
 
 def main():
@@ -177,6 +178,8 @@ def main():
     supply = np.zeros_like(table)
     amplitude = np.zeros_like(table)
     qs = {"q_fall": np.zeros_like(table), "q_rise": np.zeros_like(table)}
+    pool = ThreadPoolExecutor(max_workers=1)
+    gm = pool.submit(gm_sign, folder / "gm_sign")
     slowest = FIRST_GUESS
     for number in BANDS:
         result = measure_band(folder, number, slowest)
@@ -211,7 +214,8 @@ def main():
         print(f"band {band:2d}: Q difference at the falling crossings of I "
               f"{' '.join(f'{value:+.3f}' for value in qs['q_fall'][band])} V, at the rising "
               f"{' '.join(f'{value:+.3f}' for value in qs['q_rise'][band])} V")
-    signs(folder, table)
+    signs(gm.result(), table, qs)
+    pool.shutdown()
 
     result = measure.band_table(table)
     print(f"fmin_ghz = {result['fmin_ghz']:.4f}")

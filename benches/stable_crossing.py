@@ -1,6 +1,11 @@
-"""The window comparator on the loaded ring's own samplers, with the sampling edge sliding over the ring's cycle."""
+"""Crossing bench: the window comparator on the loaded ring's own samplers, with the sampling edge sliding over
+the ring's cycle, near at the stable and the unstable crossing.
+
+    python3 benches/stable_crossing.py [FOLDER]
+"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from obeliq import measure, spice  # noqa: E402
 
 import osc  # noqa: E402
-import sspd  # noqa: E402
+from block_figures import Bands  # noqa: E402
+from deck import bench_folder, log  # noqa: E402
 
 TARGET_HZ = 4e9
 MODULUS = 8
@@ -21,20 +27,6 @@ FIRST_EDGE = 2.5e-9
 MAX_STEP = 2.5e-12
 # a held I difference this small lies inside the window at N = 16 at every corner (about 100 mV)
 WIDTH_V = 0.07
-GM_VOUT = 0.375
-GM_CODE = 4
-
-
-def lock_point(table, target=TARGET_HZ):
-    """Band whose middle tuning point lies nearest the target, with that point's vctrl and frequency.
-
-    The run takes a measured point, so the sampling edge's slide per cycle
-    is known to the accuracy of the band run.
-    """
-    table = np.asarray(table, dtype=float)
-    middle = len(osc.VCTRL) // 2
-    band = int(np.argmin(np.abs(table[:, middle] - target)))
-    return band, osc.VCTRL[middle], float(table[band, middle])
 
 
 def clock_period(ring_hz):
@@ -99,7 +91,26 @@ def read_near(folder, period, edge):
     return quadrature, counts
 
 
-def gm_sign(folder):
-    """Sign of gm's charge into its output for a positive held difference."""
-    charges = sspd.charge_per_pulse(folder, GM_VOUT, GM_CODE, [0.0, -0.05, 0.05])
-    return float(np.sign(charges[2] - charges[1]))
+def main():
+    folder = bench_folder(sys.argv[1:], __doc__)
+    bands = Bands(folder / "bands")
+    band = bands.search(TARGET_HZ)["band"]
+    freq = bands.results[band]["freq"]
+    middle = len(osc.VCTRL) // 2
+    vctrl, ring_hz = osc.VCTRL[middle], freq[middle]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        gm = pool.submit(osc.gm_sign, folder / "gm_sign")
+        near = pool.submit(run_near, folder / "near", band, vctrl, ring_hz)
+    held = measure.stable_edge(gm.result(), freq[-1] - freq[0])
+    quadrature, (stable, missed, unstable, false) = read_near(folder / "near", near.result(), held)
+    log(f"band {band} at vctrl {vctrl:.3f} V, {ring_hz / 1e9:.3f} GHz: the loop holds the {osc.RISING[held]} "
+        f"crossing of I, where the Q difference is {quadrature:+.3f} V; near is low at {missed} of {stable} "
+        f"sampling edges at the stable crossing and high at {false} of {unstable} at the unstable one (held I "
+        f"within {WIDTH_V * 1e3:.0f} mV, {SLIDE_STEPS} edges a ring cycle)")
+    print(f"quadrature_v = {quadrature:.4f}")
+    print(f"near_stable_missed = {missed}")
+    print(f"near_unstable = {false}")
+
+
+if __name__ == "__main__":
+    spice.entry("crossing", main)

@@ -147,8 +147,8 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
    * - R21
      - The window raised ``near`` only while the held Q difference was positive, but the transistor ring leads I by Q, so at the stable (falling) crossing of the I difference the held Q difference is about -0.26 V. On a chip ``near`` would never rise, the gm check would time out and the sequencer would end in fail with the no-band flag. No whole-deck run read ``near``.
      - serious
-     - The window's Q comparator is swapped, so ``near`` needs ``hqn`` above ``hqp``. The osc bench prints the crossing that the loop holds (from the signs of gm and K_VCO), the Q difference there and ``near`` at both crossings, the window bench prints the sign of Q with which ``near`` rises, and the model and the behavioural model take both signs.
-     - Own rows ``near_stable`` and ``near_unstable`` (osc bench, loaded ring's samplers and the window with the sampling edge sliding over the cycle, both temperature ends) and ``near_locked`` (``near`` high at every edge of the locked run of the whole transistor deck). Status: see the README's table for the CI figures.
+     - The window's Q comparator is swapped, so ``near`` needs ``hqn`` above ``hqp``. The osc bench prints the crossing that the loop holds (from the signs of gm and K_VCO) and the Q difference there, the crossing bench prints ``near`` at both crossings on the loaded ring's own samplers, the window bench prints the sign of Q with which ``near`` rises, and the model and the behavioural model take both signs.
+     - Own rows ``near_stable`` and ``near_unstable`` (crossing bench, loaded ring's samplers and the window with the sampling edge sliding over the cycle, at every corner) and ``near_locked`` (``near`` high at every edge of the locked run of the whole transistor deck). Status: see the README's table for the CI figures.
    * - R22
      - The noise bench's held decks set four node voltages and four inductors on one ``alterparam`` line each, and ngspice applies only the first assignment of such a line, so three ring nodes sat at 0.4 V at every snapshot and every jitter figure was pessimistic.
      - serious

@@ -274,4 +274,4 @@ Lock flag at the unstable crossing
 
 The window comparator raised ``near`` only while the held Q difference was positive, and the model and the behavioural model assumed the same. The transistor ring leads I by Q, so at the falling crossing of the I difference, which the loop holds because gm drives positive charge for a positive held difference and K_VCO is positive, the Q difference is negative: -0.262 V at tt and -0.252 V at ff in the open-loop search runs of the loop bench in a clean-clone CI at 6630b7c. At a true lock ``near`` stayed low, so on a chip the gm check would time out after 512 cycles and the sequencer would go back to search and end in fail with the no-band flag. No run of the whole deck read ``near``, and the model bench took the window's edges but not its Q sense, so no row saw it.
 
-The Q comparator's inputs are swapped, so ``near`` needs ``hqn`` above ``hqp`` (``circuits/window.sp``). The window bench now checks three decisions with Q positive and sweeps with Q negative, and prints ``near_quadrature_sign``. The osc bench prints the crossing that the loop holds from the signs of gm (a short gm run) and K_VCO, the Q difference there, and ``near`` on the loaded ring's own samplers with the sampling edge sliding over the ring's cycle in steps of 7.5°. The model and the behavioural model take the Q sign at the stable crossing and the window's sense from the benches, and the locked run of the whole deck counts the edges with ``near`` high. At tt, on the tree of 8ddf5cf, the window bench gives -1, the osc bench the falling crossing with -0.264 V of Q, and ``near`` high at both edges at the stable crossing and low at both at the unstable one in a first run of 36 steps a cycle.
+The Q comparator's inputs are swapped, so ``near`` needs ``hqn`` above ``hqp`` (``circuits/window.sp``). The window bench now checks three decisions with Q positive and sweeps with Q negative, and prints ``near_quadrature_sign``. The osc bench prints the crossing that the loop holds, from the signs of gm (a short gm run) and K_VCO, and the Q difference there. The crossing bench (``benches/stable_crossing.py``) runs the window on the loaded ring's own samplers with the sampling edge sliding over the ring's cycle in steps of 7.5°, and counts ``near`` at the edges that sample each crossing. It is a bench of its own because the planted leg slips rerun the osc bench at six corners one after another. The model and the behavioural model take the Q sign at the stable crossing and the window's sense from the benches, and the locked run of the whole deck counts the edges with ``near`` high. At tt, on the tree of 8ddf5cf, the window bench gives -1, the osc bench the falling crossing with -0.264 V of Q, and ``near`` is high at the three edges at the stable crossing and low at the three at the unstable one. The crossing bench at ff -40 °C on the tree of a266d03 gives the same (-0.254 V of Q, 0 of 3 and 0 of 4), after band 7 of its band search stopped with the trapezoidal method and ran through with gear.

@@ -266,7 +266,7 @@ One count of the short window is 2/(WS·T_ref) = 62.5 MHz of ring frequency. On 
 Lock detection
 --------------
 
-In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse in the last ``HANDOFF_QUIET`` = 1 cycle. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after the gm check and then ``near`` high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to have the sign that it has at the stable crossing. The transistor ring leads I by Q, so at the stable (falling) crossing of the I difference the held Q difference is negative (-0.26 V at tt), and the comparator raises ``near`` only with ``hqn`` above ``hqp``. The osc bench prints the crossing that the loop holds, from the signs of gm and K_VCO, and the Q difference there, and the window bench prints the sign with which ``near`` can rise. The model takes both. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
+In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse in the last ``HANDOFF_QUIET`` = 1 cycle. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after the gm check and then ``near`` high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to have the sign that it has at the stable crossing. The transistor ring leads I by Q, so at the stable (falling) crossing of the I difference the held Q difference is negative (-0.26 V at tt), and the comparator raises ``near`` only with ``hqn`` above ``hqp``. The osc bench prints the crossing that the loop holds, from the signs of gm and K_VCO, and the Q difference there, the window bench prints the sign with which ``near`` can rise, and the crossing bench drives the window from the loaded ring's own samplers and requires ``near`` high at the stable crossing and low at the unstable one. The model takes both signs. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
 
 gm check
 --------
