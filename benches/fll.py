@@ -27,6 +27,17 @@ GM_PULSE = (150e-12, 500e-12)
 # from code 1 at ss -40 C 0.665 V, 1 GΩ does not converge at ff -40 C 0.735 V and 2 GΩ
 # neither at ff -40 C with R and C at +20%, so a static run takes the first pair that converges
 SHUNTS = ((1e10, 5e9), (1e9, 5e8), (5e8, 2.5e8))
+# preset and pull low, as in lock. Outside preset every tap of the levels block is off
+# at any code, so its code pins sit at 0. The bias block's bp and bn reach nothing else
+# here, and the pumps keep the bench's bias unit
+IDLE_FILTER = """
+* idle filter, vmid from the bias and levels blocks
+xlpf vctrl c1 0 0 vmid vdd 0 lpf
+xbias vmid bias_bp bias_bn vdd 0 bias
+xlevels 0 0 0 0 0 vmid vdd 0 levels
+vfctrl vctrl 0 0
+vfc1 c1 0 0
+"""
 
 
 def crossings(time, wave, level, rising=True):
@@ -178,11 +189,13 @@ def edge_charge(figures, name):
     return figures["charge_fc"] - current * (span[1] - span[0]) * 1e15
 
 
-def static_deck(folder, pumps, vdd, control, shunt):
+def static_deck(folder, pumps, vdd, control, shunt, switches=False):
     """Pumps with static inputs for a control block that alters their sources between analyses.
 
     A pump is (up, dn, en, dz_sel); pump i has scale sources vs<i>_<bit> and holds
-    its outputs with vo<i> and vb<i>, all starting at 0 V.
+    its outputs with vo<i> and vb<i>, all starting at 0 V. With switches the deck
+    also holds the idle filter, with vmid from the bias and levels blocks as on
+    the chip, and holds its vctrl and C1 with vfctrl and vfc1, also from 0 V.
     """
     lines = []
     for index, pins in enumerate(pumps):
@@ -202,7 +215,7 @@ vdd vdd 0 {vdd}
 * bias unit from a resistor, about 10 ua at every supply
 rbn vdd bn {{(vdd - 0.3) / 10u}}
 nbn bn bn 0 0 nmos_lvt nfin=4
-
+{IDLE_FILTER if switches else ""}
 .control
 {control}
 echo {spice.DONE}
@@ -249,39 +262,66 @@ def run_codes(folder, codes=CODES):
 
 
 def run_idle(folder):
-    """(out, boost) currents of the idle pump in the locked zone at each leakage code and level.
+    """Currents of the idle pumps and of the idle filter switches, into vctrl and C1, at each level.
 
-    The shunt on the outputs and on the inner nodes of their devices takes about
-    1 nS times the level, more than the leakage itself, so each level runs at both
-    shunts of a pair and the currents are extrapolated to none.
+    The pumps sit in the locked zone, one at each leakage code, and the filter
+    with preset and pull low, all in one deck. The shunt on the outputs and on
+    the inner nodes of their devices takes about 1 nS times the level, more than
+    the leakage itself, so each level runs at both shunts of a pair and the
+    currents are extrapolated to none. Returns the pumps' {(code, level): (out,
+    boost)} and the switches' {level: (vctrl, c1)}.
     """
     vdd = spice.corner_value("vdd")
     pumps = [(0, 0, 1, 1)] * len(LEAK_CODES)
-    probes = " ".join(f"i(vo{index}) i(vb{index})" for index in range(len(LEAK_CODES)))
+    probes = " ".join(f"i(vo{index}) i(vb{index})" for index in range(len(LEAK_CODES))) + " i(vfctrl) i(vfc1)"
 
     def run(pair):
         control = []
         for level in LEVELS:
             for index, code in enumerate(LEAK_CODES):
                 control += alter_lines(index, code, level, vdd)
+            control += [f"alter vfctrl dc={level}", f"alter vfc1 dc={level}"]
             for step, ohms in enumerate(pair):
                 control += [f"option rshunt={ohms:g}", f"tran 10p {IDLE_STOP:.4e} 0 20p",
                             f"wrdata idle_{round(level * 1000)}_{step}.txt {probes}"]
-        spice.run(static_deck(folder, pumps, vdd, "\n".join(control), pair[0]), folder, "idle")
+        spice.run(static_deck(folder, pumps, vdd, "\n".join(control), pair[0], switches=True), folder, "idle")
 
     shunted(folder, "idle", run)
-    leaks = {}
+    leaks, switches = {}, {}
     for level in LEVELS:
         readings = []
         for step in range(len(SHUNTS[0])):
             time, columns = spice.wrdata(Path(folder) / f"idle_{round(level * 1000)}_{step}.txt")
-            if len(columns) != 2 * len(LEAK_CODES):
+            if len(columns) != 2 * len(LEAK_CODES) + 2:
                 raise spice.SimulationError(f"idle run at {level} V holds {len(columns)} currents")
             readings.append([settled_current(time, column, *IDLE_WINDOW) for column in columns])
+        currents = [unshunted(single, double) for single, double in zip(*readings)]
         for index, code in enumerate(LEAK_CODES):
-            leaks[(code, level)] = tuple(unshunted(readings[0][column], readings[1][column])
-                                         for column in (2 * index, 2 * index + 1))
-    return leaks
+            leaks[(code, level)] = (currents[2 * index], currents[2 * index + 1])
+        switches[level] = (currents[-2], currents[-1])
+    return leaks, switches
+
+
+def with_switches(pumps, switches):
+    """The idle pump's (out, boost) at each code and level plus the filter switches' (vctrl, c1) at that level."""
+    if not pumps:
+        raise ValueError("no pump leakage cases")
+    levels = {level for _code, level in pumps}
+    if set(switches) != levels:
+        raise ValueError(f"the switches hold levels {sorted(switches)}, the pumps {sorted(levels)}")
+    total = {}
+    for (code, level), pair in pumps.items():
+        out, boost = leak_pair(f"pump leakage of code {code} at {level} V", pair)
+        ctrl, c1 = leak_pair(f"switch leakage at {level} V", switches[level])
+        total[(code, level)] = (out + ctrl, boost + c1)
+    return total
+
+
+def leak_pair(name, pair):
+    """Two finite currents, into vctrl and into C1."""
+    if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+        raise ValueError(f"{name} is not a (vctrl, C1) pair: {pair!r}")
+    return tuple(measure._number(name, value) for value in pair)
 
 
 def unshunted(single, double):
@@ -365,11 +405,22 @@ def measure_static(folder, codes=BIT_CODES):
     return static_figures(run_codes(folder / "codes", codes), run_idle(folder / "idle"))
 
 
-def static_figures(currents, leaks):
+def static_figures(currents, idle):
+    """Code table and the idle leakage of pump and filter switches together, from run_codes and run_idle."""
+    pumps, switches = idle
+    leaks = with_switches(pumps, switches)
     figures = code_figures(superposed(currents))
     for (code, level), pair in leaks.items():
         figures[f"leak_na_{code}_{round(level * 1000)}"] = sum(pair) * 1e9
+        pump, switch = pumps[(code, level)], switches[level]
+        print(f"idle leakage at code {code} and {level:.3f} V, pump, filter switches and sum: vctrl "
+              f"{pump[0] * 1e9:+.3f}, {switch[0] * 1e9:+.3f}, {pair[0] * 1e9:+.3f} nA; C1 {pump[1] * 1e9:+.3f}, "
+              f"{switch[1] * 1e9:+.3f}, {pair[1] * 1e9:+.3f} nA; net {sum(pump) * 1e9:+.3f}, "
+              f"{sum(switch) * 1e9:+.3f}, {sum(pair) * 1e9:+.3f} nA", flush=True)
     (code, level), out, boost = worst_leakage(leaks)
+    pump, switch = pumps[(code, level)], switches[level]
+    print(f"idle leakage worst at code {code} and {level:.3f} V: pump {sum(pump) * 1e9:+.3f} nA, filter switches "
+          f"{sum(switch) * 1e9:+.3f} nA, sum {(out + boost) * 1e9:+.3f} nA", flush=True)
     figures["leak_out_na"] = out * 1e9
     figures["leak_boost_na"] = boost * 1e9
     figures["cp_leakage_na"] = abs(out + boost) * 1e9
@@ -385,8 +436,8 @@ def measure_cp(folder):
         runs = [pool.submit(measure_pulses, folder / "pulse"),
                 pool.submit(run_codes, folder / "static" / "codes", BIT_CODES),
                 pool.submit(run_idle, folder / "static" / "idle")]
-    figures, currents, leaks = (run.result() for run in runs)
-    figures.update(static_figures(currents, leaks))
+    figures, currents, idle = (run.result() for run in runs)
+    figures.update(static_figures(currents, idle))
     # the kick runs at full scale with the output at 0.375 V, as the static runs hold it
     figures["kick_ratio"] = kick_ratio(figures["kick_fc"], figures[f"icp_up_ua_{FULL_SCALE}"], GM_PULSE[1])
     return figures

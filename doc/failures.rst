@@ -275,3 +275,10 @@ Lock flag at the unstable crossing
 The window comparator raised ``near`` only while the held Q difference was positive, and the model and the behavioural model assumed the same. The transistor ring leads I by Q, so at the falling crossing of the I difference, which the loop holds because gm drives positive charge for a positive held difference and K_VCO is positive, the Q difference is negative: -0.262 V at tt and -0.252 V at ff in the open-loop search runs of the loop bench in a clean-clone CI at 6630b7c. At a true lock ``near`` stayed low, so on a chip the gm check would time out after 512 cycles and the sequencer would go back to search and end in fail with the no-band flag. No run of the whole deck read ``near``, and the model bench took the window's edges but not its Q sense, so no row saw it.
 
 The Q comparator's inputs are swapped, so ``near`` needs ``hqn`` above ``hqp`` (``circuits/window.sp``). The window bench now checks three decisions with Q positive and sweeps with Q negative, and prints ``near_quadrature_sign``. The osc bench prints the crossing that the loop holds, from the signs of gm (a short gm run) and K_VCO, and the Q difference there. The crossing bench (``benches/stable_crossing.py``) runs the window on the loaded ring's own samplers with the sampling edge sliding over the ring's cycle in steps of 7.5°, and counts ``near`` at the edges that sample each crossing. It is a bench of its own because the planted leg slips rerun the osc bench at six corners one after another. The model and the behavioural model take the Q sign at the stable crossing and the window's sense from the benches, and the locked run of the whole deck counts the edges with ``near`` high. At tt, on the tree of 8ddf5cf, the window bench gives -1, the osc bench the falling crossing with -0.264 V of Q, and ``near`` is high at the three edges at the stable crossing and low at the three at the unstable one. The crossing bench at ff -40 °C on the tree of a266d03 gives the same (-0.254 V of Q, 0 of 3 and 0 of 4), after band 7 of its band search stopped with the trapezoidal method and ran through with gear.
+
+Filter switch leakage beside the idle pump
+------------------------------------------
+
+The row cp_leakage and the model's ``leak_ctrl_a`` and ``leak_c1_a`` took the idle charge pump's current alone. The filter's preset and pull switches (Nvctrln, Nvctrlp, Nc1n and Nc1p in ``circuits/lpf.sp``), off with preset and pull low, leak from vctrl and C1 toward vmid, and ``benches/lpf_preset.py`` measured them apart from the pump and at one level only. At 0.55 V, the worst level, both currents flow out of the nodes, so the row and the model took too little.
+
+The idle deck of the pump bench now also holds the filter with preset and pull low and its vmid from the bias and levels blocks, as in ``circuits/obeliq.sp``, with vctrl and C1 held by their own sources at each of the pump's output levels (``benches/fll.py``). The filter takes the same shunt pair and the same extrapolation to no shunt as the pumps. Its currents into vctrl and C1 are added to each pump's at the same level before the worst case is picked, so ``leak_out_na``, ``leak_boost_na``, ``cp_leakage_na`` and the model's ``leak_ctrl_a`` and ``leak_c1_a`` hold the sum, and a log line gives the pump's part, the switches' part and the sum of each case. The pump bench was run alone (``python3 benches/fll.py FOLDER``), outside sign-off, on uncommitted trees with the circuits of 8ddf5cf, with its pump bench and then with the change, at tt, at ss and at ff 125 °C 0.665 V (the crossing ff_hot_low_vdd). Every idle run converged at the first shunt pair, and every worst case was at 0.55 V. Before the change cp_leakage_na was 0.871 nA at tt (code 0), 4.951 nA at ss (code 15) and 7.785 nA at the crossing (code 0), the pump alone. With the change it is 1.145 nA at tt (pump -0.873, switches -0.272 nA, code 15), 5.880 nA at ss (pump -4.952, switches -0.928 nA, code 0) and 9.292 nA at the crossing (pump -7.784, switches -1.508 nA, code 15), against the row's 10 nA. Codes 0 and 15 agree within 0.005 nA in every run, so the worst code is a tie, and the pump's part moved by 0.005 nA or less with the filter in the deck. At the crossing the switches' -1.508 nA agrees with the -1507 pA of the filter's leakage run at 0.55 V in ``doc/crossings.rst``. The idle run alone, not the whole bench, converged at the first shunt pair at ff -40 °C 0.735 V, with R and C at -20% and at +20%, and gave a sum of -1.548 nA at 0.55 V in both. The model bench, the loop bench and a sign-off run were not run with the change.

@@ -39,8 +39,8 @@ class ChipParams:
     level_v: tuple = ()  # preset level at each code; empty steps LEVEL_STEP_V about vmid_v
     preset_ohm: float = 500.0
     pump_a: tuple = ()  # FLL pump current at each scale code; empty takes (1 + code) * PUMP_UNIT_A
-    leak_ctrl_a: float = 0.0  # idle pump into vctrl, positive raises it
-    leak_c1_a: float = 0.0  # idle pump into C1
+    leak_ctrl_a: float = 0.0  # idle pump and filter switches into vctrl, positive raises it
+    leak_c1_a: float = 0.0  # idle pump and filter switches into C1
     vctrl_span_v: tuple = (0.05, 0.65)  # the pump and the tail leave no swing past these
     near_window_v: float = 0.104  # at N = 16; the threshold follows the modulus
     near_offset_v: float = 0.0
