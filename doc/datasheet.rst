@@ -833,62 +833,62 @@ The ring's noise reaches the output through 1 - H and the detector-side sources 
      - ff
      - Source, run
    * - integrated jitter, 100 kHz to 100 MHz
-     - 1.71 ps rms
-     - 1.31 ps rms
-     - 2.36 ps rms
-     - estimate, all sources, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - 1.16 ps rms
+     - 1.10 ps rms
+     - 1.30 ps rms
+     - estimate, all sources, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
    * - L(1 MHz), locked
-     - -101.3 dBc/Hz
-     - -104.6 dBc/Hz
-     - -98.7 dBc/Hz
-     - estimate, all sources, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - -104.8 dBc/Hz
+     - -106.2 dBc/Hz
+     - -104.2 dBc/Hz
+     - estimate, all sources, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
    * - L(1 MHz), free-running ring
-     - -84.3 dBc/Hz
-     - -86.9 dBc/Hz
-     - -80.6 dBc/Hz
-     - estimate, impulse sensitivity function and ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - -88.1 dBc/Hz
+     - -88.7 dBc/Hz
+     - -86.3 dBc/Hz
+     - estimate, impulse sensitivity function and ``.noise``, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
    * - ring nodes
-     - 1.58 ps rms
-     - 1.19 ps rms
-     - 2.21 ps rms
-     - estimate, impulse sensitivity function and ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - 0.94 ps rms
+     - 0.94 ps rms
+     - 0.98 ps rms
+     - estimate, impulse sensitivity function and ``.noise``, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
    * - ring tail
-     - 0.54 ps rms
-     - 0.34 ps rms
-     - 0.78 ps rms
-     - estimate, impulse sensitivity function and ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - 0.59 ps rms
+     - 0.38 ps rms
+     - 0.80 ps rms
+     - estimate, impulse sensitivity function and ``.noise``, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
    * - reference buffer
      - 0.30 ps rms
      - 0.40 ps rms
      - 0.21 ps rms
-     - estimate, ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - estimate, ``.noise``, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
    * - gm stage
      - 0.12 ps rms
      - 0.10 ps rms
      - 0.14 ps rms
-     - estimate, thermal noise from gm and Tp, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - estimate, thermal noise from gm and Tp, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
    * - sampler kT/C
      - 0.07 ps rms
      - 0.08 ps rms
      - 0.07 ps rms
-     - estimate, kT/C, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - estimate, kT/C, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
    * - charge pump
-     - 0.01 ps rms
-     - 0.04 ps rms
      - 0.00 ps rms
-     - estimate, ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - 0.00 ps rms
+     - 0.00 ps rms
+     - estimate, ``.noise``, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
    * - Gamma_rms and Gamma_dc at ip
-     - 0.99, +0.34
-     - 0.83, +0.27
-     - 1.17, +0.40
-     - estimate, impulse sensitivity function, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
-   * - 1/f³ corner at ip
-     - 127 kHz
-     - 93 kHz
-     - 184 kHz
-     - estimate, impulse sensitivity function and ``.noise``, model bench at 30dfc9c (tt) and 9a8b967 (ss, ff)
+     - 0.96, +0.33
+     - 0.82, +0.27
+     - 1.10, +0.38
+     - estimate, impulse sensitivity function, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
+   * - 1/f³ corner of the tail
+     - 189 kHz
+     - 251 kHz
+     - 106 kHz
+     - estimate, impulse sensitivity function and ``.noise``, model bench, ``make noise-plot`` at 8ddf5cf (tt) and ``make model`` on a266d03 (ss, ff)
 
-The runs are the model bench (``OBELIQ_CORNER=<corner> python3 benches/loop.py model``) at commit 30dfc9c for tt and on the tree of commit 9a8b967 for ss and ff. CI at b85baa1 gave the same integrated jitter at every corner. The model bench at ff on 0e95ea6, with the 3.5 kΩ div2 loads and the gear rerun of the kicked ring, gave 2.365 ps. ``plots/phase_noise_tt.png`` plots the tt run by source. The ring's own noise between the filter zero (265 kHz) and the loop bandwidth sets the figure at every corner. The row (4.0 ps) and its stretch (3.0 ps) are met. The project's goal of 1.0 ps at the worst corner is not met, with 2.36 ps at ff.
+The runs are the model bench at each corner, tt from ``make noise-plot`` at commit 8ddf5cf and ss and ff from ``make model`` on the tree of commit a266d03, all with the held decks of dd82ab2, which set one value on each ``alterparam`` line. The estimate before that mend (1.71, 1.31 and 2.36 ps) read three of the four ring nodes at the deck's default bias (``doc/failures.rst``). ``plots/phase_noise_tt.png`` plots the tt run by source. The ring's own noise between the filter zero (265 kHz) and the loop bandwidth sets the figure at every corner. The row (4.0 ps) and its stretch (3.0 ps) are met. The project's goal of 1.0 ps at the worst corner is not met, with 1.30 ps at ff.
 
 I and Q
 -------

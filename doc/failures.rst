@@ -282,3 +282,8 @@ Filter switch leakage beside the idle pump
 The row cp_leakage and the model's ``leak_ctrl_a`` and ``leak_c1_a`` took the idle charge pump's current alone. The filter's preset and pull switches (Nvctrln, Nvctrlp, Nc1n and Nc1p in ``circuits/lpf.sp``), off with preset and pull low, leak from vctrl and C1 toward vmid, and ``benches/lpf_preset.py`` measured them apart from the pump and at one level only. At 0.55 V, the worst level, both currents flow out of the nodes, so the row and the model took too little.
 
 The idle deck of the pump bench now also holds the filter with preset and pull low and its vmid from the bias and levels blocks, as in ``circuits/obeliq.sp``, with vctrl and C1 held by their own sources at each of the pump's output levels (``benches/fll.py``). The filter takes the same shunt pair and the same extrapolation to no shunt as the pumps. Its currents into vctrl and C1 are added to each pump's at the same level before the worst case is picked, so ``leak_out_na``, ``leak_boost_na``, ``cp_leakage_na`` and the model's ``leak_ctrl_a`` and ``leak_c1_a`` hold the sum, and a log line gives the pump's part, the switches' part and the sum of each case. The pump bench was run alone (``python3 benches/fll.py FOLDER``), outside sign-off, on uncommitted trees with the circuits of 8ddf5cf, with its pump bench and then with the change, at tt, at ss and at ff 125 °C 0.665 V (the crossing ff_hot_low_vdd). Every idle run converged at the first shunt pair, and every worst case was at 0.55 V. Before the change cp_leakage_na was 0.871 nA at tt (code 0), 4.951 nA at ss (code 15) and 7.785 nA at the crossing (code 0), the pump alone. With the change it is 1.145 nA at tt (pump -0.873, switches -0.272 nA, code 15), 5.880 nA at ss (pump -4.952, switches -0.928 nA, code 0) and 9.292 nA at the crossing (pump -7.784, switches -1.508 nA, code 15), against the row's 10 nA. Codes 0 and 15 agree within 0.005 nA in every run, so the worst code is a tie, and the pump's part moved by 0.005 nA or less with the filter in the deck. At the crossing the switches' -1.508 nA agrees with the -1507 pA of the filter's leakage run at 0.55 V in ``doc/crossings.rst``. The idle run alone, not the whole bench, converged at the first shunt pair at ff -40 °C 0.735 V, with R and C at -20% and at +20%, and gave a sum of -1.548 nA at 0.55 V in both. The model bench, the loop bench and a sign-off run were not run with the change.
+
+Held noise decks at the default bias
+------------------------------------
+
+The held decks of the jitter estimate (``benches/noise.py``) set the four ring nodes' voltages on one ``alterparam`` line and their four inductors on another. ngspice applies only the first assignment of such a line and drops the rest without a warning, which a deck of two sources with ``alterparam a=2 b=3`` shows (v(x) = 2, v(y) = 1). Three ring nodes therefore sat at the default 0.4 V at every snapshot, and the inductors that should have shorted them kept their default, so every noise current was read at a wrong bias point. Every jitter figure since the first ring, and its split by source, was wrong. The decks now set one value a line, and ``tests/test_noise_bench.py`` runs a held deck at two snapshots and reads back every node voltage and every inductor (the old line form gives 0.4 V at ``in``, ``qp`` and ``qn``). The model bench then gives 1.16 ps at tt (``make noise-plot`` at 8ddf5cf), 1.10 ps at ss and 1.30 ps at ff (``make model`` on the tree of a266d03), against 1.71, 1.31 and 2.36 ps before, and the free-running ring at 1 MHz is 3.8 dB quieter at tt.

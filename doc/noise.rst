@@ -51,7 +51,7 @@ Each source gives a spectrum on a log grid of 121 points from 100 kHz to 100 MHz
 Figures
 -------
 
-The figures below come from ``OBELIQ_CORNER=<corner> python3 benches/loop.py model <folder>``, run once at each corner, on the schematic with 0.15 fF of wire load on each local net: tt at commit 30dfc9c, ss and ff on the tree of commit 9a8b967 (the two differ only in the window bench's sweep). The ring is the rescaled core of ``circuits/vco.sp``. They are estimates with BSIM-CMG default noise parameters and without the reference's noise. The row (4.0 ps) and its stretch (3.0 ps) are met at every corner, and the project's goal of 1.0 ps is not.
+The figures below come from the model bench at each corner, on the schematic with 0.15 fF of wire load on each local net: tt from ``make noise-plot`` at commit 8ddf5cf, ss and ff from ``make model CORNER=ss`` and ``CORNER=ff`` on the tree of commit a266d03. Their noise decks are those of dd82ab2, which set one held value on each ``alterparam`` line. They are estimates with BSIM-CMG default noise parameters and without the reference's noise. The row (4.0 ps) and its stretch (3.0 ps) are met at every corner, and the project's goal of 1.0 ps is not.
 
 .. list-table::
    :header-rows: 1
@@ -62,25 +62,25 @@ The figures below come from ``OBELIQ_CORNER=<corner> python3 benches/loop.py mod
      - ss
      - ff
    * - jitter, 100 kHz to 100 MHz (ps rms)
-     - 1.71
-     - 1.31
-     - 2.36
+     - 1.16
+     - 1.10
+     - 1.30
    * - L(1 MHz), locked (dBc/Hz)
-     - -101.3
-     - -104.6
-     - -98.7
+     - -104.8
+     - -106.2
+     - -104.2
    * - L(1 MHz), free-running ring (dBc/Hz)
-     - -84.3
-     - -86.9
-     - -80.6
+     - -88.1
+     - -88.7
+     - -86.3
    * - ring nodes (fs rms)
-     - 1583
-     - 1189
-     - 2208
+     - 942
+     - 943
+     - 983
    * - ring tail (fs rms)
-     - 542
-     - 339
-     - 783
+     - 591
+     - 384
+     - 803
    * - refbuf (fs rms)
      - 302
      - 403
@@ -94,16 +94,22 @@ The figures below come from ``OBELIQ_CORNER=<corner> python3 benches/loop.py mod
      - 75
      - 71
    * - charge pump (fs rms)
-     - 10
-     - 40
-     - 2
+     - 1
+     - 1
+     - 1
    * - Gamma_rms and Gamma_dc at ip
-     - 0.99, +0.34
-     - 0.83, +0.27
-     - 1.17, +0.40
-   * - 1/f³ corner at ip
-     - 127 kHz
-     - 93 kHz
-     - 184 kHz
+     - 0.96, +0.33
+     - 0.82, +0.27
+     - 1.10, +0.38
+   * - Gamma_rms and Gamma_dc at the tail
+     - 0.55, -0.54
+     - 0.35, -0.34
+     - 0.74, -0.71
+   * - 1/f³ corner at the tail
+     - 189 kHz
+     - 251 kHz
+     - 106 kHz
 
-The ring nodes set the figure at every corner. The first-cut core, a sixteenth of the present one, gave 5.38 ps at tt and 4.93 ps at ss in the same bench at commit b94b677. ``plots/phase_noise_tt.png`` shows the tt run by source.
+The ring nodes set the figure at every corner, with the tail second at tt and ff and the reference buffer second at ss. The node fits find no flicker corner at ip, so the ring's 1/f³ region comes from the tail. ``plots/phase_noise_tt.png`` shows the tt run by source.
+
+Until dd82ab2 the held decks set the four node voltages, and the four inductors, on one ``alterparam`` line each. ngspice applies only the first assignment of such a line, with no warning, so three ring nodes sat at the deck's default of 0.4 V at every snapshot and the noise currents were read at wrong bias points. The figures of that estimate were 1.71, 1.31 and 2.36 ps at tt, ss and ff (model bench at 30dfc9c and 9a8b967), pessimistic by up to 1.8 times. ``tests/test_noise_bench.py`` reads back the operating point and the inductors of a held deck at two snapshots.
