@@ -153,6 +153,54 @@ The flow bench at commit 8119d99 (``benches/flow.py``, run outside sign-off on a
 
 The worst setup path is the dclk counter's ripple to ``rise_counter.count[7]`` at the slow corner (354 ps of arrival against 372 ps required, with the clock tree's latency). The worst crossing bound is the Gray code into ``rise_increment.gray_sync`` at 135 ps against the 327 ps bound. ``check_setup`` reports nothing at either corner. The detailed router needed four iterations, from 3188 violations to none. ``plots/logic_layout.png`` shows the routed block (routing layers M2 to M6), drawn by ``benches/plot_layout.py`` in KLayout from the GDS of this run.
 
+Run time
+--------
+
+Three flow bench runs outside sign-off on an uncommitted tree, with other runs loading the machine, each with three threads, compare the floorplan settings. Run 1 had the settings above, run 2 35% utilization, density 0.50 and one site of padding either side of each cell in global and detailed placement, and run 3 those of run 2 with ``MAX_ROUTING_LAYER`` set to M6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Run 1
+     - Run 2
+     - Run 3
+   * - wall time of the bench
+     - 22 min 4 s
+     - 19 min 47 s
+     - 20 min 39 s
+   * - global routing (``5_1_grt``)
+     - 113 s
+     - 71 s
+     - 58 s
+   * - detailed routing (``5_2_route``)
+     - 865 s
+     - 715 s
+     - 783 s
+   * - all other flow stages
+     - 296 s
+     - 345 s
+     - 342 s
+   * - detailed router's violations after passes 0 to 3
+     - 3188, 315, 201, 5
+     - 2885, 299, 152, 5
+     - 2837, 266, 107, 2
+   * - setup slack, slow and fast
+     - 17.8 ps, 170.9 ps
+     - 19.7 ps, 171.7 ps
+     - 18.1 ps, 170.6 ps
+   * - hold slack, slow and fast
+     - 47.0 ps, 19.4 ps
+     - 46.2 ps, 20.4 ps
+     - 52.2 ps, 21.7 ps
+   * - DRC and antenna violations
+     - 0
+     - 0
+     - 0
+
+Every run needed five passes of the detailed router, the fifth ending with no violation. The padding cut pin access from 64 s to 12 s in global routing and from 65 s to 10 s in detailed routing, and the later passes had fewer violations to repair, but passes 0 and 1 route the whole block and took 4.3 to 4.9 minutes each in every run. The other stages took about 50 s longer, most of it in placement on the larger core. The block grows from 61.1 µm to 68.7 µm square, with 1596 µm² of cells at 38% utilization. With M6 as the top routing layer the detailed router used as much memory and its passes were no shorter, so that setting is not kept. No run separated the padding from the larger core, and no run was repeated, so differences of a few tens of seconds lie within the spread that the machine's load gives. The settings above stay, because the larger core costs about a quarter more area for two minutes of the flow.
+
 Fault
 -----
 
