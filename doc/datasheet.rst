@@ -771,6 +771,57 @@ Whole-deck lock at ss
 
 The whole deck's first error came 5.2 ps short of the -62.5 ps that its placement expected, where the settling run's came 1.4 ps short. The placement reads the error against the model's settled offset, and each run's errors are read against the run's own settled phase, so the shortfall is the difference of the two offsets. The whole deck locked in the same 48 ns from that smaller step, and its error stayed within 0.93 ps of the model's over the run.
 
+Whole-deck lock at tt and ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lock-deck`` ran at tt and at ff at commit 11ce9a1, each beside a loop bench run at the same corner: ``make lock`` at tt on the tree of 11ce9a1, and ``python3 benches/loop.py`` with ``OBELIQ_CORNER=ff`` on the tree of e96c31e, whose loop bench files differ from those of 11ce9a1 only in one log line. The whole-deck run reads ``near`` at every reference edge after lock, and the locked run of the loop bench at every edge of its ten cycles. The whole-deck runs took 76 and 91 minutes with other runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, whole deck
+     - tt, settling and locked runs
+     - ff, whole deck
+     - ff, settling and locked runs
+   * - first error
+     - -58.3 ps (-83.9°)
+     - -61.2 ps (-88.1°)
+     - -56.5 ps (-81.4°)
+     - -58.0 ps (-83.5°)
+   * - lock time under 5 ps
+     - 64 ns
+     - 64 ns
+     - 68 ns
+     - 68 ns
+   * - agreement with the model (gm charge characteristic)
+     - 2.86%
+     - 3.55%
+     - 4.43%
+     - 6.34%
+   * - reference spur
+     - -76.1 dBc, last six cycles of the lock run
+     - -77.1 dBc, locked run
+     - -68.1 dBc, last six cycles of the lock run
+     - -71.5 dBc, locked run
+   * - ``near`` high at the reference edges
+     - 21 of 21 after lock
+     - 10 of 10
+     - 20 of 20 after lock
+     - 10 of 10
+   * - held Q difference with ``near`` high
+     - -254 to -259 mV
+     - -256 to -261 mV
+     - -243 to -246 mV
+     - -243 to -247 mV
+   * - qualified pump pulses at the end
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every figure is transistors, and the agreement compares the model with each run. As at ss, the placement expected -62.4 ps at tt and -64.0 ps at ff from the model's settled offset, and each run's error is read against its own settled phase, so the whole deck's first step came 4 to 8 ps short of -90°. At ff the placement did not settle within its seven runs and the run started from the last, which expected -64.0 ps. ``near`` stays high on every edge after lock with the held Q difference about -0.25 V, the sign that the window now takes.
+
 Lock detection, preset levels and pulse-width timer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
