@@ -812,7 +812,7 @@ Whole-deck lock at tt and ff
    * - held Q difference with ``near`` high
      - -254 to -259 mV
      - -256 to -261 mV
-     - -243 to -246 mV
+     - -242 to -246 mV
      - -243 to -247 mV
    * - qualified pump pulses at the end
      - 0
