@@ -5,7 +5,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock lock-plot osc model lock-deck logic bringup synth test pytest signoff pending svmodel ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window timer power flow wireload clean
+.PHONY: all deps lock lock-plot osc model lock-deck logic bringup synth test pytest signoff pending svmodel ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window dtc timer power flow wireload clean
 
 all: lock
 
@@ -90,6 +90,9 @@ lpf-preset: deps
 
 window: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/window.py build/window/$(CORNER)
+
+dtc: deps
+	OBELIQ_CORNER=$(CORNER) python3 benches/dtc.py build/dtc/$(CORNER)
 
 timer: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/timer.py build/timer/$(CORNER)

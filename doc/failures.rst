@@ -287,3 +287,8 @@ Held noise decks at the default bias
 ------------------------------------
 
 The held decks of the jitter estimate (``benches/noise.py``) set the four ring nodes' voltages on one ``alterparam`` line and their four inductors on another. ngspice applies only the first assignment of such a line and drops the rest without a warning, which a deck of two sources with ``alterparam a=2 b=3`` shows (v(x) = 2, v(y) = 1). Three ring nodes therefore sat at the default 0.4 V at every snapshot, and the inductors that should have shorted them kept their default, so every noise current was read at a wrong bias point. Every jitter figure since the first ring, and its split by source, was wrong. The decks now set one value a line, and ``tests/test_noise_bench.py`` runs a held deck at two snapshots and reads back every node voltage and every inductor (the old line form gives 0.4 V at ``in``, ``qp`` and ``qn``). The model bench then gives 1.16 ps at tt (``make noise-plot`` at 8ddf5cf), 1.10 ps at ss and 1.30 ps at ff (``make model`` on the tree of a266d03), against 1.71, 1.31 and 2.36 ps before, and the free-running ring at 1 MHz is 3.8 dB quieter at tt.
+
+First cut of the DTC
+--------------------
+
+The first DTC (``circuits/dtc.sp``, a current ramp on a switched capacitor bank into an inverter comparator) meets its range at every sign-off corner (525, 627 and 415 ps at tt, ss and ff) and its edge and power, but not its step, its linearity or its jitter (dtc bench outside sign-off, ``doc/dtc.rst``). The range follows the bias current and the capacitors, which move it 1.51 times from ff to ss, while a range of at least 400 ps with a step of at most 2 ps allows only 1.275, so with ff held at 400 ps the step is 2.06 ps at tt and 2.46 ps at ss. The delay bends at the low codes, where the fixed units and the comparator's dependence on the ramp's slope weigh most, which gives 1.83 ps of INL at tt and 4.09 ps at ss on nominal devices and 1.86 ps over five seeds at tt. The jitter estimate (1.5 to 2.9 ps) is set by the comparator's first stage at its trip point. The next attempt sets the delay by a ratio of like elements or gives the logic a range trim, and takes the comparator's slope dependence out of the curve. The block is not joined into the chip and is not signed off.

@@ -584,3 +584,94 @@ def near_at_crossings(held_i, held_q, near, stable_q, width, least=2):
                          f"at the unstable one, needs {least} of each")
     return (int(np.count_nonzero(stable)), int(np.count_nonzero(stable & ~near)),
             int(np.count_nonzero(unstable)), int(np.count_nonzero(unstable & near)))
+
+
+def edge_delays(time, ref, out, level):
+    """Rising and falling delays of out behind ref, one pair a reference cycle.
+
+    Each rising crossing of ref is paired with the first rising crossing of
+    out after it and before the next rising crossing of ref, and each falling
+    crossing of ref with the first falling crossing of out after it and
+    before the next falling crossing of ref. A cycle without its edge on out
+    is an error. The last reference cycle is left out, as its edges may run
+    past the waveform's end.
+    """
+    time, ref = _series(time, ref, "ref")
+    _, out = _series(time, out, "out")
+
+    def paired(edge):
+        starts = edges(time, ref, level, edge)
+        if starts.size < 2:
+            raise ValueError(f"ref has {starts.size} {edge} edges, needs at least 2")
+        found = edges(time, out, level, edge)
+        delays = []
+        for start, stop in zip(starts[:-1], starts[1:]):
+            inside = found[(found > start) & (found < stop)]
+            if inside.size == 0:
+                raise ValueError(f"out has no {edge} edge in the cycle from {start:.4e} s")
+            delays.append(inside[0] - start)
+        return np.array(delays)
+
+    return paired("rise"), paired("fall")
+
+
+def code_delays(codes, delays):
+    """Delays ordered by code, from the code that each delay was taken with.
+
+    Every code must appear once and be a whole number, and the codes must
+    run without a gap from the smallest to the largest.
+    """
+    codes = _array("codes", codes, least=3)
+    delays = _array("delays", delays, least=3)
+    if codes.size != delays.size:
+        raise ValueError(f"{codes.size} codes against {delays.size} delays")
+    if np.any(codes != np.round(codes)):
+        raise ValueError("codes must be whole numbers")
+    order = np.argsort(codes)
+    codes, delays = codes[order].astype(int), delays[order]
+    if np.any(np.diff(codes) != 1):
+        raise ValueError("codes must appear once each, without a gap")
+    return codes, delays
+
+
+def dtc_linearity(codes, delays):
+    """Range, mean step, the worst steps and the peak INL after a least-squares line, in seconds.
+
+    The range is the delay of the largest code less that of the smallest, and
+    the mean step is the range over the codes between. The INL is the largest
+    distance, either sign, of a delay from the least-squares line through all
+    of them; inl_code is the code at which it lies.
+    """
+    codes, delays = code_delays(codes, delays)
+    span = codes[-1] - codes[0]
+    slope, offset = np.polyfit(codes, delays, 1)
+    residual = delays - (slope * codes + offset)
+    index = int(np.argmax(np.abs(residual)))
+    steps = np.diff(delays)
+    return dict(range=float(delays[-1] - delays[0]), step=float((delays[-1] - delays[0]) / span),
+                step_min=float(steps.min()), step_max=float(steps.max()),
+                inl=float(abs(residual[index])), inl_code=int(codes[index]), fit_step=float(slope))
+
+
+def slope_at(time, signal, level, edge, after=0.0):
+    """Slope of signal at its first crossing of level on the given edge after a time, in units per second."""
+    time, signal = _series(time, signal)
+    crossing = first_crossing(time, signal, level, edge, after)
+    index = int(np.clip(np.searchsorted(time, crossing), 1, time.size - 1))
+    slope = (signal[index] - signal[index - 1]) / (time[index] - time[index - 1])
+    if slope == 0 or np.sign(slope) != (1 if edge == "rise" else -1):
+        raise ValueError(f"the signal has no {edge} slope at {crossing:.4e} s")
+    return float(abs(slope))
+
+
+def timing_noise(parts):
+    """rms time error of independent parts, each (rms noise, slope), summed in power."""
+    total = 0.0
+    for noise, slope in parts:
+        noise = _number("noise", noise)
+        if noise < 0:
+            raise ValueError(f"noise must not be negative, not {noise}")
+        total += (noise / _number("slope", slope, positive=True)) ** 2
+    if not parts:
+        raise ValueError("no noise parts")
+    return float(np.sqrt(total))
