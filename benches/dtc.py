@@ -28,7 +28,6 @@ LOAD = "10f"
 MAX_STEPS = ("5p", "3p", "2p")
 SEEDS = range(1, 31)
 DEFAULT_SEEDS = 5
-SIGMA_ONE_FIN = 0.020
 # ngspice runs at once, each on one thread in its own folder
 WORKERS = 2
 NOISE_BAND = "dec 20 1meg 1t"
@@ -46,40 +45,12 @@ def source_text():
     return (spice.ROOT / "circuits/dtc.sp").read_text()
 
 
-def subcircuit(text, name):
-    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n", text, re.M | re.S | re.I)
-    if not found:
-        raise ValueError(f"subcircuit {name} not found")
-    return re.sub(r"\n\+", " ", found.group(0))
-
-
-def drawn(block, name, rng):
-    """A copy of a subcircuit under a new name with a threshold draw on every device."""
-    lines = block.splitlines()
-    lines[0] = re.sub(r"^(\.subckt\s+)\S+", rf"\g<1>{name}", lines[0], flags=re.I)
-    devices = 0
-    for index, line in enumerate(lines[1:], 1):
-        if line[:1].lower() != "n":
-            continue
-        device = line.split("$")[0].rstrip()
-        fins = re.search(r"\bnfin=(\d+)", device, re.I)
-        if not fins:
-            raise ValueError(f"{name}: no nfin on {line}")
-        if re.search(r"\bdelvtrand=", device, re.I):
-            raise ValueError(f"{name}: delvtrand already set on {line}")
-        shift = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1))))
-        lines[index] = f"{device} delvtrand={shift:.6f}"
-        devices += 1
-    if devices == 0:
-        raise ValueError(f"{name}: no devices")
-    return lines, devices
-
-
 def seeded_blocks(seed):
     """The dtc and one copy of each code bit, every device with its own threshold draw."""
     text = source_text()
     rng = np.random.default_rng(seed)
-    top, _ = drawn(subcircuit(text, "dtc"), f"dtc_seed{seed}", rng)
+    top, _ = spice.mismatched(spice.subcircuit(text, "dtc"), f"dtc_seed{seed}", rng, nested=True)
+    top = top.splitlines()
     copies = []
     for index, line in enumerate(top):
         found = re.match(r"^(x\S+)\s+(.*)\s+(dtcbit\d+)\s*$", line.split("$")[0].strip(), re.I)
@@ -87,8 +58,8 @@ def seeded_blocks(seed):
             continue
         instance, pins, block = found.groups()
         name = f"{block}_{instance.lower()}_seed{seed}"
-        copy, _ = drawn(subcircuit(text, block), name, rng)
-        copies.append("\n".join(copy) + "\n")
+        copy, _ = spice.mismatched(spice.subcircuit(text, block), name, rng)
+        copies.append(copy)
         top[index] = f"{instance} {pins} {name}"
     if not copies:
         raise ValueError("the dtc holds no code bits")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,6 @@ from obeliq import measure, spice
 
 TARGET = 5e9
 SEEDS = range(1, 31)
-SIGMA_ONE_FIN = 0.020
 STEPS_PER_CYCLE = 100
 SETTLE = 3e-9
 WINDOW = 4e-9
@@ -50,37 +48,6 @@ def source_text():
                    for name in sorted({name for name, _, _ in INSTANCES}))
 
 
-def subcircuit(text, name):
-    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n", text, re.M | re.S | re.I)
-    if not found:
-        raise ValueError(f"subcircuit {name} not found")
-    return re.sub(r"\n\+", " ", found.group(0))
-
-
-def mismatched(block, name, rng, scale=1.0):
-    """A copy of a subcircuit under a new name with a threshold draw on every device."""
-    lines = block.splitlines()
-    lines[0] = re.sub(r"^(\.subckt\s+)\S+", rf"\g<1>{name}", lines[0], flags=re.I)
-    devices = 0
-    for index, line in enumerate(lines[1:], 1):
-        if line[:1].lower() == "x":
-            raise ValueError(f"{name}: an instance inside the block can't be flattened: {line}")
-        if line[:1].lower() != "n":
-            continue
-        device = line.split("$")[0].rstrip()
-        fins = re.search(r"\bnfin=(\d+)", device, re.I)
-        if not fins:
-            raise ValueError(f"{name}: no nfin on {line}")
-        if re.search(r"\bdelvtrand=", device, re.I):
-            raise ValueError(f"{name}: delvtrand already set on {line}")
-        shift = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1))))
-        lines[index] = f"{device} delvtrand={scale * shift:.6f}"
-        devices += 1
-    if devices == 0:
-        raise ValueError(f"{name}: no devices")
-    return "\n".join(lines) + "\n", devices
-
-
 def blocks(seed, only=None):
     """Per-instance subcircuits and instance lines, drawn from the seed or nominal.
 
@@ -95,7 +62,7 @@ def blocks(seed, only=None):
         if rng is not None:
             name = f"{block}_{instance}_seed{seed}"
             scale = 1.0 if only is None or instance in only else 0.0
-            copy, _ = mismatched(subcircuit(text, block), name, rng, scale)
+            copy, _ = spice.mismatched(spice.subcircuit(text, block), name, rng, scale)
             definitions.append(copy)
         instances.append(f"{instance} {pins} {name}")
     return "".join(definitions), "\n".join(instances) + "\n"

@@ -223,3 +223,43 @@ def wrdata(path):
     data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
     time = data[:, 0]
     return time, [data[:, index] for index in range(1, data.shape[1], 2)]
+
+
+# threshold spread of a one-fin device; a device of n fins draws sigma / sqrt(n)
+SIGMA_ONE_FIN = 0.020
+
+
+def subcircuit(text, name):
+    """One subcircuit's definition from a netlist, continuation lines joined."""
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n", text, re.M | re.S | re.I)
+    if not found:
+        raise ValueError(f"subcircuit {name} not found")
+    return re.sub(r"\n\+", " ", found.group(0))
+
+
+def mismatched(block, name, rng, scale=1.0, nested=False):
+    """A copy of a subcircuit under a new name with a threshold draw on every device, and its device count.
+
+    Its own subcircuit instances are refused unless nested, because their
+    devices would share one draw; a nested caller copies them itself.
+    """
+    lines = block.splitlines()
+    lines[0] = re.sub(r"^(\.subckt\s+)\S+", rf"\g<1>{name}", lines[0], flags=re.I)
+    devices = 0
+    for index, line in enumerate(lines[1:], 1):
+        if line[:1].lower() == "x" and not nested:
+            raise ValueError(f"{name}: an instance inside the block can't be flattened: {line}")
+        if line[:1].lower() != "n":
+            continue
+        device = line.split("$")[0].rstrip()
+        fins = re.search(r"\bnfin=(\d+)", device, re.I)
+        if not fins:
+            raise ValueError(f"{name}: no nfin on {line}")
+        if re.search(r"\bdelvtrand=", device, re.I):
+            raise ValueError(f"{name}: delvtrand already set on {line}")
+        shift = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1))))
+        lines[index] = f"{device} delvtrand={scale * shift:.6f}"
+        devices += 1
+    if devices == 0:
+        raise ValueError(f"{name}: no devices")
+    return "\n".join(lines) + "\n", devices

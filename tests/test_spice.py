@@ -1,3 +1,4 @@
+import re
 import pytest
 
 from obeliq import spice
@@ -90,3 +91,39 @@ def test_stopped_on_step_reads_the_time_step_stop_only():
     assert spice.stopped_on_step('doAnalyses: TRAN:  Timestep too small; time = 2.433e-09: trouble with node "in"')
     assert not spice.stopped_on_step("Error: unknown subckt: vco")
     assert not spice.stopped_on_step("")
+
+
+BLOCK = """.subckt cell a b vdd vss
+Nn1 b a vss vss nmos_slvt nfin=4 $ four fins
+Np1 b a vdd vdd pmos_slvt nfin=1
+Xinner a b vdd vss other
+.ends
+"""
+
+
+def test_mismatched_draws_a_threshold_for_every_device_by_its_fins():
+    import numpy as np
+    copy, devices = spice.mismatched(BLOCK, "cell_seed1", np.random.default_rng(1), nested=True)
+    draws = [float(value) for value in re.findall(r"delvtrand=(\S+)", copy)]
+    rng = np.random.default_rng(1)
+    assert devices == 2
+    assert copy.startswith(".subckt cell_seed1 a b vdd vss")
+    assert draws == pytest.approx([rng.normal(0, 0.010), rng.normal(0, 0.020)], abs=1e-6)
+
+
+def test_mismatched_refuses_a_nested_instance_a_device_without_fins_and_a_second_draw():
+    import numpy as np
+    rng = np.random.default_rng(1)
+    with pytest.raises(ValueError):
+        spice.mismatched(BLOCK, "cell_seed1", rng)
+    with pytest.raises(ValueError):
+        spice.mismatched(BLOCK.replace(" nfin=1", ""), "cell_seed1", rng, nested=True)
+    with pytest.raises(ValueError):
+        spice.mismatched(BLOCK.replace("nfin=1", "nfin=1 delvtrand=0.01"), "cell_seed1", rng, nested=True)
+
+
+def test_subcircuit_finds_one_definition_and_refuses_a_missing_one():
+    text = BLOCK + ".subckt other a b vdd vss\nNn2 b a vss vss nmos_slvt\n+ nfin=2\n.ends\n"
+    assert spice.subcircuit(text, "other") == ".subckt other a b vdd vss\nNn2 b a vss vss nmos_slvt  nfin=2\n.ends\n"
+    with pytest.raises(ValueError):
+        spice.subcircuit(text, "nocell")
