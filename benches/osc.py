@@ -22,8 +22,6 @@ STEPS_PER_CYCLE = 50
 SPREAD = 1.25
 FIRST_GUESS = 1.1e9
 GM_VOUT = 0.375
-# ngspice runs at once, each on one thread in its own folder
-WORKERS = 3
 GM_CODE = 4
 
 # every run starts from power-up (supply ramp, uic) with a small imbalance on the ring,
@@ -180,23 +178,20 @@ def main():
     supply = np.zeros_like(table)
     amplitude = np.zeros_like(table)
     qs = {"q_fall": np.zeros_like(table), "q_rise": np.zeros_like(table)}
-    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    pool = ThreadPoolExecutor(max_workers=1)
     gm = pool.submit(gm_sign, folder / "gm_sign")
-    # the bands run WORKERS at a time, each group timed from the slowest point of the band below it, which
-    # every band above runs faster than
+    # each band is timed from the slowest point of the band below it; timed from a guess shared by three
+    # bands at once, a band of the planted fixed-leg slip stopped on its time step at ff -40 C
     slowest = FIRST_GUESS
-    for first in range(0, len(BANDS), WORKERS):
-        group = BANDS[first:first + WORKERS]
-        runs = [pool.submit(measure_band, folder / f"band{number}", number, slowest) for number in group]
-        for number, run in zip(group, runs):
-            result = run.result()
-            for key, values in qs.items():
-                values[number] = result[key]
-            table[number] = result["freq"]
-            tail[number] = result["tail"]
-            supply[number] = result["supply"]
-            amplitude[number] = result["amplitude"]
-        slowest = 0.95 * table[group[-1]].min()
+    for number in BANDS:
+        result = measure_band(folder / f"band{number}", number, slowest)
+        for key, values in qs.items():
+            values[number] = result[key]
+        table[number] = result["freq"]
+        tail[number] = result["tail"]
+        supply[number] = result["supply"]
+        amplitude[number] = result["amplitude"]
+        slowest = 0.95 * table[number].min()
 
     for band in BANDS:
         gains = measure.kvco(table[band], VCTRL)

@@ -21,7 +21,7 @@ A run is named by its bench and commit. "CI at c8d858d" is the whole ``signoff r
 Specification rows
 ~~~~~~~~~~~~~~~~~~
 
-The limits are those of ``signoff/obeliq.limits.toml`` and the project's own rows of ``signoff/obeliq.toml``. The figure is the worst corner's, with the other corners after it. CI at b85baa1 ended SIGNOFF OPEN, because the three flow rows were pending then. Every other row that gates the sign-off met its limit, and the stretch rows, which gate nothing, are reported as they came out.
+The limits are those of ``signoff/obeliq.limits.toml`` and the project's own rows of ``signoff/obeliq.toml``. The figure is the worst corner's, with the other corners after it. Every row that gates the sign-off met its limit, and the stretch rows, which gate nothing, are reported as they came out.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +78,8 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - jitter
      - ≤ 4 ps rms
-     - 2.36 ps (ff), tt 1.71 ps, ss 1.31 ps
-     - estimate, model bench, CI at b85baa1
+     - 1.30 ps (ff), tt 1.16 ps, ss 1.10 ps
+     - estimate, model bench, CI at 0674d42
      - met
    * - bandwidth
      - 5 to 15 MHz
@@ -98,8 +98,8 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - cold_start
      - ≤ 5000 ns
-     - 3984 ns (ss), tt 3260 ns, ff 3448 ns
-     - model with logic, CI at b85baa1
+     - 3932 ns (ss), tt 3272 ns, ff 3436 ns
+     - model with logic, CI at 0674d42
      - met
    * - logic_bench
      - 0
@@ -123,8 +123,8 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - cp_leakage
      - ≤ 10 nA
-     - 4.95 nA (ss), tt 0.87 nA, ff 1.18 nA
-     - transistors, pump bench in the model bench, CI at b85baa1
+     - 5.88 nA (ss), tt 1.15 nA, ff 1.55 nA
+     - transistors, pump and filter switches in the model bench, CI at 0674d42
      - met
    * - acquire_margin
      - ≥ 1.2
@@ -135,6 +135,26 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - ≥ 0.8
      - 0.92 (ss), tt 0.98, ff 0.99
      - transistors, gm bench, CI at b85baa1
+     - met
+   * - near_locked
+     - 10 of 10
+     - 10 at every corner
+     - transistors, locked run, CI at 0674d42
+     - met
+   * - near_stable
+     - 0
+     - 0 edges at the stable crossing with near low, every corner
+     - transistors, crossing bench, CI at 0674d42
+     - met
+   * - near_unstable
+     - 0
+     - 0 edges at the unstable crossing with near high, every corner
+     - transistors, crossing bench, CI at 0674d42
+     - met
+   * - bandwidth_16
+     - 5 to 15 MHz
+     - 9.33 MHz (tt), ss 11.64 MHz, ff 9.66 MHz
+     - model with the gain rule's code, gain bench, CI at 0674d42
      - met
    * - setup_slack
      - ≥ 0 ps
@@ -163,16 +183,16 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - missed
    * - jitter_stretch
      - ≤ 3 ps
-     - 2.36 ps (ff)
-     - estimate, CI at b85baa1
+     - 1.30 ps (ff)
+     - estimate, CI at 0674d42
      - met
    * - jitter_goal (stretch)
      - ≤ 1.0 ps
-     - 2.36 ps (ff)
-     - estimate, CI at b85baa1
+     - 1.30 ps (ff)
+     - estimate, CI at 0674d42
      - missed
 
-Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the time of CI (76.8 minutes at c8d858d, against the 60 minutes that the project keeps to and the 30 that it aims at). That CI run ended SIGNOFF PASS.
+Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the time of CI (85.4 minutes at 0674d42, against the 60 minutes that the project keeps to and the 30 that it aims at) and the fractional mode. The rows cited at b85baa1 gave the same figures in the CI at 0674d42, whose spec phase passed all 28 items. That run ended SIGNOFF FAIL in its fault phase, because the planted fixed-leg slip's osc run at ff -40 °C was voided by a printed ngspice stop (``doc/failures.rst``).
 
 Pins
 ----

@@ -292,3 +292,13 @@ First cut of the DTC
 --------------------
 
 The first DTC (``circuits/dtc.sp``, a current ramp on a switched capacitor bank into an inverter comparator) meets its range at every sign-off corner (525, 627 and 415 ps at tt, ss and ff) and its edge and power, but not its step, its linearity or its jitter (dtc bench outside sign-off, ``doc/dtc.rst``). The range follows the bias current and the capacitors, which move it 1.51 times from ff to ss, while a range of at least 400 ps with a step of at most 2 ps allows only 1.275, so with ff held at 400 ps the step is 2.06 ps at tt and 2.46 ps at ss. The delay bends at the low codes, where the fixed units and the comparator's dependence on the ramp's slope weigh most, which gives 1.83 ps of INL at tt and 4.09 ps at ss on nominal devices and 1.86 ps over five seeds at tt. The jitter estimate (1.5 to 2.9 ps) is set by the comparator's first stage at its trip point. The next attempt sets the delay by a ratio of like elements or gives the logic a range trim, and takes the comparator's slope dependence out of the curve. The block is not joined into the chip and is not signed off.
+
+Parallel osc bands and the planted fixed-leg slip
+-------------------------------------------------
+
+To shorten the osc bench, which the two planted leg slips rerun at six corners one after another, its bands ran three at a time, each group timed from the band below the group rather than each band from the band just below it. The bench then took 1.4 minutes at ff 125 °C against 3 to 6 and gave the same range and overlap within 0.1%. In the clean-clone CI at 0674d42 the spec phase passed, but in the fault phase the osc run of the fixed-leg slip at ff -40 °C stopped on its time step in band 1 at 0.89 ns with the trapezoidal method, ran through with gear, and printed the stop. Sign-off voids a run whose output names an ngspice stop, so range_low gave no value at that corner and the fault, which failed range_low at ff 125 °C (4.85 GHz) and tt -40 °C (3.12 GHz), did not count as caught, and the run ended SIGNOFF FAIL. The bands run one after another again, each timed from the band below it as at 869389a, where the same fault was caught. With that order the osc bench on copies with each leg slip ran at ff -40 °C and 125 °C (fixed leg) and at ss -40 °C and 125 °C (band leg), outside sign-off.
+
+CI time, sixth attempt
+----------------------
+
+The planted pulser slip, which reran the whole model bench at three corners one after another (about 23 minutes), now fails the gain bench's bandwidth at N = 16, a model row from the block benches and the gain rule's code that takes 2 to 5 minutes a corner. A sparser, padded floorplan took the flow bench from 22 to 20 minutes but grew the block by a quarter, and was not taken (``doc/flow.rst``). The clean-clone CI at 0674d42 with an empty HOME took 85.4 minutes for the whole ``.ci/run``, the sign-off 5081 s (spec 3510 s, faults 1570 s) and 553 CPU-minutes, against 70.2 minutes and 454 CPU-minutes at 869389a. The crossing and gain benches add about 20 CPU-minutes, and the three-thread osc bench ran its six corners at once with the loop, model and iq benches, so the loop bench took 49 to 51 minutes a corner and the flow bench, started 15 minutes in, 40 minutes. The fault phase's pole moved from the pulser slip to the flow.

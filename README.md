@@ -15,7 +15,7 @@ obeliq_ctrl (ref domain) ─ band, M, g, ps, pl, preset, fll_en, dz_sel, boost_e
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 869389a with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase took 2586 s and the fault phase 1592 s, the sign-off 4178 s of wall time and 454 CPU-minutes, and the whole `.ci/run` 4210 s (70.2 minutes). Every figure of that run equals the CI at c8d858d but the model agreement, whose settling run now takes longer steps away from the reference edges (`doc/failures.rst`). The flow rows come from the flow bench in that run, which gave the figures of `make flow` at 8119d99 exactly.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 0674d42 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase passed all 28 items in 3510 s and the fault phase took 1570 s, the sign-off 5081 s of wall time and 553 CPU-minutes, and the whole `.ci/run` 85.4 minutes. That run ended SIGNOFF FAIL, because the planted fixed-leg slip's osc run at ff -40 °C printed an ngspice stop of a band run that its gear rerun then passed, and sign-off voids such a run, so the fault was not counted as caught (`doc/failures.rst`). The osc bench's bands were running three at a time then, and they run one after another again, as at 869389a, where that fault was caught. No whole sign-off has run since that change. The flow rows come from the flow bench in that run, which gave the figures of `make flow` at 8119d99 exactly.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -28,16 +28,20 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | power | ≤ 20 mW at tt | 2.29 mW | transistors, locked run, CI | met |
 | model_agreement | ≤ 20% | 6.34% (ff); tt 3.55%, ss 0.78% | model with the gm charge characteristic against the settling run, CI | met |
 | iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI | met |
-| jitter | ≤ 4 ps rms | 2.37 ps (ff); tt 1.71, ss 1.31 | estimate, model bench, CI | met |
+| jitter | ≤ 4 ps rms | 1.30 ps (ff); tt 1.16, ss 1.10 | estimate, model bench, CI | met |
 | bandwidth | 5 to 15 MHz | 6.18 to 11.96 MHz (ff); tt 8.33 to 10.16, ss 9.33 to 11.70 | model, logic's own code, CI | met |
 | peaking | ≤ 1.5 dB | 0.52 dB (ff); tt 0.29, ss 0.21 | model, logic's own code, CI | met |
 | relock | ≤ 1000 ns | 732 ns (ff); tt 632, ss 648 | model with logic, worst over first lags of 0.1 to 0.7 ns, CI | met |
-| cold_start | ≤ 5000 ns | 3932 ns (ss); tt 3268, ff 3444 | model with logic, CI | met |
+| cold_start | ≤ 5000 ns | 3932 ns (ss); tt 3272, ff 3436 | model with logic, CI | met |
 | logic_bench | 0 | 0 failures, 0 listed misses | logic, cocotb in Icarus, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic, Icarus, CI | met |
 | locked_count (own row) | 16 | 16 at every corner | transistors, locked run, CI | met |
 | locked_correction (own row) | 0.5 to 2.0 | 0.84 (ff); tt 0.91, ss 0.96 | transistors, locked run against the block figures, CI | met |
-| cp_leakage (own row) | ≤ 10 nA | 4.95 nA (ss); tt 0.87, ff 1.18 | transistors, pump bench in the model bench, CI | met |
+| near_locked (own row) | 10 of 10 | 10 at every corner | transistors, locked run, CI | met |
+| near_stable (own row) | 0 | 0 missed of the edges at the stable crossing at every corner | transistors, crossing bench, CI | met |
+| near_unstable (own row) | 0 | 0 at the unstable crossing at every corner | transistors, crossing bench, CI | met |
+| bandwidth_16 (own row) | 5 to 15 MHz | 9.33 MHz (tt); ss 11.64, ff 9.66 | model with the gain rule's code, gain bench, CI | met |
+| cp_leakage (own row) | ≤ 10 nA | 5.88 nA (ss); tt 1.15, ff 1.55 | transistors, pump and filter switches in the model bench, CI | met |
 | acquire_margin (own row) | ≥ 1.2 | 1.355 (tt); ss 1.358, ff 1.356 | transistors, pump bench in the model bench, CI | met |
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI | met |
 | setup_slack | ≥ 0 ps | 17.8 ps (slow); fast 170.9 | flow bench (kit's OpenROAD flow, OpenSTA on the routed block at the required rates), CI | met |
@@ -45,16 +49,20 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | route_violations | 0 | 0 DRC, 0 antenna | flow bench, CI | met |
 | pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff | model, CI | missed, gates nothing |
 | relock_stretch | ≤ 500 ns | 732 ns (ff) | model with logic, CI | missed, gates nothing |
-| jitter_stretch | ≤ 3 ps | 2.37 ps (ff) | estimate, CI | met, gates nothing |
-| jitter_goal (own stretch) | ≤ 1.0 ps | 2.37 ps (ff) | estimate, CI | missed, gates nothing |
+| jitter_stretch | ≤ 3 ps | 1.30 ps (ff) | estimate, CI | met, gates nothing |
+| jitter_goal (own stretch) | ≤ 1.0 ps | 1.30 ps (ff) | estimate, CI | missed, gates nothing |
 
-The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with a pump kick before its first lock flag, repeated up to three times while the phase stays inside the near window (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner. `plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at b85baa1 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (model bench at 30dfc9c). `doc/crossings.rst` holds the crossings of the operating range. `doc/flow.rst` gives the logic's layout and `plots/logic_layout.png` the routed block, and `doc/wireload.rst` every row at both wire loads. `doc/power.rst` gives the power of each block at tt.
+The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with a pump kick before its first lock flag, repeated up to three times while the phase stays inside the near window (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner.
 
-The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (2.37 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3932 ns at ss).
+The transistor ring leads I by Q, so at the falling crossing of the I difference, which the loop holds, the held Q difference is about -0.26 V. The window takes ``near`` with the held Q difference negative. The osc bench prints the crossing that the loop holds, from the signs of gm and K_VCO, and the Q difference there, the crossing bench requires ``near`` at the stable crossing and none at the unstable one on the loaded ring's own samplers, the locked run of the whole deck reads ``near`` at each of its ten edges, and the model and the behavioural model take both signs from the benches. The whole deck locked from the lock row's start at tt and ff in 64 and 68 ns, with ``near`` high on every edge after lock (`doc/datasheet.rst`). The jitter estimate's held decks now set every node at its snapshot voltage, which took the estimate from 2.37 to 1.30 ps at ff (`doc/noise.rst`).
 
-The whole CI run took 70.2 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). The loop bench took 34 to 36 minutes a corner, the flow bench 30, the model bench 20 to 21, the iq bench 8 to 9 and the osc bench 3 to 6, with eight bench jobs at once on the 8 cores. The settling run now takes its longer steps away from the reference edges and is no longer the loop bench's long pole. The locked run, ten reference cycles of the whole transistor deck at the 2.5 ps step that the transistor ring needs, takes about 15 minutes after a lock search and placements of about 9, so the bench stays over the 20 minutes asked (`doc/failures.rst`, five attempts). The sign-off starts its jobs in the order of the specification's rows, so the flow bench started 13 minutes into the spec phase and ended it. The fault phase took 1592 s, most of it the planted pulser slip's model bench at three corners and the constraint slip's whole flow.
+`plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at 0674d42 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (`make noise-plot` at 8ddf5cf). `doc/crossings.rst` holds the crossings of the operating range. `doc/flow.rst` gives the logic's layout and `plots/logic_layout.png` the routed block, and `doc/wireload.rst` every row at both wire loads (with the estimate of the jitter before the held decks were mended). `doc/power.rst` gives the power of each block at tt. `doc/dtc.rst` has the plan of the fractional mode and a first DTC, outside the chip and the sign-off.
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF PASS: the spec check passed all 24 items and the fault check caught all five planted faults. The release check, `signoff run signoff/obeliq.toml --release` on a clean clone of f3c62cd, ended SIGNOFF PASS as well, with all 24 spec items and all five faults passed, in 4613 s of wall time (spec 2982 s, faults 1631 s) and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The time of CI is the one item left in `signoff/pending`, which the sign-off run does not judge.
+The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (1.30 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3932 ns at ss).
+
+The whole CI run took 85.4 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). With the osc bench's six corners on three threads each beside the loop, model and iq benches, the loop bench took 49 to 51 minutes a corner, the flow bench 40, the model bench 24 to 28, the iq bench 12 to 13, the crossing bench 7 to 8, the gain bench 3 to 5 and the osc bench 4 to 5. The locked run, ten reference cycles of the whole transistor deck at the 2.5 ps step that the transistor ring needs, bounds the loop bench after a lock search and placements (`doc/failures.rst`, six attempts). The fault phase took 1570 s, most of it the constraint slip's whole flow; the pulser slip now fails the gain bench's row in a few minutes a corner.
+
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF FAIL: the spec check passed all 28 items and the fault check caught four of the five planted faults, for the reason given above. The release check at f3c62cd, `signoff run signoff/obeliq.toml --release` on a clean clone, ended SIGNOFF PASS with all 24 spec items of that tree and all five faults, in 4613 s of wall time and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The time of CI and the fractional mode are the items left in `signoff/pending`, which the sign-off run does not judge.
 
 ## Use
 
@@ -65,7 +73,7 @@ Two commands set up and run everything on a fresh machine of this kind, from the
 | `make lock` | installs the Python packages, then runs the transistor loop at TT (4 GHz, lock from the lock row's start), prints its figures and draws the lock transient in `build/lock/tt/lock.png` |
 | `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/obeliq.toml` whole, then prints the sign-off run's wall time |
 
-`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 86 minutes with JOBS=4), `make flow` (the control logic through the kit's OpenROAD flow into `build/flow`, timed at the slow and fast corners, printing setup_slack_ps, hold_slack_ps and violations and drawing `plots/logic_layout.png`, about 35 minutes), `make wireload JOBS=3` (every gating row's bench at every corner with 0.30 fF on each local net, about 70 minutes; `REFERENCE=build/signoff/obeliq/spec/values.csv` adds a sign-off run's figures beside them), `make lock-deck CORNER=ss` (the lock row's start on the whole transistor deck, which the settling run stands in for, about an hour; its run at ss is in `doc/datasheet.rst`), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
+`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 86 minutes with JOBS=4), `make flow` (the control logic through the kit's OpenROAD flow into `build/flow`, timed at the slow and fast corners, printing setup_slack_ps, hold_slack_ps and violations and drawing `plots/logic_layout.png`, about 35 minutes), `make wireload JOBS=3` (every gating row's bench at every corner with 0.30 fF on each local net, about 70 minutes; `REFERENCE=build/signoff/obeliq/spec/values.csv` adds a sign-off run's figures beside them), `make lock-deck CORNER=ss` (the lock row's start on the whole transistor deck, which the settling run stands in for, about an hour; its runs at tt, ss and ff are in `doc/datasheet.rst`), `make lock-plot` (the loop bench at tt, redrawing the committed `plots/lock_tt.png`), `make dtc CORNER=ss` (the first DTC over every code, not yet joined into the chip, `doc/dtc.rst`), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
 
 `doc/behavioural.rst` describes the behavioural SystemVerilog model of the whole IP for SoC simulation (the RTL around a real-valued model of the analog blocks, `model/sv/`), which `make svmodel` checks against the phase-domain model on cold-start and relock time.
 
