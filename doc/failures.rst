@@ -296,7 +296,7 @@ The first DTC (``circuits/dtc.sp``, a current ramp on a switched capacitor bank 
 Parallel osc bands and the planted fixed-leg slip
 -------------------------------------------------
 
-To shorten the osc bench, which the two planted leg slips rerun at six corners one after another, its bands ran three at a time, each group timed from the band below the group rather than each band from the band just below it. The bench then took 1.4 minutes at ff 125 °C against 3 to 6 and gave the same range and overlap within 0.1%. In the clean-clone CI at 0674d42 the spec phase passed, but in the fault phase the osc run of the fixed-leg slip at ff -40 °C stopped on its time step in band 1 at 0.89 ns with the trapezoidal method, ran through with gear, and printed the stop. Sign-off voids a run whose output names an ngspice stop, so range_low gave no value at that corner and the fault, which failed range_low at ff 125 °C (4.85 GHz) and tt -40 °C (3.12 GHz), did not count as caught, and the run ended SIGNOFF FAIL. The bands run one after another again, each timed from the band below it as at 869389a, where the same fault was caught. With that order the osc bench on copies with each leg slip ran at ff -40 °C and 125 °C (fixed leg) and at ss -40 °C and 125 °C (band leg), outside sign-off.
+To shorten the osc bench, which the two planted leg slips rerun at six corners one after another, its bands ran three at a time, each group timed from the band below the group rather than each band from the band just below it. The bench then took 1.4 minutes at ff 125 °C against 3 to 6 and gave the same range and overlap within 0.1%. In the clean-clone CI at 0674d42 the spec phase passed, but in the fault phase the osc run of the fixed-leg slip at ff -40 °C stopped on its time step in band 1 at 0.89 ns with the trapezoidal method, ran through with gear, and printed the stop. Sign-off voids a run whose output names an ngspice stop, so range_low gave no value at that corner and the fault, which failed range_low at ff 125 °C (4.85 GHz) and tt -40 °C (3.12 GHz), did not count as caught, and the run ended SIGNOFF FAIL. The bands run one after another again, each timed from the band below it as at 869389a, where the same fault was caught. With that order the osc bench on copies with each leg slip, outside sign-off at e5a411f, printed no ngspice stop and gave a lowest band from 4.73 GHz at ff -40 °C and 4.85 GHz at ff 125 °C with the fixed-leg slip, and a highest band to 4.47 GHz at ss -40 °C and 4.36 GHz at ss 125 °C with the band-leg slip, each a failed range row. The bench without a slip at ff -40 °C gave 1.863 to 12.018 GHz, as in that CI.
 
 CI time, sixth attempt
 ----------------------
