@@ -43,8 +43,8 @@ xoutq qp qn oqp oqn vdd vss outbuf
 """
 
 
-def deck(folder, band, slowest, gear=False):
-    """Three vctrl points of one band. slowest is a frequency below every point of the band."""
+def deck(folder, band, slowest, gear=False, points=None):
+    """vctrl points of one band, all three unless points names some. slowest is below every point of the band."""
     folder = Path(folder)
     loads = "".join(
         f"xl{net} vss vdd {net} {net}l BUFx4_ASAP7_75t_R\ncl{net} {net} vss 5f\n"
@@ -54,6 +54,8 @@ def deck(folder, band, slowest, gear=False):
     settle, stop, step = timing(slowest)
     runs = []
     for point, vctrl in enumerate(VCTRL):
+        if points is not None and point not in points:
+            continue
         runs.append(
             f"alterparam vc={vctrl}\nreset\n"
             f"tran {step / 2:.4g} {stop:.4g} 0 {step:.4g} uic\n"
@@ -99,13 +101,23 @@ def timing(slowest):
     return settle, stop, min(step, 4e-12)
 
 
-def run_band(folder, number, slowest):
-    # at ff -40 c with R and C at +20% band 4 stopped on its time step at its fastest point, so a band that
+def run_point(folder, number, slowest, point):
+    # at ff -40 c with R and C at +20% band 4 stopped on its time step at its fastest point, so a point that
     # stops runs again with gear, and the stopped run's log is kept
     name = f"band{number}"
-    figures = spice.run_in_turn(folder, name, (False, True),
-                                lambda gear: spice.run(deck(folder, number, slowest, gear), folder, name),
-                                label=lambda gear: "gear" if gear else "trap", stops=spice.stopped_on_step)
+    return spice.run_in_turn(folder, name, (False, True),
+                             lambda gear: spice.run(deck(folder, number, slowest, gear, points=(point,)), folder, name),
+                             label=lambda gear: "gear" if gear else "trap", stops=spice.stopped_on_step)
+
+
+def run_band(folder, number, slowest, workers=1):
+    """The band's three points, each in its own ngspice run and folder, workers of them at once."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = [pool.submit(run_point, folder / f"point{point}", number, slowest, point) for point in range(len(VCTRL))]
+        figures = {}
+        for run in runs:
+            figures.update(run.result())
     settle, _, _ = timing(slowest)
     result = {"freq": [], "tail": [], "supply": [], "amplitude": [], "plus": [], "minus": [], "q_fall": [],
               "q_rise": []}
@@ -115,7 +127,7 @@ def run_band(folder, number, slowest):
             if key not in figures:
                 raise spice.SimulationError(f"{key} of band {number} was not measured")
             result[name].append(figures[key])
-        time, (ring_i, ring_q) = spice.wrdata(Path(folder) / f"ring_{number}_{point}.txt")
+        time, (ring_i, ring_q) = spice.wrdata(folder / f"point{point}" / f"ring_{number}_{point}.txt")
         result["freq"].append(measure.frequency(time, ring_i, settle=settle))
         late = time >= settle
         result["amplitude"].append((ring_i[late].max() - ring_i[late].min()) / 2)
@@ -131,14 +143,14 @@ class TooSlow(Exception):
     pass
 
 
-def measure_band(folder, number, slowest):
+def measure_band(folder, number, slowest, workers=1):
     """A band run again with a longer window while it runs below the guess."""
     for attempt in range(2):
         try:
-            return run_band(folder, number, slowest)
+            return run_band(folder, number, slowest, workers)
         except (TooSlow, ValueError):
             slowest *= 0.6
-    return run_band(folder, number, slowest)
+    return run_band(folder, number, slowest, workers)
 
 
 RISING = {"rise": "rising", "fall": "falling"}
@@ -180,11 +192,12 @@ def main():
     qs = {"q_fall": np.zeros_like(table), "q_rise": np.zeros_like(table)}
     pool = ThreadPoolExecutor(max_workers=1)
     gm = pool.submit(gm_sign, folder / "gm_sign")
-    # each band is timed from the slowest point of the band below it; timed from a guess shared by three
-    # bands at once, a band of the planted fixed-leg slip stopped on its time step at ff -40 C
+    # each band is timed from the slowest point of the band below it, and its three points run at once; timed
+    # from a guess shared by three bands at once, a band of the planted fixed-leg slip stopped on its time step
+    # at ff -40 C
     slowest = FIRST_GUESS
     for number in BANDS:
-        result = measure_band(folder / f"band{number}", number, slowest)
+        result = measure_band(folder / f"band{number}", number, slowest, workers=len(VCTRL))
         for key, values in qs.items():
             values[number] = result[key]
         table[number] = result["freq"]

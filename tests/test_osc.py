@@ -17,3 +17,14 @@ def test_a_band_deck_takes_gear_only_when_asked(tmp_path, monkeypatch):
     assert ".option method=gear" not in plain
     assert geared[-1] == ".option method=gear"
     assert geared[:-1] == plain
+
+
+def test_a_point_deck_runs_only_its_own_vctrl(tmp_path, monkeypatch):
+    monkeypatch.setenv("OBELIQ_CORNER", "tt")
+    whole = osc.deck(tmp_path, 4, 3e9)
+    single = osc.deck(tmp_path, 4, 3e9, points=(2,))
+    assert whole.count("\ntran ") == 3
+    assert single.count("\ntran ") == 1
+    assert f"alterparam vc={osc.VCTRL[2]}\n" in single
+    assert f"alterparam vc={osc.VCTRL[0]}\n" not in single
+    assert "ring_4_2.txt" in single and "ring_4_1.txt" not in single
