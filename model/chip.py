@@ -1,16 +1,25 @@
 """The analog side of the IP stepped once per reference cycle, for the control logic to close around.
 
-The ring's phase is its lag behind N * f_ref in ring radians, as in model.loop.
-Within a cycle the ring is linearised about the control voltage at the
-cycle's start, and the filter (C2 at vctrl, R1, C1, with the preset switches
-when they are on) is integrated exactly over each stretch of constant current.
+The ring's phase is its lag behind (N + alpha) * f_ref in ring radians, as in
+model.loop. Within a cycle the ring is linearised about the control voltage at
+the cycle's start, and the filter (C2 at vctrl, R1, C1, with the preset
+switches when they are on) is integrated exactly over each stretch of constant
+current.
+
+At a fractional divide the logic gives the divide word, the DTC code, the
+counter's modulus and the blanking of the pump every cycle (model.fraction).
+The DTC delays the edge into the sampler, the pulser and the PFD, so the
+sampler sees the ring against an ideal N + alpha ring at the delayed edge, and
+the divided edge counts 2 M or 2 (M + 1) ring cycles.
 """
 
+from bisect import bisect_left
 from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.linalg import expm
 
+from model.fraction import CODE_OFFSET, FRACTION_BITS, FractionPath, divide_value, divide_word, split_word
 from model.loop import fold_lag, propagator
 from model.params import DIVIDES, LoopParams, from_blocks
 
@@ -49,6 +58,7 @@ class ChipParams:
     jitter_s: float = 0.0  # rms at the sampling instant
     divider_limit_hz: float = float("inf")  # the divider drops alternate edges above this
     dead_gm: bool = False
+    dtc_delay_s: tuple = ()  # DTC delay of every code; the fractional mode needs it
 
     def __post_init__(self):
         table = np.asarray(self.band_table_hz, dtype=float)
@@ -78,6 +88,10 @@ class ChipParams:
                 raise ValueError(f"{name} must be +1 or -1, not {getattr(self, name)!r}")
         if self.jitter_s < 0:
             raise ValueError("jitter_s must not be negative")
+        if self.dtc_delay_s:
+            delays = np.asarray(self.dtc_delay_s, dtype=float)
+            if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)) or delays[-1] <= delays[0]:
+                raise ValueError("the DTC table must hold two or more finite delays, the last above the first")
 
     @property
     def bands(self):
@@ -95,10 +109,10 @@ class ChipParams:
         Past the outer points the end segment's slope holds, and vctrl itself
         cannot leave vctrl_span_v.
         """
-        points = np.asarray(self.band_vctrl_v)
-        row = np.asarray(self.band_table_hz[band])
+        points = self.band_vctrl_v
+        row = self.band_table_hz[band]
         vctrl = min(max(vctrl, self.vctrl_span_v[0]), self.vctrl_span_v[1])
-        segment = int(np.clip(np.searchsorted(points, vctrl) - 1, 0, len(points) - 2))
+        segment = min(max(bisect_left(points, vctrl) - 1, 0), len(points) - 2)
         slope = (row[segment + 1] - row[segment]) / (points[segment + 1] - points[segment])
         return row[segment] + slope * (vctrl - points[segment]), slope
 
@@ -130,6 +144,14 @@ class ChipParams:
             return float(self.pump_a[code])
         return (1 + code) * PUMP_UNIT_A
 
+    def dtc_delay(self, code):
+        """DTC delay of a code beyond that of code 0."""
+        if not self.dtc_delay_s:
+            raise ValueError("the fractional mode needs the DTC's delay table")
+        if isinstance(code, bool) or code not in range(len(self.dtc_delay_s)):
+            raise ValueError(f"DTC code must be 0 to {len(self.dtc_delay_s) - 1}, not {code!r}")
+        return self.dtc_delay_s[code] - self.dtc_delay_s[0]
+
 
 @dataclass
 class Controls:
@@ -150,6 +172,9 @@ class Controls:
     kick: bool = False
     ss_en: bool = False
     tp_run: bool = False
+    word: int = 0  # divide register of N + alpha, as model.fraction reads it; 0 keeps the integer divide 2 m
+    code: int = 0  # DTC code at this cycle's reference edge
+    blank: bool = False  # both pump legs off: the divided edge lags the DTC's edge by one ring period
 
 
 @dataclass
@@ -165,6 +190,8 @@ class Observation:
     error_s: float  # true phase error from the sampling zero crossing, nan with the ring off
     v_ctrl: float
     v_c1: float
+    turns: float = 0.0  # ring cycles over the reference cycle
+    pfd_lag_s: float = 0.0  # divided edge behind the PFD's reference edge, blanked or not
 
 
 @dataclass
@@ -175,6 +202,7 @@ class ChipState:
     lag_s: float = 0.0  # divided edge behind the reference edge
     divider_running: bool = False
     tp_elapsed_s: float = 0.0
+    ideal: int = 0  # fractional turns of an ideal N + alpha ring at this edge, in 2^-FRACTION_BITS
 
 
 class _Filter:
@@ -212,6 +240,7 @@ class Chip:
         self.n = n
         self.random = np.random.default_rng(seed)
         self._cache = {}
+        self._word = None
 
     @property
     def t_ref(self):
@@ -248,13 +277,27 @@ class Chip:
 
     def step(self, controls):
         params, loop, state = self.params, self.params.loop, self.state
+        fractional = bool(controls.word)
+        if fractional:
+            if self._word is None or self._word[0] != controls.word:
+                self._word = (controls.word, divide_value(controls.word), split_word(controls.word)[1])
+            self.n = self._word[1]
         # the modulus only matters once the counter runs
         if controls.rstn and controls.vco_en:
             m = int(controls.m)
-            if 2 * m not in DIVIDES:
+            if fractional:
+                if 2 * m not in range(int(self.n) - 1, int(self.n) + 3):
+                    raise ValueError(f"modulus {m} does not serve N + alpha = {self.n}")
+            elif 2 * m not in DIVIDES:
                 raise ValueError(f"modulus {m} gives no valid divide")
-            self.n = 2 * m
+            else:
+                self.n = 2 * m
         f_out = self.n * loop.f_ref_hz
+        count = 2 * int(controls.m) if fractional else self.n
+
+        # the DTC delays the edge into the sampler, the pulser, the window and the PFD
+        delay = params.dtc_delay(controls.code) if fractional else 0.0
+        ideal = state.ideal / 2 ** FRACTION_BITS if fractional else 0.0
 
         # counter reset
         if not controls.rstn or not controls.vco_en:
@@ -270,23 +313,11 @@ class Chip:
         else:
             ring_hz, kvco = 0.0, 0.0
 
-        # sampling detector and window comparator
-        # the Q sample's sign tells the stable zero crossing from the unstable one half a ring period
-        # away, where the I sample is small as well
-        noise = self.random.normal(0.0, 2 * np.pi * f_out * params.jitter_s) if params.jitter_s else 0.0
-        amplitude = params.amplitude(controls.band, v_start) if running else 0.0
-        sampled = amplitude * np.sin(state.phase + noise)
-        quadrature = params.quadrature_sign * amplitude * np.cos(state.phase + noise)
-        window = params.near_window_v * self.n / 16
-        near = (running and abs(sampled - params.near_offset_v) < window
-                and quadrature * params.near_quadrature_sign > 0)
-        i_gm = params.gm(controls.g, v_start) * sampled if controls.ss_en and running else 0.0
-
         # frequency loop
         up = down = False
         width = 0.0
-        if state.divider_running:
-            lag = self.pfd_lag()
+        lag = fold_lag(state.lag_s - delay, self.t_ref) if fractional else self.pfd_lag()
+        if state.divider_running and not controls.blank:
             zone = loop.dead_zone_locked_s if controls.dz_sel else loop.dead_zone_acquire_s
             excess = abs(lag) - zone
             if excess >= loop.min_pulse_s:
@@ -298,34 +329,50 @@ class Chip:
         i_boost = direction * loop.boost_ratio * icp if controls.boost_en and not controls.dz_sel else 0.0
 
         # filter and ring over the cycle; pull opens vctrl's preset switch alone
+        noise = self.random.normal(0.0, 2 * np.pi * f_out * params.jitter_s) if params.jitter_s else 0.0
+        amplitude = params.amplitude(controls.band, v_start) if running else 0.0
         switches = (bool(controls.preset and not controls.pull), bool(controls.preset))
         level = params.level(controls.pl)
         drift = 2 * np.pi * (kvco * v_start - (ring_hz - f_out)) if running else 2 * np.pi * f_out
         x = np.array([state.v_ctrl, state.v_c1, 0.0, 0.0, 0.0, level, drift])
-        pulse_start = loop.pulse_delay_s - loop.sampler_offset_s
+        pump_stop = delay + width
+        pulse_start = delay + loop.pulse_delay_s - loop.sampler_offset_s
         pulse_stop = pulse_start + loop.tp_s
         # the kick gates the pump's up legs with the gm pulse, so it is one pulse width of up current into vctrl
         kick_stop = pulse_stop if controls.kick and controls.fll_en and running else pulse_start
-        marks = sorted({0.0, width, pulse_start, pulse_stop, kick_stop, self.t_ref})
+        marks = sorted({0.0, delay, pump_stop, pulse_start, pulse_stop, kick_stop, self.t_ref})
+        sampled = quadrature = i_gm = None
         for begin, end in zip(marks[:-1], marks[1:]):
+            # sampling detector and window comparator at the delayed edge
+            # the Q sample's sign tells the stable zero crossing from the unstable one half a ring period
+            # away, where the I sample is small as well
+            if sampled is None and begin >= delay:
+                phase = state.phase + x[2] - 2 * np.pi * (ideal + f_out * delay) + noise
+                sampled = amplitude * np.sin(phase)
+                quadrature = params.quadrature_sign * amplitude * np.cos(phase)
+                i_gm = params.gm(controls.g, v_start) * sampled if controls.ss_en and running else 0.0
             if end <= begin:
                 continue
             in_pulse = pulse_start <= begin < pulse_stop
-            in_pump = begin < width
+            in_pump = delay <= begin < pump_stop
             in_kick = pulse_start <= begin < kick_stop
             x[3] = ((i_gm if in_pulse else 0.0) + (i_cp if in_pump else params.leak_ctrl_a)
                     + (icp if in_kick else 0.0))
             x[4] = i_boost if in_pump else params.leak_c1_a
             x = self.propagate(x, end - begin, kvco, switches)
-        state.v_ctrl = float(np.clip(x[0], *params.vctrl_span_v))
-        state.v_c1 = float(np.clip(x[1], 0.0, params.vdd_v))
+        window = params.near_window_v * self.n / 16
+        near = (running and abs(sampled - params.near_offset_v) < window
+                and quadrature * params.near_quadrature_sign > 0)
+        state.v_ctrl = float(min(max(x[0], params.vctrl_span_v[0]), params.vctrl_span_v[1]))
+        state.v_c1 = float(min(max(x[1], 0.0), params.vdd_v))
         advance = x[2] if running else 0.0
         state.phase += advance
+        state.ideal = (state.ideal + self._word[2]) % 2 ** FRACTION_BITS if fractional else 0
 
         # divided edge: each lost ring cycle delays it by one output period
+        turns = self.n - advance / (2 * np.pi) if running else 0.0
         if state.divider_running and running:
-            cycles = self.n - advance / (2 * np.pi)
-            state.lag_s += self.t_ref * (self.n / cycles - 1) if cycles > 0 else self.t_ref
+            state.lag_s += self.t_ref * (count / turns - 1) if turns > 0 else self.t_ref
             state.lag_s = self.pfd_lag()
 
         # pulse-width timer
@@ -337,7 +384,7 @@ class Chip:
         return Observation(ring_hz=ring_hz, dclk_hz=ring_hz / divider, near=bool(near), up=up or controls.kick,
                            down=down,
                            tp_trip=state.tp_elapsed_s >= params.tp_timer_s, error_s=float(error),
-                           v_ctrl=state.v_ctrl, v_c1=state.v_c1)
+                           v_ctrl=state.v_ctrl, v_c1=state.v_c1, turns=float(turns), pfd_lag_s=float(lag))
 
     def lose_reference(self):
         """The reference stops: the loop is open and the ring's phase is lost."""
@@ -349,7 +396,7 @@ TIMER_RATIO = 1280
 CHIP_FIELDS = ("band_table_hz", "amplitude_v", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_v",
                "preset_ohm", "pump_a", "leak_ctrl_a", "leak_c1_a", "vctrl_span_v", "near_window_v", "near_offset_v",
                "quadrature_sign", "near_quadrature_sign",
-               "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm")
+               "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm", "dtc_delay_s")
 
 
 def from_figures(figures):
@@ -365,8 +412,157 @@ def from_figures(figures):
     for key in ("band_table_hz", "amplitude_v"):
         if key in chip:
             chip[key] = tuple(tuple(float(item) for item in row) for row in chip[key])
-    for key in ("band_vctrl_v", "gm_full_s", "vctrl_span_v", "level_v", "pump_a"):
+    for key in ("band_vctrl_v", "gm_full_s", "vctrl_span_v", "level_v", "pump_a", "dtc_delay_s"):
         if key in chip:
             chip[key] = tuple(float(item) for item in chip[key])
     chip.setdefault("tp_timer_s", TIMER_RATIO * loop.tp_s)
     return ChipParams(loop=loop, **chip)
+
+
+# the sequencer's parameters in rtl/obeliq_ctrl.sv that the fractional runs follow
+ACQUIRE_TIMEOUT = 500
+PRESET_SETTLE = 36
+BOOST_HOLD = 24
+PULL_WAIT = 4
+PULL_QUIET = 4
+HANDOFF_QUIET = 1
+LOCK_CYCLES = 256
+SETTLE_TIMEOUT = 512
+STEADY_CYCLES = 16
+WINDOW_CYCLES = 16
+WINDOWS = 4
+
+
+def fraction_controls(path):
+    """(modulus, code, blank) of each cycle from a FractionPath.
+
+    The path's step gives the modulus that counts to the next edge and the
+    code and lag of that next edge, which the logic registers, so each edge
+    takes the code and lag of the step before.
+    """
+    code, lag = CODE_OFFSET, False
+    while True:
+        cycle = path.step()
+        yield cycle.modulus, code, lag
+        code, lag = cycle.code, cycle.lag
+
+
+@dataclass
+class FractionalRun:
+    """Hand-off and lock of one fractional divide; cycles count from the counter's release."""
+
+    divide: float
+    handoff: int = None  # None: no hand-off inside ACQUIRE_TIMEOUT
+    lock: int = None  # near held for LOCK_CYCLES after the hand-off
+    acquire_pulses: int = 0  # qualified pulses up to the hand-off
+    settle_pulses: int = 0  # qualified pulses from the hand-off to the lock flag
+    qualified: int = 0  # qualified pulses over the locked span
+    locked_cycles: int = 0
+    worst_lag_s: float = 0.0  # largest PFD lag of an unblanked locked cycle
+    error_rms_s: float = 0.0  # the ring's time error about its mean over the locked span
+
+
+def fractional_run(params, divide, gain, band, gain_code, pump_code, level_code, locked_cycles=25000, seed=1,
+                   blanking=True):
+    """Preset, acquire and lock at N + alpha, the logic's sequence written out per cycle.
+
+    The hand-off follows the sequencer: every window of WINDOW_CYCLES cycles
+    counts dclk's rising edges, and the hand-off needs the last window and the
+    sum of the last WINDOWS within one count of (N + alpha) f_ref times their
+    span, STEADY_CYCLES cycles without a change of flag polarity and
+    HANDOFF_QUIET cycles without a pulse. The gm check's kicks in settle are
+    left out. The lock flag rises once near has held for LOCK_CYCLES cycles,
+    and the qualified pulses are counted over locked_cycles cycles from there.
+    Without blanking the pump sees the lag of every cycle.
+    """
+    if locked_cycles < 1:
+        raise ValueError("locked_cycles must be at least 1")
+    word = divide_word(divide)
+    n, _ = split_word(word)
+    divide = divide_value(word)
+    chip = Chip(params, n=2 * (n // 2), seed=seed)
+    base = Controls(band=band, m=n // 2, g=gain_code, pl=level_code, ps=pump_code, vco_en=True, word=word,
+                    code=CODE_OFFSET)
+    run = FractionalRun(divide=divide)
+
+    # preset
+    chip.state.v_ctrl = chip.state.v_c1 = params.level(level_code)
+    controls = replace(base, preset=True)
+    for _ in range(PRESET_SETTLE):
+        chip.step(controls)
+
+    # acquire
+    cycles = fraction_controls(FractionPath(word, gain))
+    target = WINDOW_CYCLES * divide / 2
+    turns = 0.0
+    counts = []
+    window_start = 0
+    count_ok = boost = False
+    pull = True
+    pull_quiet = steady = quiet = 0
+    last = (False, False)
+    for timer in range(ACQUIRE_TIMEOUT):
+        controls = replace(base, rstn=True, fll_en=True, preset=pull, pull=pull, boost_en=boost)
+        controls.m, controls.code, controls.blank = next(cycles)
+        controls.blank = controls.blank and blanking
+        observation = chip.step(controls)
+        up, down = observation.up, observation.down
+        pulse = up or down
+        run.acquire_pulses += int(pulse)
+        turns += observation.turns
+
+        # flags
+        change = (up and down) or (up and last[1]) or (down and last[0])
+        steady = 0 if change else steady + 1
+        quiet = 0 if pulse else quiet + 1
+        if pulse:
+            last = (up, down)
+
+        # pull-in hold and boost
+        released = timer
+        hold_end = released >= BOOST_HOLD - 1 or (pull_quiet == PULL_QUIET and pulse)
+        pull_quiet = 0 if not pull or pulse or released < PULL_WAIT else min(pull_quiet + 1, PULL_QUIET)
+        boost = boost or released >= BOOST_HOLD - 1 or (pull and hold_end)
+        pull = pull and not hold_end
+
+        # counts
+        if (timer + 1) % WINDOW_CYCLES == 0:
+            edges = int(turns // 2)
+            counts.append(edges - window_start)
+            window_start = edges
+            count_ok = (len(counts) >= WINDOWS and abs(counts[-1] - target) <= 1
+                        and abs(sum(counts[-WINDOWS:]) - WINDOWS * target) <= 1)
+        if count_ok and steady >= STEADY_CYCLES and quiet >= HANDOFF_QUIET:
+            run.handoff = timer + 1
+            break
+    if run.handoff is None:
+        return run
+
+    # settle and lock
+    near_run = 0
+    total = squares = 0.0
+    controls = replace(base, rstn=True, fll_en=True, dz_sel=True, ss_en=True)
+    cycle = run.handoff
+    while run.locked_cycles < locked_cycles:
+        controls.m, controls.code, controls.blank = next(cycles)
+        controls.blank = controls.blank and blanking
+        observation = chip.step(controls)
+        cycle += 1
+        pulse = observation.up or observation.down
+        if run.lock is None:
+            run.settle_pulses += int(pulse)
+            near_run = near_run + 1 if observation.near else 0
+            if near_run >= LOCK_CYCLES:
+                run.lock = cycle
+            elif cycle - run.handoff >= SETTLE_TIMEOUT + LOCK_CYCLES:
+                break
+            continue
+        run.locked_cycles += 1
+        run.qualified += int(pulse)
+        total += observation.error_s
+        squares += observation.error_s ** 2
+        if not controls.blank:
+            run.worst_lag_s = max(run.worst_lag_s, abs(observation.pfd_lag_s))
+    if run.locked_cycles:
+        run.error_rms_s = float(np.sqrt(max(squares / run.locked_cycles - (total / run.locked_cycles) ** 2, 0.0)))
+    return run

@@ -13,8 +13,10 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from model import gain, noise
-from model.params import nominal
+from model import chip as chip_model
+from model import gain, linear, noise
+from model.fraction import FractionPath, divide_value, divide_word
+from model.params import DIVIDES, nominal
 
 
 @dataclass(frozen=True)
@@ -60,6 +62,33 @@ def check_frequency(name, value):
     if not math.isfinite(value) or value <= 0:
         raise ValueError(f"{name} must be a positive number, not {value!r}")
     return value
+
+
+# first cut of circuits/dtc.sp on the dtc bench: range from code 0 to code 255 and peak INL, nominal devices
+FIRST_CUT = {"tt": (525.0e-12, 1.83e-12), "ss": (627.2e-12, 4.09e-12), "ff": (415.4e-12, 0.97e-12)}
+FIRST_CUT_BITS = 8
+
+
+def first_cut(process):
+    """The parametric DTC with the dtc bench's range and INL at a process corner."""
+    if process not in FIRST_CUT:
+        raise ValueError(f"no DTC figures at {process!r}; the dtc bench ran {sorted(FIRST_CUT)}")
+    span, inl = FIRST_CUT[process]
+    codes = 2 ** FIRST_CUT_BITS
+    return Dtc(span * codes / (codes - 1), FIRST_CUT_BITS, inl)
+
+
+def delay_table(dtc):
+    """Delay of every code, the table that a measured DTC gives as well."""
+    return tuple(float(delay) for delay in dtc.delay_s(np.arange(2 ** dtc.bits)))
+
+
+def table_gain(table_s, f_ref_hz=250e6):
+    """G, the reference period in DTC steps, from the table's mean step."""
+    table = np.asarray(table_s, dtype=float)
+    if table.ndim != 1 or table.size < 2 or not np.all(np.isfinite(table)) or table[-1] <= table[0]:
+        raise ValueError("the DTC table must hold two or more finite delays, the last above the first")
+    return (table.size - 1) / (check_frequency("f_ref_hz", f_ref_hz) * (table[-1] - table[0]))
 
 
 # range and resolution
@@ -131,6 +160,165 @@ def spur_dbc(tone_s, f_out_hz, transfer=1.0):
 
 def transfer_at(params, offset_hz):
     return complex(noise.transfer(params, [offset_hz])[0])
+
+
+# the logic's codes at N + alpha
+FLL_DIVIDES = tuple(range(13, 20))
+FLL_FRACTIONS = (2 ** -8, 1 / 4, 1 / 2, 1 - 2 ** -8)
+# the pump is blanked in about half the cycles, and the pump scale makes up that gain
+BLANKED_SHARE = 0.5
+
+
+def counted(chip):
+    """(band, KCOUNT) of each integer divide and TP_COUNT, as the logic counts them but without quantisation."""
+    bands = {divide: gain.band_for(chip, divide) for divide in DIVIDES}
+    return {divide: (band, gain.kcount(chip, band)) for divide, band in bands.items()}, gain.tp_count(chip)
+
+
+def band_kcount(band, counts):
+    """KCOUNT of a band, interpolated over the band number from the integer divides' bands."""
+    known = sorted({band_: kcount for band_, kcount in counts.values()}.items())
+    if len(known) < 2:
+        raise ValueError("KCOUNT needs two or more counted bands")
+    numbers, values = zip(*known)
+    if band in numbers:
+        return float(values[numbers.index(band)])
+    # past the counted bands the end pair's slope holds
+    index = min(max(int(np.searchsorted(numbers, band)), 1), len(numbers) - 1)
+    slope = (values[index] - values[index - 1]) / (numbers[index] - numbers[index - 1])
+    return float(values[index - 1] + slope * (band - numbers[index - 1]))
+
+
+def setting(chip, divide, counts, tp_count, targets=None, pump_targets=None):
+    """Band, gain code, pump scale and preset level code of the logic at N + alpha.
+
+    The band is the one whose middle lies nearest the target. Its KCOUNT is
+    interpolated between the integer divides' bands and the gain and pump
+    targets between the neighbouring integer divides. The preset level comes
+    from the band's count at the middle level and that KCOUNT.
+    """
+    if not min(DIVIDES) <= divide <= max(DIVIDES):
+        raise ValueError(f"divide {divide!r} lies outside {min(DIVIDES)} to {max(DIVIDES)}")
+    targets = gain.rtl_targets() if targets is None else targets
+    pump_targets = gain.rtl_targets(kind="PUMP") if pump_targets is None else pump_targets
+    band = gain.band_for(chip, divide)
+    kcount = band_kcount(band, counts)
+    target = float(np.interp(divide, DIVIDES, [targets[n] for n in DIVIDES]))
+    pump_target = float(np.interp(divide, DIVIDES, [pump_targets[n] for n in DIVIDES])) / (1 - BLANKED_SHARE)
+    middle = gain.WK * chip.frequency(band, chip.level(chip_model.LEVEL_MID))[0] / chip.loop.f_ref_hz
+    low = middle - kcount * (chip_model.LEVEL_MID - chip_model.LEVEL_LOW) / (chip_model.LEVEL_HIGH - chip_model.LEVEL_LOW)
+    level = gain.predicted_code(low, low + kcount, divide)
+    if level is None:
+        raise ValueError(f"no preset level of band {band} reaches N + alpha = {divide}")
+    return {"band": band, "kcount": kcount, "gain_code": gain.code(kcount, tp_count, target),
+            "pump_code": gain.pump_code(kcount, pump_target), "level_code": level}
+
+
+def fll_cases(chip, gain_value, counts, tp_count, divides=FLL_DIVIDES, fractions=FLL_FRACTIONS,
+              locked_cycles=25000, targets=None, pump_targets=None):
+    """model.chip.fractional_run at every N + alpha of the cases, keyed by N + alpha."""
+    runs = {}
+    for n in divides:
+        for alpha in fractions:
+            divide = divide_value(divide_word(n + alpha))
+            codes = setting(chip, divide, counts, tp_count, targets, pump_targets)
+            runs[divide] = chip_model.fractional_run(chip, divide, gain_value, codes["band"], codes["gain_code"],
+                                                     codes["pump_code"], codes["level_code"], locked_cycles)
+    return runs
+
+
+def worst_handoff(runs):
+    """Latest hand-off over the runs, and the divide; a run without a hand-off is worst."""
+    if not runs:
+        raise ValueError("no fractional runs")
+    divide = max(runs, key=lambda key: math.inf if runs[key].handoff is None else runs[key].handoff)
+    handoff = runs[divide].handoff
+    return (math.inf if handoff is None else handoff), divide
+
+
+def worst_qualified(runs):
+    """Most qualified pulses over the locked span, and the divide; a run that never locked is worst."""
+    if not runs:
+        raise ValueError("no fractional runs")
+    divide = max(runs, key=lambda key: math.inf if runs[key].lock is None else runs[key].qualified)
+    run = runs[divide]
+    return (math.inf if run.lock is None else run.qualified), divide
+
+
+# fractional spurs of the logic's codes through the delay table
+SPUR_CYCLES = 4096
+SPUR_DIVIDES = tuple(range(12, 20))
+SPUR_STEPS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64, 96, 128)  # alpha in 1/256, up to 1/2
+SPUR_FRACTIONS = tuple(sorted({step / 256 for step in SPUR_STEPS} | {1 - step / 256 for step in SPUR_STEPS}))
+GAIN_OFF = 0.003
+
+
+def fraction_errors(table_s, word, gain_value, cycles=SPUR_CYCLES, f_ref_hz=250e6):
+    """Delay of the logic's code less u T_out at each edge, seconds."""
+    table = np.asarray(table_s, dtype=float)
+    path = FractionPath(word, gain_value)
+    steps = [path.step() for _ in range(int(cycles))]
+    codes = np.array([step.code for step in steps])
+    if codes.max() >= table.size:
+        raise ValueError(f"code {codes.max()} lies past the DTC table's {table.size} codes")
+    u = np.array([step.u for step in steps])
+    return table[codes] - u / (divide_value(word) * check_frequency("f_ref_hz", f_ref_hz))
+
+
+def tones_s(errors):
+    """Amplitude of every tone of an error sequence at k / size cycles a reference cycle, k = 1 to size / 2."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise ValueError("an error sequence needs four or more finite values")
+    spectrum = 2 * np.abs(np.fft.rfft(errors - errors.mean())) / errors.size
+    if errors.size % 2 == 0:
+        spectrum[-1] /= 2
+    return spectrum[1:], np.arange(1, spectrum.size) / errors.size
+
+
+def worst_spur(errors, f_out_hz, params, f_ref_hz=250e6):
+    """Largest spur of the error sequence at the output through H, dBc, and its offset in Hz."""
+    amplitudes, cycles = tones_s(errors)
+    offsets = cycles * check_frequency("f_ref_hz", f_ref_hz)
+    levels = amplitudes * np.abs(linear.response(params, offsets))
+    index = int(np.argmax(levels))
+    return spur_dbc(levels[index], f_out_hz), float(offsets[index])
+
+
+def spur_sweep(chip, table_s, gain_value, counts, tp_count, divides=SPUR_DIVIDES, fractions=SPUR_FRACTIONS,
+               cycles=SPUR_CYCLES, targets=None):
+    """Worst spur (dBc, Hz) at every N + alpha, with the loop of the logic's gain code there."""
+    f_ref = chip.loop.f_ref_hz
+    result = {}
+    for n in divides:
+        for alpha in fractions:
+            word = divide_word(n + alpha)
+            divide = divide_value(word)
+            codes = setting(chip, divide, counts, tp_count, targets)
+            params = linear.lock_params(chip, codes["band"], divide, (1 + codes["gain_code"]) / gain.CODES)
+            errors = fraction_errors(table_s, word, gain_value, cycles, f_ref)
+            result[divide] = worst_spur(errors, divide * f_ref, params, f_ref)
+    return result
+
+
+def worst_of(spurs):
+    """The highest spur of a sweep and its divide."""
+    if not spurs:
+        raise ValueError("no spurs")
+    divide = max(spurs, key=lambda key: spurs[key][0])
+    return spurs[divide][0], divide
+
+
+def fractional_bandwidths(chip, counts, tp_count, divides=FLL_DIVIDES, fractions=FLL_FRACTIONS, targets=None):
+    """Bandwidth and peaking of the linear loop at every N + alpha of the cases, with the logic's gain code."""
+    result = {}
+    for n in divides:
+        for alpha in fractions:
+            divide = divide_value(divide_word(n + alpha))
+            codes = setting(chip, divide, counts, tp_count, targets)
+            params = linear.lock_params(chip, codes["band"], divide, (1 + codes["gain_code"]) / gain.CODES)
+            result[divide] = dict(linear.figures(params), band=codes["band"], gain_code=codes["gain_code"])
+    return result
 
 
 # quantisation noise through the loop

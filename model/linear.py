@@ -109,6 +109,36 @@ def sampled_figures(params):
     return {"bandwidth_mhz": bandwidth / 1e6, "peaking_db": max(float(magnitude.max()), 0.0)}
 
 
+def response(params, offsets):
+    """Closed loop H = L / (1 + L) of the continuous loop at every offset (Hz) at once."""
+    s = 2j * np.pi * np.asarray(offsets, dtype=float)
+    r1, c1, c2 = params.r1_ohm, params.c1_f, params.c2_f
+    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    gain = params.charge_gain * impedance * 2 * np.pi * params.kvco_hz_per_v / s
+    return gain / (1 + gain)
+
+
+def lock_params(chip, band, divide, gm_fraction):
+    """The loop at the band's lock point for N + alpha, gm at a fraction of full scale.
+
+    n keeps the value it has, since neither the loop gain nor the filter holds
+    the divide, and LoopParams takes only the integer divides.
+    """
+    if not min(DIVIDES) <= divide <= max(DIVIDES):
+        raise ValueError(f"divide {divide!r} lies outside {min(DIVIDES)} to {max(DIVIDES)}")
+    if not gm_fraction > 0:
+        raise ValueError(f"the gm fraction must be positive, not {gm_fraction!r}")
+    row = chip.band_table_hz[band]
+    target = divide * chip.loop.f_ref_hz
+    if not row[0] <= target <= row[-1]:
+        raise ValueError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+    vctrl = float(np.interp(target, row, chip.band_vctrl_v))
+    _, kvco = chip.frequency(band, vctrl)
+    full = float(np.interp(vctrl, chip.band_vctrl_v, chip.gm_full_s)) if chip.gm_full_s else chip.loop.gm_s
+    return replace(chip.loop, kpd_v=chip.amplitude(band, vctrl), gm_s=full * gm_fraction, kvco_hz_per_v=kvco,
+                   vmid_v=vctrl)
+
+
 def sweep(params, kvco_by_n=None, delay_s=0.0):
     """Figures at every divide; K_VCO may differ per divide, the loop gain does not."""
     kvco_by_n = kvco_by_n or {}

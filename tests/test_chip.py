@@ -1,10 +1,19 @@
+import json
+import re
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model.chip import LEVEL_HIGH, LEVEL_LOW, LEVEL_MID, Chip, ChipParams, Controls, from_figures
+from model import chip as chip_model
+from model import dtc
+from model.chip import (ACQUIRE_TIMEOUT, LEVEL_HIGH, LEVEL_LOW, LEVEL_MID, LOCK_CYCLES, WINDOW_CYCLES, WINDOWS, Chip,
+                        ChipParams, Controls, fraction_controls, fractional_run, from_figures)
+from model.fraction import FractionPath, divide_word
 from model.params import nominal
+
+ROOT = Path(__file__).resolve().parent.parent
 
 POINTS = (0.2, 0.375, 0.55)
 T_REF = 4e-9
@@ -279,3 +288,196 @@ def test_pull_opens_the_vctrl_switch_and_keeps_c1_at_the_level():
     # C1's switch takes the pulse's charge back, which stays on a free C1
     assert free.v_c1 - 0.375 > 1e-5
     assert abs(last.v_c1 - 0.375) < 0.3 * (free.v_c1 - 0.375)
+
+
+# fractional divide
+
+G_TEST = 2000
+LSB_S = T_REF / G_TEST
+
+
+def fractional_params(**changes):
+    # an ideal DTC of G_TEST steps a reference period
+    return params(dtc_delay_s=tuple(code * LSB_S for code in range(256)), **changes)
+
+
+def fractional_chip(divide, **changes):
+    # band 2 runs at N + alpha in the middle of its range
+    table = tuple(straight(divide * 250e6 + 0.5e9 * (band - 2)) for band in range(4))
+    chip = Chip(fractional_params(band_table_hz=table, **changes), n=16)
+    chip.state.v_ctrl = chip.state.v_c1 = 0.375
+    chip.release_divider()
+    chip.state.lag_s = 0.0
+    return chip
+
+
+def locked_cycles(divide, cycles=1500, codes_of=None):
+    """Errors, lags and blanking of a ring started on N + alpha with gm on, the codes from model.fraction."""
+    word = divide_word(divide)
+    chip = fractional_chip(divide)
+    controls = fraction_controls(FractionPath(word, G_TEST))
+    codes = fraction_controls(FractionPath(divide_word(codes_of or divide), G_TEST))
+    records = []
+    for _ in range(cycles):
+        m, _, blank = next(controls)
+        code = next(codes)[1]
+        observation = chip.step(running(m=m, g=3, ss_en=True, word=word, code=code, blank=blank))
+        records.append((observation.error_s, observation.pfd_lag_s, blank))
+    errors, lags, blanks = (np.array(column) for column in zip(*records[cycles // 2:]))
+    return errors, lags, blanks.astype(bool)
+
+
+@pytest.mark.parametrize("divide", [16 + 2 ** -8, 16.25, 15.5, 14.75])
+def test_a_ring_on_n_plus_alpha_stays_locked_and_lags_by_one_period_when_blanked(divide):
+    errors, lags, blanks = locked_cycles(divide)
+    period = 1 / (divide * 250e6)
+    # the dithered codes spread the edge over a few 2 ps steps, and the ring follows well under one
+    assert np.std(errors) < 0.5e-12
+    assert np.ptp(lags[~blanks]) < 4 * LSB_S
+    assert np.mean(lags[blanks]) - np.mean(lags[~blanks]) == pytest.approx(period, abs=LSB_S)
+    assert 0.3 < np.mean(blanks) < 0.7
+
+
+def test_codes_of_the_mirrored_fraction_misplace_the_sampling_edge():
+    # the delay must fall by alpha a cycle; one that rises by alpha leaves the sampler half a period off
+    errors, _, _ = locked_cycles(16.25, codes_of=16.75)
+    assert np.std(errors) > 5e-12
+
+
+def test_the_dtc_delay_moves_the_sample_later():
+    # 30 codes of 2 ps at 4.25 GHz: the sampler sees the ring 0.255 ps * 2 pi * 4.25 GHz * 60 ps past its crossing
+    chip = fractional_chip(16.25)
+    loop = chip.params.loop
+    v_start = chip.state.v_ctrl
+    chip.step(running(m=8, g=7, ss_en=True, word=divide_word(16.25), code=30))
+    charge = loop.c1_f * (chip.state.v_c1 - v_start) + loop.c2_f * (chip.state.v_ctrl - v_start)
+    phase = -2 * np.pi * 16.25 * 250e6 * 30 * LSB_S
+    assert charge == pytest.approx(loop.gm_s * 0.25 * np.sin(phase) * loop.tp_s, rel=1e-3)
+
+
+@pytest.mark.parametrize("code, up", [(0, True), (125, False)])
+def test_the_pfd_sees_the_divided_edge_against_the_delayed_edge(code, up):
+    # 300 ps of lag less 250 ps of delay leaves 50 ps, inside the 60 ps zone
+    chip = fractional_chip(16.25)
+    chip.state.lag_s = 300e-12
+    observation = chip.step(running(m=8, fll_en=True, word=divide_word(16.25), code=code))
+    assert observation.up == up
+    assert observation.pfd_lag_s == pytest.approx(300e-12 - code * LSB_S)
+
+
+def test_blanking_takes_both_pump_legs_and_their_flags():
+    for lag in (300e-12, -300e-12):
+        chip = fractional_chip(16.25)
+        v_c1 = chip.state.v_c1
+        chip.state.lag_s = lag
+        observation = chip.step(running(m=8, fll_en=True, boost_en=True, word=divide_word(16.25), blank=True))
+        assert not observation.up and not observation.down
+        assert abs(chip.state.v_c1 - v_c1) < 1e-9
+
+
+def test_the_modulus_sets_the_divided_edge():
+    # a ring on 16.25 counting 2 * 9 ring cycles puts its divided edge 1.75 periods later than the reference
+    chip = fractional_chip(16.25)
+    chip.step(running(m=9, word=divide_word(16.25)))
+    assert chip.state.lag_s == pytest.approx(1.75 / (16.25 * 250e6), rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [dict(code=256), dict(code=-1), dict(m=5), dict(m=11), dict(word=(1 << 16) | 21)])
+def test_garbled_fractional_controls_raise(change):
+    values = dict(m=8, word=divide_word(16.25))
+    values.update(change)
+    with pytest.raises(ValueError):
+        fractional_chip(16.25).step(running(**values))
+
+
+def test_the_fractional_mode_needs_a_dtc_table():
+    with pytest.raises(ValueError):
+        locked_chip().step(running(m=8, word=divide_word(16.25)))
+
+
+@pytest.mark.parametrize("table", [(1e-12,), (0.0, float("nan"), 2e-12), (2e-12, 1e-12, 0.0), ((0.0, 1e-12),)])
+def test_garbled_dtc_tables_raise(table):
+    with pytest.raises(ValueError):
+        params(dtc_delay_s=table)
+
+
+def test_a_measured_table_comes_in_through_the_figures():
+    figures = dict(kpd_v=0.25, band_table_hz=[[3e9, 3.5e9, 4e9], [3.5e9, 4e9, 4.5e9]], quadrature_sign=-1,
+                   near_quadrature_sign=-1, dtc_delay_s=[180e-12, 182.5e-12, 184.1e-12])
+    assert from_figures(figures).dtc_delay(2) == pytest.approx(4.1e-12)
+
+
+def test_fraction_controls_register_the_code_and_lag_of_the_step_before():
+    word = divide_word(16.25)
+    steps = FractionPath(word, G_TEST).run(6)
+    controls = fraction_controls(FractionPath(word, G_TEST))
+    taken = [next(controls) for _ in range(6)]
+    assert [item[0] for item in taken] == [step.modulus for step in steps]
+    assert [item[1:] for item in taken[1:]] == [(step.code, step.lag) for step in steps[:-1]]
+
+
+# fractional hand-off and lock on the typical corner's figures
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def typical(process="tt"):
+    chip = from_figures(json.loads((CASES / f"logic_{process}.json").read_text()))
+    return replace(chip, dtc_delay_s=dtc.delay_table(dtc.first_cut(process)))
+
+
+@pytest.mark.parametrize("divide", [16 + 2 ** -8, 13.5])
+def test_a_fractional_divide_hands_off_and_locks_without_pulses(divide):
+    chip = typical()
+    counts, tp_count = dtc.counted(chip)
+    codes = dtc.setting(chip, divide, counts, tp_count)
+    run = fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
+                         codes["pump_code"], codes["level_code"], locked_cycles=600)
+    assert WINDOWS * WINDOW_CYCLES <= run.handoff < ACQUIRE_TIMEOUT
+    assert run.handoff + LOCK_CYCLES <= run.lock
+    assert run.locked_cycles == 600 and run.qualified == 0
+    assert run.worst_lag_s < chip.loop.dead_zone_locked_s
+    assert run.error_rms_s < 2e-12
+
+
+def test_blanking_takes_the_pulses_of_the_lagging_cycles():
+    # at 16 + 2^-8 the divided edge lags by a period in cycles 1 to 256, so the blanked pump is silent
+    chip = typical()
+    counts, tp_count = dtc.counted(chip)
+    divide = 16 + 2 ** -8
+    codes = dtc.setting(chip, divide, counts, tp_count)
+    runs = [fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
+                           codes["pump_code"], codes["level_code"], locked_cycles=10, blanking=blanking)
+            for blanking in (True, False)]
+    assert runs[0].acquire_pulses <= 1
+    assert runs[1].acquire_pulses >= 10
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at ss the pump is blanked through the whole acquire at "
+                                       "16 + 2^-8, and the divided edge parks past the locked zone")
+def test_the_slow_corner_locks_at_16_and_2_to_the_minus_8():
+    chip = typical("ss")
+    counts, tp_count = dtc.counted(chip)
+    divide = 16 + 2 ** -8
+    codes = dtc.setting(chip, divide, counts, tp_count)
+    run = fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
+                         codes["pump_code"], codes["level_code"], locked_cycles=100)
+    assert run.lock is not None and run.qualified == 0
+
+
+@pytest.mark.parametrize("change", [dict(divide=21.5), dict(divide=11.0), dict(gain=100), dict(locked_cycles=0)])
+def test_garbled_fractional_runs_raise(change):
+    values = dict(divide=16.25, gain=1943, band=3, gain_code=2, pump_code=8, level_code=8, locked_cycles=10)
+    values.update(change)
+    with pytest.raises(ValueError):
+        fractional_run(typical(), **values)
+
+
+def test_the_sequencer_constants_are_the_rtl_parameters():
+    text = (ROOT / "rtl/obeliq_ctrl.sv").read_text() + (ROOT / "rtl/obeliq_sequencer.sv").read_text()
+    found = {name: int(value) for name, value in re.findall(r"(?:parameter|localparam) int (\w+) = (\d+)", text)}
+    for name in ("ACQUIRE_TIMEOUT", "PRESET_SETTLE", "BOOST_HOLD", "PULL_WAIT", "PULL_QUIET", "HANDOFF_QUIET",
+                 "LOCK_CYCLES", "SETTLE_TIMEOUT", "STEADY_CYCLES"):
+        assert found[name] == getattr(chip_model, name), name
+    assert found["W"] == WINDOW_CYCLES
+    assert "long_sum = 14'(window_sum) + 14'(run_count1) + 14'(run_count2) + 14'(run_count3)" in text

@@ -1,9 +1,14 @@
+import json
 import math
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import dtc
+from model import dtc, gain, linear
+from model.chip import FractionalRun, from_figures
+from model.fraction import FractionPath, divide_word
 from model.params import nominal
 
 
@@ -98,3 +103,180 @@ def test_a_garbled_frequency_is_refused():
             dtc.inl_tone_s(line, frequency)
         with pytest.raises(ValueError):
             dtc.time_errors(line, 0.25, frequency, 8)
+
+
+# first cut and delay table
+
+def test_first_cut_keeps_the_measured_range_and_inl():
+    line = dtc.first_cut("tt")
+    table = dtc.delay_table(line)
+    assert len(table) == 256
+    # the bow is zero at code 256, so code 255 keeps 0.03 ps of it
+    assert table[255] - table[0] == pytest.approx(525.0e-12, abs=0.05e-12)
+    assert line.inl_peak_s == pytest.approx(1.83e-12)
+    assert dtc.table_gain(table) == pytest.approx(4e-9 / (525.0e-12 / 255), rel=1e-4)
+    # ss is the slowest line, so it has the fewest steps a reference period
+    assert dtc.table_gain(dtc.delay_table(dtc.first_cut("ss"))) < dtc.table_gain(table)
+
+
+@pytest.mark.parametrize("process", ["nokit", "", "TT"])
+def test_a_process_without_dtc_figures_is_refused(process):
+    with pytest.raises(ValueError):
+        dtc.first_cut(process)
+
+
+@pytest.mark.parametrize("table", [(1e-12,), (0.0, float("nan")), (2e-12, 1e-12), ((0.0, 1e-12), (2e-12, 3e-12))])
+def test_a_garbled_table_has_no_gain(table):
+    with pytest.raises(ValueError):
+        dtc.table_gain(table)
+
+
+# tones
+
+def test_tones_read_a_known_sine_and_the_nyquist_bin():
+    k = np.arange(1024)
+    errors = 2e-12 * np.cos(2 * np.pi * 5 * k / 1024 + 0.4) + 0.5e-12 * (-1.0) ** k + 3e-12
+    amplitudes, cycles = dtc.tones_s(errors)
+    assert cycles[4] == pytest.approx(5 / 1024)
+    assert amplitudes[4] == pytest.approx(2e-12, rel=1e-9)
+    assert amplitudes[-1] == pytest.approx(0.5e-12, rel=1e-9)
+    assert np.max(np.delete(amplitudes, [4, amplitudes.size - 1])) < 1e-20
+
+
+@pytest.mark.parametrize("errors", [[1e-12, 2e-12, 3e-12], [0.0, float("nan"), 0.0, 0.0], [[0.0] * 4] * 2, None])
+def test_garbled_error_sequences_are_refused(errors):
+    with pytest.raises((ValueError, TypeError)):
+        dtc.tones_s(errors)
+
+
+def test_the_worst_spur_takes_the_tone_through_h():
+    k = np.arange(4096)
+    # 1 ps at 1/256 of f_ref, inside the band, and 3 ps at 1/4, far outside it
+    errors = 1e-12 * np.sin(2 * np.pi * k / 256) + 3e-12 * np.sin(2 * np.pi * k / 4)
+    level, offset = dtc.worst_spur(errors, 4e9, nominal())
+    transfer = abs(dtc.transfer_at(nominal(), 250e6 / 256))
+    assert offset == pytest.approx(250e6 / 256)
+    assert level == pytest.approx(dtc.spur_dbc(1e-12, 4e9, transfer), abs=1e-6)
+    assert level == pytest.approx(-38.0, abs=0.5)
+
+
+# the logic's codes along the delay table
+
+def ideal_table(steps=2000):
+    return tuple(code * 4e-9 / steps for code in range(256))
+
+
+def test_an_exact_gain_leaves_only_rounding():
+    word = divide_word(16 + 3 / 256)
+    errors = dtc.fraction_errors(ideal_table(), word, 2000)
+    lsb = 2e-12
+    # the dithered error feedback spreads the rounding over a few steps
+    assert np.ptp(errors) < 4 * lsb
+    # the rounding is shaped up to high offsets, where the loop filters it
+    amplitudes, cycles = dtc.tones_s(errors)
+    assert np.max(amplitudes[cycles < 1 / 16]) < 0.01 * lsb
+    assert np.max(amplitudes) < 0.2 * lsb
+
+
+@pytest.mark.parametrize("error", [0.01, -0.01, 0.003])
+def test_a_gain_error_gives_its_sawtooth(error):
+    # G too high by a fraction makes the codes too long by that fraction along u
+    word = divide_word(16 + 2 / 256)
+    errors = dtc.fraction_errors(ideal_table(), word, round(2000 * (1 + error)))
+    amplitudes, cycles = dtc.tones_s(errors)
+    fundamental = amplitudes[np.argmin(np.abs(cycles - 2 / 256))]
+    assert fundamental == pytest.approx(abs(error) / (16 + 2 / 256) / 250e6 / np.pi, rel=0.05)
+    u = np.array([step.u for step in FractionPath(word, 2000).run(errors.size)])
+    assert np.sign(np.corrcoef(errors, u)[0, 1]) == np.sign(error)
+
+
+def test_a_code_past_the_table_is_refused():
+    with pytest.raises(ValueError):
+        dtc.fraction_errors(ideal_table()[:100], divide_word(13.75), 2000)
+
+
+# worst-of picks
+
+def run(handoff, lock=100, qualified=0):
+    return FractionalRun(divide=16.0, handoff=handoff, lock=lock, qualified=qualified)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_handoff_and_pulses_in_either_order(order):
+    runs = dict(list({13.25: run(70, qualified=0), 16.5: run(300, qualified=4), 19.75: run(90, qualified=1)}.items())
+                [::order])
+    assert dtc.worst_handoff(runs) == (300, 16.5)
+    assert dtc.worst_qualified(runs) == (4, 16.5)
+    runs[14.0] = run(None, lock=None)
+    assert dtc.worst_handoff(runs) == (math.inf, 14.0)
+    assert dtc.worst_qualified(runs) == (math.inf, 14.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_spur_in_either_order(order):
+    spurs = dict(list({13.5: (-62.0, 1e6), 16.25: (-48.5, 2e6), 18.75: (-55.0, 3e6)}.items())[::order])
+    assert dtc.worst_of(spurs) == (-48.5, 16.25)
+
+
+@pytest.mark.parametrize("pick", [dtc.worst_handoff, dtc.worst_qualified, dtc.worst_of])
+def test_worst_of_nothing_is_refused(pick):
+    with pytest.raises(ValueError):
+        pick({})
+
+
+# codes at N + alpha
+
+def test_kcount_is_interpolated_over_the_band_number():
+    counts = {12: (1, 90.0), 14: (2, 80.0), 16: (4, 60.0), 20: (6, 50.0)}
+    assert dtc.band_kcount(2, counts) == 80.0
+    assert dtc.band_kcount(3, counts) == pytest.approx(70.0)
+    assert dtc.band_kcount(5, counts) == pytest.approx(55.0)
+    assert dtc.band_kcount(0, counts) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        dtc.band_kcount(3, {12: (1, 90.0)})
+
+
+def typical_chip():
+    figures = json.loads((Path(__file__).resolve().parent / "cases/logic_tt.json").read_text())
+    return from_figures(figures)
+
+
+def test_the_setting_of_an_integer_divide_follows_the_gain_rules():
+    chip = typical_chip()
+    counts, tp_count = dtc.counted(chip)
+    setting = dtc.setting(chip, 16, counts, tp_count)
+    band, kcount = counts[16]
+    assert setting["band"] == band
+    assert setting["gain_code"] == gain.code(kcount, tp_count, gain.rtl_targets()[16])
+    assert setting["pump_code"] == gain.pump_code(kcount, 2 * gain.rtl_targets(kind="PUMP")[16])
+    low, high = gain.level_counts(chip, band)
+    assert abs(setting["level_code"] - gain.predicted_code(low, high, 16)) <= 1
+
+
+@pytest.mark.parametrize("divide", [11.5, 20.5, float("nan")])
+def test_a_setting_outside_the_divides_is_refused(divide):
+    chip = typical_chip()
+    with pytest.raises(ValueError):
+        dtc.setting(chip, divide, *dtc.counted(chip))
+
+
+def test_a_fractional_loop_matches_the_integer_one_at_an_integer_divide():
+    chip = typical_chip()
+    counts, tp_count = dtc.counted(chip)
+    figures = dtc.fractional_bandwidths(chip, counts, tp_count, divides=(16,), fractions=(2 ** -8,))
+    entry = figures[16 + 2 ** -8]
+    integer = linear.figures(gain.loop_params(chip, entry["band"], 16, (1 + entry["gain_code"]) / gain.CODES))
+    assert entry["bandwidth_mhz"] == pytest.approx(integer["bandwidth_mhz"], rel=0.01)
+    assert entry["peaking_db"] == pytest.approx(integer["peaking_db"], abs=0.05)
+
+
+def test_the_spur_sweep_finds_the_gain_error_in_band():
+    chip = replace(typical_chip(), dtc_delay_s=ideal_table())
+    counts, tp_count = dtc.counted(chip)
+    exact = dtc.spur_sweep(chip, ideal_table(), 2000, counts, tp_count, divides=(16,), fractions=(2 ** -8,))
+    off = dtc.spur_sweep(chip, ideal_table(), 2006, counts, tp_count, divides=(16,), fractions=(2 ** -8,))
+    level, offset = off[16 + 2 ** -8]
+    # 0.3% of gain error is 20 log10(0.003 |H|), about -50 dBc in band
+    assert offset == pytest.approx(250e6 / 256)
+    assert level == pytest.approx(20 * np.log10(0.003), abs=1.0)
+    assert exact[16 + 2 ** -8][0] < level - 15

@@ -1,10 +1,13 @@
+import json
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from model import linear, loop
+from model import chip as chip_model
+from model import gain, linear, loop, noise
 from model.params import LoopParams, from_blocks, nominal
 from obeliq import measure
 
@@ -157,3 +160,41 @@ def test_from_blocks_scales_the_passives():
 def test_from_blocks_with_garbled_figures_raises(figures):
     with pytest.raises(ValueError):
         from_blocks(figures)
+
+
+# the loop at N + alpha
+
+def test_response_is_the_closed_loop_of_the_control_model():
+    offsets = np.array([1e4, 1e6, 8e6, 3e7, 1.2e8])
+    assert np.allclose(linear.response(nominal(), offsets), noise.transfer(nominal(), offsets), rtol=1e-9)
+    assert abs(linear.response(nominal(), [1e3])[0]) == pytest.approx(1.0, abs=1e-4)
+    # two decades past the bandwidth the loop falls as its one pole of the ring, and more
+    assert abs(linear.response(nominal(), [800e6])[0]) < 0.02
+
+
+def typical_chip():
+    figures = json.loads((Path(__file__).resolve().parent / "cases/logic_tt.json").read_text())
+    return chip_model.from_figures(figures)
+
+
+def test_lock_params_at_an_integer_divide_are_the_gain_rules_own():
+    chip = typical_chip()
+    ours = linear.lock_params(chip, 3, 16, 3 / 8)
+    theirs = gain.loop_params(chip, 3, 16, 3 / 8)
+    for name in ("kpd_v", "gm_s", "kvco_hz_per_v", "vmid_v"):
+        assert getattr(ours, name) == pytest.approx(getattr(theirs, name), rel=1e-12)
+
+
+def test_lock_params_follow_the_divide_and_the_gm_fraction():
+    chip = typical_chip()
+    low, high = linear.lock_params(chip, 3, 15.25, 3 / 8), linear.lock_params(chip, 3, 16.75, 3 / 8)
+    # a higher N + alpha needs a higher vctrl in the same band
+    assert high.vmid_v > low.vmid_v
+    assert linear.lock_params(chip, 3, 15.25, 6 / 8).gm_s == pytest.approx(2 * low.gm_s)
+
+
+@pytest.mark.parametrize("band, divide, fraction", [(3, 21.0, 0.5), (3, 11.5, 0.5), (0, 16.5, 0.5), (3, 16.5, 0.0),
+                                                    (3, 16.5, float("nan"))])
+def test_lock_params_refuse_what_no_band_or_gain_gives(band, divide, fraction):
+    with pytest.raises(ValueError):
+        linear.lock_params(typical_chip(), band, divide, fraction)
