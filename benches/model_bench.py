@@ -7,6 +7,8 @@ loop's bandwidth, peaking, relock, cold start, pull-in and jitter estimate.
 import json
 import subprocess
 import sys
+import time
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import noise as noise_bench  # noqa: E402
 from model import chip as chip_model  # noqa: E402
-from model import gain, linear, params  # noqa: E402
+from model import dtc, gain, linear, params  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from obeliq import spice  # noqa: E402
 from block_figures import chip_figures, gm_charge  # noqa: E402
@@ -124,7 +126,41 @@ def model_figures(folder):
     print(f"gm_range_ratio = {blocks.headroom():.4g}")
     estimate = noise_bench.estimate(folder / "noise", base, lock_band, lock_v, log=log, devices=devices)
     print(f"jitter_ps = {estimate['jitter_ps']:.4g}")
+    fractional(chip, values, spice.corners()[spice.corner_name()]["process"])
     return base
+
+
+FRACTIONAL_FIGURES = ("frac_spur_dbc", "frac_handoff_cycles", "frac_qualified_pulses", "frac_bandwidth_min_mhz",
+                      "frac_bandwidth_max_mhz", "frac_peaking_db")
+
+
+def closure_counts(values):
+    """(band, KCOUNT) of each integer divide and TP_COUNT, as the logic counted them in the closure."""
+    wanted = [f"{name}_{divide}" for divide in params.DIVIDES for name in ("band", "kcount")] + ["tp_count"]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise spice.SimulationError(f"the logic closure printed no {', '.join(missing)}")
+    counts = {divide: (int(values[f"band_{divide}"]), float(values[f"kcount_{divide}"])) for divide in params.DIVIDES}
+    return counts, int(values["tp_count"])
+
+
+def fractional(chip, values, process, locked_cycles=25000):
+    """The fractional mode on the model with the DTC's first cut at this process: hand-off and pulses over the
+    FLL cases, the worst spur over alpha, and bandwidth and peaking with the logic's codes at N + alpha."""
+    start = time.process_time()
+    counts, tp_count = closure_counts(values)
+    chip = replace(chip, dtc_delay_s=dtc.delay_table(dtc.first_cut(process)))
+    for divide, (band, code) in ((divide, (counts[divide][0], int(values[f"gain_code_{divide}"])))
+                                 for divide in params.DIVIDES):
+        entry = linear.figures(linear.lock_params(chip, band, divide, (1 + code) / gain.CODES))
+        log(f"n {divide}: bandwidth {entry['bandwidth_mhz']:.2f} MHz and peaking {entry['peaking_db']:.2f} dB from "
+            f"the chip model's gm, beside the fractional divides")
+    figures = dtc.fractional_figures(chip, counts, tp_count, locked_cycles, report=log)
+    for name in FRACTIONAL_FIGURES:
+        print(f"{name} = {figures[name]:.4g}")
+    log(f"fractional spur with G {dtc.GAIN_OFF:.1%} off: {figures['frac_spur_gain_off_dbc']:.1f} dBc")
+    log(f"the fractional part took {time.process_time() - start:.1f} s of CPU")
+    return figures
 
 
 def main():

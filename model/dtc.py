@@ -8,6 +8,7 @@ output through H as it passes the reference's own phase.
 """
 
 import argparse
+import json
 import math
 from dataclasses import dataclass, replace
 
@@ -206,7 +207,8 @@ def setting(chip, divide, counts, tp_count, targets=None, pump_targets=None):
     target = float(np.interp(divide, DIVIDES, [targets[n] for n in DIVIDES]))
     pump_target = float(np.interp(divide, DIVIDES, [pump_targets[n] for n in DIVIDES])) / (1 - BLANKED_SHARE)
     middle = gain.WK * chip.frequency(band, chip.level(chip_model.LEVEL_MID))[0] / chip.loop.f_ref_hz
-    low = middle - kcount * (chip_model.LEVEL_MID - chip_model.LEVEL_LOW) / (chip_model.LEVEL_HIGH - chip_model.LEVEL_LOW)
+    span = chip_model.LEVEL_HIGH - chip_model.LEVEL_LOW
+    low = middle - kcount * (chip_model.LEVEL_MID - chip_model.LEVEL_LOW) / span
     level = gain.predicted_code(low, low + kcount, divide)
     if level is None:
         raise ValueError(f"no preset level of band {band} reaches N + alpha = {divide}")
@@ -246,7 +248,7 @@ def worst_qualified(runs):
 
 
 # fractional spurs of the logic's codes through the delay table
-SPUR_CYCLES = 4096
+SPUR_CYCLES = 2048
 SPUR_DIVIDES = tuple(range(12, 20))
 SPUR_STEPS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64, 96, 128)  # alpha in 1/256, up to 1/2
 SPUR_FRACTIONS = tuple(sorted({step / 256 for step in SPUR_STEPS} | {1 - step / 256 for step in SPUR_STEPS}))
@@ -364,13 +366,74 @@ def design_lines(dtc, bandwidths_mhz=(7.9, 12.0), outputs_hz=(3.0e9, 4.0e9, 5.0e
     return lines
 
 
+def fractional_figures(chip, counts, tp_count, locked_cycles=25000, report=print, fll_divides=FLL_DIVIDES,
+                       spur_divides=SPUR_DIVIDES, spur_fractions=SPUR_FRACTIONS):
+    """The fractional mode's figures of a corner whose chip holds the DTC's delay table.
+
+    The report lines carry no figures of the name = value form.
+    """
+    table = chip.dtc_delay_s
+    exact = round(table_gain(table, chip.loop.f_ref_hz))
+    off = round(exact * (1 + GAIN_OFF))
+    report(f"fractional: G {exact} from the DTC table, {off} for a gain error of {GAIN_OFF:.1%}")
+
+    runs = fll_cases(chip, exact, counts, tp_count, fll_divides, locked_cycles=locked_cycles)
+    for divide, run in runs.items():
+        codes = setting(chip, divide, counts, tp_count)
+        report(f"fractional {divide:.6f}: band {codes['band']}, gain code {codes['gain_code']}, pump scale "
+               f"{codes['pump_code']}, level code {codes['level_code']}, hand-off at {run.handoff} cycles after "
+               f"{run.acquire_pulses} pulses, lock flag at {run.lock}, {run.settle_pulses} pulses in settle, "
+               f"{run.qualified} qualified pulses over {run.locked_cycles} locked cycles, largest unblanked lag "
+               f"{run.worst_lag_s * 1e12:.0f} ps against a locked zone of "
+               f"{chip.loop.dead_zone_locked_s * 1e12:.0f} ps, "
+               f"error {run.error_rms_s * 1e12:.2f} ps rms")
+    handoff, handoff_at = worst_handoff(runs)
+    qualified, qualified_at = worst_qualified(runs)
+
+    spurs = {}
+    for name, value in (("exact", exact), ("off", off)):
+        sweep = spur_sweep(chip, table, value, counts, tp_count, spur_divides, spur_fractions)
+        spurs[name] = worst_of(sweep)
+        for n in spur_divides:
+            level, divide = worst_of({key: item for key, item in sweep.items() if int(key) == n})
+            report(f"fractional spur, G {name}: worst near N {n} at {divide:.6f}, {level:.1f} dBc at "
+                   f"{sweep[divide][1] / 1e6:.3f} MHz")
+
+    loops = fractional_bandwidths(chip, counts, tp_count, fll_divides)
+    for divide, entry in loops.items():
+        report(f"fractional {divide:.6f}: bandwidth {entry['bandwidth_mhz']:.2f} MHz, peaking "
+               f"{entry['peaking_db']:.2f} dB at gain code {entry['gain_code']} in band {entry['band']}")
+    report(f"fractional worst: hand-off {handoff} cycles at {handoff_at:.6f}, {qualified} qualified pulses at "
+           f"{qualified_at:.6f}, spur {spurs['exact'][0]:.1f} dBc at {spurs['exact'][1]:.6f} with G exact and "
+           f"{spurs['off'][0]:.1f} dBc at {spurs['off'][1]:.6f} with G off")
+    bandwidths = [entry["bandwidth_mhz"] for entry in loops.values()]
+    return {"frac_spur_dbc": spurs["exact"][0], "frac_spur_gain_off_dbc": spurs["off"][0],
+            "frac_handoff_cycles": handoff, "frac_qualified_pulses": qualified,
+            "frac_bandwidth_min_mhz": min(bandwidths), "frac_bandwidth_max_mhz": max(bandwidths),
+            "frac_peaking_db": max(entry["peaking_db"] for entry in loops.values())}
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.dtc", description="figures of a DTC design")
+    parser = argparse.ArgumentParser(prog="python3 -m model.dtc", description="figures of a DTC design, or with "
+                                     "--figures the fractional mode of one corner's chip figures")
     parser.add_argument("--range-ps", type=float, default=400.0)
     parser.add_argument("--bits", type=int, default=8)
     parser.add_argument("--inl-ps", type=float, default=1.0, help="peak of a bow INL")
     parser.add_argument("--gain-error", type=float, default=0.01)
+    parser.add_argument("--figures", help="JSON of one corner's chip figures")
+    parser.add_argument("--process", choices=sorted(FIRST_CUT), help="the DTC's first cut at this process")
+    parser.add_argument("--locked-cycles", type=int, default=25000)
     options = parser.parse_args(arguments)
+    if options.figures:
+        if not options.process:
+            parser.error("--figures needs --process")
+        with open(options.figures) as handle:
+            chip = chip_model.from_figures(json.load(handle))
+        chip = replace(chip, dtc_delay_s=delay_table(first_cut(options.process)))
+        figures = fractional_figures(chip, *counted(chip), locked_cycles=options.locked_cycles)
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        return 0
     dtc = Dtc(options.range_ps * 1e-12, options.bits, options.inl_ps * 1e-12, options.gain_error)
     for line in design_lines(dtc):
         print(line)

@@ -168,7 +168,7 @@ def ideal_table(steps=2000):
 
 def test_an_exact_gain_leaves_only_rounding():
     word = divide_word(16 + 3 / 256)
-    errors = dtc.fraction_errors(ideal_table(), word, 2000)
+    errors = dtc.fraction_errors(ideal_table(), word, 2000, cycles=8192)
     lsb = 2e-12
     # the dithered error feedback spreads the rounding over a few steps
     assert np.ptp(errors) < 4 * lsb
