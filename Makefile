@@ -91,6 +91,10 @@ lpf-preset: deps
 window: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/window.py build/window/$(CORNER)
 
+.PHONY: near-margin
+near-margin: deps
+	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/near_margin.py build/near_margin/$(CORNER)
+
 dtc: deps
 	OBELIQ_CORNER=$(CORNER) python3 benches/dtc.py build/dtc/$(CORNER)
 
