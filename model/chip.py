@@ -463,7 +463,7 @@ class FractionalRun:
 
 
 def fractional_run(params, divide, gain, band, gain_code, pump_code, level_code, locked_cycles=25000, seed=1,
-                   blanking=True):
+                   blanking=True, blanked_quiet=True):
     """Preset, acquire and lock at N + alpha, the logic's sequence written out per cycle.
 
     The hand-off follows the sequencer: every window of WINDOW_CYCLES cycles
@@ -473,7 +473,8 @@ def fractional_run(params, divide, gain, band, gain_code, pump_code, level_code,
     HANDOFF_QUIET cycles without a pulse. The gm check's kicks in settle are
     left out. The lock flag rises once near has held for LOCK_CYCLES cycles,
     and the qualified pulses are counted over locked_cycles cycles from there.
-    Without blanking the pump sees the lag of every cycle.
+    Without blanking the pump sees the lag of every cycle. Without
+    blanked_quiet the steady and quiet counts hold through blanked cycles.
     """
     if locked_cycles < 1:
         raise ValueError("locked_cycles must be at least 1")
@@ -511,10 +512,11 @@ def fractional_run(params, divide, gain, band, gain_code, pump_code, level_code,
         run.acquire_pulses += int(pulse)
         turns += observation.turns
 
-        # flags
+        # flags; a blanked cycle proves nothing, so it can be left out of the hand-off's counts
         change = (up and down) or (up and last[1]) or (down and last[0])
-        steady = 0 if change else steady + 1
-        quiet = 0 if pulse else quiet + 1
+        counted = blanked_quiet or not controls.blank
+        steady = 0 if change else steady + counted
+        quiet = 0 if pulse else quiet + counted
         if pulse:
             last = (up, down)
 

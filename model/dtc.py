@@ -217,7 +217,7 @@ def setting(chip, divide, counts, tp_count, targets=None, pump_targets=None):
 
 
 def fll_cases(chip, gain_value, counts, tp_count, divides=FLL_DIVIDES, fractions=FLL_FRACTIONS,
-              locked_cycles=25000, targets=None, pump_targets=None):
+              locked_cycles=25000, targets=None, pump_targets=None, blanked_quiet=True):
     """model.chip.fractional_run at every N + alpha of the cases, keyed by N + alpha."""
     runs = {}
     for n in divides:
@@ -225,7 +225,8 @@ def fll_cases(chip, gain_value, counts, tp_count, divides=FLL_DIVIDES, fractions
             divide = divide_value(divide_word(n + alpha))
             codes = setting(chip, divide, counts, tp_count, targets, pump_targets)
             runs[divide] = chip_model.fractional_run(chip, divide, gain_value, codes["band"], codes["gain_code"],
-                                                     codes["pump_code"], codes["level_code"], locked_cycles)
+                                                     codes["pump_code"], codes["level_code"], locked_cycles,
+                                                     blanked_quiet=blanked_quiet)
     return runs
 
 
@@ -367,7 +368,7 @@ def design_lines(dtc, bandwidths_mhz=(7.9, 12.0), outputs_hz=(3.0e9, 4.0e9, 5.0e
 
 
 def fractional_figures(chip, counts, tp_count, locked_cycles=25000, report=print, fll_divides=FLL_DIVIDES,
-                       spur_divides=SPUR_DIVIDES, spur_fractions=SPUR_FRACTIONS):
+                       spur_divides=SPUR_DIVIDES, spur_fractions=SPUR_FRACTIONS, blanked_quiet=True):
     """The fractional mode's figures of a corner whose chip holds the DTC's delay table.
 
     The report lines carry no figures of the name = value form.
@@ -377,7 +378,8 @@ def fractional_figures(chip, counts, tp_count, locked_cycles=25000, report=print
     off = round(exact * (1 + GAIN_OFF))
     report(f"fractional: G {exact} from the DTC table, {off} for a gain error of {GAIN_OFF:.1%}")
 
-    runs = fll_cases(chip, exact, counts, tp_count, fll_divides, locked_cycles=locked_cycles)
+    runs = fll_cases(chip, exact, counts, tp_count, fll_divides, locked_cycles=locked_cycles,
+                     blanked_quiet=blanked_quiet)
     for divide, run in runs.items():
         codes = setting(chip, divide, counts, tp_count)
         report(f"fractional {divide:.6f}: band {codes['band']}, gain code {codes['gain_code']}, pump scale "
@@ -423,6 +425,8 @@ def main(arguments=None):
     parser.add_argument("--figures", help="JSON of one corner's chip figures")
     parser.add_argument("--process", choices=sorted(FIRST_CUT), help="the DTC's first cut at this process")
     parser.add_argument("--locked-cycles", type=int, default=25000)
+    parser.add_argument("--hold-when-blanked", action="store_true",
+                        help="the hand-off's steady and quiet counts hold through blanked cycles")
     options = parser.parse_args(arguments)
     if options.figures:
         if not options.process:
@@ -430,7 +434,8 @@ def main(arguments=None):
         with open(options.figures) as handle:
             chip = chip_model.from_figures(json.load(handle))
         chip = replace(chip, dtc_delay_s=delay_table(first_cut(options.process)))
-        figures = fractional_figures(chip, *counted(chip), locked_cycles=options.locked_cycles)
+        figures = fractional_figures(chip, *counted(chip), locked_cycles=options.locked_cycles,
+                                     blanked_quiet=not options.hold_when_blanked)
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
         return 0

@@ -8,8 +8,8 @@ import pytest
 
 from model import chip as chip_model
 from model import dtc
-from model.chip import (ACQUIRE_TIMEOUT, LEVEL_HIGH, LEVEL_LOW, LEVEL_MID, LOCK_CYCLES, WINDOW_CYCLES, WINDOWS, Chip,
-                        ChipParams, Controls, fraction_controls, fractional_run, from_figures)
+from model.chip import (ACQUIRE_TIMEOUT, LEVEL_HIGH, LEVEL_LOW, LEVEL_MID, LOCK_CYCLES, STEADY_CYCLES, WINDOW_CYCLES,
+                        WINDOWS, Chip, ChipParams, Controls, fraction_controls, fractional_run, from_figures)
 from model.fraction import FractionPath, divide_word
 from model.params import nominal
 
@@ -463,6 +463,21 @@ def test_the_slow_corner_locks_at_16_and_2_to_the_minus_8():
     run = fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
                          codes["pump_code"], codes["level_code"], locked_cycles=100)
     assert run.lock is not None and run.qualified == 0
+
+
+@pytest.mark.parametrize("process", ["ss", "tt"])
+def test_counts_that_hold_through_blanked_cycles_let_the_fll_act_before_the_hand_off(process):
+    chip = typical(process)
+    counts, tp_count = dtc.counted(chip)
+    divide = 16 + 2 ** -8
+    codes = dtc.setting(chip, divide, counts, tp_count)
+    run = fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
+                         codes["pump_code"], codes["level_code"], locked_cycles=300, blanked_quiet=False)
+    # cycles 1 to 256 are blanked, so the hand-off comes after the first unblanked one
+    assert 256 + STEADY_CYCLES < run.handoff < ACQUIRE_TIMEOUT
+    assert run.acquire_pulses > 10
+    assert run.lock is not None and run.qualified == 0
+    assert run.worst_lag_s < 0.6 * chip.loop.dead_zone_locked_s
 
 
 @pytest.mark.parametrize("change", [dict(divide=21.5), dict(divide=11.0), dict(gain=100), dict(locked_cycles=0)])
