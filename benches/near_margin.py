@@ -34,10 +34,12 @@ QUADRATURE_V = -0.25
 GAIN_CODE = {"tt": 2, "ss": 6, "ff": 1}
 VOUT = 0.375
 
-# gm charge runs: one held difference a reference cycle, changed 2 ns after each edge
+# gm charge runs: one held difference a reference cycle. It changes 3 ns after each edge, clear of the clock's
+# edges, because a step at the falling edge stopped seeds 2, 3 and others on their time step at tt
 GM_PERIOD = 4e-9
 GM_FIRST_EDGE = 1.5e-9
-GM_HELD = (-0.2, -0.1, 0.0, 0.1, 0.2)
+GM_CHANGE = 3e-9
+GM_HELD = (-0.36, -0.24, -0.12, 0.0, 0.12, 0.24, 0.36)
 GM_MAX_STEP = 5e-12
 
 # window runs: a coarse sweep of each edge, then a fine one inside the coarse step where near falls. The
@@ -103,8 +105,8 @@ def held_pair(name, plus, minus, times, values, common=COMMON_MODE):
 
 def gm_deck(folder, seed, code, vout=VOUT, gear=False):
     definitions, names = blocks(seed)
-    changes = [0.0] + [GM_FIRST_EDGE + 2e-9 + GM_PERIOD * index for index in range(1, len(GM_HELD))]
-    stop = GM_FIRST_EDGE + 2e-9 + GM_PERIOD * len(GM_HELD)
+    changes = [0.0] + [GM_FIRST_EDGE + GM_CHANGE + GM_PERIOD * index for index in range(1, len(GM_HELD))]
+    stop = GM_FIRST_EDGE + GM_CHANGE + GM_PERIOD * len(GM_HELD)
     trims = "".join(f"vtrim{bit} trimsource{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n"
                     f"rtrim{bit} trimsource{bit} g{bit} 1k\n" for bit in range(3))
     return (f"gm charge per pulse, seed {seed}, code {code}\n" + spice.header() + (spice.GEAR if gear else "")
@@ -141,9 +143,9 @@ def cycle_charges(time, current, starts, period):
 def charge_zero(held, charges):
     """Held difference at which the charge per pulse is zero, from charges at rising held differences.
 
-    The charge must change sign exactly once over the held values. A cubic
-    (or, with fewer points, the polynomial through them) fitted to every
-    point is solved inside the step where the sign changes.
+    The charge must change sign exactly once over the held values. The
+    cubic through the two points either side of the sign change (fewer at
+    the ends of the sweep) is solved inside the step where it changes.
     """
     held = measure._increasing("held", measure._array("held", held, least=2))
     charges = measure._array("charges", charges, least=2)
@@ -153,9 +155,11 @@ def charge_zero(held, charges):
     changes = np.nonzero(negative[1:] != negative[:-1])[0]
     if changes.size != 1:
         raise ValueError(f"the charge changes sign {changes.size} times over the held sweep, not once")
-    low, high = held[changes[0]], held[changes[0] + 1]
+    index = changes[0]
+    low, high = held[index], held[index + 1]
+    near = slice(max(0, index - 1), min(held.size, index + 3))
     scale = max(abs(held[0]), abs(held[-1]))
-    fit = np.polyfit(held / scale, charges, min(3, held.size - 1))
+    fit = np.polyfit(held[near] / scale, charges[near], held[near].size - 1)
     slack = 1e-9 * (high - low)
     inside = [root.real * scale for root in np.roots(fit)
               if abs(root.imag) < 1e-9 and low - slack <= root.real * scale <= high + slack]
@@ -170,7 +174,7 @@ def gm_offset(folder, seed, code):
                       lambda gear: spice.run(gm_deck(folder, seed, code, gear=gear), folder, "gm"),
                       label=lambda gear: "gear" if gear else "trap", stops=spice.stopped_on_step)
     time, (current,) = spice.wrdata(folder / "gm.txt")
-    starts = GM_FIRST_EDGE + 2e-9 + GM_PERIOD * np.arange(len(GM_HELD))
+    starts = GM_FIRST_EDGE + GM_CHANGE + GM_PERIOD * np.arange(len(GM_HELD))
     return charge_zero(GM_HELD, cycle_charges(time, current, starts, GM_PERIOD))
 
 

@@ -67,17 +67,21 @@ def test_charge_zero_follows_a_falling_characteristic_and_compression():
     assert near_margin.charge_zero(HELD, charges) == pytest.approx(0.012, abs=2e-4)
 
 
+def test_charge_zero_far_from_the_middle_of_the_sweep():
+    assert near_margin.charge_zero(HELD, 4e-15 * np.tanh((HELD + 0.232) / 0.5)) == pytest.approx(-0.232, abs=5e-4)
+
+
 def test_charge_zero_through_few_points():
     assert near_margin.charge_zero([-0.1, 0.1], [-1e-15, 3e-15]) == pytest.approx(-0.05)
 
 
 @pytest.mark.parametrize("held, charges", [
-    (HELD, 1e-15 * (HELD + 0.3)),
-    (HELD, 1e-15 * np.array([1, -1, 1, -1, 1])),
+    (HELD, 1e-15 * (HELD + 0.5)),
+    (HELD, 1e-15 * np.array([1, -1, 1, -1, 1, -1, 1])),
     (HELD[::-1], 1e-15 * HELD),
     (HELD, 1e-15 * HELD[:-1]),
-    (HELD, [1e-15, None, 0, 0, 0]),
-    (HELD, 1e-15 * np.array([-2, -1, math.nan, 1, 2])),
+    (HELD, [-1e-15, None, 0, 0, 0, 1e-15, 2e-15]),
+    (HELD, 1e-15 * np.array([-3, -2, -1, math.nan, 1, 2, 3])),
     ([0.0], [1e-15]),
 ])
 def test_charge_zero_refuses_no_crossing_several_or_garbled_input(held, charges):
