@@ -9,9 +9,26 @@ static int valid_bus(const obeliq_bus *bus)
     return bus != NULL && bus->read != NULL && bus->write != NULL;
 }
 
-static int valid_divide(unsigned divide)
+/* the comparisons are false for a NaN, so it is refused with the values outside */
+int obeliq_divide_word(double divide, uint32_t *word)
 {
-    return divide == 12 || divide == 14 || divide == 16 || divide == 18 || divide == 20;
+    uint32_t scaled;
+    uint32_t n;
+    uint32_t fraction;
+
+    if (word == NULL)
+        return OBELIQ_ERROR_ARGUMENT;
+    *word = 0;
+    if (!(divide >= OBELIQ_DIVIDE_FIRST - 1.0 && divide <= OBELIQ_DIVIDE_LAST + 1.0))
+        return OBELIQ_ERROR_INVALID_DIVIDE;
+
+    scaled = (uint32_t)(divide * (double)(1u << OBELIQ_DIVIDE_FRACTION_BITS) + 0.5);
+    n = scaled >> OBELIQ_DIVIDE_FRACTION_BITS;
+    fraction = scaled & ((1u << OBELIQ_DIVIDE_FRACTION_BITS) - 1u);
+    if (n < OBELIQ_DIVIDE_FIRST || n > OBELIQ_DIVIDE_LAST || (n == OBELIQ_DIVIDE_LAST && fraction != 0))
+        return OBELIQ_ERROR_INVALID_DIVIDE;
+    *word = fraction << OBELIQ_DIVIDE_FRACTION_SHIFT | n;
+    return OBELIQ_OK;
 }
 
 static unsigned state_of(uint32_t status)
@@ -70,7 +87,7 @@ static int write_sequencer(const obeliq_bus *bus, uint32_t address, uint32_t val
 }
 
 /* A divide of 0 takes a lock at any N. A lock at another N is one from before a divide
-   change and is waited through. */
+   change and is waited through. STATUS holds N without alpha. */
 static int judge(uint32_t status, unsigned divide)
 {
     unsigned state = state_of(status);
@@ -102,15 +119,17 @@ static int wait_for_lock(const obeliq_bus *bus, unsigned poll_limit, unsigned di
     return OBELIQ_ERROR_TIMEOUT;
 }
 
-int obeliq_power_up(const obeliq_bus *bus, unsigned divide, unsigned poll_limit)
+int obeliq_power_up(const obeliq_bus *bus, double divide, unsigned poll_limit)
 {
+    uint32_t word;
     uint32_t value;
     int result;
 
     if (!valid_bus(bus))
         return OBELIQ_ERROR_ARGUMENT;
-    if (!valid_divide(divide))
-        return OBELIQ_ERROR_INVALID_DIVIDE;
+    result = obeliq_divide_word(divide, &word);
+    if (result != OBELIQ_OK)
+        return result;
 
     result = read_register(bus, OBELIQ_ID, &value);
     if (result != OBELIQ_OK)
@@ -118,7 +137,7 @@ int obeliq_power_up(const obeliq_bus *bus, unsigned divide, unsigned poll_limit)
     if (value != OBELIQ_ID_VALUE)
         return OBELIQ_ERROR_ID;
 
-    result = write_sequencer(bus, OBELIQ_DIVIDE, divide);
+    result = write_sequencer(bus, OBELIQ_DIVIDE, word);
     if (result != OBELIQ_OK)
         return result;
 
@@ -139,7 +158,7 @@ int obeliq_power_up(const obeliq_bus *bus, unsigned divide, unsigned poll_limit)
             return result;
     }
 
-    return wait_for_lock(bus, poll_limit, divide);
+    return wait_for_lock(bus, poll_limit, word & OBELIQ_DIVIDE_N);
 }
 
 int obeliq_wait_lock(const obeliq_bus *bus, unsigned poll_limit)
@@ -162,22 +181,64 @@ int obeliq_band_search(const obeliq_bus *bus, unsigned poll_limit)
     return wait_for_lock(bus, poll_limit, 0);
 }
 
-int obeliq_set_divide(const obeliq_bus *bus, unsigned divide, unsigned poll_limit)
+int obeliq_set_divide(const obeliq_bus *bus, double divide, unsigned poll_limit)
 {
+    uint32_t word;
     int result;
 
     if (!valid_bus(bus))
         return OBELIQ_ERROR_ARGUMENT;
-    if (!valid_divide(divide))
-        return OBELIQ_ERROR_INVALID_DIVIDE;
-
-    result = write_sequencer(bus, OBELIQ_DIVIDE, divide);
+    result = obeliq_divide_word(divide, &word);
     if (result != OBELIQ_OK)
         return result;
 
-    /* in off the write only stores N */
-    result = wait_for_lock(bus, poll_limit, divide);
+    result = write_sequencer(bus, OBELIQ_DIVIDE, word);
+    if (result != OBELIQ_OK)
+        return result;
+
+    /* in off the write only stores the divide */
+    result = wait_for_lock(bus, poll_limit, word & OBELIQ_DIVIDE_N);
     return result == OBELIQ_ERROR_OFF ? OBELIQ_OK : result;
+}
+
+int obeliq_read_divide(const obeliq_bus *bus, double *divide)
+{
+    uint32_t word;
+    int result;
+
+    if (!valid_bus(bus) || divide == NULL)
+        return OBELIQ_ERROR_ARGUMENT;
+    *divide = 0.0;
+    result = read_reference_register(bus, OBELIQ_DIVIDE, &word);
+    if (result != OBELIQ_OK)
+        return result;
+    *divide = (word & OBELIQ_DIVIDE_N)
+              + (double)(word >> OBELIQ_DIVIDE_FRACTION_SHIFT) / (double)(1u << OBELIQ_DIVIDE_FRACTION_BITS);
+    return OBELIQ_OK;
+}
+
+/* a DTC_PERIOD write is refused while the sequencer is busy, as a DIVIDE write is */
+int obeliq_set_dtc_period(const obeliq_bus *bus, unsigned period)
+{
+    if (!valid_bus(bus))
+        return OBELIQ_ERROR_ARGUMENT;
+    if (period < OBELIQ_DTC_PERIOD_FIRST || period > OBELIQ_DTC_PERIOD_LAST)
+        return OBELIQ_ERROR_INVALID_PERIOD;
+    return write_sequencer(bus, OBELIQ_DTC_PERIOD, period);
+}
+
+int obeliq_read_dtc_period(const obeliq_bus *bus, unsigned *period)
+{
+    uint32_t word;
+    int result;
+
+    if (!valid_bus(bus) || period == NULL)
+        return OBELIQ_ERROR_ARGUMENT;
+    *period = 0;
+    result = read_reference_register(bus, OBELIQ_DTC_PERIOD, &word);
+    if (result == OBELIQ_OK)
+        *period = word & 0xFFFu;
+    return result;
 }
 
 int obeliq_recover_reference(const obeliq_bus *bus, unsigned poll_limit)
@@ -255,7 +316,7 @@ const char *obeliq_error_text(int code)
     case OBELIQ_ERROR_ID:
         return "ID register does not read 0x0B311C02";
     case OBELIQ_ERROR_INVALID_DIVIDE:
-        return "divide is not 12, 14, 16, 18 or 20";
+        return "divide is outside 12 to 20";
     case OBELIQ_ERROR_BUSY:
         return "write refused while the sequencer is busy";
     case OBELIQ_ERROR_TIMEOUT:
@@ -266,6 +327,8 @@ const char *obeliq_error_text(int code)
         return "reference clock lost";
     case OBELIQ_ERROR_OFF:
         return "sequencer is off";
+    case OBELIQ_ERROR_INVALID_PERIOD:
+        return "DTC period is outside 1024 to 3024 steps";
     default:
         return "unknown error code";
     }

@@ -24,9 +24,22 @@ extern "C" {
 #define OBELIQ_KCOUNT(divide) (0xA0u + 2u * ((uint32_t)(divide) - 12u))
 #define OBELIQ_PUMP_TARGET(divide) (0xC0u + 2u * ((uint32_t)(divide) - 12u))
 #define OBELIQ_LEVEL_COUNT(divide) (0xE0u + 2u * ((uint32_t)(divide) - 12u))
+#define OBELIQ_DTC_PERIOD 0xB8u
 #define OBELIQ_ID 0xFCu
 
 #define OBELIQ_ID_VALUE 0x0B311C02u
+
+/* divide: N in bits 4:0, alpha in bits 31:16 in units of 2^-16 */
+#define OBELIQ_DIVIDE_N 0x1Fu
+#define OBELIQ_DIVIDE_FRACTION_SHIFT 16
+#define OBELIQ_DIVIDE_FRACTION_BITS 16
+#define OBELIQ_DIVIDE_FIRST 12u
+#define OBELIQ_DIVIDE_LAST 20u
+
+/* reference period in DTC steps */
+#define OBELIQ_DTC_PERIOD_FIRST 1024u
+#define OBELIQ_DTC_PERIOD_LAST 3024u
+#define OBELIQ_DTC_PERIOD_RESET 2100u
 
 /* control */
 #define OBELIQ_CTRL_EN 0x1u
@@ -74,7 +87,8 @@ enum {
     OBELIQ_ERROR_TIMEOUT = -6,
     OBELIQ_ERROR_NO_BAND = -7,
     OBELIQ_ERROR_REFERENCE_LOST = -8,
-    OBELIQ_ERROR_OFF = -9
+    OBELIQ_ERROR_OFF = -9,
+    OBELIQ_ERROR_INVALID_PERIOD = -10
 };
 
 /* bus access, 0 for a completed access and non-zero for pslverr */
@@ -99,11 +113,16 @@ typedef struct {
     unsigned ps;
 } obeliq_status;
 
-/* Each poll_limit counts STATUS reads; a limit of 0 times out without reading. */
-int obeliq_power_up(const obeliq_bus *bus, unsigned divide, unsigned poll_limit);
+/* A divide N + alpha is rounded to 2^-16 and must lie from 12 to 20. Each poll_limit counts
+   STATUS reads; a limit of 0 times out without reading. */
+int obeliq_divide_word(double divide, uint32_t *word);
+int obeliq_power_up(const obeliq_bus *bus, double divide, unsigned poll_limit);
 int obeliq_wait_lock(const obeliq_bus *bus, unsigned poll_limit);
 int obeliq_band_search(const obeliq_bus *bus, unsigned poll_limit);
-int obeliq_set_divide(const obeliq_bus *bus, unsigned divide, unsigned poll_limit);
+int obeliq_set_divide(const obeliq_bus *bus, double divide, unsigned poll_limit);
+int obeliq_read_divide(const obeliq_bus *bus, double *divide);
+int obeliq_set_dtc_period(const obeliq_bus *bus, unsigned period);
+int obeliq_read_dtc_period(const obeliq_bus *bus, unsigned *period);
 int obeliq_recover_reference(const obeliq_bus *bus, unsigned poll_limit);
 int obeliq_read_status(const obeliq_bus *bus, obeliq_status *status);
 const char *obeliq_error_text(int code);

@@ -10,6 +10,7 @@ ERROR_TIMEOUT = -6
 ERROR_NO_BAND = -7
 ERROR_REFERENCE_LOST = -8
 ERROR_OFF = -9
+ERROR_INVALID_PERIOD = -10
 
 READ_FN = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32,
                            ctypes.POINTER(ctypes.c_uint32))
@@ -69,12 +70,17 @@ def load(path):
     bus = ctypes.POINTER(ObeliqBus)
 
     for name in ("obeliq_power_up", "obeliq_set_divide"):
-        getattr(library, name).argtypes = [bus, ctypes.c_uint, ctypes.c_uint]
+        getattr(library, name).argtypes = [bus, ctypes.c_double, ctypes.c_uint]
+    library.obeliq_divide_word.argtypes = [ctypes.c_double, ctypes.POINTER(ctypes.c_uint32)]
+    library.obeliq_read_divide.argtypes = [bus, ctypes.POINTER(ctypes.c_double)]
+    library.obeliq_set_dtc_period.argtypes = [bus, ctypes.c_uint]
+    library.obeliq_read_dtc_period.argtypes = [bus, ctypes.POINTER(ctypes.c_uint)]
     for name in ("obeliq_wait_lock", "obeliq_band_search", "obeliq_recover_reference"):
         getattr(library, name).argtypes = [bus, ctypes.c_uint]
     library.obeliq_read_status.argtypes = [bus, ctypes.POINTER(ObeliqStatus)]
-    for name in ("obeliq_power_up", "obeliq_set_divide", "obeliq_wait_lock",
-                 "obeliq_band_search", "obeliq_recover_reference", "obeliq_read_status"):
+    for name in ("obeliq_power_up", "obeliq_set_divide", "obeliq_wait_lock", "obeliq_band_search",
+                 "obeliq_recover_reference", "obeliq_read_status", "obeliq_divide_word", "obeliq_read_divide",
+                 "obeliq_set_dtc_period", "obeliq_read_dtc_period"):
         getattr(library, name).restype = ctypes.c_int
 
     library.obeliq_error_text.argtypes = [ctypes.c_int]

@@ -1,7 +1,7 @@
 Control logic
 =============
 
-The control logic is ``rtl/obeliq_ctrl.sv`` and the modules below it, one module a file. The sequencer runs on the reference clock. The divided ring clock (``dclk``, the div2 output after c2c) is counted in its own domain, and the register block talks APB on ``pclk``. Every analog setting of the IP (band, modulus, gain trim, pump scale, preset level and the enables) is a registered output of the reference domain.
+The control logic is ``rtl/obeliq_ctrl.sv`` and the modules below it, one module a file. The sequencer runs on the reference clock. The divided ring clock (``dclk``, the div2 output after c2c) is counted in its own domain, and the register block talks APB on ``pclk``. Every analog setting of the IP (band, modulus, gain trim, pump scale, preset level and the enables) is a registered output of the reference domain, and so are the DTC code, the counter's modulus bit and the pump blank of a fractional divide.
 
 Ports
 -----
@@ -33,7 +33,16 @@ Ports
      - ring band, 0 slowest
    * - m[3:0]
      - out
-     - counter modulus M = N/2
+     - counter modulus M = ⌊N/2⌋
+   * - modulus
+     - out
+     - high for a divided cycle of M + 1 ring clocks, low for M; low at an even integer divide
+   * - d[7:0]
+     - out
+     - DTC code, the delay of the next reference edge in DTC steps; 1 at an even integer divide
+   * - blank
+     - out
+     - blanks both pump legs at the next reference edge, whose divided edge lags the DTC's by one ring period
    * - g[2:0]
      - out
      - gm trim, code c gives (1 + c)/8 of full scale
@@ -263,6 +272,61 @@ On entry to preset the divide's stored band, its gain code and its pump code are
 
 One count of the short window is 2/(WS·T_ref) = 62.5 MHz of ring frequency. On the right band the count differs from 4N by the window's quantisation (one count), half a level step times K_VCO (12.5 mV at up to 4.5 GHz/V, under one count) and what C1 has not yet settled, so a correct prediction stays within two counts. The neighbouring bands lie 380 to 810 MHz away at tt (6 to 13 counts), so a wrong band, or a drift since calibration of more than about 2.5%, misses and falls back to the search at vmid, whose first window waits ``PRESET_SETTLE`` cycles for the filter to return to vmid.
 
+Fractional divide
+-----------------
+
+A divide is N + α, with N from 12 to 20 and α a fraction of 16 bits, so the output runs at (N + α)·f_ref in steps of f_ref/65536 (3.8 kHz). DIVIDE holds N in bits 4:0 and α in bits 31:16, and one write sets both, so a bare N written as before is an integer divide. Odd N with α = 0 are divides like any other. The even integer divides are the case in which the code, the modulus bit and the blank stay constant, and every other part of the logic behaves at them exactly as it did before the fractional mode.
+
+At reference edge k the locked ring has run k(N + α) periods, so its next stable crossing lies u_k = (-k(N + α) mod 1) output periods after the edge, and the divided edge, which the counter places on an even crossing, lies 2⌈k(N + α)/2⌉ - k(N + α) periods after it. ``rtl/obeliq_fraction.sv`` keeps that second delay in one 17-bit accumulator, in units of 2^-16 output periods, which steps down by (N + α) mod 2 once a reference cycle:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Part of the accumulator
+     - Use
+   * - bits 15:0
+     - u_k, the delay to the next stable crossing: the phase accumulator of N + α
+   * - borrow
+     - a divided cycle of M + 1 ring clocks (``modulus`` high), so the accumulator as a whole steps the counter by (N + α)/2
+   * - bit 16
+     - the lag of the divided edge behind the DTC's edge, 2⌈x/2⌉ - ⌈x⌉ ring periods with x = k(N + α), always 0 or 1: ``blank``
+
+The code is d_k = u_k·K, where K = G/(N + α) is the number of DTC steps in an output period and G (``DTC_PERIOD``) the number in a reference period. K is found by a restoring division, one quotient bit a cycle for 20 cycles, with 12 fraction bits, whenever the divide in use changes or G is written, so the path itself needs one 16 by 20-bit multiply a cycle. The product, in steps with 12 fraction bits, goes to a first-order error-feedback quantiser. The error left in the last cycle and a dither of 12 bits, uniform over one step, are added, the sum is floored to the code, and the error kept is the sum without the dither less the code. The code is therefore d_k plus the first difference of an error under one step, so its rounding noise is shaped out of the loop's band, and the dither breaks up the idle tones that error feedback alone leaves. The dither is 12 new bits a cycle of the maximal-length sequence x^23 + x^18 + 1 from a fixed seed (0x1D2C3B). The code is offset by one step (``CODE_OFFSET``) to keep it at 0 or above when the error is negative, so an even integer divide holds ``d`` at 1. The offset delays every edge alike and moves only the loop's settled phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Quantity
+     - Bits
+     - Value
+   * - accumulator step
+     - 17
+     - (N mod 2)·2^16 + α
+   * - K
+     - 8.12
+     - ⌊G·2^28 / ((N + α)·2^16)⌋ / 2^12
+   * - delay
+     - 8.12
+     - ⌊u_k·2^16 · K·2^12 / 2^16⌋ / 2^12
+   * - error
+     - 14, signed
+     - from -(1 - 2^-12) to 1 - 2^-12 steps
+   * - d
+     - 8
+     - 1 + ⌊delay + error + dither⌋, 0 to ⌈K⌉ + 2
+
+G resets to 2100: the reference period of 4 ns in steps of 1.9 ps, the design value of a DTC whose 256 steps span 400 ps at its fastest corner and about 480 ps at tt. DTC_PERIOD takes 1024 to 3024, and the top of that range keeps the largest code at N + α = 12 to 254. The DTC block built so far measured 2.06 ps a step at tt (``doc/dtc.rst``), about 1940 steps a reference period. The calibration of G is not built, so G stays at its reset value or at what the host writes.
+
+``model/fraction.py`` is a bit-exact reference of this path (``FractionPath(word, gain).step()`` gives the code, the modulus, the lag and u of each cycle), and ``divide_word`` rounds N + α to the register's word.
+
+The path starts again with every new divide in use: at start and at every entry to preset or search the accumulator and the error clear and the dither returns to its seed, and ``d``, ``modulus`` and ``blank`` stay low until K is ready 21 cycles later. A write of G swaps the new K in once its division is done, without a restart, so a running loop keeps its phase. In off and while the reference is lost the path is stopped and its outputs are low. ``d``, ``modulus`` and ``blank`` of one step appear together on one rising edge of the reference, three cycles after the accumulator's step, and belong to the next reference edge. The DTC takes the code after the falling edge, and the counter must take the modulus bit and the pump the blank the same way, never at the divided edge. The flow gives the three the output budget of the other settings, half a reference period.
+
+At a divide other than an even integer, the accumulator spends exactly half of every turn at or above one output period, so ``blank`` is high in half the cycles and the FLL's mean pump charge halves. The pump current of code c is (1 + c) units, so at such a divide ``ps`` is 2c + 1, twice the current, and 15 where c is 8 or more. The pump's gain then falls short by a factor of (1 + c)/8, at most 1.9 at c = 14. An even integer divide keeps the table's code.
+
+The gain, pump and level tables hold the even divides, and a divide between them takes the entries of the nearest even divide, the higher one at an odd N (slot ⌊(N + α - 11)/2⌋). Only an even integer divide has a predicted level, so a change to any other divide goes to search. Every count target is (W/2)·(N + α) or (WS/2)·(N + α) rounded to the nearest count, so it is within half a count of the exact value, and at an even integer divide it is 8N or 4N exactly.
+
 Lock detection
 --------------
 
@@ -345,7 +409,7 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
    * - 0x04
      - DIVIDE
      - RW
-     - [4:0] N, one of 12, 14, 16, 18 and 20; reset 16
+     - [4:0] N, [31:16] α in units of 2^-16; N + α from 12 to 20; reset 16
    * - 0x08
      - STATUS
      - RO
@@ -394,6 +458,10 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - KCOUNT
      - RO
      - [11:0] for N = 12 + 2i, i = 0 to 4
+   * - 0xB8
+     - DTC_PERIOD
+     - RW
+     - [11:0] G, the reference period in DTC steps, 1024 to 3024; reset 2100
    * - 0xC0 + 4i
      - PUMP_TARGET
      - RW
@@ -407,7 +475,7 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - RO
      - 0x0B311C02
 
-Writes to CTRL, DIVIDE and the GAIN_TARGET and PUMP_TARGET registers are refused with ``pslverr`` while the sequencer is busy (start, calibrate, preset, search, acquire and settle), and a DIVIDE value that is not a valid N is refused in every state. A DIVIDE write in locked starts a divide change: the new M is set with ``rstn`` low and the sequencer enters preset, or search if the divide has no prediction. In off it only stores N, and in fail it stores N and starts search again with the failure counts cleared. ``CTRL.RECAL`` marks the table invalid, and a running sequencer goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table.
+Writes to CTRL, DIVIDE, DTC_PERIOD and the GAIN_TARGET and PUMP_TARGET registers are refused with ``pslverr`` while the sequencer is busy (start, calibrate, preset, search, acquire and settle). A DIVIDE value outside 12 to 20 (N under 12 or over 20, or N = 20 with α not 0) and a DTC_PERIOD value outside 1024 to 3024 are refused in every state. Bits 15:5 of DIVIDE are ignored and read 0. A DIVIDE write in locked starts a divide change: the new M is set with ``rstn`` low and the sequencer enters preset, or search if the divide has no prediction. In off it only stores the divide, and in fail it stores it and starts search again with the failure counts cleared. A DTC_PERIOD write in locked changes K without disturbing the loop (Fractional divide, below). ``CTRL.RECAL`` marks the table invalid, and a running sequencer goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table.
 
 Bring-up library
 ----------------
@@ -420,14 +488,22 @@ Bring-up library
 
    * - Entry
      - Function
-   * - obeliq_power_up(bus, N, polls)
-     - checks N before any access, checks ID, writes DIVIDE, clears and enables the interrupts, sets ``CTRL.EN`` and waits for lock at N
+   * - obeliq_divide_word(divide, word)
+     - rounds N + α to 2^-16 and gives the DIVIDE word; a value outside 12 to 20, or not a number, gives the invalid-divide error
+   * - obeliq_power_up(bus, divide, polls)
+     - checks N + α before any access, checks ID, writes DIVIDE, clears and enables the interrupts, sets ``CTRL.EN`` and waits for lock at N
    * - obeliq_wait_lock(bus, polls)
      - waits for LOCK; fail or NO_BAND gives the no-band error, a lost reference its own error, and off returns at once
    * - obeliq_band_search(bus, polls)
      - writes ``CTRL.RECAL`` with EN kept, then waits for lock
-   * - obeliq_set_divide(bus, N, polls)
-     - divide change: an invalid N is refused before any access, a refused write is reported busy, and a lock is awaited at the new N
+   * - obeliq_set_divide(bus, divide, polls)
+     - divide change to N + α: a value outside 12 to 20 is refused before any access, a write refused by the logic is reported busy (or as a bus error in locked, fail or off), and a lock is awaited at the new N
+   * - obeliq_read_divide(bus, divide)
+     - DIVIDE as N + α
+   * - obeliq_set_dtc_period(bus, G)
+     - writes DTC_PERIOD; a value outside 1024 to 3024 is refused before any access, and a refused write is reported as for a divide
+   * - obeliq_read_dtc_period(bus, G)
+     - DTC_PERIOD
    * - obeliq_recover_reference(bus, polls)
      - waits for ``REF_LOST`` to clear, clears its interrupt and waits for lock
    * - obeliq_read_status(bus, status)
@@ -449,7 +525,7 @@ Bring-up library
    * - -3
      - ID does not read 0x0B311C02
    * - -4
-     - N is not 12, 14, 16, 18 or 20
+     - N + α is outside 12 to 20
    * - -5
      - write refused because the sequencer is busy
    * - -6
@@ -460,11 +536,15 @@ Bring-up library
      - reference lost
    * - -9
      - the sequencer is off
+   * - -10
+     - G is outside 1024 to 3024
+
+The divide is passed as a double. STATUS holds N without α, so the wait for lock after a divide change compares N alone.
 
 Verification
 ------------
 
-``make logic`` runs the self-checking testbench and the reset test and prints ``failures`` and ``reset_unknowns``. The testbench (``benches/logic/``) runs the RTL in Icarus through cocotb, closed once a reference cycle around ``model/chip.py`` with the typical corner's block figures (``tests/cases/logic_tt.json``), and drives the bus from the bring-up library through ctypes. Its monitors fail a case on a counter reset shorter than 5 divided-clock periods of the slowest band, on a lock flag raised while the true phase error exceeds 20 ps, on ``boost_en`` high outside acquire, and on an unknown output. The runner splits the cases over three simulators. The bound on the time to fail is drawn from the parameters of ``rtl/obeliq_ctrl.sv`` by ``benches/logic/sequence.py``.
+``make logic`` runs the self-checking testbench and the reset test and prints ``failures`` and ``reset_unknowns``. The testbench (``benches/logic/``) runs the RTL in Icarus through cocotb, closed once a reference cycle around ``model/chip.py`` with the typical corner's block figures (``tests/cases/logic_tt.json``), and drives the bus from the bring-up library through ctypes. Its monitors fail a case on a counter reset shorter than 5 divided-clock periods of the slowest band, on a lock flag raised while the true phase error exceeds 20 ps, on ``boost_en`` high outside acquire, and on an unknown output. The runner splits the cases over three simulators, run side by side, or fewer with ``OBELIQ_LOGIC_SIMULATORS`` set to 1 or 2. The bound on the time to fail is drawn from the parameters of ``rtl/obeliq_ctrl.sv`` by ``benches/logic/sequence.py``.
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +585,15 @@ Verification
    * - exact_handoff
      - an exactly locked FLL hands off within four windows
    * - divide_during_acquire, apb_*
-     - refused accesses leave every register as it was
+     - refused accesses leave every register as it was; the refused divides are N of 0, 10, 11, 21, 22, 24 and 31 and the words of 11.99, 20.01, 20 + 2^-16 and 11 + 1 - 2^-16, in off and in locked
+   * - fraction_sequence
+     - 12 + 2^-16 (G 3024), 16 + 2^-8 (G 2100), 19 + 1/3 rounded (G 1024), 13.5 (G 2100) and 20 - 2^-16 (G 2100), each written through the library and run without the model (the ring clock still, so the sequencer ends in fail): ``d``, ``modulus`` and ``blank`` of every start of the path against ``model.fraction`` bit for bit, 2^17 cycles of the last, the moduli of its first 2^16 cycles summing to ⌈2^15·(N + α)⌉ (exactly 2^15·(N + α) for an even α), of all 2^17 cycles to exactly 2^16·(N + α), codes within 0 to ⌈K⌉ + 2 and half the cycles blanked
+   * - odd_divide
+     - N = 13, 15, 17 and 19 with α = 0: the code fixed at 1, ``modulus`` and ``blank`` alternating from the first step, against ``model.fraction``
+   * - refused_fraction_writes
+     - 11.99 and 20.01 refused by the library before any access and by the logic on the bus, and DTC_PERIOD of 1023 and 3025 likewise, each leaving the register as it was
+   * - fraction_divide_change
+     - lock at 16, a change to 16.25 and back through the library: the path at 16.25 against ``model.fraction`` at each of its starts, g of 16 and ps twice its current in acquire and settle, and at 16 again lock, the code at 1, the modulus bit and the blank low and the table's pump code. ``model/chip.py`` runs here at an integer divide, so 16.25 ends in fail
 
 The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each, with no kick at a divide change:
 
@@ -536,6 +624,8 @@ The relocks from spread start phases gave these times from the DIVIDE write to a
 The cold-start predictions of the corner runs leave the ring 2.1 to 7.8 MHz off at ss and 4.1 to 42.7 MHz off at tt (at the level of the predicted code on each divide's band), because half a level step is 9 to 21 MHz of ring frequency at ss and 26 to 46 MHz at tt. The ±12 MHz runs therefore cover the prediction at ss, and the ±50 MHz runs cover it at tt.
 
 The preset and its count take 44 cycles (176 ns) of each relock, and the corner runs reach acquire 204 ns after the write. The rest is the FLL's acquisition and the sampling loop's pull-in. A prediction off by Δf leaves the divided edge drifting through the acquire zone (0.41 ns wide at ss, about 40 cycles at 12 MHz) before the pump fires, and the pump and boost then bring C1 to the ring's frequency with R1·C1/(1 + b), 144 ns at ss. The hand-off at the first quiet cycle leaves C1 within 0.9 MHz, and the sampling loop then takes 40 to 165 ns, the longest when the hand-off leaves the phase near the unstable zero crossing (``doc/failures.rst``).
+
+``tests/test_fraction.py`` checks ``model.fraction`` against the ceilings of k(N + α) and k(N + α)/2 in exact fractions, known short sequences (16.5 with G = 2112, where K is 128, and 13), the mean modulus, the code range at both ends of G, the sum of the codes against the ideal delays (within one step, which a wrong sign of the error feedback breaks) and bad inputs. ``tests/test_fraction_rtl.py`` runs ``rtl/obeliq_fraction.sv`` alone in Icarus against it for 20000 cycles at seven divides, and a write of G in mid-run, after which the modulus and the blank go on unchanged and the codes follow the new K from one step 20 to 26 cycles after the write.
 
 ``tests/test_logic_coders.py`` runs the level and pump coders in Icarus against ``model.gain`` on counts placed exactly on each half code and on random counts. The model bench runs the same logic around each corner's own figures for the relock and cold start rows, and prints each divide's pump and level codes. Each relock (16 to 20 and 20 to 16) is run from its own cold start at first lags of 0.1, 0.3, 0.5 and 0.7 ns, while the cold starts keep the figures' own lag (0.3 ns in ``tests/cases``). ``relock_ns`` is the worst of the eight, each is printed as ``relock_16_20_lag100_ns`` and so on, and for the slowest lag of each direction (``relock_16_20_lag_ps``) the time from the divide write to each step is printed (``relock_16_20_preset_ns`` and so on, the run's length where a step was not reached). The corner runs gave:
 

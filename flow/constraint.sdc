@@ -24,7 +24,7 @@ set_timing_derate -late 1.05
 
 # ports
 set analog_outputs [get_ports {band[*] m[*] g[*] pl[*] ps[*] preset vco_en rstn fll_en dz_sel
-                               boost_en pull kick ss_en tp_run}]
+                               boost_en pull kick ss_en tp_run d[*] modulus blank}]
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr irq}]
 set async_inputs [get_ports {near tp_trip presetn}]
@@ -37,7 +37,8 @@ set_input_delay -min 0 -clock pclk $apb_inputs
 set_output_delay -max [expr {0.2 * $pclk_period}] -clock pclk $apb_outputs
 set_output_delay -min 0 -clock pclk $apb_outputs
 
-# kick must rise ahead of the next gm pulse, and the settings are static by comparison
+# kick must rise ahead of the next gm pulse, and the DTC code, the modulus bit and the
+# blank are taken after the reference's falling edge; the settings are static by comparison
 set_output_delay -max [expr {0.5 * $ref_period}] -clock ref_clk $analog_outputs
 set_output_delay -min 0 -clock ref_clk $analog_outputs
 

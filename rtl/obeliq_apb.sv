@@ -39,6 +39,7 @@ module obeliq_apb (
   localparam logic [7:0] USABLE = 8'h28;
   localparam logic [7:0] PUMP_TABLE = 8'h2c;
   localparam logic [7:0] LEVEL_TABLE = 8'h30;
+  localparam logic [7:0] DTC_PERIOD = 8'hb8;
   localparam logic [7:0] ID = 8'hfc;
   localparam logic [31:0] IDENTITY = 32'h0b311c02;
 
@@ -90,7 +91,7 @@ module obeliq_apb (
 
   always_comb begin
     local_register = paddr == IRQ_STATUS || paddr == IRQ_ENABLE || paddr == ID;
-    remote_write = paddr == CTRL || paddr == DIVIDE || target_address || pump_address;
+    remote_write = paddr == CTRL || paddr == DIVIDE || paddr == DTC_PERIOD || target_address || pump_address;
     remote_read = remote_write || paddr == STATUS || paddr == TP_COUNT || paddr == GAIN_TABLE
                   || paddr == COUNT || paddr == USABLE || paddr == PUMP_TABLE || paddr == LEVEL_TABLE
                   || band_address || kcount_address || level_address;

@@ -32,7 +32,9 @@ module obeliq_ctrl #(
   parameter logic [15:0] PUMP_TARGET_RESET_14 = 16'd264,
   parameter logic [15:0] PUMP_TARGET_RESET_16 = 16'd302,
   parameter logic [15:0] PUMP_TARGET_RESET_18 = 16'd339,
-  parameter logic [15:0] PUMP_TARGET_RESET_20 = 16'd326
+  parameter logic [15:0] PUMP_TARGET_RESET_20 = 16'd326,
+  // the reference period in DTC steps of about 1.9 ps at tt
+  parameter logic [11:0] PERIOD_RESET = 12'd2100
 ) (
   input  logic        ref_clk,
   input  logic        dclk,
@@ -56,6 +58,9 @@ module obeliq_ctrl #(
   output logic        kick,
   output logic        ss_en,
   output logic        tp_run,
+  output logic [7:0]  d,
+  output logic        modulus,
+  output logic        blank,
 
   input  logic        pclk,
   input  logic        presetn,
@@ -96,10 +101,12 @@ module obeliq_ctrl #(
   logic              enable;
   logic [4:0][23:0]  gain_targets;
   logic [4:0][15:0]  pump_targets;
-  logic [4:0]        divide_value;
+  logic [20:0]       divide_value;
+  logic [11:0]       period;
   logic              write_control;
   logic              write_divide;
   logic              write_target;
+  logic              write_period;
 
   logic [3:0]        state;
   logic [15:0][11:0] band_counts;
@@ -117,6 +124,9 @@ module obeliq_ctrl #(
   logic [11:0]       last_count;
   logic [4:0]        n_in_use;
   logic              coder_busy;
+  logic              divide_load;
+  logic              divide_stop;
+  logic              fraction_running;
   logic              lock_event;
   logic              loss_event;
   logic              no_band_event;
@@ -187,7 +197,8 @@ module obeliq_ctrl #(
     .GAIN_TARGET_RESET({GAIN_TARGET_RESET_20, GAIN_TARGET_RESET_18, GAIN_TARGET_RESET_16,
                         GAIN_TARGET_RESET_14, GAIN_TARGET_RESET_12}),
     .PUMP_TARGET_RESET({PUMP_TARGET_RESET_20, PUMP_TARGET_RESET_18, PUMP_TARGET_RESET_16,
-                        PUMP_TARGET_RESET_14, PUMP_TARGET_RESET_12})
+                        PUMP_TARGET_RESET_14, PUMP_TARGET_RESET_12}),
+    .PERIOD_RESET(PERIOD_RESET)
   ) registers (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .hold_n(hold_n),
     .request(request), .access_write(access_write), .access_address(access_address),
@@ -198,7 +209,8 @@ module obeliq_ctrl #(
     .level_bands(level_bands), .low_counts(low_counts), .high_counts(high_counts),
     .last_count(last_count), .usable(usable), .band_counts(band_counts),
     .enable(enable), .gain_targets(gain_targets), .pump_targets(pump_targets), .divide_value(divide_value),
-    .write_control(write_control), .write_divide(write_divide), .write_target(write_target)
+    .period(period), .write_control(write_control), .write_divide(write_divide), .write_target(write_target),
+    .write_period(write_period)
   );
 
   obeliq_sequencer #(
@@ -222,7 +234,15 @@ module obeliq_ctrl #(
     .kcounts(kcounts), .gain_codes(gain_codes), .pump_codes(pump_codes), .level_codes(level_codes),
     .level_valid(level_valid), .level_bands(level_bands), .low_counts(low_counts), .high_counts(high_counts),
     .last_count(last_count), .n_in_use(n_in_use), .coder_busy(coder_busy),
+    .divide_load(divide_load), .divide_stop(divide_stop),
     .lock_event(lock_event), .loss_event(loss_event), .no_band_event(no_band_event)
+  );
+
+  // DTC code, counter modulus and pump blank of each reference cycle
+  obeliq_fraction fraction (
+    .clock(ref_clk), .reset_n(hold_n), .load(divide_load), .stop(divide_stop), .divide(divide_value),
+    .period_load(write_period), .period(write_period ? access_data[11:0] : period),
+    .running(fraction_running), .code(d), .modulus(modulus), .blank(blank)
   );
 
 endmodule

@@ -2,7 +2,8 @@
 
 module obeliq_ref_registers #(
   parameter logic [119:0] GAIN_TARGET_RESET = '0,
-  parameter logic [79:0]  PUMP_TARGET_RESET = '0
+  parameter logic [79:0]  PUMP_TARGET_RESET = '0,
+  parameter logic [11:0]  PERIOD_RESET = 12'd2100
 ) (
   input  logic              ref_clk,
   input  logic              ref_rst_n,
@@ -39,10 +40,12 @@ module obeliq_ref_registers #(
   output logic              enable,
   output logic [4:0][23:0]  gain_targets,
   output logic [4:0][15:0]  pump_targets,
-  output logic [4:0]        divide_value,
+  output logic [20:0]       divide_value,
+  output logic [11:0]       period,
   output logic              write_control,
   output logic              write_divide,
-  output logic              write_target
+  output logic              write_target,
+  output logic              write_period
 );
 
   localparam logic [7:0] CTRL = 8'h00;
@@ -54,12 +57,21 @@ module obeliq_ref_registers #(
   localparam logic [7:0] USABLE = 8'h28;
   localparam logic [7:0] PUMP_TABLE = 8'h2c;
   localparam logic [7:0] LEVEL_TABLE = 8'h30;
+  localparam logic [7:0] DTC_PERIOD = 8'hb8;
+
+  // every code stays within 8 bits at N + alpha = 12
+  localparam logic [31:0] PERIOD_FIRST = 32'd1024;
+  localparam logic [31:0] PERIOD_LAST = 32'd3024;
 
   localparam logic [3:0] OFF = 4'd0;
   localparam logic [3:0] LOCKED = 4'd7;
   localparam logic [3:0] FAIL = 4'd8;
 
   logic [4:0]  divide;
+  logic [15:0] fraction;
+  logic [4:0]  written_n;
+  logic [15:0] written_fraction;
+  logic        valid_period;
   logic        request_synced;
   logic        execute;
   logic        idle_state;
@@ -87,8 +99,11 @@ module obeliq_ref_registers #(
   assign execute = request_synced != acknowledge && !coder_busy;
 
   assign idle_state = state == OFF || state == LOCKED || state == FAIL;
-  assign valid_divide = access_data[4:0] == 5'd12 || access_data[4:0] == 5'd14 || access_data[4:0] == 5'd16
-                        || access_data[4:0] == 5'd18 || access_data[4:0] == 5'd20;
+  // N in bits 4:0 and alpha in bits 31:16, from 12 to 20 exactly
+  assign written_n = access_data[4:0];
+  assign written_fraction = access_data[31:16];
+  assign valid_divide = written_n >= 5'd12 && written_n <= 5'd20 && !(written_n == 5'd20 && written_fraction != '0);
+  assign valid_period = access_data >= PERIOD_FIRST && access_data <= PERIOD_LAST;
 
   // per-divide registers at 0x80, 0xa0, 0xc0 and 0xe0, plus 4i for i = 0 to 4
   assign slot = access_address[4:2];
@@ -104,6 +119,7 @@ module obeliq_ref_registers #(
       case (access_address)
         CTRL: refused = !idle_state;
         DIVIDE: refused = !idle_state || !valid_divide;
+        DTC_PERIOD: refused = !idle_state || !valid_period;
         default: refused = !(target_address || pump_address) || !idle_state;
       endcase
     end
@@ -112,7 +128,8 @@ module obeliq_ref_registers #(
   assign write_control = execute && access_write && !refused && access_address == CTRL;
   assign write_divide = execute && access_write && !refused && access_address == DIVIDE;
   assign write_target = execute && access_write && !refused && (target_address || pump_address);
-  assign divide_value = write_divide ? access_data[4:0] : divide;
+  assign write_period = execute && access_write && !refused && access_address == DTC_PERIOD;
+  assign divide_value = write_divide ? {written_n, written_fraction} : {divide, fraction};
 
   assign gain_table_value = {13'b0, gain_codes[14:12], 1'b0, gain_codes[11:9], 1'b0, gain_codes[8:6],
                              1'b0, gain_codes[5:3], 1'b0, gain_codes[2:0]};
@@ -135,7 +152,8 @@ module obeliq_ref_registers #(
     register_value = '0;
     case (access_address)
       CTRL: register_value[0] = enable;
-      DIVIDE: register_value[4:0] = divide;
+      DIVIDE: register_value = {fraction, 11'b0, divide};
+      DTC_PERIOD: register_value[11:0] = period;
       STATUS: begin
         register_value[3:0] = state;
         register_value[4] = state == FAIL;
@@ -168,6 +186,8 @@ module obeliq_ref_registers #(
       error <= 1'b0;
       enable <= 1'b0;
       divide <= 5'd16;
+      fraction <= '0;
+      period <= PERIOD_RESET;
       gain_targets <= GAIN_TARGET_RESET;
       pump_targets <= PUMP_TARGET_RESET;
     end else if (execute) begin
@@ -175,7 +195,11 @@ module obeliq_ref_registers #(
       error <= refused;
       read_data <= access_write ? '0 : register_value;
       if (write_control) enable <= access_data[0];
-      if (write_divide) divide <= access_data[4:0];
+      if (write_divide) begin
+        divide <= written_n;
+        fraction <= written_fraction;
+      end
+      if (write_period) period <= access_data[11:0];
       if (write_target && target_address)
         for (int i = 0; i < 5; i++)
           if (slot == 3'(i)) gain_targets[i] <= access_data[23:0];

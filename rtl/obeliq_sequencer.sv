@@ -36,7 +36,7 @@ module obeliq_sequencer #(
   input  logic              tp_trip,
 
   input  logic              enable,
-  input  logic [4:0]        divide_value,
+  input  logic [20:0]       divide_value,
   input  logic              write_control,
   input  logic              control_enable,
   input  logic              control_recal,
@@ -77,6 +77,8 @@ module obeliq_sequencer #(
   output logic [11:0]       last_count,
   output logic [4:0]        n_in_use,
   output logic              coder_busy,
+  output logic              divide_load,
+  output logic              divide_stop,
 
   output logic              lock_event,
   output logic              loss_event,
@@ -247,6 +249,10 @@ module obeliq_sequencer #(
   logic                  handoff;
   logic [8:0]            near_total_next;
   logic                  calibrating;
+  logic [15:0]           fraction_in_use;
+  logic [20:0]           in_use;
+  logic                  blanking;
+  logic [3:0]            pump_code;
   logic [2:0]            divide_slot;
   logic [2:0]            slot_in_use;
   logic                  predicted;
@@ -254,9 +260,11 @@ module obeliq_sequencer #(
   logic [3:0]            first_level;
   logic [3:0]            second_level;
 
-  // preset and search compare short windows, acquire and locked full ones
-  assign lock_target = 12'((W / 2) * n_in_use);
-  assign short_target = 12'((WS / 2) * n_in_use);
+  // preset and search compare short windows, acquire and locked full ones, each count
+  // target rounded from N + alpha
+  assign in_use = {n_in_use, fraction_in_use};
+  assign lock_target = 12'((32'(W / 2) * 32'(in_use) + 32'h8000) >> 16);
+  assign short_target = 12'((32'(WS / 2) * 32'(in_use) + 32'h8000) >> 16);
   assign target = state == SEARCH || state == PRESET ? short_target : lock_target;
 
   function automatic logic [11:0] distance_to(input logic [11:0] count, input logic [11:0] goal);
@@ -280,9 +288,15 @@ module obeliq_sequencer #(
   assign near_total_next = near_total + {8'b0, near};
 
   assign level_difference = window_sum > level_count ? window_sum - level_count : level_count - window_sum;
-  assign divide_slot = 3'((divide_value - 5'd12) >> 1);
-  assign slot_in_use = 3'((n_in_use - 5'd12) >> 1);
-  assign predicted = level_valid[divide_slot];
+  // the tables hold the even divides, and a divide between them takes the nearest; only
+  // an even divide has a predicted level, so the others go to search
+  assign divide_slot = 3'((divide_value - 21'(11 << 16)) >> 17);
+  assign slot_in_use = 3'((in_use - 21'(11 << 16)) >> 17);
+  assign predicted = level_valid[divide_slot] && divide_value[16:0] == '0;
+
+  // blanking every other cycle on average halves the pump's gain, so the code doubles its current
+  assign blanking = n_in_use[0] || fraction_in_use != '0;
+  assign pump_code = pump_codes[4*slot_in_use +: 4];
 
   // measurement blocks
   assign window_short = window_sum > 12'((1 << COUNT_BITS) - 1) ? '1 : COUNT_BITS'(window_sum);
@@ -336,6 +350,10 @@ module obeliq_sequencer #(
   );
 
   assign code_busy = gain_busy || pump_busy || level_busy;
+
+  // the fraction path restarts with every new divide in use
+  assign divide_load = !enter_off_now && ((state == START && timer == '0) || enter_search_now || enter_preset_now);
+  assign divide_stop = enter_off_now;
   assign coder_busy = code_busy || code_start;
 
   // next state
@@ -884,6 +902,7 @@ module obeliq_sequencer #(
       high_counts <= '0;
       last_count <= '0;
       n_in_use <= 5'd16;
+      fraction_in_use <= '0;
       m <= '0;
       g <= '0;
       ps <= '0;
@@ -915,17 +934,20 @@ module obeliq_sequencer #(
         m <= '0;
         g <= '0;
       end else if (state == START && timer == '0) begin
-        n_in_use <= divide_value;
-        m <= divide_value[4:1];
+        n_in_use <= divide_value[20:16];
+        fraction_in_use <= divide_value[15:0];
+        m <= divide_value[20:17];
       end else if (enter_search_now || enter_preset_now) begin
-        n_in_use <= divide_value;
-        m <= divide_value[4:1];
+        n_in_use <= divide_value[20:16];
+        fraction_in_use <= divide_value[15:0];
+        m <= divide_value[20:17];
         g <= gain_codes[3*divide_slot +: 3];
       end
 
       // the pump scale follows the table, which the coder can rewrite while locked
       if (state_next == OFF || !table_valid) ps <= '0;
-      else ps <= pump_codes[4*slot_in_use +: 4];
+      else if (blanking) ps <= pump_code[3] ? 4'd15 : {pump_code[2:0], 1'b1};
+      else ps <= pump_code;
 
       if (lock_now) lock_event <= ~lock_event;
       if (loss_now) loss_event <= ~loss_event;

@@ -1,3 +1,5 @@
+import ctypes
+import math
 import re
 import subprocess
 import sys
@@ -10,8 +12,12 @@ sys.path.insert(0, str(ROOT / "bringup"))
 
 import obeliq_ctypes as obeliq  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from model.fraction import divide_word, split_word  # noqa: E402
+
 CTRL, DIVIDE, STATUS, IRQ_STATUS, IRQ_ENABLE, GAIN_TARGET = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x88
 ID = 0xFC
+DTC_PERIOD = 0xB8
 ID_VALUE = 0x0B311C02
 EN, RECAL = 0x1, 0x2
 IRQ_REF_LOST = 0x4
@@ -35,11 +41,11 @@ class Block:
     """STATUS reads follow the script, whose last entry repeats; LOST stands for a lost reference."""
 
     local = (IRQ_STATUS, IRQ_ENABLE, ID)
-    writable = (CTRL, DIVIDE, GAIN_TARGET)
+    writable = (CTRL, DIVIDE, GAIN_TARGET, DTC_PERIOD)
 
     def __init__(self, script=(), busy=False, ctrl=0):
         self.registers = {CTRL: ctrl, DIVIDE: 16, STATUS: 0, IRQ_STATUS: 0, IRQ_ENABLE: 0,
-                          GAIN_TARGET: 0x1000, ID: ID_VALUE}
+                          GAIN_TARGET: 0x1000, DTC_PERIOD: 2100, ID: ID_VALUE}
         self.script = list(script) or [status("off")]
         self.busy = busy
         self.refused = set()
@@ -81,10 +87,20 @@ class Block:
             return True
         if address not in self.writable or self.lost or self.busy:
             return False
-        if address == DIVIDE and value not in DIVIDES:
+        if address == DIVIDE and not valid_word(value):
+            return False
+        if address == DTC_PERIOD and not 1024 <= value <= 3024:
             return False
         self.registers[address] = value & ~RECAL if address == CTRL else value
         return True
+
+
+def valid_word(word):
+    try:
+        split_word(word & 0xFFFF001F)
+    except ValueError:
+        return False
+    return True
 
 
 @pytest.fixture(scope="module")
@@ -140,7 +156,8 @@ def test_lock_at_the_old_divide_is_waited_through(library):
 
 
 @pytest.mark.parametrize("entry", ["power_up", "set_divide"])
-@pytest.mark.parametrize("divide", [0, 6, 11, 13, 15, 17, 19, 21, 24, 31, 32, 1 << 20])
+@pytest.mark.parametrize("divide", [0, 6, 11, 11.99, 11.9999, 20.01, 20 + 2 ** -16, 21, 24, 31, 32, 1 << 20,
+                                    -16, math.nan, math.inf, -math.inf])
 def test_invalid_divide_makes_no_access(library, entry, divide):
     block = Block()
     assert call(library, block, entry, divide, 20) == obeliq.ERROR_INVALID_DIVIDE
@@ -291,3 +308,71 @@ def test_read_status_fields(library):
     block = Block([LOST])
     assert call(library, block, "read_status", fields) == obeliq.ERROR_REFERENCE_LOST
     assert (fields.ref_lost, fields.lock, fields.state) == (1, 0, 0)
+
+
+# fractional divide and DTC period
+
+@pytest.mark.parametrize("divide", [12, 13, 16, 16.5, 12 + 2 ** -16, 19 + 1 / 3, 19 + 1 - 2 ** -16, 11.999999, 20,
+                                    16 + 2 ** -17, 16 + 3 * 2 ** -17])
+def test_divide_word_matches_the_model(library, divide):
+    word = ctypes.c_uint32()
+    assert library.obeliq_divide_word(divide, ctypes.byref(word)) == obeliq.OK
+    assert word.value == divide_word(divide)
+
+
+def test_divide_word_refuses(library):
+    word = ctypes.c_uint32(7)
+    assert library.obeliq_divide_word(20.01, ctypes.byref(word)) == obeliq.ERROR_INVALID_DIVIDE
+    assert word.value == 0
+    assert library.obeliq_divide_word(16.0, None) == obeliq.ERROR_ARGUMENT
+
+
+@pytest.mark.parametrize("divide", [13, 16.25, 19 + 1 / 3])
+def test_set_divide_writes_the_word(library, divide):
+    n = int(divide)
+    block = Block(climb(n, "search", "acquire", "settle", "locked"))
+    assert call(library, block, "set_divide", divide, 20) == obeliq.OK
+    assert block.writes == [(DIVIDE, divide_word(divide))]
+    assert block.status_reads == 4
+
+
+def test_power_up_fractional(library):
+    block = Block(climb(16, "start", "calibrate", "search", "acquire", "settle", "locked"))
+    assert call(library, block, "power_up", 16.5, 20) == obeliq.OK
+    assert block.writes[0] == (DIVIDE, 0x8000_0010)
+
+
+def test_read_divide(library):
+    block = Block()
+    block.registers[DIVIDE] = divide_word(19 + 1 / 3)
+    value = ctypes.c_double()
+    assert call(library, block, "read_divide", ctypes.byref(value)) == obeliq.OK
+    assert value.value == 19 + 21845 / 65536
+    block.refused.add(DIVIDE)
+    assert call(library, block, "read_divide", ctypes.byref(value)) == obeliq.ERROR_BUS
+    assert value.value == 0.0
+
+
+def test_dtc_period(library):
+    block = Block()
+    period = ctypes.c_uint()
+    assert call(library, block, "read_dtc_period", ctypes.byref(period)) == obeliq.OK
+    assert period.value == 2100
+    for value in (1024, 3024, 2500):
+        assert call(library, block, "set_dtc_period", value) == obeliq.OK
+        assert call(library, block, "read_dtc_period", ctypes.byref(period)) == obeliq.OK
+        assert period.value == value
+    assert block.writes == [(DTC_PERIOD, 1024), (DTC_PERIOD, 3024), (DTC_PERIOD, 2500)]
+
+
+@pytest.mark.parametrize("period", [0, 1023, 3025, 4095, 1 << 31])
+def test_invalid_dtc_period_makes_no_access(library, period):
+    block = Block()
+    assert call(library, block, "set_dtc_period", period) == obeliq.ERROR_INVALID_PERIOD
+    assert block.accesses == []
+
+
+def test_refused_dtc_period_while_busy(library):
+    block = Block([status("acquire")], busy=True)
+    assert call(library, block, "set_dtc_period", 2200) == obeliq.ERROR_BUSY
+    assert block.registers[DTC_PERIOD] == 2100

@@ -1,5 +1,6 @@
 """The control logic in Icarus closed around model.chip, with its bus and the bring-up library."""
 
+import ctypes
 import json
 import os
 import sys
@@ -34,6 +35,7 @@ COUNT = 0x24
 USABLE = 0x28
 PUMP_TABLE = 0x2C
 LEVEL_TABLE = 0x30
+DTC_PERIOD = 0xB8
 ID = 0xFC
 ID_VALUE = 0x0B311C02
 
@@ -532,6 +534,19 @@ class Firmware:
         status = obeliq_ctypes.ObeliqStatus()
         result = await self.call("obeliq_read_status", status)
         return result, status
+
+    async def read_divide(self):
+        value = ctypes.c_double()
+        result = await self.call("obeliq_read_divide", ctypes.byref(value))
+        return result, value.value
+
+    async def set_dtc_period(self, period):
+        return await self.call("obeliq_set_dtc_period", period)
+
+    async def read_dtc_period(self):
+        value = ctypes.c_uint()
+        result = await self.call("obeliq_read_dtc_period", ctypes.byref(value))
+        return result, value.value
 
     def text(self, code):
         return self.library.obeliq_error_text(code).decode()

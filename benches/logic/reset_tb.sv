@@ -34,6 +34,9 @@ module reset_tb;
   wire         kick;
   wire         ss_en;
   wire         tp_run;
+  wire [7:0]   d;
+  wire         modulus;
+  wire         blank;
   wire [31:0]  prdata;
   wire         pready;
   wire         pslverr;
@@ -43,7 +46,7 @@ module reset_tb;
     .ref_clk(ref_clk), .dclk(dclk), .near(near), .upq(upq), .dnq(dnq), .tp_trip(tp_trip),
     .band(band), .m(m), .g(g), .pl(pl), .ps(ps), .preset(preset), .vco_en(vco_en), .rstn(rstn),
     .fll_en(fll_en), .dz_sel(dz_sel), .boost_en(boost_en), .pull(pull), .kick(kick), .ss_en(ss_en),
-    .tp_run(tp_run),
+    .tp_run(tp_run), .d(d), .modulus(modulus), .blank(blank),
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .irq(irq)
   );
@@ -51,8 +54,8 @@ module reset_tb;
   always #2 ref_clk = ~ref_clk;
   always #5 pclk = ~pclk;
 
-  wire [63:0] observed = {band, m, g, pl, ps, preset, vco_en, rstn, fll_en, dz_sel, boost_en, pull, kick, ss_en,
-                          tp_run, prdata, pready, pslverr, irq};
+  wire [73:0] observed = {band, m, g, pl, ps, preset, vco_en, rstn, fll_en, dz_sel, boost_en, pull, kick, ss_en,
+                          tp_run, d, modulus, blank, prdata, pready, pslverr, irq};
 
   integer unknowns;
 

@@ -24,6 +24,8 @@ LIBRARY = "libobeliq_bringup.so"
 EVEN_SWEEP_PARTS = r"band_sweep/part=\d*[02468]$"
 RELOCK_PHASES = r"relock_phases/"
 THREAD_LIMITS = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
+# simulators run side by side, fewer on a shared machine
+SIMULATORS = "OBELIQ_LOGIC_SIMULATORS"
 
 
 class ResultsError(RuntimeError):
@@ -252,7 +254,10 @@ def logic(build_folder, rtl=None):
     # from spread start phases, and every other case
     filters = {"logic_sweep": EVEN_SWEEP_PARTS, "logic_relock": RELOCK_PHASES,
                "logic_cases": f"^(?!.*(?:{EVEN_SWEEP_PARTS}|{RELOCK_PHASES}))"}
-    with ThreadPoolExecutor(len(filters)) as pool:
+    workers = int(os.environ.get(SIMULATORS, len(filters)))
+    if not 1 <= workers <= len(filters):
+        raise ValueError(f"{SIMULATORS} must be 1 to {len(filters)}, not {workers}")
+    with ThreadPoolExecutor(workers) as pool:
         runs = [pool.submit(simulate, folder, "test_logic", environment, pattern, name)
                 for name, pattern in filters.items()]
         results = [run.result() for run in runs]

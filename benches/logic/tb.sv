@@ -47,6 +47,9 @@ module tb;
   wire         kick;
   wire         ss_en;
   wire         tp_run;
+  wire [7:0]   d;
+  wire         modulus;
+  wire         blank;
   wire [31:0]  prdata;
   wire         pready;
   wire         pslverr;
@@ -56,19 +59,19 @@ module tb;
     .ref_clk(ref_clk), .dclk(dclk), .near(near), .upq(upq), .dnq(dnq), .tp_trip(tp_trip),
     .band(band), .m(m), .g(g), .pl(pl), .ps(ps), .preset(preset), .vco_en(vco_en), .rstn(rstn),
     .fll_en(fll_en), .dz_sel(dz_sel), .boost_en(boost_en), .pull(pull), .kick(kick), .ss_en(ss_en),
-    .tp_run(tp_run),
+    .tp_run(tp_run), .d(d), .modulus(modulus), .blank(blank),
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .irq(irq)
   );
 
   // python reads the outputs as one two-state word and a flag that is low while
-  // any output bit is x or z
-  wire [63:0]  outputs = {prdata, irq, pslverr, pready, tp_run, ss_en, kick, pull, boost_en, dz_sel, fll_en, rstn,
+  // any output bit is x or z; the word leaves out the fraction path's outputs
+  wire [73:0]  outputs = {blank, modulus, d, prdata, irq, pslverr, pready, tp_run, ss_en, kick, pull, boost_en, dz_sel, fll_en, rstn,
                           vco_en, preset, ps, pl, g, m, band};
   wire         outputs_known = ^outputs !== 1'bx;
   longint      outputs_word;
 
-  always @* outputs_word = outputs;
+  always @* outputs_word = outputs[63:0];
 
   // the tick keeps the reference's time base while ref_clk is stopped, and ref_clk
   // only stops and restarts low so that no short pulse reaches the logic

@@ -1,8 +1,11 @@
+import math
 import time
 from dataclasses import replace
+from fractions import Fraction
 
 import numpy as np
 import cocotb
+from cocotb.triggers import FallingEdge
 
 from harness import (FIGURES, ACQUIRE, decode, CTRL, DIVIDE, DIVIDES, EN, FAIL, GAIN_TABLE, ID, ID_VALUE, IRQ_ALL,
                      IRQ_LOSS_OF_LOCK, IRQ_NO_BAND, IRQ_REF_LOST, IRQ_STATUS, IRQ_ENABLE, LEVEL_TABLE, LOCKED,
@@ -10,7 +13,9 @@ from harness import (FIGURES, ACQUIRE, decode, CTRL, DIVIDE, DIVIDES, EN, FAIL, 
                      STATUS_NO_BAND, STATUS_STATE, STATUS_TABLE_VALID, TP_COUNT, COUNT, USABLE, Firmware, Harness,
                      band_count_address, gain_target_address, kcount_address, level_count_address,
                      pump_target_address, gain_code, level_code, level_counts, load_params, obeliq_ctypes)
+from harness import DTC_PERIOD, find_state
 from harness import pump_code as table_pump_code
+from model.fraction import CODE_OFFSET, FRACTION_BITS, FractionPath, codes_per_period, divide_value, divide_word
 from model.gain import predicted_code, pump_code
 from sequence import fail_bound, rtl_parameters
 
@@ -173,7 +178,7 @@ def states_between(harness, first, last):
 
 
 async def registers(harness):
-    names = [("CTRL", CTRL), ("DIVIDE", DIVIDE), ("IRQ_ENABLE", IRQ_ENABLE)]
+    names = [("CTRL", CTRL), ("DIVIDE", DIVIDE), ("IRQ_ENABLE", IRQ_ENABLE), ("DTC_PERIOD", DTC_PERIOD)]
     names += [(f"GAIN_TARGET_{n}", gain_target_address(n)) for n in DIVIDES]
     names += [(f"PUMP_TARGET_{n}", pump_target_address(n)) for n in DIVIDES]
     return {name: await harness.read_ok(address) for name, address in names}
@@ -328,10 +333,10 @@ async def no_band(dut):
     harness.check(not harness.lock_rises, f"lock flag raised at cycles {harness.lock_rises}")
     check_fail_bound(harness)
 
-    # an invalid N is refused in fail as well
-    harness.check(await harness.write(DIVIDE, 13), "DIVIDE write of 13 in fail accepted")
+    # an invalid N + alpha is refused in fail as well
+    harness.check(await harness.write(DIVIDE, 20 | 1 << 16), "DIVIDE write of 20 + 2^-16 in fail accepted")
     divide = await harness.read_ok(DIVIDE)
-    harness.check(divide & 0x1F == 20, f"DIVIDE reads {divide & 0x1F} after a refused write in fail")
+    harness.check(divide == 20, f"DIVIDE reads 0x{divide:08X} after a refused write in fail")
     harness.conclude()
 
 
@@ -579,14 +584,15 @@ async def apb_bad_address(dut):
     harness.conclude()
 
 
-INVALID_DIVIDES = (0, 10, 11, 13, 15, 17, 19, 21, 22, 24, 31)
+# 11.99 and 20.01 as words, then 20 + 2^-16 and 11 + 1 - 2^-16
+INVALID_DIVIDES = (0, 10, 11, 21, 22, 24, 31, 64881 << 16 | 11, 655 << 16 | 20, 1 << 16 | 20, 0xFFFF << 16 | 11)
 
 
 async def check_invalid_divides(harness, expected, when):
     for value in INVALID_DIVIDES:
-        harness.check(await harness.write(DIVIDE, value), f"DIVIDE write of {value} {when} accepted")
+        harness.check(await harness.write(DIVIDE, value), f"DIVIDE write of 0x{value:08X} {when} accepted")
         divide = await harness.read_ok(DIVIDE)
-        harness.check(divide & 0x1F == expected, f"DIVIDE reads {divide & 0x1F} after writing {value} {when}")
+        harness.check(divide == expected, f"DIVIDE reads 0x{divide:08X} after writing 0x{value:08X} {when}")
 
 
 @cocotb.test
@@ -873,4 +879,258 @@ async def relock_predicted(dut, n_from, n_to):
         harness.check(abs(offset) <= HANDOFF_LIMIT_HZ, f"hand-off with C1 {offset / 1e6:+.1f} MHz off")
     harness.check(not kick_cycles(harness, write), "kick at a divide change after a lock that had shown gm working")
     log_lock_time(harness, write, f"relock {n_from} to {n_to}")
+    harness.conclude()
+
+
+# fractional divide
+PIPELINE_CYCLES = 3
+PERIOD_RESET = 2100
+MEAN_CYCLES = 1 << FRACTION_BITS
+FRACTION_LIMIT = 2 * MEAN_CYCLES + 8000
+ODD_CYCLES = 1024
+CHANGE_CYCLES = 300
+
+
+class FractionRecord:
+    """running, d, modulus, blank, m, g and ps at every falling reference edge, and the sequencer's state."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.running = dut.ctrl.fraction_running
+        self.state_handle = find_state(dut.ctrl)
+        self.rows = []
+        self.states = []
+        self.last_rise = None
+        self._task = cocotb.start_soon(self._record())
+
+    async def _record(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.ref_clk)
+            row = (int(self.running.value), int(dut.d.value), int(dut.modulus.value), int(dut.blank.value),
+                   int(dut.m.value), int(dut.g.value), int(dut.ps.value))
+            if row[0] and not (self.rows and self.rows[-1][0]):
+                self.last_rise = len(self.rows)
+            self.rows.append(row)
+            state = self.state_handle.value
+            self.states.append(int(state) if state.is_resolvable else -1)
+
+    def running_for(self):
+        """Rows since the path last started, 0 while it is stopped."""
+        if not self.rows or not self.rows[-1][0] or self.last_rise is None:
+            return 0
+        return len(self.rows) - self.last_rise
+
+    def stop(self):
+        self._task.cancel()
+
+    def segments(self):
+        """[first, last) of every run of running high."""
+        runs, first = [], None
+        for index, row in enumerate(self.rows):
+            if row[0] and first is None:
+                first = index
+            elif not row[0] and first is not None:
+                runs.append((first, index))
+                first = None
+        if first is not None:
+            runs.append((first, len(self.rows)))
+        return runs
+
+    def outputs(self, first, last):
+        """(code, modulus, lag) of the steps of a run; the pipeline puts step 1 PIPELINE_CYCLES rows on."""
+        rows = self.rows[first + PIPELINE_CYCLES:last + PIPELINE_CYCLES]
+        return [(row[1], row[2], bool(row[3])) for row in rows]
+
+
+def compare_segment(harness, record, first, last, word, period, label):
+    """The run's code, modulus and lag against model.fraction, bit for bit; the steps compared."""
+    m = word & 0x1F
+    got = record.outputs(first, last)
+    expected = [(c.code, c.modulus - (m >> 1), c.lag) for c in FractionPath(word, period).run(len(got))]
+    wrong = [k for k, (a, b) in enumerate(zip(got, expected)) if a != b]
+    if wrong:
+        k = wrong[0]
+        harness.fail(f"{label}: {len(wrong)} of {len(got)} steps differ from model.fraction, first at step {k + 1}: "
+                     f"(d, modulus, blank) {got[k]}, expected {expected[k]}")
+    moduli = {row[4] for row in record.rows[first + PIPELINE_CYCLES:last + PIPELINE_CYCLES]}
+    harness.check(moduli == {m >> 1}, f"{label}: m output {sorted(moduli)}, not {m >> 1}")
+    return got
+
+
+async def fraction_bench(dut):
+    """The logic without the model: the ring clock stays still, so the sequencer ends in fail after two
+    calibrations, and the fraction path runs on from its last start."""
+    harness = Harness(dut, load_params(), 16)
+    await harness.reset()
+    return harness, Firmware(harness)
+
+
+async def store_divide(harness, firmware, value, period):
+    result, read = await firmware.read_dtc_period()
+    check_result(harness, firmware, result, obeliq_ctypes.OK, "obeliq_read_dtc_period")
+    harness.check(read == PERIOD_RESET, f"DTC_PERIOD reads {read} after reset, not {PERIOD_RESET}")
+    if period != PERIOD_RESET:
+        result = await firmware.set_dtc_period(period)
+        check_result(harness, firmware, result, obeliq_ctypes.OK, f"obeliq_set_dtc_period({period})")
+        result, read = await firmware.read_dtc_period()
+        harness.check(read == period, f"DTC_PERIOD reads {read} after writing {period}")
+    result = await firmware.set_divide(value, POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.OK, f"obeliq_set_divide({value!r})")
+    result, read = await firmware.read_divide()
+    check_result(harness, firmware, result, obeliq_ctypes.OK, "obeliq_read_divide")
+    word = divide_word(value)
+    harness.check(read == divide_value(word), f"DIVIDE reads {read!r}, not {divide_value(word)!r}")
+    return word
+
+
+async def run_to_fail(harness, record, steps):
+    """Enable, then wait for fail and for steps of the path's last run."""
+    await harness.write(CTRL, EN)
+    while True:
+        await FallingEdge(harness.dut.ref_clk)
+        if record.states and record.states[-1] == FAIL and record.running_for() >= steps + PIPELINE_CYCLES:
+            return True
+        if len(record.rows) > steps + FRACTION_LIMIT:
+            harness.fail(f"no run of {steps} steps in fail within {len(record.rows)} cycles "
+                         f"(state {record.states[-1] if record.states else 'unknown'})")
+            return False
+
+
+@cocotb.test
+@cocotb.parametrize(case=[cocotb.Param((12, 1, 3024), "alpha_2e-16"), cocotb.Param((16, 256, 2100), "alpha_2e-8"),
+                          cocotb.Param((19, 21845, 1024), "alpha_third"), cocotb.Param((13, 32768, 2100), "alpha_half"),
+                          cocotb.Param((19, 65535, 2100), "alpha_top")])
+async def fraction_sequence(dut, case):
+    """Code, modulus and lag against model.fraction over 2^17 cycles, every earlier start of the path as well,
+    and the mean modulus (N + alpha)/2."""
+    n, alpha, period = case
+    value = n + alpha / 2 ** FRACTION_BITS
+    harness, firmware = await fraction_bench(dut)
+    word = await store_divide(harness, firmware, value, period)
+    harness.check(word == alpha << 16 | n, f"{value!r} rounds to 0x{word:08X}")
+    record = FractionRecord(dut)
+    steps = 2 * MEAN_CYCLES
+    await run_to_fail(harness, record, steps)
+    record.stop()
+
+    runs = record.segments()
+    harness.check(len(runs) >= 2, f"the path started {len(runs)} times, not once at each start")
+    for index, (first, last) in enumerate(runs[:-1]):
+        compare_segment(harness, record, first, last, word, period, f"run {index + 1} of {len(runs)}")
+    first, last = runs[-1]
+    got = compare_segment(harness, record, first, last - PIPELINE_CYCLES, word, period, "last run")[:steps]
+    if harness.check(len(got) == steps, f"last run of {len(got)} steps, not {steps}"):
+        x = Fraction(n) + Fraction(alpha, 2 ** FRACTION_BITS)
+        half = sum(n // 2 + row[1] for row in got[:MEAN_CYCLES])
+        whole = sum(n // 2 + row[1] for row in got)
+        # (N + alpha)/2 has 17 fraction bits: 2^16 cycles give it exactly for an even alpha, and
+        # half a count over for an odd one, and 2^17 cycles give it exactly for every alpha
+        harness.check(half == math.ceil(MEAN_CYCLES * x / 2),
+                      f"{MEAN_CYCLES} moduli sum to {half}, not {math.ceil(MEAN_CYCLES * x / 2)}")
+        if alpha % 2 == 0:
+            harness.check(Fraction(half, MEAN_CYCLES) == x / 2, f"mean modulus {half / MEAN_CYCLES} over "
+                                                                f"{MEAN_CYCLES} cycles, not {float(x / 2)}")
+        harness.check(Fraction(whole, steps) == x / 2,
+                      f"mean modulus {whole / steps} over {steps} cycles, not {float(x / 2)}")
+        codes = [row[0] for row in got]
+        top = -(-codes_per_period(word, period) // 4096) + 1 + CODE_OFFSET
+        harness.check(0 <= min(codes) and max(codes) <= top, f"codes {min(codes)} to {max(codes)}, over {top}")
+        blanked = sum(row[2] for row in got) / steps
+        harness.check(abs(blanked - 0.5) < 1e-3, f"{blanked:.4f} of the cycles blanked, not half")
+        cocotb.log.info(f"N + alpha = {value!r}: codes {min(codes)} to {max(codes)}, mean modulus "
+                        f"{whole / steps} over {steps} cycles, {blanked:.4f} blanked")
+    harness.conclude()
+
+
+@cocotb.test
+@cocotb.parametrize(n=[13, 15, 17, 19])
+async def odd_divide(dut, n):
+    """An odd N with alpha = 0: the code stays put while the modulus and the blank alternate."""
+    harness, firmware = await fraction_bench(dut)
+    word = await store_divide(harness, firmware, n, PERIOD_RESET)
+    harness.check(word == n, f"{n} gives the word 0x{word:08X}")
+    record = FractionRecord(dut)
+    await run_to_fail(harness, record, ODD_CYCLES)
+    record.stop()
+    first, last = record.segments()[-1]
+    got = compare_segment(harness, record, first, last - PIPELINE_CYCLES, word, PERIOD_RESET, f"N = {n}")
+    harness.check({row[0] for row in got} == {CODE_OFFSET}, f"codes {sorted({row[0] for row in got})} at N = {n}")
+    harness.check([row[1] for row in got[:8]] == [1, 0] * 4 and [row[2] for row in got[:8]] == [True, False] * 4,
+                  f"modulus and blank {got[:8]} at N = {n}, not alternating from M + 1 and blanked")
+    harness.conclude()
+
+
+@cocotb.test
+async def refused_fraction_writes(dut):
+    """11.99 and 20.01 refused by the library before the bus and by the logic on the bus, and DTC_PERIOD
+    outside its range, each leaving the register as it was."""
+    harness, firmware = await fraction_bench(dut)
+    word = await store_divide(harness, firmware, 16.5, PERIOD_RESET)
+    for value in (11.99, 20.01):
+        accesses = len(harness.bus_log)
+        result = await firmware.set_divide(value, POLLS)
+        check_result(harness, firmware, result, obeliq_ctypes.ERROR_INVALID_DIVIDE, f"obeliq_set_divide({value})")
+        harness.check(len(harness.bus_log) == accesses, f"obeliq_set_divide({value}) reached the bus")
+        raw = round((value % 1) * 2 ** FRACTION_BITS) << 16 | int(value)
+        harness.check(await harness.write(DIVIDE, raw), f"DIVIDE write of {value} (0x{raw:08X}) accepted")
+        divide = await harness.read_ok(DIVIDE)
+        harness.check(divide == word, f"DIVIDE reads 0x{divide:08X} after writing {value}, not 0x{word:08X}")
+
+    for period in (1023, 3025):
+        accesses = len(harness.bus_log)
+        result = await firmware.set_dtc_period(period)
+        check_result(harness, firmware, result, obeliq_ctypes.ERROR_INVALID_PERIOD, f"obeliq_set_dtc_period({period})")
+        harness.check(len(harness.bus_log) == accesses, f"obeliq_set_dtc_period({period}) reached the bus")
+        harness.check(await harness.write(DTC_PERIOD, period), f"DTC_PERIOD write of {period} accepted")
+        read = await harness.read_ok(DTC_PERIOD)
+        harness.check(read == PERIOD_RESET, f"DTC_PERIOD reads {read} after writing {period}")
+    harness.conclude()
+
+
+@cocotb.test
+async def fraction_divide_change(dut):
+    """Lock at 16, a change to 16.25 and back to 16 through the library: the path restarts at each divide,
+    runs against model.fraction at 16.25 with the pump code doubled, and is fixed again once locked at 16.
+    The model's ring runs at an integer divide, so 16.25 is not expected to lock and ends in fail."""
+    harness = await bench(dut)
+    firmware = Firmware(harness)
+    record = FractionRecord(dut)
+    await power_up(harness, firmware, 16)
+    await check_lock(harness, 16)
+    pumps = await harness.read_ok(PUMP_TABLE)
+    gains = await harness.read_ok(GAIN_TABLE)
+
+    def check_fixed(first, label):
+        rows = [row for row, state in zip(record.rows[first:], record.states[first:]) if state == LOCKED]
+        harness.check(rows and {row[1:4] for row in rows} == {(CODE_OFFSET, 0, 0)},
+                      f"{label}: d, modulus and blank {sorted({row[1:4] for row in rows})} while locked")
+
+    check_fixed(0, "locked at 16")
+    mark = len(record.rows)
+    result = await firmware.set_divide(16.25, 0)
+    check_result(harness, firmware, result, obeliq_ctypes.ERROR_TIMEOUT, "obeliq_set_divide(16.25) with no poll")
+    settled = await harness.until(lambda h: h.state in (LOCKED, FAIL), FAIL_BOUND)
+    harness.check(settled, "neither locked nor fail after the change to 16.25")
+    word = divide_word(16.25)
+    runs = [run for run in record.segments() if run[0] >= mark]
+    harness.check(runs, "the path did not restart at 16.25")
+    for index, (first, last) in enumerate(runs):
+        last = min(last, len(record.rows) - PIPELINE_CYCLES)
+        compare_segment(harness, record, first, last, word, PERIOD_RESET, f"16.25, run {index + 1}")
+    expected = (gain_code(gains, 16), min(2 * table_pump_code(pumps, 16) + 1, 15))
+    used = {row[5:7] for row, state in zip(record.rows[mark:], record.states[mark:]) if state in (ACQUIRE, SETTLE)}
+    harness.check(used == {expected}, f"g and ps {sorted(used)} in acquire and settle at 16.25, not {expected}")
+    cocotb.log.info(f"16.25: {len(runs)} runs of the path, {sum(last - first for first, last in runs)} steps compared, "
+                    f"ended in {STATES[harness.state] if harness.state >= 0 else 'an unknown state'}")
+
+    mark = len(record.rows)
+    result = await firmware.set_divide(16, POLLS)
+    check_result(harness, firmware, result, obeliq_ctypes.OK, "obeliq_set_divide(16) after 16.25")
+    await harness.cycles(TAIL_CYCLES)
+    await check_lock(harness, 16)
+    check_fixed(mark, "locked at 16 again")
+    harness.check(harness.outputs.ps == table_pump_code(pumps, 16),
+                  f"ps {harness.outputs.ps} at 16, not the table's {table_pump_code(pumps, 16)}")
+    record.stop()
     harness.conclude()

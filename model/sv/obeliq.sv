@@ -45,7 +45,7 @@ module obeliq (
     .ref_clk(ref_in), .dclk(dclk), .near(near), .upq(upq), .dnq(dnq), .tp_trip(tp_trip),
     .band(band), .m(m), .g(g), .pl(pl), .ps(ps), .preset(preset), .vco_en(vco_en), .rstn(rstn),
     .fll_en(fll_en), .dz_sel(dz_sel), .boost_en(boost_en), .pull(pull), .kick(kick), .ss_en(ss_en),
-    .tp_run(tp_run),
+    .tp_run(tp_run), .d(), .modulus(), .blank(),
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .irq(irq)
   );
