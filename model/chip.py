@@ -419,7 +419,7 @@ def from_figures(figures):
     return ChipParams(loop=loop, **chip)
 
 
-# the sequencer's parameters in rtl/obeliq_ctrl.sv that the fractional runs follow
+# the sequencer's parameters in rtl/ that the fractional runs follow
 ACQUIRE_TIMEOUT = 500
 PRESET_SETTLE = 36
 BOOST_HOLD = 24
@@ -512,7 +512,8 @@ def fractional_run(params, divide, gain, band, gain_code, pump_code, level_code,
         run.acquire_pulses += int(pulse)
         turns += observation.turns
 
-        # flags; a blanked cycle proves nothing, so it can be left out of the hand-off's counts
+        # flag polarity and silence
+        # a blanked cycle shows no pulse whatever the lag, and without blanked_quiet it counts for neither
         change = (up and down) or (up and last[1]) or (down and last[0])
         counted = blanked_quiet or not controls.blank
         steady = 0 if change else steady + counted
