@@ -216,7 +216,13 @@ def fll_figures(folder):
     chip = dict(icp_a=pumps[0], pump_a=pumps, boost_ratio=ratio, dead_zone_acquire_s=acquire,
                 dead_zone_locked_s=locked, pfd_overlap_s=figures["overlap_ps"] * 1e-12,
                 leak_ctrl_a=figures["leak_out_na"] * 1e-9, leak_c1_a=figures["leak_boost_na"] * 1e-9)
-    return chip, {name: figures[name] for name in ("cp_leakage_na", "acquire_margin")}
+    log(f"fll: divided edge stepping by a ring period ({fll.RING_PERIOD * 1e12:.0f} ps) with the late cycles "
+        f"blanked: at most {figures['blanked_charge_fc']:.4f} fC in a blanked cycle against "
+        f"{figures['unblanked_charge_fc']:.2f} fC in a late cycle left enabled, {figures['blanked_flags']:.0f} "
+        f"qualified flags in the blanked cycles for the logic to mask; locked zone "
+        f"{figures['locked_margin']:.3f} times the {fll.LOCK_SKEW * 1e12:.0f} ps lock skew")
+    return chip, {name: figures[name] for name in ("cp_leakage_na", "acquire_margin", "locked_margin",
+                                                   "blanked_ratio")}
 
 
 def preset_figures(folder):

@@ -128,7 +128,8 @@ def benches():
             Figure("zone_acquire_dn_ps"), Figure("zone_locked_up_ps"), Figure("zone_locked_dn_ps"),
             Figure("overlap_ps"), Figure("quiet_pulses", high=0, row="no pulse at zero error"),
             Figure("refbuf_delay_rise_ps"), signoff_figure("model", "cp_leakage_na"),
-            signoff_figure("model", "acquire_margin"), Figure("kick_ratio")]),
+            signoff_figure("model", "acquire_margin"), signoff_figure("model", "locked_margin"),
+            signoff_figure("model", "blanked_ratio"), Figure("kick_ratio")]),
         Bench("fll_deadzone", [python, this, "deadzone"], [
             Figure(f"firing_{mode}_{side}_ps") for mode in ("acquire", "locked") for side in ("up", "dn")
         ] + [

@@ -20,6 +20,13 @@ FULL_SCALE = 15
 LEAK_CODES = (0, FULL_SCALE)
 IDLE_STOP = 4e-9
 IDLE_WINDOW = (2e-9, 4e-9)
+# largest skew of the divided edge at the pfd in lock once the one-period lag of a fractional divide is blanked:
+# the parked phase (164 ps), half a ring period at 3.0 GHz (167 ps) and the divider path's drift over
+# temperature (about 100 ps), the plan's budget and not a figure of this bench
+LOCK_SKEW = 431e-12
+# the lag that blanking removes, one ring period at the slowest output
+RING_PERIOD = 1 / 3.0e9
+PARKED = 164e-12
 # start after the reference edge and width of the gm pulse that gates a kick, near the pulser's at tt
 GM_PULSE = (150e-12, 500e-12)
 # every static deck shunts each node to ground (rshunt); the idle runs repeat at twice
@@ -361,6 +368,29 @@ def acquire_margin(zone_up_ps, zone_dn_ps, overlap_ps):
     return min(measure._number("up zone", zone_up_ps), measure._number("down zone", zone_dn_ps)) / overlap
 
 
+def locked_margin(zone_up_ps, zone_dn_ps, skew_s=LOCK_SKEW):
+    """The narrower locked zone as a multiple of the largest lock skew."""
+    skew = measure._number("skew", skew_s)
+    if skew <= 0:
+        raise ValueError(f"skew must be positive, not {skew}")
+    return min(measure._number("up zone", zone_up_ps), measure._number("down zone", zone_dn_ps)) * 1e-12 / skew
+
+
+def blanked_charge(blanked, late):
+    """Largest charge into vctrl and C1 of a blanked cycle, that of a late cycle left enabled, and their ratio."""
+    if not blanked:
+        raise ValueError("no blanked cycle")
+    worst = max(abs(cycle["charge_fc"] + cycle["boost_fc"]) for cycle in blanked)
+    open_charge = abs(late["charge_fc"] + late["boost_fc"])
+    if open_charge <= 0:
+        raise ValueError("the late cycle left enabled gave no charge, so the case shows nothing")
+    return worst, open_charge, worst / open_charge
+
+
+def qualified_pulses(cycles):
+    return sum(float(cycle["upq_peak"] > 0.5) + float(cycle["dnq_peak"] > 0.5) for cycle in cycles)
+
+
 def code_figures(currents):
     """Pump and boost currents in uA at each code from the static runs: {code: (up pair, down pair)}."""
     figures = {}
@@ -451,7 +481,13 @@ def measure_pulses(folder):
     # idle in the locked zone, with pulses inside it
     quiet = [(0, 1, 1, 0.375), (0.3e-9, 1, 1, 0.375), (-0.3e-9, 1, 1, 0.375)]
     kicked = [(0, 1, 1, 0.375, 1)]
-    results, unit = run_pump(folder, cycles + quiet + kicked)
+    # the divided edge a ring period late in the cycles that the lag bit blanks (en low), from its parked phase
+    # in either zone; the last cycle is late and not blanked
+    late = [(0, 0, 1, 0.375), (RING_PERIOD, 0, 0, 0.375), (RING_PERIOD, 0, 0, 0.375), (0, 0, 1, 0.375),
+            (-PARKED, 1, 1, 0.375), (RING_PERIOD - PARKED, 1, 0, 0.375), (-PARKED, 1, 1, 0.375)]
+    blanked = [index for index, cycle in enumerate(late) if cycle[2] == 0]
+    unblanked = [(RING_PERIOD, 0, 1, 0.375)]
+    results, unit = run_pump(folder, cycles + quiet + kicked + late + unblanked)
     figures = {"unit_ua": -unit * 1e6}
     figures["zone_acquire_up_ps"] = zone(results[1], "upq")
     figures["zone_acquire_dn_ps"] = zone(results[2], "dnq")
@@ -466,12 +502,17 @@ def measure_pulses(folder):
     figures["quiet_charge_fc"] = still["charge_fc"]
     figures["quiet_pulses"] = float(still["upq_peak"] > 0.5) + float(still["dnq_peak"] > 0.5)
     locked = results[len(cycles):len(cycles) + len(quiet)]
-    kick = results[-1]
+    kick = results[len(cycles) + len(quiet)]
+    stepped = results[-len(late) - len(unblanked):-len(unblanked)]
+    figures["locked_margin"] = locked_margin(figures["zone_locked_up_ps"], figures["zone_locked_dn_ps"])
+    # the pfd's qualified flags still rise in a blanked cycle, and the logic masks them with the same lag bit
+    figures["blanked_flags"] = qualified_pulses([stepped[index] for index in blanked])
+    figures["blanked_charge_fc"], figures["unblanked_charge_fc"], figures["blanked_ratio"] = blanked_charge(
+        [stepped[index] for index in blanked], results[-1])
     figures["kick_fc"] = kick["charge_fc"]
     figures["kick_boost_fc"] = kick["boost_fc"]
     figures["locked_charge_fc"] = sum(cycle["charge_fc"] + cycle["boost_fc"] for cycle in locked)
-    figures["locked_pulses"] = sum(float(cycle["upq_peak"] > 0.5) + float(cycle["dnq_peak"] > 0.5)
-                                   for cycle in locked)
+    figures["locked_pulses"] = qualified_pulses(locked)
     return figures
 
 

@@ -201,3 +201,41 @@ def test_shunted_returns_at_the_first_pair_and_raises_when_none_converges(tmp_pa
 
     with pytest.raises(fll.spice.SimulationError, match=re.escape(f"{fll.SHUNTS[-1][0]:g}")):
         fll.shunted(tmp_path, "idle", fail)
+
+
+def test_locked_margin_takes_the_narrower_zone_over_the_skew():
+    assert fll.locked_margin(500.0, 431.0 * 1.2) == pytest.approx(500.0 / 431.0)
+    assert fll.locked_margin(431.0 * 1.2, 500.0) == pytest.approx(500.0 / 431.0)
+    assert fll.locked_margin(600.0, 700.0, 300e-12) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("args", [(None, 500.0), (500.0, "wide"), (500.0, 500.0, 0.0), (500.0, 500.0, -1e-12)])
+def test_locked_margin_refuses_garbled_input(args):
+    with pytest.raises((ValueError, TypeError)):
+        fll.locked_margin(*args)
+
+
+def test_qualified_pulses_counts_each_leg_over_half_the_supply():
+    cycles = [dict(upq_peak=0.9, dnq_peak=0.1), dict(upq_peak=0.2, dnq_peak=0.7), dict(upq_peak=0.4, dnq_peak=0.4)]
+    assert fll.qualified_pulses(cycles) == 2
+    assert fll.qualified_pulses([dict(upq_peak=1.0, dnq_peak=1.0)]) == 2
+    assert fll.qualified_pulses([]) == 0
+
+
+def test_blanked_charge_takes_the_worst_blanked_cycle_over_the_open_one():
+    blanked = [dict(charge_fc=0.01, boost_fc=0.05), dict(charge_fc=-0.2, boost_fc=0.0)]
+    late = dict(charge_fc=16.0, boost_fc=74.0)
+    assert fll.blanked_charge(blanked, late) == pytest.approx((0.2, 90.0, 0.2 / 90.0))
+    assert fll.blanked_charge(blanked[::-1], late) == pytest.approx((0.2, 90.0, 0.2 / 90.0))
+    # charge and boost add before the magnitude is taken
+    assert fll.blanked_charge([dict(charge_fc=0.3, boost_fc=-0.1)], dict(charge_fc=-10.0, boost_fc=-30.0))[2] == \
+        pytest.approx(0.2 / 40.0)
+
+
+def test_blanked_charge_needs_blanked_cycles_and_an_open_late_one():
+    with pytest.raises(ValueError):
+        fll.blanked_charge([], dict(charge_fc=16.0, boost_fc=74.0))
+    with pytest.raises(ValueError):
+        fll.blanked_charge([dict(charge_fc=0.0, boost_fc=0.0)], dict(charge_fc=0.0, boost_fc=0.0))
+    with pytest.raises(KeyError):
+        fll.blanked_charge([dict(charge_fc=0.0)], dict(charge_fc=1.0, boost_fc=0.0))

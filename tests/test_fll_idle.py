@@ -83,7 +83,9 @@ def test_static_figures_hold_the_sum_and_log_both_parts(capsys):
 def test_the_model_takes_the_sum(monkeypatch, tmp_path):
     pumps, switches = idle_cases()
     pulses = dict(zone_acquire_up_ps=190.0, zone_acquire_dn_ps=180.0, zone_locked_up_ps=400.0,
-                  zone_locked_dn_ps=390.0, overlap_ps=140.0, acquire_margin=180.0 / 140.0, kick_fc=40.0)
+                  zone_locked_dn_ps=390.0, overlap_ps=140.0, acquire_margin=180.0 / 140.0, kick_fc=40.0,
+                  locked_margin=390.0 / 431.0, blanked_flags=2.0, blanked_charge_fc=0.05,
+                  unblanked_charge_fc=90.0, blanked_ratio=0.05 / 90.0)
     monkeypatch.setattr(fll, "measure_pulses", lambda folder: dict(pulses))
     monkeypatch.setattr(fll, "run_codes", lambda folder, codes: bit_currents())
     monkeypatch.setattr(fll, "run_idle", lambda folder: (pumps, switches))
