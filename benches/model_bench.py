@@ -5,6 +5,7 @@ loop's bandwidth, peaking, relock, cold start, pull-in and jitter estimate.
 """
 
 import json
+import math
 import subprocess
 import sys
 import time
@@ -157,6 +158,10 @@ def fractional(chip, values, process, locked_cycles=25000):
             f"the chip model's gm, beside the fractional divides")
     figures = dtc.fractional_figures(chip, counts, tp_count, locked_cycles, report=log)
     for name in FRACTIONAL_FIGURES:
+        # a case that never hands off or never locks has no figure, so its row fails for want of one
+        if not math.isfinite(figures[name]):
+            log(f"{name} is not printed: {figures[name]}")
+            continue
         print(f"{name} = {figures[name]:.4g}")
     log(f"fractional spur with G {dtc.GAIN_OFF:.1%} off: {figures['frac_spur_gain_off_dbc']:.1f} dBc")
     log(f"the fractional part took {time.process_time() - start:.1f} s of CPU")

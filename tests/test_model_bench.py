@@ -79,3 +79,18 @@ def test_fractional_figures_of_a_short_run():
     assert figures["frac_spur_gain_off_dbc"] > figures["frac_spur_dbc"]
     assert 5 < figures["frac_bandwidth_min_mhz"] <= figures["frac_bandwidth_max_mhz"] < 15
     assert not any(" = " in line for line in lines)
+
+
+def test_fractional_leaves_out_a_figure_of_a_case_that_never_locks(monkeypatch, capsys):
+    def figures(chip, counts, tp_count, locked_cycles, report):
+        return {"frac_spur_dbc": -41.25, "frac_spur_gain_off_dbc": -38.5, "frac_handoff_cycles": float("inf"),
+                "frac_qualified_pulses": float("inf"), "frac_bandwidth_min_mhz": 7.97, "frac_bandwidth_max_mhz": 12.14,
+                "frac_peaking_db": 0.3}
+
+    monkeypatch.setattr(model_bench.dtc, "fractional_figures", figures)
+    model_bench.fractional(typical_chip(), closure_values(), "ss", locked_cycles=25000)
+    text = capsys.readouterr().out
+    printed = spice.figures(text)
+    assert "frac_handoff_cycles" not in printed and "frac_qualified_pulses" not in printed
+    assert "inf" not in "".join(line for line in text.splitlines() if "=" in line)
+    assert printed["frac_spur_dbc"] == pytest.approx(-41.25)
