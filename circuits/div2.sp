@@ -11,8 +11,7 @@ Nsqnp ckp cin vdd vdd pmos_slvt nfin=2 $ small gate on the ring, trip point near
 Nsqnn ckp cin vss vss nmos_slvt nfin=2 $ small gate on the ring, trip point near vdd/2
 
 * master latch, transparent while ckp is high
-* one load is 1% high so that a noiseless transient leaves the balanced state
-Rap vdd ap {3.535k*rfactor} $ 3.5k for a loop gain over 1 at ss with r at -20%, about 0.35 v swing at tt
+Rap vdd ap {3.5k*rfactor} $ 3.5k for a loop gain over 1 at ss with r at -20%, about 0.35 v swing at tt
 Ran vdd an {3.5k*rfactor} $ 3.5k for a loop gain over 1 at ss with r at -20%, about 0.35 v swing at tt
 Nma1 an qn sma vss nmos_slvt nfin=16 $ near 3 ua a fin for gm/id above 15
 Nma2 ap qp sma vss nmos_slvt nfin=16 $ near 3 ua a fin for gm/id above 15

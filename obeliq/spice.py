@@ -84,6 +84,26 @@ def _number(text):
     return None if text in (None, "") else float(text)
 
 
+# a noiseless transient leaves a symmetric latch balanced, so every bench raises one load of div2's master latch
+# by 1% in its copy of the blocks, in place of the mismatch that silicon has
+DIVIDER_OFFSET = 1.01
+DIVIDER_LOAD = re.compile(r"^(Rap\s+vdd\s+ap\s+)\{([^}\n]*)\}", re.M | re.I)
+
+
+def with_divider_offset(text):
+    """Netlist text with the load Rap of every div2 definition raised by DIVIDER_OFFSET."""
+    def raise_load(line):
+        return f"{line.group(1)}{{({line.group(2)})*{DIVIDER_OFFSET}}}"
+
+    def offset(block):
+        raised, count = DIVIDER_LOAD.subn(raise_load, block.group(0))
+        if count != 1:
+            raise ValueError(f"div2 holds {count} lines of its load Rap, not one")
+        return raised
+
+    return re.sub(r"^\.subckt\s+div2\s.*?^\.ends[^\n]*\n", offset, text, flags=re.M | re.S | re.I)
+
+
 def netlist(folder, extra=""):
     """Include lines for every block and the kit cells they use.
 
@@ -92,17 +112,19 @@ def netlist(folder, extra=""):
     the top level or the bench uses (named in `extra`) are added from the kit.
     """
     Path(folder).mkdir(parents=True, exist_ok=True)
+    blocks = Path(folder) / "blocks.sp"
     if "SIGNOFF_NETLIST" in os.environ:
-        path = Path(os.environ["SIGNOFF_NETLIST"])
-        lines = [f'.include "{path}"']
-        present = set(re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I))
+        source = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        present = set(re.findall(r"^\.subckt\s+(\S+)", source, re.M | re.I))
         text = extra
     else:
         skip = {"wire.sp", "obeliq.sp"}
         files = sorted(path for path in (ROOT / "circuits").glob("*.sp") if path.name not in skip)
-        lines = [f'.include "{path}"' for path in files]
+        source = "".join(path.read_text() for path in files)
         present = set()
-        text = "".join(path.read_text() for path in files) + extra
+        text = source + extra
+    blocks.write_text(with_divider_offset(source))
+    lines = [f'.include "{blocks}"']
     missing = [name for name in kit.used(text) if name not in present]
     if missing:
         cells = Path(folder) / "kitcells.sp"

@@ -127,3 +127,42 @@ def test_subcircuit_finds_one_definition_and_refuses_a_missing_one():
     assert spice.subcircuit(text, "other") == ".subckt other a b vdd vss\nNn2 b a vss vss nmos_slvt  nfin=2\n.ends\n"
     with pytest.raises(ValueError):
         spice.subcircuit(text, "nocell")
+
+
+DIVIDER = """.subckt other a b
+Rap vdd ap {2k*rfactor}
+.ends
+.subckt div2 cp cn qp qn vdd vss
+Rap vdd ap {3.5k*rfactor} $ a load
+Ran vdd an {3.5k*rfactor} $ a load
+.ends
+"""
+
+
+def test_the_benches_raise_one_divider_load_by_one_percent():
+    text = spice.with_divider_offset(DIVIDER)
+    assert "Rap vdd ap {(3.5k*rfactor)*1.01} $ a load" in text
+    assert "Ran vdd an {3.5k*rfactor} $ a load" in text
+    assert "Rap vdd ap {2k*rfactor}" in text
+    assert spice.with_divider_offset("Rap vdd ap {3k}\n") == "Rap vdd ap {3k}\n"
+
+
+def test_a_divider_without_its_load_refuses_the_offset():
+    with pytest.raises(ValueError):
+        spice.with_divider_offset(DIVIDER.replace("Rap vdd ap", "Rbp vdd ap"))
+    with pytest.raises(ValueError):
+        spice.with_divider_offset(DIVIDER.replace("Ran vdd an", "Rap vdd ap"))
+
+
+def test_the_netlist_includes_the_blocks_with_the_offset(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    lines = spice.netlist(tmp_path)
+    assert f'.include "{tmp_path / "blocks.sp"}"' in lines
+    blocks = (tmp_path / "blocks.sp").read_text()
+    assert "{(3.5k*rfactor)*1.01}" in blocks
+    assert "3.535k" not in (spice.ROOT / "circuits/div2.sp").read_text()
+    signed = tmp_path / "signoff.sp"
+    signed.write_text(DIVIDER)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(signed))
+    spice.netlist(tmp_path / "run")
+    assert "{(3.5k*rfactor)*1.01}" in (tmp_path / "run" / "blocks.sp").read_text()
