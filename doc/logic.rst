@@ -321,11 +321,11 @@ G resets to 2100: the reference period of 4 ns in steps of 1.9 ps, the design va
 
 ``model/fraction.py`` is a bit-exact reference of this path (``FractionPath(word, gain).step()`` gives the code, the modulus, the lag and u of each cycle), and ``divide_word`` rounds N + α to the register's word.
 
-The path starts again with every new divide in use: at start and at every entry to preset or search the accumulator and the error clear and the dither returns to its seed, and ``d``, ``modulus`` and ``blank`` stay low until K is ready 21 cycles later. A write of G swaps the new K in once its division is done, without a restart, so a running loop keeps its phase. In off and while the reference is lost the path is stopped and its outputs are low. ``d``, ``modulus`` and ``blank`` of one step appear together on one rising edge of the reference, three cycles after the accumulator's step, and belong to the next reference edge. The DTC takes the code after the falling edge, and the counter must take the modulus bit and the pump the blank the same way, never at the divided edge. The flow gives the three the output budget of the other settings, half a reference period.
+The path starts again with every new divide in use: at start and at every entry to preset or search the accumulator and the error clear and the dither returns to its seed, and ``d``, ``modulus`` and ``blank`` stay low until K is ready, 20 cycles later, and the first step has passed the pipeline, 23 cycles after the change. A write of G swaps the new K in once its division is done, without a restart, so a running loop keeps its phase. In off and while the reference is lost the path is stopped and its outputs are low. ``d``, ``modulus`` and ``blank`` of one step appear together on one rising edge of the reference, two cycles after the accumulator's step, and belong to the next reference edge. The DTC takes the code after the falling edge, and the counter must take the modulus bit and the pump the blank the same way, never at the divided edge. The flow gives the three the output budget of the other settings, half a reference period.
 
 At a divide other than an even integer, the accumulator spends exactly half of every turn at or above one output period, so ``blank`` is high in half the cycles and the FLL's mean pump charge halves. The pump current of code c is (1 + c) units, so at such a divide ``ps`` is 2c + 1, twice the current, and 15 where c is 8 or more. The pump's gain then falls short by a factor of (1 + c)/8, at most 1.9 at c = 14. An even integer divide keeps the table's code.
 
-The gain, pump and level tables hold the even divides, and a divide between them takes the entries of the nearest even divide, the higher one at an odd N (slot ⌊(N + α - 11)/2⌋). Only an even integer divide has a predicted level, so a change to any other divide goes to search. Every count target is (W/2)·(N + α) or (WS/2)·(N + α) rounded to the nearest count, so it is within half a count of the exact value, and at an even integer divide it is 8N or 4N exactly.
+The gain, pump and level tables hold the even divides, and a divide between them takes the entries of the nearest even divide, the higher one at an odd N (slot ⌊(N + α - 11)/2⌋). KCOUNT of the band in use is not interpolated between the integer divides' bands, and the pump code is not worked out again from a doubled target, so the codes at such a divide are those of the nearest even divide, with ``ps`` doubled as above. Only an even integer divide has a predicted level, so a change to any other divide goes to search. Every count target is (W/2)·(N + α) or (WS/2)·(N + α) rounded to the nearest count, so it is within half a count of the exact value, and at an even integer divide it is 8N or 4N exactly.
 
 Lock detection
 --------------
@@ -594,6 +594,8 @@ Verification
      - 11.99 and 20.01 refused by the library before any access and by the logic on the bus, and DTC_PERIOD of 1023 and 3025 likewise, each leaving the register as it was
    * - fraction_divide_change
      - lock at 16, a change to 16.25 and back through the library: the path at 16.25 against ``model.fraction`` at each of its starts, g of 16 and ps twice its current in acquire and settle, and at 16 again lock, the code at 1, the modulus bit and the blank low and the table's pump code. ``model/chip.py`` runs here at an integer divide, so 16.25 ends in fail
+
+At commit dc59434 ``OBELIQ_LOGIC_SIMULATORS=2 make logic`` gave ``failures = 0``, ``reset_unknowns = 0`` and ``listed_misses = 0`` over 67 cases, ``make svmodel`` gave ``svmodel_misses = 0`` and ``make synth`` 11752 cells, against 8830 at 886b5d0 before the fractional path. The fraction_sequence cases gave codes of 0 to 254 at 12 + 2^-16 with G = 3024, 0 to 133 at 16 + 2^-8, 0 to 55 at 19 + 1/3 with G = 1024, 0 to 80 at 13.5 and 0 to 107 at 20 - 2^-16, each with half its cycles blanked. Cold start and relock at a divide other than an even integer, closed around the model, are not run by this bench.
 
 The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each, with no kick at a divide change:
 
