@@ -7,6 +7,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -185,6 +186,43 @@ def window_falls(count):
     return WINDOW_FIRST_FALL + WINDOW_PERIOD * np.arange(WINDOW_SKIPPED + count)
 
 
+def ladder_levels(text, vdd, divide=DIVIDE):
+    """DC voltage of each node of the window's threshold ladder, and of rp and rn at a divide.
+
+    The ladder is a chain of resistors from vdd to vss, and the select
+    switches carry no DC current, so rp and rn sit at their taps.
+    """
+    block = spice.subcircuit(text, "window")
+    links = {}
+    for line in block.splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) < 4 or fields[0][0].lower() != "r":
+            continue
+        value = re.fullmatch(r"\{?([\d.]+)(k?)(\*rfactor)?\}?", fields[3], re.I)
+        if not value:
+            raise ValueError(f"ladder resistor value not read: {line}")
+        ohms = float(value.group(1)) * (1e3 if value.group(2) else 1.0)
+        for node, other in ((fields[1], fields[2]), (fields[2], fields[1])):
+            links.setdefault(node, []).append((other, ohms))
+    chain, resistances, node = ["vdd"], [], "vdd"
+    while node != "vss":
+        onward = [(other, ohms) for other, ohms in links.get(node, []) if other not in chain]
+        if len(onward) != 1 or node != "vdd" and len(links[node]) != 2:
+            raise ValueError(f"the ladder is not a single chain at {node}")
+        node, ohms = onward[0]
+        chain.append(node)
+        resistances.append(ohms)
+    below = np.concatenate((np.cumsum(resistances[::-1])[::-1], [0.0]))
+    levels = {name: vdd * value / below[0] for name, value in zip(chain, below)}
+    for side in ("p", "n"):
+        tap = re.search(rf"^Nsel{side}{divide // 2}\s+(\S+)\s+\S+\s+r{side}\s", block, re.M | re.I)
+        if not tap or tap.group(1) not in levels:
+            raise ValueError(f"no ladder tap for r{side} at N = {divide}")
+        levels[f"r{side}"] = levels[tap.group(1)]
+    del levels["vdd"], levels["vss"]
+    return levels
+
+
 def window_deck(folder, seed, upper_values, lower_values, gear=False):
     """The seed's window twice: the upper edge sweeps hp - hn upward, the lower edge the same with hp and hn swapped.
 
@@ -201,6 +239,8 @@ def window_deck(folder, seed, upper_values, lower_values, gear=False):
     modulus = "".join(f"vm{bit} m{bit} 0 {{{((DIVIDE // 2) >> bit) & 1}*vdd}}\n" for bit in range(4))
     latches = " ".join(f"v(x{name}.q{edge})=0 v(x{name}.qb{edge})={{vdd}}" for name in ("upper", "lower")
                        for edge in "ulq")
+    levels = ladder_levels(source_text(), spice.corner_value("vdd"))
+    ladder = " ".join(f"v(x{name}.{node})={value:.6f}" for name in ("upper", "lower") for node, value in levels.items())
     stop = falls[-1] + WINDOW_PERIOD
     return (f"window edges, seed {seed}\n" + spice.header() + (spice.GEAR if gear else "")
             + spice.netlist(folder) + definitions + f"""
@@ -214,7 +254,8 @@ xupper hpu hnu hqp hqn ref m0 m1 m2 m3 nearu vdd 0 {names["window"]}
 xlower hpl hnl hqp hqn ref m0 m1 m2 m3 nearl vdd 0 {names["window"]}
 * the set-reset latches have a balanced operating point that ngspice cannot leave
 .ic {latches}
-* the run starts at rest and settles in the skipped decisions
+* rp and rn hold 20 fF each and take about 5 ns to settle from rest at ss, so the ladder starts at its DC levels
+.ic {ladder}
 .tran 1p {stop:.5e} 0 {WINDOW_MAX_STEP} uic
 .control
 run
@@ -334,23 +375,33 @@ def main():
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = [pool.submit(measure_seed, folder / f"seed{label}", seed, code) for seed, label in zip(seeds, labels)]
-    results = []
-    for label, run in zip(labels, runs):
-        result = run.result()
+    measured, results, failed = [], [], []
+    for seed, label, run in zip(seeds, labels, runs):
+        try:
+            result = run.result()
+        except (spice.SimulationError, ValueError) as error:
+            failed.append(label)
+            print(f"seed {label}: no figure, {error}")
+            continue
+        measured.append(0 if seed is None else seed)
         results.append(result)
         print(f"seed {label}: window {result['lower'] * 1e3:+.1f} to {result['upper'] * 1e3:+.1f} mV, "
               f"gm offset {result['offset'] * 1e3:+.1f} mV, margin {result['margin'] * 1e3:+.1f} mV")
 
-    numbers = [0 if seed is None else seed for seed in seeds]
-    seed, worst = worst_margin(numbers, [result["margin"] for result in results])
-    sigmas = worst / sigma
+    print(f"near_seeds_measured = {len(results)}")
+    if results:
+        seed, worst = worst_margin(measured, [result["margin"] for result in results])
+        sigmas = worst / sigma
+        print(f"near_margin_mv = {worst * 1e3:.2f}")
+        print(f"near_margin_seed = {seed}")
+        print(f"near_margin_sigma = {sigmas:.2f}")
+        print(f"near_noise_mv = {sigma * 1e3:.3f}")
+        print(f"near_drop_chance = {drop_chance(sigmas):.3g}")
+        print(f"near_outside_seeds = {sum(result['margin'] < 0 for result in results)}")
+        print(f"near_offset_worst_mv = {measure.worst(np.abs([r['offset'] for r in results]), 'max')[1] * 1e3:.2f}")
+    if failed:
+        raise spice.SimulationError(f"no figure for seeds {', '.join(str(label) for label in failed)}")
     passed = sigmas >= SIGMA_LIMIT
-    print(f"near_margin_mv = {worst * 1e3:.2f}")
-    print(f"near_margin_seed = {seed}")
-    print(f"near_margin_sigma = {sigmas:.2f}")
-    print(f"near_noise_mv = {sigma * 1e3:.3f}")
-    print(f"near_drop_chance = {drop_chance(sigmas):.3g}")
-    print(f"near_offset_worst_mv = {measure.worst(np.abs([r['offset'] for r in results]), 'max')[1] * 1e3:.2f}")
     print(f"near_margin_pass = {int(passed)}")
     if not passed:
         raise ValueError(f"near margin {worst * 1e3:.1f} mV at seed {seed} is {sigmas:.2f} sigma, "

@@ -153,3 +153,39 @@ def test_drop_chance_over_the_lock_count():
 def test_an_unknown_corner_has_no_noise_estimate():
     with pytest.raises(ValueError):
         near_margin.corner_noise("nokit")
+
+
+# threshold ladder
+
+def test_ladder_puts_rp_and_rn_a_window_apart():
+    levels = near_margin.ladder_levels(near_margin.source_text(), 0.7)
+    assert levels["rp"] - levels["rn"] == pytest.approx(0.104, abs=1e-6)
+    assert levels["rp"] == levels["t8"] and levels["rn"] == levels["b8"]
+    assert levels["t10"] > levels["t6"] > levels["b6"] > levels["b10"]
+    twelve = near_margin.ladder_levels(near_margin.source_text(), 0.7, divide=12)
+    assert twelve["rp"] - twelve["rn"] == pytest.approx(0.078, abs=1e-6)
+
+
+LADDER = """.subckt window a b vdd vss
+Rtop vdd t1 {3k*rfactor}
+Rmid t1 t2 {2k*rfactor}
+Rbottom t2 vss {5k*rfactor}
+Nselp4 t1 s rp vdd pmos_lvt nfin=1
+Nseln4 t2 s rn vdd pmos_lvt nfin=1
+.ends
+"""
+
+
+def test_ladder_levels_of_a_known_chain():
+    levels = near_margin.ladder_levels(LADDER, 1.0, divide=8)
+    assert levels == {"t1": pytest.approx(0.7), "t2": pytest.approx(0.5), "rp": pytest.approx(0.7),
+                      "rn": pytest.approx(0.5)}
+
+
+def test_ladder_refuses_a_branch_a_missing_tap_or_a_garbled_value():
+    with pytest.raises(ValueError):
+        near_margin.ladder_levels(LADDER.replace(".ends", "Rshunt t1 vss 1k\n.ends"), 1.0, divide=8)
+    with pytest.raises(ValueError):
+        near_margin.ladder_levels(LADDER, 1.0, divide=16)
+    with pytest.raises(ValueError):
+        near_margin.ladder_levels(LADDER.replace("{2k*rfactor}", "{two*rfactor}"), 1.0, divide=8)
