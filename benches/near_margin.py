@@ -43,13 +43,14 @@ GM_CHANGE = 3e-9
 GM_HELD = (-0.36, -0.24, -0.12, 0.0, 0.12, 0.24, 0.36)
 GM_MAX_STEP = 5e-12
 
-# window runs: a coarse sweep of each edge, then a fine one inside the coarse step where near falls. The
+# window runs: a coarse sweep through the whole window, then finer ones inside the step where near falls. The
 # comparators are clocked at 1 GHz as in the window bench; at 2 GHz both edges came out 2.5 mV wider at tt
 WINDOW_PERIOD = 1e-9
 WINDOW_FIRST_FALL = 1e-9
 WINDOW_SKIPPED = 1
-COARSE = tuple(np.round(np.arange(-0.02, 0.3001, 0.04), 4))
-FINE_STEPS = 8
+# the coarse step is under the narrowest drawn window at tt (60 mV)
+COARSE = tuple(np.round(np.arange(-0.30, 0.3001, 0.04), 4))
+REFINE_STEPS = (4, 2)
 WINDOW_MAX_STEP = 3e-12
 # a stiff source, as in the window bench; through 1 kohm the comparators' kickback put both edges 5 mV further out
 SOURCE_OHMS = 10
@@ -283,24 +284,38 @@ def window_run(folder, seed, upper_values, lower_values):
 
 
 def bracket(values, near):
-    """The two neighbouring values of a rising sweep between which near falls."""
-    window.falling_edge(values, near)
-    index = int(np.nonzero(np.asarray(near)[1:] != np.asarray(near)[:-1])[0][0])
+    """The two neighbouring values of a rising sweep between which near falls.
+
+    near may be low at the start of the sweep, below the far edge of the
+    window, but must then be high and fall exactly once.
+    """
+    values = measure._increasing("values", measure._array("values", values, least=2))
+    near = np.asarray(near)
+    if near.dtype != bool or near.shape != values.shape:
+        raise ValueError("one boolean decision is needed for each value")
+    high = np.nonzero(near)[0]
+    if high.size == 0:
+        raise ValueError("near is never high over the sweep")
+    rest = near[high[0]:]
+    window.falling_edge(values[high[0]:], rest)
+    index = high[0] + int(np.nonzero(rest[1:] != rest[:-1])[0][0])
     return float(values[index]), float(values[index + 1])
 
 
 def window_edges(folder, seed):
-    """Upper and lower edge of the seed's window in hp - hn, from a coarse and a fine sweep.
+    """Upper and lower edge of the seed's window in hp - hn, from a coarse sweep and finer ones.
 
-    The fine sweep decides only inside the coarse step, and the decisions
-    at the step's ends are taken from the coarse sweep.
+    Each finer sweep decides only inside the step where near fell, from
+    the inside of the window outward, and the decisions at the step's ends
+    are taken from the sweep before.
     """
     folder = Path(folder)
-    coarse = window_run(folder / "coarse", seed, COARSE, COARSE)
-    steps = [np.linspace(*bracket(COARSE, near), FINE_STEPS + 1) for near in coarse]
-    fine = window_run(folder / "fine", seed, *(values[1:-1] for values in steps))
-    upper, lower = (window.falling_edge(values, np.concatenate(([True], near, [False])))
-                    for values, near in zip(steps, fine))
+    brackets = [bracket(COARSE, near) for near in window_run(folder / "coarse", seed, COARSE, COARSE)]
+    for level, steps in enumerate(REFINE_STEPS, 1):
+        grids = [np.linspace(low, high, steps + 1) for low, high in brackets]
+        decided = window_run(folder / f"fine{level}", seed, *(grid[1:-1] for grid in grids))
+        brackets = [bracket(grid, np.concatenate(([True], near, [False]))) for grid, near in zip(grids, decided)]
+    upper, lower = ((low + high) / 2 for low, high in brackets)
     return upper, -lower
 
 

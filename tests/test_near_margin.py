@@ -103,10 +103,20 @@ def test_cycle_charges_integrate_each_cycle():
 def test_bracket_gives_the_step_where_near_falls():
     values = [0.0, 0.04, 0.08, 0.12, 0.16]
     assert near_margin.bracket(values, np.array([True, True, False, False, False])) == (0.04, 0.08)
+    assert near_margin.bracket(values, np.array([True, False, False, False, False])) == (0.0, 0.04)
+
+
+def test_bracket_passes_over_the_far_edge_of_the_window():
+    values = [-0.3, -0.22, -0.14, -0.06, 0.02, 0.1, 0.18]
+    assert near_margin.bracket(values, np.array([False, False, True, True, True, False, False])) == (0.02, 0.1)
+    assert near_margin.bracket(values, np.array([False, False, False, False, True, True, False])) == (0.1, 0.18)
+
+
+@pytest.mark.parametrize("near", [[False] * 5, [True] * 5, [True, False, True, False, False],
+                                  [False, True, False, True, False], [1, 1, 0, 0, 0], [True, False]])
+def test_bracket_refuses_no_fall_two_falls_or_garbled_decisions(near):
     with pytest.raises(ValueError):
-        near_margin.bracket(values, np.array([False, False, False, False, False]))
-    with pytest.raises(ValueError):
-        near_margin.bracket(values, np.array([True, False, True, False, False]))
+        near_margin.bracket([0.0, 0.04, 0.08, 0.12, 0.16], np.array(near))
 
 
 def test_window_deck_sweeps_the_lower_edge_on_swapped_inputs(tmp_path):
