@@ -98,6 +98,10 @@ near-margin: deps
 dtc: deps
 	OBELIQ_CORNER=$(CORNER) python3 benches/dtc.py build/dtc/$(CORNER)
 
+.PHONY: dtc-seeds
+dtc-seeds: deps
+	OBELIQ_CORNER=$(CORNER) python3 benches/dtc.py build/dtc-seeds/$(CORNER) --seeds 30 --all-codes
+
 timer: deps
 	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/timer.py build/timer/$(CORNER)
 

@@ -1,96 +1,170 @@
-.subckt dtc in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss bp
-* local clocks
-Nckp inb in vdd vdd pmos_slvt nfin=2 $ drives the eight master and slave gates
-Nckn inb in vss vss nmos_slvt nfin=2 $ drives the eight master and slave gates
+.subckt dtc in out d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 vdd vss bp
+* input buffers
+* The register's clocks hang two stages off in, so that a code moving while in rises stays off
+* the edges of in and go.
+Nip inb1 in vdd vdd pmos_slvt nfin=4 $ with the output nand, the only load on in
+Nin inb1 in vss vss nmos_slvt nfin=4 $ with the output nand, the only load on in
+Ngop go inb1 vdd vdd pmos_slvt nfin=24 $ drives the reset switch, the step buffer and the start delay
+Ngon go inb1 vss vss nmos_slvt nfin=24 $ drives the reset switch, the step buffer and the start delay
+Nckxp ckx inb1 vdd vdd pmos_slvt nfin=2 $ isolates the register's clocks
+Nckxn ckx inb1 vss vss nmos_slvt nfin=2 $ isolates the register's clocks
+Nckp inb ckx vdd vdd pmos_slvt nfin=2 $ drives the eight master and slave gates
+Nckn inb ckx vss vss nmos_slvt nfin=2 $ drives the eight master and slave gates
 Ncdp ckd inb vdd vdd pmos_slvt nfin=2 $ in again, skewed one stage from inb
 Ncdn ckd inb vss vss nmos_slvt nfin=2 $ in again, skewed one stage from inb
+Nsp1 stepb go vdd vdd pmos_slvt nfin=4 $ first of two stages to the step drivers
+Nsn1 stepb go vss vss nmos_slvt nfin=4 $ first of two stages to the step drivers
+Nsp2 step stepb vdd vdd pmos_slvt nfin=16 $ drives about 160 fins of nand gates
+Nsn2 step stepb vss vss nmos_slvt nfin=16 $ drives about 160 fins of nand gates
+Cw_inb1 inb1 vss {cwire}
+Cw_go go vss {cwire}
+Cw_ckx ckx vss {cwire}
 Cw_inb inb vss {cwire}
 Cw_ckd ckd vss {cwire}
+Cw_stepb stepb vss {cwire}
+Cw_step step vss {cwire}
+
+* sink start, about 100 ps after the step
+* The step has settled to well under a millivolt before the sink starts, because a step still
+* moving when the ramp trips would bend the delay of the low codes.
+Nd1p dl1 go vdd vdd pmos_slvt nfin=1 $ delay stage
+Nd1n dl1 go vss vss nmos_slvt nfin=1 $ delay stage
+Nd2p dl2 dl1 vdd vdd pmos_slvt nfin=1 $ delay stage
+Nd2n dl2 dl1 vss vss nmos_slvt nfin=1 $ delay stage
+Nd3p dl3 dl2 vdd vdd pmos_slvt nfin=1 $ delay stage
+Nd3n dl3 dl2 vss vss nmos_slvt nfin=1 $ delay stage
+Nd4p dl4 dl3 vdd vdd pmos_slvt nfin=1 $ delay stage
+Nd4n dl4 dl3 vss vss nmos_slvt nfin=1 $ delay stage
+Cdl1 dl1 vss {2f*cfactor} $ about 20 ps a stage at tt
+Cdl2 dl2 vss {2f*cfactor} $ about 20 ps a stage at tt
+Cdl3 dl3 vss {2f*cfactor} $ about 20 ps a stage at tt
+Cdl4 dl4 vss {2f*cfactor} $ about 20 ps a stage at tt
+Nap1 startb go vdd vdd pmos_slvt nfin=6 $ nand of go and its delayed copy, so the sink stops as in falls
+Nap2 startb dl4 vdd vdd pmos_slvt nfin=6 $ nand of go and its delayed copy
+Nan1 startb dl4 ands vss nmos_slvt nfin=8 $ nand of go and its delayed copy
+Nan2 ands go vss vss nmos_slvt nfin=8 $ nand of go and its delayed copy
+Nstp start startb vdd vdd pmos_slvt nfin=24 $ drives the 256-fin start switch
+Nstn start startb vss vss nmos_slvt nfin=24 $ drives the 256-fin start switch
+Cw_ands ands vss {cwire}
+Cw_startb startb vss {cwire}
+Cw_start start vss {cwire}
 
 * code register, taken on the falling edge of in
-Xbit0 d0 g0 h0 ckd inb vdd vss dtcbit1
-Xbit1 d1 g1 h1 ckd inb vdd vss dtcbit1
-Xbit2 d2 g2 h2 ckd inb vdd vss dtcbit1
-Xbit3 d3 g3 h3 ckd inb vdd vss dtcbit1
-Xbit4 d4 g4 h4 ckd inb vdd vss dtcbit1
-Xbit5 d5 g5 h5 ckd inb vdd vss dtcbit2
-Xbit6 d6 g6 h6 ckd inb vdd vss dtcbit4
-Xbit7 d7 g7 h7 ckd inb vdd vss dtcbit8
+Xbit0 d0 g0 ckd inb vdd vss dtcbit
+Xbit1 d1 g1 ckd inb vdd vss dtcbit
+Xbit2 d2 g2 ckd inb vdd vss dtcbit
+Xbit3 d3 g3 ckd inb vdd vss dtcbit
+Xbit4 d4 g4 ckd inb vdd vss dtcbit
+Xbit5 d5 g5 ckd inb vdd vss dtcbit
+Xbit6 d6 g6 ckd inb vdd vss dtcbit
+Xbit7 d7 g7 ckd inb vdd vss dtcbit
 Cw_g0 g0 vss {cwire}
-Cw_h0 h0 vss {cwire}
 Cw_g1 g1 vss {cwire}
-Cw_h1 h1 vss {cwire}
 Cw_g2 g2 vss {cwire}
-Cw_h2 h2 vss {cwire}
 Cw_g3 g3 vss {cwire}
-Cw_h3 h3 vss {cwire}
 Cw_g4 g4 vss {cwire}
-Cw_h4 h4 vss {cwire}
 Cw_g5 g5 vss {cwire}
-Cw_h5 h5 vss {cwire}
 Cw_g6 g6 vss {cwire}
-Cw_h6 h6 vss {cwire}
 Cw_g7 g7 vss {cwire}
-Cw_h7 h7 vss {cwire}
 
-* ramp current, 78 bias units
+* bias of the sink and its cascode
 Nunit nb bp vdd vdd pmos_lvt nfin=4 l=40n $ one 10 uA bias unit
-Ndiode nb nb vss vss nmos_lvt nfin=1 l=40n $ one fin for about 0.15 v of overdrive, with headroom at ss
-Rfilter nb nbf {100k*rfactor} $ with cfilter, a pole near 1.6 mhz on the diode's noise
-Cfilter nbf vss {1p*cfactor} $ with rfilter
-Nsink tail nbf vss vss nmos_lvt nfin=78 l=40n $ 78 times the diode, 0.78 ma
-Nstart ramp in tail vss nmos_slvt nfin=64 $ 60 mv drop at 0.78 ma
-Nreset ramp in vdd vdd pmos_slvt nfin=128 $ 0.13 ns on 1.5 pf at ss; 48 fins left 5 mv after a 1.6 ns low phase
+Cbp bp vdd {100f*cfactor} $ decouples the shared bias line from the ramp's edges
+Ndiode nb nb vss vss nmos_lvt nfin=2 l=80n $ matches one sink finger
+Rfilter nb nbf {400k*rfactor} $ with cfilter, a pole near 100 khz on the bias noise
+Cfilter nbf vss {4p*cfactor} $ with rfilter
+Ncunit nc bp vdd vdd pmos_lvt nfin=4 l=40n $ a second 10 uA unit for the cascode bias
+Rcas nc ncd {5k*rfactor}
+Ncdiode ncd ncd vss vss nmos_lvt nfin=1 l=320n $ long, so its gate sits a saturation voltage above the sink's
+Cc nc vss {1p*cfactor} $ holds the cascode gate through the start and reset edges
 Cw_nb nb vss {cwire}
+Cw_nc nc vss {cwire}
+
+* ramp sink, 144 fingers and 0, 32, 64 or 96 more by trim
+* The start switch sits above the cascode. Until the start the sink holds cd and tail at vss,
+* so every start begins from the same state whatever the duty or the code before.
+Nstart ramp start cd vss nmos_slvt nfin=256 $ about 30 mv at the full current near the trip point
+Ncas cd nc tail vss nmos_lvt nfin=128 $ holds the sink's drain still while the ramp falls
+Nsink tail nbf vss vss nmos_lvt nfin=144 l=80n $ twice the length for output resistance; 0.6 ma at tt
+Ntrim1 tail nbf ts1 vss nmos_lvt nfin=32 l=80n $ t0 adds 32 fingers
+Ntrim2 tail nbf ts2 vss nmos_lvt nfin=64 l=80n $ t1 adds 64 fingers
+Nts1 ts1 t0 vss vss nmos_slvt nfin=12 $ trim switch in the source, where its noise is degenerated
+Nts2 ts2 t1 vss vss nmos_slvt nfin=24 $ trim switch in the source, where its noise is degenerated
+Cw_cd cd vss {cwire}
 Cw_tail tail vss {cwire}
+Cw_ts1 ts1 vss {cwire}
+Cw_ts2 ts2 vss {cwire}
+
+* ramp capacitor and reset
+Nreset ramp go vdd vdd pmos_rvt nfin=320 $ rvt for low leakage on the ramp; settles 1.6 pf to 20 uv in 1.6 ns at ss
+Cfixed ramp vss {760f*cfactor} $ with the bank, the step takes 0.4 of the ramp at most
 Cw_ramp ramp vss {cwire}
 
-* capacitor bank, 4 ff a unit, each unit behind 4 fins; 2.05 ps a unit at tt
-* A clear bit's capacitor is shorted to the ramp rather than left floating, because a floating
-* bottom plate kept a memory of earlier codes of about 1 ps.
-* The fixed 64 units sit behind an always-on switch so that they lag the ramp as the
-* switched units do; a fixed load without that lag bends the delay by about 0.3 of a lag.
-Cfixed ramp bf {256f*cfactor} $ 64 units, sets the fixed lag share
-Nfixed bf vss vdd vdd pmos_slvt nfin=256 $ 4 fins a unit, always on
-Cbit0 ramp b0 {4f*cfactor} $ 1 unit
-Cbit1 ramp b1 {8f*cfactor} $ 2 units
-Cbit2 ramp b2 {16f*cfactor} $ 4 units
-Cbit3 ramp b3 {32f*cfactor} $ 8 units
-Cbit4 ramp b4 {64f*cfactor} $ 16 units
-Cbit5 ramp b5 {128f*cfactor} $ 32 units
-Cbit6 ramp b6 {256f*cfactor} $ 64 units
-Cbit7 ramp b7 {512f*cfactor} $ 128 units
-Nsw0 b0 g0 vdd vdd pmos_slvt nfin=4 $ 4 fins a unit, a lag near 7 ps
-Nsw1 b1 g1 vdd vdd pmos_slvt nfin=8 $ 4 fins a unit
-Nsw2 b2 g2 vdd vdd pmos_slvt nfin=16 $ 4 fins a unit
-Nsw3 b3 g3 vdd vdd pmos_slvt nfin=32 $ 4 fins a unit
-Nsw4 b4 g4 vdd vdd pmos_slvt nfin=64 $ 4 fins a unit
-Nsw5 b5 g5 vdd vdd pmos_slvt nfin=128 $ 4 fins a unit
-Nsw6 b6 g6 vdd vdd pmos_slvt nfin=256 $ 4 fins a unit
-Nsw7 b7 g7 vdd vdd pmos_slvt nfin=512 $ 4 fins a unit
-Nsh0 b0 h0 ramp vdd pmos_slvt nfin=1 $ shorts a clear bit's capacitor, only parasitics to carry
-Nsh1 b1 h1 ramp vdd pmos_slvt nfin=1 $ shorts a clear bit's capacitor, only parasitics to carry
-Nsh2 b2 h2 ramp vdd pmos_slvt nfin=2 $ shorts a clear bit's capacitor, only parasitics to carry
-Nsh3 b3 h3 ramp vdd pmos_slvt nfin=4 $ shorts a clear bit's capacitor, only parasitics to carry
-Nsh4 b4 h4 ramp vdd pmos_slvt nfin=8 $ shorts a clear bit's capacitor, only parasitics to carry
-Nsh5 b5 h5 ramp vdd pmos_slvt nfin=16 $ shorts a clear bit's capacitor, only parasitics to carry
-Nsh6 b6 h6 ramp vdd pmos_slvt nfin=32 $ shorts a clear bit's capacitor, only parasitics to carry
-Nsh7 b7 h7 ramp vdd pmos_slvt nfin=64 $ shorts a clear bit's capacitor, only parasitics to carry
-Cw_bf bf vss {cwire}
-Cw_b0 b0 vss {cwire}
-Cw_b1 b1 vss {cwire}
-Cw_b2 b2 vss {cwire}
-Cw_b3 b3 vss {cwire}
-Cw_b4 b4 vss {cwire}
-Cw_b5 b5 vss {cwire}
-Cw_b6 b6 vss {cwire}
-Cw_b7 b7 vss {cwire}
+* step bank, 2 ff a unit; on the rising edge a clear bit's plate falls and the ramp steps down
+* The step must be over well before code 0 trips, so each driver falls within about 30 ps.
+Cbit0 ramp p0 {2f*cfactor} $ 1 unit
+Cbit1 ramp p1 {4f*cfactor} $ 2 units
+Cbit2 ramp p2 {8f*cfactor} $ 4 units
+Cbit3 ramp p3 {16f*cfactor} $ 8 units
+Cbit4 ramp p4 {32f*cfactor} $ 16 units
+Cbit5 ramp p5 {64f*cfactor} $ 32 units
+Cbit6 ramp p6 {128f*cfactor} $ 64 units
+Cbit7 ramp p7 {256f*cfactor} $ 128 units
+Np0a p0 step vdd vdd pmos_slvt nfin=1 $ raises a clear bit's plate in reset, 1 fin for 4 units
+Np0b p0 g0 vdd vdd pmos_slvt nfin=1 $ holds a set bit's plate at vdd against the ramp's pull, 1 fin for 2 units
+Nn0a p0 step q0 vss nmos_slvt nfin=1 $ nand pull-down, 1 fin for 2 units
+Nn0b q0 g0 vss vss nmos_slvt nfin=1 $ nand pull-down, 1 fin for 2 units
+Np1a p1 step vdd vdd pmos_slvt nfin=1 $ raises a clear bit's plate in reset, 1 fin for 4 units
+Np1b p1 g1 vdd vdd pmos_slvt nfin=1 $ holds a set bit's plate at vdd against the ramp's pull, 1 fin for 2 units
+Nn1a p1 step q1 vss nmos_slvt nfin=1 $ nand pull-down, 1 fin for 2 units
+Nn1b q1 g1 vss vss nmos_slvt nfin=1 $ nand pull-down, 1 fin for 2 units
+Np2a p2 step vdd vdd pmos_slvt nfin=1 $ raises a clear bit's plate in reset, 1 fin for 4 units
+Np2b p2 g2 vdd vdd pmos_slvt nfin=2 $ holds a set bit's plate at vdd against the ramp's pull, 1 fin for 2 units
+Nn2a p2 step q2 vss nmos_slvt nfin=2 $ nand pull-down, 1 fin for 2 units
+Nn2b q2 g2 vss vss nmos_slvt nfin=2 $ nand pull-down, 1 fin for 2 units
+Np3a p3 step vdd vdd pmos_slvt nfin=2 $ raises a clear bit's plate in reset, 1 fin for 4 units
+Np3b p3 g3 vdd vdd pmos_slvt nfin=4 $ holds a set bit's plate at vdd against the ramp's pull, 1 fin for 2 units
+Nn3a p3 step q3 vss nmos_slvt nfin=4 $ nand pull-down, 1 fin for 2 units
+Nn3b q3 g3 vss vss nmos_slvt nfin=4 $ nand pull-down, 1 fin for 2 units
+Np4a p4 step vdd vdd pmos_slvt nfin=4 $ raises a clear bit's plate in reset, 1 fin for 4 units
+Np4b p4 g4 vdd vdd pmos_slvt nfin=8 $ holds a set bit's plate at vdd against the ramp's pull, 1 fin for 2 units
+Nn4a p4 step q4 vss nmos_slvt nfin=8 $ nand pull-down, 1 fin for 2 units
+Nn4b q4 g4 vss vss nmos_slvt nfin=8 $ nand pull-down, 1 fin for 2 units
+Np5a p5 step vdd vdd pmos_slvt nfin=8 $ raises a clear bit's plate in reset, 1 fin for 4 units
+Np5b p5 g5 vdd vdd pmos_slvt nfin=16 $ holds a set bit's plate at vdd against the ramp's pull, 1 fin for 2 units
+Nn5a p5 step q5 vss nmos_slvt nfin=16 $ nand pull-down, 1 fin for 2 units
+Nn5b q5 g5 vss vss nmos_slvt nfin=16 $ nand pull-down, 1 fin for 2 units
+Np6a p6 step vdd vdd pmos_slvt nfin=16 $ raises a clear bit's plate in reset, 1 fin for 4 units
+Np6b p6 g6 vdd vdd pmos_slvt nfin=32 $ holds a set bit's plate at vdd against the ramp's pull, 1 fin for 2 units
+Nn6a p6 step q6 vss nmos_slvt nfin=32 $ nand pull-down, 1 fin for 2 units
+Nn6b q6 g6 vss vss nmos_slvt nfin=32 $ nand pull-down, 1 fin for 2 units
+Np7a p7 step vdd vdd pmos_slvt nfin=32 $ raises a clear bit's plate in reset, 1 fin for 4 units
+Np7b p7 g7 vdd vdd pmos_slvt nfin=64 $ holds a set bit's plate at vdd against the ramp's pull, 1 fin for 2 units
+Nn7a p7 step q7 vss nmos_slvt nfin=64 $ nand pull-down, 1 fin for 2 units
+Nn7b q7 g7 vss vss nmos_slvt nfin=64 $ nand pull-down, 1 fin for 2 units
+Cw_p0 p0 vss {cwire}
+Cw_p1 p1 vss {cwire}
+Cw_p2 p2 vss {cwire}
+Cw_p3 p3 vss {cwire}
+Cw_p4 p4 vss {cwire}
+Cw_p5 p5 vss {cwire}
+Cw_p6 p6 vss {cwire}
+Cw_p7 p7 vss {cwire}
+Cw_q0 q0 vss {cwire}
+Cw_q1 q1 vss {cwire}
+Cw_q2 q2 vss {cwire}
+Cw_q3 q3 vss {cwire}
+Cw_q4 q4 vss {cwire}
+Cw_q5 q5 vss {cwire}
+Cw_q6 q6 vss {cwire}
+Cw_q7 q7 vss {cwire}
 
 * comparator
-Ncp1 sense ramp vdd vdd pmos_slvt nfin=2 $ trips near 0.33 v; no load of its own, for a short slope-bound delay
-Ncn1 sense ramp vss vss nmos_slvt nfin=2 $ matches ncp1
-Ncp2 sharp sense vdd vdd pmos_slvt nfin=2 $ second gain stage
-Ncn2 sharp sense vss vss nmos_slvt nfin=2 $ second gain stage
+* The first stage is wide because its channel noise at the trip point sets most of the jitter.
+Ncp1 sense ramp vdd vdd pmos_slvt nfin=64 $ trips near 0.33 v; no load of its own, for a steep sense edge
+Ncn1 sense ramp vss vss nmos_slvt nfin=64 $ matches ncp1
+Ncp2 sharp sense vdd vdd pmos_slvt nfin=16 $ second gain stage, a quarter of the first
+Ncn2 sharp sense vss vss nmos_slvt nfin=16 $ second gain stage, a quarter of the first
 Ncp3 trip sharp vdd vdd pmos_slvt nfin=4 $ drives the output nand
 Ncn3 trip sharp vss vss nmos_slvt nfin=4 $ drives the output nand
 Cw_sense sense vss {cwire}
@@ -108,8 +182,8 @@ Cw_gate gate vss {cwire}
 Cw_inner inner vss {cwire}
 .ends
 
-* one code bit: a flip-flop on the falling edge of in and the switch driver
-.subckt dtcbit1 d g sb ckd inb vdd vss
+* one code bit: a flip-flop on the falling edge of in, and g high for a clear bit
+.subckt dtcbit d g ckd inb vdd vss
 Nmtn d ckd m vss nmos_slvt nfin=2 $ master, open while in is high
 Nmtp d inb m vdd pmos_slvt nfin=2 $ master, open while in is high
 Nmip mb m vdd vdd pmos_slvt nfin=1 $ master inverter
@@ -122,68 +196,8 @@ Nsip sb s vdd vdd pmos_slvt nfin=1 $ slave inverter
 Nsin sb s vss vss nmos_slvt nfin=1 $ slave inverter
 Nsfp s sb vdd vdd pmos_rvt nfin=1 $ weak keeper
 Nsfn s sb vss vss nmos_rvt nfin=1 $ weak keeper
-Ndp g sb vdd vdd pmos_slvt nfin=1 $ switch driver, low for a set bit
-Ndn g sb vss vss nmos_slvt nfin=1 $ switch driver, low for a set bit
-Cw_m m vss {cwire}
-Cw_mb mb vss {cwire}
-Cw_s s vss {cwire}
-.ends
-
-.subckt dtcbit2 d g sb ckd inb vdd vss
-Nmtn d ckd m vss nmos_slvt nfin=2 $ master, open while in is high
-Nmtp d inb m vdd pmos_slvt nfin=2 $ master, open while in is high
-Nmip mb m vdd vdd pmos_slvt nfin=1 $ master inverter
-Nmin mb m vss vss nmos_slvt nfin=1 $ master inverter
-Nmfp m mb vdd vdd pmos_rvt nfin=1 $ weak keeper
-Nmfn m mb vss vss nmos_rvt nfin=1 $ weak keeper
-Nstn mb inb s vss nmos_slvt nfin=2 $ slave, open while in is low
-Nstp mb ckd s vdd pmos_slvt nfin=2 $ slave, open while in is low
-Nsip sb s vdd vdd pmos_slvt nfin=1 $ slave inverter
-Nsin sb s vss vss nmos_slvt nfin=1 $ slave inverter
-Nsfp s sb vdd vdd pmos_rvt nfin=1 $ weak keeper
-Nsfn s sb vss vss nmos_rvt nfin=1 $ weak keeper
-Ndp g sb vdd vdd pmos_slvt nfin=2 $ drives a 128-fin switch
-Ndn g sb vss vss nmos_slvt nfin=2 $ drives a 128-fin switch
-Cw_m m vss {cwire}
-Cw_mb mb vss {cwire}
-Cw_s s vss {cwire}
-.ends
-
-.subckt dtcbit4 d g sb ckd inb vdd vss
-Nmtn d ckd m vss nmos_slvt nfin=2 $ master, open while in is high
-Nmtp d inb m vdd pmos_slvt nfin=2 $ master, open while in is high
-Nmip mb m vdd vdd pmos_slvt nfin=1 $ master inverter
-Nmin mb m vss vss nmos_slvt nfin=1 $ master inverter
-Nmfp m mb vdd vdd pmos_rvt nfin=1 $ weak keeper
-Nmfn m mb vss vss nmos_rvt nfin=1 $ weak keeper
-Nstn mb inb s vss nmos_slvt nfin=2 $ slave, open while in is low
-Nstp mb ckd s vdd pmos_slvt nfin=2 $ slave, open while in is low
-Nsip sb s vdd vdd pmos_slvt nfin=2 $ slave inverter, drives a 4-fin driver
-Nsin sb s vss vss nmos_slvt nfin=2 $ slave inverter, drives a 4-fin driver
-Nsfp s sb vdd vdd pmos_rvt nfin=1 $ weak keeper
-Nsfn s sb vss vss nmos_rvt nfin=1 $ weak keeper
-Ndp g sb vdd vdd pmos_slvt nfin=4 $ drives a 256-fin switch
-Ndn g sb vss vss nmos_slvt nfin=4 $ drives a 256-fin switch
-Cw_m m vss {cwire}
-Cw_mb mb vss {cwire}
-Cw_s s vss {cwire}
-.ends
-
-.subckt dtcbit8 d g sb ckd inb vdd vss
-Nmtn d ckd m vss nmos_slvt nfin=2 $ master, open while in is high
-Nmtp d inb m vdd pmos_slvt nfin=2 $ master, open while in is high
-Nmip mb m vdd vdd pmos_slvt nfin=1 $ master inverter
-Nmin mb m vss vss nmos_slvt nfin=1 $ master inverter
-Nmfp m mb vdd vdd pmos_rvt nfin=1 $ weak keeper
-Nmfn m mb vss vss nmos_rvt nfin=1 $ weak keeper
-Nstn mb inb s vss nmos_slvt nfin=2 $ slave, open while in is low
-Nstp mb ckd s vdd pmos_slvt nfin=2 $ slave, open while in is low
-Nsip sb s vdd vdd pmos_slvt nfin=2 $ slave inverter, drives an 8-fin driver
-Nsin sb s vss vss nmos_slvt nfin=2 $ slave inverter, drives an 8-fin driver
-Nsfp s sb vdd vdd pmos_rvt nfin=1 $ weak keeper
-Nsfn s sb vss vss nmos_rvt nfin=1 $ weak keeper
-Ndp g sb vdd vdd pmos_slvt nfin=8 $ drives the 512-fin switch
-Ndn g sb vss vss nmos_slvt nfin=8 $ drives the 512-fin switch
+Ndp g sb vdd vdd pmos_slvt nfin=2 $ drives up to 128 fins of nand gate, settled in the low phase
+Ndn g sb vss vss nmos_slvt nfin=2 $ drives up to 128 fins of nand gate, settled in the low phase
 Cw_m m vss {cwire}
 Cw_mb mb vss {cwire}
 Cw_s s vss {cwire}
