@@ -1,17 +1,20 @@
 .subckt dtc in out d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 vdd vss bp
 * input buffers
-* The register's clocks hang two stages off in, so that a code moving while in rises stays off
-* the edges of in and go.
-Nip inb1 in vdd vdd pmos_slvt nfin=4 $ with the output nand, the only load on in
-Nin inb1 in vss vss nmos_slvt nfin=4 $ with the output nand, the only load on in
+* The register's clocks have their own branch from in, three stages deep, so that a code moving
+* while in rises couples back into neither in nor go.
+Nip inb1 in vdd vdd pmos_slvt nfin=4 $ with the output nand and the clock branch, the only load on in
+Nin inb1 in vss vss nmos_slvt nfin=4 $ with the output nand and the clock branch, the only load on in
 Ngop go inb1 vdd vdd pmos_slvt nfin=24 $ drives the reset switch, the step buffer and the start delay
 Ngon go inb1 vss vss nmos_slvt nfin=24 $ drives the reset switch, the step buffer and the start delay
-Nckxp ckx inb1 vdd vdd pmos_slvt nfin=2 $ isolates the register's clocks
-Nckxn ckx inb1 vss vss nmos_slvt nfin=2 $ isolates the register's clocks
-Nckp inb ckx vdd vdd pmos_slvt nfin=2 $ drives the eight master and slave gates
-Nckn inb ckx vss vss nmos_slvt nfin=2 $ drives the eight master and slave gates
-Ncdp ckd inb vdd vdd pmos_slvt nfin=2 $ in again, skewed one stage from inb
-Ncdn ckd inb vss vss nmos_slvt nfin=2 $ in again, skewed one stage from inb
+Nckbp ckb in vdd vdd pmos_slvt nfin=1 $ clock branch, small on in
+Nckbn ckb in vss vss nmos_slvt nfin=1 $ clock branch, small on in
+Nckxp ckx ckb vdd vdd pmos_slvt nfin=2 $ clock branch
+Nckxn ckx ckb vss vss nmos_slvt nfin=2 $ clock branch
+Nckp inb ckx vdd vdd pmos_slvt nfin=6 $ drives the eight master and slave gates, stiff against their kicks
+Nckn inb ckx vss vss nmos_slvt nfin=6 $ drives the eight master and slave gates, stiff against their kicks
+Ncdp ckd inb vdd vdd pmos_slvt nfin=6 $ in again, skewed one stage from inb
+Ncdn ckd inb vss vss nmos_slvt nfin=6 $ in again, skewed one stage from inb
+Cw_ckb ckb vss {cwire}
 Nsp1 stepb go vdd vdd pmos_slvt nfin=4 $ first of two stages to the step drivers
 Nsn1 stepb go vss vss nmos_slvt nfin=4 $ first of two stages to the step drivers
 Nsp2 step stepb vdd vdd pmos_slvt nfin=16 $ drives about 160 fins of nand gates
