@@ -94,7 +94,7 @@ Clock domains
 
 ``dclk`` drives an 8-bit binary counter and its Gray copy, on both edges (two counters). The reference domain samples both Gray codes through two flip-flops every cycle and adds the per-cycle increment to its window counts. An increment of 128 or more in one reference cycle is not possible below 8 GHz of ``dclk``, so the modulo-256 difference is always exact. A window count of ``W`` cycles therefore has a quantisation of one count. The dclk counters have an asynchronous reset from ``presetn`` that is released through a two-stage synchroniser on ``dclk``, so they stay reset while the ring is off.
 
-``upq`` and ``dnq`` each clock a toggle flip-flop. The reference domain synchronises both toggles through two flip-flops and reads a change as one qualified pulse of that polarity in the cycle. The pump fires at most once a reference cycle, so no pulse is lost. ``near`` and ``tp_trip`` are synchronised through two flip-flops.
+``upq`` and ``dnq`` each clock a toggle flip-flop. The reference domain synchronises both toggles through two flip-flops and reads a change as one qualified pulse of that polarity in the cycle (``up_seen``, ``down_seen``). The pump fires at most once a reference cycle, so no pulse is lost. A flag that rises in the cycle after reference edge j is seen in the cycle between edges j + 2 and j + 3, and the sequencer's registers take it on edge j + 3. ``near`` and ``tp_trip`` are synchronised through two flip-flops.
 
 The register block is in the pclk domain. A write, or a read of a reference-domain register, is passed to the reference domain by a toggle handshake and ``pready`` stays low until the reference domain answers. The reference domain decides whether a write is accepted, so a refused write leaves every register as it was. The interrupt status, interrupt enable and identity registers are local to pclk and answer in the access phase.
 
@@ -325,12 +325,14 @@ The path starts again with every new divide in use: at start and at every entry 
 
 At a divide other than an even integer, the accumulator spends exactly half of every turn at or above one output period, so ``blank`` is high in half the cycles and the FLL's mean pump charge halves. The pump current of code c is (1 + c) units, so at such a divide ``ps`` is 2c + 1, twice the current, and 15 where c is 8 or more. The pump's gain then falls short by a factor of (1 + c)/8, at most 1.9 at c = 14. An even integer divide keeps the table's code.
 
+The PFD still raises its qualified flags in a blanked cycle, because the blank turns off only the pump's legs. The pump bench (``benches/fll.py``, ``blanked_flags``) stepped the divided edge a ring period late at 3.0 GHz with the pump's enable low, and at tt two of its three blanked cycles raised a flag while each moved under 0.07 fC. Such a flag carries no charge and says nothing about the loop, so the sequencer leaves it out. ``blank`` set on reference edge k belongs to the comparison at edge k + 1, whose flag rises after that edge and is seen between edges k + 3 and k + 4 (Clock domains). The sequencer therefore delays ``blank`` by ``BLANK_DELAY`` = 3 reference cycles, and in a cycle whose delayed blank is high it counts no pulse, leaves the last polarity as it was, and holds the steady count, the quiet count and the pull-in's quiet count, which neither count nor clear. A blanked cycle is thus neither steady nor quiet. At 16 + 2^-8, whose comparisons are blanked in runs of 256, the chip model at 30beb81 showed that counting blanked cycles as quiet lets the hand-off pass on the counts alone before the pump has acted, after which the divided edge at ss stayed past the locked zone and never locked. The delay holds for a flag that rises after the reference edge of its own comparison, as the flag of a divided edge a ring period late does. The pull-in follows only a preset, which a blanking divide never enters, so the hold of its count does not act today. At an even integer divide ``blank`` stays low and the flags count exactly as before.
+
 The gain, pump and level tables hold the even divides, and a divide between them takes the entries of the nearest even divide, the higher one at an odd N (slot ⌊(N + α - 11)/2⌋). KCOUNT of the band in use is not interpolated between the integer divides' bands, and the pump code is not worked out again from a doubled target, so the codes at such a divide are those of the nearest even divide, with ``ps`` doubled as above. Only an even integer divide has a predicted level, so a change to any other divide goes to search. Every count target is (W/2)·(N + α) or (WS/2)·(N + α) rounded to the nearest count, so it is within half a count of the exact value, and at an even integer divide it is 8N or 4N exactly.
 
 Lock detection
 --------------
 
-In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse in the last ``HANDOFF_QUIET`` = 1 cycle. A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after the gm check and then ``near`` high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to have the sign that it has at the stable crossing. The transistor ring leads I by Q, so at the stable (falling) crossing of the I difference the held Q difference is negative (-0.26 V at tt), and the comparator raises ``near`` only with ``hqn`` above ``hqp``. The osc bench prints the crossing that the loop holds, from the signs of gm and K_VCO, and the Q difference there, the window bench prints the sign with which ``near`` can rise, and the crossing bench drives the window from the loaded ring's own samplers and requires ``near`` high at the stable crossing and low at the unstable one. The model takes both signs. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
+In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse in the last ``HANDOFF_QUIET`` = 1 cycle. At a blanking divide these cycles are unblanked ones (Fractional divide). A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after the gm check and then ``near`` high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to have the sign that it has at the stable crossing. The transistor ring leads I by Q, so at the stable (falling) crossing of the I difference the held Q difference is negative (-0.26 V at tt), and the comparator raises ``near`` only with ``hqn`` above ``hqp``. The osc bench prints the crossing that the loop holds, from the signs of gm and K_VCO, and the Q difference there, the window bench prints the sign with which ``near`` can rise, and the crossing bench drives the window from the loaded ring's own samplers and requires ``near`` high at the stable crossing and low at the unstable one. The model takes both signs. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
 
 gm check
 --------
@@ -592,6 +594,10 @@ Verification
      - N = 13, 15, 17 and 19 with α = 0: the code fixed at 1, ``modulus`` and ``blank`` alternating from the first step, against ``model.fraction``
    * - refused_fraction_writes
      - 11.99 and 20.01 refused by the library before any access and by the logic on the bus, and DTC_PERIOD of 1023 and 3025 likewise, each leaving the register as it was
+   * - blanked_flags
+     - 16 + 2^-8 without the model, with an up flag, a down flag or both in every blanked comparison: each flag on ``up_seen`` or ``down_seen`` three cycles after its blank, no pulse counted, steady, quiet and the last polarity unchanged by those flags, and steady held at 31 through a blanked run
+   * - unblanked_flags
+     - flags in the last and the first comparison of every blanked and unblanked run at 16 + 2^-8, and an up flag in every blanked and a down flag in every unblanked comparison at 13: every unblanked flag counted in its own cycle, whether it follows a blanked comparison or precedes one, no blanked flag counted, and the counts of every cycle as the rule gives them
    * - fraction_divide_change
      - lock at 16, a change to 16.25 and back through the library: the path at 16.25 against ``model.fraction`` at each of its starts, g of 16 and ps twice its current in acquire and settle, and at 16 again lock, the code at 1, the modulus bit and the blank low and the table's pump code. ``model/chip.py`` runs here at an integer divide, so 16.25 ends in fail
 

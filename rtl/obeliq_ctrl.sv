@@ -222,7 +222,7 @@ module obeliq_ctrl #(
     .KICK_TRIES(KICK_TRIES), .RETURN_LIMIT(RETURN_LIMIT)
   ) sequencer (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .hold_n(hold_n), .held(held),
-    .rise_step(rise_step), .fall_step(fall_step), .up_seen(up_seen), .down_seen(down_seen),
+    .rise_step(rise_step), .fall_step(fall_step), .up_seen(up_seen), .down_seen(down_seen), .blank(blank),
     .near(near_synced), .tp_trip(tp_trip_synced),
     .enable(enable), .divide_value(divide_value), .write_control(write_control),
     .control_enable(access_data[0]), .control_recal(access_data[1]), .write_divide(write_divide),

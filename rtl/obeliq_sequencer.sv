@@ -32,6 +32,7 @@ module obeliq_sequencer #(
   input  logic [7:0]        fall_step,
   input  logic              up_seen,
   input  logic              down_seen,
+  input  logic              blank,
   input  logic              near,
   input  logic              tp_trip,
 
@@ -135,6 +136,9 @@ module obeliq_sequencer #(
   localparam int STEADY_CYCLES = 16;
   localparam int QUIET_BITS = HANDOFF_QUIET > 0 ? $clog2(HANDOFF_QUIET + 1) : 1;
   localparam int NEAR_MINIMUM = 192;
+  // a blank set on one edge belongs to the next edge's comparison, whose flag the pulse
+  // catcher shows on up_seen and down_seen in the third cycle after the blank
+  localparam int BLANK_DELAY = 3;
   localparam int NEAR_BITS = $clog2(LOCK_CYCLES + 1);
 
   localparam int LONGEST_WAIT = ACQUIRE_TIMEOUT > SETTLE_TIMEOUT ? ACQUIRE_TIMEOUT : SETTLE_TIMEOUT;
@@ -164,6 +168,7 @@ module obeliq_sequencer #(
   logic [QUIET_BITS-1:0] quiet;
   logic                  last_up;
   logic                  last_down;
+  logic [BLANK_DELAY-1:0] blank_delay;
   logic                  count_ok;
   logic [11:0]           run_count1;
   logic [11:0]           run_count2;
@@ -242,6 +247,9 @@ module obeliq_sequencer #(
   logic [13:0]           long_sum;
   logic [13:0]           long_distance;
   logic [11:0]           best_distance;
+  logic                  blanked;
+  logic                  up_counted;
+  logic                  down_counted;
   logic                  polarity_change;
   logic [4:0]            steady_next;
   logic                  pulse;
@@ -279,11 +287,17 @@ module obeliq_sequencer #(
                                                          : 14'(4 * lock_target) - long_sum;
   assign best_distance = distance_to(best_count, target);
 
+  // the pfd still raises its qualified flags in a blanked comparison, so they are left out
+  // and the counts hold through that cycle
+  assign blanked = blank_delay[BLANK_DELAY-1];
+  assign up_counted = up_seen && !blanked;
+  assign down_counted = down_seen && !blanked;
+
   // flag polarity and silence
-  assign polarity_change = (up_seen && down_seen) || (up_seen && last_down) || (down_seen && last_up);
-  assign steady_next = polarity_change ? 5'd0 : (steady == 5'd31 ? steady : steady + 5'd1);
-  assign pulse = up_seen || down_seen;
-  assign quiet_next = pulse ? '0 : (quiet == '1 ? quiet : quiet + 1'b1);
+  assign polarity_change = (up_counted && down_counted) || (up_counted && last_down) || (down_counted && last_up);
+  assign steady_next = polarity_change ? 5'd0 : (steady == 5'd31 || blanked ? steady : steady + 5'd1);
+  assign pulse = up_counted || down_counted;
+  assign quiet_next = pulse ? '0 : (quiet == '1 || blanked ? quiet : quiet + 1'b1);
   assign handoff = steady_next >= 5'(STEADY_CYCLES) && quiet_next >= QUIET_BITS'(HANDOFF_QUIET);
   assign near_total_next = near_total + {8'b0, near};
 
@@ -763,6 +777,7 @@ module obeliq_sequencer #(
       quiet <= '0;
       last_up <= 1'b0;
       last_down <= 1'b0;
+      blank_delay <= '0;
       count_ok <= 1'b0;
       run_count1 <= '0;
       run_count2 <= '0;
@@ -790,6 +805,7 @@ module obeliq_sequencer #(
       level_count <= level_count_next;
       measure_index <= measure_index_next;
       count_ok <= count_ok_next;
+      blank_delay <= {blank_delay[BLANK_DELAY-2:0], blank};
 
       // the level of a divide's first window is held while the next band is picked
       if (enter_preset_now) pl <= level_codes[4*divide_slot +: 4];
@@ -811,7 +827,7 @@ module obeliq_sequencer #(
       // the pull-in's first pulses reach up_seen and down_seen through the synchroniser, so
       // quiet cycles count only from PULL_WAIT cycles after the release
       if (!pull || pulse || released < HOLD_BITS'(PULL_WAIT)) pull_quiet <= '0;
-      else if (pull_quiet != PULL_BITS'(PULL_QUIET)) pull_quiet <= pull_quiet + 1'b1;
+      else if (!blanked && pull_quiet != PULL_BITS'(PULL_QUIET)) pull_quiet <= pull_quiet + 1'b1;
       boost_en <= state_next == ACQUIRE && rstn
                   && (boost_en || released >= HOLD_BITS'(BOOST_HOLD - 1) || (pull && hold_end));
       pull <= pull_next;
@@ -840,9 +856,9 @@ module obeliq_sequencer #(
       end else begin
         steady <= steady_next;
         quiet <= quiet_next;
-        if (up_seen || down_seen) begin
-          last_up <= up_seen;
-          last_down <= down_seen;
+        if (pulse) begin
+          last_up <= up_counted;
+          last_down <= down_counted;
         end
         near_run <= near ? (near_run == '1 ? near_run : near_run + 1'b1) : '0;
         block_timer <= block_timer + 8'd1;

@@ -1134,3 +1134,165 @@ async def fraction_divide_change(dut):
                   f"ps {harness.outputs.ps} at 16, not the table's {table_pump_code(pumps, 16)}")
     record.stop()
     harness.conclude()
+
+
+# pump flags of blanked comparisons
+# a blank set on edge k belongs to the comparison at edge k + 1, whose flag lands in the cycle after that edge
+# and is seen two edges later through the toggle's synchroniser, so it reaches the counts on edge k + 4
+SEEN_ROWS = 3
+COUNTED_ROWS = 4
+FLAG_RUN = 900
+STEADY_TOP = 31
+QUIET_TOP = (1 << SEQUENCER["HANDOFF_QUIET"].bit_length()) - 1
+UP_REQUEST = 1 << 2
+DOWN_REQUEST = 1 << 3
+
+
+class FlagDriver:
+    """At every falling reference edge, blank, the sequencer's flags and counts, and a request for the pump flags
+    of the comparison that the blank of the row before belongs to; choose(k, blanks) gives (up, down) of row k's
+    comparison, with blanks known up to row k + 1."""
+
+    def __init__(self, dut, choose):
+        self.dut = dut
+        self.sequencer = dut.ctrl.sequencer
+        self.running = dut.ctrl.fraction_running
+        self.choose = choose
+        self.blanks = []
+        self.rows = []
+        self.flags = {}
+        self.first = None
+        self._task = cocotb.start_soon(self._drive())
+
+    async def _drive(self):
+        dut, sequencer = self.dut, self.sequencer
+        while True:
+            await FallingEdge(dut.tick)
+            self.blanks.append(bool(int(dut.blank.value)))
+            self.rows.append(tuple(int(handle.value) for handle in (
+                sequencer.steady, sequencer.quiet, sequencer.last_up, sequencer.last_down, sequencer.up_seen,
+                sequencer.down_seen, sequencer.pulse, self.running)))
+            row = len(self.blanks) - 1
+            if self.first is None and int(self.running.value):
+                self.first = row
+            up = down = False
+            if self.first is not None and row - 1 >= self.first:
+                up, down = self.choose(row - 1, self.blanks)
+                if up or down:
+                    self.flags[row - 1] = (up, down)
+            dut.analog.value = UP_REQUEST * int(up) | DOWN_REQUEST * int(down)
+
+    def stop(self):
+        self._task.cancel()
+        self.dut.analog.value = 0
+
+    async def run(self, rows):
+        while self.first is None or len(self.rows) < self.first + rows:
+            await FallingEdge(self.dut.tick)
+        self.stop()
+
+
+async def drive_flags(dut, value, choose):
+    harness, firmware = await fraction_bench(dut)
+    await store_divide(harness, firmware, value, PERIOD_RESET)
+    driver = FlagDriver(dut, choose)
+    await harness.write(CTRL, EN)
+    await driver.run(FLAG_RUN)
+    harness.check(all(row[7] for row in driver.rows[driver.first:]), "the fraction path restarted during the run")
+    return harness, driver
+
+
+def expected_counts(driver):
+    """The counts of every row from the flags driven and the blanks, flags of a blanked comparison left out;
+    a row that the rule does not reach keeps the recorded value."""
+    rows = driver.rows
+    expected = {}
+    for k in range(driver.first, len(rows) - COUNTED_ROWS):
+        steady, quiet, last_up, last_down = expected.get(k + COUNTED_ROWS - 1, rows[k + COUNTED_ROWS - 1][:4])
+        up, down = driver.flags.get(k, (False, False))
+        if not driver.blanks[k]:
+            change = (up and down) or (up and last_down) or (down and last_up)
+            steady = 0 if change else min(steady + 1, STEADY_TOP)
+            quiet = 0 if up or down else min(quiet + 1, QUIET_TOP)
+            if up or down:
+                last_up, last_down = int(up), int(down)
+        expected[k + COUNTED_ROWS] = (steady, quiet, int(last_up), int(last_down))
+    return expected
+
+
+def check_flags(harness, driver, label):
+    rows = driver.rows
+    last = len(rows) - COUNTED_ROWS
+    span = range(driver.first + SEEN_ROWS, last + SEEN_ROWS)
+    seen = {row for row in span if rows[row][4] or rows[row][5]}
+    wanted = {k + SEEN_ROWS for k in driver.flags if k < last}
+    harness.check(seen == wanted, f"{label}: flags seen at rows {sorted(seen)[:8]}, not {sorted(wanted)[:8]}")
+    counted = {row for row in span if rows[row][6]}
+    wanted = {k + SEEN_ROWS for k in driver.flags if k < last and not driver.blanks[k]}
+    harness.check(counted == wanted, f"{label}: pulses counted at rows {sorted(counted)[:8]}, "
+                                     f"not {sorted(wanted)[:8]}")
+    expected = expected_counts(driver)
+    wrong = [row for row, counts in expected.items() if rows[row][:4] != counts]
+    if wrong:
+        harness.fail(f"{label}: {len(wrong)} rows with counts off the rule, first at row {wrong[0]}: (steady, "
+                     f"quiet, last_up, last_down) {rows[wrong[0]][:4]}, expected {expected[wrong[0]]}")
+    return counted
+
+
+@cocotb.test
+async def blanked_flags(dut):
+    """At 16 + 2^-8 the pump is blanked in runs of 256 comparisons, and every blanked comparison gets an up flag,
+    a down flag or both: no pulse is counted, and steady, quiet and the last polarity hold in those cycles."""
+    pattern = ((True, False), (False, True), (True, True))
+    harness, driver = await drive_flags(dut, 16 + 2 ** -8,
+                                        lambda k, blanks: pattern[k % 3] if blanks[k] else (False, False))
+    blanked = sum(driver.blanks[driver.first:-1])
+    harness.check(len(driver.flags) == blanked and 400 < blanked < 600,
+                  f"{len(driver.flags)} flags driven in {blanked} blanked comparisons")
+    counted = check_flags(harness, driver, "16 + 2^-8")
+    harness.check(not counted, f"{len(counted)} pulses counted from blanked comparisons")
+    for k in driver.flags:
+        if k + COUNTED_ROWS < len(driver.rows):
+            before, after = driver.rows[k + COUNTED_ROWS - 1][:4], driver.rows[k + COUNTED_ROWS][:4]
+            if not harness.check(before == after, f"counts {before} moved to {after} by the flag of blanked "
+                                                  f"comparison {k}"):
+                break
+    steady = [row[0] for row in driver.rows[driver.first:]]
+    harness.check(max(steady) == STEADY_TOP and steady[-1] == STEADY_TOP,
+                  f"steady peaks at {max(steady)} and ends at {steady[-1]}, not held at {STEADY_TOP}")
+    harness.check({row[2:4] for row in driver.rows} == {(0, 0)}, "a blanked flag set the last polarity")
+    harness.conclude()
+
+
+def edge_flags(k, blanks):
+    """The last and first comparison of every run of blanked or unblanked ones, up and down in turn."""
+    if k < 1 or k + 1 >= len(blanks) or (blanks[k] == blanks[k - 1] and blanks[k] == blanks[k + 1]):
+        return False, False
+    return (True, False) if blanks[k] != blanks[k + 1] else (False, True)
+
+
+def alternate_flags(k, blanks):
+    """An up flag in every blanked comparison and a down flag in every other."""
+    return (True, False) if blanks[k] else (False, True)
+
+
+@cocotb.test
+@cocotb.parametrize(case=[cocotb.Param((16 + 2 ** -8, edge_flags), "runs_of_256"),
+                          cocotb.Param((13, alternate_flags), "odd_divide")])
+async def unblanked_flags(dut, case):
+    """Flags on both sides of each change of blank, an unblanked comparison after a blanked one and before one:
+    every flag of an unblanked comparison is counted, in its own cycle, and no other."""
+    value, choose = case
+    harness, driver = await drive_flags(dut, value, choose)
+    counted = check_flags(harness, driver, f"N + alpha = {value!r}")
+    unblanked = [k for k in driver.flags if not driver.blanks[k] and k < len(driver.rows) - COUNTED_ROWS]
+    after = [k for k in unblanked if driver.blanks[k - 1]]
+    before = [k for k in unblanked if k + 1 < len(driver.blanks) and driver.blanks[k + 1]]
+    harness.check(len(after) >= 2 and len(before) >= 2,
+                  f"{len(after)} flagged comparisons after a blanked one and {len(before)} before one")
+    harness.check(len(counted) == len(unblanked), f"{len(counted)} pulses counted of {len(unblanked)} unblanked flags")
+    if choose is alternate_flags:
+        harness.check({row[2:4] for row in driver.rows[driver.first + 2 * COUNTED_ROWS:]} == {(0, 1)},
+                      "a blanked up flag set the last polarity")
+    cocotb.log.info(f"N + alpha = {value!r}: {len(driver.flags)} flags, {len(counted)} counted")
+    harness.conclude()
