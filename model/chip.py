@@ -10,7 +10,8 @@ At a fractional divide the logic gives the divide word, the DTC code, the
 counter's modulus and the blanking of the pump every cycle (model.fraction).
 The DTC delays the edge into the sampler, the pulser and the PFD, so the
 sampler sees the ring against an ideal N + alpha ring at the delayed edge, and
-the divided edge counts 2 M or 2 (M + 1) ring cycles.
+the divided edge counts 2 M or 2 (M + 1) ring cycles. The blank stops both
+pump legs, while the PFD still raises its flag, as the pump bench shows.
 """
 
 from bisect import bisect_left
@@ -317,12 +318,12 @@ class Chip:
         up = down = False
         width = 0.0
         lag = fold_lag(state.lag_s - delay, self.t_ref) if fractional else self.pfd_lag()
-        if state.divider_running and not controls.blank:
+        if state.divider_running:
             zone = loop.dead_zone_locked_s if controls.dz_sel else loop.dead_zone_acquire_s
             excess = abs(lag) - zone
             if excess >= loop.min_pulse_s:
                 up, down = lag > 0, lag < 0
-                width = min(excess, self.t_ref / 2) if controls.fll_en else 0.0
+                width = min(excess, self.t_ref / 2) if controls.fll_en and not controls.blank else 0.0
         direction = 1.0 if up else -1.0
         icp = params.pump(controls.ps)
         i_cp = direction * icp
@@ -422,15 +423,28 @@ def from_figures(figures):
 # the sequencer's parameters in rtl/ that the fractional runs follow
 ACQUIRE_TIMEOUT = 500
 PRESET_SETTLE = 36
+SEARCH_HOLD = 10
+BAND_GAP = 3
 BOOST_HOLD = 24
-PULL_WAIT = 4
-PULL_QUIET = 4
 HANDOFF_QUIET = 1
 LOCK_CYCLES = 256
 SETTLE_TIMEOUT = 512
 STEADY_CYCLES = 16
 WINDOW_CYCLES = 16
+SHORT_WINDOW_CYCLES = 8
 WINDOWS = 4
+# both counts saturate: quiet at the top of HANDOFF_QUIET's width, steady at 31
+QUIET_TOP = (1 << HANDOFF_QUIET.bit_length()) - 1
+STEADY_TOP = 31
+# the fraction path's first step leaves its pipeline this many cycles after the path starts
+PATH_CYCLES = 23
+# the pulse catcher shows the flag of a comparison to the counts that set the controls this many
+# comparisons on, and the sequencer delays the blank to match
+FLAG_LATENCY = 3
+SCAN_DIVIDE = 20
+# the chooser takes its start and target in two cycles, reads the usable bands one a cycle and
+# gives its result a cycle later
+CHOOSE_CYCLES = 4
 
 
 def fraction_controls(path):
@@ -447,86 +461,127 @@ def fraction_controls(path):
         code, lag = cycle.code, cycle.lag
 
 
+def blanking_divide(divide):
+    """True for every divide other than an even integer, whose pump the logic blanks in half the cycles."""
+    n, alpha = split_word(divide_word(divide))
+    return bool(alpha) or n % 2 == 1
+
+
+def usable_top(params):
+    """Highest usable band of the calibration: the first whose short count at vmid exceeds N = 20's target."""
+    limit = SHORT_WINDOW_CYCLES / 2 * SCAN_DIVIDE
+    for band in range(params.bands):
+        if params.frequency(band, params.vmid_v)[0] / 2 * SHORT_WINDOW_CYCLES * params.loop.t_ref > limit:
+            return band
+    return params.bands - 1
+
+
+def search_cycles(params, band, divide):
+    """Cycles from the entry to search to the entry to acquire, when the search ends in band.
+
+    The fresh window waits PRESET_SETTLE cycles, the chooser reads the bands up to the highest usable one,
+    and the chosen band's window is followed by its neighbour's unless the count points past the table's end.
+    """
+    top = usable_top(params)
+    count = params.frequency(band, params.vmid_v)[0] / 2 * SHORT_WINDOW_CYCLES * params.loop.t_ref
+    alone = (count < SHORT_WINDOW_CYCLES / 2 * divide and band == top) or (count >= SHORT_WINDOW_CYCLES / 2 * divide
+                                                                          and band == 0)
+    windows = 1 if alone else 2
+    return PRESET_SETTLE + SHORT_WINDOW_CYCLES + CHOOSE_CYCLES + top + windows * (BAND_GAP + SHORT_WINDOW_CYCLES)
+
+
+def flag_counts(steady, quiet, last, up, down, blanked):
+    """The steady and quiet counts and the last polarity (up, down) after the flags of one comparison;
+    the flags of a blanked comparison are left out and the counts hold."""
+    if blanked:
+        return steady, quiet, last
+    change = (up and down) or (up and last[1]) or (down and last[0])
+    steady = 0 if change else min(steady + 1, STEADY_TOP)
+    quiet = 0 if up or down else min(quiet + 1, QUIET_TOP)
+    return steady, quiet, (up, down) if up or down else last
+
+
 @dataclass
 class FractionalRun:
-    """Hand-off and lock of one fractional divide; cycles count from the counter's release."""
+    """Hand-off and lock of one fractional divide; cycles count from the entry to acquire."""
 
     divide: float
     handoff: int = None  # None: no hand-off inside ACQUIRE_TIMEOUT
     lock: int = None  # near held for LOCK_CYCLES after the hand-off
-    acquire_pulses: int = 0  # qualified pulses up to the hand-off
-    settle_pulses: int = 0  # qualified pulses from the hand-off to the lock flag
-    qualified: int = 0  # qualified pulses over the locked span
+    acquire_pulses: int = 0  # pump pulses up to the hand-off
+    settle_pulses: int = 0  # pump pulses from the hand-off to the lock flag
+    qualified: int = 0  # pump pulses over the locked span
+    blanked_flags: int = 0  # flags of blanked comparisons up to the lock flag, which the logic leaves out
     locked_cycles: int = 0
     worst_lag_s: float = 0.0  # largest PFD lag of an unblanked locked cycle
     error_rms_s: float = 0.0  # the ring's time error about its mean over the locked span
 
 
-def fractional_run(params, divide, gain, band, gain_code, pump_code, level_code, locked_cycles=25000, seed=1,
-                   blanking=True, blanked_quiet=True):
-    """Preset, acquire and lock at N + alpha, the logic's sequence written out per cycle.
+def fractional_run(params, divide, gain, band, gain_code, pump_code, locked_cycles=25000, seed=1, blanking=True):
+    """Search, acquire and lock at a divide other than an even integer, the logic's sequence written out per cycle.
 
-    The hand-off follows the sequencer: every window of WINDOW_CYCLES cycles
-    counts dclk's rising edges, and the hand-off needs the last window and the
-    sum of the last WINDOWS within one count of (N + alpha) f_ref times their
-    span, STEADY_CYCLES cycles without a change of flag polarity and
-    HANDOFF_QUIET cycles without a pulse. The gm check's kicks in settle are
-    left out. The lock flag rises once near has held for LOCK_CYCLES cycles,
-    and the qualified pulses are counted over locked_cycles cycles from there.
-    Without blanking the pump sees the lag of every cycle. Without
-    blanked_quiet the steady and quiet counts hold through blanked cycles.
+    Such a divide has no predicted level, so the sequencer searches from vmid: the preset holds vctrl and C1
+    at vmid, the counter is released after SEARCH_HOLD cycles, and the fraction path starts with the search.
+    The ring runs in band through the whole search. Acquire starts with the pump and the boost on. The
+    hand-off follows the sequencer: every window of WINDOW_CYCLES cycles counts dclk's rising edges, and the
+    hand-off needs the last window and the sum of the last WINDOWS within one count of (N + alpha) f_ref
+    times their span, STEADY_CYCLES cycles without a change of flag polarity and HANDOFF_QUIET cycles
+    without a pulse. A flag reaches these counts FLAG_LATENCY comparisons late, and the flag of a blanked
+    comparison is left out, so that both counts hold through its cycle. The gm check's kicks in settle are
+    left out. The lock flag rises once near has held for LOCK_CYCLES cycles, and the pump pulses are
+    counted over locked_cycles cycles from there. Without blanking the pump sees the lag of every cycle.
     """
     if locked_cycles < 1:
         raise ValueError("locked_cycles must be at least 1")
     word = divide_word(divide)
     n, _ = split_word(word)
     divide = divide_value(word)
+    if not blanking_divide(divide):
+        raise ValueError(f"{divide} is an even integer divide, which the logic presets without blanking")
     chip = Chip(params, n=2 * (n // 2), seed=seed)
-    base = Controls(band=band, m=n // 2, g=gain_code, pl=level_code, ps=pump_code, vco_en=True, word=word,
-                    code=CODE_OFFSET)
+    base = Controls(band=band, m=n // 2, g=gain_code, pl=LEVEL_MID, ps=pump_code, vco_en=True, word=word)
     run = FractionalRun(divide=divide)
+    path = fraction_controls(FractionPath(word, gain))
+    started = 0
 
-    # preset
-    chip.state.v_ctrl = chip.state.v_c1 = params.level(level_code)
-    controls = replace(base, preset=True)
-    for _ in range(PRESET_SETTLE):
-        chip.step(controls)
+    def fraction(controls):
+        nonlocal started
+        started += 1
+        if started > PATH_CYCLES:
+            controls.m, controls.code, controls.blank = next(path)
+            controls.blank = controls.blank and blanking
+        return controls
+
+    # search
+    chip.state.v_ctrl = chip.state.v_c1 = params.level(LEVEL_MID)
+    flags = []
+    released = 0
+    for timer in range(search_cycles(params, band, divide)):
+        controls = fraction(replace(base, preset=True, rstn=timer >= SEARCH_HOLD))
+        observation = chip.step(controls)
+        flags.append((observation.up, observation.down, controls.blank))
+        released = min(released + 1, BOOST_HOLD) if controls.rstn else 0
+    if released < BOOST_HOLD:
+        raise ValueError("the search ends before the boost's hold has passed")
 
     # acquire
-    cycles = fraction_controls(FractionPath(word, gain))
     target = WINDOW_CYCLES * divide / 2
     turns = 0.0
     counts = []
     window_start = 0
-    count_ok = boost = False
-    pull = True
-    pull_quiet = steady = quiet = 0
+    count_ok = False
+    steady = quiet = 0
     last = (False, False)
     for timer in range(ACQUIRE_TIMEOUT):
-        controls = replace(base, rstn=True, fll_en=True, preset=pull, pull=pull, boost_en=boost)
-        controls.m, controls.code, controls.blank = next(cycles)
-        controls.blank = controls.blank and blanking
+        controls = fraction(replace(base, rstn=True, fll_en=True, boost_en=True))
         observation = chip.step(controls)
-        up, down = observation.up, observation.down
-        pulse = up or down
-        run.acquire_pulses += int(pulse)
+        flags.append((observation.up, observation.down, controls.blank))
+        run.acquire_pulses += int((observation.up or observation.down) and not controls.blank)
+        run.blanked_flags += int((observation.up or observation.down) and controls.blank)
         turns += observation.turns
 
         # flag polarity and silence
-        # a blanked cycle shows no pulse whatever the lag, and without blanked_quiet it counts for neither
-        change = (up and down) or (up and last[1]) or (down and last[0])
-        counted = blanked_quiet or not controls.blank
-        steady = 0 if change else steady + counted
-        quiet = 0 if pulse else quiet + counted
-        if pulse:
-            last = (up, down)
-
-        # pull-in hold and boost
-        released = timer
-        hold_end = released >= BOOST_HOLD - 1 or (pull_quiet == PULL_QUIET and pulse)
-        pull_quiet = 0 if not pull or pulse or released < PULL_WAIT else min(pull_quiet + 1, PULL_QUIET)
-        boost = boost or released >= BOOST_HOLD - 1 or (pull and hold_end)
-        pull = pull and not hold_end
+        steady, quiet, last = flag_counts(steady, quiet, last, *flags[-1 - FLAG_LATENCY])
 
         # counts
         if (timer + 1) % WINDOW_CYCLES == 0:
@@ -544,16 +599,16 @@ def fractional_run(params, divide, gain, band, gain_code, pump_code, level_code,
     # settle and lock
     near_run = 0
     total = squares = 0.0
-    controls = replace(base, rstn=True, fll_en=True, dz_sel=True, ss_en=True)
     cycle = run.handoff
     while run.locked_cycles < locked_cycles:
-        controls.m, controls.code, controls.blank = next(cycles)
-        controls.blank = controls.blank and blanking
+        controls = fraction(replace(base, rstn=True, fll_en=True, dz_sel=True, ss_en=True))
         observation = chip.step(controls)
         cycle += 1
-        pulse = observation.up or observation.down
+        flag = observation.up or observation.down
+        pulse = flag and not controls.blank
         if run.lock is None:
             run.settle_pulses += int(pulse)
+            run.blanked_flags += int(flag and controls.blank)
             near_run = near_run + 1 if observation.near else 0
             if near_run >= LOCK_CYCLES:
                 run.lock = cycle

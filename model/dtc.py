@@ -16,7 +16,7 @@ import numpy as np
 
 from model import chip as chip_model
 from model import gain, linear, noise
-from model.fraction import FractionPath, divide_value, divide_word
+from model.fraction import FRACTION_BITS, FractionPath, divide_value, divide_word, split_word
 from model.params import DIVIDES, nominal
 
 
@@ -166,8 +166,6 @@ def transfer_at(params, offset_hz):
 # the logic's codes at N + alpha
 FLL_DIVIDES = tuple(range(13, 20))
 FLL_FRACTIONS = (2 ** -8, 1 / 4, 1 / 2, 1 - 2 ** -8)
-# the pump is blanked in about half the cycles, and the pump scale makes up that gain
-BLANKED_SHARE = 0.5
 
 
 def counted(chip):
@@ -176,48 +174,44 @@ def counted(chip):
     return {divide: (band, gain.kcount(chip, band)) for divide, band in bands.items()}, gain.tp_count(chip)
 
 
-def band_kcount(band, counts):
-    """KCOUNT of a band, interpolated over the band number from the integer divides' bands."""
-    known = sorted({band_: kcount for band_, kcount in counts.values()}.items())
-    if len(known) < 2:
-        raise ValueError("KCOUNT needs two or more counted bands")
-    numbers, values = zip(*known)
-    if band in numbers:
-        return float(values[numbers.index(band)])
-    # past the counted bands the end pair's slope holds
-    index = min(max(int(np.searchsorted(numbers, band)), 1), len(numbers) - 1)
-    slope = (values[index] - values[index - 1]) / (numbers[index] - numbers[index - 1])
-    return float(values[index - 1] + slope * (band - numbers[index - 1]))
+def table_divide(divide):
+    """The even divide whose table entries the logic takes at N + alpha: the nearest, the higher one at an odd N."""
+    n, alpha = split_word(divide_word(divide))
+    return 12 + 2 * (((n << FRACTION_BITS | alpha) - (11 << FRACTION_BITS)) >> (FRACTION_BITS + 1))
+
+
+def blanked_pump_code(code):
+    """The pump code at a blanking divide, twice the current of the table's code and at most full scale."""
+    return min(2 * code + 1, chip_model.PUMP_CODES - 1)
 
 
 def setting(chip, divide, counts, tp_count, targets=None, pump_targets=None):
     """Band, gain code, pump scale and preset level code of the logic at N + alpha.
 
-    The band is the one whose middle lies nearest the target. Its KCOUNT is
-    interpolated between the integer divides' bands and the gain and pump
-    targets between the neighbouring integer divides. The preset level comes
-    from the band's count at the middle level and that KCOUNT.
+    The gain and pump codes are those of the nearest even divide's KCOUNT and targets. An even integer divide
+    takes its own band and the level predicted from the band's counts. Every other divide searches from vmid
+    for the band whose middle lies nearest the target, has no level (None) and doubles the pump's current.
     """
     if not min(DIVIDES) <= divide <= max(DIVIDES):
         raise ValueError(f"divide {divide!r} lies outside {min(DIVIDES)} to {max(DIVIDES)}")
     targets = gain.rtl_targets() if targets is None else targets
     pump_targets = gain.rtl_targets(kind="PUMP") if pump_targets is None else pump_targets
-    band = gain.band_for(chip, divide)
-    kcount = band_kcount(band, counts)
-    target = float(np.interp(divide, DIVIDES, [targets[n] for n in DIVIDES]))
-    pump_target = float(np.interp(divide, DIVIDES, [pump_targets[n] for n in DIVIDES])) / (1 - BLANKED_SHARE)
+    even = table_divide(divide)
+    band, kcount = counts[even]
+    gain_code = gain.code(kcount, tp_count, targets[even])
+    pump_code = gain.pump_code(kcount, pump_targets[even])
+    if chip_model.blanking_divide(divide):
+        return {"band": gain.band_for(chip, divide), "kcount": kcount, "gain_code": gain_code,
+                "pump_code": blanked_pump_code(pump_code), "level_code": None}
     middle = gain.WK * chip.frequency(band, chip.level(chip_model.LEVEL_MID))[0] / chip.loop.f_ref_hz
     span = chip_model.LEVEL_HIGH - chip_model.LEVEL_LOW
     low = middle - kcount * (chip_model.LEVEL_MID - chip_model.LEVEL_LOW) / span
-    level = gain.predicted_code(low, low + kcount, divide)
-    if level is None:
-        raise ValueError(f"no preset level of band {band} reaches N + alpha = {divide}")
-    return {"band": band, "kcount": kcount, "gain_code": gain.code(kcount, tp_count, target),
-            "pump_code": gain.pump_code(kcount, pump_target), "level_code": level}
+    return {"band": band, "kcount": kcount, "gain_code": gain_code, "pump_code": pump_code,
+            "level_code": gain.predicted_code(low, low + kcount, divide)}
 
 
 def fll_cases(chip, gain_value, counts, tp_count, divides=FLL_DIVIDES, fractions=FLL_FRACTIONS,
-              locked_cycles=25000, targets=None, pump_targets=None, blanked_quiet=True):
+              locked_cycles=25000, targets=None, pump_targets=None):
     """model.chip.fractional_run at every N + alpha of the cases, keyed by N + alpha."""
     runs = {}
     for n in divides:
@@ -225,8 +219,7 @@ def fll_cases(chip, gain_value, counts, tp_count, divides=FLL_DIVIDES, fractions
             divide = divide_value(divide_word(n + alpha))
             codes = setting(chip, divide, counts, tp_count, targets, pump_targets)
             runs[divide] = chip_model.fractional_run(chip, divide, gain_value, codes["band"], codes["gain_code"],
-                                                     codes["pump_code"], codes["level_code"], locked_cycles,
-                                                     blanked_quiet=blanked_quiet)
+                                                     codes["pump_code"], locked_cycles)
     return runs
 
 
@@ -368,7 +361,7 @@ def design_lines(dtc, bandwidths_mhz=(7.9, 12.0), outputs_hz=(3.0e9, 4.0e9, 5.0e
 
 
 def fractional_figures(chip, counts, tp_count, locked_cycles=25000, report=print, fll_divides=FLL_DIVIDES,
-                       spur_divides=SPUR_DIVIDES, spur_fractions=SPUR_FRACTIONS, blanked_quiet=True):
+                       spur_divides=SPUR_DIVIDES, spur_fractions=SPUR_FRACTIONS):
     """The fractional mode's figures of a corner whose chip holds the DTC's delay table.
 
     The report lines carry no figures of the name = value form.
@@ -378,13 +371,13 @@ def fractional_figures(chip, counts, tp_count, locked_cycles=25000, report=print
     off = round(exact * (1 + GAIN_OFF))
     report(f"fractional: G {exact} from the DTC table, {off} for a gain error of {GAIN_OFF:.1%}")
 
-    runs = fll_cases(chip, exact, counts, tp_count, fll_divides, locked_cycles=locked_cycles,
-                     blanked_quiet=blanked_quiet)
+    runs = fll_cases(chip, exact, counts, tp_count, fll_divides, locked_cycles=locked_cycles)
     for divide, run in runs.items():
         codes = setting(chip, divide, counts, tp_count)
         report(f"fractional {divide:.6f}: band {codes['band']}, gain code {codes['gain_code']}, pump scale "
-               f"{codes['pump_code']}, level code {codes['level_code']}, hand-off at {run.handoff} cycles after "
+               f"{codes['pump_code']}, search from vmid, hand-off at {run.handoff} cycles of acquire after "
                f"{run.acquire_pulses} pulses, lock flag at {run.lock}, {run.settle_pulses} pulses in settle, "
+               f"{run.blanked_flags} flags of blanked comparisons left out, "
                f"{run.qualified} qualified pulses over {run.locked_cycles} locked cycles, largest unblanked lag "
                f"{run.worst_lag_s * 1e12:.0f} ps against a locked zone of "
                f"{chip.loop.dead_zone_locked_s * 1e12:.0f} ps, "
@@ -425,8 +418,6 @@ def main(arguments=None):
     parser.add_argument("--figures", help="JSON of one corner's chip figures")
     parser.add_argument("--process", choices=sorted(FIRST_CUT), help="the DTC's first cut at this process")
     parser.add_argument("--locked-cycles", type=int, default=25000)
-    parser.add_argument("--hold-when-blanked", action="store_true",
-                        help="the hand-off's steady and quiet counts hold through blanked cycles")
     options = parser.parse_args(arguments)
     if options.figures:
         if not options.process:
@@ -434,8 +425,7 @@ def main(arguments=None):
         with open(options.figures) as handle:
             chip = chip_model.from_figures(json.load(handle))
         chip = replace(chip, dtc_delay_s=delay_table(first_cut(options.process)))
-        figures = fractional_figures(chip, *counted(chip), locked_cycles=options.locked_cycles,
-                                     blanked_quiet=not options.hold_when_blanked)
+        figures = fractional_figures(chip, *counted(chip), locked_cycles=options.locked_cycles)
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
         return 0

@@ -8,8 +8,9 @@ import pytest
 
 from model import chip as chip_model
 from model import dtc
-from model.chip import (ACQUIRE_TIMEOUT, LEVEL_HIGH, LEVEL_LOW, LEVEL_MID, LOCK_CYCLES, STEADY_CYCLES, WINDOW_CYCLES,
-                        WINDOWS, Chip, ChipParams, Controls, fraction_controls, fractional_run, from_figures)
+from model.chip import (ACQUIRE_TIMEOUT, LEVEL_HIGH, LEVEL_LOW, LEVEL_MID, LOCK_CYCLES, PATH_CYCLES, QUIET_TOP,
+                        STEADY_CYCLES, STEADY_TOP, WINDOW_CYCLES, WINDOWS, Chip, ChipParams, Controls, flag_counts,
+                        fraction_controls, fractional_run, from_figures, search_cycles, usable_top)
 from model.fraction import FractionPath, divide_word
 from model.params import nominal
 
@@ -365,13 +366,14 @@ def test_the_pfd_sees_the_divided_edge_against_the_delayed_edge(code, up):
     assert observation.pfd_lag_s == pytest.approx(300e-12 - code * LSB_S)
 
 
-def test_blanking_takes_both_pump_legs_and_their_flags():
+def test_blanking_takes_both_pump_legs_and_leaves_their_flags():
+    # the pump bench's pfd still raises its qualified flags in a blanked cycle
     for lag in (300e-12, -300e-12):
         chip = fractional_chip(16.25)
         v_c1 = chip.state.v_c1
         chip.state.lag_s = lag
         observation = chip.step(running(m=8, fll_en=True, boost_en=True, word=divide_word(16.25), blank=True))
-        assert not observation.up and not observation.down
+        assert (observation.up, observation.down) == (lag > 0, lag < 0)
         assert abs(chip.state.v_c1 - v_c1) < 1e-9
 
 
@@ -426,13 +428,17 @@ def typical(process="tt"):
     return replace(chip, dtc_delay_s=dtc.delay_table(dtc.first_cut(process)))
 
 
+def fractional_case(process, divide, locked_cycles, **options):
+    chip = typical(process)
+    codes = dtc.setting(chip, divide, *dtc.counted(chip))
+    run = fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
+                         codes["pump_code"], locked_cycles=locked_cycles, **options)
+    return chip, codes, run
+
+
 @pytest.mark.parametrize("divide", [16 + 2 ** -8, 13.5])
 def test_a_fractional_divide_hands_off_and_locks_without_pulses(divide):
-    chip = typical()
-    counts, tp_count = dtc.counted(chip)
-    codes = dtc.setting(chip, divide, counts, tp_count)
-    run = fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
-                         codes["pump_code"], codes["level_code"], locked_cycles=600)
+    chip, _, run = fractional_case("tt", divide, 600)
     assert WINDOWS * WINDOW_CYCLES <= run.handoff < ACQUIRE_TIMEOUT
     assert run.handoff + LOCK_CYCLES <= run.lock
     assert run.locked_cycles == 600 and run.qualified == 0
@@ -440,49 +446,51 @@ def test_a_fractional_divide_hands_off_and_locks_without_pulses(divide):
     assert run.error_rms_s < 2e-12
 
 
-def test_blanking_takes_the_pulses_of_the_lagging_cycles():
-    # at 16 + 2^-8 the divided edge lags by a period in cycles 1 to 256, so the blanked pump is silent
-    chip = typical()
-    counts, tp_count = dtc.counted(chip)
-    divide = 16 + 2 ** -8
-    codes = dtc.setting(chip, divide, counts, tp_count)
-    runs = [fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
-                           codes["pump_code"], codes["level_code"], locked_cycles=10, blanking=blanking)
-            for blanking in (True, False)]
-    assert runs[0].acquire_pulses <= 1
-    assert runs[1].acquire_pulses >= 10
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: at ss the pump is blanked through the whole acquire at "
-                                       "16 + 2^-8, and the divided edge parks past the locked zone")
-def test_the_slow_corner_locks_at_16_and_2_to_the_minus_8():
-    chip = typical("ss")
-    counts, tp_count = dtc.counted(chip)
-    divide = 16 + 2 ** -8
-    codes = dtc.setting(chip, divide, counts, tp_count)
-    run = fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
-                         codes["pump_code"], codes["level_code"], locked_cycles=100)
-    assert run.lock is not None and run.qualified == 0
-
-
 @pytest.mark.parametrize("process", ["ss", "tt"])
-def test_counts_that_hold_through_blanked_cycles_let_the_fll_act_before_the_hand_off(process):
-    chip = typical(process)
-    counts, tp_count = dtc.counted(chip)
-    divide = 16 + 2 ** -8
-    codes = dtc.setting(chip, divide, counts, tp_count)
-    run = fractional_run(chip, divide, round(dtc.table_gain(chip.dtc_delay_s)), codes["band"], codes["gain_code"],
-                         codes["pump_code"], codes["level_code"], locked_cycles=300, blanked_quiet=False)
-    # cycles 1 to 256 are blanked, so the hand-off comes after the first unblanked one
-    assert 256 + STEADY_CYCLES < run.handoff < ACQUIRE_TIMEOUT
-    assert run.acquire_pulses > 10
+def test_the_counts_hold_through_the_blanked_run_at_16_and_2_to_the_minus_8(process):
+    # path steps 1 to 256 are blanked, and the path starts with the search, so acquire begins inside that run
+    chip, codes, run = fractional_case(process, 16 + 2 ** -8, 300)
+    last_blanked = 256 + PATH_CYCLES - search_cycles(chip, codes["band"], 16 + 2 ** -8)
+    assert 150 < last_blanked < 256
+    assert last_blanked + STEADY_CYCLES < run.handoff < ACQUIRE_TIMEOUT
+    assert run.acquire_pulses > 10 and run.blanked_flags > 10
     assert run.lock is not None and run.qualified == 0
     assert run.worst_lag_s < 0.6 * chip.loop.dead_zone_locked_s
 
 
-@pytest.mark.parametrize("change", [dict(divide=21.5), dict(divide=11.0), dict(gain=100), dict(locked_cycles=0)])
+def test_without_blanking_every_flag_counts_and_the_hand_off_comes_early():
+    chip, codes, run = fractional_case("tt", 16 + 2 ** -8, 10, blanking=False)
+    assert run.blanked_flags == 0 and run.acquire_pulses > 10
+    assert run.handoff < 256 + PATH_CYCLES - search_cycles(chip, codes["band"], 16 + 2 ** -8)
+
+
+def test_a_blanked_comparison_leaves_the_counts_and_the_polarity():
+    last = (True, False)
+    assert flag_counts(7, 1, last, False, True, True) == (7, 1, last)
+    assert flag_counts(7, 1, last, True, True, True) == (7, 1, last)
+    assert flag_counts(7, 1, last, False, True, False) == (0, 0, (False, True))
+    assert flag_counts(7, 1, last, True, False, False) == (8, 0, last)
+    assert flag_counts(7, 0, last, False, False, False) == (8, 1, last)
+    assert flag_counts(STEADY_TOP, QUIET_TOP, last, False, False, False) == (STEADY_TOP, QUIET_TOP, last)
+    assert flag_counts(3, 0, (False, False), True, True, False) == (0, 0, (True, True))
+
+
+def test_the_search_takes_its_windows_and_the_chooser():
+    chip = typical()
+    top = usable_top(chip)
+    band = dtc.setting(chip, 16 + 2 ** -8, *dtc.counted(chip))["band"]
+    assert 0 < band < top
+    # the fresh window after PRESET_SETTLE, the chooser through the usable bands, and two short windows
+    assert search_cycles(chip, band, 16 + 2 ** -8) == 36 + 8 + 4 + top + 2 * 11
+    slow = chip.scaled(0.5)
+    assert usable_top(slow) == slow.bands - 1
+    assert search_cycles(slow, slow.bands - 1, 16) == 36 + 8 + 4 + 15 + 11
+
+
+@pytest.mark.parametrize("change", [dict(divide=21.5), dict(divide=11.0), dict(divide=16.0), dict(gain=100),
+                                    dict(locked_cycles=0)])
 def test_garbled_fractional_runs_raise(change):
-    values = dict(divide=16.25, gain=1943, band=3, gain_code=2, pump_code=8, level_code=8, locked_cycles=10)
+    values = dict(divide=16.25, gain=1943, band=3, gain_code=2, pump_code=8, locked_cycles=10)
     values.update(change)
     with pytest.raises(ValueError):
         fractional_run(typical(), **values)
@@ -491,8 +499,13 @@ def test_garbled_fractional_runs_raise(change):
 def test_the_sequencer_constants_are_the_rtl_parameters():
     text = (ROOT / "rtl/obeliq_ctrl.sv").read_text() + (ROOT / "rtl/obeliq_sequencer.sv").read_text()
     found = {name: int(value) for name, value in re.findall(r"(?:parameter|localparam) int (\w+) = (\d+)", text)}
-    for name in ("ACQUIRE_TIMEOUT", "PRESET_SETTLE", "BOOST_HOLD", "PULL_WAIT", "PULL_QUIET", "HANDOFF_QUIET",
+    for name in ("ACQUIRE_TIMEOUT", "PRESET_SETTLE", "SEARCH_HOLD", "BAND_GAP", "BOOST_HOLD", "HANDOFF_QUIET",
                  "LOCK_CYCLES", "SETTLE_TIMEOUT", "STEADY_CYCLES"):
         assert found[name] == getattr(chip_model, name), name
-    assert found["W"] == WINDOW_CYCLES
+    assert found["W"] == WINDOW_CYCLES and found["WS"] == chip_model.SHORT_WINDOW_CYCLES
+    assert found["BLANK_DELAY"] == chip_model.FLAG_LATENCY
     assert "long_sum = 14'(window_sum) + 14'(run_count1) + 14'(run_count2) + 14'(run_count3)" in text
+    # the flags of a blanked comparison are left out and both counts hold
+    assert "assign up_counted = up_seen && !blanked;" in text
+    assert "assign steady_next = polarity_change ? 5'd0 : (steady == 5'd31 || blanked ? steady : steady + 5'd1);" in text
+    assert "assign quiet_next = pulse ? '0 : (quiet == '1 || blanked ? quiet : quiet + 1'b1);" in text

@@ -226,14 +226,19 @@ def test_worst_of_nothing_is_refused(pick):
 
 # codes at N + alpha
 
-def test_kcount_is_interpolated_over_the_band_number():
-    counts = {12: (1, 90.0), 14: (2, 80.0), 16: (4, 60.0), 20: (6, 50.0)}
-    assert dtc.band_kcount(2, counts) == 80.0
-    assert dtc.band_kcount(3, counts) == pytest.approx(70.0)
-    assert dtc.band_kcount(5, counts) == pytest.approx(55.0)
-    assert dtc.band_kcount(0, counts) == pytest.approx(100.0)
-    with pytest.raises(ValueError):
-        dtc.band_kcount(3, {12: (1, 90.0)})
+@pytest.mark.parametrize(("divide", "even"), [(12, 12), (12 + 2 ** -16, 12), (13 - 2 ** -16, 12), (13, 14),
+                                               (14.5, 14), (15 - 2 ** -16, 14), (15, 16), (19, 20), (20, 20)])
+def test_a_divide_takes_the_table_of_the_nearest_even_divide(divide, even):
+    # the higher even divide at an odd N, as rtl/obeliq_sequencer.sv's slot (N + alpha - 11) / 2 floors it
+    assert dtc.table_divide(divide) == even
+
+
+def test_the_pump_code_doubles_its_current_up_to_full_scale():
+    assert [dtc.blanked_pump_code(code) for code in (0, 1, 6, 7, 8, 14)] == [1, 3, 13, 15, 15, 15]
+    text = (Path(__file__).resolve().parent.parent / "rtl/obeliq_sequencer.sv").read_text()
+    assert "else if (blanking) ps <= pump_code[3] ? 4'd15 : {pump_code[2:0], 1'b1};" in text
+    assert "assign slot_in_use = 3'((in_use - 21'(11 << 16)) >> 17);" in text
+    assert "assign predicted = level_valid[divide_slot] && divide_value[16:0] == '0;" in text
 
 
 def typical_chip():
@@ -248,9 +253,23 @@ def test_the_setting_of_an_integer_divide_follows_the_gain_rules():
     band, kcount = counts[16]
     assert setting["band"] == band
     assert setting["gain_code"] == gain.code(kcount, tp_count, gain.rtl_targets()[16])
-    assert setting["pump_code"] == gain.pump_code(kcount, 2 * gain.rtl_targets(kind="PUMP")[16])
+    assert setting["pump_code"] == gain.pump_code(kcount, gain.rtl_targets(kind="PUMP")[16])
     low, high = gain.level_counts(chip, band)
     assert abs(setting["level_code"] - gain.predicted_code(low, high, 16)) <= 1
+
+
+@pytest.mark.parametrize(("divide", "even"), [(16 + 2 ** -8, 16), (15, 16), (17.75, 18), (19 + 2 ** -8, 20)])
+def test_a_blanking_divide_takes_the_even_divides_codes_and_searches(divide, even):
+    chip = typical_chip()
+    counts, tp_count = dtc.counted(chip)
+    # unequal counts at every even divide, so that a wrong slot gives other codes
+    counts = {n: (band, kcount * (1 + 0.07 * index)) for index, (n, (band, kcount)) in enumerate(counts.items())}
+    setting = dtc.setting(chip, divide, counts, tp_count)
+    kcount = counts[even][1]
+    table = gain.pump_code(kcount, gain.rtl_targets(kind="PUMP")[even])
+    assert setting["gain_code"] == gain.code(kcount, tp_count, gain.rtl_targets()[even])
+    assert setting["pump_code"] == min(2 * table + 1, 15) and setting["pump_code"] % 2 == 1
+    assert setting["band"] == gain.band_for(chip, divide) and setting["level_code"] is None
 
 
 @pytest.mark.parametrize("divide", [11.5, 20.5, float("nan")])
