@@ -41,7 +41,8 @@ GM_PERIOD = 4e-9
 GM_FIRST_EDGE = 1.5e-9
 GM_CHANGE = 3e-9
 GM_HELD = (-0.36, -0.24, -0.12, 0.0, 0.12, 0.24, 0.36)
-GM_MAX_STEP = 5e-12
+# at ff -40 C a step of 5 ps stops on the clock edge, so a stopped run is repeated with 2 ps, then with gear
+GM_STEPS = ((5e-12, False), (2e-12, False), (2e-12, True))
 
 # window runs: a coarse sweep through the whole window, then finer ones inside the step where near falls. The
 # comparators are clocked at 1 GHz as in the window bench; at 2 GHz both edges came out 2.5 mV wider at tt
@@ -105,7 +106,7 @@ def held_pair(name, plus, minus, times, values, common=COMMON_MODE):
 
 # gm's input offset
 
-def gm_deck(folder, seed, code, vout=VOUT, gear=False):
+def gm_deck(folder, seed, code, vout=VOUT, max_step=GM_STEPS[0][0], gear=False):
     definitions, names = blocks(seed)
     changes = [0.0] + [GM_FIRST_EDGE + GM_CHANGE + GM_PERIOD * index for index in range(1, len(GM_HELD))]
     stop = GM_FIRST_EDGE + GM_CHANGE + GM_PERIOD * len(GM_HELD)
@@ -120,7 +121,7 @@ xbias vmid bp bn vdd 0 bias
 xpulser clk pulse vdd 0 bp pulser
 {held_pair("held", "hp", "hn", changes, GM_HELD)}{trims}vout out 0 {vout}
 xgm hp hn pulse g0 g1 g2 out vdd 0 bn {names["gm"]}
-.tran 0.5p {stop:.4e} 0 {GM_MAX_STEP} uic
+.tran 0.5p {stop:.4e} 0 {max_step:.3g} uic
 .control
 run
 wrdata gm.txt i(vout)
@@ -172,9 +173,11 @@ def charge_zero(held, charges):
 
 def gm_offset(folder, seed, code):
     folder = Path(folder)
-    spice.run_in_turn(folder, "gm", (False, True),
-                      lambda gear: spice.run(gm_deck(folder, seed, code, gear=gear), folder, "gm"),
-                      label=lambda gear: "gear" if gear else "trap", stops=spice.stopped_on_step)
+    spice.run_in_turn(folder, "gm", GM_STEPS,
+                      lambda setting: spice.run(gm_deck(folder, seed, code, max_step=setting[0], gear=setting[1]),
+                                                folder, "gm"),
+                      label=lambda setting: f"{setting[0] * 1e12:.0f}ps_{'gear' if setting[1] else 'trap'}",
+                      stops=spice.stopped_on_step)
     time, (current,) = spice.wrdata(folder / "gm.txt")
     starts = GM_FIRST_EDGE + GM_CHANGE + GM_PERIOD * np.arange(len(GM_HELD))
     return charge_zero(GM_HELD, cycle_charges(time, current, starts, GM_PERIOD))

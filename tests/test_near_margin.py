@@ -199,3 +199,11 @@ def test_ladder_refuses_a_branch_a_missing_tap_or_a_garbled_value():
         near_margin.ladder_levels(LADDER, 1.0, divide=16)
     with pytest.raises(ValueError):
         near_margin.ladder_levels(LADDER.replace("{2k*rfactor}", "{two*rfactor}"), 1.0, divide=8)
+
+
+def test_gm_deck_takes_the_step_of_its_setting(tmp_path):
+    assert "0 5e-12 uic" in near_margin.gm_deck(tmp_path, 1, 2)
+    deck = near_margin.gm_deck(tmp_path, 1, 2, max_step=2e-12, gear=True)
+    assert "0 2e-12 uic" in deck and "method=gear" in deck
+    assert "xgm hp hn pulse g0 g1 g2 out vdd 0 bn gm_seed1" in deck
+    assert "vtrim1 trimsource1 0 {vdd}" in deck and "vtrim0 trimsource0 0 {0}" in deck
