@@ -325,7 +325,9 @@ The path starts again with every new divide in use: at start and at every entry 
 
 At a divide other than an even integer, the accumulator spends exactly half of every turn at or above one output period, so ``blank`` is high in half the cycles and the FLL's mean pump charge halves. The pump current of code c is (1 + c) units, so at such a divide ``ps`` is 2c + 1, twice the current, and 15 where c is 8 or more. The pump's gain then falls short by a factor of (1 + c)/8, at most 1.9 at c = 14. An even integer divide keeps the table's code.
 
-The PFD still raises its qualified flags in a blanked cycle, because the blank turns off only the pump's legs. The pump bench (``benches/fll.py``, ``blanked_flags``) stepped the divided edge a ring period late at 3.0 GHz with the pump's enable low, and at tt two of its three blanked cycles raised a flag while each moved under 0.07 fC. Such a flag carries no charge and says nothing about the loop, so the sequencer leaves it out. ``blank`` set on reference edge k belongs to the comparison at edge k + 1, whose flag rises after that edge and is seen between edges k + 3 and k + 4 (Clock domains). The sequencer therefore delays ``blank`` by ``BLANK_DELAY`` = 3 reference cycles, and in a cycle whose delayed blank is high it counts no pulse, leaves the last polarity as it was, and holds the steady count, the quiet count and the pull-in's quiet count, which neither count nor clear. A blanked cycle is thus neither steady nor quiet. At 16 + 2^-8, whose comparisons are blanked in runs of 256, the chip model at 30beb81 showed that counting blanked cycles as quiet lets the hand-off pass on the counts alone before the pump has acted, after which the divided edge at ss stayed past the locked zone and never locked. The delay holds for a flag that rises after the reference edge of its own comparison, as the flag of a divided edge a ring period late does. The pull-in follows only a preset, which a blanking divide never enters, so the hold of its count does not act today. At an even integer divide ``blank`` stays low and the flags count exactly as before. ``fractional_run`` in ``model/chip.py`` follows the same rules at a blanking divide: the search from vmid with the path started at its entry, the codes of the nearest even divide, and the flags of blanked comparisons left out three comparisons late.
+The PFD still raises its qualified flags in a blanked cycle, because the blank turns off only the pump's legs. The pump bench (``benches/fll.py`` at 4a20ddb, row ``blanked_flags``) stepped the divided edge a ring period late at 3.0 GHz with the pump's enable low, and at tt two of its three blanked cycles raised a flag while each moved under 0.07 fC. Such a flag carries no charge and says nothing about the loop, so the sequencer leaves it out. ``blank`` set on reference edge k belongs to the comparison at edge k + 1, whose flag rises after that edge and is seen between edges k + 3 and k + 4 (Clock domains). The sequencer therefore delays ``blank`` by ``BLANK_DELAY`` = 3 reference cycles, and in a cycle whose delayed blank is high it counts no pulse, leaves the last polarity as it was, and holds the steady count, the quiet count and the pull-in's quiet count, which neither count nor clear. A blanked cycle is thus neither steady nor quiet. At 16 + 2^-8, whose comparisons are blanked in runs of 256, the chip model at 30beb81 showed that counting blanked cycles as quiet lets the hand-off pass on the counts alone before the pump has acted, after which the divided edge at ss stayed past the locked zone and never locked. The delay holds for a flag that rises after the reference edge of its own comparison, as the flag of a divided edge a ring period late does. The pull-in follows only a preset, which a blanking divide never enters, so that hold has no effect on any divide the logic accepts. At an even integer divide ``blank`` stays low and the flags count exactly as before.
+
+``fractional_run`` in ``model/chip.py`` follows the same rules at a blanking divide: the search from vmid with the path started at its entry, the codes of the nearest even divide, and the flags of blanked comparisons left out three comparisons late. The search lasts PRESET_SETTLE + WS + 4 + U cycles, with U the highest usable band, and BAND_GAP + WS more for each of the chosen band's window and its neighbour's, 76 cycles at tt where U is 6. The fraction_divide_change case checks that length against the model.
 
 The gain, pump and level tables hold the even divides, and a divide between them takes the entries of the nearest even divide, the higher one at an odd N (slot ⌊(N + α - 11)/2⌋). KCOUNT of the band in use is not interpolated between the integer divides' bands, and the pump code is not worked out again from a doubled target, so the codes at such a divide are those of the nearest even divide, with ``ps`` doubled as above. Only an even integer divide has a predicted level, so a change to any other divide goes to search. Every count target is (W/2)·(N + α) or (WS/2)·(N + α) rounded to the nearest count, so it is within half a count of the exact value, and at an even integer divide it is 8N or 4N exactly.
 
@@ -599,7 +601,7 @@ Verification
    * - unblanked_flags
      - flags in the last and the first comparison of every blanked and unblanked run at 16 + 2^-8, and an up flag in every blanked and a down flag in every unblanked comparison at 13: every unblanked flag counted in its own cycle, whether it follows a blanked comparison or precedes one, no blanked flag counted, and the counts of every cycle as the rule gives them
    * - fraction_divide_change
-     - lock at 16, a change to 16.25 and back through the library: the path at 16.25 against ``model.fraction`` at each of its starts, g of 16 and ps twice its current in acquire and settle, and at 16 again lock, the code at 1, the modulus bit and the blank low and the table's pump code. ``model/chip.py`` runs here at an integer divide, so 16.25 ends in fail
+     - lock at 16, a change to 16.25 and back through the library: the path at 16.25 against ``model.fraction`` at each of its starts, g of 16 and ps twice its current in acquire and settle, and at 16 again lock, the code at 1, the modulus bit and the blank low and the table's pump code, and the search at 16.25 exactly as long as ``model.chip.search_cycles`` gives it. ``model/chip.py`` runs here at an integer divide, so 16.25 ends in fail
 
 At commit f88491d the runner of ``make logic`` (``python3 benches/logic/runner.py logic`` with ``OBELIQ_LOGIC_SIMULATORS=2``) gave ``failures = 0``, ``reset_unknowns = 0`` and ``listed_misses = 0`` over 70 cases, ``benches/svmodel.py`` gave ``svmodel_misses = 0`` and ``benches/logic/synth.py`` 11811 cells, against 11752 at dc59434 before the flag masking and 8830 at 886b5d0 before the fractional path. The fraction_sequence cases gave codes of 0 to 254 at 12 + 2^-16 with G = 3024, 0 to 133 at 16 + 2^-8, 0 to 55 at 19 + 1/3 with G = 1024, 0 to 80 at 13.5 and 0 to 107 at 20 - 2^-16, each with half its cycles blanked. Cold start and relock at a divide other than an even integer, closed around the model, are not run by this bench.
 

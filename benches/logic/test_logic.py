@@ -15,6 +15,7 @@ from harness import (FIGURES, ACQUIRE, decode, CTRL, DIVIDE, DIVIDES, EN, FAIL, 
                      pump_target_address, gain_code, level_code, level_counts, load_params, obeliq_ctypes)
 from harness import DTC_PERIOD, find_state
 from harness import pump_code as table_pump_code
+from model.chip import search_cycles
 from model.fraction import CODE_OFFSET, FRACTION_BITS, FractionPath, codes_per_period, divide_value, divide_word
 from model.gain import predicted_code, pump_code
 from sequence import fail_bound, rtl_parameters
@@ -1108,6 +1109,7 @@ async def fraction_divide_change(dut):
 
     check_fixed(0, "locked at 16")
     mark = len(record.rows)
+    change = harness.cycle
     result = await firmware.set_divide(16.25, 0)
     check_result(harness, firmware, result, obeliq_ctypes.ERROR_TIMEOUT, "obeliq_set_divide(16.25) with no poll")
     settled = await harness.until(lambda h: h.state in (LOCKED, FAIL), FAIL_BOUND)
@@ -1121,6 +1123,15 @@ async def fraction_divide_change(dut):
     expected = (gain_code(gains, 16), min(2 * table_pump_code(pumps, 16) + 1, 15))
     used = {row[5:7] for row, state in zip(record.rows[mark:], record.states[mark:]) if state in (ACQUIRE, SETTLE)}
     harness.check(used == {expected}, f"g and ps {sorted(used)} in acquire and settle at 16.25, not {expected}")
+
+    # the chip model's fractional run takes the search's length from its windows and the chooser
+    searches = harness.entries(SEARCH, change)
+    acquires = [cycle for cycle in harness.entries(ACQUIRE, change) if searches and cycle > searches[0]]
+    if harness.check(searches and acquires, "no search and acquire after the change to 16.25"):
+        band = decode(harness.trace.settings[acquires[0]]).band
+        modelled = search_cycles(harness.params, band, 16.25)
+        harness.check(acquires[0] - searches[0] == modelled, f"search of {acquires[0] - searches[0]} cycles at 16.25 "
+                                                             f"in band {band}, model.chip gives {modelled}")
     cocotb.log.info(f"16.25: {len(runs)} runs of the path, {sum(last - first for first, last in runs)} steps compared, "
                     f"ended in {STATES[harness.state] if harness.state >= 0 else 'an unknown state'}")
 
