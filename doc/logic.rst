@@ -327,9 +327,9 @@ At a divide other than an even integer, the accumulator spends exactly half of e
 
 The PFD still raises its qualified flags in a blanked cycle, because the blank turns off only the pump's legs. The pump bench (``benches/fll.py`` at 4a20ddb, row ``blanked_flags``) stepped the divided edge a ring period late at 3.0 GHz with the pump's enable low, and at tt two of its three blanked cycles raised a flag while each moved under 0.07 fC. Such a flag carries no charge and says nothing about the loop, so the sequencer leaves it out. ``blank`` set on reference edge k belongs to the comparison at edge k + 1, whose flag rises after that edge and is seen between edges k + 3 and k + 4 (Clock domains). The sequencer therefore delays ``blank`` by ``BLANK_DELAY`` = 3 reference cycles, and in a cycle whose delayed blank is high it counts no pulse, leaves the last polarity as it was, and holds the steady count, the quiet count and the pull-in's quiet count, which neither count nor clear. A blanked cycle is thus neither steady nor quiet. At 16 + 2^-8, whose comparisons are blanked in runs of 256, the chip model at 30beb81 showed that counting blanked cycles as quiet lets the hand-off pass on the counts alone before the pump has acted, after which the divided edge at ss stayed past the locked zone and never locked. The delay holds for a flag that rises after the reference edge of its own comparison, as the flag of a divided edge a ring period late does. The pull-in follows only a preset, which a blanking divide never enters, so that hold has no effect on any divide the logic accepts. At an even integer divide ``blank`` stays low and the flags count exactly as before.
 
-``fractional_run`` in ``model/chip.py`` follows the same rules at a blanking divide: the search from vmid with the path started at its entry, the codes of the nearest even divide, and the flags of blanked comparisons left out three comparisons late. The search lasts PRESET_SETTLE + WS + 4 + U cycles, with U the highest usable band, and BAND_GAP + WS more for each of the chosen band's window and its neighbour's, 76 cycles at tt where U is 6. The fraction_divide_change case checks that length against the model.
+``fractional_run`` in ``model/chip.py`` follows the same rules at a blanking divide: the search from vmid with the path started at its entry, the codes of the even divide that ``code_divide`` gives for the searched band, and the flags of blanked comparisons left out three comparisons late. The search lasts PRESET_SETTLE + WS + 4 + U cycles, with U the highest usable band, and BAND_GAP + WS more for each of the chosen band's window and its neighbour's, 76 cycles at tt where U is 6. The fraction_divide_change case checks that length against the model.
 
-The gain, pump and level tables hold the even divides, and a divide between them takes the entries of the nearest even divide, the higher one at an odd N (slot ⌊(N + α - 11)/2⌋). KCOUNT of the band in use is not interpolated between the integer divides' bands, and the pump code is not worked out again from a doubled target, so the codes at such a divide are those of the nearest even divide, with ``ps`` doubled as above. Only an even integer divide has a predicted level, so a change to any other divide goes to search. Every count target is (W/2)·(N + α) or (WS/2)·(N + α) rounded to the nearest count, so it is within half a count of the exact value, and at an even integer divide it is 8N or 4N exactly.
+The gain, pump and level tables hold the even divides. A divide other than an even integer enters search with the gain and pump codes of the nearest even divide, the higher one at an odd N (slot ⌊(N + α - 11)/2⌋). On the edge that ends the search in a band, ``g`` and ``ps`` change to the codes of the even divide whose band stored by the calibration (``LEVEL_COUNT``) is that band, because its codes were worked out from the KCOUNT of that band. Where several even divides hold the band the one nearest N + α is taken, the higher one on a tie, and where none holds it the codes of the nearest even divide stay. On the typical table, for example, 15 + 2^-8 searches band 2, which N = 14 holds, and takes the codes of 14 instead of 16. KCOUNT is not interpolated between bands, and the pump code is not worked out again from a doubled target, so ``ps`` is the chosen divide's code doubled as above. An even integer divide keeps its own codes whatever band its search ends in. Only an even integer divide has a predicted level, so a change to any other divide goes to search. Every count target is (W/2)·(N + α) or (WS/2)·(N + α) rounded to the nearest count, so it is within half a count of the exact value, and at an even integer divide it is 8N or 4N exactly.
 
 Lock detection
 --------------
@@ -600,6 +600,8 @@ Verification
      - 16 + 2^-8 without the model, with an up flag, a down flag or both in every blanked comparison: each flag on ``up_seen`` or ``down_seen`` three cycles after its blank, no pulse counted, steady, quiet and the last polarity unchanged by those flags, and steady held at 31 through a blanked run
    * - unblanked_flags
      - flags in the last and the first comparison of every blanked and unblanked run at 16 + 2^-8, and an up flag in every blanked and a down flag in every unblanked comparison at 13: every unblanked flag counted in its own cycle, whether it follows a blanked comparison or precedes one, no blanked flag counted, and the counts of every cycle as the rule gives them
+   * - fraction_searched_band
+     - cold start without a poll at 15 + 2^-8 on the typical table (band 2, stored for 14, nearest 16), at 14.875 with every band 5% slower (band 3, stored for 16, nearest 14), at 14.875 with every band 25% slower (band 5, stored for none, so the nearest, 14) and at 17 with bands 3 and 4 slowed to 0.88 and 0.934 (band 4, stored for 16 and 18, a tie, so 18): the searched and stored bands as given, ``model.chip.code_divide`` giving that even divide, whose codes differ from the other candidate's, and ``g`` and ``ps`` in acquire and settle equal to its gain code and doubled pump code
    * - fraction_divide_change
      - lock at 16, a change to 16.25 and back through the library: the path at 16.25 against ``model.fraction`` at each of its starts, g of 16 and ps twice its current in acquire and settle, and at 16 again lock, the code at 1, the modulus bit and the blank low and the table's pump code, and the search at 16.25 exactly as long as ``model.chip.search_cycles`` gives it. ``model/chip.py`` runs here at an integer divide, so 16.25 ends in fail
 

@@ -467,6 +467,36 @@ def blanking_divide(divide):
     return bool(alpha) or n % 2 == 1
 
 
+def even_divide(divide):
+    """The even divide whose codes the logic takes as it enters preset or search: the nearest, the higher at an odd N."""
+    n, alpha = split_word(divide_word(divide))
+    return 12 + 2 * (((n << FRACTION_BITS | alpha) - (11 << FRACTION_BITS)) >> (FRACTION_BITS + 1))
+
+
+def code_divide(divide, band, stored_bands):
+    """The even divide whose gain and pump codes the logic takes once its search has chosen band at N + alpha.
+
+    A divide other than an even integer takes the nearest even divide whose stored band (stored_bands, keyed by
+    the even divides) is band, the higher one on a tie, because its codes were counted on that band. Where no
+    even divide holds band it keeps the nearest even divide. An even integer divide keeps its own.
+    """
+    if sorted(stored_bands) != list(DIVIDES):
+        raise ValueError(f"stored bands must be given for {DIVIDES}, not {sorted(stored_bands)}")
+    bands = list(stored_bands.values()) + [band]
+    if any(isinstance(item, bool) or not isinstance(item, (int, np.integer)) or not 0 <= item < 16
+           for item in bands):
+        raise ValueError(f"a band must be an integer from 0 to 15, not one of {bands}")
+    nearest = even_divide(divide)
+    if not blanking_divide(divide):
+        return nearest
+    n, alpha = split_word(divide_word(divide))
+    word = n << FRACTION_BITS | alpha
+    holders = [even for even in DIVIDES if stored_bands[even] == band]
+    if not holders:
+        return nearest
+    return min(holders, key=lambda even: (abs((even << FRACTION_BITS) - word), -even))
+
+
 def usable_top(params):
     """Highest usable band of the calibration: the first whose short count at vmid exceeds N = 20's target."""
     limit = SHORT_WINDOW_CYCLES / 2 * SCAN_DIVIDE

@@ -175,9 +175,9 @@ def counted(chip):
 
 
 def table_divide(divide):
-    """The even divide whose table entries the logic takes at N + alpha: the nearest, the higher one at an odd N."""
-    n, alpha = split_word(divide_word(divide))
-    return 12 + 2 * (((n << FRACTION_BITS | alpha) - (11 << FRACTION_BITS)) >> (FRACTION_BITS + 1))
+    """The even divide whose table entries the logic takes at N + alpha as it enters search: the nearest, the higher
+    one at an odd N."""
+    return chip_model.even_divide(divide)
 
 
 def blanked_pump_code(code):
@@ -188,26 +188,28 @@ def blanked_pump_code(code):
 def setting(chip, divide, counts, tp_count, targets=None, pump_targets=None):
     """Band, gain code, pump scale and preset level code of the logic at N + alpha.
 
-    The gain and pump codes are those of the nearest even divide's KCOUNT and targets. An even integer divide
-    takes its own band and the level predicted from the band's counts. Every other divide searches from vmid
-    for the band whose middle lies nearest the target, has no level (None) and doubles the pump's current.
+    An even integer divide takes its own band, codes and the level predicted from the band's counts. Every other
+    divide searches from vmid for the band whose middle lies nearest the target, has no level (None), takes the
+    codes of the even divide that model.chip.code_divide gives for that band and doubles the pump's current.
     """
     if not min(DIVIDES) <= divide <= max(DIVIDES):
         raise ValueError(f"divide {divide!r} lies outside {min(DIVIDES)} to {max(DIVIDES)}")
     targets = gain.rtl_targets() if targets is None else targets
     pump_targets = gain.rtl_targets(kind="PUMP") if pump_targets is None else pump_targets
-    even = table_divide(divide)
-    band, kcount = counts[even]
+    blanking = chip_model.blanking_divide(divide)
+    band = gain.band_for(chip, divide) if blanking else counts[table_divide(divide)][0]
+    even = chip_model.code_divide(divide, band, {key: counts[key][0] for key in DIVIDES})
+    kcount = counts[even][1]
     gain_code = gain.code(kcount, tp_count, targets[even])
     pump_code = gain.pump_code(kcount, pump_targets[even])
-    if chip_model.blanking_divide(divide):
-        return {"band": gain.band_for(chip, divide), "kcount": kcount, "gain_code": gain_code,
-                "pump_code": blanked_pump_code(pump_code), "level_code": None}
+    if blanking:
+        return {"band": band, "kcount": kcount, "gain_code": gain_code, "pump_code": blanked_pump_code(pump_code),
+                "level_code": None, "code_divide": even}
     middle = gain.WK * chip.frequency(band, chip.level(chip_model.LEVEL_MID))[0] / chip.loop.f_ref_hz
     span = chip_model.LEVEL_HIGH - chip_model.LEVEL_LOW
     low = middle - kcount * (chip_model.LEVEL_MID - chip_model.LEVEL_LOW) / span
     return {"band": band, "kcount": kcount, "gain_code": gain_code, "pump_code": pump_code,
-            "level_code": gain.predicted_code(low, low + kcount, divide)}
+            "level_code": gain.predicted_code(low, low + kcount, divide), "code_divide": even}
 
 
 def fll_cases(chip, gain_value, counts, tp_count, divides=FLL_DIVIDES, fractions=FLL_FRACTIONS,

@@ -263,6 +263,9 @@ module obeliq_sequencer #(
   logic [3:0]            pump_code;
   logic [2:0]            divide_slot;
   logic [2:0]            slot_in_use;
+  logic [2:0]            code_slot;
+  logic [2:0]            searched_slot;
+  logic                  search_confirmed;
   logic                  predicted;
   logic [11:0]           level_difference;
   logic [3:0]            first_level;
@@ -310,7 +313,27 @@ module obeliq_sequencer #(
 
   // blanking every other cycle on average halves the pump's gain, so the code doubles its current
   assign blanking = n_in_use[0] || fraction_in_use != '0;
-  assign pump_code = pump_codes[4*slot_in_use +: 4];
+  assign search_confirmed = blanking && state == SEARCH && state_next == ACQUIRE;
+  assign pump_code = pump_codes[4*(search_confirmed ? searched_slot : code_slot) +: 4];
+
+  // a search at a divide other than an even integer ends with the codes of the nearest even divide
+  // whose stored band it chose, the higher one on a tie, since those codes were counted on that band.
+  // Where no even divide holds the band, the nearest even divide's codes stay.
+  always_comb begin
+    logic [20:0] distance;
+    logic [20:0] best;
+    searched_slot = slot_in_use;
+    best = '1;
+    if (blanking)
+      for (int i = 0; i < 5; i++) begin
+        distance = 21'((12 + 2 * i) << 16) > in_use ? 21'((12 + 2 * i) << 16) - in_use
+                                                     : in_use - 21'((12 + 2 * i) << 16);
+        if (level_bands[i] == band_next && distance <= best) begin
+          searched_slot = 3'(i);
+          best = distance;
+        end
+      end
+  end
 
   // measurement blocks
   assign window_short = window_sum > 12'((1 << COUNT_BITS) - 1) ? '1 : COUNT_BITS'(window_sum);
@@ -919,6 +942,7 @@ module obeliq_sequencer #(
       last_count <= '0;
       n_in_use <= 5'd16;
       fraction_in_use <= '0;
+      code_slot <= 3'd2;
       m <= '0;
       g <= '0;
       ps <= '0;
@@ -953,11 +977,16 @@ module obeliq_sequencer #(
         n_in_use <= divide_value[20:16];
         fraction_in_use <= divide_value[15:0];
         m <= divide_value[20:17];
+        code_slot <= divide_slot;
       end else if (enter_search_now || enter_preset_now) begin
         n_in_use <= divide_value[20:16];
         fraction_in_use <= divide_value[15:0];
         m <= divide_value[20:17];
         g <= gain_codes[3*divide_slot +: 3];
+        code_slot <= divide_slot;
+      end else if (search_confirmed) begin
+        g <= gain_codes[3*searched_slot +: 3];
+        code_slot <= searched_slot;
       end
 
       // the pump scale follows the table, which the coder can rewrite while locked

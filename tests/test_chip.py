@@ -10,7 +10,8 @@ from model import chip as chip_model
 from model import dtc
 from model.chip import (ACQUIRE_TIMEOUT, LEVEL_HIGH, LEVEL_LOW, LEVEL_MID, LOCK_CYCLES, PATH_CYCLES, QUIET_TOP,
                         STEADY_CYCLES, STEADY_TOP, WINDOW_CYCLES, WINDOWS, Chip, ChipParams, Controls, flag_counts,
-                        fraction_controls, fractional_run, from_figures, search_cycles, usable_top)
+                        code_divide, even_divide, fraction_controls, fractional_run, from_figures, search_cycles,
+                        usable_top)
 from model.fraction import FractionPath, divide_word
 from model.params import nominal
 
@@ -485,6 +486,53 @@ def test_the_search_takes_its_windows_and_the_chooser():
     slow = chip.scaled(0.5)
     assert usable_top(slow) == slow.bands - 1
     assert search_cycles(slow, slow.bands - 1, 16) == 36 + 8 + 4 + 15 + 11
+
+
+# codes at a blanking divide
+
+TYPICAL_BANDS = {12: 1, 14: 2, 16: 3, 18: 4, 20: 5}
+SHARED_BANDS = {12: 0, 14: 0, 16: 1, 18: 1, 20: 2}
+
+
+@pytest.mark.parametrize(("divide", "band", "stored", "even"), [
+    (15 + 2 ** -8, 2, TYPICAL_BANDS, 14),  # nearest 16, band of 14
+    (17 + 2 ** -8, 3, TYPICAL_BANDS, 16),
+    (15 - 2 ** -8, 3, TYPICAL_BANDS, 16),  # nearest 14, band of 16
+    (13.5, 4, TYPICAL_BANDS, 18),  # two even divides off
+    (15 + 2 ** -8, 3, TYPICAL_BANDS, 16),  # the nearest holds it
+    (15 - 2 ** -8, 7, TYPICAL_BANDS, 14),  # nobody holds it: the nearest
+    (15, 7, TYPICAL_BANDS, 16),  # nobody, at an odd N: the higher
+    (17, 1, SHARED_BANDS, 18),  # 16 and 18 equally near: the higher
+    (15 - 2 ** -8, 1, SHARED_BANDS, 16),
+    (15 - 2 ** -8, 0, SHARED_BANDS, 14),
+    (19 - 2 ** -8, 0, SHARED_BANDS, 14),
+    (14, 3, TYPICAL_BANDS, 14),  # an even divide keeps its own codes
+    (20, 1, TYPICAL_BANDS, 20),
+])
+def test_a_blanking_divide_takes_the_codes_of_the_even_divide_holding_its_band(divide, band, stored, even):
+    assert code_divide(divide, band, stored) == even
+
+
+def test_the_nearest_even_divide_is_the_higher_at_an_odd_divide():
+    assert [even_divide(value) for value in (12, 13 - 2 ** -16, 13, 14.99, 15, 19 + 2 ** -16, 20)] == [
+        12, 12, 14, 14, 16, 20, 20]
+
+
+@pytest.mark.parametrize(("band", "stored"), [(16, TYPICAL_BANDS), (-1, TYPICAL_BANDS), (True, TYPICAL_BANDS),
+                                              (2.0, TYPICAL_BANDS), (2, {12: 1, 14: 2, 16: 3, 18: 4}),
+                                              (2, {**TYPICAL_BANDS, 22: 6}), (2, {**TYPICAL_BANDS, 16: 17})])
+def test_a_garbled_band_or_table_is_refused(band, stored):
+    with pytest.raises(ValueError):
+        code_divide(15.5, band, stored)
+
+
+def test_the_rule_is_the_sequencers():
+    text = (ROOT / "rtl/obeliq_sequencer.sv").read_text()
+    # the nearest even divide holding the chosen band, the higher one on a tie, else the nearest
+    assert "searched_slot = slot_in_use;" in text
+    assert "if (level_bands[i] == band_next && distance <= best) begin" in text
+    assert "assign search_confirmed = blanking && state == SEARCH && state_next == ACQUIRE;" in text
+    assert "g <= gain_codes[3*searched_slot +: 3];" in text
 
 
 @pytest.mark.parametrize("change", [dict(divide=21.5), dict(divide=11.0), dict(divide=16.0), dict(gain=100),

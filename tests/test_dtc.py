@@ -258,8 +258,9 @@ def test_the_setting_of_an_integer_divide_follows_the_gain_rules():
     assert abs(setting["level_code"] - gain.predicted_code(low, high, 16)) <= 1
 
 
-@pytest.mark.parametrize(("divide", "even"), [(16 + 2 ** -8, 16), (15, 16), (17.75, 18), (19 + 2 ** -8, 20)])
-def test_a_blanking_divide_takes_the_even_divides_codes_and_searches(divide, even):
+# on the typical table 15 and 19 + 2^-8 search the bands of 14 and 18, the other side of their nearest
+@pytest.mark.parametrize(("divide", "even"), [(16 + 2 ** -8, 16), (15, 14), (17.75, 18), (19 + 2 ** -8, 18)])
+def test_a_blanking_divide_takes_the_codes_of_the_even_divide_holding_its_band(divide, even):
     chip = typical_chip()
     counts, tp_count = dtc.counted(chip)
     # unequal counts at every even divide, so that a wrong slot gives other codes
@@ -270,6 +271,7 @@ def test_a_blanking_divide_takes_the_even_divides_codes_and_searches(divide, eve
     assert setting["gain_code"] == gain.code(kcount, tp_count, gain.rtl_targets()[even])
     assert setting["pump_code"] == min(2 * table + 1, 15) and setting["pump_code"] % 2 == 1
     assert setting["band"] == gain.band_for(chip, divide) and setting["level_code"] is None
+    assert setting["band"] == counts[even][0] and setting["code_divide"] == even
 
 
 @pytest.mark.parametrize("divide", [11.5, 20.5, float("nan")])

@@ -15,7 +15,7 @@ from harness import (FIGURES, ACQUIRE, decode, CTRL, DIVIDE, DIVIDES, EN, FAIL, 
                      pump_target_address, gain_code, level_code, level_counts, load_params, obeliq_ctypes)
 from harness import DTC_PERIOD, find_state
 from harness import pump_code as table_pump_code
-from model.chip import search_cycles
+from model.chip import code_divide, even_divide, search_cycles
 from model.fraction import CODE_OFFSET, FRACTION_BITS, FractionPath, codes_per_period, divide_value, divide_word
 from model.gain import predicted_code, pump_code
 from sequence import fail_bound, rtl_parameters
@@ -1146,6 +1146,61 @@ async def fraction_divide_change(dut):
     record.stop()
     harness.conclude()
 
+
+# each case: the table's scale and the bands moved further, the divide, the band its search chooses, the stored
+# bands of the even divides, the even divide whose codes the rule gives and another one whose codes differ; every
+# search lies a count or more clear of the other band
+SEARCHED_BAND_CASES = [
+    cocotb.Param(((1.0, ()), 15 + 2 ** -8, 2, (1, 2, 3, 4, 5), 14, 16), "lower"),
+    cocotb.Param(((0.95, ()), 14.875, 3, (1, 2, 3, 4, 6), 16, 14), "higher"),
+    cocotb.Param(((0.75, ()), 14.875, 5, (3, 4, 6, 8, 10), 14, 16), "no_holder"),
+    cocotb.Param(((1.0, ((3, 0.88), (4, 0.934))), 17, 4, (1, 2, 4, 4, 5), 18, 16), "tie"),
+]
+
+
+@cocotb.test
+@cocotb.parametrize(case=SEARCHED_BAND_CASES)
+async def fraction_searched_band(dut, case):
+    """A cold start at a divide other than an even integer: g and ps in acquire and settle are the codes of the
+    nearest even divide whose stored band the search chose, the higher on a tie, or of the nearest even divide
+    where none holds it, as model.chip.code_divide gives them."""
+    (scale, moved), value, band_wanted, stored_wanted, expected, rival = case
+    params = load_params()
+    factors = np.full(params.bands, scale)
+    for band, factor in moved:
+        factors[band] *= factor
+    harness = await bench(dut, params.scaled(factors))
+    firmware = Firmware(harness)
+    record = FractionRecord(dut)
+    result = await firmware.power_up(value, 0)
+    check_result(harness, firmware, result, obeliq_ctypes.ERROR_TIMEOUT, f"obeliq_power_up({value}) with no poll")
+    settled = await harness.until(lambda h: h.state in (LOCKED, FAIL), FAIL_BOUND)
+    harness.check(settled, f"neither locked nor fail at {value}")
+    record.stop()
+    pumps = await harness.read_ok(PUMP_TABLE)
+    gains = await harness.read_ok(GAIN_TABLE)
+    stored = {n: level_counts(await harness.read_ok(level_count_address(n)))[2] for n in DIVIDES}
+    harness.check(tuple(stored.values()) == stored_wanted, f"stored bands {stored}, not {stored_wanted}")
+
+    def codes(n):
+        return gain_code(gains, n), min(2 * table_pump_code(pumps, n) + 1, 15)
+
+    searches = harness.entries(SEARCH)
+    acquires = [cycle for cycle in harness.entries(ACQUIRE) if searches and cycle > searches[0]]
+    if harness.check(acquires, f"no search and acquire at {value}"):
+        band = decode(harness.trace.settings[acquires[0]]).band
+        harness.check(band == band_wanted, f"the search at {value} chose band {band}, not {band_wanted}")
+        even = code_divide(value, band, stored)
+        harness.check(even == expected, f"model.chip.code_divide gives {even} at {value} in band {band}, "
+                                        f"not {expected}")
+        harness.check(codes(expected) != codes(rival),
+                      f"the codes {codes(expected)} of {expected} equal those of {rival}")
+        used = {row[5:7] for row, state in zip(record.rows, record.states) if state in (ACQUIRE, SETTLE)}
+        harness.check(used == {codes(expected)}, f"g and ps {sorted(used)} in acquire and settle at {value} in "
+                                                 f"band {band}, not {codes(expected)} of {expected}")
+        cocotb.log.info(f"{value}: band {band}, stored bands {stored}, g and ps {sorted(used)}, codes of {expected} "
+                        f"where the nearest even divide is {even_divide(value)}")
+    harness.conclude()
 
 # pump flags of blanked comparisons
 # a blank set on edge k belongs to the comparison at edge k + 1, whose flag lands in the cycle after that edge
