@@ -199,27 +199,31 @@ def sweep_deck(folder, codes, trim, extra="", block="dtc", title="dtc code sweep
             + f"echo {spice.DONE}\n.endc\n.end\n")
 
 
-def run_codes(folder, codes, trim, seed=None, early=None, name="sweep"):
+def run_codes(folder, codes, trim, seed=None, early=None, name="sweep", steps=MAX_STEPS):
     """Waveforms of a transient that applies codes[k] in cycle k, the time limit shortened if the kit stops."""
     folder = Path(folder)
     extra, block = ("", "dtc") if seed is None else seeded_blocks(seed)
     title = f"dtc {name}, trim {trim}, seed {seed}"
-    spice.run_in_turn(folder, "sweep", MAX_STEPS,
-                      lambda step: spice.run(sweep_deck(folder, codes, trim, extra, block, title, step, early),
-                                             folder, "sweep"),
-                      lambda step: f"step{step}", stops=spice.stopped_on_step)
+    used = []
+
+    def attempt(step):
+        used.append(step)
+        return spice.run(sweep_deck(folder, codes, trim, extra, block, title, step, early), folder, "sweep")
+
+    spice.run_in_turn(folder, "sweep", steps, attempt, lambda step: f"step{step}", stops=spice.stopped_on_step)
     time, (ref, out, current, ramp, *bits) = spice.wrdata(folder / "sweep.txt")
     vdd = spice.corner_value("vdd")
     rising, falling = measure.edge_delays(time, ref, out, vdd / 2)
     if rising.size < len(codes):
         raise spice.SimulationError(f"{rising.size} rising delays for {len(codes)} cycles")
-    return dict(time=time, ref=ref, out=out, current=current, bits=bits, rising=rising, falling=falling)
+    return dict(time=time, ref=ref, out=out, current=current, bits=bits, rising=rising, falling=falling,
+                step=used[-1])
 
 
-def sweep(folder, codes, trim, seed=None):
+def sweep(folder, codes, trim, seed=None, steps=MAX_STEPS):
     """Delay of every code, the falling delays, the output edges and the supply power of each cycle."""
     applied = [codes[0]] * WARM_CYCLES + list(codes) + [codes[-1]]
-    run = run_codes(folder, applied, trim, seed)
+    run = run_codes(folder, applied, trim, seed, steps=steps)
     time, current = run["time"], run["current"]
     vdd = spice.corner_value("vdd")
     # a code set in one cycle is taken on that cycle's falling edge and shows in the next
@@ -231,7 +235,7 @@ def sweep(folder, codes, trim, seed=None):
     rise, fall = measure.transition_times(time, run["out"], start)
     settle = code_settling(time, run["ref"], run["bits"], vdd, start)
     return dict(codes=np.array(taken), delays=delays, falling=run["falling"][WARM_CYCLES:],
-                powers=np.array(powers), rise=rise, fall=fall, settle=settle)
+                powers=np.array(powers), rise=rise, fall=fall, settle=settle, step=run["step"])
 
 
 def split(codes, parts):
@@ -444,7 +448,18 @@ def main():
                    for index, part in enumerate(split(codes, NOMINAL_PARTS))]
         noise = None if args.no_jitter else pool.submit(jitter_estimate, folder / "jitter", trim)
         runs = [pool.submit(sweep, folder / f"seed{seed}", seed_codes, trim, seed) for seed in seeds]
-        nominal = combine([part.result() for part in nominal])
+        nominal = [part.result() for part in nominal]
+        # a part that ran with a shorter time step sits about 0.3 ps off the others at ff, so all take it
+        finest = max(MAX_STEPS.index(part["step"]) for part in nominal)
+        redo = {index: pool.submit(sweep, folder / f"nominal{index}", codes_part, trim, None, MAX_STEPS[finest:])
+                for index, (part, codes_part) in enumerate(zip(nominal, split(codes, NOMINAL_PARTS)))
+                if MAX_STEPS.index(part["step"]) < finest}
+        for index, rerun in redo.items():
+            nominal[index] = rerun.result()
+            print(f"nominal part {index} run again with a {nominal[index]['step']} step, as the others needed it")
+        if len({part["step"] for part in nominal}) > 1:
+            raise spice.SimulationError("the nominal sweep's parts ran with different time steps")
+        nominal = combine(nominal)
         noise = None if noise is None else noise.result()
         runs = [combine([run.result()]) for run in runs]
 

@@ -356,9 +356,9 @@ def test_split_keeps_every_code_in_order():
 
 def test_combine_joins_delays_and_keeps_the_worst():
     first = dict(codes=np.array([0, 2]), delays=np.array([1e-10, 3e-10]), falling=np.array([2e-11, 2e-11]),
-                 powers=np.array([100e-6, 120e-6]), rise=8e-12, fall=9e-12, settle=0.3e-9)
+                 powers=np.array([100e-6, 120e-6]), rise=8e-12, fall=9e-12, settle=0.3e-9, step="3p")
     second = dict(codes=np.array([1, 3]), delays=np.array([2e-10, 4e-10]), falling=np.array([2.1e-11, 2e-11]),
-                  powers=np.array([140e-6, 100e-6]), rise=10e-12, fall=7e-12, settle=0.2e-9)
+                  powers=np.array([140e-6, 100e-6]), rise=10e-12, fall=7e-12, settle=0.2e-9, step="3p")
     for parts in ([first, second], [second, first]):
         joined = dtc.combine(parts)
         assert sorted(joined["codes"]) == [0, 1, 2, 3]
