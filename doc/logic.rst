@@ -331,6 +331,38 @@ The PFD still raises its qualified flags in a blanked cycle, because the blank t
 
 The gain, pump and level tables hold the even divides. A divide other than an even integer enters search with the gain and pump codes of the nearest even divide, the higher one at an odd N (slot ⌊(N + α - 11)/2⌋). On the edge that ends the search in a band, ``g`` and ``ps`` change to the codes of the even divide whose band stored by the calibration (``LEVEL_COUNT``) is that band, because its codes were worked out from the KCOUNT of that band. Where several even divides hold the band the one nearest N + α is taken, the higher one on a tie, and where none holds it the codes of the nearest even divide stay. On the typical table, for example, 15 + 2^-8 searches band 2, which N = 14 holds, and takes the codes of 14 instead of 16. KCOUNT is not interpolated between bands, and the pump code is not worked out again from a doubled target, so ``ps`` is the chosen divide's code doubled as above. An even integer divide keeps its own codes whatever band its search ends in. Only an even integer divide has a predicted level, so a change to any other divide goes to search. Every count target is (W/2)·(N + α) or (WS/2)·(N + α) rounded to the nearest count, so it is within half a count of the exact value, and at an even integer divide it is 8N or 4N exactly.
 
+``OPENBLAS_NUM_THREADS=1 python3 -m model.dtc --figures tests/cases/logic_tt.json --process tt`` at f5a51de, the same for ss, and for ff with the model bench's ff figures (``build/model/ff/chip_figures.json``), gave these worst figures over 13 to 19 with α of 2^-8, 1/4, 1/2 and 1 - 2^-8 (spurs over 12 to 19 with G exact):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - frac_handoff_cycles
+     - frac_qualified_pulses
+     - frac_spur_dbc
+     - frac_bandwidth_min / max
+     - frac_peaking
+   * - tt
+     - 310
+     - 0
+     - -40.9 dBc
+     - 7.97 / 12.14 MHz
+     - 0.30 dB
+   * - ss
+     - 338
+     - 0
+     - -34.9 dBc
+     - 9.80 / 12.37 MHz
+     - 0.20 dB
+   * - ff
+     - 304
+     - 0
+     - -46.0 dBc
+     - 6.22 / 11.98 MHz
+     - 0.52 dB
+
+At ff the calibration stores band 0 for 12 and 14, band 1 for 16 and 18 and band 2 for 20. With the codes of the nearest even divide (c1f3e6c), 14 + 255/256 took gain code 0 of 14 in band 1 and gave 4.51 MHz. It now takes gain code 1 of 16 and gives 9.29 MHz, and the lowest bandwidth is 6.22 MHz at 13 + 2^-8 in band 0. At ss the bands lie closer than the even divides, so many searched bands are held by no even divide and keep the nearest even divide's codes.
+
 Lock detection
 --------------
 
@@ -605,7 +637,7 @@ Verification
    * - fraction_divide_change
      - lock at 16, a change to 16.25 and back through the library: the path at 16.25 against ``model.fraction`` at each of its starts, g of 16 and ps twice its current in acquire and settle, and at 16 again lock, the code at 1, the modulus bit and the blank low and the table's pump code, and the search at 16.25 exactly as long as ``model.chip.search_cycles`` gives it. ``model/chip.py`` runs here at an integer divide, so 16.25 ends in fail
 
-At commit f88491d the runner of ``make logic`` (``python3 benches/logic/runner.py logic`` with ``OBELIQ_LOGIC_SIMULATORS=2``) gave ``failures = 0``, ``reset_unknowns = 0`` and ``listed_misses = 0`` over 70 cases, ``benches/svmodel.py`` gave ``svmodel_misses = 0`` and ``benches/logic/synth.py`` 11811 cells, against 11752 at dc59434 before the flag masking and 8830 at 886b5d0 before the fractional path. The fraction_sequence cases gave codes of 0 to 254 at 12 + 2^-16 with G = 3024, 0 to 133 at 16 + 2^-8, 0 to 55 at 19 + 1/3 with G = 1024, 0 to 80 at 13.5 and 0 to 107 at 20 - 2^-16, each with half its cycles blanked. Cold start and relock at a divide other than an even integer, closed around the model, are not run by this bench.
+At commit f5a51de the runner of ``make logic`` (``python3 benches/logic/runner.py logic`` with ``OBELIQ_LOGIC_SIMULATORS=2``) gave ``failures = 0``, ``reset_unknowns = 0`` and ``listed_misses = 0`` over 74 cases, ``benches/svmodel.py`` gave ``svmodel_misses = 0`` and ``benches/logic/synth.py`` 12111 cells, against 11811 at f88491d before the codes followed the searched band, 11752 at dc59434 before the flag masking and 8830 at 886b5d0 before the fractional path. The fraction_sequence cases gave codes of 0 to 254 at 12 + 2^-16 with G = 3024, 0 to 133 at 16 + 2^-8, 0 to 55 at 19 + 1/3 with G = 1024, 0 to 80 at 13.5 and 0 to 107 at 20 - 2^-16, each with half its cycles blanked. Cold start and relock at a divide other than an even integer, closed around the model, are not run by this bench.
 
 The relocks from spread start phases gave these times from the DIVIDE write to a true error under 10 ps, over 40 relocks each, with no kick at a divide change:
 
