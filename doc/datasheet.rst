@@ -637,6 +637,14 @@ Loop parameters
    * - acquire zone over the reset overlap (row acquire_margin)
      - 1.355 at tt, 1.358 at ss, 1.356 at ff
      - transistors, pump bench in the model bench, CI at c8d858d
+   * - locked zone over the 431 ps lock skew (row locked_margin)
+     - 1.794 at tt
+     - transistors, ``fll.measure_pulses`` of the pump bench at tt on the tree of 4a20ddb
+   * - charge of a blanked cycle whose divided edge is a ring period (333 ps) late, over the same cycle left enabled (row blanked_charge)
+     - 0.062 fC against 90.1 fC at tt (0.0007)
+     - transistors, the same run
+
+The lock skew is the plan's budget for the divided edge's largest offset from the reference at the PFD in lock, once the one-period lag of a fractional divide or an odd N is blanked: the parked phase after the counter's release (164 ps), half a ring period at 3.0 GHz (167 ps) and the divider path's drift over temperature (about 100 ps). The pump bench does not measure those three parts. In the cycles that the logic's lag bit marks, the logic holds the pump's enable low, so both legs and the boost stay off. The PFD still makes its qualified flags in those cycles (two flags in the three blanked cycles of the bench at tt), so the logic must leave the flags of a blanked cycle out of its counts.
 
 The acquire zone is a replica of the PFD's reset path, so it follows the overlap and not cfactor. ``make deadzone`` drives the PFD and charge pump with the divided edge from 20 ps inside to 30 ps outside each zone in 10 ps steps, at tt, ss 125 °C and ff -40 °C (transistors, the command of ``make deadzone`` at 061d3c7). The zones from one long pulse each way, the mean of up and down, are 147 and 775 ps at tt (acquire and locked), 208 and 779 ps at ss and 105 and 777 ps at ff. A qualified pulse first fires within 20 ps past the zone at tt and ss and within 10 ps at ff, and never inside it. At zero phase error no qualified pulse fires at any corner. The charge of a zero-error cycle is at most 0.11 fC at the output and 0.64 fC at the boost output (ss, acquire), as in the quiet cycles inside the zone. The acquire zone lies 40, 56 and 29 ps above the PFD's reset overlap at tt, ss and ff (overlap from the release check at f3c62cd, same circuits).
 

@@ -148,7 +148,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - The window raised ``near`` only while the held Q difference was positive, but the transistor ring leads I by Q, so at the stable (falling) crossing of the I difference the held Q difference is about -0.26 V. On a chip ``near`` would never rise, the gm check would time out and the sequencer would end in fail with the no-band flag. No whole-deck run read ``near``.
      - serious
      - The window's Q comparator is swapped, so ``near`` needs ``hqn`` above ``hqp``. The osc bench prints the crossing that the loop holds (from the signs of gm and K_VCO) and the Q difference there, the crossing bench prints ``near`` at both crossings on the loaded ring's own samplers, the window bench prints the sign of Q with which ``near`` rises, and the model and the behavioural model take both signs.
-     - Own rows ``near_stable`` and ``near_unstable`` (crossing bench, loaded ring's samplers and the window with the sampling edge sliding over the cycle, at every corner) and ``near_locked`` (``near`` high at every edge of the locked run of the whole transistor deck). Status: see the README's table for the CI figures.
+     - Own rows ``near_stable`` and ``near_unstable`` (crossing bench, loaded ring's samplers and the window with the sampling edge sliding over the cycle, at every corner) and ``near_locked`` (``near`` high at every edge of the locked run of the whole transistor deck). Status: the three rows are met on nominal devices (README's table). With threshold mismatch over 30 seeds, the settled held I difference lies outside the window for 11 to 18 of the seeds at tt, ss and ff (``make near-margin``, ``doc/logic.rst``), so the window's centring is open.
    * - R22
      - The noise bench's held decks set four node voltages and four inductors on one ``alterparam`` line each, and ngspice applies only the first assignment of such a line, so three ring nodes sat at 0.4 V at every snapshot and every jitter figure was pessimistic.
      - serious
@@ -158,7 +158,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - At an odd N or a fractional divide the divided edge lags the DTC's edge by 0 or 1 ring period, wider than the acquire zone's quiet width, so the FLL fires every cycle and never hands off.
      - serious
      - The logic blanks both pump legs in the cycles that lag by a period, or a glitch-free choice of dclk or its complement removes the lag.
-     - Per-cycle FLL runs for N = 13 to 19 at four fractions; a pump bench case with the divided edge stepping by one ring period. Status: open, the fractional mode is not built.
+     - Per-cycle FLL runs for N = 13 to 19 at four fractions; a pump bench case with the divided edge stepping by one ring period. Status: the logic's lag bit, the blank and the doubled pump code are built, and the sequencer leaves the flags of a blanked comparison out of its counts, which then hold, because the pump bench shows the PFD's flags still rising with the pump blanked. The pump bench's stepping case and the locked zone's margin run at every corner in the model bench (own rows blanked_charge and locked_margin), and the model's FLL runs at every corner give own rows frac_handoff and frac_pulses. The blank is not yet joined into the transistor chip, so no transistor run has a fractional divide.
    * - R24
      - Near α = 0 or 1 the sign-sign LMS on the DTC gain has almost no information and G random-walks to a spur of about -32 dBc.
      - serious
@@ -173,7 +173,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - Counting K_VCO of every band that a fractional divide can choose takes cold start at ss to about 5.8 µs.
      - serious
      - The gain counts of the bands between the integer divides' bands are interpolated.
-     - Model cold start at ss in the fractional mode; bandwidth and peaking at fractional divides. Status: open, not built.
+     - Model cold start at ss in the fractional mode; bandwidth and peaking at fractional divides. Status: open. The logic counts no band beyond the integer divides' and takes the codes of an even divide at a fractional one, with a search from vmid; the model follows it and prints bandwidth and peaking at the fractional divides (own rows frac_bandwidth_low, frac_bandwidth_high and frac_peaking). KCOUNT is not interpolated, and the fractional cold start with the logic is not run.
    * - R27
      - CI's CPU time already puts it near 60 minutes on 8 cores before any fractional run.
      - serious

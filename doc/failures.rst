@@ -302,3 +302,28 @@ CI time, sixth attempt
 ----------------------
 
 The planted pulser slip, which reran the whole model bench at three corners one after another (about 23 minutes), now fails the gain bench's bandwidth at N = 16, a model row from the block benches and the gain rule's code that takes 2 to 5 minutes a corner. A sparser, padded floorplan took the flow bench from 22 to 20 minutes but grew the block by a quarter, and was not taken (``doc/flow.rst``). The clean-clone CI at 0674d42 with an empty HOME took 85.4 minutes for the whole ``.ci/run``, the sign-off 5081 s (spec 3510 s, faults 1570 s) and 553 CPU-minutes, against 70.2 minutes and 454 CPU-minutes at 869389a. The crossing and gain benches add about 20 CPU-minutes, and the three-thread osc bench ran its six corners at once with the loop, model and iq benches, so the loop bench took 49 to 51 minutes a corner and the flow bench, started 15 minutes in, 40 minutes. The fault phase's pole moved from the pulser slip to the flow.
+
+Fractional hand-off through blanked cycles
+------------------------------------------
+
+At a fractional divide the logic blanks both pump legs in the cycles whose divided edge lags by a ring period, and at 16 + 2^-8 (or any even N with a small α, or odd N with α near 1) that is 256 cycles in a row. The sequencer counted each blanked cycle as steady and quiet, so it handed off on the counts alone while the FLL was blind. In the model at ss (``model/chip.py``, ``fractional_run``, 25,000 locked cycles, commit 30beb81) the divided edge then parked past the locked zone and the pump fired in every unblanked cycle (335 qualified pulses in settle), and the case never locked. tt and ff locked with no pulse. Holding the steady and quiet counts through blanked cycles locked all 84 cases of the three corners with no qualified pulse, the latest hand-off at 389 cycles and the largest unblanked lag 373 ps, against the locked zone of 773 to 777 ps. The pump bench then showed that the PFD's qualified flags still rise in a blanked cycle (two flags in three blanked cycles at tt), while the charge stays under 0.07 fC, so the flags of a blanked cycle must be left out of the counts, not only the cycle's quiet. With no blanking at all, 13 + 2^-8 and 13.25 at tt never hand off (481 and 375 pulses in 500 cycles), as the review found.
+
+Fractional spur of the first DTC
+--------------------------------
+
+With the first DTC's delay line, the model's worst fractional spur over α from 2^-8 to 1/2 on both sides of each integer is -40.9 dBc at tt, -34.9 dBc at ss and -46.0 dBc at ff with G exact, and 2.6 to 4 dB worse with G 0.3% off, against the row's -50 dBc (``python3 -m model.dtc --figures`` at 30beb81). The worst lies at 19 + 255/256, 0.977 MHz from the carrier, where the loop passes the DTC's error almost whole, and it agrees with the closed form for a bow of the first cut's peak INL (1.83, 4.09 and 0.97 ps). The spur needs an INL of about 0.3 ps, or a correction table in the logic, and the model takes a measured delay table once the DTC bench gives one.
+
+Fraction path's first checks
+----------------------------
+
+The first run of the fraction cases of the logic bench failed its code-range check at 12 + 2^-16 with G = 3024 (code 254 against a bound of K + 2 = 253.99) and at 19 + 1/3 with G = 1024 (55 against 54.97). The bound was wrong, because the floored delay, the quantiser's error and the dither together can reach ⌈K⌉ + 1 above the offset of one step, and the bound is now ⌈K⌉ + 2 with the RTL unchanged. The reference's first check of the code sum against G·u/(N + α) in real numbers missed by 13.6 steps over 2^16 cycles, because K and the delay are each floored to 2^-12 of a step, so the sum is now checked within one step against the path's own delays and the mean within 10^-3 of a step against the real ones. An exact mean modulus over 2^16 cycles is impossible for an odd α, whose (N + α)/2 has 17 fraction bits, so the checks of the exact mean take 2^17 cycles.
+
+Near window against mismatch
+----------------------------
+
+The window of ``near`` is centred at 0 V of held I difference, while the loop settles where gm's charge per pulse is zero, at gm's input offset. ``benches/near_margin.py`` drew threshold mismatch (σ = 20 mV over the square root of the fins, seeds 1 to 30) on every device of gm and of the window comparators at N = 16, and measured each seed's window edges and gm's offset (transistors, tt and ss at cdfb234, ff at 3587e64). The settled difference lay outside the window for 11 of 30 seeds at tt, 18 of 30 at ss and 12 of 30 at ff, the worst 215 to 235 mV outside (seed 3), against a held-difference noise of 8 to 9 mV (an estimate), so those chips would never raise the lock flag. gm's offset spreads by σ = 128 to 141 mV, because the current mismatch of its tails, diode loads, mirror and output slices reaches the input through the degenerated pair's 0.2 V ratio of current to transconductance, and the window's half-width spreads by σ = 34 mV, because the comparators have no preamplifier. The largest offset, 294.5 mV at ff, exceeds the ring's amplitude of 0.273 V, so on that figure such a chip would find no zero of gm's charge at all; no loop run with mismatch was made. Widening the window does not help, since the offset spreads more than the window. The next attempt stores each chip's settled held I difference once the gm check has passed and takes it off ahead of comparators whose own offset is cancelled, and sizes gm's current devices for matching. The first near-margin runs were void and mended one after another: gm's held step fell on the clock's falling edge and stopped eight seeds on their time step at tt, the window's ladder took about 5 ns to settle from rest and moved the first decisions of each sweep, the sweeps started at -0.02 V outside the windows of seeds 3, 4 and 17, and every gm run stopped on the clock edge with a 5 ps step at ff -40 °C.
+
+Fractional bandwidth at ff
+--------------------------
+
+With the flags of blanked cycles left out, every fractional case of the model locked, but the lowest fractional bandwidth at ff was 4.51 MHz at 14 + 255/256, against the 5 MHz row. At a divide other than an even integer the sequencer took the gain and pump codes of the nearest even divide, and at ff the search chose band 1 there while N = 14's codes had been counted on band 0, so g came out one code low. The codes now come from the even divide whose calibrated band is the searched band, the nearest such divide and the higher on a tie, or from the nearest even divide where none holds it (f5a51de). ``python3 -m model.dtc --figures`` then gives 9.29 MHz at 14 + 255/256 and a lowest fractional bandwidth of 6.22 MHz at ff, 7.97 MHz at tt and 9.80 MHz at ss.

@@ -368,6 +368,47 @@ Lock detection
 
 In acquire, windows run back to back. Hand-off needs the last window's count within ±1 of 8N, the sum of the last four windows (64 cycles) within ±1 of 32N, no change of flag polarity (an up pulse after a down pulse, or the reverse, or both in one cycle) in the last 16 cycles, and no pulse in the last ``HANDOFF_QUIET`` = 1 cycle. At a blanking divide these cycles are unblanked ones (Fractional divide). A lag that is only passing through the acquire zone also leaves the flags quiet, for up to 20 cycles with 20 MHz of error at 5 GHz, and the SSPD cannot capture that. The 64-cycle count resolves 8 MHz at 5 GHz, which closes that case. In settle, the lock flag rises after the gm check and then ``near`` high for ``LOCK_CYCLES`` = 256 consecutive cycles. The I sample alone is also small at the unstable zero crossing half a ring period away, where a slow drift kept it inside the window for more than 16 cycles, so the comparator also requires the Q sample, taken by the Q sampler at the same edge, to have the sign that it has at the stable crossing. The transistor ring leads I by Q, so at the stable (falling) crossing of the I difference the held Q difference is negative (-0.26 V at tt), and the comparator raises ``near`` only with ``hqn`` above ``hqp``. The osc bench prints the crossing that the loop holds, from the signs of gm and K_VCO, and the Q difference there, the window bench prints the sign with which ``near`` can rise, and the crossing bench drives the window from the loaded ring's own samplers and requires ``near`` high at the stable crossing and low at the unstable one. The model takes both signs. The comparator's threshold follows the modulus (±104 mV at N = 16, so ±78 mV at N = 12 and ±130 mV at N = 20), because the held difference for a given jitter grows with the output frequency and the ring's amplitude. That keeps the window near ±3.5 σ of the held difference at 4 ps rms at every divide, or ±15 to ±21 ps of phase. In locked, every window is checked against 8N ± 1, and ``near`` is counted over blocks of 256 cycles.
 
+Near at lock
+~~~~~~~~~~~~
+
+The window is centred at 0 V of held I difference, while the loop settles where gm's charge per pulse is zero, which is gm's input offset. Without mismatch the offset is +12.7 mV at tt (gain code 2), inside a window of ±102.5 mV. With threshold mismatch the settled held difference and both window edges move by more than the window can absorb, so the window cannot stay centred at 0 V as built, and its centring on each chip's settled held difference is open (``signoff/pending``).
+
+``benches/near_margin.py`` (``make near-margin CORNER=...``) draws a threshold shift for every device of gm and the window comparators (σ = 20 mV over the square root of the fins, seeds 1 to 30). For each seed at N = 16 it measures both window edges, as the window bench does, and the held difference at which gm's charge per pulse is zero, at the corner's gain code. The margin is the distance of that held difference from the nearer edge. It is compared with the held difference's noise at lock, which is the jitter estimate times the detector slope 2π·f·A with the sampler's kT/C added. This noise is an estimate with BSIM-CMG default noise parameters. 256 cycles of ``near`` need 6 σ, for a chance of a missed cycle under 3·10⁻⁷.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - held-difference noise at lock (estimate)
+     - 8.3 mV
+     - 8.0 mV
+     - 9.0 mV
+   * - worst margin (seed 3)
+     - -215.1 mV, -25.9 σ
+     - -217.8 mV, -27.4 σ
+     - -234.9 mV, -26.0 σ
+   * - seeds with the settled difference outside the window
+     - 11 of 30
+     - 18 of 30
+     - 12 of 30
+   * - gm input offset, σ over the seeds
+     - 128 mV
+     - 128 mV
+     - 141 mV
+   * - window half-width, mean and σ
+     - 101.4, 34 mV
+     - 90.8, 34 mV
+     - 118.2, 34 mV
+   * - result
+     - fail
+     - fail
+     - fail
+
+Every figure except the noise is transistors, from ``python3 benches/near_margin.py`` with ``OBELIQ_CORNER`` at tt and ss at cdfb234 and at ff at 3587e64, whose tt and ss decks are the same. At ss seed 4 the window is about 20 mV wide and lies at -45 to -25 mV, narrower than the bench's 40 mV coarse step, and the bench gives no figure there. A 10 mV sweep placed the window, and gm's offset of -87 mV lies outside it. gm's offset comes from current mismatch in its tails, diode loads, mirror and output slices, each of which reaches the input through the 0.2 V ratio of current to transconductance of the degenerated pair. The window edges move with the comparators' input devices and their latch pair. The window must follow each chip's settled held I difference, stored once the gm check has passed and taken off ahead of comparators whose own offset is cancelled. Sizing alone would need about 40 times the area in gm's current devices. N = 12 and 20, the doubled wire load and kickback onto the hold capacitors were not run.
+
 gm check
 --------
 

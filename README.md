@@ -1,17 +1,20 @@
 # obeliq
 
-obeliq is a 3.0 to 5.0 GHz clock multiplier with I and Q outputs for the core clock of a many-core accelerator, designed at transistor level on the ASAP7 predictive FinFET PDK at 0.7 V ±5% from -40 to 125 °C. A 250 MHz reference samples the ring oscillator directly onto a hold capacitor, and a transconductor gated by a short pulse turns the held voltage into charge on a passive second-order filter, so no divider sits in the locked path. A frequency-locked helper loop of a CML divide-by-2, a counter, a tri-state PFD and a charge pump with a dead zone brings the ring into capture range and then stays armed in a wide dead zone. Control logic on the reference clock calibrates the bands and the loop gain, sequences start-up, hand-off, lock detection and divide changes, and sits behind an APB register block with a C bring-up library. N = 12, 14, 16, 18 or 20 gives 3.0 to 5.0 GHz in 500 MHz steps, with a closed-loop bandwidth near 9 MHz.
+obeliq is a 3.0 to 5.0 GHz clock multiplier with I and Q outputs for the core clock of a many-core accelerator, designed at transistor level on the ASAP7 predictive FinFET PDK at 0.7 V ±5% from -40 to 125 °C. A 250 MHz reference samples the ring oscillator directly onto a hold capacitor, and a transconductor gated by a short pulse turns the held voltage into charge on a passive second-order filter, so no divider sits in the locked path. A frequency-locked helper loop of a CML divide-by-2, a counter, a tri-state PFD and a charge pump with a dead zone brings the ring into capture range and then stays armed in a wide dead zone. Control logic on the reference clock calibrates the bands and the loop gain, sequences start-up, hand-off, lock detection and divide changes, and sits behind an APB register block with a C bring-up library. N = 12, 14, 16, 18 or 20 gives 3.0 to 5.0 GHz in 500 MHz steps, with a closed-loop bandwidth near 9 MHz, and these integer divides are built and signed off. The fractional mode, N + α from 12 to 20 in steps of 3.8 kHz, is being built: the logic and the model take N + α, with the DTC code, the counter's modulus bit and the pump blank of each cycle, and a second DTC exists as a block, but the DTC, the modulus bit and the blank are not yet joined into the transistor chip and the DTC's gain is not yet calibrated on chip (`doc/dtc.rst`).
 
 ```
 ref_in ─ refbuf ─┬─ sampler (I) ─ hold ─┬─ gm (trim g) ◄─ pulser ─┐
-                 ├─ pulser              └─ window ─ near          ├─ vctrl ─ lpf (R1 C1 ∥ C2, preset to pl)
+     [dtc (d)]   ├─ pulser              └─ window ─ near          ├─ vctrl ─ lpf (R1 C1 ∥ C2, preset to pl)
                  └─ pfd ◄─ counter ÷M ◄─ c2c ◄─ div2 ◄──┐          │
                      └─ cp (dead zone, boost) ──────────┼──────────┘
 vctrl, band ─ vco ─ I ─ sampler, div2, outbuf ─ clk_i, clk_ib
                     Q ─ sampler, div2 copy, outbuf ─ clk_q, clk_qb
-obeliq_ctrl (ref domain) ─ band, M, g, ps, pl, preset, fll_en, dz_sel, boost_en, ss_en, vco_en, rstn, tp_run
+obeliq_ctrl (ref domain) ─ band, M, g, ps, pl, preset, fll_en, dz_sel, boost_en, ss_en, vco_en, rstn, tp_run,
+                           [d, modulus, blank]
                          ◄ dclk count, near, upq/dnq flags, tp_trip; APB on pclk, irq
 ```
+
+The parts in brackets belong to the fractional mode and are not yet joined into `circuits/obeliq.sp`: the DTC will delay the reference into the samplers, the pulser, the window and the PFD by its code d, the counter will take M or M + 1 from the modulus bit, and the pump's enable will be held low in the cycles that blank marks.
 
 ## Results
 
