@@ -27,7 +27,7 @@ Cw_ckd ckd vss {cwire}
 Cw_stepb stepb vss {cwire}
 Cw_step step vss {cwire}
 
-* sink start, about 100 ps after the step
+* sink start, delayed after the step
 * The step has settled to well under a millivolt before the sink starts, because a step still
 * moving when the ramp trips would bend the delay of the low codes.
 Nd1p dl1 go vdd vdd pmos_slvt nfin=1 $ delay stage
@@ -38,10 +38,10 @@ Nd3p dl3 dl2 vdd vdd pmos_slvt nfin=1 $ delay stage
 Nd3n dl3 dl2 vss vss nmos_slvt nfin=1 $ delay stage
 Nd4p dl4 dl3 vdd vdd pmos_slvt nfin=1 $ delay stage
 Nd4n dl4 dl3 vss vss nmos_slvt nfin=1 $ delay stage
-Cdl1 dl1 vss {2f*cfactor} $ about 20 ps a stage at tt
-Cdl2 dl2 vss {2f*cfactor} $ about 20 ps a stage at tt
-Cdl3 dl3 vss {2f*cfactor} $ about 20 ps a stage at tt
-Cdl4 dl4 vss {2f*cfactor} $ about 20 ps a stage at tt
+Cdl1 dl1 vss {2f*cfactor} $ load of a delay stage
+Cdl2 dl2 vss {2f*cfactor} $ load of a delay stage
+Cdl3 dl3 vss {2f*cfactor} $ load of a delay stage
+Cdl4 dl4 vss {2f*cfactor} $ load of a delay stage
 Nap1 startb go vdd vdd pmos_slvt nfin=6 $ nand of go and its delayed copy, so the sink stops as in falls
 Nap2 startb dl4 vdd vdd pmos_slvt nfin=6 $ nand of go and its delayed copy
 Nan1 startb dl4 ands vss nmos_slvt nfin=8 $ nand of go and its delayed copy
@@ -72,12 +72,12 @@ Cw_g7 g7 vss {cwire}
 
 * bias of the sink and its cascode
 Nunit nb bp vdd vdd pmos_lvt nfin=4 l=40n $ one 10 uA bias unit
-Cbp bp vdd {100f*cfactor} $ decouples the shared bias line from the ramp's edges
-Ndiode nb nb vss vss nmos_lvt nfin=2 l=80n $ matches one sink finger
+Cbp bp vdd {100f*cfactor} $ decoupling on the shared bias line
+Ndiode nb nb vss vss nmos_lvt nfin=2 l=80n $ two fins at 10 ua, near a sink finger's current
 Rfilter nb nbf {400k*rfactor} $ with cfilter, a pole near 100 khz on the bias noise
 Cfilter nbf vss {4p*cfactor} $ with rfilter
 Ncunit nc bp vdd vdd pmos_lvt nfin=4 l=40n $ a second 10 uA unit for the cascode bias
-Rcas nc ncd {5k*rfactor}
+Rcas nc ncd {5k*rfactor} $ lifts nc by 50 mv above the diode for the sink's saturation margin
 Ncdiode ncd ncd vss vss nmos_lvt nfin=1 l=320n $ long, so its gate sits a saturation voltage above the sink's
 Cc nc vss {1p*cfactor} $ holds the cascode gate through the start and reset edges
 Cw_nb nb vss {cwire}
@@ -86,9 +86,9 @@ Cw_nc nc vss {cwire}
 * ramp sink, 144 fingers and 0, 32, 64 or 96 more by trim
 * The start switch sits above the cascode. Until the start the sink holds cd and tail at vss,
 * so every start begins from the same state whatever the duty or the code before.
-Nstart ramp start cd vss nmos_slvt nfin=256 $ about 30 mv at the full current near the trip point
+Nstart ramp start cd vss nmos_slvt nfin=256 $ wide, so its drop leaves the cascode saturated above the lowest step
 Ncas cd nc tail vss nmos_lvt nfin=128 $ holds the sink's drain still while the ramp falls
-Nsink tail nbf vss vss nmos_lvt nfin=144 l=80n $ twice the length for output resistance; 0.6 ma at tt
+Nsink tail nbf vss vss nmos_lvt nfin=144 l=80n $ twice the length for output resistance; 0.6 ma at tt, trim 0
 Ntrim1 tail nbf ts1 vss nmos_lvt nfin=32 l=80n $ t0 adds 32 fingers
 Ntrim2 tail nbf ts2 vss nmos_lvt nfin=64 l=80n $ t1 adds 64 fingers
 Nts1 ts1 t0 vss vss nmos_slvt nfin=12 $ trim switch in the source, where its noise is degenerated
@@ -99,12 +99,11 @@ Cw_ts1 ts1 vss {cwire}
 Cw_ts2 ts2 vss {cwire}
 
 * ramp capacitor and reset
-Nreset ramp go vdd vdd pmos_rvt nfin=320 $ rvt for low leakage on the ramp; settles 1.6 pf to 20 uv in 1.6 ns at ss
+Nreset ramp go vdd vdd pmos_rvt nfin=320 $ rvt for low leakage on the ramp; back at vdd within the shortest low phase
 Cfixed ramp vss {760f*cfactor} $ with the bank, the step takes 0.4 of the ramp at most
 Cw_ramp ramp vss {cwire}
 
 * step bank, 2 ff a unit; on the rising edge a clear bit's plate falls and the ramp steps down
-* The step must be over well before code 0 trips, so each driver falls within about 30 ps.
 Cbit0 ramp p0 {2f*cfactor} $ 1 unit
 Cbit1 ramp p1 {4f*cfactor} $ 2 units
 Cbit2 ramp p2 {8f*cfactor} $ 4 units

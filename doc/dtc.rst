@@ -76,7 +76,7 @@ Steps
 Built block
 -----------
 
-``circuits/dtc.sp`` holds the subcircuit ``dtc`` and the code-bit cells ``dtcbit1``, ``dtcbit2``, ``dtcbit4`` and ``dtcbit8``, which differ only in the strength of their switch drivers. The block is not joined into ``circuits/obeliq.sp`` and is not signed off.
+``circuits/dtc.sp`` holds the subcircuit ``dtc`` and the code-bit cell ``dtcbit``. The block is not joined into ``circuits/obeliq.sp`` and is not signed off. This is the second design; the first, a ramp whose slope the code set through a switched capacitor bank, is in ``doc/failures.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +94,12 @@ Built block
    * - d0 to d7
      - in
      - code d, CMOS levels, taken on the falling edge of in
+   * - t0, t1
+     - in
+     - range trim t = 2·t1 + t0, static, set by the logic from G
    * - bp
      - in
-     - gate of a 10 µA bias unit from the bias block
+     - gate line of the 10 µA bias units from the bias block; the block takes two units
    * - vdd, vss
      - supply
      - 0.7 V supply and ground
@@ -104,27 +107,37 @@ Built block
 Architecture
 ~~~~~~~~~~~~
 
-The DTC is a discharging ramp with a switched capacitor bank and an inverter comparator. While in is low, a PMOS switch of 128 fins holds the ramp node at vdd. On the rising edge of in it opens, and an NMOS switch of 64 fins connects a constant-current sink of 78 fins (l = 40 nm), about 0.7 mA at the trip point at tt. The sink mirrors a one-fin diode fed by one bias unit, filtered by 100 kΩ and 1 pF. The ramp node carries 64 fixed units and eight binary-weighted bits of 1 to 128 units, each unit 4 fF to vdd behind 4 fins of an slvt PMOS switch. A set bit connects its capacitor's bottom plate to vdd. A clear bit shorts its capacitor to the ramp through a PMOS of one eighth of the fins, because a floating bottom plate kept a memory of earlier codes of about 1 ps. The fixed units sit behind an always-on switch of the same fins a unit, so that they lag the ramp as a set bit does.
+The DTC is a constant-slope ramp whose starting voltage the code sets. While in is low, a 320-fin rvt PMOS holds the ramp node at vdd. The node carries 760 fF of fixed capacitance and a bank of eight binary-weighted capacitors of 1 to 128 units of 2 fF, 510 fF in all, whose bottom plates sit at vdd. On the rising edge the reset opens and each clear bit's plate is pulled to vss by a NAND of the code bit and a buffered copy of in, so the ramp steps down by vdd·C_clear/C_total, up to about 0.4·vdd at code 0. After a chain of four loaded inverters a 256-fin start switch joins the ramp to a cascoded current sink, which discharges it at a constant slope to the comparator's trip point near 0.33 V. Every code reaches the comparator on the same slope, so the comparator's delay is the same at every code, and the step is vdd·C_unit/I_sink.
 
-The comparator is three inverters (2, 2 and 4 fins) from the ramp. Its first stage trips near 0.33 V at tt and carries no load of its own: a 4 fF load there raised the comparator delay from code 0 to code 255 by about 60 ps and bent the delay by several ps. The output is a NAND of in and the comparator (6 fins) and an inverter of 24 and 20 fins into the load, so the falling edge of in reaches out through two gates at every code.
+The sink starts after the step has settled because the plate drivers are RC-limited, and a plate still moving when the ramp trips would bend the delay of the low codes. The start switch sits above the cascode, so that until the start the sink holds the cascode's source and drain at vss. A switch below the cascode left a node that floated in reset, and the delay then moved by up to 1 ps with the duty of the cycle before. A set bit's plate is held at vdd by a PMOS of one fin for two units and a clear bit's plate at vss by two series NMOS of the same ratio, so every plate lags the ramp by about the same time constant, which only scales the step.
 
-Each code bit is a master-slave flip-flop of transmission gates and weak rvt keepers, the master open while in is high and the slave while in is low, so the code is taken on the falling edge of in and holds through the next rising edge. The logic sets the code after the rising edge, and the bench moves it 0.2 ns after each rising edge, while a long delay is still in flight.
+The sink is 144 lvt fingers of twice the minimum length, mirrored from a two-fin diode fed by one bias unit through 400 kΩ and 4 pF, a pole near 100 kHz on the bias block's noise. The trim adds 32 (t0) and 64 (t1) fingers through switches in their sources, where the switches' noise is degenerated. The cascode has 128 fins and its gate comes from a second bias unit through 5 kΩ into a long diode, with 1 pF on the gate. The comparator is three inverters of 64, 16 and 4 fins. The wide first stage is set by its channel noise at the trip point, which dominates the jitter estimate. The output is the NAND of in and the comparator followed by an inverter of 24 and 20 fins into the load, so the falling edge of in reaches out through two gates at every code.
 
-The delay of code d is the fixed delay and the ramp time of the fixed units, the comparator, and d units of about 2.06 ps at tt, the unit capacitance times the ramp swing over the sink current. Current and capacitance follow the constant-gm bias and cfactor, which leaves the range to move by about 1.5 times from ff to ss.
+Each code bit is a master-slave flip-flop of transmission gates and weak rvt keepers, the master open while in is high and the slave while in is low, so the code is taken on the falling edge of in and holds through the next rising edge. Its clocks have their own three-stage branch from in.
+
+Range trim
+~~~~~~~~~~
+
+The step is vdd·C_unit/I_sink. The capacitors follow cfactor and the sink follows the bias current, so at one trim the range moves by about 1.5 times from ff to ss, against the 1.275 that a range of at least 400 ps with a step of at most 2 ps allows. The two-bit trim scales the sink by 1, 1.22, 1.44 and 1.67 in fingers, which moves G by 10 to 13% a setting in the measured tables below, 1.39 times from trim 0 to trim 3 at tt.
+
+The logic sets the trim from G, the reference period in DTC steps, which the DTC period calibration measures. The window is 2000 ≤ G ≤ 2550, a step from 1.569 ps (255 steps in 400 ps) to 2 ps. The trim resets to 1. After each calibration, if G > 2550 the logic lowers the trim by one (fewer fingers, longer steps), if G < 2000 it raises it by one, and it calibrates again, until G lies in the window or the trim is at an end. One setting moves G by less than the 27.5% width of the window, so the logic cannot step over it. A trim at an end with G still outside the window raises the calibration's out-of-range interrupt. The rule uses no corner knowledge, and ``benches/dtc.py`` applies it (``choose_trim``) to the G of each setting.
 
 Bench
 ~~~~~
 
-``benches/dtc.py`` (``make dtc CORNER=c``) drives the block from a refbuf with a reference of 250 MHz whose high time alternates between 1.6 and 2.4 ns, the bias block on bp and 10 fF (times cfactor) on out. One transient sets all 256 codes in a fixed order (code k·37 mod 256 in cycle k) after two warm-up cycles. Each code is set 0.2 ns after a rising edge and shows in the next cycle, and ``obeliq.measure.edge_delays`` pairs each rising and falling edge of the reference with the output's next edge of the same kind. ``obeliq.measure.dtc_linearity`` gives the range (delay of code 255 less that of code 0), the mean step, the smallest and largest step and the peak INL from a least-squares line. The transient limits its step to 5 ps, and to 3 and then 2 ps if the kit stops on its time step. The bench prints the edge times (20 to 80%) and the mean supply power over the sweep.
+``benches/dtc.py`` (``make dtc CORNER=c``) drives the block from a refbuf with a reference of 250 MHz whose high time alternates between 1.6 and 2.4 ns, the bias block on bp and 10 fF (times cfactor) on out. ``obeliq.measure.edge_delays`` pairs each rising and falling edge of the reference with the output's next edge of the same kind. The transients limit their step to 3 ps, and to 2 ps if the kit stops on its time step.
 
-The jitter is an estimate, with the BSIM-CMG default noise parameters, as the asap7 cards have no noise section. At code 255 the block is held at DC with in high and the ramp node at the comparator's trip point, through a noiseless resistor of 2·T/C and a noiseless current equal to the sink's, with T the ramp time and C the ramp capacitance from a transient at that code; white current noise on the ramp then has the variance that one ramp time of integration gives. The first stage's output noise from 1 MHz to 1 THz over its slope in the transient is the ramp and comparator share. The ramp node's noise in reset over the ramp's slope at the trip point is the reset share. The two add in power. ``dtc.power_uw`` is the supply power over one cycle at code 255.
+1. Trim scan. For each trim a transient of eight cycles takes codes 0, 255 and 0. In the third and sixth cycles the code moves 40 ps after the reference's edge, while that edge is in flight, and the delay of that edge is compared with the cycle before, which took the same code. The bench prints range, step and G of each trim, the shifts, and the trim that the logic's rule settles on. ``--trims-only`` stops here.
+2. Nominal sweep at that trim. All 256 codes in a fixed order (code k·37 mod 256 in cycle k), each set 0.2 ns after a rising edge and shown in the next cycle, in four transients of 64 codes with two warm-up cycles each. The code bits move 2 ps apart, because two sweeps whose eight bits moved at one instant stopped on their time step there. ``obeliq.measure.dtc_linearity`` gives the range, the mean step, the smallest and largest step and the peak INL from a least-squares line. The sweep also gives the falling delays, the output edges (20 to 80%), the supply power of each cycle (``dtc.power_uw`` is the largest, ``dtc.power_mean_uw`` the mean) and the longest time from a falling edge of in to the last move of a code bit's driver (``dtc.code_settle_ns``).
+3. Mismatch. Every device of the block and of each code bit gets its own delvtrand from σ = 20 mV/√nfin with the fixed seeds 1 to 30 (``--seeds N`` runs the first N, 5 by default). A seed's sweep takes 32 codes, every eighth code with the three lowest bits in turn (0, 9, 18, ... 63, 64, ... 255), so it holds each major carry. ``--all-codes`` sweeps all 256 codes for every seed, and ``make dtc-seeds CORNER=c`` runs all 30 seeds that way. ``dtc.inl_ps`` is the worst seed's peak INL over the codes it swept.
+4. Jitter estimate at code 255, the full delay, with the BSIM-CMG default noise parameters, as the asap7 cards have no noise section. The block is held at DC with in high and the ramp at the comparator's trip point. A 10 H inductor to a source at the trip voltage sets the operating point and is open across the noise band, where a noiseless resistor of 2·T/C loads the ramp, with T the ramp time and C the ramp capacitance from a transient at that code; white current noise on the ramp then has the variance that one ramp time of integration gives. The first comparator stage's output noise from 1 MHz to 1 THz over its slope in the transient is the ramp, sink, bias and comparator share. The ramp node's noise in reset over the ramp's slope at the trip point is the reset share. The two add in power. The inverters ahead of the sink's start are not in the estimate.
 
-Mismatch runs repeat the sweep with every device of the block and of each code bit given its own delvtrand, drawn from σ = 20 mV/√nfin with the fixed seeds 1 to 30 (``--seeds N`` runs the first N, 5 by default). ``tests/test_dtc_bench.py`` checks the measurements against known answers.
+``tests/test_dtc_bench.py`` checks the measurements, the trim rule, the code sets and the stimulus against known answers.
 
 Results
 ~~~~~~~
 
-All figures are from the dtc bench outside sign-off on an uncommitted tree, one run a corner: tt with ``--seeds 5``, ss and ff with ``--seeds 0``. The ff sweep stopped on its time step with the 5 ps limit and ran with 3 ps.
+All figures are transistor-level from the dtc bench outside sign-off, one run a corner with the defaults (five seeds of 32 codes): ``OBELIQ_CORNER=c python3 benches/dtc.py <folder>``, which is what ``make dtc CORNER=c`` runs. tt and ss ran at commit ded7c46, and ff at a268728, whose bench also reruns at the shortest time step any nominal part needed (the circuit is the same). Every transient of tt and ss ran with the 3 ps step. At ff three nominal parts and seeds 1 and 2 stopped on their time step at 3 ps, so the whole nominal sweep and those seeds ran at 2 ps; an earlier ff run that mixed the two steps put its 3 ps part about 0.3 ps off the others. The jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -134,68 +147,148 @@ All figures are from the dtc bench outside sign-off on an uncommitted tree, one 
      - ss, 0.665 V, 125 °C, R and C +20%
      - ff, 0.735 V, -40 °C, R and C -20%
      - Row
+   * - trim the logic settles on
+     - 1
+     - 2
+     - 0
+     - 
    * - range
-     - 525.0 ps
-     - 627.2 ps
-     - 415.4 ps
+     - 477.2 ps
+     - 503.5 ps
+     - 436.2 ps
      - ≥ 400 ps
    * - mean step
-     - 2.059 ps
-     - 2.460 ps
-     - 1.629 ps
+     - 1.871 ps
+     - 1.975 ps
+     - 1.710 ps
      - 1.3 to 2 ps
    * - smallest and largest step
-     - 1.41, 2.99 ps
-     - 1.86, 3.04 ps
-     - 1.17, 2.23 ps
-     -
+     - 1.69, 2.06 ps
+     - 1.88, 2.06 ps
+     - 1.55, 1.96 ps
+     - 
    * - delay of code 0
-     - 180.6 ps
-     - 225.3 ps
-     - 148.4 ps
-     -
+     - 320.7 ps
+     - 409.2 ps
+     - 260.9 ps
+     - 
    * - INL, nominal devices
-     - 1.83 ps (code 0)
-     - 4.09 ps (code 0)
-     - 0.97 ps (code 3)
-     -
-   * - INL, worst of seeds 1 to 5
-     - 1.86 ps (seed 1)
-     - not run
-     - not run
+     - 0.23 ps (code 2)
+     - 0.41 ps (code 8)
+     - 0.17 ps (code 222)
+     - 
+   * - INL, worst of seeds 1 to 5 (32 codes each)
+     - 0.26 ps (seed 5)
+     - 0.41 ps (seed 1)
+     - 0.18 ps (seed 4)
      - ≤ 1.0 ps over 30 seeds
+   * - range over seeds 1 to 5 at that trim
+     - 347 to 574 ps
+     - 429 to 552 ps
+     - 279 to 568 ps
+     - 
    * - falling delay, spread over codes
-     - 16.96 ps, 0.38 ps
-     - 22.92 ps, 0.46 ps
-     - 12.89 ps, 0.18 ps
+     - 13.58 ps, 0.07 ps
+     - 19.18 ps, 0.04 ps
+     - 9.99 ps, 0.06 ps
      - fixed
+   * - shift of an edge in flight when the code moves 40 ps after it
+     - 0.16 ps
+     - 0.10 ps
+     - 0.16 ps
+     - 
+   * - code settled after the falling edge
+     - 75 ps
+     - 96 ps
+     - 62 ps
+     - ≤ 1 ns
    * - output edge, rise and fall
-     - 9.2, 8.5 ps
-     - 13.9, 12.5 ps
-     - 5.8, 5.9 ps
+     - 8.6, 7.8 ps
+     - 13.7, 11.7 ps
+     - 5.6, 5.1 ps
      - ≤ 15 ps
    * - jitter at code 255 (estimate)
-     - 1.88 ps rms
-     - 2.88 ps rms
-     - 1.52 ps rms
+     - 656 fs rms
+     - 815 fs rms
+     - 571 fs rms
      - ≤ 150 fs rms
-   * - power at code 255, mean over the sweep
-     - 168, 109 µW
-     - 180, 120 µW
-     - 151, 100 µW
+   * - power, worst cycle and mean over the sweep
+     - 220, 187 µW
+     - 232, 196 µW
+     - 216, 189 µW
      - ≤ 300 µW at tt
+   * - CPU time of the bench, wall time
+     - 28.9, 11.8 min
+     - 28.1, 10.6 min
+     - 48.7, 20.0 min
+     -
 
-The jitter estimate splits into 1.82 ps from the ramp and comparator and 0.49 ps from reset at tt, 2.75 and 0.86 ps at ss, and 1.50 and 0.29 ps at ff. The five seeds at tt give ranges of 469 to 642 ps and INL of 1.50 to 1.86 ps. The spread of the range is most likely the sink's mirror, whose diode has one fin and so the largest threshold draw; the share of each device was not separated.
+The range and step of each trim from the scan, with the trim that the logic's rule settles on, are below. The rows at the other temperature end of each corner (ss at -40 °C, ff at 125 °C) and tt at both ends come from ``--trims-only`` runs at ded7c46 with ``OBELIQ_TEMP`` set. Each cell gives range, step and G.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trim 0
+     - trim 1
+     - trim 2
+     - trim 3
+     - settles on
+   * - tt
+     - 539 ps, 2.114 ps, G 1892
+     - 477 ps, 1.871 ps, G 2138
+     - 428 ps, 1.680 ps, G 2381
+     - 389 ps, 1.526 ps, G 2622
+     - 1
+   * - ss
+     - 624 ps, 2.448 ps, G 1634
+     - 556 ps, 2.182 ps, G 1833
+     - 503 ps, 1.974 ps, G 2026
+     - 461 ps, 1.807 ps, G 2213
+     - 2
+   * - ff
+     - 436 ps, 1.709 ps, G 2340
+     - 385 ps, 1.512 ps, G 2646
+     - 346 ps, 1.357 ps, G 2947
+     - 314 ps, 1.230 ps, G 3252
+     - 0
+   * - ss at -40 °C
+     - 963 ps, 3.775 ps, G 1059
+     - 846 ps, 3.319 ps, G 1205
+     - 756 ps, 2.963 ps, G 1350
+     - 683 ps, 2.679 ps, G 1493
+     - 3, outside the window
+   * - ff at 125 °C
+     - 263 ps, 1.030 ps, G 3885
+     - 235 ps, 0.922 ps, G 4339
+     - 213 ps, 0.836 ps, G 4787
+     - 195 ps, 0.765 ps, G 5225
+     - 0, outside the window
+   * - tt at -40 °C
+     - 677 ps, 2.657 ps, G 1506
+     - 597 ps, 2.340 ps, G 1710
+     - 534 ps, 2.092 ps, G 1912
+     - 483 ps, 1.893 ps, G 2114
+     - 3
+   * - tt at 125 °C
+     - 419 ps, 1.642 ps, G 2436
+     - 374 ps, 1.465 ps, G 2730
+     - 338 ps, 1.325 ps, G 3019
+     - 309 ps, 1.212 ps, G 3301
+     - 0
+
+The jitter estimate splits into 643.0 fs from the ramp, sink and comparator and 129.2 fs from reset at tt, 800.3 and 154.3 fs at ss, and 559.5 and 112.7 fs at ff. A breakdown of the held deck at tt, with the same 64-fin first stage but the trim switches still on the trim fingers' gates, put about half of the noise power in that stage's channel noise and about a sixth in the sink's.
 
 What is met and what is not
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Met at the three corners run: the output edge (13.9 ps at ss), the falling edge at a fixed delay (within 0.5 ps over all codes), the code taken on the falling edge (every delay follows the code of the previous cycle, with the code moved 0.2 ns after each rising edge, under every delay longer than that), a range of at least 400 ps, and the power at tt.
+Met at tt, ss and ff at their sign-off temperatures: a range of at least 400 ps with a step of at most 2 ps at the trim that the logic settles on (477.2, 503.5 and 436.2 ps), the INL on nominal devices (0.23, 0.41 and 0.17 ps) and over seeds 1 to 5 (0.26, 0.41 and 0.18 ps), the output edge, the power at tt, the falling edge at a fixed delay, and the code taken on the falling edge and settled within 96 ps of it. Every delay of the sweeps follows the code of the cycle before, with the code moved 0.2 ns after each rising edge. The step at ss is 1.975 ps, within 1.5% of its limit, because the rule stops at the first setting inside the window.
 
 Not met:
 
-- Range and step together. The range follows the bias current, the ramp swing and cfactor, and moves by 1.51 times from ff to ss (415 to 627 ps), against the 1.275 that a range of at least 400 ps with a step of at most 2 ps allows. The unit was set so that ff keeps 400 ps, and the mean step is then 2.06 ps at tt and 2.46 ps at ss. A delay set by a ratio of like elements, or a range trim from the logic, is needed.
-- INL. The nominal INL is 1.83 ps at tt, 4.09 ps at ss and 0.97 ps at ff, a bend at the low codes, where the share of the ramp capacitance that does not lag the ramp (the switches' parasitics and the comparator) is largest, and the comparator's delay still grows with the ramp's slope. Only 5 of the 30 seeds were run.
-- Jitter. The estimate is 1.52 to 2.88 ps over the corners, ten to twenty times the row. Most of it is the first comparator stage's output noise at its DC trip point, integrated to 1 THz. A quasi-static estimate of an unloaded inverter may overstate the noise of a stage that crosses its trip point within tens of ps, but no other estimate was made, and the comparator needs a bandwidth limit or a larger first stage for this row.
-- Settling of the code within 1 ns was not measured, although every delay was taken with the code moved 0.2 ns after the rising edge.
-- ss at -40 °C and ff at 125 °C were not run, nor the doubled wire load.
+- Range and step at the other temperature end. At ss and -40 °C no trim reaches the window (the shortest step is 2.68 ps, G 1493), and at ff and 125 °C none does either (the longest step is 1.03 ps, G 3885). The step follows the bias current, which rises with temperature, and across both temperature ends the step moves by about 4.9 times (3.78 ps at ss -40 °C, trim 0, to 0.77 ps at ff 125 °C, trim 3), against the 1.39 of the trim. The ramp current has to track the capacitors (for example a switched-capacitor reference current at the reference rate), or the trim needs about four bits.
+- Range over mismatch at one trim. At tt the five seeds span 347 to 574 ps at trim 1, and at ff 279 to 568 ps. The spread is most likely the draws of the one-unit bias PMOS and the two-fin mirror diode. The logic's rule would move the trim on such a chip, but the trim has little room left beyond the corner spread.
+- Jitter. The estimate is 571 to 815 fs rms over the corners, four to five and a half times the row. The first comparator stage and the sink's white noise over the 0.8 ns ramp each take more than the 150 fs by themselves at this power.
+- Edge in flight. A code that moves 40 ps after the reference's edge shifts that edge by up to 0.16 ps (the bench's own limit is 0.1 ps), far below the INL row but not zero. Moving the register's clocks onto their own branch from in did not remove it, and its path was not found.
+- CPU time. The default bench took 28.9 CPU-minutes at tt, 28.1 at ss and 48.7 at ff, where the reruns at 2 ps added about a third (10.6 to 20.0 minutes of wall time with three runs at once), against about 5. Every transient with a step limit of 5 ps or more stopped on its time step in trials (with trap and gear), and at about 200 devices a 3 ps step costs about 1 CPU-second per ns, so the nominal sweep alone takes about 17 CPU-minutes.
+- Not run: all 30 seeds, all 256 codes per seed, full sweeps at the other temperature ends, and the doubled wire load.
