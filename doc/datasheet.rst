@@ -292,6 +292,9 @@ The control logic is ``obeliq_ctrl`` in ``rtl/obeliq_ctrl.sv``. Its analog outpu
    * - preset, vco_en, rstn, fll_en, dz_sel, boost_en, pull, kick, ss_en, tp_run
      - output
      - analog controls, registered in the reference domain
+   * - d[7:0], modulus, blank
+     - output
+     - the fractional mode's DTC code, the counter's M + 1 and the pump blank of the next reference edge, registered on the reference's rising edge, to be taken by the analog side after the falling edge; not yet joined into ``circuits/obeliq.sp``
    * - pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0]
      - input
      - APB, pclk from 50 to 250 MHz, presetn also resets the whole block
@@ -326,7 +329,7 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
    * - 0x04
      - DIVIDE
      - RW
-     - [4:0] N, one of 12, 14, 16, 18 and 20
+     - [4:0] N, [31:16] α in units of 2^-16; N + α from 12 to 20
      - 16
    * - 0x08
      - STATUS
@@ -388,6 +391,11 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - RO
      - [11:0] for N = 12 + 2i
      - 0
+   * - 0xB8
+     - DTC_PERIOD
+     - RW
+     - [11:0] G, the reference period in DTC steps, 1024 to 3024
+     - 2100
    * - 0xC0 + 4i
      - PUMP_TARGET
      - RW
@@ -404,7 +412,7 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - identity
      - 0x0B311C02
 
-The reset targets come from the typical corner's figures (``python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv``) for a design bandwidth of 9.5 MHz and a pump damping of ζ = 1 at tt. Writes to CTRL, DIVIDE, GAIN_TARGET and PUMP_TARGET are refused with ``pslverr`` while the sequencer is busy (start to settle), and a DIVIDE value that is not a valid N is refused in every state. A refused write leaves every register as it was. A DIVIDE write in locked starts a divide change, in off it only stores N, and in fail it stores N and starts a search with the failure counts cleared. ``CTRL.RECAL`` marks the table invalid, and a running sequencer then goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table. While the reference is lost, an access that needs the reference domain answers at once with ``pslverr``.
+The reset targets come from the typical corner's figures (``python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv``) for a design bandwidth of 9.5 MHz and a pump damping of ζ = 1 at tt. Writes to CTRL, DIVIDE, DTC_PERIOD, GAIN_TARGET and PUMP_TARGET are refused with ``pslverr`` while the sequencer is busy (start to settle). A DIVIDE value outside 12 to 20 (N under 12 or over 20, or N = 20 with α not 0) and a DTC_PERIOD value outside 1024 to 3024 are refused in every state. A refused write leaves every register as it was. A DIVIDE write in locked starts a divide change, in off it only stores the divide, and in fail it stores it and starts a search with the failure counts cleared. A divide other than an even integer goes through search, and its DTC code, modulus bit and pump blank come from the fraction path of ``doc/logic.rst``, which are not yet joined into the transistor chip. ``CTRL.RECAL`` marks the table invalid, and a running sequencer then goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table. While the reference is lost, an access that needs the reference domain answers at once with ``pslverr``.
 
 Sequencer states
 ~~~~~~~~~~~~~~~~

@@ -327,3 +327,8 @@ Fractional bandwidth at ff
 --------------------------
 
 With the flags of blanked cycles left out, every fractional case of the model locked, but the lowest fractional bandwidth at ff was 4.51 MHz at 14 + 255/256, against the 5 MHz row. At a divide other than an even integer the sequencer took the gain and pump codes of the nearest even divide, and at ff the search chose band 1 there while N = 14's codes had been counted on band 0, so g came out one code low. The codes now come from the even divide whose calibrated band is the searched band, the nearest such divide and the higher on a tie, or from the nearest even divide where none holds it (f5a51de). ``python3 -m model.dtc --figures`` then gives 9.29 MHz at 14 + 255/256 and a lowest fractional bandwidth of 6.22 MHz at ff, 7.97 MHz at tt and 9.80 MHz at ss.
+
+Second DTC
+----------
+
+The second DTC sets the ramp's starting voltage through a capacitor bank that steps the ramp down on the rising edge, and a cascoded sink started after the step discharges it at a constant slope, with a two-bit current trim that the logic would set from G. At tt, ss and ff at their sign-off temperatures it meets range and step at the chosen trim (477, 503 and 436 ps; 1.87, 1.97 and 1.71 ps), INL (0.17 to 0.41 ps on nominal devices, at most 0.41 ps over five seeds of 32 codes), edge and power (dtc bench at ded7c46 and a268728, ``doc/dtc.rst``). It misses the jitter estimate (571 to 815 fs against 150 fs), set by the first comparator stage and the sink's white noise over a 0.8 ns ramp. It also misses range and step at the other temperature ends: no trim fits at ss -40 °C (shortest step 2.68 ps) or ff 125 °C (longest 1.03 ps), because the step follows a bias current that rises with temperature and spans about 4.9 times against the trim's 1.39. At one trim the seeds spread the range from 279 to 574 ps. Tried during the design: a start switch below the cascode floated in reset and moved the delay by 1 ps with the duty of the cycle before, a switched cascode gate kept a memory of earlier cycles, a plate still settling at code 0's trip bent the low codes until the sink's start was delayed, and a 2-fin comparator stage gave 1.6 ps of jitter in the estimate against 0.6 ps for 64 fins. A code moved 40 ps after the rising edge still shifts that edge by up to 0.16 ps, and moving the register's clocks onto their own branch from the input did not remove it. The bench takes 28 to 49 CPU-minutes a corner against about 5, because every time-step limit of 5 ps or more stopped on its time step, so it stays out of CI. The next attempt is a ramp current that tracks the capacitors (a switched-capacitor reference at the reference rate) or a trim of about four bits, larger bias and mirror devices, and a lower-noise comparator front end.
