@@ -1131,6 +1131,90 @@ The whole IP draws 2.30 mW at tt and 4 GHz (transistors, locked run of the loop 
 
 The string of the preset levels draws 1171 µA at tt only while preset is high (transistors, levels run of ``benches/lpf_preset.py`` at 061d3c7), so it does not appear in the locked figure. The ring's 1.78 mW is close to the 1.83 mW that the osc bench measures for the core in band 3.
 
+Fractional mode
+---------------
+
+The fractional mode multiplies by N + α, with α a 16-bit fraction, so the output moves in steps of 3.8 kHz. The logic and the model carry it, and the transistor chip does not yet: the DTC, its trim, the counter's modulus bit and the pump blank are not joined into ``circuits/obeliq.sp``, and the DTC's gain G is not calibrated on chip (it stays at its reset value of 2100 or what the host writes). Every figure below is marked with its source and run.
+
+The logic keeps an accumulator of N + α and gives, for each reference edge, the DTC code d = u·G/(N + α) through a dithered first-order error-feedback quantiser, the counter's modulus bit (M or M + 1) and the pump blank of the cycles whose divided edge lags by one ring period (``doc/logic.rst``). The PFD still raises its qualified flags in a blanked cycle, so the sequencer leaves them out of its counts. At a divide other than an even integer the logic searches for the band from vmid and takes the codes of the even divide calibrated on the band it found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+     - Row
+   * - latest hand-off over N = 13 to 19 and α of 2^-8, 1/4, 1/2 and 1 - 2^-8
+     - 310 cycles
+     - 338 cycles
+     - 304 cycles
+     - under 500 (frac_handoff)
+   * - qualified pulses in 100 µs of lock, worst case
+     - 0
+     - 0
+     - 0
+     - 0 (frac_pulses)
+   * - worst spur over α from 2^-8 to 1/2, G exact
+     - -40.9 dBc
+     - -34.9 dBc
+     - -46.0 dBc
+     - ≤ -50 dBc (frac_spur), missed
+   * - bandwidth at the fractional divides
+     - 7.97 to 12.14 MHz
+     - 9.80 to 12.37 MHz
+     - 6.22 to 11.98 MHz
+     - 5 to 15 MHz
+   * - peaking at the fractional divides
+     - 0.30 dB
+     - 0.20 dB
+     - 0.52 dB
+     - ≤ 1.5 dB
+
+The figures come from ``python3 -m model.dtc --figures`` at f5a51de with the corner's block figures (tt and ss from ``tests/cases``, ff from a model bench run), and the model bench prints the same at every corner. The spur takes the first DTC's delay line, whose INL of 1.8 to 4.1 ps sets it, and the second DTC's table is not yet taken. The DTC of the chip is the second design of ``doc/dtc.rst``, a constant-slope ramp whose start the code sets, with a two-bit current trim chosen from G:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (transistors, dtc bench)
+     - tt
+     - ss
+     - ff
+     - Requirement
+   * - range at the chosen trim
+     - 477.2 ps (trim 1)
+     - 503.5 ps (trim 2)
+     - 436.2 ps (trim 0)
+     - ≥ 400 ps
+   * - step
+     - 1.871 ps
+     - 1.975 ps
+     - 1.710 ps
+     - 1.3 to 2 ps
+   * - INL, worst of five seeds of 32 codes
+     - 0.26 ps
+     - 0.41 ps
+     - 0.18 ps
+     - ≤ 1.0 ps over 30 seeds
+   * - jitter at full delay (estimate, BSIM-CMG default noise)
+     - 656 fs
+     - 815 fs
+     - 571 fs
+     - ≤ 150 fs, missed
+   * - output edge
+     - 8.6 ps
+     - 13.7 ps
+     - 5.6 ps
+     - ≤ 15 ps
+   * - power, worst cycle
+     - 220 µW
+     - 232 µW
+     - 216 µW
+     - ≤ 300 µW at tt
+
+The runs are ``make dtc CORNER=c`` at ded7c46 (tt and ss) and a268728 (ff), at the sign-off temperatures. No trim fits at ss -40 °C or ff 125 °C, and the 30 seeds over every code were not run.
+
 Start-up and relock timing
 --------------------------
 
@@ -1310,19 +1394,25 @@ Bring-up API
 
 ``bringup/obeliq.c`` with ``bringup/obeliq.h`` is the host's driver. ``make bringup`` builds it with g++ (``bringup/build.sh``) into ``build/bringup/libobeliq_bringup.so``, and ``bringup/obeliq_ctypes.py`` declares it for Python. Register access goes through two callbacks in an ``obeliq_bus`` (read and write, each returning non-zero for ``pslverr``), so the library has no bus of its own. Every entry returns 0 or a negative error code, and every wait is bounded by ``poll_limit``, a count of STATUS reads. A limit of 0 times out without a read. The header also gives the register offsets, the STATUS fields, the interrupt bits and the state codes.
 
-A normal bring-up is one call of ``obeliq_power_up`` with the wanted N, followed by ``obeliq_set_divide`` for each later change of N. The logic's self-checking testbench drives the bus through this library in Icarus (``make logic``).
+A normal bring-up is one call of ``obeliq_power_up`` with the wanted divide, followed by ``obeliq_set_divide`` for each later change. A divide is N + α as a double, rounded to 2^-16, from 12 to 20. The logic's self-checking testbench drives the bus through this library in Icarus (``make logic``).
 
 .. list-table::
    :header-rows: 1
 
    * - Entry
      - Function
-   * - obeliq_power_up(bus, N, polls)
-     - checks N before any access, checks ID, writes DIVIDE, clears and enables every interrupt, sets CTRL.EN unless it is set, and waits for lock at N
+   * - obeliq_divide_word(divide, word)
+     - the DIVIDE word of N + α, or the invalid-divide error outside 12 to 20
+   * - obeliq_power_up(bus, divide, polls)
+     - checks the divide before any access, checks ID, writes DIVIDE, clears and enables every interrupt, sets CTRL.EN unless it is set, and waits for lock
    * - obeliq_wait_lock(bus, polls)
      - waits for LOCK at any N, fail or NO_BAND gives the no-band error, a lost reference its own error, and off returns at once
-   * - obeliq_set_divide(bus, N, polls)
-     - divide change, an invalid N is refused before any access, a refused write is reported busy, and a lock is awaited at the new N (in off the write only stores N)
+   * - obeliq_set_divide(bus, divide, polls)
+     - divide change, an invalid divide is refused before any access, a refused write is reported busy, and a lock is awaited (in off the write only stores the divide); STATUS holds N alone, so the wait compares N
+   * - obeliq_read_divide(bus, divide)
+     - N + α from DIVIDE
+   * - obeliq_set_dtc_period(bus, G), obeliq_read_dtc_period(bus, G)
+     - writes or reads DTC_PERIOD; a G outside 1024 to 3024 is refused before any access with the invalid-period error
    * - obeliq_band_search(bus, polls)
      - writes CTRL.RECAL with EN kept, then waits for lock
    * - obeliq_recover_reference(bus, polls)
@@ -1354,7 +1444,7 @@ A register of the reference domain answers ``pslverr`` while the reference is lo
      - ID does not read 0x0B311C02
    * - -4
      - OBELIQ_ERROR_INVALID_DIVIDE
-     - N is not 12, 14, 16, 18 or 20
+     - the divide lies outside 12 to 20
    * - -5
      - OBELIQ_ERROR_BUSY
      - write refused because the sequencer is busy
@@ -1370,3 +1460,6 @@ A register of the reference domain answers ``pslverr`` while the reference is lo
    * - -9
      - OBELIQ_ERROR_OFF
      - the sequencer is off
+   * - -10
+     - OBELIQ_ERROR_INVALID_PERIOD
+     - G lies outside 1024 to 3024
