@@ -332,3 +332,8 @@ Second DTC
 ----------
 
 The second DTC sets the ramp's starting voltage through a capacitor bank that steps the ramp down on the rising edge, and a cascoded sink started after the step discharges it at a constant slope, with a two-bit current trim that the logic would set from G. At tt, ss and ff at their sign-off temperatures it meets range and step at the chosen trim (477, 503 and 436 ps; 1.87, 1.97 and 1.71 ps), INL (0.17 to 0.41 ps on nominal devices, at most 0.41 ps over five seeds of 32 codes), edge and power (dtc bench at ded7c46 and a268728, ``doc/dtc.rst``). It misses the jitter estimate (571 to 815 fs against 150 fs), set by the first comparator stage and the sink's white noise over a 0.8 ns ramp. It also misses range and step at the other temperature ends: no trim fits at ss -40 °C (shortest step 2.68 ps) or ff 125 °C (longest 1.03 ps), because the step follows a bias current that rises with temperature and spans about 4.9 times against the trim's 1.39. At one trim the seeds spread the range from 279 to 574 ps. Tried during the design: a start switch below the cascode floated in reset and moved the delay by 1 ps with the duty of the cycle before, a switched cascode gate kept a memory of earlier cycles, a plate still settling at code 0's trip bent the low codes until the sink's start was delayed, and a 2-fin comparator stage gave 1.6 ps of jitter in the estimate against 0.6 ps for 64 fins. A code moved 40 ps after the rising edge still shifts that edge by up to 0.16 ps, and moving the register's clocks onto their own branch from the input did not remove it. The bench takes 28 to 49 CPU-minutes a corner against about 5, because every time-step limit of 5 ps or more stopped on its time step, so it stays out of CI. The next attempt is a ramp current that tracks the capacitors (a switched-capacitor reference at the reference rate) or a trim of about four bits, larger bias and mirror devices, and a lower-noise comparator front end.
+
+CI time, seventh attempt
+------------------------
+
+The osc bench now runs the three vctrl points of a band at once, each in its own ngspice run, so a band takes one point's time and the two planted leg slips, which rerun it at six corners one after another, took 10 and 8 minutes in place of 14 to 19. At tt the bench took 49 s and printed every band figure of the serial run (6c4d725). The flow bench gives OpenROAD six threads in place of three, because the detailed router takes most of the flow and the constraint slip's rerun comes after the other benches with cores to spare. On the RTL of 886b5d0 it gave exactly the slacks, area and router passes of three threads. The clean-clone CI at 6e2cfc2 with an empty HOME took 67.2 minutes for the whole ``.ci/run``, the sign-off 3967 s (spec 2762 s, faults 1203 s) and 479 CPU-minutes, against 85.4 minutes and 553 CPU-minutes at 0674d42, although the logic grew from 8830 to 12111 cells, the pump bench gained the stepping case and the model bench its fractional part. The loop bench took 43 to 44 minutes a corner and the flow bench 33 minutes. The run is still over the 60 minutes and the 440 CPU-minutes kept, and the DTC bench (28 to 49 CPU-minutes a corner) stays out of CI for that reason.

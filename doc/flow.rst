@@ -103,7 +103,7 @@ Inputs are driven by BUFx2 and outputs carry 4 fF. Every port budget counts from
 Flow bench
 ----------
 
-``python3 benches/flow.py FOLDER`` (or ``make flow``, into ``build/flow``) runs the whole flow with six threads into ``FOLDER/orfs``. It then reads ``6_final.odb`` and ``6_final.spef`` in one OpenROAD session for each corner, with that corner's Liberty alone, and sources ``flow/timing.tcl``. That script reads the flow's SDC for the ports, budgets and exceptions, and then sets the required clock rates, the 5% derate and the bounds of the table above in place of the flow's own. A slip in the flow's constraints therefore shows as negative slack. The bench prints:
+``python3 benches/flow.py FOLDER`` (or ``make flow``, into ``build/flow``) runs the whole flow with six threads (three before 8ff883a) into ``FOLDER/orfs``. It then reads ``6_final.odb`` and ``6_final.spef`` in one OpenROAD session for each corner, with that corner's Liberty alone, and sources ``flow/timing.tcl``. That script reads the flow's SDC for the ports, budgets and exceptions, and then sets the required clock rates, the 5% derate and the bounds of the table above in place of the flow's own. A slip in the flow's constraints therefore shows as negative slack. The bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,8 @@ The flow bench at commit 8119d99 (``benches/flow.py``, run outside sign-off on a
    * - design area (standard cells)
      - 1580 µm² at 49% utilization
      -
+
+With the fractional path (``rtl/obeliq_fraction.sv``, the flag masking and the codes by searched band), the flow bench in CI at 6e2cfc2 ran on six threads beside the other benches and took 33 minutes. It gave a worst setup slack of 25.8 ps at the slow corner and 171.9 ps at the fast corner, a worst hold slack of 45.3 and 19.8 ps, no setup tns, no DRC or antenna violation and a design area of 2046 µm². The table above and the layout plot are of 8119d99, before the fractional path. On the RTL of 886b5d0, a run with six threads (commit 8ff883a, 19 minutes on a loaded machine) gave exactly the slacks, the area and the router's violations after each pass of the runs with three threads.
 
 The worst setup path is the dclk counter's ripple to ``rise_counter.count[7]`` at the slow corner (354 ps of arrival against 372 ps required, with the clock tree's latency). The worst crossing bound is the Gray code into ``rise_increment.gray_sync`` at 135 ps against the 327 ps bound. ``check_setup`` reports nothing at either corner. The detailed router needed four iterations, from 3188 violations to none. ``plots/logic_layout.png`` shows the routed block (routing layers M2 to M6), drawn by ``benches/plot_layout.py`` in KLayout from the GDS of this run.
 
@@ -204,4 +206,4 @@ Every run needed five passes of the detailed router, the fifth ending with no vi
 Fault
 -----
 
-``tests/faults/dclk_at_reference_period.patch`` creates dclk with the reference period (4000 ps) in place of 327 ps, a line copied from ref_clk's. Synthesis still maps against the 327 ps of ``ABC_CLOCK_PERIOD_IN_PS``, but the repair sees no dclk path near its period and leaves the counters on regular-threshold cells. The flow bench on a copy with the patch (commit 8119d99, three threads, 38 minutes) gave a setup slack of -106.9 ps at the slow corner, a hold slack of 21.6 ps and no violation, so sign-off's fault check sees spec:setup_slack fail.
+``tests/faults/dclk_at_reference_period.patch`` creates dclk with the reference period (4000 ps) in place of 327 ps, a line copied from ref_clk's. Synthesis still maps against the 327 ps of ``ABC_CLOCK_PERIOD_IN_PS``, but the repair sees no dclk path near its period and leaves the counters on regular-threshold cells. The flow bench on a copy with the patch (commit 8119d99, three threads, 38 minutes) gave a setup slack of -106.9 ps at the slow corner, a hold slack of 21.6 ps and no violation, so sign-off's fault check sees spec:setup_slack fail. In CI at 6e2cfc2, with the fractional path and six threads, the patched flow gave -101.46 ps in 1202 s.

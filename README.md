@@ -18,7 +18,7 @@ The parts in brackets belong to the fractional mode and are not yet joined into 
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 0674d42 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase passed all 28 items in 3510 s and the fault phase took 1570 s, the sign-off 5081 s of wall time and 553 CPU-minutes, and the whole `.ci/run` 85.4 minutes. That run ended SIGNOFF FAIL, because the planted fixed-leg slip's osc run at ff -40 °C printed an ngspice stop of a band run that its gear rerun then passed, and sign-off voids such a run, so the fault was not counted as caught (`doc/failures.rst`). The osc bench's bands were running three at a time then, and they run one after another again, as at 869389a, where that fault was caught. No whole sign-off has run since that change. The flow rows come from the flow bench in that run, which gave the figures of `make flow` at 8119d99 exactly.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 6e2cfc2 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase passed 35 of its 36 items in 2762 s, and the one that failed, frac_spur, stands in `signoff/pending`; the fault phase caught all five planted faults in 1203 s. The sign-off took 3967 s of wall time and 479 CPU-minutes, and the whole `.ci/run` 67.2 minutes. The run ended SIGNOFF OPEN. Later commits change documents only.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -47,8 +47,15 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | cp_leakage (own row) | ≤ 10 nA | 5.88 nA (ss); tt 1.15, ff 1.55 | transistors, pump and filter switches in the model bench, CI | met |
 | acquire_margin (own row) | ≥ 1.2 | 1.355 (tt); ss 1.358, ff 1.356 | transistors, pump bench in the model bench, CI | met |
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI | met |
-| setup_slack | ≥ 0 ps | 17.8 ps (slow); fast 170.9 | flow bench (kit's OpenROAD flow, OpenSTA on the routed block at the required rates), CI | met |
-| hold_slack | ≥ 0 ps | 19.4 ps (fast); slow 47.0 | flow bench, CI | met |
+| locked_margin (own row) | ≥ 1.15 | 1.794 (tt); ss 1.804, ff 1.799 | transistors, pump bench in the model bench, over the plan's 431 ps lock skew, CI | met |
+| blanked_charge (own row) | ≤ 0.01 | 0.0009 (ff); tt 0.0007, ss 0.0001 | transistors, pump bench, a blanked cycle one ring period late against the same cycle enabled, CI | met |
+| frac_spur (own row) | ≤ -50 dBc | -34.9 dBc (ss); tt -40.9, ff -46.0 | model, first DTC's delay line, G exact, CI | missed, pending |
+| frac_handoff (own row) | < 500 cycles | 338 (ss); tt 310, ff 304 | model, FLL per cycle at N = 13 to 19 and four fractions, CI | met |
+| frac_pulses (own row) | 0 | 0 at every corner | model, 100 µs of lock in each of those cases, CI | met |
+| frac_bandwidth_low, frac_bandwidth_high (own rows) | 5 to 15 MHz | 6.22 to 11.98 MHz (ff); tt 7.97 to 12.14, ss 9.80 to 12.37 | model, logic's codes at the fractional divides, CI | met |
+| frac_peaking (own row) | ≤ 1.5 dB | 0.52 dB (ff); tt 0.30, ss 0.20 | model, CI | met |
+| setup_slack | ≥ 0 ps | 25.8 ps (slow); fast 171.9 | flow bench (kit's OpenROAD flow, OpenSTA on the routed block at the required rates), CI | met |
+| hold_slack | ≥ 0 ps | 19.8 ps (fast); slow 45.3 | flow bench, CI | met |
 | route_violations | 0 | 0 DRC, 0 antenna | flow bench, CI | met |
 | pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff | model, CI | missed, gates nothing |
 | relock_stretch | ≤ 500 ns | 732 ns (ff) | model with logic, CI | missed, gates nothing |
@@ -59,13 +66,13 @@ The ring core is sixteen times the first cut, with a long input pair, for phase 
 
 The transistor ring leads I by Q, so at the falling crossing of the I difference, which the loop holds, the held Q difference is about -0.26 V. The window takes ``near`` with the held Q difference negative. The osc bench prints the crossing that the loop holds, from the signs of gm and K_VCO, and the Q difference there, the crossing bench requires ``near`` at the stable crossing and none at the unstable one on the loaded ring's own samplers, the locked run of the whole deck reads ``near`` at each of its ten edges, and the model and the behavioural model take both signs from the benches. The whole deck locked from the lock row's start at tt and ff in 64 and 68 ns, with ``near`` high on every edge after lock (`doc/datasheet.rst`). The jitter estimate's held decks now set every node at its snapshot voltage, which took the estimate from 2.37 to 1.30 ps at ff (`doc/noise.rst`).
 
-`plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at 0674d42 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (`make noise-plot` at 8ddf5cf). `doc/crossings.rst` holds the crossings of the operating range. `doc/flow.rst` gives the logic's layout and `plots/logic_layout.png` the routed block, and `doc/wireload.rst` every row at both wire loads (with the estimate of the jitter before the held decks were mended). `doc/power.rst` gives the power of each block at tt. `doc/dtc.rst` has the plan of the fractional mode and a first DTC, outside the chip and the sign-off.
+`plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at 6e2cfc2 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (`make noise-plot` at 8ddf5cf). `doc/crossings.rst` holds the crossings of the operating range. `doc/flow.rst` gives the logic's layout and `plots/logic_layout.png` the routed block of 8119d99, before the fractional path, and `doc/wireload.rst` every row at both wire loads (with the estimate of the jitter before the held decks were mended). `doc/power.rst` gives the power of each block at tt. `doc/dtc.rst` has the plan of the fractional mode and the second DTC, outside the chip and the sign-off, and the datasheet the fractional mode's model figures.
 
 The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (1.30 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3932 ns at ss).
 
-The whole CI run took 85.4 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). With the osc bench's six corners on three threads each beside the loop, model and iq benches, the loop bench took 49 to 51 minutes a corner, the flow bench 40, the model bench 24 to 28, the iq bench 12 to 13, the crossing bench 7 to 8, the gain bench 3 to 5 and the osc bench 4 to 5. The locked run, ten reference cycles of the whole transistor deck at the 2.5 ps step that the transistor ring needs, bounds the loop bench after a lock search and placements (`doc/failures.rst`, six attempts). The fault phase took 1570 s, most of it the constraint slip's whole flow; the pulser slip now fails the gain bench's row in a few minutes a corner.
+The whole CI run took 67.2 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time), and 479 CPU-minutes against the 440 kept. The loop bench took 43 to 44 minutes a corner, the flow bench 33, the model bench 28 to 29, the iq bench 8 to 9, the crossing bench 6 to 8, the logic bench 7, the gain bench 2 to 3 and the osc bench 2 to 3, whose band points now run at once. The locked run, ten reference cycles of the whole transistor deck at the 2.5 ps step that the transistor ring needs, bounds the loop bench after a lock search and placements (`doc/failures.rst`, seven attempts). The fault phase took 1203 s, bound by the constraint slip's whole flow on six threads, against 1570 s before.
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF FAIL: the spec check passed all 28 items and the fault check caught four of the five planted faults, for the reason given above. The release check at f3c62cd, `signoff run signoff/obeliq.toml --release` on a clean clone, ended SIGNOFF PASS with all 24 spec items of that tree and all five faults, in 4613 s of wall time and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The time of CI and the fractional mode are the items left in `signoff/pending`, which the sign-off run does not judge.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF OPEN: every row met before is still met, every planted fault was caught, and the one failing item is the own row frac_spur of the fractional mode, which stands in `signoff/pending` with its figure. In each fault's run sign-off also reports that nothing fails under that pending row, because a fault runs only its own row, and it still counts the fault as caught. The release check at f3c62cd, `signoff run signoff/obeliq.toml --release` on a clean clone, ended SIGNOFF PASS with all 24 spec items of that tree and all five faults, in 4613 s of wall time and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The pending list also holds the time of CI, the near window's centring against mismatch and the parts of the fractional mode that are not built, which the sign-off run does not judge.
 
 ## Use
 
