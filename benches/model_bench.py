@@ -146,11 +146,11 @@ def closure_counts(values):
 
 
 def fractional(chip, values, process, locked_cycles=25000):
-    """The fractional mode on the model with the DTC's first cut at this process: hand-off and pulses over the
+    """The fractional mode on the model with the second DTC at this process: hand-off and pulses over the
     FLL cases, the worst spur over alpha, and bandwidth and peaking with the logic's codes at N + alpha."""
     start = time.process_time()
     counts, tp_count = closure_counts(values)
-    chip = replace(chip, dtc_delay_s=dtc.delay_table(dtc.first_cut(process)))
+    chip = replace(chip, dtc_delay_s=dtc.delay_table(dtc.second_cut(process)))
     for divide, (band, code) in ((divide, (counts[divide][0], int(values[f"gain_code_{divide}"])))
                                  for divide in params.DIVIDES):
         entry = linear.figures(linear.lock_params(chip, band, divide, (1 + code) / gain.CODES))

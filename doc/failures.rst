@@ -311,7 +311,7 @@ At a fractional divide the logic blanks both pump legs in the cycles whose divid
 Fractional spur of the first DTC
 --------------------------------
 
-With the first DTC's delay line, the model's worst fractional spur over α from 2^-8 to 1/2 on both sides of each integer is -40.9 dBc at tt, -34.9 dBc at ss and -46.0 dBc at ff with G exact, and 2.6 to 4 dB worse with G 0.3% off, against the row's -50 dBc (``python3 -m model.dtc --figures`` at 30beb81). The worst lies at 19 + 255/256, 0.977 MHz from the carrier, where the loop passes the DTC's error almost whole, and it agrees with the closed form for a bow of the first cut's peak INL (1.83, 4.09 and 0.97 ps). The spur needs an INL of about 0.3 ps, or a correction table in the logic, and the model takes a measured delay table once the DTC bench gives one.
+With the first DTC's delay line, the model's worst fractional spur over α from 2^-8 to 1/2 on both sides of each integer is -40.9 dBc at tt, -34.9 dBc at ss and -46.0 dBc at ff with G exact, and 2.6 to 4 dB worse with G 0.3% off, against the row's -50 dBc (``python3 -m model.dtc --figures`` at 30beb81). The worst lies at 19 + 255/256, 0.977 MHz from the carrier, where the loop passes the DTC's error almost whole, and it agrees with the closed form for a bow of the first cut's peak INL (1.83, 4.09 and 0.97 ps). The spur needs an INL of about 0.3 ps, or a correction table in the logic, and the model takes a measured delay table once the DTC bench gives one. With the second DTC's range and peak INL (0.26, 0.41 and 0.18 ps, the worst of five seeds at tt, ss and ff), the model gives -59.1, -53.5 and -62.1 dBc with G exact, and -48.0, -45.8 and -48.2 dBc with G 0.3% off (``python3 -m model.dtc --figures`` on the tree of 6e2cfc2 with that DTC).
 
 Fraction path's first checks
 ----------------------------

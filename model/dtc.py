@@ -70,6 +70,20 @@ FIRST_CUT = {"tt": (525.0e-12, 1.83e-12), "ss": (627.2e-12, 4.09e-12), "ff": (41
 FIRST_CUT_BITS = 8
 
 
+# second design of circuits/dtc.sp on the dtc bench at the trim that the logic's rule picks: range from code 0 to
+# code 255 and the worst peak INL of five seeds of 32 codes
+SECOND_CUT = {"tt": (477.2e-12, 0.26e-12), "ss": (503.5e-12, 0.41e-12), "ff": (436.2e-12, 0.18e-12)}
+
+
+def second_cut(process):
+    """The parametric DTC with the second design's range and INL at a process corner."""
+    if process not in SECOND_CUT:
+        raise ValueError(f"no DTC figures at {process!r}; the dtc bench ran {sorted(SECOND_CUT)}")
+    span, inl = SECOND_CUT[process]
+    codes = 2 ** FIRST_CUT_BITS
+    return Dtc(span * codes / (codes - 1), FIRST_CUT_BITS, inl)
+
+
 def first_cut(process):
     """The parametric DTC with the dtc bench's range and INL at a process corner."""
     if process not in FIRST_CUT:
@@ -418,7 +432,7 @@ def main(arguments=None):
     parser.add_argument("--inl-ps", type=float, default=1.0, help="peak of a bow INL")
     parser.add_argument("--gain-error", type=float, default=0.01)
     parser.add_argument("--figures", help="JSON of one corner's chip figures")
-    parser.add_argument("--process", choices=sorted(FIRST_CUT), help="the DTC's first cut at this process")
+    parser.add_argument("--process", choices=sorted(SECOND_CUT), help="the DTC's second design at this process")
     parser.add_argument("--locked-cycles", type=int, default=25000)
     options = parser.parse_args(arguments)
     if options.figures:
@@ -426,7 +440,7 @@ def main(arguments=None):
             parser.error("--figures needs --process")
         with open(options.figures) as handle:
             chip = chip_model.from_figures(json.load(handle))
-        chip = replace(chip, dtc_delay_s=delay_table(first_cut(options.process)))
+        chip = replace(chip, dtc_delay_s=delay_table(second_cut(options.process)))
         figures = fractional_figures(chip, *counted(chip), locked_cycles=options.locked_cycles)
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")

@@ -123,6 +123,17 @@ def test_first_cut_keeps_the_measured_range_and_inl():
 def test_a_process_without_dtc_figures_is_refused(process):
     with pytest.raises(ValueError):
         dtc.first_cut(process)
+    with pytest.raises(ValueError):
+        dtc.second_cut(process)
+
+
+def test_second_cut_keeps_its_measured_range_and_inl():
+    table = dtc.delay_table(dtc.second_cut("ss"))
+    assert table[255] - table[0] == pytest.approx(503.5e-12, abs=0.05e-12)
+    assert dtc.second_cut("ss").inl_peak_s == pytest.approx(0.41e-12)
+    assert dtc.second_cut("tt").inl_peak_s == pytest.approx(0.26e-12)
+    # ff is the fastest line, so it has the most steps a reference period
+    assert dtc.table_gain(dtc.delay_table(dtc.second_cut("ff"))) > dtc.table_gain(table)
 
 
 @pytest.mark.parametrize("table", [(1e-12,), (0.0, float("nan")), (2e-12, 1e-12), ((0.0, 1e-12), (2e-12, 3e-12))])

@@ -56,7 +56,7 @@ def test_fractional_prints_its_figures_and_takes_the_corner_table(monkeypatch, c
     assert printed["frac_handoff_cycles"] == 352
     assert set(model_bench.FRACTIONAL_FIGURES) <= set(printed)
     assert "frac_spur_gain_off_dbc" not in printed
-    assert seen["table"] == dtc.delay_table(dtc.first_cut("ss"))
+    assert seen["table"] == dtc.delay_table(dtc.second_cut("ss"))
     assert seen["counts"][20] == (5, 57.0) and seen["tp_count"] == 161
 
 
