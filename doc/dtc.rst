@@ -1,7 +1,7 @@
 Fractional divide with a DTC
 ============================
 
-The sections up to Steps are the plan, and their figures are estimates from ``model/dtc.py``. The DTC block of step 1 exists as ``circuits/dtc.sp`` with its bench ``benches/dtc.py`` (Built block, below). It is not yet joined into ``circuits/obeliq.sp``, is not in ``signoff/obeliq.toml`` and is not signed off. No RTL of the fractional mode exists.
+The sections up to Steps are the plan, and their figures are estimates from ``model/dtc.py``. The DTC block of step 1 exists as ``circuits/dtc.sp`` with its bench ``benches/dtc.py`` (Built block, below). It is not yet joined into ``circuits/obeliq.sp``, is not in ``signoff/obeliq.toml`` and is not signed off. The fraction in the logic (``doc/logic.rst``) and in the model is built, and the model bench prints the fractional figures at every corner (Fractional mode on the model, below).
 
 Design
 ------
@@ -292,3 +292,50 @@ Not met:
 - Edge in flight. A code that moves 40 ps after the reference's edge shifts that edge by up to 0.16 ps (the bench's own limit is 0.1 ps), far below the INL row but not zero. Moving the register's clocks onto their own branch from in did not remove it, and its path was not found.
 - CPU time. The default bench took 28.9 CPU-minutes at tt, 28.1 at ss and 48.7 at ff, where the reruns at 2 ps added about a third (10.6 to 20.0 minutes of wall time with three runs at once), against about 5. Every transient with a step limit of 5 ps or more stopped on its time step in trials (with trap and gear), and at about 200 devices a 3 ps step costs about 1 CPU-second per ns, so the nominal sweep alone takes about 17 CPU-minutes.
 - Not run: all 30 seeds, all 256 codes per seed, full sweeps at the other temperature ends, and the doubled wire load.
+
+Fractional mode on the model
+----------------------------
+
+The chip model takes N + α. Every cycle it takes the divide word, the DTC code, the counter's modulus and the pump blank from ``model.fraction``, the bit-exact reference of the logic's path, and the delay of the code from a bow line with the second DTC's range and peak INL at the corner (``model.dtc.second_cut``). The PFD's flags of a blanked cycle are raised and left out of the hand-off's counts, as in the logic. At the 28 divides with N from 13 to 19 and α of 2^-8, 1/4, 1/2 and 1 - 2^-8, the search from vmid, acquire, hand-off, settle and 100 µs of lock run per cycle. The spur sweep takes α from 2^-8 to 1/2 on both sides of every integer from 12 to 19.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+     - Row
+   * - latest hand-off
+     - 308 cycles
+     - 338 cycles
+     - 304 cycles
+     - under 500
+   * - qualified pulses in 100 µs of lock
+     - 0
+     - 0
+     - 0
+     - none
+   * - worst spur, G exact
+     - -59.1 dBc
+     - -53.5 dBc
+     - -62.1 dBc
+     - -50 dBc
+   * - worst spur, G 0.3% off
+     - -48.0 dBc
+     - -45.8 dBc
+     - -48.2 dBc
+     -
+   * - bandwidth
+     - 7.97 to 12.14 MHz
+     - 9.80 to 12.37 MHz
+     - 6.22 to 11.98 MHz
+     - 5 to 15 MHz
+   * - peaking
+     - 0.30 dB
+     - 0.20 dB
+     - 0.52 dB
+     - 1.5 dB
+
+The figures come from ``python3 -m model.dtc --figures tests/cases/logic_<c>.json --process <c>`` (ff from the model bench's own figures) on the tree of 2de2bb3. The worst spur lies at 19 + 255/256, 0.977 MHz from the carrier, where the loop passes the DTC's error almost whole. With the first DTC's line the spur was -40.9, -34.9 and -46.0 dBc (CI at 6e2cfc2). The bow is the model's shape of the INL, not the measured curve, and the spur with G 0.3% off misses the row, so the calibration of G and a measured table are the next steps. Cold start and relock at a fractional divide closed around the model are not run.
+
