@@ -336,4 +336,4 @@ The second DTC sets the ramp's starting voltage through a capacitor bank that st
 CI time, seventh attempt
 ------------------------
 
-The osc bench now runs the three vctrl points of a band at once, each in its own ngspice run, so a band takes one point's time and the two planted leg slips, which rerun it at six corners one after another, took 10 and 8 minutes in place of 14 to 19. At tt the bench took 49 s and printed every band figure of the serial run (6c4d725). The flow bench gives OpenROAD six threads in place of three, because the detailed router takes most of the flow and the constraint slip's rerun comes after the other benches with cores to spare. On the RTL of 886b5d0 it gave exactly the slacks, area and router passes of three threads. The clean-clone CI at 6e2cfc2 with an empty HOME took 67.2 minutes for the whole ``.ci/run``, the sign-off 3967 s (spec 2762 s, faults 1203 s) and 479 CPU-minutes, against 85.4 minutes and 553 CPU-minutes at 0674d42, although the logic grew from 8830 to 12111 cells, the pump bench gained the stepping case and the model bench its fractional part. The loop bench took 43 to 44 minutes a corner and the flow bench 33 minutes. The run is still over the 60 minutes and the 440 CPU-minutes kept, and the DTC bench (28 to 49 CPU-minutes a corner) stays out of CI for that reason.
+The osc bench now runs the three vctrl points of a band at once, each in its own ngspice run, so a band takes one point's time and the two planted leg slips, which rerun it at six corners one after another, took 10 and 8 minutes in place of 14 to 19. At tt the bench took 49 s and printed every band figure of the serial run (6c4d725). The flow bench gives OpenROAD six threads in place of three, because the detailed router takes most of the flow and the constraint slip's rerun comes after the other benches with cores to spare. On the RTL of 886b5d0 it gave exactly the slacks, area and router passes of three threads. The clean-clone CI at 6e2cfc2 with an empty HOME took 67.2 minutes for the whole ``.ci/run``, the sign-off 3967 s (spec 2762 s, faults 1203 s) and 479 CPU-minutes, against 85.4 minutes and 553 CPU-minutes at 0674d42, although the logic grew from 8830 to 12111 cells, the pump bench gained the stepping case and the model bench its fractional part. The loop bench took 43 to 44 minutes a corner and the flow bench 33 minutes. A second clean-clone CI at 2de2bb3, whose model took the second DTC, took 62.8 minutes, the sign-off 3708 s (spec 2627 s, faults 1080 s) and 443 CPU-minutes, and ended SIGNOFF PASS. The run is still over the 60 minutes and the 440 CPU-minutes kept, and the DTC bench (28 to 49 CPU-minutes a corner) stays out of CI for that reason.

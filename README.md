@@ -18,7 +18,7 @@ The parts in brackets belong to the fractional mode and are not yet joined into 
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 6e2cfc2 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase passed 35 of its 36 items in 2762 s, and the one that failed, frac_spur, stands in `signoff/pending`; the fault phase caught all five planted faults in 1203 s. The sign-off took 3967 s of wall time and 479 CPU-minutes, and the whole `.ci/run` 67.2 minutes. The run ended SIGNOFF OPEN. Later commits change documents only.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone of commit 2de2bb3 with an empty HOME, on this machine's 8 cores with nothing else running: the spec phase passed all 36 items in 2627 s and the fault phase caught all five planted faults in 1080 s. The sign-off took 3708 s of wall time and 443 CPU-minutes, and the whole `.ci/run` 62.8 minutes. The run ended SIGNOFF PASS. An earlier clean-clone CI at 6e2cfc2, before the model took the second DTC, took 67.2 minutes and ended SIGNOFF OPEN with frac_spur at -34.9 dBc. Later commits change documents only.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -49,8 +49,8 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI | met |
 | locked_margin (own row) | ≥ 1.15 | 1.794 (tt); ss 1.804, ff 1.799 | transistors, pump bench in the model bench, over the plan's 431 ps lock skew, CI | met |
 | blanked_charge (own row) | ≤ 0.01 | 0.0009 (ff); tt 0.0007, ss 0.0001 | transistors, pump bench, a blanked cycle one ring period late against the same cycle enabled, CI | met |
-| frac_spur (own row) | ≤ -50 dBc | -53.5 dBc (ss); tt -59.1, ff -62.1 | model, second DTC's range and peak INL, G exact; `python3 -m model.dtc --figures` at 6e2cfc2 with that DTC, not yet a CI figure | met in the model runs |
-| frac_handoff (own row) | < 500 cycles | 338 (ss); tt 310, ff 304 | model, FLL per cycle at N = 13 to 19 and four fractions, CI | met |
+| frac_spur (own row) | ≤ -50 dBc | -53.5 dBc (ss); tt -59.1, ff -62.1 | model, second DTC's range and peak INL, G exact, CI | met |
+| frac_handoff (own row) | < 500 cycles | 338 (ss); tt 308, ff 304 | model, FLL per cycle at N = 13 to 19 and four fractions, CI | met |
 | frac_pulses (own row) | 0 | 0 at every corner | model, 100 µs of lock in each of those cases, CI | met |
 | frac_bandwidth_low, frac_bandwidth_high (own rows) | 5 to 15 MHz | 6.22 to 11.98 MHz (ff); tt 7.97 to 12.14, ss 9.80 to 12.37 | model, logic's codes at the fractional divides, CI | met |
 | frac_peaking (own row) | ≤ 1.5 dB | 0.52 dB (ff); tt 0.30, ss 0.20 | model, CI | met |
@@ -70,9 +70,9 @@ The transistor ring leads I by Q, so at the falling crossing of the I difference
 
 The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (1.30 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (732 ns at ff) and cold start within 2 µs (3932 ns at ss).
 
-The whole CI run took 67.2 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time), and 479 CPU-minutes against the 440 kept. The loop bench took 43 to 44 minutes a corner, the flow bench 33, the model bench 28 to 29, the iq bench 8 to 9, the crossing bench 6 to 8, the logic bench 7, the gain bench 2 to 3 and the osc bench 2 to 3, whose band points now run at once. The locked run, ten reference cycles of the whole transistor deck at the 2.5 ps step that the transistor ring needs, bounds the loop bench after a lock search and placements (`doc/failures.rst`, seven attempts). The fault phase took 1203 s, bound by the constraint slip's whole flow on six threads, against 1570 s before.
+The whole CI run took 62.8 minutes, over the 60 minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time), and 443 CPU-minutes against the 440 kept. The loop bench took 41 to 42 minutes a corner, the flow bench 30, the model bench 26 to 28, the iq bench 8 to 9, and the crossing, logic, gain and osc benches under 10 each; the osc bench's band points now run at once. The locked run, ten reference cycles of the whole transistor deck at the 2.5 ps step that the transistor ring needs, bounds the loop bench after a lock search and placements (`doc/failures.rst`, seven attempts). The fault phase took 1080 s, bound by the constraint slip's whole flow on six threads, against 1570 s before.
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF OPEN: every row met before is still met, every planted fault was caught, and the one failing item was the own row frac_spur of the fractional mode, whose model then took the first DTC's delay line (-34.9 dBc at ss). In each fault's run sign-off also reported that nothing failed under that pending row, because a fault runs only its own row, and it still counted the fault as caught. The model now takes the second DTC's range and INL, which gives -53.5 dBc at ss, so the row left the pending list after that run. The release check at f3c62cd, `signoff run signoff/obeliq.toml --release` on a clean clone, ended SIGNOFF PASS with all 24 spec items of that tree and all five faults, in 4613 s of wall time and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The pending list also holds the time of CI, the near window's centring against mismatch and the parts of the fractional mode that are not built, which the sign-off run does not judge.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run above ended SIGNOFF PASS, with every row of the specification and every own row met and every planted fault caught. The CI at 6e2cfc2 ended SIGNOFF OPEN, because frac_spur then stood in the pending list with the first DTC's -34.9 dBc, and in each fault's run sign-off reported that nothing failed under that pending row, as a fault runs only its own row, while it still counted the fault as caught. The release check at f3c62cd, `signoff run signoff/obeliq.toml --release` on a clean clone, ended SIGNOFF PASS with all 24 spec items of that tree and all five faults, in 4613 s of wall time and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The pending list holds the time of CI, the near window's centring against mismatch and the parts of the fractional mode that are not built, which the sign-off run does not judge.
 
 ## Use
 
