@@ -93,9 +93,7 @@ def linearity(codes, delays):
 
 
 def source_text():
-    if "SIGNOFF_NETLIST" in os.environ:
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return (spice.ROOT / "circuits/dtc.sp").read_text()
+    return spice.block_source(["dtc"])
 
 
 def seeded_blocks(seed):

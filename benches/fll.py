@@ -485,7 +485,6 @@ def measure_pulses(folder):
     # in either zone; the last cycle is late and not blanked
     late = [(0, 0, 1, 0.375), (RING_PERIOD, 0, 0, 0.375), (RING_PERIOD, 0, 0, 0.375), (0, 0, 1, 0.375),
             (-PARKED, 1, 1, 0.375), (RING_PERIOD - PARKED, 1, 0, 0.375), (-PARKED, 1, 1, 0.375)]
-    blanked = [index for index, cycle in enumerate(late) if cycle[2] == 0]
     unblanked = [(RING_PERIOD, 0, 1, 0.375)]
     results, unit = run_pump(folder, cycles + quiet + kicked + late + unblanked)
     figures = {"unit_ua": -unit * 1e6}
@@ -500,15 +499,16 @@ def measure_pulses(folder):
     figures["acquire_margin"] = acquire_margin(figures["zone_acquire_up_ps"], figures["zone_acquire_dn_ps"],
                                                figures["overlap_ps"])
     figures["quiet_charge_fc"] = still["charge_fc"]
-    figures["quiet_pulses"] = float(still["upq_peak"] > 0.5) + float(still["dnq_peak"] > 0.5)
+    figures["quiet_pulses"] = qualified_pulses([still])
     locked = results[len(cycles):len(cycles) + len(quiet)]
     kick = results[len(cycles) + len(quiet)]
     stepped = results[-len(late) - len(unblanked):-len(unblanked)]
+    blanked = [result for cycle, result in zip(late, stepped) if cycle[2] == 0]
     figures["locked_margin"] = locked_margin(figures["zone_locked_up_ps"], figures["zone_locked_dn_ps"])
     # the pfd's qualified flags still rise in a blanked cycle, and the logic masks them with the same lag bit
-    figures["blanked_flags"] = qualified_pulses([stepped[index] for index in blanked])
+    figures["blanked_flags"] = qualified_pulses(blanked)
     figures["blanked_charge_fc"], figures["unblanked_charge_fc"], figures["blanked_ratio"] = blanked_charge(
-        [stepped[index] for index in blanked], results[-1])
+        blanked, results[-1])
     figures["kick_fc"] = kick["charge_fc"]
     figures["kick_boost_fc"] = kick["boost_fc"]
     figures["locked_charge_fc"] = sum(cycle["charge_fc"] + cycle["boost_fc"] for cycle in locked)

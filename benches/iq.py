@@ -42,10 +42,7 @@ START = ".ic v(ip)=0.05 v(in)=0"
 
 
 def source_text():
-    if "SIGNOFF_NETLIST" in os.environ:
-        return spice.with_divider_offset(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    return spice.with_divider_offset("".join((spice.ROOT / f"circuits/{name}.sp").read_text()
-                                             for name in sorted({name for name, _, _ in INSTANCES})))
+    return spice.block_source(sorted({name for name, _, _ in INSTANCES}))
 
 
 def blocks(seed, only=None):

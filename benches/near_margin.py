@@ -66,9 +66,7 @@ SIGMA_LIMIT = 6.0
 
 
 def source_text():
-    if "SIGNOFF_NETLIST" in os.environ:
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return "".join((spice.ROOT / f"circuits/{name}.sp").read_text() for name in BLOCKS)
+    return spice.block_source(BLOCKS)
 
 
 def blocks(seed):

@@ -75,22 +75,21 @@ FIRST_CUT_BITS = 8
 SECOND_CUT = {"tt": (477.2e-12, 0.26e-12), "ss": (503.5e-12, 0.41e-12), "ff": (436.2e-12, 0.18e-12)}
 
 
-def second_cut(process):
-    """The parametric DTC with the second design's range and INL at a process corner."""
-    if process not in SECOND_CUT:
-        raise ValueError(f"no DTC figures at {process!r}; the dtc bench ran {sorted(SECOND_CUT)}")
-    span, inl = SECOND_CUT[process]
+def measured_line(figures, process):
+    """The parametric DTC with a dtc bench's range and INL at a process corner, from FIRST_CUT or SECOND_CUT."""
+    if process not in figures:
+        raise ValueError(f"no DTC figures at {process!r}; the dtc bench ran {sorted(figures)}")
+    span, inl = figures[process]
     codes = 2 ** FIRST_CUT_BITS
     return Dtc(span * codes / (codes - 1), FIRST_CUT_BITS, inl)
+
+
+def second_cut(process):
+    return measured_line(SECOND_CUT, process)
 
 
 def first_cut(process):
-    """The parametric DTC with the dtc bench's range and INL at a process corner."""
-    if process not in FIRST_CUT:
-        raise ValueError(f"no DTC figures at {process!r}; the dtc bench ran {sorted(FIRST_CUT)}")
-    span, inl = FIRST_CUT[process]
-    codes = 2 ** FIRST_CUT_BITS
-    return Dtc(span * codes / (codes - 1), FIRST_CUT_BITS, inl)
+    return measured_line(FIRST_CUT, process)
 
 
 def delay_table(dtc):

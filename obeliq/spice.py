@@ -104,6 +104,13 @@ def with_divider_offset(text):
     return re.sub(r"^\.subckt\s+div2\s.*?^\.ends[^\n]*\n", offset, text, flags=re.M | re.S | re.I)
 
 
+def block_source(names):
+    """The text of the named blocks, or of the sign-off cell netlist inside a sign-off run, with div2's offset."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return with_divider_offset(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    return with_divider_offset("".join((ROOT / f"circuits/{name}.sp").read_text() for name in names))
+
+
 def netlist(folder, extra=""):
     """Include lines for every block and the kit cells they use.
 
