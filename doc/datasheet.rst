@@ -48,12 +48,12 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - lock_tt
      - ≤ 160 ns
-     - 64 ns
+     - 64 ns from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
      - transistors, settling run of the loop bench, CI at 2de2bb3
      - met
    * - lock
      - ≤ 160 ns
-     - 68 ns (ff), tt 64 ns, ss 48 ns
+     - 68 ns (ff), tt 64 ns, ss 48 ns, from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
      - transistors, settling run of the loop bench, CI at 2de2bb3
      - met
    * - spur
@@ -208,7 +208,7 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - pull_in (stretch)
      - ≤ 160 ns
-     - 2.4 µs at ss, 9.5 µs at tt, no lock within 20 µs at ff
+     - 2.4 µs at ss, 9.5 µs at tt, no lock within 20 µs at ff, from C1 and vctrl both 10 mV off and 90° of phase error
      - model, CI at 2de2bb3
      - missed
    * - relock_stretch

@@ -25,8 +25,8 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | range_low | ≤ 3.0 GHz | 2.54 GHz (ff, 125 °C) | transistors, osc bench, CI | met |
 | range_high | ≥ 5.0 GHz | 5.30 GHz (ss, 125 °C) | transistors, osc bench, CI | met |
 | band_overlap | ≥ 30% | 41.8% (ff, 125 °C) | transistors, osc bench, CI | met |
-| lock_tt | ≤ 160 ns | 64 ns | transistors (settling run), loop bench, CI | met |
-| lock | ≤ 160 ns | 68 ns (ff); tt 64, ss 48 | transistors (settling run), loop bench, CI | met |
+| lock_tt | ≤ 160 ns | 64 ns from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error | transistors (settling run), loop bench, CI | met |
+| lock | ≤ 160 ns | 68 ns (ff); tt 64, ss 48; from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error | transistors (settling run), loop bench, CI | met |
 | spur | ≤ -33 dBc | -71.5 dBc (ff); tt -77.1, ss -72.7 | transistors, locked run, CI | met |
 | power | ≤ 20 mW at tt | 2.29 mW | transistors, locked run, CI | met |
 | model_agreement | ≤ 20% | 6.34% (ff); tt 3.55%, ss 0.78% | model with the gm charge characteristic against the settling run, CI | met |
@@ -57,7 +57,7 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | setup_slack | ≥ 0 ps | 25.8 ps (slow); fast 171.9 | flow bench (kit's OpenROAD flow, OpenSTA on the routed block at the required rates), CI | met |
 | hold_slack | ≥ 0 ps | 19.8 ps (fast); slow 45.3 | flow bench, CI | met |
 | route_violations | 0 | 0 DRC, 0 antenna | flow bench, CI | met |
-| pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff | model, CI | missed, gates nothing |
+| pull_in (stretch) | ≤ 160 ns | 2.4 µs at ss, 9.5 µs at tt, not locked within 20 µs at ff; from C1 and vctrl both 10 mV off and 90° of phase error | model, CI | missed, gates nothing |
 | relock_stretch | ≤ 500 ns | 732 ns (ff) | model with logic, CI | missed, gates nothing |
 | jitter_stretch | ≤ 3 ps | 1.30 ps (ff) | estimate, CI | met, gates nothing |
 | jitter_goal (own stretch) | ≤ 1.0 ps | 1.30 ps (ff) | estimate, CI | missed, gates nothing |
