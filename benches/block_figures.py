@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import detector_gain  # noqa: E402
 import fll  # noqa: E402
 import lpf_preset  # noqa: E402
 import osc  # noqa: E402
@@ -271,6 +272,40 @@ def quadrature_sign(bands, band, gm_charge):
     return 1 if values[0] > 0 else -1
 
 
+def measured_lock(folder, divide, band, code, vctrl, amplitude, chord, common):
+    """The loop at a divide's lock point on the top level's blocks: the detector's slope, K_VCO there and gm's
+    charge a volt at the trim code, and their product over the model's amplitude and band K_VCO."""
+    folder = Path(folder)
+    charge, _ = gm_charge(folder / "gm", vctrl, code, common)
+    measured = detector_gain.measure_gain(folder / "gain", band, code, vctrl, charge, divide)
+    ratio = measured["slope_v"] * measured["kvco"] / (amplitude * chord)
+    log(f"n {divide}: band {band}, code {code}, detector slope {measured['slope_v'] * 1e3:.1f} mV/rad against the "
+        f"amplitude {amplitude * 1e3:.1f} mV, K_VCO {measured['kvco'] / 1e9:.3f} GHz/V on the top level against "
+        f"{chord / 1e9:.3f} GHz/V of the band, loop gain at lock {ratio:.3f} times the model's")
+    return dict(band=band, code=code, vctrl=vctrl, charge=charge, slope_v=measured["slope_v"], kvco=measured["kvco"],
+                amplitude=amplitude, chord=chord, ratio=ratio)
+
+
+def lock_gain(folder, chip, divide, common, blocks, levels, band=None, code=None):
+    """measured_lock at a divide's lock point in the chip model's band table. Without band and code, the band
+    is the one whose middle is nearest and the trim code the logic's from ideal counts."""
+    band = gain.band_for(chip, divide) if band is None else band
+    if band >= len(common):
+        raise spice.SimulationError(f"N = {divide} falls in band {band}, above the measured bands")
+    if code is None:
+        code, _ = logic_codes(chip.band_table_hz[band], blocks, levels, divide)
+    vctrl, chord, _ = gain.lock_point(chip, band, divide)
+    return measured_lock(folder, divide, band, code, vctrl, chip.amplitude(band, vctrl), chord, common[band])
+
+
+def lock_gains(folder, figures, commons, blocks, levels):
+    """lock_gain at every divide, at once."""
+    chip = chip_model.from_figures(figures)
+    return dict(zip(params.DIVIDES, in_parallel(*[
+        lambda divide=divide: lock_gain(Path(folder) / f"lock{divide}", chip, divide, commons, blocks, levels)
+        for divide in params.DIVIDES])))
+
+
 def chip_figures(folder):
     """Every block figure of the corner that the logic's closure needs, from block benches."""
     folder = Path(folder)
@@ -295,7 +330,8 @@ def chip_figures(folder):
     figures["quadrature_sign"] = quadrature_sign(bands, middle, blocks.full_scale[1])
     for name, value in pump_rows.items():
         print(f"{name} = {value:.4g}")
-    return figures, blocks, commons[middle], len(rows)
+    locks = lock_gains(folder / "lock", figures, commons, blocks, figures["level_v"])
+    return figures, blocks, commons[middle], len(rows), locks, commons
 
 
 def operating_point(folder):

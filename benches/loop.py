@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import behavioural  # noqa: E402
 import sspd  # noqa: E402
+from sspd import detector_table  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from obeliq import measure, spice  # noqa: E402
 from block_figures import operating_point  # noqa: E402
@@ -34,34 +35,6 @@ CHARGE_LEAD = 0.5e-9
 CORRECTION_SPAN = 1e-12
 # the gm charge characteristic carries gm's compression at large held differences, which the held one leaves out
 DETECTOR = "charge"
-
-
-def detector_table(phases, held, charges):
-    """The model's detector characteristic, (ring lag rad, held volts), from a sweep of the sampling edge.
-
-    A later edge is an earlier ring, so the phase turns round. Zero is put
-    where the gm charge falls through zero as the edge moves later, which is
-    the lock point, and the held difference there (the gm input offset) is
-    taken off.
-    """
-    phases = measure._increasing("phases", measure._array("phases", phases, least=4))
-    held = measure._array("held", held, least=4)
-    charges = measure._array("charges", charges, least=4)
-    if not phases.size == held.size == charges.size:
-        raise ValueError(f"{phases.size} phases against {held.size} held values and {charges.size} charges")
-    if phases[-1] - phases[0] >= 2 * np.pi:
-        raise ValueError("the sweep spans more than one ring cycle")
-    following = np.roll(charges, -1)
-    falls = np.nonzero((charges > 0) & (following <= 0))[0]
-    if falls.size != 1:
-        raise ValueError(f"the gm charge falls through zero {falls.size} times in the sweep, not once")
-    index = falls[0]
-    after = phases[index + 1] if index + 1 < phases.size else phases[0] + 2 * np.pi
-    zero = phases[index] + (after - phases[index]) * charges[index] / (charges[index] - following[index])
-    offset = np.interp(zero, phases, held, period=2 * np.pi)
-    lags = measure.wrap(zero - phases, 2 * np.pi)
-    order = np.argsort(lags)
-    return tuple((float(lag), float(value - offset)) for lag, value in zip(lags[order], held[order]))
 
 
 def measured_detector(folder, search, late, v_lock, code, charge_per_volt):

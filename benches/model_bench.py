@@ -21,7 +21,7 @@ from model import chip as chip_model  # noqa: E402
 from model import dtc, gain, linear, params  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from obeliq import spice  # noqa: E402
-from block_figures import chip_figures, gm_charge  # noqa: E402
+from block_figures import chip_figures, gm_charge, lock_gain  # noqa: E402
 from deck import F_REF, N_LOCK, T_REF, bench_folder, in_parallel, log  # noqa: E402
 
 
@@ -62,7 +62,7 @@ def model_figures(folder):
     """Relock and cold start from the logic's closure, and bandwidth and peaking at every divide
     with the band and trim code that the logic chose from its own counts."""
     folder = Path(folder)
-    figures, blocks, common, measured = chip_figures(folder)
+    figures, blocks, common, measured, locks, commons = chip_figures(folder)
     chip = chip_model.from_figures(figures)
     values = closure(figures, folder)
     points = {}
@@ -71,13 +71,30 @@ def model_figures(folder):
         if band >= measured:
             raise spice.SimulationError(f"the logic chose band {band} for N = {divide}, above the measured bands")
         points[divide] = (band, code) + tuple(gain.lock_point(chip, band, divide))
+    # a divide where the logic's band or code differs from the ideal counts' is measured again on the top level
+    again = [divide for divide, point in points.items() if point[:2] != (locks[divide]["band"], locks[divide]["code"])]
     # the noise estimate's transistor runs need only the lock point, so they run beside the gm charges
     lock_band, _, lock_v, lock_kvco, _ = points[N_LOCK]
     devices, *found = in_parallel(
         lambda: noise_bench.device_noise(folder / "noise", lock_band, lock_v, N_LOCK * F_REF, lock_kvco, log=log),
         *[lambda divide=divide, point=point: gm_charge(blocks.folder / f"n{divide}", point[2], point[1], common)
-          for divide, point in points.items()])
+          for divide, point in points.items()],
+        *[lambda divide=divide: lock_gain(folder / "lock" / f"again{divide}", chip, divide, commons, blocks,
+                                          chip.level_v, *points[divide][:2]) for divide in again])
     charges = dict(zip(points, found))
+    locks.update(zip(again, found[len(points):]))
+    top = {}
+    for divide, lock in locks.items():
+        top[divide] = linear.figures(params.from_blocks(dict(
+            kpd_v=lock["slope_v"], gm_s=lock["charge"] / chip.loop.tp_s, tp_s=chip.loop.tp_s,
+            pulse_delay_s=chip.loop.pulse_delay_s, kvco_hz_per_v=lock["kvco"], vmid_v=lock["vctrl"],
+            rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"))).with_divide(divide))
+        log(f"n {divide}: bandwidth {top[divide]['bandwidth_mhz']:.2f} MHz and peaking {top[divide]['peaking_db']:.2f} "
+            f"dB with the detector's slope and K_VCO at lock from the top level, band {lock['band']}, code "
+            f"{lock['code']}")
+    print(f"top_bandwidth_min_mhz = {min(entry['bandwidth_mhz'] for entry in top.values()):.4g}")
+    print(f"top_bandwidth_max_mhz = {max(entry['bandwidth_mhz'] for entry in top.values()):.4g}")
+    print(f"top_peaking_db = {max(entry['peaking_db'] for entry in top.values()):.4g}")
     results = {}
     base = None
     for divide, (band, code, v_lock, kvco, amplitude) in points.items():

@@ -675,3 +675,23 @@ def timing_noise(parts):
     if not parts:
         raise ValueError("no noise parts")
     return float(np.sqrt(total))
+
+
+def slope_at_zero(table, span=0.4):
+    """Slope at lag zero of a detector table of (lag rad, value): the tangent of a least-squares cubic
+    through its points within span of zero, two or more on each side, so that the curvature of an uneven
+    characteristic does not tilt it."""
+    if table is None:
+        raise ValueError("the detector table is missing")
+    try:
+        values = np.asarray(table, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"the detector table is not numeric: {error}") from None
+    if values.ndim != 2 or values.shape[1] != 2 or not np.all(np.isfinite(values)):
+        raise ValueError("the detector table must be finite (lag, value) pairs")
+    _increasing("lags", values[:, 0])
+    span = _number("span", span, positive=True)
+    near = values[np.abs(values[:, 0]) <= span]
+    if np.count_nonzero(near[:, 0] < 0) < 2 or np.count_nonzero(near[:, 0] > 0) < 2:
+        raise ValueError(f"the table holds {near.shape[0]} points within {span} rad of zero, needs two on each side")
+    return float(np.polyfit(near[:, 0], near[:, 1], 3)[2])

@@ -526,3 +526,43 @@ def test_near_at_crossings_counts_each_crossing():
 def test_near_at_crossings_refuses_too_few_edges_and_garbled_input(near, stable_q, width):
     with pytest.raises(ValueError):
         measure.near_at_crossings(HELD_I, HELD_Q, np.array(near), stable_q, width)
+
+
+def sine_table(amplitude, points=48, shift=0.05):
+    lags = np.sort(measure.wrap(np.arange(points) * 2 * np.pi / points + shift, 2 * np.pi))
+    return np.column_stack([lags, amplitude * np.sin(lags)])
+
+
+def test_slope_at_zero_of_a_sine_is_its_amplitude():
+    assert measure.slope_at_zero(sine_table(0.2)) == pytest.approx(0.2, rel=0.02)
+    assert measure.slope_at_zero(sine_table(0.4)) == pytest.approx(0.4, rel=0.02)
+
+
+def test_slope_at_zero_is_the_tangent_of_an_uneven_characteristic():
+    lags = sine_table(1.0, points=96)[:, 0]
+    uneven = np.column_stack([lags, 0.3 * lags + 0.2 * lags ** 2])
+    assert measure.slope_at_zero(uneven) == pytest.approx(0.3, rel=0.01)
+    mirrored = np.column_stack([lags, 0.3 * lags - 0.2 * lags ** 2])
+    assert measure.slope_at_zero(mirrored) == pytest.approx(0.3, rel=0.01)
+
+
+def test_slope_at_zero_keeps_its_sign_and_sees_a_steeper_crossing():
+    lags = sine_table(1.0)[:, 0]
+    steep = np.column_stack([lags, 0.1 * (np.sin(lags) + 0.2 * np.sin(3 * lags))])
+    assert measure.slope_at_zero(steep) == pytest.approx(0.16, rel=0.03)
+    falling = np.column_stack([lags, -0.1 * np.sin(lags)])
+    assert measure.slope_at_zero(falling) == pytest.approx(-0.1, rel=0.02)
+
+
+def test_slope_at_zero_refuses_a_sparse_or_garbled_table():
+    with pytest.raises(ValueError, match="two on each side"):
+        measure.slope_at_zero(sine_table(0.2, points=12))
+    one_sided = sine_table(0.2)
+    with pytest.raises(ValueError, match="two on each side"):
+        measure.slope_at_zero(one_sided[one_sided[:, 0] > 0])
+    with pytest.raises(ValueError, match="missing"):
+        measure.slope_at_zero(None)
+    with pytest.raises(ValueError, match="pairs"):
+        measure.slope_at_zero([[0.0, 1.0, 2.0]])
+    with pytest.raises(ValueError, match="increasing"):
+        measure.slope_at_zero(sine_table(0.2)[::-1])
