@@ -5,7 +5,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo uncommitted)
 
-.PHONY: all deps lock lock-plot osc model lock-deck logic bringup synth test pytest signoff pending svmodel ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window dtc timer power flow wireload clean
+.PHONY: all deps lock lock-plot osc model lock-deck logic bringup synth test pytest signoff pending svmodel detector-gain ring-op deadzone lpf-preset divider tuning crossings ring-start noise-plot iq window dtc timer power flow wireload clean
 
 all: lock
 
@@ -37,6 +37,9 @@ bringup:
 
 logic: deps bringup
 	$(PYTHON) benches/logic/runner.py logic build/logic
+
+detector-gain: deps
+	OBELIQ_CORNER=$(CORNER) $(PYTHON) benches/detector_gain.py build/detector_gain/$(CORNER)
 
 svmodel: deps
 	$(PYTHON) benches/svmodel.py build/svmodel

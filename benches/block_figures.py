@@ -331,6 +331,7 @@ def chip_figures(folder):
     for name, value in pump_rows.items():
         print(f"{name} = {value:.4g}")
     locks = lock_gains(folder / "lock", figures, commons, blocks, figures["level_v"])
+    figures["lock_gain_ratio"] = [locks[divide]["ratio"] for divide in params.DIVIDES]
     return figures, blocks, commons[middle], len(rows), locks, commons
 
 

@@ -106,15 +106,21 @@ echo {spice.DONE}
 """)
 
 
-def run(folder, band, code, vctrl, edges, stop, divide):
+def run(folder, band, code, vctrl, edges, stop, divide, first=0):
+    """The deck from SETTINGS[first] onward; the wave holds the index of the setting that ran through."""
     folder = Path(folder)
-    spice.run_in_turn(folder, "gain", SETTINGS,
-                      lambda setting: spice.run(deck(folder, band, code, vctrl, edges, stop, divide, *setting), folder,
-                                                "gain"),
-                      label=lambda setting: f"{'gear' if setting[1] else 'trap'}_{setting[0] * 1e12:.1f}ps",
-                      stops=spice.stopped_on_step)
+
+    def attempt(index):
+        spice.run(deck(folder, band, code, vctrl, edges, stop, divide, *SETTINGS[index]), folder, "gain")
+        return index
+
+    used = spice.run_in_turn(
+        folder, "gain", range(first, len(SETTINGS)), attempt,
+        label=lambda index: f"{'gear' if SETTINGS[index][1] else 'trap'}_{SETTINGS[index][0] * 1e12:.1f}ps",
+        stops=spice.stopped_on_step)
     time, (ring, held, buffered, source, window, *devices) = spice.wrdata(folder / "gain.txt")
-    return dict(time=time, ring=ring, held=held, ref=buffered, ref_in=source, window=window, gm=-sum(devices))
+    return dict(time=time, ring=ring, held=held, ref=buffered, ref_in=source, window=window, gm=-sum(devices),
+                setting=used)
 
 
 def sweep(wave, vdd, first, least=EDGES - 3):
@@ -173,13 +179,16 @@ def measure_gain(folder, band, code, vctrl, charge_per_volt, divide=N_LOCK):
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
     # short runs give the ring's phase, frequency and gain in this deck, so that the sweep's edges can be placed
-    trials = [run(folder / f"trial{index}", band, code, vctrl + offset, [FIRST_EDGE, FIRST_EDGE + T_REF], TRIAL_STOP,
-                  divide)
-              for index, offset in enumerate((0.0, -KVCO_STEP_V, KVCO_STEP_V))]
+    # a run that needed a shorter step or gear hands its setting on to the next
+    trials, first = [], 0
+    for index, offset in enumerate((0.0, -KVCO_STEP_V, KVCO_STEP_V)):
+        trials.append(run(folder / f"trial{index}", band, code, vctrl + offset, [FIRST_EDGE, FIRST_EDGE + T_REF],
+                          TRIAL_STOP, divide, first))
+        first = trials[-1]["setting"]
     edges, ring_hz = placed_edges(trials[0], vdd)
     low, high = (placed_edges(trial, vdd)[1] for trial in trials[1:])
     kvco = (high - low) / (2 * KVCO_STEP_V)
-    wave = run(folder / "sweep", band, code, vctrl, edges, edges[-1] + T_REF, divide)
+    wave = run(folder / "sweep", band, code, vctrl, edges, edges[-1] + T_REF, divide, first)
     phases, charges = sweep(wave, vdd, FIRST_EDGE + T_REF / 2)
     table = sspd.detector_table(phases, charges / charge_per_volt, charges)
     slope = measure.slope_at_zero(table, SPAN_RAD)

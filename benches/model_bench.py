@@ -97,15 +97,15 @@ def model_figures(folder):
     print(f"top_peaking_db = {max(entry['peaking_db'] for entry in top.values()):.4g}")
     results = {}
     base = None
-    for divide, (band, code, v_lock, kvco, amplitude) in points.items():
+    for divide, (band, code, v_lock, kvco, detector) in points.items():
         charge, offset = charges[divide]
         loop_params = params.from_blocks(dict(
-            kpd_v=amplitude, gm_s=charge / chip.loop.tp_s, tp_s=chip.loop.tp_s,
+            kpd_v=detector, gm_s=charge / chip.loop.tp_s, tp_s=chip.loop.tp_s,
             pulse_delay_s=chip.loop.pulse_delay_s, kvco_hz_per_v=kvco, vmid_v=v_lock,
             rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"))).with_divide(divide)
         results[divide] = linear.figures(loop_params)
         log(f"n {divide}: band {band}, code {code}{' (full scale)' if code == gain.CODES - 1 else ''}, vctrl "
-            f"{v_lock:.3f} V, kvco {kvco / 1e9:.3f} GHz/V, amplitude {amplitude:.3f} V, gm "
+            f"{v_lock:.3f} V, kvco {kvco / 1e9:.3f} GHz/V, detector {detector:.3f} V/rad, gm "
             f"{charge / chip.loop.tp_s * 1e6:.2f} uS, gm offset {offset * 1e3:+.1f} mV, bandwidth "
             f"{results[divide]['bandwidth_mhz']:.2f} MHz, peaking {results[divide]['peaking_db']:.2f} dB")
         pump = int(values[f"pump_code_{divide}"])
@@ -115,7 +115,8 @@ def model_figures(folder):
             f"{chip.loop.boost_ratio:.2f} times, natural frequency {fn / 1e6:.2f} MHz, damping {zeta:.2f}, "
             f"preset level code {int(values[f'level_code_{divide}'])}")
         if divide == N_LOCK:
-            base = loop_params
+            # the noise estimate refers the held noise through the detector's own slope
+            base = replace(loop_params, kpd_v=locks[divide]["slope_v"], kvco_hz_per_v=locks[divide]["kvco"])
     for divide in params.DIVIDES:
         print(f"bandwidth_mhz = {results[divide]['bandwidth_mhz']:.4g}")
         print(f"peaking_db = {results[divide]['peaking_db']:.4g}")

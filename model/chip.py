@@ -6,6 +6,11 @@ the cycle's start, and the filter (C2 at vctrl, R1, C1, with the preset
 switches when they are on) is integrated exactly over each stretch of constant
 current.
 
+gm sees the held I difference as the ring's amplitude times the sine of its
+phase, with a third harmonic that gives the loop gain at lock measured on the
+top level's blocks (lock_gain_ratio, which also carries the ring's gain at the
+lock point over the band table's chord). The window sees the plain sine.
+
 At a fractional divide the logic gives the divide word, the DTC code, the
 counter's modulus and the blanking of the pump every cycle (model.fraction).
 The DTC delays the edge into the sampler, the pulser and the PFD, so the
@@ -42,6 +47,7 @@ class ChipParams:
     quadrature_sign: int  # sign of the held Q difference at the stable crossing of I, from the osc bench
     near_quadrature_sign: int  # sign of the held Q difference with which the window can raise near
     amplitude_v: tuple = ()  # [band][point]; empty takes loop.kpd_v everywhere
+    lock_gain_ratio: tuple = ()  # at each of DIVIDES, the loop gain at lock measured over the model's; empty is 1
     band_vctrl_v: tuple = (0.2, 0.375, 0.55)
     gm_full_s: tuple = ()  # full-scale gm at band_vctrl_v; empty takes 8/(1+7) * loop.gm_s
     vdd_v: float = 0.7
@@ -80,6 +86,9 @@ class ChipParams:
         for name in ("leak_ctrl_a", "leak_c1_a"):
             if not np.isfinite(getattr(self, name)):
                 raise ValueError(f"{name} must be a number")
+        if self.lock_gain_ratio and (len(self.lock_gain_ratio) != len(DIVIDES)
+                                     or not all(0.5 <= value <= 2.5 for value in self.lock_gain_ratio)):
+            raise ValueError(f"lock_gain_ratio must hold {len(DIVIDES)} ratios from 0.5 to 2.5")
         for name in ("vdd_v", "vmid_v", "preset_ohm", "near_window_v", "tp_timer_s"):
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
@@ -121,6 +130,22 @@ class ChipParams:
         if not self.amplitude_v:
             return self.loop.kpd_v
         return float(np.interp(vctrl, self.band_vctrl_v, self.amplitude_v[band]))
+
+    def gain_ratio(self, divide):
+        """Loop gain at lock measured on the top level over the model's, between the integer divides."""
+        if not self.lock_gain_ratio:
+            return 1.0
+        return float(np.interp(divide, DIVIDES, self.lock_gain_ratio))
+
+    def detector_gain(self, band, vctrl, divide):
+        """Held volts a radian at the stable crossing that give the measured loop gain with the band's K_VCO."""
+        return self.gain_ratio(divide) * self.amplitude(band, vctrl)
+
+    def detector(self, band, vctrl, divide, phase):
+        """gm's charge characteristic in held volts: the ring's fundamental, with the third harmonic that gives
+        it the measured loop gain at the stable crossing."""
+        harmonic = (self.gain_ratio(divide) - 1) / 3
+        return self.amplitude(band, vctrl) * (np.sin(phase) + harmonic * np.sin(3 * phase))
 
     def gm(self, code, vctrl):
         """gm of trim code c, (1 + c)/8 of full scale."""
@@ -351,7 +376,8 @@ class Chip:
                 phase = state.phase + x[2] - 2 * np.pi * (ideal + f_out * delay) + noise
                 sampled = amplitude * np.sin(phase)
                 quadrature = params.quadrature_sign * amplitude * np.cos(phase)
-                i_gm = params.gm(controls.g, v_start) * sampled if controls.ss_en and running else 0.0
+                charged = params.detector(controls.band, v_start, self.n, phase) if running else 0.0
+                i_gm = params.gm(controls.g, v_start) * charged if controls.ss_en and running else 0.0
             if end <= begin:
                 continue
             in_pulse = pulse_start <= begin < pulse_stop
@@ -394,7 +420,7 @@ class Chip:
 
 
 TIMER_RATIO = 1280
-CHIP_FIELDS = ("band_table_hz", "amplitude_v", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_v",
+CHIP_FIELDS = ("band_table_hz", "amplitude_v", "lock_gain_ratio", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_v",
                "preset_ohm", "pump_a", "leak_ctrl_a", "leak_c1_a", "vctrl_span_v", "near_window_v", "near_offset_v",
                "quadrature_sign", "near_quadrature_sign",
                "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm", "dtc_delay_s")
@@ -413,7 +439,7 @@ def from_figures(figures):
     for key in ("band_table_hz", "amplitude_v"):
         if key in chip:
             chip[key] = tuple(tuple(float(item) for item in row) for row in chip[key])
-    for key in ("band_vctrl_v", "gm_full_s", "vctrl_span_v", "level_v", "pump_a", "dtc_delay_s"):
+    for key in ("band_vctrl_v", "gm_full_s", "vctrl_span_v", "level_v", "pump_a", "dtc_delay_s", "lock_gain_ratio"):
         if key in chip:
             chip[key] = tuple(float(item) for item in chip[key])
     chip.setdefault("tp_timer_s", TIMER_RATIO * loop.tp_s)

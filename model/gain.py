@@ -135,21 +135,21 @@ def band_for(chip, divide):
 
 
 def lock_point(chip, band, divide):
-    """Control voltage of the band at N * f_ref, and the ring's gain and amplitude there."""
+    """Control voltage of the band at N * f_ref, and the ring's gain and the detector's gain there."""
     row = np.asarray(chip.band_table_hz[band])
     target = divide * chip.loop.f_ref_hz
     vctrl = float(np.interp(target, row, chip.band_vctrl_v))
     _, kvco = chip.frequency(band, vctrl)
-    return vctrl, kvco, chip.amplitude(band, vctrl)
+    return vctrl, kvco, chip.detector_gain(band, vctrl, divide)
 
 
 def loop_params(chip, band, divide, fraction):
     """LoopParams at the lock point with gm at a fraction of full scale."""
     from dataclasses import replace
 
-    vctrl, kvco, amplitude = lock_point(chip, band, divide)
+    vctrl, kvco, detector = lock_point(chip, band, divide)
     full = float(np.interp(vctrl, chip.band_vctrl_v, chip.gm_full_s)) if chip.gm_full_s else chip.loop.gm_s
-    return replace(chip.loop, n=divide, kpd_v=amplitude, gm_s=full * fraction, kvco_hz_per_v=kvco,
+    return replace(chip.loop, n=divide, kpd_v=detector, gm_s=full * fraction, kvco_hz_per_v=kvco,
                    vmid_v=vctrl)
 
 

@@ -135,7 +135,7 @@ def lock_params(chip, band, divide, gm_fraction):
     vctrl = float(np.interp(target, row, chip.band_vctrl_v))
     _, kvco = chip.frequency(band, vctrl)
     full = float(np.interp(vctrl, chip.band_vctrl_v, chip.gm_full_s)) if chip.gm_full_s else chip.loop.gm_s
-    return replace(chip.loop, kpd_v=chip.amplitude(band, vctrl), gm_s=full * gm_fraction, kvco_hz_per_v=kvco,
+    return replace(chip.loop, kpd_v=chip.detector_gain(band, vctrl, divide), gm_s=full * gm_fraction, kvco_hz_per_v=kvco,
                    vmid_v=vctrl)
 
 

@@ -557,3 +557,33 @@ def test_the_sequencer_constants_are_the_rtl_parameters():
     assert "assign up_counted = up_seen && !blanked;" in text
     assert "assign steady_next = polarity_change ? 5'd0 : (steady == 5'd31 || blanked ? steady : steady + 5'd1);" in text
     assert "assign quiet_next = pulse ? '0 : (quiet == '1 || blanked ? quiet : quiet + 1'b1);" in text
+
+
+def test_the_lock_gain_ratio_scales_the_charge_at_the_stable_crossing_only():
+    phase = 0.01
+    charges = {}
+    for ratio in (1.0, 1.4):
+        chip = locked_chip(phase=phase, lock_gain_ratio=(ratio,) * 5)
+        chip.step(running(ss_en=True, g=7))
+        loop = chip.params.loop
+        charges[ratio] = loop.c1_f * (chip.state.v_c1 - 0.375) + loop.c2_f * (chip.state.v_ctrl - 0.375)
+    assert charges[1.4] / charges[1.0] == pytest.approx(1.4, rel=1e-3)
+    chip = params(lock_gain_ratio=(1.4,) * 5)
+    phases = np.linspace(-np.pi, np.pi, 721)[:-1]
+    shape = chip.detector(2, 0.375, 16, phases)
+    fundamental = 2 * np.mean(shape * np.sin(phases))
+    assert fundamental == pytest.approx(0.25, rel=1e-6)
+
+
+def test_the_lock_gain_ratio_follows_the_divide():
+    chip = params(lock_gain_ratio=(1.1, 1.2, 1.3, 1.4, 1.5))
+    assert chip.gain_ratio(16) == pytest.approx(1.3)
+    assert chip.gain_ratio(15) == pytest.approx(1.25)
+    assert chip.detector_gain(2, 0.375, 20) == pytest.approx(1.5 * 0.25)
+    assert params().gain_ratio(14) == 1.0
+
+
+@pytest.mark.parametrize("ratios", [(1.2,) * 4, (1.2, 1.2, 3.0, 1.2, 1.2), (0.4,) * 5])
+def test_a_garbled_lock_gain_ratio_raises(ratios):
+    with pytest.raises(ValueError, match="lock_gain_ratio"):
+        params(lock_gain_ratio=ratios)

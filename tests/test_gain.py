@@ -133,3 +133,20 @@ def test_write_rtl_replaces_pump_targets_only(tmp_path):
     assert gain.rtl_targets(path) == {n: 1000 + n for n in (12, 14, 16, 18, 20)}
     with pytest.raises(ValueError):
         gain.write_rtl(path, {12: 70000}, "PUMP")
+
+
+def test_targets_fall_as_the_measured_loop_gain_rises():
+    import json
+    from dataclasses import replace
+    from pathlib import Path
+
+    from model.chip import from_figures
+
+    figures = json.loads((Path(__file__).resolve().parent / "cases/logic_tt.json").read_text())
+    figures.pop("lock_gain_ratio", None)
+    chip = from_figures(figures)
+    plain = gain.targets(chip)
+    ratios = (1.2, 1.3, 1.4, 1.5, 1.25)
+    steeper = gain.targets(replace(chip, lock_gain_ratio=ratios))
+    for divide, ratio in zip(plain, ratios):
+        assert steeper[divide] == pytest.approx(plain[divide] / ratio, rel=2e-3)

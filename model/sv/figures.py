@@ -11,6 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.chip import LEVEL_CODES, PUMP_CODES, from_figures  # noqa: E402
+from model.params import DIVIDES  # noqa: E402
 
 INCLUDE = "obeliq_figures.svh"
 # stands for no divider limit, which the figures give as infinity
@@ -66,6 +67,8 @@ def include(params, source):
     lines += table("band_table_hz", [value for row in params.band_table_hz for value in row], "input int key")
     lines.append("")
     lines += table("amplitude_table_v", [value for row in amplitude for value in row], "input int key")
+    lines.append("")
+    lines += table("lock_gain_ratio_table", [params.gain_ratio(divide) for divide in DIVIDES], "input int key")
     lines.append("")
     lines += table("level_table_v", levels, "input int key")
     lines.append("")

@@ -108,6 +108,10 @@ module obeliq_analog (
                        amplitude_table_v(3 * band + 2));
   endfunction
 
+  function automatic real gain_ratio(input int divide);
+    return lock_gain_ratio_table((divide - 12) / 2);
+  endfunction
+
   function automatic real gm(input int code, input real vctrl);
     return interpolate(vctrl, GM_FULL_0_S, GM_FULL_1_S, GM_FULL_2_S) * (1 + code) / 8.0;
   endfunction
@@ -228,7 +232,9 @@ module obeliq_analog (
     window = NEAR_WINDOW_V * n / 16.0;
     near = running && (sampled - NEAR_OFFSET_V < window) && (NEAR_OFFSET_V - sampled < window)
            && quadrature * NEAR_QUADRATURE_SIGN > 0.0;
-    i_gm = (running && !unknown && ss_en) ? gm(code, v_start) * sampled : 0.0;
+    // gm's charge holds a third harmonic that gives the measured loop gain at the stable crossing
+    i_gm = (running && !unknown && ss_en)
+           ? gm(code, v_start) * amp * ($sin(phase) + (gain_ratio(n) - 1.0) / 3.0 * $sin(3.0 * phase)) : 0.0;
 
     // frequency loop
     up = 1'b0;

@@ -143,6 +143,17 @@ function automatic real amplitude_table_v(input int key);
   endcase
 endfunction
 
+function automatic real lock_gain_ratio_table(input int key);
+  case (key)
+    0: return 1.164;
+    1: return 1.383;
+    2: return 1.414;
+    3: return 1.433;
+    4: return 1.285;
+    default: return 0.0;
+  endcase
+endfunction
+
 function automatic real level_table_v(input int key);
   case (key)
     0: return 0.1749838;

@@ -8,6 +8,8 @@
 
 logic_tt.json and logic_ss.json are the model bench's own output at commit 37c57c0 (the transistor pump's boost of 5.0 times its current included).
 
+`lock_gain_ratio` in logic_tt.json is the loop gain at lock on the top level over the model's at each divide, printed by `make detector-gain CORNER=tt` at commit b6691d5 (lock_gain_ratio_12 to lock_gain_ratio_20).
+
 The gain and pump targets in `rtl/obeliq_ctrl.sv` are generated from `logic_tt.json` by `python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv`.
 
 The two signs ``quadrature_sign`` and ``near_quadrature_sign`` were added to the three logic files from the osc bench at tt (the loop holds the falling crossing of I, where the Q difference is -0.264 V, and the band runs give -0.25 to -0.35 V there over every band) and the window bench at tt and ss (``near_quadrature_sign = -1``), run on the tree whose window takes ``near`` with the held Q difference negative. The model bench writes both into ``chip_figures.json`` at every corner.
