@@ -420,7 +420,7 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - GAIN_TARGET
      - RW
      - [23:0] for N = 12 + 2i, i = 0 to 4
-     - 32631, 35558, 34148, 32724, 27174
+     - 28034, 25711, 30125, 22836, 21147
    * - 0xA0 + 4i
      - KCOUNT
      - RO
@@ -447,7 +447,7 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - identity
      - 0x0B311C02
 
-The reset targets come from the typical corner's figures (``python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv``) for a design bandwidth of 9.5 MHz and a pump damping of ζ = 1 at tt. Writes to CTRL, DIVIDE, DTC_PERIOD, GAIN_TARGET and PUMP_TARGET are refused with ``pslverr`` while the sequencer is busy (start to settle). A DIVIDE value outside 12 to 20 (N under 12 or over 20, or N = 20 with α not 0) and a DTC_PERIOD value outside 1024 to 3024 are refused in every state. A refused write leaves every register as it was. A DIVIDE write in locked starts a divide change, in off it only stores the divide, and in fail it stores it and starts a search with the failure counts cleared. A divide other than an even integer goes through search, and its DTC code, modulus bit and pump blank come from the fraction path of ``doc/logic.rst``, which are not yet joined into the transistor chip. ``CTRL.RECAL`` marks the table invalid, and a running sequencer then goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table. While the reference is lost, an access that needs the reference domain answers at once with ``pslverr``.
+The reset targets come from the typical corner's figures (``python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv``) for a design bandwidth at tt of 9.5 MHz (12.3 MHz at N = 16) with the loop gain at lock measured on the top level, and a pump damping of ζ = 1 at tt. N = 16 is set higher because gm's trim steps by (c + 1)/8 and ff sits between codes 0 and 1 there, where one step halves the gain and the transistor loop with code 0 does not lock within the lock row, while ss takes code 5 and stays under 15 MHz. Writes to CTRL, DIVIDE, DTC_PERIOD, GAIN_TARGET and PUMP_TARGET are refused with ``pslverr`` while the sequencer is busy (start to settle). A DIVIDE value outside 12 to 20 (N under 12 or over 20, or N = 20 with α not 0) and a DTC_PERIOD value outside 1024 to 3024 are refused in every state. A refused write leaves every register as it was. A DIVIDE write in locked starts a divide change, in off it only stores the divide, and in fail it stores it and starts a search with the failure counts cleared. A divide other than an even integer goes through search, and its DTC code, modulus bit and pump blank come from the fraction path of ``doc/logic.rst``, which are not yet joined into the transistor chip. ``CTRL.RECAL`` marks the table invalid, and a running sequencer then goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table. While the reference is lost, an access that needs the reference domain answers at once with ``pslverr``.
 
 Sequencer states
 ~~~~~~~~~~~~~~~~
@@ -696,7 +696,7 @@ The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners (release chec
 Gain calibration
 ~~~~~~~~~~~~~~~~
 
-The loop gain is A·gm·Tp·R1·K_VCO. The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer. The code makes (g + 1)·KCOUNT·TP_COUNT nearest GAIN_TARGET for each divide. The FLL's pump code is set the same way, with (s + 1)·KCOUNT nearest PUMP_TARGET. The model bench takes the code that the RTL chose in its closure, and the transistor loop run takes the code that the same rule gives from ideal counts.
+The loop gain at lock is k_d·gm·Tp·R1·K_VCO, with k_d the detector's slope at the stable crossing and K_VCO the ring's gain at the lock point. The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer. The code makes (g + 1)·KCOUNT·TP_COUNT nearest GAIN_TARGET for each divide. The FLL's pump code is set the same way, with (s + 1)·KCOUNT nearest PUMP_TARGET. The model bench takes the code that the RTL chose in its closure, and the transistor loop run takes the code that the same rule gives from ideal counts.
 
 Bandwidth and peaking
 ~~~~~~~~~~~~~~~~~~~~~

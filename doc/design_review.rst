@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and with small per-cycle models. Cases R1 to R10 came from that review, R11 to R15 from the review of the revised plan after the first loop, R16 to R20 from the review of the third plan, and R21 to R27 from the review of the integer IP as a whole and of the plan of the fractional mode (R21 from the netlists and the loop bench's runs, R22 from a two-source ngspice deck). Cases S1 to S6 came from a second reading of the plan and were not simulated by the reviewers. Each case keeps the test or run that covers it and the state of that test in this tree.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and with small per-cycle models. Cases R1 to R10 came from that review, R11 to R15 from the review of the revised plan after the first loop, R16 to R20 from the review of the third plan, R21 to R27 from the review of the integer IP as a whole and of the plan of the fractional mode (R21 from the netlists and the loop bench's runs, R22 from a two-source ngspice deck), and R28 from a run of the top level's detector with vctrl held. Cases S1 to S6 came from a second reading of the plan and were not simulated by the reviewers. Each case keeps the test or run that covers it and the state of that test in this tree.
 
 Status is one of: met (the test runs in CI and passes), run (the bench exists and was run outside CI, with the result given), or open (the part that covers it is not built yet, and the case is listed in ``signoff/pending``).
 
@@ -174,6 +174,11 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - serious
      - The gain counts of the bands between the integer divides' bands are interpolated.
      - Model cold start at ss in the fractional mode; bandwidth and peaking at fractional divides. Status: open. The logic counts no band beyond the integer divides' and takes the codes of an even divide at a fractional one, with a search from vmid; the model follows it and prints bandwidth and peaking at the fractional divides (own rows frac_bandwidth_low, frac_bandwidth_high and frac_peaking). KCOUNT is not interpolated, and the fractional cold start with the logic is not run.
+   * - R28
+     - Bandwidth rows took the ring's amplitude and the band's chord K_VCO, 1.2 to 1.4 times under the loop gain at lock.
+     - serious
+     - Gain targets from the top level's measured slope and K_VCO.
+     - top_bandwidth rows and top_peaking. Status: met.
    * - R27
      - CI's CPU time already puts it near 60 minutes on 8 cores before any fractional run.
      - serious

@@ -337,3 +337,8 @@ CI time, seventh attempt
 ------------------------
 
 The osc bench now runs the three vctrl points of a band at once, each in its own ngspice run, so a band takes one point's time and the two planted leg slips, which rerun it at six corners one after another, took 10 and 8 minutes in place of 14 to 19. At tt the bench took 49 s and printed every band figure of the serial run (6c4d725). The flow bench gives OpenROAD six threads in place of three, because the detailed router takes most of the flow and the constraint slip's rerun comes after the other benches with cores to spare. On the RTL of 886b5d0 it gave exactly the slacks, area and router passes of three threads. The clean-clone CI at 6e2cfc2 with an empty HOME took 67.2 minutes for the whole ``.ci/run``, the sign-off 3967 s (spec 2762 s, faults 1203 s) and 479 CPU-minutes, against 85.4 minutes and 553 CPU-minutes at 0674d42, although the logic grew from 8830 to 12111 cells, the pump bench gained the stepping case and the model bench its fractional part. The loop bench took 43 to 44 minutes a corner and the flow bench 33 minutes. A second clean-clone CI at 2de2bb3, whose model took the second DTC, took 62.8 minutes, the sign-off 3708 s (spec 2627 s, faults 1080 s) and 443 CPU-minutes, and ended SIGNOFF PASS. The run is still over the 60 minutes and the 440 CPU-minutes kept, and the DTC bench (28 to 49 CPU-minutes a corner) stays out of CI for that reason.
+
+Loop gain at lock
+-----------------
+
+The bandwidth rows and the gain targets took the detector's gain as the ring's amplitude (a sine of the held difference) and K_VCO as the chord of the band table between its tuning points. On the top level's own blocks (ring, both samplers clocked through the reference buffer, pulser, gate, gm, window, bias, both div2 with the c2c and the output buffers, vctrl held and the reference edge sliding across the stable crossing) gm's charge crosses zero 1.10 to 1.23 times steeper than that sine, because the ring's crossings are steeper than a sine of its amplitude, and the ring's gain at the lock point is 1.04 to 1.18 times the chord, because the tuning curve bends. Together the loop gain at lock was 1.16 to 1.43 times the model's at tt and 1.17 to 1.33 at ss (``make detector-gain`` at tt and the model bench at ss, both at b6691d5), so with the old codes the loop ran at 9.4 to 14.5 MHz at tt where the model said 7.8 to 10.0 MHz. The model bench now measures the detector's slope (the tangent of a cubic through the sampling phases within 0.4 rad of the crossing) and K_VCO at every divide's lock point and prints the bandwidth with them (top_bandwidth_low, top_bandwidth_high, top_peaking). The chip model and the gain targets take the measured ratio, and the targets were regenerated for the same 9.5 MHz design bandwidth at tt, which lowers the trim code by about a third.

@@ -246,7 +246,7 @@ For a divide N the band is the usable band whose count is nearest 4N. In search 
 Gain calibration
 ----------------
 
-The loop gain is A·gm·Tp·R1·K_VCO. gm follows the constant-gm bias as 1/R and R1 follows R, so gm·R1 is held by the design. The pulse width Tp is set by a ramp capacitor charged by a bias unit to an inverter threshold, and across the corners it moves by -17 to +9%, which neither R·C nor the corner factors predict. K_VCO moves by more than 10:1 over the bands and corners. The chip therefore measures K_VCO for each divide and Tp, and the ring's amplitude A, which grows with the band, is taken from the design by divide.
+The loop gain at lock is k_d·gm·Tp·R1·K_VCO, where k_d is the detector's slope at the stable crossing (held volts a radian, as gm's charge sees them) and K_VCO the ring's gain at the lock point. gm follows the constant-gm bias as 1/R and R1 follows R, so gm·R1 is held by the design. The pulse width Tp is set by a ramp capacitor charged by a bias unit to an inverter threshold, and across the corners it moves by -17 to +9%, which neither R·C nor the corner factors predict. K_VCO moves by more than 10:1 over the bands and corners. The chip therefore measures K_VCO for each divide, as the chord between two preset levels, and Tp. The rest is taken from the design by divide through ``GAIN_TARGET``: the ring's amplitude A, which grows with the band, the detector's slope over A (1.10 to 1.23, because the ring's crossings are steeper than a sine of its amplitude) and the ring's gain at the lock point over the chord (1.04 to 1.18), both measured on the top level's blocks at each divide's lock point (``benches/detector_gain.py``).
 
 - Tp: the pulse-width timer is a copy of the pulser's ramp (the same bias unit, threshold and capacitor type) with 1280 times its capacitor. ``tp_run`` rises at the start of calibration, and the number of reference cycles to the synchronised ``tp_trip`` is ``TP_COUNT``, about 160 at tt.
 - K_VCO: for each divide the band is chosen from the table and counted on both ``dclk`` edges for ``WK`` = 32 cycles at level code 12 and at code 4 (vmid ± 0.1 V). The levels alternate from one divide to the next, so each divide needs one change of level, after which 8 cycles pass before its window. The difference of the two counts is ``KCOUNT`` of that divide. The band and both counts are kept for the predicted preset (``LEVEL_COUNT``).

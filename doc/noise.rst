@@ -36,7 +36,7 @@ The detector samples the ring's phase directly, so the ring's own noise reaches 
    * - ring nodes, ring tail
      - L(f) above, shaped by \|1 - H\|²
    * - sampler kT/C
-     - 2kT/C_hold on the held difference each cycle, over the detector gain (the ring amplitude, V/rad), white at L = σ²/f_ref; C_hold is read from ``circuits/sampler.sp`` at the corner's cfactor
+     - 2kT/C_hold on the held difference each cycle, over the detector's slope at the stable crossing (V/rad, measured on the top level's blocks at N = 16), white at L = σ²/f_ref; C_hold is read from ``circuits/sampler.sp`` at the corner's cfactor
    * - gm stage
      - thermal noise of the gm output over one pulse, 4kT·4·gm integrated over Tp and referred to the held voltage, so 8kT/(gm Tp) a cycle; the factor 4 takes the input pair and mirror load alike with gamma = 1, and gm flicker noise is not included
    * - refbuf

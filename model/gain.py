@@ -29,7 +29,10 @@ from model.params import DIVIDES
 WK = 32
 CODES = 8
 SYNC_CYCLES = 2
-DESIGN_BANDWIDTH_MHZ = 9.5
+# design bandwidth at tt by divide. gm's trim steps by (c + 1)/8, so at ff, where N = 16 sits between codes 0 and
+# 1, one step halves the gain; N = 16 is set higher so that ff keeps code 1, under which the transistor loop does
+# not lock within the lock row, while ss takes code 5 and stays under 15 MHz
+DESIGN_BANDWIDTH_MHZ = {12: 9.5, 14: 9.5, 16: 12.3, 18: 9.5, 20: 9.5}
 DESIGN_ZETA = 1.0
 RTL = Path(__file__).resolve().parent.parent / "rtl/obeliq_ctrl.sv"
 
@@ -169,12 +172,17 @@ def fraction_for(chip, band, divide, bandwidth_mhz):
     return scale_for_bandwidth(lambda fraction: loop_params(chip, band, divide, fraction), bandwidth_mhz, 1e-3, 4.0)
 
 
-def targets(chip, bandwidth_mhz=DESIGN_BANDWIDTH_MHZ):
-    """GAIN_TARGET of each divide: (8 * fraction) * KCOUNT * TP_COUNT at the design corner."""
+def targets(chip, bandwidth_mhz=None):
+    """GAIN_TARGET of each divide: (8 * fraction) * KCOUNT * TP_COUNT at the design corner, for one design
+    bandwidth or one a divide (DESIGN_BANDWIDTH_MHZ when None)."""
+    if bandwidth_mhz is None:
+        bandwidth_mhz = DESIGN_BANDWIDTH_MHZ
+    if not isinstance(bandwidth_mhz, dict):
+        bandwidth_mhz = {divide: bandwidth_mhz for divide in DIVIDES}
     result = {}
     for divide in DIVIDES:
         band = band_for(chip, divide)
-        fraction = fraction_for(chip, band, divide, bandwidth_mhz)
+        fraction = fraction_for(chip, band, divide, bandwidth_mhz[divide])
         result[divide] = round(CODES * fraction * kcount(chip, band) * tp_count(chip))
     return result
 
@@ -207,7 +215,7 @@ def write_rtl(path, values, kind="GAIN"):
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model.gain")
     parser.add_argument("figures", help="JSON of one corner's chip figures")
-    parser.add_argument("--bandwidth", type=float, default=DESIGN_BANDWIDTH_MHZ, help="design bandwidth, MHz")
+    parser.add_argument("--bandwidth", type=float, help="one design bandwidth for every divide, MHz")
     parser.add_argument("--rtl", help="write the targets into this RTL file")
     arguments = parser.parse_args()
     with open(arguments.figures) as handle:

@@ -3,19 +3,31 @@
 import numpy as np
 
 
-def _array(name, values, least=1):
+def _numeric(name, values):
     if values is None:
         raise ValueError(f"{name} is missing")
     try:
-        array = np.asarray(values, dtype=float)
+        return np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
         raise ValueError(f"{name} is not numeric: {error}") from None
+
+
+def _array(name, values, least=1):
+    array = _numeric(name, values)
     if array.ndim != 1:
         raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
     if array.size < least:
         raise ValueError(f"{name} holds {array.size} values, needs at least {least}")
     if not np.all(np.isfinite(array)):
         raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _matrix(name, values, columns):
+    """A two-dimensional array of the given number of columns."""
+    array = _numeric(name, values)
+    if array.ndim != 2 or array.shape[1] != columns:
+        raise ValueError(f"{name} must be [rows, {columns}], not of shape {array.shape}")
     return array
 
 
@@ -151,14 +163,7 @@ def band_table(freq):
     below, that share has no meaning: the range is still given, the overlap
     is None and disorder names the pairs.
     """
-    if freq is None:
-        raise ValueError("band table is missing")
-    try:
-        table = np.asarray(freq, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"band table is not numeric: {error}") from None
-    if table.ndim != 2 or table.shape[1] != 3:
-        raise ValueError(f"band table must be [bands, 3], not of shape {table.shape}")
+    table = _matrix("band table", freq, 3)
     if table.shape[0] < 2:
         raise ValueError(f"band table holds {table.shape[0]} bands, needs at least 2")
     if not np.all(np.isfinite(table)):
@@ -681,14 +686,9 @@ def slope_at_zero(table, span=0.4):
     """Slope at lag zero of a detector table of (lag rad, value): the tangent of a least-squares cubic
     through its points within span of zero, two or more on each side, so that the curvature of an uneven
     characteristic does not tilt it."""
-    if table is None:
-        raise ValueError("the detector table is missing")
-    try:
-        values = np.asarray(table, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"the detector table is not numeric: {error}") from None
-    if values.ndim != 2 or values.shape[1] != 2 or not np.all(np.isfinite(values)):
-        raise ValueError("the detector table must be finite (lag, value) pairs")
+    values = _matrix("detector table", table, 2)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("detector table holds NaN or infinite values")
     _increasing("lags", values[:, 0])
     span = _number("span", span, positive=True)
     near = values[np.abs(values[:, 0]) <= span]

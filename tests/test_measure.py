@@ -562,7 +562,9 @@ def test_slope_at_zero_refuses_a_sparse_or_garbled_table():
         measure.slope_at_zero(one_sided[one_sided[:, 0] > 0])
     with pytest.raises(ValueError, match="missing"):
         measure.slope_at_zero(None)
-    with pytest.raises(ValueError, match="pairs"):
+    with pytest.raises(ValueError, match="shape"):
         measure.slope_at_zero([[0.0, 1.0, 2.0]])
+    with pytest.raises(ValueError, match="NaN"):
+        measure.slope_at_zero(np.where(sine_table(0.2) > 0.1, np.nan, sine_table(0.2)))
     with pytest.raises(ValueError, match="increasing"):
         measure.slope_at_zero(sine_table(0.2)[::-1])

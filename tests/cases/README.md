@@ -8,7 +8,7 @@
 
 logic_tt.json and logic_ss.json are the model bench's own output at commit 37c57c0 (the transistor pump's boost of 5.0 times its current included).
 
-`lock_gain_ratio` in logic_tt.json is the loop gain at lock on the top level over the model's at each divide, printed by `make detector-gain CORNER=tt` at commit b6691d5 (lock_gain_ratio_12 to lock_gain_ratio_20).
+`lock_gain_ratio` in logic_tt.json is the loop gain at lock on the top level over the model's at each divide, printed by `make detector-gain CORNER=tt` at commit b6691d5 (lock_gain_ratio_12 to lock_gain_ratio_20). In logic_ss.json it is the same ratio from the model bench at ss at commit b6691d5 (its lines "loop gain at lock"), and logic_ss_passives_low.json carries the ss figures, because the crossing was not run again.
 
 The gain and pump targets in `rtl/obeliq_ctrl.sv` are generated from `logic_tt.json` by `python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv`.
 
