@@ -83,7 +83,7 @@ Two commands set up and run everything on a fresh machine of this kind, from the
 | `make lock` | installs the Python packages, then runs the transistor loop at TT (4 GHz, lock from the lock row's start), prints its figures and draws the lock transient in `build/lock/tt/lock.png` |
 | `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/obeliq.toml` whole, then prints the sign-off run's wall time |
 
-`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 86 minutes with JOBS=4), `make flow` (the control logic through the kit's OpenROAD flow into `build/flow`, timed at the slow and fast corners, printing setup_slack_ps, hold_slack_ps and violations and drawing `plots/logic_layout.png`, about 35 minutes), `make wireload JOBS=3` (every gating row's bench at every corner with 0.30 fF on each local net, about 70 minutes; `REFERENCE=build/signoff/obeliq/spec/values.csv` adds a sign-off run's figures beside them), `make lock-deck CORNER=ss` (the lock row's start on the whole transistor deck, which the settling run stands in for, about an hour; its runs at tt, ss and ff are in `doc/datasheet.rst`), `make lock-plot` (the loop bench at tt, redrawing the committed `plots/lock_tt.png`), `make dtc CORNER=ss` (the second DTC at the trim that the logic's rule picks, every code on nominal devices and five seeds of 32 codes, not yet joined into the chip, `doc/dtc.rst`), `make dtc-seeds CORNER=ss` (all 30 seeds over every code), `make near-margin CORNER=ss` (gm's settled offset against the near window over 30 mismatch seeds, `doc/logic.rst`), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
+`.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 86 minutes with JOBS=4), `make flow` (the control logic through the kit's OpenROAD flow into `build/flow`, timed at the slow and fast corners, printing setup_slack_ps, hold_slack_ps and violations and drawing `plots/logic_layout.png`, about 35 minutes), `make wireload JOBS=3` (every gating row's bench at every corner with 0.30 fF on each local net, about 70 minutes; `REFERENCE=build/signoff/obeliq/spec/values.csv` adds a sign-off run's figures beside them), `make lock-deck CORNER=ss` (the lock row's start on the whole transistor deck, which the settling run stands in for, about an hour; its runs at tt, ss and ff are in `doc/datasheet.rst`), `make lock-plot` (the loop bench at tt, redrawing the committed `plots/lock_tt.png`), `make dtc CORNER=ss` (the second DTC at the trim that the logic's rule picks, every code on nominal devices and five seeds of 32 codes, not yet joined into the chip, `doc/dtc.rst`), `make dtc-seeds CORNER=ss` (all 30 seeds over every code), `make near-margin CORNER=ss` (gm's settled offset against the near window over 30 mismatch seeds, `doc/logic.rst`), `make detector-gain CORNER=ss` (the detector's slope and K_VCO at every divide's lock point on the top level's blocks, and the loop gain at lock over the model's, about 15 minutes), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
 
 `doc/behavioural.rst` describes the behavioural SystemVerilog model of the whole IP for SoC simulation (the RTL around a real-valued model of the analog blocks, `model/sv/`), which `make svmodel` checks against the phase-domain model on cold-start and relock time.
 
