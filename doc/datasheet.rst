@@ -16,7 +16,7 @@ Every figure in this manual names its source and its run. Nothing is drawn, so n
 - model with logic: the RTL in Icarus closed around that model.
 - estimate: the jitter estimate of ``doc/noise.rst``, built from ``.noise`` and the impulse sensitivity function.
 
-A run is named by its bench and commit. "CI at 2de2bb3" is the whole ``signoff run signoff/obeliq.toml`` of ``.ci/run`` on a clean clone of commit 6e2cfc2, the latest whole sign-off run (README.md), which ended SIGNOFF OPEN with frac_spur pending, and "release check at f3c62cd" is ``signoff run signoff/obeliq.toml --release`` on a clean clone of commit f3c62cd. "CI at c8d858d", "CI at b85baa1", "CI at 3b197a3" and "CI at 6824bc2" are earlier whole sign-off runs of the same kind, and between c8d858d and f3c62cd no circuit, RTL or flow file changed. Design values are marked as such, and a figure whose run was not recorded says so.
+A run is named by its bench and commit. "CI at 2de2bb3" is the whole ``signoff run signoff/obeliq.toml`` of ``.ci/run`` on a clean clone of commit 2de2bb3, the latest whole sign-off run that ended (SIGNOFF PASS). "CI at 8fea179" is the same on a clean clone of commit 8fea179, after the model took the loop gain at lock measured on the top level and the gain targets changed. That run was stopped before its fault phase, because its model bench ran past the 40-minute time-out at every corner. Its other benches had printed their figures, and the model bench's figures are taken from runs outside sign-off on the same benches and model ("model bench at af84d8f" for tt and ss, "at 6c26c6d" for ff). Rows whose figures did not change since 2de2bb3 keep that run's name, and "release check at f3c62cd" is ``signoff run signoff/obeliq.toml --release`` on a clean clone of commit f3c62cd. "CI at c8d858d", "CI at b85baa1", "CI at 3b197a3" and "CI at 6824bc2" are earlier whole sign-off runs of the same kind, and between c8d858d and f3c62cd no circuit, RTL or flow file changed. Design values are marked as such, and a figure whose run was not recorded says so.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -53,13 +53,13 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - lock
      - ≤ 160 ns
-     - 68 ns (ff), tt 64 ns, ss 48 ns, from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
-     - transistors, settling run of the loop bench, CI at 2de2bb3
+     - 68 ns (ff), tt 64 ns, ss 56 ns, from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
+     - transistors, settling run of the loop bench, CI at 8fea179
      - met
    * - spur
      - ≤ -33 dBc
-     - -71.5 dBc (ff), tt -77.1 dBc, ss -72.7 dBc
-     - transistors, locked run of the loop bench, CI at 2de2bb3
+     - -71.5 dBc (ff), tt -77.1 dBc, ss -72.4 dBc
+     - transistors, locked run of the loop bench, CI at 8fea179
      - met
    * - power
      - ≤ 20 mW at tt
@@ -68,8 +68,8 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - model_agreement
      - ≤ 20%
-     - 6.34% (ff), tt 3.55%, ss 0.78%
-     - model with the gm charge characteristic against the settling run, CI at 2de2bb3
+     - 6.34% (ff), tt 3.55%, ss 1.18%
+     - model with the gm charge characteristic against the settling run, CI at 8fea179
      - met
    * - iq_error
      - ≤ 4°
@@ -78,28 +78,28 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - jitter
      - ≤ 4 ps rms
-     - 1.30 ps (ff), tt 1.16 ps, ss 1.10 ps
-     - estimate, model bench, CI at 2de2bb3
+     - 1.18 ps (ff), tt 1.04 ps, ss 1.08 ps
+     - estimate, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - met
    * - bandwidth
      - 5 to 15 MHz
-     - 6.18 to 11.96 MHz (ff), tt 8.33 to 10.16 MHz, ss 9.33 to 11.70 MHz
-     - model with the logic's own code, CI at 2de2bb3
+     - 5.60 to 12.40 MHz (ff), tt 8.12 to 13.87 MHz, ss 9.55 to 12.99 MHz
+     - model with the loop gain at lock from the top level and the logic's own code, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - met
    * - peaking
      - ≤ 1.5 dB
-     - 0.52 dB (ff), tt 0.29 dB, ss 0.21 dB
-     - model with the logic's own code, CI at 2de2bb3
+     - 0.56 dB (ff), tt 0.30 dB, ss 0.20 dB
+     - model with the logic's own code, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - met
    * - relock
      - ≤ 1000 ns
-     - 732 ns (ff), tt 632 ns, ss 648 ns
-     - model with logic, worst over first lags of 0.1 to 0.7 ns, CI at 2de2bb3
+     - 900 ns (ff), tt 628 ns, ss 652 ns
+     - model with logic, worst over first lags of 0.1 to 0.7 ns, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - met
    * - cold_start
      - ≤ 5000 ns
-     - 3932 ns (ss), tt 3272 ns, ff 3436 ns
-     - model with logic, CI at 2de2bb3
+     - 3948 ns (ss), tt 3268 ns, ff 3416 ns
+     - model with logic, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - met
    * - logic_bench
      - 0
@@ -118,8 +118,8 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - locked_correction
      - 0.5 to 2.0
-     - 0.84 (ff), tt 0.91, ss 0.96
-     - transistors, locked run against the block figures, CI at 2de2bb3
+     - 0.84 (ff), tt 0.91, ss 0.95
+     - transistors, locked run against the block figures, CI at 8fea179
      - met
    * - cp_leakage
      - ≤ 10 nA
@@ -151,11 +151,21 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - 0 edges at the unstable crossing with near high, every corner
      - transistors, crossing bench, CI at 2de2bb3
      - met
+   * - top_bandwidth_low, top_bandwidth_high
+     - 5 to 15 MHz
+     - 5.69 to 12.40 MHz (ff), tt 8.33 to 13.87 MHz, ss 8.69 to 12.99 MHz
+     - linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks and the logic's own code, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
+     - met
+   * - top_peaking
+     - ≤ 1.5 dB
+     - 0.55 dB (ff), tt 0.29 dB, ss 0.22 dB
+     - the same loop, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
+     - met
    * - bandwidth_16
      - 5 to 15 MHz
-     - 9.33 MHz (tt), ss 11.64 MHz, ff 9.66 MHz
-     - model with the gain rule's code, gain bench, CI at 2de2bb3
-     - met
+     - 13.86 MHz (tt), ss 12.99 MHz
+     - linear loop with the gain rule's code and the detector's slope and K_VCO at lock measured on the top level, gain bench, CI at 8fea179 (ff stopped with the run; the model bench gives 12.40 MHz at N = 16 at ff at 6c26c6d)
+     - met at tt and ss
    * - locked_margin
      - ≥ 1.15
      - 1.794 (tt), ss 1.804, ff 1.799
@@ -183,23 +193,23 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - frac_bandwidth_low, frac_bandwidth_high
      - 5 to 15 MHz
-     - 6.22 to 11.98 MHz (ff), tt 7.97 to 12.14 MHz, ss 9.80 to 12.37 MHz
-     - model with the logic's codes, model bench, CI at 2de2bb3
-     - met
+     - 6.93 to 16.73 MHz (tt), ss 10.31 to 13.91 MHz, ff 5.12 to 14.12 MHz
+     - model with the logic's codes, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
+     - low met, high missed at tt (16.5 to 17.25 on band 3 with N = 16's code), pending
    * - frac_peaking
      - ≤ 1.5 dB
-     - 0.52 dB (ff), tt 0.30 dB, ss 0.20 dB
-     - model, model bench, CI at 2de2bb3
+     - 0.60 dB (ff), tt 0.34 dB, ss 0.19 dB
+     - model, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - met
    * - setup_slack
      - ≥ 0 ps
-     - 25.8 ps (slow), fast 171.9 ps
-     - flow bench, CI at 2de2bb3
+     - 21.6 ps (slow)
+     - flow bench, CI at 8fea179
      - met
    * - hold_slack
      - ≥ 0 ps
-     - 19.8 ps (fast), slow 45.3 ps
-     - flow bench, CI at 2de2bb3
+     - 22.4 ps (fast)
+     - flow bench, CI at 8fea179
      - met
    * - route_violations
      - 0
@@ -208,26 +218,26 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - pull_in (stretch)
      - ≤ 160 ns
-     - 2.4 µs at ss, 9.5 µs at tt, no lock within 20 µs at ff, from C1 and vctrl both 10 mV off and 90° of phase error
-     - model, CI at 2de2bb3
+     - 2.5 µs at ss, 7.2 µs at tt, no lock within 20 µs at ff, from C1 and vctrl both 10 mV off and 90° of phase error
+     - model, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - missed
    * - relock_stretch
      - ≤ 500 ns
-     - 732 ns (ff)
-     - model with logic, CI at 2de2bb3
+     - 900 ns (ff)
+     - model with logic, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - missed
    * - jitter_stretch
      - ≤ 3 ps
-     - 1.30 ps (ff)
-     - estimate, CI at 2de2bb3
+     - 1.18 ps (ff)
+     - estimate, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - met
    * - jitter_goal (stretch)
      - ≤ 1.0 ps
-     - 1.30 ps (ff)
-     - estimate, CI at 2de2bb3
+     - 1.18 ps (ff)
+     - estimate, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d
      - missed
 
-Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the time of CI (85.4 minutes at 0674d42, against the 60 minutes that the project keeps to and the 30 that it aims at) and the fractional mode. The rows cited at b85baa1 gave the same figures in the CI at 2de2bb3, whose spec phase passed all 28 items. That run ended SIGNOFF FAIL in its fault phase, because the planted fixed-leg slip's osc run at ff -40 °C was voided by a printed ngspice stop (``doc/failures.rst``).
+Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the time of CI, the near window's centring, the fractional mode and frac_bandwidth_high.
 
 Pins
 ----
@@ -710,15 +720,25 @@ Bandwidth and peaking
      - ff
      - Source, run
    * - bandwidth over N = 12 to 20, logic's own code
-     - 8.33 to 10.16 MHz
-     - 9.33 to 11.70 MHz
-     - 6.18 to 11.96 MHz
-     - model, CI at b85baa1
+     - 8.12 to 13.87 MHz
+     - 9.55 to 12.99 MHz
+     - 5.60 to 12.40 MHz
+     - model with the loop gain at lock from the top level, model bench at af84d8f (tt, ss) and 6c26c6d (ff)
    * - peaking, worst N
-     - 0.29 dB
-     - 0.21 dB
-     - 0.52 dB
-     - model, CI at b85baa1
+     - 0.30 dB
+     - 0.20 dB
+     - 0.56 dB
+     - the same runs
+   * - loop gain at lock over the model's, N = 12 to 20
+     - 1.17 to 1.43
+     - 1.15 to 1.34
+     - 1.05 to 1.33
+     - transistors, detector runs of the model bench, the same runs
+   * - gm trim code, N = 12 to 20
+     - 1, 1, 2, 1, 1
+     - 3, 4, 5, 5, 6
+     - 0, 0, 1, 0, 0
+     - model with logic, the same runs
    * - bandwidth over N = 12 to 20, fixed pump
      - 8.3 to 10.2 MHz
      - 10.1 to 11.7 MHz
@@ -729,13 +749,8 @@ Bandwidth and peaking
      - 0.20 dB
      - 0.52 dB
      - model, CI at 6824bc2
-   * - gm trim code, N = 12 to 20
-     - 1, 2, 2, 2, 2
-     - 4, 5, 6, 7, 7
-     - 0, 0, 1, 1, 1
-     - model with logic, CI at 6824bc2
 
-At 6824bc2 the trim saturated at code 7 at ss for N = 18 and 20, where the bandwidth was still 10.1 to 11.7 MHz, and sat at code 0 at ff for N = 12 and 14, where it was 6.2 and 6.4 MHz.
+With the gain targets before the loop gain at lock was measured, the codes were 1, 2, 2, 2, 2 at tt, 4, 5, 6, 7, 7 at ss and 0, 0, 1, 1, 1 at ff (model with logic, CI at 6824bc2), and the loop with the measured gain ran at up to 16.3 MHz at ss (model bench at ss at b6691d5). At 6824bc2 the trim saturated at code 7 at ss for N = 18 and 20, where the bandwidth was still 10.1 to 11.7 MHz, and sat at code 0 at ff for N = 12 and 14, where it was 6.2 and 6.4 MHz.
 
 Lock on transistors
 ~~~~~~~~~~~~~~~~~~~

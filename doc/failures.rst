@@ -341,6 +341,6 @@ The osc bench now runs the three vctrl points of a band at once, each in its own
 Loop gain at lock
 -----------------
 
-The bandwidth rows and the gain targets took the detector's gain as the ring's amplitude (a sine of the held difference) and K_VCO as the chord of the band table between its tuning points. On the top level's own blocks (ring, both samplers clocked through the reference buffer, pulser, gate, gm, window, bias, both div2 with the c2c and the output buffers, vctrl held and the reference edge sliding across the stable crossing) gm's charge crosses zero 1.10 to 1.23 times steeper than that sine, because the ring's crossings are steeper than a sine of its amplitude, and the ring's gain at the lock point is 1.04 to 1.18 times the chord, because the tuning curve bends. Together the loop gain at lock was 1.16 to 1.43 times the model's at tt and 1.17 to 1.33 at ss (``make detector-gain`` at tt and the model bench at ss, both at b6691d5), so with the old codes the loop ran at 9.4 to 14.5 MHz at tt where the model said 7.8 to 10.0 MHz. The model bench now measures the detector's slope (the tangent of a cubic through the sampling phases within 0.4 rad of the crossing) and K_VCO at every divide's lock point and prints the bandwidth with them (top_bandwidth_low, top_bandwidth_high, top_peaking). The chip model and the gain targets take the measured ratio.
+The bandwidth rows and the gain targets took the detector's gain as the ring's amplitude (a sine of the held difference) and K_VCO as the chord of the band table between its tuning points. On the top level's own blocks (ring, both samplers clocked through the reference buffer, pulser, gate, gm, window, bias, both div2 with the c2c and the output buffers, vctrl held and the reference edge sliding across the stable crossing) gm's charge crosses zero 1.04 to 1.22 times steeper than that sine, because the ring's crossings are steeper than a sine of its amplitude, and the ring's gain at the lock point is 1.01 to 1.18 times the chord, because the tuning curve bends. Together the loop gain at lock was 1.16 to 1.43 times the model's at tt and 1.17 to 1.33 at ss (``make detector-gain`` at tt and the model bench at ss, both at b6691d5), so with the old codes the loop ran at 9.4 to 14.5 MHz at tt where the model said 7.8 to 10.0 MHz. The model bench now measures the detector's slope (the tangent of a cubic through the sampling phases within 0.4 rad of the crossing) and K_VCO at every divide's lock point and prints the bandwidth with them (top_bandwidth_low, top_bandwidth_high, top_peaking). The chip model and the gain targets take the measured ratio.
 
 The first targets kept the 9.5 MHz design bandwidth at tt for every divide, which lowered the trim code by about a third. At ss the model bench then gave 8.7 to 12.2 MHz with the measured gain, but at ff N = 16 fell from code 1 to code 0, because gm's trim steps by (c + 1)/8 and the ideal (c + 1) at ff was 1.22. With half the gain the transistor loop bench at ff did not lock within its 160 ns settling run (last error 15.8 ps) and agreed with the model to 30.7%. The second targets design N = 16 for 12.3 MHz at tt, so that ff keeps code 1 (ideal 1.52), tt keeps code 2 (2.75) and ss takes code 5 (6.41) in place of 6, which put it at 15.2 MHz. The window between the ff and ss code boundaries at N = 16 is 3%, so these targets leave 1.4% either side. With tt at code 2 on band 3, the fractional divides from 16.5 to 17.25, which search into the same band and take N = 16's code, reach 16.8 MHz at tt with the measured gain (``frac_bandwidth_high``, pending), because K_VCO rises toward the top of the band. The codes at fractional divides need the KCOUNT interpolation of R26, which is not built.

@@ -246,7 +246,7 @@ For a divide N the band is the usable band whose count is nearest 4N. In search 
 Gain calibration
 ----------------
 
-The loop gain at lock is k_d·gm·Tp·R1·K_VCO, where k_d is the detector's slope at the stable crossing (held volts a radian, as gm's charge sees them) and K_VCO the ring's gain at the lock point. gm follows the constant-gm bias as 1/R and R1 follows R, so gm·R1 is held by the design. The pulse width Tp is set by a ramp capacitor charged by a bias unit to an inverter threshold, and across the corners it moves by -17 to +9%, which neither R·C nor the corner factors predict. K_VCO moves by more than 10:1 over the bands and corners. The chip therefore measures K_VCO for each divide, as the chord between two preset levels, and Tp. The rest is taken from the design by divide through ``GAIN_TARGET``: the ring's amplitude A, which grows with the band, the detector's slope over A (1.10 to 1.23, because the ring's crossings are steeper than a sine of its amplitude) and the ring's gain at the lock point over the chord (1.04 to 1.18), both measured on the top level's blocks at each divide's lock point (``benches/detector_gain.py``).
+The loop gain at lock is k_d·gm·Tp·R1·K_VCO, where k_d is the detector's slope at the stable crossing (held volts a radian, as gm's charge sees them) and K_VCO the ring's gain at the lock point. gm follows the constant-gm bias as 1/R and R1 follows R, so gm·R1 is held by the design. The pulse width Tp is set by a ramp capacitor charged by a bias unit to an inverter threshold, and across the corners it moves by -17 to +9%, which neither R·C nor the corner factors predict. K_VCO moves by more than 10:1 over the bands and corners. The chip therefore measures K_VCO for each divide, as the chord between two preset levels, and Tp. The rest is taken from the design by divide through ``GAIN_TARGET``: the ring's amplitude A, which grows with the band, the detector's slope over A (1.04 to 1.22 over the divides and corners, because the ring's crossings are steeper than a sine of its amplitude) and the ring's gain at the lock point over the chord (1.01 to 1.18), both measured on the top level's blocks at each divide's lock point (``benches/detector_gain.py``).
 
 - Tp: the pulse-width timer is a copy of the pulser's ramp (the same bias unit, threshold and capacitor type) with 1280 times its capacitor. ``tp_run`` rises at the start of calibration, and the number of reference cycles to the synchronised ``tp_trip`` is ``TP_COUNT``, about 160 at tt.
 - K_VCO: for each divide the band is chosen from the table and counted on both ``dclk`` edges for ``WK`` = 32 cycles at level code 12 and at code 4 (vmid ± 0.1 V). The levels alternate from one divide to the next, so each divide needs one change of level, after which 8 cycles pass before its window. The difference of the two counts is ``KCOUNT`` of that divide. The band and both counts are kept for the predicted preset (``LEVEL_COUNT``).
@@ -712,7 +712,7 @@ The preset and its count take 44 cycles (176 ns) of each relock, and the corner 
 
 ``tests/test_fraction.py`` checks ``model.fraction`` against the ceilings of k(N + α) and k(N + α)/2 in exact fractions, known short sequences (16.5 with G = 2112, where K is 128, and 13), the mean modulus, the code range at both ends of G, the sum of the codes against the ideal delays (within one step, which a wrong sign of the error feedback breaks) and bad inputs. ``tests/test_fraction_rtl.py`` runs ``rtl/obeliq_fraction.sv`` alone in Icarus against it for 20000 cycles at seven divides, and a write of G in mid-run, after which the modulus and the blank go on unchanged and the codes follow the new K from one step 20 to 26 cycles after the write.
 
-``tests/test_logic_coders.py`` runs the level and pump coders in Icarus against ``model.gain`` on counts placed exactly on each half code and on random counts. The model bench runs the same logic around each corner's own figures for the relock and cold start rows, and prints each divide's pump and level codes. Each relock (16 to 20 and 20 to 16) is run from its own cold start at first lags of 0.1, 0.3, 0.5 and 0.7 ns, while the cold starts keep the figures' own lag (0.3 ns in ``tests/cases``). ``relock_ns`` is the worst of the eight, each is printed as ``relock_16_20_lag100_ns`` and so on, and for the slowest lag of each direction (``relock_16_20_lag_ps``) the time from the divide write to each step is printed (``relock_16_20_preset_ns`` and so on, the run's length where a step was not reached). The corner runs gave:
+``tests/test_logic_coders.py`` runs the level and pump coders in Icarus against ``model.gain`` on counts placed exactly on each half code and on random counts. The model bench runs the same logic around each corner's own figures for the relock and cold start rows, and prints each divide's pump and level codes. Each relock (16 to 20 and 20 to 16) is run from its own cold start at first lags of 0.1, 0.3, 0.5 and 0.7 ns, while the cold starts keep the figures' own lag (0.3 ns in ``tests/cases``). ``relock_ns`` is the worst of the eight, each is printed as ``relock_16_20_lag100_ns`` and so on, and for the slowest lag of each direction (``relock_16_20_lag_ps``) the time from the divide write to each step is printed (``relock_16_20_preset_ns`` and so on, the run's length where a step was not reached). The model bench at tt and ss at af84d8f gave:
 
 .. list-table::
    :header-rows: 1
@@ -721,10 +721,10 @@ The preset and its count take 44 cycles (176 ns) of each relock, and the corner 
      - 16 to 20, lag 0.1 / 0.3 / 0.5 / 0.7 ns
      - 20 to 16, lag 0.1 / 0.3 / 0.5 / 0.7 ns
    * - tt
-     - 572 / 572 / 572 / 576 ns
-     - 604 / 612 / 484 / 632 ns
+     - 572 / 568 / 572 / 576 ns
+     - 604 / 612 / 492 / 628 ns
    * - ss
-     - 576 / 556 / 564 / 580 ns
-     - 656 / 588 / 568 / 564 ns
+     - 480 / 568 / 576 / 596 ns
+     - 652 / 592 / 568 / 564 ns
 
 A dead gm is caught by the gm check, which the ``dead_gm_exact`` cases test with the ring left exactly on frequency, no leakage and the hand-off phase at 0.8 of the window's edge on the late side (inside) or 1.5 times it on the early side (outside).
