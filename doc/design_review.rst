@@ -178,7 +178,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - Bandwidth rows took the ring's amplitude and the band's chord K_VCO, 1.2 to 1.4 times under the loop gain at lock.
      - serious
      - Gain targets from the top level's measured slope and K_VCO.
-     - top_bandwidth rows and top_peaking. Status: met.
+     - top_bandwidth rows, top_peaking. Status: run, 5.7 to 13.9 MHz outside sign-off.
    * - R27
      - CI's CPU time already puts it near 60 minutes on 8 cores before any fractional run.
      - serious
