@@ -83,12 +83,16 @@ def model_figures(folder):
                                           chip.level_v, *points[divide][:2]) for divide in again])
     charges = dict(zip(points, found))
     locks.update(zip(again, found[len(points):]))
-    top = {}
+
+    def loop_at(divide, detector, charge, kvco, vctrl):
+        return params.from_blocks(dict(
+            kpd_v=detector, gm_s=charge / chip.loop.tp_s, tp_s=chip.loop.tp_s, pulse_delay_s=chip.loop.pulse_delay_s,
+            kvco_hz_per_v=kvco, vmid_v=vctrl, rfactor=spice.corner_value("rfactor"),
+            cfactor=spice.corner_value("cfactor"))).with_divide(divide)
+
+    top = {divide: linear.figures(loop_at(divide, lock["slope_v"], lock["charge"], lock["kvco"], lock["vctrl"]))
+           for divide, lock in locks.items()}
     for divide, lock in locks.items():
-        top[divide] = linear.figures(params.from_blocks(dict(
-            kpd_v=lock["slope_v"], gm_s=lock["charge"] / chip.loop.tp_s, tp_s=chip.loop.tp_s,
-            pulse_delay_s=chip.loop.pulse_delay_s, kvco_hz_per_v=lock["kvco"], vmid_v=lock["vctrl"],
-            rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"))).with_divide(divide))
         log(f"n {divide}: bandwidth {top[divide]['bandwidth_mhz']:.2f} MHz and peaking {top[divide]['peaking_db']:.2f} "
             f"dB with the detector's slope and K_VCO at lock from the top level, band {lock['band']}, code "
             f"{lock['code']}")
@@ -99,10 +103,7 @@ def model_figures(folder):
     base = None
     for divide, (band, code, v_lock, kvco, detector) in points.items():
         charge, offset = charges[divide]
-        loop_params = params.from_blocks(dict(
-            kpd_v=detector, gm_s=charge / chip.loop.tp_s, tp_s=chip.loop.tp_s,
-            pulse_delay_s=chip.loop.pulse_delay_s, kvco_hz_per_v=kvco, vmid_v=v_lock,
-            rfactor=spice.corner_value("rfactor"), cfactor=spice.corner_value("cfactor"))).with_divide(divide)
+        loop_params = loop_at(divide, detector, charge, kvco, v_lock)
         results[divide] = linear.figures(loop_params)
         log(f"n {divide}: band {band}, code {code}{' (full scale)' if code == gain.CODES - 1 else ''}, vctrl "
             f"{v_lock:.3f} V, kvco {kvco / 1e9:.3f} GHz/V, detector {detector:.3f} V/rad, gm "

@@ -420,8 +420,8 @@ class Chip:
 
 
 TIMER_RATIO = 1280
-CHIP_FIELDS = ("band_table_hz", "amplitude_v", "lock_gain_ratio", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v", "level_v",
-               "preset_ohm", "pump_a", "leak_ctrl_a", "leak_c1_a", "vctrl_span_v", "near_window_v", "near_offset_v",
+CHIP_FIELDS = ("band_table_hz", "amplitude_v", "lock_gain_ratio", "band_vctrl_v", "gm_full_s", "vdd_v", "vmid_v",
+               "level_v", "preset_ohm", "pump_a", "leak_ctrl_a", "leak_c1_a", "vctrl_span_v", "near_window_v", "near_offset_v",
                "quadrature_sign", "near_quadrature_sign",
                "tp_timer_s", "release_lag_s", "jitter_s", "divider_limit_hz", "dead_gm", "dtc_delay_s")
 
