@@ -303,7 +303,7 @@ def lock_gains(folder, figures, commons, blocks, levels):
     chip = chip_model.from_figures(figures)
     return dict(zip(params.DIVIDES, in_parallel(*[
         lambda divide=divide: lock_gain(Path(folder) / f"lock{divide}", chip, divide, commons, blocks, levels)
-        for divide in params.DIVIDES])))
+        for divide in params.DIVIDES], workers=len(params.DIVIDES))))
 
 
 def chip_figures(folder):

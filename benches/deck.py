@@ -72,12 +72,12 @@ def bench_folder(arguments, usage):
     return folder
 
 
-def in_parallel(*calls):
-    """Results of calls (functions of no argument) in their order, with at most WORKERS running at once.
+def in_parallel(*calls, workers=WORKERS):
+    """Results of calls (functions of no argument) in their order, with at most workers running at once.
 
     Every call runs to its end, and the first failure is raised after them.
     """
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(call) for call in calls]
     return [future.result() for future in futures]
 

@@ -37,11 +37,13 @@ TRIAL_STOP = 7e-9
 # vctrl either side of the lock point for the ring's gain there
 KVCO_STEP_V = 0.005
 EDGE = 20e-12
-# at ff -40 C the trials stopped on their time step at the 2.5 ps limit and ran through at 1 ps, so a run that
-# stops runs again at 1 ps, then with gear
-SETTINGS = ((2.5e-12, False), (1e-12, False), (1e-12, True))
+# at ff -40 C the trials stopped on their time step at the 2.5 ps limit (at xrefbuf.mid, with trap or gear) and
+# ran through at 2 ps, so a run that stops runs again at 2 ps, then at 1 ps, then with gear
+SETTINGS = ((2.5e-12, False), (2e-12, False), (1e-12, False), (1e-12, True))
 # the slope is the tangent of a cubic through the sampling phases within this of the stable crossing
 SPAN_RAD = 0.4
+# a sweep that misses the stable crossing, or holds it too near an end, is placed again, this many in all
+SWEEPS = 4
 
 
 def top_lines():
@@ -149,9 +151,9 @@ def sweep(wave, vdd, first, least=EDGES - 3):
     return phases, np.array(charges)
 
 
-def placed_edges(trial, vdd, count=EDGES):
+def placed_edges(trial, vdd, count=EDGES, lead=LEAD_RAD):
     """Reference edges at ref_in, the first as in the trial run and each next one about a reference period
-    later, at which the sampler's window closes from LEAD_RAD ahead of the ring's falling crossing onward in
+    later, at which the sampler's window closes from lead ahead of the ring's falling crossing onward in
     steps of 1/STEPS of a ring cycle, with the ring's phase and frequency and the window's delay from the
     trial run."""
     time = trial["time"]
@@ -167,10 +169,37 @@ def placed_edges(trial, vdd, count=EDGES):
     edges = [FIRST_EDGE]
     for index in range(1, count):
         aim = FIRST_EDGE + index * T_REF
-        phase = -LEAD_RAD + (index - 1) * 2 * np.pi / STEPS
+        phase = -lead + (index - 1) * 2 * np.pi / STEPS
         cycle = np.round((aim + delay - falls[0]) * ring_hz)
         edges.append(falls[0] + cycle / ring_hz + phase / (2 * np.pi * ring_hz) - delay)
     return edges, ring_hz
+
+
+def next_lead(lead, phases, charges):
+    """The lead of the next sweep, or None when this one holds the stable crossing with two sampling phases or
+    more within SPAN_RAD on each side.
+
+    A crossing near an end is put in the middle. A sweep without one moves on
+    by its span less SPAN_RAD toward the smaller charge.
+    """
+    phases = measure._increasing("phases", measure._array("phases", phases, least=4))
+    charges = measure._array("charges", charges, least=4)
+    if phases.size != charges.size:
+        raise ValueError(f"{phases.size} phases against {charges.size} charges")
+    falls = np.nonzero((charges[:-1] > 0) & (charges[1:] <= 0))[0]
+    if falls.size > 1:
+        raise spice.SimulationError(f"the gm charge falls through zero {falls.size} times in the sweep")
+    if falls.size == 1:
+        index = falls[0]
+        zero = phases[index] + (phases[index + 1] - phases[index]) * charges[index] / (charges[index]
+                                                                                      - charges[index + 1])
+        before = np.count_nonzero((phases < zero) & (phases >= zero - SPAN_RAD))
+        after = np.count_nonzero((phases > zero) & (phases <= zero + SPAN_RAD))
+        if before >= 2 and after >= 2:
+            return None
+        return lead - (zero - (phases[0] + phases[-1]) / 2)
+    later = abs(charges[-1]) < abs(charges[0])
+    return lead + (SPAN_RAD - (phases[-1] - phases[0])) * (1 if later else -1)
 
 
 def measure_gain(folder, band, code, vctrl, charge_per_volt, divide=N_LOCK):
@@ -179,18 +208,34 @@ def measure_gain(folder, band, code, vctrl, charge_per_volt, divide=N_LOCK):
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
     # short runs give the ring's phase, frequency and gain in this deck, so that the sweep's edges can be placed
-    # a run that needed a shorter step or gear hands its setting on to the next
-    trials, first = [], 0
-    for index, offset in enumerate((0.0, -KVCO_STEP_V, KVCO_STEP_V)):
-        trials.append(run(folder / f"trial{index}", band, code, vctrl + offset, [FIRST_EDGE, FIRST_EDGE + T_REF],
-                          TRIAL_STOP, divide, first))
-        first = trials[-1]["setting"]
-    edges, ring_hz = placed_edges(trials[0], vdd)
+    # a run that needed a shorter step or gear hands its setting on
+    trial_edges = [FIRST_EDGE, FIRST_EDGE + T_REF]
+    trials = [run(folder / "trial0", band, code, vctrl, trial_edges, TRIAL_STOP, divide)]
+    trials += in_parallel(*[
+        lambda index=index, offset=offset: run(folder / f"trial{index}", band, code, vctrl + offset, trial_edges,
+                                               TRIAL_STOP, divide, trials[0]["setting"])
+        for index, offset in ((1, -KVCO_STEP_V), (2, KVCO_STEP_V))], workers=2)
+    first = max(trial["setting"] for trial in trials)
     low, high = (placed_edges(trial, vdd)[1] for trial in trials[1:])
     kvco = (high - low) / (2 * KVCO_STEP_V)
-    wave = run(folder / "sweep", band, code, vctrl, edges, edges[-1] + T_REF, divide, first)
-    phases, charges = sweep(wave, vdd, FIRST_EDGE + T_REF / 2)
-    table = sspd.detector_table(phases, charges / charge_per_volt, charges)
+
+    # sweeps across the stable crossing
+    lead = LEAD_RAD
+    for index in range(SWEEPS):
+        edges, ring_hz = placed_edges(trials[0], vdd, lead=lead)
+        wave = run(folder / ("sweep" if index == 0 else f"sweep{index}"), band, code, vctrl, edges,
+                   edges[-1] + T_REF, divide, first)
+        first = wave["setting"]
+        phases, charges = sweep(wave, vdd, FIRST_EDGE + T_REF / 2)
+        lead = next_lead(lead, phases, charges)
+        if lead is None:
+            break
+        log(f"detector on the top level: band {band}, code {code}, the sweep holds no stable crossing with "
+            f"{SPAN_RAD} rad either side, the next one leads by {lead:.3f} rad")
+    else:
+        raise spice.SimulationError(f"{SWEEPS} sweeps of band {band} at code {code} hold no stable crossing with "
+                                    f"{SPAN_RAD} rad of sampling phases either side")
+    table = sspd.detector_table(phases, charges / charge_per_volt, charges, cyclic=False)
     slope = measure.slope_at_zero(table, SPAN_RAD)
     values = np.array(table)
     log(f"detector on the top level: band {band}, vctrl {vctrl:.4f} V, ring {ring_hz / 1e9:.4f} GHz, K_VCO "
@@ -218,7 +263,7 @@ def main():
         amplitude = float(np.interp(point["vctrl"], osc.VCTRL, result["amplitude"]))
         locks[divide] = (point["band"], code, point["vctrl"], amplitude, point["kvco"], point["common"])
     found = dict(zip(locks, in_parallel(*[lambda divide=divide, lock=lock: measured_lock(
-        folder / f"n{divide}", divide, *lock) for divide, lock in locks.items()])))
+        folder / f"n{divide}", divide, *lock) for divide, lock in locks.items()], workers=len(locks))))
     tp = pulser["tp_ns"] * 1e-9
     for divide, lock in found.items():
         figures = linear.figures(params.from_blocks(dict(

@@ -22,7 +22,7 @@ from model import dtc, gain, linear, params  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from obeliq import spice  # noqa: E402
 from block_figures import chip_figures, gm_charge, lock_gain  # noqa: E402
-from deck import F_REF, N_LOCK, T_REF, bench_folder, in_parallel, log  # noqa: E402
+from deck import F_REF, N_LOCK, T_REF, WORKERS, bench_folder, in_parallel, log  # noqa: E402
 
 
 PULL_IN_CYCLES = 5000
@@ -73,16 +73,19 @@ def model_figures(folder):
         points[divide] = (band, code) + tuple(gain.lock_point(chip, band, divide))
     # a divide where the logic's band or code differs from the ideal counts' is measured again on the top level
     again = [divide for divide, point in points.items() if point[:2] != (locks[divide]["band"], locks[divide]["code"])]
-    # the noise estimate's transistor runs need only the lock point, so they run beside the gm charges
+    # the noise estimate's transistor runs need only the lock point, so they run beside the gm charges, and the
+    # long runs of the top level start first
     lock_band, _, lock_v, lock_kvco, _ = points[N_LOCK]
-    devices, *found = in_parallel(
+    found = in_parallel(
+        *[lambda divide=divide: lock_gain(folder / "lock" / f"again{divide}", chip, divide, commons, blocks,
+                                          chip.level_v, *points[divide][:2]) for divide in again],
         lambda: noise_bench.device_noise(folder / "noise", lock_band, lock_v, N_LOCK * F_REF, lock_kvco, log=log),
         *[lambda divide=divide, point=point: gm_charge(blocks.folder / f"n{divide}", point[2], point[1], common)
           for divide, point in points.items()],
-        *[lambda divide=divide: lock_gain(folder / "lock" / f"again{divide}", chip, divide, commons, blocks,
-                                          chip.level_v, *points[divide][:2]) for divide in again])
-    charges = dict(zip(points, found))
-    locks.update(zip(again, found[len(points):]))
+        workers=WORKERS + len(again))
+    locks.update(zip(again, found[:len(again)]))
+    devices = found[len(again)]
+    charges = dict(zip(points, found[len(again) + 1:]))
 
     def loop_at(divide, detector, charge, kvco, vctrl):
         return params.from_blocks(dict(

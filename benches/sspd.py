@@ -181,13 +181,14 @@ cw_hn hn 0 {{cwire}}
     return np.array(phases), np.array(held), np.array(charges)
 
 
-def detector_table(phases, held, charges):
+def detector_table(phases, held, charges, cyclic=True):
     """The model's detector characteristic, (ring lag rad, held volts), from a sweep of the sampling edge.
 
     A later edge is an earlier ring, so the phase turns round. Zero is put
     where the gm charge falls through zero as the edge moves later, which is
     the lock point, and the held difference there (the gm input offset) is
-    taken off.
+    taken off. A sweep over part of a cycle is not cyclic, and its last and
+    first points are not neighbours.
     """
     phases = measure._increasing("phases", measure._array("phases", phases, least=4))
     held = measure._array("held", held, least=4)
@@ -198,6 +199,8 @@ def detector_table(phases, held, charges):
         raise ValueError("the sweep spans more than one ring cycle")
     following = np.roll(charges, -1)
     falls = np.nonzero((charges > 0) & (following <= 0))[0]
+    if not cyclic:
+        falls = falls[falls < charges.size - 1]
     if falls.size != 1:
         raise ValueError(f"the gm charge falls through zero {falls.size} times in the sweep, not once")
     index = falls[0]

@@ -344,3 +344,8 @@ Loop gain at lock
 The bandwidth rows and the gain targets took the detector's gain as the ring's amplitude (a sine of the held difference) and K_VCO as the chord of the band table between its tuning points. On the top level's own blocks (ring, both samplers clocked through the reference buffer, pulser, gate, gm, window, bias, both div2 with the c2c and the output buffers, vctrl held and the reference edge sliding across the stable crossing) gm's charge crosses zero 1.04 to 1.22 times steeper than that sine, because the ring's crossings are steeper than a sine of its amplitude, and the ring's gain at the lock point is 1.01 to 1.18 times the chord, because the tuning curve bends. Together the loop gain at lock was 1.16 to 1.43 times the model's at tt and 1.17 to 1.33 at ss (``make detector-gain`` at tt and the model bench at ss, both at b6691d5), so with the old codes the loop ran at 9.4 to 14.5 MHz at tt where the model said 7.8 to 10.0 MHz. The model bench now measures the detector's slope (the tangent of a cubic through the sampling phases within 0.4 rad of the crossing) and K_VCO at every divide's lock point and prints the bandwidth with them (top_bandwidth_low, top_bandwidth_high, top_peaking). The chip model and the gain targets take the measured ratio.
 
 The first targets kept the 9.5 MHz design bandwidth at tt for every divide, which lowered the trim code by about a third. At ss the model bench then gave 8.7 to 12.2 MHz with the measured gain, but at ff N = 16 fell from code 1 to code 0, because gm's trim steps by (c + 1)/8 and the ideal (c + 1) at ff was 1.22. With half the gain the transistor loop bench at ff did not lock within its 160 ns settling run (last error 15.8 ps) and agreed with the model to 30.7%. The second targets design N = 16 for 12.3 MHz at tt, so that ff keeps code 1 (ideal 1.52), tt keeps code 2 (2.75) and ss takes code 5 (6.41) in place of 6, which put it at 15.2 MHz. The window between the ff and ss code boundaries at N = 16 is 3%, so these targets leave 1.4% either side. With tt at code 2 on band 3, the fractional divides from 16.5 to 17.25, which search into the same band and take N = 16's code, reach 16.8 MHz at tt with the measured gain (``frac_bandwidth_high``, pending), because K_VCO rises toward the top of the band. The codes at fractional divides need the KCOUNT interpolation of R26, which is not built.
+
+Pulser ramp slip at the measured loop gain
+------------------------------------------
+
+The gain bench places its sweep of the reference edge around the stable crossing's expected place, the ring's falling crossing at the close of the sampler's window. The planted pulser slip makes gm's pulse 59 ps wide at ff in place of 0.41 ns, so gm's fixed charge a pulse weighs far more against the charge of the held difference, and gm's input offset at code 7 rose to +127.3 mV (+10.7 mV at code 1 without the slip). The stable crossing then lay ahead of the sweep's first phase, every charge of the sweep was negative, and the bench stopped at ff with no bandwidth. Sign-off takes a missing value as an error, so in the clean-clone CI of 2469cd5 the fault did not count as caught and the run ended SIGNOFF FAIL. A sweep that holds no falling zero crossing with two sampling phases or more within 0.4 rad on each side is now followed by another, moved by its span less 0.4 rad toward the smaller charge when it holds no crossing, or centred on the crossing when it lies near an end, four sweeps at most. The detector table of a sweep over part of a cycle no longer joins its last and first points. On a copy with the slip, the gain bench at ff found the crossing in its second sweep and gave 1.34 MHz against the 5 MHz floor. Its trials at ff stopped on their time step at ``xrefbuf.mid`` with a 2.5 ps limit, with the trapezoidal method or gear, and ran through at 2 ps, so a run that stops is now run again at 2 ps before 1 ps.

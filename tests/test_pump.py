@@ -147,6 +147,17 @@ def test_detector_table_refuses_a_sweep_without_one_zero():
         loop.detector_table(phases[::-1], held, charges)
 
 
+def test_detector_table_of_part_of_a_cycle_does_not_join_its_ends():
+    phases = np.linspace(0.0, 1.8, 19)
+    charges = np.sin(4 * (phases - 0.1))
+    held = charges * 0.1
+    with pytest.raises(ValueError, match="2 times"):
+        loop.detector_table(phases, held, charges)
+    table = np.array(loop.detector_table(phases, held, charges, cyclic=False))
+    zero = 0.1 + np.pi / 4
+    assert table[:, 0] == pytest.approx(np.sort(zero - phases), abs=5e-3)
+
+
 def test_sampled_sine_gives_the_sine_model():
     params = nominal()
     measured = replace(params, detector=loop.detector_table(*sine_sweep(points=16, amplitude=params.kpd_v)))
