@@ -34,17 +34,23 @@ GM_PULSE = (150e-12, 500e-12)
 # from code 1 at ss -40 C 0.665 V, 1 GΩ does not converge at ff -40 C 0.735 V and 2 GΩ
 # neither at ff -40 C with R and C at +20%, so a static run takes the first pair that converges
 SHUNTS = ((1e10, 5e9), (1e9, 5e8), (5e8, 2.5e8))
+# the pumps take bn from the chip's bias block, as the top level connects them
+BIAS = """
+xbias vmid bp bn vdd 0 bias
+cw_bn bn 0 {cwire}
+"""
 # preset and pull low, as in lock. Outside preset every tap of the levels block is off
-# at any code, so its code pins sit at 0. The bias block's bp and bn reach nothing else
-# here, and the pumps keep the bench's bias unit
+# at any code, so its code pins sit at 0
 IDLE_FILTER = """
 * idle filter, vmid from the bias and levels blocks
 xlpf vctrl c1 0 0 vmid vdd 0 lpf
-xbias vmid bias_bp bias_bn vdd 0 bias
 xlevels 0 0 0 0 0 vmid vdd 0 levels
 vfctrl vctrl 0 0
 vfc1 c1 0 0
 """
+# quiet cycles at zero skew ahead of the measured ones, so that the pump's 1 pF mirror references settle on the
+# bias block's bn
+SETTLE_CYCLES = 12
 
 
 def crossings(time, wave, level, rising=True):
@@ -127,11 +133,8 @@ xcp up dn en dz vdd kick pulse s0 s1 s2 s3 out boost upq dnq vdd 0 bn cp
 cupq upq 0 1f
 cdnq dnq 0 1f
 
-* bias unit from a resistor, about 10 ua at every supply
-rbn vdd bn {{(vdd - 0.3) / 10u}}
-nbn bn bn 0 0 nmos_lvt nfin=4
-vunit unit 0 0.3
-nunit unit bn 0 0 nmos_lvt nfin=4
+{BIAS}vunit unit 0 0.3
+nunit unit bn 0 0 nmos_lvt nfin=4 l=40n
 
 * the mirror nodes start near their bias so the pump settles within the first cycle
 .ic v(bn)=0.3 v(xcp.pb)={{vdd - 0.4}} v(xcp.nb)=0.4
@@ -218,11 +221,7 @@ def static_deck(folder, pumps, vdd, control, shunt, switches=False):
     return "fll pump static bench\n" + spice.header() + f".option rshunt={shunt:g}\n" \
         + spice.netlist(folder) + f"""
 vdd vdd 0 {vdd}
-{"".join(lines)}
-* bias unit from a resistor, about 10 ua at every supply
-rbn vdd bn {{(vdd - 0.3) / 10u}}
-nbn bn bn 0 0 nmos_lvt nfin=4
-{IDLE_FILTER if switches else ""}
+{"".join(lines)}{BIAS}{IDLE_FILTER if switches else ""}
 .control
 {control}
 echo {spice.DONE}
@@ -486,7 +485,9 @@ def measure_pulses(folder):
     late = [(0, 0, 1, 0.375), (RING_PERIOD, 0, 0, 0.375), (RING_PERIOD, 0, 0, 0.375), (0, 0, 1, 0.375),
             (-PARKED, 1, 1, 0.375), (RING_PERIOD - PARKED, 1, 0, 0.375), (-PARKED, 1, 1, 0.375)]
     unblanked = [(RING_PERIOD, 0, 1, 0.375)]
-    results, unit = run_pump(folder, cycles + quiet + kicked + late + unblanked)
+    settle = [(0, 0, 1, 0.375)] * SETTLE_CYCLES
+    results, unit = run_pump(folder, settle + cycles + quiet + kicked + late + unblanked)
+    results = results[len(settle):]
     figures = {"unit_ua": -unit * 1e6}
     figures["zone_acquire_up_ps"] = zone(results[1], "upq")
     figures["zone_acquire_dn_ps"] = zone(results[2], "dnq")

@@ -39,7 +39,7 @@ Nbaqd bacqs dz_sel vdd vdd pmos_lvt nfin=4 $ nor pull-up stack, drives eight gat
 * at once and the copy of the pfd's reset path below sets the zone
 Nrup ru xu vdd vdd pmos_lvt nfin=2 $ fast precharge between pulses
 Nrus ru xu rus vss nmos_lvt nfin=2 $ series switch, well above the limiter current
-Nrul rus bn vss vss nmos_lvt nfin=1 $ locked zone, a quarter of the bias unit, clear of the legs' gate charge
+Nrul rus bn vss vss nmos_lvt nfin=1 l=40n $ locked zone, a quarter of the bias unit, 40 nm as in the bias block's diode
 Nrua rus acq vss vss nmos_lvt nfin=2 $ empties the ramp within 30 ps in the acquire zone
 Cru ru vss {3.5f*cfactor} $ sets the locked zone with the limiter
 Ncu vss ru vss vss nmos_lvt nfin=14 l=40n $ gate capacitance, smaller at ss and larger at ff against cfactor
@@ -83,7 +83,7 @@ Nkid kickn pulse vdd vdd pmos_lvt nfin=2 $ nand pull-up
 * down pulse-width filter
 Nrdp rd xd vdd vdd pmos_lvt nfin=2 $ fast precharge between pulses
 Nrds rd xd rds vss nmos_lvt nfin=2 $ series switch, well above the limiter current
-Nrdl rds bn vss vss nmos_lvt nfin=1 $ locked zone, a quarter of the bias unit, clear of the legs' gate charge
+Nrdl rds bn vss vss nmos_lvt nfin=1 l=40n $ locked zone, a quarter of the bias unit, 40 nm as in the bias block's diode
 Nrda rds acq vss vss nmos_lvt nfin=2 $ empties the ramp within 30 ps in the acquire zone
 Crd rd vss {3.5f*cfactor} $ sets the locked zone with the limiter
 Ncd vss rd vss vss nmos_lvt nfin=14 l=40n $ gate capacitance, smaller at ss and larger at ff against cfactor
@@ -341,7 +341,7 @@ Ngb3f gbp3 gbn3 vdd vdd pmos_lvt nfin=8 $ drives 8 boost legs
 * mirror references
 * both references copy the output legs, an on switch over a mirror device,
 * so the legs see the reference's gate-source voltage
-Nref pb bn vss vss nmos_lvt nfin=4 $ copies the 10 ua bias unit
+Nref pb bn vss vss nmos_lvt nfin=4 l=40n $ copies the 10 ua bias unit, 40 nm as in the bias block's diode
 Npds pr0 vss vdd vdd pmos_rvt nfin=10 l=40n $ replica of the leg switch
 Npd pb pb pr0 vdd pmos_rvt nfin=5 l=40n $ 2 ua a fin, near weak inversion for headroom at 0.55 v
 Npms pm0 vss vdd vdd pmos_rvt nfin=10 l=40n $ replica of the leg switch

@@ -78,7 +78,7 @@ A bench that exits with an error, runs past its time-out (3600 s), prints a figu
      - ``benches/divider.py``
      - correct division at 4 GHz with M = 7, no failure at 6.5 GHz with M = 6 to 10, highest passing frequency and delay
 
-``benches/ring_op.py`` and ``benches/fll_deadzone.py`` set their own corner, so the crossings script calls their functions under the crossing's settings instead of running them whole. Both runs of the dead-zone bench start with the seven cycles that the fll bench runs ahead of its zones (zero error, then 1.5 ns pulses each way at the three output levels), because the pump's bias mirrors start from an initial condition and the zones come out wider over the first cycles. The operating point of the ring needs a DC path to the sampler's hold nodes, which the ring bench adds as 1 GΩ across each sampler switch. The product's sampler holds only its transistors and hold capacitors.
+``benches/ring_op.py`` and ``benches/fll_deadzone.py`` set their own corner, so the crossings script calls their functions under the crossing's settings instead of running them whole. Both runs of the dead-zone bench start with nineteen cycles: the fll bench's twelve quiet cycles, in which the pump's mirror references settle on the bias block's bn, one more at zero error, then 1.5 ns pulses each way at the three output levels, because the pump's bias mirrors start from an initial condition and the zones come out wider over the first cycles. The operating point of the ring needs a DC path to the sampler's hold nodes, which the ring bench adds as 1 GΩ across each sampler switch. The product's sampler holds only its transistors and hold capacitors.
 
 Whole run at 50fb4bc
 --------------------
@@ -885,7 +885,7 @@ sspd at ss_cold_low_vdd and ff_passives_high, model at ff_passives_high (mended)
     The pulse width Tp grows with rfactor and cfactor, because the pulser's ramp capacitor scales with cfactor and its bias current falls as the bias resistor grows. Tp is 0.87 ns at ss_cold_low_vdd and 1.01 ns at ff_passives_high, against 0.25 ns at the other crossings. The pulser run ended 1.0 ns after the second clock edge, so the pulse had no falling edge inside it. The run now holds the whole second reference cycle, and a pulse that outlasts the cycle is refused. The doubled Tp also doubles gm·Tp (19.5 fC/V at ff_passives_high against 5.9 fC/V at ss_passives_low), which the gain trim must take up through the pulse-width timer.
 
 fll_deadzone at ss_cold_low_vdd and ff_passives_high (mended)
-    The probe measured the zones in the first cycles after the supply ramp, where the pump's bias mirrors are still settling from their initial condition and the zones are wider (270 and 228 ps at ss_cold_low_vdd, against 184 and 188 ps from the fll bench). The grid started at that zone and fired at its first step, so the edge was not bracketed (nan). Both runs now start with the fll bench's seven warm-up cycles, and the grid reaches 20 ps below the zone. No qualified pulse fired at zero error in either run.
+    The probe measured the zones in the first cycles after the supply ramp, where the pump's bias mirrors are still settling from their initial condition and the zones are wider (270 and 228 ps at ss_cold_low_vdd, against 184 and 188 ps from the fll bench). The grid started at that zone and fired at its first step, so the edge was not bracketed (nan). Both runs then started with the seven warm-up cycles that the fll bench ran ahead of its zones (nineteen cycles in the tree now), and the grid reaches 20 ps below the zone. No qualified pulse fired at zero error in either run.
 
 model at ss_passives_low (circuit limit)
     The model refuses the corner because the FLL's acquire zone (113 and 116 ps) is shorter than the PFD's reset overlap (152 ps). The zone comes from a ramp capacitor that scales with cfactor, while the overlap comes from the kit flip-flops and does not. At ff_hot_low_vdd the zone (97 and 100 ps) also sits at the overlap (102 ps). The proposed fix is an acquire zone that follows the PFD's own reset delay, for example a ramp started by a copy of the reset path, or a ramp capacitor that leaves 1.3 times the overlap at cfactor 0.8, with a matching locked zone.

@@ -239,3 +239,37 @@ def test_blanked_charge_needs_blanked_cycles_and_an_open_late_one():
         fll.blanked_charge([dict(charge_fc=0.0, boost_fc=0.0)], dict(charge_fc=0.0, boost_fc=0.0))
     with pytest.raises(KeyError):
         fll.blanked_charge([dict(charge_fc=0.0)], dict(charge_fc=1.0, boost_fc=0.0))
+
+
+# bias of the pumps
+
+def deck_lines(text):
+    return [line.split() for line in text.splitlines() if line and not line.startswith("*")]
+
+
+@pytest.mark.parametrize("switches", [False, True])
+def test_every_pump_takes_bn_from_the_bias_block(tmp_path, switches):
+    pump, _ = fll.pump_deck(tmp_path, [(0, 0, 1, 0.375)] * 2, 0.7)
+    static = fll.static_deck(tmp_path, [(0, 0, 1, 0)], 0.7, "op", 1e10, switches)
+    for text in (pump, static):
+        words = deck_lines(text)
+        biases = [line for line in words if line[-1] == "bias"]
+        assert len(biases) == 1 and biases[0][3] == "bn"
+        pumps = [line for line in words if line[-1] == "cp"]
+        assert pumps and all(line[-2] == "bn" for line in pumps)
+        # nothing but the bias block drives bn from a supply
+        assert not [line for line in words if line[0][0] in "rv" and "bn" in line[1:3]]
+
+
+def test_measured_pulses_leave_the_settling_cycles_out(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(folder, cycles, code=fll.FULL_SCALE):
+        seen["cycles"] = cycles
+        raise RuntimeError("stop")
+
+    monkeypatch.setattr(fll, "run_pump", fake_run)
+    with pytest.raises(RuntimeError):
+        fll.measure_pulses(tmp_path)
+    assert seen["cycles"][:fll.SETTLE_CYCLES] == [(0, 0, 1, 0.375)] * fll.SETTLE_CYCLES
+    assert seen["cycles"][fll.SETTLE_CYCLES][0] == 0 and seen["cycles"][fll.SETTLE_CYCLES + 1][0] == 0.6e-9
