@@ -123,13 +123,13 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - cp_leakage
      - ≤ 10 nA
-     - 5.88 nA (ss), tt 1.15 nA, ff 1.55 nA
-     - transistors, pump and filter switches in the model bench, CI at 2de2bb3
+     - 5.88 nA (ss), tt 1.14 nA, ff 1.55 nA
+     - transistors, pump and filter switches in the model bench outside sign-off at 392780d
      - met
    * - acquire_margin
      - ≥ 1.2
-     - 1.355 (tt), ss 1.358, ff 1.356
-     - transistors, pump bench in the model bench, CI at 2de2bb3
+     - 1.357 (ff), tt 1.358, ss 1.358
+     - transistors, pump bench in the model bench outside sign-off at 392780d
      - met
    * - gm_headroom
      - ≥ 0.8
@@ -168,13 +168,13 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - locked_margin
      - ≥ 1.15
-     - 1.794 (tt), ss 1.804, ff 1.799
-     - transistors, pump bench in the model bench, CI at 2de2bb3
+     - 1.758 (ss), tt 1.860, ff 1.864
+     - transistors, pump bench in the model bench outside sign-off at 392780d
      - met
    * - blanked_charge
      - ≤ 0.01
      - 0.0009 (ff), tt 0.0007, ss 0.0001
-     - transistors, pump bench in the model bench, CI at 2de2bb3
+     - transistors, pump bench in the model bench outside sign-off at 392780d
      - met
    * - frac_spur
      - ≤ -50 dBc
@@ -667,39 +667,39 @@ Loop parameters
      - 10.82 to 11.07 fC/V at tt (0.536 V), 9.24 to 10.02 fC/V at ss (0.501 V), 11.37 to 11.48 fC/V at ff (0.572 V)
      - transistors, gm bench in the model bench, release check at f3c62cd
    * - charge-pump current Icp at scale code s
-     - (1 + s)·5.87 µA up and (1 + s)·5.84 µA down at tt (5.9 to 93.7 µA), 5.6 to 90.1 µA at ss
-     - transistors, pump bench (``benches/fll.py``) in the model bench at 37c57c0
+     - (1 + s)·5.74 µA up and (1 + s)·5.71 µA down at tt (5.7 to 91.6 µA), 5.8 to 92.8 µA at ss, 5.9 to 94.5 µA at ff
+     - transistors, pump bench (``benches/fll.py``, bn from the bias block) in the model bench outside sign-off at 392780d
    * - boost current
      - 5.0 times Icp
-     - transistors, pump bench in the model bench at 37c57c0
+     - transistors, pump bench in the model bench outside sign-off at 392780d
    * - idle pump leakage into vctrl and C1, worst over codes and 0.2 to 0.55 V
-     - 0.87 nA at tt, 4.94 nA at ss (out of the nodes)
-     - transistors, pump bench in the model bench at 37c57c0
+     - 0.87 nA at tt, 4.95 nA at ss, 1.18 nA at ff (out of the nodes)
+     - transistors, pump bench in the model bench outside sign-off at 392780d
    * - idle pump leakage at the crossing ff_hot_low_vdd (ff, 125 °C, 0.665 V)
      - 7.79 nA
      - transistors, pump bench, whole crossings run at 50fb4bc
    * - dead zones, acquire and locked
-     - 146 and 775 ps at tt, 208 and 779 ps at ss, 105 and 777 ps at ff
-     - transistors, pump bench in the model bench, release check at f3c62cd
+     - 147 and 803 ps at tt, 208 and 760 ps at ss, 105 and 805 ps at ff
+     - transistors, pump bench in the model bench outside sign-off at 392780d
    * - zones at two crossings, up and down
      - acquire 141 and 138 ps and locked 609 and 606 ps at ff 125 °C 0.665 V, acquire 209 and 206 ps and locked 595 and 591 ps at ss with R and C at -20%
-     - transistors, pump bench (``benches/fll.py``) at ff_hot_low_vdd and ss_passives_low at 061d3c7
+     - transistors, pump bench (``benches/fll.py``) at ff_hot_low_vdd and ss_passives_low at 061d3c7, whose bench biased bn from a resistor and a 21 nm diode of its own and whose pump mirrors were 21 nm, so the chip's pump there is not measured
    * - PFD reset overlap
      - 107 ps at tt, 152 ps at ss, 76 ps at ff
-     - transistors, pump bench in the model bench, release check at f3c62cd
+     - transistors, pump bench in the model bench outside sign-off at 392780d
    * - acquire zone over the reset overlap (row acquire_margin)
-     - 1.355 at tt, 1.358 at ss, 1.356 at ff
-     - transistors, pump bench in the model bench, CI at c8d858d
+     - 1.358 at tt, 1.358 at ss, 1.357 at ff
+     - transistors, pump bench in the model bench outside sign-off at 392780d
    * - locked zone over the 431 ps lock skew (row locked_margin)
-     - 1.794 at tt, 1.804 at ss, 1.799 at ff
-     - transistors, pump bench in the model bench, CI at 2de2bb3
+     - 1.860 at tt, 1.758 at ss, 1.864 at ff
+     - transistors, pump bench in the model bench outside sign-off at 392780d
    * - charge of a blanked cycle whose divided edge is a ring period (333 ps) late, over the same cycle left enabled (row blanked_charge)
-     - 0.062 fC against 90.1 fC at tt (0.0007), 0.0001 at ss, 0.0009 at ff
-     - transistors, ``fll.measure_pulses`` at tt on the tree of 4a20ddb, and the pump bench in CI at 2de2bb3 for the ratios
+     - 0.060 fC against 86.5 fC at tt (0.0007), 0.0035 fC against 53.9 fC at ss (0.0001), 0.098 fC against 107.0 fC at ff (0.0009)
+     - transistors, pump bench in the model bench outside sign-off at 392780d
 
 The lock skew is the plan's budget for the divided edge's largest offset from the reference at the PFD in lock, once the one-period lag of a fractional divide or an odd N is blanked: the parked phase after the counter's release (164 ps), half a ring period at 3.0 GHz (167 ps) and the divider path's drift over temperature (about 100 ps). The pump bench does not measure those three parts. In the cycles that the logic's lag bit marks, the logic holds the pump's enable low, so both legs and the boost stay off. The PFD still makes its qualified flags in those cycles (two flags in the three blanked cycles of the bench at tt), so the logic must leave the flags of a blanked cycle out of its counts.
 
-The acquire zone is a replica of the PFD's reset path, so it follows the overlap and not cfactor. ``make deadzone`` drives the PFD and charge pump with the divided edge from 20 ps inside to 30 ps outside each zone in 10 ps steps, at tt, ss 125 °C and ff -40 °C (transistors, the command of ``make deadzone`` at 061d3c7). The zones from one long pulse each way, the mean of up and down, are 147 and 775 ps at tt (acquire and locked), 208 and 779 ps at ss and 105 and 777 ps at ff. A qualified pulse first fires within 20 ps past the zone at tt and ss and within 10 ps at ff, and never inside it. At zero phase error no qualified pulse fires at any corner. The charge of a zero-error cycle is at most 0.11 fC at the output and 0.64 fC at the boost output (ss, acquire), as in the quiet cycles inside the zone. The acquire zone lies 40, 56 and 29 ps above the PFD's reset overlap at tt, ss and ff (overlap from the release check at f3c62cd, same circuits).
+The acquire zone is a replica of the PFD's reset path, so it follows the overlap and not cfactor. ``make deadzone`` drives the PFD and charge pump, with bn from the bias block, with the divided edge from 20 ps inside to 30 ps outside each zone in 10 ps steps, at tt, ss 125 °C and ff -40 °C (transistors, the command of ``make deadzone`` at 392780d). The zones from one long pulse each way, the mean of up and down, are 147 and 803 ps at tt (acquire and locked), 208 and 760 ps at ss and 105 and 805 ps at ff. A qualified pulse first fires within 20 ps past the zone at every corner, within 10 ps for the acquire zone's down side at tt and the up sides at ff, and never inside it. At zero phase error no qualified pulse fires at any corner, and the charge of a zero-error cycle is at most 0.11 fC at the output (tt, acquire) and 0.63 fC at the boost output (ss, acquire). The first cycle of the grid, 20 ps inside the acquire zone right after the warm-up's long pulses, holds up to 1.03 fC at the output and 3.73 fC at the boost output (ss), with no qualified pulse. The acquire zone lies 40, 56 and 29 ps above the PFD's reset overlap at tt, ss and ff (the pump bench in the model bench at 392780d).
 
 The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners (release check at f3c62cd), because the cross-coupled PMOS loads are slvt, so gm has an NMOS input pair. Full-scale gm·Tp at tt falls from 13.9 fC/V at 0.37 V common mode to 11.4 fC/V at 0.52 V and 9.3 fC/V at 0.58 V, and at ss it is 6.8 fC/V at 0.58 V, with the output at 0.375 V (transistors, gm charge runs of ``gm_charge`` in ``benches/block_figures.py`` at 061d3c7). No bench or Makefile target sweeps gm's common mode, so these four points were run by calling that function of the model bench's block figures. The benches measure gm at the ring's own common mode. At trim code 4 and 0.52 V common mode gm has an input offset charge of -0.09 fC a pulse with its output at 0.375 V, +0.05 fC at 0.2 V and -0.25 fC at 0.55 V (transistors, gm bench of ``benches/sspd.py`` at tt at 061d3c7). The ring therefore settles a few picoseconds from the zero of the held difference. The loop bench measures this offset and allows for it.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and with small per-cycle models. Cases R1 to R10 came from that review, R11 to R15 from the review of the revised plan after the first loop, R16 to R20 from the review of the third plan, R21 to R27 from the review of the integer IP as a whole and of the plan of the fractional mode (R21 from the netlists and the loop bench's runs, R22 from a two-source ngspice deck), and R28 from a run of the top level's detector with vctrl held. Cases S1 to S6 came from a second reading of the plan and were not simulated by the reviewers. Each case keeps the test or run that covers it and the state of that test in this tree.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and with small per-cycle models. Cases R1 to R10 came from that review, R11 to R15 from the review of the revised plan after the first loop, R16 to R20 from the review of the third plan, R21 to R27 from the review of the integer IP as a whole and of the plan of the fractional mode (R21 from the netlists and the loop bench's runs, R22 from a two-source ngspice deck), R28 from a run of the top level's detector with vctrl held, and R29 from the pump bench run on the bias block's bn. Cases S1 to S6 came from a second reading of the plan and were not simulated by the reviewers. Each case keeps the test or run that covers it and the state of that test in this tree.
 
 Status is one of: met (the test runs in CI and passes), run (the bench exists and was run outside CI, with the result given), or open (the part that covers it is not built yet, and the case is listed in ``signoff/pending``).
 
@@ -179,6 +179,11 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - serious
      - Gain targets from the top level's measured slope and K_VCO.
      - top_bandwidth rows, top_peaking. Status: run, 5.7 to 13.9 MHz.
+   * - R29
+     - The pump bench's own bn diode hid that 21 nm pump mirrors copy the 40 nm bias diode 1.5 times.
+     - minor
+     - Pump mirrors 40 nm; bench biased by the bias block.
+     - locked_margin, relock, cold_start. Status: run, locked margin 1.758 to 1.864.
    * - R27
      - CI's CPU time already puts it near 60 minutes on 8 cores before any fractional run.
      - serious

@@ -349,3 +349,8 @@ Pulser ramp slip at the measured loop gain
 ------------------------------------------
 
 The gain bench places its sweep of the reference edge around the stable crossing's expected place, the ring's falling crossing at the close of the sampler's window. The planted pulser slip makes gm's pulse 59 ps wide at ff in place of 0.41 ns, so gm's fixed charge a pulse weighs far more against the charge of the held difference, and gm's input offset at code 7 rose to +127.3 mV (+10.7 mV at code 1 without the slip). The stable crossing then lay ahead of the sweep's first phase, every charge of the sweep was negative, and the bench stopped at ff with no bandwidth. Sign-off takes a missing value as an error, so in the clean-clone CI of 2469cd5 the fault did not count as caught and the run ended SIGNOFF FAIL. A sweep that holds no falling zero crossing with two sampling phases or more within 0.4 rad on each side is now followed by another, moved by its span less 0.4 rad toward the smaller charge when it holds no crossing, or centred on the crossing when it lies near an end, four sweeps at most. The detector table of a sweep over part of a cycle no longer joins its last and first points. On a copy with the slip, the gain bench at ff found the crossing in its second sweep and gave 1.34 MHz against the 5 MHz floor. Its trials at ff stopped on their time step at ``xrefbuf.mid`` with a 2.5 ps limit, with the trapezoidal method or gear, and ran through at 2 ps, so a run that stops is now run again at 2 ps before 1 ps.
+
+Pump bias from the chip's bias block
+------------------------------------
+
+The pump bench drove bn from a resistor and a 4-fin diode of its own, while on the chip bn comes from the bias block, whose diode is 40 nm long. The pump's mirror reference and its two zone limiters on bn were 21 nm long, so on the bias block's bn they copied about 1.5 times the current that the bench's 21 nm diode gave them, and the bench's current, zones and boost, which the model takes, were not the chip's. With the bench biased from the bias block and twelve quiet cycles ahead of the measured ones, so that the pump's 1 pF mirror references settle, the model bench at ss gave a pump of 8.3 to 132.6 µA over the scale codes against the 5.6 to 90.1 µA documented then, a locked zone of 506 ps against 779 ps and a locked margin of 1.169 against 1.804 (row ≥ 1.15), with relock at 764 ns and cold start at 4052 ns (model bench outside sign-off on the tree of cd6f566 with that bench and the old pump). The three bn devices of the pump are now 40 nm long, as the bias block's diode. The model bench then gives 5.7 to 91.6 µA at tt, 5.8 to 92.8 µA at ss and 5.9 to 94.5 µA at ff, boost 5.0 times, locked zones 803, 760 and 805 ps, locked margins 1.860, 1.758 and 1.864, relock 632, 648 and 920 ns and cold start 3264, 4124 and 3428 ns at tt, ss and ff (model bench outside sign-off at 392780d).

@@ -46,10 +46,10 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | top_bandwidth_low, top_bandwidth_high (own rows) | 5 to 15 MHz | 5.69 to 12.40 MHz (ff); tt 8.33 to 13.87, ss 8.69 to 12.99 | linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks, logic's own code, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d | met |
 | top_peaking (own row) | ≤ 1.5 dB | 0.55 dB (ff); tt 0.29, ss 0.22 | the same loop, model bench outside sign-off, tt and ss at af84d8f, ff at 6c26c6d | met |
 | bandwidth_16 (own row) | 5 to 15 MHz | 13.86 MHz (tt); ss 12.99, ff 12.40 | linear loop with the gain rule's code and the detector's slope and K_VCO at lock on the top level, gain bench, CI at 8fea179 (tt, ss); ff stopped with that run, and the gain bench outside sign-off at 4b8b3f9 gave 12.40 MHz | met |
-| cp_leakage (own row) | ≤ 10 nA | 5.88 nA (ss); tt 1.15, ff 1.55 | transistors, pump and filter switches in the model bench, CI | met |
-| acquire_margin (own row) | ≥ 1.2 | 1.355 (tt); ss 1.358, ff 1.356 | transistors, pump bench in the model bench, CI | met |
+| cp_leakage (own row) | ≤ 10 nA | 5.88 nA (ss); tt 1.14, ff 1.55 | transistors, pump and filter switches in the model bench, CI | met |
+| acquire_margin (own row) | ≥ 1.2 | 1.357 (ff); tt 1.358, ss 1.358 | transistors, pump bench in the model bench, CI | met |
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI | met |
-| locked_margin (own row) | ≥ 1.15 | 1.794 (tt); ss 1.804, ff 1.799 | transistors, pump bench in the model bench, over the plan's 431 ps lock skew, CI | met |
+| locked_margin (own row) | ≥ 1.15 | 1.758 (ss); tt 1.860, ff 1.864 | transistors, pump bench in the model bench, over the plan's 431 ps lock skew, CI | met |
 | blanked_charge (own row) | ≤ 0.01 | 0.0009 (ff); tt 0.0007, ss 0.0001 | transistors, pump bench, a blanked cycle one ring period late against the same cycle enabled, CI | met |
 | frac_spur (own row) | ≤ -50 dBc | -53.5 dBc (ss); tt -59.1, ff -62.1 | model, second DTC's range and peak INL, G exact, CI | met |
 | frac_handoff (own row) | < 500 cycles | 338 (ss); tt 308, ff 304 | model, FLL per cycle at N = 13 to 19 and four fractions, CI | met |
