@@ -354,3 +354,8 @@ Pump bias from the chip's bias block
 ------------------------------------
 
 The pump bench drove bn from a resistor and a 4-fin diode of its own, while on the chip bn comes from the bias block, whose diode is 40 nm long. The pump's mirror reference and its two zone limiters on bn were 21 nm long, so on the bias block's bn they copied about 1.5 times the current that the bench's 21 nm diode gave them, and the bench's current, zones and boost, which the model takes, were not the chip's. With the bench biased from the bias block and twelve quiet cycles ahead of the measured ones, so that the pump's 1 pF mirror references settle, the model bench at ss gave a pump of 8.3 to 132.6 µA over the scale codes against the 5.6 to 90.1 µA documented then, a locked zone of 506 ps against 779 ps and a locked margin of 1.169 against 1.804 (row ≥ 1.15), with relock at 764 ns and cold start at 4052 ns (model bench outside sign-off on the tree of cd6f566 with that bench and the old pump). The three bn devices of the pump are now 40 nm long, as the bias block's diode. The model bench then gives 5.7 to 91.6 µA at tt, 5.8 to 92.8 µA at ss and 5.9 to 94.5 µA at ff, boost 5.0 times, locked zones 803, 760 and 805 ps, locked margins 1.860, 1.758 and 1.864, relock 632, 648 and 920 ns and cold start 3264, 4124 and 3428 ns at tt, ss and ff (model bench outside sign-off at 392780d).
+
+CI time, eighth attempt
+-----------------------
+
+The clean-clone CI at 2469cd5, the first whole run with the loop gain at lock measured on the top level, took a sign-off wall time of 6029 s (spec 4469 s, faults 1560 s) and 616 CPU-minutes, and ended SIGNOFF FAIL on the pulser slip (above). The model bench now finds the lock points of its detector runs for all divides at once, and a detector trial that stops on its time step is run again at 2 ps before 1 ps, so that ff's trials no longer fall to 1 ps at once. The clean-clone CI at 5637ae9, which also holds the pump biased from the bias block with its twelve settling cycles, took 87 minutes for the whole ``.ci/run``, the sign-off 5158 s (spec 3629 s, faults 1528 s) and 582 CPU-minutes, with the loop bench at 46 to 51 minutes a corner and the model bench at 50 to 55 under the run's load. The run stays over the 60 minutes and 440 CPU-minutes kept.
