@@ -28,10 +28,10 @@ from model.params import DIVIDES  # noqa: E402
 KEPT = ("xrefbuf", "xvco", "xsampler_i", "xsampler_q", "xpulser", "xgate", "xgm", "xwindow", "xbias", "xdiv2_i",
         "xdiv2_q", "xc2c", "xoutbuf_i", "xoutbuf_q")
 DROPPED_NETS = ("c1", "div", "up", "dn")
-# the sampling phase steps by 1/STEPS of a ring cycle from LEAD_RAD before the stable crossing's expected place
+# the sampling phase steps by 1/STEPS of a ring cycle from ADVANCE_RAD before the stable crossing's expected place
 STEPS = 80
 EDGES = 19
-LEAD_RAD = 0.7
+ADVANCE_RAD = 0.7
 FIRST_EDGE = 3e-9
 TRIAL_STOP = 7e-9
 # vctrl either side of the lock point for the ring's gain there
@@ -151,9 +151,9 @@ def sweep(wave, vdd, first, least=EDGES - 3):
     return phases, np.array(charges)
 
 
-def placed_edges(trial, vdd, count=EDGES, lead=LEAD_RAD):
+def placed_edges(trial, vdd, count=EDGES, advance=ADVANCE_RAD):
     """Reference edges at ref_in, the first as in the trial run and each next one about a reference period
-    later, at which the sampler's window closes from lead ahead of the ring's falling crossing onward in
+    later, at which the sampler's window closes from advance ahead of the ring's falling crossing onward in
     steps of 1/STEPS of a ring cycle, with the ring's phase and frequency and the window's delay from the
     trial run."""
     time = trial["time"]
@@ -169,15 +169,15 @@ def placed_edges(trial, vdd, count=EDGES, lead=LEAD_RAD):
     edges = [FIRST_EDGE]
     for index in range(1, count):
         aim = FIRST_EDGE + index * T_REF
-        phase = -lead + (index - 1) * 2 * np.pi / STEPS
+        phase = -advance + (index - 1) * 2 * np.pi / STEPS
         cycle = np.round((aim + delay - falls[0]) * ring_hz)
         edges.append(falls[0] + cycle / ring_hz + phase / (2 * np.pi * ring_hz) - delay)
     return edges, ring_hz
 
 
-def next_lead(lead, phases, charges):
-    """The lead of the next sweep, or None when this one holds the stable crossing with two sampling phases or
-    more within SPAN_RAD on each side.
+def next_advance(advance, phases, charges):
+    """The advance of the next sweep, or None when this one holds the stable crossing with two sampling phases
+    or more within SPAN_RAD on each side.
 
     A crossing near an end is put in the middle. A sweep without one moves on
     by its span less SPAN_RAD toward the smaller charge.
@@ -186,20 +186,18 @@ def next_lead(lead, phases, charges):
     charges = measure._array("charges", charges, least=4)
     if phases.size != charges.size:
         raise ValueError(f"{phases.size} phases against {charges.size} charges")
-    falls = np.nonzero((charges[:-1] > 0) & (charges[1:] <= 0))[0]
-    if falls.size > 1:
-        raise spice.SimulationError(f"the gm charge falls through zero {falls.size} times in the sweep")
-    if falls.size == 1:
-        index = falls[0]
-        zero = phases[index] + (phases[index + 1] - phases[index]) * charges[index] / (charges[index]
-                                                                                      - charges[index + 1])
+    zeros = sspd.falling_zeros(phases, charges, cyclic=False)
+    if len(zeros) > 1:
+        raise spice.SimulationError(f"the gm charge falls through zero {len(zeros)} times in the sweep")
+    if zeros:
+        zero = zeros[0]
         before = np.count_nonzero((phases < zero) & (phases >= zero - SPAN_RAD))
         after = np.count_nonzero((phases > zero) & (phases <= zero + SPAN_RAD))
         if before >= 2 and after >= 2:
             return None
-        return lead - (zero - (phases[0] + phases[-1]) / 2)
+        return advance - (zero - (phases[0] + phases[-1]) / 2)
     later = abs(charges[-1]) < abs(charges[0])
-    return lead + (SPAN_RAD - (phases[-1] - phases[0])) * (1 if later else -1)
+    return advance + (SPAN_RAD - (phases[-1] - phases[0])) * (1 if later else -1)
 
 
 def measure_gain(folder, band, code, vctrl, charge_per_volt, divide=N_LOCK):
@@ -220,18 +218,18 @@ def measure_gain(folder, band, code, vctrl, charge_per_volt, divide=N_LOCK):
     kvco = (high - low) / (2 * KVCO_STEP_V)
 
     # sweeps across the stable crossing
-    lead = LEAD_RAD
+    advance = ADVANCE_RAD
     for index in range(SWEEPS):
-        edges, ring_hz = placed_edges(trials[0], vdd, lead=lead)
+        edges, ring_hz = placed_edges(trials[0], vdd, advance=advance)
         wave = run(folder / ("sweep" if index == 0 else f"sweep{index}"), band, code, vctrl, edges,
                    edges[-1] + T_REF, divide, first)
         first = wave["setting"]
         phases, charges = sweep(wave, vdd, FIRST_EDGE + T_REF / 2)
-        lead = next_lead(lead, phases, charges)
-        if lead is None:
+        advance = next_advance(advance, phases, charges)
+        if advance is None:
             break
         log(f"detector on the top level: band {band}, code {code}, the sweep holds no stable crossing with "
-            f"{SPAN_RAD} rad either side, the next one leads by {lead:.3f} rad")
+            f"{SPAN_RAD} rad either side, the next one starts {advance:.3f} rad ahead")
     else:
         raise spice.SimulationError(f"{SWEEPS} sweeps of band {band} at code {code} hold no stable crossing with "
                                     f"{SPAN_RAD} rad of sampling phases either side")

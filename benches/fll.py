@@ -51,6 +51,7 @@ vfc1 c1 0 0
 # quiet cycles at zero skew ahead of the measured ones, so that the pump's 1 pF mirror references settle on the
 # bias block's bn
 SETTLE_CYCLES = 12
+SETTLING = [(0, 0, 1, 0.375)] * SETTLE_CYCLES
 
 
 def crossings(time, wave, level, rising=True):
@@ -485,9 +486,8 @@ def measure_pulses(folder):
     late = [(0, 0, 1, 0.375), (RING_PERIOD, 0, 0, 0.375), (RING_PERIOD, 0, 0, 0.375), (0, 0, 1, 0.375),
             (-PARKED, 1, 1, 0.375), (RING_PERIOD - PARKED, 1, 0, 0.375), (-PARKED, 1, 1, 0.375)]
     unblanked = [(RING_PERIOD, 0, 1, 0.375)]
-    settle = [(0, 0, 1, 0.375)] * SETTLE_CYCLES
-    results, unit = run_pump(folder, settle + cycles + quiet + kicked + late + unblanked)
-    results = results[len(settle):]
+    results, unit = run_pump(folder, SETTLING + cycles + quiet + kicked + late + unblanked)
+    results = results[len(SETTLING):]
     figures = {"unit_ua": -unit * 1e6}
     figures["zone_acquire_up_ps"] = zone(results[1], "upq")
     figures["zone_acquire_dn_ps"] = zone(results[2], "dnq")

@@ -19,8 +19,8 @@ def fired(figures, name):
 def warm_up():
     """The cycles ahead of the measured ones: the fll bench's quiet cycles, in which the pump's mirror references
     settle on the bias block's bn, one more at zero error, then long pulses each way at every level."""
-    return [(0, 0, 1, 0.375)] * (fll.SETTLE_CYCLES + 1) + [(sign * LONG_SKEW, 0, 1, level) for sign in (1, -1)
-                                                           for level in fll.LEVELS]
+    return fll.SETTLING + [(0, 0, 1, 0.375)] + [(sign * LONG_SKEW, 0, 1, level) for sign in (1, -1)
+                                                for level in fll.LEVELS]
 
 
 def settled_run(folder, cycles):

@@ -181,6 +181,23 @@ cw_hn hn 0 {{cwire}}
     return np.array(phases), np.array(held), np.array(charges)
 
 
+def falling_zeros(phases, charges, cyclic=True):
+    """Phases at which the charge falls through zero as the edge moves later, each between its two points.
+
+    A cyclic sweep covers a whole ring cycle, so its last and first points are
+    neighbours; a sweep over part of a cycle is not cyclic.
+    """
+    following = np.roll(charges, -1)
+    falls = np.nonzero((charges > 0) & (following <= 0))[0]
+    if not cyclic:
+        falls = falls[falls < charges.size - 1]
+    zeros = []
+    for index in falls:
+        after = phases[index + 1] if index + 1 < phases.size else phases[0] + 2 * np.pi
+        zeros.append(phases[index] + (after - phases[index]) * charges[index] / (charges[index] - following[index]))
+    return zeros
+
+
 def detector_table(phases, held, charges, cyclic=True):
     """The model's detector characteristic, (ring lag rad, held volts), from a sweep of the sampling edge.
 
@@ -197,15 +214,10 @@ def detector_table(phases, held, charges, cyclic=True):
         raise ValueError(f"{phases.size} phases against {held.size} held values and {charges.size} charges")
     if phases[-1] - phases[0] >= 2 * np.pi:
         raise ValueError("the sweep spans more than one ring cycle")
-    following = np.roll(charges, -1)
-    falls = np.nonzero((charges > 0) & (following <= 0))[0]
-    if not cyclic:
-        falls = falls[falls < charges.size - 1]
-    if falls.size != 1:
-        raise ValueError(f"the gm charge falls through zero {falls.size} times in the sweep, not once")
-    index = falls[0]
-    after = phases[index + 1] if index + 1 < phases.size else phases[0] + 2 * np.pi
-    zero = phases[index] + (after - phases[index]) * charges[index] / (charges[index] - following[index])
+    zeros = falling_zeros(phases, charges, cyclic)
+    if len(zeros) != 1:
+        raise ValueError(f"the gm charge falls through zero {len(zeros)} times in the sweep, not once")
+    zero = zeros[0]
     offset = np.interp(zero, phases, held, period=2 * np.pi)
     lags = measure.wrap(zero - phases, 2 * np.pi)
     order = np.argsort(lags)

@@ -69,7 +69,7 @@ def test_placed_edges_close_the_window_at_the_asked_phases(delay):
         close = edge + delay
         # phase of the close after a falling crossing, which lie at (k + 1/2) / f
         phase = (close * RING_HZ - 0.5) % 1 * 2 * np.pi
-        aim = -detector_gain.LEAD_RAD + (index - 1) * 2 * np.pi / detector_gain.STEPS
+        aim = -detector_gain.ADVANCE_RAD + (index - 1) * 2 * np.pi / detector_gain.STEPS
         assert np.angle(np.exp(1j * (phase - aim))) == pytest.approx(0, abs=0.01)
         assert abs(edge - detector_gain.FIRST_EDGE - index * 4e-9) < 0.5 / RING_HZ
 
@@ -95,39 +95,39 @@ def test_the_top_level_lines_refuse_a_top_without_a_kept_block(monkeypatch):
         detector_gain.top_lines()
 
 
-def lead_case(zero, span=1.4, points=18, lead=0.7):
+def advance_case(zero, span=1.4, points=18, advance=0.7):
     """Phases over span from zero, with a charge falling through zero at zero rad."""
     phases = np.linspace(0.0, span, points)
-    return lead, phases, -np.sin(phases - zero)
+    return advance, phases, -np.sin(phases - zero)
 
 
-def test_next_lead_keeps_a_sweep_that_holds_the_crossing():
-    assert detector_gain.next_lead(*lead_case(0.7)) is None
-    assert detector_gain.next_lead(*lead_case(0.5)) is None
+def test_next_advance_keeps_a_sweep_that_holds_the_crossing():
+    assert detector_gain.next_advance(*advance_case(0.7)) is None
+    assert detector_gain.next_advance(*advance_case(0.5)) is None
 
 
 @pytest.mark.parametrize("zero", [0.05, 1.35])
-def test_next_lead_puts_a_crossing_near_an_end_in_the_middle(zero):
-    # an early crossing needs a larger lead, so that the sweep starts earlier
-    assert detector_gain.next_lead(*lead_case(zero)) == pytest.approx(0.7 + (0.7 - zero), abs=0.005)
+def test_next_advance_puts_a_crossing_near_an_end_in_the_middle(zero):
+    # an early crossing needs a larger advance, so that the sweep starts earlier
+    assert detector_gain.next_advance(*advance_case(zero)) == pytest.approx(0.7 + (0.7 - zero), abs=0.005)
 
 
-def test_next_lead_moves_toward_the_smaller_charge_without_a_crossing():
-    lead, phases, _ = lead_case(0.0)
+def test_next_advance_moves_toward_the_smaller_charge_without_a_crossing():
+    advance, phases, _ = advance_case(0.0)
     falling = 1.0 - phases / 2
-    assert detector_gain.next_lead(lead, phases, falling) == pytest.approx(0.7 - 1.0)
-    assert detector_gain.next_lead(lead, phases, falling[::-1]) == pytest.approx(0.7 + 1.0)
-    assert detector_gain.next_lead(lead, phases, -falling) == pytest.approx(0.7 - 1.0)
-    assert detector_gain.next_lead(lead, phases, -falling[::-1]) == pytest.approx(0.7 + 1.0)
+    assert detector_gain.next_advance(advance, phases, falling) == pytest.approx(0.7 - 1.0)
+    assert detector_gain.next_advance(advance, phases, falling[::-1]) == pytest.approx(0.7 + 1.0)
+    assert detector_gain.next_advance(advance, phases, -falling) == pytest.approx(0.7 - 1.0)
+    assert detector_gain.next_advance(advance, phases, -falling[::-1]) == pytest.approx(0.7 + 1.0)
 
 
-def test_next_lead_refuses_two_crossings_and_a_garbled_sweep():
-    lead, phases, _ = lead_case(0.0)
+def test_next_advance_refuses_two_crossings_and_a_garbled_sweep():
+    advance, phases, _ = advance_case(0.0)
     with pytest.raises(spice.SimulationError, match="2 times"):
-        detector_gain.next_lead(lead, phases, np.cos(6 * phases))
+        detector_gain.next_advance(advance, phases, np.cos(6 * phases))
     with pytest.raises(ValueError):
-        detector_gain.next_lead(lead, phases[::-1], np.cos(phases))
+        detector_gain.next_advance(advance, phases[::-1], np.cos(phases))
     with pytest.raises(ValueError):
-        detector_gain.next_lead(lead, phases, np.cos(phases)[:-1])
+        detector_gain.next_advance(advance, phases, np.cos(phases)[:-1])
     with pytest.raises(ValueError):
-        detector_gain.next_lead(lead, phases, np.where(phases > 1, np.nan, 1.0))
+        detector_gain.next_advance(advance, phases, np.where(phases > 1, np.nan, 1.0))
