@@ -16,7 +16,7 @@ Every figure in this manual names its source and its run. Nothing is drawn, so n
 - model with logic: the RTL in Icarus closed around that model.
 - estimate: the jitter estimate of ``doc/noise.rst``, built from ``.noise`` and the impulse sensitivity function.
 
-A run is named by its bench and commit. "CI at 5637ae9" is the whole ``signoff run signoff/obeliq.toml`` of ``.ci/run`` on a clean clone of commit 5637ae9 with an empty HOME, the latest whole sign-off run (SIGNOFF OPEN: every gating row met except frac_bandwidth_high, which stands in the pending list, and all five planted faults caught). "CI at 2de2bb3" is the last such run that ended SIGNOFF PASS, before the model took the loop gain at lock measured on the top level, and "CI at 8fea179" a run of the same kind that was stopped before its fault phase. Figures outside the table of rows keep the name of the run that made them, and "release check at f3c62cd" is ``signoff run signoff/obeliq.toml --release`` on a clean clone of commit f3c62cd. "CI at c8d858d", "CI at b85baa1", "CI at 3b197a3" and "CI at 6824bc2" are earlier whole sign-off runs of the same kind, and between c8d858d and f3c62cd no circuit, RTL or flow file changed. Design values are marked as such, and a figure whose run was not recorded says so.
+A run is named by its bench and commit. "CI at 775547e" is the whole ``signoff run signoff/obeliq.toml`` of ``.ci/run`` on a clean clone of commit 775547e with an empty HOME, the latest whole sign-off run (SIGNOFF OPEN: every gating row met except frac_bandwidth_high, which stands in the pending list, and all five planted faults caught). "CI at 2de2bb3" is the last such run that ended SIGNOFF PASS, before the model took the loop gain at lock measured on the top level, and "CI at 8fea179" a run of the same kind that was stopped before its fault phase. Figures outside the table of rows keep the name of the run that made them, and "release check at f3c62cd" is ``signoff run signoff/obeliq.toml --release`` on a clean clone of commit f3c62cd. "CI at c8d858d", "CI at b85baa1", "CI at 3b197a3" and "CI at 6824bc2" are earlier whole sign-off runs of the same kind, and between c8d858d and f3c62cd no circuit, RTL or flow file changed. Design values are marked as such, and a figure whose run was not recorded says so.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -34,207 +34,207 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
    * - range_low
      - ≤ 3.0 GHz
      - 2.54 GHz (ff, 125 °C)
-     - transistors, osc bench, CI at 5637ae9
+     - transistors, osc bench, CI at 775547e
      - met
    * - range_high
      - ≥ 5.0 GHz
      - 5.30 GHz (ss, 125 °C)
-     - transistors, osc bench, CI at 5637ae9
+     - transistors, osc bench, CI at 775547e
      - met
    * - band_overlap
      - ≥ 30%
      - 41.8% (ff, 125 °C)
-     - transistors, osc bench, CI at 5637ae9
+     - transistors, osc bench, CI at 775547e
      - met
    * - lock_tt
      - ≤ 160 ns
      - 64 ns from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
-     - transistors, settling run of the loop bench, CI at 5637ae9
+     - transistors, settling run of the loop bench, CI at 775547e
      - met
    * - lock
      - ≤ 160 ns
      - 68 ns (ff), tt 64 ns, ss 56 ns, from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
-     - transistors, settling run of the loop bench, CI at 5637ae9
+     - transistors, settling run of the loop bench, CI at 775547e
      - met
    * - spur
      - ≤ -33 dBc
      - -71.5 dBc (ff), tt -77.1 dBc, ss -72.4 dBc
-     - transistors, locked run of the loop bench, CI at 5637ae9
+     - transistors, locked run of the loop bench, CI at 775547e
      - met
    * - power
      - ≤ 20 mW at tt
      - 2.28 mW
-     - transistors, locked run of the loop bench, CI at 5637ae9
+     - transistors, locked run of the loop bench, CI at 775547e
      - met
    * - model_agreement
      - ≤ 20%
      - 6.34% (ff), tt 3.55%, ss 1.18%
-     - model with the gm charge characteristic against the settling run, CI at 5637ae9
+     - model with the gm charge characteristic against the settling run, CI at 775547e
      - met
    * - iq_error
      - ≤ 4°
      - 2.11° (ss), tt 2.04°, ff 2.10°
-     - transistors, iq bench, 30 seeds, CI at 5637ae9
+     - transistors, iq bench, 30 seeds, CI at 775547e
      - met
    * - jitter
      - ≤ 4 ps rms
      - 1.18 ps (ff), tt 1.04 ps, ss 1.08 ps
-     - estimate, model bench, CI at 5637ae9
+     - estimate, model bench, CI at 775547e
      - met
    * - bandwidth
      - 5 to 15 MHz
      - 5.59 to 12.38 MHz (ff), tt 8.12 to 13.87 MHz, ss 9.55 to 12.99 MHz
-     - model with the loop gain at lock from the top level and the logic's own code, model bench, CI at 5637ae9
+     - model with the loop gain at lock from the top level and the logic's own code, model bench, CI at 775547e
      - met
    * - peaking
      - ≤ 1.5 dB
      - 0.56 dB (ff), tt 0.30 dB, ss 0.20 dB
-     - model with the logic's own code, model bench, CI at 5637ae9
+     - model with the logic's own code, model bench, CI at 775547e
      - met
    * - relock
      - ≤ 1000 ns
      - 920 ns (ff), tt 632 ns, ss 648 ns
-     - model with logic, worst over first lags of 0.1 to 0.7 ns, model bench, CI at 5637ae9
+     - model with logic, worst over first lags of 0.1 to 0.7 ns, model bench, CI at 775547e
      - met
    * - cold_start
      - ≤ 5000 ns
      - 4124 ns (ss), tt 3264 ns, ff 3428 ns
-     - model with logic, model bench, CI at 5637ae9
+     - model with logic, model bench, CI at 775547e
      - met
    * - logic_bench
      - 0
      - 0 failures
-     - model with logic, cocotb in Icarus, CI at 5637ae9
+     - model with logic, cocotb in Icarus, CI at 775547e
      - met
    * - logic_reset
      - 0
      - 0 unknown outputs
-     - RTL in Icarus (reset test), CI at 5637ae9
+     - RTL in Icarus (reset test), CI at 775547e
      - met
    * - locked_count
      - 16
      - 16 at every corner
-     - transistors, locked run, CI at 5637ae9
+     - transistors, locked run, CI at 775547e
      - met
    * - locked_correction
      - 0.5 to 2.0
      - 0.84 (ff), tt 0.91, ss 0.95
-     - transistors, locked run against the block figures, CI at 5637ae9
+     - transistors, locked run against the block figures, CI at 775547e
      - met
    * - cp_leakage
      - ≤ 10 nA
      - 5.88 nA (ss), tt 1.14 nA, ff 1.55 nA
-     - transistors, pump and filter switches in the model bench, CI at 5637ae9
+     - transistors, pump and filter switches in the model bench, CI at 775547e
      - met
    * - acquire_margin
      - ≥ 1.2
      - 1.357 (ff), tt 1.358, ss 1.358
-     - transistors, pump bench in the model bench, CI at 5637ae9
+     - transistors, pump bench in the model bench, CI at 775547e
      - met
    * - gm_headroom
      - ≥ 0.8
      - 0.92 (ss), tt 0.98, ff 0.99
-     - transistors, gm bench, CI at 5637ae9
+     - transistors, gm bench, CI at 775547e
      - met
    * - near_locked
      - 10 of 10
      - 10 at every corner
-     - transistors, locked run, CI at 5637ae9
+     - transistors, locked run, CI at 775547e
      - met
    * - near_stable
      - 0
      - 0 edges at the stable crossing with near low, every corner
-     - transistors, crossing bench, CI at 5637ae9
+     - transistors, crossing bench, CI at 775547e
      - met
    * - near_unstable
      - 0
      - 0 edges at the unstable crossing with near high, every corner
-     - transistors, crossing bench, CI at 5637ae9
+     - transistors, crossing bench, CI at 775547e
      - met
    * - top_bandwidth_low, top_bandwidth_high
      - 5 to 15 MHz
      - 5.68 to 12.38 MHz (ff), tt 8.33 to 13.87 MHz, ss 8.69 to 12.99 MHz
-     - linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks and the logic's own code, model bench, CI at 5637ae9
+     - linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks and the logic's own code, model bench, CI at 775547e
      - met
    * - top_peaking
      - ≤ 1.5 dB
      - 0.55 dB (ff), tt 0.29 dB, ss 0.22 dB
-     - the same loop, model bench, CI at 5637ae9
+     - the same loop, model bench, CI at 775547e
      - met
    * - bandwidth_16
      - 5 to 15 MHz
      - 13.86 MHz (tt), ss 12.99 MHz, ff 12.38 MHz
-     - linear loop with the gain rule's code and the detector's slope and K_VCO at lock measured on the top level, gain bench, CI at 5637ae9
+     - linear loop with the gain rule's code and the detector's slope and K_VCO at lock measured on the top level, gain bench, CI at 775547e
      - met
    * - locked_margin
      - ≥ 1.15
      - 1.758 (ss), tt 1.860, ff 1.864
-     - transistors, pump bench in the model bench, CI at 5637ae9
+     - transistors, pump bench in the model bench, CI at 775547e
      - met
    * - blanked_charge
      - ≤ 0.01
      - 0.0009 (ff), tt 0.0007, ss 0.0001
-     - transistors, pump bench in the model bench, CI at 5637ae9
+     - transistors, pump bench in the model bench, CI at 775547e
      - met
    * - frac_spur
      - ≤ -50 dBc
      - -53.5 dBc (ss), tt -59.0 dBc, ff -61.9 dBc
-     - model with the second DTC's range and peak INL, model bench, CI at 5637ae9 (-34.9 dBc at ss with the first DTC in the CI at 6e2cfc2)
+     - model with the second DTC's range and peak INL, model bench, CI at 775547e (-34.9 dBc at ss with the first DTC in the CI at 6e2cfc2)
      - met
    * - frac_handoff
      - < 500 cycles
      - 338 (ss), tt 308, ff 304
-     - model, model bench, CI at 5637ae9
+     - model, model bench, CI at 775547e
      - met
    * - frac_pulses
      - 0
      - 0 at every corner
-     - model, model bench, CI at 5637ae9
+     - model, model bench, CI at 775547e
      - met
    * - frac_bandwidth_low, frac_bandwidth_high
      - 5 to 15 MHz
      - 6.93 to 16.73 MHz (tt), ss 10.31 to 13.91 MHz, ff 5.105 to 14.08 MHz
-     - model with the logic's codes, model bench, CI at 5637ae9
+     - model with the logic's codes, model bench, CI at 775547e
      - low met, high missed at tt (16.5 to 17.25 on band 3 with N = 16's code), pending
    * - frac_peaking
      - ≤ 1.5 dB
      - 0.61 dB (ff), tt 0.34 dB, ss 0.19 dB
-     - model, model bench, CI at 5637ae9
+     - model, model bench, CI at 775547e
      - met
    * - setup_slack
      - ≥ 0 ps
      - 21.6 ps (slow)
-     - flow bench, CI at 5637ae9
+     - flow bench, CI at 775547e
      - met
    * - hold_slack
      - ≥ 0 ps
      - 22.4 ps (fast)
-     - flow bench, CI at 5637ae9
+     - flow bench, CI at 775547e
      - met
    * - route_violations
      - 0
      - 0
-     - flow bench, CI at 5637ae9
+     - flow bench, CI at 775547e
      - met
    * - pull_in (stretch)
      - ≤ 160 ns
      - 2.5 µs at ss, 7.2 µs at tt, no lock within 20 µs at ff, from C1 and vctrl both 10 mV off and 90° of phase error
-     - model, model bench, CI at 5637ae9
+     - model, model bench, CI at 775547e
      - missed
    * - relock_stretch
      - ≤ 500 ns
      - 920 ns (ff)
-     - model with logic, model bench, CI at 5637ae9
+     - model with logic, model bench, CI at 775547e
      - missed
    * - jitter_stretch
      - ≤ 3 ps
      - 1.18 ps (ff)
-     - estimate, model bench, CI at 5637ae9
+     - estimate, model bench, CI at 775547e
      - met
    * - jitter_goal (stretch)
      - ≤ 1.0 ps
      - 1.18 ps (ff)
-     - estimate, model bench, CI at 5637ae9
+     - estimate, model bench, CI at 775547e
      - missed
 
 Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the time of CI, the near window's centring, the fractional mode and frac_bandwidth_high.
@@ -723,7 +723,7 @@ Bandwidth and peaking
      - 8.12 to 13.87 MHz
      - 9.55 to 12.99 MHz
      - 5.59 to 12.38 MHz
-     - model with the loop gain at lock from the top level, model bench, CI at 5637ae9
+     - model with the loop gain at lock from the top level, model bench, CI at 775547e
    * - peaking, worst N
      - 0.30 dB
      - 0.20 dB

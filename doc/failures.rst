@@ -358,4 +358,4 @@ The pump bench drove bn from a resistor and a 4-fin diode of its own, while on t
 CI time, eighth attempt
 -----------------------
 
-The clean-clone CI at 2469cd5, the first whole run with the loop gain at lock measured on the top level, took a sign-off wall time of 6029 s (spec 4469 s, faults 1560 s) and 616 CPU-minutes, and ended SIGNOFF FAIL on the pulser slip (above). The model bench now finds the lock points of its detector runs for all divides at once, and a detector trial that stops on its time step is run again at 2 ps before 1 ps, so that ff's trials no longer fall to 1 ps at once. The clean-clone CI at 5637ae9, which also holds the pump biased from the bias block with its twelve settling cycles, took 87 minutes for the whole ``.ci/run``, the sign-off 5158 s (spec 3629 s, faults 1528 s) and 582 CPU-minutes, with the loop bench at 46 to 51 minutes a corner and the model bench at 50 to 55 under the run's load. The run stays over the 60 minutes and 440 CPU-minutes kept.
+The clean-clone CI at 2469cd5, the first whole run with the loop gain at lock measured on the top level, took a sign-off wall time of 6029 s (spec 4469 s, faults 1560 s) and 616 CPU-minutes, and ended SIGNOFF FAIL on the pulser slip (above). The model bench now finds the lock points of its detector runs for all divides at once, and a detector trial that stops on its time step is run again at 2 ps before 1 ps, so that ff's trials no longer fall to 1 ps at once. The clean-clone CI at 5637ae9, which also holds the pump biased from the bias block with its twelve settling cycles, took 87 minutes for the whole ``.ci/run``, the sign-off 5158 s (spec 3629 s, faults 1528 s) and 582 CPU-minutes, with the loop bench at 46 to 51 minutes a corner and the model bench at 50 to 55 under the run's load. The clean-clone CI at 775547e, whose benches and figures are the same, took 87 minutes again, the sign-off 5143 s (spec 3753 s, faults 1389 s) and 589 CPU-minutes. The run stays over the 60 minutes and 440 CPU-minutes kept.
