@@ -104,7 +104,9 @@ def gm_charge(folder, vout, code, common):
 
 
 def logic_codes(row, blocks, levels, divide=N_LOCK):
-    """Trim code and pump scale that the logic's rules give from ideal counts of this band and the pulser's Tp.
+    """Trim code and pump scale that the logic's rules give from unquantised counts on the chord of this band's
+    tuning points and from the pulser's Tp. The ring's own count between the preset levels is higher, because the
+    tuning curve bends, so a chip can take the code below near a code boundary.
 
     The transistor run cannot run the logic, so it takes the rules of
     model.gain with the RTL's own targets; the closure in the model bench
@@ -288,7 +290,7 @@ def measured_lock(folder, divide, band, code, vctrl, amplitude, chord, common):
 
 def lock_gain(folder, chip, divide, common, blocks, levels, band=None, code=None):
     """measured_lock at a divide's lock point in the chip model's band table. Without band and code, the band
-    is the one whose middle is nearest and the trim code the logic's from ideal counts."""
+    is the one whose middle is nearest and the trim code the logic's from the chord's counts."""
     band = gain.band_for(chip, divide) if band is None else band
     if band >= len(common):
         raise spice.SimulationError(f"N = {divide} falls in band {band}, above the measured bands")

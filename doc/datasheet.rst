@@ -53,7 +53,7 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - lock
      - ≤ 160 ns
-     - 68 ns (ff), tt 64 ns, ss 56 ns, from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
+     - 68 ns (ff, at the chord's code 1), tt 64 ns, ss 56 ns, from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
      - transistors, settling run of the loop bench, CI at 775547e
      - met
    * - spur
@@ -68,8 +68,8 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - model_agreement
      - ≤ 20%
-     - 6.34% (ff), tt 3.55%, ss 1.18%
-     - model with the gm charge characteristic against the settling run, CI at 775547e
+     - 6.34% (ff, at the chord's code 1), tt 3.55%, ss 1.18%
+     - model with the gm charge characteristic against the settling run, at the chord's codes, CI at 775547e
      - met
    * - iq_error
      - ≤ 4°
@@ -84,12 +84,12 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
    * - bandwidth
      - 5 to 15 MHz
      - 5.59 to 12.38 MHz (ff), tt 8.12 to 13.87 MHz, ss 9.55 to 12.99 MHz
-     - model with the loop gain at lock from the top level and the logic's own code, model bench, CI at 775547e
+     - model with the loop gain at lock from the top level, at the chord's codes, model bench, CI at 775547e
      - met
    * - peaking
      - ≤ 1.5 dB
      - 0.56 dB (ff), tt 0.30 dB, ss 0.20 dB
-     - model with the logic's own code, model bench, CI at 775547e
+     - model, at the chord's codes, model bench, CI at 775547e
      - met
    * - relock
      - ≤ 1000 ns
@@ -154,7 +154,7 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
    * - top_bandwidth_low, top_bandwidth_high
      - 5 to 15 MHz
      - 5.68 to 12.38 MHz (ff), tt 8.33 to 13.87 MHz, ss 8.69 to 12.99 MHz
-     - linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks and the logic's own code, model bench, CI at 775547e
+     - linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks, at the chord's codes, model bench, CI at 775547e
      - met
    * - top_peaking
      - ≤ 1.5 dB
@@ -164,7 +164,7 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
    * - bandwidth_16
      - 5 to 15 MHz
      - 13.86 MHz (tt), ss 12.99 MHz, ff 12.38 MHz
-     - linear loop with the gain rule's code and the detector's slope and K_VCO at lock measured on the top level, gain bench, CI at 775547e
+     - linear loop with the gain rule's code and the detector's slope and K_VCO at lock measured on the top level, at the chord's codes, gain bench, CI at 775547e
      - met
    * - locked_margin
      - ≥ 1.15
@@ -706,7 +706,7 @@ The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners (release chec
 Gain calibration
 ~~~~~~~~~~~~~~~~
 
-The loop gain at lock is k_d·gm·Tp·R1·K_VCO, with k_d the detector's slope at the stable crossing and K_VCO the ring's gain at the lock point. The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer. The code makes (g + 1)·KCOUNT·TP_COUNT nearest GAIN_TARGET for each divide. The FLL's pump code is set the same way, with (s + 1)·KCOUNT nearest PUMP_TARGET. The model bench takes the code that the RTL chose in its closure, and the transistor loop run takes the code that the same rule gives from ideal counts.
+The loop gain at lock is k_d·gm·Tp·R1·K_VCO, with k_d the detector's slope at the stable crossing and K_VCO the ring's gain at the lock point. The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer. The code makes (g + 1)·KCOUNT·TP_COUNT nearest GAIN_TARGET for each divide. The FLL's pump code is set the same way, with (s + 1)·KCOUNT nearest PUMP_TARGET. The model bench takes the code that the RTL chose in its closure. The model and the transistor loop run count K_VCO on the chord of the band table between its tuning points. Between the preset levels the ring's own count is higher, because the tuning curve bends, so a chip can take the code below the one given here where the chord's count lies near a code boundary, as at N = 16 at ff and at tt. The codes, bandwidths and lock figures that this datasheet gives are those at the chord's codes.
 
 Bandwidth and peaking
 ~~~~~~~~~~~~~~~~~~~~~
@@ -719,12 +719,12 @@ Bandwidth and peaking
      - ss
      - ff
      - Source, run
-   * - bandwidth over N = 12 to 20, logic's own code
+   * - bandwidth over N = 12 to 20, at the chord's codes
      - 8.12 to 13.87 MHz
      - 9.55 to 12.99 MHz
      - 5.59 to 12.38 MHz
      - model with the loop gain at lock from the top level, model bench, CI at 775547e
-   * - peaking, worst N
+   * - peaking, worst N, at the chord's codes
      - 0.30 dB
      - 0.20 dB
      - 0.56 dB
@@ -734,7 +734,7 @@ Bandwidth and peaking
      - 1.15 to 1.34
      - 1.05 to 1.33
      - transistors, detector runs of the model bench, the same runs
-   * - gm trim code, N = 12 to 20
+   * - gm trim code, N = 12 to 20, from the chord's counts
      - 1, 1, 2, 1, 1
      - 3, 4, 5, 5, 6
      - 0, 0, 1, 0, 0
@@ -755,7 +755,7 @@ With the gain targets before the loop gain at lock was measured, the codes were 
 Lock on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-The loop bench takes the lock rows from two runs at each corner, because the whole deck's lock run of 220 ns took about 38 minutes a corner in CI before the pump was scaled, and the whole deck has grown since. Both start from the band and trim code of the logic's rule and from the lock voltage that short open-loop runs of the whole deck find for 4 GHz.
+The loop bench takes the lock rows from two runs at each corner, because the whole deck's lock run of 220 ns took about 38 minutes a corner in CI before the pump was scaled, and the whole deck has grown since. Both start from the band and trim code that the logic's rule gives on the chord's counts and from the lock voltage that short open-loop runs of the whole deck find for 4 GHz.
 
 The settling run starts from the lock row's state (C1 at its locked voltage, vctrl 10 mV above it and the reference 90° late) and runs 160 ns. The ring, both div2, the c2c, the counter and the output buffers are B-sources fitted at the corner to the last open-loop run of the lock search: the ring's four outputs as Fourier series of five harmonics in the ring phase, K_VCO about the lock voltage, the phase of dclk's rising edge in the ring cycle and the counter's delay after it. Every other block is transistors. The run steps at up to 5 ps between reference edges and at about 2.5 ps from 50 ps before each edge to 250 ps after it, which two bench nodes that reach nothing in the chip hold (``doc/failures.rst``). The divided clock is held low until 3 ns after the first reference edge, as the counter is held in reset, so its first edge comes on the second reference edge, and the pump is enabled after that pair. lock_ns and model_agreement come from this run.
 

@@ -359,3 +359,8 @@ CI time, eighth attempt
 -----------------------
 
 The clean-clone CI at 2469cd5, the first whole run with the loop gain at lock measured on the top level, took a sign-off wall time of 6029 s (spec 4469 s, faults 1560 s) and 616 CPU-minutes, and ended SIGNOFF FAIL on the pulser slip (above). The model bench now finds the lock points of its detector runs for all divides at once, and a detector trial that stops on its time step is run again at 2 ps before 1 ps, so that ff's trials no longer fall to 1 ps at once. The clean-clone CI at 5637ae9, which also holds the pump biased from the bias block with its twelve settling cycles, took 87 minutes for the whole ``.ci/run``, the sign-off 5158 s (spec 3629 s, faults 1528 s) and 582 CPU-minutes, with the loop bench at 46 to 51 minutes a corner and the model bench at 50 to 55 under the run's load. The clean-clone CI at 775547e, whose benches and figures are the same, took 87 minutes again, the sign-off 5143 s (spec 3753 s, faults 1389 s) and 589 CPU-minutes. The run stays over the 60 minutes and 440 CPU-minutes kept.
+
+Trim codes from the chord's counts
+----------------------------------
+
+The documents gave the gm trim codes of the model bench and the transistor loop run as the logic's own, and the bandwidth, lock and agreement figures at those codes as the chip's. Both runs count K_VCO on the chord of the band table between its tuning points at 0.2, 0.375 and 0.55 V, because ``model.gain`` and the closure's behavioural ring interpolate the table linearly. The logic counts the ring itself at the preset levels, where the tuning curve lies under the chord at the low level, so the ring's own count is higher, and where the chord's count lies near a code boundary a chip takes the code below, as at N = 16 at ff (code 0 in place of 1) and, within the count's quantisation, at tt. The documents now name these figures as taken at the chord's codes. The statement in Loop gain at lock that the loop at ff does not lock within 160 ns at code 0 comes from the settling run, whose ring and dividers are fitted B-sources. No bench of the project runs the loop rows at the codes that the ring's own counts give.

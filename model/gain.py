@@ -30,8 +30,8 @@ WK = 32
 CODES = 8
 SYNC_CYCLES = 2
 # design bandwidth at tt by divide. gm's trim steps by (c + 1)/8, so at ff, where N = 16 sits between codes 0 and
-# 1, one step halves the gain; N = 16 is set higher so that ff keeps code 1, under which the transistor loop does
-# not lock within the lock row, while ss takes code 5 and stays under 15 MHz
+# 1, one step halves the gain; N = 16 is set higher so that ff keeps code 1 on the chord's counts, under which the
+# settling run does not lock within the lock row, while ss takes code 5 and stays under 15 MHz
 DESIGN_BANDWIDTH_MHZ = {12: 9.5, 14: 9.5, 16: 12.3, 18: 9.5, 20: 9.5}
 DESIGN_ZETA = 1.0
 RTL = Path(__file__).resolve().parent.parent / "rtl/obeliq_ctrl.sv"

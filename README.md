@@ -1,6 +1,6 @@
 # obeliq
 
-obeliq is a 3.0 to 5.0 GHz clock multiplier with I and Q outputs for the core clock of a many-core accelerator, designed at transistor level on the ASAP7 predictive FinFET PDK at 0.7 V ±5% from -40 to 125 °C. A 250 MHz reference samples the ring oscillator directly onto a hold capacitor, and a transconductor gated by a short pulse turns the held voltage into charge on a passive second-order filter, so no divider sits in the locked path. A frequency-locked helper loop of a CML divide-by-2, a counter, a tri-state PFD and a charge pump with a dead zone brings the ring into capture range and then stays armed in a wide dead zone. Control logic on the reference clock calibrates the bands and the loop gain, sequences start-up, hand-off, lock detection and divide changes, and sits behind an APB register block with a C bring-up library. N = 12, 14, 16, 18 or 20 gives 3.0 to 5.0 GHz in 500 MHz steps, with a closed-loop bandwidth of 5.6 to 13.9 MHz over the divides and corners, and these integer divides are built and signed off. The fractional mode, N + α from 12 to 20 in steps of 3.8 kHz, is being built: the logic and the model take N + α, with the DTC code, the counter's modulus bit and the pump blank of each cycle, and a second DTC exists as a block, but the DTC, the modulus bit and the blank are not yet joined into the transistor chip and the DTC's gain is not yet calibrated on chip (`doc/dtc.rst`).
+obeliq is a 3.0 to 5.0 GHz clock multiplier with I and Q outputs for the core clock of a many-core accelerator, designed at transistor level on the ASAP7 predictive FinFET PDK at 0.7 V ±5% from -40 to 125 °C. A 250 MHz reference samples the ring oscillator directly onto a hold capacitor, and a transconductor gated by a short pulse turns the held voltage into charge on a passive second-order filter, so no divider sits in the locked path. A frequency-locked helper loop of a CML divide-by-2, a counter, a tri-state PFD and a charge pump with a dead zone brings the ring into capture range and then stays armed in a wide dead zone. Control logic on the reference clock calibrates the bands and the loop gain, sequences start-up, hand-off, lock detection and divide changes, and sits behind an APB register block with a C bring-up library. N = 12, 14, 16, 18 or 20 gives 3.0 to 5.0 GHz in 500 MHz steps, with a closed-loop bandwidth of 5.6 to 13.9 MHz over the divides and corners at the gain codes that the chord of the band table gives, and these integer divides are built and signed off. The fractional mode, N + α from 12 to 20 in steps of 3.8 kHz, is being built: the logic and the model take N + α, with the DTC code, the counter's modulus bit and the pump blank of each cycle, and a second DTC exists as a block, but the DTC, the modulus bit and the blank are not yet joined into the transistor chip and the DTC's gain is not yet calibrated on chip (`doc/dtc.rst`).
 
 ```
 ref_in ─ refbuf ─┬─ sampler (I) ─ hold ─┬─ gm (trim g) ◄─ pulser ─┐
@@ -18,7 +18,7 @@ The parts in brackets belong to the fractional mode and are not yet joined into 
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores. The last such run was at 775547e: its unit tests passed, every gating row met its limit except frac_bandwidth_high, which stands in the pending list, every planted fault was caught, and it ended SIGNOFF OPEN.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "At the chord's codes" means with the gm trim code that the logic's rule gives from K_VCO counted on the chord of the band table between its tuning points, as the model and the transistor loop run count it. The ring's own count between the preset levels is higher, because the tuning curve bends, so a chip can take the code below at N = 16 at ff and at tt (`doc/datasheet.rst`, Gain calibration). "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores. The last such run was at 775547e: its unit tests passed, every gating row met its limit except frac_bandwidth_high, which stands in the pending list, every planted fault was caught, and it ended SIGNOFF OPEN.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -26,14 +26,14 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | range_high | ≥ 5.0 GHz | 5.30 GHz (ss, 125 °C) | transistors, osc bench, CI at 775547e | met |
 | band_overlap | ≥ 30% | 41.8% (ff, 125 °C) | transistors, osc bench, CI at 775547e | met |
 | lock_tt | ≤ 160 ns | 64 ns from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error | transistors (settling run), loop bench, CI at 775547e | met |
-| lock | ≤ 160 ns | 68 ns (ff); tt 64, ss 56; from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error | transistors (settling run), loop bench, CI at 775547e | met |
+| lock | ≤ 160 ns | 68 ns (ff, at the chord's code 1); tt 64, ss 56; from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error | transistors (settling run), loop bench, CI at 775547e | met |
 | spur | ≤ -33 dBc | -71.5 dBc (ff); tt -77.1, ss -72.4 | transistors, locked run, CI at 775547e | met |
 | power | ≤ 20 mW at tt | 2.28 mW | transistors, locked run, CI at 775547e | met |
-| model_agreement | ≤ 20% | 6.34% (ff); tt 3.55%, ss 1.18% | model with the gm charge characteristic against the settling run, CI at 775547e | met |
+| model_agreement | ≤ 20% | 6.34% (ff, at the chord's code 1); tt 3.55%, ss 1.18% | model with the gm charge characteristic against the settling run, at the chord's codes, CI at 775547e | met |
 | iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI at 775547e | met |
 | jitter | ≤ 4 ps rms | 1.18 ps (ff); tt 1.04, ss 1.08 | estimate, model bench, CI at 775547e | met |
-| bandwidth | 5 to 15 MHz | 5.59 to 12.38 MHz (ff); tt 8.12 to 13.87, ss 9.55 to 12.99 | model with the loop gain at lock from the top level, logic's own code, model bench, CI at 775547e | met |
-| peaking | ≤ 1.5 dB | 0.56 dB (ff); tt 0.30, ss 0.20 | model, logic's own code, model bench, CI at 775547e | met |
+| bandwidth | 5 to 15 MHz | 5.59 to 12.38 MHz (ff); tt 8.12 to 13.87, ss 9.55 to 12.99 | model with the loop gain at lock from the top level, at the chord's codes, model bench, CI at 775547e | met |
+| peaking | ≤ 1.5 dB | 0.56 dB (ff); tt 0.30, ss 0.20 | model, at the chord's codes, model bench, CI at 775547e | met |
 | relock | ≤ 1000 ns | 920 ns (ff); tt 632, ss 648 | model with logic, worst over first lags of 0.1 to 0.7 ns, model bench, CI at 775547e | met |
 | cold_start | ≤ 5000 ns | 4124 ns (ss); tt 3264, ff 3428 | model with logic, model bench, CI at 775547e | met |
 | logic_bench | 0 | 0 failures, 0 listed misses | logic, cocotb in Icarus, CI at 775547e | met |
@@ -43,9 +43,9 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 | near_locked (own row) | 10 of 10 | 10 at every corner | transistors, locked run, CI at 775547e | met |
 | near_stable (own row) | 0 | 0 missed of the edges at the stable crossing at every corner | transistors, crossing bench, CI at 775547e | met |
 | near_unstable (own row) | 0 | 0 at the unstable crossing at every corner | transistors, crossing bench, CI at 775547e | met |
-| top_bandwidth_low, top_bandwidth_high (own rows) | 5 to 15 MHz | 5.68 to 12.38 MHz (ff); tt 8.33 to 13.87, ss 8.69 to 12.99 | linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks, logic's own code, model bench, CI at 775547e | met |
+| top_bandwidth_low, top_bandwidth_high (own rows) | 5 to 15 MHz | 5.68 to 12.38 MHz (ff); tt 8.33 to 13.87, ss 8.69 to 12.99 | linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks, at the chord's codes, model bench, CI at 775547e | met |
 | top_peaking (own row) | ≤ 1.5 dB | 0.55 dB (ff); tt 0.29, ss 0.22 | the same loop, model bench, CI at 775547e | met |
-| bandwidth_16 (own row) | 5 to 15 MHz | 13.86 MHz (tt); ss 12.99, ff 12.38 | linear loop with the gain rule's code and the detector's slope and K_VCO at lock on the top level, gain bench, CI at 775547e | met |
+| bandwidth_16 (own row) | 5 to 15 MHz | 13.86 MHz (tt); ss 12.99, ff 12.38 | linear loop with the gain rule's code and the detector's slope and K_VCO at lock on the top level, at the chord's codes, gain bench, CI at 775547e | met |
 | cp_leakage (own row) | ≤ 10 nA | 5.88 nA (ss); tt 1.14, ff 1.55 | transistors, pump and filter switches in the model bench, CI at 775547e | met |
 | acquire_margin (own row) | ≥ 1.2 | 1.357 (ff); tt 1.358, ss 1.358 | transistors, pump bench in the model bench, CI at 775547e | met |
 | gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI at 775547e | met |
@@ -66,7 +66,7 @@ The figures come from the runs named in the table, on the schematic with 0.15 fF
 
 The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with a pump kick before its first lock flag, repeated up to three times while the phase stays inside the near window (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner.
 
-The transistor ring leads I by Q, so at the falling crossing of the I difference, which the loop holds, the held Q difference is about -0.26 V. The window takes ``near`` with the held Q difference negative. The osc bench prints the crossing that the loop holds, from the signs of gm and K_VCO, and the Q difference there, the crossing bench requires ``near`` at the stable crossing and none at the unstable one on the loaded ring's own samplers, the locked run of the whole deck reads ``near`` at each of its ten edges, and the model and the behavioural model take both signs from the benches. The whole deck locked from the lock row's start at tt and ff in 64 and 68 ns, with ``near`` high on every edge after lock (`doc/datasheet.rst`). The jitter estimate's held decks now set every node at its snapshot voltage, which took the estimate from 2.37 to 1.30 ps at ff (`doc/noise.rst`).
+The transistor ring leads I by Q, so at the falling crossing of the I difference, which the loop holds, the held Q difference is about -0.26 V. The window takes ``near`` with the held Q difference negative. The osc bench prints the crossing that the loop holds, from the signs of gm and K_VCO, and the Q difference there, the crossing bench requires ``near`` at the stable crossing and none at the unstable one on the loaded ring's own samplers, the locked run of the whole deck reads ``near`` at each of its ten edges, and the model and the behavioural model take both signs from the benches. The whole deck locked from the lock row's start at tt and ff in 64 and 68 ns at the chord's codes, with ``near`` high on every edge after lock (`doc/datasheet.rst`). The jitter estimate's held decks now set every node at its snapshot voltage, which took the estimate from 2.37 to 1.30 ps at ff (`doc/noise.rst`).
 
 `plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at 6e2cfc2 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (`make noise-plot` at 8ddf5cf). `doc/crossings.rst` holds the crossings of the operating range. `doc/flow.rst` gives the logic's layout and `plots/logic_layout.png` the routed block of 8119d99, before the fractional path, and `doc/wireload.rst` every row at both wire loads (with the estimate of the jitter before the held decks were mended). `doc/power.rst` gives the power of each block at tt. `doc/dtc.rst` has the plan of the fractional mode and the second DTC, outside the chip and the sign-off, and the datasheet the fractional mode's model figures.
 
