@@ -364,3 +364,8 @@ Trim codes from the chord's counts
 ----------------------------------
 
 The documents gave the gm trim codes of the model bench and the transistor loop run as the logic's own, and the bandwidth, lock and agreement figures at those codes as the chip's. Both runs count K_VCO on the chord of the band table between its tuning points at 0.2, 0.375 and 0.55 V, because ``model.gain`` and the closure's behavioural ring interpolate the table linearly. The logic counts the ring itself at the preset levels, where the tuning curve lies under the chord at the low level, so the ring's own count is higher, and where the chord's count lies near a code boundary a chip takes the code below, as at N = 16 at ff (code 0 in place of 1) and, within the count's quantisation, at tt. The documents now name these figures as taken at the chord's codes. The statement in Loop gain at lock that the loop at ff does not lock within 160 ns at code 0 comes from the settling run, whose ring and dividers are fitted B-sources. No bench of the project runs the loop rows at the codes that the ring's own counts give.
+
+Model bench time-out
+--------------------
+
+The clean-clone CI at c34a68c, whose benches are those of 775547e, took a sign-off wall time of 7740 s (spec 5598 s, faults 2140 s) and 823 CPU-minutes, and ended SIGNOFF FAIL, because the model bench at tt had not finished within its 75-minute time-out and its nineteen rows had no figure. Every bench of that run took 1.4 to 1.5 times as long as at 775547e (the loop bench 70 to 75 minutes a corner against 47 to 52), and the CPU time rose by 1.4 times with the same benches, so this machine's cores ran slower that day. In the model bench at tt the pump bench's pulse run (121 ns at a 2 ps step limit) took 49 minutes, and the top level's lock runs, which waited for it, had not finished 23 minutes later. No lock run needs a figure of the pump, so the lock runs now go beside the pump bench (``chip_figures`` in ``benches/block_figures.py``). The model bench at tt, run alone on the change beside that CI's fault runs, took 31 minutes, and every figure it printed was the same as in the CI at 775547e.
