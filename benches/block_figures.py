@@ -311,21 +311,10 @@ def lock_gains(folder, figures, commons, blocks, levels):
 def chip_figures(folder):
     """Every block figure of the corner that the logic's closure needs, from block benches."""
     folder = Path(folder)
-    # the pump bench is the longest block run and no lock run needs it, so the lock runs go beside it
-    (fll_part, pump_rows), (figures, blocks, common, measured, locks, commons) = in_parallel(
-        lambda: fll_figures(folder / "fll"), lambda: lock_figures(folder), workers=2)
-    figures.update(fll_part)
-    for name, value in pump_rows.items():
-        print(f"{name} = {value:.4g}")
-    return figures, blocks, common, measured, locks, commons
-
-
-def lock_figures(folder):
-    """The block figures other than the pump's, and the loop gain at lock at every divide."""
     bands = Bands(folder / "bands")
-    (rows, amplitudes, commons), pulser, preset_part, levels, near, timed = in_parallel(
+    (rows, amplitudes, commons), pulser, (fll_part, pump_rows), preset_part, levels, near, timed = in_parallel(
         lambda: band_rows(bands), lambda: sspd.measure_pulser(folder / "blocks" / "pulser"),
-        lambda: preset_figures(folder / "preset"), *comparator_runs(folder), workers=WORKERS - 1)
+        lambda: fll_figures(folder / "fll"), lambda: preset_figures(folder / "preset"), *comparator_runs(folder))
     middle = int(np.argmin([abs(row[1] - N_LOCK * F_REF) for row in rows]))
     blocks = Blocks(folder / "blocks", commons[middle], pulser)
     vdd = spice.corner_value("vdd")
@@ -337,9 +326,12 @@ def lock_figures(folder):
         gm_full_s=[charge / (blocks.pulser["tp_ns"] * 1e-9) for charge in blocks.full_scale],
         vdd_v=vdd, release_lag_s=RELEASE_LAG,
     )
+    figures.update(fll_part)
     figures.update(preset_part)
     figures.update(comparator_figures(levels, near, timed))
     figures["quadrature_sign"] = quadrature_sign(bands, middle, blocks.full_scale[1])
+    for name, value in pump_rows.items():
+        print(f"{name} = {value:.4g}")
     locks = lock_gains(folder / "lock", figures, commons, blocks, figures["level_v"])
     figures["lock_gain_ratio"] = [locks[divide]["ratio"] for divide in params.DIVIDES]
     return figures, blocks, commons[middle], len(rows), locks, commons

@@ -368,4 +368,6 @@ The documents gave the gm trim codes of the model bench and the transistor loop 
 Model bench time-out
 --------------------
 
-The clean-clone CI at c34a68c, whose benches are those of 775547e, took a sign-off wall time of 7740 s (spec 5598 s, faults 2140 s) and 823 CPU-minutes, and ended SIGNOFF FAIL, because the model bench at tt had not finished within its 75-minute time-out and its nineteen rows had no figure. Every bench of that run took 1.4 to 1.5 times as long as at 775547e (the loop bench 70 to 75 minutes a corner against 47 to 52), and the CPU time rose by 1.4 times with the same benches, so this machine's cores ran slower that day. In the model bench at tt the pump bench's pulse run (121 ns at a 2 ps step limit) took 49 minutes, and the top level's lock runs, which waited for it, had not finished 23 minutes later. No lock run needs a figure of the pump, so the lock runs now go beside the pump bench (``chip_figures`` in ``benches/block_figures.py``). The model bench at tt, run alone on the change beside that CI's fault runs, took 31 minutes, and every figure it printed was the same as in the CI at 775547e.
+The clean-clone CI at c34a68c, whose benches are those of 775547e, took a sign-off wall time of 7740 s (spec 5598 s, faults 2140 s) and 823 CPU-minutes, and ended SIGNOFF FAIL, because the model bench at tt had not finished within its 75-minute time-out and its nineteen rows had no figure. Every bench of that run took 1.4 to 1.5 times as long as at 775547e (the loop bench 70 to 75 minutes a corner against 47 to 52), and the CPU time rose by 1.4 times with the same benches, so this machine's cores ran slower that day. In the model bench at tt the pump bench's pulse run (121 ns at a 2 ps step limit) took 49 minutes, and the top level's lock runs, which waited for it, had not finished 23 minutes later.
+
+At 433f9f4 the lock runs went beside the pump bench, since no lock run needs a figure of the pump. The model bench at tt alone on that change, beside the fault runs of the CI above, took 31 minutes and printed every figure as at 775547e. In the clean-clone CI at 433f9f4, though, the lock runs of all three corners ran beside their pump runs and the other benches, the machine's load stood at about 31 against about 12, and after 65 minutes the pulse run at tt had written 83% of its log, so the model bench at tt ran past its time-out again. The change is withdrawn. The pulse run is the longest serial run of the model bench, so the next attempt shortens it: a larger step limit away from the reference edges, as the settling run has, or fewer settling cycles from a better start.
