@@ -71,8 +71,8 @@ def model_figures(folder):
         if band >= measured:
             raise spice.SimulationError(f"the logic chose band {band} for N = {divide}, above the measured bands")
         points[divide] = (band, code) + tuple(gain.lock_point(chip, band, divide))
-    # a divide where the logic's band or code differs from the chord's unquantised counts' is measured again on the
-    # top level
+    # a divide where the logic's band or code differs from those of the chord's unquantised counts is measured again
+    # on the top level
     again = [divide for divide, point in points.items() if point[:2] != (locks[divide]["band"], locks[divide]["code"])]
     # the noise estimate's transistor runs need only the lock point, so they run beside the gm charges, and the
     # long runs of the top level start first

@@ -457,7 +457,7 @@ Addresses are byte offsets on a 32-bit APB. A read or write of any other address
      - identity
      - 0x0B311C02
 
-The reset targets come from the typical corner's figures (``python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv``) for a design bandwidth at tt of 9.5 MHz (12.3 MHz at N = 16) with the loop gain at lock measured on the top level, and a pump damping of ζ = 1 at tt. N = 16 is set higher because gm's trim steps by (c + 1)/8 and ff sits between codes 0 and 1 there, where one step halves the gain and the transistor loop with code 0 does not lock within the lock row, while ss takes code 5 and stays under 15 MHz. Writes to CTRL, DIVIDE, DTC_PERIOD, GAIN_TARGET and PUMP_TARGET are refused with ``pslverr`` while the sequencer is busy (start to settle). A DIVIDE value outside 12 to 20 (N under 12 or over 20, or N = 20 with α not 0) and a DTC_PERIOD value outside 1024 to 3024 are refused in every state. A refused write leaves every register as it was. A DIVIDE write in locked starts a divide change, in off it only stores the divide, and in fail it stores it and starts a search with the failure counts cleared. A divide other than an even integer goes through search, and its DTC code, modulus bit and pump blank come from the fraction path of ``doc/logic.rst``, which are not yet joined into the transistor chip. ``CTRL.RECAL`` marks the table invalid, and a running sequencer then goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table. While the reference is lost, an access that needs the reference domain answers at once with ``pslverr``.
+The reset targets come from the typical corner's figures (``python3 -m model.gain tests/cases/logic_tt.json --rtl rtl/obeliq_ctrl.sv``) for a design bandwidth at tt of 9.5 MHz (12.3 MHz at N = 16) with the loop gain at lock measured on the top level, and a pump damping of ζ = 1 at tt. N = 16 is set higher because gm's trim steps by (c + 1)/8 and ff sits between codes 0 and 1 there, where one step halves the gain and the settling run with code 0 does not lock within the lock row, while ss takes code 5 and stays under 15 MHz. Writes to CTRL, DIVIDE, DTC_PERIOD, GAIN_TARGET and PUMP_TARGET are refused with ``pslverr`` while the sequencer is busy (start to settle). A DIVIDE value outside 12 to 20 (N under 12 or over 20, or N = 20 with α not 0) and a DTC_PERIOD value outside 1024 to 3024 are refused in every state. A refused write leaves every register as it was. A DIVIDE write in locked starts a divide change, in off it only stores the divide, and in fail it stores it and starts a search with the failure counts cleared. A divide other than an even integer goes through search, and its DTC code, modulus bit and pump blank come from the fraction path of ``doc/logic.rst``, which are not yet joined into the transistor chip. ``CTRL.RECAL`` marks the table invalid, and a running sequencer then goes to start and calibrates. ``CTRL.EN`` written 0 turns the IP off and keeps the table. While the reference is lost, an access that needs the reference domain answers at once with ``pslverr``.
 
 Sequencer states
 ~~~~~~~~~~~~~~~~
