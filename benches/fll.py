@@ -11,6 +11,8 @@ from obeliq import measure, spice  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 20e-12
+FIRST_EDGE = 1e-9
+LEVEL_RAMP = 100e-12
 SOURCE_OHMS = 100
 LEVELS = (0.2, 0.375, 0.55)
 CODES = range(16)
@@ -18,8 +20,8 @@ CODES = range(16)
 BIT_CODES = (0, 1, 2, 4, 8)
 FULL_SCALE = 15
 LEAK_CODES = (0, FULL_SCALE)
-IDLE_STOP = 4e-9
-IDLE_WINDOW = (2e-9, 4e-9)
+# step of the idle runs' dc sweep, which moves every held output through LEVELS together
+LEVEL_STEP = 0.025
 # largest skew of the divided edge at the pfd in lock once the one-period lag of a fractional divide is blanked:
 # the parked phase (164 ps), half a ring period at 3.0 GHz (167 ps) and the divider path's drift over
 # temperature (about 100 ps), the plan's budget and not a figure of this bench
@@ -45,34 +47,56 @@ IDLE_FILTER = """
 * idle filter, vmid from the bias and levels blocks
 xlpf vctrl c1 0 0 vmid vdd 0 lpf
 xlevels 0 0 0 0 0 vmid vdd 0 levels
-vfctrl vctrl 0 0
-vfc1 c1 0 0
+vfctrl vctrl {held} 0
+vfc1 c1 {held} 0
 """
 # quiet cycles at zero skew ahead of the measured ones, so that the pump's 1 pF mirror references settle on the
 # bias block's bn
 SETTLE_CYCLES = 12
 SETTLING = [(0, 0, 1, 0.375)] * SETTLE_CYCLES
+# the pulse run leaves the edges out of the first QUIET_CYCLES settling cycles, where the references settle just
+# as well at the paced run's long step
+QUIET_CYCLES = 9
+# a paced pulse run steps at up to PACED_STEP_PS between the edges of its sources. Bursts at PACE_HZ, each on a
+# capacitor of its own, hold the step near 2.5 ps over the supply's rise and from PACE_LEAD before each edge to
+# PACE_TAIL after it. A step that grows to 20 ps as the pfd resets can fail Newton and end the run on its time
+# step, and at ss the reset ends about 250 ps after the later rising edge, so the span of a cycle's rising edges
+# runs on for PACE_RESET_TAIL
+PACED_STEP_PS = 20
+PACE_HZ = 50e9
+PACE_PHASES = 4
+PACE_LEAD = 30e-12
+PACE_TAIL = 200e-12
+PACE_RESET_TAIL = 400e-12
+PACE_START = 400e-12
+PACE_RAMP = 10e-12
 
 
 def crossings(time, wave, level, rising=True):
     return measure.edges(time, wave, level, "rise" if rising else "fall")
 
 
-def clock_pwl(starts, vdd):
-    points = ["0 0"]
+def clock_edges(starts):
+    """(rise, fall) of each pulse of a clock, where its ramps start."""
+    edges = []
     for index, start in enumerate(starts):
         gap = starts[index + 1] - start if index + 1 < len(starts) else PERIOD
-        high = min(PERIOD / 2, gap / 2)
-        points += [f"{start:.4e} 0", f"{start + EDGE:.4e} {vdd}",
-                   f"{start + high:.4e} {vdd}", f"{start + high + EDGE:.4e} 0"]
+        edges.append((start, start + min(PERIOD / 2, gap / 2)))
+    return edges
+
+
+def clock_pwl(starts, vdd):
+    points = ["0 0"]
+    for rise, fall in clock_edges(starts):
+        points += [f"{rise:.9e} 0", f"{rise + EDGE:.9e} {vdd}", f"{fall:.9e} {vdd}", f"{fall + EDGE:.9e} 0"]
     return " ".join(points)
 
 
-def level_pwl(values, changes, ramp=100e-12):
+def level_pwl(values, changes, ramp=LEVEL_RAMP):
     points = [f"0 {values[0]}"]
     for index in range(1, len(values)):
-        points += [f"{changes[index]:.4e} {values[index - 1]}",
-                   f"{changes[index] + ramp:.4e} {values[index]}"]
+        points += [f"{changes[index]:.9e} {values[index - 1]}",
+                   f"{changes[index] + ramp:.9e} {values[index]}"]
     return " ".join(points)
 
 
@@ -88,9 +112,57 @@ def scale_sources(code, vdd, prefix=""):
                    for bit, high in enumerate(scale_bits(code)))
 
 
-def pump_deck(folder, cycles, vdd, code=FULL_SCALE):
-    """pfd and cp driven cycle by cycle: (skew, dz_sel, en, out volts) per cycle, at one pump code."""
-    first = 1e-9
+def pace_spans(refs, divs, cycles, changes):
+    """Merged (start, end) spans of a pulse run that its pace holds at a short step."""
+    spans = [(0.0, PACE_START)]
+    for ref, div in zip(clock_edges(refs), clock_edges(divs)):
+        spans.append((min(ref[0], div[0]) - PACE_LEAD, max(ref[0], div[0]) + EDGE + PACE_RESET_TAIL))
+        spans += [(edge - PACE_LEAD, edge + EDGE + PACE_TAIL)
+                  for edge in (ref[0] + GM_PULSE[0], ref[0] + GM_PULSE[0] + GM_PULSE[1])]
+        spans += [(fall - PACE_LEAD, fall + EDGE + PACE_TAIL) for fall in (ref[1], div[1])]
+    for index in range(1, len(cycles)):
+        if cycles[index][1:] != cycles[index - 1][1:]:
+            spans.append((changes[index] - PACE_LEAD, changes[index] + LEVEL_RAMP + PACE_TAIL))
+    merged = []
+    for start, end in sorted(spans):
+        if merged and start - merged[-1][1] <= 2 * PACE_RAMP:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((start, end))
+    return merged
+
+
+def pace_lines(spans, stop):
+    """Bursts at PACE_HZ over the spans and off between them, in PACE_PHASES phases each on its own capacitor.
+
+    The truncation error of one burst swings with its phase and made the step
+    controller reject a quarter of its steps, and the phases together hold it
+    within a few percent.
+    """
+    bounds = [time for span in spans for time in span]
+    if not spans or bounds[0] < 0 or any(end <= start for start, end in spans) \
+            or any(start - end <= 2 * PACE_RAMP for end, start in zip(bounds[1::2], bounds[2::2])):
+        raise ValueError(f"pace spans must be apart and in order: {spans!r}")
+    points = []
+    for start, end in spans:
+        if start <= 0:
+            points += [(0.0, 1.0)]
+        else:
+            points += [(start - PACE_RAMP, 0.0), (start, 1.0)]
+        points += [(end, 1.0), (end + PACE_RAMP, 0.0)]
+    # the pwl function runs on along its last segment, so a flat one ends it
+    points.append((max(stop, points[-1][0]) + PERIOD, 0.0))
+    envelope = ", ".join(f"{time * 1e12:.3f}p, {level:g}" for time, level in points)
+    return "".join(f"bpace{phase} pace{phase} 0 v=sin(2*pi*{PACE_HZ:.6g}*time+{phase}*pi/{PACE_PHASES})"
+                   f"*pwl(time, {envelope})\ncpace{phase} pace{phase} 0 1p\n" for phase in range(PACE_PHASES))
+
+
+def pump_deck(folder, cycles, vdd, code=FULL_SCALE, paced=False, first=FIRST_EDGE):
+    """pfd and cp driven cycle by cycle: (skew, dz_sel, en, out volts) per cycle, at one pump code.
+
+    The first reference edge comes at first. A paced deck runs under klu and
+    steps at up to PACED_STEP_PS between the spans of pace_spans.
+    """
     refs = [first + index * PERIOD for index in range(len(cycles))]
     divs = [edge + cycle[0] for edge, cycle in zip(refs, cycles)]
     changes = [0.0]
@@ -109,9 +181,11 @@ def pump_deck(folder, cycles, vdd, code=FULL_SCALE):
 
     # a gm pulse in every cycle, as the pulser gives, and the logic's kick in the cycles that ask for it
     kicks = level_pwl([(cycle[4] if len(cycle) > 4 else 0) * vdd for cycle in cycles], changes)
-    pulses = " ".join(f"{edge + GM_PULSE[0]:.4e} 0 {edge + GM_PULSE[0] + EDGE:.4e} {vdd} "
-                      f"{edge + GM_PULSE[0] + GM_PULSE[1]:.4e} {vdd} {edge + GM_PULSE[0] + GM_PULSE[1] + EDGE:.4e} 0"
+    pulses = " ".join(f"{edge + GM_PULSE[0]:.9e} 0 {edge + GM_PULSE[0] + EDGE:.9e} {vdd} "
+                      f"{edge + GM_PULSE[0] + GM_PULSE[1]:.9e} {vdd} {edge + GM_PULSE[0] + GM_PULSE[1] + EDGE:.9e} 0"
                       for edge in refs)
+
+    pace = ".option klu\n" + pace_lines(pace_spans(refs, divs, cycles, changes), stop) if paced else ""
 
     return "fll pump bench\n" + spice.header() + spice.netlist(folder) + f"""
 vdd vdd 0 pwl(0 0 200p {vdd})
@@ -137,9 +211,9 @@ cdnq dnq 0 1f
 {BIAS}vunit unit 0 0.3
 nunit unit bn 0 0 nmos_lvt nfin=4 l=40n
 
-* the mirror nodes start near their bias so the pump settles within the first cycle
+{pace}* the mirror nodes start near their bias so the pump settles within the first cycle
 .ic v(bn)=0.3 v(xcp.pb)={{vdd - 0.4}} v(xcp.nb)=0.4
-.tran 1p {stop:.4e} 0 2p uic
+.tran 1p {stop:.9e} 0 {PACED_STEP_PS if paced else 2}p uic
 .control
 run
 wrdata pump.txt v(up) v(dn) v(upq) v(dnq) i(vout) i(vboost) i(vunit)
@@ -149,10 +223,20 @@ echo {spice.DONE}
 """, bounds
 
 
-def run_pump(folder, cycles, code=FULL_SCALE):
+def run_pump(folder, cycles, code=FULL_SCALE, paced=False, first=FIRST_EDGE):
     vdd = spice.corner_value("vdd")
-    deck, bounds = pump_deck(folder, cycles, vdd, code)
-    spice.run(deck, folder, "pump")
+
+    def run(choice):
+        deck, bounds = pump_deck(folder, cycles, vdd, code, choice, first)
+        spice.run(deck, folder, "pump")
+        return bounds
+
+    # a paced run that stops on its time step runs again at the plain step limit
+    if paced:
+        bounds = spice.run_in_turn(folder, "pump", (True, False), run,
+                                   label=lambda choice: "paced" if choice else "plain", stops=spice.stopped_on_step)
+    else:
+        bounds = run(False)
     time, (up, dn, upq, dnq, out, boost, unit) = spice.wrdata(Path(folder) / "pump.txt")
     results = []
     for start, end in zip(bounds[:-1], bounds[1:]):
@@ -200,20 +284,23 @@ def edge_charge(figures, name):
     return figures["charge_fc"] - current * (span[1] - span[0]) * 1e15
 
 
-def static_deck(folder, pumps, vdd, control, shunt, switches=False):
+def static_deck(folder, pumps, vdd, control, shunt, switches=False, level=False):
     """Pumps with static inputs for a control block that alters their sources between analyses.
 
     A pump is (up, dn, en, dz_sel); pump i has scale sources vs<i>_<bit> and holds
     its outputs with vo<i> and vb<i>, all starting at 0 V. With switches the deck
     also holds the idle filter, with vmid from the bias and levels blocks as on
     the chip, and holds its vctrl and C1 with vfctrl and vfc1, also from 0 V.
+    With level every held output sits on node level, which vlevel drives, so that
+    a dc sweep of vlevel moves them together.
     """
-    lines = []
+    held = "level" if level else "0"
+    lines = ["vlevel level 0 0\n"] if level else []
     for index, pins in enumerate(pumps):
         drive = " ".join("vdd" if high else "0" for high in pins) + " vdd 0 0"
         scale = " ".join(f"p{index}s{bit}" for bit in range(4))
         lines.append(f"xcp{index} {drive} {scale} o{index} b{index} u{index} d{index} vdd 0 bn cp\n"
-                     f"vo{index} o{index} 0 0\nvb{index} b{index} 0 0\n"
+                     f"vo{index} o{index} {held} 0\nvb{index} b{index} {held} 0\n"
                      f"cu{index} u{index} 0 1f\ncd{index} d{index} 0 1f\n"
                      + "".join(f"vs{index}_{bit} p{index}s{bit} 0 0\n" for bit in range(4)))
     # the zone replicas' kit flip-flops sit in set or reset with clock and d high, which
@@ -222,7 +309,7 @@ def static_deck(folder, pumps, vdd, control, shunt, switches=False):
     return "fll pump static bench\n" + spice.header() + f".option rshunt={shunt:g}\n" \
         + spice.netlist(folder) + f"""
 vdd vdd 0 {vdd}
-{"".join(lines)}{BIAS}{IDLE_FILTER if switches else ""}
+{"".join(lines)}{BIAS}{IDLE_FILTER.format(held=held) if switches else ""}
 .control
 {control}
 echo {spice.DONE}
@@ -232,8 +319,11 @@ echo {spice.DONE}
 
 
 def alter_lines(index, code, level, vdd):
-    lines = [f"alter vs{index}_{bit} dc={vdd * high}" for bit, high in enumerate(scale_bits(code))]
-    return lines + [f"alter vo{index} dc={level}", f"alter vb{index} dc={level}"]
+    return scale_lines(index, code, vdd) + [f"alter vo{index} dc={level}", f"alter vb{index} dc={level}"]
+
+
+def scale_lines(index, code, vdd):
+    return [f"alter vs{index}_{bit} dc={vdd * high}" for bit, high in enumerate(scale_bits(code))]
 
 
 def shunted(folder, name, run):
@@ -282,31 +372,43 @@ def run_idle(folder):
     pumps = [(0, 0, 1, 1)] * len(LEAK_CODES)
     probes = " ".join(f"i(vo{index}) i(vb{index})" for index in range(len(LEAK_CODES))) + " i(vfctrl) i(vfc1)"
 
+    # every input is static, so each level needs only its operating point. A transient at each level repeated
+    # the gmin stepping of its operating point, about 1200 iterations; in a sweep only the first point takes
+    # that, and each later one starts from the one before and takes about 4
     def run(pair):
-        control = []
-        for level in LEVELS:
-            for index, code in enumerate(LEAK_CODES):
-                control += alter_lines(index, code, level, vdd)
-            control += [f"alter vfctrl dc={level}", f"alter vfc1 dc={level}"]
-            for step, ohms in enumerate(pair):
-                control += [f"option rshunt={ohms:g}", f"tran 10p {IDLE_STOP:.4e} 0 20p",
-                            f"wrdata idle_{round(level * 1000)}_{step}.txt {probes}"]
-        spice.run(static_deck(folder, pumps, vdd, "\n".join(control), pair[0], switches=True), folder, "idle")
+        control = [line for index, code in enumerate(LEAK_CODES) for line in scale_lines(index, code, vdd)]
+        for step, ohms in enumerate(pair):
+            control += [f"option rshunt={ohms:g}", f"dc vlevel {LEVELS[0]} {LEVELS[-1]} {LEVEL_STEP}",
+                        f"wrdata idle_{step}.txt {probes}"]
+        spice.run(static_deck(folder, pumps, vdd, "\n".join(control), pair[0], switches=True, level=True),
+                  folder, "idle")
 
     shunted(folder, "idle", run)
+    readings = []
+    for step in range(len(SHUNTS[0])):
+        sweep, columns = spice.wrdata(Path(folder) / f"idle_{step}.txt")
+        if len(columns) != 2 * len(LEAK_CODES) + 2:
+            raise spice.SimulationError(f"the idle sweep holds {len(columns)} currents")
+        readings.append(at_levels(sweep, columns, LEVELS))
     leaks, switches = {}, {}
     for level in LEVELS:
-        readings = []
-        for step in range(len(SHUNTS[0])):
-            time, columns = spice.wrdata(Path(folder) / f"idle_{round(level * 1000)}_{step}.txt")
-            if len(columns) != 2 * len(LEAK_CODES) + 2:
-                raise spice.SimulationError(f"idle run at {level} V holds {len(columns)} currents")
-            readings.append([settled_current(time, column, *IDLE_WINDOW) for column in columns])
-        currents = [unshunted(single, double) for single, double in zip(*readings)]
+        currents = [unshunted(single, double) for single, double in zip(readings[0][level], readings[1][level])]
         for index, code in enumerate(LEAK_CODES):
             leaks[(code, level)] = (currents[2 * index], currents[2 * index + 1])
         switches[level] = (currents[-2], currents[-1])
     return leaks, switches
+
+
+def at_levels(sweep, columns, levels):
+    """{level: [each column at that level]} from a dc sweep's points, each level within 1 uV of a point."""
+    sweep = np.asarray(sweep, dtype=float)
+    table = {}
+    for level in levels:
+        points = np.nonzero(np.isclose(sweep, level, rtol=0, atol=1e-6))[0]
+        if points.size != 1:
+            raise ValueError(f"the sweep has {points.size} points at {level} V, not one")
+        table[level] = [measure._number(f"current at {level} V", column[points[0]]) for column in columns]
+    return table
 
 
 def with_switches(pumps, switches):
@@ -339,11 +441,6 @@ def unshunted(single, double):
     """
     single = measure._number("reading at the single shunt", single)
     return 2 * single - measure._number("reading at the double shunt", double)
-
-
-def settled_current(time, current, start, stop):
-    """Mean current over start..stop of a settled run."""
-    return measure.charge(time, current, start, stop) / (stop - start)
 
 
 def worst_leakage(leaks):
@@ -486,8 +583,12 @@ def measure_pulses(folder):
     late = [(0, 0, 1, 0.375), (RING_PERIOD, 0, 0, 0.375), (RING_PERIOD, 0, 0, 0.375), (0, 0, 1, 0.375),
             (-PARKED, 1, 1, 0.375), (RING_PERIOD - PARKED, 1, 0, 0.375), (-PARKED, 1, 1, 0.375)]
     unblanked = [(RING_PERIOD, 0, 1, 0.375)]
-    results, unit = run_pump(folder, SETTLING + cycles + quiet + kicked + late + unblanked)
-    results = results[len(SETTLING):]
+    # the measured edges keep the times of a run with every settling cycle, because the sources print five
+    # digits and moving an edge past 100 ns moves its rounding by up to 5 ps
+    settling = SETTLING[QUIET_CYCLES:]
+    results, unit = run_pump(folder, settling + cycles + quiet + kicked + late + unblanked, paced=True,
+                             first=FIRST_EDGE + QUIET_CYCLES * PERIOD)
+    results = results[len(settling):]
     figures = {"unit_ua": -unit * 1e6}
     figures["zone_acquire_up_ps"] = zone(results[1], "upq")
     figures["zone_acquire_dn_ps"] = zone(results[2], "dnq")

@@ -103,11 +103,13 @@ def differences(divide, instants):
     return start + rate * np.clip(np.asarray(instants) - sweep[0], 0.0, None)
 
 
-# at ff -40 c with R and C at +20% the trapezoidal run stops on its time step just after the sweep
-# starts, so a run that stops is repeated with gear, and the stopped run's log is kept
+# klu takes a fifth to a third off the run and gives the same decisions. At ff -40 c with R and C at +20%
+# the trapezoidal run stopped on its time step just after the sweep started, so a run that stops under klu
+# is repeated with the default solver and then with gear, and each stopped run's log is kept
+SETTINGS = (dict(klu=True, gear=False), dict(klu=False, gear=False), dict(klu=False, gear=True))
 
 
-def window_deck(folder, gear=False):
+def window_deck(folder, gear=False, klu=False):
     check, sweep = evaluations()
     stop = sweep[-1] + PERIOD
     begin = sweep[0] - PERIOD / 2
@@ -134,9 +136,10 @@ def window_deck(folder, gear=False):
     for divide in DIVIDES:
         lines.append(modulus_sources(divide).rstrip())
     nodes = " ".join(f"v({name})" for name, *_ in instances)
-    deck = ("window comparator\n" + spice.header() + (spice.GEAR if gear else "") + spice.netlist(folder)
-            + "\n".join(lines) + f"""
+    deck = ("window comparator\n" + spice.header() + (spice.GEAR if gear else "") + (".option klu\n" if klu else "")
+            + spice.netlist(folder) + "\n".join(lines) + f"""
 .ic {" ".join(latches)}
+.save {nodes}
 * steps of 5 ps and more fail to converge at ff -40 c as the latches regenerate;
 * the run starts at rest, because the operating point fails there too, and settles in the warm-up cycle
 .tran 1p {stop} 0 {MAX_STEP} uic
@@ -150,12 +153,17 @@ echo {spice.DONE}
     return deck, [name for name, *_ in instances]
 
 
+def setting_label(setting):
+    """Name of a window run's settings, as its kept log carries it."""
+    return ("klu" if setting["klu"] else "default") + ("_gear" if setting["gear"] else "_trap")
+
+
 def measure_window(folder):
     folder = Path(folder)
     names = window_deck(folder)[1]
-    spice.run_in_turn(folder, "window", (False, True),
-                      lambda gear: spice.run(window_deck(folder, gear=gear)[0], folder, "window"),
-                      label=lambda gear: "gear" if gear else "trap", stops=spice.stopped_on_step)
+    spice.run_in_turn(folder, "window", SETTINGS,
+                      lambda setting: spice.run(window_deck(folder, **setting)[0], folder, "window"),
+                      label=setting_label, stops=spice.stopped_on_step)
     time, columns = spice.wrdata(folder / "window.txt")
     if len(columns) != len(names):
         raise spice.SimulationError(f"the window run wrote {len(columns)} columns, not {len(names)}")

@@ -111,6 +111,54 @@ def test_modulus_sources_follow_n():
     assert "vm0_20 m0_20 0 {0*vdd}" in text and "vm2_20 m2_20 0 {0*vdd}" in text
 
 
+
+# window run settings
+
+def test_the_window_deck_saves_only_near_and_takes_its_solver(tmp_path):
+    deck, names = window.window_deck(tmp_path, klu=True)
+    assert names == ["upper12", "upper16", "upper20", "lower16"]
+    saved = next(line for line in deck.splitlines() if line.startswith(".save")).split()[1:]
+    assert saved == [f"v({name})" for name in names]
+    assert ".option klu" in deck and window.spice.GEAR not in deck
+    plain, _ = window.window_deck(tmp_path, gear=True)
+    assert ".option klu" not in plain and window.spice.GEAR in plain
+    # the step limit and the start from rest hold under every solver
+    for text in (deck, plain):
+        words = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+        assert float(words[4]) == pytest.approx(window.MAX_STEP) and words[5] == "uic"
+
+
+def test_a_stopped_window_run_goes_on_without_klu_and_then_with_gear(monkeypatch, tmp_path):
+    decks = []
+
+    def stop(deck, folder, name):
+        decks.append(deck)
+        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small")
+        raise window.spice.SimulationError("stopped")
+
+    monkeypatch.setattr(window.spice, "run", stop)
+    with pytest.raises(window.spice.SimulationError):
+        window.measure_window(tmp_path)
+    assert [".option klu" in deck for deck in decks] == [True, False, False]
+    assert [window.spice.GEAR in deck for deck in decks] == [False, False, True]
+    assert sorted(path.name for path in tmp_path.glob("window_*.log")) == [
+        "window_default_gear.log", "window_default_trap.log", "window_klu_trap.log"]
+
+
+def test_a_window_run_that_fails_otherwise_is_not_repeated(monkeypatch, tmp_path):
+    decks = []
+
+    def fail(deck, folder, name):
+        decks.append(deck)
+        (folder / f"{name}.log").write_text("Error: unknown subckt: window")
+        raise window.spice.SimulationError("failed")
+
+    monkeypatch.setattr(window.spice, "run", fail)
+    with pytest.raises(window.spice.SimulationError, match="failed"):
+        window.measure_window(tmp_path)
+    assert len(decks) == 1
+
+
 # timer
 
 def run_and_trip(rises, falls, trips, stop=2e-6, step=1e-9):
