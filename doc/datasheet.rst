@@ -124,12 +124,12 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
    * - cp_leakage
      - ≤ 10 nA
      - 5.88 nA (ss), tt 1.14 nA, ff 1.55 nA
-     - transistors, pump and filter switches in the model bench, CI at 775547e
+     - transistors, pump and filter switches in the model bench, CI at 074cc59
      - met
    * - acquire_margin
      - ≥ 1.2
-     - 1.357 (ff), tt 1.358, ss 1.358
-     - transistors, pump bench in the model bench, CI at 775547e
+     - 1.359 at every corner
+     - transistors, pump bench in the model bench, CI at 074cc59
      - met
    * - gm_headroom
      - ≥ 0.8
@@ -168,13 +168,13 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
      - met
    * - locked_margin
      - ≥ 1.15
-     - 1.758 (ss), tt 1.860, ff 1.864
-     - transistors, pump bench in the model bench, CI at 775547e
+     - 1.758 (ss), tt 1.859, ff 1.864
+     - transistors, pump bench in the model bench, CI at 074cc59
      - met
    * - blanked_charge
      - ≤ 0.01
-     - 0.0009 (ff), tt 0.0007, ss 0.0001
-     - transistors, pump bench in the model bench, CI at 775547e
+     - 0.0009 (ff), tt 0.0007, ss 0.00003
+     - transistors, pump bench in the model bench, CI at 074cc59
      - met
    * - frac_spur
      - ≤ -50 dBc
@@ -696,6 +696,8 @@ Loop parameters
    * - charge of a blanked cycle whose divided edge is a ring period (333 ps) late, over the same cycle left enabled (row blanked_charge)
      - 0.060 fC against 86.5 fC at tt (0.0007), 0.0035 fC against 53.9 fC at ss (0.0001), 0.098 fC against 107.0 fC at ff (0.0009)
      - transistors, pump bench in the model bench outside sign-off at 392780d
+
+The pulse run of the model bench in CI at 074cc59 steps at up to 20 ps between the edges of its sources and writes their times to the femtosecond, where the run at 392780d rounded edges past 100 ns to 10 ps. It gives the same zones, overlap and margins within 0.6 ps and 0.002. The late cycle left enabled, now a whole ring period late, takes 88.1 fC at tt, 56.0 fC at ss and 108.4 fC at ff, against which a blanked cycle takes 0.060, 0.0019 and 0.097 fC.
 
 The lock skew is the plan's budget for the divided edge's largest offset from the reference at the PFD in lock, once the one-period lag of a fractional divide or an odd N is blanked: the parked phase after the counter's release (164 ps), half a ring period at 3.0 GHz (167 ps) and the divider path's drift over temperature (about 100 ps). The pump bench does not measure those three parts. In the cycles that the logic's lag bit marks, the logic holds the pump's enable low, so both legs and the boost stay off. The PFD still makes its qualified flags in those cycles (two flags in the three blanked cycles of the bench at tt), so the logic must leave the flags of a blanked cycle out of its counts.
 

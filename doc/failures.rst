@@ -371,3 +371,18 @@ Model bench time-out
 The clean-clone CI at c34a68c, whose benches are those of 775547e, took a sign-off wall time of 7740 s (spec 5598 s, faults 2140 s) and 823 CPU-minutes, and ended SIGNOFF FAIL, because the model bench at tt had not finished within its 75-minute time-out and its nineteen rows had no figure. Every bench of that run took 1.4 to 1.5 times as long as at 775547e (the loop bench 70 to 75 minutes a corner against 47 to 52), and the CPU time rose by 1.4 times with the same benches, so this machine's cores ran slower that day. In the model bench at tt the pump bench's pulse run (121 ns at a 2 ps step limit) took 49 minutes, and the top level's lock runs, which waited for it, had not finished 23 minutes later.
 
 At 433f9f4 the lock runs went beside the pump bench, since no lock run needs a figure of the pump. The model bench at tt alone on that change, beside the fault runs of the CI above, took 31 minutes and printed every figure as at 775547e. In the clean-clone CI at 433f9f4, though, the lock runs of all three corners ran beside their pump runs and the other benches, the machine's load stood at about 31 against about 12, and after 65 minutes the pulse run at tt had written 83% of its log, so the model bench at tt ran past its time-out again. The change is withdrawn. The pulse run is the longest serial run of the model bench, so the next attempt shortens it: a larger step limit away from the reference edges, as the settling run has, or fewer settling cycles from a better start.
+
+CI time, tenth attempt
+----------------------
+
+The pump bench's pulse run was the longest serial run of the model bench, 21 to 24 minutes of a core at every corner, because it stepped at 2 ps through 30 reference cycles in which nothing switches between the edges. It now steps at up to 20 ps there. Four sine bursts at 50 GHz, each on a 1 pF capacitor of its own that touches no node of the chip, hold the step near 2.5 ps over the supply's rise, from 30 ps before each cycle's rising edges to 400 ps after the later one (the PFD's reset ends about 250 ps after the divided edge at ss), and about the gm pulse's edges, the falling edges and each change of level. The paced run takes klu, and nine of its twelve settling cycles run without edges at the long step, where the pump's mirror references settle. A paced run that stops on its time step runs again at the plain 2 ps limit. A 10 or 20 ps limit without the pace stopped at 1.2 ns, a 5 ps limit everywhere moved the zones by up to 1.5 ps, one burst alone made ngspice reject a quarter of its steps, and tails of 120 and 200 ps after the rising edges stopped at tt and ss. The run now takes 345 to 376 s of CPU at tt, ss and ff against 1228 to 1420 s, with the zones within 0.54 ps (ff) and 0.13 ps (tt and ss), the overlap within 0.07 ps and every charge within 0.1% or 0.002 fC.
+
+The pulse run wrote its source times with five digits, so edges past 100 ns fell on 10 ps steps, and the late cycles took skews of 330 ps for a ring period (333.3 ps) and -160 ps for the parked phase (-164 ps). The times are now written to the femtosecond, which raised the late cycle left enabled from 86.5 to 88.1 fC at tt and lowered blanked_charge by 2% (model bench at tt outside sign-off at 074cc59).
+
+The idle leakage runs spent their time in six operating points by gmin stepping, about 1200 iterations each, ahead of 4 ns transients in which every current held within 2 pA. Every held output now sits on one swept node, and one dc sweep a shunt gives every level, each point starting from the one before. The run takes 44 to 56 s of CPU against 168 to 192 s, with every leakage within 0.008 nA. The window run takes klu first and saves only the four near outputs, 188 to 198 s of CPU against 257 to 305 s with the same decisions. A window run paced like the pulse run halved its time at tt and ff, but at ff three edges fell by one sweep step (2.56 mV) and at ss it stopped on its time step, and the 3 ps deck's ff edges themselves move by two steps at 1.5 ps, so the window keeps its 3 ps stepping.
+
+The flow's planted fault is listed first, so that its rerun of the whole flow starts ahead of the short reruns. A global route that held back half of M2's tracks and 40% of M3's, against a quarter of every layer's, cut the detailed router's violations after its first pass from 3888 to 3162 and its CPU time by 9.5% (52 against 58 minutes), which is not enough to take a change of the routed block's slacks. The flow takes 83 CPU-minutes, 58 of them in the detailed router, and runs twice in CI.
+
+The loop bench at tt alone at dbdb36d, whose loop bench is that of 074cc59, took 35 minutes and 71 CPU-minutes: 21.6 minutes for the locked run, 20.5 for the settling run, 3.8 for each of the four search runs and 4.6 for the locked run's placement. The locked run and the settling run each follow the lock search, so the bench cannot end before about 34 minutes of one core, and at this rate its three corners take over 200 of CI's CPU-minutes.
+
+The clean-clone CI at 074cc59 with an empty HOME did not end within this record. Its 1205 unit tests passed, and the osc, iq and logic benches printed the figures of 775547e, but the osc runs took 6 to 8.5 minutes against 4 to 6 at 775547e, so the cores ran about 1.4 times slower, as at c34a68c. With the shorter pulse run the three model benches reached their lock-gain runs within minutes of one another, each with five sweeps and ten trials at once, beside the three loop benches, the iq bench and the flow, and the machine's load stood at 25 to 33 on 8 cores. The model bench at tt and at ss then passed its 75-minute time-out in its sweeps, whose runs had reached 56 to 62 ns of 79 ns after 33 minutes, and the loop benches' locked and settling runs were still running 85 minutes in. The model bench at tt outside sign-off at 074cc59, beside the loop bench at tt, took 27 minutes and 98 CPU-minutes, against 31 minutes at 433f9f4. The model bench's time-out is now 100 minutes, as the loop bench's, which leaves the CI's own two-hour bound as the limit on a slow day. The load, not any one run, is what makes the sign-off slow: a bench runs up to ten ngspice processes of its own (the model bench's lock-gain trials) while sign-off runs eight benches at once. The next attempt caps the ngspice runs of all benches together at the machine's cores, so that a bench's own runs wait for a free core and not the other way round, and takes the detector sweep's edges near the stable crossing only.
