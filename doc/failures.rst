@@ -385,4 +385,4 @@ The flow's planted fault is listed first, so that its rerun of the whole flow st
 
 The loop bench at tt alone at dbdb36d, whose loop bench is that of 074cc59, took 35 minutes and 71 CPU-minutes: 21.6 minutes for the locked run, 20.5 for the settling run, 3.8 for each of the four search runs and 4.6 for the locked run's placement. The locked run and the settling run each follow the lock search, so the bench cannot end before about 34 minutes of one core, and at this rate its three corners take over 200 of CI's CPU-minutes.
 
-The clean-clone CI at 074cc59 with an empty HOME did not end within this record. Its 1205 unit tests passed, and the osc, iq and logic benches printed the figures of 775547e, but the osc runs took 6 to 8.5 minutes against 4 to 6 at 775547e, so the cores ran about 1.4 times slower, as at c34a68c. With the shorter pulse run the three model benches reached their lock-gain runs within minutes of one another, each with five sweeps and ten trials at once, beside the three loop benches, the iq bench and the flow, and the machine's load stood at 25 to 33 on 8 cores. The model bench at tt and at ss then passed its 75-minute time-out in its sweeps, whose runs had reached 56 to 62 ns of 79 ns after 33 minutes, and the loop benches' locked and settling runs were still running 85 minutes in. The model bench at tt outside sign-off at 074cc59, beside the loop bench at tt, took 27 minutes and 98 CPU-minutes, against 31 minutes at 433f9f4. The model bench's time-out is now 100 minutes, as the loop bench's, which leaves the CI's own two-hour bound as the limit on a slow day. The load, not any one run, is what makes the sign-off slow: a bench runs up to ten ngspice processes of its own (the model bench's lock-gain trials) while sign-off runs eight benches at once. The next attempt caps the ngspice runs of all benches together at the machine's cores, so that a bench's own runs wait for a free core and not the other way round, and takes the detector sweep's edges near the stable crossing only.
+The clean-clone CI at 074cc59 with an empty HOME did not end within this record. Its 1205 unit tests passed, and the osc, iq and logic benches printed the figures of 775547e, but the osc runs took 6 to 8.5 minutes against 4 to 6 at 775547e, so the cores ran about 1.4 times slower, as at c34a68c. With the shorter pulse run the three model benches reached their lock-gain runs within minutes of one another, each with five sweeps and ten trials at once, beside the three loop benches, the iq bench and the flow, and the machine's load stood at 25 to 33 on 8 cores. The model bench at every corner then passed its 75-minute time-out, at tt in its sweeps, whose runs had reached 56 to 62 ns of 79 ns after 33 minutes, and the loop bench at every corner passed its 100-minute time-out, at tt with its locked run at 31 of 49 ns and its settling run at 94 of 170 ns. That run therefore ends SIGNOFF FAIL. The model bench at tt outside sign-off at 074cc59, beside the loop bench at tt, took 27 minutes and 98 CPU-minutes, against 31 minutes at 433f9f4. The model bench's time-out is now 100 minutes, as the loop bench's, which leaves the CI's own two-hour bound as the limit on a slow day. The load, not any one run, is what makes the sign-off slow: a bench runs up to ten ngspice processes of its own (the model bench's lock-gain trials) while sign-off runs eight benches at once. The next attempt caps the ngspice runs of all benches together at the machine's cores, so that a bench's own runs wait for a free core and not the other way round, and takes the detector sweep's edges near the stable crossing only.

@@ -18,7 +18,7 @@ The parts in brackets belong to the fractional mode and are not yet joined into 
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "At the chord's codes" means with the gm trim code that the logic's rule gives from K_VCO counted on the chord of the band table between its tuning points, as the model and the transistor loop run count it. The ring's own count between the preset levels is higher, because the tuning curve bends, so a chip can take the code below at N = 16 at ff and at tt (`doc/datasheet.rst`, Gain calibration). "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores. The figures are those of the run at 775547e: its unit tests passed, every gating row met its limit except frac_bandwidth_high, which stands in the pending list, every planted fault was caught, and it ended SIGNOFF OPEN. The two runs after it, at c34a68c and 433f9f4, ended SIGNOFF FAIL, because on slower cores the model bench at tt passed its 75-minute time-out and its rows had no figure (`doc/failures.rst`, Model bench time-out). The circuits of this tree are those of 775547e. Its pump bench's pulse and idle runs and its window run step faster (`doc/failures.rst`, CI time, tenth attempt), so the four rows of the pump bench come from the CI at 074cc59, where the model bench at tt and ss passed its 75-minute time-out on slow cores under a load of about 30, so that run has no figure for the model bench's other rows at tt and ss. The pump rows printed at every corner before the time-out.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "At the chord's codes" means with the gm trim code that the logic's rule gives from K_VCO counted on the chord of the band table between its tuning points, as the model and the transistor loop run count it. The ring's own count between the preset levels is higher, because the tuning curve bends, so a chip can take the code below at N = 16 at ff and at tt (`doc/datasheet.rst`, Gain calibration). "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores. The figures are those of the run at 775547e: its unit tests passed, every gating row met its limit except frac_bandwidth_high, which stands in the pending list, every planted fault was caught, and it ended SIGNOFF OPEN. The two runs after it, at c34a68c and 433f9f4, ended SIGNOFF FAIL, because on slower cores the model bench at tt passed its 75-minute time-out and its rows had no figure (`doc/failures.rst`, Model bench time-out). The circuits of this tree are those of 775547e. Its pump bench's pulse and idle runs and its window run step faster (`doc/failures.rst`, CI time, tenth attempt), so the four rows of the pump bench come from the CI at 074cc59, where on slow cores under a load of about 30 the model bench passed its 75-minute time-out and the loop bench its 100-minute one at every corner, so that run has no figure for their other rows and ends SIGNOFF FAIL. The pump rows printed at every corner before the time-out.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ The transistor ring leads I by Q, so at the falling crossing of the I difference
 
 The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (1.18 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (920 ns at ff) and cold start within 2 µs (4124 ns at ss).
 
-The whole `.ci/run` at 775547e took 87 minutes on a clean clone with an empty HOME, the sign-off run 5143 s of it (spec 3753 s, faults 1389 s) and 589 CPU-minutes, over the 60 minutes and 440 CPU-minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). Under that run's load the loop bench took 47 to 52 minutes a corner, bound by the whole transistor deck, and the model bench 52 to 57, which now measures the loop gain at lock on the top level at every divide (about 5 minutes a divide, longer at ff, where the runs need 2 ps steps or finer). The clean-clone CI at c34a68c, with the same benches, took a sign-off wall time of 7740 s (spec 5598 s, faults 2140 s) and 823 CPU-minutes, with the loop bench at 70 to 75 minutes a corner. The clean-clone CI at 074cc59, with the faster pump bench, ran on cores as slow as at c34a68c, and its model bench at tt and ss passed the 75-minute time-out, now 100 minutes, in its lock-gain sweeps.
+The whole `.ci/run` at 775547e took 87 minutes on a clean clone with an empty HOME, the sign-off run 5143 s of it (spec 3753 s, faults 1389 s) and 589 CPU-minutes, over the 60 minutes and 440 CPU-minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). Under that run's load the loop bench took 47 to 52 minutes a corner, bound by the whole transistor deck, and the model bench 52 to 57, which now measures the loop gain at lock on the top level at every divide (about 5 minutes a divide, longer at ff, where the runs need 2 ps steps or finer). The clean-clone CI at c34a68c, with the same benches, took a sign-off wall time of 7740 s (spec 5598 s, faults 2140 s) and 823 CPU-minutes, with the loop bench at 70 to 75 minutes a corner. The clean-clone CI at 074cc59, with the faster pump bench, ran on cores as slow as at c34a68c, and its model bench passed the 75-minute time-out, now 100 minutes, in its lock-gain sweeps and its loop bench the 100-minute one in its locked and settling runs, at every corner.
 
 `signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run at 775547e ended SIGNOFF OPEN, with frac_bandwidth_high open in the pending list, every other row met and every planted fault caught; the last run that ended SIGNOFF PASS was at 2de2bb3, before the model took the loop gain at lock from the top level. The CI at 6e2cfc2 ended SIGNOFF OPEN, because frac_spur then stood in the pending list with the first DTC's -34.9 dBc, and in each fault's run sign-off reported that nothing failed under that pending row, as a fault runs only its own row, while it still counted the fault as caught. The release check at f3c62cd, `signoff run signoff/obeliq.toml --release` on a clean clone, ended SIGNOFF PASS with all 24 spec items of that tree and all five faults, in 4613 s of wall time and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The pending list holds the time of CI, the near window's centring against mismatch and the parts of the fractional mode that are not built, which the sign-off run does not judge.
 
