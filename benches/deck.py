@@ -251,11 +251,12 @@ def find_lock_voltage(folder, band, code, pump, v_guess, kvco_guess, target=N_LO
 
     Each run starts vctrl and C1 at one voltage, and the frequency is paired
     with vctrl's mean over the measured cycles. The first round runs the
-    guess and a voltage either side of it at once, and every later round one
-    run where a straight line through every point so far meets the target.
-    The voltage returned is the one at which that line gives the target,
-    which is where vctrl and C1 rest at lock, when the gm's charge per cycle
-    has gone to zero.
+    guess and a voltage either side of it at once. Unless that round
+    brackets the target, every later round runs once where a straight line
+    through every point so far meets the target, until one lies within
+    0.2 MHz of it. The voltage returned is the one at which that line gives
+    the target, which is where vctrl and C1 rest at lock, when the gm's
+    charge per cycle has gone to zero.
     """
     def search(index, v):
         if not 0 < v < spice.corner_value("vdd"):
@@ -271,13 +272,15 @@ def find_lock_voltage(folder, band, code, pump, v_guess, kvco_guess, target=N_LO
 
     first = [v_guess - spread, v_guess, v_guess + spread]
     points = in_parallel(*(lambda index=index, v=v: search(index, v) for index, v in enumerate(first)))
+    # the line through the first round interpolates, over a span of twice the spread, where it brackets the target
+    bracketed = min(point["f"] for point in points) <= target <= max(point["f"] for point in points)
     for index in range(len(first), len(first) + rounds - 1):
         nearest = min(points, key=lambda point: abs(point["f"] - target))
-        if abs(nearest["f"] - target) < 0.2e6:
+        if bracketed or abs(nearest["f"] - target) < 0.2e6:
             break
         points.append(search(index, nearest["start"] + (target - nearest["f"]) / line(points)))
     nearest = min(points, key=lambda point: abs(point["f"] - target))
-    if abs(nearest["f"] - target) > 1e6:
+    if not bracketed and abs(nearest["f"] - target) > 1e6:
         raise spice.SimulationError(f"no fine-tune voltage gives {target / 1e9} GHz in band {band}")
     slope = line(points)
     return nearest["mean"] + (target - nearest["f"]) / slope, slope, nearest["wave"]

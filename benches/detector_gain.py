@@ -28,9 +28,11 @@ from model.params import DIVIDES  # noqa: E402
 KEPT = ("xrefbuf", "xvco", "xsampler_i", "xsampler_q", "xpulser", "xgate", "xgm", "xwindow", "xbias", "xdiv2_i",
         "xdiv2_q", "xc2c", "xoutbuf_i", "xoutbuf_q")
 DROPPED_NETS = ("c1", "div", "up", "dn")
-# the sampling phase steps by 1/STEPS of a ring cycle from ADVANCE_RAD before the stable crossing's expected place
-STEPS = 80
-EDGES = 19
+# the sampling phase steps by 1/STEPS of a ring cycle from ADVANCE_RAD before the stable crossing's expected place.
+# Over the divides at tt, ss and ff the crossing fell 0.49 to 0.78 rad after the first measured edge, so nine
+# measured edges hold it with SPAN_RAD and two phases or more on either side
+STEPS = 40
+EDGES = 10
 ADVANCE_RAD = 0.7
 FIRST_EDGE = 3e-9
 TRIAL_STOP = 7e-9

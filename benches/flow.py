@@ -11,8 +11,8 @@ FLOW = ROOT / "flow"
 PLATFORM = "asap7"
 NICKNAME = "obeliq"
 # the detailed router takes most of the flow's time and runs on every thread it is given, and sign-off's
-# rerun of the whole flow with the planted constraint slip comes after the other benches, with cores to spare
-CORES = 6
+# rerun of the whole flow with the planted constraint slip is the longest run after the other benches
+CORES = 8
 
 # one corner's Liberty at a time, as the flow's CORNERS list them for the cells it may use
 THRESHOLDS = ("RVT", "LVT")

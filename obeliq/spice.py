@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from obeliq import kit
+from obeliq import kit, slots
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -163,7 +163,7 @@ def run(deck, folder, name="run", timeout=None):
     )
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
+    with slots.held(), open(log, "w") as out:
         result = subprocess.run(
             ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
             timeout=timeout,

@@ -187,6 +187,14 @@ def test_find_lock_voltage_meets_the_target(monkeypatch, guess):
     assert sorted(runs[:3]) == pytest.approx([guess - deck.SEARCH_SPREAD, guess, guess + deck.SEARCH_SPREAD])
 
 
+@pytest.mark.parametrize("guess, count", [(0.399, 3), (0.401, 3), (0.385, 4), (0.415, 4)])
+def test_find_lock_voltage_runs_again_only_when_the_first_runs_miss_the_target(monkeypatch, guess, count):
+    runs = searched(monkeypatch, lambda v: 4e9 + 1.3e9 * (v - 0.4))
+    v_lock, _, _ = deck.find_lock_voltage("unused", 7, 6, 10, guess, 1.3e9)
+    assert v_lock == pytest.approx(0.4, abs=1e-6)
+    assert len(runs) == count
+
+
 def test_find_lock_voltage_without_the_target_in_reach_raises(monkeypatch):
     searched(monkeypatch, lambda v: 3.9e9 + 1e6 * v)
     with pytest.raises(deck.spice.SimulationError):
