@@ -2,9 +2,10 @@
 
 Sign-off starts eight benches together and each runs several decks, so
 without a count the machine held 25 to 33 runs on 8 cores and the long
-serial runs of the loop bench crawled. A run waits in a queue ordered by
-the start of its bench's process and then by its own request, so the
-benches that started first, and their serial chains, run first.
+serial runs of the loop bench crawled. A free slot goes to the waiting run
+whose bench has the fewest runs going, then to the bench that started
+first, then to the earliest request, so that every bench's serial chain
+keeps moving while the parallel runs of a few fill the other cores.
 """
 
 import fcntl
@@ -35,9 +36,16 @@ def size():
     return value
 
 
-def ticket_name(started, pid, number):
-    """Queue order: the bench's start in microseconds, then its process and its own request."""
-    return f"{round(started * 1e6):020d}-{pid:010d}-{number:010d}"
+def ticket_name(started, owner, number):
+    """The bench's start in microseconds, its process and its own request."""
+    return f"{round(started * 1e6):020d}-{owner:010d}-{number:010d}"
+
+
+def ticket_owner(name):
+    parts = name.split("-")
+    if len(parts) != 3 or not all(part.isdigit() for part in parts):
+        raise ValueError(f"garbled queue ticket {name!r}")
+    return int(parts[1])
 
 
 def alive(path):
@@ -56,30 +64,35 @@ def alive(path):
     return False
 
 
-def free_slots(root, places):
-    """Open files of every slot that is free now, each locked."""
-    found = []
+def survey(root, places):
+    """Open files of the slots free now, each locked, and the runs going of each owner."""
+    free, going = [], {}
     for index in range(places):
         handle = os.open(root / f"slot{index}", os.O_RDWR | os.O_CREAT, 0o644)
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            found.append(handle)
+            free.append(handle)
         except BlockingIOError:
+            text = os.pread(handle, 32, 0).decode(errors="replace").strip()
             os.close(handle)
-    return found
+            if text.isdigit():
+                going[int(text)] = going.get(int(text), 0) + 1
+    return free, going
 
 
 @contextmanager
-def held(started=None, poll=POLL_S):
-    """Hold one of size() slots for the body, once fewer live requests are queued ahead than slots are free."""
+def held(started=None, owner=None, poll=POLL_S):
+    """Hold one of size() slots for the body, once this request is among the first of the queue, as many as
+    slots are free."""
     places = size()
     root = folder()
     queue, new = root / "queue", root / "new"
     queue.mkdir(parents=True, exist_ok=True)
     new.mkdir(parents=True, exist_ok=True)
+    owner = os.getpid() if owner is None else owner
     with _lock:
         number = next(_numbers)
-    name = ticket_name(STARTED if started is None else started, os.getpid(), number)
+    name = ticket_name(STARTED if started is None else started, owner, number)
 
     # the ticket is locked before it enters the queue, so that no other run takes it for a dead one
     mine = os.open(new / name, os.O_RDWR | os.O_CREAT, 0o644)
@@ -88,10 +101,13 @@ def held(started=None, poll=POLL_S):
     slot = None
     try:
         while slot is None:
-            ahead = sum(alive(path) for path in sorted(queue.iterdir()) if path.name < name)
-            free = free_slots(root, places)
-            if len(free) > ahead:
+            free, going = survey(root, places)
+            waiting = [path.name for path in queue.iterdir() if path.name == name or alive(path)]
+            waiting.sort(key=lambda ticket: (going.get(ticket_owner(ticket), 0), ticket))
+            if waiting.index(name) < len(free):
                 slot = free.pop(0)
+                os.ftruncate(slot, 0)
+                os.pwrite(slot, f"{owner}\n".encode(), 0)
             for handle in free:
                 os.close(handle)
             if slot is None:

@@ -1,3 +1,4 @@
+import fcntl
 import os
 import threading
 import time
@@ -66,6 +67,52 @@ def test_the_earlier_bench_runs_first_in_both_orders(pool, monkeypatch):
     monkeypatch.setenv("OBELIQ_NGSPICE_RUNS", "1")
     assert order_of_starts([200.0, 100.0]) == [100.0, 200.0]
     assert order_of_starts([100.0, 200.0]) == [100.0, 200.0]
+
+
+def order_of_owners(requests):
+    """Two slots, both held by owner 1; requests of (owner, start) queue in turn, and one of owner 1's runs
+    ends. The order in which the requests got a slot."""
+    order = []
+    first, second = threading.Event(), threading.Event()
+
+    def holder(release):
+        with slots.held(started=0.0, owner=1, poll=0.01):
+            release.wait()
+
+    def job(owner, started):
+        with slots.held(started=started, owner=owner, poll=0.01):
+            order.append(owner)
+            second.set()
+
+    holders = [threading.Thread(target=holder, args=(event,)) for event in (first, second)]
+    for thread in holders:
+        thread.start()
+    time.sleep(0.1)
+    threads = []
+    for owner, started in requests:
+        threads.append(threading.Thread(target=job, args=(owner, started)))
+        threads[-1].start()
+        time.sleep(0.1)
+    first.set()
+    for thread in holders + threads:
+        thread.join()
+    return order
+
+
+def test_the_bench_with_fewer_runs_going_runs_first_in_both_orders(pool):
+    assert order_of_owners([(1, 1.0), (2, 2.0)]) == [2, 1]
+    assert order_of_owners([(2, 2.0), (1, 1.0)]) == [2, 1]
+
+
+def test_a_garbled_ticket_fails(pool):
+    (pool / "queue").mkdir()
+    stray = pool / "queue" / "stray"
+    stray.write_text("")
+    with open(stray) as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        with pytest.raises(ValueError):
+            with slots.held(poll=0.01):
+                pass
 
 
 def test_ticket_order_is_the_start_then_the_process_then_the_request():

@@ -87,6 +87,8 @@ Two commands set up and run everything on a fresh machine of this kind, from the
 
 `.ci/run` installs the Debian packages that it needs and calls `make test`. Other targets run benches outside sign-off: `make logic` (builds the bring-up library, runs the logic's self-checking testbench and the reset test, and prints `failures` and `reset_unknowns`), `make model CORNER=ss` (block benches, the logic closed around that corner's model, bandwidth, peaking, relock_ns and cold_start_ns with their margins, and jitter_ps), `make iq CORNER=ss` (the I/Q bench over 30 seeds, error_deg and the buffer edges), `make window`, `make timer`, `make ring-start`, `make noise-plot`, `make power` (power of each block of the locked whole deck at tt, about 25 minutes), `make crossings` (outside CI, about 86 minutes with JOBS=4), `make flow` (the control logic through the kit's OpenROAD flow into `build/flow`, timed at the slow and fast corners, printing setup_slack_ps, hold_slack_ps and violations and drawing `plots/logic_layout.png`, about 35 minutes), `make wireload JOBS=3` (every gating row's bench at every corner with 0.30 fF on each local net, about 70 minutes; `REFERENCE=build/signoff/obeliq/spec/values.csv` adds a sign-off run's figures beside them), `make lock-deck CORNER=ss` (the lock row's start on the whole transistor deck, which the settling run stands in for, about an hour; its runs at tt, ss and ff are in `doc/datasheet.rst`), `make lock-plot` (the loop bench at tt, redrawing the committed `plots/lock_tt.png`), `make dtc CORNER=ss` (the second DTC at the trim that the logic's rule picks, every code on nominal devices and five seeds of 32 codes, not yet joined into the chip, `doc/dtc.rst`), `make dtc-seeds CORNER=ss` (all 30 seeds over every code), `make near-margin CORNER=ss` (gm's settled offset against the near window over 30 mismatch seeds, `doc/logic.rst`), `make detector-gain CORNER=ss` (the detector's slope and K_VCO at every divide's lock point on the top level's blocks, and the loop gain at lock over the model's, about 15 minutes), `make bringup`, `make synth`, `make osc CORNER=ss`, `make tuning`, `make ring-op`, `make deadzone`, `make lpf-preset` and `make divider`.
 
+Every ngspice run of every bench, in sign-off or not, first takes one of as many slots as the machine has cores (`OBELIQ_NGSPICE_RUNS` sets another count), in the order in which the benches started and then in the order of their requests (`obeliq/slots.py`, slots under the system's temporary folder). Benches run together therefore share the cores, and the serial runs of the benches that started first are not held up behind the parallel runs of later ones.
+
 `doc/behavioural.rst` describes the behavioural SystemVerilog model of the whole IP for SoC simulation (the RTL around a real-valued model of the analog blocks, `model/sv/`), which `make svmodel` checks against the phase-domain model on cold-start and relock time.
 
 The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, g++, OpenROAD with the kit's OpenROAD flow scripts in `$FLOW_HOME`, Python 3.11 with numpy, scipy, python-control, matplotlib, pytest, cocotb and klayout, and `signoff`, the sign-off tool of this machine. `signoff run` compares the locked limits in `signoff/obeliq.limits.toml` with `../shared/lock` where it exists, runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
