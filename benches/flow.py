@@ -13,6 +13,18 @@ NICKNAME = "obeliq"
 # the detailed router takes most of the flow's time and runs on every thread it is given, and sign-off's
 # rerun of the whole flow with the planted constraint slip is the longest run after the other benches
 CORES = 8
+# beside sign-off's eight ngspice runs, eight router threads at equal priority took half the machine from the
+# serial runs of the loop and model benches, so the flow runs at a lower priority and its threads sleep, in
+# place of spinning, while they wait
+NICE = 10
+
+
+def flow_environment():
+    return dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
+
+
+def lowered():
+    os.nice(NICE)
 
 # one corner's Liberty at a time, as the flow's CORNERS list them for the cells it may use
 THRESHOLDS = ("RVT", "LVT")
@@ -111,7 +123,8 @@ def run_flow(work, cores):
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
                f"NUM_CORES={cores}"]
     with open(work / "make.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=flow_environment(),
+                                preexec_fn=lowered)
     if result.returncode != 0:
         raise FlowError(f"the flow failed ({result.returncode}), see {work / 'make.log'}")
 
@@ -123,7 +136,7 @@ def time_corner(folder, results, corner, cores):
     for path in names:
         if not path.is_file():
             raise FlowError(f"missing Liberty {path}")
-    environment = dict(os.environ, TIMING_LIBS=" ".join(str(path) for path in names),
+    environment = dict(flow_environment(), TIMING_LIBS=" ".join(str(path) for path in names),
                        TIMING_ODB=str(results / "6_final.odb"), TIMING_SPEF=str(results / "6_final.spef"),
                        TIMING_SDC=str(FLOW / "constraint.sdc"))
     for name in ("TIMING_ODB", "TIMING_SPEF"):

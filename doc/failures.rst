@@ -386,3 +386,14 @@ The flow's planted fault is listed first, so that its rerun of the whole flow st
 The loop bench at tt alone at dbdb36d, whose loop bench is that of 074cc59, took 35 minutes and 71 CPU-minutes: 21.6 minutes for the locked run, 20.5 for the settling run, 3.8 for each of the four search runs and 4.6 for the locked run's placement. The locked run and the settling run each follow the lock search, so the bench cannot end before about 34 minutes of one core, and at this rate its three corners take over 200 of CI's CPU-minutes.
 
 The clean-clone CI at 074cc59 with an empty HOME did not end within this record. Its 1205 unit tests passed, and the osc, iq and logic benches printed the figures of 775547e, but the osc runs took 6 to 8.5 minutes against 4 to 6 at 775547e, so the cores ran about 1.4 times slower, as at c34a68c. With the shorter pulse run the three model benches reached their lock-gain runs within minutes of one another, each with five sweeps and ten trials at once, beside the three loop benches, the iq bench and the flow, and the machine's load stood at 25 to 33 on 8 cores. The model bench at every corner then passed its 75-minute time-out, at tt in its sweeps, whose runs had reached 56 to 62 ns of 79 ns after 33 minutes, and the loop bench at every corner passed its 100-minute time-out, at tt with its locked run at 31 of 49 ns and its settling run at 94 of 170 ns. That run therefore ends SIGNOFF FAIL. The model bench at tt outside sign-off at 074cc59, beside the loop bench at tt, took 27 minutes and 98 CPU-minutes, against 31 minutes at 433f9f4. The model bench's time-out is now 100 minutes, as the loop bench's, which leaves the CI's own two-hour bound as the limit on a slow day. The load, not any one run, is what makes the sign-off slow: a bench runs up to ten ngspice processes of its own (the model bench's lock-gain trials) while sign-off runs eight benches at once. The next attempt caps the ngspice runs of all benches together at the machine's cores, so that a bench's own runs wait for a free core and not the other way round, and takes the detector sweep's edges near the stable crossing only.
+
+CI time, eleventh attempt
+-------------------------
+
+Every ngspice run now first takes one of as many slots as the machine has cores (``obeliq/slots.py``). In the CI at 074cc59 the benches ran up to 33 ngspice processes at once on 8 cores. A first version gave a free slot to the bench that had started first. In its clean-clone CI at 138e527 the three loop benches, which sign-off starts among the first, ended 43 to 50 minutes in, but the model benches, started seven minutes later, ran their block benches one run at a time behind every other bench, and 51 minutes in the model bench at ff was still in its band runs. That run was stopped there. A free slot now goes to the waiting run whose bench has the fewest runs going, then to the bench that started first, so that every bench's serial chain keeps moving and the parallel runs of a few benches fill the rest.
+
+The detector sweep of the model and gain benches stepped the sampling phase by 1/80 of a ring cycle over 18 measured reference edges, 79 ns of the top level at about 8 s of CPU a nanosecond. Over every divide at tt, ss and ff the stable crossing fell 0.49 to 0.78 rad after the first measured edge (model bench at tt at dbdb36d, ``make detector-gain`` at ss and ff). The sweep now steps by 1/40 of a cycle over nine measured edges (1.26 rad in 43 ns), which holds the crossing with two sampling phases or more within 0.4 rad on either side. On the waves of those runs every other phase alone gave slopes within -1.5% and +0.4% of the whole sweep's, and cubics over 0.2 to 0.3 rad of the crossing gave -1.4% to +0.3% of the 0.4 rad one, so the sparser sweep lies within the spread that the fit's own span gives. The model bench at tt at 138e527 gave slopes 0.2% to 1.3% lower than at dbdb36d, top bandwidth 8.25 to 13.65 MHz against 8.33 to 13.87 MHz and the same codes, in 20.6 minutes and 65 CPU-minutes against 27 and 98, and the gain bench gave 13.65 MHz against 13.86 MHz, its sweep taking 4.5 minutes of a core against about 10.
+
+The lock search's first round of three runs, 6 mV apart, bracketed the target at tt, ss and ff in the CI at 074cc59, and the round after it moved the lock voltage by 0.01 mV at most. A first round that brackets the target now ends the search. The loop bench at tt at 138e527 took 27.6 minutes and 60 CPU-minutes against 35 and 71, with lock_ns 64 ns, a correction ratio of 0.909 against 0.910 and an agreement of 3.62% against 3.54%.
+
+The flow takes eight threads in place of six.

@@ -96,3 +96,19 @@ def test_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(flow.FlowError):
         flow.main([])
+
+
+def test_the_flow_runs_lowered_with_sleeping_threads(tmp_path, monkeypatch):
+    calls = []
+
+    def run(command, **options):
+        calls.append((command, options))
+        return flow.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    flow.run_flow(tmp_path, 3)
+    command, options = calls[0]
+    assert "NUM_CORES=3" in command
+    assert options["env"]["OMP_WAIT_POLICY"] == "PASSIVE"
+    assert options["preexec_fn"] is flow.lowered
