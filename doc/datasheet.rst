@@ -16,7 +16,7 @@ Every figure in this manual names its source and its run. Nothing is drawn, so n
 - model with logic: the RTL in Icarus closed around that model.
 - estimate: the jitter estimate of ``doc/noise.rst``, built from ``.noise`` and the impulse sensitivity function.
 
-A run is named by its bench and commit. "CI at 775547e" is the whole ``signoff run signoff/obeliq.toml`` of ``.ci/run`` on a clean clone of commit 775547e with an empty HOME, the latest whole sign-off run (SIGNOFF OPEN: every gating row met except frac_bandwidth_high, which stands in the pending list, and all five planted faults caught). "CI at 2de2bb3" is the last such run that ended SIGNOFF PASS, before the model took the loop gain at lock measured on the top level, and "CI at 8fea179" a run of the same kind that was stopped before its fault phase. Figures outside the table of rows keep the name of the run that made them, and "release check at f3c62cd" is ``signoff run signoff/obeliq.toml --release`` on a clean clone of commit f3c62cd. "CI at c8d858d", "CI at b85baa1", "CI at 3b197a3" and "CI at 6824bc2" are earlier whole sign-off runs of the same kind, and between c8d858d and f3c62cd no circuit, RTL or flow file changed. Design values are marked as such, and a figure whose run was not recorded says so.
+A run is named by its bench and commit. "CI at 9fd5a58" is the whole ``signoff run signoff/obeliq.toml`` of ``.ci/run`` on a clean clone of commit 9fd5a58 with an empty HOME, the latest whole sign-off run (SIGNOFF OPEN: every gating row met except frac_bandwidth_high, which stands in the pending list, and all five planted faults caught). "CI at 775547e" is the run of the same kind on the same circuits before the detector sweep and the lock search were shortened, which gave the same figures for the osc, iq, logic, crossing and flow benches. "CI at 2de2bb3" is the last such run that ended SIGNOFF PASS, before the model took the loop gain at lock measured on the top level, and "CI at 8fea179" a run of the same kind that was stopped before its fault phase. Figures outside the table of rows keep the name of the run that made them, and "release check at f3c62cd" is ``signoff run signoff/obeliq.toml --release`` on a clean clone of commit f3c62cd. "CI at c8d858d", "CI at b85baa1", "CI at 3b197a3" and "CI at 6824bc2" are earlier whole sign-off runs of the same kind, and between c8d858d and f3c62cd no circuit, RTL or flow file changed. Design values are marked as such, and a figure whose run was not recorded says so.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -34,207 +34,207 @@ The limits are those of ``signoff/obeliq.limits.toml`` and the project's own row
    * - range_low
      - ≤ 3.0 GHz
      - 2.54 GHz (ff, 125 °C)
-     - transistors, osc bench, CI at 775547e
+     - transistors, osc bench, CI at 9fd5a58
      - met
    * - range_high
      - ≥ 5.0 GHz
      - 5.30 GHz (ss, 125 °C)
-     - transistors, osc bench, CI at 775547e
+     - transistors, osc bench, CI at 9fd5a58
      - met
    * - band_overlap
      - ≥ 30%
      - 41.8% (ff, 125 °C)
-     - transistors, osc bench, CI at 775547e
+     - transistors, osc bench, CI at 9fd5a58
      - met
    * - lock_tt
      - ≤ 160 ns
      - 64 ns from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
-     - transistors, settling run of the loop bench, CI at 775547e
+     - transistors, settling run of the loop bench, CI at 9fd5a58
      - met
    * - lock
      - ≤ 160 ns
      - 68 ns (ff, at the chord's code 1), tt 64 ns, ss 56 ns, from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error
-     - transistors, settling run of the loop bench, CI at 775547e
+     - transistors, settling run of the loop bench, CI at 9fd5a58
      - met
    * - spur
      - ≤ -33 dBc
-     - -71.5 dBc (ff), tt -77.1 dBc, ss -72.4 dBc
-     - transistors, locked run of the loop bench, CI at 775547e
+     - -71.9 dBc (ff), tt -78.5 dBc, ss -72.4 dBc
+     - transistors, locked run of the loop bench, CI at 9fd5a58
      - met
    * - power
      - ≤ 20 mW at tt
      - 2.28 mW
-     - transistors, locked run of the loop bench, CI at 775547e
+     - transistors, locked run of the loop bench, CI at 9fd5a58
      - met
    * - model_agreement
      - ≤ 20%
-     - 6.34% (ff, at the chord's code 1), tt 3.55%, ss 1.18%
-     - model with the gm charge characteristic against the settling run, at the chord's codes, CI at 775547e
+     - 7.16% (ff, at the chord's code 1), tt 3.62%, ss 1.45%
+     - model with the gm charge characteristic against the settling run, at the chord's codes, CI at 9fd5a58
      - met
    * - iq_error
      - ≤ 4°
      - 2.11° (ss), tt 2.04°, ff 2.10°
-     - transistors, iq bench, 30 seeds, CI at 775547e
+     - transistors, iq bench, 30 seeds, CI at 9fd5a58
      - met
    * - jitter
      - ≤ 4 ps rms
-     - 1.18 ps (ff), tt 1.04 ps, ss 1.08 ps
-     - estimate, model bench, CI at 775547e
+     - 1.19 ps (ff), tt 1.04 ps, ss 1.08 ps
+     - estimate, model bench, CI at 9fd5a58
      - met
    * - bandwidth
      - 5 to 15 MHz
-     - 5.59 to 12.38 MHz (ff), tt 8.12 to 13.87 MHz, ss 9.55 to 12.99 MHz
-     - model with the loop gain at lock from the top level, at the chord's codes, model bench, CI at 775547e
+     - 5.60 to 12.25 MHz (ff), tt 8.02 to 13.65 MHz, ss 9.40 to 12.99 MHz
+     - model with the loop gain at lock from the top level, at the chord's codes, model bench, CI at 9fd5a58
      - met
    * - peaking
      - ≤ 1.5 dB
-     - 0.56 dB (ff), tt 0.30 dB, ss 0.20 dB
-     - model, at the chord's codes, model bench, CI at 775547e
+     - 0.56 dB (ff), tt 0.30 dB, ss 0.21 dB
+     - model, at the chord's codes, model bench, CI at 9fd5a58
      - met
    * - relock
      - ≤ 1000 ns
      - 920 ns (ff), tt 632 ns, ss 648 ns
-     - model with logic, worst over first lags of 0.1 to 0.7 ns, model bench, CI at 775547e
+     - model with logic, worst over first lags of 0.1 to 0.7 ns, model bench, CI at 9fd5a58
      - met
    * - cold_start
      - ≤ 5000 ns
-     - 4124 ns (ss), tt 3264 ns, ff 3428 ns
-     - model with logic, model bench, CI at 775547e
+     - 4116 ns (ss), tt 3264 ns, ff 3428 ns
+     - model with logic, model bench, CI at 9fd5a58
      - met
    * - logic_bench
      - 0
      - 0 failures
-     - model with logic, cocotb in Icarus, CI at 775547e
+     - model with logic, cocotb in Icarus, CI at 9fd5a58
      - met
    * - logic_reset
      - 0
      - 0 unknown outputs
-     - RTL in Icarus (reset test), CI at 775547e
+     - RTL in Icarus (reset test), CI at 9fd5a58
      - met
    * - locked_count
      - 16
      - 16 at every corner
-     - transistors, locked run, CI at 775547e
+     - transistors, locked run, CI at 9fd5a58
      - met
    * - locked_correction
      - 0.5 to 2.0
-     - 0.84 (ff), tt 0.91, ss 0.95
-     - transistors, locked run against the block figures, CI at 775547e
+     - 0.83 (ff), tt 0.91, ss 0.94
+     - transistors, locked run against the block figures, CI at 9fd5a58
      - met
    * - cp_leakage
      - ≤ 10 nA
      - 5.88 nA (ss), tt 1.14 nA, ff 1.55 nA
-     - transistors, pump and filter switches in the model bench, CI at 074cc59
+     - transistors, pump and filter switches in the model bench, CI at 9fd5a58
      - met
    * - acquire_margin
      - ≥ 1.2
      - 1.359 at every corner
-     - transistors, pump bench in the model bench, CI at 074cc59
+     - transistors, pump bench in the model bench, CI at 9fd5a58
      - met
    * - gm_headroom
      - ≥ 0.8
      - 0.92 (ss), tt 0.98, ff 0.99
-     - transistors, gm bench, CI at 775547e
+     - transistors, gm bench, CI at 9fd5a58
      - met
    * - near_locked
      - 10 of 10
      - 10 at every corner
-     - transistors, locked run, CI at 775547e
+     - transistors, locked run, CI at 9fd5a58
      - met
    * - near_stable
      - 0
      - 0 edges at the stable crossing with near low, every corner
-     - transistors, crossing bench, CI at 775547e
+     - transistors, crossing bench, CI at 9fd5a58
      - met
    * - near_unstable
      - 0
      - 0 edges at the unstable crossing with near high, every corner
-     - transistors, crossing bench, CI at 775547e
+     - transistors, crossing bench, CI at 9fd5a58
      - met
    * - top_bandwidth_low, top_bandwidth_high
      - 5 to 15 MHz
-     - 5.68 to 12.38 MHz (ff), tt 8.33 to 13.87 MHz, ss 8.69 to 12.99 MHz
-     - linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks, at the chord's codes, model bench, CI at 775547e
+     - 5.70 to 12.25 MHz (ff), tt 8.25 to 13.65 MHz, ss 8.56 to 12.99 MHz
+     - linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks, at the chord's codes, model bench, CI at 9fd5a58
      - met
    * - top_peaking
      - ≤ 1.5 dB
-     - 0.55 dB (ff), tt 0.29 dB, ss 0.22 dB
-     - the same loop, model bench, CI at 775547e
+     - 0.55 dB (ff), tt 0.30 dB, ss 0.22 dB
+     - the same loop, model bench, CI at 9fd5a58
      - met
    * - bandwidth_16
      - 5 to 15 MHz
-     - 13.86 MHz (tt), ss 12.99 MHz, ff 12.38 MHz
-     - linear loop with the gain rule's code and the detector's slope and K_VCO at lock measured on the top level, at the chord's codes, gain bench, CI at 775547e
+     - 13.65 MHz (tt), ss 12.98 MHz, ff 12.25 MHz
+     - linear loop with the gain rule's code and the detector's slope and K_VCO at lock measured on the top level, at the chord's codes, gain bench, CI at 9fd5a58
      - met
    * - locked_margin
      - ≥ 1.15
      - 1.758 (ss), tt 1.859, ff 1.864
-     - transistors, pump bench in the model bench, CI at 074cc59
+     - transistors, pump bench in the model bench, CI at 9fd5a58
      - met
    * - blanked_charge
      - ≤ 0.01
      - 0.0009 (ff), tt 0.0007, ss 0.00003
-     - transistors, pump bench in the model bench, CI at 074cc59
+     - transistors, pump bench in the model bench, CI at 9fd5a58
      - met
    * - frac_spur
      - ≤ -50 dBc
      - -53.5 dBc (ss), tt -59.0 dBc, ff -61.9 dBc
-     - model with the second DTC's range and peak INL, model bench, CI at 775547e (-34.9 dBc at ss with the first DTC in the CI at 6e2cfc2)
+     - model with the second DTC's range and peak INL, model bench, CI at 9fd5a58 (-34.9 dBc at ss with the first DTC in the CI at 6e2cfc2)
      - met
    * - frac_handoff
      - < 500 cycles
      - 338 (ss), tt 308, ff 304
-     - model, model bench, CI at 775547e
+     - model, model bench, CI at 9fd5a58
      - met
    * - frac_pulses
      - 0
      - 0 at every corner
-     - model, model bench, CI at 775547e
+     - model, model bench, CI at 9fd5a58
      - met
    * - frac_bandwidth_low, frac_bandwidth_high
      - 5 to 15 MHz
-     - 6.93 to 16.73 MHz (tt), ss 10.31 to 13.91 MHz, ff 5.105 to 14.08 MHz
-     - model with the logic's codes, model bench, CI at 775547e
+     - 6.85 to 16.57 MHz (tt), ss 10.33 to 13.85 MHz, ff 5.115 to 14.01 MHz
+     - model with the logic's codes, model bench, CI at 9fd5a58
      - low met, high missed at tt (16.5 to 17.25 on band 3 with N = 16's code), pending
    * - frac_peaking
      - ≤ 1.5 dB
-     - 0.61 dB (ff), tt 0.34 dB, ss 0.19 dB
-     - model, model bench, CI at 775547e
+     - 0.60 dB (ff), tt 0.34 dB, ss 0.19 dB
+     - model, model bench, CI at 9fd5a58
      - met
    * - setup_slack
      - ≥ 0 ps
      - 21.6 ps (slow)
-     - flow bench, CI at 775547e
+     - flow bench, CI at 9fd5a58
      - met
    * - hold_slack
      - ≥ 0 ps
      - 22.4 ps (fast)
-     - flow bench, CI at 775547e
+     - flow bench, CI at 9fd5a58
      - met
    * - route_violations
      - 0
      - 0
-     - flow bench, CI at 775547e
+     - flow bench, CI at 9fd5a58
      - met
    * - pull_in (stretch)
      - ≤ 160 ns
-     - 2.5 µs at ss, 7.2 µs at tt, no lock within 20 µs at ff, from C1 and vctrl both 10 mV off and 90° of phase error
-     - model, model bench, CI at 775547e
+     - 2.5 µs at ss, 7.4 µs at tt, no lock within 20 µs at ff, from C1 and vctrl both 10 mV off and 90° of phase error
+     - model, model bench, CI at 9fd5a58
      - missed
    * - relock_stretch
      - ≤ 500 ns
      - 920 ns (ff)
-     - model with logic, model bench, CI at 775547e
+     - model with logic, model bench, CI at 9fd5a58
      - missed
    * - jitter_stretch
      - ≤ 3 ps
-     - 1.18 ps (ff)
-     - estimate, model bench, CI at 775547e
+     - 1.19 ps (ff)
+     - estimate, model bench, CI at 9fd5a58
      - met
    * - jitter_goal (stretch)
      - ≤ 1.0 ps
-     - 1.18 ps (ff)
-     - estimate, model bench, CI at 775547e
+     - 1.19 ps (ff)
+     - estimate, model bench, CI at 9fd5a58
      - missed
 
 Beyond the rows, the project's goals of 1.0 ps of jitter at the worst corner, 1.5° of I/Q error, 500 ns of relock and 2 µs of cold start are not reached. ``signoff/pending`` lists every row and part that is not met or not built: the time of CI, the near window's centring, the fractional mode and frac_bandwidth_high.
@@ -708,7 +708,7 @@ The ring's common mode is 0.50 to 0.57 V at 4 GHz over the corners (release chec
 Gain calibration
 ~~~~~~~~~~~~~~~~
 
-The loop gain at lock is k_d·gm·Tp·R1·K_VCO, with k_d the detector's slope at the stable crossing and K_VCO the ring's gain at the lock point. The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer. The code makes (g + 1)·KCOUNT·TP_COUNT nearest GAIN_TARGET for each divide. The FLL's pump code is set the same way, with (s + 1)·KCOUNT nearest PUMP_TARGET. The model bench takes the code that the RTL chose in its closure. The model and the transistor loop run count K_VCO on the chord of the band table between its tuning points. Between the preset levels the ring's own count is higher, because the tuning curve bends, so a chip can take the code below the one given here where the chord's count lies near a code boundary, as at N = 16 at ff and at tt. The codes, bandwidths and lock figures that this datasheet gives are those at the chord's codes.
+The loop gain at lock is k_d·gm·Tp·R1·K_VCO, with k_d the detector's slope at the stable crossing and K_VCO the ring's gain at the lock point. The model and gain benches measure both on the top level's blocks with vctrl held: k_d as the tangent at the stable crossing of a cubic through the sampling phases within 0.4 rad of it, from nine reference edges that step the sampling phase by 1/40 of a ring cycle across the crossing (1/80 over 18 edges before 138e527, which gave slopes up to 1.3% higher), and K_VCO from two runs 5 mV either side of the lock point. The control logic chooses the gm trim from its own counts: K_VCO of each divide's band, counted on both dclk edges between the preset levels vmid ± 0.1 V, and Tp, counted with the pulse-width timer. The code makes (g + 1)·KCOUNT·TP_COUNT nearest GAIN_TARGET for each divide. The FLL's pump code is set the same way, with (s + 1)·KCOUNT nearest PUMP_TARGET. The model bench takes the code that the RTL chose in its closure. The model and the transistor loop run count K_VCO on the chord of the band table between its tuning points. Between the preset levels the ring's own count is higher, because the tuning curve bends, so a chip can take the code below the one given here where the chord's count lies near a code boundary, as at N = 16 at ff and at tt. The codes, bandwidths and lock figures that this datasheet gives are those at the chord's codes.
 
 Bandwidth and peaking
 ~~~~~~~~~~~~~~~~~~~~~
@@ -722,19 +722,19 @@ Bandwidth and peaking
      - ff
      - Source, run
    * - bandwidth over N = 12 to 20, at the chord's codes
-     - 8.12 to 13.87 MHz
-     - 9.55 to 12.99 MHz
-     - 5.59 to 12.38 MHz
-     - model with the loop gain at lock from the top level, model bench, CI at 775547e
+     - 8.02 to 13.65 MHz
+     - 9.40 to 12.99 MHz
+     - 5.60 to 12.25 MHz
+     - model with the loop gain at lock from the top level, model bench, CI at 9fd5a58
    * - peaking, worst N, at the chord's codes
      - 0.30 dB
-     - 0.20 dB
+     - 0.21 dB
      - 0.56 dB
      - the same runs
    * - loop gain at lock over the model's, N = 12 to 20
-     - 1.17 to 1.43
-     - 1.15 to 1.34
-     - 1.05 to 1.33
+     - 1.169 to 1.416
+     - 1.138 to 1.339
+     - 1.048 to 1.335
      - transistors, detector runs of the model bench, the same runs
    * - gm trim code, N = 12 to 20, from the chord's counts
      - 1, 1, 2, 1, 1

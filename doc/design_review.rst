@@ -173,7 +173,7 @@ Status is one of: met (the test runs in CI and passes), run (the bench exists an
      - Counting K_VCO of every band that a fractional divide can choose takes cold start at ss to about 5.8 µs.
      - serious
      - The gain counts of the bands between the integer divides' bands are interpolated.
-     - Model cold start at ss in the fractional mode; bandwidth and peaking at fractional divides. Status: open. The logic counts no band beyond the integer divides' and takes the codes of an even divide at a fractional one, with a search from vmid; the model follows it and prints bandwidth and peaking at the fractional divides (own rows frac_bandwidth_low, frac_bandwidth_high and frac_peaking). KCOUNT is not interpolated, so with the loop gain at lock measured on the top level frac_bandwidth_high misses at tt (16.8 MHz from 16.5 to 17.25 on band 3 with N = 16's code) and is pending, and the fractional cold start with the logic is not run.
+     - Model cold start at ss in the fractional mode; bandwidth and peaking at fractional divides. Status: open. The logic counts no band beyond the integer divides' and takes the codes of an even divide at a fractional one, with a search from vmid; the model follows it and prints bandwidth and peaking at the fractional divides (own rows frac_bandwidth_low, frac_bandwidth_high and frac_peaking). KCOUNT is not interpolated, so with the loop gain at lock measured on the top level frac_bandwidth_high misses at tt (16.6 MHz from 16.5 to 17.25 on band 3 with N = 16's code) and is pending, and the fractional cold start with the logic is not run.
    * - R28
      - Bandwidth rows took the ring's amplitude and chord K_VCO, under the loop gain at lock by 1.2 to 1.4.
      - serious

@@ -390,10 +390,12 @@ The clean-clone CI at 074cc59 with an empty HOME did not end within this record.
 CI time, eleventh attempt
 -------------------------
 
-Every ngspice run now first takes one of as many slots as the machine has cores (``obeliq/slots.py``). In the CI at 074cc59 the benches ran up to 33 ngspice processes at once on 8 cores. A first version gave a free slot to the bench that had started first. In its clean-clone CI at 138e527 the three loop benches, which sign-off starts among the first, ended 43 to 50 minutes in, but the model benches, started seven minutes later, ran their block benches one run at a time behind every other bench, and 51 minutes in the model bench at ff was still in its band runs. That run was stopped there. A free slot now goes to the waiting run whose bench has the fewest runs going, then to the bench that started first, so that every bench's serial chain keeps moving and the parallel runs of a few benches fill the rest.
+Every ngspice run now first takes one of as many slots as the machine has cores (``obeliq/slots.py``). In the CI at 074cc59 the benches ran up to 33 ngspice processes at once on 8 cores. A first version gave a free slot to the bench that had started first. In its clean-clone CI at 138e527 the three loop benches, which sign-off starts among the first, ended 43 to 50 minutes in, but the model benches, started seven minutes later, ran their block benches one run at a time behind every other bench, and 51 minutes in the model bench at ff was still in its band runs. That run was stopped there. A free slot now goes to the waiting run whose bench has the fewest runs going, then to the bench that started first. In the clean-clone CI at ed26360 every bench then moved, but the flow's detailed router ran eight threads at the same priority as the eight ngspice runs and took 3.6 to 3.7 cores, 60 CPU-minutes in 16 minutes against 58 for the whole router at six threads on a quieter machine, while each ngspice run got 0.5 to 0.65 of a core. 51 minutes in, the loop benches were still in their locked and settling runs and the model benches had not reached their lock-gain sweeps, and /proc/stat showed the 8 cores busy with no idle time. That run was stopped there. The flow now runs at nice 10, with ``OMP_WAIT_POLICY=PASSIVE`` so that its threads sleep rather than spin while they wait, and takes the cores that the ngspice runs leave.
 
 The detector sweep of the model and gain benches stepped the sampling phase by 1/80 of a ring cycle over 18 measured reference edges, 79 ns of the top level at about 8 s of CPU a nanosecond. Over every divide at tt, ss and ff the stable crossing fell 0.49 to 0.78 rad after the first measured edge (model bench at tt at dbdb36d, ``make detector-gain`` at ss and ff). The sweep now steps by 1/40 of a cycle over nine measured edges (1.26 rad in 43 ns), which holds the crossing with two sampling phases or more within 0.4 rad on either side. On the waves of those runs every other phase alone gave slopes within -1.5% and +0.4% of the whole sweep's, and cubics over 0.2 to 0.3 rad of the crossing gave -1.4% to +0.3% of the 0.4 rad one, so the sparser sweep lies within the spread that the fit's own span gives. The model bench at tt at 138e527 gave slopes 0.2% to 1.3% lower than at dbdb36d, top bandwidth 8.25 to 13.65 MHz against 8.33 to 13.87 MHz and the same codes, in 20.6 minutes and 65 CPU-minutes against 27 and 98, and the gain bench gave 13.65 MHz against 13.86 MHz, its sweep taking 4.5 minutes of a core against about 10.
 
 The lock search's first round of three runs, 6 mV apart, bracketed the target at tt, ss and ff in the CI at 074cc59, and the round after it moved the lock voltage by 0.01 mV at most. A first round that brackets the target now ends the search. The loop bench at tt at 138e527 took 27.6 minutes and 60 CPU-minutes against 35 and 71, with lock_ns 64 ns, a correction ratio of 0.909 against 0.910 and an agreement of 3.62% against 3.54%.
 
 The flow takes eight threads in place of six.
+
+The clean-clone CI at 9fd5a58 with an empty HOME took 108 minutes for the whole ``.ci/run`` and ended SIGNOFF OPEN: 1219 unit tests passed, 38 of 39 rows were met with frac_bandwidth_high in the pending list, and all five planted faults were caught. The sign-off took 6359 s (spec 5048 s, faults 1310 s) and 772 CPU-minutes by its ``times``. Every ngspice run then ran at 0.9 to 1.0 of a core, the loop benches ended 45 to 62 minutes into the spec phase and the model benches 67 to 76 minutes in, and the flow, at nice 10, reached its detailed router 72 minutes in, routed in 10 minutes and ended the spec phase 84 minutes in. Over the run's first 92 minutes /proc/stat counted 687 busy CPU-minutes on the 8 cores (81 of them at the flow's lower priority) and 53 idle, so the run was bound by the CPU time of its benches and the order of their runs can gain little more. That count is over the 589 CPU-minutes of the whole CI at 775547e, whose pump run and detector sweeps were longer, and the cause of the difference was not found. The rows of the osc, iq, logic, crossing and flow benches gave the figures of 775547e. The next attempt must cut CPU time itself: the whole transistor deck costs 64 ms a time point at its 2.5 ps limit, so the locked run and the search and placement runs take about 35 CPU-minutes a corner, and the flow's detailed router about 60 CPU-minutes a run.

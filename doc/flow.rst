@@ -103,7 +103,7 @@ Inputs are driven by BUFx2 and outputs carry 4 fF. Every port budget counts from
 Flow bench
 ----------
 
-``python3 benches/flow.py FOLDER`` (or ``make flow``, into ``build/flow``) runs the whole flow with six threads (three before 8ff883a) into ``FOLDER/orfs``. It then reads ``6_final.odb`` and ``6_final.spef`` in one OpenROAD session for each corner, with that corner's Liberty alone, and sources ``flow/timing.tcl``. That script reads the flow's SDC for the ports, budgets and exceptions, and then sets the required clock rates, the 5% derate and the bounds of the table above in place of the flow's own. A slip in the flow's constraints therefore shows as negative slack. The bench prints:
+``python3 benches/flow.py FOLDER`` (or ``make flow``, into ``build/flow``) runs the whole flow with eight threads (six from 8ff883a, three before) into ``FOLDER/orfs``, at nice 10 and with ``OMP_WAIT_POLICY=PASSIVE``, so that beside sign-off's ngspice runs the router takes only the cores that they leave and its waiting threads sleep. It then reads ``6_final.odb`` and ``6_final.spef`` in one OpenROAD session for each corner, with that corner's Liberty alone, and sources ``flow/timing.tcl``. That script reads the flow's SDC for the ports, budgets and exceptions, and then sets the required clock rates, the 5% derate and the bounds of the table above in place of the flow's own. A slip in the flow's constraints therefore shows as negative slack. The bench prints:
 
 .. list-table::
    :header-rows: 1

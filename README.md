@@ -18,51 +18,51 @@ The parts in brackets belong to the fractional mode and are not yet joined into 
 
 ## Results
 
-The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "At the chord's codes" means with the gm trim code that the logic's rule gives from K_VCO counted on the chord of the band table between its tuning points, as the model and the transistor loop run count it. The ring's own count between the preset levels is higher, because the tuning curve bends, so a chip can take the code below at N = 16 at ff and at tt (`doc/datasheet.rst`, Gain calibration). "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores. The figures are those of the run at 775547e: its unit tests passed, every gating row met its limit except frac_bandwidth_high, which stands in the pending list, every planted fault was caught, and it ended SIGNOFF OPEN. The two runs after it, at c34a68c and 433f9f4, ended SIGNOFF FAIL, because on slower cores the model bench at tt passed its 75-minute time-out and its rows had no figure (`doc/failures.rst`, Model bench time-out). The circuits of this tree are those of 775547e. Its pump bench's pulse and idle runs and its window run step faster (`doc/failures.rst`, CI time, tenth attempt), so the four rows of the pump bench come from the CI at 074cc59, where on slow cores under a load of about 30 the model bench passed its 75-minute time-out and the loop bench its 100-minute one at every corner, so that run has no figure for their other rows and ends SIGNOFF FAIL. The pump rows printed at every corner before the time-out.
+The figures come from the runs named in the table, on the schematic with 0.15 fF of estimated wire load on each local net. Nothing is drawn, so no figure comes from an extracted layout. "Transistors" means an ngspice run of the transistor blocks, "model" the per-cycle phase-domain model with gains from block benches at the same corner, "model with logic" the RTL in Icarus closed around that model, and "estimate" the jitter estimate of `doc/noise.rst`. The worst corner is named. "At the chord's codes" means with the gm trim code that the logic's rule gives from K_VCO counted on the chord of the band table between its tuning points, as the model and the transistor loop run count it. The ring's own count between the preset levels is higher, because the tuning curve bends, so a chip can take the code below at N = 16 at ff and at tt (`doc/datasheet.rst`, Gain calibration). "CI" is the whole `signoff run signoff/obeliq.toml` of `.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores. The figures are those of the run at 9fd5a58: its unit tests passed, every gating row met its limit except frac_bandwidth_high, which stands in the pending list, every planted fault was caught, and it ended SIGNOFF OPEN. Its circuits are those of 775547e, whose CI gave the same figures for every row of the osc, iq, logic, crossing and flow benches. Its detector sweep is sparser and its lock search shorter (`doc/failures.rst`, CI time, eleventh attempt), which moved the bandwidth rows by up to 1.6% and the loop bench's spur, agreement and correction figures a little.
 
 | row | limit | figure | source and run | state |
 |---|---|---|---|---|
-| range_low | ≤ 3.0 GHz | 2.54 GHz (ff, 125 °C) | transistors, osc bench, CI at 775547e | met |
-| range_high | ≥ 5.0 GHz | 5.30 GHz (ss, 125 °C) | transistors, osc bench, CI at 775547e | met |
-| band_overlap | ≥ 30% | 41.8% (ff, 125 °C) | transistors, osc bench, CI at 775547e | met |
-| lock_tt | ≤ 160 ns | 64 ns from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error | transistors (settling run), loop bench, CI at 775547e | met |
-| lock | ≤ 160 ns | 68 ns (ff, at the chord's code 1); tt 64, ss 56; from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error | transistors (settling run), loop bench, CI at 775547e | met |
-| spur | ≤ -33 dBc | -71.5 dBc (ff); tt -77.1, ss -72.4 | transistors, locked run, CI at 775547e | met |
-| power | ≤ 20 mW at tt | 2.28 mW | transistors, locked run, CI at 775547e | met |
-| model_agreement | ≤ 20% | 6.34% (ff, at the chord's code 1); tt 3.55%, ss 1.18% | model with the gm charge characteristic against the settling run, at the chord's codes, CI at 775547e | met |
-| iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI at 775547e | met |
-| jitter | ≤ 4 ps rms | 1.18 ps (ff); tt 1.04, ss 1.08 | estimate, model bench, CI at 775547e | met |
-| bandwidth | 5 to 15 MHz | 5.59 to 12.38 MHz (ff); tt 8.12 to 13.87, ss 9.55 to 12.99 | model with the loop gain at lock from the top level, at the chord's codes, model bench, CI at 775547e | met |
-| peaking | ≤ 1.5 dB | 0.56 dB (ff); tt 0.30, ss 0.20 | model, at the chord's codes, model bench, CI at 775547e | met |
-| relock | ≤ 1000 ns | 920 ns (ff); tt 632, ss 648 | model with logic, worst over first lags of 0.1 to 0.7 ns, model bench, CI at 775547e | met |
-| cold_start | ≤ 5000 ns | 4124 ns (ss); tt 3264, ff 3428 | model with logic, model bench, CI at 775547e | met |
-| logic_bench | 0 | 0 failures, 0 listed misses | logic, cocotb in Icarus, CI at 775547e | met |
-| logic_reset | 0 | 0 unknown outputs | logic, Icarus, CI at 775547e | met |
-| locked_count (own row) | 16 | 16 at every corner | transistors, locked run, CI at 775547e | met |
-| locked_correction (own row) | 0.5 to 2.0 | 0.84 (ff); tt 0.91, ss 0.95 | transistors, locked run against the block figures, CI at 775547e | met |
-| near_locked (own row) | 10 of 10 | 10 at every corner | transistors, locked run, CI at 775547e | met |
-| near_stable (own row) | 0 | 0 missed of the edges at the stable crossing at every corner | transistors, crossing bench, CI at 775547e | met |
-| near_unstable (own row) | 0 | 0 at the unstable crossing at every corner | transistors, crossing bench, CI at 775547e | met |
-| top_bandwidth_low, top_bandwidth_high (own rows) | 5 to 15 MHz | 5.68 to 12.38 MHz (ff); tt 8.33 to 13.87, ss 8.69 to 12.99 | linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks, at the chord's codes, model bench, CI at 775547e | met |
-| top_peaking (own row) | ≤ 1.5 dB | 0.55 dB (ff); tt 0.29, ss 0.22 | the same loop, model bench, CI at 775547e | met |
-| bandwidth_16 (own row) | 5 to 15 MHz | 13.86 MHz (tt); ss 12.99, ff 12.38 | linear loop with the gain rule's code and the detector's slope and K_VCO at lock on the top level, at the chord's codes, gain bench, CI at 775547e | met |
-| cp_leakage (own row) | ≤ 10 nA | 5.88 nA (ss); tt 1.14, ff 1.55 | transistors, pump and filter switches in the model bench, CI at 074cc59 | met |
-| acquire_margin (own row) | ≥ 1.2 | 1.359 at every corner | transistors, pump bench in the model bench, CI at 074cc59 | met |
-| gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI at 775547e | met |
-| locked_margin (own row) | ≥ 1.15 | 1.758 (ss); tt 1.859, ff 1.864 | transistors, pump bench in the model bench, over the plan's 431 ps lock skew, CI at 074cc59 | met |
-| blanked_charge (own row) | ≤ 0.01 | 0.0009 (ff); tt 0.0007, ss 0.00003 | transistors, pump bench, a blanked cycle one ring period late against the same cycle enabled, CI at 074cc59 | met |
-| frac_spur (own row) | ≤ -50 dBc | -53.5 dBc (ss); tt -59.0, ff -61.9 | model, second DTC's range and peak INL, G exact, CI at 775547e | met |
-| frac_handoff (own row) | < 500 cycles | 338 (ss); tt 308, ff 304 | model, FLL per cycle at N = 13 to 19 and four fractions, CI at 775547e | met |
-| frac_pulses (own row) | 0 | 0 at every corner | model, 100 µs of lock in each of those cases, CI at 775547e | met |
-| frac_bandwidth_low, frac_bandwidth_high (own rows) | 5 to 15 MHz | 6.93 to 16.73 MHz (tt); ss 10.31 to 13.91, ff 5.105 to 14.08 | model, logic's codes at the fractional divides, model bench, CI at 775547e | low met; high missed at tt (16.5 to 17.25 on band 3 with N = 16's code), pending |
-| frac_peaking (own row) | ≤ 1.5 dB | 0.61 dB (ff); tt 0.34, ss 0.19 | model, model bench, CI at 775547e | met |
-| setup_slack | ≥ 0 ps | 21.6 ps (slow) | flow bench (kit's OpenROAD flow, OpenSTA on the routed block at the required rates), CI at 775547e | met |
-| hold_slack | ≥ 0 ps | 22.4 ps (fast) | flow bench, CI at 775547e | met |
-| route_violations | 0 | 0 DRC, 0 antenna | flow bench, CI at 775547e | met |
-| pull_in (stretch) | ≤ 160 ns | 2.5 µs at ss, 7.2 µs at tt, not locked within 20 µs at ff; from C1 and vctrl both 10 mV off and 90° of phase error | model, model bench, CI at 775547e | missed, gates nothing |
-| relock_stretch | ≤ 500 ns | 920 ns (ff) | model with logic, model bench, CI at 775547e | missed, gates nothing |
-| jitter_stretch | ≤ 3 ps | 1.18 ps (ff) | estimate, model bench, CI at 775547e | met, gates nothing |
-| jitter_goal (own stretch) | ≤ 1.0 ps | 1.18 ps (ff) | estimate, CI at 775547e | missed, gates nothing |
+| range_low | ≤ 3.0 GHz | 2.54 GHz (ff, 125 °C) | transistors, osc bench, CI at 9fd5a58 | met |
+| range_high | ≥ 5.0 GHz | 5.30 GHz (ss, 125 °C) | transistors, osc bench, CI at 9fd5a58 | met |
+| band_overlap | ≥ 30% | 41.8% (ff, 125 °C) | transistors, osc bench, CI at 9fd5a58 | met |
+| lock_tt | ≤ 160 ns | 64 ns from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error | transistors (settling run), loop bench, CI at 9fd5a58 | met |
+| lock | ≤ 160 ns | 68 ns (ff, at the chord's code 1); tt 64, ss 56; from C1 at its locked voltage, vctrl alone 10 mV off it and 90° of phase error | transistors (settling run), loop bench, CI at 9fd5a58 | met |
+| spur | ≤ -33 dBc | -71.9 dBc (ff); tt -78.5, ss -72.4 | transistors, locked run, CI at 9fd5a58 | met |
+| power | ≤ 20 mW at tt | 2.28 mW | transistors, locked run, CI at 9fd5a58 | met |
+| model_agreement | ≤ 20% | 7.16% (ff, at the chord's code 1); tt 3.62%, ss 1.45% | model with the gm charge characteristic against the settling run, at the chord's codes, CI at 9fd5a58 | met |
+| iq_error | ≤ 4° | 2.11° (ss); tt 2.04°, ff 2.10° | transistors, iq bench, 30 seeds, CI at 9fd5a58 | met |
+| jitter | ≤ 4 ps rms | 1.19 ps (ff); tt 1.04, ss 1.08 | estimate, model bench, CI at 9fd5a58 | met |
+| bandwidth | 5 to 15 MHz | 5.60 to 12.25 MHz (ff); tt 8.02 to 13.65, ss 9.40 to 12.99 | model with the loop gain at lock from the top level, at the chord's codes, model bench, CI at 9fd5a58 | met |
+| peaking | ≤ 1.5 dB | 0.56 dB (ff); tt 0.30, ss 0.21 | model, at the chord's codes, model bench, CI at 9fd5a58 | met |
+| relock | ≤ 1000 ns | 920 ns (ff); tt 632, ss 648 | model with logic, worst over first lags of 0.1 to 0.7 ns, model bench, CI at 9fd5a58 | met |
+| cold_start | ≤ 5000 ns | 4116 ns (ss); tt 3264, ff 3428 | model with logic, model bench, CI at 9fd5a58 | met |
+| logic_bench | 0 | 0 failures, 0 listed misses | logic, cocotb in Icarus, CI at 9fd5a58 | met |
+| logic_reset | 0 | 0 unknown outputs | logic, Icarus, CI at 9fd5a58 | met |
+| locked_count (own row) | 16 | 16 at every corner | transistors, locked run, CI at 9fd5a58 | met |
+| locked_correction (own row) | 0.5 to 2.0 | 0.83 (ff); tt 0.91, ss 0.94 | transistors, locked run against the block figures, CI at 9fd5a58 | met |
+| near_locked (own row) | 10 of 10 | 10 at every corner | transistors, locked run, CI at 9fd5a58 | met |
+| near_stable (own row) | 0 | 0 missed of the edges at the stable crossing at every corner | transistors, crossing bench, CI at 9fd5a58 | met |
+| near_unstable (own row) | 0 | 0 at the unstable crossing at every corner | transistors, crossing bench, CI at 9fd5a58 | met |
+| top_bandwidth_low, top_bandwidth_high (own rows) | 5 to 15 MHz | 5.70 to 12.25 MHz (ff); tt 8.25 to 13.65, ss 8.56 to 12.99 | linear loop with the detector's slope and K_VCO at each divide's lock point on the top level's blocks, at the chord's codes, model bench, CI at 9fd5a58 | met |
+| top_peaking (own row) | ≤ 1.5 dB | 0.55 dB (ff); tt 0.30, ss 0.22 | the same loop, model bench, CI at 9fd5a58 | met |
+| bandwidth_16 (own row) | 5 to 15 MHz | 13.65 MHz (tt); ss 12.98, ff 12.25 | linear loop with the gain rule's code and the detector's slope and K_VCO at lock on the top level, at the chord's codes, gain bench, CI at 9fd5a58 | met |
+| cp_leakage (own row) | ≤ 10 nA | 5.88 nA (ss); tt 1.14, ff 1.55 | transistors, pump and filter switches in the model bench, CI at 9fd5a58 | met |
+| acquire_margin (own row) | ≥ 1.2 | 1.359 at every corner | transistors, pump bench in the model bench, CI at 9fd5a58 | met |
+| gm_headroom (own row) | ≥ 0.8 | 0.92 (ss); tt 0.98, ff 0.99 | transistors, gm bench, CI at 9fd5a58 | met |
+| locked_margin (own row) | ≥ 1.15 | 1.758 (ss); tt 1.859, ff 1.864 | transistors, pump bench in the model bench, over the plan's 431 ps lock skew, CI at 9fd5a58 | met |
+| blanked_charge (own row) | ≤ 0.01 | 0.0009 (ff); tt 0.0007, ss 0.00003 | transistors, pump bench, a blanked cycle one ring period late against the same cycle enabled, CI at 9fd5a58 | met |
+| frac_spur (own row) | ≤ -50 dBc | -53.5 dBc (ss); tt -59.0, ff -61.9 | model, second DTC's range and peak INL, G exact, CI at 9fd5a58 | met |
+| frac_handoff (own row) | < 500 cycles | 338 (ss); tt 308, ff 304 | model, FLL per cycle at N = 13 to 19 and four fractions, CI at 9fd5a58 | met |
+| frac_pulses (own row) | 0 | 0 at every corner | model, 100 µs of lock in each of those cases, CI at 9fd5a58 | met |
+| frac_bandwidth_low, frac_bandwidth_high (own rows) | 5 to 15 MHz | 6.85 to 16.57 MHz (tt); ss 10.33 to 13.85, ff 5.115 to 14.01 | model, logic's codes at the fractional divides, model bench, CI at 9fd5a58 | low met; high missed at tt (16.5 to 17.25 on band 3 with N = 16's code), pending |
+| frac_peaking (own row) | ≤ 1.5 dB | 0.60 dB (ff); tt 0.34, ss 0.19 | model, model bench, CI at 9fd5a58 | met |
+| setup_slack | ≥ 0 ps | 21.6 ps (slow) | flow bench (kit's OpenROAD flow, OpenSTA on the routed block at the required rates), CI at 9fd5a58 | met |
+| hold_slack | ≥ 0 ps | 22.4 ps (fast) | flow bench, CI at 9fd5a58 | met |
+| route_violations | 0 | 0 DRC, 0 antenna | flow bench, CI at 9fd5a58 | met |
+| pull_in (stretch) | ≤ 160 ns | 2.5 µs at ss, 7.4 µs at tt, not locked within 20 µs at ff; from C1 and vctrl both 10 mV off and 90° of phase error | model, model bench, CI at 9fd5a58 | missed, gates nothing |
+| relock_stretch | ≤ 500 ns | 920 ns (ff) | model with logic, model bench, CI at 9fd5a58 | missed, gates nothing |
+| jitter_stretch | ≤ 3 ps | 1.19 ps (ff) | estimate, model bench, CI at 9fd5a58 | met, gates nothing |
+| jitter_goal (own stretch) | ≤ 1.0 ps | 1.19 ps (ff) | estimate, CI at 9fd5a58 | missed, gates nothing |
 
 The ring core is sixteen times the first cut, with a long input pair, for phase noise (`doc/datasheet.rst`). The lock rows run with the charge pump armed in its locked zone and the counter released so that the divided edge lands inside the zone, and the loop bench prints the pump's charge and the count of qualified pulses over the locked part (at most 1.4 aC at ss and no qualified pulse at any corner). The model compared with the transistors takes the detector's gm charge characteristic measured on the whole deck's ring, which carries gm's compression. The FLL's pump is scaled by a code that the logic sets from its own counts, a divide change presets the filter to a level predicted from the cold-start counts and holds C1 there through the pull-in, and the logic proves gm with a pump kick before its first lock flag, repeated up to three times while the phase stays inside the near window (`doc/logic.rst`). The window comparator, the preset levels and the pulse-width timer are transistors in the whole deck, and the model bench takes their figures at each corner.
 
@@ -70,11 +70,11 @@ The transistor ring leads I by Q, so at the falling crossing of the I difference
 
 `plots/lock_tt.png` shows the tt settling run and the model of the loop bench in CI at 3b197a3 (the CI at 6e2cfc2 gave the same lock time), `plots/tuning_tt.png` the tuning curves of `make tuning` at bf5656c, and `plots/phase_noise_tt.png` the jitter estimate at tt by source (`make noise-plot` at 8ddf5cf). `doc/crossings.rst` holds the crossings of the operating range. `doc/flow.rst` gives the logic's layout and `plots/logic_layout.png` the routed block of 8119d99, before the fractional path, and `doc/wireload.rst` every row at both wire loads (with the estimate of the jitter before the held decks were mended). `doc/power.rst` gives the power of each block at tt. `doc/dtc.rst` has the plan of the fractional mode and the second DTC, outside the chip and the sign-off, and the datasheet the fractional mode's model figures.
 
-The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (1.18 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (920 ns at ff) and cold start within 2 µs (4124 ns at ss).
+The model agreement is within the 10% goal at every corner. Goals beyond the rows that are not reached: jitter of 1.0 ps at the worst corner (1.19 ps at ff), I/Q within 1.5° (2.11° at ss), relock within 500 ns (920 ns at ff) and cold start within 2 µs (4116 ns at ss).
 
-The whole `.ci/run` at 775547e took 87 minutes on a clean clone with an empty HOME, the sign-off run 5143 s of it (spec 3753 s, faults 1389 s) and 589 CPU-minutes, over the 60 minutes and 440 CPU-minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). Under that run's load the loop bench took 47 to 52 minutes a corner, bound by the whole transistor deck, and the model bench 52 to 57, which now measures the loop gain at lock on the top level at every divide (about 5 minutes a divide, longer at ff, where the runs need 2 ps steps or finer). The clean-clone CI at c34a68c, with the same benches, took a sign-off wall time of 7740 s (spec 5598 s, faults 2140 s) and 823 CPU-minutes, with the loop bench at 70 to 75 minutes a corner. The clean-clone CI at 074cc59, with the faster pump bench, ran on cores as slow as at c34a68c, and its model bench passed the 75-minute time-out, now 100 minutes, in its lock-gain sweeps and its loop bench the 100-minute one in its locked and settling runs, at every corner.
+The whole `.ci/run` at 9fd5a58 took 108 minutes on a clean clone with an empty HOME, the sign-off run 6359 s of it (spec 5048 s, faults 1310 s) and 772 CPU-minutes by its `times`, over the 60 minutes and 440 CPU-minutes that the project keeps to and far from the 30 minutes that it aims at (`signoff/pending`, ci_time). Over its first 92 minutes /proc/stat showed the 8 cores 7.4 busy on average, so the run is bound by the CPU time of its benches and not by their order: alone at tt the loop bench takes about 60 CPU-minutes and the model bench 65, and each of the flow's two runs about 80. The whole run at 775547e took 87 minutes and counted 589 CPU-minutes, with a slower pump run and a detector sweep twice as long, and what made this run's count higher was not found. The runs at c34a68c and 074cc59 passed their time-outs.
 
-`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run at 775547e ended SIGNOFF OPEN, with frac_bandwidth_high open in the pending list, every other row met and every planted fault caught; the last run that ended SIGNOFF PASS was at 2de2bb3, before the model took the loop gain at lock from the top level. The CI at 6e2cfc2 ended SIGNOFF OPEN, because frac_spur then stood in the pending list with the first DTC's -34.9 dBc, and in each fault's run sign-off reported that nothing failed under that pending row, as a fault runs only its own row, while it still counted the fault as caught. The release check at f3c62cd, `signoff run signoff/obeliq.toml --release` on a clean clone, ended SIGNOFF PASS with all 24 spec items of that tree and all five faults, in 4613 s of wall time and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The pending list holds the time of CI, the near window's centring against mismatch and the parts of the fractional mode that are not built, which the sign-off run does not judge.
+`signoff/pending` lists every row and part that is not met or not built, and CI prints it before the sign-off run. The CI run at 9fd5a58 ended SIGNOFF OPEN, with frac_bandwidth_high open in the pending list, every other row met and every planted fault caught; the last run that ended SIGNOFF PASS was at 2de2bb3, before the model took the loop gain at lock from the top level. The CI at 6e2cfc2 ended SIGNOFF OPEN, because frac_spur then stood in the pending list with the first DTC's -34.9 dBc, and in each fault's run sign-off reported that nothing failed under that pending row, as a fault runs only its own row, while it still counted the fault as caught. The release check at f3c62cd, `signoff run signoff/obeliq.toml --release` on a clean clone, ended SIGNOFF PASS with all 24 spec items of that tree and all five faults, in 4613 s of wall time and 466 CPU-minutes. Only SIGNOFF PASS is signed off. The pending list holds the time of CI, the near window's centring against mismatch and the parts of the fractional mode that are not built, which the sign-off run does not judge.
 
 ## Use
 
